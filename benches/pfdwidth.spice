@@ -1,0 +1,85 @@
+PFD pulse-width detector threshold
+
+* INCLUDE
+.include ../blocks/pfd.spice
+.include ../blocks/pfdwidth.spice
+
+* FORCE
+vdd vdd 0 {vdd}
+
+* div runs 10 ps a cycle late in one pair and 10 ps a cycle early in the other
+vref refs 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)
+rref refs ref 100
+vlate lates 0 pulse(0 {vdd} 2n 30p 30p 4.975n 10.01n)
+rlate lates divlate 100
+vearly earlys 0 pulse(0 {vdd} 2n 30p 30p 4.965n 9.99n)
+rearly earlys divearly 100
+ven ens 0 pwl(0 0 0.5n 0 0.53n {vdd})
+ren ens en 100
+
+* DUT
+xpfdlate ref divlate en uplate dnlate vdd 0 pfd
+xlate uplate dnlate ref widelate vdd 0 pfdwidth
+xpfdearly ref divearly en upearly dnearly vdd 0 pfd
+xearly upearly dnearly ref wideearly vdd 0 pfdwidth
+
+* pump switch inputs, logic input and wire
+cul uplate 0 10f
+cdl dnlate 0 10f
+cue upearly 0 10f
+cde dnearly 0 10f
+cwl widelate 0 5f
+cwe wideearly 0 5f
+
+* CONTROL
+.control
+set num_threads=1
+* only logic edges are timed here, so a 20 ps step is enough
+tran 5p 322n 0 20p
+
+* PROBE
+* wide for cycle k is read just before the next rising ref edge, at an error of k x 10 ps
+let vh = v(vdd)[0] / 2
+let cycles = 31
+let late = vector(cycles) * 0
+let early = vector(cycles) * 0
+let k = 0
+while k < cycles
+  let when = 2n + (k + 1) * 10n - 0.1n
+  meas tran sample_late find v(widelate) at=$&when
+  meas tran sample_early find v(wideearly) at=$&when
+  let late[k] = sample_late gt vh
+  let early[k] = sample_early gt vh
+  let k = k + 1
+end
+
+* threshold is the first error from which every later cycle is wide
+let first_late = cycles
+let first_early = cycles
+let k = cycles - 1
+while k ge 0
+  if late[k] eq 1
+    if first_late eq (k + 1)
+      let first_late = k
+    end
+  end
+  if early[k] eq 1
+    if first_early eq (k + 1)
+      let first_early = k
+    end
+  end
+  let k = k - 1
+end
+let threshold_late_ps = first_late * 10
+let threshold_early_ps = first_early * 10
+let threshold_ps = (threshold_late_ps + threshold_early_ps) / 2
+let wide_at_300ps = late[30] * early[30]
+let wide_at_50ps = (late[5] + early[5]) gt 0
+
+echo "threshold_late_ps = $&threshold_late_ps"
+echo "threshold_early_ps = $&threshold_early_ps"
+echo "threshold_ps = $&threshold_ps"
+echo "wide_at_300ps = $&wide_at_300ps"
+echo "wide_at_50ps = $&wide_at_50ps"
+.endc
+.end

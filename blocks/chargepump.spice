@@ -1,0 +1,71 @@
+.subckt chargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss
+
+* INPUT OR
+xnu up_pfd up_trk vss vss vdd vdd uc0 sky130_fd_sc_hd__nor2_1
+xnd dn_pfd dn_trk vss vss vdd vdd dc0 sky130_fd_sc_hd__nor2_1
+
+* PHASE SPLITTERS
+* An always-on transmission gate matches the delay of the inverter beside it, so each switch pair crosses
+* near mid-rail and both switches conduct briefly at every edge.
+xiu1 uc0 vss vss vdd vdd uc1 sky130_fd_sc_hd__inv_1
+xiu2 uc1 vss vss vdd vdd upb sky130_fd_sc_hd__inv_1
+xmu1 uc1 vdd updump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu6 uc1 vss updump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xid1 dc0 vss vss vdd vdd dc1 sky130_fd_sc_hd__inv_1
+xid2 dc1 vss vss vdd vdd dndump sky130_fd_sc_hd__inv_1
+xmd6 dc1 vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd6 dc1 vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODE BIAS
+xmb1 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
+xpb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 10 uA
+xmb2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS REFERENCE
+* replica of the down path with its switches held on, so the up source copies the sink at the same drain voltages
+xmr1 ynr ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmr2 ynr vdd xnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr3 vbp vcn xnr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpr3 vbp vcp xpr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpr2 xpr vss ypr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr1 ypr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* UP SOURCE
+* Each source is steered at the foot of its cascode, so switch charge lands on an inner node and vtune sees
+* only the cascode drain. Wide lvt devices in weak inversion leave room for vtune up to 1.4 V at ss_hot.
+xpu1 ypu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xpu2 xpu upb ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpu3 vtune vcp xpu vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpu4 xpd updump ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpu5 vss vcp xpd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* DOWN SINK
+* 5 % over the unit because the sink runs with 0.26 V on its drain against the diode's 0.75 V
+xmd1 ynd ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmd2 xnd dn ynd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 vtune vcn xnd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmd4 xnx dndump ynd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd5 vdd vcn xnx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* BLEEDS
+* About 1 uA each way keeps an idle cascode just on, so its source node settles within a few ns of a step
+* instead of creeping for tens of ns. The two bleeds cancel on vtune to about 0.2 uA.
+xmb3 xnd ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb3 xpu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRES
+cw1 vcp vss 3f   $ wire
+cw2 vcn vss 3f   $ wire
+cw3 vbp vss 3f   $ wire
+cw4 ypu vss 2f   $ wire
+cw5 xpu vss 1f   $ wire
+cw6 xpd vss 1f   $ wire
+cw7 ynd vss 2f   $ wire
+cw8 xnd vss 1f   $ wire
+cw9 xnx vss 1f   $ wire
+cw10 upb vss 2f   $ wire
+cw11 updump vss 2f   $ wire
+cw12 dn vss 2f   $ wire
+cw13 dndump vss 2f   $ wire
+.ends

@@ -1,0 +1,210 @@
+.subckt counter clk code3 code2 code1 code0 rst_n out vdd vss
+
+* Parallel counter with state look-ahead after "A scalable high-speed divide-by-N frequency divider
+* using basic digital CMOS circuits: parallel counter with state look-ahead", sections 2.2 to 2.5.
+
+* Own TSPC flops replace the kit flip-flops, whose clock-to-q is too long for a 1.35 GHz
+* count at the slow corner. Reset forces qb high while clk is low, which the div2 guarantees.
+* The flop sizes hold a 1.9 GHz count at ss_hot, 40 % over the specification's input.
+
+* MODULE-1 BIT 0
+xmp1_q0 a_q0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_q0 x_q0 clk a_q0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_q0 x_q0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_q0 y_q0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_q0 y_q0 x_q0 g_q0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_q0 g_q0 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_q0 qb_q0 y_q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_q0 qb_q0 clk h_q0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_q0 h_q0 y_q0 k_q0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_q0 k_q0 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_q0 qb_q0 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_q0 q0 qb_q0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_q0 q0 qb_q0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MODULE-1 BIT 1
+xmp1_q1 a_q1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_q1 x_q1 d1 a_q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_q1 x_q1 rn a_q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_q1 x_q1 d1 c_q1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_q1 c_q1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_q1 y_q1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_q1 y_q1 x_q1 g_q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_q1 g_q1 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_q1 qb_q1 y_q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_q1 qb_q1 clk h_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_q1 h_q1 y_q1 k_q1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_q1 k_q1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_q1 qb_q1 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_q1 q1 qb_q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_q1 q1 qb_q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp7_q1 q1n q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn8_q1 q1n q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* LOOK-AHEAD ENABLE OF BIT 2
+xmp1_e2 a_e2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_e2 x_e2 de2 a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_e2 x_e2 rn a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_e2 x_e2 de2 c_e2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_e2 c_e2 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_e2 y_e2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_e2 y_e2 x_e2 g_e2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_e2 g_e2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_e2 qb_e2 y_e2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_e2 qb_e2 clk h_e2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_e2 h_e2 y_e2 k_e2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_e2 k_e2 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_e2 qb_e2 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_e2 e2 qb_e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_e2 e2 qb_e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOOK-AHEAD ENABLE OF BIT 3
+xmp1_e3 a_e3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_e3 x_e3 de3 a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_e3 x_e3 rn a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_e3 x_e3 de3 c_e3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_e3 c_e3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_e3 y_e3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_e3 y_e3 x_e3 g_e3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_e3 g_e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_e3 qb_e3 y_e3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_e3 qb_e3 clk h_e3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_e3 h_e3 y_e3 k_e3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_e3 k_e3 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_e3 qb_e3 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_e3 e3 qb_e3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_e3 e3 qb_e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MODULE-3 BIT 2
+xmp1_q2 a_q2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_q2 x_q2 d2 a_q2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_q2 x_q2 rn a_q2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_q2 x_q2 d2 c_q2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_q2 c_q2 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_q2 y_q2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_q2 y_q2 x_q2 g_q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_q2 g_q2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_q2 qb_q2 y_q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_q2 qb_q2 clk h_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_q2 h_q2 y_q2 k_q2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_q2 k_q2 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_q2 qb_q2 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_q2 q2 qb_q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_q2 q2 qb_q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp7_q2 q2n q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn8_q2 q2n q2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MODULE-3 BIT 3
+xmp1_q3 a_q3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_q3 x_q3 d3 a_q3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_q3 x_q3 rn a_q3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_q3 x_q3 d3 c_q3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_q3 c_q3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_q3 y_q3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_q3 y_q3 x_q3 g_q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_q3 g_q3 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_q3 qb_q3 y_q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_q3 qb_q3 clk h_q3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_q3 h_q3 y_q3 k_q3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_q3 k_q3 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_q3 qb_q3 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_q3 q3 qb_q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn7_q3 q3 qb_q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RELOAD, AND OF THE TWO COMPARE HALVES
+xmp1_r a_r clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_r x_r match_low a_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8_r x_r match_high a_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_r x_r match_low c_r vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn9_r c_r match_high vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp3_r y_r clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_r y_r x_r g_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3_r g_r clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_r qb_r y_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn4_r qb_r clk h_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5_r h_r y_r k_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn6_r k_r rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5_r qb_r rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp6_r r qb_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xmn7_r r qb_r vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* NEXT STATE
+* Every flop but r clears while r is high, so the state after n-1 is 0. The clear sits in
+* the flops' input stage to keep one gate between the flops.
+xu1 q0 r vss vss vdd vdd d0 sky130_fd_sc_hd__nor2_1
+xu2 q1 q0 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
+xu3 q2 e2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
+xu4 q3 e3 vss vss vdd vdd d3 sky130_fd_sc_hd__xor2_1
+
+* STATE LOOK-AHEAD
+* e2 is high in states xx11 and e3 in x111, one cycle after their patterns appear
+xu5 q1n q0 vss vss vdd vdd de2 sky130_fd_sc_hd__nor2_1
+xu6 q2n q1n q0 vss vss vdd vdd de3 sky130_fd_sc_hd__nor3_1
+
+* SUB-2
+xu7 code2 code1 vss vss vdd vdd m2 sky130_fd_sc_hd__xnor2_1
+xu8 code2 code1 vss vss vdd vdd borrow sky130_fd_sc_hd__or2_1
+xu9 code3 borrow vss vss vdd vdd m3 sky130_fd_sc_hd__xnor2_1
+
+* END OF COUNT
+* bit 0 of n-2 is code0 and bit 1 is the inverse of code1
+xu10 q0 code0 vss vss vdd vdd k0 sky130_fd_sc_hd__xor2_1
+xu11 q1 code1 vss vss vdd vdd k1 sky130_fd_sc_hd__xnor2_1
+xu12 q2 m2 vss vss vdd vdd k2 sky130_fd_sc_hd__xor2_1
+xu13 q3 m3 vss vss vdd vdd k3 sky130_fd_sc_hd__xor2_1
+xu14 k0 k1 vss vss vdd vdd match_low sky130_fd_sc_hd__nor2_1
+xu15 k2 k3 vss vss vdd vdd match_high sky130_fd_sc_hd__nor2_1
+
+* OUTPUT DRIVER
+* rn also drives the clear of five flops
+xmp20 rn r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn20 rn r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp21 out rn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmn21 out rn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* WIRE LOADS
+cw_clk clk vss 10f   $ wire, clock spine to seven flops
+cw_x_q0 x_q0 vss 1f   $ wire
+cw_y_q0 y_q0 vss 1f   $ wire
+cw_qb_q0 qb_q0 vss 1f   $ wire
+cw_x_q1 x_q1 vss 1f   $ wire
+cw_y_q1 y_q1 vss 1f   $ wire
+cw_qb_q1 qb_q1 vss 1f   $ wire
+cw_x_e2 x_e2 vss 1f   $ wire
+cw_y_e2 y_e2 vss 1f   $ wire
+cw_qb_e2 qb_e2 vss 1f   $ wire
+cw_x_e3 x_e3 vss 1f   $ wire
+cw_y_e3 y_e3 vss 1f   $ wire
+cw_qb_e3 qb_e3 vss 1f   $ wire
+cw_x_q2 x_q2 vss 1f   $ wire
+cw_y_q2 y_q2 vss 1f   $ wire
+cw_qb_q2 qb_q2 vss 1f   $ wire
+cw_x_q3 x_q3 vss 1f   $ wire
+cw_y_q3 y_q3 vss 1f   $ wire
+cw_qb_q3 qb_q3 vss 1f   $ wire
+cw_x_r x_r vss 1f   $ wire
+cw_y_r y_r vss 1f   $ wire
+cw_qb_r qb_r vss 1f   $ wire
+cw_q0 q0 vss 4f   $ wire
+cw_q1 q1 vss 3f   $ wire
+cw_q2 q2 vss 3f   $ wire
+cw_q3 q3 vss 2f   $ wire
+cw_q1n q1n vss 2f   $ wire
+cw_q2n q2n vss 1f   $ wire
+cw_e2 e2 vss 1f   $ wire
+cw_e3 e3 vss 1f   $ wire
+cw_r r vss 4f   $ wire
+cw_d0 d0 vss 1f   $ wire
+cw_d1 d1 vss 1f   $ wire
+cw_d2 d2 vss 1f   $ wire
+cw_d3 d3 vss 1f   $ wire
+cw_de2 de2 vss 1f   $ wire
+cw_de3 de3 vss 1f   $ wire
+cw_match_low match_low vss 1f   $ wire
+cw_match_high match_high vss 1f   $ wire
+cw_k0 k0 vss 1f   $ wire
+cw_k1 k1 vss 1f   $ wire
+cw_k2 k2 vss 1f   $ wire
+cw_k3 k3 vss 1f   $ wire
+cw_rn rn vss 4f   $ wire
+.ends
