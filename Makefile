@@ -1,0 +1,28 @@
+CONFIG := signoff/wanstep.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: loop bench unit signoff test clean
+
+# MAIN JOB
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# ONE BENCH AT ONE CORNER
+bench:
+	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

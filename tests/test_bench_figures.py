@@ -1,0 +1,128 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divcheck  # noqa: E402
+import injector  # noqa: E402
+import measure  # noqa: E402
+import vco  # noqa: E402
+
+
+# OSCILLATOR FIGURES
+
+def tuning(step_mhz=14.0, span_mhz=60.0, base_ghz=2.66):
+    """A bank of 32 codes, each spanning span_mhz over vtune, falling by step_mhz a code."""
+    points = {}
+    for code in vco.CODES:
+        centre = base_ghz - code * step_mhz / 1e3
+        for vtune, offset in zip(vco.VTUNE_ENDS, (-0.5, 0.0, 0.5)):
+            points[(code, vtune)] = {"f_ghz": centre + offset * span_mhz / 1e3}
+    return points
+
+
+def test_overlap_of_a_regular_bank():
+    assert vco.overlap_mhz(tuning()) == pytest.approx(46.0, abs=1e-6)
+
+
+def test_overlap_finds_the_one_gap_in_either_order():
+    points = tuning()
+    for low_code in (17, 16):
+        broken = {key: dict(value) for key, value in points.items()}
+        for vtune in vco.VTUNE_ENDS:
+            broken[(low_code, vtune)]["f_ghz"] += 0.020 if low_code == 16 else -0.020
+        assert vco.overlap_mhz(broken) == pytest.approx(26.0, abs=1e-6)
+
+
+def test_reach_in_steps():
+    assert vco.reach_steps(tuning()) == pytest.approx(30.0 / 14.0, rel=1e-6)
+
+
+def test_reach_finds_a_short_code():
+    points = tuning()
+    points[(20, 1.4)]["f_ghz"] -= 0.020
+    assert vco.reach_steps(points) == pytest.approx(10.0 / 14.0, rel=1e-6)
+
+
+def test_target_point_interpolates_and_refuses_a_falling_curve():
+    fine = {vtune: {"f_ghz": 2.35 + 0.1 * (vtune - 0.4)} for vtune in vco.VTUNE_FINE}
+    vtune, slope = vco.target_point(fine)
+    assert vtune == pytest.approx(0.9, abs=1e-9)
+    assert slope == pytest.approx(100.0, rel=1e-6)
+    falling = {vtune: {"f_ghz": 2.45 - 0.1 * (vtune - 0.4)} for vtune in vco.VTUNE_FINE}
+    with pytest.raises(vco.BenchError):
+        vco.target_point(falling)
+
+
+# INJECTION FIGURES
+
+def test_stable_zeros_of_a_double_pull_curve():
+    phases = [2 * math.pi * k / 16 for k in range(16)]
+    pulls = [-0.05 * math.sin(2 * (phase - 0.3)) for phase in phases]
+    found = sorted(injector.stable_zeros(phases, pulls))
+    assert [round(phase, 2) for phase, _ in found] == [0.3, round(0.3 + math.pi, 2)]
+    assert all(slope == pytest.approx(-0.1, rel=0.05) for _, slope in found)
+
+
+def test_unstable_zeros_are_not_lock_points():
+    phases = [2 * math.pi * k / 16 for k in range(16)]
+    pulls = [0.05 * math.sin(2 * (phase - 0.3)) for phase in phases]
+    found = sorted(injector.stable_zeros(phases, pulls))
+    assert [round(phase, 2) for phase, _ in found] == [round(0.3 + math.pi / 2, 2), round(0.3 + 3 * math.pi / 2, 2)]
+
+
+def wave(f0, shift, stop=12e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    return {"time": time, "tank": np.sin(2 * math.pi * f0 * (time - np.where(time > 3e-9, shift, 0.0)))}
+
+
+@pytest.mark.parametrize("shift", [-5e-12, 5e-12])
+def test_pull_sign_and_size(shift):
+    f0 = 2.4e9
+    pull = injector.pull_rad(wave(f0, 0.0), wave(f0, shift), 4e-9, f0)
+    assert pull == pytest.approx(-2 * math.pi * f0 * shift, rel=1e-3)
+
+
+def test_pulse_width_and_a_missing_pulse():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    data = {"time": time, "pulse": np.where((time > 1e-9) & (time < 1.1e-9), 1.8, 0.0)}
+    assert injector.pulse_width(data, 1.8, 0.5e-9) == pytest.approx(100e-12, abs=2e-12)
+    with pytest.raises(injector.BenchError):
+        injector.pulse_width({"time": time, "pulse": np.zeros_like(time)}, 1.8, 0.5e-9)
+
+
+# DIVIDER COUNT
+
+def divider_table(path, code, drop=None):
+    clock_period = 1 / 2.4e9
+    time = np.arange(0.0, 150e-9, clock_period / 40)
+    clock = np.where((time / clock_period) % 1.0 < 0.5, 1.8, 0.0)
+    output_period = 2 * code * clock_period
+    delayed = time - clock_period / 4
+    high = (delayed / output_period) % 1.0 < 0.25
+    if drop is not None:
+        high &= ~((time > drop) & (time < drop + output_period))
+    rows = np.column_stack([time, clock, time, np.where(high, 1.8, 0.0)])
+    np.savetxt(path, rows)
+    return path
+
+
+def test_divider_count_exact_and_one_slip(tmp_path):
+    missed, fin = divcheck.miscounts(divider_table(tmp_path / "ok", 12), 12, 0.9)
+    assert missed == 0
+    assert fin == pytest.approx(2.4e9, rel=1e-3)
+    missed, _ = divcheck.miscounts(divider_table(tmp_path / "slip", 12, drop=40e-9), 12, 0.9)
+    assert missed >= 1
+
+
+def test_divider_count_at_the_wrong_code(tmp_path):
+    missed, _ = divcheck.miscounts(divider_table(tmp_path / "ok", 12), 6, 0.9)
+    assert missed == divcheck.PERIODS
+
+
+def test_divider_count_refuses_a_missing_table(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        divcheck.miscounts(tmp_path / "absent", 12, 0.9)
