@@ -1,0 +1,236 @@
+"""Decks of the whole Wanstep top level and their runs, shared by the loop and acquisition benches."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CELLS = ["coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "chargepump", "loopfilter", "bias",
+         "buffer", "div2", "counter", "divider"]
+OSCILLATOR_AND_DIVIDERS = ["vco", "div2", "counter", "divider"]
+
+F_REF = 100e6
+RATIO = 24
+COUNTER_CODE = 12
+SLOTS = 3
+# Keep TMAX off a divisor of the stand-ins' round delays. An XSPICE event that falls 1e-24 s after an
+# accepted time point stops ngspice with "timestep too small".
+TMAX = "1.99p"
+EDGE_MID = 25e-12              # half the ideal source's 50 ps edge
+# The divider is held in reset through the operating point, which does not converge with its TSPC stages
+# running, and released soon after.
+RELEASE = 1e-9
+
+MODES = {
+    "free": {"inj_en": 0, "pfd_en": 0, "trk_en": 0, "trk": 1, "preset": 0},
+    "track": {"inj_en": 1, "pfd_en": 0, "trk_en": 1, "trk": 1, "preset": 0},
+    "acquire": {"inj_en": 0, "pfd_en": 1, "trk_en": 0, "trk": 0, "preset": 0},
+}
+
+PROBES = {
+    "tank": "v(xip.tank_p)-v(xip.tank_n)",
+    "ref": "v(ref)",
+    "vtune": "v(xip.vtune)",
+    "sclk": "v(xip.sclk)",
+    "div": "v(div)",
+    "idd": "-i(vip)",
+}
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+                    r"^Too (few|many) parameters for subcircuit", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation or a figure that failed."""
+
+
+# CORNER
+
+def corner():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "top": Path("blocks/wanstep.spice").resolve(),
+        "stand_ins": Path("blocks/behavioural").resolve(),
+    }
+
+
+def requested_stand_ins():
+    """Blocks named in WANSTEP_BEHAVIOURAL (comma separated), for work on the loop before every block is ready."""
+    names = [name.strip() for name in os.environ.get("WANSTEP_BEHAVIOURAL", "").split(",") if name.strip()]
+    unknown = [name for name in names if name not in CELLS or name == "coil"]
+    if unknown:
+        raise BenchError(f"no stand-in for {', '.join(unknown)}")
+    return names
+
+
+# NETLISTS
+
+def netlist(site, stand_ins=(), vco_parameters=None, tag="cells"):
+    """The cells as signoff gave them, with the named blocks replaced by their stand-ins.
+
+    ngspice keeps the first definition of a subcircuit, so every copy of a replaced block is cut out of the text
+    rather than defined again. A parent's cells can bring a second copy (divider brings div2 and counter).
+    """
+    if not stand_ins:
+        return site["netlist"]
+    text = site["netlist"].read_text()
+    for name in stand_ins:
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
+        if not count:
+            raise BenchError(f"{site['netlist']}: no definition of {name}")
+    parts = [text]
+    for name in stand_ins:
+        body = (site["stand_ins"] / f"{name}.spice").read_text()
+        if name == "vco" and vco_parameters:
+            for key, value in vco_parameters.items():
+                body, count = re.subn(rf"(?m)(^\+.*\b{key}=)\S+", rf"\g<1>{value:.6g}", body)
+                if count != 1:
+                    raise BenchError(f"stand-in vco has no parameter {key}")
+        parts.append(body)
+    path = site["dir"] / f"{tag}.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+# DECKS
+
+def bank_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"bank code {code} out of range")
+    return {f"bank{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def code_bits(code):
+    return {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, probes=("tank", "ref", "vtune"),
+               kick=0.05, levels=None, release=RELEASE):
+    """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes."""
+    inputs = {"rst_n": 1, **MODES[mode], **bank_bits(bank), **code_bits(COUNTER_CODE), **(levels or {})}
+    half = 0.5 / F_REF
+    lines = [
+        title,
+        "",
+        "* INCLUDE",
+        f'.include "{site["header"]}"',
+        f'.include "{cells}"',
+        f'.include "{site["top"]}"',
+        ".option method=trap",
+        "",
+        "* FORCE",
+        "vip vdd_ip 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        "* the source's own 10 Mohm stands for its output resistance",
+        "iiref vdrv iref 20u",
+        "riref vdrv iref 10meg",
+        f"vref ref_ideal 0 pulse(0 {{vdd}} {ref_start:.6e} 50p 50p {half - 50e-12:.6e} {2 * half:.6e})",
+        "xref1 ref_ideal 0 0 vdrv vdrv ref_mid sky130_fd_sc_hd__buf_2",
+        "xref2 ref_mid 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_4",
+    ]
+    lines += [
+        "* one kit buffer drives every static input of each level",
+        "vhigh high_set 0 {vdd}",
+        "xdhigh high_set 0 0 vdrv vdrv high sky130_fd_sc_hd__buf_2",
+        "vlow low_set 0 0",
+        "xdlow low_set 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2",
+    ]
+    if release:
+        lines += [f"vrelease rst_set 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {site['vdd']})",
+                  "xdrst rst_set 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2"]
+    nets = {port: "rst_n" if port == "rst_n" and release else ("high" if level else "low")
+            for port, level in inputs.items()}
+    lines += [
+        "",
+        "* DUT",
+        "xip ref {rst_n} iref clk_ser div phase slope {inj_en} {pfd_en} {trk_en} {trk} {preset}".format(**nets),
+        "+ {bank4} {bank3} {bank2} {bank1} {bank0} {code3} {code2} {code1} {code0} vdd_ip 0 wanstep".format(**nets),
+        "",
+        "* LOADS",
+        "cser clk_ser 0 150f",
+        "xlref ref 0 0 vdrv vdrv nc_ref sky130_fd_sc_hd__buf_1",
+        "xldiv div 0 0 vdrv vdrv nc_div sky130_fd_sc_hd__buf_1",
+        "xlphase phase 0 0 vdrv vdrv nc_phase sky130_fd_sc_hd__buf_1",
+        "xlslope slope 0 0 vdrv vdrv nc_slope sky130_fd_sc_hd__buf_1",
+        "",
+        "* START",
+        f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={(site['vdd'] + kick) / 2:.4f} v(xip.tank_n)={(site['vdd'] - kick) / 2:.4f}",
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set numdgt=12",
+        "save " + " ".join(_saved(probe) for probe in probes),
+        f"tran 1p {stop:.6e} 0 {TMAX}",
+        *(f"let {probe} = {PROBES[probe]}" for probe in probes),
+        f"wrdata {name}.dat " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    path = site["dir"] / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _saved(probe):
+    if probe == "idd":
+        return "vip#branch"
+    return " ".join(re.findall(r"v\([^)]*\)", PROBES[probe]))
+
+
+# RUNS
+
+def run(decks):
+    """Runs the decks, at most SLOTS at once, each ngspice on one thread. Returns {deck stem: CPU seconds}."""
+
+    def one(deck):
+        log = deck.with_suffix(".log")
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if _ERROR.search(line)]
+        if process.returncode != 0 or errors or not deck.with_suffix(".dat").is_file():
+            detail = errors[0] if errors else f"exit code {process.returncode}"
+            raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
+        return usage.ru_utime + usage.ru_stime
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SLOTS) as pool:
+        seconds = list(pool.map(one, decks))
+    return {deck.stem: cpu for deck, cpu in zip(decks, seconds)}
+
+
+def table(site, name, probes=("tank", "ref", "vtune")):
+    return measure.read_table(site["dir"] / f"{name}.dat", list(probes))
+
+
+# MEASUREMENTS
+
+def ref_edges(data, vdd):
+    return measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
+
+
+def tank_edges(data, edge="rise"):
+    return measure.crossings(data["time"], data["tank"], 0.0, edge)
+
+
+def value_at(data, column, times):
+    return np.interp(times, data["time"], data[column])

@@ -1,0 +1,52 @@
+* VCO STAND-IN
+.subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
++ cfix=1.3p clsb=17.5f ytune=33.3m swing=0.53 vmid=0.9 vspan=0.7 kn=24m kp=25m vth=0.45
+.func sp(x) {0.05*ln(1+exp(x/0.05))}
+
+* CROSS-COUPLED PAIRS
+* Square law from both ends of the channel, so the pairs leave saturation smoothly. Sized for a common
+* mode near 1.15 V and a tail near 0.5 V like the transistor oscillator, which keeps the tail source's headroom.
+bnp tank_p tail i='kn*(sp(v(tank_n,tail)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
+bnn tank_n tail i='kn*(sp(v(tank_p,tail)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
+bpp vdd tank_p i='kp*(sp(v(vdd,tank_n)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
+bpn vdd tank_n i='kp*(sp(v(vdd,tank_p)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
+
+* FIXED CAPACITANCE
+cfp tank_p vss {2*cfix}
+cfn tank_n vss {2*cfix}
+
+* BANK
+sb4p tank_p b4p bank4 vss bankswitch
+cb4p b4p vss {32*clsb}
+sb4n tank_n b4n bank4 vss bankswitch
+cb4n b4n vss {32*clsb}
+sb3p tank_p b3p bank3 vss bankswitch
+cb3p b3p vss {16*clsb}
+sb3n tank_n b3n bank3 vss bankswitch
+cb3n b3n vss {16*clsb}
+sb2p tank_p b2p bank2 vss bankswitch
+cb2p b2p vss {8*clsb}
+sb2n tank_n b2n bank2 vss bankswitch
+cb2n b2n vss {8*clsb}
+sb1p tank_p b1p bank1 vss bankswitch
+cb1p b1p vss {4*clsb}
+sb1n tank_n b1n bank1 vss bankswitch
+cb1n b1n vss {4*clsb}
+sb0p tank_p b0p bank0 vss bankswitch
+cb0p b0p vss {2*clsb}
+sb0n tank_n b0n bank0 vss bankswitch
+cb0n b0n vss {2*clsb}
+.model bankswitch sw vt=0.9 vh=0.05 ron=2 roff=1e9
+
+* TUNING
+* vtune sets a parallel inductive current, ytune x 1e9 x the integral of the tank voltage. Capacitive
+* tuning built from a differentiated tank voltage lost its time step in long runs.
+gflux vss flux tank_p tank_n 1m
+cflux flux vss 1p
+rflux flux vss 10k
+bturn tank_p tank_n i='ytune*(1 + swing*tanh((v(vtune,vss)-vmid)/vspan))*v(flux,vss)'
+
+* PARASITICS
+ctail tail vss 100f
+cvt vtune vss 200f
+.ends
