@@ -23,18 +23,19 @@ PILOT_STOP = 30e-9
 def lock_estimate(site, cells, cpu):
     """Bank code and vtune near 24 x f_ref from three codes at 0.9 V, with the nominal gain and bank step."""
     decks = [top.write_deck(site, f"free_{bank}", "Wanstep free-running frequency", cells, mode="free", bank=bank,
-                            vtune=0.9, ref_start=1e-9, stop=FREE_STOP, probes=("tank", "ref"))
+                            vtune=0.9, ref_start=1e-9, stop=FREE_STOP, probes=("tank", "ref", "centre"))
              for bank in BANKS]
     cpu.update(top.run(decks))
-    inverse, delays = [], []
+    inverse, delays, centres = [], [], []
     for deck in decks:
-        data = top.table(site, deck.stem, ("tank", "ref"))
+        data = top.table(site, deck.stem, ("tank", "ref", "centre"))
         inverse.append(measure.frequency(data["time"], data["tank"], 0.0, FREE_SKIP) ** -2)
         delays.append(top.ref_edges(data, site["vdd"])[0] - 1e-9 - top.EDGE_MID)
+        centres.append(float(np.mean(data["centre"][data["time"] > FREE_SKIP])))
     slope, offset = np.polyfit(BANKS, inverse, 1)
     exact = (F_OUT ** -2 - offset) / slope
     bank = int(np.clip(round(exact), 0, 31))
-    return bank, 0.9 + (exact - bank) * F_OUT * 0.006 / 90e6, float(np.mean(delays))
+    return bank, 0.9 + (exact - bank) * F_OUT * 0.006 / 90e6, float(np.mean(delays)), float(np.mean(centres))
 
 
 def main():
@@ -42,14 +43,14 @@ def main():
     requested = top.requested_stand_ins()
     cells = top.netlist(site, requested)
     cpu = {}
-    bank, vtune, ref_delay = lock_estimate(site, cells, cpu)
+    bank, vtune, ref_delay, centre = lock_estimate(site, cells, cpu)
     starts = {"early": vtune + OFFSET_V, "late": vtune - OFFSET_V}
 
     # PILOTS
     # ref stays low, so the first divider edge is the same as in the run that follows
     pilots = [top.write_deck(site, f"pilot_{name}", "Wanstep first divider edge", cells, mode="acquire", bank=bank,
                              vtune=value, ref_start=1.0, stop=PILOT_STOP, probes=("tank", "ref", "div"),
-                             release=RELEASE)
+                             centre=centre, release=RELEASE)
               for name, value in starts.items()]
     cpu.update(top.run(pilots))
     first = {}
@@ -71,7 +72,7 @@ def main():
         edge = first[name] + (LEAD if name == "early" else -LEAD)
         runs.append(top.write_deck(site, name, "Wanstep acquisition direction", cells, mode="acquire", bank=bank,
                                    vtune=value, ref_start=edge - ref_delay, stop=edge + (CYCLES + 0.2) / top.F_REF,
-                                   probes=("tank", "ref", "vtune", "div"), release=RELEASE))
+                                   probes=("tank", "ref", "vtune", "div"), centre=centre, release=RELEASE))
     cpu.update(top.run(runs))
 
     moves, wrong = {}, 0
@@ -81,10 +82,13 @@ def main():
         divs = measure.crossings(data["time"], data["div"], site["vdd"] / 2, "rise")
         if refs.size < CYCLES + 1 or divs.size < CYCLES:
             raise measure.MeasureError(f"{name}: {refs.size} reference and {divs.size} divider edges")
-        # read vtune before the earlier edge of the last pair, when neither pump current flows
-        last = refs[CYCLES]
-        nearest = divs[np.argmin(abs(divs - last))]
-        moves[name] = float(top.value_at(data, "vtune", min(last, nearest) - 0.5e-9)) - value
+        # read vtune before the earlier edge of the first and the last pair, when neither pump current flows
+        readings = []
+        for edge in (refs[0], refs[CYCLES]):
+            nearest = divs[np.argmin(abs(divs - edge))]
+            quiet = min(edge, nearest) - 0.1e-9
+            readings.append(top.mean_between(data, "vtune", quiet - 2 / F_OUT, quiet))
+        moves[name] = readings[1] - readings[0]
         towards = -1 if name == "early" else 1
         if moves[name] * towards < MARGIN_V:
             wrong += 1

@@ -19,6 +19,7 @@ LOCK_START_DEG = 12            # aimed start error of the run started in lock
 SETTLE_CYCLES = 64
 LOCK_CYCLES = 10
 LAST_CYCLES = 10
+UNSETTLED_PS = 10
 FIRST_EDGE = 8e-9              # the tank has reached its amplitude by then
 FREE_STOP, FREE_SKIP = 24e-9, 8e-9
 CPU_LIMIT_S = 30 * 60
@@ -29,19 +30,22 @@ VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.
 
 # FREE-RUNNING FREQUENCY
 
-def free_runs(site, cells, tag, points, cpu):
-    """Frequency and sclk delay for each (bank, vtune), with injection and both loops off."""
+def free_runs(site, cells, tag, points, cpu, centre=None):
+    """Frequency and sclk delay for each (bank, vtune), with injection and both loops off, and the tank's mean
+    common mode."""
+    probes = ("tank", "ref", "sclk", "centre")
     decks = [top.write_deck(site, f"free_{tag}_{index}", "Wanstep free-running frequency", cells, mode="free",
-                            bank=bank, vtune=vtune, ref_start=1e-9, stop=FREE_STOP, probes=("tank", "ref", "sclk"))
+                            bank=bank, vtune=vtune, ref_start=1e-9, stop=FREE_STOP, probes=probes, centre=centre)
              for index, (bank, vtune) in enumerate(points)]
     seconds = top.run(decks)
     cpu.update(seconds)
-    found = []
+    found, centres = [], []
     for deck in decks:
-        data = top.table(site, deck.stem, ("tank", "ref", "sclk"))
+        data = top.table(site, deck.stem, probes)
         frequency = measure.frequency(data["time"], data["tank"], 0.0, FREE_SKIP)
-        found.append((frequency, sclk_delay(site, data)))
-    return found, max(seconds.values()) / FREE_STOP
+        found.append((frequency, sclk_delay(site, data), ref_delay(site, data)))
+        centres.append(float(np.mean(data["centre"][data["time"] > FREE_SKIP])))
+    return found, max(seconds.values()) / FREE_STOP, float(np.mean(centres))
 
 
 def sclk_delay(site, data):
@@ -58,22 +62,28 @@ def sclk_delay(site, data):
     return float(np.median(delays))
 
 
+def ref_delay(site, data):
+    """Delay from the ideal source's edge to the ref pin."""
+    return float(top.ref_edges(data, site["vdd"])[0] - 1e-9 - top.EDGE_MID)
+
+
 def lock_point(site, cells, cpu, log):
     """Bank code and vtune of exactly 24 x f_ref, the frequency against vtune, and the CPU seconds per second."""
     banks = [FIRST_BANK - BANK_SPREAD, FIRST_BANK, FIRST_BANK + BANK_SPREAD]
-    found, _ = free_runs(site, cells, "bank", [(bank, 0.9) for bank in banks], cpu)
-    inverse = [1 / frequency ** 2 for frequency, _ in found]
+    found, _, centre = free_runs(site, cells, "bank", [(bank, 0.9) for bank in banks], cpu)
+    inverse = [1 / frequency ** 2 for frequency, *_ in found]
     slope, offset = np.polyfit(banks, inverse, 1)
     exact = (1 / F_OUT ** 2 - offset) / slope
     bank = int(np.clip(round(exact), 0, 31))
     # nominal gain until this code is measured
     vtune = 0.9 + (exact - bank) * (F_OUT * 0.006) / 90e6
-    log.append(f"bank codes {banks} give {[round(f / 1e9, 4) for f, _ in found]} GHz at 0.9 V, code {bank} chosen")
+    log.append(f"bank codes {banks} give {[round(f / 1e9, 4) for f, *_ in found]} GHz at 0.9 V, code {bank} chosen")
 
     for attempt in range(3):
         volts = [vtune - TUNE_SPAN, vtune, vtune + TUNE_SPAN]
-        found, rate = free_runs(site, cells, f"tune{attempt}", [(bank, value) for value in volts], cpu)
-        frequencies = [frequency for frequency, _ in found]
+        found, rate, centre = free_runs(site, cells, f"tune{attempt}", [(bank, value) for value in volts], cpu,
+                                        centre)
+        frequencies = [frequency for frequency, *_ in found]
         log.append(f"code {bank} gives {[round(f / 1e9, 6) for f in frequencies]} GHz at"
                    f" {[round(v, 4) for v in volts]} V")
         vtune = _solve(volts, frequencies)
@@ -87,8 +97,8 @@ def lock_point(site, cells, cpu, log):
     fit = np.polyfit(volts, frequencies, 2)
     gain = float(np.polyval(np.polyder(fit), vtune))
     log.append(f"lock at code {bank}, {vtune:.5f} V, {gain / 1e6:.1f} MHz/V")
-    return {"bank": bank, "vtune": vtune, "gain": gain, "delay": found[1][1], "volts": volts,
-            "frequencies": frequencies, "rate": rate}
+    return {"bank": bank, "vtune": vtune, "gain": gain, "delay": found[1][1], "ref_delay": found[1][2],
+            "volts": volts, "frequencies": frequencies, "rate": rate, "centre": centre}
 
 
 def _solve(volts, frequencies):
@@ -114,10 +124,11 @@ def fitted_oscillator(site, requested, lock, cpu, log):
     shape = 1 + VCO_DEFAULTS["swing"] * np.tanh((np.asarray(lock["volts"]) - VCO_DEFAULTS["vmid"])
                                                 / VCO_DEFAULTS["vspan"])
     banked = lock["bank"] * VCO_DEFAULTS["clsb"]
-    found, _ = free_runs(site, top.netlist(site, stand_ins, VCO_DEFAULTS, "cells_fit0"), "fit0", points, cpu)
+    found, _, centre = free_runs(site, top.netlist(site, stand_ins, VCO_DEFAULTS, "cells_fit0"), "fit0", points,
+                                 cpu)
 
     # (2 pi f)^2 in 1e20/s^2, capacitance in pF, 1/L in 1/(10 nH) and ytune in mS keep both fits well conditioned
-    omega = np.array([(2 * math.pi * frequency) ** 2 for frequency, _ in found]) * 1e-20
+    omega = np.array([(2 * math.pi * frequency) ** 2 for frequency, *_ in found]) * 1e-20
     matrix = np.column_stack([omega, -np.ones_like(omega)])
     (total, inverse), *_ = np.linalg.lstsq(matrix, VCO_DEFAULTS["ytune"] * 10 * shape, rcond=None)
     load = total * 1e-12 - VCO_DEFAULTS["cfix"] - banked
@@ -130,15 +141,15 @@ def fitted_oscillator(site, requested, lock, cpu, log):
                f" (coil {10 / inverse:.3f} nH, load {load * 1e15:.1f} fF)")
 
     cells = top.netlist(site, stand_ins, parameters, "cells_fit")
-    found, rate = free_runs(site, cells, "fit", points, cpu)
-    frequencies = [frequency for frequency, _ in found]
+    found, rate, centre = free_runs(site, cells, "fit", points, cpu, centre)
+    frequencies = [frequency for frequency, *_ in found]
     vtune = _solve(lock["volts"], frequencies)
     fit = np.polyfit(lock["volts"], frequencies, 2)
     error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
     log.append(f"fitted stand-in gives {[round(f / 1e9, 6) for f in frequencies]} GHz, at most {error / 1e3:.0f} kHz"
                f" from the transistors, lock at {vtune:.5f} V")
     return cells, dict(lock, vtune=vtune, gain=float(np.polyval(np.polyder(fit), vtune)), frequencies=frequencies,
-                       delay=found[1][1], rate=rate)
+                       delay=found[1][1], rate=rate, centre=centre)
 
 
 # START PHASE
@@ -153,7 +164,7 @@ def pilots(site, starts, cpu):
         stop = FIRST_EDGE + start["lock"]["delay"] + 2 * PERIOD + 0.5e-9
         decks[name] = top.write_deck(site, f"pilot_{name}", "Wanstep start phase", start["cells"], mode="track",
                                      bank=start["lock"]["bank"], vtune=start["vtune"], ref_start=1.0, stop=stop,
-                                     probes=("tank", "ref"))
+                                     probes=("tank", "ref"), centre=start["lock"]["centre"])
     cpu.update(top.run(list(decks.values())))
     for name, start in starts.items():
         data = top.table(site, f"pilot_{name}", ("tank", "ref"))
@@ -186,15 +197,16 @@ def settling(site, name, vtune_start, vtune_lock):
     data, _, refs, phase = phase_track(site, name)
     if refs.size < SETTLE_CYCLES:
         raise measure.MeasureError(f"{name}: {refs.size} reference edges")
-    final = float(np.mean(phase[-LAST_CYCLES - 1:]))
-    tune = top.value_at(data, "vtune", refs)
-    remaining = abs(float(np.mean(tune[-LAST_CYCLES - 1:])) - vtune_lock) / abs(vtune_start - vtune_lock)
+    settled = float(np.mean(phase[-LAST_CYCLES - 1:]))
+    tune = np.array([top.mean_between(data, "vtune", start, stop) for start, stop in zip(refs[:-1], refs[1:])])
+    final = top.mean_between(data, "vtune", refs[-LAST_CYCLES - 1], refs[-1])
+    remaining = abs(final - vtune_lock) / abs(vtune_start - vtune_lock)
     return {
-        "phase": phase - final,
-        "start_deg": abs(wrap(phase[0] - final)) / (PERIOD * 1e12) * 360,
+        "phase": phase - settled,
+        "start_deg": abs(wrap(phase[0] - settled)) / (PERIOD * 1e12) * 360,
         "pp_ps": measure.peak_to_peak(phase[-LAST_CYCLES - 1:]),
         "removed_pct": 100 * (1 - remaining),
-        "lock_phase": final % (PERIOD * 1e12),
+        "lock_phase": settled % (PERIOD * 1e12),
         "vtune": tune,
     }
 
@@ -232,7 +244,7 @@ def plot(site, runs):
     for label, result in runs.items():
         axes.plot(np.arange(result["phase"].size), result["phase"], marker=".", label=label)
     axes.set_xlabel("reference cycle")
-    axes.set_ylabel("output phase from its settled value (ps)")
+    axes.set_ylabel("output phase against its mean over the last 10 cycles (ps)")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -273,17 +285,23 @@ def main():
         start = starts[name]
         decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", settle_cells,
                                     mode="track", bank=settle_lock["bank"], vtune=start["vtune"],
-                                    ref_start=start["ref_start"], stop=start["ref_start"] + settle_stop - FIRST_EDGE))
+                                    ref_start=start["ref_start"], stop=start["ref_start"] + settle_stop - FIRST_EDGE,
+                                    centre=settle_lock["centre"]))
     start = starts["lock"]
     decks.append(top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
                                 vtune=lock["vtune"], ref_start=start["ref_start"],
                                 stop=start["ref_start"] + (LOCK_CYCLES + 0.5) / top.F_REF,
-                                probes=("tank", "ref", "vtune", "idd")))
+                                probes=("tank", "ref", "vtune", "idd"), centre=lock["centre"]))
     cpu.update(top.run(decks))
 
     rise = settling(site, "settle_rise", starts["settle_rise"]["vtune"], settle_lock["vtune"])
     fall = settling(site, "settle_fall", starts["settle_fall"]["vtune"], settle_lock["vtune"])
-    hold = locked(site, "lock", rise["lock_phase"])
+    # an unsettled run gives no lock phase, and sclk then stands in for the lock point
+    settled = rise["pp_ps"] <= UNSETTLED_PS
+    proxy = (-(lock["delay"] - lock["ref_delay"]) * 1e12) % (PERIOD * 1e12)
+    hold = locked(site, "lock", rise["lock_phase"] if settled else proxy)
+    if not settled:
+        log.append("settle_rise did not settle, so pull_ps is taken towards the sclk edge")
 
     figures = {
         "start_error_deg": measure.worst([rise["start_deg"], fall["start_deg"]], "min"),

@@ -39,12 +39,14 @@ PROBES = {
     "ref": "v(ref)",
     "vtune": "v(xip.vtune)",
     "sclk": "v(xip.sclk)",
+    "centre": "(v(xip.tank_p)+v(xip.tank_n))/2",
     "div": "v(div)",
     "idd": "-i(vip)",
 }
 
-_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|"
                     r"^Too (few|many) parameters for subcircuit", re.M)
 
 
@@ -120,8 +122,13 @@ def code_bits(code):
 
 
 def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, probes=("tank", "ref", "vtune"),
-               kick=0.05, levels=None, release=RELEASE):
-    """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes."""
+               kick=0.05, centre=None, levels=None, release=RELEASE):
+    """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes.
+
+    The tank starts with kick volts across it about centre, its common mode. A wrong centre couples through
+    the varactors into vtune, and the charge stays on the filter, so give the measured one where it is known.
+    """
+    centre = site["vdd"] / 2 if centre is None else centre
     inputs = {"rst_n": 1, **MODES[mode], **bank_bits(bank), **code_bits(COUNTER_CODE), **(levels or {})}
     half = 0.5 / F_REF
     lines = [
@@ -169,7 +176,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "xlslope slope 0 0 vdrv vdrv nc_slope sky130_fd_sc_hd__buf_1",
         "",
         "* START",
-        f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={(site['vdd'] + kick) / 2:.4f} v(xip.tank_n)={(site['vdd'] - kick) / 2:.4f}",
+        f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={centre + kick / 2:.4f} v(xip.tank_n)={centre - kick / 2:.4f}",
         "",
         "* CONTROL",
         ".control",
@@ -234,3 +241,12 @@ def tank_edges(data, edge="rise"):
 
 def value_at(data, column, times):
     return np.interp(times, data["time"], data[column])
+
+
+def mean_between(data, column, start, stop):
+    """Time average of a column, which removes the tank's ripple on vtune when the span holds whole periods."""
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no samples of {column} between {start:.4g} and {stop:.4g} s")
+    time = data["time"][window]
+    return float(np.trapezoid(data[column][window], time) / (time[-1] - time[0]))
