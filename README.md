@@ -29,11 +29,45 @@ cycle, so tracking has the right sign at both lock points and the divider stays 
 
 ## Results
 
-RESULTS_TABLE
+Block figures below come from `signoff run signoff/wanstep.toml` on a clean clone of commit ff273d5, on the
+schematic. The loop figures come from `make loop` at tt on the same blocks (settling runs on the oscillator and
+dividers fitted at tt, the run started in lock on transistors), because the loop bench does not finish inside
+its CI time-out.
 
-Figures are from the run named in each row. "schematic" means transistor netlists with junction areas and
-estimated wire loads, simulated by ngspice with the kit's models. No figure here is from the model or an
-extracted layout yet. The open items and the reason for each are in `signoff/pending`, which CI prints.
+| Row | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| bank_low (GHz) | <= 2.352 | 2.214 | 2.155 | 2.261 | met |
+| bank_high (GHz) | >= 2.448 | 2.662 | 2.603 | 2.699 | met |
+| bank_overlap (MHz) | >= 1 | 92.5 | 71.6 | 109.5 | met |
+| vco_reach (steps) | >= 2.5 | 4.26 | 2.48 | 6.00 | open |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.4 to 50.7 over all 60 runs | | | met |
+| injection_beta | 0.1 to 0.3 | 0.103 | no figure | no figure | open |
+| injection_lock_range (MHz) | >= 1 | 0.30 | no figure | no figure | open |
+| injection_pulse (ps) | 80 to 120 | 93 | runt | no figure | open |
+| injection_skew (ps) | -5 to 5 | +21 | no figure | no figure | open |
+| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
+| step_up (ps) | 400 to 800 | 619 | 690 | 508 | met |
+| pump_mismatch (%) | <= 5 | 2.4 | 4.4 | 1.5 | met |
+| pump_step_ratio | 0.8 to 1.2 | 1.03 | 1.06 | 1.02 | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 60 | met |
+| filter_bypass (ohm) | <= 2000 | 624 | 799 | 247 | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.45 | 2.49 | 2.41 | met |
+| lock_tt, settled_pp_ps (ps) | <= 2 | 121.8 (make loop) | | | open |
+| lock_start (deg) | >= 45 | 85.3 (make loop) | | | open in CI (time-out) |
+| lock_count (miscounts) | 0 | 0 (make loop) | | | open in CI (time-out) |
+| lock_pull (ps) | >= 1 | 172.8 (make loop) | | | open in CI (time-out) |
+| power (mW) | <= 20 | 10.7 (make loop) | | | open in CI (time-out) |
+| loop_tracking (%) | >= 50 | -22.8 (make loop) | | | open |
+
+The loop does not lock yet. Once the pulses start, the oscillator runs 1.5 to 3 MHz fast, while the injection
+pull is one-sided and holds only about 0.3 to 0.6 MHz on that side. The output phase then slips by 6 to 13 ps
+every reference cycle, the phase decision flips at each half-cycle slip, and tracking cannot act. The cause
+sits in the oscillator: while the tail is cut its PMOS pair keeps sourcing current, so the tank's common mode
+rises. The pending list carries this and every other open row with its figure.
+
+Every figure is from the schematic: transistor netlists with junction areas and estimated wire loads,
+simulated by ngspice with the kit's models. No figure comes from the model or from an extracted layout yet.
+The open items and the reason for each are in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -104,4 +138,6 @@ make test     # unit tests, then signoff run on signoff/wanstep.toml (what .ci/r
 ```
 
 `make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. The Python packages (numpy, scipy,
-matplotlib, pytest, cocotb) are installed by .ci/run. CI_TIME
+matplotlib, pytest, cocotb) are installed by .ci/run. A CI run on 8 cores takes about 85 minutes, most of it in
+the loop bench, which stops at its 75-minute time-out at each corner. `make loop` alone takes about an hour of
+wall time at tt (three ngspice runs in parallel, 150 CPU minutes).

@@ -106,3 +106,10 @@ they were met.
 - With every block on transistors the operating point failed, and a 24 ns free run took over 30 CPU minutes.
   The divider's dynamic stages have no DC solution while running. The benches hold rst_n low through the
   operating point and release it at 1 ns.
+- A bench that reads the frequency within the first 25 ns after start-up was 2 to 5 MHz off the settled
+  oscillator, because vbn settles for over 40 ns once the tank swings (the tail drain pumps charge into it
+  behind its 5 pF). Not mended yet: the loop bench must start from settled bias, or the bias must settle faster.
+- Still open: the closed loop does not lock at tt. With the pulses on, the oscillator runs 1.5 to 3 MHz fast,
+  which is outside the one-sided injection range, so the phase slips every cycle and the stepper, which follows a
+  phase decision that flips at each half-cycle slip, walks vtune up and down without removing the offset. The
+  common-mode rise while the tail is cut (see the injection path) is the first thing to mend.
