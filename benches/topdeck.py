@@ -38,6 +38,7 @@ PROBES = {
     "tank": "v(xip.tank_p)-v(xip.tank_n)",
     "ref": "v(ref)",
     "vtune": "v(xip.vtune)",
+    "filter": "v(xip.xloopfilter.zero)",
     "sclk": "v(xip.sclk)",
     "centre": "(v(xip.tank_p)+v(xip.tank_n))/2",
     "div": "v(div)",

@@ -108,7 +108,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | Bench | File | What it shows |
 |---|---|---|
 | loop | benches/loop.py | closed loop on transistors: settling from both lock points, lock, count, pull, power |
-| acquire | benches/acquire.py | ACQUIRE on transistors: vtune moves towards lock with the divider early and late |
+| acquire | benches/acquire.py | ACQUIRE on transistors from both ends of the tuning range: the filter charge moves towards lock with the divider early and late |
 | vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco |
 | injector | benches/injector.py | phase pull per pulse over one cycle, beta, lock range, pulse width, sampler skew |
 | sampler | benches/sampler.spice | offset, clock-to-decision delay, kickback |
@@ -138,6 +138,7 @@ make test     # unit tests, then signoff run on signoff/wanstep.toml (what .ci/r
 ```
 
 `make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. The Python packages (numpy, scipy,
-matplotlib, pytest, cocotb) are installed by .ci/run. A CI run on 8 cores takes about 85 minutes, most of it in
-the loop bench, which stops at its 75-minute time-out at each corner. `make loop` alone takes about an hour of
+matplotlib, pytest, cocotb) are installed by .ci/run. A CI run on 8 cores takes over an hour, most of it in the loop
+bench, which stops at its 60-minute time-out at each corner (a run of this configuration with a 90-minute
+time-out on a loaded 8-core machine had not finished after 105 minutes). `make loop` alone takes about an hour of
 wall time at tt (three ngspice runs in parallel, 150 CPU minutes).
