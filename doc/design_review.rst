@@ -101,17 +101,21 @@ Second review
      - serious
      - The two settling runs start about 20 tracking steps off frequency, one high and one low, and the
        bench reports how much of that detuning vtune removed.
-     - Loop bench, row loop_tracking (at least half the starting detuning removed in each run).
+     - Loop bench, row loop_tracking (at least half the starting detuning removed in each run). Not met
+       yet, because the loop does not lock.
    * - S2
      - No block tells the logic that the PFD pulses are short. A threshold near 5 ns hands over while the
        output is still several MHz off, outside the injection lock range.
      - serious
      - A transistor pulse-width detector beside the PFD, with its threshold set so that the frequency error
        at handover is under 0.5 MHz at every corner, and its measured threshold in the model.
-     - See the pending list for the detector's state. The handover itself waits for the logic.
+     - pfdwidth bench (threshold 80, 110 and 60 ps at tt, ss_hot and ff_cold). Its use in ACQUIRE waits
+       for the logic.
    * - S3
      - The PFD path is never run on transistors, so a swapped up and down connection at the top level would
        pass every bench and never lock on silicon.
      - serious
-     - A short transistor run of the top level in ACQUIRE, once with the divider edge early and once late.
-     - Acquisition bench, row acquire_direction (vtune moves towards lock in both runs).
+     - A short transistor run of the top level in ACQUIRE, once with the divider edge early and once late,
+       started from the two ends of the tuning range so that the sign of the error is known at every corner.
+     - Acquisition bench, row acquire_direction (the charge on the filter moves towards lock in both runs).
+       No corner has given a figure yet.
