@@ -118,4 +118,4 @@ Second review
      - A short transistor run of the top level in ACQUIRE, once with the divider edge early and once late,
        started from the two ends of the tuning range so that the sign of the error is known at every corner.
      - Acquisition bench, row acquire_direction (the charge on the filter moves towards lock in both runs).
-       No corner has given a figure yet.
+       Met at tt (-1.59 mV early, +1.33 mV late); ss_hot and ff_cold have not been run yet.
