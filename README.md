@@ -55,7 +55,7 @@ its CI time-out.
 | lock_tt, settled_pp_ps (ps) | <= 2 | 121.8 (make loop) | | | open |
 | lock_start (deg) | >= 45 | 85.3 (make loop) | | | open in CI (time-out) |
 | lock_count (miscounts) | 0 | 0 (make loop) | | | open in CI (time-out) |
-| lock_pull (ps) | >= 1 | 172.8 (make loop) | | | open in CI (time-out) |
+| lock_pull (ps) | >= 1 | about -166 against the sclk edge (make loop) | | | open |
 | power (mW) | <= 20 | 10.7 (make loop) | | | open in CI (time-out) |
 | loop_tracking (%) | >= 50 | -22.8 (make loop) | | | open |
 
@@ -139,6 +139,6 @@ make test     # unit tests, then signoff run on signoff/wanstep.toml (what .ci/r
 
 `make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. The Python packages (numpy, scipy,
 matplotlib, pytest, cocotb) are installed by .ci/run. A CI run on 8 cores takes over an hour, most of it in the loop
-bench, which stops at its 60-minute time-out at each corner (a run of this configuration with a 90-minute
-time-out on a loaded 8-core machine had not finished after 105 minutes). `make loop` alone takes about an hour of
+bench, which stops at its 60-minute time-out at each corner (an earlier full run with a 90-minute loop time-out
+took 105 minutes for its sign-off on a loaded 8-core machine). `make loop` alone takes about an hour of
 wall time at tt (three ngspice runs in parallel, 150 CPU minutes).
