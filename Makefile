@@ -14,8 +14,10 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
+# pytest exits 5 when it collects nothing, which must fail like any other error
 unit:
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 signoff:
 	@echo "Open items (signoff/pending):"
