@@ -32,8 +32,14 @@ xpfd div vbench vbench 0 0 vbench vbench pfd_up sky130_fd_sc_hd__dfrtp_1
 xedge div 0 0 vbench vbench edge sky130_fd_sc_hd__inv_1
 cw_div div 0 5f   $ wire
 
+* PROBE
+* Keep only what the count and the power read. Saving every node took 0.9 GB a run.
+.save v(clk) v(div) i(vdut)
+
 * CONTROL
 * Each code runs for 13.5 output periods after reset. The post script checks ten of them.
+* TMAX is 10p, about 40 steps an input cycle. At 5p four steps in five sat at TMAX, and 10p halves
+* the run while the edges of clk and div stay within 0.7 ps of a run at 1p.
 .control
 set num_threads=1
 let supply = @vdut[dc]
@@ -53,7 +59,7 @@ foreach code 12 3 15
   alter vc0 dc = $&v0
   let stop = 3n + 13.5*2*n*tin
   let from = 3n + 2*2*n*tin
-  tran 1p $&stop 0 5p
+  tran 1p $&stop 0 10p
   meas tran idut avg i(vdut) from=$&from to=$&stop
   if $code = 12
     let power_mw = -idut*supply*1000
