@@ -39,7 +39,7 @@ cw_div div 0 5f   $ wire
 * CONTROL
 * Each code runs for 13.5 output periods after reset. The post script checks ten of them.
 * TMAX is 10p, about 40 steps an input cycle. At 5p four steps in five sat at TMAX, and 10p halves
-* the run while the edges of clk and div stay within 0.7 ps of a run at 1p.
+* the run while the edges of clk and div stay within 1.1 ps of a run at 1p.
 .control
 set num_threads=1
 let supply = @vdut[dc]
