@@ -94,6 +94,10 @@ they were met.
   stage of each flop, so every D is one gate from the flops.
 - As a command bench the divider check could not find the kit cells of its own drivers. It is a plain deck
   with a script that counts.
+- The divider check capped its step at 5 ps and saved every node, so a corner took 3.4 to 3.9 CPU minutes
+  and 0.9 GB, with four steps in five at TMAX. A run with TMAX removed took 2,403 points against 8,480, while
+  a coarser input step or a sine source barely moved the count. It now runs at a 10 ps TMAX and saves only the
+  three nets it reads (2.0 to 2.3 CPU minutes a corner, edges within 1.1 ps of a 1 ps run).
 
 ## Closed loop
 
