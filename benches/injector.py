@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,13 @@ CYCLES_AFTER = 16
 DECIDE_AFTER = 1.5e-9          # the phase sampler's latch is read this long after the ref edge
 BISECTIONS = 4
 FIGURE = Path("doc/injector_pull.png")
+WORKERS = 3
+SETTLE = 60e-9                 # vbn and the amplitude settle for about 40 ns after start-up
+SETTLE_READ = 10e-9            # free-running frequency read over the last 10 ns of the settling run
+HOLD_CYCLES = 30
+HOLD_DETUNING = 1e6
+HOLD_TAIL = 10
+F_GUESS = 2.4e9
 
 
 class BenchError(RuntimeError):
@@ -29,12 +37,31 @@ class BenchError(RuntimeError):
 
 # DECKS
 
-def deck_text(name, fire, enable, stop, vdd):
+def deck_text(name, fire, enable, stop, vdd, f_ref=None, enable_at=None):
     bits = [(BANK >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     banks = "\n".join(f"vbank{4 - index} bank{4 - index} 0 {{{'vdd' if bit else '0'}}}"
                       for index, bit in enumerate(bits))
     level = "{vdd}" if enable else "0"
-    return f"""Wanstep injector, one pulse at {fire * 1e12:.1f} ps
+    if f_ref is None:
+        title = f"Wanstep injector, one pulse at {fire * 1e12:.1f} ps"
+        ref = f"vref ref_source 0 pulse(0 {{vdd}} {fire - 25e-12:.6e} 50p 50p 5n 1)"
+        control = f"""tran 1p {stop:.6e} 0 2p
+let tank = v(tank_p) - v(tank_n)
+let switch = v(xinjector.gate)
+set wr_singlescale
+wrdata {name}.txt tank v(pulse) switch v(phase) v(sclk)"""
+    else:
+        title = f"Wanstep injector, reference at {f_ref / 1e6:.4f} MHz"
+        period = 1 / f_ref
+        ref = (f"vref ref_source 0 pulse(0 {{vdd}} {fire - 25e-12:.6e} 50p 50p "
+               f"{period / 2 - 50e-12:.6e} {period:.6e})")
+        if enable_at is not None:
+            level = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {{vdd}})"
+        control = f"""tran 1p {stop:.6e} 0 2p
+let tank = v(tank_p) - v(tank_n)
+set wr_singlescale
+wrdata {name}.txt tank v(ref)"""
+    return f"""{title}
 * INCLUDE
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -47,8 +74,8 @@ riref vdd iref 1meg
 vtune vtune_source 0 {VTUNE}
 rtune vtune_source vtune 1k
 {banks}
-* ref and inj_en through kit buffers, one rising ref edge
-vref ref_source 0 pulse(0 {{vdd}} {fire - 25e-12:.6e} 50p 50p 5n 1)
+* ref and inj_en through kit buffers
+{ref}
 xref ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 venable enable_source 0 {level}
 xenable enable_source 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
@@ -78,26 +105,41 @@ cl_slope slope 0 5f
 .control
 set num_threads=1
 option method=trap
-tran 1p {stop:.6e} 0 2p
-let tank = v(tank_p) - v(tank_n)
-let switch = v(xinjector.gate)
-set wr_singlescale
-wrdata {name}.txt tank v(pulse) switch v(phase) v(sclk)
+{control}
 .endc
 .end
 """
 
 
+RUN_MINUTES = {}
+
+
+def run_deck(site, name, text):
+    deck = site / f"{name}.spice"
+    deck.write_text(text)
+    with open(site / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=site, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_MINUTES[name] = (usage.ru_utime + usage.ru_stime) / 60
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {process.returncode}")
+
+
 def simulate(site, name, fire, enable, stop):
     # A stop time on a whole picosecond left the varactor model a last step of 1e-24 s, which aborted the run.
     stop = round(stop, 12) + 0.7e-12
-    deck = site / f"{name}.spice"
-    deck.write_text(deck_text(name, fire, enable, stop, float(os.environ.get("SIGNOFF_VDD", "1.8"))))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=site, capture_output=True, text=True)
-    (site / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}")
+    run_deck(site, name, deck_text(name, fire, enable, stop, float(os.environ.get("SIGNOFF_VDD", "1.8"))))
     return measure.read_table(site / f"{name}.txt", ("tank", "pulse", "switch", "phase", "sclk"))
+
+
+def simulate_reference(site, name, f_ref, enable_at, stop):
+    stop = round(stop, 12) + 0.7e-12
+    first_edge = 1 / f_ref
+    text = deck_text(name, first_edge, enable_at is not None, stop, float(os.environ.get("SIGNOFF_VDD", "1.8")),
+                     f_ref=f_ref, enable_at=enable_at)
+    run_deck(site, name, text)
+    return measure.read_table(site / f"{name}.txt", ("tank", "ref"))
 
 
 # MEASUREMENTS
@@ -125,6 +167,59 @@ def pulse_width(data, vdd, after):
     if falls.size == 0:
         raise BenchError("the pulse never ended")
     return falls[0] - rises[0]
+
+
+def gate_swing(data, vdd, after):
+    """Lowest gate voltage while the switch is open and the closed level just before it opens."""
+    falls = measure.crossings(data["time"], data["switch"], vdd / 2, "fall")
+    rises = measure.crossings(data["time"], data["switch"], vdd / 2, "rise")
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise BenchError("the switch never opened")
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise BenchError("the switch never closed")
+    time = data["time"]
+    open_window = (time >= falls[0]) & (time <= rises[0])
+    closed_window = (time >= falls[0] - 200e-12) & (time <= falls[0] - 100e-12)
+    if not open_window.any() or not closed_window.any():
+        raise BenchError("no samples around the switch's opening")
+    return float(data["switch"][open_window].min()), float(data["switch"][closed_window].mean())
+
+
+def pull_figures(pulls, f_ref):
+    """Mean and smaller extreme of a pull curve in rad, its frequency shift and the hold range each way in Hz."""
+    pulls = np.asarray(pulls, dtype=float)
+    if pulls.size < 4 or not np.all(np.isfinite(pulls)) or f_ref <= 0:
+        raise BenchError("pull curve missing or broken")
+    largest, smallest = float(pulls.max()), float(pulls.min())
+    if largest <= 0 or smallest >= 0:
+        raise BenchError("pull curve does not cross zero")
+    to_hz = f_ref / (2 * math.pi)
+    return {
+        "mean": float(pulls.mean()),
+        "extreme": min(largest, -smallest),
+        "shift": float(pulls.mean()) * to_hz,
+        "hold_fast": -smallest * to_hz,
+        "hold_slow": largest * to_hz,
+    }
+
+
+def settle_pp_ps(osc_edges, ref_edges, f_out, cycles=HOLD_TAIL):
+    """Peak-to-peak of the output phase against the reference over the last cycles reference cycles, in ps."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise BenchError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    return measure.peak_to_peak(measure.phase_error_ps(osc_edges, ref_edges[-(cycles + 1):], f_out))
+
+
+def hold_pp_ps(data, vdd, f_ref, enable_at):
+    osc_edges = measure.crossings(data["time"], data["tank"], 0.0, "rise")
+    ref_edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > enable_at]
+    if ref_edges.size < HOLD_CYCLES:
+        raise BenchError(f"hold run has {ref_edges.size} reference edges after enable, {HOLD_CYCLES} expected")
+    return settle_pp_ps(osc_edges, ref_edges, RATIO * f_ref)
 
 
 def oscillator_phase(edges, time, f0):
@@ -183,7 +278,7 @@ def wrap(angle):
 
 # PLOT
 
-def plot(phases, pulls, locks, path):
+def plot(phases, pulls, locks, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -197,6 +292,7 @@ def plot(phases, pulls, locks, path):
     axis.set_xlabel("pulse phase after the rising zero crossing (deg)")
     axis.set_ylabel("phase pull per pulse (mrad)")
     axis.set_xlim(0, 360)
+    axis.set_title(f"phase pull per pulse, schematic at {corner}")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -208,31 +304,57 @@ def plot(phases, pulls, locks, path):
 
 # SWEEP
 
+def hold_run(site, name, f_ref, vdd):
+    period = 1 / f_ref
+    enable_at = (math.ceil(SETTLE / period) + 0.75) * period
+    stop = enable_at + (HOLD_CYCLES + 0.5) * period
+    data = simulate_reference(site, name, f_ref, enable_at, stop)
+    return hold_pp_ps(data, vdd, f_ref, enable_at)
+
+
 def main():
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        sweep(pool)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def sweep(pool):
     site = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     root = Path.cwd()
 
-    # free-running reference
+    # free runs, one short for the sweep and one past the bias settling for the hold runs
     stop = FIRE + SETTLE_AFTER + (CYCLES_AFTER + 2) / 2.2e9
+    settled_job = pool.submit(simulate_reference, site, "settled", F_GUESS / RATIO, None, SETTLE)
     reference = simulate(site, "free", FIRE, False, stop + 0.5e-9)
     f0 = measure.frequency(reference["time"], reference["tank"], 0.0, 3e-9)
     period = 1 / f0
     rising = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
 
+    # hold runs against the settled frequency
+    settled = settled_job.result()
+    f_settled = measure.frequency(settled["time"], settled["tank"], 0.0, SETTLE - SETTLE_READ)
+    f_early = measure.frequency(settled["time"][settled["time"] < SETTLE - SETTLE_READ],
+                                settled["tank"][settled["time"] < SETTLE - SETTLE_READ], 0.0, SETTLE - 2 * SETTLE_READ)
+    holds = {"fast": pool.submit(hold_run, site, "hold_fast", (f_settled - HOLD_DETUNING) / RATIO, vdd),
+             "slow": pool.submit(hold_run, site, "hold_slow", (f_settled + HOLD_DETUNING) / RATIO, vdd)}
+
     # one pulse at each phase
-    phases, pulls, decisions, fires = [], [], [], []
-    width = None
-    for k in range(PHASES):
-        fire = FIRE + k * period / PHASES
-        data = simulate(site, f"phase{k:02d}", fire, True, stop + period)
+    fires = [FIRE + k * period / PHASES for k in range(PHASES)]
+    runs = [pool.submit(simulate, site, f"phase{k:02d}", fire, True, stop + period) for k, fire in enumerate(fires)]
+    phases, pulls, decisions = [], [], []
+    width = swing = None
+    for fire, run in zip(fires, runs):
+        data = run.result()
         centre, _ = switch_centre(data, vdd, fire)
         if width is None:
             width = pulse_width(data, vdd, fire)
+            swing = gate_swing(data, vdd, fire)
         phases.append(oscillator_phase(rising, centre, f0))
         pulls.append(pull_rad(reference, data, fire + SETTLE_AFTER, f0))
         decisions.append(decision(data, vdd, fire))
-        fires.append(fire)
     offset = np.angle(np.mean([np.exp(1j * (phase - 2 * math.pi * f0 * (fire - FIRE)))
                                for phase, fire in zip(phases, fires)]))
 
@@ -246,11 +368,7 @@ def main():
         locks[name] = (phase, slope)
 
     # sampler flips by bisection on the ref edge time
-    flips = {}
-    for k in range(PHASES):
-        after = (k + 1) % PHASES
-        if decisions[k] == decisions[after]:
-            continue
+    def bisect(k):
         low, high = fires[k], fires[k] + period / PHASES
         for step in range(BISECTIONS):
             middle = 0.5 * (low + high)
@@ -259,14 +377,19 @@ def main():
                 low = middle
             else:
                 high = middle
-        edge = 0.5 * (low + high)
-        phase = (offset + 2 * math.pi * f0 * (edge - FIRE)) % (2 * math.pi)
+        return 0.5 * (low + high)
+
+    searches = {k: pool.submit(bisect, k) for k in range(PHASES) if decisions[k] != decisions[(k + 1) % PHASES]}
+    flips = {}
+    for k, search in searches.items():
+        phase = (offset + 2 * math.pi * f0 * (search.result() - FIRE)) % (2 * math.pi)
         flips["rising" if abs(wrap(phase)) < math.pi / 2 else "falling"] = phase
 
+    hold = {name: job.result() for name, job in holds.items()}
+
     # figures
-    pulls_array = np.array(pulls)
     f_ref = f0 / RATIO
-    lock_range = min(pulls_array.max(), -pulls_array.min()) * f_ref / (2 * math.pi)
+    curve = pull_figures(pulls, f_ref)
     skews = {name: wrap(locks[name][0] - flips[name]) / (2 * math.pi * f0)
              for name in ("rising", "falling") if name in locks and name in flips}
 
@@ -274,10 +397,15 @@ def main():
         table.write("phase_rad,pull_rad,decision\n")
         for phase, pull, bit in zip(phases, pulls, decisions):
             table.write(f"{phase:.6f},{pull:.6e},{bit}\n")
-    plot(phases, pulls, locks, root / FIGURE)
+    plot(phases, pulls, locks, root / FIGURE, os.environ.get("SIGNOFF_CORNER", "tt"))
 
     print(f"f0_ghz = {f0 / 1e9:.4f}")
+    print(f"f0_settled_ghz = {f_settled / 1e9:.5f}")
+    print(f"settling_drift_mhz = {(f_settled - f_early) / 1e6:.3f}")
     print(f"pulse_ps = {width * 1e12:.1f}")
+    print(f"gate_low_v = {swing[0]:.3f}")
+    print(f"gate_high_v = {swing[1]:.3f}")
+    print(f"gate_swing_pct = {(swing[1] - swing[0]) / vdd * 100:.1f}")
     print(f"both_lock_points = {1 if len(locks) == 2 else 0}")
     for name in ("rising", "falling"):
         if name in locks:
@@ -285,7 +413,19 @@ def main():
             print(f"lock_{name}_deg = {math.degrees(locks[name][0]):.1f}")
         if name in skews:
             print(f"skew_{name}_ps = {skews[name] * 1e12:.2f}")
-    print(f"lock_range_mhz = {lock_range / 1e6:.3f}")
+    print(f"lock_range_mhz = {curve['extreme'] * f_ref / (2 * math.pi) / 1e6:.3f}")
+    print(f"pull_mean_mrad = {curve['mean'] * 1e3:.1f}")
+    print(f"pull_max_mrad = {max(pulls) * 1e3:.1f}")
+    print(f"pull_min_mrad = {min(pulls) * 1e3:.1f}")
+    print(f"pull_extreme_mrad = {curve['extreme'] * 1e3:.1f}")
+    print(f"shift_mhz = {curve['shift'] / 1e6:.3f}")
+    print(f"hold_fast_mhz = {curve['hold_fast'] / 1e6:.3f}")
+    print(f"hold_slow_mhz = {curve['hold_slow'] / 1e6:.3f}")
+    print(f"hold_fast_pp_ps = {hold['fast']:.2f}")
+    print(f"hold_slow_pp_ps = {hold['slow']:.2f}")
+    print(f"hold_pp_ps = {measure.worst(hold.values(), 'max'):.2f}")
+    print(f"run_cpu_minutes_max = {max(RUN_MINUTES.values()):.2f}")
+    print(f"cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
     if len(locks) != 2 or len(skews) != 2:
         raise BenchError("a lock point or a sampler flip is missing")
     beta = min(-slope for _, slope in locks.values())

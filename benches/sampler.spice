@@ -1,4 +1,4 @@
-Sampler aperture delay, offset, kickback and decision order
+Sampler aperture centre, offset, kickback and decision order
 
 * INCLUDE
 .include ../blocks/sampler.spice
@@ -57,10 +57,12 @@ let stage_ps = (tck - tclk) * 1e12
 echo "stage_ps = $&stage_ps"
 destroy all
 
-* APERTURE
-* t0 is the rising zero crossing of the differential sine. The decision is 1 while
-* the crossing lies before the sampling instant.
+* APERTURE CENTRE
+* t0 is the rising zero crossing of a sine of the tank's amplitude and frequency. The decision
+* is 1 while the crossing lies before the sampling instant, and flips where it sits on it.
+* The tank sits near 1.1 V common mode with the oscillator running, and the aperture moves with it.
 alterparam amp = 1.2
+alterparam cm = 1.1
 let lo = $tclk + 10p
 let hi = $tclk + 200p
 set lo = "$&lo"
@@ -95,16 +97,17 @@ if $code = 2
     end
     destroy all
   end
-  let delay_ps = (($lo + $hi) / 2 - $tclk) * 1e12
-  echo "delay_ps = $&delay_ps"
+  let aperture_ps = (($lo + $hi) / 2 - $tclk) * 1e12
+  echo "aperture_ps = $&aperture_ps"
 else
-  echo "delay_ps failed: decision code $code at the bracket ends, expected 2"
+  echo "aperture_ps failed: decision code $code at the bracket ends, expected 2"
 end
 
 * OFFSET
 * One search after a decision of each sign. The mean is the offset, half the
 * difference the hysteresis (positive when the latch favours its last decision).
 alterparam amp = 0
+alterparam cm = 0.9
 alterparam t0 = 0
 set flips = ( )
 foreach prior 0.1 -0.1

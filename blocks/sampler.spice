@@ -2,8 +2,8 @@
 .subckt sampler inp inn clk q qb vdd vss
 
 * CLOCK INPUT STAGE
-* The injector drives its tail switch through an exact copy of these two inverters and of
-* the load on ck, so any change here must be made in the injector too.
+* The injector opens and closes its tail switch through copies of these two inverters and of
+* the tail and input devices below, so any change here must be made in the injector too.
 xc1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xc2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -94,6 +94,71 @@ def test_pulse_width_and_a_missing_pulse():
         injector.pulse_width({"time": time, "pulse": np.zeros_like(time)}, 1.8, 0.5e-9)
 
 
+
+def test_pull_figures_of_a_lopsided_curve():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    pulls = 0.04 + 0.1 * np.sin(phases)
+    figures = injector.pull_figures(pulls, 100e6)
+    assert figures["mean"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["extreme"] == pytest.approx(0.06, abs=1e-9)
+    assert figures["shift"] == pytest.approx(0.04 * 100e6 / (2 * math.pi), rel=1e-6)
+    assert figures["hold_fast"] == pytest.approx(0.06 * 100e6 / (2 * math.pi), rel=1e-6)
+    assert figures["hold_slow"] == pytest.approx(0.14 * 100e6 / (2 * math.pi), rel=1e-6)
+
+
+def test_pull_figures_pick_the_smaller_extreme_either_way():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    for offset, fast, slow in ((0.03, 0.07, 0.13), (-0.03, 0.13, 0.07)):
+        figures = injector.pull_figures(offset + 0.1 * np.sin(phases), 100e6)
+        assert figures["extreme"] == pytest.approx(0.07, abs=1e-9)
+        assert figures["hold_fast"] * 2 * math.pi / 100e6 == pytest.approx(fast, abs=1e-9)
+        assert figures["hold_slow"] * 2 * math.pi / 100e6 == pytest.approx(slow, abs=1e-9)
+
+
+@pytest.mark.parametrize("pulls", [[], [0.1, 0.2, 0.3, 0.4], [0.1, float("nan"), -0.1, 0.0]])
+def test_pull_figures_refuse_a_broken_curve(pulls):
+    with pytest.raises(injector.BenchError):
+        injector.pull_figures(pulls, 100e6)
+
+
+def held_edges(f_ref, cycles, wander_ps, detuning=0.0):
+    """Reference edges and output edges whose phase wanders by wander_ps in the last ten cycles only."""
+    ref_edges = 20e-9 + np.arange(cycles + 1) / f_ref
+    f_out = injector.RATIO * f_ref + detuning
+    osc_edges = np.arange(0.0, ref_edges[-1] + 2e-9, 1 / f_out)
+    start = ref_edges[-min(11, ref_edges.size)]
+    wander = np.interp(osc_edges, [start, ref_edges[-1]], [0.0, wander_ps * 1e-12])
+    return osc_edges + wander, ref_edges
+
+
+def test_settled_phase_reads_only_the_last_ten_cycles():
+    osc_edges, ref_edges = held_edges(100e6, 30, 3.0)
+    assert injector.settle_pp_ps(osc_edges, ref_edges, 2.4e9) == pytest.approx(3.0, abs=0.05)
+    osc_edges, ref_edges = held_edges(100e6, 30, 0.0)
+    assert injector.settle_pp_ps(osc_edges, ref_edges, 2.4e9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_slipping_output_does_not_settle():
+    osc_edges, ref_edges = held_edges(100e6, 30, 0.0, detuning=1e6)
+    # 1 MHz against 2.4 GHz moves the phase 4.2 ps a reference cycle, 42 ps over ten
+    assert injector.settle_pp_ps(osc_edges, ref_edges, 2.4e9) == pytest.approx(41.7, rel=0.02)
+
+
+def test_settled_phase_needs_enough_reference_edges():
+    osc_edges, ref_edges = held_edges(100e6, 5, 0.0)
+    with pytest.raises(injector.BenchError):
+        injector.settle_pp_ps(osc_edges, ref_edges, 2.4e9)
+
+
+def test_gate_swing_reads_the_open_and_closed_levels():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    gate = np.where((time > 1e-9) & (time < 1.1e-9), -0.05, 1.78)
+    low, high = injector.gate_swing({"time": time, "switch": gate}, 1.8, 0.5e-9)
+    assert low == pytest.approx(-0.05)
+    assert high == pytest.approx(1.78)
+    with pytest.raises(injector.BenchError):
+        injector.gate_swing({"time": time, "switch": np.full_like(time, 1.8)}, 1.8, 0.5e-9)
+
 # DIVIDER COUNT
 
 def divider_table(path, code, drop=None):
