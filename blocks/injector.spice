@@ -9,8 +9,8 @@ xvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8   $ holds vcm against the replica
 
 * OPEN PATH
 * The sampler's clock stage and the front of its StrongARM (tail switch, low-Vt input at the common mode)
-* are copied here, so the switch opens when the sampler's input is sampled at every corner. The copy is
-* twice the sampler's width, to drive the inverter below in the same time as the sampler's own latch.
+* are copied here, so the switch's edges move with the sampler's aperture over corners. The copy is twice
+* the sampler's width, to drive the inverter below in the same time as the sampler drives its latch.
 xck1n ckb pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck1p ckb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -36,13 +36,13 @@ xcld0 vdd cl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xcld1 vdd cl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcld2 vdd cl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xct ct cl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xci xc vcm ct vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 um input puts the closing edge a pulse width after the opening one
+xci xc vcm ct vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 um input keeps the cut as wide as the pulse
 xcp xc cl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * SWITCH DRIVE
 xdn gate go vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xup gate xc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* the dump device carries the tail current while the switch is open, so the source node stays near 0.25 V
+* the dump device carries the tail current while the switch is open, so the source node stays above 0.08 V
 xdump vdd go source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * SWITCH AND TAIL SOURCE
