@@ -2,11 +2,17 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop bench unit signoff test clean
+.PHONY: loop loop-transistors bench unit signoff test clean
 
 # MAIN JOB
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# SETTLING RUNS ON TRANSISTORS
+# Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.
+# Record the figures in doc/loop_runs.md.
+loop-transistors:
+	WANSTEP_SETTLING=transistors signoff sim signoff/loop_transistors.toml loop --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
 bench:

@@ -14,10 +14,11 @@ F_OUT = top.RATIO * top.F_REF
 # corner, so the sign of the error is known without a search.
 STARTS = {"early": (0, 1.4), "late": (31, 0.4)}
 RELEASE = 5e-9                 # divider reset released, tank at its amplitude
-LEAD = 3e-9                    # first divider edge against the first ref edge
-CYCLES = 6
-MARGIN_V = 1e-3                # least move that counts as a correction
-PILOT_STOP = 30e-9
+LEAD = 4e-9                    # first divider edge against the first ref edge
+CYCLES = 4
+MARGIN_V = 0.5e-3              # least move that counts as a correction, about half the move of 4 cycles at tt
+# The first divider edge comes within 24 output cycles of the release, about 11 ns at the slow start.
+PILOT_STOP = 18e-9
 PILOT_SKIP = 8e-9
 
 
@@ -77,6 +78,8 @@ def main():
     print(f"filter_move_early_mv = {moves['early'] * 1e3:.3f}")
     print(f"filter_move_late_mv = {moves['late'] * 1e3:.3f}")
     print(f"wrong_moves = {wrong}")
+    for name in cpu:
+        print(f"cpu_minutes_{name} = {cpu[name] / 60:.2f}")
     print(f"cpu_minutes = {sum(cpu.values()) / 60:.2f}")
     if requested:
         print(f"run with stand-ins for {', '.join(requested)}")
@@ -87,5 +90,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (top.BenchError, measure.MeasureError) as error:
+        top.stop()
         print(f"acquire bench failed: {error}", file=sys.stderr)
         sys.exit(1)

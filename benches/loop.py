@@ -2,344 +2,461 @@
 
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injector  # noqa: E402
 import measure  # noqa: E402
+import oscillator as osc  # noqa: E402
 import topdeck as top  # noqa: E402
 
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
+PERIOD_PS = PERIOD * 1e12
 STEP_HZ = 15e3                 # nominal tracking step
 DETUNING_STEPS = 20
 START_DEG = 60                 # aimed start error of the settling runs
 LOCK_START_DEG = 12            # aimed start error of the run started in lock
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 60
 LOCK_CYCLES = 10
 LAST_CYCLES = 10
 UNSETTLED_PS = 10
-FIRST_EDGE = 8e-9              # the tank has reached its amplitude by then
-FREE_STOP, FREE_SKIP = 24e-9, 8e-9
-CPU_LIMIT_S = 30 * 60
+FIRST_EDGE = 10e-9             # first ref edge of a loop run, after the preset start has settled
+DRIFT_WINDOW = (5e-9, 10e-9)
 FIRST_BANK, BANK_SPREAD = 16, 6
 TUNE_SPAN = 0.1
-VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.53, "vmid": 0.9, "vspan": 0.7}
+TUNE_ATTEMPTS = 3
+SETTLING_RUNS = ("settle_rise", "settle_fall")
+TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
 
 
-# FREE-RUNNING FREQUENCY
-
-def free_runs(site, cells, tag, points, cpu, centre=None):
-    """Frequency and sclk delay for each (bank, vtune), with injection and both loops off, and the tank's mean
-    common mode."""
-    probes = ("tank", "ref", "sclk", "centre")
-    decks = [top.write_deck(site, f"free_{tag}_{index}", "Wanstep free-running frequency", cells, mode="free",
-                            bank=bank, vtune=vtune, ref_start=1e-9, stop=FREE_STOP, probes=probes, centre=centre)
-             for index, (bank, vtune) in enumerate(points)]
-    seconds = top.run(decks)
-    cpu.update(seconds)
-    found, centres = [], []
-    for deck in decks:
-        data = top.table(site, deck.stem, probes)
-        frequency = measure.frequency(data["time"], data["tank"], 0.0, FREE_SKIP)
-        found.append((frequency, sclk_delay(site, data), ref_delay(site, data)))
-        centres.append(float(np.mean(data["centre"][data["time"] > FREE_SKIP])))
-    return found, max(seconds.values()) / FREE_STOP, float(np.mean(centres))
+def note(text):
+    print(text, flush=True)
 
 
-def sclk_delay(site, data):
-    """Delay from the ideal source's edge to the sclk edge, which marks the injection's lock point."""
-    clocks = measure.crossings(data["time"], data["sclk"], site["vdd"] / 2, "rise")
-    delays = []
-    for k in range(3):
-        source = 1e-9 + top.EDGE_MID + k / top.F_REF
-        later = clocks[(clocks > source) & (clocks < source + 2e-9)]
-        if later.size:
-            delays.append(later[0] - source)
-    if not delays:
-        raise measure.MeasureError("no sclk edge follows the reference")
-    return float(np.median(delays))
+def _rounded(values, unit, digits):
+    return [round(float(value) / unit, digits) for value in values]
 
 
-def ref_delay(site, data):
-    """Delay from the ideal source's edge to the ref pin."""
-    return float(top.ref_edges(data, site["vdd"])[0] - 1e-9 - top.EDGE_MID)
+# LOCK POINT ON THE SMALL DECK
 
-
-def lock_point(site, cells, cpu, log):
-    """Bank code and vtune of exactly 24 x f_ref, the frequency against vtune, and the CPU seconds per second."""
+def lock_point(site, cells, cpu):
+    """Bank code and vtune of exactly 24 x f_ref on the small transistor deck, its tuning, amplitude and
+    amplitude-to-phase slope, and the start that presets the bias."""
     banks = [FIRST_BANK - BANK_SPREAD, FIRST_BANK, FIRST_BANK + BANK_SPREAD]
-    found, _, centre = free_runs(site, cells, "bank", [(bank, 0.9) for bank in banks], cpu)
-    inverse = [1 / frequency ** 2 for frequency, *_ in found]
+    found, seconds = osc.free_runs(site, "osc_bank", [(cells, bank, 0.9, osc.IREF) for bank in banks], top.TMAX,
+                                   long=True)
+    cpu.update(seconds)
+    inverse = [1 / point["frequency"] ** 2 for point in found]
     slope, offset = np.polyfit(banks, inverse, 1)
     exact = (1 / F_OUT ** 2 - offset) / slope
     bank = int(np.clip(round(exact), 0, 31))
+    start = found[int(np.argmin([abs(bank - other) for other in banks]))]["start"]
     # nominal gain until this code is measured
     vtune = 0.9 + (exact - bank) * (F_OUT * 0.006) / 90e6
-    log.append(f"bank codes {banks} give {[round(f / 1e9, 4) for f, *_ in found]} GHz at 0.9 V, code {bank} chosen")
+    note(f"small deck: bank codes {banks} give {_rounded([p['frequency'] for p in found], 1e9, 4)} GHz at 0.9 V,"
+         f" code {bank} chosen")
 
-    for attempt in range(3):
+    # the tail runs need their own settling, so they are long, and they run beside the search
+    tail_decks = osc.free_decks(site, "osc_tail", [(cells, bank, vtune, osc.IREF_LOW),
+                                                   (cells, bank, vtune, osc.IREF_HIGH)], top.TMAX, long=True)
+    tail_runs = [top.submit(deck) for deck in tail_decks]
+    # the first attempt also corrects the preset, so at least two are run
+    for attempt in range(4):
         volts = [vtune - TUNE_SPAN, vtune, vtune + TUNE_SPAN]
-        found, rate, centre = free_runs(site, cells, f"tune{attempt}", [(bank, value) for value in volts], cpu,
-                                        centre)
-        frequencies = [frequency for frequency, *_ in found]
-        log.append(f"code {bank} gives {[round(f / 1e9, 6) for f in frequencies]} GHz at"
-                   f" {[round(v, 4) for v in volts]} V")
-        vtune = _solve(volts, frequencies)
-        if abs(vtune - volts[1]) <= TUNE_SPAN:
+        found, seconds = osc.free_runs(site, f"osc_tune{attempt}", [(cells, bank, value, osc.IREF) for value in volts],
+                                       top.TMAX, start=start)
+        cpu.update(seconds)
+        frequencies = [point["frequency"] for point in found]
+        note(f"small deck: code {bank} gives {_rounded(frequencies, 1e9, 6)} GHz at {_rounded(volts, 1, 4)} V,"
+             f" drift at most {max(abs(p['drift']) for p in found) / 1e6:.3f} MHz over the window")
+        if attempt == 0:
+            start = osc.corrected_start(start, osc.table(site, f"osc_tune{attempt}_1"))
+        vtune = osc.solve_vtune(volts, frequencies)
+        if attempt and abs(vtune - volts[1]) <= TUNE_SPAN:
             break
         if not 0.5 <= vtune <= 1.3:
             bank += 1 if vtune < 0.5 else -1
             vtune = 0.9
     else:
         raise top.BenchError(f"no bank code reaches {F_OUT / 1e9:.3f} GHz inside 0.5 to 1.3 V")
-    fit = np.polyfit(volts, frequencies, 2)
-    gain = float(np.polyval(np.polyder(fit), vtune))
-    log.append(f"lock at code {bank}, {vtune:.5f} V, {gain / 1e6:.1f} MHz/V")
-    return {"bank": bank, "vtune": vtune, "gain": gain, "delay": found[1][1], "ref_delay": found[1][2],
-            "volts": volts, "frequencies": frequencies, "rate": rate, "centre": centre}
+
+    tails = []
+    for deck, future in zip(tail_decks, tail_runs):
+        cpu[deck.stem] = future.result()
+        tails.append(osc.free_figures(osc.table(site, deck.stem), osc.LONG_WINDOW))
+    gain = osc.gain_at(volts, frequencies, vtune)
+    slope = osc.slope_hz_per_volt(*tails)
+    amplitude = float(np.interp(vtune, volts, [point["amplitude"] for point in found]))
+    note(f"small deck: lock at code {bank}, {vtune:.5f} V, {gain / 1e6:.1f} MHz/V, amplitude {amplitude:.4f} V;"
+         f" tail runs give {_rounded([p['amplitude'] for p in tails], 1, 4)} V and"
+         f" {_rounded([p['frequency'] for p in tails], 1e9, 6)} GHz, {slope / 1e7:.2f} MHz per 100 mV")
+    return {"bank": bank, "vtune": vtune, "gain": gain, "volts": volts, "frequencies": frequencies,
+            "amplitude": amplitude, "slope": slope, "start": start}
 
 
-def _solve(volts, frequencies):
-    """vtune where the fitted frequency is F_OUT."""
-    fit = np.polyfit(volts, np.asarray(frequencies) - F_OUT, min(2, len(volts) - 1))
-    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9]
-    if not roots:
-        raise measure.MeasureError("frequency never reaches the target")
-    return float(min(roots, key=lambda root: abs(root - np.mean(volts))))
+# STAND-IN OSCILLATOR
+
+def amplitude_trials(site, cells_for, lock, prefix, cpu):
+    """Amplitudes at two values of gloss, from long runs, and the stand-in's own preset start."""
+    trials = [0.0, osc.GLOSS_TRIAL]
+    runs = [(cells_for(f"{prefix}_amplitude{index}", gloss=gloss), lock["bank"], lock["vtune"], osc.IREF)
+            for index, gloss in enumerate(trials)]
+    found, seconds = osc.free_runs(site, f"{prefix}_amplitude", runs, top.TMAX_STAND_IN, long=True)
+    cpu.update(seconds)
+    return {"gloss": trials, "amplitudes": [point["amplitude"] for point in found], "start": found[0]["start"]}
 
 
-# FITTED OSCILLATOR
+def gloss_for(trials, amplitude):
+    """gloss that gives amplitude, since 1/amplitude is near linear in the tank's loss."""
+    inverse = [1 / value for value in trials["amplitudes"]]
+    return osc.secant(trials["gloss"][0], inverse[0], trials["gloss"][1], inverse[1], 1 / amplitude)
 
-def fitted_oscillator(site, requested, lock, cpu, log):
-    """Stand-ins for the oscillator and dividers, with the stand-in's tank fitted to the transistor oscillator.
 
-    The stand-in obeys (2 pi f)^2 (cfix + bank clsb + load) = 1/L + 1e9 ytune (1 + swing tanh((v - vmid)/vspan)).
-    Its default runs give the coil and the load, which are then held while cfix and ytune are fitted to the
-    transistor frequencies at the same vtunes. Both fits are linear.
+def fit_slope(site, cells_for, lock, prefix, cpu):
+    """ampslope that gives the transistor oscillator's amplitude-to-phase slope, from free runs at two tail
+    currents with ampslope off and at a trial value, since the slope is linear in ampslope."""
+    trials = [0.0, osc.AMPSLOPE_TRIAL]
+    runs = [(cells_for(f"{prefix}_slope{index}", ampslope=ampslope), lock["bank"], lock["vtune"], iref)
+            for index, ampslope in enumerate(trials) for iref in (osc.IREF_LOW, osc.IREF_HIGH)]
+    found, seconds = osc.free_runs(site, f"{prefix}_slope", runs, top.TMAX_STAND_IN, long=True)
+    cpu.update(seconds)
+    slopes = [osc.slope_hz_per_volt(found[0], found[1]), osc.slope_hz_per_volt(found[2], found[3])]
+    return osc.secant(trials[0], slopes[0], trials[1], slopes[1], lock["slope"]), slopes
+
+
+def stand_in(site, requested, lock, cpu):
+    """Stand-ins for the oscillator and dividers, with the stand-in tank fitted on the small deck to the
+    transistor oscillator at the stand-in's own TMAX, and its pull curve.
+
+    The first pass fits the amplitude, the amplitude-to-phase slope and the tuning. beta goes near the inverse
+    of the amplitude, so the second pass aims the amplitude at the transistors' beta and fits the slope and the
+    tuning again.
     """
-    stand_ins = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
-    points = [(lock["bank"], value) for value in lock["volts"]]
-    shape = 1 + VCO_DEFAULTS["swing"] * np.tanh((np.asarray(lock["volts"]) - VCO_DEFAULTS["vmid"])
-                                                / VCO_DEFAULTS["vspan"])
-    banked = lock["bank"] * VCO_DEFAULTS["clsb"]
-    found, _, centre = free_runs(site, top.netlist(site, stand_ins, VCO_DEFAULTS, "cells_fit0"), "fit0", points,
-                                 cpu)
+    trials = None
+    amplitude = lock["amplitude"]
+    for prefix in ("fit", "refit"):
+        parameters = dict(osc.VCO_DEFAULTS, aref=amplitude)
 
-    # (2 pi f)^2 in 1e20/s^2, capacitance in pF, 1/L in 1/(10 nH) and ytune in mS keep both fits well conditioned
-    omega = np.array([(2 * math.pi * frequency) ** 2 for frequency, *_ in found]) * 1e-20
-    matrix = np.column_stack([omega, -np.ones_like(omega)])
-    (total, inverse), *_ = np.linalg.lstsq(matrix, VCO_DEFAULTS["ytune"] * 10 * shape, rcond=None)
-    load = total * 1e-12 - VCO_DEFAULTS["cfix"] - banked
+        def cells_for(tag, **changes):
+            return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
 
-    omega = np.array([(2 * math.pi * frequency) ** 2 for frequency in lock["frequencies"]]) * 1e-20
-    matrix = np.column_stack([omega, -shape * 1e-2])
-    (cfix, ytune), *_ = np.linalg.lstsq(matrix, inverse - omega * (banked + load) * 1e12, rcond=None)
-    parameters = dict(VCO_DEFAULTS, cfix=float(cfix) * 1e-12, ytune=float(ytune) * 1e-3)
-    log.append(f"stand-in oscillator fitted with cfix {cfix * 1e3:.1f} fF and ytune {ytune:.2f} mS"
-               f" (coil {10 / inverse:.3f} nH, load {load * 1e15:.1f} fF)")
+        trials = trials or amplitude_trials(site, cells_for, lock, prefix, cpu)
+        parameters["gloss"] = gloss_for(trials, amplitude)
+        parameters["ampslope"], slopes = fit_slope(site, cells_for, lock, prefix, cpu)
+        note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
+             f" {_rounded(trials['amplitudes'], 1, 4)} V, {parameters['gloss'] * 1e3:.4f} mS chosen for"
+             f" {amplitude:.4f} V; ampslope 0 and {osc.AMPSLOPE_TRIAL * 1e3:.0f} mS/V give {_rounded(slopes, 1e7, 2)}"
+             f" MHz per 100 mV, {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
+        model = fit_tuning(site, cells_for, lock, parameters, trials["start"], prefix, cpu)
+        decks = osc.pull_decks(site, f"{prefix}_pull", model["small"], lock["bank"], model["vtune"],
+                               top.TMAX_STAND_IN, model["start"])
+        cpu.update(top.run(decks))
+        model["curve"] = osc.pull_curve(site, f"{prefix}_pull", site["vdd"])
+        note(f"stand-in: beta {model['curve']['beta']:.4f}, mean {model['curve']['mean'] * 1e3:.2f} mrad, smaller"
+             f" extreme {model['curve']['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
+        if not (math.isfinite(model["curve"]["beta"]) and math.isfinite(lock["beta"])):
+            break
+        amplitude *= float(np.clip(model["curve"]["beta"] / lock["beta"], 0.5, 2))
+    names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
+    model["cells"] = top.netlist(site, names, model["parameters"], "stand_in_cells")
+    return model
 
-    cells = top.netlist(site, stand_ins, parameters, "cells_fit")
-    found, rate, centre = free_runs(site, cells, "fit", points, cpu, centre)
-    frequencies = [frequency for frequency, *_ in found]
-    vtune = _solve(lock["volts"], frequencies)
-    fit = np.polyfit(lock["volts"], frequencies, 2)
-    error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
-    log.append(f"fitted stand-in gives {[round(f / 1e9, 6) for f in frequencies]} GHz, at most {error / 1e3:.0f} kHz"
-               f" from the transistors, lock at {vtune:.5f} V")
-    return cells, dict(lock, vtune=vtune, gain=float(np.polyval(np.polyder(fit), vtune)), frequencies=frequencies,
-                       delay=found[1][1], rate=rate, centre=centre)
+
+def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu):
+    """cfix and ytune that give the transistor oscillator's tuning, with the preset start corrected on the way.
+    The fit is linear in a model that leaves out the amplitude terms, so it is repeated on its own result."""
+    runs = [(cells_for(f"{prefix}_tune0"), lock["bank"], value, osc.IREF) for value in lock["volts"]]
+    found, seconds = osc.free_runs(site, f"{prefix}_tune0", runs, top.TMAX_STAND_IN, start=start)
+    cpu.update(seconds)
+    start = osc.corrected_start(start, osc.table(site, f"{prefix}_tune0_1"))
+    best = math.inf
+    for attempt in range(1, TUNE_ATTEMPTS + 1):
+        trial = [point["frequency"] for point in found]
+        parameters, coil, load = osc.fit_tank(lock["bank"], lock["volts"], trial, lock["frequencies"], parameters)
+        small = cells_for(f"{prefix}_tune{attempt}")
+        runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
+        found, seconds = osc.free_runs(site, f"{prefix}_tune{attempt}", runs, top.TMAX_STAND_IN, start=start)
+        cpu.update(seconds)
+        frequencies = [point["frequency"] for point in found]
+        error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
+        note(f"stand-in: cfix {parameters['cfix'] * 1e15:.1f} fF, ytune {parameters['ytune'] * 1e3:.3f} mS"
+             f" (coil {coil * 1e9:.3f} nH, load {load * 1e15:.1f} fF) give {_rounded(frequencies, 1e9, 6)} GHz,"
+             f" at most {error / 1e3:.1f} kHz from the transistors, drift at most"
+             f" {max(abs(p['drift']) for p in found) / 1e6:.3f} MHz")
+        # the two-parameter fit leaves the curvature, so it stops once it stops gaining
+        if error <= TUNE_TOLERANCE_HZ or error > 0.8 * best:
+            break
+        best = error
+    vtune = osc.solve_vtune(lock["volts"], frequencies)
+    return {"small": small, "parameters": parameters, "start": start, "vtune": vtune, "frequencies": frequencies,
+            "gain": osc.gain_at(lock["volts"], frequencies, vtune), "error": error}
+
+
+def report_pull(label, curve):
+    print(f"{label}_beta = {curve['beta']:.4f}")
+    print(f"{label}_pull_mean_mrad = {curve['mean'] * 1e3:.2f}")
+    print(f"{label}_pull_extreme_mrad = {curve['extreme'] * 1e3:.2f}")
+    for name, point in curve["locks"].items():
+        print(f"{label}_lock_{name}_deg = {math.degrees(point['phase']):.1f}")
+
+
+def lock_phase_ps(curve, name):
+    """Time from a rising tank crossing to the ref pin's edge when the pulse sits on the named lock point, or on
+    the rising crossing where the curve has no such point."""
+    phase = curve["locks"][name]["phase"] if name in curve["locks"] else 0.0
+    return (phase / (2 * math.pi * curve["f0"]) - curve["delay"]) * 1e12 % PERIOD_PS
 
 
 # START PHASE
 
-def pilots(site, starts, cpu):
-    """Free-running tank crossings in the tracking mode with ref held low, to time the first ref edge.
+def pilot_deck(site, name, cells, bank, vtune, start, tmax):
+    """The loop run's own deck with ref held low, to time its first ref edge."""
+    return top.write_deck(site, name, "Wanstep start phase", cells, mode="track", bank=bank, vtune=vtune,
+                          ref_start=1.0, stop=FIRST_EDGE + 2 * PERIOD + 1e-9, probes=("tank", "ref", "vbn", "centre"),
+                          centre=start["centre"], vbn=start["vbn"], kick=start["kick"], tmax=tmax)
 
-    The run that follows is the same deck with ref running, so the tank's phase at the first edge is known.
-    """
-    decks = {}
-    for name, start in starts.items():
-        stop = FIRST_EDGE + start["lock"]["delay"] + 2 * PERIOD + 0.5e-9
-        decks[name] = top.write_deck(site, f"pilot_{name}", "Wanstep start phase", start["cells"], mode="track",
-                                     bank=start["lock"]["bank"], vtune=start["vtune"], ref_start=1.0, stop=stop,
-                                     probes=("tank", "ref"), centre=start["lock"]["centre"])
-    cpu.update(top.run(list(decks.values())))
-    for name, start in starts.items():
-        data = top.table(site, f"pilot_{name}", ("tank", "ref"))
-        edges = top.tank_edges(data, start["crossing"])
-        # the lock instant sits the aimed angle after a rising crossing or before a falling one
-        shift = start["degrees"] / 360 * PERIOD * (1 if start["crossing"] == "rise" else -1)
-        sources = edges + shift - start["lock"]["delay"] - top.EDGE_MID
-        sources = sources[sources >= FIRST_EDGE]
-        if not sources.size:
-            raise measure.MeasureError(f"pilot_{name} is too short")
-        start["ref_start"] = float(sources[0])
+
+def pilot_figures(site, name):
+    """Frequency and its drift before the first ref edge, and the rising crossings fitted as a + n T."""
+    data = top.table(site, name, ("tank", "ref", "vbn", "centre"))
+    figures = osc.free_figures(data, DRIFT_WINDOW)
+    edges = top.tank_edges(data)
+    late = edges > DRIFT_WINDOW[0]
+    count = np.arange(edges.size)
+    period, offset = np.polyfit(count[late], edges[late], 1)
+    return dict(figures, offset=float(offset), period=float(period))
+
+
+def first_source_edge(pilot, frequency, target_ps, ref_delay):
+    """Start of the ideal source's edge that puts the ref pin's first edge target_ps after a rising crossing,
+    with the tank's crossings moved to frequency. The crossings keep their fitted origin, since the run starts
+    from the same preset."""
+    period = 1 / frequency
+    count = math.ceil((FIRST_EDGE - pilot["offset"]) / period)
+    return pilot["offset"] + count * period + target_ps * 1e-12 - ref_delay - top.EDGE_MID
+
+
+def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, names=SETTLING_RUNS):
+    """The settling runs on model's cells, each aimed START_DEG from a lock point of curve and detuned
+    DETUNING_STEPS towards it. Returns their figures and the aimed lock points."""
+    # the stand-in takes the transistors' offset from the small deck to the top level
+    vtune_settle = model["vtune"] - offset_hz / model["gain"]
+    detuning = DETUNING_STEPS * STEP_HZ / model["gain"]
+    starts = {"settle_rise": ("rising", vtune_settle - detuning, START_DEG),
+              "settle_fall": ("falling", vtune_settle + detuning, -START_DEG)}
+    starts = {name: starts[name.split(".")[0]] for name in names}
+    pilots = [pilot_deck(site, f"pilot_{name}", model["cells"], lock["bank"], vtune, model["start"], tmax)
+              for name, (_, vtune, _) in starts.items()]
+    cpu.update(top.run(pilots))
+    decks, aims, found = [], {}, {}
+    for name, (point, vtune, degrees) in starts.items():
+        figures = pilot_figures(site, f"pilot_{name}")
+        found[name] = figures
+        aims[name] = lock_phase_ps(curve, point)
+        source = first_source_edge(figures, 1 / figures["period"], aims[name] + degrees / 360 * PERIOD_PS,
+                                   ref_delay)
+        decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", model["cells"],
+                                    mode="track", bank=lock["bank"], vtune=vtune, ref_start=source,
+                                    stop=source + (SETTLE_CYCLES + 0.5) / top.F_REF, centre=model["start"]["centre"],
+                                    vbn=model["start"]["vbn"], kick=model["start"]["kick"], tmax=tmax))
+        note(f"{name}: pilot {figures['frequency'] / 1e9:.6f} GHz at {vtune:.5f} V"
+             f" ({(figures['frequency'] - F_OUT) / STEP_HZ:+.1f} steps), drift {figures['drift'] / 1e6:+.3f} MHz")
+    # the lock vtune of the settling deck, from both pilots
+    vtune_lock = float(np.mean([vtune - (found[name]["frequency"] - F_OUT) / model["gain"]
+                                for name, (_, vtune, _) in starts.items()]))
+    cpu.update(top.run(decks))
+    results = {name: settling(top.table(site, name), site["vdd"], vtune, vtune_lock, aims[name])
+               for name, (_, vtune, _) in starts.items()}
+    return results, aims
 
 
 # FIGURES
 
 def wrap(value_ps):
-    period = PERIOD * 1e12
-    return (value_ps + period / 2) % period - period / 2
+    return (value_ps + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
 
 
-def phase_track(site, name, probes=("tank", "ref", "vtune")):
-    data = top.table(site, name, probes)
-    osc = top.tank_edges(data)
-    refs = top.ref_edges(data, site["vdd"])
-    refs = refs[(refs > osc[0]) & (refs < osc[-1] - PERIOD)]
-    return data, osc, refs, measure.phase_error_ps(osc, refs, F_OUT)
+def phase_track(data, vdd):
+    edges = top.tank_edges(data)
+    refs = top.ref_edges(data, vdd)
+    refs = refs[(refs > edges[0]) & (refs < edges[-1] - PERIOD)]
+    return edges, refs, measure.phase_error_ps(edges, refs, F_OUT)
 
 
-def settling(site, name, vtune_start, vtune_lock):
-    data, _, refs, phase = phase_track(site, name)
-    if refs.size < SETTLE_CYCLES:
-        raise measure.MeasureError(f"{name}: {refs.size} reference edges")
+def cycle_means(data, column, edges):
+    """Mean of a column over each interval between successive edges."""
+    return np.array([top.mean_between(data, column, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def settling(data, vdd, vtune_start, vtune_lock, lock_ps):
+    """Start error, peak-to-peak phase over the last cycles and share of the detuning removed.
+
+    The start error is taken against the settled phase where the run settled, otherwise against lock_ps.
+    """
+    _, refs, phase = phase_track(data, vdd)
+    if refs.size < SETTLE_CYCLES + 1:
+        raise measure.MeasureError(f"{refs.size} reference edges where {SETTLE_CYCLES + 1} are needed")
     settled = float(np.mean(phase[-LAST_CYCLES - 1:]))
-    tune = np.array([top.mean_between(data, "vtune", start, stop) for start, stop in zip(refs[:-1], refs[1:])])
+    pp = measure.peak_to_peak(phase[-LAST_CYCLES - 1:])
     final = top.mean_between(data, "vtune", refs[-LAST_CYCLES - 1], refs[-1])
     remaining = abs(final - vtune_lock) / abs(vtune_start - vtune_lock)
+    against = settled if pp <= UNSETTLED_PS else lock_ps
     return {
         "phase": phase - settled,
-        "start_deg": abs(wrap(phase[0] - settled)) / (PERIOD * 1e12) * 360,
-        "pp_ps": measure.peak_to_peak(phase[-LAST_CYCLES - 1:]),
+        "start_deg": abs(wrap(phase[0] - against)) / PERIOD_PS * 360,
+        "against": "its settled phase" if pp <= UNSETTLED_PS else "the aimed pull-curve lock point",
+        "pp_ps": pp,
         "removed_pct": 100 * (1 - remaining),
-        "lock_phase": settled % (PERIOD * 1e12),
-        "vtune": tune,
+        "lock_ps": settled % PERIOD_PS,
+        "vtune": cycle_means(data, "vtune", refs),
     }
 
 
-def locked(site, name, lock_phase):
-    data, osc, refs, phase = phase_track(site, name, ("tank", "ref", "vtune", "idd"))
+def locked(data, vdd, lock_ps):
+    """Miscounts, pull towards lock_ps and supply power over the first LOCK_CYCLES reference cycles."""
+    edges, refs, phase = phase_track(data, vdd)
     if refs.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"{name}: {refs.size} reference edges")
+        raise measure.MeasureError(f"{refs.size} reference edges where {LOCK_CYCLES + 1} are needed")
     refs, phase = refs[:LOCK_CYCLES + 1], phase[:LOCK_CYCLES + 1]
 
-    # count between edges, half an output period away from the crossings
-    after = np.array([osc[osc > edge][0] - edge for edge in refs])
+    # count between points half an output period away from the crossings
+    after = np.array([edges[edges > edge][0] - edge for edge in refs])
     delay = float(np.median(after))
     offset = delay - PERIOD / 2 if delay >= PERIOD / 2 else delay + PERIOD / 2
-    counts = measure.cycle_counts(refs + offset, osc)
+    counts = measure.cycle_counts(refs + offset, edges)
 
-    distance = [abs(wrap(value - lock_phase)) for value in phase]
-    window = (data["time"] >= refs[1]) & (data["time"] <= refs[-1])
-    current = np.trapezoid(data["idd"][window], data["time"][window]) / (refs[-1] - refs[1])
+    distance = [abs(wrap(value - lock_ps)) for value in phase]
+    current = top.mean_between(data, "idd", refs[1], refs[-1])
     return {
         "miscounts": int(np.sum(counts != top.RATIO)),
         "pull_ps": distance[0] - distance[-1],
-        "start_deg": distance[0] / (PERIOD * 1e12) * 360,
-        "power_mw": current * site["vdd"] * 1e3,
+        "start_deg": distance[0] / PERIOD_PS * 360,
+        "power_mw": current * vdd * 1e3,
         "phase": phase,
     }
 
 
-def plot(site, runs):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    for label, result in runs.items():
-        axes.plot(np.arange(result["phase"].size), result["phase"], marker=".", label=label)
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("output phase against its mean over the last 10 cycles (ps)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    Path("doc").mkdir(exist_ok=True)
-    figure.savefig("doc/lock_transient.png", dpi=80)
-
-
 # MAIN
 
-def main():
+def main(transistors=False):
+    started = time.monotonic()
     site = top.corner()
     requested = top.requested_stand_ins()
     cells = top.netlist(site, requested)
-    cpu, log = {}, []
+    vdd = site["vdd"]
+    cpu = {}
 
-    lock = lock_point(site, cells, cpu, log)
-    settle_stop = FIRST_EDGE + (SETTLE_CYCLES + 1) / top.F_REF
-    estimate = lock["rate"] * settle_stop
-    on_transistors = estimate <= CPU_LIMIT_S
-    log.append(f"a settling run on the whole netlist is estimated at {estimate / 60:.1f} CPU minutes")
-    settle_cells, settle_lock = cells, lock
-    if not on_transistors:
-        settle_cells, settle_lock = fitted_oscillator(site, requested, lock, cpu, log)
+    # TRANSISTOR OSCILLATOR ON THE SMALL DECK
+    lock = lock_point(site, cells, cpu)
+    pull_decks = osc.pull_decks(site, "pull", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"])
+    pilot = pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX)
+    cpu.update(top.run([pilot, *pull_decks]))
+    curve = osc.pull_curve(site, "pull", vdd)
+    report_pull("transistor", curve)
+    ref_delay = curve["ref_delay"]
 
-    # each settling start is detuned against its phase error
-    offset = DETUNING_STEPS * STEP_HZ / settle_lock["gain"]
-    starts = {
-        "settle_rise": {"cells": settle_cells, "lock": settle_lock, "vtune": settle_lock["vtune"] - offset,
-                        "crossing": "rise", "degrees": START_DEG},
-        "settle_fall": {"cells": settle_cells, "lock": settle_lock, "vtune": settle_lock["vtune"] + offset,
-                        "crossing": "fall", "degrees": START_DEG},
-        "lock": {"cells": cells, "lock": lock, "vtune": lock["vtune"], "crossing": "rise", "degrees": -LOCK_START_DEG},
-    }
-    pilots(site, starts, cpu)
+    # TOP-LEVEL CHECK AND THE RUN STARTED IN LOCK
+    # Every loop run starts from the preset of oscillator.settled_start, which puts vbn and the tank's swing
+    # at their settled values, and its first ref edge comes only at FIRST_EDGE. The pilot of each run shows the
+    # frequency drift before that edge.
+    check = pilot_figures(site, "pilot_lock")
+    offset_hz = check["frequency"] - F_OUT - (np.interp(lock["vtune"], lock["volts"], lock["frequencies"]) - F_OUT)
+    vtune_top = lock["vtune"] - (check["frequency"] - F_OUT) / lock["gain"]
+    note(f"top level on transistors: {check['frequency'] / 1e9:.6f} GHz at {lock['vtune']:.5f} V"
+         f" ({offset_hz / 1e6:+.3f} MHz against the small deck), drift {check['drift'] / 1e6:+.3f} MHz"
+               f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V")
+    target = lock_phase_ps(curve, "rising")
+    lock_source = ("the rising lock point of the transistor pull curve" if "rising" in curve["locks"]
+                   else "the rising tank crossing (the transistor pull curve has no rising lock point)")
+    aim = target + LOCK_START_DEG / 360 * PERIOD_PS
+    ref_start = first_source_edge(check, F_OUT, aim, ref_delay)
+    lock_deck = top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
+                               vtune=vtune_top, ref_start=ref_start, stop=ref_start + (LOCK_CYCLES + 0.5) / top.F_REF,
+                               probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
+                               vbn=lock["start"]["vbn"], kick=lock["start"]["kick"])
+    lock_future = None if transistors else top.submit(lock_deck)
 
-    decks = []
-    for name in ("settle_rise", "settle_fall"):
-        start = starts[name]
-        decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", settle_cells,
-                                    mode="track", bank=settle_lock["bank"], vtune=start["vtune"],
-                                    ref_start=start["ref_start"], stop=start["ref_start"] + settle_stop - FIRST_EDGE,
-                                    centre=settle_lock["centre"]))
-    start = starts["lock"]
-    decks.append(top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
-                                vtune=lock["vtune"], ref_start=start["ref_start"],
-                                stop=start["ref_start"] + (LOCK_CYCLES + 0.5) / top.F_REF,
-                                probes=("tank", "ref", "vtune", "idd"), centre=lock["centre"]))
-    cpu.update(top.run(decks))
+    # STAND-IN OSCILLATOR
+    if transistors:
+        model = {"cells": cells, "start": lock["start"], "vtune": lock["vtune"], "gain": lock["gain"]}
+        model_curve, tmax = curve, top.TMAX
+    else:
+        model = stand_in(site, requested, dict(lock, beta=curve["beta"]), cpu)
+        model_curve, tmax = model["curve"], top.TMAX_STAND_IN
+        report_pull("stand_in", model_curve)
 
-    rise = settling(site, "settle_rise", starts["settle_rise"]["vtune"], settle_lock["vtune"])
-    fall = settling(site, "settle_fall", starts["settle_fall"]["vtune"], settle_lock["vtune"])
-    # an unsettled run gives no lock phase, and sclk then stands in for the lock point
-    settled = rise["pp_ps"] <= UNSETTLED_PS
-    proxy = (-(lock["delay"] - lock["ref_delay"]) * 1e12) % (PERIOD * 1e12)
-    hold = locked(site, "lock", rise["lock_phase"] if settled else proxy)
-    if not settled:
-        log.append("settle_rise did not settle, so pull_ps is taken towards the sclk edge")
+    # SETTLING RUNS
+    results, aims = settling_runs(site, lock, model, model_curve, offset_hz, ref_delay, tmax, cpu)
+    hold = None
+    if lock_future:
+        cpu["lock"] = lock_future.result()
+        hold = locked(top.table(site, "lock", ("tank", "ref", "vtune", "idd")), vdd, target)
 
+    # REPORT
+    print(f"transistor_slope_mhz_per_100mv = {lock['slope'] / 1e7:.3f}")
+    print(f"transistor_amplitude_v = {lock['amplitude']:.4f}")
+    if not transistors:
+        print(f"stand_in_tuning_error_khz = {model['error'] / 1e3:.1f}")
+        print(f"stand_in_gloss_ms = {model['parameters']['gloss'] * 1e3:.4f}")
+        print(f"stand_in_ampslope_ms_per_v = {model['parameters']['ampslope'] * 1e3:.3f}")
+    print(f"lock_bank = {lock['bank']}")
+    print(f"lock_vtune_v = {vtune_top:.5f}")
+    print(f"kvco_mhz_per_v = {lock['gain'] / 1e6:.1f}")
+    print(f"top_offset_mhz = {offset_hz / 1e6:.3f}")
+    print(f"lock_drift_mhz = {check['drift'] / 1e6:.3f}")
+    for name, result in results.items():
+        print(f"{name}_start_deg = {result['start_deg']:.1f}")
+        print(f"{name}_pp_ps = {result['pp_ps']:.3f}")
+        print(f"{name}_removed_pct = {result['removed_pct']:.1f}")
+        print(f"{name}_settled_phase_ps = {result['lock_ps']:.2f}")
+        print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
+    print(f"lock_target_ps = {target:.2f}")
+
+    groups = {"characterisation": [k for k in cpu if k.startswith(("osc_", "pull_", "pilot_lock"))],
+              "stand_in_fit": [k for k in cpu if k.startswith(("fit_", "refit_"))],
+              "pilots": [k for k in cpu if k.startswith("pilot_settle")]}
+    for name, members in groups.items():
+        print(f"cpu_minutes_{name} = {sum(cpu[k] for k in members) / 60:.2f}")
+    for name in ("settle_rise", "settle_fall", "lock"):
+        if name in cpu:
+            print(f"cpu_minutes_{name} = {cpu[name] / 60:.2f}")
+    print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
+    print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
+
+    rise, fall = results["settle_rise"], results["settle_fall"]
     figures = {
         "start_error_deg": measure.worst([rise["start_deg"], fall["start_deg"]], "min"),
         "settled_pp_ps": measure.worst([rise["pp_ps"], fall["pp_ps"]], "max"),
         "detuning_removed_pct": measure.worst([rise["removed_pct"], fall["removed_pct"]], "min"),
-        "miscounts": hold["miscounts"],
-        "pull_ps": hold["pull_ps"],
-        "power_mw": hold["power_mw"],
-        "cpu_minutes": sum(cpu.values()) / 60,
     }
-    for line in log:
-        print(line)
-    for name, result in (("rise", rise), ("fall", fall)):
-        print(f"settle_{name}_start_deg = {result['start_deg']:.1f}")
-        print(f"settle_{name}_pp_ps = {result['pp_ps']:.3f}")
-        print(f"settle_{name}_removed_pct = {result['removed_pct']:.1f}")
-    print(f"lock_start_deg = {hold['start_deg']:.1f}")
-    print(f"lock_bank = {lock['bank']}")
-    print(f"lock_vtune_v = {lock['vtune']:.5f}")
-    print(f"kvco_mhz_per_v = {lock['gain'] / 1e6:.1f}")
-    for name in ("settle_rise", "settle_fall", "lock"):
-        print(f"cpu_minutes_{name} = {cpu[name] / 60:.2f}")
+    if hold:
+        print(f"lock_start_deg = {hold['start_deg']:.1f}")
+        figures.update(miscounts=hold["miscounts"], pull_ps=hold["pull_ps"], power_mw=hold["power_mw"])
+    figures["cpu_minutes"] = sum(cpu.values()) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    kind = "transistors" if on_transistors else "the stand-in oscillator and dividers fitted at this corner"
+    kind = "transistors" if transistors else "the stand-in oscillator and dividers fitted at this corner"
     also = f", with stand-ins for {', '.join(requested)}" if requested else ""
-    print(f"start_error_deg, settled_pp_ps and detuning_removed_pct come from the settling runs settle_rise and"
-          f" settle_fall on {kind}{also}")
-    print(f"miscounts, pull_ps and power_mw come from the run started in lock, on transistors{also}")
-    if site["name"] == "tt":
-        plot(site, {"near the rising crossing, detuned low": rise, "near the falling crossing, detuned high": fall})
+    smaller = min(results, key=lambda name: results[name]["start_deg"])
+    worse = max(results, key=lambda name: results[name]["pp_ps"])
+    least = min(results, key=lambda name: results[name]["removed_pct"])
+    print(f"start_error_deg comes from {smaller} (against {results[smaller]['against']}), settled_pp_ps from"
+          f" {worse} and detuning_removed_pct from {least}, settling runs on {kind}{also}")
+    if hold:
+        print(f"miscounts, pull_ps and power_mw come from the run lock, started in lock on transistors{also};"
+              f" pull_ps is taken towards {lock_source}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (top.BenchError, measure.MeasureError) as error:
+        sys.exit(main(top.settling_on_transistors()))
+    except (top.BenchError, measure.MeasureError, injector.BenchError) as error:
+        top.stop()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@
 import concurrent.futures
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,8 @@ SLOTS = 3
 # Keep TMAX off a divisor of the stand-ins' round delays. An XSPICE event that falls 1e-24 s after an
 # accepted time point stops ngspice with "timestep too small".
 TMAX = "1.99p"
+# The stand-in tank is fitted at the step it runs at, which takes up the integration's frequency shift.
+TMAX_STAND_IN = "3.99p"
 EDGE_MID = 25e-12              # half the ideal source's 50 ps edge
 # The divider is held in reset through the operating point, which does not converge with its TSPC stages
 # running, and released soon after.
@@ -42,6 +45,7 @@ PROBES = {
     "sclk": "v(xip.sclk)",
     "centre": "(v(xip.tank_p)+v(xip.tank_n))/2",
     "div": "v(div)",
+    "vbn": "v(xip.vbn)",
     "idd": "-i(vip)",
 }
 
@@ -81,6 +85,14 @@ def requested_stand_ins():
     return names
 
 
+def settling_on_transistors():
+    """True where WANSTEP_SETTLING is "transistors", as make loop-transistors sets it."""
+    value = os.environ.get("WANSTEP_SETTLING", "stand-in")
+    if value not in ("stand-in", "transistors"):
+        raise BenchError(f"WANSTEP_SETTLING is {value!r}, not stand-in or transistors")
+    return value == "transistors"
+
+
 # NETLISTS
 
 def netlist(site, stand_ins=(), vco_parameters=None, tag="cells"):
@@ -112,6 +124,48 @@ def netlist(site, stand_ins=(), vco_parameters=None, tag="cells"):
 
 # DECKS
 
+def flux_start(site, cells, instance, kick):
+    """.ic term that starts the stand-in oscillator's flux integrator with the coil, or nothing for transistors.
+
+    The kick leaves the coil carrying kick/R at the start. Unless the stand-in's own inductive current starts in
+    the same proportion (the same flux), the two trade a circulating current that decays over the integrator's
+    10 ns leak and moved the stand-in's frequency by several MHz.
+    """
+    if not re.search(r"(?m)^gflux\s", Path(cells).read_text()):
+        return ""
+    resistance, inductance = coil(site)
+    return f" v({instance}.flux)={1e9 * inductance * kick / resistance:.6f}"
+
+
+def coil(site):
+    """Series resistance and inductance of the coil, from one AC point at 10 MHz."""
+    if site["dir"] not in _coils:
+        deck = site["dir"] / "coil.spice"
+        deck.write_text("\n".join([
+            "Wanstep coil at 10 MHz",
+            f'.include "{site["header"]}"',
+            f'.include "{site["netlist"]}"',
+            "xcoil p 0 coil",
+            "vtest p 0 dc 0 ac 1",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "ac lin 1 10meg 10meg",
+            "let resistance = real(-1/i(vtest))",
+            "let reactance = imag(-1/i(vtest))",
+            "wrdata coil.dat resistance reactance",
+            ".endc",
+            ".end",
+        ]) + "\n")
+        _one(deck)
+        data = measure.read_table(deck.with_suffix(".dat"), ["resistance", "reactance"])
+        resistance, reactance = float(data["resistance"][0]), float(data["reactance"][0])
+        if not resistance > 0 or not reactance > 0:
+            raise BenchError(f"coil: {resistance} ohm and {reactance} ohm at 10 MHz")
+        _coils[site["dir"]] = (resistance, reactance / (2 * np.pi * 10e6))
+    return _coils[site["dir"]]
+
+
 def bank_bits(code):
     if not 0 <= code <= 31:
         raise BenchError(f"bank code {code} out of range")
@@ -123,13 +177,15 @@ def code_bits(code):
 
 
 def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, probes=("tank", "ref", "vtune"),
-               kick=0.05, centre=None, levels=None, release=RELEASE):
+               kick=0.05, centre=None, levels=None, release=RELEASE, vbn=None, tmax=TMAX):
     """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes.
 
     The tank starts with kick volts across it about centre, its common mode. A wrong centre couples through
     the varactors into vtune, and the charge stays on the filter, so give the measured one where it is known.
+    vbn, where given, presets the bias (see oscillator.settled_start).
     """
     centre = site["vdd"] / 2 if centre is None else centre
+    preset = "" if vbn is None else f" v(xip.vbn)={vbn:.6f}"
     inputs = {"rst_n": 1, **MODES[mode], **bank_bits(bank), **code_bits(COUNTER_CODE), **(levels or {})}
     half = 0.5 / F_REF
     lines = [
@@ -139,7 +195,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         f'.include "{site["header"]}"',
         f'.include "{cells}"',
         f'.include "{site["top"]}"',
-        ".option method=trap",
+        ".option method=trap klu",
         "",
         "* FORCE",
         "vip vdd_ip 0 {vdd}",
@@ -177,7 +233,8 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "xlslope slope 0 0 vdrv vdrv nc_slope sky130_fd_sc_hd__buf_1",
         "",
         "* START",
-        f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={centre + kick / 2:.4f} v(xip.tank_n)={centre - kick / 2:.4f}",
+        f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={centre + kick / 2:.4f} v(xip.tank_n)={centre - kick / 2:.4f}"
+        + preset + flux_start(site, cells, "xip.xvco", kick),
         "",
         "* CONTROL",
         ".control",
@@ -185,7 +242,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "set wr_singlescale",
         "set numdgt=12",
         "save " + " ".join(_saved(probe) for probe in probes),
-        f"tran 1p {stop:.6e} 0 {TMAX}",
+        f"tran 1p {stop:.6e} 0 {tmax}",
         *(f"let {probe} = {PROBES[probe]}" for probe in probes),
         f"wrdata {name}.dat " + " ".join(probes),
         ".endc",
@@ -204,26 +261,53 @@ def _saved(probe):
 
 # RUNS
 
+_pool = concurrent.futures.ThreadPoolExecutor(max_workers=SLOTS)
+_running = set()
+_coils = {}
+
+
+def submit(deck):
+    """Starts a deck in the bench's own pool of SLOTS ngspice runs. The future gives its CPU seconds."""
+    return _pool.submit(_one, deck)
+
+
 def run(decks):
-    """Runs the decks, at most SLOTS at once, each ngspice on one thread. Returns {deck stem: CPU seconds}."""
+    """Runs the decks in the pool, each ngspice on one thread. Returns {deck stem: CPU seconds}."""
+    futures = [submit(deck) for deck in decks]
+    return {deck.stem: future.result() for deck, future in zip(decks, futures)}
 
-    def one(deck):
-        log = deck.with_suffix(".log")
-        with open(log, "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if _ERROR.search(line)]
-        if process.returncode != 0 or errors or not deck.with_suffix(".dat").is_file():
-            detail = errors[0] if errors else f"exit code {process.returncode}"
-            raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
-        return usage.ru_utime + usage.ru_stime
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=SLOTS) as pool:
-        seconds = list(pool.map(one, decks))
-    return {deck.stem: cpu for deck, cpu in zip(decks, seconds)}
+def stop():
+    """Ends the bench's own runs after a failure, so that none outlives it."""
+    _pool.shutdown(wait=False, cancel_futures=True)
+    for process in list(_running):
+        process.kill()
+
+
+def _terminated(number, frame):
+    stop()
+    sys.exit(1)
+
+
+# a time-out ends the runs as well as the bench
+signal.signal(signal.SIGTERM, _terminated)
+
+
+def _one(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _running.add(process)
+        _, status, usage = os.wait4(process.pid, 0)
+        _running.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if _ERROR.search(line)]
+    if process.returncode != 0 or errors or not deck.with_suffix(".dat").is_file():
+        detail = errors[0] if errors else f"exit code {process.returncode}"
+        raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def table(site, name, probes=("tank", "ref", "vtune")):

@@ -1,6 +1,8 @@
 * VCO STAND-IN
 .subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
 + cfix=1.3p clsb=17.5f ytune=33.3m swing=0.53 vmid=0.9 vspan=0.7 kn=24m kp=25m vth=0.45
++ gloss=0
++ ampslope=0 aref=1.4 ampspan=0.2 wnorm=15.08
 .func sp(x) {0.05*ln(1+exp(x/0.05))}
 
 * CROSS-COUPLED PAIRS
@@ -45,6 +47,21 @@ gflux vss flux tank_p tank_n 1m
 cflux flux vss 1p
 rflux flux vss 10k
 bturn tank_p tank_n i='ytune*(1 + swing*tanh((v(vtune,vss)-vmid)/vspan))*v(flux,vss)'
+
+* AMPLITUDE
+* The tail current limits the swing, so a conductance across the tank sets it, and with it the pull of each
+* injection pulse. It may be negative, to lift the swing above that of the coil's own loss.
+gamplitude tank_p tank_n tank_p tank_n {gloss}
+
+* AMPLITUDE TO PHASE
+* The tuning current gains ampslope per volt of envelope above aref, so the frequency follows the amplitude as
+* the transistor pairs make it. The envelope comes from the tank voltage and its integral in quadrature, at
+* wnorm = 2 pi f x 1 ns, through 50 ps of lag. The gain is bounded ampspan either side of aref, because at
+* start-up, far below aref, the unbounded term stopped the run on its time step.
+benvelope envelope_raw vss v='sqrt(v(tank_p,tank_n)**2 + (wnorm*v(flux,vss))**2 + 1e-6)'
+renvelope envelope_raw envelope 50k
+cenvelope envelope vss 1f
+bamplitude tank_p tank_n i='ampslope*ampspan*tanh((v(envelope,vss) - aref)/ampspan)*v(flux,vss)'
 
 * PARASITICS
 ctail tail vss 100f

@@ -1,0 +1,340 @@
+"""The loop bench's small deck of the oscillator and pulse path, and the stand-in oscillator fitted on it."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injector  # noqa: E402
+import measure  # noqa: E402
+import topdeck as top  # noqa: E402
+
+F_OUT = top.RATIO * top.F_REF
+IREF = 20e-6
+IREF_LOW, IREF_HIGH = 16e-6, 24e-6
+KICK = 0.05
+LONG_STOP = 60e-9              # vbn settles with about 40 ns time constant
+LONG_WINDOW = (50e-9, 60e-9)
+SETTLE_WINDOWS = ((30e-9, 40e-9), (40e-9, 50e-9), (50e-9, 60e-9))
+EXTRAPOLATE_LIMIT = 0.9
+EARLY_WINDOW = (2e-9, 4e-9)
+FIRST_SWING = 0.6e-9
+SHORT_STOP = 16e-9
+SHORT_WINDOW = (6e-9, 16e-9)
+FIRE = 6e-9                    # first ref edge of a pull run
+SETTLE_AFTER = 2e-9            # crossings compared from this long after the pulse
+CYCLES_AFTER = 16
+PHASES = 8
+PROBES = ("tank", "centre", "vbn", "switch", "ref")
+SAVED = "v(tank_p) v(tank_n) v(vbn) v(xinjector.gate) v(ref)"
+VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.53, "vmid": 0.9, "vspan": 0.7,
+                "gloss": 0.0, "ampslope": 0.0, "aref": 1.4, "wnorm": 2 * math.pi * F_OUT * 1e-9}
+GLOSS_TRIAL = 0.4e-3           # about a fifth of the coil's own loss
+AMPSLOPE_TRIAL = -40e-3        # about -14 MHz per 100 mV
+
+
+# DECK
+
+def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=None, start=None):
+    """Oscillator, coil, bias, pulse path, samplers and buffer as wired at the top level, with one ref edge at
+    fire (none if fire is None, and the injector then disabled).
+
+    start gives the tank's common mode and the preset of vbn from a long free run (see settled_start).
+    """
+    start = start or {}
+    centre = start.get("centre", site["vdd"] / 2)
+    kick = start.get("kick", KICK)
+    half = 0.5 / top.F_REF
+    source = "0" if fire is None else f"pulse(0 {{vdd}} {fire - top.EDGE_MID:.6e} 50p 50p {half:.6e} 1)"
+    lines = [
+        f"Wanstep oscillator and pulse path at bank code {bank} and vtune {vtune:.4f} V",
+        "",
+        "* INCLUDE",
+        f'.include "{site["header"]}"',
+        f'.include "{cells}"',
+        ".option method=trap klu",
+        "",
+        "* FORCE",
+        "vdd vdd 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        "* the source's own 10 Mohm stands for its output resistance",
+        f"iiref vdrv iref {iref:.6g}",
+        "riref vdrv iref 10meg",
+        f"vtune_set vtune_set 0 {vtune:.6f}",
+        "* the loop filter's C2 behind 100 ohm holds vtune against the varactors' rectified current",
+        "rtune vtune_set vtune 100",
+        "ctune vtune 0 7p",
+        *(f"vbank{bit} bank{bit} 0 {'{vdd}' if (bank >> bit) & 1 else 0}" for bit in range(5)),
+        f"vref ref_ideal 0 {source}",
+        "xref1 ref_ideal 0 0 vdrv vdrv ref_mid sky130_fd_sc_hd__buf_2",
+        "xref2 ref_mid 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_4",
+        f"venable enable_set 0 {'{vdd}' if fire is not None else 0}",
+        "xenable enable_set 0 0 vdrv vdrv inj_en sky130_fd_sc_hd__buf_2",
+        "",
+        "* DUT",
+        "xcoil tank_p tank_n coil",
+        "xvco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd 0 vco",
+        "xpulsegen ref inj_en ib pulse sclk sclk_late vdd 0 pulsegen",
+        "xinjector tail pulse vbn vdd 0 injector",
+        "xphase tank_p tank_n sclk phase phase_b vdd 0 sampler",
+        "xslope tank_p tank_n sclk_late slope slope_b vdd 0 sampler",
+        "xbias iref vbn ib vpre vdd 0 bias",
+        "xbuffer tank_p tank_n clk_ser clk_div vbn vdd 0 buffer",
+        "",
+        "* LOADS",
+        "* wires as at the top level",
+        "cw_tank_p tank_p 0 5f",
+        "cw_tank_n tank_n 0 5f",
+        "cw_tail tail 0 3f",
+        "cw_pulse pulse 0 3f",
+        "cw_sclk sclk 0 3f",
+        "cw_sclk_late sclk_late 0 3f",
+        "cw_vbn vbn 0 10f",
+        "cw_ib ib 0 10f",
+        "cw_vpre vpre 0 2f",
+        "cw_ref ref 0 10f",
+        "cw_clk_div clk_div 0 4f",
+        "* stepper, PFD, logic and divider inputs",
+        "cl_phase phase 0 5f",
+        "cl_slope slope 0 5f",
+        "cl_ref ref 0 5f",
+        "cl_clk_div clk_div 0 5f",
+        "cser clk_ser 0 150f",
+        "",
+        "* START",
+        f".ic v(vtune)={vtune:.6f} v(tank_p)={centre + kick / 2:.4f} v(tank_n)={centre - kick / 2:.4f}"
+        + (f" v(vbn)={start['vbn']:.6f}" if "vbn" in start else "") + top.flux_start(site, cells, "xvco", kick),
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set numdgt=12",
+        f"save {SAVED}",
+        f"tran 1p {stop:.6e} 0 {tmax}",
+        "let tank = v(tank_p)-v(tank_n)",
+        "let centre = (v(tank_p)+v(tank_n))/2",
+        "let vbn = v(vbn)",
+        "let switch = v(xinjector.gate)",
+        "let ref = v(ref)",
+        f"wrdata {name}.dat {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    path = site["dir"] / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def table(site, name):
+    return measure.read_table(site["dir"] / f"{name}.dat", list(PROBES))
+
+
+# FREE RUNS
+
+def free_figures(data, window):
+    """Frequency, its drift from the first to the second half of window, amplitude, bias and common mode."""
+    start, stop = window
+    time = data["time"]
+    middle = 0.5 * (start + stop)
+    inside = (time >= start) & (time <= stop)
+    if time[-1] < stop - 1e-12 or np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"run ends at {time[-1]:.4g} s, before the window {start:.4g} to {stop:.4g} s")
+    first = (time >= start) & (time <= middle)
+    second = (time >= middle) & (time <= stop)
+    frequency = measure.frequency(time[inside], data["tank"][inside])
+    drift = (measure.frequency(time[second], data["tank"][second])
+             - measure.frequency(time[first], data["tank"][first]))
+    tank = data["tank"][inside]
+    return {
+        "frequency": frequency,
+        "drift": drift,
+        "amplitude": float(tank.max() - tank.min()) / 2,
+        "vbn": top.mean_between(data, "vbn", start, stop),
+        "centre": top.mean_between(data, "centre", start, stop),
+    }
+
+
+def settled_value(data, column, windows=SETTLE_WINDOWS):
+    """Final value of a column that settles exponentially, from its means over three equal, evenly spaced
+    windows. A column that is not settling as an exponential gives its last mean."""
+    means = [top.mean_between(data, column, start, stop) for start, stop in windows]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or not 0 < second / first < EXTRAPOLATE_LIMIT:
+        return means[2]
+    ratio = second / first
+    return means[2] + second * ratio / (1 - ratio)
+
+
+def settled_start(data):
+    """Tank common mode, kick and vbn preset that start a run with the bias settled, from a long free run.
+
+    Once the tank swings, the tail drain couples a fast step into vbn, which then settles over tens of ns
+    behind the bias block's 5 pF. The preset is the settled vbn less that step, and the first preset run
+    corrects it (see corrected_start). The kick is scaled to start the tank near its settled swing.
+    """
+    late = free_figures(data, LONG_WINDOW)
+    settled = settled_value(data, "vbn")
+    early = top.mean_between(data, "vbn", *EARLY_WINDOW)
+    # the coil's first current, and so the first swing, scales with the kick
+    first = data["time"] <= FIRST_SWING
+    kick = KICK * late["amplitude"] / (float(data["tank"][first].max() - data["tank"][first].min()) / 2)
+    return {"vbn": float(data["vbn"][0] + settled - early), "settled_vbn": settled, "centre": late["centre"],
+            "kick": kick}
+
+
+def corrected_start(start, data):
+    """The preset start moved by what vbn missed its settled value by, early in a run started from it."""
+    early = top.mean_between(data, "vbn", *EARLY_WINDOW)
+    return dict(start, vbn=start["vbn"] + start["settled_vbn"] - early)
+
+
+def free_decks(site, tag, runs, tmax, start=None, long=False):
+    """Free runs of (cells, bank, vtune, iref)."""
+    stop = LONG_STOP if long else SHORT_STOP
+    return [write_deck(site, f"{tag}_{index}", cells, bank=bank, vtune=vtune, stop=stop, tmax=tmax, iref=iref,
+                       start=start)
+            for index, (cells, bank, vtune, iref) in enumerate(runs)]
+
+
+def free_runs(site, tag, runs, tmax, start=None, long=False):
+    """Runs free_decks all at once. Returns their figures, with the preset start of each long run, and the CPU
+    seconds."""
+    decks = free_decks(site, tag, runs, tmax, start, long)
+    cpu = top.run(decks)
+    found = []
+    for deck in decks:
+        data = table(site, deck.stem)
+        figures = free_figures(data, LONG_WINDOW if long else SHORT_WINDOW)
+        if long:
+            figures["start"] = settled_start(data)
+        found.append(figures)
+    return found, cpu
+
+
+def slope_hz_per_volt(low, high):
+    """Amplitude-to-frequency slope from free runs at two tail currents."""
+    change = high["amplitude"] - low["amplitude"]
+    if abs(change) < 1e-3:
+        raise measure.MeasureError(f"the tail currents moved the amplitude by only {change * 1e3:.2f} mV")
+    return (high["frequency"] - low["frequency"]) / change
+
+
+def solve_vtune(volts, frequencies, target=F_OUT):
+    """vtune at which the fitted frequency is target."""
+    fit = np.polyfit(volts, np.asarray(frequencies) - target, min(2, len(volts) - 1))
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9]
+    if not roots:
+        raise measure.MeasureError("frequency never reaches the target")
+    return float(min(roots, key=lambda root: abs(root - np.mean(volts))))
+
+
+def gain_at(volts, frequencies, vtune):
+    fit = np.polyfit(volts, frequencies, min(2, len(volts) - 1))
+    return float(np.polyval(np.polyder(fit), vtune))
+
+
+# PULL CURVE
+
+def pull_decks(site, tag, cells, bank, vtune, tmax, start):
+    stop = FIRE + SETTLE_AFTER + (CYCLES_AFTER + 2) / F_OUT
+    decks = [write_deck(site, f"{tag}_free", cells, bank=bank, vtune=vtune, stop=stop, tmax=tmax, start=start)]
+    for k in range(PHASES):
+        fire = pulse_time(k)
+        decks.append(write_deck(site, f"{tag}_{k}", cells, bank=bank, vtune=vtune, stop=stop + 1 / F_OUT,
+                                tmax=tmax, fire=fire, start=start))
+    return decks
+
+
+def pull_curve(site, tag, vdd):
+    """Pull per pulse against pulse phase from the runs of pull_decks, the delay from the ref pin's edge to the
+    middle of the injector's switching, and the delay from the ideal source to the ref pin."""
+    reference = table(site, f"{tag}_free")
+    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, FIRE / 2)
+    rising = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
+    phases, pulls, delays, buffers = [], [], [], []
+    for k in range(PHASES):
+        data = table(site, f"{tag}_{k}")
+        edge = top.ref_edges(data, vdd)
+        if not edge.size:
+            raise measure.MeasureError(f"{tag}_{k}: no ref edge")
+        centre, _ = injector.switch_centre(data, vdd, edge[0])
+        phases.append(injector.oscillator_phase(rising, centre, f0))
+        pulls.append(injector.pull_rad(reference, data, centre + SETTLE_AFTER, f0))
+        delays.append(centre - edge[0])
+        buffers.append(edge[0] - pulse_time(k))
+    return {"phases": phases, "pulls": pulls, "f0": f0, "delay": float(np.median(delays)),
+            "ref_delay": float(np.median(buffers)), **pull_summary(phases, pulls)}
+
+
+def pulse_time(k):
+    """Middle of the ideal source's edge in pull run k."""
+    return FIRE + k / (PHASES * F_OUT)
+
+
+def pull_summary(phases, pulls):
+    """beta at each stable lock point, the least of them, the mean pull and the smaller extreme.
+
+    phases must run once round the circle in order, as the pulses were placed.
+    """
+    if len(phases) != len(pulls) or len(phases) < 4:
+        raise measure.MeasureError("a pull curve needs at least four phases")
+    locks = {}
+    for phase, slope in injector.stable_zeros(list(phases), list(pulls)):
+        name = "rising" if abs(_wrap(phase)) < math.pi / 2 else "falling"
+        if name in locks:
+            raise measure.MeasureError(f"two {name} lock points")
+        locks[name] = {"phase": phase, "beta": -slope}
+    pulls = np.asarray(pulls, dtype=float)
+    return {
+        "locks": locks,
+        "beta": min((lock["beta"] for lock in locks.values()), default=float("nan")),
+        "mean": float(np.mean(pulls)),
+        "extreme": float(min(pulls.max(), -pulls.min())),
+    }
+
+
+def _wrap(angle):
+    return (angle + math.pi) % (2 * math.pi) - math.pi
+
+
+# STAND-IN FIT
+
+def secant(x0, y0, x1, y1, target):
+    """x at which the line through (x0, y0) and (x1, y1) reaches target."""
+    if y1 == y0:
+        raise measure.MeasureError(f"the trial values {x0:.4g} and {x1:.4g} gave the same result {y0:.6g}")
+    return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+
+
+def tank_shape(volts, parameters):
+    volts = np.asarray(volts, dtype=float)
+    return 1 + parameters["swing"] * np.tanh((volts - parameters["vmid"]) / parameters["vspan"])
+
+
+def fit_tank(bank, volts, trial, target, parameters):
+    """cfix and ytune of the stand-in that give the target frequencies at volts.
+
+    The stand-in obeys (2 pi f)^2 (cfix + bank clsb + load) = 1/L + 1e9 ytune shape(vtune). The trial
+    frequencies, run with parameters, give 1/L and the load, which are then held while cfix and ytune are fitted
+    to the target frequencies. Both fits are linear. Returns the new parameters, the coil in H and the load in F.
+    """
+    if not len(volts) == len(trial) == len(target) >= 2:
+        raise measure.MeasureError("the tank fit needs at least two frequencies at each vtune")
+    shape = tank_shape(volts, parameters)
+    banked = bank * parameters["clsb"]
+
+    # (2 pi f)^2 in 1e20/s^2, capacitance in pF, 1/L in 1/(10 nH) and ytune in mS keep both fits well conditioned
+    omega = (2 * math.pi * np.asarray(trial, dtype=float)) ** 2 * 1e-20
+    matrix = np.column_stack([omega, -np.ones_like(omega)])
+    (total, inverse), *_ = np.linalg.lstsq(matrix, parameters["ytune"] * 10 * shape, rcond=None)
+    load = total * 1e-12 - parameters["cfix"] - banked
+
+    omega = (2 * math.pi * np.asarray(target, dtype=float)) ** 2 * 1e-20
+    matrix = np.column_stack([omega, -shape * 1e-2])
+    (cfix, ytune), *_ = np.linalg.lstsq(matrix, inverse - omega * (banked + load) * 1e12, rcond=None)
+    if cfix <= 0 or ytune <= 0:
+        raise measure.MeasureError(f"the tank fit gave cfix {cfix:.4g} pF and ytune {ytune:.4g} mS")
+    return dict(parameters, cfix=float(cfix) * 1e-12, ytune=float(ytune) * 1e-3), 1e-8 / inverse, load

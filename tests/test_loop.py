@@ -1,0 +1,278 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import oscillator as osc  # noqa: E402
+
+F_OUT = 2.4e9
+F_REF = 100e6
+VDD = 1.8
+STEP = 2e-12
+
+
+def free_run(frequency, amplitude, stop, chirp=0.0, step=STEP):
+    """A tank whose frequency moves by chirp Hz/s, with a constant bias and common mode."""
+    t = np.arange(0.0, stop, step)
+    phase = 2 * math.pi * (frequency * t + 0.5 * chirp * t ** 2)
+    return {"time": t, "tank": amplitude * np.sin(phase), "vbn": np.full_like(t, 0.75),
+            "centre": np.full_like(t, 1.1)}
+
+
+def loop_run(phase_ps, cycles, vtune=None, idd=None, step=STEP):
+    """A tank at F_OUT whose phase against the reference follows phase_ps(cycle), positive early, with a ref
+    square wave starting at 1 ns."""
+    stop = 1e-9 + (cycles + 0.7) / F_REF
+    t = np.arange(0.0, stop, step)
+    cycle = np.clip((t - 1e-9) * F_REF, 0, None)
+    shift = np.interp(cycle, np.arange(cycles + 2), [phase_ps(k) for k in range(cycles + 2)]) * 1e-12
+    tank = np.sin(2 * math.pi * F_OUT * (t + shift))
+    ref = np.where(((t - 1e-9) * F_REF) % 1 < 0.5, VDD, 0.0) * (t >= 1e-9)
+    data = {"time": t, "tank": tank, "ref": ref}
+    data["vtune"] = vtune(t) if vtune else np.full_like(t, 0.9)
+    data["idd"] = idd(t) if idd else np.full_like(t, 5e-3)
+    return data
+
+
+# FREE RUNS
+
+def test_free_figures_of_a_known_tank():
+    found = osc.free_figures(free_run(2.4e9, 1.4, 20e-9), (6e-9, 16e-9))
+    assert found["frequency"] == pytest.approx(2.4e9, rel=1e-5)
+    assert found["amplitude"] == pytest.approx(1.4, rel=1e-3)
+    assert abs(found["drift"]) < 0.05e6
+    assert found["vbn"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("chirp", [2e5 / 1e-9, -2e5 / 1e-9])
+def test_free_figures_drift_has_the_chirp_sign(chirp):
+    found = osc.free_figures(free_run(2.4e9, 1.4, 20e-9, chirp), (6e-9, 16e-9))
+    # the halves' middles are 5 ns apart
+    assert found["drift"] == pytest.approx(chirp * 5e-9, rel=0.05)
+
+
+def test_free_figures_refuse_a_short_run():
+    with pytest.raises(measure.MeasureError):
+        osc.free_figures(free_run(2.4e9, 1.4, 12e-9), (6e-9, 16e-9))
+
+
+def test_settled_value_extrapolates_a_slow_exponential():
+    data = free_run(2.4e9, 1.4, 62e-9)
+    data["vbn"] = 0.75 + 0.004 * np.exp(-data["time"] / 40e-9)
+    assert osc.top.mean_between(data, "vbn", 50e-9, 60e-9) - 0.75 > 1e-3
+    assert osc.settled_value(data, "vbn") == pytest.approx(0.75, abs=2e-5)
+    # a falling exponential too
+    data["vbn"] = 0.75 - 0.004 * np.exp(-data["time"] / 40e-9)
+    assert osc.settled_value(data, "vbn") == pytest.approx(0.75, abs=2e-5)
+
+
+def test_settled_value_of_a_steady_or_noisy_column_is_its_last_mean():
+    data = free_run(2.4e9, 1.4, 62e-9)
+    assert osc.settled_value(data, "vbn") == pytest.approx(0.75)
+    data["vbn"] = 0.75 + 1e-4 * np.sign(np.sin(2 * math.pi * data["time"] / 20e-9))
+    assert osc.settled_value(data, "vbn") == pytest.approx(osc.top.mean_between(data, "vbn", 50e-9, 60e-9))
+
+
+def test_settled_start_removes_the_start_up_step():
+    data = free_run(2.4e9, 1.4, 62e-9)
+    t = data["time"]
+    # 2 mV step at start-up that decays to 0.5 mV over 10 ns
+    data["vbn"] = 0.75 + np.where(t > 1e-9, 0.0005 + 0.0015 * np.exp(-(t - 1e-9) / 10e-9), 0.0)
+    start = osc.settled_start(data)
+    early = np.mean(data["vbn"][(t >= 2e-9) & (t <= 4e-9)])
+    assert start["settled_vbn"] == pytest.approx(0.7505, abs=2e-5)
+    assert start["vbn"] == pytest.approx(0.75 + 0.0005 - (early - 0.75), abs=3e-5)
+    assert start["vbn"] < 0.75
+    assert start["centre"] == pytest.approx(1.1)
+    assert start["kick"] == pytest.approx(osc.KICK, rel=0.02)
+
+
+@pytest.mark.parametrize("early, moved", [(0.7510, -0.0005), (0.7500, 0.0005)])
+def test_corrected_start_moves_the_preset_by_the_miss(early, moved):
+    data = free_run(2.4e9, 1.4, 20e-9)
+    data["vbn"] = np.full_like(data["time"], early)
+    start = {"vbn": 0.7480, "settled_vbn": 0.7505, "centre": 1.1, "kick": 0.1}
+    assert osc.corrected_start(start, data)["vbn"] == pytest.approx(0.7480 + moved)
+
+
+def test_slope_sign_and_size():
+    low = {"amplitude": 1.3, "frequency": 2.414e9}
+    high = {"amplitude": 1.4, "frequency": 2.400e9}
+    assert osc.slope_hz_per_volt(low, high) == pytest.approx(-140e6)
+    assert osc.slope_hz_per_volt(high, low) == pytest.approx(-140e6)
+
+
+def test_slope_refuses_an_unmoved_amplitude():
+    with pytest.raises(measure.MeasureError):
+        osc.slope_hz_per_volt({"amplitude": 1.4, "frequency": 2.4e9}, {"amplitude": 1.4001, "frequency": 2.41e9})
+
+
+def test_vtune_and_gain_of_a_tuning_curve():
+    volts = [0.8, 0.9, 1.0]
+    frequencies = [2.39e9, 2.398e9, 2.406e9]
+    assert osc.solve_vtune(volts, frequencies) == pytest.approx(0.925)
+    assert osc.gain_at(volts, frequencies, 0.925) == pytest.approx(80e6)
+    with pytest.raises(measure.MeasureError):
+        osc.solve_vtune(volts, [2.5e9, 2.49e9, 2.5e9])
+
+
+# STAND-IN FIT
+
+def test_secant_reaches_the_target_from_either_side():
+    assert osc.secant(0.0, 1.0, 2.0, 3.0, 2.0) == pytest.approx(1.0)
+    assert osc.secant(2.0, 3.0, 0.0, 1.0, 0.0) == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        osc.secant(0.0, 1.0, 2.0, 1.0, 2.0)
+
+
+def model_frequencies(volts, bank, parameters, coil, load):
+    shape = osc.tank_shape(volts, parameters)
+    capacitance = parameters["cfix"] + bank * parameters["clsb"] + load
+    return np.sqrt((1 / coil + 1e9 * parameters["ytune"] * shape) / capacitance) / (2 * math.pi)
+
+
+def test_tank_fit_recovers_the_parameters():
+    volts = [0.8, 0.9, 1.0]
+    coil, load, bank = 3.1e-9, 120e-15, 14
+    trial = model_frequencies(volts, bank, osc.VCO_DEFAULTS, coil, load)
+    wanted = dict(osc.VCO_DEFAULTS, cfix=1.25e-12, ytune=40e-3)
+    target = model_frequencies(volts, bank, wanted, coil, load)
+    fitted, found_coil, found_load = osc.fit_tank(bank, volts, trial, target, osc.VCO_DEFAULTS)
+    assert fitted["cfix"] == pytest.approx(1.25e-12, rel=1e-6)
+    assert fitted["ytune"] == pytest.approx(40e-3, rel=1e-6)
+    assert found_coil == pytest.approx(coil, rel=1e-6)
+    assert found_load == pytest.approx(load, rel=1e-6)
+
+
+def test_tank_fit_refuses_a_short_curve():
+    with pytest.raises(measure.MeasureError):
+        osc.fit_tank(16, [0.9], [2.4e9], [2.4e9], osc.VCO_DEFAULTS)
+
+
+def pull_curve(beta, mean, lock, count=8):
+    phases = [2 * math.pi * k / count for k in range(count)]
+    return phases, [mean - beta * math.sin(phase - lock) for phase in phases]
+
+
+def test_pull_summary_of_a_symmetric_curve():
+    phases, pulls = pull_curve(0.12, 0.0, 0.3)
+    found = osc.pull_summary(phases, pulls)
+    assert found["beta"] == pytest.approx(0.12, rel=0.1)
+    assert found["locks"]["rising"]["phase"] == pytest.approx(0.3, abs=0.05)
+    assert "falling" not in found["locks"]
+    assert found["mean"] == pytest.approx(0.0, abs=1e-9)
+    assert found["extreme"] == pytest.approx(0.12, rel=0.05)
+
+
+@pytest.mark.parametrize("mean", [0.05, -0.05])
+def test_pull_summary_extreme_is_the_smaller_side(mean):
+    phases, pulls = pull_curve(0.12, mean, 0.0)
+    found = osc.pull_summary(phases, pulls)
+    assert found["mean"] == pytest.approx(mean)
+    assert found["extreme"] == pytest.approx(0.12 - abs(mean), rel=0.05)
+
+
+def test_pull_summary_of_a_falling_lock_point():
+    phases, pulls = pull_curve(0.1, 0.0, math.pi + 0.2)
+    found = osc.pull_summary(phases, pulls)
+    assert list(found["locks"]) == ["falling"]
+
+
+def test_pull_summary_of_a_one_sided_curve_has_no_lock_point():
+    phases, pulls = pull_curve(0.05, 0.08, 0.0)
+    found = osc.pull_summary(phases, pulls)
+    assert found["locks"] == {}
+    assert math.isnan(found["beta"])
+    assert found["extreme"] == pytest.approx(-0.03, rel=0.05)
+
+
+def test_pull_summary_refuses_a_short_curve():
+    with pytest.raises(measure.MeasureError):
+        osc.pull_summary([0.0, 1.0], [0.1, -0.1])
+
+
+def test_lock_phase_from_the_pull_curve():
+    curve = {"locks": {"rising": {"phase": math.pi / 2}}, "f0": F_OUT, "delay": 50e-12}
+    period = 1e12 / F_OUT
+    assert loop.lock_phase_ps(curve, "rising") == pytest.approx(period / 4 - 50)
+    # no falling point, so the rising crossing stands in
+    assert loop.lock_phase_ps(curve, "falling") == pytest.approx(period - 50)
+
+
+# LOOP FIGURES
+
+def test_cycle_means_remove_the_ripple():
+    t = np.arange(0.0, 50e-9, 1e-12)
+    data = {"time": t, "vtune": 0.9 + 0.01 * np.sin(2 * math.pi * F_OUT * t) + 1e3 * t}
+    edges = 1e-9 + np.arange(5) / F_REF
+    means = loop.cycle_means(data, "vtune", edges)
+    expected = 0.9 + 1e3 * 0.5 * (edges[:-1] + edges[1:])
+    assert np.max(np.abs(means - expected)) < 1e-4
+
+
+def test_first_source_edge_lands_after_first_edge():
+    pilot = {"offset": 0.1e-9, "period": 1 / F_OUT}
+    source = loop.first_source_edge(pilot, F_OUT, 20.0, 30e-12)
+    crossing = source + 30e-12 + loop.top.EDGE_MID - 20e-12
+    count = (crossing - 0.1e-9) * F_OUT
+    assert count == pytest.approx(round(count), abs=1e-6)
+    assert loop.FIRST_EDGE <= crossing < loop.FIRST_EDGE + 1 / F_OUT
+
+
+def test_settling_of_a_loop_that_settles():
+    # the phase decays from 100 ps to 20 ps, vtune from 0.88 to 0.9
+    data = loop_run(lambda k: 20 + 80 * math.exp(-k / 8), 62,
+                    vtune=lambda t: 0.9 - 0.02 * np.exp(-t / 100e-9))
+    found = loop.settling(data, VDD, 0.88, 0.9, 0.0)
+    assert found["pp_ps"] < 1
+    assert found["start_deg"] == pytest.approx(80 / (1e12 / F_OUT) * 360, rel=0.02)
+    assert found["against"] == "its settled phase"
+    assert found["removed_pct"] > 99
+    # the first ref edge falls 0.4 of an output period after a crossing, and the sampled ref half a step early
+    assert found["lock_ps"] == pytest.approx(0.4e12 / F_OUT + 20 - STEP / 2 * 1e12, abs=0.2)
+
+
+def test_settling_of_a_loop_that_slips():
+    data = loop_run(lambda k: 37 * k, 62, vtune=lambda t: np.full_like(t, 0.88))
+    found = loop.settling(data, VDD, 0.88, 0.9, 0.0)
+    assert found["pp_ps"] == pytest.approx(370, rel=0.01)
+    assert found["against"] == "the aimed pull-curve lock point"
+    assert found["removed_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settling_refuses_a_short_run():
+    with pytest.raises(measure.MeasureError):
+        loop.settling(loop_run(lambda k: 0.0, 30), VDD, 0.88, 0.9, 0.0)
+
+
+@pytest.mark.parametrize("start, end, sign", [(40, 20, 1), (20, 40, -1)])
+def test_locked_pull_sign(start, end, sign):
+    data = loop_run(lambda k: start + (end - start) * min(k, 10) / 10, 11)
+    found = loop.locked(data, VDD, 0.0)
+    assert found["pull_ps"] == pytest.approx(sign * 20, abs=0.5)
+    assert found["miscounts"] == 0
+    assert found["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_locked_counts_a_slip():
+    # one whole output cycle lost between cycles 4 and 5
+    data = loop_run(lambda k: 0.0 if k < 5 else -1e12 / F_OUT + 0.0, 11)
+    found = loop.locked(data, VDD, 0.0)
+    assert found["miscounts"] >= 1
+
+
+def test_flux_start_only_for_the_stand_in(tmp_path):
+    stand_in = tmp_path / "stand_in.spice"
+    stand_in.write_text(".subckt vco a b\ngflux vss flux tank_p tank_n 1m\n.ends\n")
+    transistors = tmp_path / "transistors.spice"
+    transistors.write_text(".subckt vco a b\nxmn1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    site = {"dir": tmp_path}
+    # 3 nH and 4 ohm: the coil carries 25 mA after a 0.1 V kick, 75 pWb, which is 0.075 V on the integrator
+    osc.top._coils[tmp_path] = (4.0, 3e-9)
+    assert osc.top.flux_start(site, stand_in, "xip.xvco", 0.1) == " v(xip.xvco.flux)=0.075000"
+    assert osc.top.flux_start(site, transistors, "xip.xvco", 0.1) == ""
