@@ -46,7 +46,8 @@ def _rounded(values, unit, digits):
 def lock_point(site, cells, cpu):
     """Bank code and vtune of exactly 24 x f_ref on the small transistor deck, its tuning, amplitude and
     amplitude-to-phase slope, and the start that presets the bias."""
-    banks = [FIRST_BANK - BANK_SPREAD, FIRST_BANK, FIRST_BANK + BANK_SPREAD]
+    # the tank's capacitance is near linear in the code, so two codes place 1/f^2
+    banks = [FIRST_BANK - BANK_SPREAD, FIRST_BANK + BANK_SPREAD]
     found, seconds = osc.free_runs(site, "osc_bank", [(cells, bank, 0.9, osc.IREF) for bank in banks], top.TMAX,
                                    long=True)
     cpu.update(seconds)
@@ -177,7 +178,7 @@ def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu):
     for attempt in range(1, TUNE_ATTEMPTS + 1):
         trial = [point["frequency"] for point in found]
         parameters, coil, load = osc.fit_tank(lock["bank"], lock["volts"], trial, lock["frequencies"], parameters)
-        small = cells_for(f"{prefix}_tune{attempt}")
+        small = cells_for(f"{prefix}_tune{attempt}", **parameters)
         runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
         found, seconds = osc.free_runs(site, f"{prefix}_tune{attempt}", runs, top.TMAX_STAND_IN, start=start)
         cpu.update(seconds)
@@ -242,35 +243,39 @@ def first_source_edge(pilot, frequency, target_ps, ref_delay):
 
 def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, names=SETTLING_RUNS):
     """The settling runs on model's cells, each aimed START_DEG from a lock point of curve and detuned
-    DETUNING_STEPS towards it. Returns their figures and the aimed lock points."""
-    # the stand-in takes the transistors' offset from the small deck to the top level
-    vtune_settle = model["vtune"] - offset_hz / model["gain"]
-    detuning = DETUNING_STEPS * STEP_HZ / model["gain"]
-    starts = {"settle_rise": ("rising", vtune_settle - detuning, START_DEG),
-              "settle_fall": ("falling", vtune_settle + detuning, -START_DEG)}
-    starts = {name: starts[name.split(".")[0]] for name in names}
-    pilots = [pilot_deck(site, f"pilot_{name}", model["cells"], lock["bank"], vtune, model["start"], tmax)
-              for name, (_, vtune, _) in starts.items()]
+    DETUNING_STEPS towards it. Returns their figures and the aimed lock points.
+
+    The pilots run where the transistors' offset from the small deck to the top level puts lock. The runs then
+    move vtune by what the pilots missed, and their crossings are moved to the new frequency.
+    """
+    vtune_guess = model["vtune"] - offset_hz / model["gain"]
+    detuning = DETUNING_STEPS * STEP_HZ
+    starts = {"settle_rise": ("rising", -detuning, START_DEG), "settle_fall": ("falling", detuning, -START_DEG)}
+    starts = {name: starts[name] for name in names}
+    pilots = [pilot_deck(site, f"pilot_{name}", model["cells"], lock["bank"], vtune_guess + shift / model["gain"],
+                         model["start"], tmax)
+              for name, (_, shift, _) in starts.items()]
     cpu.update(top.run(pilots))
-    decks, aims, found = [], {}, {}
-    for name, (point, vtune, degrees) in starts.items():
-        figures = pilot_figures(site, f"pilot_{name}")
-        found[name] = figures
+    found = {name: pilot_figures(site, f"pilot_{name}") for name in starts}
+    vtune_lock = float(np.mean([vtune_guess + shift / model["gain"] - (found[name]["frequency"] - F_OUT)
+                                / model["gain"] for name, (_, shift, _) in starts.items()]))
+    note(f"settling runs: pilots give {_rounded([found[name]['frequency'] for name in starts], 1e9, 6)} GHz, drift"
+         f" at most {max(abs(figures['drift']) for figures in found.values()) / 1e6:.3f} MHz, lock at"
+         f" {vtune_lock:.5f} V")
+
+    decks, aims, tunes = [], {}, {}
+    for name, (point, shift, degrees) in starts.items():
         aims[name] = lock_phase_ps(curve, point)
-        source = first_source_edge(figures, 1 / figures["period"], aims[name] + degrees / 360 * PERIOD_PS,
-                                   ref_delay)
+        tunes[name] = vtune_lock + shift / model["gain"]
+        frequency = 1 / found[name]["period"] + (tunes[name] - vtune_guess - shift / model["gain"]) * model["gain"]
+        source = first_source_edge(found[name], frequency, aims[name] + degrees / 360 * PERIOD_PS, ref_delay)
         decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", model["cells"],
-                                    mode="track", bank=lock["bank"], vtune=vtune, ref_start=source,
+                                    mode="track", bank=lock["bank"], vtune=tunes[name], ref_start=source,
                                     stop=source + (SETTLE_CYCLES + 0.5) / top.F_REF, centre=model["start"]["centre"],
                                     vbn=model["start"]["vbn"], kick=model["start"]["kick"], tmax=tmax))
-        note(f"{name}: pilot {figures['frequency'] / 1e9:.6f} GHz at {vtune:.5f} V"
-             f" ({(figures['frequency'] - F_OUT) / STEP_HZ:+.1f} steps), drift {figures['drift'] / 1e6:+.3f} MHz")
-    # the lock vtune of the settling deck, from both pilots
-    vtune_lock = float(np.mean([vtune - (found[name]["frequency"] - F_OUT) / model["gain"]
-                                for name, (_, vtune, _) in starts.items()]))
     cpu.update(top.run(decks))
-    results = {name: settling(top.table(site, name), site["vdd"], vtune, vtune_lock, aims[name])
-               for name, (_, vtune, _) in starts.items()}
+    results = {name: settling(top.table(site, name), site["vdd"], tunes[name], vtune_lock, aims[name])
+               for name in starts}
     return results, aims
 
 
