@@ -369,11 +369,11 @@ def main(transistors=False):
     # at their settled values, and its first ref edge comes only at FIRST_EDGE. The pilot of each run shows the
     # frequency drift before that edge.
     check = pilot_figures(site, "pilot_lock")
-    offset_hz = check["frequency"] - F_OUT - (np.interp(lock["vtune"], lock["volts"], lock["frequencies"]) - F_OUT)
+    offset_hz = check["frequency"] - np.interp(lock["vtune"], lock["volts"], lock["frequencies"])
     vtune_top = lock["vtune"] - (check["frequency"] - F_OUT) / lock["gain"]
     note(f"top level on transistors: {check['frequency'] / 1e9:.6f} GHz at {lock['vtune']:.5f} V"
          f" ({offset_hz / 1e6:+.3f} MHz against the small deck), drift {check['drift'] / 1e6:+.3f} MHz"
-               f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V")
+         f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V")
     target = lock_phase_ps(curve, "rising")
     lock_source = ("the rising lock point of the transistor pull curve" if "rising" in curve["locks"]
                    else "the rising tank crossing (the transistor pull curve has no rising lock point)")
