@@ -105,9 +105,19 @@ loop's sampler predicts.
 
 ## Stand-in at 3.99 ps against 1.99 ps
 
-The stand-in tank runs at TMAX 3.99 ps in CI, and is fitted at that step. In the scratch copy above, a stand-in
-fitted and run at 1.99 ps came out with cfix 0.6 fF larger, which is the step's own frequency shift taken up by
-the fit. Both pull curves gave beta 0.053 and a mean of -27.8 mrad. The rising run did not settle at either step,
-so the two phase tracks were compared instead: they stayed within 2.7 ps of each other while the phase moved by
-266 ps, and ended 0.46 ps apart. The run at 1.99 ps took 20.2 CPU minutes, the one at 3.99 ps 10.6.
+The stand-in tank runs at TMAX 3.99 ps in CI, and is fitted at that step. We ran a scratch copy of the bench at
+tt (schematic) with the stand-in fitted and run at 1.99 ps, and compared its settling runs with those of the
+bench run above. Both fits gave the same pull curve (beta 0.114, mean -0.9 mrad) and came within 127 kHz of the
+transistor tuning.
 
+| Run | Settled phase at 3.99 ps | Settled phase at 1.99 ps | Difference | Peak-to-peak at 3.99 / 1.99 ps |
+|---|---|---|---|---|
+| settle_rise | 83.42 ps | 82.92 ps | 0.49 ps | 8.65 / 8.68 ps |
+| settle_fall | 299.20 ps | 299.36 ps | -0.17 ps | 0.52 / 0.44 ps |
+
+The settled phase is the mean over the last 11 reference edges, after a rising crossing. The phase tracks of
+the two steps stayed within 0.9 ps of each other over all 60 cycles. A settling run took 17.2 to 17.5 CPU
+minutes at 1.99 ps against 9.0 to 9.2 at 3.99 ps.
+
+An earlier scratch copy, with the stand-in at the transistors' amplitude and a rising run that did not settle,
+gave phase tracks within 2.7 ps of each other at the two steps.
