@@ -10,9 +10,12 @@ loop:
 
 # SETTLING RUNS ON TRANSISTORS
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.
-# Record the figures in doc/loop_runs.md.
+# Record the figures in doc/loop_runs.md. The configuration is written under build/ with every
+# time-out stretched, so that signoff/ holds only the sign-off configuration.
 loop-transistors:
-	WANSTEP_SETTLING=transistors signoff sim signoff/loop_transistors.toml loop --corner $(CORNER)
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 6\n' > build/loop_transistors.toml
+	WANSTEP_SETTLING=transistors signoff sim build/loop_transistors.toml loop --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
 bench:
