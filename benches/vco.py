@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Free-running frequency of the oscillator over bank code and vtune."""
+"""Free-running frequency of the oscillator over bank code and vtune, its amplitude-to-phase slope and settling."""
 
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +17,27 @@ import measure  # noqa: E402
 
 CODES = range(32)
 VTUNE_ENDS = (0.4, 0.9, 1.4)
+VTUNE_KVCO = (0.8, 1.0)
 VTUNE_FINE = tuple(round(0.4 + 0.1 * k, 2) for k in range(11))
 BAND_GHZ = (2.352, 2.448)
 TARGET_GHZ = 2.4
-STOP, SKIP = 6.5e-9, 3.5e-9        # the tank has settled within 3 ns of the kick
-KICK = 0.02                        # V across the coil at the start
+IREF_UA = 20.0
+SLOPE_IREF_UA = (16.0, 24.0)
+SLOPE_CODES = (0, 31)
+SLOPE_VTUNES = (0.4, 1.4)
+LEAST_SWING_V = 0.005              # amplitude change below which the slope cannot be read
+KICK_A = 2e-3                      # 200 ps across the coil at the start
 LOAD_F = 25e-15                    # buffer and both sampler inputs on each side
+READ = 3e-9
+LONG = 150e-9
+SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
+
+# The coupled varactor bias settles with about 10 ns after start-up, slowest near vtune 0.9 V where the
+# varactor rectifies most. Reading 33 to 36 ns at the ends and 47 to 50 ns elsewhere stays within 0.2 MHz
+# of a 150 ns run at every corner.
+STOP_END = 36e-9
+STOP_MIDDLE = 50e-9
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
@@ -37,27 +53,31 @@ def site():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    text = netlist.read_text(errors="replace")
+    for name in ("vco", "coil", "injector", "bias"):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise BenchError(f"{netlist} defines no {name}")
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
         "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "injector": _defines(Path(os.environ["SIGNOFF_NETLIST"]), "injector"),
+        "netlist": netlist,
     }
 
 
-def _defines(netlist, name):
-    text = netlist.read_text(errors="replace")
-    return re.search(rf"(?im)^\.subckt\s+{name}\s", text) is not None
+def stop_time(vtune):
+    return STOP_END if vtune in (VTUNE_ENDS[0], VTUNE_ENDS[-1]) else STOP_MIDDLE
 
 
 # DECK
 
-def write_deck(place, name, code, vtune):
-    """One transient from a small kick across the coil, with the bank and vtune held."""
+def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
+    """One transient from a current kick across the coil, with the bank, vtune and iref held."""
+    stop = stop or stop_time(vtune)
     lines = [
-        f"Oscillator free-running frequency at bank code {code} and vtune {vtune:.2f} V",
+        f"Oscillator at bank code {code}, vtune {vtune:.2f} V and iref {iref_ua:.1f} uA",
         "",
         "* INCLUDE",
         f'.include "{place["header"]}"',
@@ -68,33 +88,27 @@ def write_deck(place, name, code, vtune):
         "vosc vdd 0 {vdd}",
         "vaux vaux 0 {vdd}",
         f"vtune_set vtune_set 0 {vtune:.4f}",
-        "* the loop filter's C2, held through 100 ohm so that varactor rectification settles within the skip",
+        "* the loop filter's C2, held through 100 ohm so that varactor rectification settles within the read",
         "rtune vtune_set vtune 100",
         "ctune vtune 0 7p",
+        "* bank and pulse lines stay static, so each is a register's output resistance, not a buffer",
     ]
     for bit in range(5):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"vbank{bit} bank{bit}_set 0 {level}")
-        lines.append(f"xdbank{bit} bank{bit}_set 0 0 vaux vaux bank{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"rbank{bit} bank{bit}_set bank{bit} 1k")
     lines += [
+        "vpulse pulse_set 0 0",
+        "rpulse pulse_set pulse 1k",
         "",
         "* TAIL",
-        "* 20 uA into a unit diode gives vbn, as the bias block does",
-        "ibias vaux vbn 20u",
-        "xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "* Decouple vbn so that the tail ripple coupled into the 2 pF mirror gate settles within the skip.",
-        "cvbn vbn 0 20p",
-    ]
-    if place["injector"]:
-        lines += [
-            "vpulse pulse_set 0 0",
-            "xdpulse pulse_set 0 0 vaux vaux pulse sky130_fd_sc_hd__buf_2",
-            "xinj tail pulse vbn vaux 0 injector",
-        ]
-    else:
-        lines.append("xmtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1")
-    centre = 1.06
-    lines += [
+        "* outside reference with 10 Mohm output resistance and the pad's capacitance",
+        f"iref vaux iref {iref_ua:.2f}u",
+        "rref vaux iref 10meg",
+        "cpad iref 0 1p",
+        "xbias iref vbn ib vpre vaux 0 bias",
+        "cw_vbn vbn 0 10f   $ wire",
+        "xinj tail pulse vbn vaux 0 injector",
         "",
         "* DUT",
         "xosc tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd 0 vco",
@@ -105,18 +119,18 @@ def write_deck(place, name, code, vtune):
         f"cload_n tank_n 0 {LOAD_F:.3g}",
         "",
         "* START",
-        f".ic v(tank_p)={centre + KICK / 2:.4f} v(tank_n)={centre - KICK / 2:.4f}",
+        f"ikick tank_n tank_p pulse(0 {KICK_A:.3g} 0.1n 20p 20p 200p 1)",
         "",
         "* CONTROL",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        "save v(tank_p) v(tank_n) vosc#branch",
-        f"tran 1p {STOP:.4e} 0 2p",
+        "save v(tank_p) v(tank_n) vosc#branch v(vbn)",
+        f"tran 1p {stop:.4e} 0 2p",
         "let tank = v(tank_p)-v(tank_n)",
         "let idd = -i(vosc)",
-        f"wrdata {name}.dat tank idd",
+        f"wrdata {name}.dat tank idd v(vbn)",
         ".endc",
         ".end",
     ]
@@ -125,8 +139,7 @@ def write_deck(place, name, code, vtune):
     return path
 
 
-def simulate(place, name, code, vtune):
-    deck = write_deck(place, name, code, vtune)
+def run_deck(deck):
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
@@ -135,21 +148,40 @@ def simulate(place, name, code, vtune):
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit code {status}"
         raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
-    data = measure.read_table(deck.with_suffix(".dat"), ("tank", "idd"))
+    return measure.read_table(deck.with_suffix(".dat"), ("tank", "idd", "vbn"))
+
+
+def read_window(data, start, vdd):
+    """Frequency, amplitude and supply power over the whole cycles after start."""
     t, tank = data["time"], data["tank"]
     edges = measure.crossings(t, tank, 0.0, "rise")
-    edges = edges[edges >= SKIP]
+    edges = edges[edges >= start]
     if edges.size < 4:
-        raise BenchError(f"{deck.name}: the tank does not oscillate")
+        raise BenchError(f"fewer than four cycles after {start * 1e9:.1f} ns: the tank does not oscillate")
     whole = (t >= edges[0]) & (t <= edges[-1])
-    span = edges[-1] - edges[0]
     return {
-        "code": code,
-        "vtune": vtune,
-        "f_ghz": measure.frequency(t, tank, 0.0, SKIP) / 1e9,
+        "f_ghz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
         "amplitude_v": float(tank[whole].max() - tank[whole].min()) / 2,
-        "power_mw": float(np.trapezoid(data["idd"][whole], t[whole]) / span) * place["vdd"] * 1e3,
+        "power_mw": float(np.trapezoid(data["idd"][whole], t[whole]) / (edges[-1] - edges[0])) * vdd * 1e3,
     }
+
+
+def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
+    stop = stop or stop_time(vtune)
+    data = run_deck(write_deck(place, name, code, vtune, iref_ua, stop))
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the run ended at {data['time'][-1] * 1e9:.2f} ns")
+    point = read_window(data, stop - READ, place["vdd"])
+    point.update(code=code, vtune=vtune, iref_ua=iref_ua)
+    return point
+
+
+def run_all(place, jobs, workers):
+    """Each job is (name, code, vtune, iref_ua, stop); results in the same order."""
+    if workers <= 1:
+        return [simulate(place, *job) for job in jobs]
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: simulate(place, *job), jobs))
 
 
 # FIGURES
@@ -184,10 +216,12 @@ def reach_steps(points):
     return measure.worst(reaches, "min")
 
 
-def target_point(fine):
-    """vtune of exactly TARGET_GHZ on the fine curve, and the slope there in MHz/V."""
-    vtunes = np.array(VTUNE_FINE)
-    frequencies = np.array([fine[vtune]["f_ghz"] for vtune in VTUNE_FINE])
+def target_point(curve):
+    """vtune of exactly TARGET_GHZ on a code's curve {vtune: point}, and the local slope there in MHz/V."""
+    vtunes = np.array(sorted(curve))
+    if vtunes.size < 2:
+        raise BenchError("a tuning curve needs two points")
+    frequencies = np.array([curve[vtune]["f_ghz"] for vtune in vtunes])
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError("frequency does not rise with vtune")
     if not frequencies[0] <= TARGET_GHZ <= frequencies[-1]:
@@ -198,6 +232,48 @@ def target_point(fine):
     centres = (vtunes[:-1] + vtunes[1:]) / 2
     return vtune, float(np.interp(vtune, centres, slopes))
 
+
+def ampm_mhz_per_100mv(low, high):
+    """Frequency change over amplitude change between two tail currents, in MHz per 100 mV."""
+    swing = high["amplitude_v"] - low["amplitude_v"]
+    if abs(swing) < LEAST_SWING_V:
+        raise BenchError(f"the amplitude moved only {swing * 1e3:.1f} mV between the two tail currents")
+    return (high["f_ghz"] - low["f_ghz"]) * 1e3 / (swing * 10)
+
+
+def worst_ampm(slopes):
+    """The slope of largest magnitude, with its sign."""
+    magnitude = measure.worst([abs(slope) for slope in slopes], "max")
+    return next(slope for slope in slopes if abs(slope) == magnitude)
+
+
+def settle_ns(t, tank, tolerance=0.01):
+    """Time after which every cycle's amplitude stays within tolerance of the last cycle's."""
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    if edges.size < 4:
+        raise BenchError("too few cycles to judge settling")
+    amplitudes = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        cycle = tank[(t >= start) & (t <= end)]
+        if cycle.size < 2:
+            raise BenchError("a cycle holds fewer than two time points")
+        amplitudes.append((cycle.max() - cycle.min()) / 2)
+    amplitudes = np.array(amplitudes)
+    outside = np.nonzero(np.abs(amplitudes - amplitudes[-1]) > tolerance * amplitudes[-1])[0]
+    if outside.size == 0:
+        return float(edges[0] * 1e9)
+    settled = edges[outside[-1] + 1]
+    if settled > edges[0] + 0.75 * (edges[-1] - edges[0]):
+        raise BenchError("the amplitude settles only in the last quarter of the run")
+    return float(settled * 1e9)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# SWEEP
 
 def plot(points, corner):
     import matplotlib
@@ -218,42 +294,98 @@ def plot(points, corner):
     FIGURE.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(FIGURE)
     plt.close(figure)
+    if not FIGURE.is_file() or FIGURE.stat().st_size == 0:
+        raise BenchError(f"{FIGURE} was not written")
+
+
+def sweep(place, workers):
+    """Every code at every vtune of VTUNE_FINE, written to the sweep document and the tuning plot."""
+    jobs = [(f"sweep{code}_v{vtune:.2f}", code, vtune, IREF_UA, None) for code in CODES for vtune in VTUNE_FINE]
+    points = {(point["code"], point["vtune"]): point for point in run_all(place, jobs, workers)}
+    plot(points, place["corner"])
+    kvcos = {}
+    for code in CODES:
+        curve = {vtune: points[(code, vtune)] for vtune in VTUNE_FINE}
+        frequencies = [point["f_ghz"] for point in curve.values()]
+        if frequencies[0] <= TARGET_GHZ <= frequencies[-1]:
+            kvcos[code] = target_point(curve)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "blocks", "benches"], capture_output=True,
+                           text=True).stdout.strip()
+    lines = [
+        "# Oscillator tuning sweep",
+        "",
+        f"These figures come from `make vco-sweep CORNER={place['corner']}` at commit {commit or 'unknown'}"
+        f"{' with uncommitted changes in blocks or benches' if dirty else ''}. Every bank code was run at 11 vtunes"
+        f" from 0.4 to 1.4 V on the schematic (transistor oscillator, coil model, injector and bias block), each"
+        f" read over the last 3 ns of a run of {STOP_END * 1e9:.0f} ns at the ends and {STOP_MIDDLE * 1e9:.0f} ns"
+        f" elsewhere, with iref at {IREF_UA:.0f} uA. The run took {cpu_minutes():.1f} CPU minutes.",
+        "",
+        f"![tuning]({FIGURE.name})",
+        "",
+        "## Frequency in GHz",
+        "",
+        "| code | " + " | ".join(f"{vtune:.1f} V" for vtune in VTUNE_FINE) + " |",
+        "|---|" + "---|" * len(VTUNE_FINE),
+    ]
+    for code in CODES:
+        lines.append(f"| {code} | " + " | ".join(f"{points[(code, vtune)]['f_ghz']:.4f}" for vtune in VTUNE_FINE)
+                     + " |")
+    lines += [
+        "",
+        "## Codes that cross 2.4 GHz",
+        "",
+        "| code | vtune at 2.4 GHz (V) | Kvco there (MHz/V) | amplitude at 0.9 V (V) | power at 0.9 V (mW) |",
+        "|---|---|---|---|---|",
+    ]
+    for code, (vtune, kvco) in sorted(kvcos.items()):
+        middle = points[(code, 0.9)]
+        lines.append(f"| {code} | {vtune:.3f} | {kvco:.1f} | {middle['amplitude_v']:.3f} | {middle['power_mw']:.2f} |")
+    SWEEP_DOC.parent.mkdir(parents=True, exist_ok=True)
+    SWEEP_DOC.write_text("\n".join(lines) + "\n")
+    print(f"sweep_points = {len(points)}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 # MAIN
 
-def main():
-    place = site()
-    points = {}
-    for code in CODES:
-        for vtune in VTUNE_ENDS:
-            points[(code, vtune)] = simulate(place, f"code{code}_v{vtune:.2f}", code, vtune)
+def bench(place, workers):
+    jobs = [(f"code{code}_v{vtune:.2f}", code, vtune, IREF_UA, None) for code in CODES for vtune in VTUNE_ENDS]
+    points = {(point["code"], point["vtune"]): point for point in run_all(place, jobs, workers)}
 
+    # KVCO NEAR 2.4 GHZ
     middle = {code: points[(code, 0.9)]["f_ghz"] for code in CODES}
     nearest = min(CODES, key=lambda code: abs(middle[code] - TARGET_GHZ))
-    fine = {}
-    for vtune in VTUNE_FINE:
-        if (nearest, vtune) not in points:
-            points[(nearest, vtune)] = simulate(place, f"code{nearest}_v{vtune:.2f}", nearest, vtune)
-        fine[vtune] = points[(nearest, vtune)]
-    vtune_target, kvco = target_point(fine)
+    jobs = [(f"code{nearest}_v{vtune:.2f}", nearest, vtune, IREF_UA, None) for vtune in VTUNE_KVCO]
+    for point in run_all(place, jobs, workers):
+        points[(nearest, point["vtune"])] = point
+    curve = {vtune: points[(nearest, vtune)] for vtune in (*VTUNE_ENDS, *VTUNE_KVCO)}
+    vtune_target, kvco = target_point(curve)
+
+    # AMPLITUDE TO PHASE
+    cases = [(code, vtune) for code in SLOPE_CODES for vtune in SLOPE_VTUNES]
+    jobs = [(f"ampm{code}_v{vtune:.2f}_i{iref:.0f}", code, vtune, iref, None)
+            for code, vtune in cases for iref in SLOPE_IREF_UA]
+    slope_points = run_all(place, jobs, workers)
+    slopes = {case: ampm_mhz_per_100mv(slope_points[2 * index], slope_points[2 * index + 1])
+              for index, case in enumerate(cases)}
+
+    # SETTLING
+    long_run = run_deck(write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG))
+    settled = read_window(long_run, LONG - READ, place["vdd"])
+    amplitude_settle = settle_ns(long_run["time"], long_run["tank"])
+    vbn_spread = float(np.ptp(long_run["vbn"][long_run["time"] >= STOP_MIDDLE - READ]))
 
     table = place["dir"] / "vco_tuning.csv"
     with open(table, "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["code", "vtune_v", "f_ghz", "amplitude_v", "power_mw"])
-        for key in sorted(points):
-            point = points[key]
-            writer.writerow([point["code"], f"{point['vtune']:.2f}", f"{point['f_ghz']:.5f}",
-                             f"{point['amplitude_v']:.4f}", f"{point['power_mw']:.4f}"])
-
-    plot(points, place["corner"])
-    if not FIGURE.is_file() or FIGURE.stat().st_size == 0:
-        raise BenchError(f"{FIGURE} was not written")
+        writer.writerow(["code", "vtune_v", "iref_ua", "f_ghz", "amplitude_v", "power_mw"])
+        for point in sorted(points.values(), key=lambda point: (point["code"], point["vtune"])) + slope_points:
+            writer.writerow([point["code"], f"{point['vtune']:.2f}", f"{point['iref_ua']:.1f}",
+                             f"{point['f_ghz']:.5f}", f"{point['amplitude_v']:.4f}", f"{point['power_mw']:.4f}"])
 
     reference = points[(nearest, 0.9)]
-    frequencies = [point["f_ghz"] for point in points.values()]
-    print(f"tail source: {'injector' if place['injector'] else 'bench mirror'}")
+    frequencies = [points[(code, vtune)]["f_ghz"] for code in CODES for vtune in VTUNE_ENDS]
     print(f"low_ghz = {min(frequencies):.4f}")
     print(f"high_ghz = {max(frequencies):.4f}")
     print(f"overlap_mhz = {overlap_mhz(points):.2f}")
@@ -263,6 +395,24 @@ def main():
     print(f"kvco_mhz_per_v = {kvco:.2f}")
     print(f"amplitude_v = {reference['amplitude_v']:.4f}")
     print(f"power_mw = {reference['power_mw']:.4f}")
+    for (code, vtune), slope in slopes.items():
+        print(f"ampm_code{code}_v{vtune:.1f}_mhz_per_100mv = {slope:.3f}")
+    print(f"ampm_mhz_per_100mv = {abs(worst_ampm(list(slopes.values()))):.3f}")
+    print(f"settle_short_ghz = {reference['f_ghz']:.5f}")
+    print(f"settle_long_ghz = {settled['f_ghz']:.5f}")
+    print(f"settle_mhz = {abs(settled['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
+    print(f"amplitude_settle_ns = {amplitude_settle:.1f}")
+    print(f"vbn_spread_mv = {vbn_spread * 1e3:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def main():
+    place = site()
+    workers = int(os.environ.get("VCO_JOBS", "1"))
+    if os.environ.get("VCO_SWEEP") == "1":
+        sweep(place, workers)
+    else:
+        bench(place, workers)
 
 
 if __name__ == "__main__":

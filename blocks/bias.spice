@@ -7,10 +7,11 @@ xm1 pg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58
 xp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * TAIL BIAS
-xp2 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit diode
-* mos decoupling holds vbn against the kick of the injector's tail drain
-xm3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06   $ about 5 pF
+* Four diode units at 75 uA hold vbn at about 700 ohm, so the charge that the swinging tail drain pumps
+* through the tail device's overlap settles within about 2 ns. One unit at 20 uA behind 5 pF took over 40 ns.
+xp2 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=9.79 pd=62.32 ps=70.11   $ 75 uA, 2.35 mA in the tail
+xm2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 4 units, 1/31 of the tail
+xm3 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ about 0.8 pF against the injector's kick
 
 * PUMP AND DELAY LINE BIAS
 xp3 ib pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

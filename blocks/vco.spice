@@ -1,64 +1,84 @@
 .subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
 
 * CROSS-COUPLED PAIRS
-* wide lvt nmos keeps tail above 0.4 V, the headroom of the 2.5 mA tail source
-xmn1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-xmn2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-* wide pmos lifts the tank common mode to about 1.13 V, which keeps vtune 0.9 V mid-way on the varactor at ss_hot
-xmp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
-xmp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
+* Both pairs are sized for start-up at code 31 and ss_hot, no wider, because their channel charge sets the
+* amplitude-to-phase slope (pairs of 80 and 320 um gave -14 MHz per 100 mV). The nmos gates are coupled
+* through MIMs and biased from bias_gate, so the tail stays near 0.45 V whatever the narrow pmos does to
+* the tank common mode.
+xmn1 tank_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xmn2 tank_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xmp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xcg1 tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ about 7 times the nmos gate
+xcg2 tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrg1 gate_n bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1   $ 8 kohm, 2 % of the tank loss
+xrg2 gate_p bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1
+
+* BIAS
+* Diode-connected lvt pmos hold both bias nodes below 1 kohm, so the charge that the coupled gates and varactors
+* rectify after start-up or a code change settles with about 10 ns. A resistor divider of 150 kohm took over
+* 150 ns behind the 2.7 pF of the varactor coupling.
+xpbg bias_gate bias_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ vdd - 0.36 V
+xrbg bias_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6   $ 33 uA
+xpbv bias_var bias_var vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ vdd - 0.6 V
+xrbv bias_var vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5   $ 100 uA
 
 * VARACTORS
-* Gate on the tank and well on vtune, so the capacitance falls and the frequency rises with vtune.
-* Minimum-length units keep Q near 12 at mid-swing. 160 units give Kvco near 100 MHz/V, the least that still
-* reaches 2.5 bank steps either side of vtune 0.9 V at ss_hot.
-xv1 tank_p vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
-xv2 tank_n vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
+* Gate on a coupled node held at bias_var and well on vtune, so the capacitance falls and the frequency rises
+* with vtune, and the tank common mode no longer tunes the oscillator. The coupling MIM is about the size of
+* the varactor, which leaves the varactor about 0.6 of the swing and cuts its own amplitude-to-phase slope
+* about threefold. 320 units give Kvco near 115 MHz/V at 2.4 GHz.
+xcv1 tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcv2 tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xv1 var_p vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=320
+xv2 var_n vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=320
+xrv1 var_p bias_var vss sky130_fd_pr__res_high_po_0p35 l=2   $ 2.6 kohm, 3 % of the tank loss
+xrv2 var_n bias_var vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * FIXED CAPACITOR
-xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4   $ code 0 near 2.59 GHz at vtune 0.9 V
+xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85   $ code 0 near 2.52 GHz at vtune 0.4 V
 
 * BANK
 * Each bit is a MIM pair in series through an nmos switch whose width scales with the MIM,
 * for an on-state Q near 40. MIM widths are trimmed so that every bit adds 2^k unit steps
-* with its own switch capacitance counted.
+* with its own switch capacitance counted, then scaled by 0.97 for 2.5 steps of reach at ss_hot.
 * Weak pull-downs hold the switch plates at 0 V while on. Weak pull-ups hold them at vdd
 * while off, which reverse-biases the switch junctions, and are long enough (above 100 kohm)
 * that the floating plates add little loss.
-xc4p tank_p a4 sky130_fd_pr__cap_mim_m3_1 w=58.86 l=4
-xc4n tank_n b4 sky130_fd_pr__cap_mim_m3_1 w=58.86 l=4
+xc4p tank_p a4 sky130_fd_pr__cap_mim_m3_1 w=57.09 l=4
+xc4n tank_n b4 sky130_fd_pr__cap_mim_m3_1 w=57.09 l=4
 xms4 a4 bank4 b4 vss sky130_fd_pr__nfet_01v8 w=69.6 l=0.15 nf=32 ad=10.09 as=10.72 pd=78.88 ps=83.81
 xmd4a a4 bank4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu4a a4 bank4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd4b b4 bank4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu4b b4 bank4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xc3p tank_p a3 sky130_fd_pr__cap_mim_m3_1 w=29.79 l=4
-xc3n tank_n b3 sky130_fd_pr__cap_mim_m3_1 w=29.79 l=4
+xc3p tank_p a3 sky130_fd_pr__cap_mim_m3_1 w=28.90 l=4
+xc3n tank_n b3 sky130_fd_pr__cap_mim_m3_1 w=28.90 l=4
 xms3 a3 bank3 b3 vss sky130_fd_pr__nfet_01v8 w=34.8 l=0.15 nf=16 ad=5.046 as=5.677 pd=39.44 ps=44.37
 xmd3a a3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu3a a3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd3b b3 bank3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu3b b3 bank3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xc2p tank_p a2 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=4
-xc2n tank_n b2 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=4
+xc2p tank_p a2 sky130_fd_pr__cap_mim_m3_1 w=14.71 l=4
+xc2n tank_n b2 sky130_fd_pr__cap_mim_m3_1 w=14.71 l=4
 xms2 a2 bank2 b2 vss sky130_fd_pr__nfet_01v8 w=17.4 l=0.15 nf=8 ad=2.523 as=3.154 pd=19.72 ps=24.65
 xmd2a a2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu2a a2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd2b b2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu2b b2 bank2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xc1p tank_p a1 sky130_fd_pr__cap_mim_m3_1 w=7.83 l=4
-xc1n tank_n b1 sky130_fd_pr__cap_mim_m3_1 w=7.83 l=4
+xc1p tank_p a1 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=4
+xc1n tank_n b1 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=4
 xms1 a1 bank1 b1 vss sky130_fd_pr__nfet_01v8 w=8.7 l=0.15 nf=4 ad=1.261 as=1.892 pd=9.86 ps=14.79
 xmd1a a1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu1a a1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd1b b1 bank1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu1b b1 bank1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xc0p tank_p a0 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4
-xc0n tank_n b0 sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4
+xc0p tank_p a0 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
+xc0n tank_n b0 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
 xms0 a0 bank0 b0 vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.15 nf=2 ad=0.6307 as=1.261 pd=4.93 ps=9.86
 xmd0a a0 bank0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu0a a0 bank0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,6 +90,12 @@ cwp tank_p vss 15f   $ wire, coil and bank
 cwn tank_n vss 15f   $ wire, coil and bank
 cwt tail vss 5f   $ wire
 cwv vtune vss 5f   $ wire
+cwgn gate_n vss 2f   $ wire
+cwgp gate_p vss 2f   $ wire
+cwvp var_p vss 3f   $ wire
+cwvn var_n vss 3f   $ wire
+cwbg bias_gate vss 2f   $ wire
+cwbv bias_var vss 2f   $ wire
 cwa4 a4 vss 2f   $ wire
 cwb4 b4 vss 2f   $ wire
 cwa3 a3 vss 2f   $ wire

@@ -57,6 +57,62 @@ def test_target_point_interpolates_and_refuses_a_falling_curve():
         vco.target_point(falling)
 
 
+def test_target_point_on_a_sparse_curve():
+    curve = {vtune: {"f_ghz": 2.3 + 0.12 * vtune} for vtune in (0.4, 0.8, 0.9, 1.0, 1.4)}
+    vtune, slope = vco.target_point(curve)
+    assert vtune == pytest.approx(0.1 / 0.12, rel=1e-6)
+    assert slope == pytest.approx(120.0, rel=1e-6)
+
+
+def test_ampm_slope_sign_and_size_in_both_orders():
+    low = {"f_ghz": 2.400, "amplitude_v": 1.00}
+    high = {"f_ghz": 2.390, "amplitude_v": 1.20}
+    assert vco.ampm_mhz_per_100mv(low, high) == pytest.approx(-5.0, rel=1e-9)
+    assert vco.ampm_mhz_per_100mv(high, low) == pytest.approx(-5.0, rel=1e-9)
+    rising = {"f_ghz": 2.403, "amplitude_v": 1.20}
+    assert vco.ampm_mhz_per_100mv(low, rising) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_ampm_slope_refuses_an_amplitude_that_does_not_move():
+    with pytest.raises(vco.BenchError):
+        vco.ampm_mhz_per_100mv({"f_ghz": 2.40, "amplitude_v": 1.0}, {"f_ghz": 2.41, "amplitude_v": 1.001})
+
+
+def test_worst_ampm_keeps_the_sign_in_either_order():
+    assert vco.worst_ampm([1.2, -3.0, 2.0]) == -3.0
+    assert vco.worst_ampm([2.0, -3.0, 1.2][::-1]) == -3.0
+    assert vco.worst_ampm([-1.0, 2.5]) == 2.5
+    with pytest.raises(measure.MeasureError):
+        vco.worst_ampm([1.0, float("nan")])
+
+
+def growing(stop=150e-9, tau=10e-9, f0=2.4e9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    return time, (1.0 - 0.5 * np.exp(-time / tau)) * np.sin(2 * math.pi * f0 * time)
+
+
+def test_settle_time_of_a_known_envelope():
+    time, tank = growing()
+    assert vco.settle_ns(time, tank) == pytest.approx(10.0 * math.log(50.0), abs=1.0)
+
+
+def test_settle_time_refuses_an_envelope_still_moving():
+    time, tank = growing(stop=30e-9)
+    with pytest.raises(vco.BenchError):
+        vco.settle_ns(time, tank)
+
+
+def test_read_window_frequency_amplitude_and_power():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    data = {"time": time, "tank": 0.8 * np.sin(2 * math.pi * 2.4e9 * time), "idd": np.full_like(time, 2.5e-3)}
+    point = vco.read_window(data, 5e-9, 1.8)
+    assert point["f_ghz"] == pytest.approx(2.4, rel=1e-5)
+    assert point["amplitude_v"] == pytest.approx(0.8, rel=1e-3)
+    assert point["power_mw"] == pytest.approx(4.5, rel=1e-3)
+    with pytest.raises(vco.BenchError):
+        vco.read_window({**data, "tank": np.zeros_like(time)}, 5e-9, 1.8)
+
+
 # INJECTION FIGURES
 
 def test_stable_zeros_of_a_double_pull_curve():
