@@ -33,11 +33,10 @@ LONG = 150e-9
 SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
 
-# The coupled varactor bias settles with about 10 ns after start-up, slowest near vtune 0.9 V where the
-# varactor rectifies most. Reading 33 to 36 ns at the ends and 47 to 50 ns elsewhere stays within 0.2 MHz
-# of a 150 ns run at every corner.
-STOP_END = 36e-9
-STOP_MIDDLE = 50e-9
+# The coupled varactor bias settles with about 12 ns after start-up, slowest near vtune 0.9 V where the
+# varactors rectify most. Reads at 50 ns left 0.28 MHz at tt and 0.41 MHz at ss_hot against 150 ns.
+STOP_END = 44e-9
+STOP_MIDDLE = 66e-9
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)

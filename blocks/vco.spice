@@ -15,25 +15,33 @@ xrg1 gate_n bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1   $ 8 kohm, 2 % of
 xrg2 gate_p bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 
 * BIAS
-* Diode-connected lvt pmos hold both bias nodes below 1 kohm, so the charge that the coupled gates and varactors
+* Diode-connected lvt pmos hold the bias nodes near 1 to 3 kohm, so the charge that the coupled gates and varactors
 * rectify after start-up or a code change settles with about 10 ns. A resistor divider of 150 kohm took over
 * 150 ns behind the 2.7 pF of the varactor coupling.
 xpbg bias_gate bias_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ vdd - 0.36 V
 xrbg bias_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6   $ 33 uA
-xpbv bias_var bias_var vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ vdd - 0.6 V
-xrbv bias_var vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5   $ 100 uA
+xpbv bias_high bias_high vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ vdd - 0.43 V
+xrbv1 bias_high bias_low vss sky130_fd_pr__res_high_po_0p35 l=3.9   $ 0.5 V between the two varactor halves
+xrbv2 bias_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2   $ 100 uA
 
 * VARACTORS
-* Gate on a coupled node held at bias_var and well on vtune, so the capacitance falls and the frequency rises
-* with vtune, and the tank common mode no longer tunes the oscillator. The coupling MIM is about the size of
-* the varactor, which leaves the varactor about 0.6 of the swing and cuts its own amplitude-to-phase slope
-* about threefold. 320 units give Kvco near 115 MHz/V at 2.4 GHz.
-xcv1 tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcv2 tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xv1 var_p vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=320
-xv2 var_n vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=320
-xrv1 var_p bias_var vss sky130_fd_pr__res_high_po_0p35 l=2   $ 2.6 kohm, 3 % of the tank loss
-xrv2 var_n bias_var vss sky130_fd_pr__res_high_po_0p35 l=2
+* Gates on coupled nodes and wells on vtune, so the capacitance falls and the frequency rises with vtune, and
+* the tank common mode no longer tunes the oscillator. Each coupling MIM is about the size of its varactor,
+* which leaves the varactor about 0.6 of the swing and cuts its own amplitude-to-phase slope about threefold.
+* The two halves sit 0.5 V apart on bias_high and bias_low, which spreads the tuning over the compliance
+* range. One bias gave Kvco of 190 MHz/V at 2.4 GHz for the same reach.
+xcv1 tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38
+xcv2 tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38
+xv1 var_p vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
+xv2 var_n vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
+xrv1 var_p bias_high vss sky130_fd_pr__res_high_po_0p35 l=4   $ 5 kohm, 1.5 % of the tank loss
+xrv2 var_n bias_high vss sky130_fd_pr__res_high_po_0p35 l=4
+xcv3 tank_p var_q sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38
+xcv4 tank_n var_m sky130_fd_pr__cap_mim_m3_1 w=18.38 l=18.38
+xv3 var_q vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
+xv4 var_m vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=160
+xrv3 var_q bias_low vss sky130_fd_pr__res_high_po_0p35 l=4
+xrv4 var_m bias_low vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * FIXED CAPACITOR
 xcf tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85   $ code 0 near 2.52 GHz at vtune 0.4 V
@@ -94,8 +102,11 @@ cwgn gate_n vss 2f   $ wire
 cwgp gate_p vss 2f   $ wire
 cwvp var_p vss 3f   $ wire
 cwvn var_n vss 3f   $ wire
+cwvq var_q vss 3f   $ wire
+cwvm var_m vss 3f   $ wire
 cwbg bias_gate vss 2f   $ wire
-cwbv bias_var vss 2f   $ wire
+cwbh bias_high vss 2f   $ wire
+cwbl bias_low vss 2f   $ wire
 cwa4 a4 vss 2f   $ wire
 cwb4 b4 vss 2f   $ wire
 cwa3 a3 vss 2f   $ wire
