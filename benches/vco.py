@@ -34,7 +34,8 @@ SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
 
 # The coupled varactor bias settles with about 12 ns after start-up, slowest near vtune 0.9 V where the
-# varactors rectify most. Reads at 50 ns left 0.28 MHz at tt and 0.41 MHz at ss_hot against 150 ns.
+# varactors rectify most. Reads at 50 ns left 0.28 MHz at tt and 0.41 MHz at ss_hot against 150 ns, and reads
+# at 66 ns left under 0.1 MHz at every corner.
 STOP_END = 44e-9
 STOP_MIDDLE = 66e-9
 
@@ -267,6 +268,13 @@ def settle_ns(t, tank, tolerance=0.01):
     return float(settled * 1e9)
 
 
+def window_mean(data, name, start, end):
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no {name} samples between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(np.mean(data[name][inside]))
+
+
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -373,7 +381,8 @@ def bench(place, workers):
     long_run = run_deck(write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG))
     settled = read_window(long_run, LONG - READ, place["vdd"])
     amplitude_settle = settle_ns(long_run["time"], long_run["tank"])
-    vbn_spread = float(np.ptp(long_run["vbn"][long_run["time"] >= STOP_MIDDLE - READ]))
+    vbn_drift = abs(window_mean(long_run, "vbn", STOP_MIDDLE - READ, STOP_MIDDLE)
+                    - window_mean(long_run, "vbn", LONG - READ, LONG))
 
     table = place["dir"] / "vco_tuning.csv"
     with open(table, "w", newline="") as out:
@@ -401,7 +410,7 @@ def bench(place, workers):
     print(f"settle_long_ghz = {settled['f_ghz']:.5f}")
     print(f"settle_mhz = {abs(settled['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
     print(f"amplitude_settle_ns = {amplitude_settle:.1f}")
-    print(f"vbn_spread_mv = {vbn_spread * 1e3:.3f}")
+    print(f"vbn_drift_mv = {vbn_drift * 1e3:.3f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

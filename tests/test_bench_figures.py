@@ -102,6 +102,15 @@ def test_settle_time_refuses_an_envelope_still_moving():
         vco.settle_ns(time, tank)
 
 
+def test_window_mean_and_an_empty_window():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    data = {"time": time, "vbn": np.where(time < 5e-9, 0.70, 0.75)}
+    assert vco.window_mean(data, "vbn", 6e-9, 9e-9) == pytest.approx(0.75)
+    assert vco.window_mean(data, "vbn", 1e-9, 4e-9) == pytest.approx(0.70)
+    with pytest.raises(vco.BenchError):
+        vco.window_mean(data, "vbn", 11e-9, 12e-9)
+
+
 def test_read_window_frequency_amplitude_and_power():
     time = np.arange(0.0, 10e-9, 1e-12)
     data = {"time": time, "tank": 0.8 * np.sin(2 * math.pi * 2.4e9 * time), "idd": np.full_like(time, 2.5e-3)}
