@@ -61,11 +61,11 @@ def lock_point(site, cells, cpu):
     note(f"small deck: bank codes {banks} give {_rounded([p['frequency'] for p in found], 1e9, 4)} GHz at 0.9 V,"
          f" code {bank} chosen")
 
-    # the tail runs need their own settling, so they are long, and they run beside the search
+    # the tail runs are long, from this code's preset, and run beside the search
     tail_decks = osc.free_decks(site, "osc_tail", [(cells, bank, vtune, osc.IREF_LOW),
-                                                   (cells, bank, vtune, osc.IREF_HIGH)], top.TMAX, long=True)
+                                                   (cells, bank, vtune, osc.IREF_HIGH)], top.TMAX, start=start,
+                                long=True)
     tail_runs = [top.submit(deck) for deck in tail_decks]
-    # the first attempt also corrects the preset, so at least two are run
     for attempt in range(4):
         volts = [vtune - TUNE_SPAN, vtune, vtune + TUNE_SPAN]
         found, seconds = osc.free_runs(site, f"osc_tune{attempt}", [(cells, bank, value, osc.IREF) for value in volts],
@@ -77,7 +77,7 @@ def lock_point(site, cells, cpu):
         if attempt == 0:
             start = osc.corrected_start(start, osc.table(site, f"osc_tune{attempt}_1"))
         vtune = osc.solve_vtune(volts, frequencies)
-        if attempt and abs(vtune - volts[1]) <= TUNE_SPAN:
+        if abs(vtune - volts[1]) <= TUNE_SPAN:
             break
         if not 0.5 <= vtune <= 1.3:
             bank += 1 if vtune < 0.5 else -1
@@ -88,7 +88,7 @@ def lock_point(site, cells, cpu):
     tails = []
     for deck, future in zip(tail_decks, tail_runs):
         cpu[deck.stem] = future.result()
-        tails.append(osc.free_figures(osc.table(site, deck.stem), osc.LONG_WINDOW))
+        tails.append(osc.long_figures(osc.table(site, deck.stem)))
     gain = osc.gain_at(volts, frequencies, vtune)
     slope = osc.slope_hz_per_volt(*tails)
     amplitude = float(np.interp(vtune, volts, [point["amplitude"] for point in found]))
@@ -117,16 +117,21 @@ def gloss_for(trials, amplitude):
     return osc.secant(trials["gloss"][0], inverse[0], trials["gloss"][1], inverse[1], 1 / amplitude)
 
 
-def fit_slope(site, cells_for, lock, prefix, cpu):
+def fit_slope(site, cells_for, lock, prefix, cpu, previous=None):
     """ampslope that gives the transistor oscillator's amplitude-to-phase slope, from free runs at two tail
-    currents with ampslope off and at a trial value, since the slope is linear in ampslope."""
-    trials = [0.0, osc.AMPSLOPE_TRIAL]
+    currents, and the slope's gain in ampslope.
+
+    The slope is linear in ampslope, so the first fit runs with ampslope off and at a trial value. A later fit
+    runs only at the previous fit's ampslope and keeps its gain.
+    """
+    trials = [0.0, osc.AMPSLOPE_TRIAL] if previous is None else [previous["ampslope"]]
     runs = [(cells_for(f"{prefix}_slope{index}", ampslope=ampslope), lock["bank"], lock["vtune"], iref)
             for index, ampslope in enumerate(trials) for iref in (osc.IREF_LOW, osc.IREF_HIGH)]
     found, seconds = osc.free_runs(site, f"{prefix}_slope", runs, top.TMAX_STAND_IN, long=True)
     cpu.update(seconds)
-    slopes = [osc.slope_hz_per_volt(found[0], found[1]), osc.slope_hz_per_volt(found[2], found[3])]
-    return osc.secant(trials[0], slopes[0], trials[1], slopes[1], lock["slope"]), slopes
+    slopes = [osc.slope_hz_per_volt(found[index], found[index + 1]) for index in range(0, len(found), 2)]
+    ampslope, gain = osc.ampslope_for(trials, slopes, lock["slope"], None if previous is None else previous["gain"])
+    return {"ampslope": ampslope, "gain": gain, "trials": trials, "slopes": slopes}
 
 
 def stand_in(site, requested, lock, cpu):
@@ -135,24 +140,29 @@ def stand_in(site, requested, lock, cpu):
 
     The first pass fits the amplitude, the amplitude-to-phase slope and the tuning. beta goes near the inverse
     of the amplitude, so the second pass aims the amplitude at the transistors' beta and fits the slope and the
-    tuning again.
+    tuning again, from the first pass's slope gain, cfix and ytune.
     """
-    trials = None
+    trials = slope = None
     amplitude = lock["amplitude"]
+    parameters = dict(osc.VCO_DEFAULTS)
     for prefix in ("fit", "refit"):
-        parameters = dict(osc.VCO_DEFAULTS, aref=amplitude)
+        parameters = dict(parameters, aref=amplitude)
 
         def cells_for(tag, **changes):
             return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
 
         trials = trials or amplitude_trials(site, cells_for, lock, prefix, cpu)
         parameters["gloss"] = gloss_for(trials, amplitude)
-        parameters["ampslope"], slopes = fit_slope(site, cells_for, lock, prefix, cpu)
+        slope = fit_slope(site, cells_for, lock, prefix, cpu, slope)
+        parameters["ampslope"] = slope["ampslope"]
         note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
              f" {_rounded(trials['amplitudes'], 1, 4)} V, {parameters['gloss'] * 1e3:.4f} mS chosen for"
-             f" {amplitude:.4f} V; ampslope 0 and {osc.AMPSLOPE_TRIAL * 1e3:.0f} mS/V give {_rounded(slopes, 1e7, 2)}"
-             f" MHz per 100 mV, {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
-        model = fit_tuning(site, cells_for, lock, parameters, trials["start"], prefix, cpu)
+             f" {amplitude:.4f} V; ampslope {_rounded(slope['trials'], 1e-3, 1)} mS/V give"
+             f" {_rounded(slope['slopes'], 1e7, 2)} MHz per 100 mV, {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
+        # the first pass only needs the tuning near enough for its pull curve
+        model = fit_tuning(site, cells_for, lock, parameters, trials["start"], prefix, cpu,
+                           1 if prefix == "fit" else TUNE_ATTEMPTS)
+        parameters = model["parameters"]
         decks = osc.pull_decks(site, f"{prefix}_pull", model["small"], lock["bank"], model["vtune"],
                                top.TMAX_STAND_IN, model["start"])
         cpu.update(top.run(decks))
@@ -167,17 +177,27 @@ def stand_in(site, requested, lock, cpu):
     return model
 
 
-def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu):
+def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu, attempts=TUNE_ATTEMPTS):
     """cfix and ytune that give the transistor oscillator's tuning, with the preset start corrected on the way.
-    The fit is linear in a model that leaves out the amplitude terms, so it is repeated on its own result."""
-    runs = [(cells_for(f"{prefix}_tune0"), lock["bank"], value, osc.IREF) for value in lock["volts"]]
+    The fit is linear in a model that leaves out the amplitude terms, so it is repeated on its own result. The
+    first runs use the cfix and ytune in parameters, and end the fit where they already match."""
+    small = cells_for(f"{prefix}_tune0")
+    runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
     found, seconds = osc.free_runs(site, f"{prefix}_tune0", runs, top.TMAX_STAND_IN, start=start)
     cpu.update(seconds)
     start = osc.corrected_start(start, osc.table(site, f"{prefix}_tune0_1"))
+    frequencies = [point["frequency"] for point in found]
+    error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
+    note(f"stand-in: cfix {parameters['cfix'] * 1e15:.1f} fF, ytune {parameters['ytune'] * 1e3:.3f} mS give"
+         f" {_rounded(frequencies, 1e9, 6)} GHz, at most {error / 1e3:.1f} kHz from the transistors")
     best = math.inf
-    for attempt in range(1, TUNE_ATTEMPTS + 1):
-        trial = [point["frequency"] for point in found]
-        parameters, coil, load = osc.fit_tank(lock["bank"], lock["volts"], trial, lock["frequencies"], parameters)
+    for attempt in range(1, attempts + 1):
+        # the two-parameter fit leaves the curvature, so it stops once it stops gaining
+        if error <= TUNE_TOLERANCE_HZ or error > 0.8 * best:
+            break
+        best = error
+        parameters, coil, load = osc.fit_tank(lock["bank"], lock["volts"], frequencies, lock["frequencies"],
+                                              parameters)
         small = cells_for(f"{prefix}_tune{attempt}", **parameters)
         runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
         found, seconds = osc.free_runs(site, f"{prefix}_tune{attempt}", runs, top.TMAX_STAND_IN, start=start)
@@ -188,10 +208,6 @@ def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu):
              f" (coil {coil * 1e9:.3f} nH, load {load * 1e15:.1f} fF) give {_rounded(frequencies, 1e9, 6)} GHz,"
              f" at most {error / 1e3:.1f} kHz from the transistors, drift at most"
              f" {max(abs(p['drift']) for p in found) / 1e6:.3f} MHz")
-        # the two-parameter fit leaves the curvature, so it stops once it stops gaining
-        if error <= TUNE_TOLERANCE_HZ or error > 0.8 * best:
-            break
-        best = error
     vtune = osc.solve_vtune(lock["volts"], frequencies)
     return {"small": small, "parameters": parameters, "start": start, "vtune": vtune, "frequencies": frequencies,
             "gain": osc.gain_at(lock["volts"], frequencies, vtune), "error": error}
@@ -218,7 +234,8 @@ def pilot_deck(site, name, cells, bank, vtune, start, tmax):
     """The loop run's own deck with ref held low, to time its first ref edge."""
     return top.write_deck(site, name, "Wanstep start phase", cells, mode="track", bank=bank, vtune=vtune,
                           ref_start=1.0, stop=FIRST_EDGE + 2 * PERIOD + 1e-9, probes=("tank", "ref", "vbn", "centre"),
-                          centre=start["centre"], vbn=start["vbn"], kick=start["kick"], tmax=tmax)
+                          centre=start["centre"], vbn=start["vbn"], kick=start["kick"],
+                          varactors=start.get("varactors"), tmax=tmax)
 
 
 def pilot_figures(site, name):
@@ -272,7 +289,8 @@ def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, nam
         decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", model["cells"],
                                     mode="track", bank=lock["bank"], vtune=tunes[name], ref_start=source,
                                     stop=source + (SETTLE_CYCLES + 0.5) / top.F_REF, centre=model["start"]["centre"],
-                                    vbn=model["start"]["vbn"], kick=model["start"]["kick"], tmax=tmax))
+                                    vbn=model["start"]["vbn"], kick=model["start"]["kick"],
+                                    varactors=model["start"].get("varactors"), tmax=tmax))
     cpu.update(top.run(decks))
     results = {name: settling(top.table(site, name), site["vdd"], tunes[name], vtune_lock, aims[name])
                for name in starts}
@@ -382,7 +400,8 @@ def main(transistors=False):
     lock_deck = top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
                                vtune=vtune_top, ref_start=ref_start, stop=ref_start + (LOCK_CYCLES + 0.5) / top.F_REF,
                                probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
-                               vbn=lock["start"]["vbn"], kick=lock["start"]["kick"])
+                               vbn=lock["start"]["vbn"], kick=lock["start"]["kick"],
+                               varactors=lock["start"].get("varactors"))
     lock_future = None if transistors else top.submit(lock_deck)
 
     # STAND-IN OSCILLATOR

@@ -1,6 +1,7 @@
 """The loop bench's small deck of the oscillator and pulse path, and the stand-in oscillator fitted on it."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -15,14 +16,14 @@ F_OUT = top.RATIO * top.F_REF
 IREF = 20e-6
 IREF_LOW, IREF_HIGH = 16e-6, 24e-6
 KICK = 0.05
-LONG_STOP = 60e-9              # vbn settles with about 40 ns time constant
-LONG_WINDOW = (50e-9, 60e-9)
-SETTLE_WINDOWS = ((30e-9, 40e-9), (40e-9, 50e-9), (50e-9, 60e-9))
+LONG_STOP = 36e-9              # the varactor bias settles within about 25 ns
+LONG_WINDOW = (26e-9, 36e-9)
+SETTLE_WINDOWS = ((18e-9, 24e-9), (24e-9, 30e-9), (30e-9, 36e-9))
 EXTRAPOLATE_LIMIT = 0.9
 EARLY_WINDOW = (2e-9, 4e-9)
 FIRST_SWING = 0.6e-9
-SHORT_STOP = 16e-9
-SHORT_WINDOW = (6e-9, 16e-9)
+SHORT_STOP = 20e-9
+SHORT_WINDOW = (10e-9, 20e-9)
 FIRE = 6e-9                    # first ref edge of a pull run
 SETTLE_AFTER = 2e-9            # crossings compared from this long after the pulse
 CYCLES_AFTER = 16
@@ -33,6 +34,7 @@ VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.
                 "gloss": 0.0, "ampslope": 0.0, "aref": 1.4, "wnorm": 2 * math.pi * F_OUT * 1e-9}
 GLOSS_TRIAL = 0.4e-3           # about a fifth of the coil's own loss
 AMPSLOPE_TRIAL = -40e-3        # about -14 MHz per 100 mV
+VMID_SPAN = np.arange(-1.5, 1.5001, 0.005)   # vmid searched about the middle vtune
 
 
 # DECK
@@ -41,9 +43,11 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
     """Oscillator, coil, bias, pulse path, samplers and buffer as wired at the top level, with one ref edge at
     fire (none if fire is None, and the injector then disabled).
 
-    start gives the tank's common mode and the preset of vbn from a long free run (see settled_start).
+    start gives the tank's common mode and the presets of vbn and the varactor bias from a long free run (see
+    settled_start).
     """
     start = start or {}
+    pairs = varactor_pairs(cells)
     centre = start.get("centre", site["vdd"] / 2)
     kick = start.get("kick", KICK)
     half = 0.5 / top.F_REF
@@ -105,14 +109,15 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
         "",
         "* START",
         f".ic v(vtune)={vtune:.6f} v(tank_p)={centre + kick / 2:.4f} v(tank_n)={centre - kick / 2:.4f}"
-        + (f" v(vbn)={start['vbn']:.6f}" if "vbn" in start else "") + top.flux_start(site, cells, "xvco", kick),
+        + (f" v(vbn)={start['vbn']:.6f}" if "vbn" in start else "") + top.varactor_start(start.get("varactors"), "xvco")
+        + top.flux_start(site, cells, "xvco", kick),
         "",
         "* CONTROL",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        f"save {SAVED}",
+        f"save {SAVED}" + "".join(f" v(xvco.{node})" for pair in pairs for node in pair),
         f"tran 1p {stop:.6e} 0 {tmax}",
         "let tank = v(tank_p)-v(tank_n)",
         "let centre = (v(tank_p)+v(tank_n))/2",
@@ -120,6 +125,8 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
         "let switch = v(xinjector.gate)",
         "let ref = v(ref)",
         f"wrdata {name}.dat {' '.join(PROBES)}",
+        *(f"let {first} = (v(xvco.{first})+v(xvco.{second}))/2" for first, second in pairs),
+        *([f"wrdata {name}_varactors.dat {' '.join(first for first, _ in pairs)}"] if pairs else []),
         ".endc",
         ".end",
     ]
@@ -130,6 +137,15 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
 
 def table(site, name):
     return measure.read_table(site["dir"] / f"{name}.dat", list(PROBES))
+
+
+def varactor_pairs(cells):
+    """The coupled varactor nodes of the transistor oscillator in cells, or none for the stand-in."""
+    text = Path(cells).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", text)
+    if not body:
+        raise measure.MeasureError(f"{cells}: no definition of vco")
+    return [pair for pair in top.VARACTOR_PAIRS if all(re.search(rf"\b{node}\b", body.group(0)) for node in pair)]
 
 
 # FREE RUNS
@@ -157,32 +173,56 @@ def free_figures(data, window):
     }
 
 
-def settled_value(data, column, windows=SETTLE_WINDOWS):
-    """Final value of a column that settles exponentially, from its means over three equal, evenly spaced
-    windows. A column that is not settling as an exponential gives its last mean."""
-    means = [top.mean_between(data, column, start, stop) for start, stop in windows]
-    first, second = means[1] - means[0], means[2] - means[1]
+def settled_from(values):
+    """Final value of a quantity that settles exponentially, from its values over three equal, evenly spaced
+    windows. One that is not settling as an exponential gives its last value."""
+    first, second = values[1] - values[0], values[2] - values[1]
     if first == 0 or not 0 < second / first < EXTRAPOLATE_LIMIT:
-        return means[2]
+        return values[2]
     ratio = second / first
-    return means[2] + second * ratio / (1 - ratio)
+    return values[2] + second * ratio / (1 - ratio)
 
 
-def settled_start(data):
-    """Tank common mode, kick and vbn preset that start a run with the bias settled, from a long free run.
+def settled_value(data, column, windows=SETTLE_WINDOWS):
+    """Final value of a column that settles exponentially, from its means over windows."""
+    return settled_from([top.mean_between(data, column, start, stop) for start, stop in windows])
 
-    Once the tank swings, the tail drain couples a fast step into vbn, which then settles over tens of ns
-    behind the bias block's 5 pF. The preset is the settled vbn less that step, and the first preset run
-    corrects it (see corrected_start). The kick is scaled to start the tank near its settled swing.
+
+def long_figures(data):
+    """free_figures of a long run, with the frequency and amplitude taken to their settled values.
+
+    A run at another tail current than its preset's starts with the varactor bias off its settled value, and
+    its frequency was still moving 300 kHz in 10 ns at the end of a 36 ns run.
     """
-    late = free_figures(data, LONG_WINDOW)
+    figures = free_figures(data, LONG_WINDOW)
+    windows = [free_figures(data, window) for window in SETTLE_WINDOWS]
+    for key in ("frequency", "amplitude"):
+        figures[key] = settled_from([window[key] for window in windows])
+    return figures
+
+
+def settled_start(data, varactors=None):
+    """Tank common mode, kick and the presets of vbn and the varactor bias that start a run with the bias
+    settled, from a long free run.
+
+    Once the tank swings, the tail drain couples a fast step into vbn, and the varactors' charge a step into
+    their coupled nodes, which then settle behind their bias resistors. Each preset is the settled value less
+    that step, and the first preset run corrects vbn (see corrected_start). The kick is scaled to start the
+    tank near its settled swing.
+    """
+    late = long_figures(data)
     settled = settled_value(data, "vbn")
     early = top.mean_between(data, "vbn", *EARLY_WINDOW)
     # the coil's first current, and so the first swing, scales with the kick
     first = data["time"] <= FIRST_SWING
     kick = KICK * late["amplitude"] / (float(data["tank"][first].max() - data["tank"][first].min()) / 2)
-    return {"vbn": float(data["vbn"][0] + settled - early), "settled_vbn": settled, "centre": late["centre"],
-            "kick": kick}
+    start = {"vbn": float(data["vbn"][0] + settled - early), "settled_vbn": settled, "centre": late["centre"],
+             "kick": kick}
+    if varactors:
+        start["varactors"] = {name: float(column[0] + settled_value(varactors, name)
+                                          - top.mean_between(varactors, name, *EARLY_WINDOW))
+                              for name, column in varactors.items() if name != "time"}
+    return start
 
 
 def corrected_start(start, data):
@@ -205,11 +245,14 @@ def free_runs(site, tag, runs, tmax, start=None, long=False):
     decks = free_decks(site, tag, runs, tmax, start, long)
     cpu = top.run(decks)
     found = []
-    for deck in decks:
+    for deck, (cells, *_) in zip(decks, runs):
         data = table(site, deck.stem)
-        figures = free_figures(data, LONG_WINDOW if long else SHORT_WINDOW)
+        figures = long_figures(data) if long else free_figures(data, SHORT_WINDOW)
         if long:
-            figures["start"] = settled_start(data)
+            pairs = varactor_pairs(cells)
+            varactors = (measure.read_table(site["dir"] / f"{deck.stem}_varactors.dat", [first for first, _ in pairs])
+                         if pairs else None)
+            figures["start"] = settled_start(data, varactors)
         found.append(figures)
     return found, cpu
 
@@ -309,17 +352,32 @@ def secant(x0, y0, x1, y1, target):
     return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
 
 
+def ampslope_for(trials, slopes, target, gain=None):
+    """ampslope that gives the target slope, and the slope's gain in ampslope. Two trials give the gain, and one
+    trial needs it given."""
+    if len(trials) != len(slopes) or not 1 <= len(trials) <= 2:
+        raise measure.MeasureError(f"{len(slopes)} slopes for {len(trials)} trials of ampslope")
+    if gain is None:
+        if len(trials) < 2:
+            raise measure.MeasureError("one trial of ampslope and no gain")
+        gain = (slopes[1] - slopes[0]) / (trials[1] - trials[0])
+    if not gain:
+        raise measure.MeasureError("ampslope does not move the stand-in's amplitude-to-phase slope")
+    return trials[-1] + (target - slopes[-1]) / gain, gain
+
+
 def tank_shape(volts, parameters):
     volts = np.asarray(volts, dtype=float)
     return 1 + parameters["swing"] * np.tanh((volts - parameters["vmid"]) / parameters["vspan"])
 
 
 def fit_tank(bank, volts, trial, target, parameters):
-    """cfix and ytune of the stand-in that give the target frequencies at volts.
+    """cfix, ytune and, from three or more vtunes, vmid of the stand-in that give the target frequencies at volts.
 
     The stand-in obeys (2 pi f)^2 (cfix + bank clsb + load) = 1/L + 1e9 ytune shape(vtune). The trial
     frequencies, run with parameters, give 1/L and the load, which are then held while cfix and ytune are fitted
-    to the target frequencies. Both fits are linear. Returns the new parameters, the coil in H and the load in F.
+    to the target frequencies. Both fits are linear. vmid sets the curvature of the tuning, so it is searched on
+    a grid, each point with its own linear fit. Returns the new parameters, the coil in H and the load in F.
     """
     if not len(volts) == len(trial) == len(target) >= 2:
         raise measure.MeasureError("the tank fit needs at least two frequencies at each vtune")
@@ -333,8 +391,19 @@ def fit_tank(bank, volts, trial, target, parameters):
     load = total * 1e-12 - parameters["cfix"] - banked
 
     omega = (2 * math.pi * np.asarray(target, dtype=float)) ** 2 * 1e-20
-    matrix = np.column_stack([omega, -shape * 1e-2])
-    (cfix, ytune), *_ = np.linalg.lstsq(matrix, inverse - omega * (banked + load) * 1e12, rcond=None)
-    if cfix <= 0 or ytune <= 0:
-        raise measure.MeasureError(f"the tank fit gave cfix {cfix:.4g} pF and ytune {ytune:.4g} mS")
-    return dict(parameters, cfix=float(cfix) * 1e-12, ytune=float(ytune) * 1e-3), 1e-8 / inverse, load
+    wanted = inverse - omega * (banked + load) * 1e12
+    centre = float(np.mean(volts))
+    middles = centre + VMID_SPAN if len(volts) >= 3 else [parameters["vmid"]]
+    best = None
+    for middle in middles:
+        trial_shape = tank_shape(volts, dict(parameters, vmid=middle))
+        matrix = np.column_stack([omega, -trial_shape * 1e-2])
+        (cfix, ytune), *_ = np.linalg.lstsq(matrix, wanted, rcond=None)
+        error = float(np.sum((matrix @ [cfix, ytune] - wanted) ** 2))
+        if cfix > 0 and ytune > 0 and (best is None or error < best[0]):
+            best = (error, float(middle), float(cfix), float(ytune))
+    if best is None:
+        raise measure.MeasureError("the tank fit gave no positive cfix and ytune")
+    _, middle, cfix, ytune = best
+    fitted = dict(parameters, cfix=cfix * 1e-12, ytune=ytune * 1e-3, vmid=middle)
+    return fitted, 1e-8 / inverse, load

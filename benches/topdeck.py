@@ -26,6 +26,8 @@ SLOTS = 3
 TMAX = "1.99p"
 # The stand-in tank is fitted at the step it runs at, which takes up the integration's frequency shift.
 TMAX_STAND_IN = "3.99p"
+# coupled varactor nodes of the transistor oscillator, preset as pairs
+VARACTOR_PAIRS = (("var_p", "var_n"), ("var_q", "var_m"))
 EDGE_MID = 25e-12              # half the ideal source's 50 ps edge
 # The divider is held in reset through the operating point, which does not converge with its TSPC stages
 # running, and released soon after.
@@ -137,6 +139,13 @@ def flux_start(site, cells, instance, kick):
     return f" v({instance}.flux)={1e9 * inductance * kick / resistance:.6f}"
 
 
+def varactor_start(varactors, instance):
+    """.ic terms that preset each pair of coupled varactor nodes, named by its first node, at one value."""
+    pairs = dict(VARACTOR_PAIRS)
+    return "".join(f" v({instance}.{node})={value:.6f}" for first, value in (varactors or {}).items()
+                   for node in (first, pairs[first]))
+
+
 def coil(site):
     """Series resistance and inductance of the coil, from one AC point at 10 MHz."""
     if site["dir"] not in _coils:
@@ -177,12 +186,12 @@ def code_bits(code):
 
 
 def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, probes=("tank", "ref", "vtune"),
-               kick=0.05, centre=None, levels=None, release=RELEASE, vbn=None, tmax=TMAX):
+               kick=0.05, centre=None, levels=None, release=RELEASE, vbn=None, varactors=None, tmax=TMAX):
     """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes.
 
     The tank starts with kick volts across it about centre, its common mode. A wrong centre couples through
     the varactors into vtune, and the charge stays on the filter, so give the measured one where it is known.
-    vbn, where given, presets the bias (see oscillator.settled_start).
+    vbn and varactors, where given, preset the bias (see oscillator.settled_start).
     """
     centre = site["vdd"] / 2 if centre is None else centre
     preset = "" if vbn is None else f" v(xip.vbn)={vbn:.6f}"
@@ -234,7 +243,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "",
         "* START",
         f".ic v(xip.vtune)={vtune:.6f} v(xip.tank_p)={centre + kick / 2:.4f} v(xip.tank_n)={centre - kick / 2:.4f}"
-        + preset + flux_start(site, cells, "xip.xvco", kick),
+        + preset + varactor_start(varactors, "xip.xvco") + flux_start(site, cells, "xip.xvco", kick),
         "",
         "* CONTROL",
         ".control",

@@ -75,7 +75,25 @@ def test_settled_value_of_a_steady_or_noisy_column_is_its_last_mean():
     data = free_run(2.4e9, 1.4, 62e-9)
     assert osc.settled_value(data, "vbn") == pytest.approx(0.75)
     data["vbn"] = 0.75 + 1e-4 * np.sign(np.sin(2 * math.pi * data["time"] / 20e-9))
-    assert osc.settled_value(data, "vbn") == pytest.approx(osc.top.mean_between(data, "vbn", 50e-9, 60e-9))
+    assert osc.settled_value(data, "vbn") == pytest.approx(osc.top.mean_between(data, "vbn",
+                                                                                *osc.SETTLE_WINDOWS[-1]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_long_figures_take_the_frequency_and_amplitude_to_their_settled_values(sign):
+    t = np.arange(0.0, osc.LONG_STOP + 1e-9, 1e-12)
+    # 1 MHz and 50 mV off at the start, settling over 10 ns
+    tau = 10e-9
+    phase = 2 * math.pi * (2.4e9 * t + sign * 1e6 * tau * (1 - np.exp(-t / tau)))
+    amplitude = 1.0 + sign * 0.05 * np.exp(-t / tau)
+    data = {"time": t, "tank": amplitude * np.sin(phase), "vbn": np.full_like(t, 0.75),
+            "centre": np.full_like(t, 1.1)}
+    last = osc.free_figures(data, osc.LONG_WINDOW)
+    assert sign * (last["frequency"] - 2.4e9) > 20e3
+    found = osc.long_figures(data)
+    assert found["frequency"] == pytest.approx(2.4e9, abs=5e3)
+    assert found["amplitude"] == pytest.approx(1.0, abs=2e-3)
+    assert found["vbn"] == pytest.approx(0.75)
 
 
 def test_settled_start_removes_the_start_up_step():
@@ -90,6 +108,43 @@ def test_settled_start_removes_the_start_up_step():
     assert start["vbn"] < 0.75
     assert start["centre"] == pytest.approx(1.1)
     assert start["kick"] == pytest.approx(osc.KICK, rel=0.02)
+
+
+def test_settled_start_presets_each_varactor_pair():
+    data = free_run(2.4e9, 1.4, 40e-9)
+    t = data["time"]
+    # at the bias until the tank swings, then 8 mV down, decaying over 8 ns
+    varactors = {"time": t, "var_p": 1.37 - np.where(t > 1e-9, 0.008 * np.exp(-(t - 1e-9) / 8e-9), 0.0),
+                 "var_q": np.full_like(t, 0.876)}
+    varactors["var_p"][0] = 1.37
+    start = osc.settled_start(data, varactors)
+    early = np.mean(varactors["var_p"][(t >= 2e-9) & (t <= 4e-9)])
+    assert start["varactors"]["var_p"] == pytest.approx(1.37 + (1.37 - early), abs=5e-5)
+    assert start["varactors"]["var_p"] > 1.375
+    assert start["varactors"]["var_q"] == pytest.approx(0.876)
+    assert "varactors" not in osc.settled_start(data)
+
+
+def test_varactor_pairs_only_in_the_transistor_oscillator(tmp_path):
+    transistors = tmp_path / "transistors.spice"
+    transistors.write_text(".subckt vco tank_p tank_n\nxcv1 tank_p var_p c\nxcv2 tank_n var_n c\nxcv3 tank_p var_q c\n"
+                           "xcv4 tank_n var_m c\n.ends\n")
+    assert osc.varactor_pairs(transistors) == [("var_p", "var_n"), ("var_q", "var_m")]
+    stand_in = tmp_path / "stand_in.spice"
+    stand_in.write_text(".subckt other a\nr1 var_p var_n 1k\n.ends\n.subckt vco tank_p tank_n\ngflux 0 flux a b 1m\n"
+                        ".ends\n")
+    assert osc.varactor_pairs(stand_in) == []
+    missing = tmp_path / "missing.spice"
+    missing.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        osc.varactor_pairs(missing)
+
+
+def test_varactor_start_sets_both_nodes_of_each_pair():
+    terms = osc.top.varactor_start({"var_p": 1.375, "var_q": 0.882}, "xip.xvco")
+    assert terms == (" v(xip.xvco.var_p)=1.375000 v(xip.xvco.var_n)=1.375000"
+                     " v(xip.xvco.var_q)=0.882000 v(xip.xvco.var_m)=0.882000")
+    assert osc.top.varactor_start(None, "xvco") == ""
 
 
 @pytest.mark.parametrize("early, moved", [(0.7510, -0.0005), (0.7500, 0.0005)])
@@ -136,6 +191,29 @@ def model_frequencies(volts, bank, parameters, coil, load):
     return np.sqrt((1 / coil + 1e9 * parameters["ytune"] * shape) / capacitance) / (2 * math.pi)
 
 
+def test_ampslope_from_two_trials_then_one():
+    # slope = -5 MHz/V + 0.3 GHz/V per S/V of ampslope
+    def slope(ampslope):
+        return -5e6 + 0.3e9 * ampslope
+    ampslope, gain = osc.ampslope_for([0.0, -0.04], [slope(0.0), slope(-0.04)], 15e6)
+    assert gain == pytest.approx(0.3e9)
+    assert ampslope == pytest.approx(20e6 / 0.3e9)
+    # a later pass keeps the gain and moves from its own trial
+    again, kept = osc.ampslope_for([ampslope], [slope(ampslope) + 3e6], 15e6, gain)
+    assert kept == gain
+    assert again == pytest.approx(ampslope - 3e6 / 0.3e9)
+    assert again < ampslope
+
+
+def test_ampslope_refuses_a_lone_trial_or_a_flat_slope():
+    with pytest.raises(measure.MeasureError):
+        osc.ampslope_for([0.0], [1e6], 15e6)
+    with pytest.raises(measure.MeasureError):
+        osc.ampslope_for([0.0, -0.04], [1e6, 1e6], 15e6)
+    with pytest.raises(measure.MeasureError):
+        osc.ampslope_for([0.0, -0.04], [1e6], 15e6)
+
+
 def test_tank_fit_recovers_the_parameters():
     volts = [0.8, 0.9, 1.0]
     coil, load, bank = 3.1e-9, 120e-15, 14
@@ -147,6 +225,23 @@ def test_tank_fit_recovers_the_parameters():
     assert fitted["ytune"] == pytest.approx(40e-3, rel=1e-6)
     assert found_coil == pytest.approx(coil, rel=1e-6)
     assert found_load == pytest.approx(load, rel=1e-6)
+
+
+def test_tank_fit_recovers_the_curvature():
+    volts = [0.8, 0.9, 1.0]
+    coil, load, bank = 3.1e-9, 120e-15, 14
+    trial = model_frequencies(volts, bank, osc.VCO_DEFAULTS, coil, load)
+    wanted = dict(osc.VCO_DEFAULTS, cfix=1.25e-12, ytune=40e-3, vmid=1.4)
+    target = model_frequencies(volts, bank, wanted, coil, load)
+    fitted, _, _ = osc.fit_tank(bank, volts, trial, target, osc.VCO_DEFAULTS)
+    assert fitted["vmid"] == pytest.approx(1.4, abs=0.01)
+    assert fitted["ytune"] == pytest.approx(40e-3, rel=0.02)
+    found = model_frequencies(volts, bank, fitted, coil, load)
+    assert max(abs(a - b) for a, b in zip(found, target)) < 5e3
+    # the curve bends the other way with vmid below the middle
+    target = model_frequencies(volts, bank, dict(wanted, vmid=0.4), coil, load)
+    fitted, _, _ = osc.fit_tank(bank, volts, trial, target, osc.VCO_DEFAULTS)
+    assert fitted["vmid"] == pytest.approx(0.4, abs=0.01)
 
 
 def test_tank_fit_refuses_a_short_curve():
