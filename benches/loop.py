@@ -31,6 +31,7 @@ TUNE_SPAN = 0.1
 TUNE_ATTEMPTS = 3
 SETTLING_RUNS = ("settle_rise", "settle_fall")
 TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
+AMPLITUDE_STEP = 0.75          # second amplitude of the first fit pass
 
 
 def note(text):
@@ -138,42 +139,59 @@ def stand_in(site, requested, lock, cpu):
     """Stand-ins for the oscillator and dividers, with the stand-in tank fitted on the small deck to the
     transistor oscillator at the stand-in's own TMAX, and its pull curve.
 
-    The first pass fits the amplitude, the amplitude-to-phase slope and the tuning. beta goes near the inverse
-    of the amplitude, so the second pass aims the amplitude at the transistors' beta and fits the slope and the
-    tuning again, from the first pass's slope gain, cfix and ytune.
+    beta falls with the stand-in's amplitude, so the first pass runs the pull curve at the transistors'
+    amplitude and at AMPLITUDE_STEP of it, with the slope fitted and the tuning left at its defaults, and the
+    amplitude that gives the transistors' beta is interpolated on log scales. The second pass fits the slope
+    again, from the first pass's gain, and the tuning at that amplitude, and runs the pull curve that is
+    reported.
     """
-    trials = slope = None
-    amplitude = lock["amplitude"]
-    parameters = dict(osc.VCO_DEFAULTS)
-    for prefix in ("fit", "refit"):
-        parameters = dict(parameters, aref=amplitude)
+    parameters = dict(osc.VCO_DEFAULTS, aref=lock["amplitude"])
 
-        def cells_for(tag, **changes):
-            return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
+    def cells_for(tag, **changes):
+        return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
 
-        trials = trials or amplitude_trials(site, cells_for, lock, prefix, cpu)
-        parameters["gloss"] = gloss_for(trials, amplitude)
-        slope = fit_slope(site, cells_for, lock, prefix, cpu, slope)
+    def fitted_slope(prefix, previous=None):
+        slope = fit_slope(site, cells_for, lock, prefix, cpu, previous)
         parameters["ampslope"] = slope["ampslope"]
-        note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
-             f" {_rounded(trials['amplitudes'], 1, 4)} V, {parameters['gloss'] * 1e3:.4f} mS chosen for"
-             f" {amplitude:.4f} V; ampslope {_rounded(slope['trials'], 1e-3, 1)} mS/V give"
-             f" {_rounded(slope['slopes'], 1e7, 2)} MHz per 100 mV, {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
-        # the first pass only needs the tuning near enough for its pull curve
-        model = fit_tuning(site, cells_for, lock, parameters, trials["start"], prefix, cpu,
-                           1 if prefix == "fit" else TUNE_ATTEMPTS)
-        parameters = model["parameters"]
-        decks = osc.pull_decks(site, f"{prefix}_pull", model["small"], lock["bank"], model["vtune"],
-                               top.TMAX_STAND_IN, model["start"])
-        cpu.update(top.run(decks))
-        model["curve"] = osc.pull_curve(site, f"{prefix}_pull", site["vdd"])
-        note(f"stand-in: beta {model['curve']['beta']:.4f}, mean {model['curve']['mean'] * 1e3:.2f} mrad, smaller"
-             f" extreme {model['curve']['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
-        if not (math.isfinite(model["curve"]["beta"]) and math.isfinite(lock["beta"])):
-            break
-        amplitude *= float(np.clip(model["curve"]["beta"] / lock["beta"], 0.5, 2))
+        note(f"stand-in: gloss {parameters['gloss'] * 1e3:.4f} mS for {parameters['aref']:.4f} V; ampslope"
+             f" {_rounded(slope['trials'], 1e-3, 1)} mS/V give {_rounded(slope['slopes'], 1e7, 2)} MHz per 100 mV,"
+             f" {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
+        return slope
+
+    # FIRST PASS
+    trials = amplitude_trials(site, cells_for, lock, "fit", cpu)
+    note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
+         f" {_rounded(trials['amplitudes'], 1, 4)} V")
+    parameters["gloss"] = gloss_for(trials, lock["amplitude"])
+    slope = fitted_slope("fit")
+    amplitudes = [lock["amplitude"], AMPLITUDE_STEP * lock["amplitude"]]
+    decks = []
+    for index, amplitude in enumerate(amplitudes):
+        small = cells_for(f"fit_pull{index}_cells", aref=amplitude, gloss=gloss_for(trials, amplitude))
+        decks += osc.pull_decks(site, f"fit_pull{index}", small, lock["bank"], lock["vtune"], top.TMAX_STAND_IN,
+                                trials["start"])
+    cpu.update(top.run(decks))
+    betas = []
+    for index, amplitude in enumerate(amplitudes):
+        curve = osc.pull_curve(site, f"fit_pull{index}", site["vdd"])
+        betas.append(curve["beta"])
+        note(f"stand-in, untuned: beta {curve['beta']:.4f}, mean {curve['mean'] * 1e3:.2f} mrad, smaller extreme"
+             f" {curve['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
+
+    # SECOND PASS
+    amplitude = osc.amplitude_for_beta(amplitudes, betas, lock["beta"])
+    parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude))
+    fitted_slope("refit", slope)
+    model = fit_tuning(site, cells_for, lock, parameters, trials["start"], "refit", cpu)
+    decks = osc.pull_decks(site, "refit_pull", model["small"], lock["bank"], model["vtune"], top.TMAX_STAND_IN,
+                           model["start"])
+    cpu.update(top.run(decks))
+    model["curve"] = osc.pull_curve(site, "refit_pull", site["vdd"])
+    note(f"stand-in: beta {model['curve']['beta']:.4f}, mean {model['curve']['mean'] * 1e3:.2f} mrad, smaller"
+         f" extreme {model['curve']['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
     names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
     model["cells"] = top.netlist(site, names, model["parameters"], "stand_in_cells")
+    model["amplitude"] = amplitude
     return model
 
 
@@ -427,6 +445,8 @@ def main(transistors=False):
         print(f"stand_in_tuning_error_khz = {model['error'] / 1e3:.1f}")
         print(f"stand_in_gloss_ms = {model['parameters']['gloss'] * 1e3:.4f}")
         print(f"stand_in_ampslope_ms_per_v = {model['parameters']['ampslope'] * 1e3:.3f}")
+        print(f"stand_in_amplitude_v = {model['amplitude']:.4f}")
+        print(f"stand_in_vmid_v = {model['parameters']['vmid']:.3f}")
     print(f"lock_bank = {lock['bank']}")
     print(f"lock_vtune_v = {vtune_top:.5f}")
     print(f"kvco_mhz_per_v = {lock['gain'] / 1e6:.1f}")

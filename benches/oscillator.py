@@ -352,6 +352,17 @@ def secant(x0, y0, x1, y1, target):
     return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
 
 
+def amplitude_for_beta(amplitudes, betas, target, limit=2.0):
+    """Stand-in amplitude that gives the target beta, from the betas at two amplitudes, taking beta as a power of
+    the amplitude. The answer stays within limit of the first amplitude."""
+    values = [*amplitudes, *betas, target]
+    if len(amplitudes) != 2 or len(betas) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasureError(f"no stand-in amplitude from betas {betas} at {amplitudes} V for beta {target}")
+    logs = [math.log(value) for value in values]
+    found = math.exp(secant(logs[0], logs[2], logs[1], logs[3], logs[4]))
+    return float(np.clip(found, amplitudes[0] / limit, amplitudes[0] * limit))
+
+
 def ampslope_for(trials, slopes, target, gain=None):
     """ampslope that gives the target slope, and the slope's gain in ampslope. Two trials give the gain, and one
     trial needs it given."""

@@ -191,6 +191,25 @@ def model_frequencies(volts, bank, parameters, coil, load):
     return np.sqrt((1 / coil + 1e9 * parameters["ytune"] * shape) / capacitance) / (2 * math.pi)
 
 
+def test_amplitude_for_beta_on_a_power_law():
+    def beta(amplitude):
+        return 0.06 * (amplitude / 1.08) ** -1.5
+    found = osc.amplitude_for_beta([1.08, 0.81], [beta(1.08), beta(0.81)], 0.075)
+    assert found == pytest.approx(1.08 * (0.075 / 0.06) ** (-1 / 1.5), rel=1e-9)
+    assert 0.81 < found < 1.08
+    # the trials in the other order, and a target beyond them
+    assert osc.amplitude_for_beta([0.81, 1.08], [beta(0.81), beta(1.08)], 0.075) == pytest.approx(found)
+    assert osc.amplitude_for_beta([1.08, 0.81], [beta(1.08), beta(0.81)], 0.05) > 1.08
+
+
+def test_amplitude_for_beta_is_bounded_and_refuses_a_missing_beta():
+    assert osc.amplitude_for_beta([1.0, 0.75], [0.05, 0.0501], 0.2) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        osc.amplitude_for_beta([1.0, 0.75], [float("nan"), 0.06], 0.07)
+    with pytest.raises(measure.MeasureError):
+        osc.amplitude_for_beta([1.0, 0.75], [0.05, 0.05], 0.07)
+
+
 def test_ampslope_from_two_trials_then_one():
     # slope = -5 MHz/V + 0.3 GHz/V per S/V of ampslope
     def slope(ampslope):
