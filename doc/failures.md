@@ -27,8 +27,32 @@ they were met.
   PMOS pair lifts the common mode, and the varactor count and bank step were set for that corner.
 - The varactor's Q was 3 to 7 in its transition at l=0.5 because of the kit's well resistance. Minimum length
   units (w=2 l=0.18) give a Q of 10 to 16.
-- Still open: the least reach at ss_hot is 2.48 steps, on codes 0 to 2 above the band. Kvco at tt is
-  123 MHz/V against a plan of 80 to 100 MHz/V.
+- The least reach at ss_hot was 2.48 steps, on codes 0 to 2 above the band. The bank MIMs were scaled by
+  0.97, and the redesigned oscillator reaches 3.04 steps there.
+- The pull curve was one-sided because the oscillator lost about 14 MHz per 100 mV of amplitude, so the
+  amplitude dip of every pulse advanced the phase. The first diagnosis (the tank's common mode) was wrong, and
+  scratch runs with ideal elements ruled it out. Scratch runs at tt then showed the pairs setting the slope:
+  the first loop's pairs gave -15.6 MHz per 100 mV, half-size pairs -5.5 and quarter-size pairs +1.3. The pairs
+  are now 32 um (nmos) and 56 um (pmos).
+- Quarter-size pairs with their gates tied straight to the tank left the tail at 0.2 to 0.3 V at ss_hot, and
+  the tail current compressed. The nmos gates now couple through MIMs from their own bias.
+- With a narrow pmos pair the tank common mode moved with the current and tuned the varactors (+12.7 MHz per
+  100 mV at ff_cold). The varactors now sit on coupling MIMs with their own bias, which also cuts the
+  varactors' own rectification. Linear MIMs in their place gave -1.8 MHz per 100 mV, so the varactor was the
+  rest of the slope.
+- A 150 kohm divider behind 2.7 pF of varactor coupling drifted the frequency 2 MHz over 150 ns. Diode-
+  connected lvt pmos now hold the coupled nodes.
+- One varactor bias gave Kvco 190 MHz/V at 2.4 GHz. Two halves biased 0.5 V apart give 102 to 128 MHz/V.
+- An nmos-only drive with an lvt pmos load gave amplitudes of only 0.33 to 0.69 V and slopes of -3 to -6.7 MHz
+  per 100 mV, so both pairs stay.
+- vbn took over 40 ns to settle behind 5 pF from one 20 uA unit. Four units at 75 uA with 0.8 pF settle
+  within 10 ns.
+- Still open: cutting only the nmos tail leaves the pmos half of the drive running during the pulse, so beta is
+  near pi cos(theta_s)/(4Q), half the current-limited figure of the plan, and the pull curve's extremes are
+  about +-55 mrad against 75. A scratch run with an ideal switch on the pmos sources, opened with the tail,
+  gave +85 and -79 mrad at the same phases, so a head switch is the way.
+- Still open: the amplitude-to-phase slope is 2.23 MHz per 100 mV at ff_cold (code 0, vtune 0.4 V) against
+  the 1.5 of our own row.
 
 ## Injection path
 
@@ -39,15 +63,27 @@ they were met.
   dump device that carries the tail current while the switch is open.
 - Kit gates in the pulse generator gave 100 to 180 ps edges whatever the starving current. The generator uses
   its own gates.
-- Still open: the pulse width holds only at tt (150 ps at ff_cold, a runt at ss_hot). The end edge passes a
-  PMOS input on a slow starved ramp while the start edge passes a fast NMOS input. A version with four
-  matched ramps held 85 to 93 ps at every corner in a scratch run but lowered beta to 0.08.
-- Still open: the pull curve is one-sided (+95 against -36 mrad per pulse), which limits the lock range to
-  0.58 MHz on one side. While the tail is cut the PMOS pair keeps sourcing current, and the tank's common
-  mode rises by about 0.1 V. Holding the common mode in a scratch run cut the net advance from 41 to 11 mrad.
-  The cure belongs in the oscillator (a switched PMOS side or a common-mode path).
-- Still open: the phase sampler decides 15 ps after the injection's lock point at tt. The replica covers the
-  sampler's clock stage but not its own 36 to 58 ps from clock to sampling instant.
+- The pulse width held only at tt (150 ps at ff_cold, a runt at ss_hot), because the end edge passed a PMOS
+  input on a slow starved ramp while the start edge passed a fast NMOS input.
+- Starved minimum-size inverters driven by the previous slow ramp set the delay themselves, not ib: the pulse
+  was 290 to 451 ps and barely moved at half the current. Each ramp is now a node discharged by an ib mirror
+  through a wide switch from a sharp edge.
+- A starving mirror placed on the ramp node added its own capacitance, so the ramp rate ignored its width, and
+  it pulled ib down by 70 mV. The mirror now sits below the switch.
+- Start and end edges taken from one chain left two buffers' delay (20 % over corners) in the width. Parallel
+  ramps from one edge, ending on the ramp with the MIM, cancel them (86 to 107 ps over the three corners).
+- A three-high NAND stack with 2 um nmos fell slowly at ss_hot, and the output chain shrank the pulse to a
+  runt of 1.31 V. The nmos are now 4 um.
+- The phase sampler decided 21 ps after the injection's lock point at tt, because the replica covered the
+  sampler's clock stage but not its own path to the sampling instant. Extra gate load or weaker inverters in
+  the injector added a flat 19 to 22 ps, while the aperture moves 52 ps from ff_cold to ss_hot. Low-Vt
+  pull-downs on the gate tracked the aperture but stretched the cut to 155 ps. Copies of the sampler's front
+  end, one for each switch edge, now drive the switch.
+- Widening the cut from 95 to 120 ps made the first loop's pull curve one-sided (+136 against -0.6 mrad).
+- The sampler's aperture depends on the common mode (110 ps at 0.9 V against 94 ps at 1.1 V, tt), so the
+  sampler bench measures at the tank's 1.1 V.
+- The injector bench read f0 6 ns after start-up, 3.5 MHz below the settled value at tt. The hold runs now
+  detune from a frequency read 50 to 60 ns after start-up.
 
 ## Sampler
 
@@ -57,8 +93,9 @@ they were met.
 - The offset search showed false hysteresis of up to 8 mV. The decision was read before the slow NOR latch
   had settled, and a NAND latch loaded the two sides unequally. Inverters now sit between the StrongARM and a
   NOR latch, and the decision is read 850 ps after the edge.
-- Still open: the clock-to-decision delay from the pin is 110 ps at tt against 30 to 40 ps, and kickback at
-  the crest (the slope sampler) is 2 fC.
+- The aperture centre lies 73 to 125 ps after the clock pin over corners (94 ps at tt), far from the plan's
+  36 to 58 ps. The injector now copies the sampler's front end, so the skew follows it. Kickback at the crest
+  (the slope sampler) is 2 fC, which is not yet shown to matter.
 
 ## Stepper and PFD
 
@@ -112,8 +149,24 @@ they were met.
   operating point and release it at 1 ns.
 - A bench that reads the frequency within the first 25 ns after start-up was 2 to 5 MHz off the settled
   oscillator, because vbn settles for over 40 ns once the tank swings (the tail drain pumps charge into it
-  behind its 5 pF). Not mended yet: the loop bench must start from settled bias, or the bias must settle faster.
-- Still open: the closed loop does not lock at tt. With the pulses on, the oscillator runs 1.5 to 3 MHz fast,
-  which is outside the one-sided injection range, so the phase slips every cycle and the stepper, which follows a
-  phase decision that flips at each half-cycle slip, walks vtune up and down without removing the offset. The
-  common-mode rise while the tail is cut (see the injection path) is the first thing to mend.
+  behind its 5 pF). The bias block now settles vbn within 10 ns, and every loop run starts from a preset of vbn
+  and the tank's swing taken from a long free run.
+- The first closed loop did not lock at tt. With the pulses on, the oscillator ran 1.5 to 3 MHz fast, outside
+  the one-sided injection range, so the phase slipped every cycle and the stepper, which follows a phase
+  decision that flips at each half-cycle slip, walked vtune up and down without removing the offset. The cause
+  was the oscillator's amplitude-to-phase slope (see the oscillator).
+- The loop bench took over an hour a corner and chose its deck from a measured CPU rate. The settling runs now
+  always use the stand-in oscillator and dividers at a 3.99 ps TMAX, fitted at that TMAX (the settled phase
+  within 0.49 ps of a 1.99 ps run at tt), with KLU, which cut 25 % with crossings unchanged. Device bypass cut
+  another 20 % but moved the frequency 1.36 MHz, so it is not used.
+- The stand-in's flux integrator started out of step with the coil current, so for about 10 ns the stand-in ran
+  6 to 7 MHz off and the tuning fit missed by 1 to 5 MHz. The bench now starts it from the coil's own current.
+- An unbounded amplitude-to-phase term in the stand-in stopped ngspice with "timestep too small" at start-up. It
+  is bounded by a tanh over +-0.2 V, with 50 ps of lag.
+- The stand-in's shift from the small oscillator deck to the top level differs from the transistors', so
+  settling runs started 71 and 31 steps low instead of 20. Pilots now re-aim the runs.
+- Scratch runs without signoff's start-up file (ngbehavior=hsa) gave frequencies 1.2 MHz off. They now set
+  SPICE_USERINIT_DIR.
+- With the first loop's +21 ps sampler skew, the pulses held the phase in both settling runs while tracking
+  walked vtune away from lock by about 1.5 times the starting detuning (detuning removed -155 %). The tracking
+  loop settles where the sampler reads zero, which the skew puts off the lock point.
