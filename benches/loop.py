@@ -420,7 +420,6 @@ def main(transistors=False):
                                probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
                                vbn=lock["start"]["vbn"], kick=lock["start"]["kick"],
                                varactors=lock["start"].get("varactors"))
-    lock_future = None if transistors else top.submit(lock_deck)
 
     # STAND-IN OSCILLATOR
     if transistors:
@@ -432,6 +431,8 @@ def main(transistors=False):
         report_pull("stand_in", model_curve)
 
     # SETTLING RUNS
+    # the lock run goes beside the settling runs, so the fit has every slot
+    lock_future = None if transistors else top.submit(lock_deck)
     results, aims = settling_runs(site, lock, model, model_curve, offset_hz, ref_delay, tmax, cpu)
     hold = None
     if lock_future:
