@@ -30,16 +30,16 @@ xbep te re vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.
 xsm sm ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xrmn rm x0 sm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrmp rm x0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sclk comes 70 to 90 ps after the pulse centre, on the injection lock point. The switch's path is about
-* 45 ps longer than the sampler's, and the pulses' mean advance puts the lock point about 30 ps behind the
-* cut at tt. With an oscillator of no mean advance this cap must shrink to about 2.75 um.
-xcm rm vss sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+* sclk comes about 100 ps after the pulse centre, on the injection lock point. The switch's path is about
+* 45 ps longer than the sampler's, and the tail current lags the gate, so the lock point sits about 24 ps
+* behind the gate's centre at tt. Trimmed on the injector bench's skew; each um2 moves sclk about 12.8 ps.
+xcm rm vss sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
 xbmn tm rm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbmp tm rm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsl sl ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xrln rl x0 sl vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrlp rl x0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl rl vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3   $ sclk_late a quarter period after sclk
+xcl rl vss sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44   $ sclk_late a quarter period after sclk
 xbln tl rl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xblp tl rl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
