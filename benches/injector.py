@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -397,7 +398,11 @@ def sweep(pool):
         table.write("phase_rad,pull_rad,decision\n")
         for phase, pull, bit in zip(phases, pulls, decisions):
             table.write(f"{phase:.6f},{pull:.6e},{bit}\n")
-    plot(phases, pulls, locks, root / FIGURE, os.environ.get("SIGNOFF_CORNER", "tt"))
+    # every corner plots in its run folder, and only tt replaces the committed figure
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    plot(phases, pulls, locks, site / FIGURE.name, corner)
+    if corner == "tt":
+        shutil.copyfile(site / FIGURE.name, root / FIGURE)
 
     print(f"f0_ghz = {f0 / 1e9:.4f}")
     print(f"f0_settled_ghz = {f_settled / 1e9:.5f}")
