@@ -15,54 +15,111 @@ reference currents of 16 and 24 uA into the bias, and the pull curve from eight 
 top-level run on transistors then gives the offset from the small deck to the top level, and serves as the
 pilot of the run started in lock.
 
+The long free runs last 36 ns. Their frequency and amplitude are taken to their settled values from three
+6 ns windows (18 to 36 ns), because a run at another reference current than its preset's still moved
+300 kHz in its last 10 ns. The short runs are read from 10 to 20 ns.
+
 The stand-in is fitted on the same small deck at its own TMAX (3.99 ps), in two passes:
 
-| Parameter | Fitted to | Runs |
-|---|---|---|
-| gloss | amplitude, then in the second pass the transistors' beta | two long free runs |
-| ampslope | amplitude-to-phase slope | four long free runs at two reference currents |
-| cfix, ytune | tuning at three vtunes | three short free runs a round, two or three rounds |
+| Pass | Parameter | Fitted to | Runs |
+|---|---|---|---|
+| first | gloss | amplitude | two long free runs |
+| first | ampslope | amplitude-to-phase slope | four long free runs at two reference currents |
+| first | amplitude | the transistors' beta | pull curves at the transistors' amplitude and at 0.75 of it, untuned |
+| second | ampslope | amplitude-to-phase slope, with the first pass's gain | two long free runs |
+| second | cfix, ytune, vmid | tuning at three vtunes | three short free runs a round, at most three rounds |
 
-Every loop run starts from a preset of vbn and of the tank's swing taken from a long free run, and its first
-reference edge comes 10 ns after the start. The preset is corrected once from the first short run that uses
-it. Each run's pilot prints the frequency drift over the 5 ns before that edge.
+beta is taken as a power of the stand-in's amplitude between the two first-pass pull curves. vmid, the
+middle of the stand-in's tanh tuning curve, is searched on a 5 mV grid with cfix and ytune fitted linearly at
+each point, so the fit follows the curvature of the varactor curve. Only the second pass's pull curve is
+reported.
+
+Every loop run starts from a preset taken from a long free run: vbn, the tank's swing and, on transistors, the
+coupled varactor nodes (var_p and var_n, var_q and var_m, each pair at one value). The preset of vbn is
+corrected once from the first short run that uses it. The first reference edge comes 10 ns after the start,
+and each run's pilot prints the frequency drift over the 5 ns before that edge.
+
+## Varactor bias preset
+
+The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
+tank starts, the varactors' charge steps the coupled nodes about 10 mV below their bias, and the frequency then
+falls as they return over tens of ns. We ran a scratch copy of the small deck at code 10 and 0.9 V (tt,
+schematic) from the preset of vbn alone, and again with the varactor nodes preset as well.
+
+Frequencies are given against the settled 2.468932 GHz, each over twelve output periods.
+
+| Start | 5 ns | 15 ns | 35 ns |
+|---|---|---|---|
+| vbn preset | +449 kHz | +218 kHz | +41 kHz |
+| vbn and varactor nodes preset | -111 kHz | -12 kHz | 0 kHz |
+
+The short tuning runs of the earlier bench were read at 6 to 16 ns, so they read the transistors about 300 kHz
+fast (20 tracking steps), and the stand-in was fitted to that.
 
 ## Loop bench at tt
 
-The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` on the first loop's blocks
-(schematic), on a machine shared with other runs. It took 43.3 CPU minutes and 18.4 minutes wall.
+The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` on the redesigned oscillator, pulse
+generator and injector with the sampler clock ramps trimmed to the new lock point (schematic), on a machine
+shared with other runs. It took 41.7 CPU minutes and 16.5 minutes wall.
 
 | Figure | Value | Run |
 |---|---|---|
-| start_error_deg | 58.6 | settle_rise (67.8 in settle_fall) |
-| settled_pp_ps | 8.65 | settle_rise (0.52 in settle_fall) |
-| detuning_removed_pct | -155.3 | settle_fall (-146.5 in settle_rise) |
+| start_error_deg | 59.4 | settle_rise (93.2 in settle_fall) |
+| settled_pp_ps | 11.47 | settle_rise (3.68 in settle_fall) |
+| detuning_removed_pct | -206.9 | settle_rise (-204.0 in settle_fall) |
 | miscounts | 0 | lock |
-| pull_ps | -1.49 | lock, towards the rising lock point of the transistor pull curve |
-| power_mw | 10.58 | lock |
+| pull_ps | 12.4 | lock, towards the rising lock point of the transistor pull curve |
+| power_mw | 11.76 | lock |
 
-Both settling runs on the stand-in held the phase within 10 ps of the aimed lock points (83.4 against 82.4 ps
-and 299.2 against 290.7 ps after a rising crossing), while the tracking loop walked vtune away from lock by
-about 1.5 times the starting detuning. The run started in lock on transistors, 11.4 degrees from the rising
-lock point, drifted 1.5 ps further away in ten cycles.
+The loop did not lock. In settle_rise the pulses pulled the phase from 313 ps to 240 ps after a rising
+crossing by cycle 20, near the aimed 244.3 ps, while vtune rose by about 1.7 tracking steps a cycle over the
+whole run, from 23.5 steps below lock to 62 steps above it. The phase then slid late again, to 272 ps at
+cycle 60. settle_fall started 24.8 steps above lock, and vtune still rose at the same rate for 35 cycles, until
+the phase had slipped to near 70 ps. It then fell by 1.7 steps a cycle, with the phase held near 74 ps against
+the aimed 36.2 ps. The run started in lock on transistors moved from 264.9 to 252.5 ps, onto the rising lock
+point at 251.8 ps, but vtune rose by about 1.7 steps a cycle from cycle 3 on. So the tracking decision reads
+the oscillator as slow at the rising lock point, on transistors as well as on the stand-in, and the loop can
+only rest where the decision changes sign. The sampler outputs were not probed in these runs.
+
+| Oscillator | Amplitude | Slope | beta | Mean pull | Smaller extreme | Lock points |
+|---|---|---|---|---|---|---|
+| transistors | 1.081 V | -0.36 MHz per 100 mV | 0.0749 | -24.4 mrad | 19.2 mrad | 328.7 and 146.8 deg |
+| stand-in, first pass, untuned | 1.081 V | fitted at 1.081 V | 0.0620 | -34.7 mrad | 16.6 mrad | |
+| stand-in, first pass, untuned | 0.810 V | fitted at 1.081 V | 0.0792 | -47.1 mrad | 8.7 mrad | |
+| stand-in, second pass | 0.865 V | fitted | 0.0786 | -38.7 mrad | 14.0 mrad | 321.4 and 141.6 deg |
+
+The stand-in's tuning came within 29.7 kHz of the transistors' at the three vtunes after one round, with vmid
+at 1.173 V. beta matches within 5 %, but the stand-in's pull curve sits about 14 mrad lower than the
+transistors', and its lock points come 7 and 5 degrees earlier. Its amplitude is the only parameter that
+moves the pull curve, so it cannot match the mean and beta together.
+
+| Part | CPU minutes |
+|---|---|
+| small transistor deck and top-level check | 7.59 |
+| stand-in fit, both passes | 7.81 |
+| pilots of the settling runs | 0.53 |
+| settle_rise | 10.02 |
+| settle_fall | 9.69 |
+| lock | 6.06 |
+
+The two settling runs and the run started in lock cost 25.8 CPU minutes by themselves, and each is fixed by its
+length (60 and 10 reference cycles) and TMAX. The bench therefore misses 30 CPU minutes a corner while the
+characterisation and the fit stay on transistors and on the small deck. The wall time is the characterisation
+and fit (about 6 minutes) followed by the longest settling run.
+
+## Earlier run on the first loop's blocks
+
+The same bench, before the varactor preset and the changes to the fit, took 43.3 CPU minutes and 18.4 minutes
+wall on the first loop's blocks (start_error_deg 58.6, settled_pp_ps 8.65, detuning_removed_pct -155.3,
+miscounts 0, pull_ps -1.49, power_mw 10.58). Both settling runs held the phase within 10 ps of the aimed lock
+points while tracking walked vtune away by about 1.5 times the starting detuning. Its parts cost 8.85 CPU
+minutes for the transistor deck, 9.66 for the fit, 0.47 for the pilots, 9.03 and 9.19 for the settling runs
+and 6.04 for the run started in lock.
 
 | Oscillator | Amplitude | Slope | beta | Mean pull | Smaller extreme |
 |---|---|---|---|---|---|
 | transistors | 1.367 V | -12.9 MHz per 100 mV | 0.107 | +11.3 mrad | 43.7 mrad |
-| stand-in, first pass | 1.367 V | fitted | 0.065 | +15.4 mrad | 27.2 mrad |
 | stand-in, second pass | 0.827 V | fitted | 0.114 | -0.9 mrad | 62.8 mrad |
-
-The stand-in's tuning came within 125 kHz of the transistors' at the three vtunes. The two-parameter tank fit
-cannot follow the curvature of the varactor curve over +-0.1 V, so the remaining error is a bow.
-
-| Part | CPU minutes |
-|---|---|
-| small transistor deck and top-level check | 8.85 |
-| stand-in fit, both passes | 9.66 |
-| pilots of the settling runs | 0.47 |
-| settle_rise | 9.03 |
-| settle_fall | 9.19 |
-| lock | 6.04 |
 
 ## Cost
 
@@ -79,6 +136,10 @@ transistors ran at about 3.8 CPU seconds a nanosecond.
 | klu and bypass=1 | 13.0 s | 1.36 MHz fast, 4.7 ps after 12 ns |
 
 Every deck of the loop and acquisition benches uses KLU. Device bypass is not used.
+
+A 60 ns scratch copy of a settling deck on the new blocks (tt, schematic, stand-in at its default parameters)
+took 73.6 CPU seconds at TMAX 3.99 ps, 69.2 at 5.99 ps and 59.7 at 7.99 ps, on the loaded machine. The stand-in's
+TMAX is therefore not what limits the step, and it stays at 3.99 ps.
 
 ## Settling runs on transistors
 
@@ -107,8 +168,8 @@ loop's sampler predicts.
 
 The stand-in tank runs at TMAX 3.99 ps in CI, and is fitted at that step. We ran a scratch copy of the bench at
 tt (schematic) with the stand-in fitted and run at 1.99 ps, and compared its settling runs with those of the
-bench run above. Both fits gave the same pull curve (beta 0.114, mean -0.9 mrad) and came within 127 kHz of the
-transistor tuning.
+earlier run on the first loop's blocks. Both fits gave the same pull curve (beta 0.114, mean -0.9 mrad) and
+came within 127 kHz of the transistor tuning.
 
 | Run | Settled phase at 3.99 ps | Settled phase at 1.99 ps | Difference | Peak-to-peak at 3.99 / 1.99 ps |
 |---|---|---|---|---|
