@@ -79,7 +79,12 @@ the phase had slipped to near 70 ps. It then fell by 1.7 steps a cycle, with the
 the aimed 36.2 ps. The run started in lock on transistors moved from 264.9 to 252.5 ps, onto the rising lock
 point at 251.8 ps, but vtune rose by about 1.7 steps a cycle from cycle 3 on. So the tracking decision reads
 the oscillator as slow at the rising lock point, on transistors as well as on the stand-in, and the loop can
-only rest where the decision changes sign. The sampler outputs were not probed in these runs.
+only rest where the decision changes sign.
+
+We probed a 44 ns scratch copy of the run started in lock (tt, schematic, four reference cycles). At every
+reference edge the sclk pin crossed 0.9 V 477 ps after the ref pin and 89 to 94 ps before a rising tank
+crossing, with the tank at -1.05 V, near its trough. Both sampler outputs stayed at 1.8 V in all four cycles.
+The sampler's own delay from sclk to its decision was not measured.
 
 | Oscillator | Amplitude | Slope | beta | Mean pull | Smaller extreme | Lock points |
 |---|---|---|---|---|---|---|
