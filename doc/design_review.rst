@@ -119,3 +119,73 @@ Second review
        started from the two ends of the tuning range so that the sign of the error is known at every corner.
      - Acquisition bench, row acquire_direction (the charge on the filter moves towards lock in both runs).
        Met at tt (-1.59 mV early, +1.33 mV late); ss_hot and ff_cold have not been run yet.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop did not lock. The review of it found the causes below, and each fix has a run that shows it.
+Figures are from the schematic, from `signoff sim` runs of each bench at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The oscillator lost about 14 MHz per 100 mV of amplitude, so the amplitude dip of every pulse advanced
+       the phase by about 49 mrad whatever its phase. The pull curve was one-sided and held 0.3 MHz with the
+       oscillator fast.
+     - serious
+     - Pairs of 32 um (nmos) and 56 um (pmos) instead of 80 and 320, nmos gates coupled through MIMs from
+       their own bias, and varactors on coupling MIMs with their own bias. The slope is now 1.23, 1.03 and
+       2.23 MHz per 100 mV (tt, ss_hot, ff_cold) and the pull curve's mean -2.4, -8.8 and +0.4 mrad. The
+       extremes are only about 36 to 56 mrad against 75, because the pmos half of the drive still runs during
+       the pulse, so beta is 0.086 to 0.093 and the hold runs do not settle. A head switch is the next step.
+     - Oscillator bench (vco_ampm), injector bench (injection_mean, injection_extreme, injection_shift,
+       injection_hold, injection_beta, injection_lock_range). The unmet rows are on the pending list.
+   * - R2
+     - The phase sampler decided 21 ps after the injection's lock point at tt, which needs about 0.5 MHz of
+       static detuning and leaves a spur near -40 dBc.
+     - serious
+     - The injector's switch is driven through copies of the sampler's front end, one for each switch edge,
+       and the sclk ramp is trimmed to the lock point. The skew is -1.1, +3.4 and -7.0 ps (tt, ss_hot,
+       ff_cold), so ff_cold still misses the 5 ps budget.
+     - Injector bench (injection_skew), sampler bench (aperture_ps, 94, 125 and 73 ps after the clock pin).
+   * - R3
+     - The pulse held its width only at tt, a runt at ss_hot and 150 ps at ff_cold.
+     - serious
+     - Four ramps start on the same reference edge, each an ib mirror discharging a node through a wide
+       switch, and the pulse ends on the ramp with the MIM, so the buffer delays cancel. The pulse is 100.5,
+       107 and 86.3 ps with the switch's gate swinging at least 99.6 % of the supply.
+     - Injector bench (injection_pulse, injection_swing).
+   * - R4
+     - The loop bench hit its 60-minute time-out at every corner and chose its deck from a measured CPU rate.
+     - serious
+     - The settling runs always run on the stand-in oscillator and dividers, fitted inside the bench at its
+       corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 3.99 ps TMAX (within
+       0.49 ps of settled phase against a 1.99 ps run), with KLU. The bench took 41.7 CPU minutes and 16.5
+       minutes wall at tt. The settling runs on transistors are `make loop-transistors`.
+     - Loop bench (cpu_minutes and each run's CPU minutes), doc/loop_runs.md, the CI time in the README.
+   * - R5
+     - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
+       MHz off the settled oscillator.
+     - moderate
+     - vbn is driven by four units at 75 uA behind 0.8 pF and settles within 10 ns. The oscillator bench
+       reads after the coupled bias has settled, and every loop run starts from a preset of vbn, the coupled
+       varactor nodes and the tank's swing taken from a long free run.
+     - Oscillator bench (short against long read, 0.073, 0.039 and 0.018 MHz), loop bench (drift before the
+       first reference edge).
+   * - R6
+     - Bank codes 0 to 2 reached only 2.48 steps at ss_hot.
+     - moderate
+     - Bank MIMs scaled by 0.97. Reach is 4.41, 3.04 and 3.63 steps.
+     - Oscillator bench (vco_reach).
+   * - R7
+     - Rows that passed at every corner stood on the pending list.
+     - moderate
+     - The pending list is read against each full run, and the divider check's rows left it.
+     - The pending list against the CI run's report.

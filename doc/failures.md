@@ -170,3 +170,19 @@ they were met.
 - With the first loop's +21 ps sampler skew, the pulses held the phase in both settling runs while tracking
   walked vtune away from lock by about 1.5 times the starting detuning (detuning removed -155 %). The tracking
   loop settles where the sampler reads zero, which the skew puts off the lock point.
+- The new oscillator's coupled varactor nodes were not preset, so short tuning runs read the transistors
+  about 300 kHz fast and the stand-in was fitted to that. Each varactor pair is now preset from the long run.
+- Long runs at 16 and 24 uA from a 20 uA preset still moved 300 kHz in their last 10 ns, which gave a false
+  slope. Frequency and amplitude are now extrapolated over three windows.
+- A two-parameter tank fit left a 425 kHz bow against the new varactor curve. Fitting its midpoint as well
+  brings the stand-in within 30 kHz.
+- The stand-in's beta does not follow 1/amplitude (it went about as amplitude to the -1.5), so the amplitude
+  that matches the transistors' beta is now interpolated from pull curves at two amplitudes.
+- Still open: the loop does not lock at tt. On the loop bench's small deck, which loads the tank with the
+  buffer and both samplers as at the top level, the transistors' pull curve has beta 0.075, a mean of
+  -24 mrad and a smaller extreme of 19 mrad, against 0.092, -2.4 and 52 on the injector bench, whose tank
+  carries no buffer. The pulses then slow the oscillator by about 0.4 MHz and hold only about 0.3 MHz, and
+  the settling runs end 11.5 ps (rise) and 3.7 ps (fall) peak-to-peak with vtune still moving. Scratch copies
+  of the run started in lock show that the tracking sign is right: with trk_en low vtune stayed within 0.1 mV
+  over ten cycles, and with it high the stepper stepped up in every cycle once the phase decision settled at
+  0 (oscillator late). The difference between the two decks is not proved yet.
