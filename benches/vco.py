@@ -30,14 +30,16 @@ KICK_A = 2e-3                      # 200 ps across the coil at the start
 LOAD_F = 25e-15                    # buffer and both sampler inputs on each side
 READ = 3e-9
 LONG = 150e-9
+STOP = 30e-9
+FIT_WINDOWS = 3
+FIT_SPAN = 2e-9
 SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
 
-# The coupled varactor bias settles with about 12 ns after start-up, slowest near vtune 0.9 V where the
-# varactors rectify most. Reads at 50 ns left 0.28 MHz at tt and 0.41 MHz at ss_hot against 150 ns, and reads
-# at 66 ns left under 0.1 MHz at every corner.
-STOP_END = 44e-9
-STOP_MIDDLE = 66e-9
+# The varactors rectify 25 to 70 mV onto their coupled nodes at start-up, and it drains with about 12 ns, so a
+# raw read at 30 ns is up to 1.2 MHz low at tt. Each short run is read instead as the frequency with var_q back
+# at its t=0 value, where it settles because no DC flows in the varactor resistors: a line through three 2 ns
+# windows, frequency against the mean of var_q. At tt it came within 0.11 MHz of runs of 80 and 150 ns.
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
@@ -67,15 +69,11 @@ def site():
     }
 
 
-def stop_time(vtune):
-    return STOP_END if vtune in (VTUNE_ENDS[0], VTUNE_ENDS[-1]) else STOP_MIDDLE
-
-
 # DECK
 
 def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
     """One transient from a current kick across the coil, with the bank, vtune and iref held."""
-    stop = stop or stop_time(vtune)
+    stop = stop or STOP
     lines = [
         f"Oscillator at bank code {code}, vtune {vtune:.2f} V and iref {iref_ua:.1f} uA",
         "",
@@ -83,6 +81,7 @@ def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
         f'.include "{place["header"]}"',
         f'.include "{place["netlist"]}"',
         ".option method=trap",
+        ".option klu",
         "",
         "* FORCE",
         "vosc vdd 0 {vdd}",
@@ -126,11 +125,11 @@ def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        "save v(tank_p) v(tank_n) vosc#branch v(vbn)",
+        "save v(tank_p) v(tank_n) vosc#branch v(vbn) v(xosc.var_q)",
         f"tran 1p {stop:.4e} 0 2p",
         "let tank = v(tank_p)-v(tank_n)",
         "let idd = -i(vosc)",
-        f"wrdata {name}.dat tank idd v(vbn)",
+        f"wrdata {name}.dat tank idd v(vbn) v(xosc.var_q)",
         ".endc",
         ".end",
     ]
@@ -148,7 +147,7 @@ def run_deck(deck):
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit code {status}"
         raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
-    return measure.read_table(deck.with_suffix(".dat"), ("tank", "idd", "vbn"))
+    return measure.read_table(deck.with_suffix(".dat"), ("tank", "idd", "vbn", "var_q"))
 
 
 def read_window(data, start, vdd):
@@ -166,22 +165,48 @@ def read_window(data, start, vdd):
     }
 
 
+def settled_frequency(data, end, windows=FIT_WINDOWS, span=FIT_SPAN, least_spread=1e-4):
+    """Frequency at which var_q would sit at its t=0 value, from a line through windows before end, in GHz."""
+    missing = [name for name in ("time", "tank", "var_q") if name not in data]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the run")
+    t, tank, var = data["time"], data["tank"], data["var_q"]
+    if end > t[-1] * (1 + 1e-9) or end - windows * span < t[0]:
+        raise BenchError(f"the fit windows do not fit in a run of {t[-1] * 1e9:.2f} ns")
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    frequencies, offsets = [], []
+    for index in range(windows):
+        start = end - (windows - index) * span
+        inside = edges[(edges >= start) & (edges <= start + span)]
+        if inside.size < 4:
+            raise BenchError(f"fewer than four cycles between {start * 1e9:.1f} and {(start + span) * 1e9:.1f} ns")
+        whole = (t >= inside[0]) & (t <= inside[-1])
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]) / 1e9)
+        offsets.append(float(np.mean(var[whole])) - var[0])
+    frequencies, offsets = np.array(frequencies), np.array(offsets)
+    if np.ptp(offsets) < least_spread:
+        raise BenchError(f"var_q moved only {np.ptp(offsets) * 1e3:.3f} mV over the fit windows")
+    return float(np.polyfit(offsets, frequencies, 1)[1])
+
+
 def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
-    stop = stop or stop_time(vtune)
+    stop = stop or STOP
     data = run_deck(write_deck(place, name, code, vtune, iref_ua, stop))
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run ended at {data['time'][-1] * 1e9:.2f} ns")
     point = read_window(data, stop - READ, place["vdd"])
+    point["raw_ghz"] = point["f_ghz"]
+    point["f_ghz"] = settled_frequency(data, stop)
     point.update(code=code, vtune=vtune, iref_ua=iref_ua)
     return point
 
 
-def run_all(place, jobs, workers):
-    """Each job is (name, code, vtune, iref_ua, stop); results in the same order."""
-    if workers <= 1:
-        return [simulate(place, *job) for job in jobs]
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda job: simulate(place, *job), jobs))
+def run_all(place, jobs, workers, extra=None):
+    """Each job is (name, code, vtune, iref_ua, stop); results in the same order, then extra's result."""
+    with ThreadPoolExecutor(max(workers, 1)) as pool:
+        later = pool.submit(extra) if extra else None
+        points = list(pool.map(lambda job: simulate(place, *job), jobs))
+        return (points, later.result()) if extra else points
 
 
 # FIGURES
@@ -325,8 +350,9 @@ def sweep(place, workers):
         f"These figures come from `make vco-sweep CORNER={place['corner']}` at commit {commit or 'unknown'}"
         f"{' with uncommitted changes in blocks or benches' if dirty else ''}. Every bank code was run at 11 vtunes"
         f" from 0.4 to 1.4 V on the schematic (transistor oscillator, coil model, injector and bias block), each"
-        f" read over the last 3 ns of a run of {STOP_END * 1e9:.0f} ns at the ends and {STOP_MIDDLE * 1e9:.0f} ns"
-        f" elsewhere, with iref at {IREF_UA:.0f} uA. The run took {cpu_minutes():.1f} CPU minutes.",
+        f" read from the last {FIT_WINDOWS * FIT_SPAN * 1e9:.0f} ns of a run of {STOP * 1e9:.0f} ns as the frequency"
+        f" with var_q back at its operating point, with iref at {IREF_UA:.0f} uA. The run took {cpu_minutes():.1f}"
+        f" CPU minutes.",
         "",
         f"![tuning]({FIGURE.name})",
         "",
@@ -369,28 +395,28 @@ def bench(place, workers):
     curve = {vtune: points[(nearest, vtune)] for vtune in (*VTUNE_ENDS, *VTUNE_KVCO)}
     vtune_target, kvco = target_point(curve)
 
-    # AMPLITUDE TO PHASE
+    # AMPLITUDE TO PHASE AND THE LONG RUN
     cases = [(code, vtune) for code in SLOPE_CODES for vtune in SLOPE_VTUNES]
     jobs = [(f"ampm{code}_v{vtune:.2f}_i{iref:.0f}", code, vtune, iref, None)
             for code, vtune in cases for iref in SLOPE_IREF_UA]
-    slope_points = run_all(place, jobs, workers)
+    long_deck = write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG)
+    slope_points, long_run = run_all(place, jobs, workers, lambda: run_deck(long_deck))
     slopes = {case: ampm_mhz_per_100mv(slope_points[2 * index], slope_points[2 * index + 1])
               for index, case in enumerate(cases)}
 
     # SETTLING
-    long_run = run_deck(write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG))
     settled = read_window(long_run, LONG - READ, place["vdd"])
     amplitude_settle = settle_ns(long_run["time"], long_run["tank"])
-    vbn_drift = abs(window_mean(long_run, "vbn", STOP_MIDDLE - READ, STOP_MIDDLE)
-                    - window_mean(long_run, "vbn", LONG - READ, LONG))
+    vbn_drift = abs(window_mean(long_run, "vbn", STOP - READ, STOP) - window_mean(long_run, "vbn", LONG - READ, LONG))
 
     table = place["dir"] / "vco_tuning.csv"
     with open(table, "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["code", "vtune_v", "iref_ua", "f_ghz", "amplitude_v", "power_mw"])
+        writer.writerow(["code", "vtune_v", "iref_ua", "f_ghz", "raw_ghz", "amplitude_v", "power_mw"])
         for point in sorted(points.values(), key=lambda point: (point["code"], point["vtune"])) + slope_points:
             writer.writerow([point["code"], f"{point['vtune']:.2f}", f"{point['iref_ua']:.1f}",
-                             f"{point['f_ghz']:.5f}", f"{point['amplitude_v']:.4f}", f"{point['power_mw']:.4f}"])
+                             f"{point['f_ghz']:.5f}", f"{point['raw_ghz']:.5f}", f"{point['amplitude_v']:.4f}",
+                             f"{point['power_mw']:.4f}"])
 
     reference = points[(nearest, 0.9)]
     frequencies = [points[(code, vtune)]["f_ghz"] for code in CODES for vtune in VTUNE_ENDS]
@@ -406,6 +432,7 @@ def bench(place, workers):
     for (code, vtune), slope in slopes.items():
         print(f"ampm_code{code}_v{vtune:.1f}_mhz_per_100mv = {slope:.3f}")
     print(f"ampm_mhz_per_100mv = {abs(worst_ampm(list(slopes.values()))):.3f}")
+    print(f"fit_shift_mhz = {max(abs(point['f_ghz'] - point['raw_ghz']) for point in points.values()) * 1e3:.3f}")
     print(f"settle_short_ghz = {reference['f_ghz']:.5f}")
     print(f"settle_long_ghz = {settled['f_ghz']:.5f}")
     print(f"settle_mhz = {abs(settled['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
@@ -416,7 +443,7 @@ def bench(place, workers):
 
 def main():
     place = site()
-    workers = int(os.environ.get("VCO_JOBS", "1"))
+    workers = int(os.environ.get("VCO_JOBS", "3"))
     if os.environ.get("VCO_SWEEP") == "1":
         sweep(place, workers)
     else:

@@ -122,6 +122,35 @@ def test_read_window_frequency_amplitude_and_power():
         vco.read_window({**data, "tank": np.zeros_like(time)}, 5e-9, 1.8)
 
 
+def drifting(slope_ghz_per_v, stop=30e-9, settled_ghz=2.4, rectified_v=0.04, tau=12e-9, step=2e-12):
+    """A tank whose frequency follows var_q as it drains back to its t=0 value of 0.876 V."""
+    time = np.arange(0.0, stop + step / 2, step)
+    offset = np.where(time > 0, rectified_v * np.exp(-time / tau), 0.0)
+    frequency = settled_ghz * 1e9 + slope_ghz_per_v * 1e9 * offset
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+    return {"time": time, "tank": np.sin(phase - math.pi / 2), "var_q": 0.876 + offset}
+
+
+def test_settled_frequency_of_a_known_drift():
+    for slope in (-0.09, 0.06):
+        data = drifting(slope)
+        raw = vco.read_window(data | {"idd": np.zeros_like(data["time"])}, 27e-9, 1.8)["f_ghz"]
+        assert abs(raw - 2.4) > 0.2e-3
+        assert vco.settled_frequency(data, 30e-9) == pytest.approx(2.4, abs=2e-5)
+
+
+def test_settled_frequency_refuses_bad_runs():
+    data = drifting(-0.09)
+    with pytest.raises(vco.BenchError):
+        vco.settled_frequency({**data, "var_q": np.full_like(data["time"], 0.876)}, 30e-9)
+    with pytest.raises(vco.BenchError):
+        vco.settled_frequency(data, 40e-9)
+    with pytest.raises(vco.BenchError):
+        vco.settled_frequency({key: value for key, value in data.items() if key != "var_q"}, 30e-9)
+    with pytest.raises(vco.BenchError):
+        vco.settled_frequency({**data, "tank": np.zeros_like(data["time"])}, 30e-9)
+
+
 # INJECTION FIGURES
 
 def test_stable_zeros_of_a_double_pull_curve():
