@@ -30,16 +30,18 @@ KICK_A = 2e-3                      # 200 ps across the coil at the start
 LOAD_F = 25e-15                    # buffer and both sampler inputs on each side
 READ = 3e-9
 LONG = 150e-9
-STOP = 30e-9
+STOP = 32e-9
+SLOPE_STOP = 44e-9                 # raw read, as the amplitude is still 2 % low at 30 ns at ss_hot
 FIT_WINDOWS = 3
 FIT_SPAN = 2e-9
 SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
 
 # The varactors rectify 25 to 70 mV onto their coupled nodes at start-up, and it drains with about 12 ns, so a
-# raw read at 30 ns is up to 1.2 MHz low at tt. Each short run is read instead as the frequency with var_q back
+# raw read at 30 ns is up to 1.3 MHz low. Each short run is read instead as the frequency with var_q back
 # at its t=0 value, where it settles because no DC flows in the varactor resistors: a line through three 2 ns
-# windows, frequency against the mean of var_q. At tt it came within 0.11 MHz of runs of 80 and 150 ns.
+# windows, frequency against the mean of var_q. At 32 ns it came within 0.08 MHz at tt and 0.16 MHz at ss_hot
+# of runs of 80 to 150 ns.
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
@@ -189,20 +191,21 @@ def settled_frequency(data, end, windows=FIT_WINDOWS, span=FIT_SPAN, least_sprea
     return float(np.polyfit(offsets, frequencies, 1)[1])
 
 
-def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
+def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None, fit=True):
     stop = stop or STOP
     data = run_deck(write_deck(place, name, code, vtune, iref_ua, stop))
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run ended at {data['time'][-1] * 1e9:.2f} ns")
     point = read_window(data, stop - READ, place["vdd"])
     point["raw_ghz"] = point["f_ghz"]
-    point["f_ghz"] = settled_frequency(data, stop)
+    if fit:
+        point["f_ghz"] = settled_frequency(data, stop)
     point.update(code=code, vtune=vtune, iref_ua=iref_ua)
     return point
 
 
 def run_all(place, jobs, workers, extra=None):
-    """Each job is (name, code, vtune, iref_ua, stop); results in the same order, then extra's result."""
+    """Each job is (name, code, vtune, iref_ua, stop[, fit]); results in the same order, then extra's result."""
     with ThreadPoolExecutor(max(workers, 1)) as pool:
         later = pool.submit(extra) if extra else None
         points = list(pool.map(lambda job: simulate(place, *job), jobs))
@@ -397,7 +400,7 @@ def bench(place, workers):
 
     # AMPLITUDE TO PHASE AND THE LONG RUN
     cases = [(code, vtune) for code in SLOPE_CODES for vtune in SLOPE_VTUNES]
-    jobs = [(f"ampm{code}_v{vtune:.2f}_i{iref:.0f}", code, vtune, iref, None)
+    jobs = [(f"ampm{code}_v{vtune:.2f}_i{iref:.0f}", code, vtune, iref, SLOPE_STOP, False)
             for code, vtune in cases for iref in SLOPE_IREF_UA]
     long_deck = write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG)
     slope_points, long_run = run_all(place, jobs, workers, lambda: run_deck(long_deck))
