@@ -12,6 +12,8 @@ they were met.
   nf=1). Every fingered PMOS is now checked against its single-finger current.
 - Scratch runs without the start-up file that signoff uses (ngbehavior=hsa) binned fingered devices
   differently, and read a stepper pulse 40 ps short. Scratch runs now load the same start-up file.
+- `signoff sim` clears a bench's run folder when the next corner starts, so a corner's results must be
+  copied out before the next run.
 - The varactor model aborted a transient with "timestep too small" (cosh out of range) when a stop time fell on
   a whole picosecond. Stop times are offset by 0.7 ps.
 
@@ -47,6 +49,11 @@ they were met.
   per 100 mV, so both pairs stay.
 - vbn took over 40 ns to settle behind 5 pF from one 20 uA unit. Four units at 75 uA with 0.8 pF settle
   within 10 ns.
+- The varactors rectify 26 to 69 mV onto their coupled bias at start-up, which drains with about 12 ns, so
+  the oscillator bench's 44 ns reads were up to 0.42 MHz low. A preset from one long run does not carry to
+  other codes (at the code it came from it cut the 30 ns error only from 1.0 to 0.42 MHz). The bench now fits
+  frequency against the coupled node's voltage over three windows and reads it where the node is back at its
+  starting value, within 0.08 MHz of 80 to 150 ns runs at tt.
 - Still open: cutting only the nmos tail leaves the pmos half of the drive running during the pulse, so beta is
   near pi cos(theta_s)/(4Q), half the current-limited figure of the plan, and the pull curve's extremes are
   about +-55 mrad against 75. A scratch run with an ideal switch on the pmos sources, opened with the tail,
