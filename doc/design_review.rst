@@ -167,8 +167,10 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
      - serious
      - The settling runs always run on the stand-in oscillator and dividers, fitted inside the bench at its
        corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 3.99 ps TMAX (within
-       0.49 ps of settled phase against a 1.99 ps run), with KLU. The bench took 41.7 CPU minutes and 16.5
-       minutes wall at tt. The settling runs on transistors are `make loop-transistors`.
+       0.49 ps of settled phase against a 1.99 ps run), with KLU. The settling runs on transistors are
+       `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
+       every bench at once), but CI took 42.5 minutes on 8 cores against 30, so the bench costs must come
+       down further.
      - Loop bench (cpu_minutes and each run's CPU minutes), doc/loop_runs.md, the CI time in the README.
    * - R5
      - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
@@ -187,5 +189,7 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
    * - R7
      - Rows that passed at every corner stood on the pending list.
      - moderate
-     - The pending list is read against each full run, and the divider check's rows left it.
+     - The pending list was read against the clean-clone run's report. The divider check's rows and
+       vco_reach, injection_pulse, injection_lock_points and power left it, and every row that failed there
+       stands on it with its figure.
      - The pending list against the CI run's report.

@@ -23,51 +23,65 @@ reference spur stays low. A charge-pump PLL through the divider acquires frequen
 In acquisition the PFD, the 20 µA pump and the second-order filter form an ordinary PLL at about
 0.3 MHz bandwidth. In tracking the PFD is gated off and the pulses are on. Cutting the whole tail current
 for about 100 ps pulls the oscillator's zero crossing towards the pulse centre, and it locks at either the
-rising or the falling crossing. A StrongARM sampler at the pulse centre reads the phase and a second one a
-quarter period later reads the slope. The stepper turns phase XOR slope into one pump step per reference
-cycle, so tracking has the right sign at both lock points and the divider stays out of the phase path.
+rising or the falling crossing. A StrongARM sampler whose sampling instant sits on the lock point reads the
+phase, and a second one a quarter period later reads the slope. The injector's switch is driven through copies
+of the sampler's own front end, so the two follow each other over corners. The stepper turns phase XOR slope
+into one pump step per reference cycle, so tracking has the right sign at both lock points and the divider
+stays out of the phase path.
+
+The oscillator's frequency barely follows its amplitude (about 1 to 2 MHz per 100 mV), so the amplitude dip
+of each pulse does not shift its phase and the pull acts both ways. Its pairs are small (32 um nmos, 56 um
+pmos), the nmos gates are coupled through MIMs from their own bias, and the varactors sit on coupling MIMs
+with their own bias, so the tank's common mode does not tune them.
 
 ## Results
 
-Block figures below come from `signoff run signoff/wanstep.toml` on a clean clone of commit ff273d5, on the
-schematic. The loop figures come from `make loop` at tt on the same blocks (settling runs on the oscillator and
-dividers fitted at tt, the run started in lock on transistors), because the loop bench does not finish inside
-its CI time-out.
+Every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a clean clone of commit
+eb490a5, on the schematic: transistor netlists with junction areas and estimated wire loads, simulated by
+ngspice with the kit's models. The loop's settling figures come from its settling runs on the stand-in
+oscillator and dividers fitted at the corner, and its count, pull and power from the ten cycles on
+transistors. No figure comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| bank_low (GHz) | <= 2.352 | 2.214 | 2.155 | 2.261 | met |
-| bank_high (GHz) | >= 2.448 | 2.662 | 2.603 | 2.699 | met |
-| bank_overlap (MHz) | >= 1 | 92.5 | 71.6 | 109.5 | met |
-| vco_reach (steps) | >= 2.5 | 4.26 | 2.48 | 6.00 | open |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.4 to 50.7 over all 60 runs | | | met |
-| injection_beta | 0.1 to 0.3 | 0.103 | no figure | no figure | open |
-| injection_lock_range (MHz) | >= 1 | 0.30 | no figure | no figure | open |
-| injection_pulse (ps) | 80 to 120 | 93 | runt | no figure | open |
-| injection_skew (ps) | -5 to 5 | +21 | no figure | no figure | open |
-| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
-| step_up (ps) | 400 to 800 | 619 | 690 | 508 | met |
-| pump_mismatch (%) | <= 5 | 2.4 | 4.4 | 1.5 | met |
-| pump_step_ratio | 0.8 to 1.2 | 1.03 | 1.06 | 1.02 | met |
-| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 60 | met |
-| filter_bypass (ohm) | <= 2000 | 624 | 799 | 247 | met |
-| bias_tail (mA) | 2.2 to 2.9 | 2.45 | 2.49 | 2.41 | met |
-| lock_tt, settled_pp_ps (ps) | <= 2 | 121.8 (make loop) | | | open |
-| lock_start (deg) | >= 45 | 85.3 (make loop) | | | open in CI (time-out) |
-| lock_count (miscounts) | 0 | 0 (make loop) | | | open in CI (time-out) |
-| lock_pull (ps) | >= 1 | about -166 against the sclk edge (make loop) | | | open |
-| power (mW) | <= 20 | 10.7 (make loop) | | | open in CI (time-out) |
-| loop_tracking (%) | >= 50 | -22.8 (make loop) | | | open |
+| bank_low (GHz) | <= 2.352 | 2.2013 | 2.1135 | 2.3044 | met |
+| bank_high (GHz) | >= 2.448 | 2.6618 | 2.5727 | 2.7535 | met |
+| bank_overlap (MHz) | >= 1 | 84.0 | 77.2 | 79.4 | met |
+| vco_reach (steps) | >= 2.5 | 4.39 | 3.03 | 3.62 | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.233 | 1.038 | 2.234 | open |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.40 to 50.74 over all 60 runs | | | met |
+| injection_pulse (ps) | 80 to 120 | 100.5 | 107.0 | 86.3 | met |
+| injection_swing (%) | >= 95 | 99.9 | 99.6 | 100.8 | met |
+| injection_skew (ps) | -5 to 5 | -1.11 | +3.39 | -7.03 | open |
+| injection_mean (mrad) | -10 to 10 | -2.4 | -8.8 | +0.4 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.039 | -0.135 | +0.007 | met |
+| injection_beta | 0.1 to 0.3 | 0.0916 | 0.0864 | 0.0926 | open |
+| injection_extreme (mrad) | >= 75 | 52.1 | 36.0 | 56.1 | open |
+| injection_lock_range (MHz) | >= 1 | 0.830 | 0.554 | 0.928 | open |
+| injection_hold (ps) | <= 2 | 26.5 | 33.1 | 10.2 | open |
+| sampler_kickback (fC) | <= 0.2 | 0.006 to 0.029 over the three corners | | | met |
+| step_up, step_down (ps) | 400 to 800 | 508 to 692 over the three corners | | | met |
+| pump_mismatch (%) | <= 5 | 1.52 to 4.44 over the three corners | | | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 60 to 110 over the three corners | | | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.29 to 2.32 over the three corners | | | met |
+| divcheck_exact (miscounts) | 0 | 0 | 0 | 0 | met |
+| acquire_direction (wrong moves) | 0 | 0 | 1 | 0 | open |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 11.47 | no figure | no figure | open |
+| lock_start (deg) | >= 45 | 59.4 | no figure | no figure | open |
+| lock_count (miscounts) | 0 | 0 | no figure | no figure | open |
+| lock_pull (ps) | >= 1 | 12.4 | no figure | no figure | open |
+| power (mW) | <= 20 | 11.76 | | | met |
+| loop_tracking (%) | >= 50 | -206.9 | no figure | no figure | open |
 
-The loop does not lock yet. Once the pulses start, the oscillator runs 1.5 to 3 MHz fast, while the injection
-pull is one-sided and holds only about 0.3 to 0.6 MHz on that side. The output phase then slips by 6 to 13 ps
-every reference cycle, the phase decision flips at each half-cycle slip, and tracking cannot act. The cause
-sits in the oscillator: while the tail is cut its PMOS pair keeps sourcing current, so the tank's common mode
-rises. The pending list carries this and every other open row with its figure.
-
-Every figure is from the schematic: transistor netlists with junction areas and estimated wire loads,
-simulated by ngspice with the kit's models. No figure comes from the model or from an extracted layout yet.
-The open items and the reason for each are in `signoff/pending`, which CI prints.
+The loop does not lock yet. The oscillator's frequency no longer follows its amplitude, the pulse holds its
+width at every corner and the sampler sits on the lock point at tt, but the injection is too weak. The
+injector cuts only the nmos tail, so the pmos half of the drive runs through every pulse, beta is about 0.09
+and the pull curve's extremes are 36 to 56 mrad against 75. On the loop bench's own deck, which also loads the
+tank with the buffer, the pull is weaker still (beta 0.075, mean -24 mrad, smaller extreme 19 mrad at tt), so
+the settling runs hold the phase only loosely while tracking moves vtune. At ss_hot and ff_cold the loop bench
+stops before its settling runs (the stand-in fit finds no amplitude for the transistors' beta at ss_hot, and
+a stand-in run overflows at ff_cold). A head switch is the next step, and the pending list carries every open
+row with its figure.
 
 ## Blocks
 
@@ -96,9 +110,10 @@ pfdwidth will tell the logic that the PFD error has fallen under about 100 ps, s
 injection happens within the injection lock range. It has its own bench but is not wired into the top
 level yet, because the logic that reads it is not built.
 
-Behavioural stand-ins with the same ports are in blocks/behavioural/. They were used to close the loop
-before the transistor blocks existed, and the loop bench can still select them one by one
-(WANSTEP_BEHAVIOURAL=vco,divider).
+Behavioural stand-ins with the same ports are in blocks/behavioural/. The loop bench's settling runs use the
+oscillator and divider stand-ins, fitted inside the bench at its corner to the transistor oscillator's tuning,
+pull curve and amplitude-to-phase slope. The loop bench can still select other stand-ins one by one while
+working (WANSTEP_BEHAVIOURAL=pulsegen,sampler).
 
 ## Benches
 
@@ -107,11 +122,11 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 
 | Bench | File | What it shows |
 |---|---|---|
-| loop | benches/loop.py | closed loop on transistors: settling from both lock points, lock, count, pull, power |
+| loop | benches/loop.py, benches/oscillator.py | closed loop: settling from both lock points on the stand-in oscillator and dividers fitted at the corner, then ten cycles on transistors started in lock (count, pull, power) |
 | acquire | benches/acquire.py | ACQUIRE on transistors from both ends of the tuning range: the filter charge moves towards lock with the divider early and late |
-| vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco |
-| injector | benches/injector.py | phase pull per pulse over one cycle, beta, lock range, pulse width, sampler skew |
-| sampler | benches/sampler.spice | offset, clock-to-decision delay, kickback |
+| vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco, amplitude-to-phase slope, settling |
+| injector | benches/injector.py | phase pull per pulse over one cycle, beta, mean and extremes, hold runs detuned 1 MHz each way, pulse width and gate swing, sampler skew |
+| sampler | benches/sampler.spice | offset, aperture centre, clock-to-decision delay, kickback |
 | stepper | benches/stepper.spice | width and direction of the tracking step |
 | pfd, pfdwidth | benches/pfd.spice, benches/pfdwidth.spice | PFD pulse widths, gating, width threshold |
 | chargepump | benches/chargepump.spice | currents, mismatch, step charge each way |
@@ -137,8 +152,15 @@ make loop     # the closed loop at the typical corner, prints its figures
 make test     # unit tests, then signoff run on signoff/wanstep.toml (what .ci/run calls)
 ```
 
-`make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. The Python packages (numpy, scipy,
-matplotlib, pytest, cocotb) are installed by .ci/run. A CI run on 8 cores takes over an hour, most of it in the loop
-bench, which stops at its 60-minute time-out at each corner (an earlier full run with a 90-minute loop time-out
-took 105 minutes for its sign-off on a loaded 8-core machine). `make loop` alone takes about an hour of
-wall time at tt (three ngspice runs in parallel, 150 CPU minutes).
+`make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. `make loop-transistors` runs the
+settling runs with every block on transistors (about an hour of CPU each, results in doc/loop_runs.md), and
+`make vco-sweep` runs every bank code at 11 vtunes (doc/vco_sweep.md). The Python packages (numpy, scipy,
+matplotlib, pytest, cocotb) are installed by .ci/run in a virtual environment under build/.
+
+.ci/run on a clean clone of commit eb490a5 with an empty HOME took 42.5 minutes (2552 s) on 8 cores, against
+the 30 minutes we aim at, so the CI time stands on the pending list. Each command bench prints its CPU minutes:
+the oscillator bench took 28.6 to 30.0 a corner, the injector bench 27.9 to 28.4, the acquisition bench 11.5
+to 11.8 and the loop bench 54.1 at tt (its settling runs stopped early at the other corners), all on a machine
+that ran every bench at once. The divider check takes about 2 CPU minutes a corner and the other deck
+benches about 2 together. A machine with only 2 cores would need over two hours, so the bench costs must come
+down further.
