@@ -187,3 +187,26 @@ minutes at 1.99 ps against 9.0 to 9.2 at 3.99 ps.
 
 An earlier scratch copy, with the stand-in at the transistors' amplitude and a rising run that did not settle,
 gave phase tracks within 2.7 ps of each other at the two steps.
+
+## Clean-clone run at three corners
+
+.ci/run on a clean clone of commit eb490a5 ran the loop bench at all three corners (schematic), beside every
+other bench on 8 cores.
+
+| Corner | Result | CPU minutes |
+|---|---|---|
+| tt | start 59.4 deg, settled 11.47 ps (rise) and 3.68 ps (fall), detuning removed -206.9 %, 0 miscounts, pull 12.4 ps, 11.76 mW | 54.1 |
+| ss_hot | stopped in the stand-in fit: pull curves at two amplitudes gave beta 0.058 and 0.061, and the transistor pull curve gave no beta to aim at | |
+| ff_cold | stopped in a settling pilot: the stand-in's tuning expression overflowed (3.2e277 to a power) | |
+
+At tt the transistors' pull curve on the bench's deck had beta 0.075, mean -24.4 mrad and smaller extreme
+19.2 mrad, and the stand-in 0.079, -38.7 and 14.0.
+
+## Tracking sign, scratch check
+
+Two scratch copies of the tt run started in lock (transistors, ten cycles) were run with the phase and slope
+decisions and both pump inputs saved. With trk_en low, vtune stayed within 0.1 mV over the ten cycles, so no
+leakage moves it. With trk_en high, the phase decision settled at 0 (oscillator late) after three cycles with
+the slope decision at 1, and the stepper gave one up pulse in every later cycle, which is the right sign.
+vtune rose about 0.2 mV a cycle. The settling runs' negative detuning figure is therefore measured against a
+lock vtune found with the pulses off, while on this deck the pulses slow the oscillator.
