@@ -208,5 +208,6 @@ Two scratch copies of the tt run started in lock (transistors, ten cycles) were 
 decisions and both pump inputs saved. With trk_en low, vtune stayed within 0.1 mV over the ten cycles, so no
 leakage moves it. With trk_en high, the phase decision settled at 0 (oscillator late) after three cycles with
 the slope decision at 1, and the stepper gave one up pulse in every later cycle, which is the right sign.
-vtune rose about 0.2 mV a cycle. The settling runs' negative detuning figure is therefore measured against a
-lock vtune found with the pulses off, while on this deck the pulses slow the oscillator.
+vtune rose about 0.2 mV a cycle. We read the settling runs' negative detuning figure as measured against a
+lock vtune found with the pulses off, while on this deck the pulses slow the oscillator. No run has proved
+that reading yet.
