@@ -145,8 +145,8 @@ def simulate_reference(site, name, f_ref, enable_at, stop):
 
 # MEASUREMENTS
 
-def switch_centre(data, vdd, after):
-    """Centre of the interval in which the injector's switch gate is below half supply."""
+def switch_open(data, vdd, after):
+    """Opening and closing time of the injector's switch: its gate below half supply, first time after after."""
     falls = measure.crossings(data["time"], data["switch"], vdd / 2, "fall")
     rises = measure.crossings(data["time"], data["switch"], vdd / 2, "rise")
     falls = falls[falls > after]
@@ -155,7 +155,13 @@ def switch_centre(data, vdd, after):
     rises = rises[rises > falls[0]]
     if rises.size == 0:
         raise BenchError("the switch never closed")
-    return 0.5 * (falls[0] + rises[0]), rises[0] - falls[0]
+    return falls[0], rises[0]
+
+
+def switch_centre(data, vdd, after):
+    """Centre and length of the interval in which the injector's switch is open."""
+    opened, closed = switch_open(data, vdd, after)
+    return 0.5 * (opened + closed), closed - opened
 
 
 def pulse_width(data, vdd, after):
@@ -172,17 +178,10 @@ def pulse_width(data, vdd, after):
 
 def gate_swing(data, vdd, after):
     """Lowest gate voltage while the switch is open and the closed level just before it opens."""
-    falls = measure.crossings(data["time"], data["switch"], vdd / 2, "fall")
-    rises = measure.crossings(data["time"], data["switch"], vdd / 2, "rise")
-    falls = falls[falls > after]
-    if falls.size == 0:
-        raise BenchError("the switch never opened")
-    rises = rises[rises > falls[0]]
-    if rises.size == 0:
-        raise BenchError("the switch never closed")
+    opened, closed = switch_open(data, vdd, after)
     time = data["time"]
-    open_window = (time >= falls[0]) & (time <= rises[0])
-    closed_window = (time >= falls[0] - 200e-12) & (time <= falls[0] - 100e-12)
+    open_window = (time >= opened) & (time <= closed)
+    closed_window = (time >= opened - 200e-12) & (time <= opened - 100e-12)
     if not open_window.any() or not closed_window.any():
         raise BenchError("no samples around the switch's opening")
     return float(data["switch"][open_window].min()), float(data["switch"][closed_window].mean())
