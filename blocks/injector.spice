@@ -4,7 +4,7 @@
 * COMMON MODE REPLICA
 * a pmos diode at the tank pair's current density sits near the tank's 1.1 V common mode
 xvp vcm vcm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xvn vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit of the vbn diode, 20 uA
+xvn vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit of the vbn diode, about 19 uA
 xvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8   $ holds vcm against the replicas' gate kicks
 
 * OPEN PATH
@@ -46,9 +46,9 @@ xup gate xc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9
 xdump vdd go source vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * SWITCH AND TAIL SOURCE
-* 45 ohm on, 0.11 V at 2.5 mA, leaves the tail source in saturation with the tail near 0.4 V
+* 45 ohm on, 0.1 V at 2.3 mA, leaves the tail source in saturation with the tail near 0.4 V
 xsw tail gate source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-* 125 units of the vbn diode (w=4 l=0.5, 20 uA) for 2.5 mA
+* 125 units of the vbn diode (w=4 l=0.5, about 19 uA each) for about 2.3 mA
 xtail source vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 
 * WIRES
