@@ -31,7 +31,8 @@ TUNE_SPAN = 0.1
 TUNE_ATTEMPTS = 3
 SETTLING_RUNS = ("settle_rise", "settle_fall")
 TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
-AMPLITUDE_STEP = 0.75          # second amplitude of the first fit pass
+SWING_TOLERANCE = 0.1          # stand-in pull curve against the transistors', as a share of the swing
+MEAN_TOLERANCE = 3e-3          # and in rad
 
 
 def note(text):
@@ -135,17 +136,19 @@ def fit_slope(site, cells_for, lock, prefix, cpu, previous=None):
     return {"ampslope": ampslope, "gain": gain, "trials": trials, "slopes": slopes}
 
 
-def stand_in(site, requested, lock, cpu):
+def stand_in(site, requested, lock, target, cpu):
     """Stand-ins for the oscillator and dividers, with the stand-in tank fitted on the small deck to the
     transistor oscillator at the stand-in's own TMAX, and its pull curve.
 
-    beta falls with the stand-in's amplitude, so the first pass runs the pull curve at the transistors'
-    amplitude and at AMPLITUDE_STEP of it, with the slope fitted and the tuning left at its defaults, and the
-    amplitude that gives the transistors' beta is interpolated on log scales. The second pass fits the slope
-    again, from the first pass's gain, and the tuning at that amplitude, and runs the pull curve that is
-    reported.
+    The first pass fits gloss to the transistors' amplitude and ampslope to their slope, and runs one pull curve
+    with the tuning at its defaults. The curve's swing goes about as 1/amplitude, so that curve gives the
+    amplitude for the transistors' swing, and ymean, which moves every pulse's pull alike, is set from the mean
+    it misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
+    amplitude, and runs the pull curve that is reported. Where that curve still misses the swing or the mean, one
+    more curve is run from the two.
     """
     parameters = dict(osc.VCO_DEFAULTS, aref=lock["amplitude"])
+    _, inductance = top.coil(site)
 
     def cells_for(tag, **changes):
         return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
@@ -158,37 +161,46 @@ def stand_in(site, requested, lock, cpu):
              f" {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
         return slope
 
+    def pulled(tag, small, vtune, start):
+        cpu.update(top.run(osc.pull_decks(site, tag, small, lock["bank"], vtune, top.TMAX_STAND_IN, start)))
+        curve = osc.pull_curve(site, tag, site["vdd"])
+        note(f"stand-in: swing {curve['swing'] * 1e3:.2f} mrad, beta {curve['beta']:.4f}, mean"
+             f" {curve['mean'] * 1e3:.2f} mrad, smaller extreme {curve['extreme'] * 1e3:.2f} mrad at"
+             f" {parameters['aref']:.4f} V and ymean {parameters['ymean'] * 1e3:.2f} mS")
+        return curve
+
     # FIRST PASS
     trials = amplitude_trials(site, cells_for, lock, "fit", cpu)
     note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
          f" {_rounded(trials['amplitudes'], 1, 4)} V")
     parameters["gloss"] = gloss_for(trials, lock["amplitude"])
     slope = fitted_slope("fit")
-    amplitudes = [lock["amplitude"], AMPLITUDE_STEP * lock["amplitude"]]
-    decks = []
-    for index, amplitude in enumerate(amplitudes):
-        small = cells_for(f"fit_pull{index}_cells", aref=amplitude, gloss=gloss_for(trials, amplitude))
-        decks += osc.pull_decks(site, f"fit_pull{index}", small, lock["bank"], lock["vtune"], top.TMAX_STAND_IN,
-                                trials["start"])
-    cpu.update(top.run(decks))
-    betas = []
-    for index, amplitude in enumerate(amplitudes):
-        curve = osc.pull_curve(site, f"fit_pull{index}", site["vdd"])
-        betas.append(curve["beta"])
-        note(f"stand-in, untuned: beta {curve['beta']:.4f}, mean {curve['mean'] * 1e3:.2f} mrad, smaller extreme"
-             f" {curve['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
+    first = pulled("fit_pull", cells_for("fit_pull_cells"), lock["vtune"], trials["start"])
+    gain = osc.mean_gain(first, osc.tank_capacitance(first["f0"], inductance, parameters, lock["vtune"]))
 
     # SECOND PASS
-    amplitude = osc.amplitude_for_beta(amplitudes, betas, lock["beta"])
-    parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude))
+    amplitude = osc.amplitude_for_swing([lock["amplitude"]], [first["swing"]], target["swing"])
+    parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
+                      ymean=(target["mean"] - first["mean"]) / gain)
     fitted_slope("refit", slope)
     model = fit_tuning(site, cells_for, lock, parameters, trials["start"], "refit", cpu)
-    decks = osc.pull_decks(site, "refit_pull", model["small"], lock["bank"], model["vtune"], top.TMAX_STAND_IN,
-                           model["start"])
-    cpu.update(top.run(decks))
-    model["curve"] = osc.pull_curve(site, "refit_pull", site["vdd"])
-    note(f"stand-in: beta {model['curve']['beta']:.4f}, mean {model['curve']['mean'] * 1e3:.2f} mrad, smaller"
-         f" extreme {model['curve']['extreme'] * 1e3:.2f} mrad at {amplitude:.4f} V")
+    parameters.update(model["parameters"])
+    curve = pulled("refit_pull", model["small"], model["vtune"], model["start"])
+
+    # CORRECTION
+    if (abs(curve["swing"] / target["swing"] - 1) > SWING_TOLERANCE
+            or abs(curve["mean"] - target["mean"]) > MEAN_TOLERANCE):
+        amplitude = osc.amplitude_for_swing([lock["amplitude"], amplitude], [first["swing"], curve["swing"]],
+                                            target["swing"])
+        ymean = parameters["ymean"]
+        if ymean:
+            gain = (curve["mean"] - first["mean"]) / ymean
+        parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
+                          ymean=ymean + (target["mean"] - curve["mean"]) / gain)
+        model["small"] = cells_for("last_pull_cells")
+        curve = pulled("last_pull", model["small"], model["vtune"], model["start"])
+    model["curve"] = curve
+    model["parameters"] = dict(parameters)
     names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
     model["cells"] = top.netlist(site, names, model["parameters"], "stand_in_cells")
     model["amplitude"] = amplitude
@@ -234,9 +246,21 @@ def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu, attempts=T
 def report_pull(label, curve):
     print(f"{label}_beta = {curve['beta']:.4f}")
     print(f"{label}_pull_mean_mrad = {curve['mean'] * 1e3:.2f}")
+    print(f"{label}_pull_swing_mrad = {curve['swing'] * 1e3:.2f}")
     print(f"{label}_pull_extreme_mrad = {curve['extreme'] * 1e3:.2f}")
+    print(f"{label}_sampler_shift_mhz = {curve['sampler_hz'] / 1e6:.3f}")
     for name, point in curve["locks"].items():
         print(f"{label}_lock_{name}_deg = {math.degrees(point['phase']):.1f}")
+
+
+def missing_lock_points(curve, which):
+    """Stops the bench where a pull curve lacks a lock point, since a settling run then has nothing to settle on."""
+    missing = [name for name in ("rising", "falling") if name not in curve["locks"]]
+    if missing:
+        raise top.BenchError(
+            f"{which} has no {' or '.join(missing)} lock point (mean {curve['mean'] * 1e3:.1f} mrad, pulls"
+            f" {min(curve['pulls']) * 1e3:.1f} to {max(curve['pulls']) * 1e3:.1f} mrad), so the pulses cannot hold"
+            f" the oscillator at zero detuning")
 
 
 def lock_phase_ps(curve, name):
@@ -247,6 +271,12 @@ def lock_phase_ps(curve, name):
 
 
 # START PHASE
+
+def tracking_vtune(vtune, frequency, sampler_hz, gain):
+    """vtune at which an oscillator that runs at frequency at vtune with its ref held low runs at exactly 24 x f_ref
+    once the ref runs, its samplers then costing sampler_hz."""
+    return vtune - (frequency + sampler_hz - F_OUT) / gain
+
 
 def pilot_deck(site, name, cells, bank, vtune, start, tmax):
     """The loop run's own deck with ref held low, to time its first ref edge."""
@@ -281,7 +311,8 @@ def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, nam
     DETUNING_STEPS towards it. Returns their figures and the aimed lock points.
 
     The pilots run where the transistors' offset from the small deck to the top level puts lock. The runs then
-    move vtune by what the pilots missed, and their crossings are moved to the new frequency.
+    move vtune by what the pilots missed and by the samplers' shift, which the pilots do not see because their ref
+    never rises, and their crossings are moved to the new frequency.
     """
     vtune_guess = model["vtune"] - offset_hz / model["gain"]
     detuning = DETUNING_STEPS * STEP_HZ
@@ -294,9 +325,10 @@ def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, nam
     found = {name: pilot_figures(site, f"pilot_{name}") for name in starts}
     vtune_lock = float(np.mean([vtune_guess + shift / model["gain"] - (found[name]["frequency"] - F_OUT)
                                 / model["gain"] for name, (_, shift, _) in starts.items()]))
+    vtune_lock = tracking_vtune(vtune_lock, F_OUT, curve["sampler_hz"], model["gain"])
     note(f"settling runs: pilots give {_rounded([found[name]['frequency'] for name in starts], 1e9, 6)} GHz, drift"
          f" at most {max(abs(figures['drift']) for figures in found.values()) / 1e6:.3f} MHz, lock at"
-         f" {vtune_lock:.5f} V")
+         f" {vtune_lock:.5f} V with the samplers' {curve['sampler_hz'] / 1e6:+.3f} MHz")
 
     decks, aims, tunes = [], {}, {}
     for name, (point, shift, degrees) in starts.items():
@@ -398,6 +430,7 @@ def main(transistors=False):
     cpu.update(top.run([pilot, *pull_decks]))
     curve = osc.pull_curve(site, "pull", vdd)
     report_pull("transistor", curve)
+    missing_lock_points(curve, "the transistors' pull curve")
     ref_delay = curve["ref_delay"]
 
     # TOP-LEVEL CHECK AND THE RUN STARTED IN LOCK
@@ -406,15 +439,16 @@ def main(transistors=False):
     # frequency drift before that edge.
     check = pilot_figures(site, "pilot_lock")
     offset_hz = check["frequency"] - np.interp(lock["vtune"], lock["volts"], lock["frequencies"])
-    vtune_top = lock["vtune"] - (check["frequency"] - F_OUT) / lock["gain"]
+    vtune_top = tracking_vtune(lock["vtune"], check["frequency"], curve["sampler_hz"], lock["gain"])
     note(f"top level on transistors: {check['frequency'] / 1e9:.6f} GHz at {lock['vtune']:.5f} V"
          f" ({offset_hz / 1e6:+.3f} MHz against the small deck), drift {check['drift'] / 1e6:+.3f} MHz"
-         f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V")
+         f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V with the"
+         f" samplers' {curve['sampler_hz'] / 1e6:+.3f} MHz")
     target = lock_phase_ps(curve, "rising")
     lock_source = ("the rising lock point of the transistor pull curve" if "rising" in curve["locks"]
                    else "the rising tank crossing (the transistor pull curve has no rising lock point)")
     aim = target + LOCK_START_DEG / 360 * PERIOD_PS
-    ref_start = first_source_edge(check, F_OUT, aim, ref_delay)
+    ref_start = first_source_edge(check, F_OUT - curve["sampler_hz"], aim, ref_delay)
     lock_deck = top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
                                vtune=vtune_top, ref_start=ref_start, stop=ref_start + (LOCK_CYCLES + 0.5) / top.F_REF,
                                probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
@@ -426,9 +460,10 @@ def main(transistors=False):
         model = {"cells": cells, "start": lock["start"], "vtune": lock["vtune"], "gain": lock["gain"]}
         model_curve, tmax = curve, top.TMAX
     else:
-        model = stand_in(site, requested, dict(lock, beta=curve["beta"]), cpu)
+        model = stand_in(site, requested, lock, curve, cpu)
         model_curve, tmax = model["curve"], top.TMAX_STAND_IN
         report_pull("stand_in", model_curve)
+        missing_lock_points(model_curve, "the fitted stand-in's pull curve")
 
     # SETTLING RUNS
     # the lock run goes beside the settling runs, so the fit has every slot
@@ -448,6 +483,7 @@ def main(transistors=False):
         print(f"stand_in_ampslope_ms_per_v = {model['parameters']['ampslope'] * 1e3:.3f}")
         print(f"stand_in_amplitude_v = {model['amplitude']:.4f}")
         print(f"stand_in_vmid_v = {model['parameters']['vmid']:.3f}")
+        print(f"stand_in_ymean_ms = {model['parameters']['ymean'] * 1e3:.3f}")
     print(f"lock_bank = {lock['bank']}")
     print(f"lock_vtune_v = {vtune_top:.5f}")
     print(f"kvco_mhz_per_v = {lock['gain'] / 1e6:.1f}")
@@ -462,7 +498,7 @@ def main(transistors=False):
     print(f"lock_target_ps = {target:.2f}")
 
     groups = {"characterisation": [k for k in cpu if k.startswith(("osc_", "pull_", "pilot_lock"))],
-              "stand_in_fit": [k for k in cpu if k.startswith(("fit_", "refit_"))],
+              "stand_in_fit": [k for k in cpu if k.startswith(("fit_", "refit_", "last_"))],
               "pilots": [k for k in cpu if k.startswith("pilot_settle")]}
     for name, members in groups.items():
         print(f"cpu_minutes_{name} = {sum(cpu[k] for k in members) / 60:.2f}")
@@ -470,6 +506,8 @@ def main(transistors=False):
         if name in cpu:
             print(f"cpu_minutes_{name} = {cpu[name] / 60:.2f}")
     print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
+    (site["dir"] / "cpu_seconds.csv").write_text("run,cpu_seconds\n" + "".join(f"{name},{seconds:.1f}\n"
+                                                                              for name, seconds in cpu.items()))
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
 
     rise, fall = results["settle_rise"], results["settle_fall"]

@@ -25,23 +25,25 @@ FIRST_SWING = 0.6e-9
 SHORT_STOP = 20e-9
 SHORT_WINDOW = (10e-9, 20e-9)
 FIRE = 6e-9                    # first ref edge of a pull run
-SETTLE_AFTER = 2e-9            # crossings compared from this long after the pulse
-CYCLES_AFTER = 16
+PULL_STOP = FIRE + 10.5e-9
+QUIET_AFTER = 0.5e-9           # crossings compared from this long after both samplers' clocks fall
+QUIET_CYCLES = 4
 PHASES = 8
-PROBES = ("tank", "centre", "vbn", "switch", "ref")
-SAVED = "v(tank_p) v(tank_n) v(vbn) v(xinjector.gate) v(ref)"
+PROBES = ("tank", "centre", "vbn", "switch", "ref", "sclk")
+SAVED = "v(tank_p) v(tank_n) v(vbn) v(xinjector.gate) v(ref) v(sclk)"
 VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.53, "vmid": 0.9, "vspan": 0.7,
-                "gloss": 0.0, "ampslope": 0.0, "aref": 1.4, "wnorm": 2 * math.pi * F_OUT * 1e-9}
+                "gloss": 0.0, "ymean": 0.0, "ampslope": 0.0, "aref": 1.4, "wnorm": 2 * math.pi * F_OUT * 1e-9}
 GLOSS_TRIAL = 0.4e-3           # about a fifth of the coil's own loss
 AMPSLOPE_TRIAL = -40e-3        # about -14 MHz per 100 mV
+SWING_EXPONENT = 1.0           # the swing of a current-limited tank's pull curve goes about as 1/amplitude
 VMID_SPAN = np.arange(-1.5, 1.5001, 0.005)   # vmid searched about the middle vtune
 
 
 # DECK
 
-def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=None, start=None):
+def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=None, inject=True, start=None):
     """Oscillator, coil, bias, pulse path, samplers and buffer as wired at the top level, with one ref edge at
-    fire (none if fire is None, and the injector then disabled).
+    fire (none if fire is None). The injector is enabled where there is a ref edge and inject is set.
 
     start gives the tank's common mode and the presets of vbn and the varactor bias from a long free run (see
     settled_start).
@@ -74,14 +76,14 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
         f"vref ref_ideal 0 {source}",
         "xref1 ref_ideal 0 0 vdrv vdrv ref_mid sky130_fd_sc_hd__buf_2",
         "xref2 ref_mid 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_4",
-        f"venable enable_set 0 {'{vdd}' if fire is not None else 0}",
+        f"venable enable_set 0 {'{vdd}' if fire is not None and inject else 0}",
         "xenable enable_set 0 0 vdrv vdrv inj_en sky130_fd_sc_hd__buf_2",
         "",
         "* DUT",
         "xcoil tank_p tank_n coil",
-        "xvco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd 0 vco",
+        block_instance(cells, "vco", "xvco"),
         "xpulsegen ref inj_en ib pulse sclk sclk_late vdd 0 pulsegen",
-        "xinjector tail pulse vbn vdd 0 injector",
+        block_instance(cells, "injector", "xinjector"),
         "xphase tank_p tank_n sclk phase phase_b vdd 0 sampler",
         "xslope tank_p tank_n sclk_late slope slope_b vdd 0 sampler",
         "xbias iref vbn ib vpre vdd 0 bias",
@@ -92,6 +94,7 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
         "cw_tank_p tank_p 0 5f",
         "cw_tank_n tank_n 0 5f",
         "cw_tail tail 0 3f",
+        *(["cw_head head 0 3f"] if "head" in block_ports(cells, "vco") else []),
         "cw_pulse pulse 0 3f",
         "cw_sclk sclk 0 3f",
         "cw_sclk_late sclk_late 0 3f",
@@ -124,6 +127,7 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
         "let vbn = v(vbn)",
         "let switch = v(xinjector.gate)",
         "let ref = v(ref)",
+        "let sclk = v(sclk)",
         f"wrdata {name}.dat {' '.join(PROBES)}",
         *(f"let {first} = (v(xvco.{first})+v(xvco.{second}))/2" for first, second in pairs),
         *([f"wrdata {name}_varactors.dat {' '.join(first for first, _ in pairs)}"] if pairs else []),
@@ -137,6 +141,20 @@ def write_deck(site, name, cells, *, bank, vtune, stop, tmax, iref=IREF, fire=No
 
 def table(site, name):
     return measure.read_table(site["dir"] / f"{name}.dat", list(PROBES))
+
+
+def block_ports(cells, name):
+    """Ports of a block's subcircuit in cells, in order."""
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", Path(cells).read_text())
+    if not match:
+        raise measure.MeasureError(f"{cells}: no definition of {name}")
+    return [word for word in match.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def block_instance(cells, name, instance):
+    """Instance of a block with each port on the deck's net of the same name, so that a port the block gains (head)
+    is wired as at the top level."""
+    return f"{instance} {' '.join('0' if port == 'vss' else port for port in block_ports(cells, name))} {name}"
 
 
 def varactor_pairs(cells):
@@ -282,34 +300,74 @@ def gain_at(volts, frequencies, vtune):
 # PULL CURVE
 
 def pull_decks(site, tag, cells, bank, vtune, tmax, start):
-    stop = FIRE + SETTLE_AFTER + (CYCLES_AFTER + 2) / F_OUT
-    decks = [write_deck(site, f"{tag}_free", cells, bank=bank, vtune=vtune, stop=stop, tmax=tmax, start=start)]
+    """Free run with no ref edge, idle run with a ref edge and the injector off, and one run for each pulse
+    phase."""
+    decks = [write_deck(site, f"{tag}_free", cells, bank=bank, vtune=vtune, stop=PULL_STOP, tmax=tmax, start=start),
+             write_deck(site, f"{tag}_idle", cells, bank=bank, vtune=vtune, stop=PULL_STOP, tmax=tmax, fire=FIRE,
+                        inject=False, start=start)]
     for k in range(PHASES):
         fire = pulse_time(k)
-        decks.append(write_deck(site, f"{tag}_{k}", cells, bank=bank, vtune=vtune, stop=stop + 1 / F_OUT,
+        decks.append(write_deck(site, f"{tag}_{k}", cells, bank=bank, vtune=vtune, stop=PULL_STOP + fire - FIRE,
                                 tmax=tmax, fire=fire, start=start))
     return decks
 
 
+def quiet_start(data, vdd, edge):
+    """First time after the ref edge at which both samplers are back in precharge, with QUIET_AFTER added."""
+    falls = measure.crossings(data["time"], data["sclk"], vdd / 2, "fall")
+    falls = falls[falls > edge]
+    if not falls.size:
+        raise measure.MeasureError("sclk never fell after the ref edge")
+    return falls[0] + QUIET_AFTER
+
+
+def phase_gain(reference, data, start, f0):
+    """Phase that data leads reference by over the rising crossings after start, in rad; positive is early."""
+    edges_ref = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
+    edges = measure.crossings(data["time"], data["tank"], 0.0, "rise")
+    stop = min(edges[-1], edges_ref[-1]) - 0.5 / f0
+    edges_ref = edges_ref[(edges_ref > start) & (edges_ref < stop)]
+    if edges_ref.size < QUIET_CYCLES:
+        raise measure.MeasureError(f"{edges_ref.size} crossings after {start:.4g} s, {QUIET_CYCLES} needed")
+    nearest = edges[np.searchsorted(edges, edges_ref - 0.5 / f0)]
+    return -2 * math.pi * f0 * float(np.mean(nearest - edges_ref))
+
+
 def pull_curve(site, tag, vdd):
     """Pull per pulse against pulse phase from the runs of pull_decks, the delay from the ref pin's edge to the
-    middle of the injector's switching, and the delay from the ideal source to the ref pin."""
-    reference = table(site, f"{tag}_free")
-    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, FIRE / 2)
-    rising = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
-    phases, pulls, delays, buffers = [], [], [], []
+    middle of the injector's switching, the delay from the ideal source to the ref pin, and the phase that one ref
+    edge costs with the injector off.
+
+    While sclk is high the samplers' input pairs load the tank, and at tt the oscillator lost about 34 mrad over
+    the 6 ns of each edge's evaluation. The loop has that with or without the pulses, so the pulls are taken
+    against the idle run, and only once both runs' samplers are back in precharge, because the idle run's edge
+    falls up to an eighth of a period away from each pulse run's.
+    """
+    free = table(site, f"{tag}_free")
+    idle = table(site, f"{tag}_idle")
+    f0 = measure.frequency(free["time"], free["tank"], 0.0, FIRE / 2)
+    rising = measure.crossings(free["time"], free["tank"], 0.0, "rise")
+    idle_edge = top.ref_edges(idle, vdd)
+    if not idle_edge.size:
+        raise measure.MeasureError(f"{tag}_idle: no ref edge")
+    idle_quiet = quiet_start(idle, vdd, idle_edge[0])
+    sampler = phase_gain(free, idle, idle_quiet, f0)
+    phases, pulls, delays, buffers, widths = [], [], [], [], []
     for k in range(PHASES):
         data = table(site, f"{tag}_{k}")
         edge = top.ref_edges(data, vdd)
         if not edge.size:
             raise measure.MeasureError(f"{tag}_{k}: no ref edge")
-        centre, _ = injector.switch_centre(data, vdd, edge[0])
+        centre, width = injector.switch_centre(data, vdd, edge[0])
+        widths.append(width)
         phases.append(injector.oscillator_phase(rising, centre, f0))
-        pulls.append(injector.pull_rad(reference, data, centre + SETTLE_AFTER, f0))
+        pulls.append(phase_gain(idle, data, max(idle_quiet, quiet_start(data, vdd, edge[0])), f0))
         delays.append(centre - edge[0])
         buffers.append(edge[0] - pulse_time(k))
     return {"phases": phases, "pulls": pulls, "f0": f0, "delay": float(np.median(delays)),
-            "ref_delay": float(np.median(buffers)), **pull_summary(phases, pulls)}
+            "ref_delay": float(np.median(buffers)), "width": float(np.median(widths)), "sampler": sampler,
+            "sampler_hz": sampler * top.F_REF / (2 * math.pi),
+            **pull_summary(phases, pulls)}
 
 
 def pulse_time(k):
@@ -318,7 +376,8 @@ def pulse_time(k):
 
 
 def pull_summary(phases, pulls):
-    """beta at each stable lock point, the least of them, the mean pull and the smaller extreme.
+    """beta at each stable lock point, the least of them, the mean pull, the smaller extreme and the swing, the
+    amplitude of the curve's part that repeats every half period (the injection's own, whatever the mean).
 
     phases must run once round the circle in order, as the pulses were placed.
     """
@@ -336,6 +395,7 @@ def pull_summary(phases, pulls):
         "beta": min((lock["beta"] for lock in locks.values()), default=float("nan")),
         "mean": float(np.mean(pulls)),
         "extreme": float(min(pulls.max(), -pulls.min())),
+        "swing": float(2 * abs(np.mean(pulls * np.exp(-2j * np.asarray(phases, dtype=float))))),
     }
 
 
@@ -352,15 +412,33 @@ def secant(x0, y0, x1, y1, target):
     return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
 
 
-def amplitude_for_beta(amplitudes, betas, target, limit=2.0):
-    """Stand-in amplitude that gives the target beta, from the betas at two amplitudes, taking beta as a power of
-    the amplitude. The answer stays within limit of the first amplitude."""
-    values = [*amplitudes, *betas, target]
-    if len(amplitudes) != 2 or len(betas) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
-        raise measure.MeasureError(f"no stand-in amplitude from betas {betas} at {amplitudes} V for beta {target}")
+def amplitude_for_swing(amplitudes, swings, target, exponent=SWING_EXPONENT, limit=2.0):
+    """Stand-in amplitude that gives the target pull-curve swing, taking the swing as a power of the amplitude.
+    Two trials give the power, and one trial takes exponent. The answer stays within limit of the first
+    amplitude."""
+    values = [*amplitudes, *swings, target]
+    if (not 1 <= len(amplitudes) <= 2 or len(swings) != len(amplitudes)
+            or not all(math.isfinite(value) and value > 0 for value in values)):
+        raise measure.MeasureError(f"no stand-in amplitude from swings {swings} at {amplitudes} V for {target}")
     logs = [math.log(value) for value in values]
-    found = math.exp(secant(logs[0], logs[2], logs[1], logs[3], logs[4]))
+    if len(amplitudes) == 2:
+        found = math.exp(secant(logs[0], logs[2], logs[1], logs[3], logs[4]))
+    else:
+        found = math.exp(logs[0] + (logs[1] - logs[2]) / exponent)
     return float(np.clip(found, amplitudes[0] / limit, amplitudes[0] * limit))
+
+
+def mean_gain(curve, capacitance):
+    """Pull-curve mean per S of ymean: the tuning current that ymean adds for the switch's open time moves the
+    phase by 1e9 ymean width / (2 omega C)."""
+    omega = 2 * math.pi * curve["f0"]
+    return 1e9 * curve["width"] / (2 * omega * capacitance)
+
+
+def tank_capacitance(frequency, coil, parameters, vtune):
+    """Differential tank capacitance of the stand-in that runs at frequency, from its inductive terms."""
+    inverse = 1 / coil + 1e9 * parameters["ytune"] * float(tank_shape([vtune], parameters)[0])
+    return inverse / (2 * math.pi * frequency) ** 2
 
 
 def ampslope_for(trials, slopes, target, gain=None):

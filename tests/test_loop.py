@@ -140,6 +140,17 @@ def test_varactor_pairs_only_in_the_transistor_oscillator(tmp_path):
         osc.varactor_pairs(missing)
 
 
+def test_block_instance_follows_the_ports(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco tank_p tank_n vtune tail head vdd vss\n+ cfix=1p ytune=3m\n.ends\n"
+                     ".subckt injector tail pulse vbn vdd vss\n.ends\n")
+    assert osc.block_ports(cells, "vco") == ["tank_p", "tank_n", "vtune", "tail", "head", "vdd", "vss"]
+    assert osc.block_instance(cells, "vco", "xvco") == "xvco tank_p tank_n vtune tail head vdd 0 vco"
+    assert osc.block_instance(cells, "injector", "xinjector") == "xinjector tail pulse vbn vdd 0 injector"
+    with pytest.raises(measure.MeasureError):
+        osc.block_ports(cells, "sampler")
+
+
 def test_varactor_start_sets_both_nodes_of_each_pair():
     terms = osc.top.varactor_start({"var_p": 1.375, "var_q": 0.882}, "xip.xvco")
     assert terms == (" v(xip.xvco.var_p)=1.375000 v(xip.xvco.var_n)=1.375000"
@@ -191,23 +202,48 @@ def model_frequencies(volts, bank, parameters, coil, load):
     return np.sqrt((1 / coil + 1e9 * parameters["ytune"] * shape) / capacitance) / (2 * math.pi)
 
 
-def test_amplitude_for_beta_on_a_power_law():
-    def beta(amplitude):
+def test_amplitude_for_swing_on_a_power_law():
+    def swing(amplitude):
         return 0.06 * (amplitude / 1.08) ** -1.5
-    found = osc.amplitude_for_beta([1.08, 0.81], [beta(1.08), beta(0.81)], 0.075)
+    found = osc.amplitude_for_swing([1.08, 0.81], [swing(1.08), swing(0.81)], 0.075)
     assert found == pytest.approx(1.08 * (0.075 / 0.06) ** (-1 / 1.5), rel=1e-9)
     assert 0.81 < found < 1.08
     # the trials in the other order, and a target beyond them
-    assert osc.amplitude_for_beta([0.81, 1.08], [beta(0.81), beta(1.08)], 0.075) == pytest.approx(found)
-    assert osc.amplitude_for_beta([1.08, 0.81], [beta(1.08), beta(0.81)], 0.05) > 1.08
+    assert osc.amplitude_for_swing([0.81, 1.08], [swing(0.81), swing(1.08)], 0.075) == pytest.approx(found)
+    assert osc.amplitude_for_swing([1.08, 0.81], [swing(1.08), swing(0.81)], 0.05) > 1.08
 
 
-def test_amplitude_for_beta_is_bounded_and_refuses_a_missing_beta():
-    assert osc.amplitude_for_beta([1.0, 0.75], [0.05, 0.0501], 0.2) == pytest.approx(0.5)
+def test_amplitude_for_swing_from_one_trial():
+    # twice the swing wanted needs half the amplitude at the default power of 1
+    assert osc.amplitude_for_swing([1.0], [0.04], 0.08) == pytest.approx(0.5)
+    assert osc.amplitude_for_swing([1.0], [0.08], 0.04) == pytest.approx(2.0)
+    assert osc.amplitude_for_swing([1.0], [0.04], 0.08, exponent=2.0) == pytest.approx(2 ** -0.5)
+
+
+def test_amplitude_for_swing_is_bounded_and_refuses_a_missing_swing():
+    assert osc.amplitude_for_swing([1.0, 0.75], [0.05, 0.0501], 0.2) == pytest.approx(0.5)
     with pytest.raises(measure.MeasureError):
-        osc.amplitude_for_beta([1.0, 0.75], [float("nan"), 0.06], 0.07)
+        osc.amplitude_for_swing([1.0, 0.75], [float("nan"), 0.06], 0.07)
     with pytest.raises(measure.MeasureError):
-        osc.amplitude_for_beta([1.0, 0.75], [0.05, 0.05], 0.07)
+        osc.amplitude_for_swing([1.0, 0.75], [0.05, 0.05], 0.07)
+    with pytest.raises(measure.MeasureError):
+        osc.amplitude_for_swing([1.0, 0.75], [0.05], 0.07)
+
+
+def test_mean_gain_of_a_known_tank():
+    # 100 ps open, 2.4 GHz, 1.5 pF: 1e9 x 1e-10 / (2 x 2 pi 2.4e9 x 1.5e-12) = 2.21 rad per S
+    curve = {"f0": 2.4e9, "width": 100e-12}
+    assert osc.mean_gain(curve, 1.5e-12) == pytest.approx(2.2105, rel=1e-3)
+    assert osc.mean_gain(dict(curve, width=50e-12), 1.5e-12) == pytest.approx(2.2105 / 2, rel=1e-3)
+
+
+def test_tank_capacitance_from_the_coil_and_the_tuning_current():
+    parameters = dict(osc.VCO_DEFAULTS, ytune=0.0)
+    frequency = 1 / (2 * math.pi * math.sqrt(3e-9 * 1.4e-12))
+    assert osc.tank_capacitance(frequency, 3e-9, parameters, 0.9) == pytest.approx(1.4e-12, rel=1e-9)
+    # the tuning current adds to 1/L, so the same frequency needs more capacitance
+    tuned = dict(osc.VCO_DEFAULTS, ytune=30e-3)
+    assert osc.tank_capacitance(frequency, 3e-9, tuned, 0.9) > 1.4e-12
 
 
 def test_ampslope_from_two_trials_then_one():
@@ -305,9 +341,76 @@ def test_pull_summary_of_a_one_sided_curve_has_no_lock_point():
     assert found["extreme"] == pytest.approx(-0.03, rel=0.05)
 
 
+def double_curve(swing, mean, lock, count=8):
+    """A pull curve that repeats every half period, as the tail injection's does."""
+    phases = [2 * math.pi * (k + 0.3) / count for k in range(count)]
+    return phases, [mean - swing * math.sin(2 * (phase - lock)) for phase in phases]
+
+
+@pytest.mark.parametrize("mean", [0.0, 0.02, -0.02])
+def test_pull_summary_swing_ignores_the_mean(mean):
+    phases, pulls = double_curve(0.05, mean, 0.2)
+    found = osc.pull_summary(phases, pulls)
+    assert found["swing"] == pytest.approx(0.05, rel=1e-6)
+    assert found["mean"] == pytest.approx(mean, abs=1e-9)
+    assert set(found["locks"]) == {"rising", "falling"}
+    # the mean moves both lock points the same way
+    moved = found["locks"]["rising"]["phase"] - 0.2 - math.asin(mean / 0.05) / 2
+    # eight phases leave the local cubic about 0.04 rad off on a curve that repeats every half period
+    assert (moved + math.pi) % (2 * math.pi) - math.pi == pytest.approx(0.0, abs=0.05)
+
+
+def test_pull_summary_of_a_double_curve_without_lock_points():
+    phases, pulls = double_curve(0.02, -0.03, 0.2)
+    found = osc.pull_summary(phases, pulls)
+    assert found["locks"] == {}
+    assert found["swing"] == pytest.approx(0.02, rel=1e-6)
+
+
+def sine_run(frequency, stop, step_at=None, step_rad=0.0, step=1e-12):
+    t = np.arange(0.0, stop, step)
+    phase = 2 * math.pi * frequency * t + np.where(t > step_at, step_rad, 0.0) if step_at else 2 * math.pi * frequency * t
+    return {"time": t, "tank": np.sin(phase)}
+
+
+@pytest.mark.parametrize("step_rad", [0.03, -0.03])
+def test_phase_gain_reads_an_early_step_as_positive(step_rad):
+    reference = sine_run(2.4e9, 12e-9)
+    data = sine_run(2.4e9, 12e-9, 5e-9, step_rad)
+    assert osc.phase_gain(reference, data, 6e-9, 2.4e9) == pytest.approx(step_rad, abs=1e-3)
+    assert abs(osc.phase_gain(reference, data, 1e-9, 2.4e9)) < abs(step_rad)
+    with pytest.raises(measure.MeasureError):
+        osc.phase_gain(reference, data, 11e-9, 2.4e9)
+
+
+def test_quiet_start_follows_the_sampler_clock():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    data = {"time": t, "sclk": np.where((t > 6.5e-9) & (t < 12.3e-9), 1.8, 0.0)}
+    assert osc.quiet_start(data, 1.8, 6e-9) == pytest.approx(12.3e-9 + osc.QUIET_AFTER, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        osc.quiet_start(data, 1.8, 13e-9)
+
+
 def test_pull_summary_refuses_a_short_curve():
     with pytest.raises(measure.MeasureError):
         osc.pull_summary([0.0, 1.0], [0.1, -0.1])
+
+
+def test_missing_lock_points_stop_the_bench():
+    phases, pulls = double_curve(0.04, 0.0, 0.2)
+    curve = dict(osc.pull_summary(phases, pulls), pulls=pulls)
+    loop.missing_lock_points(curve, "a curve")
+    phases, pulls = double_curve(0.02, -0.03, 0.2)
+    curve = dict(osc.pull_summary(phases, pulls), pulls=pulls)
+    with pytest.raises(osc.top.BenchError, match="no rising or falling lock point"):
+        loop.missing_lock_points(curve, "a curve")
+
+
+@pytest.mark.parametrize("sampler_hz, moved", [(-0.5e6, 5e-3), (0.5e6, -5e-3)])
+def test_tracking_vtune_takes_the_samplers_shift(sampler_hz, moved):
+    # at 100 MHz/V a run on frequency with its ref held low needs 5 mV more once the samplers cost 0.5 MHz
+    assert loop.tracking_vtune(0.9, F_OUT, sampler_hz, 100e6) == pytest.approx(0.9 + moved)
+    assert loop.tracking_vtune(0.9, F_OUT + 1e6, 0.0, 100e6) == pytest.approx(0.89)
 
 
 def test_lock_phase_from_the_pull_curve():

@@ -1,15 +1,17 @@
 * VCO STAND-IN
 .subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
 + cfix=1.3p clsb=17.5f ytune=33.3m swing=0.53 vmid=0.9 vspan=0.7 kn=24m kp=25m vth=0.45
-+ gloss=0
++ gloss=0 ymean=0
 + ampslope=0 aref=1.4 ampspan=0.2 wnorm=15.08
-.func sp(x) {0.05*ln(1+exp(x/0.05))}
+* the overdrive is clipped at 3 V, far past any bias, so a runaway node cannot overflow exp
+.func sp(x) {0.05*ln(1+exp(min(x,3)/0.05))}
 
 * CROSS-COUPLED PAIRS
 * Square law from both ends of the channel, so the pairs leave saturation smoothly. Sized for a common
 * mode near 1.15 V and a tail near 0.5 V like the transistor oscillator, which keeps the tail source's headroom.
-bnp tank_p tail i='kn*(sp(v(tank_n,tail)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
-bnn tank_n tail i='kn*(sp(v(tank_p,tail)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
+bnp tank_p pair i='kn*(sp(v(tank_n,pair)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
+bnn tank_n pair i='kn*(sp(v(tank_p,pair)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
+vpair pair tail 0
 bpp vdd tank_p i='kp*(sp(v(vdd,tank_n)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
 bpn vdd tank_n i='kp*(sp(v(vdd,tank_p)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
 
@@ -62,6 +64,12 @@ benvelope envelope_raw vss v='sqrt(v(tank_p,tank_n)**2 + (wnorm*v(flux,vss))**2 
 renvelope envelope_raw envelope 50k
 cenvelope envelope vss 1f
 bamplitude tank_p tank_n i='ampslope*ampspan*tanh((v(envelope,vss) - aref)/ampspan)*v(flux,vss)'
+
+* PULSE SHIFT
+* While the injector's switch is open the pairs carry almost no current, and the tuning current then gains
+* ymean per volt of flux. That moves every pulse's pull by the same phase, so it sets the pull curve's mean and
+* leaves the free-running oscillator alone.
+bpulse tank_p tank_n i='ymean*(1 - tanh(abs(i(vpair))/0.3m))*v(flux,vss)'
 
 * PARASITICS
 ctail tail vss 100f
