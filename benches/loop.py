@@ -141,9 +141,9 @@ def stand_in(site, requested, lock, target, cpu):
     transistor oscillator at the stand-in's own TMAX, and its pull curve.
 
     The first pass fits gloss to the transistors' amplitude and ampslope to their slope, and runs one pull curve
-    with the tuning at its defaults. The curve's swing goes about as 1/amplitude, so that curve gives the
+    with the tuning at its defaults. The curve's swing goes about as amplitude to the -1.5, so that curve gives the
     amplitude for the transistors' swing, and ymean, which moves every pulse's pull alike, is set from the mean
-    it misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
+    that the curve, scaled to that swing, misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
     amplitude, and runs the pull curve that is reported. Where that curve still misses the swing or the mean, one
     more curve is run from the two.
     """
@@ -180,8 +180,9 @@ def stand_in(site, requested, lock, target, cpu):
 
     # SECOND PASS
     amplitude = osc.amplitude_for_swing([lock["amplitude"]], [first["swing"]], target["swing"])
+    # the stand-in's own mean is taken to scale with its swing
     parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
-                      ymean=(target["mean"] - first["mean"]) / gain)
+                      ymean=(target["mean"] - first["mean"] * target["swing"] / first["swing"]) / gain)
     fitted_slope("refit", slope)
     model = fit_tuning(site, cells_for, lock, parameters, trials["start"], "refit", cpu)
     parameters.update(model["parameters"])
@@ -192,11 +193,12 @@ def stand_in(site, requested, lock, target, cpu):
             or abs(curve["mean"] - target["mean"]) > MEAN_TOLERANCE):
         amplitude = osc.amplitude_for_swing([lock["amplitude"], amplitude], [first["swing"], curve["swing"]],
                                             target["swing"])
-        ymean = parameters["ymean"]
-        if ymean:
-            gain = (curve["mean"] - first["mean"]) / ymean
+        # a gain measured through noise can come out with the wrong sign, and then the estimate stands
+        if parameters["ymean"]:
+            measured = (curve["mean"] - first["mean"] * curve["swing"] / first["swing"]) / parameters["ymean"]
+            gain = measured if measured > 0 else gain
         parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
-                          ymean=ymean + (target["mean"] - curve["mean"]) / gain)
+                          ymean=(target["mean"] - first["mean"] * target["swing"] / first["swing"]) / gain)
         model["small"] = cells_for("last_pull_cells")
         curve = pulled("last_pull", model["small"], model["vtune"], model["start"])
     model["curve"] = curve

@@ -35,7 +35,8 @@ VCO_DEFAULTS = {"cfix": 1.3e-12, "clsb": 17.5e-15, "ytune": 33.3e-3, "swing": 0.
                 "gloss": 0.0, "ymean": 0.0, "ampslope": 0.0, "aref": 1.4, "wnorm": 2 * math.pi * F_OUT * 1e-9}
 GLOSS_TRIAL = 0.4e-3           # about a fifth of the coil's own loss
 AMPSLOPE_TRIAL = -40e-3        # about -14 MHz per 100 mV
-SWING_EXPONENT = 1.0           # the swing of a current-limited tank's pull curve goes about as 1/amplitude
+SWING_EXPONENT = 1.5           # the stand-in's swing went about as amplitude to the -1.5
+CUT_SHARE = 0.45               # share of the switch's open time in which the stand-in's pairs are cut
 VMID_SPAN = np.arange(-1.5, 1.5001, 0.005)   # vmid searched about the middle vtune
 
 
@@ -429,10 +430,10 @@ def amplitude_for_swing(amplitudes, swings, target, exponent=SWING_EXPONENT, lim
 
 
 def mean_gain(curve, capacitance):
-    """Pull-curve mean per S of ymean: the tuning current that ymean adds for the switch's open time moves the
-    phase by 1e9 ymean width / (2 omega C)."""
+    """Pull-curve mean per S of ymean: the tuning current that ymean adds while the pairs are cut, about
+    CUT_SHARE of the switch's open time, moves the phase by 1e9 ymean time / (2 omega C)."""
     omega = 2 * math.pi * curve["f0"]
-    return 1e9 * curve["width"] / (2 * omega * capacitance)
+    return 1e9 * CUT_SHARE * curve["width"] / (2 * omega * capacitance)
 
 
 def tank_capacitance(frequency, coil, parameters, vtune):

@@ -214,10 +214,11 @@ def test_amplitude_for_swing_on_a_power_law():
 
 
 def test_amplitude_for_swing_from_one_trial():
-    # twice the swing wanted needs half the amplitude at the default power of 1
-    assert osc.amplitude_for_swing([1.0], [0.04], 0.08) == pytest.approx(0.5)
-    assert osc.amplitude_for_swing([1.0], [0.08], 0.04) == pytest.approx(2.0)
+    # twice the swing wanted needs half the amplitude at a power of 1
+    assert osc.amplitude_for_swing([1.0], [0.04], 0.08, exponent=1.0) == pytest.approx(0.5)
+    assert osc.amplitude_for_swing([1.0], [0.08], 0.04, exponent=1.0) == pytest.approx(2.0)
     assert osc.amplitude_for_swing([1.0], [0.04], 0.08, exponent=2.0) == pytest.approx(2 ** -0.5)
+    assert osc.amplitude_for_swing([1.0], [0.04], 0.08) == pytest.approx(2 ** (-1 / osc.SWING_EXPONENT))
 
 
 def test_amplitude_for_swing_is_bounded_and_refuses_a_missing_swing():
@@ -231,10 +232,10 @@ def test_amplitude_for_swing_is_bounded_and_refuses_a_missing_swing():
 
 
 def test_mean_gain_of_a_known_tank():
-    # 100 ps open, 2.4 GHz, 1.5 pF: 1e9 x 1e-10 / (2 x 2 pi 2.4e9 x 1.5e-12) = 2.21 rad per S
-    curve = {"f0": 2.4e9, "width": 100e-12}
+    # 100 ps cut, 2.4 GHz, 1.5 pF: 1e9 x 1e-10 / (2 x 2 pi 2.4e9 x 1.5e-12) = 2.21 rad per S
+    curve = {"f0": 2.4e9, "width": 100e-12 / osc.CUT_SHARE}
     assert osc.mean_gain(curve, 1.5e-12) == pytest.approx(2.2105, rel=1e-3)
-    assert osc.mean_gain(dict(curve, width=50e-12), 1.5e-12) == pytest.approx(2.2105 / 2, rel=1e-3)
+    assert osc.mean_gain(dict(curve, width=50e-12 / osc.CUT_SHARE), 1.5e-12) == pytest.approx(2.2105 / 2, rel=1e-3)
 
 
 def test_tank_capacitance_from_the_coil_and_the_tuning_current():
