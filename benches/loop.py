@@ -31,7 +31,7 @@ TUNE_SPAN = 0.1
 TUNE_ATTEMPTS = 3
 SETTLING_RUNS = ("settle_rise", "settle_fall")
 TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
-SWING_TOLERANCE = 0.1          # stand-in pull curve against the transistors', as a share of the swing
+STRENGTH_TOLERANCE = 0.1       # stand-in's beta or swing against the transistors', as a share
 MEAN_TOLERANCE = 3e-3          # and in rad
 
 
@@ -141,11 +141,12 @@ def stand_in(site, requested, lock, target, cpu):
     transistor oscillator at the stand-in's own TMAX, and its pull curve.
 
     The first pass fits gloss to the transistors' amplitude and ampslope to their slope, and runs one pull curve
-    with the tuning at its defaults. The curve's swing goes about as amplitude to the -1.5, so that curve gives the
-    amplitude for the transistors' swing, and ymean, which moves every pulse's pull alike, is set from the mean
-    that the curve, scaled to that swing, misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
-    amplitude, and runs the pull curve that is reported. Where that curve still misses the swing or the mean, one
-    more curve is run from the two.
+    with the tuning at its defaults. beta and the curve's swing go about as amplitude to the -1.5, so that curve
+    gives the amplitude for the transistors' beta (their swing where either curve lacks a lock point), and
+    ymean, which moves every pulse's pull alike, is set from the mean that the curve, scaled to that swing,
+    misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
+    amplitude, and runs the pull curve that is reported. Where that curve still misses beta or the mean, one more
+    curve is run from the two.
     """
     parameters = dict(osc.VCO_DEFAULTS, aref=lock["amplitude"])
     _, inductance = top.coil(site)
@@ -179,7 +180,9 @@ def stand_in(site, requested, lock, target, cpu):
     gain = osc.mean_gain(first, osc.tank_capacitance(first["f0"], inductance, parameters, lock["vtune"]))
 
     # SECOND PASS
-    amplitude = osc.amplitude_for_swing([lock["amplitude"]], [first["swing"]], target["swing"])
+    # beta where both curves have lock points, otherwise the swing, which always exists
+    key = "beta" if math.isfinite(first["beta"]) and math.isfinite(target["beta"]) else "swing"
+    amplitude = osc.amplitude_for_swing([lock["amplitude"]], [first[key]], target[key])
     # the stand-in's own mean is taken to scale with its swing
     parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
                       ymean=(target["mean"] - first["mean"] * target["swing"] / first["swing"]) / gain)
@@ -189,10 +192,10 @@ def stand_in(site, requested, lock, target, cpu):
     curve = pulled("refit_pull", model["small"], model["vtune"], model["start"])
 
     # CORRECTION
-    if (abs(curve["swing"] / target["swing"] - 1) > SWING_TOLERANCE
+    key = key if math.isfinite(curve[key]) else "swing"
+    if (abs(curve[key] / target[key] - 1) > STRENGTH_TOLERANCE
             or abs(curve["mean"] - target["mean"]) > MEAN_TOLERANCE):
-        amplitude = osc.amplitude_for_swing([lock["amplitude"], amplitude], [first["swing"], curve["swing"]],
-                                            target["swing"])
+        amplitude = osc.amplitude_for_swing([lock["amplitude"], amplitude], [first[key], curve[key]], target[key])
         # a gain measured through noise can come out with the wrong sign, and then the estimate stands
         if parameters["ymean"]:
             measured = (curve["mean"] - first["mean"] * curve["swing"] / first["swing"]) / parameters["ymean"]

@@ -185,11 +185,25 @@ they were met.
   brings the stand-in within 30 kHz.
 - The stand-in's beta does not follow 1/amplitude (it went about as amplitude to the -1.5), so the amplitude
   that matches the transistors' beta is now interpolated from pull curves at two amplitudes.
-- Still open: the loop does not lock at tt. On the loop bench's small deck, which loads the tank with the
-  buffer and both samplers as at the top level, the transistors' pull curve has beta 0.075, a mean of
-  -24 mrad and a smaller extreme of 19 mrad, against 0.092, -2.4 and 52 on the injector bench, whose tank
-  carries no buffer. The pulses then slow the oscillator by about 0.4 MHz and hold only about 0.3 MHz, and
-  the settling runs end 11.5 ps (rise) and 3.7 ps (fall) peak-to-peak with vtune still moving. Scratch copies
-  of the run started in lock show that the tracking sign is right: with trk_en low vtune stayed within 0.1 mV
-  over ten cycles, and with it high the stepper stepped up in every cycle once the phase decision settled at
-  0 (oscillator late). The difference between the two decks is not proved yet.
+- The tracking read the oscillator as late at the loop bench's lock point and raised vtune every cycle while
+  the pulses held the phase. The samplers' input pairs load the tank while sclk is high, which cost 34 mrad
+  a reference cycle (0.54 MHz) at tt, and the bench took its lock vtune from pilots whose ref never rose and
+  its pull curve against a run with no ref edge. Its lock vtune was 4.2 mV low, and the curve's mean carried
+  24 mrad of sampler load, which moved the lock point 20 degrees early. With the samplers' clocks tied low the
+  loss was 0.0 mrad, and a run started at the corrected vtune stepped down instead of up. The pull curve is now
+  taken against a run with the ref edge and the injector off, and every lock vtune includes the samplers'
+  shift.
+- Still open: at the corrected lock point the phase sampler's aperture centre lies 13.2 ps after the tank's
+  rising crossing at the top level (tt), against -1.1 ps on the injector bench, so the loop rests 12.7 degrees
+  early with about 0.25 MHz of static detuning. A run started there with that detuning held the phase within
+  2.2 ps over ten cycles, with the decision changing sign.
+- Still open: the loop does not settle at tt. On the loop bench's small deck the transistors' pull curve has
+  beta 0.084, a mean of +3.8 mrad and a smaller extreme of 43 mrad, and one tracking step moves the oscillator
+  about 21 kHz, so step over beta is about 270 kHz against the 65 kHz budget. The phase answers a detuning
+  only over about 13 cycles, so the tracking runs about 13 steps past the point where its decision changes,
+  and the settling runs swing by 10 to 15 ps with a period of about 40 cycles.
+- The stand-in could be fitted to the transistors' beta or to their pull curve's mean, not both, because its
+  amplitude was the only parameter that moved the curve (14 mrad apart at tt). It now has ymean, a tuning
+  current while its pairs are cut, which moves the mean alone, and its amplitude is fitted to the curve's
+  swing, which is defined whether or not the curve has lock points. Its lock points still come 8 to 10 degrees
+  later than the transistors'.

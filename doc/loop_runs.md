@@ -17,7 +17,15 @@ pilot of the run started in lock.
 
 The long free runs last 36 ns. Their frequency and amplitude are taken to their settled values from three
 6 ns windows (18 to 36 ns), because a run at another reference current than its preset's still moved
-300 kHz in its last 10 ns. The short runs are read from 10 to 20 ns.
+300 kHz in its last 10 ns. The short runs start from the preset and are read from 6 to 14 ns.
+
+Each pull curve has two reference runs beside its eight pulse runs: a free run with no ref edge, and an idle
+run with the ref edge and the injector off. The pulls are taken against the idle run, once both samplers are
+back in precharge, so the curve holds the pulses' own pull and not the samplers' load on the tank. The idle
+run against the free run gives the samplers' shift, the frequency that the oscillator loses once the ref runs.
+Every lock vtune of the loop runs includes that shift, because the pilots that place lock never clock the
+samplers. The curve's swing is the amplitude of its part that repeats every half period, which is defined
+whether or not the curve has lock points.
 
 The stand-in is fitted on the same small deck at its own TMAX (3.99 ps), in two passes:
 
@@ -25,14 +33,20 @@ The stand-in is fitted on the same small deck at its own TMAX (3.99 ps), in two 
 |---|---|---|---|
 | first | gloss | amplitude | two long free runs |
 | first | ampslope | amplitude-to-phase slope | four long free runs at two reference currents |
-| first | amplitude | the transistors' beta | pull curves at the transistors' amplitude and at 0.75 of it, untuned |
+| first | | pull curve at the transistors' amplitude, untuned | ten runs |
+| second | amplitude (aref and gloss) | the transistors' beta (their swing where a curve lacks lock points), as amplitude to the -1.5 | |
+| second | ymean | the transistors' mean, from the tuning current that ymean adds while the switch is open | |
 | second | ampslope | amplitude-to-phase slope, with the first pass's gain | two long free runs |
 | second | cfix, ytune, vmid | tuning at three vtunes | three short free runs a round, at most three rounds |
+| second | | the reported pull curve | ten runs |
+| correction | amplitude and ymean | beta within 10 % and mean within 3 mrad, by secants through both curves | ten runs, only where needed |
 
-beta is taken as a power of the stand-in's amplitude between the two first-pass pull curves. vmid, the
-middle of the stand-in's tanh tuning curve, is searched on a 5 mV grid with cfix and ytune fitted linearly at
-each point, so the fit follows the curvature of the varactor curve. Only the second pass's pull curve is
-reported.
+ymean adds a tuning current while the pairs carry almost no current, that is while the injector's switch is
+open, so it moves every pulse's pull alike and leaves the free-running oscillator alone. vmid, the middle of
+the stand-in's tanh tuning curve, is searched on a 5 mV grid with cfix and ytune fitted linearly at each point,
+so the fit follows the curvature of the varactor curve. The bench stops with a message where the transistors'
+or the fitted stand-in's pull curve lacks a rising or a falling lock point, because the pulses then cannot hold
+the oscillator at zero detuning.
 
 Every loop run starts from a preset taken from a long free run: vbn, the tank's swing and, on transistors, the
 coupled varactor nodes (var_p and var_n, var_q and var_m, each pair at one value). The preset of vbn is
@@ -56,61 +70,124 @@ Frequencies are given against the settled 2.468932 GHz, each over twelve output 
 The short tuning runs of the earlier bench were read at 6 to 16 ns, so they read the transistors about 300 kHz
 fast (20 tracking steps), and the stand-in was fitted to that.
 
+## Why tracking walked vtune away at tt
+
+The settling runs and the run started in lock held the phase on the bench's rising lock point while the
+tracking raised vtune every cycle. We found that the sampler was right and the bench's lock point and lock
+vtune were not. While sclk is high (from about 0.5 ns after each ref edge to about 1.5 ns after its fall), the
+samplers' input pairs load the tank and slow the oscillator. The bench took its lock vtune from pilots whose
+ref never rose, and its pull curve against a free run with no ref edge, so that loss was left out of the lock
+vtune and counted as injection pull.
+
+We ran the loop bench's characterisation at tt (schematic) and then the run started in lock on transistors
+with the sampler and the injector probed, once with tracking and once with trk_en low. The aperture centre is
+the sclk pin's 0.9 V crossing plus 94.1 ps, the aperture delay that the sampler bench printed at tt. The
+pulse phase is the middle of the switch's open interval (gate below 0.9 V) after the rising crossing, taken
+from the crossings of the 3.5 ns before the switch opens.
+
+| Cycle | Crossing after aperture centre | Tank at aperture centre | Phase decision | Step | Switch centre to crossing | Pulse phase |
+|---|---|---|---|---|---|---|
+| 0 | -5.5 ps | +87 mV | 1 | down | -18.6 ps | 341.5 deg |
+| 1 | -3.8 ps | +61 mV | 1 | down | -21.2 ps | 339.2 deg |
+| 2 | -1.8 ps | +29 mV | 1 | down | -23.4 ps | 337.3 deg |
+| 3 | +0.2 ps | -4 mV | 0 | up | -25.5 ps | 335.4 deg |
+| 4 | +1.9 ps | -30 mV | 0 | up | -27.3 ps | 333.9 deg |
+| 6 | +4.0 ps | -64 mV | 0 | up | -29.5 ps | 331.9 deg |
+| 8 | +5.3 ps | -84 mV | 0 | up | -30.8 ps | 330.8 deg |
+| 10 | +6.0 ps | -94 mV | 0 | none | -31.5 ps | 330.2 deg |
+
+The decision changed sign between cycles 2 and 3, where the crossing passed the aperture centre, so the
+sampler decides where the sampler bench puts its aperture (within 1 ps) and steps the right way. The slope
+decision was 1 throughout. The phase settled towards the bench's lock point at 328.7 deg, where the crossing
+comes about 7 ps after the aperture centre, and so every later decision read the oscillator as late.
+
+Copies of the small deck's pull runs (tt, schematic) showed where the mean of -24.4 mrad came from. A run with
+the ref edge and the injector off lost 33.8 mrad against the run with no edge, at a steady 5.7 mrad/ns while
+sclk was high, and nothing once it fell. The same run with both samplers' clocks tied low lost 0.0 mrad. A
+pulse at one phase pulled -43.1 mrad against either reference, with the samplers clocking or not. The bench
+read each pull from 2 to 8.7 ns after the pulse, which took in about 24 of the 34 mrad.
+
+| Pull curve (small deck, tt) | Mean | Smaller extreme | beta | Rising lock point | Falling lock point |
+|---|---|---|---|---|---|
+| against a run with no ref edge (the bench's) | -24.4 mrad | 19.2 mrad | 0.075 | 328.7 deg | 146.8 deg |
+| against a run with the ref edge and the injector off | +3.8 mrad | 43.1 mrad | 0.084 | 348.4 deg | 166.5 deg |
+
+So the oscillator in tracking runs 0.54 MHz (36 steps of 15 kHz) slower than the pilots saw, and the tracking
+was right to raise vtune. Two more ten-cycle runs on transistors took the cause out. Both started at the lock
+vtune with the samplers' shift added (4.2 mV above the bench's).
+
+| Run | Start | Decisions over ten cycles | vtune over ten cycles | Phase |
+|---|---|---|---|---|
+| at the corrected lock point | 348.4 deg, 0 Hz | early in every cycle, one step down each | -1.74 mV | moved 7.7 ps late |
+| at the sampler's flip | 335.7 deg, 0.25 MHz slow, the pull there | late for 6, then early for 4 | turned after six cycles, cycle means within 1.8 mV | held within 2.2 ps |
+
+With the samplers' shift in the lock vtune the walk reverses. The phase sampler then reads the oscillator as
+early at the injection's rising lock point, because its aperture centre lies 13.2 ps after the tank's crossing
+there (top level, tt, schematic), against the injector bench's -1.1 ps. The loop rests where the decision
+changes, 12.7 deg before the lock point, with a static detuning of about 0.25 MHz (a pull of +15.7 mrad at
+each pulse). That skew is a block figure and stays open.
+
+The characterisation took 24.3 CPU minutes with the probed runs, which took 7.8 to 9.0 CPU minutes each on
+the shared machine.
+
 ## Loop bench at tt
 
-The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` on the redesigned oscillator, pulse
-generator and injector with the sampler clock ramps trimmed to the new lock point (schematic), on a machine
-shared with other runs. It took 41.7 CPU minutes and 16.5 minutes wall.
+The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` at commit ce54f26, with the pull
+curves taken against the idle run and the samplers' shift in every lock vtune (schematic). It shared the
+machine with other helpers' runs (load about 6 on 8 cores) and took 58.6 CPU minutes and 22.6 minutes wall.
 
 | Figure | Value | Run |
 |---|---|---|
-| start_error_deg | 59.4 | settle_rise (93.2 in settle_fall) |
-| settled_pp_ps | 11.47 | settle_rise (3.68 in settle_fall) |
-| detuning_removed_pct | -206.9 | settle_rise (-204.0 in settle_fall) |
+| start_error_deg | 60.7 | settle_fall (67.4 in settle_rise) |
+| settled_pp_ps | 10.38 | settle_fall (1.66 in settle_rise) |
+| detuning_removed_pct | -14.2 | settle_fall (38.9 in settle_rise) |
+| lock_start_deg | 11.5 | lock |
 | miscounts | 0 | lock |
-| pull_ps | 12.4 | lock, towards the rising lock point of the transistor pull curve |
+| pull_ps | 10.86 | lock, towards the rising lock point of the transistor pull curve |
 | power_mw | 11.76 | lock |
 
-The loop did not lock. In settle_rise the pulses pulled the phase from 313 ps to 240 ps after a rising
-crossing by cycle 20, near the aimed 244.3 ps, while vtune rose by about 1.7 tracking steps a cycle over the
-whole run, from 23.5 steps below lock to 62 steps above it. The phase then slid late again, to 272 ps at
-cycle 60. settle_fall started 24.8 steps above lock, and vtune still rose at the same rate for 35 cycles, until
-the phase had slipped to near 70 ps. It then fell by 1.7 steps a cycle, with the phase held near 74 ps against
-the aimed 36.2 ps. The run started in lock on transistors moved from 264.9 to 252.5 ps, onto the rising lock
-point at 251.8 ps, but vtune rose by about 1.7 steps a cycle from cycle 3 on. So the tracking decision reads
-the oscillator as slow at the rising lock point, on transistors as well as on the stand-in, and the loop can
-only rest where the decision changes sign.
+| Oscillator | Amplitude | Swing | beta | Mean pull | Smaller extreme | Samplers' shift | Lock points |
+|---|---|---|---|---|---|---|---|
+| transistors | 1.081 V | 48.4 mrad | 0.0840 | +3.8 mrad | 43.1 mrad | -0.537 MHz | 348.4 and 166.5 deg |
+| stand-in, first pass, untuned | 1.081 V | 51.3 mrad | 0.0769 | -5.4 mrad | 43.2 mrad | | |
+| stand-in, second pass, ymean 4.1 mS | 1.147 V | 45.1 mrad | 0.0749 | -1.7 mrad | 40.8 mrad | | |
+| stand-in, correction, ymean 10.0 mS | 1.110 V | 48.9 mrad | 0.0775 | +2.9 mrad | 46.5 mrad | -0.554 MHz | 356.5 and 176.6 deg |
 
-We probed a 44 ns scratch copy of the run started in lock (tt, schematic, four reference cycles). At every
-reference edge the sclk pin crossed 0.9 V 477 ps after the ref pin and 89 to 94 ps before a rising tank
-crossing, with the tank at -1.05 V, near its trough. Both sampler outputs stayed at 1.8 V in all four cycles.
-The sampler's own delay from sclk to its decision was not measured.
+The fit now matches the swing within 1 % and the mean within 0.8 mrad, and beta within 8 %. The first
+estimate of ymean's gain (from the switch's open time) was about 2.5 times too large, so the correction pass
+ran. The stand-in's lock points still come 8 and 10 degrees later than the transistors'. Its tuning came
+within 4.3 kHz of the transistors' after two rounds.
 
-| Oscillator | Amplitude | Slope | beta | Mean pull | Smaller extreme | Lock points |
-|---|---|---|---|---|---|---|
-| transistors | 1.081 V | -0.36 MHz per 100 mV | 0.0749 | -24.4 mrad | 19.2 mrad | 328.7 and 146.8 deg |
-| stand-in, first pass, untuned | 1.081 V | fitted at 1.081 V | 0.0620 | -34.7 mrad | 16.6 mrad | |
-| stand-in, first pass, untuned | 0.810 V | fitted at 1.081 V | 0.0792 | -47.1 mrad | 8.7 mrad | |
-| stand-in, second pass | 0.865 V | fitted | 0.0786 | -38.7 mrad | 14.0 mrad | 321.4 and 141.6 deg |
+In settle_rise vtune first fell 3.6 mV while the pulses pulled the phase 90 ps towards lock over 30 cycles,
+then rose to turn 0.3 mV below the lock vtune at cycle 50, and the phase swung back 13 ps. Its last 11 cycles
+fell on the turn of that swing, so its 1.66 ps does not show a settled loop. In settle_fall the phase moved
+82 ps and then came back at about 0.6 ps a cycle while vtune fell by one step (0.17 mV, 21 kHz) every cycle,
+through the lock vtune and 2.8 mV past it by cycle 60. The run started
+in lock stepped down in every cycle, as the sampler's skew predicts.
 
-The stand-in's tuning came within 29.7 kHz of the transistors' at the three vtunes after one round, with vmid
-at 1.173 V. beta matches within 5 %, but the stand-in's pull curve sits about 14 mrad lower than the
-transistors', and its lock points come 7 and 5 degrees earlier. Its amplitude is the only parameter that
-moves the pull curve, so it cannot match the mean and beta together.
+Both settling runs show the tracking loop's limit cycle. A step of 21 kHz against beta 0.078 is 270 kHz of
+step over beta, four times the 65 kHz budget, and the phase answers a detuning only over about 1/beta, 13
+cycles, so vtune runs about 13 steps past the point where the decision changes before the phase turns it.
 
 | Part | CPU minutes |
 |---|---|
-| small transistor deck and top-level check | 7.59 |
-| stand-in fit, both passes | 7.81 |
-| pilots of the settling runs | 0.53 |
-| settle_rise | 10.02 |
-| settle_fall | 9.69 |
-| lock | 6.06 |
+| small transistor deck and top-level check | 8.29 |
+| stand-in fit, three pull curves | 11.29 |
+| pilots of the settling runs | 0.87 |
+| settle_rise | 13.68 |
+| settle_fall | 13.97 |
+| lock | 10.46 |
 
-The two settling runs and the run started in lock cost 25.8 CPU minutes by themselves, and each is fixed by its
-length (60 and 10 reference cycles) and TMAX. The bench therefore misses 30 CPU minutes a corner while the
-characterisation and the fit stay on transistors and on the small deck. The wall time is the characterisation
-and fit (about 6 minutes) followed by the longest settling run.
+The same runs took 10.0, 9.7 and 6.1 CPU minutes in the earlier run on a quieter machine, so the CPU minutes
+of these runs follow the machine's load as much as their length.
+
+## Earlier run at tt
+
+Before the samplers' shift was found, the bench took 41.7 CPU minutes and 16.5 minutes wall at tt (start
+59.4 deg, settled 11.47 ps in settle_rise and 3.68 ps in settle_fall, detuning removed -206.9 %, 0
+miscounts, pull 12.4 ps, 11.76 mW). vtune rose by about 1.7 nominal steps a cycle in every run, on transistors
+as well as on the stand-in, and the transistors' pull curve gave beta 0.075, mean -24.4 mrad and a smaller
+extreme of 19.2 mrad. The stand-in could only be fitted to beta, and sat 14 mrad lower.
 
 ## Earlier run on the first loop's blocks
 
