@@ -181,6 +181,52 @@ cycles, so vtune runs about 13 steps past the point where the decision changes b
 The same runs took 10.0, 9.7 and 6.1 CPU minutes in the earlier run on a quieter machine, so the CPU minutes
 of these runs follow the machine's load as much as their length.
 
+## Loop bench at ss_hot and ff_cold
+
+Both corners now finish with figures (schematic). ss_hot ran at commit 3bf3be8 and ff_cold at 3f0c151, each
+alone on the bench's three slots beside other helpers' runs. Both fitted the stand-in's amplitude to the
+transistors' swing, before the fit moved to beta.
+
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| start_error_deg | 52.1 (settle_rise) | 56.0 (settle_fall) |
+| settled_pp_ps | 10.08 (settle_fall; 2.11 in settle_rise) | 7.94 (settle_fall; 5.88 in settle_rise) |
+| detuning_removed_pct | 76.1 (settle_rise; 99.7 in settle_fall) | 7.0 (settle_fall; 40.6 in settle_rise) |
+| lock_start_deg | 11.3 | 11.7 |
+| miscounts | 0 | 0 |
+| pull_ps | -2.92 | 2.72 |
+| power_mw | 10.39 | 13.26 |
+| cpu_minutes | 41.9 | 40.8 |
+
+| Pull curve | beta | Mean | Swing | Smaller extreme | Samplers' shift | Lock points |
+|---|---|---|---|---|---|---|
+| ss_hot, transistors | 0.0647 | -5.1 mrad | 40.4 mrad | 39.4 mrad | -0.516 MHz | 339.8 and 152.3 deg |
+| ss_hot, stand-in | 0.0613 | -4.7 mrad | 39.1 mrad | 36.8 mrad | -0.507 MHz | 338.6 and 158.7 deg |
+| ff_cold, transistors | 0.0807 | +7.2 mrad | 50.7 mrad | 43.1 mrad | -0.564 MHz | 351.2 and 168.6 deg |
+| ff_cold, stand-in | 0.0935 | +8.8 mrad | 54.8 mrad | 38.7 mrad | -0.570 MHz | 359.8 and 179.8 deg |
+
+The earlier stop at ss_hot came from the sampler load in the pull curve. Taken against the idle run, the
+transistors' curve has both lock points there. At ff_cold the fit needed its correction curve, since the
+first step moved the amplitude the wrong way, and matched the swing within 8 % but beta only within 16 %.
+That is why the fit now aims at beta where both curves have lock points. The stand-in's tuning expressions
+are bounded (the pairs' overdrive is clipped at 3 V), and the overflow of the earlier ff_cold pilot did not
+come back, but this run did not repeat the fit that gave it.
+
+| Part (CPU minutes) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| small transistor deck and top-level check | 8.29 | 8.31 | 7.11 |
+| stand-in fit | 11.29 (three pull curves) | 6.45 | 7.03 (three pull curves) |
+| pilots | 0.87 | 0.55 | 0.52 |
+| settle_rise | 13.68 | 9.28 | 9.79 |
+| settle_fall | 13.97 | 9.57 | 9.89 |
+| lock | 10.46 | 7.72 | 6.46 |
+
+The two settling runs and the run started in lock cost 25.7 to 26.6 CPU minutes at the quieter corners, so
+the characterisation and the fit would have to fit in about 4 minutes for 30 a corner. At ss_hot the
+transistors' pull runs (ten of 13 ns) took 204 CPU seconds, the four long free runs 172, the pilot of the
+run started in lock 72 and the three tuning runs 51. The stand-in's long runs took 154 seconds, its two pull
+curves 164 and its three tuning rounds 69.
+
 ## Earlier run at tt
 
 Before the samplers' shift was found, the bench took 41.7 CPU minutes and 16.5 minutes wall at tt (start
