@@ -227,6 +227,10 @@ transistors' pull runs (ten of 13 ns) took 204 CPU seconds, the four long free r
 run started in lock 72 and the three tuning runs 51. The stand-in's long runs took 154 seconds, its two pull
 curves 164 and its three tuning rounds 69.
 
+The tt run predates the short runs of 6 to 14 ns and the pull runs fired at 3 ns (3bf3be8), and no corner
+has run the fit to beta (0ad22fe) yet. The head-switch blocks were not on main when these runs were made, so
+every figure above is on the blocks without a head switch.
+
 ## Earlier run at tt
 
 Before the samplers' shift was found, the bench took 41.7 CPU minutes and 16.5 minutes wall at tt (start
