@@ -43,6 +43,19 @@ FIGURE = Path("doc/vco_tuning.png")
 # windows, frequency against the mean of var_q. At 32 ns it came within 0.08 MHz at tt and 0.16 MHz at ss_hot
 # of runs of 80 to 150 ns.
 
+VARACTOR_PAIRS = (("var_p", "var_n"), ("var_q", "var_m"))
+PROBES = {
+    "tank": "v(tank_p)-v(tank_n)",
+    "idd": "-i(vosc)",
+    "vbn": "v(vbn)",
+    "var_p": "(v(xosc.var_p)+v(xosc.var_n))/2",
+    "var_q": "(v(xosc.var_q)+v(xosc.var_m))/2",
+    "bias_high": "v(xosc.bias_high)",
+    "bias_low": "v(xosc.bias_low)",
+}
+SAVED = ("v(tank_p)", "v(tank_n)", "vosc#branch", "v(vbn)", "v(xosc.var_p)", "v(xosc.var_n)", "v(xosc.var_q)",
+         "v(xosc.var_m)", "v(xosc.bias_high)", "v(xosc.bias_low)")
+
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
 
@@ -73,9 +86,18 @@ def site():
 
 # DECK
 
-def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
-    """One transient from a current kick across the coil, with the bank, vtune and iref held."""
+def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None, start=None):
+    """One transient from a current kick across the coil, with the bank, vtune and iref held.
+
+    start, where given, presets vbn and the coupled varactor nodes and scales the kick (see preset_start).
+    """
     stop = stop or STOP
+    start = start or {}
+    kick = KICK_A * start.get("kick", 1.0)
+    presets = [f"v(vbn)={start['vbn']:.6f}"] if "vbn" in start else []
+    for first, second in VARACTOR_PAIRS:
+        if first in start:
+            presets += [f"v(xosc.{first})={start[first]:.6f}", f"v(xosc.{second})={start[first]:.6f}"]
     lines = [
         f"Oscillator at bank code {code}, vtune {vtune:.2f} V and iref {iref_ua:.1f} uA",
         "",
@@ -120,18 +142,18 @@ def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None):
         f"cload_n tank_n 0 {LOAD_F:.3g}",
         "",
         "* START",
-        f"ikick tank_n tank_p pulse(0 {KICK_A:.3g} 0.1n 20p 20p 200p 1)",
+        f"ikick tank_n tank_p pulse(0 {kick:.4g} 0.1n 20p 20p 200p 1)",
+        *([".ic " + " ".join(presets)] if presets else []),
         "",
         "* CONTROL",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        "save v(tank_p) v(tank_n) vosc#branch v(vbn) v(xosc.var_q)",
+        "save " + " ".join(SAVED),
         f"tran 1p {stop:.4e} 0 2p",
-        "let tank = v(tank_p)-v(tank_n)",
-        "let idd = -i(vosc)",
-        f"wrdata {name}.dat tank idd v(vbn) v(xosc.var_q)",
+        *(f"let {column} = {expression}" for column, expression in PROBES.items()),
+        f"wrdata {name}.dat " + " ".join(PROBES),
         ".endc",
         ".end",
     ]
@@ -149,7 +171,7 @@ def run_deck(deck):
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit code {status}"
         raise BenchError(f"{deck.name}: {detail.strip()[:200]}; see {log}")
-    return measure.read_table(deck.with_suffix(".dat"), ("tank", "idd", "vbn", "var_q"))
+    return measure.read_table(deck.with_suffix(".dat"), tuple(PROBES))
 
 
 def read_window(data, start, vdd):
@@ -350,6 +372,9 @@ def plot(points, corner):
 
 def sweep(place, workers):
     """Every code at every vtune of VTUNE_FINE, written to the sweep document and the tuning plot."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "blocks", "benches"], capture_output=True,
+                           text=True).stdout.strip()
     jobs = [(f"sweep{code}_v{vtune:.2f}", code, vtune, IREF_UA, None) for code in CODES for vtune in VTUNE_FINE]
     points = {(point["code"], point["vtune"]): point for point in run_all(place, jobs, workers)}
     write_table(place["dir"] / "vco_sweep.csv", points.values())
@@ -361,9 +386,6 @@ def sweep(place, workers):
         frequencies = [point["f_ghz"] for point in curve.values()]
         if frequencies[0] <= TARGET_GHZ <= frequencies[-1]:
             kvcos[code] = target_point(curve)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "blocks", "benches"], capture_output=True,
-                           text=True).stdout.strip()
     lines = [
         "# Oscillator tuning sweep",
         "",
