@@ -31,19 +31,39 @@ LOAD_F = 25e-15                    # buffer and both sampler inputs on each side
 READ = 3e-9
 LONG = 150e-9
 STOP = 32e-9
-SLOPE_STOP = 44e-9                 # raw read, as the amplitude is still 2 % low at 30 ns at ss_hot
 FIT_WINDOWS = 3
 FIT_SPAN = 2e-9
 SWEEP_DOC = Path("doc/vco_sweep.md")
 FIGURE = Path("doc/vco_tuning.png")
 
-# The varactors rectify 25 to 70 mV onto their coupled nodes at start-up, and it drains with about 12 ns, so a
-# raw read at 30 ns is up to 1.3 MHz low. Each short run is read instead as the frequency with var_q back
-# at its t=0 value, where it settles because no DC flows in the varactor resistors: a line through three 2 ns
-# windows, frequency against the mean of var_q. At 32 ns it came within 0.08 MHz at tt and 0.16 MHz at ss_hot
-# of runs of 80 to 150 ns.
+# preset runs
+SHORT = 10e-9
+SHORT_READ = 4e-9
+JUMP_STOP = 6e-9
+JUMP_WINDOW = (2e-9, 4e-9)
+JUMP_KICK = 4.5                    # times KICK_A, near the settled swing within a nanosecond
+JUMP_PASSES = 3
+FIRST_SWING = 0.6e-9
+SETTLE_CODE = 0                    # every bank plate off, so the long run also gives their settled shift
 
-VARACTOR_PAIRS = (("var_p", "var_n"), ("var_q", "var_m"))
+# bank fit
+FIT_CODES = (0, 1, 2, 4, 8, 16, 31)
+WORST_PAIRS = 2
+WORST_REACHES = 3
+
+# The sweep reads each run of STOP as the frequency with var_q back at its t=0 value, from a line through three
+# 2 ns windows of frequency against the mean of var_q, because the varactors rectify 25 to 70 mV onto their
+# coupled nodes at start-up and it drains with about 12 ns. At 32 ns it came within 0.08 MHz at tt and
+# 0.16 MHz at ss_hot of runs of 80 to 150 ns.
+#
+# The bench starts its runs from presets instead. The coupled varactor nodes, the nmos gates and the bank
+# plates jump when the tank starts and settle through their bias resistors and the plates' weak pull-ups,
+# the plates over 100 ns. Each preset is the node's settled value less its jump, so a run of SHORT is
+# settled by about 6 ns.
+
+PAIRS = {"var_p": ("var_p", "var_n"), "var_q": ("var_q", "var_m"), "gate": ("gate_n", "gate_p"),
+         **{f"plate{bit}": (f"a{bit}", f"b{bit}") for bit in range(5)}}
+BIAS_NODES = ("bias_high", "bias_low", "bias_gate")
 PROBES = {
     "tank": "v(tank_p)-v(tank_n)",
     "idd": "-i(vosc)",
@@ -52,9 +72,13 @@ PROBES = {
     "var_q": "(v(xosc.var_q)+v(xosc.var_m))/2",
     "bias_high": "v(xosc.bias_high)",
     "bias_low": "v(xosc.bias_low)",
+    "gate": "(v(xosc.gate_n)+v(xosc.gate_p))/2",
+    "bias_gate": "v(xosc.bias_gate)",
+    **{f"plate{bit}": f"(v(xosc.a{bit})+v(xosc.b{bit}))/2" for bit in range(5)},
 }
 SAVED = ("v(tank_p)", "v(tank_n)", "vosc#branch", "v(vbn)", "v(xosc.var_p)", "v(xosc.var_n)", "v(xosc.var_q)",
-         "v(xosc.var_m)", "v(xosc.bias_high)", "v(xosc.bias_low)")
+         "v(xosc.var_m)", "v(xosc.bias_high)", "v(xosc.bias_low)", "v(xosc.gate_n)", "v(xosc.gate_p)",
+         "v(xosc.bias_gate)", *(f"v(xosc.{side}{bit})" for bit in range(5) for side in "ab"))
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
@@ -95,9 +119,10 @@ def write_deck(place, name, code, vtune, iref_ua=IREF_UA, stop=None, start=None)
     start = start or {}
     kick = KICK_A * start.get("kick", 1.0)
     presets = [f"v(vbn)={start['vbn']:.6f}"] if "vbn" in start else []
-    for first, second in VARACTOR_PAIRS:
-        if first in start:
-            presets += [f"v(xosc.{first})={start[first]:.6f}", f"v(xosc.{second})={start[first]:.6f}"]
+    for probe, nodes in PAIRS.items():
+        if probe in start:
+            presets += [f"v(xosc.{node})={start[probe]:.6f}" for node in nodes]
+    presets += [f"v(xosc.{node})={start[node]:.6f}" for node in BIAS_NODES if node in start]
     lines = [
         f"Oscillator at bank code {code}, vtune {vtune:.2f} V and iref {iref_ua:.1f} uA",
         "",
@@ -213,12 +238,108 @@ def settled_frequency(data, end, windows=FIT_WINDOWS, span=FIT_SPAN, least_sprea
     return float(np.polyfit(offsets, frequencies, 1)[1])
 
 
-def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None, fit=True):
+# PRESETS
+
+def window_means(data, start, end):
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no samples between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return {name: float(np.mean(data[name][inside])) for name in PAIRS}
+
+
+def jump_record(first, second, first_start):
+    """Jump of each slow node at a fast start, from a run with no presets and a second run from first_start.
+
+    The first run gives the operating point and a first guess of the jumps. Its nodes already drain while the
+    tank grows, so its jumps come out short, and the second run, started near the settled state, measures
+    them again against first_start.
+    """
+    for data in (first, second):
+        if data["time"][-1] < JUMP_STOP * (1 - 1e-6):
+            raise BenchError(f"a jump run ended at {data['time'][-1] * 1e9:.2f} ns")
+    early = window_means(second, *JUMP_WINDOW)
+    time, tank = second["time"], second["tank"]
+    return {
+        "operating": {name: float(first[name][0]) for name in (*PAIRS, *BIAS_NODES)},
+        "jump": {name: early[name] - first_start[name] for name in PAIRS},
+        "amplitude": float(np.ptp(tank[time >= time[-1] - 2e-9])) / 2,
+        "kick": first_start["kick"] / (float(np.ptp(tank[time <= FIRST_SWING])) / 2),
+    }
+
+
+def first_start(first):
+    """Presets for the second jump run, from the first: settled value less the jump it showed."""
+    time, tank = first["time"], first["tank"]
+    early = window_means(first, *JUMP_WINDOW)
+    start = {name: 2 * float(first[name][0]) - early[name] for name in PAIRS}
+    start.update({name: float(first[name][0]) for name in BIAS_NODES})
+    start["kick"] = JUMP_KICK * float(np.ptp(tank[time >= time[-1] - 2e-9])) / float(np.ptp(tank[time <= FIRST_SWING]))
+    return start
+
+
+def settled_shift(data, span=10e-9):
+    """Amplitude and the shift of every slow node from its operating point over the last span of a long run."""
+    late = window_means(data, data["time"][-1] - span, data["time"][-1])
+    tank = data["tank"][data["time"] >= data["time"][-1] - span]
+    return {"amplitude": float(np.ptp(tank)) / 2,
+            "shift": {name: late[name] - float(data[name][0]) for name in late}}
+
+
+def record_start(code, record, settled, amplitude=None):
+    """Presets for code from a jump record at the same vtune and iref.
+
+    The varactor and gate nodes settle back at their bias. Each plate of a bit that is off settles at the long
+    run's shift, and both its shift and its jump are scaled with the amplitude, given or the record's own.
+    """
+    amplitude = amplitude or record["amplitude"]
+    scale = amplitude / record["amplitude"]
+    start = {"kick": record["kick"] * amplitude}
+    start.update({name: record["operating"][name] for name in BIAS_NODES})
+    for name in ("var_p", "var_q", "gate"):
+        start[name] = record["operating"][name] - record["jump"][name]
+    for bit in range(5):
+        name = f"plate{bit}"
+        if not (code >> bit) & 1:
+            start[name] = (record["operating"][name] + settled["shift"][name] * amplitude / settled["amplitude"]
+                           - record["jump"][name] * scale)
+    return start
+
+
+def blend(first, second, weight):
+    """Presets weight of the way from first to second, over the nodes that both preset."""
+    return {name: first[name] + weight * (second[name] - first[name]) for name in first if name in second}
+
+
+def preset_start(code, vtune, records, settled):
+    """Presets for any code and vtune from the jump records of the lowest and highest code at VTUNE_ENDS.
+
+    Each jump grows about in proportion to the amplitude, which falls about linearly with the code, so the
+    presets are taken linearly over the code, and then over vtune between the two nearest ends.
+    """
+    if not VTUNE_ENDS[0] <= vtune <= VTUNE_ENDS[-1]:
+        raise BenchError(f"no presets for vtune {vtune} V")
+    weight = (code - CODES[0]) / (CODES[-1] - CODES[0])
+    by_end = {}
+    for end in VTUNE_ENDS:
+        low, high = records[(CODES[0], end, IREF_UA)], records[(CODES[-1], end, IREF_UA)]
+        amplitude = low["amplitude"] + weight * (high["amplitude"] - low["amplitude"])
+        lowest = record_start(code, low, settled, amplitude)
+        highest = record_start(CODES[-1], high, settled)
+        by_end[end] = {**lowest, **blend(lowest, highest, weight)}
+    upper = next(end for end in VTUNE_ENDS if end >= vtune - 1e-9)
+    lower = max((end for end in VTUNE_ENDS if end <= vtune + 1e-9), default=upper)
+    if upper == lower:
+        return by_end[upper]
+    return {**by_end[lower], **blend(by_end[lower], by_end[upper], (vtune - lower) / (upper - lower))}
+
+
+def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None, start=None, fit=False):
+    """One run read over its last READ (SHORT_READ after a preset start), or fitted as the sweep reads it."""
     stop = stop or STOP
-    data = run_deck(write_deck(place, name, code, vtune, iref_ua, stop))
+    data = run_deck(write_deck(place, name, code, vtune, iref_ua, stop, start))
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run ended at {data['time'][-1] * 1e9:.2f} ns")
-    point = read_window(data, stop - READ, place["vdd"])
+    point = read_window(data, stop - (SHORT_READ if start else READ), place["vdd"])
     point["raw_ghz"] = point["f_ghz"]
     if fit:
         point["f_ghz"] = settled_frequency(data, stop)
@@ -226,12 +347,23 @@ def simulate(place, name, code, vtune, iref_ua=IREF_UA, stop=None, fit=True):
     return point
 
 
-def run_all(place, jobs, workers, extra=None):
-    """Each job is (name, code, vtune, iref_ua, stop[, fit]); results in the same order, then extra's result."""
-    with ThreadPoolExecutor(max(workers, 1)) as pool:
-        later = pool.submit(extra) if extra else None
-        points = list(pool.map(lambda job: simulate(place, *job), jobs))
-        return (points, later.result()) if extra else points
+def jump_runs(place, code, vtune, iref_ua):
+    """The jump runs of one code, vtune and iref, one after the other, and the record of the last."""
+    tag = f"jump{code}_v{vtune:.2f}_i{iref_ua:.0f}"
+    first = run_deck(write_deck(place, f"{tag}_0", code, vtune, iref_ua, JUMP_STOP, {"kick": JUMP_KICK}))
+    start = first_start(first)
+    for index in range(1, JUMP_PASSES):
+        if index > 1:
+            start = corrected_start(code, record)
+        data = run_deck(write_deck(place, f"{tag}_{index}", code, vtune, iref_ua, JUMP_STOP, start))
+        record = jump_record(first, data, start)
+    return record
+
+
+def corrected_start(code, record):
+    """Presets for the next jump run, with every node aimed at its operating point."""
+    start = record_start(code, record, {"amplitude": record["amplitude"], "shift": dict.fromkeys(PAIRS, 0.0)})
+    return {name: value for name, value in start.items() if name in (*PAIRS, *BIAS_NODES, "kick")}
 
 
 # FIGURES
@@ -241,29 +373,94 @@ def code_range(points, code):
     return min(ends), max(ends)
 
 
-def overlap_mhz(points):
-    """Least overlap of neighbouring codes, over every pair in which either code reaches the band."""
+def measured(points, code, vtunes=(VTUNE_ENDS[0], VTUNE_ENDS[-1])):
+    return all((code, vtune) in points for vtune in vtunes)
+
+
+def pair_overlaps(points):
+    """Overlap in MHz of each pair (code, code + 1) run at both vtune ends, where either code reaches the band."""
     low, high = BAND_GHZ
-    overlaps = []
+    overlaps = {}
     for code in CODES[:-1]:
+        if not (measured(points, code) and measured(points, code + 1)):
+            continue
         upper, lower = code_range(points, code), code_range(points, code + 1)
         if any(bottom <= high and top >= low for bottom, top in (upper, lower)):
-            overlaps.append((min(upper[1], lower[1]) - max(upper[0], lower[0])) * 1e3)
-    return measure.worst(overlaps, "min")
+            overlaps[code] = (min(upper[1], lower[1]) - max(upper[0], lower[0])) * 1e3
+    return overlaps
+
+
+def code_reaches(points):
+    """Reach in local bank steps of each code run at every vtune end whose neighbours were run at 0.9 V, the
+    smaller of its reach down and up from its frequency at 0.9 V."""
+    reaches = {}
+    for code in CODES:
+        neighbours = [other for other in (code - 1, code + 1) if other in CODES]
+        if not measured(points, code, VTUNE_ENDS) or not all((other, 0.9) in points for other in neighbours):
+            continue
+        middle = points[(code, 0.9)]["f_ghz"]
+        step = float(np.mean([abs(middle - points[(other, 0.9)]["f_ghz"]) for other in neighbours]))
+        if step <= 0:
+            raise BenchError(f"code {code} has no bank step")
+        bottom, top = code_range(points, code)
+        reaches[code] = min(middle - bottom, top - middle) / step
+    return reaches
+
+
+def overlap_mhz(points):
+    """Least overlap of neighbouring codes, over every pair run in which either code reaches the band."""
+    return measure.worst(pair_overlaps(points).values(), "min")
 
 
 def reach_steps(points):
     """Least reach of any code either side of its frequency at vtune 0.9 V, in local bank steps."""
-    middle = {code: points[(code, 0.9)]["f_ghz"] for code in CODES}
-    reaches = []
-    for code in CODES:
-        neighbours = [abs(middle[code] - middle[other]) for other in (code - 1, code + 1) if other in middle]
-        step = float(np.mean(neighbours))
-        if step <= 0:
-            raise BenchError(f"code {code} has no bank step")
-        bottom, top = code_range(points, code)
-        reaches += [(middle[code] - bottom) / step, (top - middle[code]) / step]
-    return measure.worst(reaches, "min")
+    return measure.worst(code_reaches(points).values(), "min")
+
+
+def bank_fit(points, vtune):
+    """1/f^2 at vtune as a constant and one term a bank bit, fitted by least squares to the codes run there.
+
+    The tank's capacitance is the fixed part and varactors plus one MIM branch a bit that is on, so 1/f^2 is
+    linear in the bits while the coil and the varactor bias hold.
+    """
+    codes = sorted(code for code, at in points if at == vtune)
+    matrix = np.array([[1.0] + [float((code >> bit) & 1) for bit in range(5)] for code in codes])
+    if len(codes) < 6 or np.linalg.matrix_rank(matrix) < 6:
+        raise BenchError(f"codes {codes} at {vtune} V do not fix every bank bit")
+    values = np.array([points[(code, vtune)]["f_ghz"] ** -2 for code in codes])
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients
+
+
+def bank_predict(coefficients, code):
+    bits = np.array([1.0] + [float((code >> bit) & 1) for bit in range(5)])
+    value = float(bits @ coefficients)
+    if value <= 0:
+        raise BenchError(f"the bank fit gives no frequency at code {code}")
+    return value ** -0.5
+
+
+def predicted_points(points):
+    """Every code at VTUNE_ENDS from the bank fit of the codes run."""
+    fits = {vtune: bank_fit(points, vtune) for vtune in VTUNE_ENDS}
+    return {(code, vtune): {"f_ghz": bank_predict(fits[vtune], code)} for code in CODES for vtune in VTUNE_ENDS}
+
+
+def fit_error_mhz(points, predicted):
+    return max(abs(points[key]["f_ghz"] - predicted[key]["f_ghz"]) * 1e3 for key in points if key in predicted)
+
+
+def worst_runs(predicted):
+    """(code, vtune) runs that measure the least overlaps and reaches that the fit predicts, and the reach of
+    both end codes."""
+    overlaps, reaches = pair_overlaps(predicted), code_reaches(predicted)
+    runs = set()
+    for code in sorted(overlaps, key=overlaps.get)[:WORST_PAIRS]:
+        runs |= {(other, vtune) for other in (code, code + 1) for vtune in (VTUNE_ENDS[0], VTUNE_ENDS[-1])}
+    for code in sorted(reaches, key=reaches.get)[:WORST_REACHES] + [CODES[0], CODES[-1]]:
+        runs |= {(code, vtune) for vtune in VTUNE_ENDS}
+        runs |= {(other, 0.9) for other in (code - 1, code + 1) if other in CODES}
+    return runs
 
 
 def target_point(curve):
@@ -375,8 +572,10 @@ def sweep(place, workers):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "blocks", "benches"], capture_output=True,
                            text=True).stdout.strip()
-    jobs = [(f"sweep{code}_v{vtune:.2f}", code, vtune, IREF_UA, None) for code in CODES for vtune in VTUNE_FINE]
-    points = {(point["code"], point["vtune"]): point for point in run_all(place, jobs, workers)}
+    jobs = [(code, vtune) for code in CODES for vtune in VTUNE_FINE]
+    with ThreadPoolExecutor(max(workers, 1)) as pool:
+        found = pool.map(lambda job: simulate(place, f"sweep{job[0]}_v{job[1]:.2f}", *job, fit=True), jobs)
+        points = {(point["code"], point["vtune"]): point for point in found}
     write_table(place["dir"] / "vco_sweep.csv", points.values())
     plotted = plot(points, place["corner"])
     ends = [points[(code, vtune)]["f_ghz"] for code in CODES for vtune in VTUNE_ENDS]
@@ -437,56 +636,93 @@ def sweep(place, workers):
 
 # MAIN
 
+def characterise(place, pool):
+    """Every run of the bench: the long run, the jump records, the tuning points and the slope points."""
+
+    def tuning(runs):
+        futures = [pool.submit(simulate, place, f"code{code}_v{vtune:.2f}", code, vtune, IREF_UA, SHORT,
+                               preset_start(code, vtune, records, settled)) for code, vtune in sorted(runs)]
+        return {(point["code"], point["vtune"]): point for point in (future.result() for future in futures)}
+
+    # SEEDS
+    # The long run is the settling check and gives the plates' settled shift. The jump runs give each slow
+    # node's jump at both ends of the bank, and at the slope runs' tail currents.
+    long_run = pool.submit(lambda: run_deck(write_deck(place, f"long{SETTLE_CODE}_v0.90", SETTLE_CODE, 0.9,
+                                                       IREF_UA, LONG)))
+    cases = [(code, vtune, IREF_UA) for code in (CODES[0], CODES[-1]) for vtune in VTUNE_ENDS]
+    cases += [(code, vtune, iref) for code in SLOPE_CODES for vtune in SLOPE_VTUNES for iref in SLOPE_IREF_UA]
+    futures = {case: pool.submit(jump_runs, place, *case) for case in cases}
+    records = {case: future.result() for case, future in futures.items()}
+    long_run = long_run.result()
+    settled = settled_shift(long_run)
+
+    # BANK FIT AND THE CODES IT PICKS
+    slopes = {case: pool.submit(simulate, place, "ampm{}_v{:.2f}_i{:.0f}".format(*case), *case, SHORT,
+                                record_start(case[0], records[case], settled))
+              for case in cases if case[2] != IREF_UA}
+    points = tuning({(code, vtune) for code in FIT_CODES for vtune in VTUNE_ENDS})
+    fitted = predicted_points(points)
+    middle = {code: fitted[(code, 0.9)]["f_ghz"] for code in CODES}
+    nearest = min(CODES, key=lambda code: abs(middle[code] - TARGET_GHZ))
+    runs = worst_runs(fitted) | {(nearest, vtune) for vtune in (*VTUNE_ENDS, *VTUNE_KVCO)}
+    points.update(tuning(runs - set(points)))
+    return {"long": long_run, "points": points, "fitted": fitted, "nearest": nearest,
+            "slopes": {case: future.result() for case, future in slopes.items()}, "records": len(records)}
+
+
 def bench(place, workers):
-    jobs = [(f"code{code}_v{vtune:.2f}", code, vtune, IREF_UA, None) for code in CODES for vtune in VTUNE_ENDS]
-    points = {(point["code"], point["vtune"]): point for point in run_all(place, jobs, workers)}
+    pool = ThreadPoolExecutor(max(workers, 1))
+    try:
+        found = characterise(place, pool)
+    finally:
+        pool.shutdown(cancel_futures=True)
+    long_run, points, fitted, nearest = found["long"], found["points"], found["fitted"], found["nearest"]
 
     # KVCO NEAR 2.4 GHZ
-    middle = {code: points[(code, 0.9)]["f_ghz"] for code in CODES}
-    nearest = min(CODES, key=lambda code: abs(middle[code] - TARGET_GHZ))
-    jobs = [(f"code{nearest}_v{vtune:.2f}", nearest, vtune, IREF_UA, None) for vtune in VTUNE_KVCO]
-    for point in run_all(place, jobs, workers):
-        points[(nearest, point["vtune"])] = point
     curve = {vtune: points[(nearest, vtune)] for vtune in (*VTUNE_ENDS, *VTUNE_KVCO)}
     vtune_target, kvco = target_point(curve)
 
-    # AMPLITUDE TO PHASE AND THE LONG RUN
-    cases = [(code, vtune) for code in SLOPE_CODES for vtune in SLOPE_VTUNES]
-    jobs = [(f"ampm{code}_v{vtune:.2f}_i{iref:.0f}", code, vtune, iref, SLOPE_STOP, False)
-            for code, vtune in cases for iref in SLOPE_IREF_UA]
-    long_deck = write_deck(place, f"long{nearest}_v0.90", nearest, 0.9, IREF_UA, LONG)
-    slope_points, long_run = run_all(place, jobs, workers, lambda: run_deck(long_deck))
-    slopes = {case: ampm_mhz_per_100mv(slope_points[2 * index], slope_points[2 * index + 1])
-              for index, case in enumerate(cases)}
+    # AMPLITUDE TO PHASE
+    slope_points = found["slopes"]
+    slopes = {(code, vtune): ampm_mhz_per_100mv(*(slope_points[(code, vtune, iref)] for iref in SLOPE_IREF_UA))
+              for code in SLOPE_CODES for vtune in SLOPE_VTUNES}
 
     # SETTLING
-    settled = read_window(long_run, LONG - READ, place["vdd"])
+    reference = points[(SETTLE_CODE, 0.9)]
+    settled_point = read_window(long_run, LONG - READ, place["vdd"])
     amplitude_settle = settle_ns(long_run["time"], long_run["tank"])
-    vbn_drift = abs(window_mean(long_run, "vbn", STOP - READ, STOP) - window_mean(long_run, "vbn", LONG - READ, LONG))
+    vbn_drift = abs(window_mean(long_run, "vbn", SHORT - SHORT_READ, SHORT)
+                    - window_mean(long_run, "vbn", LONG - READ, LONG))
 
-    write_table(place["dir"] / "vco_tuning.csv",
-                sorted(points.values(), key=lambda point: (point["code"], point["vtune"])) + slope_points)
-
-    reference = points[(nearest, 0.9)]
-    frequencies = [points[(code, vtune)]["f_ghz"] for code in CODES for vtune in VTUNE_ENDS]
+    write_table(place["dir"] / "vco_tuning.csv", [points[key] for key in sorted(points)] + list(slope_points.values()))
+    for vtune in (*VTUNE_ENDS, *VTUNE_KVCO):
+        print(f"codes run at {vtune:.1f} V: {' '.join(str(code) for code in CODES if (code, vtune) in points)}")
+    overlaps, reaches = pair_overlaps(points), code_reaches(points)
+    worst_pair, worst_reach = min(overlaps, key=overlaps.get), min(reaches, key=reaches.get)
+    print(f"least overlap between codes {worst_pair} and {worst_pair + 1}, least reach at code {worst_reach}")
+    frequencies = [point["f_ghz"] for point in points.values()]
     print(f"low_ghz = {min(frequencies):.4f}")
     print(f"high_ghz = {max(frequencies):.4f}")
-    print(f"overlap_mhz = {overlap_mhz(points):.2f}")
-    print(f"reach_steps = {reach_steps(points):.3f}")
+    print(f"overlap_mhz = {overlaps[worst_pair]:.2f}")
+    print(f"reach_steps = {reaches[worst_reach]:.3f}")
+    print(f"fit_overlap_mhz = {overlap_mhz(fitted):.2f}")
+    print(f"fit_reach_steps = {reach_steps(fitted):.3f}")
+    print(f"fit_error_mhz = {fit_error_mhz(points, fitted):.3f}")
     print(f"code_2g4 = {nearest}")
     print(f"vtune_2g4_v = {vtune_target:.4f}")
     print(f"kvco_mhz_per_v = {kvco:.2f}")
-    print(f"amplitude_v = {reference['amplitude_v']:.4f}")
-    print(f"power_mw = {reference['power_mw']:.4f}")
+    print(f"amplitude_v = {points[(nearest, 0.9)]['amplitude_v']:.4f}")
+    print(f"power_mw = {points[(nearest, 0.9)]['power_mw']:.4f}")
     for (code, vtune), slope in slopes.items():
         print(f"ampm_code{code}_v{vtune:.1f}_mhz_per_100mv = {slope:.3f}")
     print(f"ampm_mhz_per_100mv = {abs(worst_ampm(list(slopes.values()))):.3f}")
-    print(f"fit_shift_mhz = {max(abs(point['f_ghz'] - point['raw_ghz']) for point in points.values()) * 1e3:.3f}")
+    print(f"settle_code = {SETTLE_CODE}")
     print(f"settle_short_ghz = {reference['f_ghz']:.5f}")
-    print(f"settle_long_ghz = {settled['f_ghz']:.5f}")
-    print(f"settle_mhz = {abs(settled['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
+    print(f"settle_long_ghz = {settled_point['f_ghz']:.5f}")
+    print(f"settle_mhz = {abs(settled_point['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
     print(f"amplitude_settle_ns = {amplitude_settle:.1f}")
     print(f"vbn_drift_mv = {vbn_drift * 1e3:.3f}")
+    print(f"runs = {len(points) + len(slope_points) + 2 * found['records'] + 1}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

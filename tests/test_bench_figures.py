@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import acquire  # noqa: E402
 import divcheck  # noqa: E402
 import injector  # noqa: E402
 import measure  # noqa: E402
@@ -149,6 +150,160 @@ def test_settled_frequency_refuses_bad_runs():
         vco.settled_frequency({key: value for key, value in data.items() if key != "var_q"}, 30e-9)
     with pytest.raises(vco.BenchError):
         vco.settled_frequency({**data, "tank": np.zeros_like(data["time"])}, 30e-9)
+
+
+def binary_bank(vtune_ghz=(2.50, 2.56, 2.62), unit_ff=12.0, inductance=3e-9, odd=None):
+    """Every code at VTUNE_ENDS of a tank whose bits add unit_ff * 2^bit, with odd[code] MHz added where given."""
+    points = {}
+    for vtune, top_ghz in zip(vco.VTUNE_ENDS, vtune_ghz):
+        fixed = 1 / ((2 * math.pi * top_ghz * 1e9) ** 2 * inductance)
+        for code in vco.CODES:
+            frequency = 1 / (2 * math.pi * math.sqrt(inductance * (fixed + code * unit_ff * 1e-15))) / 1e9
+            points[(code, vtune)] = {"f_ghz": frequency + (odd or {}).get(code, 0.0) / 1e3}
+    return points
+
+
+def test_bank_fit_recovers_every_code_from_a_few():
+    full = binary_bank()
+    some = {key: value for key, value in full.items() if key[0] in vco.FIT_CODES}
+    predicted = vco.predicted_points(some)
+    assert vco.fit_error_mhz(full, predicted) < 1e-6
+    assert predicted[(21, 0.9)]["f_ghz"] == pytest.approx(full[(21, 0.9)]["f_ghz"], abs=1e-9)
+
+
+def test_bank_fit_refuses_codes_that_leave_a_bit_free():
+    some = {key: value for key, value in binary_bank().items() if key[0] in (0, 1, 2, 4, 8, 31)}
+    some = {key: value for key, value in some.items() if key[0] != 8}
+    with pytest.raises(vco.BenchError):
+        vco.bank_fit(some, 0.9)
+
+
+def test_overlap_and_reach_over_the_codes_run_only():
+    points = tuning()
+    some = {key: value for key, value in points.items() if key[0] in (17, 18, 19, 20)}
+    assert sorted(vco.pair_overlaps(some)) == [17, 18, 19]
+    assert sorted(vco.code_reaches(some)) == [18, 19]
+    assert vco.overlap_mhz(some) == pytest.approx(46.0, abs=1e-6)
+    assert vco.reach_steps(some) == pytest.approx(30.0 / 14.0, rel=1e-6)
+
+
+def test_worst_runs_pick_the_planted_pair_and_code_in_either_place():
+    for low_code in (9, 22):
+        points = tuning()
+        for vtune in vco.VTUNE_ENDS:
+            points[(low_code, vtune)]["f_ghz"] -= 0.020
+        runs = vco.worst_runs(points)
+        assert {(low_code - 1, 0.4), (low_code - 1, 1.4), (low_code, 0.4), (low_code, 1.4)} <= runs
+        assert {(low_code, vtune) for vtune in vco.VTUNE_ENDS} <= runs
+        assert {(low_code - 1, 0.9), (low_code + 1, 0.9)} <= runs
+        assert {(0, 0.4), (1, 0.9), (31, 1.4), (30, 0.9)} <= runs
+
+
+def jump_run(operating, jump, amplitude, kick_swing, stop=6e-9, step=2e-12):
+    """Slow nodes that step by jump at 1 ns from their t=0 values, and a tank of amplitude whose first swing is
+    kick_swing."""
+    time = np.arange(0.0, stop + step / 2, step)
+    tank = np.where(time < 0.7e-9, kick_swing, amplitude) * np.sin(2 * math.pi * 2.4e9 * time)
+    data = {"time": time, "tank": tank}
+    for name in vco.PAIRS:
+        data[name] = operating[name] + np.where(time > 1e-9, jump[name], 0.0)
+    return data
+
+
+def test_jump_record_measures_against_the_preset_start():
+    operating = {name: 1.0 + 0.01 * index for index, name in enumerate(vco.PAIRS)}
+    jump = {name: 0.04 + 0.005 * index for index, name in enumerate(vco.PAIRS)}
+    first = jump_run(operating, jump, 1.2, 0.25)
+    first.update({name: np.full_like(first["time"], 0.8) for name in vco.BIAS_NODES})
+    start = vco.first_start(first)
+    assert start["var_q"] == pytest.approx(operating["var_q"] - jump["var_q"], abs=1e-9)
+    assert start["kick"] == pytest.approx(vco.JUMP_KICK * 1.2 / 0.25, rel=1e-3)
+    second = jump_run({name: start[name] for name in vco.PAIRS}, jump, 1.2, 1.1)
+    record = vco.jump_record(first, second, start)
+    assert record["jump"]["gate"] == pytest.approx(jump["gate"], abs=1e-9)
+    assert record["operating"]["plate3"] == pytest.approx(operating["plate3"], abs=1e-12)
+    assert record["amplitude"] == pytest.approx(1.2, rel=1e-3)
+    assert record["kick"] * 1.1 == pytest.approx(start["kick"], rel=1e-3)
+    with pytest.raises(vco.BenchError):
+        vco.jump_record(first, {key: value[:1000] for key, value in second.items()}, start)
+
+
+def record(amplitude, var_jump, plate_jump=0.1):
+    names = (*vco.PAIRS, *vco.BIAS_NODES)
+    return {"operating": {name: (1.8 if name.startswith("plate") else 1.0) for name in names},
+            "jump": {name: (plate_jump if name.startswith("plate") else var_jump) for name in vco.PAIRS},
+            "amplitude": amplitude, "kick": 4.0}
+
+
+def test_presets_of_the_end_codes_and_one_between():
+    settled = {"amplitude": 1.2, "shift": {name: (-0.09 if name.startswith("plate") else 0.0) for name in vco.PAIRS}}
+    records = {}
+    for vtune in vco.VTUNE_ENDS:
+        records[(0, vtune, vco.IREF_UA)] = record(1.2, 0.06)
+        records[(31, vtune, vco.IREF_UA)] = record(0.9, 0.03)
+    lowest = vco.preset_start(0, 0.9, records, settled)
+    assert lowest["var_q"] == pytest.approx(0.94)
+    assert lowest["plate4"] == pytest.approx(1.8 - 0.09 - 0.1)
+    assert lowest["kick"] == pytest.approx(4.8)
+    highest = vco.preset_start(31, 0.4, records, settled)
+    assert highest["gate"] == pytest.approx(0.97)
+    assert not any(name.startswith("plate") for name in highest)
+    middle = vco.preset_start(16, 1.0, records, settled)
+    weight = 16 / 31
+    amplitude = 1.2 - 0.3 * weight
+    assert middle["var_p"] == pytest.approx(1.0 - (0.06 - 0.03 * weight))
+    assert middle["plate2"] == pytest.approx(1.8 + (-0.09 - 0.1) * amplitude / 1.2)
+    assert "plate4" not in middle
+    with pytest.raises(vco.BenchError):
+        vco.preset_start(16, 1.5, records, settled)
+
+
+def test_settled_shift_of_a_long_run():
+    time = np.arange(0.0, 40e-9, 2e-12)
+    data = {"time": time, "tank": 1.1 * np.sin(2 * math.pi * 2.4e9 * time)}
+    for name in vco.PAIRS:
+        data[name] = np.where(time > 1e-9, 1.7, 1.8) if name.startswith("plate") else np.full_like(time, 0.9)
+    shift = vco.settled_shift(data)
+    assert shift["amplitude"] == pytest.approx(1.1, rel=1e-3)
+    assert shift["shift"]["plate1"] == pytest.approx(-0.1)
+    assert shift["shift"]["var_p"] == pytest.approx(0.0)
+
+
+# ACQUISITION
+
+def acquisition(name, move=1.5e-3, lead=8e-9, frequency=None, step=5e-12, stop=60e-9):
+    """An acquisition run: ref edges every 10 ns from 7 ns, divider edges lead later, the filter ramping by move
+    after the first edge."""
+    time = np.arange(0.0, stop, step)
+    frequency = frequency or (2.6e9 if name == "early" else 2.2e9)
+    ref_start = 7e-9 if name == "late" else 7e-9 + 10e-9
+    div_start = ref_start + lead
+    ref = np.where((time >= ref_start) & (((time - ref_start) * 1e8) % 1 < 0.5), 1.8, 0.0)
+    div = np.where((time >= div_start) & (((time - div_start) * 1e8) % 1 < 0.5), 1.8, 0.0)
+    first = min(ref_start, div_start)
+    filter_node = 0.9 + move * np.clip((time - first) / (stop - first), 0, None)
+    return {"time": time, "tank": np.sin(2 * math.pi * frequency * time), "ref": ref, "div": div,
+            "filter": filter_node}
+
+
+@pytest.mark.parametrize("name, lead, move", [("late", 8e-9, 1.5e-3), ("early", -8e-9, -1.2e-3)])
+def test_direction_figures_of_a_known_run(name, lead, move):
+    figures = acquire.direction_figures(acquisition(name, move, lead), name, 1.8)
+    assert figures["move"] == pytest.approx(move, rel=0.05)
+    assert figures["lead"] == pytest.approx(lead, abs=0.05e-9)
+    assert figures["frequency"] == pytest.approx(2.6e9 if name == "early" else 2.2e9, rel=1e-3)
+
+
+def test_direction_figures_refuse_a_wrong_start():
+    with pytest.raises(acquire.top.BenchError):
+        acquire.direction_figures(acquisition("late", lead=-8e-9), "late", 1.8)
+    with pytest.raises(acquire.top.BenchError):
+        acquire.direction_figures(acquisition("late", lead=2e-9), "late", 1.8)
+    with pytest.raises(acquire.top.BenchError):
+        acquire.direction_figures(acquisition("early", lead=-8e-9, frequency=2.3e9), "early", 1.8)
+    data = acquisition("late")
+    with pytest.raises(measure.MeasureError):
+        acquire.direction_figures({**data, "div": np.zeros_like(data["time"])}, "late", 1.8)
 
 
 # INJECTION FIGURES
