@@ -23,10 +23,13 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # FULL OSCILLATOR SWEEP
-# every bank code at 11 vtunes, written to doc/vco_sweep.md and doc/vco_tuning.png
+# Every bank code at 11 vtunes from kick starts, written to doc/vco_sweep.md (and doc/vco_tuning.png where
+# matplotlib is installed). About 90 CPU minutes, so the configuration under build/ stretches the time-out.
 JOBS ?= 3
 vco-sweep:
-	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim $(CONFIG) vco --corner $(CORNER)
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
+	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error

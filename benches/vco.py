@@ -75,6 +75,7 @@ PROBES = {
     "gate": "(v(xosc.gate_n)+v(xosc.gate_p))/2",
     "bias_gate": "v(xosc.bias_gate)",
     **{f"plate{bit}": f"(v(xosc.a{bit})+v(xosc.b{bit}))/2" for bit in range(5)},
+    "centre": "(v(tank_p)+v(tank_n))/2",
 }
 SAVED = ("v(tank_p)", "v(tank_n)", "vosc#branch", "v(vbn)", "v(xosc.var_p)", "v(xosc.var_n)", "v(xosc.var_q)",
          "v(xosc.var_m)", "v(xosc.bias_high)", "v(xosc.bias_low)", "v(xosc.gate_n)", "v(xosc.gate_p)",
@@ -259,11 +260,16 @@ def jump_record(first, second, first_start):
             raise BenchError(f"a jump run ended at {data['time'][-1] * 1e9:.2f} ns")
     early = window_means(second, *JUMP_WINDOW)
     time, tank = second["time"], second["tank"]
+    late = time >= time[-1] - 2e-9
+    edges = measure.crossings(time[late], tank[late], 0.0, "rise")
+    if edges.size < 3:
+        raise BenchError("a jump run does not oscillate")
     return {
-        "operating": {name: float(first[name][0]) for name in (*PAIRS, *BIAS_NODES)},
-        "jump": {name: early[name] - first_start[name] for name in PAIRS},
-        "amplitude": float(np.ptp(tank[time >= time[-1] - 2e-9])) / 2,
+        "operating": {name: float(first[name][0]) for name in (*PAIRS, *BIAS_NODES, "centre") if name in first},
+        "jump": {name: early[name] - first_start[name] for name in PAIRS if name in first_start},
+        "amplitude": float(np.ptp(tank[late])) / 2,
         "kick": first_start["kick"] / (float(np.ptp(tank[time <= FIRST_SWING])) / 2),
+        "f_ghz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
     }
 
 

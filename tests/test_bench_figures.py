@@ -298,7 +298,7 @@ def test_direction_figures_refuse_a_wrong_start():
     with pytest.raises(acquire.top.BenchError):
         acquire.direction_figures(acquisition("late", lead=-8e-9), "late", 1.8)
     with pytest.raises(acquire.top.BenchError):
-        acquire.direction_figures(acquisition("late", lead=2e-9), "late", 1.8)
+        acquire.direction_figures(acquisition("late", lead=1e-9), "late", 1.8)
     with pytest.raises(acquire.top.BenchError):
         acquire.direction_figures(acquisition("early", lead=-8e-9, frequency=2.3e9), "early", 1.8)
     data = acquisition("late")

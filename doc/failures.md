@@ -54,6 +54,29 @@ they were met.
   other codes (at the code it came from it cut the 30 ns error only from 1.0 to 0.42 MHz). The bench now fits
   frequency against the coupled node's voltage over three windows and reads it where the node is back at its
   starting value, within 0.08 MHz of 80 to 150 ns runs at tt.
+- The oscillator bench took about 29 CPU minutes a corner. Preset runs of 10 ns read 0.2 to 0.5 MHz off at
+  first, and an 80 ns scratch run that saved every node (code 0, 0.4 V, tt) showed why: the plates of the bank
+  bits that are off moved by up to 100 mV over 100 ns behind their weak pull-ups, besides the varactor and gate
+  nodes. The bench now presets the varactor nodes, the nmos gates and the off plates from jump runs at codes 0
+  and 31 (three passes of 6 ns) and a 150 ns run, runs the codes that a bank fit picks, and reads 10 ns runs.
+  At tt (schematic, `signoff sim ... vco --corner tt`, VCO_JOBS=1) it gave 2.2014 / 2.6619 GHz, 84.01 MHz
+  overlap, 4.373 steps and 1.243 MHz per 100 mV against 2.2013 / 2.6618, 84.0, 4.39 and 1.233 from the
+  clean-clone run of the full bench, settle_mhz 0.094, in 5.85 CPU minutes. Tuning points at 0.4 and 1.4 V
+  came within 0.1 MHz of the sweep's 32 ns reads for codes 0 to 8. Not yet run at ss_hot or ff_cold.
+
+## Acquisition
+
+- acquire_direction missed at ss_hot (late run +0.468 mV against 0.5). A loop filter alone, fed 200 fC in
+  10 ns, moved C1 by 0.553 mV at tt, 0.387 mV at ss_hot and 0.795 mV at ff_cold 30 ns later, so the charge
+  reaches C1 30 % slower at ss_hot (high resistor and capacitor corners). Fitting the moves of the clean-clone
+  run to a common drift gives about -0.1 mV from the oscillator's start-up settling through the varactors,
+  which works against the late run. Not yet proved by a run with the pump off.
+- A first error of 8 to 9 ns was tried to keep the pump on. The PFD lost the error once it passed a period
+  (early run at ss_hot: -0.401 mV, late +0.592 mV, 11.2 CPU minutes), so the first error must grow to the wrap
+  point on the last pulse only. The bench now takes each start's frequency and slow-node presets from jump
+  runs on the oscillator bench's deck, sets the first error from that frequency, and drops the top-level
+  pilots. This version has not finished a run yet.
+
 - Still open: cutting only the nmos tail leaves the pmos half of the drive running during the pulse, so beta is
   near pi cos(theta_s)/(4Q), half the current-limited figure of the plan, and the pull curve's extremes are
   about +-55 mrad against 75. A scratch run with an ideal switch on the pmos sources, opened with the tail,
