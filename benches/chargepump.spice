@@ -48,7 +48,7 @@ echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
 * INPUT OR
-* each input alone must give the full current in its own direction, and none a leak
+* each input alone must give at least three quarters of its own current in its own direction, and none a leak
 set or_ok = 1
 op
 if abs(i(vtune)) > 1e-6
@@ -62,7 +62,9 @@ end
 alter vupp dc=0
 alter vupt dc=$vhigh
 op
-if i(vtune) < 15e-6
+let itrk_up_ua = i(vtune) * 1e6
+set itrk_up_ua = $&itrk_up_ua
+if i(vtune) < 3.75e-6
   set or_ok = 0
 end
 alter vupt dc=0
@@ -74,10 +76,19 @@ end
 alter vdnp dc=0
 alter vdnt dc=$vhigh
 op
-if i(vtune) > -15e-6
+let itrk_dn_ua = -i(vtune) * 1e6
+set itrk_dn_ua = $&itrk_dn_ua
+if i(vtune) > -3.75e-6
   set or_ok = 0
 end
 alter vdnt dc=0
+
+* IDLE CURRENT
+* the largest over the tuning range, as charge over a cycle of the slowest reference (98 MHz)
+dc vtune 0.4 1.4 0.05
+let idle = i(vtune)
+let idle_fc = vecmax(abs(idle)) * 1e15 / 98e6
+set idle_fc = $&idle_fc
 
 * STEP CHARGE
 tran 2p 45n 0 5p
@@ -88,11 +99,17 @@ let qstep_up_fc = (qup - ibase * 15n) * 1e15
 let qstep_dn_fc = -(qdn - ibase * 15n) * 1e15
 let qstep_ratio = qstep_up_fc / qstep_dn_fc
 let idle_na = ibase * 1e9
+let idle_fc = $idle_fc
+let idle_share = 2 * idle_fc / (qstep_up_fc + qstep_dn_fc - abs(qstep_up_fc - qstep_dn_fc))
 
 echo "qstep_up_fc = $&qstep_up_fc"
 echo "qstep_dn_fc = $&qstep_dn_fc"
 echo "qstep_ratio = $&qstep_ratio"
 echo "idle_na = $&idle_na"
+echo "idle_fc = $&idle_fc"
+echo "idle_share = $&idle_share"
+echo "itrk_up_ua = $itrk_up_ua"
+echo "itrk_dn_ua = $itrk_dn_ua"
 echo "or_ok = $or_ok"
 .endc
 .end

@@ -16,7 +16,7 @@ import topdeck as top  # noqa: E402
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
 PERIOD_PS = PERIOD * 1e12
-STEP_HZ = 15e3                 # nominal tracking step
+STEP_HZ = 5e3                  # nominal tracking step
 DETUNING_STEPS = 20
 START_DEG = 60                 # aimed start error of the settling runs
 LOCK_START_DEG = 12            # aimed start error of the run started in lock

@@ -1,8 +1,11 @@
 .subckt chargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss
 
-* INPUT OR
-xnu up_pfd up_trk vss vss vdd vdd uc0 sky130_fd_sc_hd__nor2_1
-xnd dn_pfd dn_trk vss vss vdd vdd dc0 sky130_fd_sc_hd__nor2_1
+* INPUT BUFFERS
+* The tracking inputs steer their own quarter-unit source and sink, so the PFD path keeps its 20 uA alone.
+xnu up_pfd vss vss vdd vdd uc0 sky130_fd_sc_hd__inv_1
+xnd dn_pfd vss vss vdd vdd dc0 sky130_fd_sc_hd__inv_1
+xtu up_trk vss vss vdd vdd tuc0 sky130_fd_sc_hd__inv_1
+xtd dn_trk vss vss vdd vdd tdc0 sky130_fd_sc_hd__inv_1
 
 * PHASE SPLITTERS
 * An always-on transmission gate matches the delay of the inverter beside it, so each switch pair crosses
@@ -15,6 +18,14 @@ xid1 dc0 vss vss vdd vdd dc1 sky130_fd_sc_hd__inv_1
 xid2 dc1 vss vss vdd vdd dndump sky130_fd_sc_hd__inv_1
 xmd6 dc1 vdd dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd6 dc1 vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xitu1 tuc0 vss vss vdd vdd tuc1 sky130_fd_sc_hd__inv_1
+xitu2 tuc1 vss vss vdd vdd tupb sky130_fd_sc_hd__inv_1
+xmtu1 tuc1 vdd tupdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xmu1
+xptu1 tuc1 vss tupdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xitd1 tdc0 vss vss vdd vdd tdc1 sky130_fd_sc_hd__inv_1
+xitd2 tdc1 vss vss vdd vdd tdndump sky130_fd_sc_hd__inv_1
+xmtd1 tdc1 vdd tdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xmd6
+xptd1 tdc1 vss tdn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
 xmb1 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
@@ -40,6 +51,13 @@ xpu3 vtune vcp xpu vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.
 xpu4 xpd updump ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpu5 vss vcp xpd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
+* TRACKING UP SOURCE
+* A fifth of the unit, steered into the main cascodes' sources, which the bleeds keep on, so the tracking step
+* needs no cascode or bleed of its own.
+xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 4 uA, for a step near 5 kHz at tt
+xtu2 xpu tupb ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu2
+xtu3 xpd tupdump ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu4
+
 * DOWN SINK
 * 5 % over the unit because the sink runs with 0.26 V on its drain against the diode's 0.75 V
 xmd1 ynd ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -48,11 +66,19 @@ xmd3 vtune vcn xnd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 xmd4 xnx dndump ynd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd5 vdd vcn xnx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* TRACKING DOWN SINK
+xtd1 ytd ib vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.5 ad=0.3335 as=0.3335 pd=2.88 ps=2.88   $ 4.4 uA, for the up step's charge at tt
+xtd2 xnd tdn ytd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ narrowest, near a quarter of xmd2
+xtd3 xnx tdndump ytd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xtd2
+
 * BLEEDS
 * About 1 uA each way keeps an idle cascode just on, so its source node settles within a few ns of a step
-* instead of creeping for tens of ns. The two bleeds cancel on vtune to about 0.2 uA.
+* instead of creeping for tens of ns. Both bleeds come from the same NMOS copy of ib, so they cancel on vtune
+* at every corner.
 xmb3 xnd ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb3 xpu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4 vbl ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of xmb3
+xpb4 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 10 % wide, since xmb4's drain sits 0.75 V above xmb3's
+xpb3 xpu vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, so the copy holds over xpu
 
 * WIRES
 cw1 vcp vss 3f   $ wire
@@ -68,4 +94,11 @@ cw10 upb vss 2f   $ wire
 cw11 updump vss 2f   $ wire
 cw12 dn vss 2f   $ wire
 cw13 dndump vss 2f   $ wire
+cw14 vbl vss 2f   $ wire
+cw15 ytu vss 1f   $ wire
+cw16 ytd vss 1f   $ wire
+cw17 tupb vss 2f   $ wire
+cw18 tupdump vss 2f   $ wire
+cw19 tdn vss 2f   $ wire
+cw20 tdndump vss 2f   $ wire
 .ends
