@@ -144,6 +144,16 @@ they were met.
   transmission gate make each pair cross at mid-rail (ratio 1.03 at tt).
 - The vpre follower at 10 uA needed 0.4 us to preset 70 pF. Its output devices now run at 20 uA.
 - The bypass transmission gate at w=4/8 gave 1.9 kohm at mid-rail. It is now w=12/24 (624 ohm at tt).
+- The tracking step was a full 20 uA step of about 0.6 ns, 12 fC or about 21 kHz at tt. Against beta 0.084
+  that is about 250 kHz of step over beta, where the budget is 65 kHz, and the settling runs ended in a limit
+  cycle of 8 to 10 ps. up_trk and dn_trk now steer a 4 uA source and sink of their own into the sources of the
+  main cascodes, which gives 2.85 fC (about 5 kHz) at tt, and the PFD inputs alone steer the 20 uA pair.
+- The two bleeds cancelled on vtune only to +91 nA at tt, +190 nA at ss_hot and -106 nA at ff_cold, 0.9 to
+  1.9 fC a reference cycle against the new step's 2.8 fC. The NMOS bleed (l=2, from ib) ran 0.75 to 1.07 uA
+  over corners and the PMOS bleed (from vbp) 0.93 to 0.98 uA. The PMOS bleed now mirrors a second copy of the
+  NMOS bleed, which held the ratio of the two at 1.108 at all three corners, and the diode of that mirror is
+  10 % wide to take the rest out. The idle current is now 9 to 25 nA at 0.9 V and at most 0.29 fC a cycle over
+  0.4 to 1.4 V.
 
 ## Buffer
 
@@ -230,3 +240,13 @@ they were met.
   current while its pairs are cut, which moves the mean alone, and its amplitude is fitted to the curve's
   swing, which is defined whether or not the curve has lock points. Its lock points still come 8 to 10 degrees
   later than the transistors'.
+- Still open: t_step comes out at 508 ps at ff_cold, 619 ps at tt and 690 ps at ss_hot, so the tracking step
+  grows where beta is lowest (0.065 at ss_hot against 0.084 at tt). With the tt gain of 127 MHz/V, since the
+  gain at ss_hot was not taken, the step at ss_hot is about 5.8 kHz and step over beta about 89 kHz against
+  the 65 kHz budget. A delay biased from ib follows the pulse width, not beta.
+- Still open: with the 5 kHz step the settling runs at tt held the phase within 1.6 ps over their last ten
+  cycles, but vtune was still ramping by one step a cycle at cycle 60, and settle_rise ended 1.6 mV from the
+  lock vtune (detuning removed -110.8 %). Runs started within 10 ps and 1 ps of the settled phase stepped down
+  through the lock vtune as well, so the tracking loop rests about 2 mV (256 kHz) below it. That is about the
+  static detuning that the phase sampler's 13 ps skew at the top level gives, not yet proved by a run without
+  the skew.

@@ -130,6 +130,82 @@ each pulse). That skew is a block figure and stays open.
 The characterisation took 24.3 CPU minutes with the probed runs, which took 7.8 to 9.0 CPU minutes each on
 the shared machine.
 
+## Tracking step of 5 kHz
+
+The tracking step used to be a full 20 uA step of about 0.6 ns, 12 fC or 21 kHz at tt, and the settling runs
+ended in a limit cycle of 8 to 10 ps. up_trk and dn_trk now steer a source and a sink of about 4 uA of their
+own, and the PFD inputs alone steer the 20 uA pair, so the acquisition path keeps its current and filter. The
+tracking source and sink switch into the sources of the main cascodes, which the bleeds keep on, so they need
+no cascode or bleed of their own. The up bleed now mirrors a second copy of the down bleed, so the two follow
+one reference and cancel on vtune at every corner. t_step is unchanged.
+
+The figures below come from `signoff sim signoff/wanstep.toml chargepump --corner C` and `... stepper --corner
+C` at commit 4bad0c4 (schematic). The step charge is taken from a 0.6 ns pulse at vtune 0.9 V, and the idle
+charge is the largest idle current over vtune 0.4 to 1.4 V times one cycle of a 98 MHz reference.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tracking step up (qstep_up_fc) | 2.85 fC | 3.07 fC | 2.64 fC |
+| tracking step down (qstep_dn_fc) | 2.82 fC | 2.74 fC | 2.94 fC |
+| up against down (qstep_ratio) | 1.009 | 1.123 | 0.898 |
+| idle current at 0.9 V (idle_na) | 15.5 nA | 8.6 nA | 24.7 nA |
+| largest idle charge a cycle (idle_fc) | 0.23 fC | 0.28 fC | 0.29 fC |
+| idle charge against the smaller step (idle_share) | 0.081 | 0.102 | 0.111 |
+| PFD-path mismatch (mismatch_pct) | 1.73 % | 4.49 % | 1.98 % |
+| t_step up and down | 619 and 622 ps | 690 and 692 ps | 508 and 510 ps |
+
+The bench no longer measures the charge of a 20 uA step, since its pulses drive the tracking inputs.
+Before the change (commit b1180c1) the step was 12.4 and 12.0 fC at tt, the idle current at 0.9 V was +91 nA at
+tt, +190 nA at ss_hot and -106 nA at ff_cold, and the PFD-path mismatch was 2.43, 4.44 and 1.52 %.
+
+### Loop bench at tt
+
+`signoff sim signoff/wanstep.toml loop --corner tt --out /work/runs/h_step/loop_tt` ran at commit 4bad0c4
+(stand-in oscillator and dividers fitted at tt, every other block on transistors). It shared the machine with
+other runs at a load of 12 to 15 on 8 cores, took 114.8 CPU minutes and 59.4 minutes wall, and its longest
+run took 30.1 CPU minutes, over the 20 allowed. The same runs took 13.7 to 14.0 CPU minutes on the earlier
+run.
+
+| Figure | Value | Run |
+|---|---|---|
+| start_error_deg | 63.9 | settle_fall (70.2 in settle_rise) |
+| settled_pp_ps | 1.587 | settle_fall (0.641 in settle_rise) |
+| detuning_removed_pct | -110.8 | settle_rise (87.2 in settle_fall) |
+| lock_start_deg | 11.4 | lock |
+| miscounts | 0 | lock |
+| pull_ps | 11.9 | lock, towards the rising lock point of the transistor pull curve |
+| power_mw | 11.77 | lock |
+| kvco_mhz_per_v | 127.3 | small deck |
+| transistor beta | 0.0764 | small deck |
+
+The cycle means of vtune in the settling runs moved 44.8 uV a cycle up and 40.7 uV down, which is 5.70 and
+5.18 kHz at 127.3 MHz/V. Against this run's beta of 0.0764, step over beta is 68 to 75 kHz, still 5 to 15 %
+over the 65 kHz budget. The difference between up and down (about 2 uV a cycle, 0.13 fC over the filter) is
+the pump's idle current of about 15 nA into vtune, which adds to every up step and takes from every down
+step.
+
+At each change of direction the cycle mean of vtune jumped by about 130 uV more than a step, over two cycles.
+The pump gives the same charge at the turn, so we put it down to the filter. A step lands on C2 first and reaches C1 through the bypass, so while the
+loop steps one way vtune runs ahead of C1 by the mean current times the bypass resistance, and the sign of that
+offset turns with the direction. A scratch deck with the stepper driving the pump into a fixed vtune (tt,
+schematic) gave 2.84 fC in each of 20 up cycles and -2.72 fC in each of the 20 down cycles after them, with no
+change at the turn.
+
+Neither settling run reached its limit cycle in 60 cycles. settle_rise stepped down for its first 40
+cycles, 1.7 mV further from the lock vtune, and at cycle 60 it was still rising by one step a cycle, 1.6 mV
+below the lock vtune. The injection holds the phase while vtune ramps, so its last ten cycles of phase stay
+within 0.64 ps. settle_fall stepped up for 19 cycles and was still falling by one step a cycle at cycle 60.
+
+A long pull-in from 70 degrees is not why settle_rise walked away. We ran scratch copies of both settling decks
+(tt, stand-in, 35 cycles, 16.3 and 16.1 CPU minutes) with the first ref edge moved 60 degrees towards lock, so
+that they started within 10 ps and 1 ps of their settled phase. Both stepped down in every cycle from the
+second on. The rising run turned only after 26 cycles, 2.0 mV (256 kHz) below the bench's lock vtune, and the
+falling run passed the lock vtune after 17 cycles and was still falling after 35, 0.8 mV below it. So the
+tracking loop rests about 2 mV below the bench's lock vtune, more than the 0.8 mV (100 kHz) of starting
+detuning, and detuning_removed_pct is measured against a point that the loop does not aim at. That offset
+matches the static detuning of about 0.25 MHz that the phase sampler's skew of about 13 ps at the top level
+gives (see above), but no run with the skew taken out has proved it.
+
 ## Loop bench at tt
 
 The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` at commit ce54f26, with the pull
