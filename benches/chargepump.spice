@@ -47,7 +47,7 @@ echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
-* INPUT OR
+* INPUTS
 * each input alone must give at least three quarters of its own current in its own direction, and none a leak
 set or_ok = 1
 op

@@ -1,7 +1,7 @@
 .subckt chargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss
 
 * INPUT BUFFERS
-* The tracking inputs steer their own quarter-unit source and sink, so the PFD path keeps its 20 uA alone.
+* The tracking inputs steer a 4 uA source and sink of their own, so the PFD inputs alone steer the 20 uA pair.
 xnu up_pfd vss vss vdd vdd uc0 sky130_fd_sc_hd__inv_1
 xnd dn_pfd vss vss vdd vdd dc0 sky130_fd_sc_hd__inv_1
 xtu up_trk vss vss vdd vdd tuc0 sky130_fd_sc_hd__inv_1
@@ -21,11 +21,11 @@ xpd6 dc1 vss dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xitu1 tuc0 vss vss vdd vdd tuc1 sky130_fd_sc_hd__inv_1
 xitu2 tuc1 vss vss vdd vdd tupb sky130_fd_sc_hd__inv_1
 xmtu1 tuc1 vdd tupdump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xmu1
-xptu1 tuc1 vss tupdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptu1 tuc1 vss tupdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xpu6
 xitd1 tdc0 vss vss vdd vdd tdc1 sky130_fd_sc_hd__inv_1
 xitd2 tdc1 vss vss vdd vdd tdndump sky130_fd_sc_hd__inv_1
 xmtd1 tdc1 vdd tdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xmd6
-xptd1 tdc1 vss tdn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptd1 tdc1 vss tdn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xpd6
 
 * CASCODE BIAS
 xmb1 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
@@ -77,7 +77,7 @@ xtd3 xnx tdndump ytd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * at every corner.
 xmb3 xnd ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb4 vbl ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of xmb3
-xpb4 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 10 % wide, since xmb4's drain sits 0.75 V above xmb3's
+xpb4 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 10 % wide, as xmb4 runs 11 % over xmb3 with its drain 0.75 V higher
 xpb3 xpu vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, so the copy holds over xpu
 
 * WIRES
