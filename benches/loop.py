@@ -23,6 +23,8 @@ LOCK_START_DEG = 12            # aimed start error of the run started in lock
 SETTLE_CYCLES = 60
 LOCK_CYCLES = 10
 LAST_CYCLES = 10
+LOCK_PILOT_TAIL = 0.2e-9       # the lock run's pilot stops this long after its first edge's time
+LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two tank crossings
 UNSETTLED_PS = 10
 FIRST_EDGE = 10e-9             # first ref edge of a loop run, after the preset start has settled
 DRIFT_WINDOW = (5e-9, 10e-9)
@@ -283,10 +285,10 @@ def tracking_vtune(vtune, frequency, sampler_hz, gain):
     return vtune - (frequency + sampler_hz - F_OUT) / gain
 
 
-def pilot_deck(site, name, cells, bank, vtune, start, tmax):
+def pilot_deck(site, name, cells, bank, vtune, start, tmax, stop=FIRST_EDGE + 2 * PERIOD + 1e-9):
     """The loop run's own deck with ref held low, to time its first ref edge."""
     return top.write_deck(site, name, "Wanstep start phase", cells, mode="track", bank=bank, vtune=vtune,
-                          ref_start=1.0, stop=FIRST_EDGE + 2 * PERIOD + 1e-9, probes=("tank", "ref", "vbn", "centre"),
+                          ref_start=1.0, stop=stop, probes=("tank", "ref", "vbn", "centre"),
                           centre=start["centre"], vbn=start["vbn"], kick=start["kick"],
                           varactors=start.get("varactors"), tmax=tmax)
 
@@ -418,6 +420,33 @@ def locked(data, vdd, lock_ps):
     }
 
 
+# CPU SPLIT
+
+PARTS = {
+    "small_deck": ("osc_", "pull_"),
+    "top_check": ("pilot_lock",),
+    "stand_in_fit": ("fit_", "refit_", "last_"),
+    "pilots": ("pilot_settle",),
+    "settle_rise": ("settle_rise",),
+    "settle_fall": ("settle_fall",),
+    "lock": ("lock",),
+}
+
+
+def cpu_split(cpu):
+    """CPU minutes of each part of the bench, from the CPU seconds of each run. A run that no part claims stops the
+    bench, so that the split always adds up to the total."""
+    split = {name: 0.0 for name in PARTS}
+    for run, seconds in cpu.items():
+        owners = [name for name, prefixes in PARTS.items() if run.startswith(prefixes)]
+        if len(owners) != 1:
+            raise top.BenchError(f"run {run} falls in {len(owners)} parts of the CPU split")
+        split[owners[0]] += seconds / 60
+    split["characterisation"] = split["small_deck"] + split["top_check"]
+    split["characterisation_and_fit"] = split["characterisation"] + split["stand_in_fit"] + split["pilots"]
+    return split
+
+
 # MAIN
 
 def main(transistors=False):
@@ -431,7 +460,9 @@ def main(transistors=False):
     # TRANSISTOR OSCILLATOR ON THE SMALL DECK
     lock = lock_point(site, cells, cpu)
     pull_decks = osc.pull_decks(site, "pull", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"])
-    pilot = pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX)
+    # the drift window ends at the first edge, and the crossings before it place that edge
+    pilot = pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX,
+                       stop=FIRST_EDGE + LOCK_PILOT_TAIL)
     cpu.update(top.run([pilot, *pull_decks]))
     curve = osc.pull_curve(site, "pull", vdd)
     report_pull("transistor", curve)
@@ -455,7 +486,8 @@ def main(transistors=False):
     aim = target + LOCK_START_DEG / 360 * PERIOD_PS
     ref_start = first_source_edge(check, F_OUT - curve["sampler_hz"], aim, ref_delay)
     lock_deck = top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
-                               vtune=vtune_top, ref_start=ref_start, stop=ref_start + (LOCK_CYCLES + 0.5) / top.F_REF,
+                               vtune=vtune_top, ref_start=ref_start,
+                               stop=ref_start + ref_delay + LOCK_CYCLES / top.F_REF + LOCK_TAIL,
                                probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
                                vbn=lock["start"]["vbn"], kick=lock["start"]["kick"],
                                varactors=lock["start"].get("varactors"))
@@ -502,14 +534,6 @@ def main(transistors=False):
         print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
     print(f"lock_target_ps = {target:.2f}")
 
-    groups = {"characterisation": [k for k in cpu if k.startswith(("osc_", "pull_", "pilot_lock"))],
-              "stand_in_fit": [k for k in cpu if k.startswith(("fit_", "refit_", "last_"))],
-              "pilots": [k for k in cpu if k.startswith("pilot_settle")]}
-    for name, members in groups.items():
-        print(f"cpu_minutes_{name} = {sum(cpu[k] for k in members) / 60:.2f}")
-    for name in ("settle_rise", "settle_fall", "lock"):
-        if name in cpu:
-            print(f"cpu_minutes_{name} = {cpu[name] / 60:.2f}")
     print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
     (site["dir"] / "cpu_seconds.csv").write_text("run,cpu_seconds\n" + "".join(f"{name},{seconds:.1f}\n"
                                                                               for name, seconds in cpu.items()))
@@ -538,6 +562,10 @@ def main(transistors=False):
     if hold:
         print(f"miscounts, pull_ps and power_mw come from the run lock, started in lock on transistors{also};"
               f" pull_ps is taken towards {lock_source}")
+
+    # CPU SPLIT
+    for name, minutes in cpu_split(cpu).items():
+        print(f"cpu_minutes_{name} = {minutes:.2f}")
     return 0
 
 

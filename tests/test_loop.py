@@ -484,6 +484,37 @@ def test_locked_counts_a_slip():
     assert found["miscounts"] >= 1
 
 
+def test_locked_needs_no_more_than_the_lock_tail():
+    data = loop_run(lambda k: 30 - k, 11)
+    end = 1e-9 + loop.LOCK_CYCLES / F_REF + loop.LOCK_TAIL
+    short = {name: column[data["time"] <= end] for name, column in data.items()}
+    found, full = loop.locked(short, VDD, 0.0), loop.locked(data, VDD, 0.0)
+    for name in ("miscounts", "pull_ps", "start_deg", "power_mw"):
+        assert found[name] == pytest.approx(full[name])
+    early = {name: column[data["time"] <= end - 1e-9] for name, column in data.items()}
+    with pytest.raises(measure.MeasureError):
+        loop.locked(early, VDD, 0.0)
+
+
+def test_cpu_split_adds_up():
+    cpu = {"osc_bank_0": 60, "osc_tail_1": 60, "pull_3": 30, "pilot_lock": 90, "fit_amplitude_0": 12,
+           "refit_tune1_2": 6, "last_pull_free": 6, "fit_pull_idle": 6, "pilot_settle_rise": 30, "settle_rise": 600,
+           "settle_fall": 660, "lock": 480}
+    split = loop.cpu_split(cpu)
+    assert split["small_deck"] == pytest.approx(2.5)
+    assert split["top_check"] == pytest.approx(1.5)
+    assert split["stand_in_fit"] == pytest.approx(0.5)
+    assert split["characterisation"] == pytest.approx(4.0)
+    assert split["characterisation_and_fit"] == pytest.approx(5.0)
+    parts = ("small_deck", "top_check", "stand_in_fit", "pilots", "settle_rise", "settle_fall", "lock")
+    assert sum(split[name] for name in parts) == pytest.approx(sum(cpu.values()) / 60)
+
+
+def test_cpu_split_refuses_an_unknown_run():
+    with pytest.raises(loop.top.BenchError):
+        loop.cpu_split({"osc_bank_0": 60, "scratch": 1})
+
+
 def test_flux_start_only_for_the_stand_in(tmp_path):
     stand_in = tmp_path / "stand_in.spice"
     stand_in.write_text(".subckt vco a b\ngflux vss flux tank_p tank_n 1m\n.ends\n")
