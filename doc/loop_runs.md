@@ -231,6 +231,70 @@ The tt run predates the short runs of 6 to 14 ns and the pull runs fired at 3 ns
 has run the fit to beta (0ad22fe) yet. The head-switch blocks were not on main when these runs were made, so
 every figure above is on the blocks without a head switch.
 
+## CPU split at tt
+
+The bench prints its CPU minutes by part as its last lines: the small deck, the top-level check, the stand-in
+fit, the settling pilots, each settling run and the run started in lock, with the sums of the characterisation
+and of the characterisation and fit. We ran it with `signoff sim signoff/wanstep.toml loop --corner tt` at
+b1180c1 and again at bf482f5 (schematic). Both runs shared the machine with other runs at a load of about 11 on
+8 cores, so every CPU figure here is about twice that of the runs above. The same deck took 0.54 to 1.21 times
+its CPU time of the first run in the second (median 0.91), so the split shows where the time goes but not the
+size of the cut, which is given below as simulated time.
+
+| Part | Runs | b1180c1 | bf482f5 |
+|---|---|---|---|
+| small deck, bank codes | two of 36 ns | 3.64 | 3.47 |
+| small deck, tail currents | two of 36 ns | 3.45 | 3.65 |
+| small deck, tuning | three of 14 ns | 2.36 | 2.38 |
+| small deck, pull curve | ten of 13 ns | 7.13 | 6.91 |
+| top-level check | one, 11.8 ns and then 10.2 ns | 1.83 | 1.38 |
+| stand-in, amplitude and slope | eight of 36 ns | 5.27 | 5.29 |
+| stand-in, tuning | nine of 14 ns | 3.05 | 2.81 |
+| stand-in, two pull curves | twenty of 13 ns | 7.23 | 5.54 |
+| settling pilots | two | 1.54 | 1.18 |
+| characterisation and fit | | 35.50 | 32.62 |
+| settle_rise | | 30.13 | 23.59 |
+| settle_fall | | 29.59 | 24.40 |
+| lock | 115.3 ns and then 112.0 ns | 17.69 | 14.87 |
+| total | | 112.9 | 95.5 |
+
+At bf482f5 the run started in lock stops 1.5 ns after its last counted ref edge, in place of half a reference
+cycle, and its pilot stops 0.2 ns after the time of the first edge, in place of two periods and 1 ns. The pilot
+still reads the drift over 5 to 10 ns and fits the crossings after 5 ns. Both runs gave the same decks and
+figures everywhere else, and the same top-level frequency (2.400306 GHz), drift, lock vtune (0.91243 V) and
+first ref edge. The run started in lock gave the same figures (lock_start_deg 11.4, miscounts 0, pull_ps 10.35,
+power_mw 11.76), and so did the settling runs (start_error_deg 60.51, settled_pp_ps 10.02, detuning_removed_pct
+-13.19). The cut is 2.9 % of the run started in lock and 14 % of the top-level check in simulated time, about
+0.3 to 0.4 CPU minutes a corner on a quiet machine.
+
+At this load both settling runs took more than 20 CPU minutes (30.13 and 29.59 in the first run, 23.59 and 24.40
+in the second), which is over the limit for one ngspice run.
+
+We measured four more ways to cut the fit and kept none of them. The SPICE runs among them were scratch runs
+at tt (schematic).
+
+- Short stand-in free runs (6 to 14 ns) from the transistors' presets at the same reference current, in place
+  of the eight long runs with no preset. Against the long runs of b1180c1 they read 0.30 to 5.87 MHz fast and
+  -16 to +30 mV off in amplitude, with drifts of up to 3.7 MHz over the window, and the first slope trial came
+  out at -5.10 in place of -4.74 MHz per 100 mV.
+- The two refit slope runs short from the stand-in's own presets of the first slope runs. They read 0.59 and
+  0.77 MHz fast and 45 to 48 mV low, although their frequency drift was only 0.02 MHz, because the fitted
+  stand-in's frequency barely follows its amplitude. A small drift therefore does not show that the stand-in's
+  amplitude has settled.
+- Six pull phases in place of eight for the stand-in's curves. On ideal curves of beta 0.090 (model), eight
+  phases read beta 0.075 to 0.0875 and six phases 0.055 to 0.0835, depending on where the lock point falls
+  between the phases. The stand-in's beta is fitted to the transistors' eight-phase beta within 10 %, so six
+  phases would change what the fit matches.
+- One stand-in pull curve in place of two. At tt the untuned first curve was already within 3.5 % of the
+  transistors' beta but 9.9 mrad off their mean, and the second curve needs that first mean to set ymean. We
+  have no measured trend of the stand-in's untuned mean at ss_hot and ff_cold to set ymean from.
+
+The cut is therefore small, and the characterisation and fit stay far above 8 CPU minutes a corner (about 16
+at this load). The transistor pull runs and the stand-in's pull runs take 40 % of it, and their length and
+number are set in benches/oscillator.py, which this bench only calls. The four long transistor runs take
+another 20 %. The stand-in's tuning starts from its default cfix and ytune, 14 MHz off the transistors, and
+needs three rounds to come within 50 kHz.
+
 ## Earlier run at tt
 
 Before the samplers' shift was found, the bench took 41.7 CPU minutes and 16.5 minutes wall at tt (start
