@@ -30,10 +30,10 @@ xbep te re vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.
 xsm sm ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xrmn rm x0 sm vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrmp rm x0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sclk comes about 100 ps after the pulse centre, on the injection lock point. The switch's path is about
-* 45 ps longer than the sampler's, and the tail current lags the gate, so the lock point sits about 24 ps
-* behind the gate's centre at tt. Trimmed on the injector bench's skew; each um2 moves sclk about 12.8 ps.
-xcm rm vss sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
+* The phase sampler's aperture centre (94 ps after its clock pin at tt) must fall on the injection lock point,
+* which sits about 17 ps after the switch's centre at the top level. Trimmed on the top level in lock at tt,
+* where sclk leads the switch's centre by about 82 ps. Each um2 moves sclk about 13 ps.
+xcm rm vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xbmn tm rm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbmp tm rm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsl sl ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -42,6 +42,20 @@ xrlp rl x0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xcl rl vss sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44   $ sclk_late a quarter period after sclk
 xbln tl rl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xblp tl rl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* CLOCK END
+* A slow ramp on one unit of ib ends sclk and sclk_late about 1.4 ns after they rise, once the SR latches hold
+* the decisions, because the samplers' input pairs load the tank for as long as their clocks are high.
+* The long reset device lets this ramp recover after the clock ramps on the falling ref edge, so neither
+* clock can pulse again there.
+xsq sq ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit of the ib diode, 20 uA
+xrqn rq x0 sq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrqp rq x0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ slow reset
+xcq rq vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6   $ about 1.4 ns of clock high time at 20 uA
+xbqn qb rq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbqp qb rq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcqn open qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcqp open qb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * PULSE GATE
 xcn teb te vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,12 +74,13 @@ xo1cn pulse pulse2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.
 xo1cp pulse pulse2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * SCLK GATES
-* copies of the pulse gate with the spare inputs tied high, so the three outputs share one delay
+* copies of the pulse gate, so the three outputs share one delay. open is high whenever tm or tl rises, so
+* each clock's rising edge sees the same stack as the pulse's.
 xg2a sclkb tm g2_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg2b g2_1 vdd g2_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg2b g2_1 open g2_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xg2c g2_2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xg2p sclkb tm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xg2q sclkb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg2q sclkb open vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xg2r sclkb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xo2an sclk1 sclkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo2ap sclk1 sclkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -74,10 +89,10 @@ xo2bp sclk2 sclk1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.7
 xo2cn sclk sclk2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xo2cp sclk sclk2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xg3a lateb tl g3_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg3b g3_1 vdd g3_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg3b g3_1 open g3_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xg3c g3_2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xg3p lateb tl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xg3q lateb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xg3q lateb open vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xg3r lateb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xo3an late1 lateb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3ap late1 lateb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -116,4 +131,7 @@ cw_sclk2 sclk2 vss 2f $ wire
 cw_lateb lateb vss 2f $ wire
 cw_late1 late1 vss 2f $ wire
 cw_late2 late2 vss 2f $ wire
+cw_rq rq vss 2f $ wire
+cw_qb qb vss 2f $ wire
+cw_open open vss 3f $ wire
 .ends

@@ -1,6 +1,6 @@
 * PULSE GENERATOR STAND-IN
 .subckt pulsegen ref inj_en ib pulse sclk sclk_late vdd vss
-+ delay=100p width=100p quarter=104p
++ delay=100p width=100p quarter=104p hold=1.4n
 
 * INPUTS
 bref refx vss v='v(ref,vss)/v(vdd,vss)'
@@ -10,16 +10,21 @@ cref ref vss 5f
 cenable inj_en vss 2f
 
 * DELAY LINE
-* sclk rises at the pulse centre and sclk_late a quarter oscillator period after it
+* sclk rises at the pulse centre and sclk_late a quarter oscillator period after it, and both fall hold after
+* sclk rises
 astart refd start early
 abefore refd before late
 acentre refd centre middle
 aquarter refd quarter last
+aclose refd close closing
 ainv before stop inverter
+ainvclose close open inverter
 aand [start stop end] pulsed and
+asclk [centre open] sclkd and
+alate [quarter open] lated and
 
 * OUTPUTS
-adac [pulsed centre quarter] [px sx lx] dac
+adac [pulsed sclkd lated] [px sx lx] dac
 bpulse pd vss v='v(vdd,vss)*v(px)'
 rpulse pd pulse 50
 bsclk sd vss v='v(vdd,vss)*v(sx)'
@@ -33,6 +38,7 @@ rsclkl ld sclk_late 50
 .model late d_buffer(rise_delay={delay+width} fall_delay={delay+width})
 .model middle d_buffer(rise_delay={delay+width/2} fall_delay={delay+width/2})
 .model last d_buffer(rise_delay={delay+width/2+quarter} fall_delay={delay+width/2+quarter})
+.model closing d_buffer(rise_delay={delay+width/2+hold} fall_delay={delay+width/2+hold})
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
 .model and d_and(rise_delay=1p fall_delay=1p)
 .ends
