@@ -230,3 +230,13 @@ they were met.
   current while its pairs are cut, which moves the mean alone, and its amplitude is fitted to the curve's
   swing, which is defined whether or not the curve has lock points. Its lock points still come 8 to 10 degrees
   later than the transistors'.
+- The phase sampler's aperture centre lay about 14 ps after the tank's crossing at the injection lock point at
+  the top level (tt), while the injector bench read -1.1 ps, because sclk had been trimmed on that bench. Its
+  deck feeds iref through 1 Mohm instead of 10 Mohm, which moves sclk 3.5 ps against the switch, and leaves
+  out the clock buffer on the tank and the loop filter on vtune, which together with the ref buffers and the
+  ib loads moved the lock point about 11 ps on that deck. Reading single pulses for only 7 ns after each adds
+  about 3.5 ps more. sclk was trimmed on the top level in lock instead, where the crossing now comes about
+  1 ps before the aperture centre at tt.
+- The samplers' clocks stayed high for the whole high half of ref, and their input pairs loaded the tank all
+  that time (36 mrad a reference cycle, 0.58 MHz, on the injector bench's deck at tt). An end ramp now drops
+  both clocks about 1.4 ns after they rise, which leaves 12 mrad (0.20 MHz).

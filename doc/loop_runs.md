@@ -125,7 +125,10 @@ With the samplers' shift in the lock vtune the walk reverses. The phase sampler 
 early at the injection's rising lock point, because its aperture centre lies 13.2 ps after the tank's crossing
 there (top level, tt, schematic), against the injector bench's -1.1 ps. The loop rests where the decision
 changes, 12.7 deg before the lock point, with a static detuning of about 0.25 MHz (a pull of +15.7 mrad at
-each pulse). That skew is a block figure and stays open.
+each pulse). The injector bench's deck put the lock point about 14 ps earlier than the top level does. sclk
+has since been trimmed on the top level in lock, and the samplers' clocks now end about 1.4 ns after they
+rise, which cuts the samplers' shift to about a third (see Sampler timing). The loop bench has not
+been run on those blocks.
 
 The characterisation took 24.3 CPU minutes with the probed runs, which took 7.8 to 9.0 CPU minutes each on
 the shared machine.
