@@ -233,9 +233,9 @@ they were met.
 - The phase sampler's aperture centre lay about 14 ps after the tank's crossing at the injection lock point at
   the top level (tt), while the injector bench read -1.1 ps, because sclk had been trimmed on that bench. Its
   deck feeds iref through 1 Mohm instead of 10 Mohm, which moves sclk 3.5 ps against the switch, and leaves
-  out the clock buffer on the tank and the loop filter on vtune, which together with the ref buffers and the
-  ib loads moved the lock point about 11 ps on that deck. Reading single pulses for only 7 ns after each adds
-  about 3.5 ps more. sclk was trimmed on the top level in lock instead, where the crossing now comes about
+  out the clock buffer, the loop filter on vtune, the second ref buffer and the stepper and pump on ib. With
+  all of them put in, the lock point on that deck moved about 11 ps, the clock buffer alone about 0.7 ps.
+  Reading single pulses for only 7 ns after each adds about 3.5 ps more. sclk was trimmed on the top level in lock instead, where the crossing now comes about
   1 ps before the aperture centre at tt.
 - The samplers' clocks stayed high for the whole high half of ref, and their input pairs loaded the tank all
   that time (36 mrad a reference cycle, 0.58 MHz, on the injector bench's deck at tt). An end ramp now drops
