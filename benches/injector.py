@@ -69,15 +69,16 @@ wrdata {name}.txt tank v(ref)"""
 
 * FORCE
 vdd vdd 0 {{vdd}}
-* iref source with its own output resistance
+* iref source with its own output resistance, as at the top level
 iiref vdd iref 20u
-riref vdd iref 1meg
+riref vdd iref 10meg
 vtune vtune_source 0 {VTUNE}
 rtune vtune_source vtune 1k
 {banks}
-* ref and inj_en through kit buffers
+* ref and inj_en through kit buffers, ref through the top level's two
 {ref}
-xref ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
+xref1 ref_source 0 0 vdd vdd ref_mid sky130_fd_sc_hd__buf_2
+xref ref_mid 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
 venable enable_source 0 {level}
 xenable enable_source 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 * start-up kick, gone long before the pulse
