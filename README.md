@@ -37,51 +37,55 @@ with their own bias, so the tank's common mode does not tune them.
 ## Results
 
 Every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a clean clone of commit
-eb490a5, on the schematic: transistor netlists with junction areas and estimated wire loads, simulated by
+415aaa4, on the schematic: transistor netlists with junction areas and estimated wire loads, simulated by
 ngspice with the kit's models. The loop's settling figures come from its settling runs on the stand-in
 oscillator and dividers fitted at the corner, and its count, pull and power from the ten cycles on
 transistors. No figure comes from the model or from an extracted layout yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| bank_low (GHz) | <= 2.352 | 2.2013 | 2.1135 | 2.3044 | met |
-| bank_high (GHz) | >= 2.448 | 2.6618 | 2.5727 | 2.7535 | met |
-| bank_overlap (MHz) | >= 1 | 84.0 | 77.2 | 79.4 | met |
-| vco_reach (steps) | >= 2.5 | 4.39 | 3.03 | 3.62 | met |
-| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.233 | 1.038 | 2.234 | open |
+| bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | met |
+| bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | met |
+| bank_overlap (MHz) | >= 1 | 84.0 | 77.1 | 79.3 | met |
+| vco_reach (steps) | >= 2.5 | 4.37 | 3.03 | 3.61 | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.40 to 50.74 over all 60 runs | | | met |
-| injection_pulse (ps) | 80 to 120 | 100.5 | 107.0 | 86.3 | met |
-| injection_swing (%) | >= 95 | 99.9 | 99.6 | 100.8 | met |
-| injection_skew (ps) | -5 to 5 | -1.11 | +3.39 | -7.03 | open |
-| injection_mean (mrad) | -10 to 10 | -2.4 | -8.8 | +0.4 | met |
-| injection_shift (MHz) | -0.3 to 0.3 | -0.039 | -0.135 | +0.007 | met |
-| injection_beta | 0.1 to 0.3 | 0.0916 | 0.0864 | 0.0926 | open |
-| injection_extreme (mrad) | >= 75 | 52.1 | 36.0 | 56.1 | open |
-| injection_lock_range (MHz) | >= 1 | 0.830 | 0.554 | 0.928 | open |
-| injection_hold (ps) | <= 2 | 26.5 | 33.1 | 10.2 | open |
+| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
+| injection_swing (%) | >= 95 | 100.0 | 99.5 | 100.1 | met |
+| injection_skew (ps), injector bench | -5 to 5 | -12.4 | -11.1 | -15.8 | open |
+| injection_mean (mrad) | -10 to 10 | -2.4 | -9.4 | +0.6 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.038 | -0.145 | +0.011 | met |
+| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0869 | 0.0895 | open |
+| injection_extreme (mrad) | >= 75 | 53.6 | 38.6 | 53.6 | open |
+| injection_lock_range (MHz) | >= 1 | 0.855 | 0.593 | 0.888 | open |
+| injection_hold (ps) | <= 2 | 19.5 | 31.1 | 71.8 | open |
 | sampler_kickback (fC) | <= 0.2 | 0.006 to 0.029 over the three corners | | | met |
 | step_up, step_down (ps) | 400 to 800 | 508 to 692 over the three corners | | | met |
+| pump_step_ratio, tracking step | 0.8 to 1.2 | 0.898 to 1.123 over the three corners, 2.6 to 3.1 fC a step | | | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.081 to 0.111 over the three corners | | | met |
 | pump_mismatch (%) | <= 5 | 1.52 to 4.44 over the three corners | | | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 60 to 110 over the three corners | | | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.29 to 2.32 over the three corners | | | met |
 | divcheck_exact (miscounts) | 0 | 0 | 0 | 0 | met |
-| acquire_direction (wrong moves) | 0 | 0 | 1 | 0 | open |
-| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 11.47 | no figure | no figure | open |
-| lock_start (deg) | >= 45 | 59.4 | no figure | no figure | open |
-| lock_count (miscounts) | 0 | 0 | no figure | no figure | open |
-| lock_pull (ps) | >= 1 | 12.4 | no figure | no figure | open |
-| power (mW) | <= 20 | 11.76 | | | met |
-| loop_tracking (%) | >= 50 | -206.9 | no figure | no figure | open |
+| acquire_direction (wrong moves) | 0 | 0 | 0 | 0 | met |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 1.809 | 5.108 | 0.957 | met at tt and ff_cold |
+| lock_start (deg) | >= 45 | 62.1 | 56.4 | 64.9 | met |
+| lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
+| lock_pull (ps) | >= 1 | 11.78 | -8.60 | 5.23 | met at tt and ff_cold |
+| power (mW) | <= 20 | 12.82 | | | met |
+| loop_tracking (%) | >= 50 | -43.8 | -325.3 | -12.9 | open |
 
-The loop does not lock yet. The oscillator's frequency no longer follows its amplitude, the pulse holds its
-width at every corner and the sampler sits on the lock point at tt, but the injection is too weak. The
-injector cuts only the nmos tail, so the pmos half of the drive runs through every pulse, beta is about 0.09
-and the pull curve's extremes are 36 to 56 mrad against 75. On the loop bench's own deck, which also loads the
-tank with the buffer, the pull is weaker still (beta 0.075, mean -24 mrad, smaller extreme 19 mrad at tt), so
-the settling runs hold the phase only loosely while tracking moves vtune. At ss_hot and ff_cold the loop bench
-stops before its settling runs (the stand-in fit finds no amplitude for the transistors' beta at ss_hot, and
-a stand-in run overflows at ff_cold). A head switch is the next step, and the pending list carries every open
-row with its figure.
+The loop locks at tt and ff_cold and not yet at ss_hot. In tracking the stepper now drives a source and a
+sink of about 4 uA of their own, so a step is about 2.8 fC, 5 kHz at tt, while the PFD keeps the 20 uA pump.
+The phase sampler's clock was moved 14 ps earlier to the top level's lock point, and both sampler clocks
+now end about 1.4 ns after they rise, which cut the samplers' load on the tank from 0.58 to 0.20 MHz at tt.
+The settling runs hold the phase within 1.8 ps at tt, but vtune is still ramping about one step a cycle at
+their end, so the tracking loop has not reached its limit cycle in 60 cycles and removes too little of the
+starting detuning. At ss_hot beta is 0.069 on the loop's deck and the step over beta about 89 kHz, over the
+65 kHz budget, and the falling run swings 5.1 ps. The injection is still too weak at every corner, because
+only the nmos tail is cut (beta about 0.09, extremes 39 to 54 mrad against 75), and a head switch is the next
+step. The injector bench's skew now reads 11 to 16 ps because its deck leaves out parts of the top level
+(doc/timing.md). The pending list carries every open row with its figure.
 
 ## Blocks
 
@@ -157,10 +161,9 @@ settling runs with every block on transistors (about an hour of CPU each, result
 `make vco-sweep` runs every bank code at 11 vtunes (doc/vco_sweep.md). The Python packages (numpy, scipy,
 matplotlib, pytest, cocotb) are installed by .ci/run in a virtual environment under build/.
 
-.ci/run on a clean clone of commit eb490a5 with an empty HOME took 42.5 minutes (2552 s) on 8 cores, against
-the 30 minutes we aim at, so the CI time stands on the pending list. Each command bench prints its CPU minutes:
-the oscillator bench took 28.6 to 30.0 a corner, the injector bench 27.9 to 28.4, the acquisition bench 11.5
-to 11.8 and the loop bench 54.1 at tt (its settling runs stopped early at the other corners), all on a machine
-that ran every bench at once. The divider check takes about 2 CPU minutes a corner and the other deck
-benches about 2 together. A machine with only 2 cores would need over two hours, so the bench costs must come
-down further.
+.ci/run on a clean clone of commit 415aaa4 with an empty HOME took 90 minutes (5395 s) on 8 cores, against
+the 30 minutes we aim at, so the CI time stands on the pending list. signoff runs every bench at once, so each
+bench's CPU minutes were inflated by the load: the loop bench took 111 to 117 a corner, the injector bench 65
+to 66, the acquisition bench 17 to 18 and the oscillator bench 14 to 15. On a quieter machine the same loop
+bench took about 58 CPU minutes at tt. A machine with only 2 cores would need several hours, so the bench
+costs must come down further.

@@ -260,3 +260,7 @@ they were met.
 - The samplers' clocks stayed high for the whole high half of ref, and their input pairs loaded the tank all
   that time (36 mrad a reference cycle, 0.58 MHz, on the injector bench's deck at tt). An end ramp now drops
   both clocks about 1.4 ns after they rise, which leaves 12 mrad (0.20 MHz).
+- The loop bench at ss_hot (clean-clone run of commit 415aaa4, schematic) swung 5.1 ps in its falling settling
+  run against 2 ps, with beta 0.069 on the loop's deck and t_step 690 ps, so the step over beta is about
+  89 kHz against the 65 kHz budget. t_step comes from a delay biased like the pulse generator's, which follows
+  the pulse width rather than beta. Not fixed yet: a larger beta (head switch) or a step that falls with beta.

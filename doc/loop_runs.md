@@ -161,7 +161,34 @@ The bench no longer measures the charge of a 20 uA step, since its pulses drive 
 Before the change (commit b1180c1) the step was 12.4 and 12.0 fC at tt, the idle current at 0.9 V was +91 nA at
 tt, +190 nA at ss_hot and -106 nA at ff_cold, and the PFD-path mismatch was 2.43, 4.44 and 1.52 %.
 
-### Loop bench at tt
+### Clean-clone run of commit 415aaa4
+
+.ci/run on a clean clone of commit 415aaa4 ran the loop bench at all three corners (schematic), on the 5 kHz
+tracking step and the trimmed sampler clocks, beside every other bench on 8 cores (load 18 to 20).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| start_error_deg | 62.1 | 56.4 | 64.9 |
+| settled_pp_ps, settle_rise | 1.809 | 1.931 | 0.957 |
+| settled_pp_ps, settle_fall | 1.063 | 5.108 | 0.812 |
+| detuning_removed_pct, settle_rise | 73.8 | 23.9 | 13.2 |
+| detuning_removed_pct, settle_fall | -43.8 | -325.3 | -12.9 |
+| miscounts | 0 | 0 | 0 |
+| pull_ps | 11.78 | -8.60 | 5.23 |
+| power_mw | 12.82 | 11.27 | 14.58 |
+| transistor beta (small deck) | 0.0765 | 0.0692 | 0.0898 |
+| CPU minutes (longest run) | 112.5 (27.4) | 111.3 (27.3) | 117.4 (28.3) |
+
+The tt figures are the same as those of a run of the same blocks at a load of about 5 (80.7 CPU minutes),
+since the decks are the same. In that run we read the cycle means of vtune: settle_rise stepped down for its
+first 20 cycles, 0.88 mV further from lock, and then up in each of its last 25 cycles, and settle_fall stepped
+up for 30 cycles and then down in each of its last 25. So the phase is held within 2 ps while vtune still
+ramps one step a cycle, and neither run has reached the tracking loop's limit cycle in 60 cycles. The first
+cycles step away from lock because the pulses are still pulling the phase in from 60 degrees, which the
+stepper's wait of 64 cycles after injection starts is meant to keep out; that wait belongs to the logic, which
+is not built. At ss_hot, where beta is lowest and t_step longest, the falling run swings 5.1 ps.
+
+## Loop bench at tt
 
 `signoff sim signoff/wanstep.toml loop --corner tt --out /work/runs/h_step/loop_tt` ran at commit 4bad0c4
 (stand-in oscillator and dividers fitted at tt, every other block on transistors). It shared the machine with

@@ -80,7 +80,10 @@ b1180c1):
 
 sclk_late stays 106 ps after sclk at tt and is high for 1.17 to 1.28 ns. Neither clock rose again on the falling
 ref edge at any of the three corners. The injector bench was not run at ss_hot or ff_cold on the new blocks.
-Its deck differs from the top level as above, so its skew now reads about 14 ps lower than before at tt.
+Its deck differs from the top level as above, so its skew now reads about 14 ps lower than before at tt. Its
+iref now comes through 10 Mohm and its ref through the top level's two kit buffers, and on those blocks the
+clean-clone run of commit 415aaa4 read -12.4 ps at tt, -11.1 at ss_hot and -15.8 at ff_cold. The clock buffer,
+the filter capacitance and the stepper and pump on ib are still left out of it.
 
 ## Samplers' load on the tank
 
