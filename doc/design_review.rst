@@ -102,7 +102,8 @@ Second review
      - The two settling runs start about 20 tracking steps off frequency, one high and one low, and the
        bench reports how much of that detuning vtune removed.
      - Loop bench, row loop_tracking (at least half the starting detuning removed in each run). Not met
-       yet, because the loop does not lock.
+       yet (-43.8 % at tt in the clean-clone run of 415aaa4): vtune still ramps one step a cycle after 60
+       cycles, and the first cycles step away from lock while the pulses pull the phase in.
    * - S2
      - No block tells the logic that the PFD pulses are short. A threshold near 5 ns hands over while the
        output is still several MHz off, outside the injection lock range.
@@ -152,8 +153,10 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        static detuning and leaves a spur near -40 dBc.
      - serious
      - The injector's switch is driven through copies of the sampler's front end, one for each switch edge,
-       and the sclk ramp is trimmed to the lock point. The skew is -1.1, +3.4 and -7.0 ps (tt, ss_hot,
-       ff_cold), so ff_cold still misses the 5 ps budget.
+       and the sclk ramp is trimmed to the top level's lock point, where a scratch run at tt puts the
+       crossing 0.5 to 1.3 ps before the aperture centre. The injector bench reads -12.4, -11.1 and -15.8 ps
+       (tt, ss_hot, ff_cold) because its deck leaves out parts of the top level (doc/timing.md), so the
+       row stays open until the bench's deck matches the top level.
      - Injector bench (injection_skew), sampler bench (aperture_ps, 94, 125 and 73 ps after the clock pin).
    * - R3
      - The pulse held its width only at tt, a runt at ss_hot and 150 ps at ff_cold.
@@ -169,8 +172,8 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 3.99 ps TMAX (within
        0.49 ps of settled phase against a 1.99 ps run), with KLU. The settling runs on transistors are
        `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
-       every bench at once), but CI took 42.5 minutes on 8 cores against 30, so the bench costs must come
-       down further.
+       every bench at once), but CI took 90 minutes on 8 cores against 30 in the clean-clone run of 415aaa4,
+       so the bench costs must come down further.
      - Loop bench (cpu_minutes and each run's CPU minutes), doc/loop_runs.md, the CI time in the README.
    * - R5
      - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
