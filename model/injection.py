@@ -1,7 +1,7 @@
 import math
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 
 def wrap(angle):
@@ -10,23 +10,26 @@ def wrap(angle):
 
 
 class PullCurve:
-    """Phase advance of one pulse against the pulse centre's phase after the tank's rising zero crossing."""
+    """Phase advance of one pulse against the pulse centre's phase after the tank's rising zero crossing.
 
-    def __init__(self, phase_rad, pull_rad):
-        phase = np.asarray(phase_rad, dtype=float)
+    The law is a Fourier series fitted by least squares to the measured points, so it is periodic and its
+    constant term is the mean advance. It keeps about one harmonic for every three points, so that harmonics
+    near the sampling limit, which eight points cannot resolve, stay out of the slope at the zeros.
+    """
+
+    def __init__(self, phase_rad, pull_rad, harmonics=None):
+        phase = np.mod(np.asarray(phase_rad, dtype=float), 2 * math.pi)
         pull = np.asarray(pull_rad, dtype=float)
         if phase.size < 8 or phase.size != pull.size:
             raise ValueError("pull curve: at least 8 points of phase and pull are needed")
-        order = np.argsort(phase % (2 * math.pi))
-        phase = phase[order] % (2 * math.pi)
-        pull = pull[order]
-        self.spline = CubicSpline(np.append(phase, phase[0] + 2 * math.pi), np.append(pull, pull[0]),
-                                  bc_type="periodic")
-        self.start = phase[0]
+        if np.unique(np.round(phase, 9)).size != phase.size:
+            raise ValueError("pull curve: two points at one phase")
+        self.harmonics = min((phase.size - 1) // 3, 8) if harmonics is None else harmonics
+        self.coefficients, *_ = np.linalg.lstsq(self._basis(phase), pull, rcond=None)
         self.zeros = self._stable_zeros()
 
     @classmethod
-    def sinusoid(cls, beta, mean_rad=0.0, rising_rad=0.0, points=64):
+    def sinusoid(cls, beta, mean_rad=0.0, rising_rad=0.0, points=16):
         """Ideal curve of period half a cycle, stable zeros at rising_rad and rising_rad + pi with slope -beta.
 
         pull = mean - a sin(2 (phase - c)) with 4 a^2 = beta^2 + 4 mean^2, so both stable zeros hold the mean.
@@ -36,18 +39,31 @@ class PullCurve:
         phase = np.arange(points) * 2 * math.pi / points
         return cls(phase, mean_rad - amplitude * np.sin(2 * (phase - centre)))
 
+    def _basis(self, phase, derivative=False):
+        phase = np.atleast_1d(np.asarray(phase, dtype=float))
+        columns = [np.zeros_like(phase) if derivative else np.ones_like(phase)]
+        for k in range(1, self.harmonics + 1):
+            if derivative:
+                columns += [-k * np.sin(k * phase), k * np.cos(k * phase)]
+            else:
+                columns += [np.cos(k * phase), np.sin(k * phase)]
+        return np.column_stack(columns)
+
     def __call__(self, phase_rad):
-        phase = (np.asarray(phase_rad) - self.start) % (2 * math.pi) + self.start
-        return self.spline(phase)
+        value = self._basis(phase_rad) @ self.coefficients
+        return value if np.ndim(phase_rad) else float(value[0])
 
     def slope(self, phase_rad):
-        phase = (np.asarray(phase_rad) - self.start) % (2 * math.pi) + self.start
-        return self.spline(phase, 1)
+        value = self._basis(phase_rad, derivative=True) @ self.coefficients
+        return value if np.ndim(phase_rad) else float(value[0])
 
     def _stable_zeros(self):
-        roots = self.spline.roots(extrapolate=False)
-        roots = np.unique(np.round(roots % (2 * math.pi), 12))
-        stable = [root for root in roots if self.slope(root) < 0]
+        grid = np.linspace(0.0, 2 * math.pi, 4097)
+        values = self(grid)
+        stable = []
+        for index in np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0)):
+            root = brentq(self, grid[index], grid[index + 1], xtol=1e-14)
+            stable.append(root % (2 * math.pi))
         rising = [root for root in stable if math.cos(root) > 0]
         falling = [root for root in stable if math.cos(root) <= 0]
         zeros = {}
@@ -64,15 +80,14 @@ class PullCurve:
 
     def beta(self, crossing):
         """Fraction of a phase error that one pulse removes near the lock point."""
-        return float(-self.slope(self.lock_point(crossing)))
+        return -self.slope(self.lock_point(crossing))
 
     def mean(self):
         """Mean advance of a pulse over one oscillator cycle, which the stable zeros already hold."""
-        return float(self.spline.integrate(self.start, self.start + 2 * math.pi) / (2 * math.pi))
+        return float(self.coefficients[0])
 
     def extremes(self):
-        phase = np.linspace(0.0, 2 * math.pi, 2048, endpoint=False)
-        pull = self(phase)
+        pull = self(np.linspace(0.0, 2 * math.pi, 4096, endpoint=False))
         return float(pull.max()), float(pull.min())
 
     def error(self, phase_rad):
