@@ -2,7 +2,7 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop loop-transistors bench vco-sweep unit signoff test clean
+.PHONY: loop loop-transistors bench vco-sweep model-cases unit signoff test clean
 
 # MAIN JOB
 loop:
@@ -30,6 +30,11 @@ vco-sweep:
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
+
+# MODEL CASE
+# model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
+model-cases:
+	$(PYTHON) -m model.fit tests/cases/measurements_tt.json tests/cases/model_tt.json
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error

@@ -50,3 +50,9 @@ class ReferenceNoise:
 
     def sequence(self, count):
         return np.array([self.next() for _ in range(count)])
+
+
+if __name__ == "__main__":
+    for fref in (98e6, 100e6, 102e6):
+        print(f"reference {fref / 1e6:.0f} MHz: {jitter_rms(fref) * 1e12:.3f} ps rms over 10 kHz to 50 MHz, "
+              f"{phase_rms() * 1e3:.4f} mrad")
