@@ -241,3 +241,28 @@ def test_parameters_are_not_changed_by_a_run():
     for _ in range(5):
         loop.cycle(TRACKING)
     assert p == copy
+
+
+# SETTLE SCRIPT
+
+def test_settle_helpers_set_beta_and_step():
+    from model import settle
+    p = parameters()
+    scaled = settle.with_beta(p, 0.12)
+    curve = PullCurve(scaled.pull_phase_rad, scaled.pull_rad)
+    assert curve.beta("rising") == pytest.approx(0.12, rel=1e-6)
+    assert curve.mean() == pytest.approx(-0.0024, abs=1e-9)
+    vtune = oscillator.vtune_for(p, BANK, TARGET)
+    stepped = settle.with_step(p, BANK, vtune, 9e3)
+    mean = 0.5 * (stepped.qstep_up_c + stepped.qstep_dn_c)
+    assert oscillator.gain(p, BANK, vtune) * mean / (p.c1_f + p.c2_f) == pytest.approx(9e3, rel=1e-6)
+    assert stepped.qstep_up_c / stepped.qstep_dn_c == pytest.approx(2.85 / 2.82, rel=1e-9)
+
+
+def test_settle_peak_to_peak_of_a_known_track():
+    from model import settle
+    from model.loop import Observation
+    seen = [Observation(phase_error_rad=0.0) for _ in range(61)]
+    seen[55] = Observation(phase_error_rad=2 * math.pi * TARGET * 1e-12)    # 1 ps
+    seen[49] = Observation(phase_error_rad=-1.0)                            # outside the window
+    assert settle.peak_to_peak_ps(seen, FREF) == pytest.approx(1.0, rel=1e-9)
