@@ -227,3 +227,18 @@ def test_edge_noise_repeats_with_its_seed_and_has_the_floor():
     # the cycle-to-cycle difference is dominated by the white floor: variance 2 F fref in rad^2
     expected = math.sqrt(2 * 1e-15 * 100e6) / (2 * math.pi * 100e6)
     assert np.std(np.diff(first)) == pytest.approx(expected, rel=0.05)
+
+
+def test_edge_noise_has_the_stated_band_rms():
+    from model.jitter import band_rms
+    sequence = noise.ReferenceNoise(100e6, seed=1).sequence(2 ** 16)
+    assert band_rms(sequence, 100e6) == pytest.approx(noise.jitter_rms(100e6), rel=0.03)
+
+
+def test_band_rms_of_a_known_tone():
+    from model.jitter import band_rms
+    times = np.arange(2 ** 16) / 100e6
+    tone = 2e-12 * np.sin(2 * math.pi * 1e6 * times)
+    # a 2 ps sine is 1.414 ps rms inside the band and nothing outside it
+    assert band_rms(tone, 100e6) == pytest.approx(2e-12 / math.sqrt(2), rel=0.02)
+    assert band_rms(tone, 100e6, band=(5e6, 50e6)) < 0.05e-12
