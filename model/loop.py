@@ -37,7 +37,9 @@ class Observation:
 class Loop:
     """The analog loop advanced one reference cycle at a time.
 
-    Time runs from the first reference edge. The pulse centre is placed on the reference edge.
+    Time runs from the first reference edge, and the pulse centre is placed on the reference edge. The delay
+    from the ref pin to the pulse and the samplers' load on the tank are not in the measurement file, so they
+    are left out.
     """
 
     def __init__(self, parameters, fref_hz, seed=1, reference_noise=True):
@@ -147,7 +149,8 @@ class Loop:
     def _decide(self, phase, freq):
         """Phase and slope decisions from the tank A sin(phase) at the samplers' instants.
 
-        The phase sampler's null sits on the rising lock point, moved by the skew.
+        The phase sampler's null sits on the rising lock point, moved by the skew. Both samplers see the phase
+        before the pulse's pull, which builds up over the nanoseconds after the pulse.
         """
         p = self.parameters
         sampled = phase - self.rising_lock + 2 * math.pi * freq * p.sampler_skew_s
