@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 
@@ -12,24 +13,27 @@ def wrap(angle):
 class PullCurve:
     """Phase advance of one pulse against the pulse centre's phase after the tank's rising zero crossing.
 
-    The law is a Fourier series fitted by least squares to the measured points, so it is periodic and its
-    constant term is the mean advance. It keeps about one harmonic for every three points, so that harmonics
-    near the sampling limit, which eight points cannot resolve, stay out of the slope at the zeros.
+    The law is a periodic cubic spline through the measured points. The measured curves carry a fourth
+    harmonic that flattens them near their zeros, and a low-order Fourier fit that drops it reads beta about
+    25 % high.
     """
 
-    def __init__(self, phase_rad, pull_rad, harmonics=None):
+    def __init__(self, phase_rad, pull_rad):
         phase = np.mod(np.asarray(phase_rad, dtype=float), 2 * math.pi)
         pull = np.asarray(pull_rad, dtype=float)
         if phase.size < 8 or phase.size != pull.size:
             raise ValueError("pull curve: at least 8 points of phase and pull are needed")
-        if np.unique(np.round(phase, 9)).size != phase.size:
+        order = np.argsort(phase)
+        phase, pull = phase[order], pull[order]
+        if np.any(np.diff(phase) < 1e-9):
             raise ValueError("pull curve: two points at one phase")
-        self.harmonics = min((phase.size - 1) // 3, 8) if harmonics is None else harmonics
-        self.coefficients, *_ = np.linalg.lstsq(self._basis(phase), pull, rcond=None)
+        self.start = phase[0]
+        self.spline = CubicSpline(np.append(phase, phase[0] + 2 * math.pi), np.append(pull, pull[0]),
+                                  bc_type="periodic")
         self.zeros = self._stable_zeros()
 
     @classmethod
-    def sinusoid(cls, beta, mean_rad=0.0, rising_rad=0.0, points=16):
+    def sinusoid(cls, beta, mean_rad=0.0, rising_rad=0.0, points=256):
         """Ideal curve of period half a cycle, stable zeros at rising_rad and rising_rad + pi with slope -beta.
 
         pull = mean - a sin(2 (phase - c)) with 4 a^2 = beta^2 + 4 mean^2, so both stable zeros hold the mean.
@@ -39,23 +43,16 @@ class PullCurve:
         phase = np.arange(points) * 2 * math.pi / points
         return cls(phase, mean_rad - amplitude * np.sin(2 * (phase - centre)))
 
-    def _basis(self, phase, derivative=False):
-        phase = np.atleast_1d(np.asarray(phase, dtype=float))
-        columns = [np.zeros_like(phase) if derivative else np.ones_like(phase)]
-        for k in range(1, self.harmonics + 1):
-            if derivative:
-                columns += [-k * np.sin(k * phase), k * np.cos(k * phase)]
-            else:
-                columns += [np.cos(k * phase), np.sin(k * phase)]
-        return np.column_stack(columns)
+    def _unwrapped(self, phase_rad):
+        return (np.asarray(phase_rad, dtype=float) - self.start) % (2 * math.pi) + self.start
 
     def __call__(self, phase_rad):
-        value = self._basis(phase_rad) @ self.coefficients
-        return value if np.ndim(phase_rad) else float(value[0])
+        value = self.spline(self._unwrapped(phase_rad))
+        return value if np.ndim(phase_rad) else float(value)
 
     def slope(self, phase_rad):
-        value = self._basis(phase_rad, derivative=True) @ self.coefficients
-        return value if np.ndim(phase_rad) else float(value[0])
+        value = self.spline(self._unwrapped(phase_rad), 1)
+        return value if np.ndim(phase_rad) else float(value)
 
     def _stable_zeros(self):
         grid = np.linspace(0.0, 2 * math.pi, 4097)
@@ -84,7 +81,7 @@ class PullCurve:
 
     def mean(self):
         """Mean advance of a pulse over one oscillator cycle, which the stable zeros already hold."""
-        return float(self.coefficients[0])
+        return float(self.spline.integrate(self.start, self.start + 2 * math.pi) / (2 * math.pi))
 
     def extremes(self):
         pull = self(np.linspace(0.0, 2 * math.pi, 4096, endpoint=False))

@@ -22,7 +22,7 @@ def measurements():
     law = lambda code, vtune: 1 / (2 * math.pi * math.sqrt(3e-9 * (1.25e-12 + code * 13.7e-15  # noqa: E731
                                                                        - 0.15e-12 * (vtune - 0.9))))
     curve = PullCurve.sinusoid(0.09, -0.0024, rising_rad=-0.2)
-    phases = np.arange(16) * 2 * math.pi / 16
+    phases = np.arange(64) * 2 * math.pi / 64
     return {
         "corner": "tt",
         "source": "test case with known answers",
@@ -136,19 +136,19 @@ def test_sinusoid_gives_its_beta_mean_and_lock_points(beta, mean):
 
 def test_unstable_zeros_are_not_lock_points():
     # pull rises through zero at 0.2 and pi + 0.2, so only the zeros a quarter cycle later are stable
-    phases = np.arange(16) * 2 * math.pi / 16
+    phases = np.arange(64) * 2 * math.pi / 64
     curve = PullCurve(phases, 0.05 * np.sin(2 * phases - 0.4))
-    assert curve.lock_point("rising") == pytest.approx(1.5 * math.pi + 0.2, abs=1e-9)
-    assert curve.lock_point("falling") == pytest.approx(0.5 * math.pi + 0.2, abs=1e-9)
-    assert curve.beta("rising") == pytest.approx(0.1, rel=1e-9)
+    assert curve.lock_point("rising") == pytest.approx(1.5 * math.pi + 0.2, abs=1e-6)
+    assert curve.lock_point("falling") == pytest.approx(0.5 * math.pi + 0.2, abs=1e-6)
+    assert curve.beta("rising") == pytest.approx(0.1, rel=1e-4)
     with pytest.raises(ValueError, match="no stable rising lock point"):
         PullCurve(phases, 0.03 + 0.01 * np.sin(2 * phases)).lock_point("rising")
 
 
 def test_error_is_taken_against_the_nearest_lock_point():
     curve = PullCurve.sinusoid(0.09, 0.0, rising_rad=-0.2)
-    assert curve.error(2 * math.pi - 0.2 + 0.1) == pytest.approx(0.1, abs=1e-12)
-    assert curve.error(math.pi - 0.2 - 0.3) == pytest.approx(-0.3, abs=1e-12)
+    assert curve.error(2 * math.pi - 0.2 + 0.1) == pytest.approx(0.1, abs=1e-6)
+    assert curve.error(math.pi - 0.2 - 0.3) == pytest.approx(-0.3, abs=1e-6)
 
 
 def test_tt_pull_curve_holds_the_recorded_lock_points():
@@ -173,7 +173,7 @@ def test_fit_converts_every_unit():
     assert parameters.idle_c == pytest.approx(0.23e-15)
     assert parameters.divider_delay_s == pytest.approx(300e-12)
     assert parameters.pfdwidth_threshold_s == pytest.approx(80e-12)
-    assert parameters.notes["beta_rising"] == pytest.approx(0.09, rel=1e-6)
+    assert parameters.notes["beta_rising"] == pytest.approx(0.09, rel=1e-4)
 
 
 @pytest.mark.parametrize("path", ["pump.idle_fc", "sampler.skew_ps", "divider.delay_ps", "vco.amplitude_v",
@@ -242,3 +242,11 @@ def test_band_rms_of_a_known_tone():
     # a 2 ps sine is 1.414 ps rms inside the band and nothing outside it
     assert band_rms(tone, 100e6) == pytest.approx(2e-12 / math.sqrt(2), rel=0.02)
     assert band_rms(tone, 100e6, band=(5e6, 50e6)) < 0.05e-12
+
+
+def test_tt_pull_curve_beta_follows_the_points_near_its_zeros():
+    case = json.loads((CASES / "measurements_tt.json").read_text())
+    curve = PullCurve(case["pull"]["phase_rad"], case["pull"]["pull_rad"])
+    # the loop bench's local cubic through the four points about each zero read 0.0765 and 0.0780
+    assert curve.beta("rising") == pytest.approx(0.0765, rel=0.05)
+    assert curve.beta("falling") == pytest.approx(0.0780, rel=0.05)

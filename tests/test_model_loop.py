@@ -21,7 +21,7 @@ RISING = 2 * math.pi - 0.2
 
 
 def parameters(**changes):
-    phases = np.arange(16) * 2 * math.pi / 16
+    phases = np.arange(64) * 2 * math.pi / 64
     curve = PullCurve.sinusoid(BETA, -0.0024, rising_rad=RISING)
     values = dict(
         corner="tt", source="test case with known answers",
@@ -68,7 +68,7 @@ def test_phase_step_decays_by_one_minus_beta(lock, step):
     loop = loop_at(p, TARGET, phase=lock + step)
     errors = np.array([loop.cycle(Controls(bank=BANK, code=12, inj_en=True)).phase_error_rad
                        for _ in range(21)])
-    assert errors[0] == pytest.approx(step, abs=1e-12)
+    assert errors[0] == pytest.approx(step, abs=1e-6)
     assert errors[1] / errors[0] == pytest.approx(1 - BETA, abs=2e-3)
     assert errors[20] / errors[0] == pytest.approx((1 - BETA) ** 20, rel=0.03)
 
