@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 COIL = Path(__file__).resolve().parents[1] / "blocks" / "coil.spice"
 
@@ -41,12 +42,10 @@ def gain(parameters, bank, vtune, step=1e-4):
 
 
 def vtune_for(parameters, bank, target_hz):
-    """vtune that puts the bank code on target_hz, solved on the fitted polynomial."""
-    from scipy.optimize import brentq
-
+    """vtune that puts the bank code on target_hz, solved on the fitted polynomial (ValueError if none)."""
     wanted = 1.0 / ((2 * math.pi * target_hz) ** 2 * parameters.inductance_h)
     residual = lambda vtune: capacitance(parameters, bank, vtune) - wanted  # noqa: E731
-    return brentq(residual, -0.5, 2.3, xtol=1e-12)
+    return brentq(residual, 0.0, 1.9, xtol=1e-12)   # within the supply, where the polynomial was fitted
 
 
 def fit_bank(codes, vtunes, freq_hz, inductance_h, degree=2):
