@@ -45,7 +45,7 @@ def vtune_for(parameters, bank, target_hz):
     """vtune that puts the bank code on target_hz, solved on the fitted polynomial (ValueError if none)."""
     wanted = 1.0 / ((2 * math.pi * target_hz) ** 2 * parameters.inductance_h)
     residual = lambda vtune: capacitance(parameters, bank, vtune) - wanted  # noqa: E731
-    return brentq(residual, 0.0, 1.9, xtol=1e-12)   # within the supply, where the polynomial was fitted
+    return brentq(residual, 0.0, 1.9, xtol=1e-12)   # vtune never leaves the supply
 
 
 def fit_bank(codes, vtunes, freq_hz, inductance_h, degree=2):
