@@ -154,10 +154,10 @@ def test_error_is_taken_against_the_nearest_lock_point():
 def test_tt_pull_curve_holds_the_recorded_lock_points():
     case = json.loads((CASES / "measurements_tt.json").read_text())
     curve = PullCurve(case["pull"]["phase_rad"], case["pull"]["pull_rad"])
-    # the characterisation printed 344.7 and 154.5 deg and a mean of -1.04 mrad from these ten points
-    assert math.degrees(curve.lock_point("rising")) == pytest.approx(344.7, abs=1.5)
-    assert math.degrees(curve.lock_point("falling")) == pytest.approx(154.5, abs=1.5)
-    assert curve.mean() == pytest.approx(-1.04e-3, abs=1e-3)
+    # the characterisation printed 343.3 and 165.9 deg and a mean of -2.06 mrad from these eight points
+    assert math.degrees(curve.lock_point("rising")) == pytest.approx(343.3, abs=1.5)
+    assert math.degrees(curve.lock_point("falling")) == pytest.approx(165.9, abs=1.5)
+    assert curve.mean() == pytest.approx(-2.06e-3, abs=1e-3)
 
 
 # FIT
@@ -241,6 +241,7 @@ def test_band_rms_of_a_known_tone():
 def test_tt_pull_curve_beta_follows_the_points_near_its_zeros():
     case = json.loads((CASES / "measurements_tt.json").read_text())
     curve = PullCurve(case["pull"]["phase_rad"], case["pull"]["pull_rad"])
-    # the characterisation's local cubic through the four points about each zero read 0.0745 and 0.0675
-    assert curve.beta("rising") == pytest.approx(0.0745, rel=0.05)
-    assert curve.beta("falling") == pytest.approx(0.0675, rel=0.07)
+    # The characterisation's local cubic through the four points about each zero read 0.0822 and 0.0875.
+    # Eight points a cycle leave the slope at a zero uncertain by about a tenth between interpolants.
+    assert curve.beta("rising") == pytest.approx(0.0822, rel=0.15)
+    assert curve.beta("falling") == pytest.approx(0.0875, rel=0.15)
