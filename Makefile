@@ -2,7 +2,7 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop loop-transistors bench vco-sweep unit signoff test clean
+.PHONY: loop loop-transistors bench vco-sweep rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop:
@@ -30,6 +30,22 @@ vco-sweep:
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
+
+# LOGIC
+# Synthesis must end with no latch and no combinational loop, because slang turns an incomplete
+# always_comb into a loop rather than a latch.
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl:
+	@test -n "$(RTL)" || { echo "no RTL under rtl/"; exit 1; }
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); synth -top wanstep_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$adlatch* t:$$_SR_* t:$$sr'
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
