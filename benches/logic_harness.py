@@ -1,0 +1,516 @@
+"""The logic in Icarus through cocotb, with the model as its analog world, and the logic bench's cases."""
+
+import json
+import math
+import os
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+TOP = "wanstep_logic"
+SEED = 1
+
+# REGISTERS
+CTRL, RATIO, BANK, STATUS = range(4)
+ENABLE, INJ_EN, OVERRIDE = 0x01, 0x02, 0x04
+LOSS_CLEAR = 0x02
+RESET, SEARCH, ACQUIRE, HANDOVER, TRACK, FAIL = range(6)
+STATE_NAMES = ("RESET", "SEARCH", "ACQUIRE", "HANDOVER", "TRACK", "FAIL", "6", "7")
+
+# CYCLE LIMITS
+RESET_CYCLES = 4
+LOCK_LIMIT = 4000           # reset release to lock, about four times the budget
+FAIL_LIMIT = 4000
+STEADY_CYCLES = 1280        # 20 lock windows
+SLIP_LIMIT = 128            # two lock windows
+HOLD_CYCLES = 512
+PLAIN_CYCLES = 2000
+SETTLE_LIMIT = 8
+
+# The slope decision is latched just after the pulse, a fixed delay after the reference edge.
+SLOPE_DELAY_PS = 500
+DIV_HIGH_PS = 1000
+
+OUTPUTS = ("state", "lock", "loss", "cal_fail", "bank", "code", "div_rst_n", "preset", "pfd_en", "inj_en", "trk",
+           "trk_en")
+Cycle = namedtuple("Cycle", OUTPUTS + ("freq_hz", "phase_error_rad", "slope"))
+
+
+# MEASUREMENT
+def lock_index(cycles, start=0):
+    """First cycle at or after start with the lock flag set, or None."""
+    for index in range(start, len(cycles)):
+        if cycles[index].lock:
+            return index
+    return None
+
+
+def lock_time_s(cycles, release, period_s):
+    """Time from the reset release to the lock flag, or None if the flag never rose."""
+    index = lock_index(cycles, release)
+    return None if index is None else (index - release) * period_s
+
+
+def handover_error_hz(cycles, fref_hz, until=None):
+    """Oscillator frequency less 2 x code x fref in the last ACQUIRE cycle before the last HANDOVER before until."""
+    until = len(cycles) if until is None else until
+    for index in range(min(until, len(cycles)) - 1, 0, -1):
+        if cycles[index].state == HANDOVER and cycles[index - 1].state == ACQUIRE:
+            last = cycles[index - 1]
+            return abs(last.freq_hz - 2 * last.code * fref_hz)
+    return None
+
+
+def failed_cases(records, names):
+    """Cases that failed, in the order given; a case with no record failed."""
+    failed = []
+    for name in names:
+        record = records.get(name)
+        if record is None or record.get("passed") is not True:
+            failed.append(name)
+    return failed
+
+
+# ANALOG WORLD
+class World:
+    """Calls the model at every rising reference edge and plays back the divider edges and decisions."""
+
+    def __init__(self, dut, loop, period_ps):
+        self.dut = dut
+        self.loop = loop
+        self.period_ps = period_ps
+        self.cycles = []
+        self.violations = []
+        self.jump_rad = 0.0
+        self.error = None
+        self.tick = Event()
+
+    def jump(self, radians):
+        """Phase step of the oscillator, taken at the next reference edge."""
+        self.jump_rad += radians
+
+    async def next(self):
+        self.tick.clear()
+        await self.tick.wait()
+        if self.error:
+            raise RuntimeError(f"the analog world stopped: {self.error}")
+        return self.cycles[-1]
+
+    def _check(self, out):
+        previous = self.cycles[-1] if self.cycles else None
+        if previous and out["code"] != previous.code and (out["div_rst_n"] or previous.div_rst_n):
+            self.violations.append(f"code changed from {previous.code} to {out['code']} with the divider running "
+                                   f"(cycle {len(self.cycles)})")
+        expected = out["state"] in (HANDOVER, TRACK)
+        if out["inj_en"] != expected:
+            self.violations.append(f"inj_en {out['inj_en']} in state {STATE_NAMES[out['state']]} "
+                                   f"(cycle {len(self.cycles)})")
+
+    async def run(self):
+        from model.loop import Controls
+
+        dut = self.dut
+        queue = []
+        while True:
+            await RisingEdge(dut.clk)
+            edge = round(get_sim_time("ps"))
+            await ReadOnly()
+            out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+            self._check(out)
+
+            controls = Controls(bank=out["bank"], code=out["code"], div_run=bool(out["div_rst_n"]),
+                                preset=bool(out["preset"]), pfd_en=bool(out["pfd_en"]), inj_en=bool(out["inj_en"]),
+                                trk=bool(out["trk"]), trk_en=bool(out["trk_en"]))
+            try:
+                if self.jump_rad:
+                    # the model keeps its phase in oscillator cycles, and the divider counts on that scale
+                    self.loop.turns += self.jump_rad / (2 * math.pi)
+                    self.jump_rad = 0.0
+                seen = self.loop.cycle(controls)
+            except Exception as error:   # stop here and let the waiting case fail with the reason
+                self.error = f"{type(error).__name__}: {error}"
+                self.tick.set()
+                return
+            self.cycles.append(Cycle(**out, freq_hz=float(seen.freq_hz), phase_error_rad=float(seen.phase_error_rad),
+                                     slope=bool(seen.slope)))
+
+            for when in seen.div_edges:
+                rise = edge + max(1, round(float(when) * 1e12))
+                queue += [(rise, "div_clk", 1), (rise + DIV_HIGH_PS, "div_clk", 0)]
+            queue += [(edge + SLOPE_DELAY_PS, "slope", int(bool(seen.slope))),
+                      (edge + self.period_ps // 2, "wide", int(bool(seen.wide)))]
+            queue.sort(key=lambda item: item[0])
+            self.tick.set()
+
+            # Events past the next reference edge wait for the next pass.
+            await Timer(1, "ps")
+            now = edge + 1
+            while queue and queue[0][0] < edge + self.period_ps:
+                when, name, value = queue.pop(0)
+                if when > now:
+                    await Timer(when - now, "ps")
+                    now = when
+                getattr(dut, name).value = value
+
+
+# BENCH AROUND ONE CASE
+class Bench:
+    def __init__(self, dut, parameters, fref_hz):
+        from model.loop import Loop
+
+        self.dut = dut
+        self.period_ps = round(1e12 / fref_hz)
+        self.fref_hz = 1e12 / self.period_ps
+        self.period_s = self.period_ps * 1e-12
+        self.world = World(dut, Loop(parameters, self.fref_hz, seed=SEED), self.period_ps)
+        self.release = None
+        self.tasks = []
+
+    @property
+    def cycles(self):
+        return self.world.cycles
+
+    async def start(self):
+        dut = self.dut
+        for name in ("rst_n", "write", "addr", "wdata", "div_clk", "wide", "slope"):
+            getattr(dut, name).value = 0
+        self.tasks.append(Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2).start(start_high=False))
+        self.tasks.append(cocotb.start_soon(self.world.run()))
+        for _ in range(RESET_CYCLES):
+            await self.world.next()
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        self.release = len(self.cycles)
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.addr.value = address
+        dut.wdata.value = data
+        dut.write.value = 1
+        await FallingEdge(dut.clk)
+        dut.write.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.clk)
+        self.dut.addr.value = address
+        await Timer(1, "ps")
+        return int(self.dut.rdata.value)
+
+    async def wait(self, condition, limit):
+        """Cycles until condition holds for a cycle, or None within limit."""
+        for count in range(limit):
+            if condition(await self.world.next()):
+                return count
+        return None
+
+    async def hold(self, condition, cycles):
+        """Index of the first cycle in which condition fails, or None if it held throughout."""
+        for _ in range(cycles):
+            if not condition(await self.world.next()):
+                return len(self.cycles) - 1
+        return None
+
+    def state(self):
+        return STATE_NAMES[self.cycles[-1].state]
+
+
+# CASES
+async def lock_up(bench, record, control=ENABLE | INJ_EN, tag=""):
+    """Enable the loop and wait for the lock flag; True once locked."""
+    start = len(bench.cycles)
+    await bench.write(CTRL, control)
+    if await bench.wait(lambda cycle: cycle.lock, LOCK_LIMIT) is None:
+        record["reasons"].append(f"no lock{tag} within {LOCK_LIMIT} cycles, state {bench.state()}, "
+                                 f"bank {bench.cycles[-1].bank}")
+        return False
+    if "lock_time_us" not in record:
+        record["lock_time_us"] = lock_time_s(bench.cycles, bench.release, bench.period_s) * 1e6
+        error = handover_error_hz(bench.cycles, bench.fref_hz)
+        record["handover_error_hz"] = error
+    if any(cycle.cal_fail for cycle in bench.cycles[start:]):
+        record["reasons"].append(f"cal_fail set on the way to lock{tag}")
+    return True
+
+
+async def case_lock(bench, record):
+    if not await lock_up(bench, record):
+        return
+    record["bank"] = bench.cycles[-1].bank
+    dropped = await bench.hold(lambda cycle: cycle.lock and not cycle.loss and cycle.state == TRACK, STEADY_CYCLES)
+    if dropped is not None:
+        cycle = bench.cycles[dropped]
+        record["reasons"].append(f"lock not held for {STEADY_CYCLES} cycles: lock {cycle.lock}, loss {cycle.loss}, "
+                                 f"state {STATE_NAMES[cycle.state]} at cycle {dropped}")
+
+
+async def case_fail(bench, record):
+    await bench.write(CTRL, ENABLE | INJ_EN)
+    if await bench.wait(lambda cycle: cycle.cal_fail, FAIL_LIMIT) is None:
+        record["reasons"].append(f"no cal_fail within {FAIL_LIMIT} cycles, state {bench.state()}, "
+                                 f"bank {bench.cycles[-1].bank}")
+        return
+    if bench.cycles[-1].state != FAIL:
+        record["reasons"].append(f"cal_fail in state {bench.state()}")
+    if any(cycle.lock for cycle in bench.cycles):
+        record["reasons"].append("lock set on the way to FAIL")
+    record["fail_time_us"] = (len(bench.cycles) - 1 - bench.release) * bench.period_s * 1e6
+    record["bank"] = bench.cycles[-1].bank
+    await bench.write(CTRL, INJ_EN)
+    if await bench.wait(lambda cycle: cycle.state == RESET and not cycle.cal_fail, SETTLE_LIMIT) is None:
+        record["reasons"].append(f"FAIL not left for RESET when enable was cleared, state {bench.state()}")
+
+
+async def slip(bench, record, turns=None):
+    """Lock, jump the oscillator by turns cycles (one divider period late if None), expect loss, relock, clear."""
+    if not await lock_up(bench, record):
+        return
+    await bench.hold(lambda cycle: True, 2 * 64)
+    # The model cannot jump past its divider's next count, so the jumps are backwards.
+    if turns is None:
+        turns = -2 * bench.cycles[-1].code
+    radians = 2 * math.pi * turns
+    bench.world.jump(radians)
+    if await bench.wait(lambda cycle: cycle.loss, SLIP_LIMIT) is None:
+        record["reasons"].append(f"loss not set within {SLIP_LIMIT} cycles of a {radians:.3f} rad phase jump, "
+                                 f"state {bench.state()}, lock {bench.cycles[-1].lock}")
+        return
+    if bench.cycles[-1].lock:
+        record["reasons"].append("lock still set with loss")
+    record["relock_start"] = len(bench.cycles)
+    if await bench.wait(lambda cycle: cycle.lock, LOCK_LIMIT) is None:
+        record["reasons"].append(f"no relock within {LOCK_LIMIT} cycles, state {bench.state()}")
+        return
+    record["relock_us"] = (len(bench.cycles) - 1 - record.pop("relock_start")) * bench.period_s * 1e6
+    if not bench.cycles[-1].loss:
+        record["reasons"].append("loss not sticky through the relock")
+    await bench.write(STATUS, LOSS_CLEAR)
+    if await bench.wait(lambda cycle: not cycle.loss, SETTLE_LIMIT) is None:
+        record["reasons"].append("loss not cleared by writing 1")
+    elif not bench.cycles[-1].lock:
+        record["reasons"].append("lock dropped when loss was cleared")
+
+
+async def case_slip_slope(bench, record):
+    # Half an oscillator cycle moves the loop to the other lock point, which only the slope decision shows.
+    await slip(bench, record, -0.5)
+
+
+async def case_slip_count(bench, record):
+    # One whole divider period takes exactly one count from a lock window, with the slope unchanged.
+    await slip(bench, record)
+
+
+async def case_inj_off(bench, record):
+    if not await lock_up(bench, record):
+        return
+    await bench.write(CTRL, ENABLE)
+    if await bench.wait(lambda cycle: cycle.state == ACQUIRE, SETTLE_LIMIT) is None:
+        record["reasons"].append(f"clearing inj_en in TRACK did not return to ACQUIRE, state {bench.state()}")
+        return
+    start = len(bench.cycles) - 1
+    left = await bench.hold(lambda cycle: cycle.state == ACQUIRE and not cycle.inj_en, PLAIN_CYCLES)
+    if left is not None:
+        record["reasons"].append(f"left ACQUIRE as a plain PLL, state {STATE_NAMES[bench.cycles[left].state]}")
+        return
+    cleared = next((index for index in range(start, len(bench.cycles)) if not bench.cycles[index].lock), None)
+    locked = None if cleared is None else lock_index(bench.cycles, cleared)
+    if cleared is None:
+        record["reasons"].append("lock stayed set through the return to ACQUIRE")
+    elif locked is None:
+        record["reasons"].append(f"no lock from the PFD within {PLAIN_CYCLES} cycles")
+    else:
+        record["plain_lock_us"] = (locked - start) * bench.period_s * 1e6
+        if not bench.cycles[-1].lock:
+            record["reasons"].append("lock from the PFD not held")
+    if bench.cycles[-1].loss:
+        record["reasons"].append("loss set as a plain PLL")
+
+
+async def case_ratio_write(bench, record):
+    await bench.write(RATIO, 12)
+    if not await lock_up(bench, record):
+        return
+    await bench.write(RATIO, 11)
+    moved = await bench.hold(lambda cycle: cycle.code == 12 and cycle.lock and cycle.state == TRACK, HOLD_CYCLES)
+    if moved is not None:
+        cycle = bench.cycles[moved]
+        record["reasons"].append(f"RATIO write acted in lock: code {cycle.code}, state {STATE_NAMES[cycle.state]}")
+        return
+    await bench.write(CTRL, INJ_EN)
+    if await bench.wait(lambda cycle: cycle.state == RESET, SETTLE_LIMIT) is None:
+        record["reasons"].append("clearing enable did not reach RESET")
+        return
+    if not await lock_up(bench, record, tag=" after the ratio change"):
+        return
+    if bench.cycles[-1].code != 11:
+        record["reasons"].append(f"code {bench.cycles[-1].code} after RESET, 11 written")
+
+
+async def case_bank_write(bench, record):
+    if not await lock_up(bench, record):
+        return
+    chosen = bench.cycles[-1].bank
+    other = chosen - 1 if chosen == 31 else chosen + 1
+    await bench.write(BANK, other)
+    await bench.write(CTRL, ENABLE | INJ_EN | OVERRIDE)
+    moved = await bench.hold(lambda cycle: cycle.bank == chosen and cycle.lock and cycle.state == TRACK,
+                             HOLD_CYCLES)
+    if moved is not None:
+        cycle = bench.cycles[moved]
+        record["reasons"].append(f"BANK write acted in lock: bank {cycle.bank}, state {STATE_NAMES[cycle.state]}")
+        return
+    readback = await bench.read(BANK)
+    if readback != chosen:
+        record["reasons"].append(f"BANK reads {readback} in lock, the chosen code is {chosen}")
+    await bench.write(CTRL, INJ_EN | OVERRIDE)
+    if await bench.wait(lambda cycle: cycle.state == RESET, SETTLE_LIMIT) is None:
+        record["reasons"].append("clearing enable did not reach RESET")
+        return
+    start = len(bench.cycles)
+    if not await lock_up(bench, record, ENABLE | INJ_EN | OVERRIDE, " with the override"):
+        return
+    if any(cycle.state == SEARCH for cycle in bench.cycles[start:]):
+        record["reasons"].append("SEARCH ran with the bank overridden")
+    acquired = [cycle.bank for cycle in bench.cycles[start:] if cycle.state == ACQUIRE]
+    if not acquired or acquired[0] != other:
+        record["reasons"].append(f"ACQUIRE started on bank {acquired[:1]}, {other} written")
+
+
+async def case_override(bench, record):
+    await bench.write(BANK, 14)
+    if not await lock_up(bench, record, ENABLE | INJ_EN | OVERRIDE):
+        return
+    after = bench.cycles[bench.release:]
+    if any(cycle.state == SEARCH for cycle in after):
+        record["reasons"].append("SEARCH ran with the bank overridden")
+    acquired = [cycle.bank for cycle in after if cycle.state == ACQUIRE]
+    if not acquired or acquired[0] != 14:
+        record["reasons"].append(f"ACQUIRE started on bank {acquired[:1]}, 14 written")
+
+
+# name: (reference in Hz, case)
+CASES = {
+    "lock_98": (98e6, case_lock),
+    "lock_100": (100e6, case_lock),
+    "lock_102": (102e6, case_lock),
+    "lock_95": (95e6, case_lock),
+    "lock_105": (105e6, case_lock),
+    "fail_85": (85e6, case_fail),
+    "fail_120": (120e6, case_fail),
+    "slip_slope": (100e6, case_slip_slope),
+    "slip_count": (100e6, case_slip_count),
+    "inj_off_in_track": (100e6, case_inj_off),
+    "ratio_write_in_lock": (105e6, case_ratio_write),
+    "bank_write_in_lock": (100e6, case_bank_write),
+    "override_skips_search": (100e6, case_override),
+}
+
+
+async def run_case(dut, name, fref_hz, case):
+    from model.params import load
+
+    parameters_path = os.environ["WANSTEP_PARAMETERS"]
+    record = {"case": name, "fref_hz": fref_hz, "reasons": []}
+    bench = None
+    try:
+        bench = Bench(dut, load(parameters_path), fref_hz)
+        await bench.start()
+        await case(bench, record)
+    except Exception as error:   # a crash fails the case and keeps its reason
+        record["reasons"].append(f"crashed: {type(error).__name__}: {error}")
+    if bench is not None:
+        bench.stop()
+        record["reasons"] += bench.world.violations[:5]
+        record["cycles"] = len(bench.cycles)
+    record["passed"] = not record["reasons"]
+
+    folder = Path(os.environ["WANSTEP_RECORDS"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    assert record["passed"], "; ".join(record["reasons"])
+
+
+def _cocotb_case(name, fref_hz, case):
+    async def test(dut):
+        await run_case(dut, name, fref_hz, case)
+
+    test.__name__ = test.__qualname__ = name
+    return cocotb.test(test)
+
+
+for _name, (_fref, _case) in CASES.items():
+    globals()[_name] = _cocotb_case(_name, _fref, _case)
+
+
+@cocotb.test
+async def lock_run(dut):
+    await run_case(dut, "lock_run", float(os.environ["WANSTEP_FREF"]), lock_up_only)
+
+
+async def lock_up_only(bench, record):
+    await lock_up(bench, record)
+
+
+# RUNNER
+def build(build_dir):
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise RuntimeError("no RTL under rtl/")
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True, timescale=("1ns", "1ps"),
+                 build_args=["-g2012"], log_file=Path(build_dir) / "build.log")
+    return runner
+
+
+def simulate(runner, build_dir, tests, parameters_path, records, extra=None):
+    """Runs the named cocotb tests; returns the records that they wrote, by name."""
+    environment = {"WANSTEP_PARAMETERS": str(Path(parameters_path).resolve()), "WANSTEP_RECORDS": str(records),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "benches"),
+                                                  os.environ.get("PYTHONPATH", "")])}
+    environment.update(extra or {})
+    runner.test(test_module="logic_harness", hdl_toplevel=TOP, testcase=list(tests), seed=SEED,
+                build_dir=build_dir, test_dir=build_dir, extra_env=environment,
+                results_xml=str(Path(build_dir) / "results.xml"), log_file=Path(build_dir) / "sim.log")
+    found = {}
+    for name in tests:
+        path = Path(records) / f"{name}.json"
+        if path.exists():
+            found[name] = json.loads(path.read_text())
+    return found
+
+
+def run_lock(parameters_path, fref_hz, out_dir):
+    """Lock from reset at fref_hz with the logic in the loop.
+
+    Returns lock_time_us (reset release to the lock flag) and handover_error_hz (|f_osc - 2 x code x fref| in the
+    last ACQUIRE cycle), and raises RuntimeError when the run crashed or did not lock within LOCK_LIMIT cycles.
+    """
+    out = Path(out_dir)
+    build_dir = out / "logic_build"
+    records = out / "logic_records"
+    for stale in records.glob("*.json") if records.exists() else []:
+        stale.unlink()
+    runner = build(build_dir)
+    found = simulate(runner, build_dir, ["lock_run"], parameters_path, records, {"WANSTEP_FREF": repr(float(fref_hz))})
+    record = found.get("lock_run")
+    if record is None:
+        raise RuntimeError(f"the logic run at {fref_hz / 1e6:.3f} MHz left no record (see {build_dir}/sim.log)")
+    if not record["passed"]:
+        raise RuntimeError(f"the logic run at {fref_hz / 1e6:.3f} MHz failed: {'; '.join(record['reasons'])}")
+    return {"lock_time_us": record["lock_time_us"], "handover_error_hz": record["handover_error_hz"]}
