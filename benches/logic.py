@@ -1,5 +1,6 @@
 """Logic bench: the RTL in Icarus through cocotb, with the model at the tt parameters as its analog world."""
 
+import json
 import os
 import resource
 import sys
@@ -47,7 +48,12 @@ def main():
     if not PARAMETERS.exists():
         print(f"logic: no parameter file {PARAMETERS.relative_to(ROOT)}", file=sys.stderr)
         return 1
-    print(f"parameters: {PARAMETERS.relative_to(ROOT)}")
+    try:
+        source = json.loads(PARAMETERS.read_text())["source"]
+    except (ValueError, KeyError) as error:
+        print(f"logic: {PARAMETERS.relative_to(ROOT)} has no readable source: {error}", file=sys.stderr)
+        return 1
+    print(f"parameters: {PARAMETERS.relative_to(ROOT)}, source: {source}")
 
     names = list(harness.CASES)
     try:
