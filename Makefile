@@ -2,7 +2,7 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop loop-transistors bench vco-sweep rtl reset logic unit signoff test clean
+.PHONY: loop loop-transistors bench vco-sweep model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop:
@@ -46,6 +46,11 @@ reset:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# MODEL CASE
+# model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
+model-cases:
+	$(PYTHON) -m model.fit tests/cases/measurements_tt.json tests/cases/model_tt.json
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
