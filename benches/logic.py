@@ -1,5 +1,3 @@
-"""Logic bench: the RTL in Icarus through cocotb, with the model at the tt parameters as its analog world."""
-
 import json
 import os
 import resource

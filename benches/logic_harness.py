@@ -1,5 +1,3 @@
-"""The logic in Icarus through cocotb, with the model as its analog world, and the logic bench's cases."""
-
 import json
 import math
 import os
@@ -28,7 +26,7 @@ STATE_NAMES = ("RESET", "SEARCH", "ACQUIRE", "HANDOVER", "TRACK", "FAIL", "6", "
 
 # CYCLE LIMITS
 RESET_CYCLES = 4
-LOCK_LIMIT = 4000           # reset release to lock, about four times the budget
+LOCK_LIMIT = 4000           # 40 us at 100 MHz, twice the specification's lock time
 FAIL_LIMIT = 4000
 STEADY_CYCLES = 1280        # 20 lock windows
 SLIP_LIMIT = 128            # two lock windows
@@ -61,7 +59,7 @@ def lock_time_s(cycles, release, period_s):
 
 
 def handover_error_hz(cycles, fref_hz, until=None):
-    """Oscillator frequency less 2 x code x fref in the last ACQUIRE cycle before the last HANDOVER before until."""
+    """|f_osc - 2 x code x fref| in the last ACQUIRE cycle before the last HANDOVER ahead of cycle until."""
     until = len(cycles) if until is None else until
     for index in range(min(until, len(cycles)) - 1, 0, -1):
         if cycles[index].state == HANDOVER and cycles[index - 1].state == ACQUIRE:

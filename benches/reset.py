@@ -1,5 +1,3 @@
-"""Reset test: every output of the logic is known after rst_n is released, in Icarus."""
-
 import os
 import re
 import resource
