@@ -20,7 +20,8 @@ def cpu_minutes():
 def describe(name, record):
     if record is None:
         return f"case {name}: no record, the simulation did not reach it"
-    text = f"case {name} at {record['fref_hz'] / 1e6:.1f} MHz: {'passed' if record['passed'] else 'FAILED'}"
+    reference = f" at {record['fref_hz'] / 1e6:.3f} MHz" if "fref_hz" in record else ""
+    text = f"case {name}{reference}: {'passed' if record['passed'] else 'FAILED'}"
     if "lock_time_us" in record:
         text += f", lock after {record['lock_time_us']:.2f} us"
     if record.get("handover_error_hz") is not None:
@@ -65,7 +66,7 @@ def main():
         print(describe(name, found.get(name)))
     for name in names:
         record = found.get(name, {})
-        if name.startswith("lock_") and "lock_time_us" in record:
+        if harness.CASES[name][1] is harness.case_lock and "lock_time_us" in record:
             print(f"lock_time_us_{name[5:]} = {record['lock_time_us']:.3f}")
     failed = harness.failed_cases(found, names)
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")

@@ -400,13 +400,22 @@ async def case_override(bench, record):
         record["reasons"].append(f"ACQUIRE started on bank {acquired[:1]}, 14 written")
 
 
-# name: (reference in Hz, case)
+def between_codes(parameters, code=16):
+    """Reference that puts 24 x fref midway between two bank codes at the preset vtune."""
+    from model import oscillator
+
+    middle = sum(float(oscillator.frequency(parameters, bank, parameters.vpre_v)) for bank in (code, code + 1)) / 2
+    return middle / 24
+
+
+# name: (reference in Hz or a function of the parameters, case)
 CASES = {
     "lock_98": (98e6, case_lock),
     "lock_100": (100e6, case_lock),
     "lock_102": (102e6, case_lock),
     "lock_95": (95e6, case_lock),
     "lock_105": (105e6, case_lock),
+    "lock_between_codes": (between_codes, case_lock),
     "fail_85": (85e6, case_fail),
     "fail_120": (120e6, case_fail),
     "slip_slope": (100e6, case_slip_slope),
@@ -418,14 +427,15 @@ CASES = {
 }
 
 
-async def run_case(dut, name, fref_hz, case):
+async def run_case(dut, name, reference, case):
     from model.params import load
 
-    parameters_path = os.environ["WANSTEP_PARAMETERS"]
-    record = {"case": name, "fref_hz": fref_hz, "reasons": []}
+    record = {"case": name, "reasons": []}
     bench = None
     try:
-        bench = Bench(dut, load(parameters_path), fref_hz)
+        parameters = load(os.environ["WANSTEP_PARAMETERS"])
+        bench = Bench(dut, parameters, reference(parameters) if callable(reference) else reference)
+        record["fref_hz"] = bench.fref_hz
         await bench.start()
         await case(bench, record)
     except Exception as error:   # a crash fails the case and keeps its reason
@@ -442,16 +452,16 @@ async def run_case(dut, name, fref_hz, case):
     assert record["passed"], "; ".join(record["reasons"])
 
 
-def _cocotb_case(name, fref_hz, case):
+def _cocotb_case(name, reference, case):
     async def test(dut):
-        await run_case(dut, name, fref_hz, case)
+        await run_case(dut, name, reference, case)
 
     test.__name__ = test.__qualname__ = name
     return cocotb.test(test)
 
 
-for _name, (_fref, _case) in CASES.items():
-    globals()[_name] = _cocotb_case(_name, _fref, _case)
+for _name, (_reference, _case) in CASES.items():
+    globals()[_name] = _cocotb_case(_name, _reference, _case)
 
 
 @cocotb.test
