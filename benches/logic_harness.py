@@ -488,13 +488,21 @@ def build(build_dir):
 
 def simulate(runner, build_dir, tests, parameters_path, records, extra=None):
     """Runs the named cocotb tests; returns the records that they wrote, by name."""
-    environment = {"WANSTEP_PARAMETERS": str(Path(parameters_path).resolve()), "WANSTEP_RECORDS": str(records),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "benches"),
-                                                  os.environ.get("PYTHONPATH", "")])}
+    # The runner gives the simulator this process's sys.path as PYTHONPATH, so both folders go on it, absolute.
+    for folder in (str(ROOT / "benches"), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = {"WANSTEP_PARAMETERS": str(Path(parameters_path).resolve()),
+                   "WANSTEP_RECORDS": str(Path(records).resolve())}
     environment.update(extra or {})
-    runner.test(test_module="logic_harness", hdl_toplevel=TOP, testcase=list(tests), seed=SEED,
-                build_dir=build_dir, test_dir=build_dir, extra_env=environment,
-                results_xml=str(Path(build_dir) / "results.xml"), log_file=Path(build_dir) / "sim.log")
+    try:
+        runner.test(test_module="logic_harness", hdl_toplevel=TOP, testcase=list(tests), seed=SEED,
+                    build_dir=build_dir, test_dir=build_dir, extra_env=environment,
+                    results_xml=str(Path(build_dir) / "results.xml"), log_file=Path(build_dir) / "sim.log")
+    except SystemExit as stop:
+        # Under pytest the runner also exits on a failed case, whose record still says why.
+        if not os.environ.get("PYTEST_CURRENT_TEST"):
+            raise RuntimeError(f"the simulator exited with {stop.code} (see {build_dir}/sim.log)") from None
     found = {}
     for name in tests:
         path = Path(records) / f"{name}.json"

@@ -62,3 +62,8 @@ def test_reset_rejects_a_missing_or_short_line():
         reset.unknown_bits(reset_log(state="01"))
     with pytest.raises(ValueError, match="finish"):
         reset.unknown_bits(reset_log().replace("done", ""))
+
+
+def test_run_lock_raises_when_the_parameters_are_missing(tmp_path):
+    with pytest.raises(RuntimeError, match="failed: crashed"):
+        harness.run_lock(tmp_path / "absent.json", 100e6, tmp_path)
