@@ -122,13 +122,12 @@ class World:
             await RisingEdge(dut.clk)
             edge = round(get_sim_time("ps"))
             await ReadOnly()
-            out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
-            self._check(out)
-
-            controls = Controls(bank=out["bank"], code=out["code"], div_run=bool(out["div_rst_n"]),
-                                preset=bool(out["preset"]), pfd_en=bool(out["pfd_en"]), inj_en=bool(out["inj_en"]),
-                                trk=bool(out["trk"]), trk_en=bool(out["trk_en"]))
             try:
+                out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+                self._check(out)
+                controls = Controls(bank=out["bank"], code=out["code"], div_run=bool(out["div_rst_n"]),
+                                    preset=bool(out["preset"]), pfd_en=bool(out["pfd_en"]),
+                                    inj_en=bool(out["inj_en"]), trk=bool(out["trk"]), trk_en=bool(out["trk_en"]))
                 if self.jump_rad:
                     # the model keeps its phase in oscillator cycles, and the divider counts on that scale
                     self.loop.turns += self.jump_rad / (2 * math.pi)
@@ -181,7 +180,8 @@ class Bench:
         dut = self.dut
         for name in ("rst_n", "write", "addr", "wdata", "div_clk", "wide", "slope"):
             getattr(dut, name).value = 0
-        self.tasks.append(Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2).start(start_high=False))
+        clock = Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2)
+        self.tasks.append(clock.start(start_high=False))
         self.tasks.append(cocotb.start_soon(self.world.run()))
         for _ in range(RESET_CYCLES):
             await self.world.next()
