@@ -87,6 +87,7 @@ def fit(measurements, inductance_h=None):
         "c1_f": number(measurements, "filter.c1_f"),
         "c2_f": number(measurements, "filter.c2_f"),
         "vpre_v": number(measurements, "filter.vpre_v"),
+        "vdd_v": number(measurements, "vdd_v"),
         "divider_delay_s": number(measurements, "divider.delay_ps") * PICO,
         "pfdwidth_threshold_s": number(measurements, "pfdwidth.threshold_ps") * PICO,
         "notes": {

@@ -9,6 +9,7 @@ from model.injection import PullCurve
 from model.noise import ReferenceNoise
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
+COMPLIANCE_V = 0.4               # the pump's sources leave saturation this close to either rail
 
 
 @dataclass
@@ -124,6 +125,8 @@ class Loop:
             return
         self.turns += self._advance(bank, current, span, bypass)
         self.c1_v, self.c2_v = self._filter(self.c1_v, self.c2_v, current, span, bypass)
+        if current != 0.0:
+            self._clamp()
 
     # PFD
     def _pfd(self, edge, now):
@@ -143,7 +146,26 @@ class Loop:
     def _pump(self, controls):
         if not controls.pfd_en or self.pfd_state == 0:
             return 0.0
-        return self.parameters.pump_up_a if self.pfd_state > 0 else -self.parameters.pump_dn_a
+        current = self.parameters.pump_up_a if self.pfd_state > 0 else -self.parameters.pump_dn_a
+        return self._compliant(current)
+
+    # COMPLIANCE
+    def _limits(self):
+        return COMPLIANCE_V, self.parameters.vdd_v - COMPLIANCE_V
+
+    def _compliant(self, current):
+        """The pump's current, or none where it would push vtune further past its compliance range."""
+        low, high = self._limits()
+        if (current > 0.0 and self.c2_v >= high) or (current < 0.0 and self.c2_v <= low):
+            return 0.0
+        return current
+
+    def _clamp(self):
+        # A pulse that starts inside the range can carry vtune past its end within one segment. The sources
+        # stop there, so both capacitors are held at the limit that was crossed.
+        low, high = self._limits()
+        self.c1_v = min(max(self.c1_v, low), high)
+        self.c2_v = min(max(self.c2_v, low), high)
 
     # SAMPLERS
     def _decide(self, phase, freq):
@@ -262,7 +284,10 @@ class Loop:
         charge = p.idle_c
         if controls.trk_en:
             charge += p.qstep_up_c if self.phase != self.slope else -p.qstep_dn_c
+        charge = self._compliant(charge)
         if controls.trk or p.r_ohm == 0.0:
             self.vtune = self.c2_v + charge / (p.c1_f + p.c2_f)
         else:
             self.c2_v += charge / p.c2_f
+        if charge != 0.0:
+            self._clamp()

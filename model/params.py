@@ -38,6 +38,7 @@ class Parameters:
     c1_f: float
     c2_f: float
     vpre_v: float
+    vdd_v: float                     # supply, which sets the pump's compliance
 
     # DIVIDER AND WIDTH DETECTOR
     divider_delay_s: float
@@ -67,6 +68,7 @@ LIMITS = {
     "c1_f": (1e-12, 1e-9),
     "c2_f": (0.1e-12, 1e-9),
     "vpre_v": (0.0, 1.9),
+    "vdd_v": (1.5, 2.0),
     "divider_delay_s": (0.0, 5e-9),
     "pfdwidth_threshold_s": (1e-12, 1e-9),
 }

@@ -26,6 +26,7 @@ def measurements():
     return {
         "corner": "tt",
         "source": "test case with known answers",
+        "vdd_v": 1.8,
         "vco": {"codes": codes, "vtune_v": vtunes,
                 "freq_hz": [[law(code, vtune) for vtune in vtunes] for code in codes],
                 "amplitude_v": [[1.1] * 3 for _ in codes]},

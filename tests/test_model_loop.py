@@ -29,7 +29,7 @@ def parameters(**changes):
         amplitude_v=1.1, pull_phase_rad=phases.tolist(), pull_rad=curve(phases).tolist(), pulse_s=100e-12,
         sampler_offset_v=0.0, sampler_skew_s=0.0, slope_delay_s=104e-12,
         pump_up_a=20e-6, pump_dn_a=19e-6, qstep_up_c=2.85e-15, qstep_dn_c=2.82e-15, idle_c=0.0,
-        r_ohm=26e3, c1_f=63e-12, c2_f=7e-12, vpre_v=0.9, divider_delay_s=0.0, pfdwidth_threshold_s=80e-12)
+        r_ohm=26e3, c1_f=63e-12, c2_f=7e-12, vpre_v=0.9, vdd_v=1.8, divider_delay_s=0.0, pfdwidth_threshold_s=80e-12)
     values.update(changes)
     return params.validate(values)
 
@@ -171,6 +171,23 @@ def test_pfd_pulls_the_frequency_to_lock(start):
     assert (seen[-1].vtune > seen[0].vtune) is (start < TARGET)
     assert not seen[-1].wide
     assert all(0 <= edge < 1 / FREF for item in seen for edge in item.div_edges)
+
+
+@pytest.mark.parametrize("fref, bound", [(120e6, 1.4), (85e6, 0.4)])
+def test_pfd_stops_at_the_pump_compliance(fref, bound):
+    # no code reaches 24 x 85 or 24 x 120 MHz, so the pump runs into one end of its range and stays there
+    loop = Loop(parameters(), fref, reference_noise=False)
+    seen = [loop.cycle(ACQUIRE).vtune for _ in range(800)]
+    assert seen[-1] == pytest.approx(bound, abs=1e-3)   # C2 shares charge with C1 between pulses
+    assert 0.4 - 1e-9 <= min(seen) and max(seen) <= 1.4 + 1e-9
+
+
+def test_stepper_stops_at_the_pump_compliance():
+    loop = loop_at(parameters(), TARGET, phase=RISING)
+    loop.vtune = 1.4
+    loop.phase, loop.slope = True, False
+    loop._falling(Controls(bank=BANK, code=12, trk=True, trk_en=True))
+    assert loop.vtune == pytest.approx(1.4, abs=1e-12)
 
 
 def test_filter_update_is_exact():
