@@ -48,7 +48,8 @@ echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
 * INPUTS
-* each input alone must give at least three quarters of its own current in its own direction, and none a leak
+* each input alone must give at least three quarters of its own current in its own direction (20 uA through the
+* PFD inputs, 2.5 uA through the tracking inputs), and none a leak
 set or_ok = 1
 op
 if abs(i(vtune)) > 1e-6
@@ -64,7 +65,7 @@ alter vupt dc=$vhigh
 op
 let itrk_up_ua = i(vtune) * 1e6
 set itrk_up_ua = $&itrk_up_ua
-if i(vtune) < 3.75e-6
+if i(vtune) < 1.875e-6
   set or_ok = 0
 end
 alter vupt dc=0
@@ -78,7 +79,7 @@ alter vdnt dc=$vhigh
 op
 let itrk_dn_ua = -i(vtune) * 1e6
 set itrk_dn_ua = $&itrk_dn_ua
-if i(vtune) > -3.75e-6
+if i(vtune) > -1.875e-6
   set or_ok = 0
 end
 alter vdnt dc=0

@@ -16,13 +16,13 @@ import topdeck as top  # noqa: E402
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
 PERIOD_PS = PERIOD * 1e12
-STEP_HZ = 5e3                  # nominal tracking step
-DETUNING_STEPS = 20
+DETUNING_HZ = 100e3            # start detuning of the settling runs
 START_DEG = 60                 # aimed start error of the settling runs
 LOCK_START_DEG = 12            # aimed start error of the run started in lock
 SETTLE_CYCLES = 60
 LOCK_CYCLES = 10
 LAST_CYCLES = 10
+TURN_CYCLES = 20               # a run has reached its limit cycle once vtune turns twice in this many last cycles
 LOCK_PILOT_TAIL = 0.2e-9       # the lock run's pilot stops this long after its first edge's time
 LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two tank crossings
 UNSETTLED_PS = 10
@@ -315,14 +315,14 @@ def first_source_edge(pilot, frequency, target_ps, ref_delay):
 
 def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, names=SETTLING_RUNS):
     """The settling runs on model's cells, each aimed START_DEG from a lock point of curve and detuned
-    DETUNING_STEPS towards it. Returns their figures and the aimed lock points.
+    DETUNING_HZ towards it. Returns their figures and the aimed lock points.
 
     The pilots run where the transistors' offset from the small deck to the top level puts lock. The runs then
     move vtune by what the pilots missed and by the samplers' shift, which the pilots do not see because their ref
     never rises, and their crossings are moved to the new frequency.
     """
     vtune_guess = model["vtune"] - offset_hz / model["gain"]
-    detuning = DETUNING_STEPS * STEP_HZ
+    detuning = DETUNING_HZ
     starts = {"settle_rise": ("rising", -detuning, START_DEG), "settle_fall": ("falling", detuning, -START_DEG)}
     starts = {name: starts[name] for name in names}
     pilots = [pilot_deck(site, f"pilot_{name}", model["cells"], lock["bank"], vtune_guess + shift / model["gain"],
@@ -373,7 +373,8 @@ def cycle_means(data, column, edges):
 
 
 def settling(data, vdd, vtune_start, vtune_lock, lock_ps):
-    """Start error, peak-to-peak phase over the last cycles and share of the detuning removed.
+    """Start error, peak-to-peak phase over the last cycles, share of the detuning removed, the turns of vtune over
+    the last TURN_CYCLES cycles and the median step each way.
 
     The start error is taken against the settled phase where the run settled, otherwise against lock_ps.
     """
@@ -385,6 +386,7 @@ def settling(data, vdd, vtune_start, vtune_lock, lock_ps):
     final = top.mean_between(data, "vtune", refs[-LAST_CYCLES - 1], refs[-1])
     remaining = abs(final - vtune_lock) / abs(vtune_start - vtune_lock)
     against = settled if pp <= UNSETTLED_PS else lock_ps
+    means = cycle_means(data, "vtune", refs)
     return {
         "phase": phase - settled,
         "start_deg": abs(wrap(phase[0] - against)) / PERIOD_PS * 360,
@@ -392,8 +394,30 @@ def settling(data, vdd, vtune_start, vtune_lock, lock_ps):
         "pp_ps": pp,
         "removed_pct": 100 * (1 - remaining),
         "lock_ps": settled % PERIOD_PS,
-        "vtune": cycle_means(data, "vtune", refs),
+        "vtune": means,
+        "turns": turns(means[-TURN_CYCLES - 1:]),
+        **steps(means),
     }
+
+
+def turns(means):
+    """Changes of direction of vtune between successive cycle means."""
+    moves = np.sign(np.diff(means))
+    moves = moves[moves != 0]
+    return int(np.count_nonzero(moves[1:] != moves[:-1]))
+
+
+def steps(means):
+    """Median rise and fall of vtune's cycle mean a cycle, away from the turns.
+
+    At a turn the cycle mean jumps by more than a step, as the filter's bypass carries the mean current, so only
+    cycles with the same direction on both sides count.
+    """
+    moves = np.diff(means)
+    inner = moves[1:-1][(np.sign(moves[:-2]) == np.sign(moves[1:-1])) & (np.sign(moves[2:]) == np.sign(moves[1:-1]))]
+    up, down = inner[inner > 0], -inner[inner < 0]
+    return {"step_up_v": float(np.median(up)) if up.size else float("nan"),
+            "step_down_v": float(np.median(down)) if down.size else float("nan")}
 
 
 def locked(data, vdd, lock_ps):
@@ -418,6 +442,18 @@ def locked(data, vdd, lock_ps):
         "power_mw": current * vdd * 1e3,
         "phase": phase,
     }
+
+
+def step_over_beta(results, gain, beta):
+    """Largest tracking step of the settling runs, in Hz of the oscillator's tuning, over the transistors' beta, in
+    kHz. Where neither run has a clean step in one direction the figure is undecided."""
+    largest = []
+    for key in ("step_up_v", "step_down_v"):
+        moves = [result[key] for result in results.values() if math.isfinite(result[key])]
+        if not moves:
+            raise measure.MeasureError(f"no settling run has a clean tracking {key[5:-2]} step")
+        largest.append(max(moves))
+    return max(largest) * gain / beta / 1e3
 
 
 # CPU SPLIT
@@ -531,6 +567,9 @@ def main(transistors=False):
         print(f"{name}_pp_ps = {result['pp_ps']:.3f}")
         print(f"{name}_removed_pct = {result['removed_pct']:.1f}")
         print(f"{name}_settled_phase_ps = {result['lock_ps']:.2f}")
+        print(f"{name}_turns_last{TURN_CYCLES} = {result['turns']}")
+        print(f"{name}_step_up_khz = {result['step_up_v'] * model['gain'] / 1e3:.2f}")
+        print(f"{name}_step_down_khz = {result['step_down_v'] * model['gain'] / 1e3:.2f}")
         print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
     print(f"lock_target_ps = {target:.2f}")
 
@@ -544,6 +583,8 @@ def main(transistors=False):
         "start_error_deg": measure.worst([rise["start_deg"], fall["start_deg"]], "min"),
         "settled_pp_ps": measure.worst([rise["pp_ps"], fall["pp_ps"]], "max"),
         "detuning_removed_pct": measure.worst([rise["removed_pct"], fall["removed_pct"]], "min"),
+        "settled_runs": sum(result["turns"] >= 2 for result in results.values()),
+        "step_over_beta_khz": step_over_beta(results, model["gain"], curve["beta"]),
     }
     if hold:
         print(f"lock_start_deg = {hold['start_deg']:.1f}")
@@ -559,6 +600,9 @@ def main(transistors=False):
     least = min(results, key=lambda name: results[name]["removed_pct"])
     print(f"start_error_deg comes from {smaller} (against {results[smaller]['against']}), settled_pp_ps from"
           f" {worse} and detuning_removed_pct from {least}, settling runs on {kind}{also}")
+    print(f"settled_runs counts the settling runs whose vtune turned at least twice in the last {TURN_CYCLES}"
+          f" cycles; step_over_beta_khz is the largest median step of either run at {model['gain'] / 1e6:.1f} MHz/V"
+          f" over the transistors' beta {curve['beta']:.4f}")
     if hold:
         print(f"miscounts, pull_ps and power_mw come from the run lock, started in lock on transistors{also};"
               f" pull_ps is taken towards {lock_source}")

@@ -52,9 +52,10 @@ xpu4 xpd updump ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xpu5 vss vcp xpd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * TRACKING UP SOURCE
-* A fifth of the unit, steered into the main cascodes' sources, which the bleeds keep on, so the tracking step
-* needs no cascode or bleed of its own.
-xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ 4 uA, for a step near 5 kHz at tt
+* An eighth of the unit, steered into the main cascodes' sources, which the bleeds keep on, so the tracking step
+* needs no cascode or bleed of its own. The step is sized from the lowest beta (0.069 at ss_hot on the loop's own
+* deck), so step over beta stays under 65 kHz there with about 15 % to spare.
+xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.08 ps=13.16   $ 2.5 uA, 1.9 fC from a 0.69 ns step at ss_hot
 xtu2 xpu tupb ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu2
 xtu3 xpd tupdump ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu4
 
@@ -67,7 +68,7 @@ xmd4 xnx dndump ynd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmd5 vdd vcn xnx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * TRACKING DOWN SINK
-xtd1 ytd ib vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.5 ad=0.3335 as=0.3335 pd=2.88 ps=2.88   $ 4.4 uA, for the up step's charge at tt
+xtd1 ytd ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 2.7 uA; long, so the step charge follows the up step's over corners
 xtd2 xnd tdn ytd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ narrowest, near a quarter of xmd2
 xtd3 xnx tdndump ytd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xtd2
 

@@ -525,3 +525,34 @@ def test_flux_start_only_for_the_stand_in(tmp_path):
     osc.top._coils[tmp_path] = (4.0, 3e-9)
     assert osc.top.flux_start(site, stand_in, "xip.xvco", 0.1) == " v(xip.xvco.flux)=0.075000"
     assert osc.top.flux_start(site, transistors, "xip.xvco", 0.1) == ""
+
+
+# TRACKING STEPS AND TURNS
+
+def test_turns_count_each_change_of_direction():
+    up = np.arange(10.0)
+    assert loop.turns(up) == 0
+    assert loop.turns(np.concatenate([up, up[-2::-1]])) == 1
+    assert loop.turns(np.array([0.0, 1, 0, 1, 0, 1])) == 4
+
+
+def test_steps_leave_out_the_jump_at_a_turn():
+    rising = 2.0 * np.arange(12)
+    # the turn jumps by three steps, as the filter's bypass gives up the mean current
+    falling = rising[-1] - 3.0 - 1.0 * np.arange(12)
+    found = loop.steps(np.concatenate([rising, falling]))
+    assert found["step_up_v"] == pytest.approx(2.0)
+    assert found["step_down_v"] == pytest.approx(1.0)
+
+
+def test_step_over_beta_takes_the_larger_step_of_either_run():
+    results = {"settle_rise": {"step_up_v": 30e-6, "step_down_v": 28e-6},
+               "settle_fall": {"step_up_v": 31e-6, "step_down_v": 33e-6}}
+    assert loop.step_over_beta(results, 120e6, 0.08) == pytest.approx(33e-6 * 120e6 / 0.08 / 1e3)
+
+
+def test_step_over_beta_is_undecided_without_a_step_down():
+    results = {"settle_rise": {"step_up_v": 30e-6, "step_down_v": float("nan")},
+               "settle_fall": {"step_up_v": 31e-6, "step_down_v": float("nan")}}
+    with pytest.raises(measure.MeasureError):
+        loop.step_over_beta(results, 120e6, 0.08)

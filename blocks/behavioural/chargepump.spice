@@ -1,5 +1,5 @@
 * CHARGE PUMP STAND-IN
-.subckt chargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss icp=20u itrk=4.7u
+.subckt chargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss icp=20u itrk=3.1u
 .func on(x) {1/(1+exp(-(x-0.5)/0.03))}
 
 * PUMP
