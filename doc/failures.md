@@ -264,3 +264,12 @@ they were met.
   run against 2 ps, with beta 0.069 on the loop's deck and t_step 690 ps, so the step over beta is about
   89 kHz against the 65 kHz budget. t_step comes from a delay biased like the pulse generator's, which follows
   the pulse width rather than beta. Not fixed yet: a larger beta (head switch) or a step that falls with beta.
+- The tracking step was sized at tt, so at ss_hot, where beta is lowest (0.069 on the loop's deck) and t_step
+  longest, step over beta was about 89 kHz against 65. The tracking source and sink were cut to about 2.5 uA,
+  which puts the step near 1.9 fC at every corner and the ratio of up to down within 0.86 to 1.02.
+- The settling runs never reached the tracking loop's limit cycle, yet the lock row read them as settled
+  because the injection holds the phase within 2 ps while vtune ramps one step a cycle. A cycle model fitted to
+  the tt runs needs 140 to 170 cycles from a 60 degree start against 60 run, and puts the loop's rest 67 to
+  118 kHz from the lock vtune because of the phase sampler's 4 to 5.5 ps skew on the loop's deck. The bench
+  now counts the turns of vtune in each run's last 20 cycles (row loop_settled). Not fixed: the runs are
+  still 60 cycles long, because a longer run would exceed 20 CPU minutes.

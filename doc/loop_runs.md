@@ -70,6 +70,135 @@ Frequencies are given against the settled 2.468932 GHz, each over twelve output 
 The short tuning runs of the earlier bench were read at 6 to 16 ns, so they read the transistors about 300 kHz
 fast (20 tracking steps), and the stand-in was fitted to that.
 
+## Tracking step from the lowest beta
+
+The tracking step is now sized from the lowest beta that any loop run has measured, 0.069 at ss_hot on the
+loop bench's own deck. Its budget is 65 kHz of step over beta, so the step must stay under 4.5 kHz at ss_hot.
+The tracking source and sink were cut from about 4.2 uA to 2.5 and 2.7 uA, and the sink was made longer
+(0.8 um in place of 0.5 um) so that its step charge follows the up step's over corners. t_step is unchanged.
+
+The figures come from `signoff sim signoff/wanstep.toml chargepump --corner C` and `... stepper --corner C` at
+commit aba3003 (schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tracking step up (qstep_up_fc) | 1.85 fC | 1.90 fC | 1.71 fC |
+| tracking step down (qstep_dn_fc) | 1.89 fC | 1.86 fC | 1.98 fC |
+| up against down (qstep_ratio) | 0.978 | 1.024 | 0.864 |
+| idle charge against the smaller step (idle_share) | 0.123 | 0.150 | 0.171 |
+| PFD-path mismatch (mismatch_pct) | 1.73 % | 4.49 % | 1.98 % |
+| tracking current up and down (itrk_up_ua, itrk_dn_ua) | 2.56 and 2.78 uA | 2.47 and 2.66 uA | 2.49 and 2.97 uA |
+| t_step up and down | 619 and 622 ps | 690 and 692 ps | 508 and 510 ps |
+
+The pump bench's check that each tracking input drives the pump now asks for three quarters of the 2.5 uA
+tracking current (1.875 uA) in place of 3.75 uA, the same share as for the 20 uA inputs. The loop bench now
+prints the step it measures on vtune in both settling runs and its ratio to the transistors' beta
+(step_over_beta_khz, row loop_step_beta). At ss_hot it read 3.66 kHz up and 3.36 kHz down, 52.9 kHz over beta
+(see Loop bench at ss_hot on the 2.5 uA step). tt and ff_cold have not been read on the loop bench.
+
+The step follows beta. With the head switch aimed at beta 0.11 or more at every corner, the tracking current
+can rise in proportion to the lowest beta measured, to about 4 uA at 0.11, which keeps 15 % below the budget.
+A larger step settles faster (see below), so the current should be raised once the new beta is measured at
+every corner, not before.
+
+## Settling time of the tracking loop
+
+We fitted a cycle model to the two tt settling runs of the clean-clone run of commit 415aaa4 and used it to see
+how long the loop needs to settle. The phase p (ps, at each ref edge) follows
+
+    p[n+1] = p[n] + a * pull(p[n] - P0) + c * kvco * (v[n] - v_lock)
+
+with pull the stand-in's pull curve of that run (eight points, interpolated), kvco 127.3 MHz/V, v_lock the
+bench's lock vtune, v[n] the measured cycle means of vtune and c = 1/(f_ref f0). The scale a and the zero
+P0 were fitted by least squares. The model then closes the loop with a step up or down each cycle, by the sign
+of p against the sampler's threshold, and with the jump of the filter's bypass at each turn.
+
+| Run | a | P0 against the aimed lock point | Phase error, rms | Phase at the turn, against P0 |
+|---|---|---|---|---|
+| settle_rise | 1.12 | +0.9 ps | 0.43 ps | +5.3 ps |
+| settle_fall | 1.18 | +1.2 ps | 0.95 ps | +4.1 ps |
+
+The model gives three results.
+
+- From 60 degrees with the detuning against the pull-in, the first 20 to 30 cycles step away from lock, and
+  the loop needs 140 to 170 cycles to reach its limit cycle, whose half period is 8 to 10 cycles. That holds
+  for steps of 0.35 to 0.7 times the old 5.7 kHz (the new step is about 0.65 times), for beta 0.069 and
+  0.0765, and for a start of 48 degrees. The old step took longer. With the detuning on the same side as the
+  pull-in the loop removes 85 % of it by cycle 100 but turns twice only by about cycle 150. No run of 60
+  cycles settles, so every settling run so far ended while vtune still ramped one step a cycle.
+- The loop rests where the phase sampler's decision turns, which the tt runs place 4 to 5.5 ps after P0. With
+  beta 0.08 that is a static detuning of 67 to 118 kHz, more than half the 100 kHz start detuning of the
+  settling runs, so detuning_removed_pct stays under 50 % however long the runs are. With no skew the model
+  removes 93 to 99 % after 150 cycles at both corners.
+- At beta 0.11 and a step of 6 kHz (85 % of 65 kHz times beta) the loop settles in about 100 cycles, and at
+  0.13 and 7.2 kHz in about 80.
+
+The model is a scratch script outside the project, and its pull curve is the stand-in's at tt, scaled to
+beta for ss_hot. The bench now counts the turns of vtune in each settling run's last 20 cycles and prints
+settled_runs, the runs with at least two turns (row loop_settled), so that a run that still ramps is never
+read as settled.
+
+## Loop bench at ss_hot on the 2.5 uA step
+
+`signoff sim signoff/wanstep.toml loop --corner ss_hot` ran at commit aba3003 (stand-in oscillator and
+dividers fitted at ss_hot, every other block on transistors). It shared the machine with other runs at a load of
+8 to 10 on 8 cores, took 111.6 CPU minutes and 52.5 minutes wall, and each settling run took about 29 CPU
+minutes, over the 20 allowed.
+
+| Figure | Value | Run |
+|---|---|---|
+| step_over_beta_khz | 52.9 | both settling runs: 3.66 kHz up and 3.36 kHz down at 128.7 MHz/V, beta 0.0692 |
+| settled_runs | 0 | neither run turned in its last 20 cycles |
+| start_error_deg | 59.0 | settle_rise (74.3 in settle_fall) |
+| settled_pp_ps | 4.44 | settle_fall (0.54 in settle_rise) |
+| detuning_removed_pct | -218.6 | settle_fall (99.4 in settle_rise) |
+| lock_start_deg | 11.2 | lock |
+| miscounts | 0 | lock |
+| pull_ps | -9.10 | lock, towards the rising lock point of the transistor pull curve |
+| power_mw | 11.27 | lock |
+
+| Pull curve | beta | Mean | Swing | Smaller extreme | Samplers' shift | Lock points |
+|---|---|---|---|---|---|---|
+| transistors | 0.0692 | -6.0 mrad | 40.7 mrad | 38.8 mrad | -0.177 MHz | 339.0 and 151.7 deg |
+| stand-in | 0.0671 | -4.3 mrad | 42.1 mrad | 40.4 mrad | -0.170 MHz | 339.6 and 159.6 deg |
+
+The step meets its budget at ss_hot, where it was 89 kHz before, and up and down differ by 9 %. Neither run
+settled. settle_rise stepped down for 16 cycles and then up to the end, and its 99.4 % comes from passing the lock
+vtune at cycle 60 while still rising one step a cycle. settle_fall stepped up in all 60 cycles, 1.76 mV
+(226 kHz) further from the lock vtune, while its phase crossed the pull curve's lock point and ran on 17 ps
+past it, still moving 0.44 ps a cycle at the end.
+
+The cycle model fitted to these runs (0.36 and 0.39 ps rms) puts the lock points 4.0 and 3.5 ps after the
+aimed ones, and settle_rise turned 22.4 ps after its lock point. So the phase sampler's decision at ss_hot
+turns about 20 ps from the injection lock point on the loop's deck, against 4 to 5.5 ps at tt, and
+settle_fall never reached it. At beta 0.069 that skew rests the tracking loop near 0.35 MHz from lock, which no
+settling run can remove. It matches the run started in lock, which moved 9.1 ps away from the lock point in ten
+cycles.
+
+| Part (CPU minutes, load 8 to 10) | ss_hot |
+|---|---|
+| small transistor deck | 18.40 |
+| top-level check | 1.86 |
+| stand-in fit | 15.63 |
+| pilots | 1.32 |
+| settle_rise | 29.05 |
+| settle_fall | 29.27 |
+| lock | 16.06 |
+| total | 111.6 |
+
+The loop bench was not run at tt or ff_cold on this commit, because each of their settling runs would also
+exceed 20 CPU minutes at this load.
+
+## Cost against a settled run
+
+On a quiet machine a settling run costs about 14 CPU seconds a reference cycle, and under CI's load about
+twice that. A run that reaches its limit cycle needs about 150 cycles (see Settling time of the tracking loop),
+so about 35 CPU minutes quiet, and two of them alone exceed the 25 CPU minutes a corner that CI's 30 minutes on
+8 cores leave for this bench. The cost per cycle has to fall about threefold before the settling runs can both
+settle and fit. The stand-in's TMAX is not the lever, as a 60 ns copy ran only 19 % faster at 7.99 ps than at
+3.99 ps, because the transistor blocks around the tank set the step. The characterisation and fit (37 CPU
+minutes here, a third of the bench) were not cut in this change.
+
 ## Why tracking walked vtune away at tt
 
 The settling runs and the run started in lock held the phase on the bench's rising lock point while the
