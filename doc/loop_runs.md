@@ -172,8 +172,9 @@ The cycle model fitted to these runs (0.36 and 0.39 ps rms) puts the lock points
 aimed ones, and settle_rise turned 22.4 ps after its lock point. So the phase sampler's decision at ss_hot
 turns about 20 ps from the injection lock point on the loop's deck, against 4 to 5.5 ps at tt, and
 settle_fall never reached it. At beta 0.069 that skew rests the tracking loop near 0.35 MHz from lock, which no
-settling run can remove. It matches the run started in lock, which moved 9.1 ps away from the lock point in ten
-cycles.
+settling run can remove. The run started in lock on transistors says nothing about that skew. It started 16 ps
+after the lock point and moved 9.1 ps further away in ten cycles while stepping down in every cycle, so it ran
+several hundred kHz fast, a lock vtune error (its pilot drifted 0.12 MHz over the 5 ns before the first edge).
 
 | Part (CPU minutes, load 8 to 10) | ss_hot |
 |---|---|
