@@ -55,7 +55,7 @@ xpu5 vss vcp xpd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96
 * An eighth of the unit, steered into the main cascodes' sources, which the bleeds keep on, so the tracking step
 * needs no cascode or bleed of its own. The step is sized from the lowest beta (0.069 at ss_hot on the loop's own
 * deck), so step over beta stays under 65 kHz there with about 15 % to spare.
-xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=7.08 ps=13.16   $ 2.5 uA, 1.9 fC from a 0.69 ns step at ss_hot
+xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ 2.5 uA, 1.9 fC from a 0.69 ns step at ss_hot
 xtu2 xpu tupb ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu2
 xtu3 xpd tupdump ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu4
 
