@@ -78,13 +78,13 @@ The tracking source and sink were cut from about 4.2 uA to 2.5 and 2.7 uA, and t
 (0.8 um in place of 0.5 um) so that its step charge follows the up step's over corners. t_step is unchanged.
 
 The figures come from `signoff sim signoff/wanstep.toml chargepump --corner C` and `... stepper --corner C` at
-commit aba3003 (schematic).
+commit e35ba9b (schematic).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tracking step up (qstep_up_fc) | 1.85 fC | 1.90 fC | 1.71 fC |
 | tracking step down (qstep_dn_fc) | 1.89 fC | 1.86 fC | 1.98 fC |
-| up against down (qstep_ratio) | 0.978 | 1.024 | 0.864 |
+| up against down (qstep_ratio) | 0.977 | 1.021 | 0.862 |
 | idle charge against the smaller step (idle_share) | 0.123 | 0.150 | 0.171 |
 | PFD-path mismatch (mismatch_pct) | 1.73 % | 4.49 % | 1.98 % |
 | tracking current up and down (itrk_up_ua, itrk_dn_ua) | 2.56 and 2.78 uA | 2.47 and 2.66 uA | 2.49 and 2.97 uA |
@@ -141,7 +141,8 @@ read as settled.
 ## Loop bench at ss_hot on the 2.5 uA step
 
 `signoff sim signoff/wanstep.toml loop --corner ss_hot` ran at commit aba3003 (stand-in oscillator and
-dividers fitted at ss_hot, every other block on transistors). It shared the machine with other runs at a load of
+dividers fitted at ss_hot, every other block on transistors). The next commit gave the tracking source its
+drain perimeter for the new width, which moved the pump bench's step charge by 0.3 % at most. It shared the machine with other runs at a load of
 8 to 10 on 8 cores, took 111.6 CPU minutes and 52.5 minutes wall, and each settling run took about 29 CPU
 minutes, over the 20 allowed.
 
