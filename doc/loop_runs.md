@@ -94,7 +94,13 @@ The pump bench's check that each tracking input drives the pump now asks for thr
 tracking current (1.875 uA) in place of 3.75 uA, the same share as for the 20 uA inputs. The loop bench now
 prints the step it measures on vtune in both settling runs and its ratio to the transistors' beta
 (step_over_beta_khz, row loop_step_beta). At ss_hot it read 3.66 kHz up and 3.36 kHz down, 52.9 kHz over beta
-(see Loop bench at ss_hot on the 2.5 uA step). tt and ff_cold have not been read on the loop bench.
+(see Loop bench at ss_hot on the 2.5 uA step). At tt we ran scratch copies of both settling decks of the
+clean-clone run of commit 415aaa4 (stand-in fitted at tt, schematic), cut to 25 cycles, with the pump of commit
+e35ba9b in place of the old one. They read 3.71 kHz up and 3.17 kHz down at 127.3 MHz/V, 48.5 kHz over beta
+0.0765, against 5.69 and 5.15 kHz (74.4 kHz over beta) in the full runs with the old pump. Up and down differ
+by 17 % on vtune while the pump bench gives 2 %, because the idle current of about 15 nA adds about 0.3 kHz to
+every up step and takes it from every down step. Each copy took about 11.5 CPU minutes. ff_cold has not been
+read on the loop bench.
 
 The step follows beta. With the head switch aimed at beta 0.11 or more at every corner, the tracking current
 can rise in proportion to the lowest beta measured, to about 4 uA at 0.11, which keeps 15 % below the budget.
