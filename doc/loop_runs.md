@@ -100,8 +100,7 @@ e35ba9b in place of the old one. They read 3.71 kHz up and 3.17 kHz down at 127.
 0.0765, against 5.69 and 5.15 kHz (74.4 kHz over beta) in the full runs with the old pump. Up and down differ
 by 17 % on vtune while the pump bench gives 2 %, because the idle current of about 15 nA adds about 0.3 kHz to
 every up step and takes it from every down step. Each copy took 9 to 12 CPU minutes (read from the process table,
-not logged). ff_cold has not been
-read on the loop bench.
+not logged). ff_cold has not been read on the loop bench.
 
 The step follows beta. With the head switch aimed at beta 0.11 or more at every corner, the tracking current
 can rise in proportion to the lowest beta measured, to about 4 uA at 0.11, which keeps 15 % below the budget.
