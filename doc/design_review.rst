@@ -25,7 +25,8 @@ Plan review
      - A second sampler on sclk_late reads the slope, and the stepper steps by phase XOR slope. The model
        holds both lock points.
      - Loop bench, settling runs started near each lock point (rows lock_tt, lock, lock_start). Injector
-       bench, phase pull over one oscillator cycle (both_lock_points). The model is not built yet.
+       bench, phase pull over one oscillator cycle (both_lock_points). The model holds both lock points
+       (model tests of the step's decay and the stepper's direction at each).
    * - F2
      - A 128-cycle count resolves about 1.3 bank steps while a code reached only about 1.2 steps either side,
        so one wrong last search decision leaves a code that cannot lock and neither lock nor cal_fail is set.
@@ -33,7 +34,8 @@ Plan review
      - Every code reaches 2.5 steps either side within the pump's compliance at every corner, the search
        compares against the target offset by half a step, ACQUIRE times out and moves the code, and FAIL
        comes only past an extreme code.
-     - Oscillator bench (bank rows and reach_steps). The logic bench is not built yet.
+     - Oscillator bench (bank rows and reach_steps). Logic bench around the model, cases lock_95 to
+       lock_105 and lock_between_codes (a reference midway between two codes), all locked at tt.
    * - F3
      - Switching only part of the tail gives a phase pull of a few percent, a lock range under 1 MHz and a
        loop that does not settle within the bench.
@@ -62,19 +64,22 @@ Plan review
      - moderate
      - The count is sampled on the falling reference edge, and a change of the slope decision also means
        loss of lock.
-     - Not covered yet: the logic and its bench are not built.
+     - Logic bench, cases slip_count and slip_slope (each sets the sticky loss flag and relocks). The
+       planted fault loss_ignores_slope fails slip_slope alone.
    * - F7
      - A 95 MHz reference is reachable by the bank, so it cannot serve as the calibration failure case.
      - serious
      - Failure cases at 85 and 120 MHz, and 95 and 105 MHz as cases that must lock.
-     - Not covered yet: the logic bench is not built.
+     - Logic bench, cases fail_85 and fail_120 (FAIL with cal_fail on bank 31 and bank 0) and lock_95 and
+       lock_105.
    * - F8
      - Clearing inj_en during lock stops the pulses while the sampler's latch holds its last decision, and
        the stepper walks vtune away until the loop slips.
      - moderate
      - Only the sequencer drives the pulse generator's inj_en. Clearing the register in HANDOVER or TRACK
        returns to ACQUIRE, and RATIO and BANK writes wait for RESET or SEARCH.
-     - Not covered yet: the logic bench is not built.
+     - Logic bench, cases inj_off_in_track (back to ACQUIRE, lock from the PFD), ratio_write_in_lock and
+       bank_write_in_lock.
    * - F9
      - The StrongARM's clock-to-decision delay moves by about 15 ps either way over corners, which gives a
        static detuning past the lock range and a spur near the limit.
