@@ -201,3 +201,98 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        vco_reach, injection_pulse, injection_lock_points and power left it, and every row that failed there
        stands on it with its figure.
      - The pending list against the CI run's report.
+
+Review of the amended injection plan
+------------------------------------
+
+After the first loop failed to lock, the injection plan, its budgets and the loop bench were rewritten, and the
+amended plan was worked through again by hand. Figures are from the schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Six settling runs of 64 cycles at 0.78 CPU minutes a cycle, the comparison's phase-step runs and the
+       ten-cycle runs need about 240 CPU minutes, and every run is over 20.
+     - serious
+     - The stand-in tank runs at a 3.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
+       within 0.49 ps of settled phase, with KLU and a short lock-point search.
+     - Loop bench (each run's CPU minutes). Not met yet. A settling run costs about 29 CPU minutes on a
+       loaded machine and a truly settled run needs 140 to 170 cycles (doc/loop_runs.md), so the cost per
+       cycle has to fall about threefold. The CI time is in the README.
+   * - A2
+     - A PMOS head switch wide enough for a 40 mV drop at ss_hot dumps about 0.33 pC on the PMOS common
+       source at each opening, which brings back the shift that the tank's common mode gave the first loop.
+     - serious
+     - Where a head switch is used, its charge is balanced by its drive and dummies, and both switch drops
+       are budgeted at ss_hot.
+     - The design has no head switch yet. A first head switch raised beta to 0.136 at tt but the
+       oscillator's amplitude-to-phase slope rose to 6.7 MHz per 100 mV and the lock point moved by about
+       50 ps (doc/failures.md), so it is not in the design.
+   * - A3
+     - With the pulse's half-angle written in, the plan's own numbers give beta 0.13, not 0.19, and a 15 kHz
+       step is 112 to 146 kHz of step over beta against the 65 kHz budget.
+     - serious
+     - Beta is written with its cos(theta_s) factor and the tracking step is sized from the lowest beta.
+     - Injector bench (injection_beta, 0.0934, 0.0869 and 0.0895 at tt, ss_hot and ff_cold, not met).
+       Loop bench (loop_step_beta, 52.9 kHz at ss_hot against 65).
+   * - A4
+     - ACQUIRE left after 64 short PFD cycles, which lets a 0.8 MHz error through to HANDOVER, where the
+       phase slips and SEARCH restarts.
+     - serious
+     - ACQUIRE leaves after 256 short cycles in a row, and the handover residual is budgeted at 0.5 MHz.
+     - Model bench with the RTL (handover_error) and the logic bench (handover error of every locking case,
+       3 to 20 kHz at tt, model).
+   * - A5
+     - Beta 0.3 with 5 ps of skew settles the loop 360 kHz off, and the spur bench at one step of detuning
+       would never see the -49 dBc that results.
+     - moderate
+     - Skew at most 3.2e-3/(beta f0) as well as 5 ps, and the spur bench also reads the spur at the
+       detuning that the measured skew implies.
+     - Injector bench (injection_skew). The spur bench is not written yet, so this is not covered.
+
+Review of the amplitude-to-phase amendment
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Beta 0.10 with an 80 ps pulse pulls at most 57 mrad a pulse, which holds 0.90 MHz with no mean
+       advance and 0.74 MHz with a 10 mrad mean.
+     - serious
+     - The pull curve's smaller extreme is budgeted at 75 mrad, so beta is at least 0.11 at 100 ps, and the
+       step is sized from that beta.
+     - Injector bench (injection_extreme 53.6, 38.6 and 53.6 mrad, injection_hold). Not met.
+   * - B2
+     - A current-limited tank recovers its amplitude in about 2Q/omega0, so the dip's area doubles and
+       3 MHz per 100 mV gives a 0.31 MHz shift.
+     - serious
+     - The pull curve's mean is budgeted at 10 mrad and the oscillator's slope aimed at 1.5 MHz per 100 mV.
+     - Injector bench (injection_mean -2.4, -9.4 and +0.6 mrad, injection_shift). Oscillator bench
+       (vco_ampm 1.243 and 1.074 at tt and ss_hot, 2.091 at ff_cold, not met).
+   * - B3
+     - A varactor's own slope changes sign across its C-V curve, and one large enough to cancel the pairs'
+       slope takes the capacitance that the bank needs.
+     - serious
+     - No cancellation by varactor bias. The slope is printed at both compliance ends of the lowest and
+       highest code at every corner.
+     - Oscillator bench (vco_ampm).
+   * - B4
+     - With the sampler nulled at the tank's zero crossing, each pulse would correct the skew's share plus
+       the mean advance.
+     - moderate
+     - The skew is taken against the pull curve's stable zero, which holds the mean advance.
+     - Injector bench (injection_skew, read against the stable zero).
