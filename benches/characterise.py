@@ -1,0 +1,668 @@
+import json
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injector  # noqa: E402
+import measure  # noqa: E402
+import oscillator as osc  # noqa: E402
+import topdeck as top  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+SLOTS = 2
+CODES = (0, 8, 16, 31)
+VTUNES = (0.4, 0.9, 1.4)
+PULL_CODE, PULL_VTUNE = 16, 0.9
+# Each run starts from the long run's presets, which put it within about 0.1 MHz of its settled frequency
+# after 5 ns.
+FREE_STOP = 10.0007e-9
+FREE_WINDOW = (4e-9, 10e-9)
+SETTLED_MHZ = 0.2
+
+# PULSE TRAIN
+# The pulses come every TRAIN_CYCLES + 1/PULSES oscillator periods, so they step once round the cycle. The idle
+# edges at the end clock the samplers with the injector off, and their phase steps are taken out of every pull.
+PULSES = 10
+IDLE_EDGES = 3
+TRAIN_CYCLES = 11
+TRAIN_FIRST = 8e-9
+FREQUENCY_WINDOW = (3e-9, 8e-9)
+QUIET_AFTER = 0.5e-9           # after sclk falls
+TRAIN_TAIL = 3.6e-9            # sclk falls about 1.6 ns after the last edge, then one window
+LEAST_CROSSINGS = 3
+F_REF_SLOWEST = 98e6
+
+# DIVIDER
+DIVIDER_CODE = 12
+DIVIDER_CLOCKS = (2.3e9, 2.5e9)
+DIVIDER_START = 2e-9
+DIVIDER_RELEASE = 1e-9
+
+# WIDTH DETECTOR
+WIDTH_FIRST = 40e-12
+WIDTH_CYCLES = 10
+SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 14
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class CharacteriseError(RuntimeError):
+    """A run or a figure of the characterisation that failed."""
+
+
+# LOG FIGURES
+
+def log_figures(text, names):
+    """Figures printed as "name = number" in an ngspice log; a missing or unparsed one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{match.group(1)}: unparsed value {match.group(2)!r}") from None
+            if not math.isfinite(value):
+                raise CharacteriseError(f"{match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError(f"no {', '.join(missing)} in the log")
+    return found
+
+
+# DECKS
+
+def includes(site):
+    return [f'.include "{site["header"]}"', f'.include "{site["netlist"]}"']
+
+
+def write(site, name, lines):
+    path = site["dir"] / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench_copy(site, name, bench, cut=None, changes=()):
+    """An existing plain bench deck with the project's includes replaced by the corner's, each (old, new, count)
+    of changes made, and everything from the cut banner up to .endc left out."""
+    text = (BENCHES / bench).read_text()
+    for old, new, count in changes:
+        if text.count(old) != count:
+            raise CharacteriseError(f"{bench}: {text.count(old)} of {old!r}, {count} expected")
+        text = text.replace(old, new)
+    text, count = re.subn(r"(?m)^\.include\s+\.\./blocks/\S+\n", "", text)
+    if not count:
+        raise CharacteriseError(f"{bench}: no block includes to replace")
+    text = text.replace("* INCLUDE\n", "* INCLUDE\n" + "\n".join(includes(site)) + "\n", 1)
+    if cut:
+        start, end = text.find(f"* {cut}\n"), text.find(".endc")
+        if start < 0 or end < start:
+            raise CharacteriseError(f"{bench}: no {cut} section before .endc")
+        text = text[:start] + text[end:]
+    # the runner needs a table to call a run complete
+    text = text.replace(".endc", f"let finished = 1\nwrdata {name}.dat finished\n.endc", 1)
+    path = site["dir"] / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def pump_deck(site):
+    """Pump currents and idle current as the chargepump bench takes them, and the step charge of the stepper's
+    own pulses into the pump."""
+    return write(site, "pump", [
+        "Wanstep pump currents and step charge from the stepper",
+        "",
+        "* INCLUDE",
+        *includes(site),
+        "",
+        "* FORCE",
+        "vdd vdd 0 {vdd}",
+        "* ib from a unit diode, as the bias block makes it",
+        "iib vdd ib 20u",
+        "xib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "cib ib 0 20f",
+        "vupp upp 0 dc 0",
+        "rupp upp up_pfd 100",
+        "vdnp dnp 0 dc 0",
+        "rdnp dnp dn_pfd 100",
+        "vref refs 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)",
+        "rref refs ref 100",
+        "* cycles 1 to 4 step up, down, up, down",
+        "vphase phases 0 pwl(0 0 2.4n 0 2.44n {vdd} 32.4n {vdd} 32.44n 0)",
+        "rphase phases phase 200",
+        "vslope slopes 0 pwl(0 0 22.4n 0 22.44n {vdd} 42.4n {vdd} 42.44n 0)",
+        "rslope slopes slope 200",
+        "vtrk trks 0 pwl(0 0 12.4n 0 12.44n {vdd} 52.4n {vdd} 52.44n 0)",
+        "rtrk trks trk_en 200",
+        "vtune vtune 0 0.9",
+        "",
+        "* DUT",
+        "xstepper phase slope ref trk_en ib up_trk dn_trk vdd 0 stepper",
+        "xpump up_pfd dn_pfd up_trk dn_trk vtune ib vdd 0 chargepump",
+        "cw_up up_trk 0 5f",
+        "cw_dn dn_trk 0 5f",
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vd = v(vdd)",
+        "set vhigh = $&vd",
+        "alter vupp dc=$vhigh",
+        "op",
+        "let up_ua = i(vtune) * 1e6",
+        "echo \"up_ua = $&up_ua\"",
+        "alter vupp dc=0",
+        "alter vdnp dc=$vhigh",
+        "op",
+        "let dn_ua = -i(vtune) * 1e6",
+        "echo \"dn_ua = $&dn_ua\"",
+        "alter vdnp dc=0",
+        "dc vtune 0.4 1.4 0.05",
+        f"let idle_high_fc = vecmax(i(vtune)) * 1e15 / {F_REF_SLOWEST:.6g}",
+        f"let idle_low_fc = vecmin(i(vtune)) * 1e15 / {F_REF_SLOWEST:.6g}",
+        "echo \"idle_high_fc = $&idle_high_fc\"",
+        "echo \"idle_low_fc = $&idle_low_fc\"",
+        "tran 2p 53n 0 5p",
+        "meas tran ibase avg i(vtune) from=6n to=11n",
+        *(f"meas tran q{cycle} integ i(vtune) from={2 + 10 * cycle}n to={12 + 10 * cycle}n" for cycle in range(1, 5)),
+        *(f"let charge{cycle}_fc = (q{cycle} - ibase * 10n) * 1e15" for cycle in range(1, 5)),
+        *(f"echo \"charge{cycle}_fc = $&charge{cycle}_fc\"" for cycle in range(1, 5)),
+        "wrdata pump.dat i(vtune)",
+        ".endc",
+        ".end",
+    ])
+
+
+def pump_figures(figures):
+    """Currents and charges of the pump deck, with each tracking step in its own direction. The idle charge is the
+    largest over the tuning range, with its sign (positive into vtune)."""
+    ups = [figures["charge1_fc"], figures["charge3_fc"]]
+    downs = [-figures["charge2_fc"], -figures["charge4_fc"]]
+    if min(ups + downs) <= 0 or figures["up_ua"] <= 0 or figures["dn_ua"] <= 0:
+        raise CharacteriseError(f"pump steps or currents of the wrong sign: up {ups} fC, down {downs} fC,"
+                                f" {figures['up_ua']:.3f} and {figures['dn_ua']:.3f} uA")
+    return {"up_ua": figures["up_ua"], "dn_ua": figures["dn_ua"], "qstep_up_fc": float(np.mean(ups)),
+            "qstep_dn_fc": float(np.mean(downs)),
+            "idle_fc": max(figures["idle_high_fc"], figures["idle_low_fc"], key=abs)}
+
+
+FILTER_FREQUENCIES = (100e3, 100e6)
+
+
+def filter_deck(site):
+    low, high = FILTER_FREQUENCIES
+    return write(site, "filter", [
+        "Wanstep loop filter admittance and preset",
+        "",
+        "* INCLUDE",
+        *includes(site),
+        "",
+        "* FORCE",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "rref vdd iref 10meg",
+        "vhold hold 0 dc 0.9 ac 1",
+        "vtrk trk 0 0",
+        "vpreset preset 0 0",
+        "",
+        "* DUT",
+        "xbias iref vbn ib vpre vdd 0 bias",
+        "xfilter hold trk preset vpre vdd 0 loopfilter",
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vpre_v = v(vpre)",
+        "echo \"vpre_v = $&vpre_v\"",
+        *(line for index, frequency in enumerate((low, high)) for line in (
+            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+            f"let y{index}_re = real(-i(vhold))",
+            f"let y{index}_im = imag(-i(vhold))",
+            f"echo \"y{index}_re = $&y{index}_re\"",
+            f"echo \"y{index}_im = $&y{index}_im\"")),
+        "wrdata filter.dat y1_re",
+        ".endc",
+        ".end",
+    ])
+
+
+def filter_values(low, high, frequencies=FILTER_FREQUENCIES, passes=20):
+    """R, C1 and C2 of C2 across R in series with C1, from the admittance at a low and a high frequency."""
+    omega_low, omega_high = (2 * math.pi * frequency for frequency in frequencies)
+    if not (low.imag > 0 and high.imag > 0 and high.real > 0):
+        raise CharacteriseError(f"filter admittances {low} and {high} S are not an RC network's")
+    c2 = high.imag / omega_high
+    for _ in range(passes):
+        series = 1 / (low - 1j * omega_low * c2)
+        r, c1 = series.real, -1 / (omega_low * series.imag)
+        c2 = (high - 1 / (r + 1 / (1j * omega_high * c1))).imag / omega_high
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise CharacteriseError(f"filter fit gave R {r:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F")
+    return r, c1, c2
+
+
+def divider_deck(site):
+    """Two dividers at two clock rates from the same release, for the delay from the clock edge to div."""
+    lines = [
+        f"Wanstep divider delay at code {DIVIDER_CODE}",
+        "",
+        "* INCLUDE",
+        *includes(site),
+        "",
+        "* FORCE",
+        "vdd vdd 0 {vdd}",
+        f"vrelease rst_set 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + 50e-12:.4e} {{vdd}})",
+        "xdrst rst_set 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
+        "vhigh high_set 0 {vdd}",
+        "xdhigh high_set 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
+        "vlow low_set 0 0",
+        "xdlow low_set 0 0 vdd vdd low sky130_fd_sc_hd__buf_2",
+    ]
+    codes = " ".join("high" if (DIVIDER_CODE >> bit) & 1 else "low" for bit in (3, 2, 1, 0))
+    for index, clock in enumerate(DIVIDER_CLOCKS):
+        period = 1 / clock
+        lines += [
+            f"vclk{index} clk_set{index} 0 pulse(0 {{vdd}} {DIVIDER_START:.4e} 20p 20p {period / 2 - 20e-12:.6e}"
+            f" {period:.6e})",
+            f"xdclk{index} clk_set{index} 0 0 vdd vdd clk{index} sky130_fd_sc_hd__buf_4",
+            f"xdivider{index} clk{index} {codes} rst_n div{index} vdd 0 divider",
+            f"cl_div{index} div{index} 0 10f",
+        ]
+    # the first div edge comes about 2 x code + 1 clock periods after the clock starts
+    stop = DIVIDER_START + (2 * DIVIDER_CODE + 4) / min(DIVIDER_CLOCKS)
+    lines += [
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set numdgt=12",
+        f"tran 1p {stop:.4e} 0 4p",
+        "wrdata divider.dat v(clk0) v(div0) v(clk1) v(div1)",
+        ".endc",
+        ".end",
+    ]
+    return write(site, "divider", lines)
+
+
+def divider_delay(runs, vdd):
+    """Delay from the clock pin's rising edge to div's first rising edge after release, the same in both runs.
+
+    Both dividers count the same number of clock edges to that div edge, so the count is the one that gives
+    both runs the same delay.
+    """
+    delays = []
+    for clock, div in runs:
+        edges = measure.crossings(clock[0], clock[1], vdd / 2, "rise")
+        outputs = measure.crossings(div[0], div[1], vdd / 2, "rise")
+        outputs = outputs[outputs > DIVIDER_START]
+        if not outputs.size or edges.size < 2:
+            raise CharacteriseError("the divider gave no output edge")
+        delays.append(outputs[0] - edges[edges < outputs[0]])
+    count = min(len(delay) for delay in delays)
+    first, second = (delay[:count] for delay in delays)
+    index = int(np.argmin(np.abs(first - second)))
+    spread = abs(first[index] - second[index])
+    if spread > 0.25 * abs(1 / DIVIDER_CLOCKS[0] - 1 / DIVIDER_CLOCKS[1]):
+        raise CharacteriseError(f"no count gives both dividers one delay (closest {spread * 1e12:.1f} ps apart)")
+    return float((first[index] + second[index]) / 2)
+
+
+def pfdwidth_deck(site):
+    """The width detector behind the PFD, with the divider 10 ps a cycle further late in one pair and early in
+    the other, from WIDTH_FIRST."""
+    first = WIDTH_FIRST * 1e12
+    stop = 2e-9 + (WIDTH_CYCLES + 0.2) * 10e-9
+    return write(site, "pfdwidth", [
+        "Wanstep width detector threshold",
+        "",
+        "* INCLUDE",
+        *includes(site),
+        "",
+        "* FORCE",
+        "vdd vdd 0 {vdd}",
+        "vref refs 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)",
+        "rref refs ref 100",
+        f"vlate lates 0 pulse(0 {{vdd}} {2000 + first:.1f}p 30p 30p 4.975n 10.01n)",
+        "rlate lates divlate 100",
+        f"vearly earlys 0 pulse(0 {{vdd}} {2000 - first:.1f}p 30p 30p 4.965n 9.99n)",
+        "rearly earlys divearly 100",
+        "ven ens 0 pwl(0 0 0.5n 0 0.53n {vdd})",
+        "ren ens en 100",
+        "",
+        "* DUT",
+        "xpfdlate ref divlate en uplate dnlate vdd 0 pfd",
+        "xlate uplate dnlate ref widelate vdd 0 pfdwidth",
+        "xpfdearly ref divearly en upearly dnearly vdd 0 pfd",
+        "xearly upearly dnearly ref wideearly vdd 0 pfdwidth",
+        "cul uplate 0 10f",
+        "cdl dnlate 0 10f",
+        "cue upearly 0 10f",
+        "cde dnearly 0 10f",
+        "cwl widelate 0 5f",
+        "cwe wideearly 0 5f",
+        "",
+        "* CONTROL",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 5p {stop:.4e} 0 20p",
+        "wrdata pfdwidth.dat v(widelate) v(wideearly)",
+        ".endc",
+        ".end",
+    ])
+
+
+def width_threshold(wide):
+    """First PFD error from which every later cycle reads wide, in s, from wide read before each next ref edge."""
+    wide = [bool(value) for value in wide]
+    if not wide or not wide[-1]:
+        raise CharacteriseError(f"wide never stays set up to {(WIDTH_FIRST + 10e-12 * (len(wide) - 1)) * 1e12:.0f} ps")
+    first = len(wide) - 1
+    while first > 0 and wide[first - 1]:
+        first -= 1
+    if first == 0:
+        raise CharacteriseError(f"wide already set at {WIDTH_FIRST * 1e12:.0f} ps")
+    return WIDTH_FIRST + 10e-12 * first
+
+
+def width_figure(table, vdd):
+    thresholds = []
+    for column in ("widelate", "wideearly"):
+        times = 2e-9 + (np.arange(WIDTH_CYCLES) + 1) * 10e-9 - 0.1e-9
+        thresholds.append(width_threshold(np.interp(times, table["time"], table[column]) > vdd / 2))
+    return float(np.mean(thresholds))
+
+
+# OSCILLATOR
+
+def free_deck(site, name, code, vtune, start, stop=FREE_STOP):
+    return osc.write_deck(site, name, site["netlist"], bank=code, vtune=vtune, stop=stop, tmax=top.TMAX,
+                          start=start)
+
+
+def substitute(text, pattern, line):
+    text, count = re.subn(pattern, line, text, flags=re.M)
+    if count != 1:
+        raise CharacteriseError(f"the oscillator deck has {count} lines matching {pattern!r}")
+    return text
+
+
+def train_deck(site, name, start, f0):
+    """The oscillator deck with a train of ref edges: PULSES with the injector on, then IDLE_EDGES with it off.
+
+    The ref source and inj_en are rewritten in the deck that the oscillator bench's writer gives, so the blocks
+    stay wired as that writer wires them, and sclk_late and the pulse are written to a second table.
+    """
+    spacing = (TRAIN_CYCLES + 1 / PULSES) / f0
+    stop = TRAIN_FIRST + (PULSES + IDLE_EDGES - 1) * spacing + TRAIN_TAIL + 0.0007e-9
+    deck = osc.write_deck(site, name, site["netlist"], bank=PULL_CODE, vtune=PULL_VTUNE, stop=stop, tmax=top.TMAX,
+                          fire=TRAIN_FIRST, start=start)
+    text = deck.read_text()
+    text = substitute(text, r"^vref ref_ideal 0 .*$",
+                      f"vref ref_ideal 0 pulse(0 {{vdd}} {TRAIN_FIRST - top.EDGE_MID:.6e} 50p 50p"
+                      f" {spacing / 2 - 50e-12:.6e} {spacing:.6e})")
+    off = TRAIN_FIRST + (PULSES - 0.5) * spacing
+    text = substitute(text, r"^venable enable_set 0 .*$",
+                      f"venable enable_set 0 pwl(0 {{vdd}} {off:.6e} {{vdd}} {off + 50e-12:.6e} 0)")
+    text = substitute(text, r"^(save .*)$", r"\1 v(sclk_late) v(pulse)")
+    text = text.replace(".endc", f"wrdata {name}_late.dat v(sclk_late) v(pulse)\n.endc", 1)
+    deck.write_text(text)
+    return deck, spacing
+
+
+def window_phase(crossings, f0, start, stop, offset=0.0):
+    """Phase of the oscillator in cycles over a window, as c in n = f0 t + c, from the crossings inside it.
+
+    offset is 0 for rising crossings and 0.5 for falling ones. n is each crossing's whole cycle count, which
+    the mean phase of the window fixes, so a window needs no crossing before it.
+    """
+    inside = crossings[(crossings > start) & (crossings < stop)]
+    if inside.size < LEAST_CROSSINGS:
+        raise CharacteriseError(f"{inside.size} crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns,"
+                                f" {LEAST_CROSSINGS} needed")
+    fractions = offset - f0 * inside
+    rough = math.atan2(np.mean(np.sin(2 * math.pi * fractions)), np.mean(np.cos(2 * math.pi * fractions)))
+    rough /= 2 * math.pi
+    residuals = fractions - rough
+    return float(rough + np.mean(residuals - np.round(residuals)))
+
+
+def phase_steps(rising, falling, f0, windows):
+    """Phase step across each gap between successive windows, in rad (positive advances), and the rising phase
+    of each window in cycles."""
+    phases = {name: [window_phase(edges, f0, *window, offset) for window in windows]
+              for name, edges, offset in (("rise", rising, 0.0), ("fall", falling, 0.5))}
+    steps = []
+    for k in range(len(windows) - 1):
+        pair = [phases[name][k + 1] - phases[name][k] for name in ("rise", "fall")]
+        pair = [value - round(value) for value in pair]
+        steps.append(2 * math.pi * float(np.mean(pair)))
+    return steps, phases["rise"]
+
+
+def periodic_mean(phases, values):
+    """Mean over one cycle of a periodic curve sampled at phases, by the trapezoid rule."""
+    order = np.argsort(np.mod(phases, 2 * math.pi))
+    x = np.mod(np.asarray(phases, dtype=float)[order], 2 * math.pi)
+    y = np.asarray(values, dtype=float)[order]
+    x, y = np.append(x, x[0] + 2 * math.pi), np.append(y, y[0])
+    return float(np.trapezoid(y, x) / (x[-1] - x[0]))
+
+
+def train_figures(data, late, f0, vdd):
+    """Pull per pulse against pulse phase, the samplers' step per idle edge, and the pulse path's timing."""
+    time = data["time"]
+    edges = top.ref_edges(data, vdd)
+    edges = edges[edges > TRAIN_FIRST - 0.2e-9]
+    if edges.size != PULSES + IDLE_EDGES:
+        raise CharacteriseError(f"{edges.size} ref edges in the train, {PULSES + IDLE_EDGES} expected")
+    sclk_rises = measure.crossings(time, data["sclk"], vdd / 2, "rise")
+    sclk_falls = measure.crossings(time, data["sclk"], vdd / 2, "fall")
+    late_rises = measure.crossings(late["time"], late["sclk_late"], vdd / 2, "rise")
+    pulse_rises = measure.crossings(late["time"], late["pulse"], vdd / 2, "rise")
+    pulse_falls = measure.crossings(late["time"], late["pulse"], vdd / 2, "fall")
+
+    def first_after(times, after, what):
+        later = times[times > after]
+        if not later.size:
+            raise CharacteriseError(f"no {what} after the ref edge at {after * 1e9:.3f} ns")
+        return float(later[0])
+
+    windows, centres, sclks, slope_delays, widths = [], [], [], [], []
+    start = FREQUENCY_WINDOW[0]
+    for k, edge in enumerate(edges):
+        windows.append((start, edge))
+        sclk = first_after(sclk_rises, edge, "sclk")
+        sclks.append(sclk)
+        slope_delays.append(first_after(late_rises, edge, "sclk_late") - sclk)
+        if k < PULSES:
+            centre, _ = injector.switch_centre(data, vdd, edge)
+            centres.append(centre)
+            rise = first_after(pulse_rises, edge, "pulse")
+            widths.append(first_after(pulse_falls, rise, "pulse end") - rise)
+        start = first_after(sclk_falls, sclk, "sclk fall") + QUIET_AFTER
+    windows.append((start, time[-1]))
+
+    rising = measure.crossings(time, data["tank"], 0.0, "rise")
+    falling = measure.crossings(time, data["tank"], 0.0, "fall")
+    steps, rise_phases = phase_steps(rising, falling, f0, windows)
+    idle = steps[PULSES:]
+    sampler = float(np.mean(idle))
+    pulls = [step - sampler for step in steps[:PULSES]]
+    phases = [float(np.mod(2 * math.pi * (f0 * centre + rise_phases[k]), 2 * math.pi))
+              for k, centre in enumerate(centres)]
+    return {"phases": phases, "pulls": pulls, "sampler": sampler, "idle_steps": idle,
+            "sclk_to_centre": float(np.median(np.array(centres) - np.array(sclks[:PULSES]))),
+            "slope_delay": float(np.median(slope_delays)), "pulse": float(np.median(widths))}
+
+
+def lock_points(phases, pulls):
+    order = np.argsort(phases)
+    summary = osc.pull_summary([phases[k] for k in order], [pulls[k] for k in order])
+    missing = [name for name in ("rising", "falling") if name not in summary["locks"]]
+    if missing:
+        raise CharacteriseError(f"the pull curve has no {' or '.join(missing)} lock point")
+    return summary
+
+
+def skew(train, locks, aperture, f0):
+    """Sampling instant against the injection lock point at each crossing, in s; positive samples late.
+
+    At a lock point the pulse centre sits at the lock phase after its crossing (less half a cycle for the
+    falling one), and the sampling instant is the sclk pin's edge plus the sampler's aperture delay.
+    """
+    found = {}
+    for name, lock in locks.items():
+        phase = osc._wrap(lock["phase"] - (math.pi if name == "falling" else 0.0))
+        found[name] = aperture - train["sclk_to_centre"] + phase / (2 * math.pi * f0)
+    return found
+
+
+# RUNS
+
+class Runs:
+    """The characterisation's ngspice runs, at most SLOTS at once, with their CPU seconds."""
+
+    def __init__(self):
+        self.pool = ThreadPoolExecutor(max_workers=SLOTS)
+        self.cpu = {}
+
+    def submit(self, deck):
+        future = self.pool.submit(top._one, deck)
+        future.add_done_callback(lambda done: self.cpu.__setitem__(deck.stem, done.result())
+                                 if not done.exception() else None)
+        return future
+
+    def close(self):
+        self.pool.shutdown(wait=False, cancel_futures=True)
+        top.stop()
+
+
+def characterise(site, note=print):
+    """Every run of the characterisation at the corner. Returns the measurement file's content and a record of
+    the checks made on the way."""
+    runs = Runs()
+    try:
+        return _characterise(site, runs, note)
+    finally:
+        runs.close()
+        site["cpu_seconds"] = sum(runs.cpu.values())
+        site["cpu_runs"] = dict(runs.cpu)
+
+
+def _characterise(site, runs, note):
+    vdd = site["vdd"]
+
+    # SETTLED START
+    long_deck = osc.write_deck(site, "long", site["netlist"], bank=PULL_CODE, vtune=PULL_VTUNE,
+                               stop=osc.LONG_STOP, tmax=top.TMAX)
+    long_run = runs.submit(long_deck)
+    blocks = {name: runs.submit(deck) for name, deck in (
+        ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
+                                           changes=[("repeat 14", f"repeat {SAMPLER_STEPS}", 2)])),
+        ("pump", pump_deck(site)),
+        ("filter", filter_deck(site)),
+        ("pfdwidth", pfdwidth_deck(site)),
+        ("divider", divider_deck(site)),
+    )}
+    long_run.result()
+    data = osc.table(site, "long")
+    varactors = osc.varactor_pairs(site["netlist"])
+    varactor_table = measure.read_table(site["dir"] / "long_varactors.dat", [first for first, _ in varactors])
+    settled = osc.long_figures(data)
+    start = osc.settled_start(data, varactor_table)
+    note(f"long run: code {PULL_CODE} at {PULL_VTUNE} V settles at {settled['frequency'] / 1e9:.6f} GHz and"
+         f" {settled['amplitude']:.4f} V")
+
+    # PULSE TRAIN AND FREE RUNS
+    train, spacing = train_deck(site, "train", start, settled["frequency"])
+    train_run = runs.submit(train)
+    points = {}
+    for code in CODES:
+        for vtune in VTUNES:
+            points[(code, vtune)] = runs.submit(free_deck(site, f"free{code}_v{vtune:.1f}", code, vtune, start))
+    for key, future in points.items():
+        future.result()
+        points[key] = osc.free_figures(osc.table(site, f"free{key[0]}_v{key[1]:.1f}"), FREE_WINDOW)
+    short = points[(PULL_CODE, PULL_VTUNE)]["frequency"]
+    note(f"settling: code {PULL_CODE} at {PULL_VTUNE} V reads {short / 1e9:.6f} GHz over"
+         f" {FREE_WINDOW[0] * 1e9:.0f} to {FREE_WINDOW[1] * 1e9:.0f} ns from the presets against"
+         f" {settled['frequency'] / 1e9:.6f} GHz settled in the long run")
+
+    # BLOCKS
+    block = {}
+    for name, future in blocks.items():
+        future.result()
+        block[name] = (site["dir"] / f"{name}.log").read_text(errors="replace")
+    sampler = log_figures(block["sampler"], ["aperture_ps", "offset_mv"])
+    pump = pump_figures(log_figures(block["pump"], ["up_ua", "dn_ua", "idle_high_fc", "idle_low_fc",
+                                                    *(f"charge{k}_fc" for k in range(1, 5))]))
+    admittance = log_figures(block["filter"], ["vpre_v", "y0_re", "y0_im", "y1_re", "y1_im"])
+    r, c1, c2 = filter_values(complex(admittance["y0_re"], admittance["y0_im"]),
+                              complex(admittance["y1_re"], admittance["y1_im"]))
+    threshold = width_figure(measure.read_table(site["dir"] / "pfdwidth.dat", ["widelate", "wideearly"]), vdd)
+    table = measure.read_table(site["dir"] / "divider.dat", ["clk0", "div0", "clk1", "div1"])
+    delay = divider_delay([((table["time"], table[f"clk{k}"]), (table["time"], table[f"div{k}"])) for k in (0, 1)],
+                          vdd)
+
+    # PULL CURVE
+    train_run.result()
+    data = measure.read_table(site["dir"] / "train.dat", list(osc.PROBES))
+    late = measure.read_table(site["dir"] / "train_late.dat", ["sclk_late", "pulse"])
+    window = (data["time"] >= FREQUENCY_WINDOW[0]) & (data["time"] <= FREQUENCY_WINDOW[1])
+    f0 = measure.frequency(data["time"][window], data["tank"][window])
+    found = train_figures(data, late, f0, vdd)
+    summary = lock_points(found["phases"], found["pulls"])
+    mean = periodic_mean(found["phases"], found["pulls"])
+    skews = skew(found, summary["locks"], sampler["aperture_ps"] * 1e-12, f0)
+    f_ref = f0 / top.RATIO
+
+    measurements = {
+        "corner": site["name"],
+        "source": f"benches/characterise.py at {site['name']} on the schematic netlist {site['netlist'].name}"
+                  " (every block as transistors)",
+        "vco": {
+            "codes": list(CODES),
+            "vtune_v": list(VTUNES),
+            "freq_hz": [[points[(code, vtune)]["frequency"] for vtune in VTUNES] for code in CODES],
+            "amplitude_v": [[points[(code, vtune)]["amplitude"] for vtune in VTUNES] for code in CODES],
+        },
+        "pull": {
+            "phase_rad": found["phases"],
+            "pull_rad": found["pulls"],
+            "pulse_ps": found["pulse"] * 1e12,
+            "shift_hz": mean * f_ref / (2 * math.pi),
+        },
+        "sampler": {
+            "offset_mv": sampler["offset_mv"],
+            "skew_ps": skews["rising"] * 1e12,
+            "slope_delay_ps": found["slope_delay"] * 1e12,
+        },
+        "pump": pump,
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vpre_v": admittance["vpre_v"]},
+        "divider": {"delay_ps": delay * 1e12},
+        "pfdwidth": {"threshold_ps": threshold * 1e12},
+    }
+    record = {
+        "settled_hz": settled["frequency"], "short_hz": short, "train_f0_hz": f0, "spacing_s": spacing,
+        "beta": summary["beta"], "betas": {name: lock["beta"] for name, lock in summary["locks"].items()},
+        "lock_deg": {name: math.degrees(lock["phase"]) for name, lock in summary["locks"].items()},
+        "mean_rad": mean, "extreme_rad": summary["extreme"], "sampler_rad": found["sampler"],
+        "idle_steps_rad": found["idle_steps"], "skew_falling_ps": skews["falling"] * 1e12,
+        "aperture_ps": sampler["aperture_ps"], "sclk_to_centre_ps": found["sclk_to_centre"] * 1e12,
+    }
+    return measurements, record
+
+
+def write_measurements(measurements, path):
+    Path(path).write_text(json.dumps(measurements, indent=2) + "\n")
+    return path

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import characterise as ch  # noqa: E402
+import measure  # noqa: E402
+import topdeck as top  # noqa: E402
+
+F_REF = top.F_REF
+
+
+class ModelBenchError(RuntimeError):
+    """A step of the model bench that could not run."""
+
+
+def note(text):
+    print(text, flush=True)
+
+
+def figure(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise ModelBenchError(f"{name} is {value}")
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+# CHARACTERISATION
+
+def print_characterisation(measurements, record):
+    vco, pull, pump = measurements["vco"], measurements["pull"], measurements["pump"]
+    for code, row in zip(vco["codes"], vco["freq_hz"]):
+        note(f"code {code}: " + ", ".join(f"{value / 1e9:.6f} GHz at {vtune:.1f} V"
+                                          for value, vtune in zip(row, vco["vtune_v"])))
+    figure("settle_short_ghz", record["short_hz"] / 1e9, 6)
+    figure("settle_long_ghz", record["settled_hz"] / 1e9, 6)
+    figure("settle_mhz", abs(record["short_hz"] - record["settled_hz"]) / 1e6, 3)
+    note("pull curve: " + ", ".join(f"{math.degrees(phase):.0f} deg {value * 1e3:+.1f} mrad"
+                                    for phase, value in sorted(zip(pull["phase_rad"], pull["pull_rad"]))))
+    figure("char_beta", record["beta"])
+    for name, beta in record["betas"].items():
+        figure(f"char_beta_{name}", beta)
+        figure(f"char_lock_{name}_deg", record["lock_deg"][name], 1)
+    figure("char_pull_mean_mrad", record["mean_rad"] * 1e3, 2)
+    figure("char_pull_extreme_mrad", record["extreme_rad"] * 1e3, 2)
+    figure("char_shift_mhz", pull["shift_hz"] / 1e6, 3)
+    figure("char_sampler_shift_mhz", record["sampler_rad"] * F_REF / (2 * math.pi) / 1e6, 3)
+    figure("char_pulse_ps", pull["pulse_ps"], 1)
+    figure("char_skew_ps", measurements["sampler"]["skew_ps"], 2)
+    figure("char_skew_falling_ps", record["skew_falling_ps"], 2)
+    figure("char_aperture_ps", record["aperture_ps"], 2)
+    figure("char_offset_mv", measurements["sampler"]["offset_mv"], 3)
+    figure("char_slope_delay_ps", measurements["sampler"]["slope_delay_ps"], 1)
+    for key in ("up_ua", "dn_ua", "qstep_up_fc", "qstep_dn_fc", "idle_fc"):
+        figure(f"char_{key}", pump[key], 4)
+    filt = measurements["filter"]
+    figure("char_r_kohm", filt["r_ohm"] / 1e3, 3)
+    figure("char_c1_pf", filt["c1_f"] * 1e12, 3)
+    figure("char_c2_pf", filt["c2_f"] * 1e12, 3)
+    figure("char_vpre_v", filt["vpre_v"], 4)
+    figure("char_divider_delay_ps", measurements["divider"]["delay_ps"], 1)
+    figure("char_width_threshold_ps", measurements["pfdwidth"]["threshold_ps"], 1)
+
+
+# FIT
+
+def fitted(measurements, site):
+    try:
+        from model import fit, params
+    except ImportError as error:
+        raise ModelBenchError(f"the model's fit cannot be imported: {error}") from None
+    parameters = fit.fit(measurements)
+    path = site["dir"] / "parameters.json"
+    params.save(parameters, path)
+    return parameters, path
+
+
+def fitted_figures(parameters):
+    """beta, mean pull, and the tracking step and oscillator gain at the lock of the code whose lock vtune lies
+    nearest the middle of the tuning."""
+    from model import oscillator
+
+    target = top.RATIO * F_REF
+    locks = {}
+    for code in range(32):
+        try:
+            locks[code] = oscillator.vtune_for(parameters, code, target)
+        except ValueError:
+            continue
+    if not locks:
+        raise ModelBenchError(f"no bank code of the fit reaches {target / 1e9:.3f} GHz")
+    code = min(locks, key=lambda key: abs(locks[key] - parameters.vtune_centre_v))
+    gain = oscillator.gain(parameters, code, locks[code])
+    step = 0.5 * (parameters.qstep_up_c + parameters.qstep_dn_c) / (parameters.c1_f + parameters.c2_f) * gain
+    notes = parameters.notes
+    return {"beta": min(notes["beta_rising"], notes["beta_falling"]), "mean": notes["pull_mean_rad"],
+            "step": step, "gain": gain, "code": code, "vtune": locks[code]}
+
+
+# MAIN
+
+def main():
+    started = time.time()
+    site = top.corner()
+    failures = []
+
+    measurements, record = ch.characterise(site, note)
+    path = ch.write_measurements(measurements, site["dir"] / "measurements.json")
+    note(f"measurement file {path}")
+    print_characterisation(measurements, record)
+    figure("char_cpu_minutes", site["cpu_seconds"] / 60, 2)
+
+    try:
+        parameters, parameter_path = fitted(measurements, site)
+        found = fitted_figures(parameters)
+        figure("beta", found["beta"])
+        figure("pull_mean_mrad", found["mean"] * 1e3, 2)
+        figure("step_khz", found["step"] / 1e3, 3)
+        figure("gain_mhz_per_v", found["gain"] / 1e6, 2)
+        note(f"gain and step at code {found['code']} and {found['vtune']:.3f} V")
+    except (ModelBenchError, ValueError, KeyError, AttributeError) as error:
+        failures.append(f"fit: {error}")
+        parameter_path = None
+
+    if parameter_path is not None:
+        try:
+            try:
+                import logic_harness
+            except ImportError as error:
+                raise ModelBenchError(f"the logic harness cannot be imported: {error}") from None
+            result = logic_harness.run_lock(str(parameter_path), F_REF, str(site["dir"] / "logic"))
+            figure("lock_time_us", float(result["lock_time_us"]), 3)
+            figure("handover_error_mhz", float(result["handover_error_hz"]) / 1e6, 4)
+        except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError) as error:
+            failures.append(f"model run: {error}")
+
+    figure("cpu_minutes", cpu_minutes(), 2)
+    note(f"wall minutes {(time.time() - started) / 60:.1f}")
+    if failures:
+        raise ModelBenchError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, ch.CharacteriseError, top.BenchError, measure.MeasureError, OSError,
+            json.JSONDecodeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import characterise as ch  # noqa: E402
+
+
+# LOG FIGURES
+
+def test_log_figures_reads_named_values():
+    text = "Note: something\naperture_ps = 92.245\noffset_mv = -0.5\nother = 3\n"
+    assert ch.log_figures(text, ["aperture_ps", "offset_mv"]) == {"aperture_ps": 92.245, "offset_mv": -0.5}
+
+
+def test_log_figures_missing_name_fails():
+    with pytest.raises(ch.CharacteriseError, match="offset_mv"):
+        ch.log_figures("aperture_ps = 92.2\noffset_mv failed: decision code 3\n", ["aperture_ps", "offset_mv"])
+
+
+def test_log_figures_garbled_value_fails():
+    with pytest.raises(ch.CharacteriseError, match="unparsed"):
+        ch.log_figures("offset_mv = 1.2.3\n", ["offset_mv"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.log_figures("offset_mv = nan\n", ["offset_mv"])
+
+
+# PHASE STEPS
+
+def crossings_with_steps(f0, steps, gaps, stop):
+    """Rising and falling crossings of a tone at f0 whose phase jumps by steps (rad) at the gaps."""
+    time = np.arange(0, stop, 1 / (64 * f0))
+    phase = 2 * math.pi * f0 * time + 0.3
+    for step, gap in zip(steps, gaps):
+        phase = phase + step * (time > gap)
+    signal = np.sin(phase)
+    import measure
+    return measure.crossings(time, signal, 0.0, "rise"), measure.crossings(time, signal, 0.0, "fall")
+
+
+@pytest.mark.parametrize("steps", [(0.1, -0.05, 0.2), (-0.12, 0.0, 0.07)])
+def test_phase_steps_known_answer(steps):
+    f0 = 2.4e9
+    gaps = (3e-9, 6e-9, 9e-9)
+    rising, falling = crossings_with_steps(f0, steps, gaps, 12e-9)
+    windows = [(0.2e-9, 2.8e-9), (3.2e-9, 5.8e-9), (6.2e-9, 8.8e-9), (9.2e-9, 11.8e-9)]
+    found, phases = ch.phase_steps(rising, falling, f0, windows)
+    assert found == pytest.approx(steps, abs=2e-3)
+    # a rising crossing sits at phase zero, so the tone's start phase of 0.3 rad shows as 0.3 / 2 pi cycles
+    assert (phases[0] - 0.3 / (2 * math.pi)) % 1 == pytest.approx(0, abs=1e-3)
+
+
+def test_window_with_too_few_crossings_fails():
+    with pytest.raises(ch.CharacteriseError, match="crossings"):
+        ch.window_phase(np.array([1e-9, 1.4e-9]), 2.4e9, 0.0, 2e-9)
+
+
+def test_periodic_mean_of_offset_sine():
+    phases = np.linspace(0, 2 * math.pi, 10, endpoint=False) + 0.2
+    shuffled = np.random.default_rng(1).permutation(phases)
+    assert ch.periodic_mean(shuffled, 0.004 + 0.1 * np.sin(shuffled)) == pytest.approx(0.004, abs=1e-4)
+    assert ch.periodic_mean(phases, -0.006 + 0.1 * np.cos(phases)) == pytest.approx(-0.006, abs=1e-4)
+
+
+# FILTER
+
+def admittance(r, c1, c2, frequency):
+    omega = 2 * math.pi * frequency
+    return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+
+
+def test_filter_values_known_answer():
+    r, c1, c2 = 26e3, 63e-12, 7e-12
+    low, high = (admittance(r, c1, c2, frequency) for frequency in ch.FILTER_FREQUENCIES)
+    assert ch.filter_values(low, high) == pytest.approx((r, c1, c2), rel=1e-6)
+
+
+def test_filter_values_reject_a_non_rc_answer():
+    with pytest.raises(ch.CharacteriseError):
+        ch.filter_values(complex(1e-5, -2e-5), complex(4e-5, 4e-3))
+
+
+# DIVIDER
+
+def square(times, period, start, stop):
+    wave = ((times - start) % period < period / 2) & (times >= start) & (times < stop)
+    return wave.astype(float) * 1.8
+
+
+@pytest.mark.parametrize("delay", [120e-12, 470e-12])
+def test_divider_delay_known_answer(delay):
+    times = np.arange(0, 16e-9, 1e-12)
+    runs = []
+    for clock in ch.DIVIDER_CLOCKS:
+        period = 1 / clock
+        # the 21st rising clock edge after the start causes the first div edge
+        edge = ch.DIVIDER_START + 20 * period
+        runs.append(((times, square(times, period, ch.DIVIDER_START, 1)),
+                     (times, 1.8 * (times >= edge + delay))))
+    assert ch.divider_delay(runs, 1.8) == pytest.approx(delay, abs=2e-12)
+
+
+def test_divider_delay_without_a_common_count_fails():
+    times = np.arange(0, 16e-9, 1e-12)
+    runs = []
+    for clock, extra in zip(ch.DIVIDER_CLOCKS, (0.0, 17e-12)):
+        period = 1 / clock
+        runs.append(((times, square(times, period, ch.DIVIDER_START, 1)),
+                     (times, 1.8 * (times >= ch.DIVIDER_START + 20 * period + 100e-12 + extra))))
+    with pytest.raises(ch.CharacteriseError, match="one delay"):
+        ch.divider_delay(runs, 1.8)
+
+
+# WIDTH DETECTOR
+
+def test_width_threshold_known_answer():
+    wide = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1]
+    assert ch.width_threshold(wide) == pytest.approx(ch.WIDTH_FIRST + 40e-12)
+
+
+def test_width_threshold_ignores_an_early_glitch():
+    assert ch.width_threshold([0, 1, 0, 0, 0, 1, 1, 1, 1, 1]) == pytest.approx(ch.WIDTH_FIRST + 50e-12)
+
+
+@pytest.mark.parametrize("wide", [[0] * 10, [1] * 10, [0, 0, 1, 1, 0], []])
+def test_width_threshold_out_of_range_fails(wide):
+    with pytest.raises(ch.CharacteriseError):
+        ch.width_threshold(wide)
+
+
+# PUMP AND SKEW
+
+def test_pump_figures_signs():
+    figures = {"up_ua": 19.6, "dn_ua": 19.5, "idle_high_fc": 0.02, "idle_low_fc": -0.2, "charge1_fc": 2.6,
+               "charge2_fc": -2.8, "charge3_fc": 2.7, "charge4_fc": -2.8}
+    found = ch.pump_figures(figures)
+    assert found["qstep_up_fc"] == pytest.approx(2.65)
+    assert found["qstep_dn_fc"] == pytest.approx(2.8)
+    assert found["idle_fc"] == pytest.approx(-0.2)
+    with pytest.raises(ch.CharacteriseError, match="wrong sign"):
+        ch.pump_figures(dict(figures, charge2_fc=2.8))
+
+
+@pytest.mark.parametrize("aperture, sign", [(120e-12, 1), (60e-12, -1)])
+def test_skew_sign(aperture, sign):
+    f0 = 2.4e9
+    # the lock point 10 degrees after the crossing, the switch centre 82 ps after sclk
+    locks = {"rising": {"phase": math.radians(10)}, "falling": {"phase": math.radians(190)}}
+    found = ch.skew({"sclk_to_centre": 82e-12}, locks, aperture, f0)
+    expected = aperture - 82e-12 + math.radians(10) / (2 * math.pi * f0)
+    assert found["rising"] == pytest.approx(expected)
+    assert found["falling"] == pytest.approx(expected)
+    assert math.copysign(1, found["rising"]) == sign
