@@ -15,27 +15,28 @@ import topdeck as top  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 SLOTS = 2
-CODES = (0, 8, 16, 31)
+CODES = (0, 16, 31)
 VTUNES = (0.4, 0.9, 1.4)
 PULL_CODE, PULL_VTUNE = 16, 0.9
-# Each run starts from the long run's presets, which put it within about 0.1 MHz of its settled frequency
-# after 5 ns.
-FREE_STOP = 10.0007e-9
-FREE_WINDOW = (4e-9, 10e-9)
-SETTLED_MHZ = 0.2
+# The runs start from the long run's presets, corrected once from a first short run.
+FREE_STOP = 8.0007e-9
+FREE_WINDOW = (4e-9, 8e-9)
 
 # PULSE TRAIN
 # The pulses come every TRAIN_CYCLES + 1/PULSES oscillator periods, so they step once round the cycle. The idle
 # edges at the end clock the samplers with the injector off, and their phase steps are taken out of every pull.
-PULSES = 10
-IDLE_EDGES = 3
-TRAIN_CYCLES = 11
-TRAIN_FIRST = 8e-9
-FREQUENCY_WINDOW = (3e-9, 8e-9)
+PULSES = 8
+IDLE_EDGES = 2
+TRAIN_CYCLES = 10
+TRAIN_FIRST = 6e-9
+FREQUENCY_WINDOW = (2e-9, 6e-9)
 QUIET_AFTER = 0.5e-9           # after sclk falls
 TRAIN_TAIL = 3.6e-9            # sclk falls about 1.6 ns after the last edge, then one window
 LEAST_CROSSINGS = 3
 F_REF_SLOWEST = 98e6
+
+# FILTER
+FILTER_FREQUENCIES = (100e3, 100e6)
 
 # DIVIDER
 DIVIDER_CODE = 12
@@ -193,8 +194,6 @@ def pump_figures(figures):
             "idle_fc": max(figures["idle_high_fc"], figures["idle_low_fc"], key=abs)}
 
 
-FILTER_FREQUENCIES = (100e3, 100e6)
-
 
 def filter_deck(site):
     low, high = FILTER_FREQUENCIES
@@ -276,8 +275,8 @@ def divider_deck(site):
             f"xdivider{index} clk{index} {codes} rst_n div{index} vdd 0 divider",
             f"cl_div{index} div{index} 0 10f",
         ]
-    # the first div edge comes about 2 x code + 1 clock periods after the clock starts
-    stop = DIVIDER_START + (2 * DIVIDER_CODE + 4) / min(DIVIDER_CLOCKS)
+    # the first div edge comes about 2 x code - 3 clock periods and the delay after the clock starts
+    stop = DIVIDER_START + (2 * DIVIDER_CODE + 0.5) / min(DIVIDER_CLOCKS)
     lines += [
         "",
         "* CONTROL",
@@ -285,7 +284,7 @@ def divider_deck(site):
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        f"tran 1p {stop:.4e} 0 4p",
+        f"tran 1p {stop:.4e} 0 10p",
         "wrdata divider.dat v(clk0) v(div0) v(clk1) v(div1)",
         ".endc",
         ".end",
@@ -522,9 +521,23 @@ def skew(train, locks, aperture, f0):
     """
     found = {}
     for name, lock in locks.items():
-        phase = osc._wrap(lock["phase"] - (math.pi if name == "falling" else 0.0))
+        phase = injector.wrap(lock["phase"] - (math.pi if name == "falling" else 0.0))
         found[name] = aperture - train["sclk_to_centre"] + phase / (2 * math.pi * f0)
     return found
+
+
+def corrected_start(start, site, name, long_varactors):
+    """The preset start moved by what the short run name missed the long run's settled values by: vbn over the
+    early window, as the loop bench corrects it, and each varactor pair over the read window."""
+    start = osc.corrected_start(start, osc.table(site, name))
+    if long_varactors is None:
+        return start
+    names = list(start["varactors"])
+    short = measure.read_table(site["dir"] / f"{name}_varactors.dat", names)
+    start["varactors"] = {key: value + osc.settled_value(long_varactors, key)
+                          - top.mean_between(short, key, *FREE_WINDOW)
+                          for key, value in start["varactors"].items()}
+    return start
 
 
 # RUNS
@@ -576,12 +589,18 @@ def _characterise(site, runs, note):
     )}
     long_run.result()
     data = osc.table(site, "long")
-    varactors = osc.varactor_pairs(site["netlist"])
-    varactor_table = measure.read_table(site["dir"] / "long_varactors.dat", [first for first, _ in varactors])
+    pairs = [first for first, _ in osc.varactor_pairs(site["netlist"])]
+    varactor_table = measure.read_table(site["dir"] / "long_varactors.dat", pairs) if pairs else None
     settled = osc.long_figures(data)
     start = osc.settled_start(data, varactor_table)
     note(f"long run: code {PULL_CODE} at {PULL_VTUNE} V settles at {settled['frequency'] / 1e9:.6f} GHz and"
          f" {settled['amplitude']:.4f} V")
+
+    # PRESET CORRECTION
+    first = f"preset{PULL_CODE}_v{PULL_VTUNE:.1f}"
+    runs.submit(free_deck(site, first, PULL_CODE, PULL_VTUNE, start)).result()
+    missed = osc.free_figures(osc.table(site, first), FREE_WINDOW)["frequency"] - settled["frequency"]
+    start = corrected_start(start, site, first, varactor_table)
 
     # PULSE TRAIN AND FREE RUNS
     train, spacing = train_deck(site, "train", start, settled["frequency"])
@@ -595,8 +614,9 @@ def _characterise(site, runs, note):
         points[key] = osc.free_figures(osc.table(site, f"free{key[0]}_v{key[1]:.1f}"), FREE_WINDOW)
     short = points[(PULL_CODE, PULL_VTUNE)]["frequency"]
     note(f"settling: code {PULL_CODE} at {PULL_VTUNE} V reads {short / 1e9:.6f} GHz over"
-         f" {FREE_WINDOW[0] * 1e9:.0f} to {FREE_WINDOW[1] * 1e9:.0f} ns from the presets against"
-         f" {settled['frequency'] / 1e9:.6f} GHz settled in the long run")
+         f" {FREE_WINDOW[0] * 1e9:.0f} to {FREE_WINDOW[1] * 1e9:.0f} ns from the corrected presets"
+         f" ({(missed) / 1e6:+.3f} MHz before the correction) against {settled['frequency'] / 1e9:.6f} GHz"
+         " settled in the long run")
 
     # BLOCKS
     block = {}
@@ -653,7 +673,7 @@ def _characterise(site, runs, note):
         "pfdwidth": {"threshold_ps": threshold * 1e12},
     }
     record = {
-        "settled_hz": settled["frequency"], "short_hz": short, "train_f0_hz": f0, "spacing_s": spacing,
+        "settled_hz": settled["frequency"], "short_hz": short, "uncorrected_hz": settled["frequency"] + missed, "train_f0_hz": f0, "spacing_s": spacing,
         "beta": summary["beta"], "betas": {name: lock["beta"] for name, lock in summary["locks"].items()},
         "lock_deg": {name: math.degrees(lock["phase"]) for name, lock in summary["locks"].items()},
         "mean_rad": mean, "extreme_rad": summary["extreme"], "sampler_rad": found["sampler"],

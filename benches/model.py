@@ -46,6 +46,7 @@ def print_characterisation(measurements, record):
     figure("settle_short_ghz", record["short_hz"] / 1e9, 6)
     figure("settle_long_ghz", record["settled_hz"] / 1e9, 6)
     figure("settle_mhz", abs(record["short_hz"] - record["settled_hz"]) / 1e6, 3)
+    figure("settle_uncorrected_mhz", abs(record["uncorrected_hz"] - record["settled_hz"]) / 1e6, 3)
     note("pull curve: " + ", ".join(f"{math.degrees(phase):.0f} deg {value * 1e3:+.1f} mrad"
                                     for phase, value in sorted(zip(pull["phase_rad"], pull["pull_rad"]))))
     figure("char_beta", record["beta"])
@@ -76,6 +77,8 @@ def print_characterisation(measurements, record):
 # FIT
 
 def fitted(measurements, site):
+    # this bench is itself named model, so the project root must come first on the path
+    sys.path.insert(0, str(ROOT))
     try:
         from model import fit, params
     except ImportError as error:
@@ -120,6 +123,8 @@ def main():
     note(f"measurement file {path}")
     print_characterisation(measurements, record)
     figure("char_cpu_minutes", site["cpu_seconds"] / 60, 2)
+    note("CPU seconds of each run: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in
+                                                sorted(site["cpu_runs"].items(), key=lambda item: -item[1])))
 
     try:
         parameters, parameter_path = fitted(measurements, site)
