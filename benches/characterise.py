@@ -384,8 +384,66 @@ def width_figure(table, vdd):
 # OSCILLATOR
 
 def free_deck(site, name, code, vtune, start, stop=FREE_STOP):
-    return osc.write_deck(site, name, site["netlist"], bank=code, vtune=vtune, stop=stop, tmax=top.TMAX,
+    deck = osc.write_deck(site, name, site["netlist"], bank=code, vtune=vtune, stop=stop, tmax=top.TMAX,
                           start=start)
+    return with_slow_nodes(site, deck, name, code, start)
+
+
+# SLOW NODES
+# The oscillator deck presets vbn and the varactor pairs only. The cross-coupled gates and the plates of the
+# bank bits that are off also step when the tank starts and then drift for tens of ns. At tt the short run at
+# code 16 read 0.23 MHz below the long run with the varactors corrected and 0.15 MHz below with these pairs
+# preset as well, so they are saved here and corrected the same way.
+
+def slow_pairs(cells):
+    """Slow coupled node pairs of the transistor oscillator in cells, by name, with the bank bit of each plate."""
+    body = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", Path(cells).read_text())
+    if not body:
+        raise CharacteriseError(f"{cells}: no definition of vco")
+    candidates = {"gate": (("gate_n", "gate_p"), None),
+                  **{f"plate{bit}": ((f"a{bit}", f"b{bit}"), bit) for bit in range(5)}}
+    return {name: pair for name, pair in candidates.items()
+            if all(re.search(rf"\b{node}\b", body.group(0)) for node in pair[0])}
+
+
+def with_slow_nodes(site, deck, name, code, start):
+    """The deck with the slow pairs saved to NAME_slow.dat as pair means, and those that start gives preset. A
+    plate is preset only while its bit is off."""
+    pairs = slow_pairs(site["netlist"])
+    if not pairs:
+        return deck
+    text = deck.read_text()
+    nodes = "".join(f" v(xvco.{node})" for pair, _ in pairs.values() for node in pair)
+    text = substitute(text, r"^(save .*)$", r"\1" + nodes)
+    means = [f"let {key} = (v(xvco.{first})+v(xvco.{second}))/2" for key, ((first, second), _) in pairs.items()]
+    text = text.replace(".endc", "\n".join(means) + f"\nwrdata {name}_slow.dat {' '.join(pairs)}\n.endc", 1)
+    presets = start.get("slow", {})
+    terms = "".join(f" v(xvco.{node})={presets[key]:.6f}" for key, (pair, bit) in pairs.items()
+                    if key in presets and (bit is None or not (code >> bit) & 1) for node in pair)
+    if terms:
+        text = substitute(text, r"^(\.ic .*)$", r"\1" + terms)
+    deck.write_text(text)
+    return deck
+
+
+def slow_presets(site, long_name, short_name, code):
+    """Presets of the slow pairs: each pair's operating point moved by what the short run missed the long run's
+    late mean by. A plate whose bit was on in both runs takes the mean move and operating point of the others."""
+    pairs = slow_pairs(site["netlist"])
+    long = measure.read_table(site["dir"] / f"{long_name}_slow.dat", list(pairs))
+    short = measure.read_table(site["dir"] / f"{short_name}_slow.dat", list(pairs))
+    presets, moves, operating = {}, {}, {}
+    for key, (_, bit) in pairs.items():
+        if bit is not None and (code >> bit) & 1:
+            continue
+        moves[key] = top.mean_between(long, key, *osc.LONG_WINDOW) - top.mean_between(short, key, *FREE_WINDOW)
+        operating[key] = float(long[key][0])
+        presets[key] = operating[key] + moves[key]
+    plates = [key for key in moves if key.startswith("plate")]
+    for key in pairs:
+        if key not in presets and plates:
+            presets[key] = float(np.mean([operating[other] + moves[other] for other in plates]))
+    return presets
 
 
 def substitute(text, pattern, line):
@@ -415,7 +473,7 @@ def train_deck(site, name, start, f0):
     text = substitute(text, r"^(save .*)$", r"\1 v(sclk_late) v(pulse)")
     text = text.replace(".endc", f"wrdata {name}_late.dat v(sclk_late) v(pulse)\n.endc", 1)
     deck.write_text(text)
-    return deck, spacing
+    return with_slow_nodes(site, deck, name, PULL_CODE, start), spacing
 
 
 def window_phase(crossings, f0, start, stop, offset=0.0):
@@ -578,7 +636,7 @@ def _characterise(site, runs, note):
     # SETTLED START
     long_deck = osc.write_deck(site, "long", site["netlist"], bank=PULL_CODE, vtune=PULL_VTUNE,
                                stop=osc.LONG_STOP, tmax=top.TMAX)
-    long_run = runs.submit(long_deck)
+    long_run = runs.submit(with_slow_nodes(site, long_deck, "long", PULL_CODE, {}))
     blocks = {name: runs.submit(deck) for name, deck in (
         ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
                                            changes=[("repeat 14", f"repeat {SAMPLER_STEPS}", 2)])),
@@ -601,6 +659,7 @@ def _characterise(site, runs, note):
     runs.submit(free_deck(site, first, PULL_CODE, PULL_VTUNE, start)).result()
     missed = osc.free_figures(osc.table(site, first), FREE_WINDOW)["frequency"] - settled["frequency"]
     start = corrected_start(start, site, first, varactor_table)
+    start["slow"] = slow_presets(site, "long", first, PULL_CODE)
 
     # PULSE TRAIN AND FREE RUNS
     train, spacing = train_deck(site, "train", start, settled["frequency"])

@@ -150,7 +150,6 @@ def main():
         except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError) as error:
             failures.append(f"model run: {error}")
 
-    figure("cpu_minutes", cpu_minutes(), 2)
     note(f"wall minutes {(time.time() - started) / 60:.1f}")
     if failures:
         raise ModelBenchError("; ".join(failures))
@@ -164,3 +163,4 @@ if __name__ == "__main__":
         print(f"model bench failed: {error}", file=sys.stderr)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         sys.exit(1)
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)

@@ -154,3 +154,53 @@ def test_skew_sign(aperture, sign):
     assert found["rising"] == pytest.approx(expected)
     assert found["falling"] == pytest.approx(expected)
     assert math.copysign(1, found["rising"]) == sign
+
+
+# SLOW NODES
+
+CELLS = """.subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
+xcg1 tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcg2 tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc0p tank_p a0 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
+xc0n tank_n b0 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
+xc1p tank_p a1 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
+xc1n tank_n b1 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4
+.ends
+"""
+
+DECK = """Oscillator
+.ic v(vtune)=0.9 v(tank_p)=0.92 v(tank_n)=0.88
+.control
+save v(tank_p) v(tank_n)
+tran 1p 8n 0 1.99p
+wrdata run.dat tank
+.endc
+.end
+"""
+
+
+def test_slow_pairs_found_by_name(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    assert ch.slow_pairs(cells) == {"gate": (("gate_n", "gate_p"), None), "plate0": (("a0", "b0"), 0),
+                                    "plate1": (("a1", "b1"), 1)}
+
+
+def test_slow_pairs_without_vco_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt coil p n\n.ends\n")
+    with pytest.raises(ch.CharacteriseError, match="no definition of vco"):
+        ch.slow_pairs(cells)
+
+
+def test_slow_nodes_preset_only_plates_that_are_off(tmp_path):
+    cells, deck = tmp_path / "cells.spice", tmp_path / "run.spice"
+    cells.write_text(CELLS)
+    deck.write_text(DECK)
+    start = {"slow": {"gate": 1.45, "plate0": 1.77, "plate1": 1.76}}
+    text = ch.with_slow_nodes({"netlist": cells}, deck, "run", 1, start).read_text()
+    assert "v(xvco.gate_n)=1.450000 v(xvco.gate_p)=1.450000" in text
+    assert "v(xvco.a1)=1.760000" in text
+    assert "v(xvco.a0)=" not in text
+    assert "wrdata run_slow.dat gate plate0 plate1" in text
+    assert "save v(tank_p) v(tank_n) v(xvco.gate_n) v(xvco.gate_p) v(xvco.a0)" in text
