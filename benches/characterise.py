@@ -18,16 +18,20 @@ SLOTS = 2
 CODES = (0, 16, 31)
 VTUNES = (0.4, 0.9, 1.4)
 PULL_CODE, PULL_VTUNE = 16, 0.9
-# The runs start from the long run's presets, corrected once from a first short run.
+# The runs start from the long run's presets, corrected from CORRECTIONS short runs in turn.
+CORRECTIONS = 2
 FREE_STOP = 8.0007e-9
 FREE_WINDOW = (4e-9, 8e-9)
 
 # PULSE TRAIN
 # The pulses come every TRAIN_CYCLES + 1/PULSES oscillator periods, so they step once round the cycle. The idle
 # edges at the end clock the samplers with the injector off, and their phase steps are taken out of every pull.
+# ref stays low for about 5 ns as at 100 MHz, because the ramp that ends sclk recovers only while ref is low,
+# and at ss_hot sclk shrank from 1.5 to 0.3 ns over three edges with 2.1 ns low and then stopped.
 PULSES = 8
 IDLE_EDGES = 2
-TRAIN_CYCLES = 10
+TRAIN_CYCLES = 18
+TRAIN_HIGH = 2.5e-9
 TRAIN_FIRST = 6e-9
 FREQUENCY_WINDOW = (2e-9, 6e-9)
 QUIET_AFTER = 0.5e-9           # after sclk falls
@@ -426,23 +430,24 @@ def with_slow_nodes(site, deck, name, code, start):
     return deck
 
 
-def slow_presets(site, long_name, short_name, code):
-    """Presets of the slow pairs: each pair's operating point moved by what the short run missed the long run's
-    late mean by. A plate whose bit was on in both runs takes the mean move and operating point of the others."""
+def slow_presets(site, long_name, short_name, code, previous):
+    """Presets of the slow pairs: each pair's previous preset (its operating point where none) moved by what the
+    short run missed the long run's late mean by. A plate whose bit was on in both runs takes the mean move, from
+    the mean preset of the others where it had none."""
     pairs = slow_pairs(site["netlist"])
     long = measure.read_table(site["dir"] / f"{long_name}_slow.dat", list(pairs))
     short = measure.read_table(site["dir"] / f"{short_name}_slow.dat", list(pairs))
-    presets, moves, operating = {}, {}, {}
+    presets, moves = {}, {}
     for key, (_, bit) in pairs.items():
         if bit is not None and (code >> bit) & 1:
             continue
         moves[key] = top.mean_between(long, key, *osc.LONG_WINDOW) - top.mean_between(short, key, *FREE_WINDOW)
-        operating[key] = float(long[key][0])
-        presets[key] = operating[key] + moves[key]
+        presets[key] = previous.get(key, float(long[key][0])) + moves[key]
     plates = [key for key in moves if key.startswith("plate")]
     for key in pairs:
         if key not in presets and plates:
-            presets[key] = float(np.mean([operating[other] + moves[other] for other in plates]))
+            base = previous.get(key, float(np.mean([long[other][0] for other in plates])))
+            presets[key] = base + float(np.mean([moves[other] for other in plates]))
     return presets
 
 
@@ -466,7 +471,7 @@ def train_deck(site, name, start, f0):
     text = deck.read_text()
     text = substitute(text, r"^vref ref_ideal 0 .*$",
                       f"vref ref_ideal 0 pulse(0 {{vdd}} {TRAIN_FIRST - top.EDGE_MID:.6e} 50p 50p"
-                      f" {spacing / 2 - 50e-12:.6e} {spacing:.6e})")
+                      f" {TRAIN_HIGH - 50e-12:.6e} {spacing:.6e})")
     off = TRAIN_FIRST + (PULSES - 0.5) * spacing
     text = substitute(text, r"^venable enable_set 0 .*$",
                       f"venable enable_set 0 pwl(0 {{vdd}} {off:.6e} {{vdd}} {off + 50e-12:.6e} 0)")
@@ -655,11 +660,13 @@ def _characterise(site, runs, note):
          f" {settled['amplitude']:.4f} V")
 
     # PRESET CORRECTION
-    first = f"preset{PULL_CODE}_v{PULL_VTUNE:.1f}"
-    runs.submit(free_deck(site, first, PULL_CODE, PULL_VTUNE, start)).result()
-    missed = osc.free_figures(osc.table(site, first), FREE_WINDOW)["frequency"] - settled["frequency"]
-    start = corrected_start(start, site, first, varactor_table)
-    start["slow"] = slow_presets(site, "long", first, PULL_CODE)
+    missed = []
+    for attempt in range(CORRECTIONS):
+        name = f"preset{attempt}"
+        runs.submit(free_deck(site, name, PULL_CODE, PULL_VTUNE, start)).result()
+        missed.append(osc.free_figures(osc.table(site, name), FREE_WINDOW)["frequency"] - settled["frequency"])
+        start = dict(corrected_start(start, site, name, varactor_table),
+                     slow=slow_presets(site, "long", name, PULL_CODE, start.get("slow", {})))
 
     # PULSE TRAIN AND FREE RUNS
     train, spacing = train_deck(site, "train", start, settled["frequency"])
@@ -674,7 +681,8 @@ def _characterise(site, runs, note):
     short = points[(PULL_CODE, PULL_VTUNE)]["frequency"]
     note(f"settling: code {PULL_CODE} at {PULL_VTUNE} V reads {short / 1e9:.6f} GHz over"
          f" {FREE_WINDOW[0] * 1e9:.0f} to {FREE_WINDOW[1] * 1e9:.0f} ns from the corrected presets"
-         f" ({(missed) / 1e6:+.3f} MHz before the correction) against {settled['frequency'] / 1e9:.6f} GHz"
+         f" ({', '.join(f'{value / 1e6:+.3f}' for value in missed)} MHz before each correction) against"
+         f" {settled['frequency'] / 1e9:.6f} GHz"
          " settled in the long run")
 
     # BLOCKS
@@ -732,7 +740,8 @@ def _characterise(site, runs, note):
         "pfdwidth": {"threshold_ps": threshold * 1e12},
     }
     record = {
-        "settled_hz": settled["frequency"], "short_hz": short, "uncorrected_hz": settled["frequency"] + missed, "train_f0_hz": f0, "spacing_s": spacing,
+        "settled_hz": settled["frequency"], "short_hz": short, "uncorrected_hz": settled["frequency"] + missed[0],
+        "train_f0_hz": f0, "spacing_s": spacing,
         "beta": summary["beta"], "betas": {name: lock["beta"] for name, lock in summary["locks"].items()},
         "lock_deg": {name: math.degrees(lock["phase"]) for name, lock in summary["locks"].items()},
         "mean_rad": mean, "extreme_rad": summary["extreme"], "sampler_rad": found["sampler"],
