@@ -35,7 +35,7 @@ TRAIN_HIGH = 2.5e-9
 TRAIN_FIRST = 6e-9
 FREQUENCY_WINDOW = (2e-9, 6e-9)
 QUIET_AFTER = 0.5e-9           # after sclk falls
-TRAIN_TAIL = 3.6e-9            # sclk falls about 1.6 ns after the last edge, then one window
+TRAIN_TAIL = 4.6e-9            # sclk falls up to 2.1 ns after the last edge, then one window
 LEAST_CROSSINGS = 3
 F_REF_SLOWEST = 98e6
 
