@@ -122,13 +122,12 @@ class World:
             await RisingEdge(dut.clk)
             edge = round(get_sim_time("ps"))
             await ReadOnly()
-            out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
-            self._check(out)
-
-            controls = Controls(bank=out["bank"], code=out["code"], div_run=bool(out["div_rst_n"]),
-                                preset=bool(out["preset"]), pfd_en=bool(out["pfd_en"]), inj_en=bool(out["inj_en"]),
-                                trk=bool(out["trk"]), trk_en=bool(out["trk_en"]))
             try:
+                out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+                self._check(out)
+                controls = Controls(bank=out["bank"], code=out["code"], div_run=bool(out["div_rst_n"]),
+                                    preset=bool(out["preset"]), pfd_en=bool(out["pfd_en"]),
+                                    inj_en=bool(out["inj_en"]), trk=bool(out["trk"]), trk_en=bool(out["trk_en"]))
                 if self.jump_rad:
                     # the model keeps its phase in oscillator cycles, and the divider counts on that scale
                     self.loop.turns += self.jump_rad / (2 * math.pi)
@@ -181,7 +180,8 @@ class Bench:
         dut = self.dut
         for name in ("rst_n", "write", "addr", "wdata", "div_clk", "wide", "slope"):
             getattr(dut, name).value = 0
-        self.tasks.append(Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2).start(start_high=False))
+        clock = Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2)
+        self.tasks.append(clock.start(start_high=False))
         self.tasks.append(cocotb.start_soon(self.world.run()))
         for _ in range(RESET_CYCLES):
             await self.world.next()
@@ -488,13 +488,21 @@ def build(build_dir):
 
 def simulate(runner, build_dir, tests, parameters_path, records, extra=None):
     """Runs the named cocotb tests; returns the records that they wrote, by name."""
-    environment = {"WANSTEP_PARAMETERS": str(Path(parameters_path).resolve()), "WANSTEP_RECORDS": str(records),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "benches"),
-                                                  os.environ.get("PYTHONPATH", "")])}
+    # The runner gives the simulator this process's sys.path as PYTHONPATH, so both folders go on it, absolute.
+    for folder in (str(ROOT / "benches"), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = {"WANSTEP_PARAMETERS": str(Path(parameters_path).resolve()),
+                   "WANSTEP_RECORDS": str(Path(records).resolve())}
     environment.update(extra or {})
-    runner.test(test_module="logic_harness", hdl_toplevel=TOP, testcase=list(tests), seed=SEED,
-                build_dir=build_dir, test_dir=build_dir, extra_env=environment,
-                results_xml=str(Path(build_dir) / "results.xml"), log_file=Path(build_dir) / "sim.log")
+    try:
+        runner.test(test_module="logic_harness", hdl_toplevel=TOP, testcase=list(tests), seed=SEED,
+                    build_dir=build_dir, test_dir=build_dir, extra_env=environment,
+                    results_xml=str(Path(build_dir) / "results.xml"), log_file=Path(build_dir) / "sim.log")
+    except SystemExit as stop:
+        # Under pytest the runner also exits on a failed case, whose record still says why.
+        if not os.environ.get("PYTEST_CURRENT_TEST"):
+            raise RuntimeError(f"the simulator exited with {stop.code} (see {build_dir}/sim.log)") from None
     found = {}
     for name in tests:
         path = Path(records) / f"{name}.json"
