@@ -717,6 +717,7 @@ def _characterise(site, runs, note):
         "corner": site["name"],
         "source": f"benches/characterise.py at {site['name']} on the schematic netlist {site['netlist'].name}"
                   " (every block as transistors)",
+        "vdd_v": site["vdd"],
         "vco": {
             "codes": list(CODES),
             "vtune_v": list(VTUNES),

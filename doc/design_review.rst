@@ -232,9 +232,10 @@ amended plan was worked through again by hand. Figures are from the schematic un
      - serious
      - Where a head switch is used, its charge is balanced by its drive and dummies, and both switch drops
        are budgeted at ss_hot.
-     - The design has no head switch yet. A first head switch raised beta to 0.136 at tt but the
-       oscillator's amplitude-to-phase slope rose to 6.7 MHz per 100 mV and the lock point moved by about
-       50 ps (doc/failures.md), so it is not in the design.
+     - The design has no head switch yet. A first head switch raised beta to 0.136 at tt, but the
+       oscillator's amplitude-to-phase slope rose to 6.7 MHz per 100 mV and its drive put the lock point
+       58 ps from the sampler's aperture centre (doc/failures.md), so it was left out. Its drops (71 and
+       153 mV) and common-mode step (95 mV) were printed by the injector bench but no dummies were tried.
    * - A3
      - With the pulse's half-angle written in, the plan's own numbers give beta 0.13, not 0.19, and a 15 kHz
        step is 112 to 146 kHz of step over beta against the 65 kHz budget.

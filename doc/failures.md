@@ -114,6 +114,34 @@ they were met.
   sampler bench measures at the tank's 1.1 V.
 - The injector bench read f0 6 ns after start-up, 3.5 MHz below the settled value at tt. The hold runs now
   detune from a frequency read 50 to 60 ns after start-up.
+- With the tail alone cut, the pmos pair kept driving the tank through every pulse, and the pull curve's
+  smaller extreme stayed near 50 mrad at tt. We tried a head switch that opens the pair's supply with the tail. Driven by
+  one inverter from the tail switch's gate, it opened 54 ps after the tail, the two cuts together spanned about
+  160 ps, and beta fell to 0.072 from 0.100 with the tail alone (single-pulse sweeps of the injector bench's
+  deck, schematic, tt). A transmission gate in the tail's path to match that inverter widened the tail's cut to
+  121 ps and left the head 25 ps late (beta 0.105). Both switches on one drive node, the tail through two
+  small stages and the head through one large stage, gave beta 0.148 and extremes of +90 and -78 mrad in
+  the same sweep.
+- An ideal 1 ohm head switch on the transmission-gate drive gave beta 0.080 and a one-sided curve (+59 against
+  -39 mrad) at tt, below the transistor switch's 0.105 on the same drive. The head switch's resistance and
+  charge are therefore not what limited those curves; the cause was not pinned down further.
+- At ss_hot the head switch's gate rose only to 1.29 to 1.50 V of 1.71 V before drive rose again, and with
+  wider tail stages loading drive the smaller extreme fell from 66 to 62 mrad. A stronger head stage gave the
+  gate its full swing but opened the head 40 ps before the tail, and the curve grew one-sided (+81 against
+  -62 mrad, mean 8.2 mrad). The smaller extreme at ss_hot stayed short of 75 mrad (single-pulse sweeps,
+  schematic).
+- With the head switch the injector bench at tt (commit 44e84b8, schematic) gives beta 0.136 but a
+  smaller extreme of 72.1 mrad and a hold run that swings 3.34 ps over its last 10 cycles against 2 ps. The
+  lock point stays near 349 degrees at the switch's centre (347 with the tail alone), but the tail's two extra
+  stages open the switch later, so the lock point now lies 58 ps from the phase sampler's aperture centre and
+  sclk needs trimming again. The bench's hold runs took 18.6 CPU minutes each, against about 12 before.
+- The 120 um head switch breaks the oscillator's amplitude-to-phase budget. On the vco bench (commit 44e84b8,
+  schematic) the slope is 6.68 MHz per 100 mV at tt and 8.29 at ff_cold (code 0, vtune 1.4 V) against 1.5,
+  and the amplitude at the 2.4 GHz code falls to 0.75 V at tt and 0.40 V at ss_hot. The same bench at tt with
+  the head switch replaced by a short gave 1.32 MHz per 100 mV and 1.02 V. The likely path is the switch's drop
+  (71 mV at tt, 76 mV at ss_hot), which grows with the tail current and so moves the tank's common mode with
+  the amplitude, but no run has separated it. The head switch was left out of the design, which still cuts
+  the tail alone. It needs a far smaller drop, or another way of cutting the pmos drive, before it can return.
 
 ## Sampler
 
