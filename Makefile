@@ -2,7 +2,7 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop loop-transistors bench vco-sweep unit signoff test clean
+.PHONY: loop loop-transistors bench vco-sweep crossings unit signoff test clean
 
 # MAIN JOB
 loop:
@@ -30,6 +30,13 @@ vco-sweep:
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench at the four crossing corners, about 80 CPU minutes, so not a CI bench.
+# Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
+# figures to doc/crossings.md. BENCHES="vco bias" runs only those.
+crossings:
+	$(PYTHON) benches/crossings.py all $(foreach name,$(BENCHES),--bench $(name))
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
