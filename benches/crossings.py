@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("signoff/wanstep.toml")
@@ -30,7 +30,7 @@ PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
 PLAN = {"injector": PULSE_CORNERS, "vco": list(CORNERS)} | {name: list(CORNERS) for name in DECKS}
 SAMPLES = {"buffer": 2}
 
-# The injector bench runs three ngspice at once, so the crossings run it through a bench of their own with one.
+# The injector bench runs up to four ngspice at once, so the crossings run it through a bench of their own with one.
 SERIAL = "injector_serial"
 SERIAL_PREFIX = "serial_"
 ENVIRONMENT = {"VCO_JOBS": "1"}
@@ -220,12 +220,31 @@ def collect(plan):
 
 # INJECTOR WITH ONE NGSPICE
 
+class SerialExecutor:
+    """Runs each job as it is submitted."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def submit(self, job, *args, **kwargs):
+        future = Future()
+        try:
+            future.set_result(job(*args, **kwargs))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+    def shutdown(self, wait=True, cancel_futures=False):
+        pass
+
+
 def injector_serial():
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     import injector
     import measure
 
-    injector.WORKERS = 1
+    # The bench also runs a deck on its own thread beside its pool, so one worker would still give two ngspice.
+    injector.ThreadPoolExecutor = SerialExecutor
     try:
         injector.main()
     except (injector.BenchError, measure.MeasureError, KeyError, OSError) as error:
