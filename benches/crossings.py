@@ -68,6 +68,8 @@ def bench_entry(name, config=CONFIG):
 
 
 def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
     if isinstance(value, str):
         return json.dumps(value)
     if isinstance(value, list):
@@ -159,13 +161,17 @@ def read_rows(text):
 def figure_of(detail):
     """The worst value and its unit, as signoff printed them, with the spread of several samples."""
     value = detail.split(" (", 1)[0].strip()
-    spread = re.search(r"; (\d+ values from \S+ to \S+)", detail)
+    spread = re.search(r"; (\d+ values from [^\s,]+ to [^\s,]+)", detail)
     return f"{value} ({spread.group(1)})" if spread else value
 
 
 def bounds(row):
     words = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
     return ", ".join(word for word in words if word)
+
+
+def cells(*words):
+    return "|" + "|".join(f" {word} " if word else " " for word in words) + "|"
 
 
 def table(rows, plan, results):
@@ -178,7 +184,7 @@ def table(rows, plan, results):
             raise CrossingError(f"no row of the specification reads bench {bench}")
         for corner in CORNERS:
             if (bench, corner) not in results:
-                lines += [f"| {bench} | {corner} | {row['name']} | {bounds(row)} | | not run |" for row in own]
+                lines += [cells(bench, corner, row["name"], bounds(row), "", "not run") for row in own]
                 continue
             stamp, text = results[(bench, corner)]
             printed = read_rows(text)
@@ -191,7 +197,7 @@ def table(rows, plan, results):
                 else:
                     figure = ""
                     faults.append(f"{bench} at {corner}: {row['name']} {status}: {detail}")
-                lines.append(f"| {bench} | {corner} | {row['name']} | {bounds(row)} | {figure} | {status} |")
+                lines.append(cells(bench, corner, row["name"], bounds(row), figure, status))
             if stamp.get("exit") == 1 and all(printed.get(row["name"], ("",))[0].startswith("met") for row in own):
                 faults.append(f"{bench} at {corner}: signoff sim exit 1 with every row met")
     return lines, faults
