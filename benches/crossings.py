@@ -30,7 +30,8 @@ PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
 PLAN = {"injector": PULSE_CORNERS, "vco": list(CORNERS)} | {name: list(CORNERS) for name in DECKS}
 SAMPLES = {"buffer": 2}
 
-# The injector bench runs up to four ngspice at once, so the crossings run it through a bench of their own with one.
+# The injector bench runs three ngspice at once, and two with a single worker, so the crossings run it through a
+# bench of their own that takes its decks in turn.
 SERIAL = "injector_serial"
 SERIAL_PREFIX = "serial_"
 ENVIRONMENT = {"VCO_JOBS": "1"}
@@ -249,7 +250,6 @@ def injector_serial():
     import injector
     import measure
 
-    # The bench also runs a deck on its own thread beside its pool, so one worker would still give two ngspice.
     injector.ThreadPoolExecutor = SerialExecutor
     try:
         injector.main()
