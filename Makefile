@@ -34,9 +34,10 @@ vco-sweep:
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at the four crossing corners, about 80 CPU minutes, so not a CI bench.
 # Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
-# figures to doc/crossings.md. BENCHES="vco bias" runs only those.
+# figures to doc/crossings.md. BENCHES="vco bias" runs only those, CROSSING_JOBS=1 one at a time.
+CROSSING_JOBS ?= 2
 crossings:
-	$(PYTHON) benches/crossings.py all $(foreach name,$(BENCHES),--bench $(name))
+	$(PYTHON) benches/crossings.py all --jobs $(CROSSING_JOBS) $(foreach name,$(BENCHES),--bench $(name))
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error

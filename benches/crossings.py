@@ -27,7 +27,7 @@ CORNERS = {
 # PLAN
 DECKS = ["sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias", "buffer", "divcheck"]
 PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
-PLAN = {"injector": PULSE_CORNERS, "vco": list(CORNERS)} | {name: list(CORNERS) for name in DECKS}
+PLAN = {name: list(CORNERS) for name in DECKS} | {"vco": list(CORNERS), "injector": PULSE_CORNERS}
 SAMPLES = {"buffer": 2}
 
 # The injector bench runs three ngspice at once, and two with a single worker, so the crossings run it through a
@@ -137,7 +137,7 @@ def run_plan(plan, jobs):
             for stale in (OUT / f"{bench}_{corner}.log", OUT / f"{bench}_{corner}.json"):
                 stale.unlink(missing_ok=True)
 
-    # longest benches first, so the short decks fill in behind them
+    # decks first, so that a run stopped early still has every block it could reach
     order = [(bench, corner) for bench in plan for corner in plan[bench]]
     with ThreadPoolExecutor(jobs) as pool:
         for done in [pool.submit(run, *pair) for pair in order]:
