@@ -204,6 +204,24 @@ def table(rows, plan, results):
     return lines, faults
 
 
+def matrix(lines):
+    """The table's figures with one column for each corner; a missed figure is in bold."""
+    found, limits = {}, {}
+    for line in lines[2:]:
+        bench, corner, row, limit, figure, status = [word.strip() for word in line.strip("|").split("|")]
+        limits[(bench, row)] = limit
+        if status.startswith("met"):
+            found[(bench, row, corner)] = figure
+        elif status.startswith("missed"):
+            found[(bench, row, corner)] = f"**{figure}**"
+        else:
+            found[(bench, row, corner)] = status
+    out = [cells("Bench", "Row", "Limit", *CORNERS), "|---" * (3 + len(CORNERS)) + "|"]
+    for (bench, row), limit in limits.items():
+        out.append(cells(bench, row, limit, *(found[(bench, row, corner)] for corner in CORNERS)))
+    return out
+
+
 def collect(plan):
     results = {}
     for bench, corners in plan.items():
@@ -214,11 +232,11 @@ def collect(plan):
     lines, faults = table(spec_rows(), plan, results)
     runs = ["| Bench | Corner | Command | Commit | Start | Wall minutes | Exit |", "|---|---|---|---|---|---|---|"]
     for (bench, corner), (stamp, _) in results.items():
-        runs.append(f"| {bench} | {corner} | `{stamp['command']}` | {stamp['commit']} | {stamp['start']} | "
+        runs.append(f"| {bench} | {corner} | `{stamp['command']}` | {stamp['commit'][:7]}{stamp['commit'][40:]} | {stamp['start']} | "
                     f"{stamp['wall_minutes']} | {stamp['exit']} |")
     missed = sum(line.endswith("| missed on the schematic |") for line in lines)
     not_run = sum(line.endswith("| not run |") for line in lines)
-    text = "\n".join(["# Crossings", "", *runs, "", *lines, "",
+    text = "\n".join(["# Crossings", "", *runs, "", *matrix(lines), "", *lines, "",
                       f"{missed} rows missed, {not_run} rows not run, {len(faults)} faults.", *faults, ""])
     (OUT / "table.md").write_text(text)
     print(text)

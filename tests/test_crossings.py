@@ -102,3 +102,12 @@ def test_configuration_adds_corners_and_serial_rows(monkeypatch):
                                                 "min": 80, "max": 120, "unit": "ps"}
     assert copied["serial_injection_stretch"]["stretch"] is True
     assert "serial_bias_tail" not in copied
+
+
+def test_matrix_puts_each_corner_in_a_column():
+    lines, _ = crossings.table(ROWS, PLAN, results())
+    rows = crossings.matrix(lines)
+    assert rows[0] == "| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |"
+    assert "| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | not run | not run | not run |" in rows
+    assert "| bias | bias_preset | at least 0.8, at most 1 | **1.05 V** | not run | not run | not run |" in rows
+    assert "| injector | injection_pulse | at least 80, at most 120 | not run | 96.5 ps | not run | not run |" in rows
