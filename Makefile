@@ -32,7 +32,8 @@ vco-sweep:
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
 
 # CROSSINGS OF THE RANGES
-# Each block's shortest bench at the four crossing corners, about 80 CPU minutes, so not a CI bench.
+# Each block's shortest bench at the four crossing corners, not a CI bench: on a loaded machine about
+# 40 core-minutes of decks, an hour for each injector run and a quarter of an hour for each oscillator run.
 # Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
 # figures to doc/crossings.md. BENCHES="vco bias" runs only those, CROSSING_JOBS=1 one at a time.
 CROSSING_JOBS ?= 2
