@@ -1,5 +1,3 @@
-"""Each block's shortest bench at the crossings of the specification's supply, temperature and passive ranges."""
-
 import argparse
 import datetime
 import json
