@@ -1,0 +1,213 @@
+# Crossings of the ranges
+
+The sign-off corners move supply, temperature and passives together with the transistors: ss_hot is slow
+transistors at 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is fast transistors at
+1.89 V and -40 °C with them low. The specification's ranges (1.8 V ±5 %, -40 to 125 °C) also allow
+crossings that no sign-off corner reaches. Before the corners count as closed, each block's shortest bench
+runs once at four of them, outside CI:
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+
+The first two cross the transistors with the other end of the temperature range at low supply, and the
+passives move with the transistors as at the sign-off corners. The last two hold the supply and temperature
+of ss_hot and ff_cold and turn the passives against the transistors.
+
+Every figure here comes from the schematic. The blocks are those of commit dcf1fd7; no later commit named
+below changes blocks/ or any bench other than benches/crossings.py.
+
+## How the runs are made
+
+`make crossings` runs benches/crossings.py, which writes build/crossings.toml, checks it with
+`signoff validate` and runs `signoff sim build/crossings.toml BENCH --corner CORNER --out
+build/crossings/BENCH_CORNER -j 1` for each bench and corner of its plan, two at a time.
+
+- build/crossings.toml includes signoff/wanstep.toml and adds the four corners as [[corner]] entries. It
+  also sets patience = 3, because each bench runs with one ngspice and so takes longer than its time-out
+  allows for in CI.
+- signoff sim refuses a corner that its configuration does not list (`SIGNOFF ERROR: there is no corner
+  ss_cold; there are tt, ss_hot, ff_cold`, exit 2), but takes one that an including configuration adds.
+  Neither --at nor a header of our own is needed. The header of each deck names its corner, for example
+  `* run at ss, 1.71 V, -40 C, res high, cap high`.
+- Every run holds at most one ngspice. The oscillator bench runs with VCO_JOBS=1. The injector bench runs its
+  decks from a pool of three, and its first deck beside the pool, so the crossings run it as bench injector_serial
+  (`python3 benches/crossings.py injector`), which runs the same decks one after another. Its rows are
+  copied under the prefix serial_ with the same bounds, so signoff judges them as it judges the injector's.
+- The buffer bench runs two mismatch samples (--samples 2), as its row is a mismatch row.
+- The injector bench runs only at ss_cold and ff_hot, where the pulse width moves most. The other benches
+  run at all four corners.
+- Each row's status is signoff's own, read from what signoff sim prints. The target fails when a run
+  crashes or a row gets no figure. Missed rows are counted and listed in build/crossings/table.md, and do
+  not fail the target. A bench and corner that did not run is marked "not run".
+
+## Results
+
+Each figure below is the worst that signoff sim printed for the row at that corner (command, corner and
+commit of each run are in the run table further down). A figure in bold misses its row. "not measured"
+means that the run gave no figure for the row, and "not run" that the bench did not run at that corner.
+This table and the run table are copied from build/crossings/table.md, which benches/crossings.py writes.
+
+| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|
+| sampler | sampler_kickback | at most 0.2 | 0.024291 fC | 0.007107 fC | 0.029494 fC | 0.007896 fC |
+| sampler | sampler_order | at least 1 | 1 | 1 | 1 | 1 |
+| stepper | step_up | at least 400, at most 800 | **841.9 ps** | 442.79 ps | 512.64 ps | 695.36 ps |
+| stepper | step_down | at least 400, at most 800 | **845.47 ps** | 444.28 ps | 514.22 ps | 699.18 ps |
+| stepper | step_order | at least 1 | 1 | 1 | 1 | 1 |
+| pfd | pfd_gated | at most 0 | 0 | 0 | 0 | 0 |
+| pfd | pfd_late | at least 900, at most 1100 | 1000.11 ps | 1001.38 ps | 1000.49 ps | 1001.38 ps |
+| pfd | pfd_early | at least 900, at most 1100 | 1001.07 ps | 1001.34 ps | 1001.22 ps | 1001.69 ps |
+| pfdwidth | pfdwidth_threshold | at least 50, at most 110 | 110 ps | 75 ps | 110 ps | 60 ps |
+| pfdwidth | pfdwidth_wide | at least 1 | 1 | 1 | 1 | 1 |
+| pfdwidth | pfdwidth_narrow | at most 0 | 0 | 0 | 0 | 0 |
+| chargepump | pump_mismatch | at most 5 | 2.67464 % | **7.59835 %** | 4.4906 % | 1.9754 % |
+| chargepump | pump_step_ratio | at least 0.8, at most 1.2 | 1.12525 | 1.00415 | 1.12344 | 0.8977 |
+| chargepump | pump_inputs | at least 1 | 1 | 1 | 1 | 1 |
+| chargepump | pump_idle | at most 0.25 | 0.093225 | 0.133681 | 0.101901 | 0.110937 |
+| loopfilter | filter_bypass | at most 2000 | **10439.7 ohm** | 349.473 ohm | 791.98 ohm | 246.519 ohm |
+| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | 2.33487 mA | 2.3155 mA | 2.29015 mA |
+| bias | bias_preset | at least 0.8, at most 1 | 0.860738 V | 0.832308 V | 0.843924 V | 0.964279 V |
+| buffer | duty_cycle | at least 48, at most 52 | not measured | 50.2625 % (2 values from 50.019 to 50.263) | not measured | 50.5946 % (2 values from 50.426 to 50.595) |
+| divcheck | divcheck_exact | at most 0 | 0 | 0 | 0 | 0 |
+| divcheck | divcheck_codes | at least 3 | 3 | 3 | 3 | 3 |
+| vco | vco_reach | at least 2.5 | **1.255 steps** | 4.244 steps | 3.147 steps | 3.267 steps |
+| vco | vco_ampm | at most 1.5 | **1.57 MHz per 100 mV** | 0.532 MHz per 100 mV | **1.536 MHz per 100 mV** | 1.067 MHz per 100 mV |
+| vco | bank_low | at most 2.352 | 2.1264 GHz | 2.3097 GHz | **2.3549 GHz** | 2.0706 GHz |
+| vco | bank_high | at least 2.448 | 2.5804 GHz | 2.7631 GHz | 2.8175 GHz | 2.514 GHz |
+| vco | bank_overlap | at least 1 | 63.08 MHz | 80.34 MHz | 74.5 MHz | 88.04 MHz |
+| injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | not run | not run |
+| injector | injection_lock_range | at least 1 | not measured | not measured | not run | not run |
+| injector | injection_mean | at least -10, at most 10 | not measured | not measured | not run | not run |
+| injector | injection_extreme | at least 75 | not measured | not measured | not run | not run |
+| injector | injection_shift | at least -0.3, at most 0.3 | not measured | not measured | not run | not run |
+| injector | injection_hold | at most 2 | not measured | not measured | not run | not run |
+| injector | injection_swing | at least 95 | not measured | not measured | not run | not run |
+| injector | injection_pulse | at least 80, at most 120 | not measured | not measured | not run | not run |
+| injector | injection_skew | at least -5, at most 5 | not measured | not measured | not run | not run |
+| injector | injection_lock_points | at least 1 | not measured | not measured | not run | not run |
+
+Eight rows are missed, twenty are not run, and 22 rows have no figure (ten injector rows at each of two
+crossings, and the buffer at ss_cold and ss_hot_rc_low), so `make crossings` fails.
+
+## Findings
+
+No block was changed for these runs. Each block that stops working or misses a row at a crossing is listed
+here with its figure.
+
+- **Injector and pulse generator, ss_cold and ff_hot.** The injector bench ends with "the switch never
+  opened" at both crossings, so none of its eleven rows has a figure and the target fails. At ff_hot the
+  pulse at the injector's input stays above half supply for about 54 ps and peaks at 1.66 V. At ss_cold it
+  is 146 ps wide, yet the switch gate stays between 1.69 and 1.81 V (above 98 % of vdd) in both cases.
+- **Output buffer, ss_cold and ss_hot_rc_low.** The duty cycle is not measured at ss_cold in either sample,
+  and at ss_hot_rc_low in sample 2. At ss_cold the first rising edge of clk_ser after 18 ns comes at
+  19.83 ns, and the next five are 0.43 to 0.45 ns apart against the tank's 0.417 ns period, so the output
+  does not follow the 2.4 GHz input within the deck's window. At ss_hot_rc_low sample 2 the sixteenth falling
+  edge after the first rising one is not found by 25 ns.
+- **Stepper, ss_cold.** The tracking step is 841.9 ps up and 845.5 ps down, against at most 800 ps.
+- **Charge pump, ff_hot.** The up and down currents differ by 7.60 % (20.872 uA up, 19.582 uA down),
+  against at most 5 %.
+- **Loop filter, ss_cold.** The tracking bypass is 10.44 kOhm, against at most 2 kOhm. It is 0.79 kOhm or
+  less at the other three crossings.
+- **Width detector, ss_cold and ss_hot_rc_low.** The threshold is 110 ps, exactly on the row's bound. The
+  bench steps the error by 10 ps, so the true threshold lies between 100 and 110 ps and the row has no
+  measured margin at these two crossings.
+
+- **Oscillator, ss_cold.** The least reach of any bank code is 1.255 steps, against at least 2.5, and the
+  slope of frequency against amplitude is 1.57 MHz per 100 mV, against at most 1.5.
+- **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3549 GHz, against at
+  most 2.352 GHz, so the bank misses the bottom of the band by 2.9 MHz. The slope of frequency against
+  amplitude is 1.536 MHz per 100 mV, against at most 1.5.
+- **Oscillator, ff_hot.** Every row is met, but the amplitude at the code nearest 2.4 GHz (code 26) is
+  0.065 V, against 1.146 V at ss_cold (code 11). In the bench's tuning table (vco_tuning.csv of the run) it
+  falls from 0.47 V at code 0 to between 0.05 and 0.07 V at codes 26 to 30, all with 20 uA into the bias.
+  No row bounds the amplitude, and this bench does not show whether the oscillator still sustains itself
+  at those codes.
+
+### The injector's failure comes with the corner
+
+The one-at-a-time bench is not the cause. We ran the bench's first pulse deck (phase00, one pulse at
+6 ns, as written by the ff_hot run) directly in ngspice with the header of each corner and the same
+netlist, and read the pulse and the switch gate from its output:
+
+| Corner | Pulse peak | Pulse above vdd/2 | Switch gate, lowest and highest | Switch opens |
+|---|---|---|---|---|
+| tt | 1.924 V | 100 ps | -0.003 V, 1.888 V | yes |
+| ss_hot | 1.810 V | 108 ps | 0.005 V, 1.793 V | yes |
+| ff_cold | 2.013 V | 86 ps | -0.004 V, 1.979 V | yes |
+| ss_cold | 1.866 V | 146 ps | 1.685 V, 1.813 V | no |
+| ff_hot | 1.661 V | 54 ps | 1.706 V, 1.718 V | no |
+
+The deck opens the switch fully at the three sign-off corners and not at the two crossings, and the
+crossing runs of the bench give the same pulse and gate as this deck. The widths are read at half supply, to within
+the deck's largest time step of 2 ps. These are scratch runs on the schematic, outside the make target, with the deck and netlist
+that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and headers in the form that signoff
+writes for each corner. The cause inside the injector is not yet shown.
+
+## Not run
+
+- The injector bench at ss_hot_rc_low and ff_cold_rc_high, by plan. The pulse width moves most at ss_cold
+  and ff_hot, and the bench takes about an hour of wall time a corner with one ngspice.
+- Mismatch beyond two samples of the buffer, and any bench other than each block's shortest.
+
+## Runs
+
+Every run is on the schematic. The runs come from four invocations of the target. The first, `make
+crossings` at commit 7179f7c, still ran the injector bench ahead of the decks, so it was held once both
+injector runs were going. `make crossings CROSSING_JOBS=1 BENCHES="divcheck bias loopfilter chargepump"` and
+`make crossings CROSSING_JOBS=1 BENCHES="sampler stepper pfd pfdwidth buffer"` then ran the decks, one
+after each injector run ended. The first invocation was let go again for the four oscillator runs and was
+ended as it started the sampler again, so `make crossings BENCHES=sampler` ran the sampler once more. No
+more than two ngspice of these ran at any time.
+
+The held invocation reaped the injector runs only when it was let go, so their wall minutes include about
+20 minutes of wait. Their logs were last written at 23:30 (ff_hot) and 23:37 UTC (ss_cold), about 51 and
+58 minutes after they started.
+
+| Bench | Corner | Command | Commit | Start | Wall minutes | Exit |
+|---|---|---|---|---|---|---|
+| sampler | ss_cold | `signoff sim build/crossings.toml sampler --corner ss_cold --out build/crossings/sampler_ss_cold -j 1` | b34723d | 2026-12-23 00:19 UTC | 1.4 | 0 |
+| sampler | ff_hot | `signoff sim build/crossings.toml sampler --corner ff_hot --out build/crossings/sampler_ff_hot -j 1` | b34723d | 2026-12-23 00:19 UTC | 1.3 | 0 |
+| sampler | ss_hot_rc_low | `signoff sim build/crossings.toml sampler --corner ss_hot_rc_low --out build/crossings/sampler_ss_hot_rc_low -j 1` | b34723d | 2026-12-23 00:20 UTC | 1.0 | 0 |
+| sampler | ff_cold_rc_high | `signoff sim build/crossings.toml sampler --corner ff_cold_rc_high --out build/crossings/sampler_ff_cold_rc_high -j 1` | b34723d | 2026-12-23 00:20 UTC | 1.5 | 0 |
+| stepper | ss_cold | `signoff sim build/crossings.toml stepper --corner ss_cold --out build/crossings/stepper_ss_cold -j 1` | 451c91f | 2026-12-22 23:41 UTC | 0.1 | 1 |
+| stepper | ff_hot | `signoff sim build/crossings.toml stepper --corner ff_hot --out build/crossings/stepper_ff_hot -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.2 | 0 |
+| stepper | ss_hot_rc_low | `signoff sim build/crossings.toml stepper --corner ss_hot_rc_low --out build/crossings/stepper_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.2 | 0 |
+| stepper | ff_cold_rc_high | `signoff sim build/crossings.toml stepper --corner ff_cold_rc_high --out build/crossings/stepper_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.1 | 0 |
+| pfd | ss_cold | `signoff sim build/crossings.toml pfd --corner ss_cold --out build/crossings/pfd_ss_cold -j 1` | 451c91f | 2026-12-22 23:42 UTC | 1.2 | 0 |
+| pfd | ff_hot | `signoff sim build/crossings.toml pfd --corner ff_hot --out build/crossings/pfd_ff_hot -j 1` | 451c91f | 2026-12-22 23:43 UTC | 1.2 | 0 |
+| pfd | ss_hot_rc_low | `signoff sim build/crossings.toml pfd --corner ss_hot_rc_low --out build/crossings/pfd_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:45 UTC | 1.1 | 0 |
+| pfd | ff_cold_rc_high | `signoff sim build/crossings.toml pfd --corner ff_cold_rc_high --out build/crossings/pfd_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:46 UTC | 0.9 | 0 |
+| pfdwidth | ss_cold | `signoff sim build/crossings.toml pfdwidth --corner ss_cold --out build/crossings/pfdwidth_ss_cold -j 1` | 451c91f | 2026-12-22 23:47 UTC | 1.6 | 0 |
+| pfdwidth | ff_hot | `signoff sim build/crossings.toml pfdwidth --corner ff_hot --out build/crossings/pfdwidth_ff_hot -j 1` | 451c91f | 2026-12-22 23:48 UTC | 1.9 | 0 |
+| pfdwidth | ss_hot_rc_low | `signoff sim build/crossings.toml pfdwidth --corner ss_hot_rc_low --out build/crossings/pfdwidth_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:50 UTC | 1.9 | 0 |
+| pfdwidth | ff_cold_rc_high | `signoff sim build/crossings.toml pfdwidth --corner ff_cold_rc_high --out build/crossings/pfdwidth_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:52 UTC | 2.1 | 0 |
+| chargepump | ss_cold | `signoff sim build/crossings.toml chargepump --corner ss_cold --out build/crossings/chargepump_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
+| chargepump | ff_hot | `signoff sim build/crossings.toml chargepump --corner ff_hot --out build/crossings/chargepump_ff_hot -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 1 |
+| chargepump | ss_hot_rc_low | `signoff sim build/crossings.toml chargepump --corner ss_hot_rc_low --out build/crossings/chargepump_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
+| chargepump | ff_cold_rc_high | `signoff sim build/crossings.toml chargepump --corner ff_cold_rc_high --out build/crossings/chargepump_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
+| loopfilter | ss_cold | `signoff sim build/crossings.toml loopfilter --corner ss_cold --out build/crossings/loopfilter_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 1 |
+| loopfilter | ff_hot | `signoff sim build/crossings.toml loopfilter --corner ff_hot --out build/crossings/loopfilter_ff_hot -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
+| loopfilter | ss_hot_rc_low | `signoff sim build/crossings.toml loopfilter --corner ss_hot_rc_low --out build/crossings/loopfilter_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
+| loopfilter | ff_cold_rc_high | `signoff sim build/crossings.toml loopfilter --corner ff_cold_rc_high --out build/crossings/loopfilter_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
+| bias | ss_cold | `signoff sim build/crossings.toml bias --corner ss_cold --out build/crossings/bias_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
+| bias | ff_hot | `signoff sim build/crossings.toml bias --corner ff_hot --out build/crossings/bias_ff_hot -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
+| bias | ss_hot_rc_low | `signoff sim build/crossings.toml bias --corner ss_hot_rc_low --out build/crossings/bias_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
+| bias | ff_cold_rc_high | `signoff sim build/crossings.toml bias --corner ff_cold_rc_high --out build/crossings/bias_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
+| buffer | ss_cold | `signoff sim build/crossings.toml buffer --corner ss_cold --out build/crossings/buffer_ss_cold -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.3 | 1 |
+| buffer | ff_hot | `signoff sim build/crossings.toml buffer --corner ff_hot --out build/crossings/buffer_ff_hot -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.2 | 0 |
+| buffer | ss_hot_rc_low | `signoff sim build/crossings.toml buffer --corner ss_hot_rc_low --out build/crossings/buffer_ss_hot_rc_low -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.2 | 1 |
+| buffer | ff_cold_rc_high | `signoff sim build/crossings.toml buffer --corner ff_cold_rc_high --out build/crossings/buffer_ff_cold_rc_high -j 1 --samples 2` | 451c91f | 2026-12-22 23:55 UTC | 0.2 | 0 |
+| divcheck | ss_cold | `signoff sim build/crossings.toml divcheck --corner ss_cold --out build/crossings/divcheck_ss_cold -j 1` | 451c91f | 2026-12-22 23:31 UTC | 6.0 | 0 |
+| divcheck | ff_hot | `signoff sim build/crossings.toml divcheck --corner ff_hot --out build/crossings/divcheck_ff_hot -j 1` | 451c91f | 2026-12-22 23:37 UTC | 5.5 | 0 |
+| divcheck | ss_hot_rc_low | `signoff sim build/crossings.toml divcheck --corner ss_hot_rc_low --out build/crossings/divcheck_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 4.9 | 0 |
+| divcheck | ff_cold_rc_high | `signoff sim build/crossings.toml divcheck --corner ff_cold_rc_high --out build/crossings/divcheck_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:47 UTC | 4.9 | 0 |
+| vco | ss_cold | `signoff sim build/crossings.toml vco --corner ss_cold --out build/crossings/vco_ss_cold -j 1` | 451c91f | 2026-12-22 23:56 UTC | 12.9 | 1 |
+| vco | ff_hot | `signoff sim build/crossings.toml vco --corner ff_hot --out build/crossings/vco_ff_hot -j 1` | 451c91f | 2026-12-22 23:56 UTC | 12.9 | 0 |
+| vco | ss_hot_rc_low | `signoff sim build/crossings.toml vco --corner ss_hot_rc_low --out build/crossings/vco_ss_hot_rc_low -j 1` | b34723d | 2026-12-23 00:08 UTC | 10.5 | 1 |
+| vco | ff_cold_rc_high | `signoff sim build/crossings.toml vco --corner ff_cold_rc_high --out build/crossings/vco_ff_cold_rc_high -j 1` | b34723d | 2026-12-23 00:08 UTC | 10.5 | 0 |
+| injector | ss_cold | `signoff sim build/crossings.toml injector_serial --corner ss_cold --out build/crossings/injector_ss_cold -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |
+| injector | ff_hot | `signoff sim build/crossings.toml injector_serial --corner ff_hot --out build/crossings/injector_ff_hot -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |
