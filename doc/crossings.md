@@ -101,7 +101,8 @@ here with its figure.
 - **Injector and pulse generator, ss_cold and ff_hot.** The injector bench ends with "the switch never
   opened" at both crossings, so none of its eleven rows has a figure and the target fails. At ff_hot the
   pulse at the injector's input stays above half supply for about 54 ps and peaks at 1.66 V. At ss_cold it
-  is 146 ps wide, yet the switch gate stays between 1.69 and 1.81 V (above 98 % of vdd) in both cases.
+  is 146 ps wide, yet the switch gate stays between 1.69 and 1.81 V. At neither crossing does the gate fall
+  below 98 % of vdd.
 - **Output buffer, ss_cold and ss_hot_rc_low.** The duty cycle is not measured at ss_cold in either sample,
   and at ss_hot_rc_low in sample 2. At ss_cold the first rising edge of clk_ser after 18 ns comes at
   19.83 ns, and the next five are 0.43 to 0.45 ns apart against the tank's 0.417 ns period, so the output
@@ -115,7 +116,6 @@ here with its figure.
 - **Width detector, ss_cold and ss_hot_rc_low.** The threshold is 110 ps, exactly on the row's bound. The
   bench steps the error by 10 ps, so the true threshold lies between 100 and 110 ps and the row has no
   measured margin at these two crossings.
-
 - **Oscillator, ss_cold.** The least reach of any bank code is 1.255 steps, against at least 2.5, and the
   slope of frequency against amplitude is 1.57 MHz per 100 mV, against at most 1.5.
 - **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3549 GHz, against at
@@ -142,10 +142,10 @@ netlist, and read the pulse and the switch gate from its output:
 | ff_hot | 1.661 V | 54 ps | 1.706 V, 1.718 V | no |
 
 The deck opens the switch fully at the three sign-off corners and not at the two crossings, and the
-crossing runs of the bench give the same pulse and gate as this deck. The widths are read at half supply, to within
-the deck's largest time step of 2 ps. These are scratch runs on the schematic, outside the make target, with the deck and netlist
-that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and headers in the form that signoff
-writes for each corner. The cause inside the injector is not yet shown.
+crossing runs of the bench give the same pulse and gate as this deck. The widths are read at half supply,
+to within the deck's largest time step of 2 ps. These are scratch runs on the schematic, outside the make
+target, with the deck and netlist that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and
+headers in the form that signoff writes for each corner. The cause inside the injector is not yet shown.
 
 ## Not run
 
