@@ -2,7 +2,7 @@ CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: loop loop-transistors bench vco-sweep model-cases rtl reset logic unit signoff test clean
+.PHONY: loop loop-transistors bench vco-sweep crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop:
@@ -51,6 +51,15 @@ logic:
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
 model-cases:
 	$(PYTHON) -m model.fit tests/cases/measurements_tt.json tests/cases/model_tt.json
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench at the four crossing corners, not a CI bench: on a loaded machine about
+# 40 core-minutes of decks, an hour for each injector run and a quarter of an hour for each oscillator run.
+# Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
+# figures to doc/crossings.md. BENCHES="vco bias" runs only those, CROSSING_JOBS=1 one at a time.
+CROSSING_JOBS ?= 2
+crossings:
+	$(PYTHON) benches/crossings.py all --jobs $(CROSSING_JOBS) $(foreach name,$(BENCHES),--bench $(name))
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
