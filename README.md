@@ -107,12 +107,42 @@ step. The injector bench's skew now reads 11 to 16 ps because its deck leaves ou
 | counter | blocks/counter.spice | clk code3..code0 rst_n out vdd vss |
 | divider | blocks/divider.spice | clk code3..code0 rst_n div vdd vss |
 
-The top level, blocks/wanstep.spice, wires them. Until the logic exists, its ports carry the logic's
-outputs (inj_en, pfd_en, trk_en, trk, preset, bank, code) and inputs (div, phase, slope). The loopfilter
-has a vdd port beyond the plan, so its bypass can be a transmission gate over the whole vtune range.
-pfdwidth will tell the logic that the PFD error has fallen under about 100 ps, so that the handover to
-injection happens within the injection lock range. It has its own bench but is not wired into the top
-level yet, because the logic that reads it is not built.
+The top level, blocks/wanstep.spice, wires them. Its ports carry the logic's outputs (inj_en, pfd_en,
+trk_en, trk, preset, bank, code) and inputs (div, phase, slope), which the loop benches drive through kit
+buffers. The loopfilter has a vdd port beyond the plan, so its bypass can be a transmission gate over the
+whole vtune range. pfdwidth tells the logic that the PFD error has fallen under its threshold, so that the
+handover to injection happens within the injection lock range. It has its own bench, and the model carries
+its threshold into the logic bench, but it is not wired into the top level yet.
+
+## Logic
+
+The logic in rtl/ is synthesisable SystemVerilog clocked by the reference. The sequencer steps through RESET,
+SEARCH (five trials of a binary search over the bank, each counting divider edges for 128 reference cycles in
+a Gray counter read on the falling reference edge), ACQUIRE (left after 256 short PFD cycles in a row, with an
+800-cycle time-out that moves the code one step), HANDOVER (64 cycles with the pulses on before the stepper
+starts) and TRACK. Lock is set after two exact 64-cycle windows with an unchanged slope decision, and a
+miscount or a slope change sets the sticky loss flag and returns to SEARCH. FAIL with cal_fail follows when
+ACQUIRE has to move past an extreme code.
+
+| Register | Address | Fields |
+|---|---|---|
+| CTRL | 0x0 | enable (bit 0), inj_en (bit 1, reset 1), bank_override (bit 2) |
+| RATIO | 0x1 | counter code (bits 3:0, reset 12) |
+| BANK | 0x2 | override code on write, chosen code on read (bits 4:0, reset 16) |
+| STATUS | 0x3 | lock (bit 0), loss (bit 1, sticky, write 1 to clear), cal_fail (bit 2), state (bits 6:4) |
+
+`make rtl` checks synthesis with Yosys. The reset test runs the RTL in Icarus and counts unknown outputs
+after reset. The logic bench runs it in Icarus through cocotb with the model as its analog world.
+
+## Model
+
+The model in model/ advances the loop one reference cycle at a time: the oscillator phase at the frequency
+of the bank code and vtune (a capacitance fit), the pull of the pulse from the measured pull curve (both lock
+points), the samplers' decisions with their offset and skew, the tracking step, the PFD and pump into the
+exact R, C1, C2 filter, the width detector and the divider with its delay. vtune stays inside the pump's
+compliance. The reference's stated phase noise enters as edge jitter with a fixed seed. The model bench
+(benches/model.py) measures every block at the corner in short transistor runs (benches/characterise.py),
+fits the model and runs it with the RTL from reset to the lock flag.
 
 Behavioural stand-ins with the same ports are in blocks/behavioural/. The loop bench's settling runs use the
 oscillator and divider stand-ins, fitted inside the bench at its corner to the transistor oscillator's tuning,
@@ -122,7 +152,7 @@ working (WANSTEP_BEHAVIOURAL=pulsegen,sampler).
 ## Benches
 
 Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold
-(ff, 1.89 V, -40 °C).
+(ff, 1.89 V, -40 °C), apart from the logic bench and the reset test, which run once.
 
 | Bench | File | What it shows |
 |---|---|---|
@@ -137,6 +167,9 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | loopfilter, bias | benches/loopfilter.spice, benches/bias.spice | R, C, bypass, preset, mirrored currents |
 | buffer | benches/buffer.spice | duty cycle at the 150 fF load, with mismatch |
 | divcheck | benches/divcheck.spice | exact division at codes 12, 3 and 15 at 2.4 GHz |
+| model | benches/model.py, benches/characterise.py | every block measured at the corner, the model fitted and run with the RTL: lock time and handover error |
+| logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override (run once) |
+| reset | benches/reset.py | unknown outputs of the RTL after reset in Icarus (run once) |
 
 Shared measurements (crossings, unwrapped phase, counts, duty, spur) are in benches/measure.py, with tests
 in tests/.
