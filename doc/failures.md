@@ -301,3 +301,18 @@ they were met.
   118 kHz from the lock vtune because of the phase sampler's 4 to 5.5 ps skew on the loop's deck. The bench
   now counts the turns of vtune in each run's last 20 cycles (row loop_settled). Not fixed: the runs are
   still 60 cycles long, because a longer run would exceed 20 CPU minutes.
+
+## Crossings of the ranges
+
+The first run of each block's shortest bench at the four crossings (make crossings, blocks of commit dcf1fd7,
+schematic) found these misses. None has a proven cause yet, so none is mended, and each is on the pending list.
+The figures are in doc/crossings.md.
+
+- The injector bench stops with "the switch never opened" at ss_cold and ff_hot. At ff_hot the pulse is about
+  54 ps wide and peaks at 1.66 V, and at ss_cold it is 146 ps wide while the switch's gate stays high. The same
+  pulse deck run directly in ngspice opens the switch at the three sign-off corners and not at the two crossings.
+- The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
+- The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
+  bypass 10.4 kohm at ss_cold.
+- The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
+  period), so the duty cycle cannot be read there.
