@@ -377,7 +377,7 @@ gives (see above), but no run with the skew taken out has proved it.
 
 The bench was run with `signoff sim signoff/wanstep.toml loop --corner tt` at commit ce54f26, with the pull
 curves taken against the idle run and the samplers' shift in every lock vtune (schematic). It shared the
-machine with other helpers' runs (load about 6 on 8 cores) and took 58.6 CPU minutes and 22.6 minutes wall.
+machine with other runs (load about 6 on 8 cores) and took 58.6 CPU minutes and 22.6 minutes wall.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -427,7 +427,7 @@ of these runs follow the machine's load as much as their length.
 ## Loop bench at ss_hot and ff_cold
 
 Both corners now finish with figures (schematic). ss_hot ran at commit 3bf3be8 and ff_cold at 3f0c151, each
-alone on the bench's three slots beside other helpers' runs. Both fitted the stand-in's amplitude to the
+alone on the bench's three slots beside other runs. Both fitted the stand-in's amplitude to the
 transistors' swing, before the fit moved to beta.
 
 | Figure | ss_hot | ff_cold |
