@@ -77,8 +77,6 @@ def print_characterisation(measurements, record):
 # FIT
 
 def fitted(measurements, site):
-    # this bench is itself named model, so the project root must come first on the path
-    sys.path.insert(0, str(ROOT))
     try:
         from model import fit, params
     except ImportError as error:

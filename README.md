@@ -141,7 +141,7 @@ of the bank code and vtune (a capacitance fit), the pull of the pulse from the m
 points), the samplers' decisions with their offset and skew, the tracking step, the PFD and pump into the
 exact R, C1, C2 filter, the width detector and the divider with its delay. vtune stays inside the pump's
 compliance. The reference's stated phase noise enters as edge jitter with a fixed seed. The model bench
-(benches/model.py) measures every block at the corner in short transistor runs (benches/characterise.py),
+(benches/model_bench.py) measures every block at the corner in short transistor runs (benches/characterise.py),
 fits the model and runs it with the RTL from reset to the lock flag.
 
 Behavioural stand-ins with the same ports are in blocks/behavioural/. The loop bench's settling runs use the
@@ -167,7 +167,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | loopfilter, bias | benches/loopfilter.spice, benches/bias.spice | R, C, bypass, preset, mirrored currents |
 | buffer | benches/buffer.spice | duty cycle at the 150 fF load, with mismatch |
 | divcheck | benches/divcheck.spice | exact division at codes 12, 3 and 15 at 2.4 GHz |
-| model | benches/model.py, benches/characterise.py | every block measured at the corner, the model fitted and run with the RTL: lock time and handover error |
+| model | benches/model_bench.py, benches/characterise.py | every block measured at the corner, the model fitted and run with the RTL: lock time and handover error |
 | logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override (run once) |
 | reset | benches/reset.py | unknown outputs of the RTL after reset in Icarus (run once) |
 
