@@ -223,7 +223,7 @@ amended plan was worked through again by hand. Figures are from the schematic un
      - serious
      - The stand-in tank runs at a 3.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
        within 0.49 ps of settled phase, with KLU and a short lock-point search.
-     - Loop bench (each run's CPU minutes). Not met yet. A settling run costs about 29 CPU minutes on a
+     - Loop bench (each run's CPU minutes). Not met yet. A settling run costs 30 to 32 CPU minutes on a
        loaded machine and a truly settled run needs 140 to 170 cycles (doc/loop_runs.md), so the cost per
        cycle has to fall about threefold. The CI time is in the README.
    * - A2

@@ -36,11 +36,14 @@ with their own bias, so the tank's common mode does not tune them.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a clean clone of commit
-415aaa4, on the schematic: transistor netlists with junction areas and estimated wire loads, simulated by
-ngspice with the kit's models. The loop's settling figures come from its settling runs on the stand-in
-oscillator and dividers fitted at the corner, and its count, pull and power from the ten cycles on
-transistors. No figure comes from the model or from an extracted layout yet.
+Unless a row says model, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
+clean clone of commit 88d50b1, on the schematic: transistor netlists with junction areas and estimated wire
+loads, simulated by ngspice with the kit's models. The loop's settling figures come from its settling runs on
+the stand-in oscillator and dividers fitted at the corner, and its count, pull and power from the ten cycles on
+transistors. The injector bench hit its time-out at ss_hot in that run, so its ss_hot column is from the
+clean-clone run of 415aaa4, with the same injector, oscillator, pulse generator, sampler and bias. Model
+figures come from the model fitted at the corner by the model bench and run with the RTL. No figure comes from
+an extracted layout yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -51,7 +54,6 @@ transistors. No figure comes from the model or from an extracted layout yet.
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.40 to 50.74 over all 60 runs | | | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
-| injection_swing (%) | >= 95 | 100.0 | 99.5 | 100.1 | met |
 | injection_skew (ps), injector bench | -5 to 5 | -12.4 | -11.1 | -15.8 | open |
 | injection_mean (mrad) | -10 to 10 | -2.4 | -9.4 | +0.6 | met |
 | injection_shift (MHz) | -0.3 to 0.3 | -0.038 | -0.145 | +0.011 | met |
@@ -59,33 +61,39 @@ transistors. No figure comes from the model or from an extracted layout yet.
 | injection_extreme (mrad) | >= 75 | 53.6 | 38.6 | 53.6 | open |
 | injection_lock_range (MHz) | >= 1 | 0.855 | 0.593 | 0.888 | open |
 | injection_hold (ps) | <= 2 | 19.5 | 31.1 | 71.8 | open |
-| sampler_kickback (fC) | <= 0.2 | 0.006 to 0.029 over the three corners | | | met |
-| step_up, step_down (ps) | 400 to 800 | 508 to 692 over the three corners | | | met |
-| pump_step_ratio, tracking step | 0.8 to 1.2 | 0.898 to 1.123 over the three corners, 2.6 to 3.1 fC a step | | | met |
-| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.081 to 0.111 over the three corners | | | met |
-| pump_mismatch (%) | <= 5 | 1.52 to 4.44 over the three corners | | | met |
-| pfdwidth_threshold (ps) | 50 to 110 | 60 to 110 over the three corners | | | met |
-| bias_tail (mA) | 2.2 to 2.9 | 2.29 to 2.32 over the three corners | | | met |
+| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
+| step_up, step_down (ps) | 400 to 800 | 619, 622 | 690, 692 | 508, 510 | met |
+| pump_step_ratio, tracking step | 0.8 to 1.2 | 0.977 | 1.021 | 0.862 | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.123 | 0.150 | 0.171 | met |
+| pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 60 | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
 | divcheck_exact (miscounts) | 0 | 0 | 0 | 0 | met |
 | acquire_direction (wrong moves) | 0 | 0 | 0 | 0 | met |
-| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 1.809 | 5.108 | 0.957 | met at tt and ff_cold |
-| lock_start (deg) | >= 45 | 62.1 | 56.4 | 64.9 | met |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.801 | 4.431 | 0.450 | met at tt and ff_cold |
+| lock_start (deg) | >= 45 | 62.5 | 59.0 | 64.5 | met |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
-| lock_pull (ps) | >= 1 | 11.78 | -8.60 | 5.23 | met at tt and ff_cold |
+| lock_pull (ps) | >= 1 | 11.31 | -9.10 | 5.32 | met at tt and ff_cold |
 | power (mW) | <= 20 | 12.82 | | | met |
-| loop_tracking (%) | >= 50 | -43.8 | -325.3 | -12.9 | open |
+| loop_step_beta (kHz) | <= 65 | 49.3 | 52.8 | 31.0 | met |
+| loop_tracking (%) | >= 50 | -52.4 | -218.2 | -17.6 | open |
+| loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
+| lock_time (us), model | <= 20 | 14.63 | 19.22 | 16.54 | met |
+| handover_error (MHz), model | <= 0.5 | 0.0105 | 0.0082 | 0.0187 | met |
+| logic_bench (failed cases), model at tt | 0 | 0 of 14 | | | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | met |
 
-The loop locks at tt and ff_cold and not yet at ss_hot. In tracking the stepper now drives a source and a
-sink of about 4 uA of their own, so a step is about 2.8 fC, 5 kHz at tt, while the PFD keeps the 20 uA pump.
-The phase sampler's clock was moved 14 ps earlier to the top level's lock point, and both sampler clocks
-now end about 1.4 ns after they rise, which cut the samplers' load on the tank from 0.58 to 0.20 MHz at tt.
-The settling runs hold the phase within 1.8 ps at tt, but vtune is still ramping about one step a cycle at
-their end, so the tracking loop has not reached its limit cycle in 60 cycles and removes too little of the
-starting detuning. At ss_hot beta is 0.069 on the loop's deck and the step over beta about 89 kHz, over the
-65 kHz budget, and the falling run swings 5.1 ps. The injection is still too weak at every corner, because
-only the nmos tail is cut (beta about 0.09, extremes 39 to 54 mrad against 75), and a head switch is the next
-step. The injector bench's skew now reads 11 to 16 ps because its deck leaves out parts of the top level
-(doc/timing.md). The pending list carries every open row with its figure.
+The loop locks at tt and ff_cold and not yet at ss_hot. The tracking step now comes from a source and a sink
+of about 2.5 uA that only the stepper steers, about 1.9 fC a step, so the step over beta meets its 65 kHz at
+every corner while the PFD keeps the 20 uA pump. The settling runs hold the phase within 0.8 ps at tt, but
+vtune has not turned in the last 20 of their 60 cycles in any run, so the tracking loop has not reached its
+limit cycle and removes too little of the starting detuning. A cycle model fitted to the tt runs needs 140 to
+170 cycles. The injection is still too weak at every corner, because only the nmos tail is cut (beta about
+0.09, extremes 39 to 54 mrad against 75). A first head switch raised beta to 0.136 at tt but made the
+oscillator's frequency follow its amplitude, so it is not in the design (doc/failures.md). The injector
+bench's skew reads 11 to 16 ps because its deck leaves out parts of the top level (doc/timing.md). The model
+locks from reset in 14.6 to 19.2 us with the RTL's own sequence. The pending list carries every open row with
+its figure, and doc/crossings.md the first runs at the crossings of the specification's ranges.
 
 ## Blocks
 
@@ -194,9 +202,11 @@ settling runs with every block on transistors (about an hour of CPU each, result
 `make vco-sweep` runs every bank code at 11 vtunes (doc/vco_sweep.md). The Python packages (numpy, scipy,
 matplotlib, pytest, cocotb) are installed by .ci/run in a virtual environment under build/.
 
-.ci/run on a clean clone of commit 415aaa4 with an empty HOME took 90 minutes (5395 s) on 8 cores, against
-the 30 minutes we aim at, so the CI time stands on the pending list. signoff runs every bench at once, so each
-bench's CPU minutes were inflated by the load: the loop bench took 111 to 117 a corner, the injector bench 65
-to 66, the acquisition bench 17 to 18 and the oscillator bench 14 to 15. On a quieter machine the same loop
-bench took about 58 CPU minutes at tt. A machine with only 2 cores would need several hours, so the bench
-costs must come down further.
+.ci/run on a clean clone of commit 88d50b1 with an empty HOME took 99 minutes (5921 s) on 8 cores,
+against the 30 minutes we aim at, so the CI time stands on the pending list. In that run the injector bench hit
+its 60-minute time-out at ss_hot, which is now 120. signoff runs every bench at once, so each bench's CPU
+minutes were inflated by the load: the loop bench took 117 to 126 a corner, the injector bench 66 to 67, the
+acquisition bench 17 to 18, the model bench 14 to 15 and the oscillator bench 12 to 13, over 700 CPU
+minutes in all. A machine with only 2 cores would need several hours, so the bench costs must
+come down further. `make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges, outside CI (doc/crossings.md).
