@@ -1,24 +1,41 @@
 CONFIG := signoff/wanstep.toml
 CORNER ?= tt
-PYTHON ?= python3
+CORES ?= $(shell nproc)
 
-.PHONY: loop loop-transistors bench vco-sweep crossings model-cases rtl reset logic unit signoff test clean
+# PYTHON ENVIRONMENT
+# Every target runs in a virtual environment under build/, so nothing depends on HOME or on a writable
+# system interpreter. It sees the image's own packages (klayout among them) and adds the ones below.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, cocotb"
+	touch $@
+
+env: $(VENV)/ready
+
+.PHONY: env loop loop-transistors bench vco-sweep crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
-loop:
+loop: $(VENV)/ready
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # SETTLING RUNS ON TRANSISTORS
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.
 # Record the figures in doc/loop_runs.md. The configuration is written under build/ with every
 # time-out stretched, so that signoff/ holds only the sign-off configuration.
-loop-transistors:
+loop-transistors: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 6\n' > build/loop_transistors.toml
 	WANSTEP_SETTLING=transistors signoff sim build/loop_transistors.toml loop --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
-bench:
+bench: $(VENV)/ready
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -26,7 +43,7 @@ bench:
 # Every bank code at 11 vtunes from kick starts, written to doc/vco_sweep.md (and doc/vco_tuning.png where
 # matplotlib is installed). About 90 CPU minutes, so the configuration under build/ stretches the time-out.
 JOBS ?= 3
-vco-sweep:
+vco-sweep: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
@@ -41,15 +58,15 @@ rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); synth -top wanstep_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$adlatch* t:$$_SR_* t:$$sr'
 
-reset:
+reset: $(VENV)/ready
 	signoff sim $(CONFIG) reset --corner tt
 
-logic:
+logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
 
 # MODEL CASE
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
-model-cases:
+model-cases: $(VENV)/ready
 	$(PYTHON) -m model.fit tests/cases/measurements_tt.json tests/cases/model_tt.json
 
 # CROSSINGS OF THE RANGES
@@ -58,19 +75,19 @@ model-cases:
 # Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
 # figures to doc/crossings.md. BENCHES="vco bias" runs only those, CROSSING_JOBS=1 one at a time.
 CROSSING_JOBS ?= 2
-crossings:
+crossings: $(VENV)/ready
 	$(PYTHON) benches/crossings.py all --jobs $(CROSSING_JOBS) $(foreach name,$(BENCHES),--bench $(name))
 
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
-unit:
+unit: $(VENV)/ready
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-signoff:
+signoff: $(VENV)/ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run -j $(CORES) $(CONFIG)
 
 test: unit signoff
 
