@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-CELLS = ["coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "chargepump", "loopfilter", "bias",
+CELLS = ["coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias",
          "buffer", "div2", "counter", "divider"]
 OSCILLATOR_AND_DIVIDERS = ["vco", "div2", "counter", "divider"]
 
@@ -232,7 +232,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "",
         "* DUT",
         "xip ref {rst_n} iref clk_ser div phase slope {inj_en} {pfd_en} {trk_en} {trk} {preset}".format(**nets),
-        "+ {bank4} {bank3} {bank2} {bank1} {bank0} {code3} {code2} {code1} {code0} vdd_ip 0 wanstep".format(**nets),
+        "+ {bank4} {bank3} {bank2} {bank1} {bank0} {code3} {code2} {code1} {code0} wide late vdd_ip 0 wanstep".format(**nets),
         "",
         "* LOADS",
         "cser clk_ser 0 150f",

@@ -1,5 +1,5 @@
 * PFDWIDTH
-.subckt pfdwidth up dn ref wide vdd vss
+.subckt pfdwidth up dn ref wide late vdd vss
 
 * LEAD CAPTURE
 * Each flop samples the other output, inverted, on its own rising edge. One inv_2 into the D input
@@ -17,4 +17,10 @@ cw3 lead vss 2f $ wire
 xrefn ref vss vss vdd vdd refn sky130_fd_sc_hd__inv_1
 xsample refn lead vss vss vdd vdd wide sky130_fd_sc_hd__dfxtp_1
 cw4 refn vss 2f $ wire
+
+* DIRECTION
+* upshort is low once the up pulse has led by more than the threshold, so its inverse on the falling ref
+* edge tells the logic that the divider was late (the oscillator slow)
+xsidelate refn upshort vss vss vdd vdd sideq late sky130_fd_sc_hd__dfxbp_1
+cw5 upshort vss 1f $ wire
 .ends

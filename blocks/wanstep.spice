@@ -1,6 +1,6 @@
 * WANSTEP TOP LEVEL
 .subckt wanstep ref rst_n iref clk_ser div phase slope inj_en pfd_en trk_en trk preset
-+ bank4 bank3 bank2 bank1 bank0 code3 code2 code1 code0 vdd vss
++ bank4 bank3 bank2 bank1 bank0 code3 code2 code1 code0 wide late vdd vss
 
 * TANK
 xcoil tank_p tank_n coil
@@ -31,6 +31,9 @@ cw_dn_trk dn_trk vss 2f   $ wire
 xpfd ref div pfd_en up_pfd dn_pfd vdd vss pfd
 cw_up_pfd up_pfd vss 2f   $ wire
 cw_dn_pfd dn_pfd vss 2f   $ wire
+xpfdwidth up_pfd dn_pfd ref wide late vdd vss pfdwidth
+cw_wide wide vss 3f       $ wire to the logic
+cw_late late vss 3f       $ wire to the logic
 
 * PUMP AND FILTER
 xchargepump up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss chargepump
