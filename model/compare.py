@@ -28,7 +28,7 @@ class Agreement:
         return self.worst_pct() <= limit_pct
 
 
-def _series(name, values, length):
+def _series(name, values, first, length):
     if values is None:
         raise CompareError(f"{name}: missing")
     try:
@@ -39,7 +39,7 @@ def _series(name, values, length):
         raise CompareError(f"{name}: expected one value a cycle, got shape {array.shape}")
     if array.size < length:
         raise CompareError(f"{name}: {array.size} values where {length} are needed")
-    window = array[length - WINDOW - 1:length]
+    window = array[first:length]
     if not np.all(np.isfinite(window)):
         raise CompareError(f"{name}: a value in the window is not finite")
     return window
@@ -70,20 +70,20 @@ def compare(first_phase_ps, first_vtune_v, second_phase_ps, second_vtune_v, step
     """Agreement of two responses to the same reference phase step over the WINDOW cycles after it.
 
     Each response holds the output phase in ps at every reference edge (as measure.phase_error_ps or
-    model.step.step_response give it, positive early) and vtune at every edge or as a mean over every cycle,
-    both indexed alike. step_index is the first edge after the step and step_ps the reference's advance. Each
-    trajectory is taken against its own value at step_index, so a constant offset between the two runs drops
-    out. Returns an Agreement. Raises CompareError for a step of zero, a missing, short or non-finite series,
+    model.step.step_response give it, positive early) and vtune at every edge or as a mean over every cycle
+    from one edge to the next. step_index is the first edge at which the reference has stepped and step_ps the
+    reference's advance. The phase is read at the WINDOW edges after step_index and vtune at the WINDOW edges or
+    cycles from step_index on, each against its own value at step_index, so a constant offset between the two
+    runs drops out. A 12-cycle run with the step at edge 2 is just long enough. Returns an Agreement. Raises CompareError for a step of zero, a missing, short or non-finite series,
     a vtune that does not move, or an error that does not decay over enough cycles to fit.
     """
     if not isinstance(step_index, (int, np.integer)) or step_index < 0:
         raise CompareError(f"step index {step_index!r} is not an edge")
     if not math.isfinite(step_ps) or step_ps == 0.0:
         raise CompareError(f"step of {step_ps} ps")
-    length = step_index + WINDOW + 1
-    phases = [_series(name, values, length) for name, values in
+    phases = [_series(name, values, step_index, step_index + WINDOW + 1) for name, values in
               (("first phase", first_phase_ps), ("second phase", second_phase_ps))]
-    vtunes = [_series(name, values, length) for name, values in
+    vtunes = [_series(name, values, step_index, step_index + WINDOW) for name, values in
               (("first vtune", first_vtune_v), ("second vtune", second_vtune_v))]
 
     # PHASE
