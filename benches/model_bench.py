@@ -109,6 +109,22 @@ def fitted_figures(parameters):
             "step": step, "gain": gain, "code": code, "vtune": locks[code]}
 
 
+# REST POINT AND APPROACH
+
+def print_rest(parameters, offset_hz=300e3):
+    from model import rest
+
+    for crossing in rest.CROSSINGS:
+        found = rest.rest_point(parameters, F_REF, crossing)
+        figure(f"rest_detuning_{crossing}_khz", found.detuning_hz / 1e3, 2)
+        note(f"{crossing} rest on code {found.bank} at {found.vtune_v:.5f} V, limit cycle "
+             f"{found.swing_hz / 1e3:.1f} kHz peak to peak")
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            cycles = rest.cycles_to_limit(parameters, F_REF, crossing, sign * offset_hz)
+            figure(f"cycles_to_limit_{crossing}_{name}", cycles, 0)
+    note(f"cycles to the limit cycle from {offset_hz / 1e3:.0f} kHz either side of the rest point")
+
+
 # MAIN
 
 def main():
@@ -147,6 +163,12 @@ def main():
             figure("handover_error_mhz", float(result["handover_error_hz"]) / 1e6, 4)
         except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError) as error:
             failures.append(f"model run: {error}")
+
+    if parameter_path is not None:
+        try:
+            print_rest(parameters)
+        except (ModelBenchError, ValueError, RuntimeError) as error:
+            failures.append(f"rest point: {error}")
 
     note(f"wall minutes {(time.time() - started) / 60:.1f}")
     if failures:
