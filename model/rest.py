@@ -94,6 +94,12 @@ def rest_point(parameters, fref_hz, crossing, bank=None):
                 phase_rad=float(np.mean(phases)), step_hz=step, swing_hz=float(np.ptp(frequencies)))
 
 
+def offset_vtune(parameters, fref_hz, rest, offset_hz):
+    """vtune that puts the rest bank offset_hz of free-running frequency away from the rest point, such as the
+    four tracking steps (4 x rest.step_hz) at which a settling run starts."""
+    return oscillator.vtune_for(parameters, rest.bank, RATIO * fref_hz + rest.detuning_hz + offset_hz)
+
+
 def rest_points(parameters, fref_hz):
     """Rest points at both lock points, as {"rising": Rest, "falling": Rest}."""
     return {crossing: rest_point(parameters, fref_hz, crossing) for crossing in CROSSINGS}
@@ -108,7 +114,8 @@ def cycles_to_limit(parameters, fref, crossing, offset_hz, hold_cycles=0, error_
     twice within APPROACH_CYCLES.
     """
     rest = rest_point(parameters, fref, crossing)
-    loop = start_loop(parameters, fref, crossing, rest.bank, rest.detuning_hz + offset_hz, error_rad)
+    loop = start_loop(parameters, fref, crossing, rest.bank, 0.0, error_rad)
+    loop.vtune = offset_vtune(parameters, fref, rest, offset_hz)
     vtunes = [loop.vtune]
     for index in range(APPROACH_CYCLES):
         control = held(rest.bank) if index < hold_cycles else tracking(rest.bank)

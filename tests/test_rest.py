@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import fit, oscillator, params  # noqa: E402
 from model.injection import PullCurve  # noqa: E402
-from model.rest import RestError, cycles_to_limit, rest_point, rest_points, turn_cycles  # noqa: E402
+from model.rest import RestError, cycles_to_limit, offset_vtune, rest_point, rest_points, turn_cycles  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREF = 100e6
@@ -77,6 +77,15 @@ def test_fresh_fit_rests_where_the_stored_one_does(crossing):
     found = {name: rest_point(p, FREF, crossing) for name, p in fits().items()}
     assert found["fresh"].vtune_v == pytest.approx(found["stored"].vtune_v, abs=1e-6)
     assert found["fresh"].detuning_hz == pytest.approx(found["stored"].detuning_hz, abs=100.0)
+
+
+def test_four_steps_from_rest():
+    p = parameters()
+    rest = rest_point(p, FREF, "falling")
+    vtune = offset_vtune(p, FREF, rest, -4 * rest.step_hz)
+    free = float(oscillator.frequency(p, rest.bank, vtune)) - TARGET
+    assert free == pytest.approx(rest.detuning_hz - 4 * rest.step_hz, abs=1.0)
+    assert (vtune - rest.vtune_v) * float(oscillator.gain(p, rest.bank, vtune)) < 0
 
 
 # CYCLES TO THE LIMIT CYCLE
