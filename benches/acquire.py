@@ -1,5 +1,3 @@
-"""Direction of the PFD loop's first correction and the width detector's decision, from both ends of the tuning."""
-
 import json
 import os
 import re
@@ -28,9 +26,9 @@ RELEASE = 0.5e-9
 # The first PFD error aimed, about 7 mV on vtune. The divider's count can start a few output cycles apart when
 # the operating point changes, so the aim leaves 2 ns either way.
 LEAD = 2.5e-9
-COUNT_LEAST = 4e-9             # 24 output cycles take at least 8.7 ns
+COUNT_LEAST = 4e-9             # no count ends sooner after the release, as 24 output cycles take 8.7 ns
 LEAST_LEAD = 0.5e-9            # least first error that the run accepts as the intended start
-PFD_LEAD = 2e-9               # pfd_en rises this long before the first edge
+PFD_LEAD = 2e-9                # pfd_en rises this long before the first edge
 READ = 0.8e-9                  # wide and late are read this long after the falling ref edge
 MARGIN_V = 1e-3                # least vtune step that counts as a correction
 WINDOW = 1e-9                  # vtune is averaged over whole tank periods in a window this long
@@ -77,7 +75,7 @@ def run(site, name, values):
     folder = site["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(site["includes"])
-    lines = [" ".join(f"{name}={value}" for name, value in group.items()) for group in values]
+    lines = [" ".join(f"{key}={value}" for key, value in group.items()) for group in values]
     (folder / "run.param").write_text("".join(f".param {line}\n" for line in lines))
     log = folder / "acquire.log"
     with open(log, "w") as out:
