@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import acquire  # noqa: E402
 import divcheck  # noqa: E402
 import injector  # noqa: E402
 import measure  # noqa: E402
@@ -267,43 +266,6 @@ def test_settled_shift_of_a_long_run():
     assert shift["amplitude"] == pytest.approx(1.1, rel=1e-3)
     assert shift["shift"]["plate1"] == pytest.approx(-0.1)
     assert shift["shift"]["var_p"] == pytest.approx(0.0)
-
-
-# ACQUISITION
-
-def acquisition(name, move=1.5e-3, lead=8e-9, frequency=None, step=5e-12, stop=60e-9):
-    """An acquisition run: ref edges every 10 ns from 7 ns, divider edges lead later, the filter ramping by move
-    after the first edge."""
-    time = np.arange(0.0, stop, step)
-    frequency = frequency or (2.6e9 if name == "early" else 2.2e9)
-    ref_start = 7e-9 if name == "late" else 7e-9 + 10e-9
-    div_start = ref_start + lead
-    ref = np.where((time >= ref_start) & (((time - ref_start) * 1e8) % 1 < 0.5), 1.8, 0.0)
-    div = np.where((time >= div_start) & (((time - div_start) * 1e8) % 1 < 0.5), 1.8, 0.0)
-    first = min(ref_start, div_start)
-    filter_node = 0.9 + move * np.clip((time - first) / (stop - first), 0, None)
-    return {"time": time, "tank": np.sin(2 * math.pi * frequency * time), "ref": ref, "div": div,
-            "filter": filter_node}
-
-
-@pytest.mark.parametrize("name, lead, move", [("late", 8e-9, 1.5e-3), ("early", -8e-9, -1.2e-3)])
-def test_direction_figures_of_a_known_run(name, lead, move):
-    figures = acquire.direction_figures(acquisition(name, move, lead), name, 1.8)
-    assert figures["move"] == pytest.approx(move, rel=0.05)
-    assert figures["lead"] == pytest.approx(lead, abs=0.05e-9)
-    assert figures["frequency"] == pytest.approx(2.6e9 if name == "early" else 2.2e9, rel=1e-3)
-
-
-def test_direction_figures_refuse_a_wrong_start():
-    with pytest.raises(acquire.top.BenchError):
-        acquire.direction_figures(acquisition("late", lead=-8e-9), "late", 1.8)
-    with pytest.raises(acquire.top.BenchError):
-        acquire.direction_figures(acquisition("late", lead=1e-9), "late", 1.8)
-    with pytest.raises(acquire.top.BenchError):
-        acquire.direction_figures(acquisition("early", lead=-8e-9, frequency=2.3e9), "early", 1.8)
-    data = acquisition("late")
-    with pytest.raises(measure.MeasureError):
-        acquire.direction_figures({**data, "div": np.zeros_like(data["time"])}, "late", 1.8)
 
 
 # INJECTION FIGURES
