@@ -67,6 +67,10 @@ class AcquireError(RuntimeError):
     """A run that failed or did not start as intended."""
 
 
+class StartError(AcquireError):
+    """A run whose first divider edge came too close to the ref edge, or on its other side."""
+
+
 # RUNS
 
 def run(site, name, values):
@@ -215,8 +219,7 @@ def direction(data, name, vdd, enable):
         raise measure.MeasureError(f"{name}: {refs.size} reference and {divs.size} divider edges")
     lead = divs[0] - refs[0]
     if (lead if name == "late" else -lead) < LEAST_LEAD:
-        raise AcquireError(f"{name}: the first divider edge comes {lead * 1e9:.2f} ns after the first ref edge; "
-                           f"the presets do not fit the blocks (ACQUIRE_PRESETS=long makes new ones)")
+        raise StartError(f"{name}: the first divider edge comes {lead * 1e9:.2f} ns after the first ref edge")
     first = min(refs[0], divs[0])
     cycle = pfd_cycle(data, vdd, first - 0.2e-9)
     frequency = measure.frequency(*_span(data, first - 4e-9, first))
@@ -279,6 +282,29 @@ def timing(name, start):
 
 # MAIN
 
+def acquisition(site, name, start, cpu):
+    """One acquisition run and its figures.
+
+    Where the divider's first count ends more than LEAD - LEAST_LEAD away from the stored delay, as after a
+    change of the blocks, the run is made once more with the ref edge aimed at the count that it showed. The
+    divider's start does not depend on the ref or PFD timing, so the second run repeats it.
+    """
+    aimed = timing(name, start)
+    data, cpu[name] = run(site, name, values(name, start, aimed, 1))
+    try:
+        found = direction(data, name, site["vdd"], aimed["enable"])
+    except StartError as error:
+        delay = first_count(data, site["vdd"]) - RELEASE
+        print(f"{error}; run again with the divider's delay {delay * 1e9:.3f} ns in place of the stored "
+              f"{start['divider_delay_s'] * 1e9:.3f} ns")
+        start = {**start, "divider_delay_s": delay}
+        aimed = timing(name, start)
+        data, cpu[f"{name}_again"] = run(site, f"{name}_again", values(name, start, aimed, 1))
+        found = direction(data, name, site["vdd"], aimed["enable"])
+    found.update(width_decision(data, site["vdd"], found["cycle"]))
+    return found
+
+
 def main():
     signal.signal(signal.SIGTERM, stop)
     site = top.corner()
@@ -293,10 +319,7 @@ def main():
     # RUNS
     figures = {}
     for name in STARTS:
-        aimed = timing(name, starts[name])
-        data, cpu[name] = run(site, name, values(name, starts[name], aimed, 1))
-        figures[name] = direction(data, name, site["vdd"], aimed["enable"])
-        figures[name].update(width_decision(data, site["vdd"], figures[name]["cycle"]))
+        figures[name] = acquisition(site, name, starts[name], cpu)
 
     # JUDGEMENT
     wrong = wrong_moves(figures)

@@ -146,3 +146,22 @@ def test_the_first_edges_are_aimed_either_side_of_the_divider():
     assert late["enable"] == pytest.approx(divider - acquire.LEAD - acquire.PFD_LEAD)
     for found in (early, late):
         assert found["stop"] == pytest.approx(found["ref"] + 5e-9 + acquire.READ + 0.6e-9)
+
+
+# A STORED DELAY THAT NO LONGER FITS
+
+def test_a_stale_divider_delay_is_aimed_again_from_the_run(monkeypatch):
+    made = []
+
+    def fake(site, name, values):
+        ref = float(values[3]["ref_delay"])
+        made.append(name)
+        return run("early", lead=ref - 9e-9), 1.0
+
+    monkeypatch.setattr(acquire, "run", fake)
+    stale = {"divider_delay_s": 6e-9 - acquire.RELEASE, "kick": 0.1,
+             "presets": dict.fromkeys(acquire.PRESET_NODES, 0.9)}
+    found = acquire.acquisition({"vdd": VDD}, "early", stale, {})
+    assert made == ["early", "early_again"]
+    assert found["lead"] == pytest.approx(-acquire.LEAD, abs=EDGE)
+    assert found["wide_right"] and found["late_right"]
