@@ -15,8 +15,8 @@ import topdeck as top  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("acquire.spice")
 PRESETS = Path(__file__).resolve().with_name("acquire_presets.json")
-F_REF = top.F_REF
-F_OUT = top.RATIO * F_REF
+F_REF = 100e6
+F_OUT = 24 * F_REF
 OSCILLATOR = ("vco", "coil", "injector", "bias")
 
 # The ends of the bank and of the pump's compliance put the oscillator 6 to 12 % off 24 x f_ref at every
@@ -118,8 +118,17 @@ def values(name, start, timing, pfd_on):
 
 # PRESETS
 
+def mean_between(data, column, start, stop):
+    """Time average of a column, which takes out the tank's ripple where the span holds whole periods."""
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no samples of {column} between {start:.4g} and {stop:.4g} s")
+    time = data["time"][window]
+    return float(np.trapezoid(data[column][window], time) / (time[-1] - time[0]))
+
+
 def window_means(data, names, start, stop):
-    return {name: top.mean_between(data, name, start, stop) for name in names}
+    return {name: mean_between(data, name, start, stop) for name in names}
 
 
 def long_run(site, corner, name, cpu):
@@ -182,7 +191,7 @@ def presets(site, cpu):
 
 def tank_window(data, start, stop):
     """Start and end of the whole tank periods inside [start, stop]."""
-    edges = top.tank_edges(data)
+    edges = measure.crossings(data["time"], data["tank"], 0.0, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 2:
         raise measure.MeasureError(f"no whole tank period between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
@@ -225,9 +234,9 @@ def direction(data, name, vdd, enable):
     frequency = measure.frequency(*_span(data, first - 4e-9, first))
     if (frequency > F_OUT) != (name == "early"):
         raise AcquireError(f"{name} starts at {frequency / 1e9:.4f} GHz, on the wrong side of lock")
-    before = top.mean_between(data, "vtune", *tank_window(data, first - WINDOW - 0.2e-9, first - 0.2e-9))
+    before = mean_between(data, "vtune", *tank_window(data, first - WINDOW - 0.2e-9, first - 0.2e-9))
     settle = cycle["reset"] + QUIET
-    after = top.mean_between(data, "vtune", *tank_window(data, settle, settle + WINDOW))
+    after = mean_between(data, "vtune", *tank_window(data, settle, settle + WINDOW))
     return {"step": after - before, "lead": float(lead), "frequency": frequency, "cycle": cycle}
 
 
