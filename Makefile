@@ -84,12 +84,18 @@ unit: $(VENV)/ready
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
+# Every configuration under signoff/ is run, the limits files it includes aside, and a failed one fails
+# the target only after the others have run.
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: $(VENV)/ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run -j $(CORES) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run -j $(CORES) $$config"; signoff run -j $(CORES) $$config || status=1; \
+	done; exit $$status
 
-test: unit signoff
+test: rtl unit signoff
 
 clean:
 	rm -rf build
