@@ -32,6 +32,10 @@ def describe(name, record):
         text += f", relock after {record['relock_us']:.2f} us"
     if "plain_lock_us" in record:
         text += f", lock from the PFD after {record['plain_lock_us']:.2f} us"
+    if "banks" in record:
+        text += f", ACQUIRE on banks {record['banks']}"
+    if "acquire_cycles" in record:
+        text += f", ACQUIRE for {record['acquire_cycles']} cycles through {record['timeouts']} time-out(s)"
     for reason in record["reasons"]:
         text += f"\n    {reason}"
     return text

@@ -40,7 +40,18 @@ DIV_HIGH_PS = 1000
 
 OUTPUTS = ("state", "lock", "loss", "cal_fail", "bank", "code", "div_rst_n", "preset", "pfd_en", "inj_en", "trk",
            "trk_en")
-Cycle = namedtuple("Cycle", OUTPUTS + ("freq_hz", "phase_error_rad", "slope"))
+Cycle = namedtuple("Cycle", OUTPUTS + ("freq_hz", "phase_error_rad", "slope", "wide", "late"))
+
+# SEQUENCE COUNTS
+SEARCH_TRIALS = 5
+SEARCH_WINDOW = 128
+SEARCH_SETTLE = 6           # settling, window start and decision cycles around each window
+SHORT_RUN = 256
+TIMEOUT = 800
+HANDOVER_CYCLES = 64
+LOCK_WINDOW = 64
+LOCK_PIPELINE = 2           # window start and flag, each a register behind the TRACK state
+SLOW_MARGIN_V = 0.05        # lock vtune inside the upper compliance limit in the slow acquisition
 
 
 # MEASUREMENT
@@ -76,6 +87,104 @@ def failed_cases(records, names):
         if record is None or record.get("passed") is not True:
             failed.append(name)
     return failed
+
+
+def worst_lock(records, names):
+    """Name and record of the longest lock time among the named cases; ValueError if one has none."""
+    missing = [name for name in names if "lock_time_us" not in records.get(name, {})]
+    if missing:
+        raise ValueError(f"no lock time from {', '.join(missing)}")
+    worst = max(names, key=lambda name: records[name]["lock_time_us"])
+    return worst, records[worst]
+
+
+def segments(cycles, start=0, stop=None):
+    """Runs of equal state as (state, first index, index past the end), from start to stop."""
+    stop = len(cycles) if stop is None else stop
+    runs = []
+    for index in range(start, stop):
+        state = cycles[index].state
+        if runs and runs[-1][0] == state and runs[-1][2] == index:
+            runs[-1][2] = index + 1
+        else:
+            runs.append([state, index, index + 1])
+    return [tuple(run) for run in runs]
+
+
+def sequence_counts(cycles, lock):
+    """Counts of the passage through the sequence that ends with the lock flag at cycle lock.
+
+    Returns search_trials (cycles of each SEARCH trial, from its start or the previous decision to its
+    decision), short_run (short cycles in a row that ended ACQUIRE), handover (HANDOVER cycles),
+    handover_outputs (HANDOVER cycles with inj_en high and trk_en low) and lock_delay (cycles from the start of
+    TRACK to the flag). A phase that the passage did not go through is None. Raises ValueError when cycle lock
+    is not the first locked cycle of a TRACK state.
+    """
+    if not 0 < lock < len(cycles) or not cycles[lock].lock or cycles[lock - 1].lock:
+        raise ValueError(f"cycle {lock} is not where the lock flag rose")
+    runs = segments(cycles, 0, lock + 1)
+    if runs[-1][0] != TRACK:
+        raise ValueError(f"the lock flag rose in state {STATE_NAMES[runs[-1][0]]}")
+    counts = {"search_trials": None, "short_run": None, "handover": None, "handover_outputs": None,
+              "lock_delay": lock - runs[-1][1]}
+    if len(runs) < 2 or runs[-2][0] != HANDOVER:
+        return counts
+    _, first, last = runs[-2]
+    counts["handover"] = last - first
+    counts["handover_outputs"] = sum(1 for cycle in cycles[first:last] if cycle.inj_en and not cycle.trk_en)
+    if len(runs) < 3 or runs[-3][0] != ACQUIRE:
+        return counts
+
+    # The short run counts from ACQUIRE's start or its last code change, one cycle behind the width flag.
+    exit_index = first
+    bank = cycles[exit_index - 1].bank
+    index = exit_index - 1
+    while (index >= runs[-3][1] and not cycles[index].wide and cycles[index].bank == bank):
+        index -= 1
+    counts["short_run"] = exit_index - (index + 1)
+    if len(runs) < 4 or runs[-4][0] != SEARCH:
+        return counts
+
+    # Every trial but the last sets the next bank bit, so each decision shows as a new bank.
+    _, search_first, search_last = runs[-4]
+    decisions = [index for index in range(search_first + 1, search_last)
+                 if cycles[index].bank != cycles[index - 1].bank] + [search_last]
+    starts = [search_first] + decisions[:-1]
+    counts["search_trials"] = [decision - begin for begin, decision in zip(starts, decisions)]
+    return counts
+
+
+def sequence_faults(counts):
+    """Differences of the counts from the sequence's own numbers, as reasons."""
+    reasons = []
+    trials = counts["search_trials"]
+    if trials is not None:
+        expected = SEARCH_WINDOW + SEARCH_SETTLE
+        if len(trials) != SEARCH_TRIALS or any(trial != expected for trial in trials):
+            reasons.append(f"SEARCH trials of {trials} cycles, expected {SEARCH_TRIALS} of {expected}")
+    if counts["short_run"] is not None and counts["short_run"] != SHORT_RUN:
+        reasons.append(f"ACQUIRE left after {counts['short_run']} short cycles in a row, expected {SHORT_RUN}")
+    if counts["handover"] is not None:
+        if counts["handover"] != HANDOVER_CYCLES:
+            reasons.append(f"HANDOVER lasted {counts['handover']} cycles, expected {HANDOVER_CYCLES}")
+        if counts["handover_outputs"] != counts["handover"]:
+            reasons.append(f"inj_en high and trk_en low in only {counts['handover_outputs']} of "
+                           f"{counts['handover']} HANDOVER cycles")
+    expected = 2 * LOCK_WINDOW + LOCK_PIPELINE
+    if counts["lock_delay"] != expected:
+        reasons.append(f"lock {counts['lock_delay']} cycles after TRACK began, expected {expected} "
+                       f"(two exact windows of {LOCK_WINDOW})")
+    return reasons
+
+
+def phase_cycles(cycles, start, lock):
+    """Cycles spent in SEARCH, ACQUIRE and HANDOVER, and in TRACK up to the lock flag, from start to lock."""
+    spent = {"search": 0, "acquire": 0, "handover": 0, "track": 0}
+    names = {SEARCH: "search", ACQUIRE: "acquire", HANDOVER: "handover", TRACK: "track"}
+    for cycle in cycles[start:lock]:
+        if cycle.state in names:
+            spent[names[cycle.state]] += 1
+    return spent
 
 
 # ANALOG WORLD
@@ -138,13 +247,14 @@ class World:
                 self.tick.set()
                 return
             self.cycles.append(Cycle(**out, freq_hz=float(seen.freq_hz), phase_error_rad=float(seen.phase_error_rad),
-                                     slope=bool(seen.slope)))
+                                     slope=bool(seen.slope), wide=bool(seen.wide), late=bool(seen.late)))
 
             for when in seen.div_edges:
                 rise = edge + max(1, round(float(when) * 1e12))
                 queue += [(rise, "div_clk", 1), (rise + DIV_HIGH_PS, "div_clk", 0)]
             queue += [(edge + SLOPE_DELAY_PS, "slope", int(bool(seen.slope))),
-                      (edge + self.period_ps // 2, "wide", int(bool(seen.wide)))]
+                      (edge + self.period_ps // 2, "wide", int(bool(seen.wide))),
+                      (edge + self.period_ps // 2, "late", int(bool(seen.late)))]
             queue.sort(key=lambda item: item[0])
             self.tick.set()
 
@@ -165,6 +275,7 @@ class Bench:
         from model.loop import Loop
 
         self.dut = dut
+        self.parameters = parameters
         self.period_ps = round(1e12 / fref_hz)
         self.fref_hz = 1e12 / self.period_ps
         self.period_s = self.period_ps * 1e-12
@@ -178,7 +289,7 @@ class Bench:
 
     async def start(self):
         dut = self.dut
-        for name in ("rst_n", "write", "addr", "wdata", "div_clk", "wide", "slope"):
+        for name in ("rst_n", "write", "addr", "wdata", "div_clk", "wide", "late", "slope"):
             getattr(dut, name).value = 0
         clock = Clock(dut.clk, self.period_ps, unit="ps", period_high=self.period_ps // 2)
         self.tasks.append(clock.start(start_high=False))
@@ -227,6 +338,17 @@ class Bench:
 
 
 # CASES
+def check_sequence(bench, record, tag=""):
+    """Holds the passage that has just set the lock flag to the sequence's own counts."""
+    try:
+        counts = sequence_counts(bench.cycles, len(bench.cycles) - 1)
+    except ValueError as error:
+        record["reasons"].append(f"sequence{tag}: {error}")
+        return
+    record.setdefault("sequence", []).append(counts)
+    record["reasons"] += [f"{reason}{tag}" for reason in sequence_faults(counts)]
+
+
 async def lock_up(bench, record, control=ENABLE | INJ_EN, tag=""):
     """Enable the loop and wait for the lock flag; True once locked."""
     start = len(bench.cycles)
@@ -235,10 +357,13 @@ async def lock_up(bench, record, control=ENABLE | INJ_EN, tag=""):
         record["reasons"].append(f"no lock{tag} within {LOCK_LIMIT} cycles, state {bench.state()}, "
                                  f"bank {bench.cycles[-1].bank}")
         return False
+    check_sequence(bench, record, tag)
     if "lock_time_us" not in record:
         record["lock_time_us"] = lock_time_s(bench.cycles, bench.release, bench.period_s) * 1e6
         error = handover_error_hz(bench.cycles, bench.fref_hz)
         record["handover_error_hz"] = error
+        spent = phase_cycles(bench.cycles, bench.release, len(bench.cycles) - 1)
+        record["phases_us"] = {name: count * bench.period_s * 1e6 for name, count in spent.items()}
     if any(cycle.cal_fail for cycle in bench.cycles[start:]):
         record["reasons"].append(f"cal_fail set on the way to lock{tag}")
     return True
@@ -293,6 +418,7 @@ async def slip(bench, record, turns=None):
         record["reasons"].append(f"no relock within {LOCK_LIMIT} cycles, state {bench.state()}")
         return
     record["relock_us"] = (len(bench.cycles) - 1 - record.pop("relock_start")) * bench.period_s * 1e6
+    check_sequence(bench, record, " in the relock")
     if not bench.cycles[-1].loss:
         record["reasons"].append("loss not sticky through the relock")
     await bench.write(STATUS, LOSS_CLEAR)
@@ -389,15 +515,58 @@ async def case_bank_write(bench, record):
 
 
 async def case_override(bench, record):
-    await bench.write(BANK, 14)
+    code = fitted_code(bench.parameters, bench.fref_hz)
+    record["start_bank"] = code
+    await bench.write(BANK, code)
     if not await lock_up(bench, record, ENABLE | INJ_EN | OVERRIDE):
         return
     after = bench.cycles[bench.release:]
     if any(cycle.state == SEARCH for cycle in after):
         record["reasons"].append("SEARCH ran with the bank overridden")
     acquired = [cycle.bank for cycle in after if cycle.state == ACQUIRE]
-    if not acquired or acquired[0] != 14:
-        record["reasons"].append(f"ACQUIRE started on bank {acquired[:1]}, 14 written")
+    if not acquired or acquired[0] != code:
+        record["reasons"].append(f"ACQUIRE started on bank {acquired[:1]}, {code} written")
+    if bench.cycles[-1].bank != code:
+        record["reasons"].append(f"locked on bank {bench.cycles[-1].bank}, {code} written and within reach")
+
+
+async def held(bench, record, side):
+    """Override a code that cannot reach the target, so that the pump holds vtune at one compliance limit."""
+    code = held_code(bench.parameters, bench.fref_hz, side)
+    expected = code - 1 if side == "high" else code + 1
+    record["start_bank"] = code
+    await bench.write(BANK, code)
+    if not await lock_up(bench, record, ENABLE | INJ_EN | OVERRIDE):
+        return
+    visited = []
+    for cycle in bench.cycles[bench.release:]:
+        if cycle.state == ACQUIRE and (not visited or visited[-1] != cycle.bank):
+            visited.append(cycle.bank)
+    record["banks"] = visited
+    if visited != [code, expected]:
+        record["reasons"].append(f"ACQUIRE visited banks {visited}, expected {code} then {expected}")
+
+
+async def case_held_high(bench, record):
+    await held(bench, record, "high")
+
+
+async def case_held_low(bench, record):
+    await held(bench, record, "low")
+
+
+async def case_slow_acquire(bench, record):
+    # The lock vtune sits just inside the upper compliance limit, so the time-out fires while the loop converges.
+    code = fitted_code(bench.parameters, 100e6)
+    record["start_bank"] = code
+    await bench.write(BANK, code)
+    if not await lock_up(bench, record, ENABLE | INJ_EN | OVERRIDE):
+        return
+    acquired = [cycle.bank for cycle in bench.cycles[bench.release:] if cycle.state == ACQUIRE]
+    record["acquire_cycles"] = len(acquired)
+    record["timeouts"] = len(acquired) // TIMEOUT
+    if set(acquired) != {code}:
+        record["reasons"].append(f"ACQUIRE moved a converging code: banks {sorted(set(acquired))}, {code} written")
 
 
 def between_codes(parameters, code=16):
@@ -406,6 +575,58 @@ def between_codes(parameters, code=16):
 
     middle = sum(float(oscillator.frequency(parameters, bank, parameters.vpre_v)) for bank in (code, code + 1)) / 2
     return middle / 24
+
+
+def lock_vtunes(parameters, fref_hz):
+    """Lock vtune of every code that reaches 24 x fref inside the pump's compliance."""
+    from model import oscillator
+    from model.loop import COMPLIANCE_V
+
+    found = {}
+    for code in range(32):
+        try:
+            vtune = oscillator.vtune_for(parameters, code, 24 * fref_hz)
+        except ValueError:
+            continue
+        if COMPLIANCE_V <= vtune <= parameters.vdd_v - COMPLIANCE_V:
+            found[code] = vtune
+    return found
+
+
+def fitted_code(parameters, fref_hz):
+    """Code of the fit whose lock vtune lies nearest the preset, the override a designer would choose."""
+    found = lock_vtunes(parameters, fref_hz)
+    if not found:
+        raise ValueError(f"no code of the fit reaches {24 * fref_hz / 1e9:.4f} GHz inside the compliance")
+    return min(found, key=lambda code: abs(found[code] - parameters.vpre_v))
+
+
+def held_code(parameters, fref_hz, side):
+    """Code nearest to reach that falls short of 24 x fref with vtune at the high or the low compliance limit."""
+    from model import oscillator
+    from model.loop import COMPLIANCE_V
+
+    target = 24 * fref_hz
+    if side == "high":
+        limit = parameters.vdd_v - COMPLIANCE_V
+        codes = [code for code in range(1, 32) if oscillator.frequency(parameters, code, limit) < target]
+        code = min(codes, default=None)
+    else:
+        limit = COMPLIANCE_V
+        codes = [code for code in range(31) if oscillator.frequency(parameters, code, limit) > target]
+        code = max(codes, default=None)
+    if code is None:
+        raise ValueError(f"no code of the fit is held at {limit:.2f} V short of {target / 1e9:.4f} GHz")
+    return code
+
+
+def slow_reference(parameters):
+    from model import oscillator
+    from model.loop import COMPLIANCE_V
+
+    code = fitted_code(parameters, 100e6)
+    vtune = parameters.vdd_v - COMPLIANCE_V - SLOW_MARGIN_V
+    return float(oscillator.frequency(parameters, code, vtune)) / 24
 
 
 # name: (reference in Hz or a function of the parameters, case)
@@ -424,7 +645,15 @@ CASES = {
     "ratio_write_in_lock": (105e6, case_ratio_write),
     "bank_write_in_lock": (100e6, case_bank_write),
     "override_skips_search": (100e6, case_override),
+    "held_high": (100e6, case_held_high),
+    "held_low": (100e6, case_held_low),
+    "slow_acquire": (slow_reference, case_slow_acquire),
 }
+
+# The lock cases that the model bench runs on each corner's own fit.
+CORNER_CASES = ("lock_98", "lock_100", "lock_102", "override_skips_search", "slip_slope", "slip_count",
+                "held_high", "held_low", "slow_acquire")
+LOCK_TIME_CASES = ("lock_98", "lock_100", "lock_102")
 
 
 async def run_case(dut, name, reference, case):
@@ -462,15 +691,6 @@ def _cocotb_case(name, reference, case):
 
 for _name, (_reference, _case) in CASES.items():
     globals()[_name] = _cocotb_case(_name, _reference, _case)
-
-
-@cocotb.test
-async def lock_run(dut):
-    await run_case(dut, "lock_run", float(os.environ["WANSTEP_FREF"]), lock_up_only)
-
-
-async def lock_up_only(bench, record):
-    await lock_up(bench, record)
 
 
 # RUNNER
@@ -511,11 +731,10 @@ def simulate(runner, build_dir, tests, parameters_path, records, extra=None):
     return found
 
 
-def run_lock(parameters_path, fref_hz, out_dir):
-    """Lock from reset at fref_hz with the logic in the loop.
+def run_cases(parameters_path, names, out_dir):
+    """Runs the named cases on one parameter file; returns their records by name, a case without one left out.
 
-    Returns lock_time_us (reset release to the lock flag) and handover_error_hz (|f_osc - 2 x code x fref| in the
-    last ACQUIRE cycle), and raises RuntimeError when the run crashed or did not lock within LOCK_LIMIT cycles.
+    Raises RuntimeError when the RTL does not build or the simulator stops.
     """
     out = Path(out_dir)
     build_dir = out / "logic_build"
@@ -523,10 +742,4 @@ def run_lock(parameters_path, fref_hz, out_dir):
     for stale in records.glob("*.json") if records.exists() else []:
         stale.unlink()
     runner = build(build_dir)
-    found = simulate(runner, build_dir, ["lock_run"], parameters_path, records, {"WANSTEP_FREF": repr(float(fref_hz))})
-    record = found.get("lock_run")
-    if record is None:
-        raise RuntimeError(f"the logic run at {fref_hz / 1e6:.3f} MHz left no record (see {build_dir}/sim.log)")
-    if not record["passed"]:
-        raise RuntimeError(f"the logic run at {fref_hz / 1e6:.3f} MHz failed: {'; '.join(record['reasons'])}")
-    return {"lock_time_us": record["lock_time_us"], "handover_error_hz": record["handover_error_hz"]}
+    return simulate(runner, build_dir, names, parameters_path, records)

@@ -109,6 +109,53 @@ def fitted_figures(parameters):
             "step": step, "gain": gain, "code": code, "vtune": locks[code]}
 
 
+# LOGIC CASES ON THE FIT
+
+def logic_cases(parameter_path, site):
+    """The logic's lock cases with the RTL around the model at this corner's fit, and the lock time from them."""
+    try:
+        import logic_harness as harness
+    except ImportError as error:
+        raise ModelBenchError(f"the logic harness cannot be imported: {error}") from None
+    names = list(harness.CORNER_CASES)
+    before = cpu_minutes()
+    found = harness.run_cases(str(parameter_path), names, str(site["dir"] / "logic"))
+    note(f"logic cases: {cpu_minutes() - before:.2f} CPU minutes")
+    for name in names:
+        record = found.get(name)
+        if record is None:
+            note(f"case {name}: no record")
+            continue
+        text = f"case {name} at {record['fref_hz'] / 1e6:.3f} MHz: {'passed' if record['passed'] else 'FAILED'}"
+        if "lock_time_us" in record:
+            text += f", lock after {record['lock_time_us']:.2f} us"
+        if "acquire_cycles" in record:
+            text += f", ACQUIRE for {record['acquire_cycles']} cycles"
+        if "banks" in record:
+            text += f", ACQUIRE on banks {record['banks']}"
+        note(text + "".join(f"\n    {reason}" for reason in record["reasons"]))
+    failed = harness.failed_cases(found, names)
+    note(f"failed cases: {', '.join(failed) if failed else 'none'}")
+    figure("logic_failures", len(failed), 0)
+
+    try:
+        worst, record = harness.worst_lock(found, harness.LOCK_TIME_CASES)
+    except ValueError as error:
+        raise ModelBenchError(str(error)) from None
+    locks = {name: found[name] for name in harness.LOCK_TIME_CASES}
+    for name, case in locks.items():
+        phases = case["phases_us"]
+        note(f"{name}: search {phases['search']:.2f} us, acquire {phases['acquire']:.2f} us, handover "
+             f"{phases['handover']:.2f} us, track to lock {phases['track']:.2f} us")
+    figure("lock_time_us", record["lock_time_us"], 3)
+    for phase, value in record["phases_us"].items():
+        figure(f"lock_{phase}_us", value, 2)
+    errors = [record["handover_error_hz"] for record in locks.values()]
+    if any(error is None for error in errors):
+        raise ModelBenchError("a lock case left no handover error")
+    figure("handover_error_mhz", max(errors) / 1e6, 4)
+
+
 # MAIN
 
 def main():
@@ -138,15 +185,9 @@ def main():
 
     if parameter_path is not None:
         try:
-            try:
-                import logic_harness
-            except ImportError as error:
-                raise ModelBenchError(f"the logic harness cannot be imported: {error}") from None
-            result = logic_harness.run_lock(str(parameter_path), F_REF, str(site["dir"] / "logic"))
-            figure("lock_time_us", float(result["lock_time_us"]), 3)
-            figure("handover_error_mhz", float(result["handover_error_hz"]) / 1e6, 4)
+            logic_cases(parameter_path, site)
         except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError) as error:
-            failures.append(f"model run: {error}")
+            failures.append(f"logic cases: {error}")
 
     note(f"wall minutes {(time.time() - started) / 60:.1f}")
     if failures:

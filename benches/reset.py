@@ -14,37 +14,56 @@ OUTPUTS = {
     "lock": 1, "loss": 1, "cal_fail": 1, "state": 3,
 }
 ADDRESSES = range(4)
+HELD_CYCLES = 8
+RELEASED_CYCLES = 32
+SAMPLES = 1 + HELD_CYCLES + RELEASED_CYCLES
 
 BENCH = """\
 `timescale 1ns/1ps
 module reset_tb;
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic [1:0] addr = 2'd0;
     logic [7:0] wdata = 8'd0;
     logic       write = 1'b0;
     logic       div_clk = 1'b0;
     logic       wide = 1'b0;
+    logic       late = 1'b0;
     logic       slope = 1'b0;
     logic [7:0] rdata;
     logic [4:0] bank;
     logic [3:0] code;
     logic [2:0] state;
     logic       div_rst_n, preset, pfd_en, inj_en, trk, trk_en, lock, loss, cal_fail;
+    int         sample = 0;
 
     wanstep_logic dut (.*);
 
     always #5 clk = !clk;
 
-    initial begin
-        repeat (8) @(posedge clk);
-        #2 rst_n = 1'b1;
-        repeat (4) @(posedge clk);
-        #1;
+    task automatic show();
 {prints}
         for (int a = 0; a < 4; a++) begin
             addr = a[1:0];
-            #1 $display("rdata%0d %b", a, rdata);
+            #0.1 $display("%0d rdata%0d %b", sample, a, rdata);
+        end
+        addr = 2'd0;
+        sample++;
+    endtask
+
+    // rst_n starts unknown, so its fall is the reset edge
+    initial begin
+        #1 rst_n = 1'b0;
+        #1 show();
+        repeat ({held}) begin
+            @(posedge clk);
+            #1 show();
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat ({released}) begin
+            @(posedge clk);
+            #1 show();
         end
         $display("done");
         $finish;
@@ -54,29 +73,45 @@ endmodule
 
 
 def testbench():
-    prints = "\n".join(f'        $display("{name} %b", {name});' for name in OUTPUTS)
-    return BENCH.replace("{prints}", prints)
+    prints = "\n".join(f'        $display("%0d {name} %b", sample, {name});' for name in OUTPUTS)
+    return (BENCH.replace("{prints}", prints).replace("{held}", str(HELD_CYCLES))
+            .replace("{released}", str(RELEASED_CYCLES)))
 
 
-def unknown_bits(log):
-    """Unknown bits of every output in the simulator's log; a missing or malformed line raises ValueError."""
+def unknown_bits(log, samples=SAMPLES):
+    """Unknown bits of every output over all samples, and the first sample of each unknown output.
+
+    A missing, repeated or malformed value, or a missing sample, raises ValueError.
+    """
     expected = dict(OUTPUTS)
     expected.update({f"rdata{address}": 8 for address in ADDRESSES})
     values = {}
     for line in log.splitlines():
-        match = re.fullmatch(r"(\w+) ([01xzXZ]+)", line.strip())
-        if match and match.group(1) in expected:
-            if match.group(1) in values:
-                raise ValueError(f"{match.group(1)} printed twice")
-            values[match.group(1)] = match.group(2)
+        match = re.fullmatch(r"(\d+) (\w+) ([01xzXZ]+)", line.strip())
+        if match and match.group(2) in expected:
+            key = (int(match.group(1)), match.group(2))
+            if key in values:
+                raise ValueError(f"{key[1]} printed twice in sample {key[0]}")
+            values[key] = match.group(3)
     if "done" not in log.split():
         raise ValueError("the simulation did not finish")
-    for name, width in expected.items():
-        if name not in values:
-            raise ValueError(f"no value for {name}")
-        if len(values[name]) != width:
-            raise ValueError(f"{name} has {len(values[name])} bits, expected {width}")
-    return {name: sum(bit in "xzXZ" for bit in value) for name, value in values.items()}
+    unknown = dict.fromkeys(expected, 0)
+    first = {}
+    for sample in range(samples):
+        for name, width in expected.items():
+            value = values.get((sample, name))
+            if value is None:
+                raise ValueError(f"no value for {name} in sample {sample}")
+            if len(value) != width:
+                raise ValueError(f"{name} has {len(value)} bits in sample {sample}, expected {width}")
+            count = sum(bit in "xzXZ" for bit in value)
+            unknown[name] += count
+            if count and name not in first:
+                first[name] = sample
+    extra = sorted({sample for sample, _ in values} - set(range(samples)))
+    if extra:
+        raise ValueError(f"sample {extra[0]} beyond the {samples} expected")
+    return unknown, first
 
 
 def main():
@@ -110,15 +145,18 @@ def main():
         print("reset: vvp printed nothing", file=sys.stderr)
         return 1
     try:
-        unknown = unknown_bits(log)
+        unknown, first = unknown_bits(log)
     except ValueError as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
 
     for name, count in unknown.items():
         if count:
-            print(f"unknown after reset: {name} ({count} bits)")
-    print(f"unknown_outputs = {sum(unknown.values())}")
+            after = first[name] - HELD_CYCLES
+            when = "with reset held" if after <= 0 else f"{after} cycles after release"
+            print(f"unknown output: {name}, {count} bits over all samples, first {when}")
+    print(f"samples: {1 + HELD_CYCLES} with reset held, {RELEASED_CYCLES} after release")
+    print(f"unknown_outputs = {len(first)}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

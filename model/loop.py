@@ -28,6 +28,7 @@ class Controls:
 class Observation:
     div_edges: list = field(default_factory=list)
     wide: bool = False
+    late: bool = False
     phase: bool = False
     slope: bool = False
     freq_hz: float = 0.0
@@ -60,7 +61,9 @@ class Loop:
         self.pfd_state = 0               # +1 up, -1 down
         self.pfd_start = 0.0
         self.last_width = None
+        self.last_up = False             # the last completed PFD pulse was an up pulse
         self.wide = False
+        self.late = False
         self.phase = False
         self.slope = False
         self.next_count = None           # oscillator cycle count of the next divider edge
@@ -133,12 +136,14 @@ class Loop:
         if edge == "ref":
             if self.pfd_state == -1:
                 self.last_width = now - self.pfd_start
+                self.last_up = False
                 self.pfd_state = 0
             elif self.pfd_state == 0:
                 self.pfd_state, self.pfd_start = 1, now
         else:
             if self.pfd_state == 1:
                 self.last_width = now - self.pfd_start
+                self.last_up = True
                 self.pfd_state = 0
             elif self.pfd_state == 0:
                 self.pfd_state, self.pfd_start = -1, now
@@ -259,6 +264,7 @@ class Loop:
         return Observation(
             div_edges=edges,
             wide=self.wide,
+            late=self.late,
             phase=bool(self.phase),
             slope=bool(self.slope),
             freq_hz=float(oscillator.frequency(p, bank, self.c2_v)),
@@ -279,6 +285,7 @@ class Loop:
         p = self.parameters
         threshold = p.pfdwidth_threshold_s
         self.wide = self.last_width is not None and self.last_width > threshold
+        self.late = self.wide and self.last_up
         if controls.preset:
             return
         charge = p.idle_c

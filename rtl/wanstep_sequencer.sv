@@ -10,6 +10,7 @@ module wanstep_sequencer #(
     input  logic [3:0]       ratio,
     input  logic [4:0]       override_code,
     input  logic             wide,
+    input  logic             late,           // the wide pulse was up, the oscillator slow
     input  logic [WIDTH-1:0] edges,
     input  logic             slip,
     output logic [2:0]       state,
@@ -41,6 +42,7 @@ module wanstep_sequencer #(
     localparam int WINDOW          = 128;
     localparam int SHORT_RUN       = 256;
     localparam int TIMEOUT         = 800;
+    localparam int ONE_SIDED       = 700;    // wide cycles of one sign that move the code on a time-out
     localparam int HANDOVER_CYCLES = 64;
     localparam int TIMER_MAX       = 1023;
 
@@ -57,7 +59,8 @@ module wanstep_sequencer #(
     logic             settled, settled_d;
     logic             hold_d;
     logic             window_start, window_start_d;
-    logic [WIDTH-1:0] last_count, last_count_d;
+    logic [9:0]       slow, slow_d;          // wide cycles with the oscillator slow, this time-out
+    logic [9:0]       fast, fast_d;
     logic             loss_set_d;
 
     logic             window_done;
@@ -83,7 +86,8 @@ module wanstep_sequencer #(
         settled_d      = settled;
         hold_d         = 1'b0;
         window_start_d = 1'b0;
-        last_count_d   = window_done ? window_count : last_count;
+        slow_d         = slow + 10'(wide && late);
+        fast_d         = fast + 10'(wide && !late);
         loss_set_d     = 1'b0;
 
         case (state)
@@ -101,7 +105,6 @@ module wanstep_sequencer #(
                         state_d        = ACQUIRE;
                         short_run_d    = '0;
                         settled_d      = 1'b0;
-                        window_start_d = 1'b1;
                     end else begin
                         state_d = SEARCH;
                         bank_d  = 5'b10000;
@@ -125,7 +128,6 @@ module wanstep_sequencer #(
                         state_d        = ACQUIRE;
                         short_run_d    = '0;
                         settled_d      = 1'b0;
-                        window_start_d = 1'b1;
                     end else begin
                         trial_d              = trial - 1'b1;
                         bank_d[trial - 1'b1] = 1'b1;
@@ -145,7 +147,6 @@ module wanstep_sequencer #(
                         settled_d      = 1'b0;
                         short_run_d    = '0;
                         timer_d        = '0;
-                        window_start_d = 1'b1;
                     end
                 end else if (short_run_d == 9'(SHORT_RUN)) begin
                     timer_d = '0;
@@ -154,20 +155,22 @@ module wanstep_sequencer #(
                     else
                         settled_d = 1'b1;
                 end else if (timer == 10'(TIMEOUT - 1)) begin
-                    // one code step towards the count, FAIL past either end of the bank
-                    timer_d        = '0;
-                    short_run_d    = '0;
-                    window_start_d = 1'b1;
-                    if (last_count > TARGET) begin
-                        if (bank == 5'd31)
-                            state_d = FAIL;
-                        else
-                            bank_d = bank + 1'b1;
-                    end else if (last_count < TARGET) begin
+                    // A converging loop can still be on its way at the time-out, so the code moves only when
+                    // the PFD has pushed one way for nearly the whole time-out and the last cycle was wide too,
+                    // as with vtune held at the pump's limit. Otherwise the short run carries over.
+                    timer_d = '0;
+                    if (short_run == '0 && slow >= 10'(ONE_SIDED)) begin
+                        short_run_d = '0;
                         if (bank == 5'd0)
                             state_d = FAIL;
                         else
                             bank_d = bank - 1'b1;
+                    end else if (short_run == '0 && fast >= 10'(ONE_SIDED)) begin
+                        short_run_d = '0;
+                        if (bank == 5'd31)
+                            state_d = FAIL;
+                        else
+                            bank_d = bank + 1'b1;
                     end
                 end
             end
@@ -178,7 +181,6 @@ module wanstep_sequencer #(
                     timer_d        = '0;
                     short_run_d    = '0;
                     settled_d      = 1'b0;
-                    window_start_d = 1'b1;
                 end else if (timer == 10'(HANDOVER_CYCLES - 1)) begin
                     state_d = TRACK;
                 end
@@ -190,7 +192,6 @@ module wanstep_sequencer #(
                     timer_d        = '0;
                     short_run_d    = '0;
                     settled_d      = 1'b0;
-                    window_start_d = 1'b1;
                 end else if (slip) begin
                     loss_set_d = 1'b1;
                     timer_d    = '0;
@@ -220,6 +221,12 @@ module wanstep_sequencer #(
             timer_d = '0;
             hold_d  = 1'b1;
         end
+
+        // pulse counts run with the time-out
+        if (state_d != ACQUIRE || timer_d == '0) begin
+            slow_d = '0;
+            fast_d = '0;
+        end
     end
 
     // REGISTERS AND OUTPUTS
@@ -233,7 +240,8 @@ module wanstep_sequencer #(
             short_run    <= '0;
             settled      <= 1'b0;
             window_start <= 1'b0;
-            last_count   <= TARGET;
+            slow         <= '0;
+            fast         <= '0;
             loss_set     <= 1'b0;
             div_rst_n    <= 1'b0;
             preset       <= 1'b1;
@@ -253,7 +261,8 @@ module wanstep_sequencer #(
             short_run    <= short_run_d;
             settled      <= settled_d;
             window_start <= window_start_d;
-            last_count   <= last_count_d;
+            slow         <= slow_d;
+            fast         <= fast_d;
             loss_set     <= loss_set_d;
             div_rst_n    <= !(state_d == RESET || state_d == FAIL || (state_d == SEARCH && hold_d));
             preset       <= state_d == RESET || state_d == SEARCH;

@@ -160,6 +160,26 @@ def test_pfd_raises_a_slow_oscillator_from_the_first_cycle():
     assert seen[1].wide and not seen[2].wide   # 10.035 ns, then 63 ps against 80 ps
 
 
+@pytest.mark.parametrize("fref, late", [(120e6, True), (85e6, False)])
+def test_width_detector_names_the_wide_side(fref, late):
+    # With vtune held at a compliance limit the error wraps once every few cycles and only the wraps are short.
+    loop = Loop(parameters(), fref, reference_noise=False)
+    seen = [loop.cycle(ACQUIRE) for _ in range(800)][400:]
+    wide = [item for item in seen if item.wide]
+    assert len(wide) > 0.75 * len(seen)
+    assert all(item.late is late for item in wide)
+    assert not any(item.late for item in seen if not item.wide)
+
+
+def test_late_holds_while_the_pfd_is_gated():
+    loop = loop_at(parameters(), 2.39e9, phase=0.0)
+    for _ in range(10):
+        seen = loop.cycle(ACQUIRE)
+    assert seen.wide and seen.late
+    gated = [loop.cycle(Controls(bank=BANK, code=12, div_run=True)) for _ in range(5)]
+    assert all(item.wide and item.late for item in gated)
+
+
 @pytest.mark.parametrize("start", [2.39e9, 2.41e9])
 def test_pfd_pulls_the_frequency_to_lock(start):
     # A fast start first pumps up: the first reference edge comes before any divider edge, and the PFD takes
