@@ -35,7 +35,7 @@ def describe(name, record):
     if "banks" in record:
         text += f", ACQUIRE on banks {record['banks']}"
     if "acquire_cycles" in record:
-        text += f", ACQUIRE for {record['acquire_cycles']} cycles through {record['timeouts']} time-out(s)"
+        text += f", ACQUIRE for {record['acquire_cycles']} cycles"
     for reason in record["reasons"]:
         text += f"\n    {reason}"
     return text

@@ -47,7 +47,6 @@ SEARCH_TRIALS = 5
 SEARCH_WINDOW = 128
 SEARCH_SETTLE = 6           # settling, window start and decision cycles around each window
 SHORT_RUN = 256
-TIMEOUT = 800
 HANDOVER_CYCLES = 64
 LOCK_WINDOW = 64
 LOCK_PIPELINE = 2           # window start and flag, each a register behind the TRACK state
@@ -564,7 +563,6 @@ async def case_slow_acquire(bench, record):
         return
     acquired = [cycle.bank for cycle in bench.cycles[bench.release:] if cycle.state == ACQUIRE]
     record["acquire_cycles"] = len(acquired)
-    record["timeouts"] = len(acquired) // TIMEOUT
     if set(acquired) != {code}:
         record["reasons"].append(f"ACQUIRE moved a converging code: banks {sorted(set(acquired))}, {code} written")
 
