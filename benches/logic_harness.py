@@ -138,7 +138,7 @@ def sequence_counts(cycles, lock):
     exit_index = first
     bank = cycles[exit_index - 1].bank
     index = exit_index - 1
-    while (index >= runs[-3][1] and not cycles[index].wide and cycles[index].bank == bank):
+    while index >= runs[-3][1] and not cycles[index].wide and cycles[index].bank == bank:
         index -= 1
     counts["short_run"] = exit_index - (index + 1)
     if len(runs) < 4 or runs[-4][0] != SEARCH:
