@@ -302,6 +302,18 @@ they were met.
   now counts the turns of vtune in each run's last 20 cycles (row loop_settled). Not fixed: the runs are
   still 60 cycles long, because a longer run would exceed 20 CPU minutes.
 
+## Logic
+
+- ACQUIRE's time-out took its direction from one 128-cycle window count. A code whose reach fell short of the
+  target by less than one count read exactly 128, so it was never left: with bank override on the ss_hot fit
+  the loop sat one code short for about 13,500 cycles. The time-out now counts wide PFD cycles of each sign
+  (the width detector's late output) and moves the code only when at least 700 of the 800 were one-sided.
+- A time-out also restarted the run of short PFD cycles, which added 256 cycles at ss_hot, where a nominal
+  acquisition takes about 1,000 cycles and the timer fires while the code is still converging. The short run
+  now carries over a time-out that does not move the code.
+- The reset test sampled once, four cycles after release, so outputs with no reset value passed. It now samples
+  every output during reset and on every cycle after release.
+
 ## Crossings of the ranges
 
 The first run of each block's shortest bench at the four crossings (make crossings, blocks of commit dcf1fd7,
