@@ -74,8 +74,9 @@ def compare(first_phase_ps, first_vtune_v, second_phase_ps, second_vtune_v, step
     from one edge to the next. step_index is the first edge at which the reference has stepped and step_ps the
     reference's advance. The phase is read at the WINDOW edges after step_index and vtune at the WINDOW edges or
     cycles from step_index on, each against its own value at step_index, so a constant offset between the two
-    runs drops out. A 12-cycle run with the step at edge 2 is just long enough. Returns an Agreement. Raises CompareError for a step of zero, a missing, short or non-finite series,
-    a vtune that does not move, or an error that does not decay over enough cycles to fit.
+    runs drops out. A 12-cycle run with the step at edge 2 is just long enough. Returns an Agreement. Raises
+    CompareError for a step of zero, a missing, short or non-finite series, a vtune that does not move, or an
+    error that does not keep its sign over enough cycles to fit a decay.
     """
     if not isinstance(step_index, (int, np.integer)) or step_index < 0:
         raise CompareError(f"step index {step_index!r} is not an edge")
