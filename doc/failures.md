@@ -73,9 +73,12 @@ they were met.
   which works against the late run. Not yet proved by a run with the pump off.
 - A first error of 8 to 9 ns was tried to keep the pump on. The PFD lost the error once it passed a period
   (early run at ss_hot: -0.401 mV, late +0.592 mV, 11.2 CPU minutes), so the first error must grow to the wrap
-  point on the last pulse only. The bench now takes each start's frequency and slow-node presets from jump
-  runs on the oscillator bench's deck, sets the first error from that frequency, and drops the top-level
-  pilots. This version has not finished a run yet.
+  point on the last pulse only.
+- Reading the filter's C1 over the whole run mixed the oscillator's start-up drift into the direction, and
+  the runs cost 5.6 CPU minutes a corner. The bench now starts both runs from presets taken from its own long
+  run and reads vtune's step across the first PFD cycle, outside the pulse, so the drop across R is left out.
+  Both runs then read -7.1 to -8.1 mV early and +5.3 to +5.5 mV late at the three corners, in about 1.5 CPU
+  minutes a corner (acquisition bench, schematic).
 
 - Still open: cutting only the nmos tail leaves the pmos half of the drive running during the pulse, so beta is
   near pi cos(theta_s)/(4Q), half the current-limited figure of the plan, and the pull curve's extremes are
