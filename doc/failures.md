@@ -74,8 +74,8 @@ they were met.
 - A first error of 8 to 9 ns was tried to keep the pump on. The PFD lost the error once it passed a period
   (early run at ss_hot: -0.401 mV, late +0.592 mV, 11.2 CPU minutes), so the first error must grow to the wrap
   point on the last pulse only.
-- Reading the filter's C1 over the whole run mixed the oscillator's start-up drift into the direction, and
-  the runs cost 5.6 CPU minutes a corner. The bench now starts both runs from presets taken from its own long
+- The reading of C1 over the whole run was exposed to the start-up drift above (not proved as the cause of
+  the miss), and the runs cost 5.6 CPU minutes a corner. The bench now starts both runs from presets taken from its own long
   run and reads vtune's step across the first PFD cycle, outside the pulse, so the drop across R is left out.
   Both runs then read -7.1 to -8.1 mV early and +5.3 to +5.5 mV late at the three corners, in about 1.5 CPU
   minutes a corner (acquisition bench, schematic).
