@@ -19,7 +19,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env loop loop-transistors bench vco-sweep crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env loop loop-transistors bench vco-sweep injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -47,6 +47,32 @@ vco-sweep: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 12\n' > build/vco_sweep.toml
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
+
+# INJECTOR PRESETS
+# The injector bench starts every run from the slow nodes that its own long run settles to, kept per corner in
+# benches/injector_presets.json. Rerun this after a change to the oscillator, bias, injector, pulse path or
+# samplers, and commit the file. Each corner also runs the bench from its new presets.
+PRESET_CORNERS ?= tt ss_hot ff_cold
+injector-presets: $(VENV)/ready
+	for corner in $(PRESET_CORNERS); do \
+		INJECTOR_PRESETS=1 signoff sim $(CONFIG) injector --corner $$corner; \
+	done
+
+# CHARACTERISATION PRESETS
+# The same for the characterisation that the model and loop benches make, kept in
+# benches/characterise_presets.json. Each corner runs the model bench.
+characterise-presets: $(VENV)/ready
+	for corner in $(PRESET_CORNERS); do \
+		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
+	done
+
+# INJECTOR HOLD RUNS
+# The bench's pull sweep, then 30 reference cycles detuned 1 MHz each way, about 13 CPU minutes beyond the
+# sweep, so not a CI bench. Record the figures in doc/injector_hold.md.
+injector-hold: $(VENV)/ready
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/injector_hold.toml
+	INJECTOR_HOLD=1 signoff sim build/injector_hold.toml injector --corner $(CORNER)
 
 # LOGIC
 # Synthesis must end with no latch and no combinational loop, because slang turns an incomplete

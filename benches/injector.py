@@ -1,11 +1,10 @@
-"""Injection law of the Wanstep oscillator: phase pull per pulse against pulse phase, and sampler skew."""
-
+import hashlib
+import json
 import math
 import os
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,135 +12,156 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
+DECK = BENCHES / "injector_run.spice"
+PRESETS = BENCHES / "injector_presets.json"
 RATIO = 24
-BANK = 16
-VTUNE = 0.9
 PHASES = 16
-FIRE = 6e-9                    # first ref edge; the tank has settled its amplitude by then
+FIRE = 3e-9                    # first ref edge of a run from the presets
 SETTLE_AFTER = 2e-9            # crossings compared from this long after the pulse
 CYCLES_AFTER = 16
 DECIDE_AFTER = 1.5e-9          # the phase sampler's latch is read this long after the ref edge
 BISECTIONS = 4
 FIGURE = Path("doc/injector_pull.png")
-WORKERS = 3
-SETTLE = 60e-9                 # vbn and the amplitude settle for about 40 ns after start-up
-SETTLE_READ = 10e-9            # free-running frequency read over the last 10 ns of the settling run
 HOLD_CYCLES = 30
 HOLD_DETUNING = 1e6
 HOLD_TAIL = 10
-F_GUESS = 2.4e9
+FREE_WINDOW = (3e-9, 13e-9)    # free-running frequency of the hold runs' reference
+
+# LONG RUN
+# The tank starts from a kick across the coil, and the slow nodes are extrapolated to their settled values from
+# three windows, because they settle over about 10 ns behind their bias resistors.
+KICK = 0.05
+LONG_STOP = 36.0007e-9         # off a whole picosecond, where the varactor model can abort
+EARLY_WINDOW = (2e-9, 4e-9)
+FIRST_SWING = 0.6e-9
+SETTLE_WINDOWS = ((18e-9, 24e-9), (24e-9, 30e-9), (30e-9, 36e-9))
+EXTRAPOLATE_LIMIT = 0.9
+SLOW_NODES = {
+    "vbn": ("vbn",),
+    "var_p": ("xvco.var_p", "xvco.var_n"),
+    "var_q": ("xvco.var_q", "xvco.var_m"),
+    "gate": ("xvco.gate_n", "xvco.gate_p"),
+    **{f"plate{bit}": (f"xvco.a{bit}", f"xvco.b{bit}") for bit in range(4)},   # the bits that code 16 leaves off
+}
+COLUMNS = ("tank", "pulse", "switch", "phase", "sclk", "ref", "centre", *SLOW_NODES)
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# DECKS
-
-def deck_text(name, fire, enable, stop, vdd, f_ref=None, enable_at=None):
-    bits = [(BANK >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    banks = "\n".join(f"vbank{4 - index} bank{4 - index} 0 {{{'vdd' if bit else '0'}}}"
-                      for index, bit in enumerate(bits))
-    level = "{vdd}" if enable else "0"
-    if f_ref is None:
-        title = f"Wanstep injector, one pulse at {fire * 1e12:.1f} ps"
-        ref = f"vref ref_source 0 pulse(0 {{vdd}} {fire - 25e-12:.6e} 50p 50p 5n 1)"
-        control = f"""tran 1p {stop:.6e} 0 2p
-let tank = v(tank_p) - v(tank_n)
-let switch = v(xinjector.gate)
-set wr_singlescale
-wrdata {name}.txt tank v(pulse) switch v(phase) v(sclk)"""
-    else:
-        title = f"Wanstep injector, reference at {f_ref / 1e6:.4f} MHz"
-        period = 1 / f_ref
-        ref = (f"vref ref_source 0 pulse(0 {{vdd}} {fire - 25e-12:.6e} 50p 50p "
-               f"{period / 2 - 50e-12:.6e} {period:.6e})")
-        if enable_at is not None:
-            level = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {{vdd}})"
-        control = f"""tran 1p {stop:.6e} 0 2p
-let tank = v(tank_p) - v(tank_n)
-set wr_singlescale
-wrdata {name}.txt tank v(ref)"""
-    return f"""{title}
-* INCLUDE
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-
-* FORCE
-vdd vdd 0 {{vdd}}
-* iref source with its own output resistance, as at the top level
-iiref vdd iref 20u
-riref vdd iref 10meg
-vtune vtune_source 0 {VTUNE}
-rtune vtune_source vtune 1k
-{banks}
-* ref and inj_en through kit buffers, ref through the top level's two
-{ref}
-xref1 ref_source 0 0 vdd vdd ref_mid sky130_fd_sc_hd__buf_2
-xref ref_mid 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4
-venable enable_source 0 {level}
-xenable enable_source 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
-* start-up kick, gone long before the pulse
-ikick tank_n tank_p pulse(0 2m 0.1n 20p 20p 200p 1)
-
-* DUT
-xbias iref vbn ib vpre vdd 0 bias
-xcoil tank_p tank_n coil
-xvco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd 0 vco
-xpulsegen ref inj_en ib pulse sclk sclk_late vdd 0 pulsegen
-xinjector tail pulse vbn vdd 0 injector
-xphase tank_p tank_n sclk phase phase_b vdd 0 sampler
-xslope tank_p tank_n sclk_late slope slope_b vdd 0 sampler
-cw_tank_p tank_p 0 5f   $ wire
-cw_tank_n tank_n 0 5f   $ wire
-cw_pulse pulse 0 3f     $ wire
-cw_sclk sclk 0 3f       $ wire
-cw_late sclk_late 0 3f  $ wire
-cw_vbn vbn 0 10f        $ wire
-cw_ib ib 0 10f          $ wire
-* stepper and logic inputs
-cl_phase phase 0 5f
-cl_slope slope 0 5f
-
-* CONTROL
-.control
-set num_threads=1
-option method=trap
-{control}
-.endc
-.end
-"""
-
+# RUNS
 
 RUN_MINUTES = {}
 
 
-def run_deck(site, name, text):
-    deck = site / f"{name}.spice"
-    deck.write_text(text)
-    with open(site / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=site, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    RUN_MINUTES[name] = (usage.ru_utime + usage.ru_stime) / 60
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {process.returncode}")
+def ic_line(start):
+    centre, kick = start["centre"], start["kick"]
+    terms = [f"v(tank_p)={centre + kick / 2:.6f}", f"v(tank_n)={centre - kick / 2:.6f}"]
+    terms += [f"v({node})={start[key]:.6f}" for key, nodes in SLOW_NODES.items() if key in start for node in nodes]
+    return ".ic " + " ".join(terms) + "\n"
 
 
-def simulate(site, name, fire, enable, stop):
+def simulate(site, name, start, stop, fire, enable, period=1.0, enable_at=None):
+    """One run of the plain deck in its own folder. The ref source gives one edge at fire, or a train of
+    period; inj_en is high from the start, low throughout, or rises at enable_at."""
+    folder = site["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
     # A stop time on a whole picosecond left the varactor model a last step of 1e-24 s, which aborted the run.
     stop = round(stop, 12) + 0.7e-12
-    run_deck(site, name, deck_text(name, fire, enable, stop, float(os.environ.get("SIGNOFF_VDD", "1.8"))))
-    return measure.read_table(site / f"{name}.txt", ("tank", "pulse", "switch", "phase", "sclk"))
+    vdd = site["vdd"]
+    enable_from = 0.0 if enable_at is not None or not enable else vdd
+    values = {"fire_s": fire, "period_s": period, "high_s": min(5e-9, period / 2 - 50e-12),
+              "enable_from": enable_from, "enable_s": enable_at if enable_at is not None else stop + 1e-9,
+              "stop_s": stop}
+    (folder / "corner.spice").write_text(f'.include "{site["header"]}"\n.include "{site["netlist"]}"\n')
+    (folder / "run.param").write_text(".param " + " ".join(f"{key}={value:.9e}" for key, value in values.items())
+                                      + "\n")
+    (folder / "start.ic").write_text(ic_line(start))
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    RUN_MINUTES[name] = (usage.ru_utime + usage.ru_stime) / 60
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise BenchError(f"{name}: ngspice exit {os.waitstatus_to_exitcode(status)}, see {folder / 'run.log'}")
+    return measure.read_table(folder / "run.txt", COLUMNS)
 
 
-def simulate_reference(site, name, f_ref, enable_at, stop):
-    stop = round(stop, 12) + 0.7e-12
-    first_edge = 1 / f_ref
-    text = deck_text(name, first_edge, enable_at is not None, stop, float(os.environ.get("SIGNOFF_VDD", "1.8")),
-                     f_ref=f_ref, enable_at=enable_at)
-    run_deck(site, name, text)
-    return measure.read_table(site / f"{name}.txt", ("tank", "ref"))
+# PRESETS
+
+def mean_between(data, column, start, stop):
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise BenchError(f"no samples of {column} between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(data[column][window], data["time"][window])
+                 / (data["time"][window][-1] - data["time"][window][0]))
+
+
+def settled_from(values):
+    """Final value of a quantity that settles exponentially, from its values over three equal, evenly spaced
+    windows. One that is not settling as an exponential gives its last value."""
+    first, second = values[1] - values[0], values[2] - values[1]
+    if first == 0 or not 0 < second / first < EXTRAPOLATE_LIMIT:
+        return values[2]
+    ratio = second / first
+    return values[2] + second * ratio / (1 - ratio)
+
+
+def half_swing(data, start, stop):
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BenchError(f"no tank samples between {start:.4g} and {stop:.4g} s")
+    return float(data["tank"][window].max() - data["tank"][window].min()) / 2
+
+
+def presets_from(data):
+    """Tank common mode, kick and slow-node presets that start a run settled, from the long run.
+
+    Once the tank swings, the slow nodes step and then settle. Each preset is the settled value less that step,
+    and the kick is scaled so that the first swing reaches the settled one.
+    """
+    if data["time"][-1] < SETTLE_WINDOWS[-1][1] - 1e-12:
+        raise BenchError(f"the long run ends at {data['time'][-1]:.4g} s")
+    amplitude = settled_from([half_swing(data, *window) for window in SETTLE_WINDOWS])
+    first = half_swing(data, 0.0, FIRST_SWING)
+    if not amplitude > 0.05 or not first > 0:
+        raise BenchError(f"the long run's tank swings {amplitude:.3f} V, from {first:.3f} V at the kick")
+    start = {"centre": mean_between(data, "centre", *SETTLE_WINDOWS[-1]), "kick": KICK * amplitude / first,
+             "amplitude_v": amplitude}
+    for key in SLOW_NODES:
+        settled = settled_from([mean_between(data, key, *window) for window in SETTLE_WINDOWS])
+        start[key] = float(data[key][0] + settled - mean_between(data, key, *EARLY_WINDOW))
+    return start
+
+
+def long_run(site):
+    data = simulate(site, "long", {"centre": site["vdd"] / 2, "kick": KICK}, LONG_STOP, fire=1.0, enable=False)
+    return presets_from(data)
+
+
+def cells_digest(site):
+    """Digest of the deck and the corner's netlist, which the presets were taken on."""
+    text = DECK.read_text() + Path(site["netlist"]).read_text()
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def presets(site, make=False):
+    """The corner's presets: from the committed file where it holds them for these cells, otherwise from a long
+    run. make runs the long run and writes its presets into the file."""
+    stored = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {"corners": {}}
+    corner, digest = site["name"], cells_digest(site)
+    kept = stored["corners"].get(corner)
+    if kept and kept.get("cells") == digest and not make:
+        return kept, "committed file"
+    start = long_run(site)
+    if make:
+        stored["generator"] = ("make injector-presets: the long run of benches/injector.py at each corner,"
+                               " written by the bench and never edited by hand")
+        stored["corners"][corner] = {"cells": digest, **{key: round(value, 6) for key, value in start.items()}}
+        stored["corners"] = dict(sorted(stored["corners"].items()))
+        PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
+    return start, "long run" if not kept else "long run, as the committed presets were taken on other cells"
 
 
 # MEASUREMENTS
@@ -305,50 +325,73 @@ def plot(phases, pulls, locks, path, corner):
 
 # SWEEP
 
-def hold_run(site, name, f_ref, vdd):
+def hold_run(site, name, start, f_ref):
     period = 1 / f_ref
-    enable_at = (math.ceil(SETTLE / period) + 0.75) * period
+    enable_at = 1.75 * period
     stop = enable_at + (HOLD_CYCLES + 0.5) * period
-    data = simulate_reference(site, name, f_ref, enable_at, stop)
-    return hold_pp_ps(data, vdd, f_ref, enable_at)
+    data = simulate(site, name, start, stop, fire=period, enable=True, period=period, enable_at=enable_at)
+    return hold_pp_ps(data, site["vdd"], f_ref, enable_at)
+
+
+def holds(site, start):
+    """Hold runs detuned HOLD_DETUNING each way from the free-running frequency with the samplers clocked."""
+    f_guess = 2.4e9 / RATIO
+    data = simulate(site, "settled", start, FREE_WINDOW[1] + 0.5e-9, fire=1 / f_guess, enable=False,
+                    period=1 / f_guess)
+    window = (data["time"] >= FREE_WINDOW[0]) & (data["time"] <= FREE_WINDOW[1])
+    f_settled = measure.frequency(data["time"][window], data["tank"][window])
+    print(f"f0_settled_ghz = {f_settled / 1e9:.5f}")
+    found = {name: hold_run(site, f"hold_{name}", start, (f_settled + sign * HOLD_DETUNING) / RATIO)
+             for name, sign in (("fast", -1), ("slow", 1))}
+    for name, value in found.items():
+        print(f"hold_{name}_pp_ps = {value:.2f}")
+    print(f"hold_pp_ps = {measure.worst(found.values(), 'max'):.2f}")
+
+
+def site_from_environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+    return {"name": os.environ.get("SIGNOFF_CORNER", "tt"), "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+            "dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"]}
 
 
 def main():
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    site = site_from_environment()
+    start, source = presets(site, make=os.environ.get("INJECTOR_PRESETS") == "1")
+    print(f"presets from the {source} at {site['name']}: tank {start['amplitude_v']:.4f} V about"
+          f" {start['centre']:.4f} V, vbn {start['vbn']:.4f} V")
     try:
-        sweep(pool)
+        sweep(site, start)
+        if os.environ.get("INJECTOR_HOLD") == "1":
+            holds(site, start)
     finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+        print(f"run_cpu_minutes_max = {max(RUN_MINUTES.values(), default=0.0):.2f}")
+        print(f"cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
 
 
-def sweep(pool):
-    site = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+def sweep(site, start):
+    vdd = site["vdd"]
     root = Path.cwd()
 
-    # free runs, one short for the sweep and one past the bias settling for the hold runs
+    # free run with one ref edge and the injector off
     stop = FIRE + SETTLE_AFTER + (CYCLES_AFTER + 2) / 2.2e9
-    settled_job = pool.submit(simulate_reference, site, "settled", F_GUESS / RATIO, None, SETTLE)
-    reference = simulate(site, "free", FIRE, False, stop + 0.5e-9)
-    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, 3e-9)
+    reference = simulate(site, "free", start, stop + 0.5e-9, fire=FIRE, enable=False)
+    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, 1e-9)
+    early = reference["time"] < FIRE
+    f_early = measure.frequency(reference["time"][early], reference["tank"][early], 0.0, 1e-9)
     period = 1 / f0
     rising = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
-
-    # hold runs against the settled frequency
-    settled = settled_job.result()
-    f_settled = measure.frequency(settled["time"], settled["tank"], 0.0, SETTLE - SETTLE_READ)
-    f_early = measure.frequency(settled["time"][settled["time"] < SETTLE - SETTLE_READ],
-                                settled["tank"][settled["time"] < SETTLE - SETTLE_READ], 0.0, SETTLE - 2 * SETTLE_READ)
-    holds = {"fast": pool.submit(hold_run, site, "hold_fast", (f_settled - HOLD_DETUNING) / RATIO, vdd),
-             "slow": pool.submit(hold_run, site, "hold_slow", (f_settled + HOLD_DETUNING) / RATIO, vdd)}
+    late = reference["time"] > FIRE + SETTLE_AFTER
+    f_late = measure.frequency(reference["time"][late], reference["tank"][late])
 
     # one pulse at each phase
     fires = [FIRE + k * period / PHASES for k in range(PHASES)]
-    runs = [pool.submit(simulate, site, f"phase{k:02d}", fire, True, stop + period) for k, fire in enumerate(fires)]
     phases, pulls, decisions = [], [], []
     width = swing = None
-    for fire, run in zip(fires, runs):
-        data = run.result()
+    for k, fire in enumerate(fires):
+        data = simulate(site, f"phase{k:02d}", start, stop + period, fire=fire, enable=True)
         centre, _ = switch_centre(data, vdd, fire)
         if width is None:
             width = pulse_width(data, vdd, fire)
@@ -369,24 +412,21 @@ def sweep(pool):
         locks[name] = (phase, slope)
 
     # sampler flips by bisection on the ref edge time
-    def bisect(k):
+    flips = {}
+    for k in range(PHASES):
+        if decisions[k] == decisions[(k + 1) % PHASES]:
+            continue
         low, high = fires[k], fires[k] + period / PHASES
         for step in range(BISECTIONS):
             middle = 0.5 * (low + high)
-            data = simulate(site, f"flip{k:02d}_{step}", middle, True, middle + DECIDE_AFTER + 0.1e-9)
+            data = simulate(site, f"flip{k:02d}_{step}", start, middle + DECIDE_AFTER + 0.1e-9, fire=middle,
+                            enable=True)
             if decision(data, vdd, middle) == decisions[k]:
                 low = middle
             else:
                 high = middle
-        return 0.5 * (low + high)
-
-    searches = {k: pool.submit(bisect, k) for k in range(PHASES) if decisions[k] != decisions[(k + 1) % PHASES]}
-    flips = {}
-    for k, search in searches.items():
-        phase = (offset + 2 * math.pi * f0 * (search.result() - FIRE)) % (2 * math.pi)
+        phase = (offset + 2 * math.pi * f0 * (0.5 * (low + high) - FIRE)) % (2 * math.pi)
         flips["rising" if abs(wrap(phase)) < math.pi / 2 else "falling"] = phase
-
-    hold = {name: job.result() for name, job in holds.items()}
 
     # figures
     f_ref = f0 / RATIO
@@ -394,19 +434,18 @@ def sweep(pool):
     skews = {name: wrap(locks[name][0] - flips[name]) / (2 * math.pi * f0)
              for name in ("rising", "falling") if name in locks and name in flips}
 
-    with open(site / "pull.csv", "w") as table:
+    with open(site["dir"] / "pull.csv", "w") as table:
         table.write("phase_rad,pull_rad,decision\n")
         for phase, pull, bit in zip(phases, pulls, decisions):
             table.write(f"{phase:.6f},{pull:.6e},{bit}\n")
     # every corner plots in its run folder, and only tt replaces the committed figure
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    plot(phases, pulls, locks, site / FIGURE.name, corner)
+    corner = site["name"]
+    plot(phases, pulls, locks, site["dir"] / FIGURE.name, corner)
     if corner == "tt":
-        shutil.copyfile(site / FIGURE.name, root / FIGURE)
+        shutil.copyfile(site["dir"] / FIGURE.name, root / FIGURE)
 
     print(f"f0_ghz = {f0 / 1e9:.4f}")
-    print(f"f0_settled_ghz = {f_settled / 1e9:.5f}")
-    print(f"settling_drift_mhz = {(f_settled - f_early) / 1e6:.3f}")
+    print(f"preset_drift_mhz = {(f_late - f_early) / 1e6:.3f}")
     print(f"pulse_ps = {width * 1e12:.1f}")
     print(f"gate_low_v = {swing[0]:.3f}")
     print(f"gate_high_v = {swing[1]:.3f}")
@@ -426,11 +465,6 @@ def sweep(pool):
     print(f"shift_mhz = {curve['shift'] / 1e6:.3f}")
     print(f"hold_fast_mhz = {curve['hold_fast'] / 1e6:.3f}")
     print(f"hold_slow_mhz = {curve['hold_slow'] / 1e6:.3f}")
-    print(f"hold_fast_pp_ps = {hold['fast']:.2f}")
-    print(f"hold_slow_pp_ps = {hold['slow']:.2f}")
-    print(f"hold_pp_ps = {measure.worst(hold.values(), 'max'):.2f}")
-    print(f"run_cpu_minutes_max = {max(RUN_MINUTES.values()):.2f}")
-    print(f"cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
     if len(locks) != 2 or len(skews) != 2:
         raise BenchError("a lock point or a sampler flip is missing")
     beta = min(-slope for _, slope in locks.values())

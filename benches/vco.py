@@ -734,7 +734,7 @@ def bench(place, workers):
 
 def main():
     place = site()
-    workers = int(os.environ.get("VCO_JOBS", "3"))
+    workers = int(os.environ.get("VCO_JOBS", "1"))
     if os.environ.get("VCO_SWEEP") == "1":
         sweep(place, workers)
     else:

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -407,6 +408,71 @@ def test_gate_swing_reads_the_open_and_closed_levels():
     assert high == pytest.approx(1.78)
     with pytest.raises(injector.BenchError):
         injector.gate_swing({"time": time, "switch": np.full_like(time, 1.8)}, 1.8, 0.5e-9)
+
+# INJECTOR PRESETS
+
+def long_table(amplitude=1.0, first_swing=0.5, vbn_step=-0.004, vbn_tau=5e-9):
+    """A long run whose tank swings first_swing for 0.6 ns and amplitude after, and whose slow nodes step at the
+    start and then settle exponentially."""
+    time = np.arange(0.0, 36.2e-9, 2e-12)
+    swing = np.where(time < injector.FIRST_SWING, first_swing, amplitude)
+    data = {"time": time, "tank": swing * np.sin(2 * math.pi * 2.4e9 * time), "centre": np.full_like(time, 0.88)}
+    for index, key in enumerate(injector.SLOW_NODES):
+        start, settled = 0.7 + 0.1 * index, 0.71 + 0.1 * index
+        value = settled + (start + vbn_step - settled) * np.exp(-time / vbn_tau)
+        value[0] = start
+        data[key] = value
+    return data
+
+
+def test_presets_take_the_settled_values_less_the_start_step():
+    data = long_table()
+    start = injector.presets_from(data)
+    assert start["amplitude_v"] == pytest.approx(1.0, rel=2e-3)
+    assert start["kick"] == pytest.approx(injector.KICK * 2, rel=5e-3)
+    assert start["centre"] == pytest.approx(0.88)
+    early = injector.mean_between(data, "vbn", *injector.EARLY_WINDOW)
+    assert start["vbn"] == pytest.approx(0.7 + 0.71 - early, abs=2e-4)
+    assert start["plate3"] > start["vbn"]
+
+
+def test_settled_value_extrapolates_an_exponential_and_keeps_a_ramp():
+    values = [1.0 - 0.5 * math.exp(-k) for k in range(3)]
+    assert injector.settled_from(values) == pytest.approx(1.0, abs=1e-9)
+    assert injector.settled_from([0.0, 1.0, 2.0]) == 2.0
+
+
+def test_presets_refuse_a_short_or_dead_run():
+    data = long_table()
+    short = {key: value[data["time"] < 20e-9] for key, value in data.items()}
+    with pytest.raises(injector.BenchError):
+        injector.presets_from(short)
+    with pytest.raises(injector.BenchError):
+        injector.presets_from(long_table(amplitude=0.01))
+
+
+def test_ic_line_presets_both_nodes_of_a_pair_and_the_kick():
+    line = injector.ic_line({"centre": 0.9, "kick": 0.1, "var_q": 0.85, "amplitude_v": 1.0})
+    assert "v(tank_p)=0.950000" in line and "v(tank_n)=0.850000" in line
+    assert "v(xvco.var_q)=0.850000" in line and "v(xvco.var_m)=0.850000" in line
+    assert "vbn" not in line and "amplitude" not in line
+
+
+def test_committed_presets_serve_only_the_cells_they_were_taken_on(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends\n")
+    site = {"name": "tt", "netlist": netlist}
+    stored = {"cells": injector.cells_digest(site), "centre": 0.9, "kick": 0.1, "amplitude_v": 1.0}
+    presets = tmp_path / "presets.json"
+    presets.write_text(json.dumps({"corners": {"tt": stored}}))
+    monkeypatch.setattr(injector, "PRESETS", presets)
+    monkeypatch.setattr(injector, "long_run", lambda site: {"centre": 0.8, "kick": 0.2, "amplitude_v": 0.9})
+    assert injector.presets(site)[0]["centre"] == 0.9
+    assert injector.presets(dict(site, name="ss_cold"))[0]["centre"] == 0.8
+    netlist.write_text(".subckt vco a b c\n.ends\n")
+    assert injector.presets(site)[0]["centre"] == 0.8
+    assert json.loads(presets.read_text())["corners"]["tt"]["centre"] == 0.9
+
 
 # DIVIDER COUNT
 
