@@ -1,5 +1,7 @@
+import hashlib
 import json
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,14 +16,17 @@ import oscillator as osc  # noqa: E402
 import topdeck as top  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-SLOTS = 2
+PRESETS = BENCHES / "characterise_presets.json"
+SLOTS = 1
 CODES = (0, 16, 31)
 VTUNES = (0.4, 0.9, 1.4)
 PULL_CODE, PULL_VTUNE = 16, 0.9
-# The runs start from the long run's presets, corrected from CORRECTIONS short runs in turn.
+# The runs start from the long run's presets, corrected from CORRECTIONS short runs in turn. Those are kept per
+# corner in characterise_presets.json (make characterise-presets), and a corner or cells that the file does not
+# hold get the long run and the corrections again.
 CORRECTIONS = 2
-FREE_STOP = 8.0007e-9
-FREE_WINDOW = (4e-9, 8e-9)
+FREE_STOP = 6.0007e-9
+FREE_WINDOW = (3e-9, 6e-9)
 
 # PULSE TRAIN
 # The pulses come every TRAIN_CYCLES + 1/PULSES oscillator periods, so they step once round the cycle. The idle
@@ -603,6 +608,34 @@ def corrected_start(start, site, name, long_varactors):
     return start
 
 
+def settled_start(site, runs, long_run, note):
+    """Presets from the long run, corrected from CORRECTIONS short runs in turn. Returns them with the long run's
+    settled frequency and what each short run missed it by."""
+    long_run.result()
+    data = osc.table(site, "long")
+    pairs = [first for first, _ in osc.varactor_pairs(site["netlist"])]
+    varactor_table = measure.read_table(site["dir"] / "long_varactors.dat", pairs) if pairs else None
+    settled = osc.long_figures(data)
+    start = osc.settled_start(data, varactor_table)
+    note(f"long run: code {PULL_CODE} at {PULL_VTUNE} V settles at {settled['frequency'] / 1e9:.6f} GHz and"
+         f" {settled['amplitude']:.4f} V")
+    missed = []
+    for attempt in range(CORRECTIONS):
+        name = f"preset{attempt}"
+        runs.submit(free_deck(site, name, PULL_CODE, PULL_VTUNE, start)).result()
+        missed.append(osc.free_figures(osc.table(site, name), FREE_WINDOW)["frequency"] - settled["frequency"])
+        start = dict(corrected_start(start, site, name, varactor_table),
+                     slow=slow_presets(site, "long", name, PULL_CODE, start.get("slow", {})))
+    return start, settled["frequency"], missed
+
+
+def cells_digest(site, deck):
+    """Digest of the netlist and of the long run's deck without its include lines, which name the run's folder."""
+    text = "".join(line for line in Path(deck).read_text().splitlines(keepends=True)
+                   if not line.startswith(".include"))
+    return hashlib.sha256((Path(site["netlist"]).read_text() + text).encode()).hexdigest()[:16]
+
+
 # RUNS
 
 class Runs:
@@ -639,37 +672,39 @@ def _characterise(site, runs, note):
     vdd = site["vdd"]
 
     # SETTLED START
-    long_deck = osc.write_deck(site, "long", site["netlist"], bank=PULL_CODE, vtune=PULL_VTUNE,
-                               stop=osc.LONG_STOP, tmax=top.TMAX)
-    long_run = runs.submit(with_slow_nodes(site, long_deck, "long", PULL_CODE, {}))
+    long_deck = with_slow_nodes(site, osc.write_deck(site, "long", site["netlist"], bank=PULL_CODE, vtune=PULL_VTUNE,
+                                                     stop=osc.LONG_STOP, tmax=top.TMAX), "long", PULL_CODE, {})
+    digest = cells_digest(site, long_deck)
+    stored = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {"corners": {}}
+    kept = stored["corners"].get(site["name"])
+    make = os.environ.get("CHARACTERISE_PRESETS") == "1"
+    long_run = None if kept and kept["cells"] == digest and not make else runs.submit(long_deck)
     blocks = {name: runs.submit(deck) for name, deck in (
         ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
-                                           changes=[("repeat 14", f"repeat {SAMPLER_STEPS}", 2)])),
+                               changes=[("repeat 14", f"repeat {SAMPLER_STEPS}", 2)])),
         ("pump", pump_deck(site)),
         ("filter", filter_deck(site)),
         ("pfdwidth", pfdwidth_deck(site)),
         ("divider", divider_deck(site)),
     )}
-    long_run.result()
-    data = osc.table(site, "long")
-    pairs = [first for first, _ in osc.varactor_pairs(site["netlist"])]
-    varactor_table = measure.read_table(site["dir"] / "long_varactors.dat", pairs) if pairs else None
-    settled = osc.long_figures(data)
-    start = osc.settled_start(data, varactor_table)
-    note(f"long run: code {PULL_CODE} at {PULL_VTUNE} V settles at {settled['frequency'] / 1e9:.6f} GHz and"
-         f" {settled['amplitude']:.4f} V")
-
-    # PRESET CORRECTION
-    missed = []
-    for attempt in range(CORRECTIONS):
-        name = f"preset{attempt}"
-        runs.submit(free_deck(site, name, PULL_CODE, PULL_VTUNE, start)).result()
-        missed.append(osc.free_figures(osc.table(site, name), FREE_WINDOW)["frequency"] - settled["frequency"])
-        start = dict(corrected_start(start, site, name, varactor_table),
-                     slow=slow_presets(site, "long", name, PULL_CODE, start.get("slow", {})))
+    if long_run is None:
+        start, settled_hz, missed = kept["start"], kept["settled_hz"], kept["missed_hz"]
+        note(f"presets of {site['name']} from the committed file, settled at {settled_hz / 1e9:.6f} GHz")
+    else:
+        if kept and not make:
+            note(f"the committed presets of {site['name']} were taken on other cells, so the long run is made")
+        start, settled_hz, missed = settled_start(site, runs, long_run, note)
+        if make:
+            stored["generator"] = ("make characterise-presets: the long run and preset corrections of"
+                                   " benches/characterise.py at each corner, written by the bench and never"
+                                   " edited by hand")
+            stored["corners"][site["name"]] = {"cells": digest, "settled_hz": settled_hz, "missed_hz": missed,
+                                              "start": start}
+            stored["corners"] = dict(sorted(stored["corners"].items()))
+            PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
 
     # PULSE TRAIN AND FREE RUNS
-    train, spacing = train_deck(site, "train", start, settled["frequency"])
+    train, spacing = train_deck(site, "train", start, settled_hz)
     train_run = runs.submit(train)
     points = {}
     for code in CODES:
@@ -682,8 +717,7 @@ def _characterise(site, runs, note):
     note(f"settling: code {PULL_CODE} at {PULL_VTUNE} V reads {short / 1e9:.6f} GHz over"
          f" {FREE_WINDOW[0] * 1e9:.0f} to {FREE_WINDOW[1] * 1e9:.0f} ns from the corrected presets"
          f" ({', '.join(f'{value / 1e6:+.3f}' for value in missed)} MHz before each correction) against"
-         f" {settled['frequency'] / 1e9:.6f} GHz"
-         " settled in the long run")
+         f" {settled_hz / 1e9:.6f} GHz settled in the long run")
 
     # BLOCKS
     block = {}
@@ -741,7 +775,7 @@ def _characterise(site, runs, note):
         "pfdwidth": {"threshold_ps": threshold * 1e12},
     }
     record = {
-        "settled_hz": settled["frequency"], "short_hz": short, "uncorrected_hz": settled["frequency"] + missed[0],
+        "settled_hz": settled_hz, "short_hz": short, "uncorrected_hz": settled_hz + missed[0],
         "train_f0_hz": f0, "spacing_s": spacing,
         "beta": summary["beta"], "betas": {name: lock["beta"] for name, lock in summary["locks"].items()},
         "lock_deg": {name: math.degrees(lock["phase"]) for name, lock in summary["locks"].items()},
