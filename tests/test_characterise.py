@@ -204,3 +204,18 @@ def test_slow_nodes_preset_only_plates_that_are_off(tmp_path):
     assert "v(xvco.a0)=" not in text
     assert "wrdata run_slow.dat gate plate0 plate1" in text
     assert "save v(tank_p) v(tank_n) v(xvco.gate_n) v(xvco.gate_p) v(xvco.a0)" in text
+
+
+def test_cells_digest_ignores_the_run_folder_and_follows_the_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends\n")
+    first, second = tmp_path / "one.spice", tmp_path / "two.spice"
+    first.write_text('title\n.include "/run/one/header.spice"\nxvco a b vco\n')
+    second.write_text('title\n.include "/run/two/header.spice"\nxvco a b vco\n')
+    site = {"netlist": netlist}
+    digest = ch.cells_digest(site, first)
+    assert ch.cells_digest(site, second) == digest
+    second.write_text('title\n.include "/run/two/header.spice"\nxvco b a vco\n')
+    assert ch.cells_digest(site, second) != digest
+    netlist.write_text(".subckt vco a b c\n.ends\n")
+    assert ch.cells_digest(site, first) != digest
