@@ -56,7 +56,7 @@ DIVIDER_RELEASE = 1e-9
 # WIDTH DETECTOR
 WIDTH_FIRST = 40e-12
 WIDTH_CYCLES = 10
-SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 14
+SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 10
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -681,7 +681,7 @@ def _characterise(site, runs, note):
     long_run = None if kept and kept["cells"] == digest and not make else runs.submit(long_deck)
     blocks = {name: runs.submit(deck) for name, deck in (
         ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
-                               changes=[("repeat 14", f"repeat {SAMPLER_STEPS}", 2)])),
+                               changes=[("repeat 10", f"repeat {SAMPLER_STEPS}", 2)])),
         ("pump", pump_deck(site)),
         ("filter", filter_deck(site)),
         ("pfdwidth", pfdwidth_deck(site)),

@@ -38,7 +38,7 @@ cdo dnoff 0 10f
 * CONTROL
 .control
 set num_threads=1
-tran 2p 52n 0 5p
+tran 2p 52n 0 10p
 
 * PROBE
 let vh = v(vdd)[0] / 2

@@ -82,7 +82,7 @@ foreach edge $lo $hi
   destroy all
 end
 if $code = 2
-  repeat 14
+  repeat 10
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alterparam t0 = $mid
@@ -129,7 +129,7 @@ foreach prior 0.1 -0.1
     destroy all
   end
   if $code = 1
-    repeat 14
+    repeat 10
       let mid = ($lo + $hi) / 2
       set mid = "$&mid"
       alterparam vos = $mid
