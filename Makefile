@@ -19,7 +19,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env loop loop-transistors bench vco-sweep injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env loop loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -64,6 +64,13 @@ injector-presets: $(VENV)/ready
 characterise-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
+	done
+
+# OSCILLATOR PRESETS
+# The oscillator bench's long run and jump runs, kept in benches/vco_presets.json.
+vco-presets: $(VENV)/ready
+	for corner in $(PRESET_CORNERS); do \
+		VCO_PRESETS=1 signoff sim $(CONFIG) vco --corner $$corner; \
 	done
 
 # INJECTOR HOLD RUNS

@@ -2,6 +2,8 @@
 """Free-running frequency of the oscillator over bank code and vtune, its amplitude-to-phase slope and settling."""
 
 import csv
+import hashlib
+import json
 import os
 import re
 import resource
@@ -34,6 +36,7 @@ STOP = 32e-9
 FIT_WINDOWS = 3
 FIT_SPAN = 2e-9
 SWEEP_DOC = Path("doc/vco_sweep.md")
+PRESETS = Path(__file__).resolve().parent / "vco_presets.json"
 FIGURE = Path("doc/vco_tuning.png")
 
 # preset runs
@@ -642,6 +645,22 @@ def sweep(place, workers):
 
 # MAIN
 
+def cells_digest(place):
+    """Digest of the netlist and of the long run's deck without its include lines, which name the run's folder."""
+    deck = write_deck(place, "digest", SETTLE_CODE, 0.9, IREF_UA, LONG)
+    text = "".join(line for line in deck.read_text().splitlines(keepends=True) if not line.startswith(".include"))
+    return hashlib.sha256((Path(place["netlist"]).read_text() + text).encode()).hexdigest()[:16]
+
+
+def long_summary(data, vdd):
+    """What the bench prints of the long run: its settled frequency, the amplitude's settling time and vbn
+    at the short runs' read and at the end."""
+    return {"f_ghz": read_window(data, LONG - READ, vdd)["f_ghz"],
+            "amplitude_settle_ns": settle_ns(data["time"], data["tank"]),
+            "vbn_short_v": window_mean(data, "vbn", SHORT - SHORT_READ, SHORT),
+            "vbn_long_v": window_mean(data, "vbn", LONG - READ, LONG)}
+
+
 def characterise(place, pool):
     """Every run of the bench: the long run, the jump records, the tuning points and the slope points."""
 
@@ -652,15 +671,37 @@ def characterise(place, pool):
 
     # SEEDS
     # The long run is the settling check and gives the plates' settled shift. The jump runs give each slow
-    # node's jump at both ends of the bank, and at the slope runs' tail currents.
-    long_run = pool.submit(lambda: run_deck(write_deck(place, f"long{SETTLE_CODE}_v0.90", SETTLE_CODE, 0.9,
-                                                       IREF_UA, LONG)))
+    # node's jump at both ends of the bank, and at the slope runs' tail currents. Both come from the committed
+    # file where it holds them for these cells at this corner.
     cases = [(code, vtune, IREF_UA) for code in (CODES[0], CODES[-1]) for vtune in VTUNE_ENDS]
     cases += [(code, vtune, iref) for code in SLOPE_CODES for vtune in SLOPE_VTUNES for iref in SLOPE_IREF_UA]
-    futures = {case: pool.submit(jump_runs, place, *case) for case in cases}
-    records = {case: future.result() for case, future in futures.items()}
-    long_run = long_run.result()
-    settled = settled_shift(long_run)
+    stored = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {"corners": {}}
+    kept = stored["corners"].get(place["corner"])
+    digest = cells_digest(place)
+    make = os.environ.get("VCO_PRESETS") == "1"
+    if kept and kept.get("cells") == digest and not make:
+        records = {tuple(case): record for case, record in kept["records"]}
+        settled, long_run = kept["settled"], kept["long"]
+        if set(records) != set(cases):
+            raise BenchError(f"{PRESETS.name} holds other jump records than the bench's at {place['corner']}")
+        print(f"presets of {place['corner']} from {PRESETS.name}")
+        seed_runs = 0
+    else:
+        long_run = pool.submit(lambda: run_deck(write_deck(place, f"long{SETTLE_CODE}_v0.90", SETTLE_CODE, 0.9,
+                                                           IREF_UA, LONG)))
+        futures = {case: pool.submit(jump_runs, place, *case) for case in cases}
+        records = {case: future.result() for case, future in futures.items()}
+        long_data = long_run.result()
+        settled = settled_shift(long_data)
+        long_run = long_summary(long_data, place["vdd"])
+        seed_runs = JUMP_PASSES * len(cases) + 1
+        if make:
+            stored["generator"] = ("make vco-presets: the long run and jump runs of benches/vco.py at each corner,"
+                                   " written by the bench and never edited by hand")
+            stored["corners"][place["corner"]] = {"cells": digest, "settled": settled, "long": long_run,
+                                                  "records": [[list(case), records[case]] for case in cases]}
+            stored["corners"] = dict(sorted(stored["corners"].items()))
+            PRESETS.write_text(json.dumps(stored, indent=1) + "\n")
 
     # BANK FIT AND THE CODES IT PICKS
     slopes = {case: pool.submit(simulate, place, "ampm{}_v{:.2f}_i{:.0f}".format(*case), *case, SHORT,
@@ -673,7 +714,7 @@ def characterise(place, pool):
     runs = worst_runs(fitted) | {(nearest, vtune) for vtune in (*VTUNE_ENDS, *VTUNE_KVCO)}
     points.update(tuning(runs - set(points)))
     return {"long": long_run, "points": points, "fitted": fitted, "nearest": nearest,
-            "slopes": {case: future.result() for case, future in slopes.items()}, "records": len(records)}
+            "slopes": {case: future.result() for case, future in slopes.items()}, "seed_runs": seed_runs}
 
 
 def bench(place, workers):
@@ -695,10 +736,7 @@ def bench(place, workers):
 
     # SETTLING
     reference = points[(SETTLE_CODE, 0.9)]
-    settled_point = read_window(long_run, LONG - READ, place["vdd"])
-    amplitude_settle = settle_ns(long_run["time"], long_run["tank"])
-    vbn_drift = abs(window_mean(long_run, "vbn", SHORT - SHORT_READ, SHORT)
-                    - window_mean(long_run, "vbn", LONG - READ, LONG))
+    vbn_drift = abs(long_run["vbn_short_v"] - long_run["vbn_long_v"])
 
     write_table(place["dir"] / "vco_tuning.csv", [points[key] for key in sorted(points)] + list(slope_points.values()))
     for vtune in (*VTUNE_ENDS, *VTUNE_KVCO):
@@ -724,11 +762,11 @@ def bench(place, workers):
     print(f"ampm_mhz_per_100mv = {abs(worst_ampm(list(slopes.values()))):.3f}")
     print(f"settle_code = {SETTLE_CODE}")
     print(f"settle_short_ghz = {reference['f_ghz']:.5f}")
-    print(f"settle_long_ghz = {settled_point['f_ghz']:.5f}")
-    print(f"settle_mhz = {abs(settled_point['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
-    print(f"amplitude_settle_ns = {amplitude_settle:.1f}")
+    print(f"settle_long_ghz = {long_run['f_ghz']:.5f}")
+    print(f"settle_mhz = {abs(long_run['f_ghz'] - reference['f_ghz']) * 1e3:.3f}")
+    print(f"amplitude_settle_ns = {long_run['amplitude_settle_ns']:.1f}")
     print(f"vbn_drift_mv = {vbn_drift * 1e3:.3f}")
-    print(f"runs = {len(points) + len(slope_points) + 2 * found['records'] + 1}")
+    print(f"runs = {len(points) + len(slope_points) + found['seed_runs']}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
