@@ -37,6 +37,7 @@ EARLY_WINDOW = (2e-9, 4e-9)
 FIRST_SWING = 0.6e-9
 SETTLE_WINDOWS = ((18e-9, 24e-9), (24e-9, 30e-9), (30e-9, 36e-9))
 EXTRAPOLATE_LIMIT = 0.9
+KICK_PASSES = 2
 SLOW_NODES = {
     "vbn": ("vbn",),
     "var_p": ("xvco.var_p", "xvco.var_n"),
@@ -136,8 +137,27 @@ def presets_from(data):
 
 
 def long_run(site):
+    """Presets from the long run, with the kick corrected from KICK_PASSES short runs so that the tank swings
+    its settled amplitude over the nanosecond before FIRE."""
     data = simulate(site, "long", {"centre": site["vdd"] / 2, "kick": KICK}, LONG_STOP, fire=1.0, enable=False)
-    return presets_from(data)
+    start = presets_from(data)
+    kicks, swings = [], []
+    for attempt in range(KICK_PASSES):
+        data = simulate(site, f"kick{attempt}", start, FIRE + 0.2e-9, fire=FIRE, enable=False)
+        kicks.append(start["kick"])
+        swings.append(half_swing(data, FIRE - 1e-9, FIRE))
+        start = dict(start, kick=next_kick(kicks, swings, start["amplitude_v"]))
+    return start
+
+
+def next_kick(kicks, swings, target):
+    """Kick for the target swing: the secant through the last two trials, or from one trial the swing taken as
+    the square root of the kick, as the tank's own amplitude control pulls a larger start back."""
+    if len(kicks) >= 2 and swings[-1] != swings[-2]:
+        slope = (swings[-1] - swings[-2]) / (kicks[-1] - kicks[-2])
+        if slope > 0:
+            return kicks[-1] + (target - swings[-1]) / slope
+    return kicks[-1] * (target / swings[-1]) ** 2
 
 
 def cells_digest(site):
@@ -365,6 +385,7 @@ def main():
     try:
         sweep(site, start)
         if os.environ.get("INJECTOR_HOLD") == "1":
+            print(f"sweep_cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
             holds(site, start)
     finally:
         print(f"run_cpu_minutes_max = {max(RUN_MINUTES.values(), default=0.0):.2f}")

@@ -458,6 +458,12 @@ def test_ic_line_presets_both_nodes_of_a_pair_and_the_kick():
     assert "vbn" not in line and "amplitude" not in line
 
 
+def test_next_kick_from_one_trial_and_from_a_secant():
+    assert injector.next_kick([0.1], [0.9], 1.0) == pytest.approx(0.1 * (1 / 0.9) ** 2)
+    assert injector.next_kick([0.1, 0.12], [0.9, 0.95], 1.0) == pytest.approx(0.14)
+    assert injector.next_kick([0.12, 0.1], [0.95, 0.9], 1.0) == pytest.approx(0.14)
+
+
 def test_committed_presets_serve_only_the_cells_they_were_taken_on(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco a b\n.ends\n")
