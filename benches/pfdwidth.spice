@@ -36,8 +36,9 @@ cle lateearly 0 5f
 * CONTROL
 .control
 set num_threads=1
-* only logic edges are timed here, so a 20 ps step is enough
-tran 5p 322n 0 20p
+* Keep the largest step at 40 ps. The flops' race sets the threshold, and at 100 ps it read 95 ps at tt
+* against 80 ps at 20 and 40 ps.
+tran 5p 322n 0 40p
 
 * PROBE
 * wide for cycle k is read just before the next rising ref edge, at an error of k x 10 ps
