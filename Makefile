@@ -74,7 +74,7 @@ vco-presets: $(VENV)/ready
 	done
 
 # INJECTOR HOLD RUNS
-# The bench's pull sweep, then 30 reference cycles detuned 1 MHz each way, about 13 CPU minutes beyond the
+# The bench's pull sweep, then 30 reference cycles detuned 1 MHz each way, about 10 CPU minutes beyond the
 # sweep, so not a CI bench. Record the figures in doc/injector_hold.md.
 injector-hold: $(VENV)/ready
 	@mkdir -p build
