@@ -49,9 +49,9 @@ vco-sweep: $(VENV)/ready
 	VCO_SWEEP=1 VCO_JOBS=$(JOBS) signoff sim build/vco_sweep.toml vco --corner $(CORNER)
 
 # INJECTOR PRESETS
-# The injector bench starts every run from the slow nodes that its own long run settles to, kept per corner in
-# benches/injector_presets.json. Rerun this after a change to the oscillator, bias, injector, pulse path or
-# samplers, and commit the file. Each corner also runs the bench from its new presets.
+# The injector's hold runs start from the slow nodes that the bench's own long run settles to, kept per corner
+# in benches/injector_presets.json. Rerun this after a change to the oscillator, bias, injector, pulse path or
+# samplers, and commit the file. Each corner also runs the bench's pull sweep.
 PRESET_CORNERS ?= tt ss_hot ff_cold
 injector-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \

@@ -17,9 +17,12 @@ DECK = BENCHES / "injector_run.spice"
 PRESETS = BENCHES / "injector_presets.json"
 RATIO = 24
 PHASES = 16
-FIRE = 3e-9                    # first ref edge of a run from the presets
+# The sweep starts from the operating point with its first pulse at 6 ns. From the long run's presets with the
+# first pulse at 3 ns, the skew read 3 ps and beta 5 % away from a start settled for 20 ns at tt.
+FIRE = 6e-9
+KICK_CURRENT = 2e-3            # start-up kick of 200 ps across the tank, gone long before the pulse
 SETTLE_AFTER = 2e-9            # crossings compared from this long after the pulse
-CYCLES_AFTER = 16
+CYCLES_AFTER = 12
 DECIDE_AFTER = 1.5e-9          # the phase sampler's latch is read this long after the ref edge
 BISECTIONS = 4
 FIGURE = Path("doc/injector_pull.png")
@@ -38,6 +41,7 @@ FIRST_SWING = 0.6e-9
 SETTLE_WINDOWS = ((18e-9, 24e-9), (24e-9, 30e-9), (30e-9, 36e-9))
 EXTRAPOLATE_LIMIT = 0.9
 KICK_PASSES = 2
+KICK_READ = 3e-9
 SLOW_NODES = {
     "vbn": ("vbn",),
     "var_p": ("xvco.var_p", "xvco.var_n"),
@@ -79,7 +83,8 @@ def simulate(site, name, start, stop, fire, enable, period=1.0, enable_at=None):
     (folder / "corner.spice").write_text(f'.include "{site["header"]}"\n.include "{site["netlist"]}"\n')
     (folder / "run.param").write_text(".param " + " ".join(f"{key}={value:.9e}" for key, value in values.items())
                                       + "\n")
-    (folder / "start.ic").write_text(ic_line(start))
+    (folder / "start.ic").write_text(ic_line(start) if start else
+                                     f"ikick tank_n tank_p pulse(0 {KICK_CURRENT:.4g} 0.1n 20p 20p 200p 1)\n")
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -138,14 +143,14 @@ def presets_from(data):
 
 def long_run(site):
     """Presets from the long run, with the kick corrected from KICK_PASSES short runs so that the tank swings
-    its settled amplitude over the nanosecond before FIRE."""
+    its settled amplitude over the nanosecond before KICK_READ."""
     data = simulate(site, "long", {"centre": site["vdd"] / 2, "kick": KICK}, LONG_STOP, fire=1.0, enable=False)
     start = presets_from(data)
     kicks, swings = [], []
     for attempt in range(KICK_PASSES):
-        data = simulate(site, f"kick{attempt}", start, FIRE + 0.2e-9, fire=FIRE, enable=False)
+        data = simulate(site, f"kick{attempt}", start, KICK_READ + 0.2e-9, fire=KICK_READ, enable=False)
         kicks.append(start["kick"])
-        swings.append(half_swing(data, FIRE - 1e-9, FIRE))
+        swings.append(half_swing(data, KICK_READ - 1e-9, KICK_READ))
         start = dict(start, kick=next_kick(kicks, swings, start["amplitude_v"]))
     return start
 
@@ -379,29 +384,35 @@ def site_from_environment():
 
 def main():
     site = site_from_environment()
-    start, source = presets(site, make=os.environ.get("INJECTOR_PRESETS") == "1")
-    print(f"presets from the {source} at {site['name']}: tank {start['amplitude_v']:.4f} V about"
-          f" {start['centre']:.4f} V, vbn {start['vbn']:.4f} V")
     try:
-        sweep(site, start)
+        if os.environ.get("INJECTOR_PRESETS") == "1":
+            describe(site, *presets(site, make=True))
+        sweep(site)
         if os.environ.get("INJECTOR_HOLD") == "1":
             print(f"sweep_cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
+            start, source = presets(site)
+            describe(site, start, source)
             holds(site, start)
     finally:
         print(f"run_cpu_minutes_max = {max(RUN_MINUTES.values(), default=0.0):.2f}")
         print(f"cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
 
 
-def sweep(site, start):
+def describe(site, start, source):
+    print(f"presets from the {source} at {site['name']}: tank {start['amplitude_v']:.4f} V about"
+          f" {start['centre']:.4f} V, vbn {start['vbn']:.4f} V")
+
+
+def sweep(site):
     vdd = site["vdd"]
     root = Path.cwd()
 
     # free run with one ref edge and the injector off
     stop = FIRE + SETTLE_AFTER + (CYCLES_AFTER + 2) / 2.2e9
-    reference = simulate(site, "free", start, stop + 0.5e-9, fire=FIRE, enable=False)
-    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, 1e-9)
+    reference = simulate(site, "free", None, stop + 0.5e-9, fire=FIRE, enable=False)
+    f0 = measure.frequency(reference["time"], reference["tank"], 0.0, 3e-9)
     early = reference["time"] < FIRE
-    f_early = measure.frequency(reference["time"][early], reference["tank"][early], 0.0, 1e-9)
+    f_early = measure.frequency(reference["time"][early], reference["tank"][early], 0.0, 3e-9)
     period = 1 / f0
     rising = measure.crossings(reference["time"], reference["tank"], 0.0, "rise")
     late = reference["time"] > FIRE + SETTLE_AFTER
@@ -412,7 +423,7 @@ def sweep(site, start):
     phases, pulls, decisions = [], [], []
     width = swing = None
     for k, fire in enumerate(fires):
-        data = simulate(site, f"phase{k:02d}", start, stop + period, fire=fire, enable=True)
+        data = simulate(site, f"phase{k:02d}", None, stop + period, fire=fire, enable=True)
         centre, _ = switch_centre(data, vdd, fire)
         if width is None:
             width = pulse_width(data, vdd, fire)
@@ -440,7 +451,7 @@ def sweep(site, start):
         low, high = fires[k], fires[k] + period / PHASES
         for step in range(BISECTIONS):
             middle = 0.5 * (low + high)
-            data = simulate(site, f"flip{k:02d}_{step}", start, middle + DECIDE_AFTER + 0.1e-9, fire=middle,
+            data = simulate(site, f"flip{k:02d}_{step}", None, middle + DECIDE_AFTER + 0.1e-9, fire=middle,
                             enable=True)
             if decision(data, vdd, middle) == decisions[k]:
                 low = middle
@@ -466,7 +477,7 @@ def sweep(site, start):
         shutil.copyfile(site["dir"] / FIGURE.name, root / FIGURE)
 
     print(f"f0_ghz = {f0 / 1e9:.4f}")
-    print(f"preset_drift_mhz = {(f_late - f_early) / 1e6:.3f}")
+    print(f"settling_drift_mhz = {(f_late - f_early) / 1e6:.3f}")
     print(f"pulse_ps = {width * 1e12:.1f}")
     print(f"gate_low_v = {swing[0]:.3f}")
     print(f"gate_high_v = {swing[1]:.3f}")

@@ -3,7 +3,7 @@ Injector and pulse path on the oscillator at bank code 16, one run from a preset
 * INCLUDE
 .include "corner.spice"         $ the corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)
 .include "run.param"            $ fire_s, period_s, high_s, enable_from, enable_s, stop_s
-.include "start.ic"             $ tank and slow nodes, from the bench's long run
+.include "start.ic"             $ a kick from the operating point, or the presets of the bench's long run
 
 * OPTIONS
 .option method=trap
