@@ -92,9 +92,13 @@ def includes(site):
     return [f'.include "{site["header"]}"', f'.include "{site["netlist"]}"']
 
 
-def write(site, name, lines):
+def plain(site, name, **values):
+    """The block's plain deck copied into the run folder, with the corner's includes and its values beside it."""
+    (site["dir"] / "corner.spice").write_text("\n".join(includes(site)) + "\n")
+    (site["dir"] / f"{name}.param").write_text(
+        ".param " + " ".join(f"{key}={value:.9e}" for key, value in values.items()) + "\n")
     path = site["dir"] / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text((BENCHES / f"char_{name}.spice").read_text())
     return path
 
 
@@ -125,69 +129,7 @@ def bench_copy(site, name, bench, cut=None, changes=()):
 def pump_deck(site):
     """Pump currents and idle current as the chargepump bench takes them, and the step charge of the stepper's
     own pulses into the pump."""
-    return write(site, "pump", [
-        "Wanstep pump currents and step charge from the stepper",
-        "",
-        "* INCLUDE",
-        *includes(site),
-        "",
-        "* FORCE",
-        "vdd vdd 0 {vdd}",
-        "* ib from a unit diode, as the bias block makes it",
-        "iib vdd ib 20u",
-        "xib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "cib ib 0 20f",
-        "vupp upp 0 dc 0",
-        "rupp upp up_pfd 100",
-        "vdnp dnp 0 dc 0",
-        "rdnp dnp dn_pfd 100",
-        "vref refs 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)",
-        "rref refs ref 100",
-        "* cycles 1 to 4 step up, down, up, down",
-        "vphase phases 0 pwl(0 0 2.4n 0 2.44n {vdd} 32.4n {vdd} 32.44n 0)",
-        "rphase phases phase 200",
-        "vslope slopes 0 pwl(0 0 22.4n 0 22.44n {vdd} 42.4n {vdd} 42.44n 0)",
-        "rslope slopes slope 200",
-        "vtrk trks 0 pwl(0 0 12.4n 0 12.44n {vdd} 52.4n {vdd} 52.44n 0)",
-        "rtrk trks trk_en 200",
-        "vtune vtune 0 0.9",
-        "",
-        "* DUT",
-        "xstepper phase slope ref trk_en ib up_trk dn_trk vdd 0 stepper",
-        "xpump up_pfd dn_pfd up_trk dn_trk vtune ib vdd 0 chargepump",
-        "cw_up up_trk 0 5f",
-        "cw_dn dn_trk 0 5f",
-        "",
-        "* CONTROL",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let vd = v(vdd)",
-        "set vhigh = $&vd",
-        "alter vupp dc=$vhigh",
-        "op",
-        "let up_ua = i(vtune) * 1e6",
-        "echo \"up_ua = $&up_ua\"",
-        "alter vupp dc=0",
-        "alter vdnp dc=$vhigh",
-        "op",
-        "let dn_ua = -i(vtune) * 1e6",
-        "echo \"dn_ua = $&dn_ua\"",
-        "alter vdnp dc=0",
-        "dc vtune 0.4 1.4 0.05",
-        f"let idle_high_fc = vecmax(i(vtune)) * 1e15 / {F_REF_SLOWEST:.6g}",
-        f"let idle_low_fc = vecmin(i(vtune)) * 1e15 / {F_REF_SLOWEST:.6g}",
-        "echo \"idle_high_fc = $&idle_high_fc\"",
-        "echo \"idle_low_fc = $&idle_low_fc\"",
-        "tran 2p 53n 0 5p",
-        "meas tran ibase avg i(vtune) from=6n to=11n",
-        *(f"meas tran q{cycle} integ i(vtune) from={2 + 10 * cycle}n to={12 + 10 * cycle}n" for cycle in range(1, 5)),
-        *(f"let charge{cycle}_fc = (q{cycle} - ibase * 10n) * 1e15" for cycle in range(1, 5)),
-        *(f"echo \"charge{cycle}_fc = $&charge{cycle}_fc\"" for cycle in range(1, 5)),
-        "wrdata pump.dat i(vtune)",
-        ".endc",
-        ".end",
-    ])
+    return plain(site, "pump", fref_slowest=F_REF_SLOWEST)
 
 
 def pump_figures(figures):
@@ -206,40 +148,7 @@ def pump_figures(figures):
 
 def filter_deck(site):
     low, high = FILTER_FREQUENCIES
-    return write(site, "filter", [
-        "Wanstep loop filter admittance and preset",
-        "",
-        "* INCLUDE",
-        *includes(site),
-        "",
-        "* FORCE",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 20u",
-        "rref vdd iref 10meg",
-        "vhold hold 0 dc 0.9 ac 1",
-        "vtrk trk 0 0",
-        "vpreset preset 0 0",
-        "",
-        "* DUT",
-        "xbias iref vbn ib vpre vdd 0 bias",
-        "xfilter hold trk preset vpre vdd 0 loopfilter",
-        "",
-        "* CONTROL",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let vpre_v = v(vpre)",
-        "echo \"vpre_v = $&vpre_v\"",
-        *(line for index, frequency in enumerate((low, high)) for line in (
-            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-            f"let y{index}_re = real(-i(vhold))",
-            f"let y{index}_im = imag(-i(vhold))",
-            f"echo \"y{index}_re = $&y{index}_re\"",
-            f"echo \"y{index}_im = $&y{index}_im\"")),
-        "wrdata filter.dat y1_re",
-        ".endc",
-        ".end",
-    ])
+    return plain(site, "filter", f_low=low, f_high=high)
 
 
 def filter_values(low, high, frequencies=FILTER_FREQUENCIES, passes=20):
@@ -259,46 +168,10 @@ def filter_values(low, high, frequencies=FILTER_FREQUENCIES, passes=20):
 
 def divider_deck(site):
     """Two dividers at two clock rates from the same release, for the delay from the clock edge to div."""
-    lines = [
-        f"Wanstep divider delay at code {DIVIDER_CODE}",
-        "",
-        "* INCLUDE",
-        *includes(site),
-        "",
-        "* FORCE",
-        "vdd vdd 0 {vdd}",
-        f"vrelease rst_set 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + 50e-12:.4e} {{vdd}})",
-        "xdrst rst_set 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
-        "vhigh high_set 0 {vdd}",
-        "xdhigh high_set 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
-        "vlow low_set 0 0",
-        "xdlow low_set 0 0 vdd vdd low sky130_fd_sc_hd__buf_2",
-    ]
-    codes = " ".join("high" if (DIVIDER_CODE >> bit) & 1 else "low" for bit in (3, 2, 1, 0))
-    for index, clock in enumerate(DIVIDER_CLOCKS):
-        period = 1 / clock
-        lines += [
-            f"vclk{index} clk_set{index} 0 pulse(0 {{vdd}} {DIVIDER_START:.4e} 20p 20p {period / 2 - 20e-12:.6e}"
-            f" {period:.6e})",
-            f"xdclk{index} clk_set{index} 0 0 vdd vdd clk{index} sky130_fd_sc_hd__buf_4",
-            f"xdivider{index} clk{index} {codes} rst_n div{index} vdd 0 divider",
-            f"cl_div{index} div{index} 0 10f",
-        ]
     # the first div edge comes about 2 x code - 3 clock periods and the delay after the clock starts
     stop = DIVIDER_START + (2 * DIVIDER_CODE + 0.5) / min(DIVIDER_CLOCKS)
-    lines += [
-        "",
-        "* CONTROL",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set numdgt=12",
-        f"tran 1p {stop:.4e} 0 10p",
-        "wrdata divider.dat v(clk0) v(div0) v(clk1) v(div1)",
-        ".endc",
-        ".end",
-    ]
-    return write(site, "divider", lines)
+    return plain(site, "divider", release_s=DIVIDER_RELEASE, start_s=DIVIDER_START, clock0_hz=DIVIDER_CLOCKS[0],
+                 clock1_hz=DIVIDER_CLOCKS[1], stop_s=stop)
 
 
 def divider_delay(runs, vdd):
@@ -327,46 +200,7 @@ def divider_delay(runs, vdd):
 def pfdwidth_deck(site):
     """The width detector behind the PFD, with the divider 10 ps a cycle further late in one pair and early in
     the other, from WIDTH_FIRST."""
-    first = WIDTH_FIRST * 1e12
-    stop = 2e-9 + (WIDTH_CYCLES + 0.2) * 10e-9
-    return write(site, "pfdwidth", [
-        "Wanstep width detector threshold",
-        "",
-        "* INCLUDE",
-        *includes(site),
-        "",
-        "* FORCE",
-        "vdd vdd 0 {vdd}",
-        "vref refs 0 pulse(0 {vdd} 2n 30p 30p 4.97n 10n)",
-        "rref refs ref 100",
-        f"vlate lates 0 pulse(0 {{vdd}} {2000 + first:.1f}p 30p 30p 4.975n 10.01n)",
-        "rlate lates divlate 100",
-        f"vearly earlys 0 pulse(0 {{vdd}} {2000 - first:.1f}p 30p 30p 4.965n 9.99n)",
-        "rearly earlys divearly 100",
-        "ven ens 0 pwl(0 0 0.5n 0 0.53n {vdd})",
-        "ren ens en 100",
-        "",
-        "* DUT",
-        "xpfdlate ref divlate en uplate dnlate vdd 0 pfd",
-        "xlate uplate dnlate ref widelate latelate vdd 0 pfdwidth",
-        "xpfdearly ref divearly en upearly dnearly vdd 0 pfd",
-        "xearly upearly dnearly ref wideearly lateearly vdd 0 pfdwidth",
-        "cul uplate 0 10f",
-        "cdl dnlate 0 10f",
-        "cue upearly 0 10f",
-        "cde dnearly 0 10f",
-        "cwl widelate 0 5f",
-        "cwe wideearly 0 5f",
-        "",
-        "* CONTROL",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"tran 5p {stop:.4e} 0 20p",
-        "wrdata pfdwidth.dat v(widelate) v(wideearly)",
-        ".endc",
-        ".end",
-    ])
+    return plain(site, "pfdwidth", first_s=WIDTH_FIRST, stop_s=2e-9 + (WIDTH_CYCLES + 0.2) * 10e-9)
 
 
 def width_threshold(wide):
