@@ -14,7 +14,8 @@ make injector-hold CORNER=tt
 ```
 
 The target runs the bench's pull sweep first, then the free run that sets the reference and the two hold runs.
-Every run starts from the bench's committed presets (benches/injector_presets.json).
+These three start from the bench's committed presets (benches/injector_presets.json), so they need no 60 ns of
+settling. At 3f57b58 the sweep started from the presets as well, and the hold ranges below come from that sweep.
 
 ## Results
 
