@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, cycle_counts, read_table
 
 CODES = (12, 3, 15)
-PERIODS = 5
+PERIODS = 10
 SETTLE = 2          # output periods after reset that are not checked
 RELEASE = 3e-9
 

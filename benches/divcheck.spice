@@ -37,7 +37,7 @@ cw_div div 0 5f   $ wire
 .save v(clk) v(div) i(vdut)
 
 * CONTROL
-* Each code runs for 8.5 output periods after reset. The post script checks five of them.
+* Each code runs for 13.5 output periods after reset. The post script checks ten of them.
 * TMAX is 10p, about 40 steps an input cycle. At 5p four steps in five sat at TMAX, and 10p halves
 * the run while the edges of clk and div stay within 1.1 ps of a run at 1p.
 .control
@@ -57,7 +57,7 @@ foreach code 12 3 15
   alter vc2 dc = $&v2
   alter vc1 dc = $&v1
   alter vc0 dc = $&v0
-  let stop = 3n + 8.5*2*n*tin
+  let stop = 3n + 13.5*2*n*tin
   let from = 3n + 2*2*n*tin
   tran 1p $&stop 0 10p
   meas tran idut avg i(vdut) from=$&from to=$&stop
