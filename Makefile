@@ -19,11 +19,37 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env loop loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env loop compare loop-rest loop-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+compare: $(VENV)/ready
+	signoff sim $(CONFIG) compare --corner $(CORNER)
+
+# SETTLING RUNS FROM THE PREDICTED REST
+# The characterisation, the top-level pilots, the stand-in fitted in closed form, and two settling runs started
+# four tracking steps off the rest that the fitted model predicts, held 40 cycles and tracking 20, then the run
+# step on transistors. About 37 CPU minutes a corner, and its lock figures are not met yet, so it is not a CI
+# bench. Record the figures in doc/loop_runs.md.
+LOOP_CELLS := "coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", \
+	"loopfilter", "bias", "buffer", "div2", "counter", "divider"
+loop-rest: $(VENV)/ready
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_rest"\ncommand = "python3 benches/compare_bench.py loop"\ncell = [%s]\nminutes = 60\n' '$(LOOP_CELLS)' > build/loop_rest.toml
+	signoff sim build/loop_rest.toml loop_rest --corner $(CORNER)
+
+# LOOP PRESETS
+# Long free runs of the transistor and stand-in oscillators at one corner, and the stand-in's response to its
+# own parameters, written to benches/loop_presets/CORNER.json, which is committed. Rerun at every corner after a
+# change to the oscillator, the injector, the pulse path, the samplers or the bias. PRESET_JOBS sets how many
+# ngspice runs go at once.
+PRESET_JOBS ?= 3
+loop-presets: $(VENV)/ready
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_presets"\ncommand = "python3 benches/compare_bench.py presets"\ncell = [%s]\nminutes = 40\n' '$(LOOP_CELLS)' > build/loop_presets.toml
+	WANSTEP_PRESETS_JOBS=$(PRESET_JOBS) WANSTEP_PRESETS_OUT=$(CURDIR)/benches/loop_presets/$(CORNER).json signoff sim build/loop_presets.toml loop_presets --corner $(CORNER)
 
 # SETTLING RUNS ON TRANSISTORS
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.

@@ -53,6 +53,170 @@ coupled varactor nodes (var_p and var_n, var_q and var_m, each pair at one value
 corrected once from the first short run that uses it. The first reference edge comes 10 ns after the start,
 and each run's pilot prints the frequency drift over the 5 ns before that edge.
 
+## Compare bench and settling runs from the predicted rest
+
+benches/compare_bench.py serves the compare bench in CI (`python3 benches/compare_bench.py compare`) and two
+make targets: `make loop-rest` (`... loop`), which settles the closed loop twice from the rest that the fitted
+model predicts and then makes the run step on transistors, and `make loop-presets`, which writes the presets
+that both start from. Each characterises the blocks and fits the model for itself. The settling runs from the
+predicted rest are the plan's own scheme, but they missed lock_tt at tt (below), so the loop bench in CI keeps
+its settling runs from 100 kHz of detuning, described above. In the tables below, "loop" names a run of
+`benches/compare_bench.py loop`, made while it was still the loop bench's script (benches/loop.py on its own
+branch).
+
+### How these runs are made
+
+- The characterisation of benches/characterise.py gives the measurement file, and model/fit.py fits the model
+  to it.
+- Two pilots on the loop's own top-level deck (every block as transistors) run from the recorded presets with
+  the reference held low for 8 ns. The first gives one ref edge with the pulses off, which shows the samplers'
+  phase step and the delay to sclk, and its free run gives the top level's frequency against the model's at the
+  same code and vtune. The second gives two ref edges with the pulses on, aimed 25 degrees either side of the
+  characterised rising lock point, which show the top level's pull there and the delay from sclk to the middle
+  of the injector's cut.
+- The characterised pull curve is scaled and shifted in phase until it passes through the two top-level pulls,
+  and the samplers' step is added to every point. The phase sampler's skew is taken against that curve's rising
+  lock point from the aperture delay and the top level's sclk, and the tuning is moved by the top level's
+  offset. The model is fitted again to that file, and model/rest.py gives the rest point of the tracking loop
+  at each lock point (code, vtune, detuning and phase).
+- The stand-in is fitted in closed form, with no stand-in run, from the transistors' figures of this bench and
+  the recorded response of the stand-in to its own parameters at the corner (see below). One short stand-in
+  pilot with the reference held low then gives its frequency at the rest vtune.
+- The two settling runs start from the rest of each lock point, moved four tracking steps (down at the rising
+  lock point, up at the falling one) and 60 degrees. The pulses run from the first edge with trk_en low for 40
+  reference cycles, and the stepper then tracks for 20, 60 cycles in all. They run side by side.
+- The transistor run starts at the model's rest at the rising lock point with tracking on, and from its third
+  reference edge (edge 2) the reference comes 30 degrees of the output cycle early.
+
+Every run is a plain deck in benches/ (loop_lock.spice on transistors, loop_settle.spice with the stand-in),
+copied into its own folder beside corner.spice, which includes the corner's header and cells, and run.param,
+which holds its values as .param lines.
+
+### Figures
+
+| Figure | Run | Meaning |
+|---|---|---|
+| start_error_deg | settle_rise, settle_fall | phase error at the first edge against the settled phase, the smaller of the two |
+| settled_pp_ps | settle_rise, settle_fall | peak-to-peak of the unwrapped phase over the last 10 cycles, the larger |
+| rest_error_steps | settle_rise, settle_fall | final mean detuning (last 10 cycles) against the model's rest for that lock point, in tracking steps, the larger |
+| settled_runs | settle_rise, settle_fall | runs in which vtune turned at least twice in the 20 tracking cycles |
+| step_over_beta_khz | settle_rise, settle_fall | larger median step of vtune over the transistors' beta |
+| miscounts | step | reference cycles whose output count is not 24 |
+| pull_ps | step | distance from lock at the step's edge less that at the last edge, lock being the phase before the step moved by the step |
+| power_mw | step | supply power over the 12 cycles |
+| step_start_error_deg, step_pp_ps | step | start error against the predicted rest phase, peak-to-peak over the last 10 cycles |
+| compare.phase_step_error_pct | step and the model | largest phase difference over the 10 cycles after the step, in percent of the step |
+| compare.vtune_error_pct | step and the model | largest difference of vtune's cycle means, in percent of the larger span |
+| compare.decay_error_pct | step and the model | difference of the per-cycle decay rates of the phase error, in percent of the larger |
+
+The detuning of a settling run is read from its vtune through the stand-in pilot's frequency and the model's
+tuning slope at the rest vtune, so the stand-in's own tuning offset drops out.
+
+### Presets and the stand-in's response
+
+`make loop-presets CORNER=c` writes benches/loop_presets/c.json, which is committed, from runs on the oscillator
+deck of benches/oscillator.py. It must be rerun at every corner after a change to the oscillator, the injector,
+the pulse path, the samplers or the bias.
+
+| Record | Runs |
+|---|---|
+| transistor presets (vbn, tank common mode and kick, varactor pairs) and amplitude | one long free run at code 16, 0.9 V |
+| transistor amplitude-to-phase slope | two long free runs at 16 and 24 uA into the bias |
+| stand-in amplitude against gloss | two long free runs |
+| stand-in slope against ampslope | four long free runs |
+| stand-in presets | one long free run |
+| stand-in load and coil for the tuning fit | three short free runs at 0.8, 0.9 and 1.0 V |
+| stand-in pull curve at ymean 0 and 6 mS | twenty pull runs |
+
+In the bench the stand-in's amplitude takes the transistors' beta with beta going as amplitude to the -1.5,
+gloss follows from 1/amplitude being linear in gloss, ymean puts the stand-in's lock points on the transistors' (both move
+linearly with ymean in the two recorded curves), ampslope gives the recorded transistor slope, and cfix, ytune and vmid are fitted linearly to the
+model's tuning at code 16 with the recorded load. The bank step is set so that one code moves the stand-in as
+it moves the model.
+
+### Runs at tt
+
+Every run below was `signoff sim signoff/wanstep.toml loop --corner tt` or `... compare --corner tt` on the
+schematic, beside other runs at a load of 5 to 6 on 8 cores. The settling figures come from the stand-in
+oscillator and dividers, the count, pull, power and comparison from the run step on transistors alone, and the
+comparison's other side from the model.
+
+| Figure | loop f4115e9 | loop 5db9efe | loop b3c58d3 | compare 6c70158 | compare f1d894b |
+|---|---|---|---|---|---|
+| pilot skew (ps) | -9.66 | -4.35 | -4.35 | -9.66 | -4.35 |
+| pilot pull scale, shift (deg) | | 0.9405, +5.66 | 0.9405, +5.66 | | 0.9405, +5.66 |
+| model rest, rising (kHz, steps of 2.89 kHz) | +206.9, 71.6 | +88.1, 30.5 | +88.1, 30.5 | +206.9, 71.6 | +88.1, 30.5 |
+| start_error_deg | 49.12 | 56.2 (settle_fall) | 53.73 | | |
+| settled_pp_ps | 2.325 | 2.251 (settle_fall) | 2.21 | | |
+| rest_error_steps | 26.68 | 26.65 | 26.65 | | |
+| settled_runs | 0 | 0 | 0 | | |
+| step_over_beta_khz | 59.73 | stopped the bench | not measured | | |
+| miscounts | 0 | | 0 | | |
+| pull_ps | 27.71 | | 23.92 | | |
+| power_mw | 12.822 | | 12.822 | | |
+| phase_step_error_pct | | | | 19.04 | 11.39 |
+| vtune_error_pct | | | | 28.16 | 27.90 |
+| decay_error_pct | | | | 40.09 | 26.25 |
+| cpu_minutes | 48.01 | 32.18 (stopped) | 37.83 | 14.25 | 14.50 |
+
+- f4115e9 fitted the stand-in's ymean to the transistors' mean pull. Its lock points then fell about 8 degrees
+  after the transistors', and both runs walked up.
+- 5db9efe placed the stand-in's lock points on the transistors' on the oscillator deck and moved the model's
+  pull curve to the top level with the two aimed pilot pulses. The bench stopped at the tracking step, which
+  no run had taken downwards, before the run step.
+- b3c58d3 also moved the stand-in's top-level lock point onto the transistors' with its own pilots (it was
+  8.05 degrees early). The two settling runs ended with the same vtune as in 5db9efe.
+
+In every settling run the stepper stepped up in every one of its 20 tracking cycles, at both lock points, so
+neither run reached its limit cycle and the final detuning shows only how far the runs walked. The run step on
+transistors, started at the same predicted rest, held its phase within 0.3 ps over the two cycles before the
+step. The stand-in's tank sits at a common mode of 1.22 V against the transistors' 0.89 V, and the samplers
+and the buffer see it. That is the difference we suspect, but no run has shown it yet.
+
+The comparison misses on vtune and on the decay rate. After the step the transistors' vtune moved about
+90 uV more than the model's in the first cycle, which is the filter's turn (the step lands on C2 and reaches C1
+through the bypass), and the model holds the bypass as a short. The transistors' phase moved 3.04 ps in the
+first cycle after the step against the model's 2.52 ps.
+
+| Part (CPU minutes, b3c58d3) | |
+|---|---|
+| characterisation | 4.37 |
+| pilots on transistors | 0.80 and 1.47 |
+| pilots on the stand-in | 0.27 and 0.46 |
+| settle_rise, settle_fall | 11.04, 11.31 |
+| step | 8.05 |
+| whole bench | 37.83 |
+
+### Runs at ss_hot
+
+`signoff sim signoff/wanstep.toml loop --corner ss_hot` ran at c4c4da5 (schematic, the same bench as b3c58d3).
+
+| Figure | Value | Run |
+|---|---|---|
+| settled_pp_ps | 4.642 | settle_rise (3.685 in settle_fall) |
+| start_error_deg | 13.68 | settle_fall (106.1 in settle_rise) |
+| rest_error_steps | 26.34 | settle_fall (18.38 in settle_rise), steps of 2.66 kHz |
+| settled_runs | 0 | |
+| step_over_beta_khz | not measured | no run stepped down |
+| miscounts | 0 | step |
+| pull_ps | 12.82 | step |
+| power_mw | 11.27 | step |
+| step_start_error_deg, step_pp_ps | 1.3, 52.07 | step |
+| cpu_minutes | 36.71 | characterisation 4.32, pilots 0.67, 1.19, 0.26 and 0.46, settling 11.55 and 11.25, step 6.95 |
+
+The pilot at code 9 read the top level 1.648 MHz below the oscillator deck with 0.253 MHz of drift over its free
+window, because the recorded presets are those of code 16. Its two pulses landed at 3.3 and 305.1 degrees and
+pulled -15.9 and +62.6 mrad, where the characterised curve gives -31.6 and +33.2, so the fit took a scale of
+1.958 (the bound is 2) and a shift of 20.8 degrees, and the model's rest came out at -340.8 kHz at the rising
+lock point. The stand-in's own pilots then put its lock point 30.35 degrees early, and the start phases missed
+their aim by about 46 degrees. As at tt, both settling runs stepped up in every tracking cycle. In the run
+step the phase drifted 1 to 3 ps a cycle before the step, so that run did not start at its rest either.
+
+`signoff sim signoff/wanstep.toml compare --corner ss_hot` at c4c4da5 gave phase_step_error_pct 79.81,
+vtune_error_pct 76.34 and decay_error_pct 66.97 (decay rate 0.368 a cycle on transistors against 0.122 in the
+model) in 13.29 CPU minutes (characterisation 4.38, pilots 0.72 and 1.24, step 6.93). Its pilot gave the same
+scale and shift as the loop bench's, so the model's pull curve at ss_hot rests on a fit at its bound.
+
 ## Varactor bias preset
 
 The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
