@@ -1,403 +1,315 @@
-"""Closed-loop settling and lock of the Wanstep top level."""
-
+import concurrent.futures
+import copy
+import json
 import math
+import os
+import resource
+import shutil
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import characterise as ch  # noqa: E402
 import injector  # noqa: E402
 import measure  # noqa: E402
 import oscillator as osc  # noqa: E402
 import topdeck as top  # noqa: E402
 
+BENCHES = ROOT / "benches"
+PRESETS = BENCHES / "loop_presets"
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
 PERIOD_PS = PERIOD * 1e12
-DETUNING_HZ = 100e3            # start detuning of the settling runs
-START_DEG = 60                 # aimed start error of the settling runs
-LOCK_START_DEG = 12            # aimed start error of the run started in lock
+TMAX_S = 1.99e-12
+TMAX_STAND_IN_S = 3.99e-12
+
+# STARTS
+FIRST_EDGE = 8e-9              # first ref edge of every loop run, after the preset start has settled
+FREE_WINDOW = (3e-9, 8e-9)     # free running before it, for the frequency and the crossings
+STEPS_OFF = 4                  # tracking steps from the predicted rest at the start of a settling run
+DETUNING_ON_TRANSISTORS = 100e3
+START_DEG = 60
+HOLD_CYCLES = 40
 SETTLE_CYCLES = 60
-LOCK_CYCLES = 10
 LAST_CYCLES = 10
-TURN_CYCLES = 20               # a run has reached its limit cycle once vtune turns twice in this many last cycles
-LOCK_PILOT_TAIL = 0.2e-9       # the lock run's pilot stops this long after its first edge's time
-LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two tank crossings
+TURN_CYCLES = 20               # the tracking cycles, in which vtune must turn twice
 UNSETTLED_PS = 10
-FIRST_EDGE = 10e-9             # first ref edge of a loop run, after the preset start has settled
-DRIFT_WINDOW = (5e-9, 10e-9)
-FIRST_BANK, BANK_SPREAD = 16, 6
-TUNE_SPAN = 0.1
-TUNE_ATTEMPTS = 3
-SETTLING_RUNS = ("settle_rise", "settle_fall")
-TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
-STRENGTH_TOLERANCE = 0.1       # stand-in's beta or swing against the transistors', as a share
-MEAN_TOLERANCE = 3e-3          # and in rad
+
+# TRANSISTOR RUN
+STEP_DEG = 30
+STEP_EDGE = 2                  # first reference edge that comes early
+STEP_CYCLES = 12
+LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two tank crossings
+VTUNE_WINDOW = 1e-9            # vtune at an edge is its mean over this long before it
+
+# PILOT
+PILOT_SECOND = 10e-9           # the second edge, with the pulses on
+PILOT_TAIL = 4e-9
+QUIET_AFTER = 0.5e-9           # after sclk falls
+LEAST_CROSSINGS = 4
+
+# GENERATOR OF THE PRESETS
+PRESET_BANK, PRESET_VTUNE = 16, 0.9
+TUNE_VOLTS = (0.8, 0.9, 1.0)
+YMEAN_TRIAL = 6e-3
+
+PROBES = ("tank", "ref", "vtune", "idd", "sclk", "switch", "vbn", "centre")
+SETTLING_RUNS = {"settle_rise": ("rising", -1, START_DEG), "settle_fall": ("falling", 1, -START_DEG)}
 
 
 def note(text):
     print(text, flush=True)
 
 
-def _rounded(values, unit, digits):
-    return [round(float(value) / unit, digits) for value in values]
+def figure(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise top.BenchError(f"{name} is {value}")
+    print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-# LOCK POINT ON THE SMALL DECK
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
-def lock_point(site, cells, cpu):
-    """Bank code and vtune of exactly 24 x f_ref on the small transistor deck, its tuning, amplitude and
-    amplitude-to-phase slope, and the start that presets the bias."""
-    # the tank's capacitance is near linear in the code, so two codes place 1/f^2
-    banks = [FIRST_BANK - BANK_SPREAD, FIRST_BANK + BANK_SPREAD]
-    found, seconds = osc.free_runs(site, "osc_bank", [(cells, bank, 0.9, osc.IREF) for bank in banks], top.TMAX,
-                                   long=True)
-    cpu.update(seconds)
-    inverse = [1 / point["frequency"] ** 2 for point in found]
-    slope, offset = np.polyfit(banks, inverse, 1)
-    exact = (1 / F_OUT ** 2 - offset) / slope
-    bank = int(np.clip(round(exact), 0, 31))
-    start = found[int(np.argmin([abs(bank - other) for other in banks]))]["start"]
-    # nominal gain until this code is measured
-    vtune = 0.9 + (exact - bank) * (F_OUT * 0.006) / 90e6
-    note(f"small deck: bank codes {banks} give {_rounded([p['frequency'] for p in found], 1e9, 4)} GHz at 0.9 V,"
-         f" code {bank} chosen")
-
-    # the tail runs are long, from this code's preset, and run beside the search
-    tail_decks = osc.free_decks(site, "osc_tail", [(cells, bank, vtune, osc.IREF_LOW),
-                                                   (cells, bank, vtune, osc.IREF_HIGH)], top.TMAX, start=start,
-                                long=True)
-    tail_runs = [top.submit(deck) for deck in tail_decks]
-    for attempt in range(4):
-        volts = [vtune - TUNE_SPAN, vtune, vtune + TUNE_SPAN]
-        found, seconds = osc.free_runs(site, f"osc_tune{attempt}", [(cells, bank, value, osc.IREF) for value in volts],
-                                       top.TMAX, start=start)
-        cpu.update(seconds)
-        frequencies = [point["frequency"] for point in found]
-        note(f"small deck: code {bank} gives {_rounded(frequencies, 1e9, 6)} GHz at {_rounded(volts, 1, 4)} V,"
-             f" drift at most {max(abs(p['drift']) for p in found) / 1e6:.3f} MHz over the window")
-        if attempt == 0:
-            start = osc.corrected_start(start, osc.table(site, f"osc_tune{attempt}_1"))
-        vtune = osc.solve_vtune(volts, frequencies)
-        if abs(vtune - volts[1]) <= TUNE_SPAN:
-            break
-        if not 0.5 <= vtune <= 1.3:
-            bank += 1 if vtune < 0.5 else -1
-            vtune = 0.9
-    else:
-        raise top.BenchError(f"no bank code reaches {F_OUT / 1e9:.3f} GHz inside 0.5 to 1.3 V")
-
-    tails = []
-    for deck, future in zip(tail_decks, tail_runs):
-        cpu[deck.stem] = future.result()
-        tails.append(osc.long_figures(osc.table(site, deck.stem)))
-    gain = osc.gain_at(volts, frequencies, vtune)
-    slope = osc.slope_hz_per_volt(*tails)
-    amplitude = float(np.interp(vtune, volts, [point["amplitude"] for point in found]))
-    note(f"small deck: lock at code {bank}, {vtune:.5f} V, {gain / 1e6:.1f} MHz/V, amplitude {amplitude:.4f} V;"
-         f" tail runs give {_rounded([p['amplitude'] for p in tails], 1, 4)} V and"
-         f" {_rounded([p['frequency'] for p in tails], 1e9, 6)} GHz, {slope / 1e7:.2f} MHz per 100 mV")
-    return {"bank": bank, "vtune": vtune, "gain": gain, "volts": volts, "frequencies": frequencies,
-            "amplitude": amplitude, "slope": slope, "start": start}
-
-
-# STAND-IN OSCILLATOR
-
-def amplitude_trials(site, cells_for, lock, prefix, cpu):
-    """Amplitudes at two values of gloss, from long runs, and the stand-in's own preset start."""
-    trials = [0.0, osc.GLOSS_TRIAL]
-    runs = [(cells_for(f"{prefix}_amplitude{index}", gloss=gloss), lock["bank"], lock["vtune"], osc.IREF)
-            for index, gloss in enumerate(trials)]
-    found, seconds = osc.free_runs(site, f"{prefix}_amplitude", runs, top.TMAX_STAND_IN, long=True)
-    cpu.update(seconds)
-    return {"gloss": trials, "amplitudes": [point["amplitude"] for point in found], "start": found[0]["start"]}
-
-
-def gloss_for(trials, amplitude):
-    """gloss that gives amplitude, since 1/amplitude is near linear in the tank's loss."""
-    inverse = [1 / value for value in trials["amplitudes"]]
-    return osc.secant(trials["gloss"][0], inverse[0], trials["gloss"][1], inverse[1], 1 / amplitude)
-
-
-def fit_slope(site, cells_for, lock, prefix, cpu, previous=None):
-    """ampslope that gives the transistor oscillator's amplitude-to-phase slope, from free runs at two tail
-    currents, and the slope's gain in ampslope.
-
-    The slope is linear in ampslope, so the first fit runs with ampslope off and at a trial value. A later fit
-    runs only at the previous fit's ampslope and keeps its gain.
-    """
-    trials = [0.0, osc.AMPSLOPE_TRIAL] if previous is None else [previous["ampslope"]]
-    runs = [(cells_for(f"{prefix}_slope{index}", ampslope=ampslope), lock["bank"], lock["vtune"], iref)
-            for index, ampslope in enumerate(trials) for iref in (osc.IREF_LOW, osc.IREF_HIGH)]
-    found, seconds = osc.free_runs(site, f"{prefix}_slope", runs, top.TMAX_STAND_IN, long=True)
-    cpu.update(seconds)
-    slopes = [osc.slope_hz_per_volt(found[index], found[index + 1]) for index in range(0, len(found), 2)]
-    ampslope, gain = osc.ampslope_for(trials, slopes, lock["slope"], None if previous is None else previous["gain"])
-    return {"ampslope": ampslope, "gain": gain, "trials": trials, "slopes": slopes}
-
-
-def stand_in(site, requested, lock, target, cpu):
-    """Stand-ins for the oscillator and dividers, with the stand-in tank fitted on the small deck to the
-    transistor oscillator at the stand-in's own TMAX, and its pull curve.
-
-    The first pass fits gloss to the transistors' amplitude and ampslope to their slope, and runs one pull curve
-    with the tuning at its defaults. beta and the curve's swing go about as amplitude to the -1.5, so that curve
-    gives the amplitude for the transistors' beta (their swing where either curve lacks a lock point), and
-    ymean, which moves every pulse's pull alike, is set from the mean that the curve, scaled to that swing,
-    misses. The second pass fits the slope again, from the first pass's gain, and the tuning at that
-    amplitude, and runs the pull curve that is reported. Where that curve still misses beta or the mean, one more
-    curve is run from the two.
-    """
-    parameters = dict(osc.VCO_DEFAULTS, aref=lock["amplitude"])
-    _, inductance = top.coil(site)
-
-    def cells_for(tag, **changes):
-        return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
-
-    def fitted_slope(prefix, previous=None):
-        slope = fit_slope(site, cells_for, lock, prefix, cpu, previous)
-        parameters["ampslope"] = slope["ampslope"]
-        note(f"stand-in: gloss {parameters['gloss'] * 1e3:.4f} mS for {parameters['aref']:.4f} V; ampslope"
-             f" {_rounded(slope['trials'], 1e-3, 1)} mS/V give {_rounded(slope['slopes'], 1e7, 2)} MHz per 100 mV,"
-             f" {parameters['ampslope'] * 1e3:.2f} mS/V chosen")
-        return slope
-
-    def pulled(tag, small, vtune, start):
-        cpu.update(top.run(osc.pull_decks(site, tag, small, lock["bank"], vtune, top.TMAX_STAND_IN, start)))
-        curve = osc.pull_curve(site, tag, site["vdd"])
-        note(f"stand-in: swing {curve['swing'] * 1e3:.2f} mrad, beta {curve['beta']:.4f}, mean"
-             f" {curve['mean'] * 1e3:.2f} mrad, smaller extreme {curve['extreme'] * 1e3:.2f} mrad at"
-             f" {parameters['aref']:.4f} V and ymean {parameters['ymean'] * 1e3:.2f} mS")
-        return curve
-
-    # FIRST PASS
-    trials = amplitude_trials(site, cells_for, lock, "fit", cpu)
-    note(f"stand-in: gloss {_rounded(trials['gloss'], 1e-3, 2)} mS give amplitudes"
-         f" {_rounded(trials['amplitudes'], 1, 4)} V")
-    parameters["gloss"] = gloss_for(trials, lock["amplitude"])
-    slope = fitted_slope("fit")
-    first = pulled("fit_pull", cells_for("fit_pull_cells"), lock["vtune"], trials["start"])
-    gain = osc.mean_gain(first, osc.tank_capacitance(first["f0"], inductance, parameters, lock["vtune"]))
-
-    # SECOND PASS
-    # beta where both curves have lock points, otherwise the swing, which always exists
-    key = "beta" if math.isfinite(first["beta"]) and math.isfinite(target["beta"]) else "swing"
-    amplitude = osc.amplitude_for_swing([lock["amplitude"]], [first[key]], target[key])
-    # the stand-in's own mean is taken to scale with its swing
-    parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
-                      ymean=(target["mean"] - first["mean"] * target["swing"] / first["swing"]) / gain)
-    fitted_slope("refit", slope)
-    model = fit_tuning(site, cells_for, lock, parameters, trials["start"], "refit", cpu)
-    parameters.update(model["parameters"])
-    curve = pulled("refit_pull", model["small"], model["vtune"], model["start"])
-
-    # CORRECTION
-    key = key if math.isfinite(curve[key]) else "swing"
-    if (abs(curve[key] / target[key] - 1) > STRENGTH_TOLERANCE
-            or abs(curve["mean"] - target["mean"]) > MEAN_TOLERANCE):
-        amplitude = osc.amplitude_for_swing([lock["amplitude"], amplitude], [first[key], curve[key]], target[key])
-        # a gain measured through noise can come out with the wrong sign, and then the estimate stands
-        if parameters["ymean"]:
-            measured = (curve["mean"] - first["mean"] * curve["swing"] / first["swing"]) / parameters["ymean"]
-            gain = measured if measured > 0 else gain
-        parameters.update(aref=amplitude, gloss=gloss_for(trials, amplitude),
-                          ymean=(target["mean"] - first["mean"] * target["swing"] / first["swing"]) / gain)
-        model["small"] = cells_for("last_pull_cells")
-        curve = pulled("last_pull", model["small"], model["vtune"], model["start"])
-    model["curve"] = curve
-    model["parameters"] = dict(parameters)
-    names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
-    model["cells"] = top.netlist(site, names, model["parameters"], "stand_in_cells")
-    model["amplitude"] = amplitude
-    return model
-
-
-def fit_tuning(site, cells_for, lock, parameters, start, prefix, cpu, attempts=TUNE_ATTEMPTS):
-    """cfix and ytune that give the transistor oscillator's tuning, with the preset start corrected on the way.
-    The fit is linear in a model that leaves out the amplitude terms, so it is repeated on its own result. The
-    first runs use the cfix and ytune in parameters, and end the fit where they already match."""
-    small = cells_for(f"{prefix}_tune0")
-    runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
-    found, seconds = osc.free_runs(site, f"{prefix}_tune0", runs, top.TMAX_STAND_IN, start=start)
-    cpu.update(seconds)
-    start = osc.corrected_start(start, osc.table(site, f"{prefix}_tune0_1"))
-    frequencies = [point["frequency"] for point in found]
-    error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
-    note(f"stand-in: cfix {parameters['cfix'] * 1e15:.1f} fF, ytune {parameters['ytune'] * 1e3:.3f} mS give"
-         f" {_rounded(frequencies, 1e9, 6)} GHz, at most {error / 1e3:.1f} kHz from the transistors")
-    best = math.inf
-    for attempt in range(1, attempts + 1):
-        # the two-parameter fit leaves the curvature, so it stops once it stops gaining
-        if error <= TUNE_TOLERANCE_HZ or error > 0.8 * best:
-            break
-        best = error
-        parameters, coil, load = osc.fit_tank(lock["bank"], lock["volts"], frequencies, lock["frequencies"],
-                                              parameters)
-        small = cells_for(f"{prefix}_tune{attempt}", **parameters)
-        runs = [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]]
-        found, seconds = osc.free_runs(site, f"{prefix}_tune{attempt}", runs, top.TMAX_STAND_IN, start=start)
-        cpu.update(seconds)
-        frequencies = [point["frequency"] for point in found]
-        error = max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"]))
-        note(f"stand-in: cfix {parameters['cfix'] * 1e15:.1f} fF, ytune {parameters['ytune'] * 1e3:.3f} mS"
-             f" (coil {coil * 1e9:.3f} nH, load {load * 1e15:.1f} fF) give {_rounded(frequencies, 1e9, 6)} GHz,"
-             f" at most {error / 1e3:.1f} kHz from the transistors, drift at most"
-             f" {max(abs(p['drift']) for p in found) / 1e6:.3f} MHz")
-    vtune = osc.solve_vtune(lock["volts"], frequencies)
-    return {"small": small, "parameters": parameters, "start": start, "vtune": vtune, "frequencies": frequencies,
-            "gain": osc.gain_at(lock["volts"], frequencies, vtune), "error": error}
-
-
-def report_pull(label, curve):
-    print(f"{label}_beta = {curve['beta']:.4f}")
-    print(f"{label}_pull_mean_mrad = {curve['mean'] * 1e3:.2f}")
-    print(f"{label}_pull_swing_mrad = {curve['swing'] * 1e3:.2f}")
-    print(f"{label}_pull_extreme_mrad = {curve['extreme'] * 1e3:.2f}")
-    print(f"{label}_sampler_shift_mhz = {curve['sampler_hz'] / 1e6:.3f}")
-    for name, point in curve["locks"].items():
-        print(f"{label}_lock_{name}_deg = {math.degrees(point['phase']):.1f}")
-
-
-def missing_lock_points(curve, which):
-    """Stops the bench where a pull curve lacks a lock point, since a settling run then has nothing to settle on."""
-    missing = [name for name in ("rising", "falling") if name not in curve["locks"]]
-    if missing:
-        raise top.BenchError(
-            f"{which} has no {' or '.join(missing)} lock point (mean {curve['mean'] * 1e3:.1f} mrad, pulls"
-            f" {min(curve['pulls']) * 1e3:.1f} to {max(curve['pulls']) * 1e3:.1f} mrad), so the pulses cannot hold"
-            f" the oscillator at zero detuning")
-
-
-def lock_phase_ps(curve, name):
-    """Time from a rising tank crossing to the ref pin's edge when the pulse sits on the named lock point, or on
-    the rising crossing where the curve has no such point."""
-    phase = curve["locks"][name]["phase"] if name in curve["locks"] else 0.0
-    return (phase / (2 * math.pi * curve["f0"]) - curve["delay"]) * 1e12 % PERIOD_PS
-
-
-# START PHASE
-
-def tracking_vtune(vtune, frequency, sampler_hz, gain):
-    """vtune at which an oscillator that runs at frequency at vtune with its ref held low runs at exactly 24 x f_ref
-    once the ref runs, its samplers then costing sampler_hz."""
-    return vtune - (frequency + sampler_hz - F_OUT) / gain
-
-
-def pilot_deck(site, name, cells, bank, vtune, start, tmax, stop=FIRST_EDGE + 2 * PERIOD + 1e-9):
-    """The loop run's own deck with ref held low, to time its first ref edge."""
-    return top.write_deck(site, name, "Wanstep start phase", cells, mode="track", bank=bank, vtune=vtune,
-                          ref_start=1.0, stop=stop, probes=("tank", "ref", "vbn", "centre"),
-                          centre=start["centre"], vbn=start["vbn"], kick=start["kick"],
-                          varactors=start.get("varactors"), tmax=tmax)
-
-
-def pilot_figures(site, name):
-    """Frequency and its drift before the first ref edge, and the rising crossings fitted as a + n T."""
-    data = top.table(site, name, ("tank", "ref", "vbn", "centre"))
-    figures = osc.free_figures(data, DRIFT_WINDOW)
-    edges = top.tank_edges(data)
-    late = edges > DRIFT_WINDOW[0]
-    count = np.arange(edges.size)
-    period, offset = np.polyfit(count[late], edges[late], 1)
-    return dict(figures, offset=float(offset), period=float(period))
-
-
-def first_source_edge(pilot, frequency, target_ps, ref_delay):
-    """Start of the ideal source's edge that puts the ref pin's first edge target_ps after a rising crossing,
-    with the tank's crossings moved to frequency. The crossings keep their fitted origin, since the run starts
-    from the same preset."""
-    period = 1 / frequency
-    count = math.ceil((FIRST_EDGE - pilot["offset"]) / period)
-    return pilot["offset"] + count * period + target_ps * 1e-12 - ref_delay - top.EDGE_MID
-
-
-def settling_runs(site, lock, model, curve, offset_hz, ref_delay, tmax, cpu, names=SETTLING_RUNS):
-    """The settling runs on model's cells, each aimed START_DEG from a lock point of curve and detuned
-    DETUNING_HZ towards it. Returns their figures and the aimed lock points.
-
-    The pilots run where the transistors' offset from the small deck to the top level puts lock. The runs then
-    move vtune by what the pilots missed and by the samplers' shift, which the pilots do not see because their ref
-    never rises, and their crossings are moved to the new frequency.
-    """
-    vtune_guess = model["vtune"] - offset_hz / model["gain"]
-    detuning = DETUNING_HZ
-    starts = {"settle_rise": ("rising", -detuning, START_DEG), "settle_fall": ("falling", detuning, -START_DEG)}
-    starts = {name: starts[name] for name in names}
-    pilots = [pilot_deck(site, f"pilot_{name}", model["cells"], lock["bank"], vtune_guess + shift / model["gain"],
-                         model["start"], tmax)
-              for name, (_, shift, _) in starts.items()]
-    cpu.update(top.run(pilots))
-    found = {name: pilot_figures(site, f"pilot_{name}") for name in starts}
-    vtune_lock = float(np.mean([vtune_guess + shift / model["gain"] - (found[name]["frequency"] - F_OUT)
-                                / model["gain"] for name, (_, shift, _) in starts.items()]))
-    vtune_lock = tracking_vtune(vtune_lock, F_OUT, curve["sampler_hz"], model["gain"])
-    note(f"settling runs: pilots give {_rounded([found[name]['frequency'] for name in starts], 1e9, 6)} GHz, drift"
-         f" at most {max(abs(figures['drift']) for figures in found.values()) / 1e6:.3f} MHz, lock at"
-         f" {vtune_lock:.5f} V with the samplers' {curve['sampler_hz'] / 1e6:+.3f} MHz")
-
-    decks, aims, tunes = [], {}, {}
-    for name, (point, shift, degrees) in starts.items():
-        aims[name] = lock_phase_ps(curve, point)
-        tunes[name] = vtune_lock + shift / model["gain"]
-        frequency = 1 / found[name]["period"] + (tunes[name] - vtune_guess - shift / model["gain"]) * model["gain"]
-        source = first_source_edge(found[name], frequency, aims[name] + degrees / 360 * PERIOD_PS, ref_delay)
-        decks.append(top.write_deck(site, name, "Wanstep settling from a phase and frequency error", model["cells"],
-                                    mode="track", bank=lock["bank"], vtune=tunes[name], ref_start=source,
-                                    stop=source + (SETTLE_CYCLES + 0.5) / top.F_REF, centre=model["start"]["centre"],
-                                    vbn=model["start"]["vbn"], kick=model["start"]["kick"],
-                                    varactors=model["start"].get("varactors"), tmax=tmax))
-    cpu.update(top.run(decks))
-    results = {name: settling(top.table(site, name), site["vdd"], tunes[name], vtune_lock, aims[name])
-               for name in starts}
-    return results, aims
-
-
-# FIGURES
 
 def wrap(value_ps):
     return (value_ps + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
 
 
+# RUNS
+
+def bank_levels(bank):
+    return {name: float(value) for name, value in top.bank_bits(bank).items()}
+
+
+def write_run(site, name, deck, cells, values):
+    """The run's own folder with the plain deck, its corner includes and its .param lines."""
+    folder = site["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(
+        f'.include "{site["header"]}"\n.include "{cells}"\n.include "{site["top"]}"\n')
+    (folder / "run.param").write_text("".join(f".param {key}={value:.9g}\n" for key, value in values.items()))
+    path = folder / deck
+    shutil.copyfile(BENCHES / deck, path)
+    return path
+
+
+def run_values(*, bank, vtune, start, ref_start, stop, tmax, step_s=0.0, switch_s=None, inj_s=0.1e-9,
+               trk_s=None, stand_in=None):
+    """The .param values of one loop run. stand_in gives the flux preset of the stand-in oscillator."""
+    values = dict(bank_levels(bank), vtune0=vtune, tank_p0=start["centre"] + start["kick"] / 2,
+                  tank_n0=start["centre"] - start["kick"] / 2, vbn0=start["vbn"], ref_start=ref_start,
+                  step_s=step_s, switch_s=stop + 1e-9 if switch_s is None else switch_s, inj_s=inj_s,
+                  trk_s=stop + 1e-9 if trk_s is None else trk_s, stop_s=stop, tmax_s=tmax)
+    if stand_in is None:
+        values.update(var_p0=start["varactors"]["var_p"], var_q0=start["varactors"]["var_q"])
+    else:
+        values["flux0"] = stand_in
+    return values
+
+
+class Runs:
+    """ngspice runs of the bench, one at a time apart from the two settling runs, with their CPU seconds."""
+
+    def __init__(self):
+        self.cpu = {}
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+
+    def one(self, path):
+        self.cpu[path.parent.name] = top._one(path)
+        return table(path)
+
+    def pair(self, paths):
+        futures = {path: self.pool.submit(top._one, path) for path in paths}
+        for path, future in futures.items():
+            self.cpu[path.parent.name] = future.result()
+        return {path.parent.name: table(path) for path in paths}
+
+
+def table(path):
+    return measure.read_table(path.with_suffix(".dat"), list(PROBES))
+
+
+# PRESETS
+
+def presets(site):
+    path = PRESETS / f"{site['name']}.json"
+    if not path.is_file():
+        raise top.BenchError(f"no recorded presets for {site['name']} ({path}); run make loop-presets"
+                             f" CORNER={site['name']}")
+    record = json.loads(path.read_text())
+    for key in ("transistors", "stand_in"):
+        if key not in record:
+            raise top.BenchError(f"{path}: no {key} record")
+    return record
+
+
+def flux_preset(site, kick):
+    """The stand-in's flux integrator started with the coil's current after the kick, as topdeck.flux_start."""
+    resistance, inductance = top.coil(site)
+    return 1e9 * inductance * kick / resistance
+
+
+# PILOTS
+
+def free_figures(data, first_edge):
+    """Frequency, drift and the rising crossings fitted as a + n T over the free window before the first edge."""
+    window = (FREE_WINDOW[0], min(FREE_WINDOW[1], first_edge))
+    figures = osc.free_figures(data, window)
+    edges = top.tank_edges(data)
+    inside = (edges > window[0]) & (edges < window[1])
+    if np.count_nonzero(inside) < LEAST_CROSSINGS:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} crossings in the free window")
+    count = np.arange(edges.size)
+    period, offset = np.polyfit(count[inside], edges[inside], 1)
+    return dict(figures, offset=float(offset), period=float(period))
+
+
+def first_source_edge(pilot, frequency, target_ps, ref_delay):
+    """Start of the ideal source's edge that puts the ref pin's first edge target_ps after a rising crossing,
+    with the pilot's crossings moved to frequency. They keep their fitted origin, since the run starts from the
+    same preset."""
+    period = 1 / frequency
+    count = math.ceil((FIRST_EDGE - pilot["offset"]) / period)
+    return pilot["offset"] + count * period + target_ps * 1e-12 - ref_delay - top.EDGE_MID
+
+
+def phase_step(edges, before, after, f0):
+    """Phase gained across an edge, in rad (positive advances): the crossings of the after window against the
+    line a + n/f0 through those of the before window."""
+    early = edges[(edges > before[0]) & (edges < before[1])]
+    late = edges[(edges > after[0]) & (edges < after[1])]
+    if early.size < LEAST_CROSSINGS or late.size < LEAST_CROSSINGS:
+        raise measure.MeasureError(f"{early.size} and {late.size} crossings around the edge, {LEAST_CROSSINGS}"
+                                   " needed in each")
+    origin = float(np.mean(early - np.arange(early.size) / f0))
+    counts = np.round((late - origin) * f0)
+    return -2 * math.pi * f0 * float(np.mean(late - origin - counts / f0))
+
+
+def sclk_rise(data, vdd, after):
+    rises = measure.crossings(data["time"], data["sclk"], vdd / 2, "rise")
+    rises = rises[rises > after]
+    if not rises.size:
+        raise measure.MeasureError("sclk never rose after the ref edge")
+    return float(rises[0])
+
+
+def sclk_fall(data, vdd, after):
+    falls = measure.crossings(data["time"], data["sclk"], vdd / 2, "fall")
+    falls = falls[falls > after]
+    if not falls.size:
+        raise measure.MeasureError("sclk never fell after the ref edge")
+    return float(falls[0])
+
+
+def pilot_figures(data, vdd, ref_start):
+    """The top-level pilot on transistors: its free run, the samplers' phase step at a first edge with the pulses
+    off, and the timing of sclk and the switch at a second edge with them on."""
+    free = free_figures(data, FIRST_EDGE)
+    f0 = 1 / free["period"]
+    refs = top.ref_edges(data, vdd)
+    if refs.size != 2:
+        raise measure.MeasureError(f"{refs.size} ref edges in the pilot, 2 expected")
+    edges = top.tank_edges(data)
+    first_quiet = sclk_fall(data, vdd, refs[0]) + QUIET_AFTER
+    loading = phase_step(edges, (FREE_WINDOW[0], refs[0]), (first_quiet, refs[1]), f0)
+    centre, width = injector.switch_centre(data, vdd, refs[1])
+    sampling = sclk_rise(data, vdd, refs[1])
+    second_quiet = sclk_fall(data, vdd, refs[1]) + QUIET_AFTER
+    step = phase_step(edges, (first_quiet, refs[1]), (max(second_quiet, centre + 0.5e-9), data["time"][-1]), f0)
+    return dict(free, loading_rad=loading, ref_delay=float(refs[0] - ref_start - top.EDGE_MID),
+                centre_delay=float(centre - refs[1]), sclk_to_centre=float(centre - sampling), cut=width,
+                pulse_phase=injector.oscillator_phase(edges, centre, f0), pulse_step_rad=step)
+
+
+# FIT WITH THE TOP LEVEL
+
+def top_level_measurements(measurements, record, pilot, offset_hz):
+    """The measurement file with the top level's samplers in it: their phase step at every edge added to the pull
+    curve, the phase sampler's skew taken against that curve's lock point from the top level's sclk and switch,
+    and the tuning moved by what the top level runs off the oscillator deck."""
+    from model.injection import PullCurve
+
+    moved = copy.deepcopy(measurements)
+    moved["pull"]["pull_rad"] = [value + pilot["loading_rad"] for value in measurements["pull"]["pull_rad"]]
+    lock = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"]).lock_point("rising")
+    skew = record["aperture_ps"] * 1e-12 - pilot["sclk_to_centre"] + injector.wrap(lock) / (2 * math.pi * F_OUT)
+    moved["sampler"]["skew_ps"] = skew * 1e12
+    moved["vco"]["freq_hz"] = [[value + offset_hz for value in row] for row in measurements["vco"]["freq_hz"]]
+    moved["source"] = (f"{measurements['source']}, with the top level's sampler load, skew and tuning offset from"
+                       " the loop bench's pilot")
+    return moved
+
+
+def aim_ps(parameters, crossing, phase_rad, centre_delay):
+    """Time from a rising tank crossing to the ref pin's edge that puts the pulse centre phase_rad past the
+    crossing's lock point."""
+    from model.injection import PullCurve
+
+    lock = PullCurve(parameters.pull_phase_rad, parameters.pull_rad).lock_point(crossing)
+    return ((lock + phase_rad) / (2 * math.pi * F_OUT) - centre_delay) * 1e12 % PERIOD_PS
+
+
+# STAND-IN IN CLOSED FORM
+
+def stand_in_parameters(record, target, fitted):
+    """Stand-in oscillator parameters from the recorded response of the stand-in to its own parameters at this
+    corner and the transistors' figures of this bench.
+
+    beta goes about as amplitude to the -1.5, 1/amplitude is linear in gloss, the pull curve's mean is linear in
+    ymean and the amplitude-to-phase slope in ampslope. The tuning takes the recorded stand-in's load and coil
+    from three of its runs and is fitted to the transistors' tuning at the same code, then its bank step is set
+    to the transistors' own.
+    """
+    stand_in = record["stand_in"]
+    base, held = stand_in["pulls"]
+    key = "beta" if all(math.isfinite(value) for value in (base["beta"], held["beta"], target["beta"])) else "swing"
+    amplitude = osc.amplitude_for_swing([base["aref"]], [base[key]], target[key])
+    gloss = osc.secant(stand_in["gloss"][0], 1 / stand_in["amplitudes"][0], stand_in["gloss"][1],
+                       1 / stand_in["amplitudes"][1], 1 / amplitude)
+    gain = (held["mean"] - base["mean"]) / (held["ymean"] - base["ymean"])
+    if not gain > 0:
+        raise top.BenchError(f"the recorded stand-in's mean does not rise with ymean ({gain:.4g} rad/S)")
+    ymean = (target["mean"] - base["mean"] * target["swing"] / base["swing"]) / gain
+    ampslope, _ = osc.ampslope_for(stand_in["ampslope"], stand_in["slopes"], record["transistors"]["slope"])
+
+    tuning = stand_in["tuning"]
+    from model import oscillator
+    wanted = [float(oscillator.frequency(fitted, tuning["bank"], value)) for value in tuning["volts"]]
+    tuned, coil, load = osc.fit_tank(tuning["bank"], tuning["volts"], tuning["frequencies"], wanted,
+                                     tuning["parameters"])
+    # the bank step that moves the stand-in's frequency as one code moves the transistors'
+    middle = float(np.median(tuning["volts"]))
+    total = tuned["cfix"] + tuning["bank"] * tuned["clsb"] + load
+    step = fitted.c_step_f * total / float(oscillator.capacitance(fitted, tuning["bank"], middle))
+    tuned["cfix"] += tuning["bank"] * (tuned["clsb"] - step)
+    parameters = dict(tuned, clsb=step, aref=amplitude, gloss=gloss, ymean=ymean, ampslope=ampslope)
+    return parameters, {"amplitude": amplitude, "key": key, "coil": coil, "load": load, "mean_gain": gain}
+
+
+# FIGURES
+
 def phase_track(data, vdd):
     edges = top.tank_edges(data)
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising crossings of the tank")
     refs = top.ref_edges(data, vdd)
     refs = refs[(refs > edges[0]) & (refs < edges[-1] - PERIOD)]
+    if refs.size < 2:
+        raise measure.MeasureError(f"{refs.size} reference edges inside the tank's crossings")
     return edges, refs, measure.phase_error_ps(edges, refs, F_OUT)
 
 
 def cycle_means(data, column, edges):
     """Mean of a column over each interval between successive edges."""
     return np.array([top.mean_between(data, column, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
-
-
-def settling(data, vdd, vtune_start, vtune_lock, lock_ps):
-    """Start error, peak-to-peak phase over the last cycles, share of the detuning removed, the turns of vtune over
-    the last TURN_CYCLES cycles and the median step each way.
-
-    The start error is taken against the settled phase where the run settled, otherwise against lock_ps.
-    """
-    _, refs, phase = phase_track(data, vdd)
-    if refs.size < SETTLE_CYCLES + 1:
-        raise measure.MeasureError(f"{refs.size} reference edges where {SETTLE_CYCLES + 1} are needed")
-    settled = float(np.mean(phase[-LAST_CYCLES - 1:]))
-    pp = measure.peak_to_peak(phase[-LAST_CYCLES - 1:])
-    final = top.mean_between(data, "vtune", refs[-LAST_CYCLES - 1], refs[-1])
-    remaining = abs(final - vtune_lock) / abs(vtune_start - vtune_lock)
-    against = settled if pp <= UNSETTLED_PS else lock_ps
-    means = cycle_means(data, "vtune", refs)
-    return {
-        "phase": phase - settled,
-        "start_deg": abs(wrap(phase[0] - against)) / PERIOD_PS * 360,
-        "against": "its settled phase" if pp <= UNSETTLED_PS else "the aimed pull-curve lock point",
-        "pp_ps": pp,
-        "removed_pct": 100 * (1 - remaining),
-        "lock_ps": settled % PERIOD_PS,
-        "vtune": means,
-        "turns": turns(means[-TURN_CYCLES - 1:]),
-        **steps(means),
-    }
 
 
 def turns(means):
@@ -420,12 +332,62 @@ def steps(means):
             "step_down_v": float(np.median(down)) if down.size else float("nan")}
 
 
-def locked(data, vdd, lock_ps):
-    """Miscounts, pull towards lock_ps and supply power over the first LOCK_CYCLES reference cycles."""
+def settling(data, vdd, aim, frequency_at, cycles=SETTLE_CYCLES):
+    """Start error, peak-to-peak phase over the last cycles, the final mean detuning, the turns of vtune over the
+    tracking cycles and the median step each way.
+
+    The start error is taken against the settled phase where the run settled, otherwise against aim (ps after a
+    rising crossing). frequency_at gives the free-running frequency at a vtune.
+    """
+    _, refs, phase = phase_track(data, vdd)
+    if refs.size < cycles + 1:
+        raise measure.MeasureError(f"{refs.size} reference edges where {cycles + 1} are needed")
+    refs, phase = refs[:cycles + 1], phase[:cycles + 1]
+    last = phase[-LAST_CYCLES - 1:]
+    settled = float(np.mean(last))
+    pp = measure.peak_to_peak(last)
+    against = settled if pp <= UNSETTLED_PS else aim
+    means = cycle_means(data, "vtune", refs)
+    final = float(np.mean(means[-LAST_CYCLES:]))
+    return {
+        "phase": phase - settled,
+        "start_deg": abs(wrap(phase[0] - against)) / PERIOD_PS * 360,
+        "against": "its settled phase" if pp <= UNSETTLED_PS else "the predicted rest phase",
+        "pp_ps": pp,
+        "lock_ps": settled % PERIOD_PS,
+        "vtune": means,
+        "final_vtune": final,
+        "detuning_hz": float(frequency_at(final)) - F_OUT,
+        "turns": turns(means[-TURN_CYCLES - 1:]),
+        **steps(means),
+    }
+
+
+def rest_error_steps(results, predicted, step_hz):
+    """Largest distance of any run's final mean detuning from the rest that the model predicts for its lock point,
+    in tracking steps."""
+    if not step_hz > 0:
+        raise measure.MeasureError(f"tracking step of {step_hz} Hz")
+    errors = [abs(result["detuning_hz"] - predicted[name]) / step_hz for name, result in results.items()]
+    return measure.worst(errors, "max")
+
+
+def vtune_at(data, times):
+    return np.array([top.mean_between(data, "vtune", time - VTUNE_WINDOW, time) for time in times])
+
+
+def stepped(data, vdd, aim, step_ps, cycles=STEP_CYCLES, step_edge=STEP_EDGE):
+    """Figures of the transistor run with its reference step: counts, the pull towards lock after the step, the
+    start error against aim, the peak-to-peak phase over the last 10 cycles, power, and the phase and vtune at
+    every edge.
+
+    The output's phase is taken against a grid of 24 x f_ref, so after an early step of step_ps it settles step_ps
+    above its phase before the step, the mean of the edges up to the step's.
+    """
     edges, refs, phase = phase_track(data, vdd)
-    if refs.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"{refs.size} reference edges where {LOCK_CYCLES + 1} are needed")
-    refs, phase = refs[:LOCK_CYCLES + 1], phase[:LOCK_CYCLES + 1]
+    if refs.size < cycles + 1:
+        raise measure.MeasureError(f"{refs.size} reference edges where {cycles + 1} are needed")
+    refs, phase = refs[:cycles + 1], phase[:cycles + 1]
 
     # count between points half an output period away from the crossings
     after = np.array([edges[edges > edge][0] - edge for edge in refs])
@@ -433,14 +395,18 @@ def locked(data, vdd, lock_ps):
     offset = delay - PERIOD / 2 if delay >= PERIOD / 2 else delay + PERIOD / 2
     counts = measure.cycle_counts(refs + offset, edges)
 
-    distance = [abs(wrap(value - lock_ps)) for value in phase]
-    current = top.mean_between(data, "idd", refs[1], refs[-1])
+    lock = float(np.mean(phase[:step_edge + 1])) + step_ps
+    distance = np.abs(phase - lock)
+    current = top.mean_between(data, "idd", refs[0], refs[-1])
     return {
         "miscounts": int(np.sum(counts != top.RATIO)),
-        "pull_ps": distance[0] - distance[-1],
-        "start_deg": distance[0] / PERIOD_PS * 360,
+        "pull_ps": float(distance[step_edge] - distance[-1]),
+        "start_deg": abs(wrap(phase[0] - aim)) / PERIOD_PS * 360,
+        "start_ps": float(wrap(phase[0] - aim)),
+        "pp_ps": measure.peak_to_peak(phase[-LAST_CYCLES - 1:]),
         "power_mw": current * vdd * 1e3,
         "phase": phase,
+        "vtune": vtune_at(data, refs),
     }
 
 
@@ -456,167 +422,360 @@ def step_over_beta(results, gain, beta):
     return max(largest) * gain / beta / 1e3
 
 
-# CPU SPLIT
+# BENCH
 
-PARTS = {
-    "small_deck": ("osc_", "pull_"),
-    "top_check": ("pilot_lock",),
-    "stand_in_fit": ("fit_", "refit_", "last_"),
-    "pilots": ("pilot_settle",),
-    "settle_rise": ("settle_rise",),
-    "settle_fall": ("settle_fall",),
-    "lock": ("lock",),
-}
-
-
-def cpu_split(cpu):
-    """CPU minutes of each part of the bench, from the CPU seconds of each run. A run that no part claims stops the
-    bench, so that the split always adds up to the total."""
-    split = {name: 0.0 for name in PARTS}
-    for run, seconds in cpu.items():
-        owners = [name for name, prefixes in PARTS.items() if run.startswith(prefixes)]
-        if len(owners) != 1:
-            raise top.BenchError(f"run {run} falls in {len(owners)} parts of the CPU split")
-        split[owners[0]] += seconds / 60
-    split["characterisation"] = split["small_deck"] + split["top_check"]
-    split["characterisation_and_fit"] = split["characterisation"] + split["stand_in_fit"] + split["pilots"]
-    return split
+def characterised(site, runs):
+    measurements, record = ch.characterise(site, note)
+    ch.write_measurements(measurements, site["dir"] / "measurements.json")
+    runs.cpu["characterisation"] = site["cpu_seconds"]
+    figure("char_beta", record["beta"])
+    figure("char_pull_mean_mrad", record["mean_rad"] * 1e3, 2)
+    figure("char_skew_ps", measurements["sampler"]["skew_ps"], 2)
+    figure("char_aperture_ps", record["aperture_ps"], 2)
+    figure("char_sampler_shift_mhz", record["sampler_rad"] * top.F_REF / (2 * math.pi) / 1e6, 3)
+    return measurements, record
 
 
-# MAIN
+def pilot(site, runs, cells, record, parameters):
+    """The top-level pilot on transistors at the code and vtune of 24 x f_ref in the characterisation's fit."""
+    from model import oscillator
+    from model.settle import lock_bank
 
-def main(transistors=False):
-    started = time.monotonic()
-    site = top.corner()
-    requested = top.requested_stand_ins()
-    cells = top.netlist(site, requested)
-    vdd = site["vdd"]
-    cpu = {}
+    bank = lock_bank(parameters, F_OUT)
+    vtune = oscillator.vtune_for(parameters, bank, F_OUT)
+    start = record["transistors"]["start"]
+    path = write_run(site, "pilot", "loop_lock.spice", cells, run_values(
+        bank=bank, vtune=vtune, start=start, ref_start=FIRST_EDGE, stop=FIRST_EDGE + PILOT_SECOND + PILOT_TAIL,
+        tmax=TMAX_S, inj_s=FIRST_EDGE + PILOT_SECOND / 2))
+    found = pilot_figures(runs.one(path), site["vdd"], FIRST_EDGE)
+    offset = found["frequency"] - float(oscillator.frequency(parameters, bank, vtune))
+    note(f"pilot: code {bank} at {vtune:.5f} V runs at {found['frequency'] / 1e9:.6f} GHz on the top level,"
+         f" {offset / 1e6:+.3f} MHz against the oscillator deck, drift {found['drift'] / 1e6:+.3f} MHz")
+    return dict(found, bank=bank, vtune=vtune, offset_hz=offset)
 
-    # TRANSISTOR OSCILLATOR ON THE SMALL DECK
-    lock = lock_point(site, cells, cpu)
-    pull_decks = osc.pull_decks(site, "pull", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"])
-    # the drift window ends at the first edge, and the crossings before it place that edge
-    pilot = pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX,
-                       stop=FIRST_EDGE + LOCK_PILOT_TAIL)
-    cpu.update(top.run([pilot, *pull_decks]))
-    curve = osc.pull_curve(site, "pull", vdd)
-    report_pull("transistor", curve)
-    missing_lock_points(curve, "the transistors' pull curve")
-    ref_delay = curve["ref_delay"]
 
-    # TOP-LEVEL CHECK AND THE RUN STARTED IN LOCK
-    # Every loop run starts from the preset of oscillator.settled_start, which puts vbn and the tank's swing
-    # at their settled values, and its first ref edge comes only at FIRST_EDGE. The pilot of each run shows the
-    # frequency drift before that edge.
-    check = pilot_figures(site, "pilot_lock")
-    offset_hz = check["frequency"] - np.interp(lock["vtune"], lock["volts"], lock["frequencies"])
-    vtune_top = tracking_vtune(lock["vtune"], check["frequency"], curve["sampler_hz"], lock["gain"])
-    note(f"top level on transistors: {check['frequency'] / 1e9:.6f} GHz at {lock['vtune']:.5f} V"
-         f" ({offset_hz / 1e6:+.3f} MHz against the small deck), drift {check['drift'] / 1e6:+.3f} MHz"
-         f" over {DRIFT_WINDOW[0] * 1e9:.0f} to {DRIFT_WINDOW[1] * 1e9:.0f} ns; lock run at {vtune_top:.5f} V with the"
-         f" samplers' {curve['sampler_hz'] / 1e6:+.3f} MHz")
-    target = lock_phase_ps(curve, "rising")
-    lock_source = ("the rising lock point of the transistor pull curve" if "rising" in curve["locks"]
-                   else "the rising tank crossing (the transistor pull curve has no rising lock point)")
-    aim = target + LOCK_START_DEG / 360 * PERIOD_PS
-    ref_start = first_source_edge(check, F_OUT - curve["sampler_hz"], aim, ref_delay)
-    lock_deck = top.write_deck(site, "lock", "Wanstep started in lock", cells, mode="track", bank=lock["bank"],
-                               vtune=vtune_top, ref_start=ref_start,
-                               stop=ref_start + ref_delay + LOCK_CYCLES / top.F_REF + LOCK_TAIL,
-                               probes=("tank", "ref", "vtune", "idd"), centre=lock["start"]["centre"],
-                               vbn=lock["start"]["vbn"], kick=lock["start"]["kick"],
-                               varactors=lock["start"].get("varactors"))
+def fitted_top(site, measurements, record, found):
+    from model import fit, params
 
-    # STAND-IN OSCILLATOR
-    if transistors:
-        model = {"cells": cells, "start": lock["start"], "vtune": lock["vtune"], "gain": lock["gain"]}
-        model_curve, tmax = curve, top.TMAX
+    moved = top_level_measurements(measurements, record, found, found["offset_hz"])
+    ch.write_measurements(moved, site["dir"] / "measurements_top.json")
+    parameters = fit.fit(moved)
+    params.save(parameters, site["dir"] / "parameters_top.json")
+    figure("pilot_sampler_step_mrad", found["loading_rad"] * 1e3, 2)
+    figure("pilot_sampler_shift_mhz", found["loading_rad"] * top.F_REF / (2 * math.pi) / 1e6, 3)
+    figure("pilot_sclk_to_centre_ps", found["sclk_to_centre"] * 1e12, 2)
+    figure("pilot_centre_delay_ps", found["centre_delay"] * 1e12, 2)
+    figure("pilot_cut_ps", found["cut"] * 1e12, 1)
+    figure("pilot_skew_ps", moved["sampler"]["skew_ps"], 2)
+    figure("pilot_offset_mhz", found["offset_hz"] / 1e6, 3)
+    figure("pilot_drift_mhz", found["drift"] / 1e6, 3)
+    from model.injection import PullCurve
+    curve = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"])
+    expected = curve(found["pulse_phase"])
+    note(f"pilot: the pulse at {math.degrees(found['pulse_phase']):.1f} deg stepped the phase"
+         f" {found['pulse_step_rad'] * 1e3:+.2f} mrad, the characterised curve with the samplers' step gives"
+         f" {expected * 1e3:+.2f}")
+    return parameters
+
+
+def predicted_rests(parameters):
+    from model import rest
+
+    rests = rest.rest_points(parameters, top.F_REF)
+    for name, point in rests.items():
+        note(f"model rest at the {name} lock point: code {point.bank}, {point.vtune_v:.5f} V, detuning"
+             f" {point.detuning_hz / 1e3:+.1f} kHz ({point.detuning_hz / point.step_hz:+.1f} steps), phase"
+             f" {math.degrees(point.phase_rad):+.2f} deg, step {point.step_hz / 1e3:.2f} kHz, swing"
+             f" {point.swing_hz / 1e3:.1f} kHz")
+    return rests
+
+
+def step_run(site, runs, cells, found, parameters, rests):
+    """Twelve cycles on transistors started in lock at the model's rest at the rising lock point, with the
+    reference STEP_DEG early from edge STEP_EDGE on."""
+    point = rests["rising"]
+    aim = aim_ps(parameters, "rising", point.phase_rad, found["centre_delay"])
+    ref_start = first_source_edge(found, F_OUT + point.detuning_hz, aim, found["ref_delay"])
+    step_s = STEP_DEG / 360 * PERIOD
+    stop = ref_start + found["ref_delay"] + STEP_CYCLES / top.F_REF + LOCK_TAIL
+    path = write_run(site, "step", "loop_lock.spice", cells, run_values(
+        bank=point.bank, vtune=point.vtune_v, start=found["start"], ref_start=ref_start, stop=stop, tmax=TMAX_S,
+        step_s=step_s, switch_s=ref_start + (STEP_EDGE - 0.25) / top.F_REF, trk_s=0.1e-9))
+    result = stepped(runs.one(path), site["vdd"], aim, step_s * 1e12)
+    return dict(result, aim=aim, step_ps=step_s * 1e12, start=point)
+
+
+def settling_runs(site, runs, cells, found, parameters, rests, record, amplitude=None):
+    """The two settling runs, each from the model's rest at one lock point moved STEPS_OFF tracking steps and
+    START_DEG, pulses on with the stepper held for HOLD_CYCLES and then tracking."""
+    from model import oscillator
+
+    on_transistors = amplitude is None
+    point = rests["rising"]
+    gain = float(oscillator.gain(parameters, point.bank, point.vtune_v))
+    if on_transistors:
+        deck, tmax, start, flux = "loop_lock.spice", TMAX_S, found["start"], None
+        base, base_vtune = found, found["vtune"]
     else:
-        model = stand_in(site, requested, lock, curve, cpu)
-        model_curve, tmax = model["curve"], top.TMAX_STAND_IN
-        report_pull("stand_in", model_curve)
-        missing_lock_points(model_curve, "the fitted stand-in's pull curve")
+        deck, tmax = "loop_settle.spice", TMAX_STAND_IN_S
+        start = dict(record["stand_in"]["start"])
+        start["kick"] *= amplitude / record["transistors"]["amplitude"]
+        flux = flux_preset(site, start["kick"])
+        base_vtune = point.vtune_v
+        path = write_run(site, "stand_in_pilot", deck, cells, run_values(
+            bank=point.bank, vtune=base_vtune, start=start, ref_start=1.0, stop=FIRST_EDGE + 2 * PERIOD + 1e-9,
+            tmax=tmax, stand_in=flux))
+        base = free_figures(runs.one(path), FIRST_EDGE)
+        figure("stand_in_tuning_error_khz", (base["frequency"] - F_OUT - point.detuning_hz) / 1e3, 1)
+        figure("stand_in_drift_mhz", base["drift"] / 1e6, 3)
+        figure("stand_in_amplitude_v", base["amplitude"], 4)
 
-    # SETTLING RUNS
-    # the lock run goes beside the settling runs, so the fit has every slot
-    lock_future = None if transistors else top.submit(lock_deck)
-    results, aims = settling_runs(site, lock, model, model_curve, offset_hz, ref_delay, tmax, cpu)
-    hold = None
-    if lock_future:
-        cpu["lock"] = lock_future.result()
-        hold = locked(top.table(site, "lock", ("tank", "ref", "vtune", "idd")), vdd, target)
+    def frequency_at(value):
+        return base["frequency"] + gain * (value - base_vtune)
 
-    # REPORT
-    print(f"transistor_slope_mhz_per_100mv = {lock['slope'] / 1e7:.3f}")
-    print(f"transistor_amplitude_v = {lock['amplitude']:.4f}")
-    if not transistors:
-        print(f"stand_in_tuning_error_khz = {model['error'] / 1e3:.1f}")
-        print(f"stand_in_gloss_ms = {model['parameters']['gloss'] * 1e3:.4f}")
-        print(f"stand_in_ampslope_ms_per_v = {model['parameters']['ampslope'] * 1e3:.3f}")
-        print(f"stand_in_amplitude_v = {model['amplitude']:.4f}")
-        print(f"stand_in_vmid_v = {model['parameters']['vmid']:.3f}")
-        print(f"stand_in_ymean_ms = {model['parameters']['ymean'] * 1e3:.3f}")
-    print(f"lock_bank = {lock['bank']}")
-    print(f"lock_vtune_v = {vtune_top:.5f}")
-    print(f"kvco_mhz_per_v = {lock['gain'] / 1e6:.1f}")
-    print(f"top_offset_mhz = {offset_hz / 1e6:.3f}")
-    print(f"lock_drift_mhz = {check['drift'] / 1e6:.3f}")
+    paths, aims, predicted, offsets = [], {}, {}, {}
+    for name, (crossing, sign, degrees) in SETTLING_RUNS.items():
+        rest = rests[crossing]
+        offset = sign * (DETUNING_ON_TRANSISTORS if on_transistors else STEPS_OFF * rest.step_hz)
+        wanted = F_OUT + rest.detuning_hz + offset
+        vtune = base_vtune + (wanted - base["frequency"]) / gain
+        aims[name] = aim_ps(parameters, crossing, rest.phase_rad, found["centre_delay"])
+        target = (aims[name] + degrees / 360 * PERIOD_PS) % PERIOD_PS
+        ref_start = first_source_edge(base, wanted, target, found["ref_delay"])
+        stop = ref_start + found["ref_delay"] + (SETTLE_CYCLES + 0.5) / top.F_REF
+        paths.append(write_run(site, name, deck, cells, run_values(
+            bank=rest.bank, vtune=vtune, start=start, ref_start=ref_start, stop=stop, tmax=tmax,
+            trk_s=ref_start + (HOLD_CYCLES + 0.25) / top.F_REF, stand_in=flux)))
+        predicted[name], offsets[name] = rest.detuning_hz, offset
+    data = runs.pair(paths)
+    results = {name: settling(data[name], site["vdd"], aims[name], frequency_at) for name in SETTLING_RUNS}
+    return results, predicted, offsets, gain
+
+
+def report_settling(results, predicted, offsets, gain, step_hz, beta, kind):
     for name, result in results.items():
-        print(f"{name}_start_deg = {result['start_deg']:.1f}")
-        print(f"{name}_pp_ps = {result['pp_ps']:.3f}")
-        print(f"{name}_removed_pct = {result['removed_pct']:.1f}")
-        print(f"{name}_settled_phase_ps = {result['lock_ps']:.2f}")
+        figure(f"{name}_start_deg", result["start_deg"], 1)
+        figure(f"{name}_pp_ps", result["pp_ps"], 3)
+        figure(f"{name}_settled_phase_ps", result["lock_ps"], 2)
+        figure(f"{name}_start_offset_khz", offsets[name] / 1e3, 1)
+        figure(f"{name}_detuning_khz", result["detuning_hz"] / 1e3, 1)
+        figure(f"{name}_predicted_khz", predicted[name] / 1e3, 1)
+        figure(f"{name}_rest_error_steps", abs(result["detuning_hz"] - predicted[name]) / step_hz, 2)
         print(f"{name}_turns_last{TURN_CYCLES} = {result['turns']}")
-        print(f"{name}_step_up_khz = {result['step_up_v'] * model['gain'] / 1e3:.2f}")
-        print(f"{name}_step_down_khz = {result['step_down_v'] * model['gain'] / 1e3:.2f}")
-        print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
-    print(f"lock_target_ps = {target:.2f}")
-
-    print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
-    (site["dir"] / "cpu_seconds.csv").write_text("run,cpu_seconds\n" + "".join(f"{name},{seconds:.1f}\n"
-                                                                              for name, seconds in cpu.items()))
-    print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
-
     rise, fall = results["settle_rise"], results["settle_fall"]
     figures = {
         "start_error_deg": measure.worst([rise["start_deg"], fall["start_deg"]], "min"),
         "settled_pp_ps": measure.worst([rise["pp_ps"], fall["pp_ps"]], "max"),
-        "detuning_removed_pct": measure.worst([rise["removed_pct"], fall["removed_pct"]], "min"),
+        "rest_error_steps": rest_error_steps(results, predicted, step_hz),
         "settled_runs": sum(result["turns"] >= 2 for result in results.values()),
-        "step_over_beta_khz": step_over_beta(results, model["gain"], curve["beta"]),
+        "step_over_beta_khz": step_over_beta(results, gain, beta),
     }
-    if hold:
-        print(f"lock_start_deg = {hold['start_deg']:.1f}")
-        figures.update(miscounts=hold["miscounts"], pull_ps=hold["pull_ps"], power_mw=hold["power_mw"])
-    figures["cpu_minutes"] = sum(cpu.values()) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-
-    kind = "transistors" if transistors else "the stand-in oscillator and dividers fitted at this corner"
-    also = f", with stand-ins for {', '.join(requested)}" if requested else ""
     smaller = min(results, key=lambda name: results[name]["start_deg"])
     worse = max(results, key=lambda name: results[name]["pp_ps"])
-    least = min(results, key=lambda name: results[name]["removed_pct"])
-    print(f"start_error_deg comes from {smaller} (against {results[smaller]['against']}), settled_pp_ps from"
-          f" {worse} and detuning_removed_pct from {least}, settling runs on {kind}{also}")
-    print(f"settled_runs counts the settling runs whose vtune turned at least twice in the last {TURN_CYCLES}"
-          f" cycles; step_over_beta_khz is the largest median step of either run at {model['gain'] / 1e6:.1f} MHz/V"
-          f" over the transistors' beta {curve['beta']:.4f}")
-    if hold:
-        print(f"miscounts, pull_ps and power_mw come from the run lock, started in lock on transistors{also};"
-              f" pull_ps is taken towards {lock_source}")
+    farther = max(results, key=lambda name: abs(results[name]["detuning_hz"] - predicted[name]))
+    note(f"start_error_deg comes from {smaller} (against {results[smaller]['against']}), settled_pp_ps from {worse}"
+         f" and rest_error_steps from {farther}, settling runs on {kind}")
+    note(f"settled_runs counts the settling runs whose vtune turned at least twice in the {TURN_CYCLES} tracking"
+         f" cycles; step_over_beta_khz is the larger median step of either run at {gain / 1e6:.1f} MHz/V over the"
+         f" transistors' beta {beta:.4f}")
 
-    # CPU SPLIT
-    for name, minutes in cpu_split(cpu).items():
-        print(f"cpu_minutes_{name} = {minutes:.2f}")
+
+def report_step(result):
+    figure("step_start_error_deg", result["start_deg"], 1)
+    figure("step_start_ps", result["start_ps"], 2)
+    figure("step_pp_ps", result["pp_ps"], 3)
+    figure("step_size_ps", result["step_ps"], 2)
+    note("step run phase (ps): " + " ".join(f"{value:.2f}" for value in result["phase"]))
+    note("step run vtune (mV): " + " ".join(f"{value * 1e3:.3f}" for value in result["vtune"]))
+
+
+def compared(parameters, result):
+    from model import compare, step
+
+    point = result["start"]
+    start = step.Start(bank=point.bank, vtune_v=point.vtune_v,
+                       phase_rad=point.phase_rad + 2 * math.pi * result["start_ps"] / PERIOD_PS,
+                       crossing="rising", tracking=True)
+    response = step.step_response(parameters, top.F_REF, start, result["step_ps"], STEP_EDGE, STEP_CYCLES)
+    note("model phase (ps): " + " ".join(f"{value:.2f}" for value in response.phase_ps))
+    note("model vtune (mV): " + " ".join(f"{value * 1e3:.3f}" for value in response.vtune_v))
+    return compare.compare(result["phase"], result["vtune"], response.phase_ps, response.vtune_v,
+                           result["step_ps"], STEP_EDGE)
+
+
+def report_cpu(runs):
+    for name, seconds in runs.cpu.items():
+        figure(f"cpu_minutes_{name}", seconds / 60, 2)
+    figure("longest_run_cpu_minutes", max(seconds for name, seconds in runs.cpu.items()
+                                          if name != "characterisation") / 60, 2)
+
+
+def main(bench):
+    started = time.monotonic()
+    site = top.corner()
+    on_transistors = top.settling_on_transistors()
+    requested = top.requested_stand_ins()
+    cells = top.netlist(site, requested)
+    record = presets(site)
+    runs = Runs()
+    from model import fit
+
+    # CHARACTERISATION AND PILOT
+    measurements, characterisation = characterised(site, runs)
+    found = pilot(site, runs, cells, record, fit.fit(measurements))
+    found["start"] = record["transistors"]["start"]
+    parameters = fitted_top(site, measurements, characterisation, found)
+    rests = predicted_rests(parameters)
+    step_hz = rests["rising"].step_hz
+
+    if bench == "compare":
+        result = step_run(site, runs, cells, found, parameters, rests)
+        report_step(result)
+        agreement = compared(parameters, result)
+        figure("decay_transistors", agreement.decay_first, 4)
+        figure("decay_model", agreement.decay_second, 4)
+        figure("phase_step_error_pct", agreement.phase_pct, 2)
+        figure("vtune_error_pct", agreement.vtune_pct, 2)
+        figure("decay_error_pct", agreement.decay_pct, 2)
+        note("every compare figure comes from the run step (transistors alone, started in lock at the model's"
+             f" rest, reference {STEP_DEG} deg early from edge {STEP_EDGE}) against model.step on the same start,"
+             " over the 10 cycles after the step")
+    else:
+        # STAND-IN
+        if on_transistors:
+            settle_cells, kind, amplitude = cells, "transistors", None
+        else:
+            target = {"beta": characterisation["beta"], "mean": characterisation["mean_rad"],
+                      "swing": swing_of(measurements)}
+            values, fitted_figures = stand_in_parameters(record, target, fit.fit(measurements))
+            names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
+            settle_cells = top.netlist(site, names, values, "stand_in_cells")
+            for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
+                note(f"stand-in {key} = {values[key]:.6g}")
+            amplitude = fitted_figures["amplitude"]
+            note(f"stand-in amplitude {amplitude:.4f} V from the transistors' {fitted_figures['key']}")
+            kind = "the stand-in oscillator and dividers fitted at this corner"
+        also = f", with stand-ins for {', '.join(requested)}" if requested else ""
+
+        # SETTLING RUNS
+        results, predicted, offsets, gain = settling_runs(site, runs, settle_cells, found, parameters, rests,
+                                                          record, amplitude)
+        report_settling(results, predicted, offsets, gain, step_hz, characterisation["beta"], kind + also)
+
+        # TRANSISTOR RUN
+        if not on_transistors:
+            result = step_run(site, runs, cells, found, parameters, rests)
+            report_step(result)
+            figure("miscounts", result["miscounts"], 0)
+            figure("pull_ps", result["pull_ps"], 3)
+            figure("power_mw", result["power_mw"], 3)
+            note("miscounts, pull_ps, power_mw, step_start_error_deg and step_pp_ps come from the run step, on"
+                 f" transistors alone{also}, started in lock at the model's rest with the reference {STEP_DEG} deg"
+                 f" early from edge {STEP_EDGE}; pull_ps is the correction towards lock over the"
+                 f" {STEP_CYCLES - STEP_EDGE} cycles after the step")
+
+    report_cpu(runs)
+    note(f"wall minutes {(time.monotonic() - started) / 60:.1f}")
+    return 0
+
+
+def swing_of(measurements):
+    return osc.pull_summary(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"])["swing"]
+
+
+# PRESET GENERATOR
+
+def generate(site):
+    """Presets of the transistor and the stand-in oscillators at this corner from long free runs, and the stand-in's
+    response to its own parameters, for the closed-form fit of the bench."""
+    cells = site["netlist"]
+    cpu = {}
+
+    # TRANSISTORS
+    runs = [(cells, PRESET_BANK, PRESET_VTUNE, current) for current in (osc.IREF, osc.IREF_LOW, osc.IREF_HIGH)]
+    found, seconds = osc.free_runs(site, "transistor_long", runs, top.TMAX, long=True)
+    cpu.update(seconds)
+    transistors = {"bank": PRESET_BANK, "vtune": PRESET_VTUNE, "start": found[0]["start"],
+                   "amplitude": found[0]["amplitude"], "frequency": found[0]["frequency"],
+                   "slope": osc.slope_hz_per_volt(found[1], found[2])}
+    note(f"transistors: {found[0]['frequency'] / 1e9:.6f} GHz, {found[0]['amplitude']:.4f} V,"
+         f" {transistors['slope'] / 1e7:.3f} MHz per 100 mV")
+
+    # STAND-IN
+    parameters = dict(osc.VCO_DEFAULTS, aref=transistors["amplitude"])
+
+    def cells_for(tag, **changes):
+        return top.netlist(site, ["vco"], dict(parameters, **changes), tag)
+
+    gloss = [0.0, osc.GLOSS_TRIAL]
+    runs = [(cells_for(f"stand_in_gloss{index}", gloss=value), PRESET_BANK, PRESET_VTUNE, osc.IREF)
+            for index, value in enumerate(gloss)]
+    found, seconds = osc.free_runs(site, "stand_in_long", runs, top.TMAX_STAND_IN, long=True)
+    cpu.update(seconds)
+    amplitudes = [point["amplitude"] for point in found]
+    parameters["gloss"] = osc.secant(gloss[0], 1 / amplitudes[0], gloss[1], 1 / amplitudes[1],
+                                     1 / transistors["amplitude"])
+    slopes_at = [0.0, osc.AMPSLOPE_TRIAL]
+    runs = [(cells_for(f"stand_in_slope{index}", ampslope=value), PRESET_BANK, PRESET_VTUNE, current)
+            for index, value in enumerate(slopes_at) for current in (osc.IREF_LOW, osc.IREF_HIGH)]
+    found, seconds = osc.free_runs(site, "stand_in_slope", runs, top.TMAX_STAND_IN, long=True)
+    cpu.update(seconds)
+    slopes = [osc.slope_hz_per_volt(found[index], found[index + 1]) for index in (0, 2)]
+    parameters["ampslope"], _ = osc.ampslope_for(slopes_at, slopes, transistors["slope"])
+
+    small = cells_for("stand_in_fitted")
+    found, seconds = osc.free_runs(site, "stand_in_start", [(small, PRESET_BANK, PRESET_VTUNE, osc.IREF)],
+                                   top.TMAX_STAND_IN, long=True)
+    cpu.update(seconds)
+    start = found[0]["start"]
+    found, seconds = osc.free_runs(site, "stand_in_tune", [(small, PRESET_BANK, value, osc.IREF)
+                                                           for value in TUNE_VOLTS], top.TMAX_STAND_IN, start=start)
+    cpu.update(seconds)
+    tuning = {"bank": PRESET_BANK, "volts": list(TUNE_VOLTS), "frequencies": [point["frequency"] for point in found],
+              "parameters": dict(parameters)}
+
+    pulls = []
+    for index, ymean in enumerate((0.0, YMEAN_TRIAL)):
+        tag = f"stand_in_pull{index}"
+        cpu.update(top.run(osc.pull_decks(site, tag, cells_for(f"{tag}_cells", ymean=ymean), PRESET_BANK,
+                                          PRESET_VTUNE, top.TMAX_STAND_IN, start)))
+        curve = osc.pull_curve(site, tag, site["vdd"])
+        pulls.append({"aref": parameters["aref"], "gloss": parameters["gloss"], "ymean": ymean,
+                      "beta": curve["beta"], "mean": curve["mean"], "swing": curve["swing"],
+                      "extreme": curve["extreme"],
+                      "locks_deg": {name: math.degrees(point["phase"]) for name, point in curve["locks"].items()}})
+        note(f"stand-in pull curve at ymean {ymean * 1e3:.1f} mS: beta {curve['beta']:.4f}, mean"
+             f" {curve['mean'] * 1e3:.2f} mrad, swing {curve['swing'] * 1e3:.2f} mrad")
+
+    record = {
+        "generated": f"written by benches/loop.py presets (make loop-presets CORNER={site['name']}) from long free"
+                     " runs of the oscillator deck on the schematic; do not edit",
+        "corner": site["name"],
+        "transistors": transistors,
+        "stand_in": {"gloss": gloss, "amplitudes": amplitudes, "ampslope": slopes_at, "slopes": slopes,
+                     "start": start, "tuning": tuning, "pulls": pulls},
+    }
+    path = Path(os.environ.get("WANSTEP_PRESETS_OUT", site["dir"] / "loop_presets.json"))
+    path.write_text(json.dumps(record, indent=2) + "\n")
+    note(f"presets written to {path}")
+    print(f"cpu_minutes = {sum(cpu.values()) / 60:.2f}")
     return 0
 
 
 if __name__ == "__main__":
+    bench = sys.argv[1] if len(sys.argv) > 1 else ""
+    if bench not in ("loop", "compare", "presets"):
+        print("usage: loop.py loop|compare|presets", file=sys.stderr)
+        sys.exit(2)
+    status = 1
     try:
-        sys.exit(main(top.settling_on_transistors()))
-    except (top.BenchError, measure.MeasureError, injector.BenchError) as error:
+        status = generate(top.corner()) if bench == "presets" else main(bench)
+    except (top.BenchError, measure.MeasureError, injector.BenchError, ch.CharacteriseError, ValueError,
+            KeyError, OSError) as error:
         top.stop()
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+    if bench != "presets":
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+    sys.exit(status)

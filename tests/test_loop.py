@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -397,29 +398,194 @@ def test_pull_summary_refuses_a_short_curve():
         osc.pull_summary([0.0, 1.0], [0.1, -0.1])
 
 
-def test_missing_lock_points_stop_the_bench():
-    phases, pulls = double_curve(0.04, 0.0, 0.2)
-    curve = dict(osc.pull_summary(phases, pulls), pulls=pulls)
-    loop.missing_lock_points(curve, "a curve")
-    phases, pulls = double_curve(0.02, -0.03, 0.2)
-    curve = dict(osc.pull_summary(phases, pulls), pulls=pulls)
-    with pytest.raises(osc.top.BenchError, match="no rising or falling lock point"):
-        loop.missing_lock_points(curve, "a curve")
+# PILOT
+
+def pilot_run(loading, pulse_step, f0=F_OUT + 0.3e6, stop=22e-9):
+    """A top-level pilot: ref pin edges at 8.1 and 18.1 ns, sclk high from 120 ps to 1.5 ns after each, the switch
+    open 150 to 250 ps after the second, and the tank's phase moved by loading after the first edge and by
+    pulse_step after the second."""
+    t = np.arange(0.0, stop, 1e-12)
+    refs = (8.1e-9, 18.1e-9)
+    phase = 2 * math.pi * f0 * t + loading * (t > refs[0] + 0.5e-9) + pulse_step * (t > refs[1] + 0.3e-9)
+    ref = np.zeros_like(t)
+    sclk = np.zeros_like(t)
+    for edge in refs:
+        ref[(t >= edge) & (t < edge + 5e-9)] = VDD
+        sclk[(t >= edge + 0.12e-9) & (t < edge + 1.5e-9)] = VDD
+    switch = np.full_like(t, VDD)
+    switch[(t >= refs[1] + 0.15e-9) & (t < refs[1] + 0.25e-9)] = 0.0
+    return {"time": t, "tank": np.sin(phase), "ref": ref, "sclk": sclk, "switch": switch,
+            "vbn": np.full_like(t, 0.7), "centre": np.full_like(t, 1.1), "vtune": np.full_like(t, 0.9),
+            "idd": np.full_like(t, 5e-3)}
 
 
-@pytest.mark.parametrize("sampler_hz, moved", [(-0.5e6, 5e-3), (0.5e6, -5e-3)])
-def test_tracking_vtune_takes_the_samplers_shift(sampler_hz, moved):
-    # at 100 MHz/V a run on frequency with its ref held low needs 5 mV more once the samplers cost 0.5 MHz
-    assert loop.tracking_vtune(0.9, F_OUT, sampler_hz, 100e6) == pytest.approx(0.9 + moved)
-    assert loop.tracking_vtune(0.9, F_OUT + 1e6, 0.0, 100e6) == pytest.approx(0.89)
+@pytest.mark.parametrize("loading, pulse_step", [(-0.034, 0.02), (0.034, -0.05)])
+def test_pilot_reads_the_samplers_step_and_the_pulse_timing(loading, pulse_step):
+    found = loop.pilot_figures(pilot_run(loading, pulse_step), VDD, 8e-9)
+    assert found["loading_rad"] == pytest.approx(loading, abs=1e-3)
+    assert found["pulse_step_rad"] == pytest.approx(pulse_step, abs=1e-3)
+    assert found["frequency"] == pytest.approx(F_OUT + 0.3e6, abs=20e3)
+    assert found["sclk_to_centre"] == pytest.approx(80e-12, abs=2e-12)
+    assert found["centre_delay"] == pytest.approx(200e-12, abs=2e-12)
+    assert found["cut"] == pytest.approx(100e-12, abs=2e-12)
+    assert found["ref_delay"] == pytest.approx(8.1e-9 - 8e-9 - loop.top.EDGE_MID, abs=2e-12)
 
 
-def test_lock_phase_from_the_pull_curve():
-    curve = {"locks": {"rising": {"phase": math.pi / 2}}, "f0": F_OUT, "delay": 50e-12}
+def test_pilot_refuses_a_missing_edge():
+    data = pilot_run(-0.03, 0.0)
+    data["ref"][data["time"] > 15e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        loop.pilot_figures(data, VDD, 8e-9)
+
+
+def test_phase_step_refuses_a_short_window():
+    edges = np.arange(100) / F_OUT
+    with pytest.raises(measure.MeasureError):
+        loop.phase_step(edges, (0.0, 1e-9), (40e-9, 41e-9), F_OUT)
+
+
+# FIT WITH THE TOP LEVEL
+
+def sinusoid_measurements(beta, mean, lock):
+    from model.injection import PullCurve
+
+    curve = PullCurve.sinusoid(beta, mean, lock, points=16)
+    phases = [float(value) for value in curve.spline.x[:-1]]
+    return {"source": "a test", "pull": {"phase_rad": phases, "pull_rad": [curve(value) for value in phases]},
+            "sampler": {"skew_ps": 0.0}, "vco": {"freq_hz": [[2.3e9, 2.4e9], [2.35e9, 2.45e9]]}}
+
+
+@pytest.mark.parametrize("loading", [-0.02, 0.02])
+def test_top_level_measurements_move_the_lock_point_with_the_samplers(loading):
+    from model.injection import PullCurve
+
+    beta = 0.1
+    moved = loop.top_level_measurements(sinusoid_measurements(beta, 0.0, 0.0), {"aperture_ps": 90.0},
+                                        {"loading_rad": loading, "sclk_to_centre": 80e-12}, 0.5e6)
+    lock = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"]).lock_point("rising")
+    # the injection must make up the samplers' step, so the lock point moves by about loading / beta
+    assert math.remainder(lock, 2 * math.pi) == pytest.approx(loading / beta, rel=0.1)
+    assert moved["sampler"]["skew_ps"] == pytest.approx(10 + math.remainder(lock, 2 * math.pi) / (2 * math.pi * F_OUT)
+                                                        * 1e12, abs=0.01)
+    assert moved["vco"]["freq_hz"][0][0] == pytest.approx(2.3005e9)
+
+
+def test_aim_follows_the_lock_point_and_the_pulse_delay():
+    from model import params
+
+    parameters = params.load(Path(__file__).parent / "cases" / "model_tt.json")
+    from model.injection import PullCurve
+    lock = PullCurve(parameters.pull_phase_rad, parameters.pull_rad).lock_point("rising")
     period = 1e12 / F_OUT
-    assert loop.lock_phase_ps(curve, "rising") == pytest.approx(period / 4 - 50)
-    # no falling point, so the rising crossing stands in
-    assert loop.lock_phase_ps(curve, "falling") == pytest.approx(period - 50)
+    aim = loop.aim_ps(parameters, "rising", 0.0, 200e-12)
+    assert aim == pytest.approx((lock / (2 * math.pi) * period - 200) % period)
+    later = loop.aim_ps(parameters, "rising", math.pi / 2, 200e-12)
+    assert (later - aim) % period == pytest.approx(period / 4)
+
+
+# STAND-IN IN CLOSED FORM
+
+def stand_in_record(beta=0.08, mean=-0.004, gain=2.0, slope_gain=-3e8):
+    from model import params
+
+    parameters = params.load(Path(__file__).parent / "cases" / "model_tt.json")
+    base = dict(osc.VCO_DEFAULTS, aref=1.1)
+    coil, load = 3e-9, 40e-15
+    volts = [0.8, 0.9, 1.0]
+    return parameters, {
+        "transistors": {"amplitude": 1.1, "slope": 1.2e7},
+        "stand_in": {
+            "gloss": [0.0, 0.4e-3], "amplitudes": [1.4, 1.0], "ampslope": [0.0, -0.04],
+            "slopes": [-6e7, -6e7 + slope_gain * -0.04],
+            "tuning": {"bank": 16, "volts": volts, "parameters": base,
+                       "frequencies": list(model_frequencies(volts, 16, base, coil, load))},
+            "pulls": [{"aref": 1.1, "ymean": 0.0, "beta": beta, "mean": mean, "swing": 0.05},
+                      {"aref": 1.1, "ymean": 0.005, "beta": beta, "mean": mean + gain * 0.005, "swing": 0.05}],
+        },
+    }
+
+
+def test_stand_in_amplitude_follows_beta_to_the_minus_one_and_a_half():
+    fitted, record = stand_in_record()
+    values, found = loop.stand_in_parameters(record, {"beta": 0.08, "mean": -0.004, "swing": 0.05}, fitted)
+    assert found["amplitude"] == pytest.approx(1.1)
+    assert values["ymean"] == pytest.approx(0.0, abs=1e-9)
+    # half the beta takes 2 ** (2/3) the amplitude
+    values, found = loop.stand_in_parameters(record, {"beta": 0.04, "mean": -0.004, "swing": 0.05}, fitted)
+    assert found["amplitude"] == pytest.approx(1.1 * 2 ** (2 / 3))
+    # 1/amplitude is linear in gloss
+    assert 1 / found["amplitude"] == pytest.approx(1 / 1.4 + values["gloss"] / 0.4e-3 * (1 / 1.0 - 1 / 1.4))
+
+
+@pytest.mark.parametrize("target", [0.006, -0.014])
+def test_stand_in_ymean_makes_up_the_mean(target):
+    fitted, record = stand_in_record()
+    values, _ = loop.stand_in_parameters(record, {"beta": 0.08, "mean": target, "swing": 0.05}, fitted)
+    assert values["ymean"] == pytest.approx((target + 0.004) / 2.0)
+
+
+def test_stand_in_slope_and_tuning():
+    from model import oscillator
+
+    fitted, record = stand_in_record()
+    values, _ = loop.stand_in_parameters(record, {"beta": 0.08, "mean": -0.004, "swing": 0.05}, fitted)
+    # slope -6e7 + -3e8 x ampslope reaches the transistors' 1.2e7
+    assert values["ampslope"] == pytest.approx((1.2e7 + 6e7) / -3e8)
+    assert values["clsb"] > 0
+    volts = np.array([0.8, 0.9, 1.0])
+    stand_in = model_frequencies(volts, 16, values, 3e-9, 40e-15)
+    wanted = oscillator.frequency(fitted, 16, volts)
+    assert np.max(np.abs(stand_in - wanted)) < 0.2e6
+    assert model_frequencies(volts, 10, values, 3e-9, 40e-15)[1] == pytest.approx(
+        float(oscillator.frequency(fitted, 10, 0.9)), rel=2e-3)
+
+
+def test_stand_in_refuses_a_mean_that_does_not_follow_ymean():
+    fitted, record = stand_in_record(gain=-1.0)
+    with pytest.raises(loop.top.BenchError):
+        loop.stand_in_parameters(record, {"beta": 0.08, "mean": -0.004, "swing": 0.05}, fitted)
+
+
+# RUNS
+
+def test_run_values_fill_every_parameter_of_both_decks(tmp_path):
+    start = {"centre": 1.1, "kick": 0.2, "vbn": 0.7, "varactors": {"var_p": 1.3, "var_q": 0.8}}
+    header = set(re.findall(r"\.param\s+(\w+)", (loop.BENCHES / "loop_lock.spice").read_text()))
+    for deck, flux in (("loop_lock.spice", None), ("loop_settle.spice", 0.05)):
+        values = loop.run_values(bank=21, vtune=0.9, start=start, ref_start=8e-9, stop=50e-9, tmax=2e-12,
+                                 stand_in=flux)
+        used = set(re.findall(r"\{([a-z_][a-z_0-9]*)", (loop.BENCHES / deck).read_text()))
+        used |= set(re.findall(r"\b(switch_s|stop_s|tmax_s)\b", (loop.BENCHES / deck).read_text()))
+        assert used - set(values) - header == {"vdd"}
+        assert values["bank4"] == 1 and values["bank3"] == 0 and values["bank0"] == 1
+        assert values["tank_p0"] - values["tank_n0"] == pytest.approx(0.2)
+        assert values["trk_s"] > values["stop_s"] and values["switch_s"] > values["stop_s"]
+
+
+def test_write_run_gives_each_run_its_own_folder(tmp_path):
+    site = {"dir": tmp_path, "header": tmp_path / "header.spice", "top": tmp_path / "wanstep.spice"}
+    path = loop.write_run(site, "step", "loop_lock.spice", tmp_path / "cells.spice", {"vtune0": 0.9125, "step_s": 3.5e-11})
+    assert path.parent == tmp_path / "step"
+    assert (path.parent / "run.param").read_text() == ".param vtune0=0.9125\n.param step_s=3.5e-11\n"
+    assert "cells.spice" in (path.parent / "corner.spice").read_text()
+
+
+def test_presets_must_be_recorded_for_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "PRESETS", tmp_path)
+    with pytest.raises(loop.top.BenchError, match="make loop-presets"):
+        loop.presets({"name": "nokit_corner"})
+    (tmp_path / "tt.json").write_text('{"transistors": {}}')
+    with pytest.raises(loop.top.BenchError, match="stand_in"):
+        loop.presets({"name": "tt"})
+
+
+def test_first_source_edge_lands_after_first_edge():
+    pilot = {"offset": 0.1e-9, "period": 1 / F_OUT}
+    source = loop.first_source_edge(pilot, F_OUT, 20.0, 30e-12)
+    crossing = source + 30e-12 + loop.top.EDGE_MID - 20e-12
+    count = (crossing - 0.1e-9) * F_OUT
+    assert count == pytest.approx(round(count), abs=1e-6)
+    assert loop.FIRST_EDGE <= crossing < loop.FIRST_EDGE + 1 / F_OUT
 
 
 # LOOP FIGURES
@@ -433,98 +599,106 @@ def test_cycle_means_remove_the_ripple():
     assert np.max(np.abs(means - expected)) < 1e-4
 
 
-def test_first_source_edge_lands_after_first_edge():
-    pilot = {"offset": 0.1e-9, "period": 1 / F_OUT}
-    source = loop.first_source_edge(pilot, F_OUT, 20.0, 30e-12)
-    crossing = source + 30e-12 + loop.top.EDGE_MID - 20e-12
-    count = (crossing - 0.1e-9) * F_OUT
-    assert count == pytest.approx(round(count), abs=1e-6)
-    assert loop.FIRST_EDGE <= crossing < loop.FIRST_EDGE + 1 / F_OUT
+def tuning(value):
+    return F_OUT + 100e6 * (value - 0.9)
 
 
 def test_settling_of_a_loop_that_settles():
     # the phase decays from 100 ps to 20 ps, vtune from 0.88 to 0.9
     data = loop_run(lambda k: 20 + 80 * math.exp(-k / 8), 62,
                     vtune=lambda t: 0.9 - 0.02 * np.exp(-t / 100e-9))
-    found = loop.settling(data, VDD, 0.88, 0.9, 0.0)
+    found = loop.settling(data, VDD, 0.0, tuning)
     assert found["pp_ps"] < 1
     assert found["start_deg"] == pytest.approx(80 / (1e12 / F_OUT) * 360, rel=0.02)
     assert found["against"] == "its settled phase"
-    assert found["removed_pct"] > 99
+    # vtune's mean over the last ten cycles at 100 MHz/V
+    t = np.linspace(1e-9 + 50 / F_REF, 1e-9 + 60 / F_REF, 1001)
+    assert found["detuning_hz"] == pytest.approx(float(np.mean(-2e6 * np.exp(-t / 100e-9))), rel=0.02)
     # the first ref edge falls 0.4 of an output period after a crossing, and the sampled ref half a step early
     assert found["lock_ps"] == pytest.approx(0.4e12 / F_OUT + 20 - STEP / 2 * 1e12, abs=0.2)
 
 
 def test_settling_of_a_loop_that_slips():
     data = loop_run(lambda k: 37 * k, 62, vtune=lambda t: np.full_like(t, 0.88))
-    found = loop.settling(data, VDD, 0.88, 0.9, 0.0)
+    found = loop.settling(data, VDD, 0.0, tuning)
     assert found["pp_ps"] == pytest.approx(370, rel=0.01)
-    assert found["against"] == "the aimed pull-curve lock point"
-    assert found["removed_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["against"] == "the predicted rest phase"
+    assert found["detuning_hz"] == pytest.approx(-2e6)
 
 
 def test_settling_refuses_a_short_run():
     with pytest.raises(measure.MeasureError):
-        loop.settling(loop_run(lambda k: 0.0, 30), VDD, 0.88, 0.9, 0.0)
+        loop.settling(loop_run(lambda k: 0.0, 30), VDD, 0.0, tuning)
 
 
-@pytest.mark.parametrize("start, end, sign", [(40, 20, 1), (20, 40, -1)])
-def test_locked_pull_sign(start, end, sign):
-    data = loop_run(lambda k: start + (end - start) * min(k, 10) / 10, 11)
-    found = loop.locked(data, VDD, 0.0)
-    assert found["pull_ps"] == pytest.approx(sign * 20, abs=0.5)
-    assert found["miscounts"] == 0
-    assert found["power_mw"] == pytest.approx(9.0, rel=1e-3)
-
-
-def test_locked_counts_a_slip():
-    # one whole output cycle lost between cycles 4 and 5
-    data = loop_run(lambda k: 0.0 if k < 5 else -1e12 / F_OUT + 0.0, 11)
-    found = loop.locked(data, VDD, 0.0)
-    assert found["miscounts"] >= 1
-
-
-def test_locked_needs_no_more_than_the_lock_tail():
-    data = loop_run(lambda k: 30 - k, 11)
-    end = 1e-9 + loop.LOCK_CYCLES / F_REF + loop.LOCK_TAIL
-    short = {name: column[data["time"] <= end] for name, column in data.items()}
-    found, full = loop.locked(short, VDD, 0.0), loop.locked(data, VDD, 0.0)
-    for name in ("miscounts", "pull_ps", "start_deg", "power_mw"):
-        assert found[name] == pytest.approx(full[name])
-    early = {name: column[data["time"] <= end - 1e-9] for name, column in data.items()}
+def test_settling_refuses_a_garbled_tank():
+    data = loop_run(lambda k: 0.0, 62)
+    data["tank"] = np.full_like(data["tank"], 0.3)
     with pytest.raises(measure.MeasureError):
-        loop.locked(early, VDD, 0.0)
+        loop.settling(data, VDD, 0.0, tuning)
 
 
-def test_cpu_split_adds_up():
-    cpu = {"osc_bank_0": 60, "osc_tail_1": 60, "pull_3": 30, "pilot_lock": 90, "fit_amplitude_0": 12,
-           "refit_tune1_2": 6, "last_pull_free": 6, "fit_pull_idle": 6, "pilot_settle_rise": 30, "settle_rise": 600,
-           "settle_fall": 660, "lock": 480}
-    split = loop.cpu_split(cpu)
-    assert split["small_deck"] == pytest.approx(2.5)
-    assert split["top_check"] == pytest.approx(1.5)
-    assert split["stand_in_fit"] == pytest.approx(0.5)
-    assert split["characterisation"] == pytest.approx(4.0)
-    assert split["characterisation_and_fit"] == pytest.approx(5.0)
-    parts = ("small_deck", "top_check", "stand_in_fit", "pilots", "settle_rise", "settle_fall", "lock")
-    assert sum(split[name] for name in parts) == pytest.approx(sum(cpu.values()) / 60)
+def test_rest_error_takes_the_farther_run_in_steps():
+    results = {"settle_rise": {"detuning_hz": 120e3}, "settle_fall": {"detuning_hz": 160e3}}
+    predicted = {"settle_rise": 100e3, "settle_fall": 150e3}
+    assert loop.rest_error_steps(results, predicted, 5e3) == pytest.approx(4.0)
+    predicted = {"settle_rise": 150e3, "settle_fall": 100e3}
+    assert loop.rest_error_steps(results, predicted, 5e3) == pytest.approx(12.0)
 
 
-def test_cpu_split_refuses_an_unknown_run():
-    with pytest.raises(loop.top.BenchError):
-        loop.cpu_split({"osc_bank_0": 60, "scratch": 1})
+def test_rest_error_refuses_a_missing_figure_or_step():
+    results = {"settle_rise": {"detuning_hz": float("nan")}, "settle_fall": {"detuning_hz": 160e3}}
+    with pytest.raises(measure.MeasureError):
+        loop.rest_error_steps(results, {"settle_rise": 0.0, "settle_fall": 0.0}, 5e3)
+    with pytest.raises(measure.MeasureError):
+        loop.rest_error_steps({"settle_rise": {"detuning_hz": 1.0}}, {"settle_rise": 0.0}, 0.0)
 
 
-def test_flux_start_only_for_the_stand_in(tmp_path):
-    stand_in = tmp_path / "stand_in.spice"
-    stand_in.write_text(".subckt vco a b\ngflux vss flux tank_p tank_n 1m\n.ends\n")
-    transistors = tmp_path / "transistors.spice"
-    transistors.write_text(".subckt vco a b\nxmn1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    site = {"dir": tmp_path}
-    # 3 nH and 4 ohm: the coil carries 25 mA after a 0.1 V kick, 75 pWb, which is 0.075 V on the integrator
-    osc.top._coils[tmp_path] = (4.0, 3e-9)
-    assert osc.top.flux_start(site, stand_in, "xip.xvco", 0.1) == " v(xip.xvco.flux)=0.075000"
-    assert osc.top.flux_start(site, transistors, "xip.xvco", 0.1) == ""
+# loop_run's first ref edge falls 0.4 of an output period after a crossing, sampled half a step early
+AIM = 0.4e12 / F_OUT - STEP / 2 * 1e12
+
+
+def stepped_run(step_ps, rate, cycles=12):
+    def phase(k):
+        return 10.0 if k <= 2 else 10.0 + step_ps * (1 - (1 - rate) ** (k - 2))
+    return loop_run(phase, cycles, idd=lambda t: np.full_like(t, 6e-3))
+
+
+@pytest.mark.parametrize("step_ps", [34.7, -34.7])
+def test_stepped_pull_of_a_loop_that_follows(step_ps):
+    found = loop.stepped(stepped_run(step_ps, 0.1), VDD, AIM + 10.0, step_ps)
+    assert found["pull_ps"] == pytest.approx(abs(step_ps) * (1 - 0.9 ** 10), abs=0.3)
+    assert found["miscounts"] == 0
+    assert found["start_deg"] == pytest.approx(0.0, abs=0.5)
+    assert found["power_mw"] == pytest.approx(6e-3 * VDD * 1e3, rel=1e-3)
+    assert found["phase"].size == 13 and found["vtune"].size == 13
+
+
+def test_stepped_pull_is_negative_when_the_phase_runs_away():
+    found = loop.stepped(stepped_run(-34.7, 0.1), VDD, AIM + 10.0, 34.7)
+    assert found["pull_ps"] < -20
+
+
+def test_stepped_pull_doubles_with_the_rate():
+    slow = loop.stepped(stepped_run(34.7, 0.05), VDD, AIM + 10.0, 34.7)["pull_ps"]
+    fast = loop.stepped(stepped_run(34.7, 0.1), VDD, AIM + 10.0, 34.7)["pull_ps"]
+    assert fast / slow == pytest.approx((1 - 0.9 ** 10) / (1 - 0.95 ** 10), rel=0.02)
+
+
+def test_stepped_start_error_against_the_aim():
+    found = loop.stepped(stepped_run(34.7, 0.1), VDD, AIM + 10.0 - 1e12 / F_OUT / 8, 34.7)
+    assert found["start_deg"] == pytest.approx(45.0, abs=0.5)
+    assert found["start_ps"] == pytest.approx(1e12 / F_OUT / 8, abs=0.2)
+
+
+def test_stepped_counts_a_slip():
+    data = loop_run(lambda k: 0.0 if k < 5 else -1e12 / F_OUT, 12)
+    assert loop.stepped(data, VDD, 0.0, 34.7)["miscounts"] >= 1
+
+
+def test_stepped_refuses_a_short_run():
+    with pytest.raises(measure.MeasureError):
+        loop.stepped(stepped_run(34.7, 0.1, cycles=8), VDD, AIM + 10.0, 34.7)
 
 
 # TRACKING STEPS AND TURNS
