@@ -407,6 +407,7 @@ def stepped(data, vdd, aim, step_ps, cycles=STEP_CYCLES, step_edge=STEP_EDGE):
         "power_mw": current * vdd * 1e3,
         "phase": phase,
         "vtune": vtune_at(data, refs),
+        "vtune_means": cycle_means(data, "vtune", refs),
     }
 
 
@@ -588,7 +589,7 @@ def report_step(result):
     figure("step_pp_ps", result["pp_ps"], 3)
     figure("step_size_ps", result["step_ps"], 2)
     note("step run phase (ps): " + " ".join(f"{value:.2f}" for value in result["phase"]))
-    note("step run vtune (mV): " + " ".join(f"{value * 1e3:.3f}" for value in result["vtune"]))
+    note("step run vtune cycle means (mV): " + " ".join(f"{value * 1e3:.3f}" for value in result["vtune_means"]))
 
 
 def compared(parameters, result):
@@ -600,14 +601,16 @@ def compared(parameters, result):
                        crossing="rising", tracking=True)
     response = step.step_response(parameters, top.F_REF, start, result["step_ps"], STEP_EDGE, STEP_CYCLES)
     note("model phase (ps): " + " ".join(f"{value:.2f}" for value in response.phase_ps))
-    note("model vtune (mV): " + " ".join(f"{value * 1e3:.3f}" for value in response.vtune_v))
-    return compare.compare(result["phase"], result["vtune"], response.phase_ps, response.vtune_v,
+    note("model vtune cycle means (mV): " + " ".join(f"{value * 1e3:.3f}" for value in response.vtune_mean_v))
+    return compare.compare(result["phase"], result["vtune_means"], response.phase_ps, response.vtune_mean_v,
                            result["step_ps"], STEP_EDGE)
 
 
 def report_cpu(runs):
     for name, seconds in runs.cpu.items():
         figure(f"cpu_minutes_{name}", seconds / 60, 2)
+    figure("cpu_minutes_characterisation_and_pilots", sum(runs.cpu.get(name, 0.0) for name in
+                                                          ("characterisation", "pilot", "stand_in_pilot")) / 60, 2)
     figure("longest_run_cpu_minutes", max(seconds for name, seconds in runs.cpu.items()
                                           if name != "characterisation") / 60, 2)
 
@@ -772,8 +775,7 @@ if __name__ == "__main__":
     status = 1
     try:
         status = generate(top.corner()) if bench == "presets" else main(bench)
-    except (top.BenchError, measure.MeasureError, injector.BenchError, ch.CharacteriseError, ValueError,
-            KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         top.stop()
         print(f"{bench} bench failed: {error}", file=sys.stderr)
     if bench != "presets":

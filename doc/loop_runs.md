@@ -1,57 +1,78 @@
 # Loop runs
 
-The loop bench (benches/loop.py) settles the closed loop twice at each corner, once near each lock point of
-the injection, and then runs ten reference cycles on transistors started in lock. In CI the two settling runs
-use the stand-in oscillator and dividers (blocks/behavioural/), fitted inside the bench at its corner. The
-settling runs with every block as transistors are too long for CI, so they are a make target whose results
-are kept here.
+One script, benches/loop.py, serves two benches. `python3 benches/loop.py loop` settles the closed loop twice
+at each corner on the stand-in oscillator and dividers (blocks/behavioural/) and then runs twelve reference
+cycles on transistors with a reference phase step. `python3 benches/loop.py compare` makes the same transistor
+run and compares it with the model on the same step. Each bench characterises the blocks and fits the model for
+itself, and neither keeps a result for the other.
 
-## How the bench runs
+## How the loop bench runs
 
-We characterise the transistor oscillator on a small deck first: oscillator, coil, bias, pulse generator,
-injector, both samplers and the clock buffer, wired and loaded as at the top level. It gives the bank code and
-vtune of 24 x f_ref, the tuning over +-0.1 V, the amplitude, the amplitude-to-phase slope from free runs at
-reference currents of 16 and 24 uA into the bias, and the pull curve from eight pulse phases. One short
-top-level run on transistors then gives the offset from the small deck to the top level, and serves as the
-pilot of the run started in lock.
+- The characterisation of benches/characterise.py gives the measurement file, and model/fit.py fits the model
+  to it.
+- A pilot on the loop's own top-level deck (every block as transistors) runs from the recorded presets with
+  the reference held low for 8 ns, then gives one ref edge with the pulses off and one with them on. The first
+  edge gives the samplers' phase step, the second the delay from sclk to the middle of the injector's cut. The
+  free run before the first edge gives the top level's frequency against the model's at the same code and
+  vtune.
+- The samplers' step is added to every point of the pull curve, the phase sampler's skew is taken against
+  that curve's rising lock point from the aperture delay and the top level's sclk, and the tuning is moved by
+  the top level's offset. The model is fitted again to that file, and model/rest.py gives the rest point of
+  the tracking loop at each lock point (code, vtune, detuning and phase).
+- The stand-in is fitted in closed form, with no stand-in run, from the transistors' figures of this bench and
+  the recorded response of the stand-in to its own parameters at the corner (see below). One short stand-in
+  pilot with the reference held low then gives its frequency at the rest vtune.
+- The two settling runs start from the rest of each lock point, moved four tracking steps (down at the rising
+  lock point, up at the falling one) and 60 degrees. The pulses run from the first edge with trk_en low for 40
+  reference cycles, and the stepper then tracks for 20, 60 cycles in all. They run side by side.
+- The transistor run starts at the model's rest at the rising lock point with tracking on, and from its third
+  reference edge (edge 2) the reference comes 30 degrees of the output cycle early.
 
-The long free runs last 36 ns. Their frequency and amplitude are taken to their settled values from three
-6 ns windows (18 to 36 ns), because a run at another reference current than its preset's still moved
-300 kHz in its last 10 ns. The short runs start from the preset and are read from 6 to 14 ns.
+Every run is a plain deck in benches/ (loop_lock.spice on transistors, loop_settle.spice with the stand-in),
+copied into its own folder beside corner.spice, which includes the corner's header and cells, and run.param,
+which holds its values as .param lines.
 
-Each pull curve has two reference runs beside its eight pulse runs: a free run with no ref edge, and an idle
-run with the ref edge and the injector off. The pulls are taken against the idle run, once both samplers are
-back in precharge, so the curve holds the pulses' own pull and not the samplers' load on the tank. The idle
-run against the free run gives the samplers' shift, the frequency that the oscillator loses once the ref runs.
-Every lock vtune of the loop runs includes that shift, because the pilots that place lock never clock the
-samplers. The curve's swing is the amplitude of its part that repeats every half period, which is defined
-whether or not the curve has lock points.
+## Figures
 
-The stand-in is fitted on the same small deck at its own TMAX (3.99 ps), in two passes:
+| Figure | Run | Meaning |
+|---|---|---|
+| start_error_deg | settle_rise, settle_fall | phase error at the first edge against the settled phase, the smaller of the two |
+| settled_pp_ps | settle_rise, settle_fall | peak-to-peak of the unwrapped phase over the last 10 cycles, the larger |
+| rest_error_steps | settle_rise, settle_fall | final mean detuning (last 10 cycles) against the model's rest for that lock point, in tracking steps, the larger |
+| settled_runs | settle_rise, settle_fall | runs in which vtune turned at least twice in the 20 tracking cycles |
+| step_over_beta_khz | settle_rise, settle_fall | larger median step of vtune over the transistors' beta |
+| miscounts | step | reference cycles whose output count is not 24 |
+| pull_ps | step | distance from lock at the step's edge less that at the last edge, lock being the phase before the step moved by the step |
+| power_mw | step | supply power over the 12 cycles |
+| step_start_error_deg, step_pp_ps | step | start error against the predicted rest phase, peak-to-peak over the last 10 cycles |
+| compare.phase_step_error_pct | step and the model | largest phase difference over the 10 cycles after the step, in percent of the step |
+| compare.vtune_error_pct | step and the model | largest difference of vtune's cycle means, in percent of the larger span |
+| compare.decay_error_pct | step and the model | difference of the per-cycle decay rates of the phase error, in percent of the larger |
 
-| Pass | Parameter | Fitted to | Runs |
-|---|---|---|---|
-| first | gloss | amplitude | two long free runs |
-| first | ampslope | amplitude-to-phase slope | four long free runs at two reference currents |
-| first | | pull curve at the transistors' amplitude, untuned | ten runs |
-| second | amplitude (aref and gloss) | the transistors' beta (their swing where a curve lacks lock points), as amplitude to the -1.5 | |
-| second | ymean | the transistors' mean, from the tuning current that ymean adds while the switch is open | |
-| second | ampslope | amplitude-to-phase slope, with the first pass's gain | two long free runs |
-| second | cfix, ytune, vmid | tuning at three vtunes | three short free runs a round, at most three rounds |
-| second | | the reported pull curve | ten runs |
-| correction | amplitude and ymean | beta within 10 % and mean within 3 mrad, by secants through both curves | ten runs, only where needed |
+The detuning of a settling run is read from its vtune through the stand-in pilot's frequency and the model's
+tuning slope at the rest vtune, so the stand-in's own tuning offset drops out.
 
-ymean adds a tuning current while the pairs carry almost no current, that is while the injector's switch is
-open, so it moves every pulse's pull alike and leaves the free-running oscillator alone. vmid, the middle of
-the stand-in's tanh tuning curve, is searched on a 5 mV grid with cfix and ytune fitted linearly at each point,
-so the fit follows the curvature of the varactor curve. The bench stops with a message where the transistors'
-or the fitted stand-in's pull curve lacks a rising or a falling lock point, because the pulses then cannot hold
-the oscillator at zero detuning.
+## Presets and the stand-in's response
 
-Every loop run starts from a preset taken from a long free run: vbn, the tank's swing and, on transistors, the
-coupled varactor nodes (var_p and var_n, var_q and var_m, each pair at one value). The preset of vbn is
-corrected once from the first short run that uses it. The first reference edge comes 10 ns after the start,
-and each run's pilot prints the frequency drift over the 5 ns before that edge.
+`make loop-presets CORNER=c` writes benches/loop_presets/c.json, which is committed, from runs on the oscillator
+deck of benches/oscillator.py. It must be rerun at every corner after a change to the oscillator, the injector,
+the pulse path, the samplers or the bias.
+
+| Record | Runs |
+|---|---|
+| transistor presets (vbn, tank common mode and kick, varactor pairs) and amplitude | one long free run at code 16, 0.9 V |
+| transistor amplitude-to-phase slope | two long free runs at 16 and 24 uA into the bias |
+| stand-in amplitude against gloss | two long free runs |
+| stand-in slope against ampslope | four long free runs |
+| stand-in presets | one long free run |
+| stand-in load and coil for the tuning fit | three short free runs at 0.8, 0.9 and 1.0 V |
+| stand-in pull curve at ymean 0 and 6 mS | twenty pull runs |
+
+In the bench the stand-in's amplitude takes the transistors' beta with beta going as amplitude to the -1.5,
+gloss follows from 1/amplitude being linear in gloss, ymean makes up the transistors' mean from the recorded
+mean per mS, ampslope gives the recorded transistor slope, and cfix, ytune and vmid are fitted linearly to the
+model's tuning at code 16 with the recorded load. The bank step is set so that one code moves the stand-in as
+it moves the model.
 
 ## Varactor bias preset
 
