@@ -656,7 +656,7 @@ def main(bench):
             names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
             settle_cells = top.netlist(site, names, values, "stand_in_cells")
             for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
-                note(f"stand-in {key} = {values[key]:.6g}")
+                print(f"stand_in_{key} = {values[key]:.6g}")
             amplitude = fitted_figures["amplitude"]
             note(f"stand-in amplitude {amplitude:.4f} V from the transistors' {fitted_figures['key']}")
             kind = "the stand-in oscillator and dividers fitted at this corner"
@@ -775,7 +775,7 @@ if __name__ == "__main__":
     status = 1
     try:
         status = generate(top.corner()) if bench == "presets" else main(bench)
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
         top.stop()
         print(f"{bench} bench failed: {error}", file=sys.stderr)
     if bench != "presets":

@@ -730,3 +730,55 @@ def test_step_over_beta_is_undecided_without_a_step_down():
                "settle_fall": {"step_up_v": 31e-6, "step_down_v": float("nan")}}
     with pytest.raises(measure.MeasureError):
         loop.step_over_beta(results, 120e6, 0.08)
+
+
+# COMPARISON
+
+def model_case():
+    from model import params, rest, step
+
+    parameters = params.load(Path(__file__).parent / "cases" / "model_tt.json")
+    point = rest.rest_point(parameters, F_REF, "rising")
+    start = step.Start(bank=point.bank, vtune_v=point.vtune_v, phase_rad=point.phase_rad, crossing="rising")
+    return parameters, point, start
+
+
+def test_comparison_of_the_model_with_itself_agrees():
+    from model import step
+
+    parameters, point, start = model_case()
+    response = step.step_response(parameters, F_REF, start, 34.7, loop.STEP_EDGE, loop.STEP_CYCLES)
+    result = {"start": point, "start_ps": 0.0, "step_ps": 34.7, "phase": response.phase_ps,
+              "vtune_means": response.vtune_mean_v}
+    agreement = loop.compared(parameters, result)
+    assert agreement.phase_pct == pytest.approx(0.0, abs=1e-6)
+    assert agreement.vtune_pct == pytest.approx(0.0, abs=1e-6)
+    assert agreement.decay_pct == pytest.approx(0.0, abs=1e-6)
+
+
+def test_comparison_sees_a_slower_decay_and_a_late_start():
+    from model import step
+
+    parameters, point, start = model_case()
+    response = step.step_response(parameters, F_REF, start, 34.7, loop.STEP_EDGE, loop.STEP_CYCLES)
+    # a loop that closes half the model's share of the error each cycle
+    moved = response.phase_ps[loop.STEP_EDGE:] - response.phase_ps[loop.STEP_EDGE]
+    slow = response.phase_ps.copy()
+    slow[loop.STEP_EDGE:] = response.phase_ps[loop.STEP_EDGE] + 34.7 - (34.7 - moved) ** 0.5 * 34.7 ** 0.5
+    result = {"start": point, "start_ps": 0.0, "step_ps": 34.7, "phase": slow, "vtune_means": response.vtune_mean_v}
+    assert loop.compared(parameters, result).decay_pct > 30
+    # the model started 10 ps late follows another trajectory
+    result = {"start": point, "start_ps": 10.0, "step_ps": 34.7, "phase": response.phase_ps,
+              "vtune_means": response.vtune_mean_v}
+    assert loop.compared(parameters, result).phase_pct > 5
+
+
+def test_comparison_refuses_a_short_run():
+    from model import compare, step
+
+    parameters, point, start = model_case()
+    response = step.step_response(parameters, F_REF, start, 34.7, loop.STEP_EDGE, loop.STEP_CYCLES)
+    result = {"start": point, "start_ps": 0.0, "step_ps": 34.7, "phase": response.phase_ps[:8],
+              "vtune_means": response.vtune_mean_v}
+    with pytest.raises(compare.CompareError):
+        loop.compared(parameters, result)
