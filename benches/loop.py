@@ -263,8 +263,8 @@ def stand_in_parameters(record, target, fitted):
     """Stand-in oscillator parameters from the recorded response of the stand-in to its own parameters at this
     corner and the transistors' figures of this bench.
 
-    beta goes about as amplitude to the -1.5, 1/amplitude is linear in gloss, the pull curve's mean is linear in
-    ymean and the amplitude-to-phase slope in ampslope. The tuning takes the recorded stand-in's load and coil
+    beta goes about as amplitude to the -1.5, 1/amplitude is linear in gloss, the pull curve's lock points and
+    mean are linear in ymean and the amplitude-to-phase slope in ampslope. The tuning takes the recorded stand-in's load and coil
     from three of its runs and is fitted to the transistors' tuning at the same code, then its bank step is set
     to the transistors' own.
     """
@@ -277,7 +277,18 @@ def stand_in_parameters(record, target, fitted):
     gain = (held["mean"] - base["mean"]) / (held["ymean"] - base["ymean"])
     if not gain > 0:
         raise top.BenchError(f"the recorded stand-in's mean does not rise with ymean ({gain:.4g} rad/S)")
-    ymean = (target["mean"] - base["mean"] * target["swing"] / base["swing"]) / gain
+    # The lock points set the rest of the tracking loop, about 20 kHz a degree at beta 0.08, so ymean places
+    # them where the transistors have theirs. The mean is matched only where a curve lacks lock points.
+    shared = [name for name in ("rising", "falling")
+              if all(name in curve.get("locks_deg", {}) for curve in (base, held, target))]
+    if shared:
+        late = [float(np.mean([math.remainder(curve["locks_deg"][name] - target["locks_deg"][name], 360)
+                               for name in shared])) for curve in (base, held)]
+        ymean = osc.secant(base["ymean"], late[0], held["ymean"], late[1], 0.0)
+        placed = "lock points"
+    else:
+        ymean = (target["mean"] - base["mean"] * target["swing"] / base["swing"]) / gain
+        placed = "mean"
     ampslope, _ = osc.ampslope_for(stand_in["ampslope"], stand_in["slopes"], record["transistors"]["slope"])
 
     tuning = stand_in["tuning"]
@@ -291,7 +302,8 @@ def stand_in_parameters(record, target, fitted):
     step = fitted.c_step_f * total / float(oscillator.capacitance(fitted, tuning["bank"], middle))
     tuned["cfix"] += tuning["bank"] * (tuned["clsb"] - step)
     parameters = dict(tuned, clsb=step, aref=amplitude, gloss=gloss, ymean=ymean, ampslope=ampslope)
-    return parameters, {"amplitude": amplitude, "key": key, "coil": coil, "load": load, "mean_gain": gain}
+    return parameters, {"amplitude": amplitude, "key": key, "coil": coil, "load": load, "mean_gain": gain,
+                        "placed": placed, "mean": base["mean"] * target["swing"] / base["swing"] + gain * ymean}
 
 
 # FIGURES
@@ -651,14 +663,18 @@ def main(bench):
             settle_cells, kind, amplitude = cells, "transistors", None
         else:
             target = {"beta": characterisation["beta"], "mean": characterisation["mean_rad"],
-                      "swing": swing_of(measurements)}
+                      "swing": swing_of(measurements), "locks_deg": characterisation["lock_deg"]}
             values, fitted_figures = stand_in_parameters(record, target, fit.fit(measurements))
             names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
             settle_cells = top.netlist(site, names, values, "stand_in_cells")
             for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
                 print(f"stand_in_{key} = {values[key]:.6g}")
             amplitude = fitted_figures["amplitude"]
-            note(f"stand-in amplitude {amplitude:.4f} V from the transistors' {fitted_figures['key']}")
+            note(f"stand-in amplitude {amplitude:.4f} V from the transistors' {fitted_figures['key']}, ymean from"
+                 f" their {fitted_figures['placed']}")
+            figure("stand_in_pull_mean_mrad", fitted_figures["mean"] * 1e3, 2)
+            for name, value in characterisation["lock_deg"].items():
+                figure(f"char_lock_{name}_deg", value, 1)
             kind = "the stand-in oscillator and dividers fitted at this corner"
         also = f", with stand-ins for {', '.join(requested)}" if requested else ""
 

@@ -501,6 +501,8 @@ def stand_in_record(beta=0.08, mean=-0.004, gain=2.0, slope_gain=-3e8):
                        "frequencies": list(model_frequencies(volts, 16, base, coil, load))},
             "pulls": [{"aref": 1.1, "ymean": 0.0, "beta": beta, "mean": mean, "swing": 0.05},
                       {"aref": 1.1, "ymean": 0.005, "beta": beta, "mean": mean + gain * 0.005, "swing": 0.05}],
+            "lock_pulls": [{"locks_deg": {"rising": 341.0, "falling": 161.0}},
+                           {"locks_deg": {"rising": 351.0, "falling": 171.0}}],
         },
     }
 
@@ -515,6 +517,30 @@ def test_stand_in_amplitude_follows_beta_to_the_minus_one_and_a_half():
     assert found["amplitude"] == pytest.approx(1.1 * 2 ** (2 / 3))
     # 1/amplitude is linear in gloss
     assert 1 / found["amplitude"] == pytest.approx(1 / 1.4 + values["gloss"] / 0.4e-3 * (1 / 1.0 - 1 / 1.4))
+
+
+def with_locks(record):
+    for pull, locks in zip(record["stand_in"]["pulls"], record["stand_in"]["lock_pulls"]):
+        pull.update(locks)
+    return record
+
+
+@pytest.mark.parametrize("rising, ymean", [(346.0, 0.0025), (339.0, -0.001), (1.0, 0.01)])
+def test_stand_in_ymean_places_the_lock_points(rising, ymean):
+    fitted, record = stand_in_record()
+    target = {"beta": 0.08, "mean": 0.0, "swing": 0.05,
+              "locks_deg": {"rising": rising, "falling": rising - 180}}
+    values, found = loop.stand_in_parameters(with_locks(record), target, fitted)
+    assert values["ymean"] == pytest.approx(ymean)
+    assert found["placed"] == "lock points"
+
+
+def test_stand_in_ymean_takes_the_mean_without_lock_points():
+    fitted, record = stand_in_record()
+    target = {"beta": 0.08, "mean": 0.006, "swing": 0.05, "locks_deg": {}}
+    values, found = loop.stand_in_parameters(with_locks(record), target, fitted)
+    assert found["placed"] == "mean"
+    assert values["ymean"] == pytest.approx(0.005)
 
 
 @pytest.mark.parametrize("target", [0.006, -0.014])
