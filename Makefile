@@ -31,13 +31,15 @@ compare: $(VENV)/ready
 # LOOP PRESETS
 # Long free runs of the transistor and stand-in oscillators at one corner, and the stand-in's response to its
 # own parameters, written to benches/loop_presets/CORNER.json, which is committed. Rerun at every corner after a
-# change to the oscillator, the injector, the pulse path, the samplers or the bias.
+# change to the oscillator, the injector, the pulse path, the samplers or the bias. PRESET_JOBS sets how many
+# ngspice runs go at once.
+PRESET_JOBS ?= 3
 LOOP_CELLS := "coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", \
 	"loopfilter", "bias", "buffer", "div2", "counter", "divider"
 loop-presets: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_presets"\ncommand = "python3 benches/loop.py presets"\ncell = [%s]\nminutes = 40\n' '$(LOOP_CELLS)' > build/loop_presets.toml
-	WANSTEP_PRESETS_OUT=$(CURDIR)/benches/loop_presets/$(CORNER).json signoff sim build/loop_presets.toml loop_presets --corner $(CORNER)
+	WANSTEP_PRESETS_JOBS=$(PRESET_JOBS) WANSTEP_PRESETS_OUT=$(CURDIR)/benches/loop_presets/$(CORNER).json signoff sim build/loop_presets.toml loop_presets --corner $(CORNER)
 
 # SETTLING RUNS ON TRANSISTORS
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.

@@ -48,8 +48,10 @@ LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two
 VTUNE_WINDOW = 1e-9            # vtune at an edge is its mean over this long before it
 
 # PILOT
-PILOT_SECOND = 10e-9           # the second edge, with the pulses on
-PILOT_TAIL = 4e-9
+PILOT_TAIL = 4e-9              # run on after a ref edge, for the sampler's clock and four quiet periods
+PILOT_SPREAD = 25              # degrees either side of the lock point
+SHIFT_SPAN = 45                # degrees the top level's pull curve may lie from the characterised one
+BETA_SCALE_LIMIT = 2.0
 QUIET_AFTER = 0.5e-9           # after sclk falls
 LEAST_CROSSINGS = 4
 
@@ -210,41 +212,93 @@ def sclk_fall(data, vdd, after):
 
 
 def pilot_figures(data, vdd, ref_start):
-    """The top-level pilot on transistors: its free run, the samplers' phase step at a first edge with the pulses
-    off, and the timing of sclk and the switch at a second edge with them on."""
+    """The first pilot on transistors: its free run, and the samplers' phase step and the delays to the ref pin
+    and to sclk at one ref edge with the pulses off."""
+    free = free_figures(data, FIRST_EDGE)
+    refs = top.ref_edges(data, vdd)
+    if refs.size != 1:
+        raise measure.MeasureError(f"{refs.size} ref edges in the first pilot, 1 expected")
+    quiet = sclk_fall(data, vdd, refs[0]) + QUIET_AFTER
+    loading = phase_step(top.tank_edges(data), (FREE_WINDOW[0], refs[0]), (quiet, data["time"][-1]),
+                         1 / free["period"])
+    return dict(free, loading_rad=loading, ref_delay=float(refs[0] - ref_start - top.EDGE_MID),
+                sclk_delay=sclk_rise(data, vdd, refs[0]) - float(refs[0]))
+
+
+def pull_figures(data, vdd, loading):
+    """The second pilot: two ref edges with the pulses on. For each, the pull with the samplers' step taken out,
+    the pulse centre's phase after a rising crossing, and the timing of the switch and sclk."""
     free = free_figures(data, FIRST_EDGE)
     f0 = 1 / free["period"]
     refs = top.ref_edges(data, vdd)
     if refs.size != 2:
-        raise measure.MeasureError(f"{refs.size} ref edges in the pilot, 2 expected")
+        raise measure.MeasureError(f"{refs.size} ref edges in the second pilot, 2 expected")
     edges = top.tank_edges(data)
-    first_quiet = sclk_fall(data, vdd, refs[0]) + QUIET_AFTER
-    loading = phase_step(edges, (FREE_WINDOW[0], refs[0]), (first_quiet, refs[1]), f0)
-    centre, width = injector.switch_centre(data, vdd, refs[1])
-    sampling = sclk_rise(data, vdd, refs[1])
-    second_quiet = sclk_fall(data, vdd, refs[1]) + QUIET_AFTER
-    step = phase_step(edges, (first_quiet, refs[1]), (max(second_quiet, centre + 0.5e-9), data["time"][-1]), f0)
-    return dict(free, loading_rad=loading, ref_delay=float(refs[0] - ref_start - top.EDGE_MID),
-                centre_delay=float(centre - refs[1]), sclk_to_centre=float(centre - sampling), cut=width,
-                pulse_phase=injector.oscillator_phase(edges, centre, f0), pulse_step_rad=step)
+    before = (FREE_WINDOW[0], refs[0])
+    found = []
+    for index, edge in enumerate(refs):
+        centre, width = injector.switch_centre(data, vdd, edge)
+        quiet = max(sclk_fall(data, vdd, edge) + QUIET_AFTER, centre + QUIET_AFTER)
+        after = (quiet, refs[index + 1] if index + 1 < refs.size else data["time"][-1])
+        found.append({"phase": injector.oscillator_phase(edges, centre, f0),
+                      "pull": phase_step(edges, before, after, f0) - loading,
+                      "centre_delay": float(centre - edge),
+                      "sclk_to_centre": float(centre - sclk_rise(data, vdd, edge)), "cut": float(width)})
+        before = after
+    return found
+
+
+def top_level_curve(phases, pulls, measured, limit=BETA_SCALE_LIMIT):
+    """Scale and phase shift of the characterised pull curve that pass it through the pulls measured on the top
+    level, as (scale, shift in rad). Of the shifts within SHIFT_SPAN that fit, the smallest is taken."""
+    from scipy.optimize import brentq
+
+    from model.injection import PullCurve
+
+    curve = PullCurve(phases, pulls)
+    (first, first_pull), (second, second_pull) = [(item["phase"], item["pull"]) for item in measured]
+
+    def mismatch(shift):
+        return first_pull * curve(second - shift) - second_pull * curve(first - shift)
+
+    grid = np.radians(np.arange(-SHIFT_SPAN, SHIFT_SPAN + 0.01, 0.5))
+    values = [mismatch(value) for value in grid]
+    found = []
+    for low, high, below, above in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if below * above > 0:
+            continue
+        shift = brentq(mismatch, low, high) if below != above else low
+        model = np.array([curve(first - shift), curve(second - shift)])
+        scale = float(model @ [first_pull, second_pull] / (model @ model))
+        if 1 / limit <= scale <= limit:
+            found.append((scale, float(shift)))
+    if not found:
+        raise measure.MeasureError(f"no scale within {limit} and shift within {SHIFT_SPAN} deg of the pull curve gives"
+                                   f" the top level's pulls ({first_pull * 1e3:.1f} mrad at"
+                                   f" {math.degrees(first):.0f} deg, {second_pull * 1e3:.1f} at"
+                                   f" {math.degrees(second):.0f})")
+    return min(found, key=lambda item: abs(item[1]))
 
 
 # FIT WITH THE TOP LEVEL
 
 def top_level_measurements(measurements, record, pilot, offset_hz):
-    """The measurement file with the top level's samplers in it: their phase step at every edge added to the pull
-    curve, the phase sampler's skew taken against that curve's lock point from the top level's sclk and switch,
-    and the tuning moved by what the top level runs off the oscillator deck."""
+    """The measurement file with the top level in it: the pull curve scaled and shifted to the top level's pulls,
+    with the samplers' step at every edge added, the phase sampler's skew taken against that curve's lock point
+    from the top level's sclk and switch, and the tuning moved by what the top level runs off the oscillator
+    deck."""
     from model.injection import PullCurve
 
     moved = copy.deepcopy(measurements)
-    moved["pull"]["pull_rad"] = [value + pilot["loading_rad"] for value in measurements["pull"]["pull_rad"]]
+    scale, shift = pilot["scale"], pilot["shift"]
+    moved["pull"]["phase_rad"] = [float((value + shift) % (2 * math.pi)) for value in measurements["pull"]["phase_rad"]]
+    moved["pull"]["pull_rad"] = [scale * value + pilot["loading_rad"] for value in measurements["pull"]["pull_rad"]]
     lock = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"]).lock_point("rising")
     skew = record["aperture_ps"] * 1e-12 - pilot["sclk_to_centre"] + injector.wrap(lock) / (2 * math.pi * F_OUT)
     moved["sampler"]["skew_ps"] = skew * 1e12
     moved["vco"]["freq_hz"] = [[value + offset_hz for value in row] for row in measurements["vco"]["freq_hz"]]
-    moved["source"] = (f"{measurements['source']}, with the top level's sampler load, skew and tuning offset from"
-                       " the loop bench's pilot")
+    moved["source"] = (f"{measurements['source']}, with the pull curve, the samplers' load, the skew and the tuning"
+                       " moved to the top level by the loop bench's pilots")
     return moved
 
 
@@ -449,22 +503,44 @@ def characterised(site, runs):
     return measurements, record
 
 
-def pilot(site, runs, cells, record, parameters):
-    """The top-level pilot on transistors at the code and vtune of 24 x f_ref in the characterisation's fit."""
+def pilot(site, runs, cells, record, characterisation, measurements, parameters):
+    """Two top-level pilots on transistors at the code and vtune of 24 x f_ref in the characterisation's fit: one
+    ref edge with the pulses off, then two with them on, PILOT_SPREAD either side of the rising lock point."""
     from model import oscillator
+    from model.injection import PullCurve
     from model.settle import lock_bank
 
     bank = lock_bank(parameters, F_OUT)
     vtune = oscillator.vtune_for(parameters, bank, F_OUT)
     start = record["transistors"]["start"]
     path = write_run(site, "pilot", "loop_lock.spice", cells, run_values(
-        bank=bank, vtune=vtune, start=start, ref_start=FIRST_EDGE, stop=FIRST_EDGE + PILOT_SECOND + PILOT_TAIL,
-        tmax=TMAX_S, inj_s=FIRST_EDGE + PILOT_SECOND / 2))
+        bank=bank, vtune=vtune, start=start, ref_start=FIRST_EDGE, stop=FIRST_EDGE + PILOT_TAIL, tmax=TMAX_S,
+        inj_s=FIRST_EDGE + PILOT_TAIL))
     found = pilot_figures(runs.one(path), site["vdd"], FIRST_EDGE)
     offset = found["frequency"] - float(oscillator.frequency(parameters, bank, vtune))
     note(f"pilot: code {bank} at {vtune:.5f} V runs at {found['frequency'] / 1e9:.6f} GHz on the top level,"
          f" {offset / 1e6:+.3f} MHz against the oscillator deck, drift {found['drift'] / 1e6:+.3f} MHz")
-    return dict(found, bank=bank, vtune=vtune, offset_hz=offset)
+
+    # PULLS EITHER SIDE OF THE LOCK POINT
+    curve = PullCurve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"])
+    lock = curve.lock_point("rising")
+    centre_delay = found["sclk_delay"] + characterisation["sclk_to_centre_ps"] * 1e-12
+    spread = math.radians(PILOT_SPREAD)
+    target = ((lock + spread) / (2 * math.pi * F_OUT) - centre_delay) * 1e12 % PERIOD_PS
+    ref_start = first_source_edge(found, found["frequency"], target, found["ref_delay"])
+    step_s = 2 * spread / (2 * math.pi * F_OUT)
+    path = write_run(site, "pilot_pull", "loop_lock.spice", cells, run_values(
+        bank=bank, vtune=vtune, start=start, ref_start=ref_start, step_s=step_s,
+        switch_s=ref_start + 0.75 / top.F_REF, stop=ref_start + 1 / top.F_REF + PILOT_TAIL, tmax=TMAX_S))
+    pulls = pull_figures(runs.one(path), site["vdd"], found["loading_rad"])
+    scale, shift = top_level_curve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"], pulls)
+    for index, item in enumerate(pulls):
+        note(f"pilot: pulse at {math.degrees(item['phase']):.1f} deg pulled {item['pull'] * 1e3:+.2f} mrad, the"
+             f" characterised curve gives {curve(item['phase']) * 1e3:+.2f}")
+    return dict(found, bank=bank, vtune=vtune, offset_hz=offset, scale=scale, shift=shift,
+                centre_delay=float(np.mean([item["centre_delay"] for item in pulls])),
+                sclk_to_centre=float(np.mean([item["sclk_to_centre"] for item in pulls])),
+                cut=float(np.mean([item["cut"] for item in pulls])))
 
 
 def fitted_top(site, measurements, record, found):
@@ -482,12 +558,12 @@ def fitted_top(site, measurements, record, found):
     figure("pilot_skew_ps", moved["sampler"]["skew_ps"], 2)
     figure("pilot_offset_mhz", found["offset_hz"] / 1e6, 3)
     figure("pilot_drift_mhz", found["drift"] / 1e6, 3)
-    from model.injection import PullCurve
-    curve = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"])
-    expected = curve(found["pulse_phase"])
-    note(f"pilot: the pulse at {math.degrees(found['pulse_phase']):.1f} deg stepped the phase"
-         f" {found['pulse_step_rad'] * 1e3:+.2f} mrad, the characterised curve with the samplers' step gives"
-         f" {expected * 1e3:+.2f}")
+    figure("pilot_pull_scale", found["scale"], 4)
+    figure("pilot_pull_shift_deg", math.degrees(found["shift"]), 2)
+    notes = parameters.notes
+    figure("top_beta_rising", notes["beta_rising"], 4)
+    figure("top_beta_falling", notes["beta_falling"], 4)
+    figure("top_lock_rising_deg", math.degrees(notes["lock_rising_rad"]), 1)
     return parameters
 
 
@@ -639,7 +715,7 @@ def main(bench):
 
     # CHARACTERISATION AND PILOT
     measurements, characterisation = characterised(site, runs)
-    found = pilot(site, runs, cells, record, fit.fit(measurements))
+    found = pilot(site, runs, cells, record, characterisation, measurements, fit.fit(measurements))
     found["start"] = record["transistors"]["start"]
     parameters = fitted_top(site, measurements, characterisation, found)
     rests = predicted_rests(parameters)
@@ -711,6 +787,10 @@ def generate(site):
     response to its own parameters, for the closed-form fit of the bench."""
     cells = site["netlist"]
     cpu = {}
+    jobs = int(os.environ.get("WANSTEP_PRESETS_JOBS", str(top.SLOTS)))
+    if not 1 <= jobs <= top.SLOTS:
+        raise top.BenchError(f"WANSTEP_PRESETS_JOBS is {jobs}, not 1 to {top.SLOTS}")
+    top._pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
 
     # TRANSISTORS
     runs = [(cells, PRESET_BANK, PRESET_VTUNE, current) for current in (osc.IREF, osc.IREF_LOW, osc.IREF_HIGH)]

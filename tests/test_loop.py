@@ -400,48 +400,92 @@ def test_pull_summary_refuses_a_short_curve():
 
 # PILOT
 
-def pilot_run(loading, pulse_step, f0=F_OUT + 0.3e6, stop=22e-9):
-    """A top-level pilot: ref pin edges at 8.1 and 18.1 ns, sclk high from 120 ps to 1.5 ns after each, the switch
-    open 150 to 250 ps after the second, and the tank's phase moved by loading after the first edge and by
-    pulse_step after the second."""
+def pilot_run(loading, pulls=(), refs=(8.1e-9,), f0=F_OUT + 0.3e6, stop=12e-9):
+    """A top-level pilot with ref pin edges at refs, sclk high from 120 ps to 1.5 ns after each, and the tank's
+    phase moved by loading 0.5 ns after each edge. Where pulls are given, the switch opens 150 to 250 ps after each
+    edge and the phase moves by that pull as well."""
     t = np.arange(0.0, stop, 1e-12)
-    refs = (8.1e-9, 18.1e-9)
-    phase = 2 * math.pi * f0 * t + loading * (t > refs[0] + 0.5e-9) + pulse_step * (t > refs[1] + 0.3e-9)
+    phase = 2 * math.pi * f0 * t
     ref = np.zeros_like(t)
     sclk = np.zeros_like(t)
-    for edge in refs:
+    switch = np.full_like(t, VDD)
+    for index, edge in enumerate(refs):
         ref[(t >= edge) & (t < edge + 5e-9)] = VDD
         sclk[(t >= edge + 0.12e-9) & (t < edge + 1.5e-9)] = VDD
-    switch = np.full_like(t, VDD)
-    switch[(t >= refs[1] + 0.15e-9) & (t < refs[1] + 0.25e-9)] = 0.0
+        phase += loading * (t > edge + 0.5e-9)
+        if pulls:
+            switch[(t >= edge + 0.15e-9) & (t < edge + 0.25e-9)] = 0.0
+            phase += pulls[index] * (t > edge + 0.3e-9)
     return {"time": t, "tank": np.sin(phase), "ref": ref, "sclk": sclk, "switch": switch,
             "vbn": np.full_like(t, 0.7), "centre": np.full_like(t, 1.1), "vtune": np.full_like(t, 0.9),
             "idd": np.full_like(t, 5e-3)}
 
 
-@pytest.mark.parametrize("loading, pulse_step", [(-0.034, 0.02), (0.034, -0.05)])
-def test_pilot_reads_the_samplers_step_and_the_pulse_timing(loading, pulse_step):
-    found = loop.pilot_figures(pilot_run(loading, pulse_step), VDD, 8e-9)
+@pytest.mark.parametrize("loading", [-0.034, 0.017])
+def test_pilot_reads_the_samplers_step_and_the_delays(loading):
+    found = loop.pilot_figures(pilot_run(loading), VDD, 8e-9)
     assert found["loading_rad"] == pytest.approx(loading, abs=1e-3)
-    assert found["pulse_step_rad"] == pytest.approx(pulse_step, abs=1e-3)
     assert found["frequency"] == pytest.approx(F_OUT + 0.3e6, abs=20e3)
-    assert found["sclk_to_centre"] == pytest.approx(80e-12, abs=2e-12)
-    assert found["centre_delay"] == pytest.approx(200e-12, abs=2e-12)
-    assert found["cut"] == pytest.approx(100e-12, abs=2e-12)
+    assert found["sclk_delay"] == pytest.approx(120e-12, abs=2e-12)
     assert found["ref_delay"] == pytest.approx(8.1e-9 - 8e-9 - loop.top.EDGE_MID, abs=2e-12)
 
 
-def test_pilot_refuses_a_missing_edge():
-    data = pilot_run(-0.03, 0.0)
-    data["ref"][data["time"] > 15e-9] = 0.0
+def test_pilot_refuses_a_second_edge():
     with pytest.raises(measure.MeasureError):
-        loop.pilot_figures(data, VDD, 8e-9)
+        loop.pilot_figures(pilot_run(-0.03, refs=(8.1e-9, 18.1e-9), stop=22e-9), VDD, 8e-9)
+
+
+@pytest.mark.parametrize("pulls", [(0.02, -0.05), (-0.04, 0.03)])
+def test_pilot_pulls_take_out_the_samplers(pulls):
+    refs = (8.1e-9, 18.05e-9)
+    found = loop.pull_figures(pilot_run(-0.03, pulls, refs, stop=22e-9), VDD, -0.03)
+    for item, pull, edge in zip(found, pulls, refs):
+        assert item["pull"] == pytest.approx(pull, abs=1e-3)
+        assert item["sclk_to_centre"] == pytest.approx(80e-12, abs=2e-12)
+        assert item["centre_delay"] == pytest.approx(200e-12, abs=2e-12)
+        assert item["cut"] == pytest.approx(100e-12, abs=2e-12)
+    # the second edge comes 50 ps earlier against the tank, less the phase the first moved it by
+    moved = (found[1]["phase"] - found[0]["phase"]) % (2 * math.pi)
+    expected = (2 * math.pi * (F_OUT + 0.3e6) * (refs[1] - refs[0]) + pulls[0] - 0.03) % (2 * math.pi)
+    assert moved == pytest.approx(expected, abs=2e-3)
+
+
+def test_pilot_pulls_refuse_a_missing_edge():
+    data = pilot_run(-0.03, (0.02,), (8.1e-9,), stop=22e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.pull_figures(data, VDD, -0.03)
 
 
 def test_phase_step_refuses_a_short_window():
     edges = np.arange(100) / F_OUT
     with pytest.raises(measure.MeasureError):
         loop.phase_step(edges, (0.0, 1e-9), (40e-9, 41e-9), F_OUT)
+
+
+def curve_points(beta, lock, count=16):
+    from model.injection import PullCurve
+
+    curve = PullCurve.sinusoid(beta, 0.0, lock, points=count)
+    phases = [float(value) for value in curve.spline.x[:-1]]
+    return phases, [curve(value) for value in phases], curve
+
+
+@pytest.mark.parametrize("scale, shift", [(1.25, 5.0), (0.8, -7.0)])
+def test_top_level_curve_recovers_scale_and_shift(scale, shift):
+    phases, pulls, curve = curve_points(0.08, 0.3)
+    shift_rad = math.radians(shift)
+    measured = [{"phase": 0.3 + shift_rad + side, "pull": scale * curve(0.3 + side)}
+                for side in (math.radians(25), -math.radians(25))]
+    found = loop.top_level_curve(phases, pulls, measured)
+    assert found[0] == pytest.approx(scale, rel=1e-3)
+    assert math.degrees(found[1]) == pytest.approx(shift, abs=0.05)
+
+
+def test_top_level_curve_refuses_pulls_no_curve_gives():
+    phases, pulls, curve = curve_points(0.08, 0.3)
+    measured = [{"phase": 0.3 + 0.4, "pull": 0.2}, {"phase": 0.3 - 0.4, "pull": -0.2}]
+    with pytest.raises(measure.MeasureError):
+        loop.top_level_curve(phases, pulls, measured)
 
 
 # FIT WITH THE TOP LEVEL
@@ -461,13 +505,25 @@ def test_top_level_measurements_move_the_lock_point_with_the_samplers(loading):
 
     beta = 0.1
     moved = loop.top_level_measurements(sinusoid_measurements(beta, 0.0, 0.0), {"aperture_ps": 90.0},
-                                        {"loading_rad": loading, "sclk_to_centre": 80e-12}, 0.5e6)
+                                        {"loading_rad": loading, "sclk_to_centre": 80e-12, "scale": 1.0,
+                                         "shift": 0.0}, 0.5e6)
     lock = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"]).lock_point("rising")
     # the injection must make up the samplers' step, so the lock point moves by about loading / beta
     assert math.remainder(lock, 2 * math.pi) == pytest.approx(loading / beta, rel=0.1)
     assert moved["sampler"]["skew_ps"] == pytest.approx(10 + math.remainder(lock, 2 * math.pi) / (2 * math.pi * F_OUT)
                                                         * 1e12, abs=0.01)
     assert moved["vco"]["freq_hz"][0][0] == pytest.approx(2.3005e9)
+
+
+def test_top_level_measurements_scale_and_shift_the_curve():
+    from model.injection import PullCurve
+
+    moved = loop.top_level_measurements(sinusoid_measurements(0.1, 0.0, 0.0), {"aperture_ps": 90.0},
+                                        {"loading_rad": 0.0, "sclk_to_centre": 80e-12, "scale": 1.5,
+                                         "shift": math.radians(10)}, 0.0)
+    curve = PullCurve(moved["pull"]["phase_rad"], moved["pull"]["pull_rad"])
+    assert math.degrees(curve.lock_point("rising")) == pytest.approx(10.0, abs=0.2)
+    assert curve.beta("rising") == pytest.approx(0.15, rel=0.03)
 
 
 def test_aim_follows_the_lock_point_and_the_pulse_delay():
