@@ -48,7 +48,7 @@ LOCK_TAIL = 1.5e-9             # run on after the last counted ref edge, for two
 VTUNE_WINDOW = 1e-9            # vtune at an edge is its mean over this long before it
 
 # PILOT
-PILOT_TAIL = 4e-9              # run on after a ref edge, for the sampler's clock and four quiet periods
+PILOT_TAIL = 4.5e-9            # run on after a ref edge, for the sampler's clock and four quiet periods
 PILOT_SPREAD = 25              # degrees either side of the lock point
 SHIFT_SPAN = 45                # degrees the top level's pull curve may lie from the characterised one
 BETA_SCALE_LIMIT = 2.0
