@@ -10,15 +10,17 @@ itself, and neither keeps a result for the other.
 
 - The characterisation of benches/characterise.py gives the measurement file, and model/fit.py fits the model
   to it.
-- A pilot on the loop's own top-level deck (every block as transistors) runs from the recorded presets with
-  the reference held low for 8 ns, then gives one ref edge with the pulses off and one with them on. The first
-  edge gives the samplers' phase step, the second the delay from sclk to the middle of the injector's cut. The
-  free run before the first edge gives the top level's frequency against the model's at the same code and
-  vtune.
-- The samplers' step is added to every point of the pull curve, the phase sampler's skew is taken against
-  that curve's rising lock point from the aperture delay and the top level's sclk, and the tuning is moved by
-  the top level's offset. The model is fitted again to that file, and model/rest.py gives the rest point of
-  the tracking loop at each lock point (code, vtune, detuning and phase).
+- Two pilots on the loop's own top-level deck (every block as transistors) run from the recorded presets with
+  the reference held low for 8 ns. The first gives one ref edge with the pulses off, which shows the samplers'
+  phase step and the delay to sclk, and its free run gives the top level's frequency against the model's at the
+  same code and vtune. The second gives two ref edges with the pulses on, aimed 25 degrees either side of the
+  characterised rising lock point, which show the top level's pull there and the delay from sclk to the middle
+  of the injector's cut.
+- The characterised pull curve is scaled and shifted in phase until it passes through the two top-level pulls,
+  and the samplers' step is added to every point. The phase sampler's skew is taken against that curve's rising
+  lock point from the aperture delay and the top level's sclk, and the tuning is moved by the top level's
+  offset. The model is fitted again to that file, and model/rest.py gives the rest point of the tracking loop
+  at each lock point (code, vtune, detuning and phase).
 - The stand-in is fitted in closed form, with no stand-in run, from the transistors' figures of this bench and
   the recorded response of the stand-in to its own parameters at the corner (see below). One short stand-in
   pilot with the reference held low then gives its frequency at the rest vtune.
@@ -69,8 +71,8 @@ the pulse path, the samplers or the bias.
 | stand-in pull curve at ymean 0 and 6 mS | twenty pull runs |
 
 In the bench the stand-in's amplitude takes the transistors' beta with beta going as amplitude to the -1.5,
-gloss follows from 1/amplitude being linear in gloss, ymean makes up the transistors' mean from the recorded
-mean per mS, ampslope gives the recorded transistor slope, and cfix, ytune and vmid are fitted linearly to the
+gloss follows from 1/amplitude being linear in gloss, ymean puts the stand-in's lock points on the transistors' (both move
+linearly with ymean in the two recorded curves), ampslope gives the recorded transistor slope, and cfix, ytune and vmid are fitted linearly to the
 model's tuning at code 16 with the recorded load. The bank step is set so that one code moves the stand-in as
 it moves the model.
 
