@@ -503,44 +503,84 @@ def characterised(site, runs):
     return measurements, record
 
 
+def pilot_pair(site, runs, tag, deck, cells, *, bank, vtune, start, tmax, lock, sclk_to_centre, flux=None):
+    """Two top-level pilots from a preset start: one ref edge with the pulses off, then two with them on,
+    PILOT_SPREAD either side of lock (rad after a rising crossing). Returns the first's figures and the pulls."""
+    path = write_run(site, tag, deck, cells, run_values(
+        bank=bank, vtune=vtune, start=start, ref_start=FIRST_EDGE, stop=FIRST_EDGE + PILOT_TAIL, tmax=tmax,
+        inj_s=FIRST_EDGE + PILOT_TAIL, stand_in=flux))
+    found = pilot_figures(runs.one(path), site["vdd"], FIRST_EDGE)
+    centre_delay = found["sclk_delay"] + sclk_to_centre
+    spread = math.radians(PILOT_SPREAD)
+    target = ((lock + spread) / (2 * math.pi * F_OUT) - centre_delay) * 1e12 % PERIOD_PS
+    ref_start = first_source_edge(found, found["frequency"], target, found["ref_delay"])
+    path = write_run(site, f"{tag}_pull", deck, cells, run_values(
+        bank=bank, vtune=vtune, start=start, ref_start=ref_start, step_s=2 * spread / (2 * math.pi * F_OUT),
+        switch_s=ref_start + 0.75 / top.F_REF, stop=ref_start + 1 / top.F_REF + PILOT_TAIL, tmax=tmax,
+        stand_in=flux))
+    return found, pull_figures(runs.one(path), site["vdd"], found["loading_rad"])
+
+
 def pilot(site, runs, cells, record, characterisation, measurements, parameters):
-    """Two top-level pilots on transistors at the code and vtune of 24 x f_ref in the characterisation's fit: one
-    ref edge with the pulses off, then two with them on, PILOT_SPREAD either side of the rising lock point."""
+    """The pilots on transistors at the code and vtune of 24 x f_ref in the characterisation's fit, aimed about
+    the characterised rising lock point."""
     from model import oscillator
     from model.injection import PullCurve
     from model.settle import lock_bank
 
     bank = lock_bank(parameters, F_OUT)
     vtune = oscillator.vtune_for(parameters, bank, F_OUT)
-    start = record["transistors"]["start"]
-    path = write_run(site, "pilot", "loop_lock.spice", cells, run_values(
-        bank=bank, vtune=vtune, start=start, ref_start=FIRST_EDGE, stop=FIRST_EDGE + PILOT_TAIL, tmax=TMAX_S,
-        inj_s=FIRST_EDGE + PILOT_TAIL))
-    found = pilot_figures(runs.one(path), site["vdd"], FIRST_EDGE)
+    curve = PullCurve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"])
+    found, pulls = pilot_pair(site, runs, "pilot", "loop_lock.spice", cells, bank=bank, vtune=vtune,
+                              start=record["transistors"]["start"], tmax=TMAX_S, lock=curve.lock_point("rising"),
+                              sclk_to_centre=characterisation["sclk_to_centre_ps"] * 1e-12)
     offset = found["frequency"] - float(oscillator.frequency(parameters, bank, vtune))
     note(f"pilot: code {bank} at {vtune:.5f} V runs at {found['frequency'] / 1e9:.6f} GHz on the top level,"
          f" {offset / 1e6:+.3f} MHz against the oscillator deck, drift {found['drift'] / 1e6:+.3f} MHz")
-
-    # PULLS EITHER SIDE OF THE LOCK POINT
-    curve = PullCurve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"])
-    lock = curve.lock_point("rising")
-    centre_delay = found["sclk_delay"] + characterisation["sclk_to_centre_ps"] * 1e-12
-    spread = math.radians(PILOT_SPREAD)
-    target = ((lock + spread) / (2 * math.pi * F_OUT) - centre_delay) * 1e12 % PERIOD_PS
-    ref_start = first_source_edge(found, found["frequency"], target, found["ref_delay"])
-    step_s = 2 * spread / (2 * math.pi * F_OUT)
-    path = write_run(site, "pilot_pull", "loop_lock.spice", cells, run_values(
-        bank=bank, vtune=vtune, start=start, ref_start=ref_start, step_s=step_s,
-        switch_s=ref_start + 0.75 / top.F_REF, stop=ref_start + 1 / top.F_REF + PILOT_TAIL, tmax=TMAX_S))
-    pulls = pull_figures(runs.one(path), site["vdd"], found["loading_rad"])
     scale, shift = top_level_curve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"], pulls)
-    for index, item in enumerate(pulls):
+    for item in pulls:
         note(f"pilot: pulse at {math.degrees(item['phase']):.1f} deg pulled {item['pull'] * 1e3:+.2f} mrad, the"
              f" characterised curve gives {curve(item['phase']) * 1e3:+.2f}")
     return dict(found, bank=bank, vtune=vtune, offset_hz=offset, scale=scale, shift=shift,
                 centre_delay=float(np.mean([item["centre_delay"] for item in pulls])),
                 sclk_to_centre=float(np.mean([item["sclk_to_centre"] for item in pulls])),
                 cut=float(np.mean([item["cut"] for item in pulls])))
+
+
+def lock_of(measurements, scale, shift, loading):
+    """Rising lock point of the characterised pull curve scaled, shifted and moved by the samplers' step."""
+    from model.injection import PullCurve
+
+    phases = [(value + shift) % (2 * math.pi) for value in measurements["pull"]["phase_rad"]]
+    return PullCurve(phases, [scale * value + loading for value in measurements["pull"]["pull_rad"]]).lock_point(
+        "rising")
+
+
+def stand_in_pilots(site, runs, build, values, record, measurements, found, parameters, point, amplitude):
+    """The stand-in's own pilots at the top level, from which ymean is moved once so that its rising lock point
+    there falls on the transistors'. Returns the final cells, the free run's figures and the preset start."""
+    start = dict(record["stand_in"]["start"])
+    start["kick"] *= amplitude / record["transistors"]["amplitude"]
+    flux = flux_preset(site, start["kick"])
+    wanted = parameters.notes["lock_rising_rad"]
+    base, pulls = pilot_pair(site, runs, "stand_in_pilot", "loop_settle.spice", build(values, "stand_in_pilot_cells"),
+                             bank=point.bank, vtune=point.vtune_v, start=start, tmax=TMAX_STAND_IN_S, lock=wanted,
+                             sclk_to_centre=found["sclk_to_centre"], flux=flux)
+    scale, shift = top_level_curve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"], pulls)
+    late = math.degrees(math.remainder(lock_of(measurements, scale, shift, base["loading_rad"]) - wanted,
+                                       2 * math.pi))
+    pulls_at = record["stand_in"]["pulls"]
+    moved = [curve["locks_deg"]["rising"] for curve in pulls_at]
+    rate = math.remainder(moved[1] - moved[0], 360) / (pulls_at[1]["ymean"] - pulls_at[0]["ymean"])
+    values = dict(values, ymean=values["ymean"] - late / rate)
+    figure("stand_in_lock_error_deg", late, 2)
+    figure("stand_in_sampler_step_mrad", base["loading_rad"] * 1e3, 2)
+    figure("stand_in_pull_scale", scale, 4)
+    figure("stand_in_tuning_error_khz", (base["frequency"] - F_OUT - point.detuning_hz) / 1e3, 1)
+    figure("stand_in_drift_mhz", base["drift"] / 1e6, 3)
+    figure("stand_in_amplitude_v", base["amplitude"], 4)
+    figure("stand_in_ymean_placed", values["ymean"], 6)
+    return build(values, "stand_in_cells"), base, start, flux
 
 
 def fitted_top(site, measurements, record, found):
@@ -594,12 +634,13 @@ def step_run(site, runs, cells, found, parameters, rests):
     return dict(result, aim=aim, step_ps=step_s * 1e12, start=point)
 
 
-def settling_runs(site, runs, cells, found, parameters, rests, record, amplitude=None):
+def settling_runs(site, runs, cells, found, parameters, rests, stand_in=None):
     """The two settling runs, each from the model's rest at one lock point moved STEPS_OFF tracking steps and
-    START_DEG, pulses on with the stepper held for HOLD_CYCLES and then tracking."""
+    START_DEG, pulses on with the stepper held for HOLD_CYCLES and then tracking. stand_in gives the stand-in's
+    free run, preset start and flux preset, and without it the runs are on transistors."""
     from model import oscillator
 
-    on_transistors = amplitude is None
+    on_transistors = stand_in is None
     point = rests["rising"]
     gain = float(oscillator.gain(parameters, point.bank, point.vtune_v))
     if on_transistors:
@@ -607,17 +648,8 @@ def settling_runs(site, runs, cells, found, parameters, rests, record, amplitude
         base, base_vtune = found, found["vtune"]
     else:
         deck, tmax = "loop_settle.spice", TMAX_STAND_IN_S
-        start = dict(record["stand_in"]["start"])
-        start["kick"] *= amplitude / record["transistors"]["amplitude"]
-        flux = flux_preset(site, start["kick"])
+        base, start, flux = stand_in
         base_vtune = point.vtune_v
-        path = write_run(site, "stand_in_pilot", deck, cells, run_values(
-            bank=point.bank, vtune=base_vtune, start=start, ref_start=1.0, stop=FIRST_EDGE + 2 * PERIOD + 1e-9,
-            tmax=tmax, stand_in=flux))
-        base = free_figures(runs.one(path), FIRST_EDGE)
-        figure("stand_in_tuning_error_khz", (base["frequency"] - F_OUT - point.detuning_hz) / 1e3, 1)
-        figure("stand_in_drift_mhz", base["drift"] / 1e6, 3)
-        figure("stand_in_amplitude_v", base["amplitude"], 4)
 
     def frequency_at(value):
         return base["frequency"] + gain * (value - base_vtune)
@@ -657,8 +689,12 @@ def report_settling(results, predicted, offsets, gain, step_hz, beta, kind):
         "settled_pp_ps": measure.worst([rise["pp_ps"], fall["pp_ps"]], "max"),
         "rest_error_steps": rest_error_steps(results, predicted, step_hz),
         "settled_runs": sum(result["turns"] >= 2 for result in results.values()),
-        "step_over_beta_khz": step_over_beta(results, gain, beta),
     }
+    # An undecided step leaves its row without a figure, which fails it, and the other figures still stand.
+    try:
+        figures["step_over_beta_khz"] = step_over_beta(results, gain, beta)
+    except measure.MeasureError as error:
+        note(f"step_over_beta_khz is not measured: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     smaller = min(results, key=lambda name: results[name]["start_deg"])
@@ -736,27 +772,32 @@ def main(bench):
     else:
         # STAND-IN
         if on_transistors:
-            settle_cells, kind, amplitude = cells, "transistors", None
+            settle_cells, kind, stand_in = cells, "transistors", None
         else:
             target = {"beta": characterisation["beta"], "mean": characterisation["mean_rad"],
                       "swing": swing_of(measurements), "locks_deg": characterisation["lock_deg"]}
             values, fitted_figures = stand_in_parameters(record, target, fit.fit(measurements))
             names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
-            settle_cells = top.netlist(site, names, values, "stand_in_cells")
-            for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
-                print(f"stand_in_{key} = {values[key]:.6g}")
             amplitude = fitted_figures["amplitude"]
             note(f"stand-in amplitude {amplitude:.4f} V from the transistors' {fitted_figures['key']}, ymean from"
                  f" their {fitted_figures['placed']}")
             figure("stand_in_pull_mean_mrad", fitted_figures["mean"] * 1e3, 2)
             for name, value in characterisation["lock_deg"].items():
                 figure(f"char_lock_{name}_deg", value, 1)
+            for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
+                print(f"stand_in_{key} = {values[key]:.6g}")
+
+            def build(chosen, tag):
+                return top.netlist(site, names, chosen, tag)
+
+            settle_cells, *stand_in = stand_in_pilots(site, runs, build, values, record, measurements, found,
+                                                      parameters, rests["rising"], amplitude)
             kind = "the stand-in oscillator and dividers fitted at this corner"
         also = f", with stand-ins for {', '.join(requested)}" if requested else ""
 
         # SETTLING RUNS
         results, predicted, offsets, gain = settling_runs(site, runs, settle_cells, found, parameters, rests,
-                                                          record, amplitude)
+                                                          stand_in)
         report_settling(results, predicted, offsets, gain, step_hz, characterisation["beta"], kind + also)
 
         # TRANSISTOR RUN

@@ -864,3 +864,12 @@ def test_comparison_refuses_a_short_run():
               "vtune_means": response.vtune_mean_v}
     with pytest.raises(compare.CompareError):
         loop.compared(parameters, result)
+
+
+@pytest.mark.parametrize("shift, loading", [(10.0, 0.0), (-6.0, 0.008)])
+def test_lock_of_the_moved_curve(shift, loading):
+    beta = 0.1
+    moved = loop.lock_of(sinusoid_measurements(beta, 0.0, 0.0), 1.0, math.radians(shift), loading)
+    # the samplers' step moves the zero by about loading / beta
+    assert math.degrees(math.remainder(moved, 2 * math.pi)) == pytest.approx(shift + math.degrees(loading / beta),
+                                                                              abs=0.3)
