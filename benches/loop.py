@@ -566,16 +566,23 @@ def stand_in_pilots(site, runs, build, values, record, measurements, found, para
     base, pulls = pilot_pair(site, runs, "stand_in_pilot", "loop_settle.spice", build(values, "stand_in_pilot_cells"),
                              bank=point.bank, vtune=point.vtune_v, start=start, tmax=TMAX_STAND_IN_S, lock=wanted,
                              sclk_to_centre=found["sclk_to_centre"], flux=flux)
-    scale, shift = top_level_curve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"], pulls)
-    late = math.degrees(math.remainder(lock_of(measurements, scale, shift, base["loading_rad"]) - wanted,
-                                       2 * math.pi))
-    pulls_at = record["stand_in"]["pulls"]
-    moved = [curve["locks_deg"]["rising"] for curve in pulls_at]
-    rate = math.remainder(moved[1] - moved[0], 360) / (pulls_at[1]["ymean"] - pulls_at[0]["ymean"])
-    values = dict(values, ymean=values["ymean"] - late / rate)
-    figure("stand_in_lock_error_deg", late, 2)
+    for item in pulls:
+        note(f"stand-in pilot: pulse at {math.degrees(item['phase']):.1f} deg pulled {item['pull'] * 1e3:+.2f} mrad")
     figure("stand_in_sampler_step_mrad", base["loading_rad"] * 1e3, 2)
-    figure("stand_in_pull_scale", scale, 4)
+    try:
+        scale, shift = top_level_curve(measurements["pull"]["phase_rad"], measurements["pull"]["pull_rad"], pulls)
+    except measure.MeasureError as error:
+        # the settling runs are still run, and their rest error shows what the stand-in's lock point costs
+        note(f"the stand-in's lock point is left where the oscillator deck put it: {error}")
+    else:
+        late = math.degrees(math.remainder(lock_of(measurements, scale, shift, base["loading_rad"]) - wanted,
+                                           2 * math.pi))
+        pulls_at = record["stand_in"]["pulls"]
+        moved = [curve["locks_deg"]["rising"] for curve in pulls_at]
+        rate = math.remainder(moved[1] - moved[0], 360) / (pulls_at[1]["ymean"] - pulls_at[0]["ymean"])
+        values = dict(values, ymean=values["ymean"] - late / rate)
+        figure("stand_in_lock_error_deg", late, 2)
+        figure("stand_in_pull_scale", scale, 4)
     figure("stand_in_tuning_error_khz", (base["frequency"] - F_OUT - point.detuning_hz) / 1e3, 1)
     figure("stand_in_drift_mhz", base["drift"] / 1e6, 3)
     figure("stand_in_amplitude_v", base["amplitude"], 4)
