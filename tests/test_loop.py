@@ -549,8 +549,9 @@ def stand_in_record(beta=0.08, mean=-0.004, gain=2.0, slope_gain=-3e8):
     coil, load = 3e-9, 40e-15
     volts = [0.8, 0.9, 1.0]
     return parameters, {
-        "transistors": {"amplitude": 1.1, "slope": 1.2e7},
+        "transistors": {"amplitude": 1.1, "slope": 1.2e7, "start": {"centre": 0.89}},
         "stand_in": {
+            "start": {"centre": 1.22},
             "gloss": [0.0, 0.4e-3], "amplitudes": [1.4, 1.0], "ampslope": [0.0, -0.04],
             "slopes": [-6e7, -6e7 + slope_gain * -0.04],
             "tuning": {"bank": 16, "volts": volts, "parameters": base,
@@ -614,6 +615,9 @@ def test_stand_in_slope_and_tuning():
     # slope -6e7 + -3e8 x ampslope reaches the transistors' 1.2e7
     assert values["ampslope"] == pytest.approx((1.2e7 + 6e7) / -3e8)
     assert values["clsb"] > 0
+    # the pairs' thresholds move the common mode from 1.22 V down to the transistors' 0.89 V
+    assert values["vthp"] - loop.VTH_STAND_IN == pytest.approx(0.33)
+    assert loop.VTH_STAND_IN - values["vthn"] == pytest.approx(0.33)
     volts = np.array([0.8, 0.9, 1.0])
     stand_in = model_frequencies(volts, 16, values, 3e-9, 40e-15)
     wanted = oscillator.frequency(fitted, 16, volts)

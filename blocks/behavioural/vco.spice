@@ -1,6 +1,7 @@
 * VCO STAND-IN
 .subckt vco tank_p tank_n vtune bank4 bank3 bank2 bank1 bank0 tail vdd vss
-+ cfix=1.3p clsb=17.5f ytune=33.3m swing=0.53 vmid=0.9 vspan=0.7 kn=24m kp=25m vth=0.45
++ cfix=1.3p clsb=17.5f ytune=33.3m swing=0.53 vmid=0.9 vspan=0.7 kn=24m kp=25m
++ vthn=0.45 vthp=0.45
 + gloss=0 ymean=0
 + ampslope=0 aref=1.4 ampspan=0.2 wnorm=15.08
 * the overdrive is clipped at 3 V, far past any bias, so a runaway node cannot overflow exp
@@ -8,12 +9,13 @@
 
 * CROSS-COUPLED PAIRS
 * Square law from both ends of the channel, so the pairs leave saturation smoothly. Sized for a common
-* mode near 1.15 V and a tail near 0.5 V like the transistor oscillator, which keeps the tail source's headroom.
-bnp tank_p pair i='kn*(sp(v(tank_n,pair)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
-bnn tank_n pair i='kn*(sp(v(tank_p,pair)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
+* mode near 1.15 V and a tail near 0.5 V at equal thresholds. Raising vthp and lowering vthn by the same
+* amount moves the common mode down by about that much and leaves the tail and the overdrives alone.
+bnp tank_p pair i='kn*(sp(v(tank_n,pair)-vthn)**2 - sp(v(tank_n,tank_p)-vthn)**2)'
+bnn tank_n pair i='kn*(sp(v(tank_p,pair)-vthn)**2 - sp(v(tank_p,tank_n)-vthn)**2)'
 vpair pair tail 0
-bpp vdd tank_p i='kp*(sp(v(vdd,tank_n)-vth)**2 - sp(v(tank_p,tank_n)-vth)**2)'
-bpn vdd tank_n i='kp*(sp(v(vdd,tank_p)-vth)**2 - sp(v(tank_n,tank_p)-vth)**2)'
+bpp vdd tank_p i='kp*(sp(v(vdd,tank_n)-vthp)**2 - sp(v(tank_p,tank_n)-vthp)**2)'
+bpn vdd tank_n i='kp*(sp(v(vdd,tank_p)-vthp)**2 - sp(v(tank_n,tank_p)-vthp)**2)'
 
 * FIXED CAPACITANCE
 cfp tank_p vss {2*cfix}
