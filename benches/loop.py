@@ -749,8 +749,9 @@ def compared(parameters, result):
 def report_cpu(runs):
     for name, seconds in runs.cpu.items():
         figure(f"cpu_minutes_{name}", seconds / 60, 2)
-    figure("cpu_minutes_characterisation_and_pilots", sum(runs.cpu.get(name, 0.0) for name in
-                                                          ("characterisation", "pilot", "stand_in_pilot")) / 60, 2)
+    figure("cpu_minutes_characterisation_and_pilots", sum(seconds for name, seconds in runs.cpu.items()
+                                                          if name.startswith(("characterisation", "pilot",
+                                                                              "stand_in_pilot"))) / 60, 2)
     figure("longest_run_cpu_minutes", max(seconds for name, seconds in runs.cpu.items()
                                           if name != "characterisation") / 60, 2)
 
