@@ -76,6 +76,59 @@ linearly with ymean in the two recorded curves), ampslope gives the recorded tra
 model's tuning at code 16 with the recorded load. The bank step is set so that one code moves the stand-in as
 it moves the model.
 
+## Loop and compare benches at tt
+
+Every run below was `signoff sim signoff/wanstep.toml loop --corner tt` or `... compare --corner tt` on the
+schematic, beside other runs at a load of 5 to 6 on 8 cores. The settling figures come from the stand-in
+oscillator and dividers, the count, pull, power and comparison from the run step on transistors alone, and the
+comparison's other side from the model.
+
+| Figure | loop f4115e9 | loop 5db9efe | loop b3c58d3 | compare 6c70158 | compare f1d894b |
+|---|---|---|---|---|---|
+| pilot skew (ps) | -9.66 | -4.35 | -4.35 | -9.66 | -4.35 |
+| pilot pull scale, shift (deg) | | 0.9405, +5.66 | 0.9405, +5.66 | | 0.9405, +5.66 |
+| model rest, rising (kHz, steps of 2.89 kHz) | +206.9, 71.6 | +88.1, 30.5 | +88.1, 30.5 | +206.9, 71.6 | +88.1, 30.5 |
+| start_error_deg | 49.12 | 56.2 (settle_fall) | 53.73 | | |
+| settled_pp_ps | 2.325 | 2.251 (settle_fall) | 2.21 | | |
+| rest_error_steps | 26.68 | 26.65 | 26.65 | | |
+| settled_runs | 0 | 0 | 0 | | |
+| step_over_beta_khz | 59.73 | stopped the bench | not measured | | |
+| miscounts | 0 | | 0 | | |
+| pull_ps | 27.71 | | 23.92 | | |
+| power_mw | 12.822 | | 12.822 | | |
+| phase_step_error_pct | | | | 19.04 | 11.39 |
+| vtune_error_pct | | | | 28.16 | 27.90 |
+| decay_error_pct | | | | 40.09 | 26.25 |
+| cpu_minutes | 48.01 | 32.18 (stopped) | 37.83 | 14.25 | 14.50 |
+
+- f4115e9 fitted the stand-in's ymean to the transistors' mean pull. Its lock points then fell about 8 degrees
+  after the transistors', and both runs walked up.
+- 5db9efe placed the stand-in's lock points on the transistors' on the oscillator deck and moved the model's
+  pull curve to the top level with the two aimed pilot pulses. The bench stopped at the tracking step, which
+  no run had taken downwards, before the run step.
+- b3c58d3 also moved the stand-in's top-level lock point onto the transistors' with its own pilots (it was
+  8.05 degrees early). The two settling runs ended with the same vtune as in 5db9efe.
+
+In every settling run the stepper stepped up in every one of its 20 tracking cycles, at both lock points, so
+neither run reached its limit cycle and the final detuning shows only how far the runs walked. The run step on
+transistors, started at the same predicted rest, held its phase within 0.3 ps over the two cycles before the
+step. The stand-in's tank sits at a common mode of 1.22 V against the transistors' 0.89 V, and the samplers
+and the buffer see it. That is the difference we suspect, but no run has shown it yet.
+
+The comparison misses on vtune and on the decay rate. After the step the transistors' vtune moved about
+90 uV more than the model's in the first cycle, which is the filter's turn (the step lands on C2 and reaches C1
+through the bypass), and the model holds the bypass as a short. The transistors' phase moved 3.04 ps in the
+first cycle after the step against the model's 2.52 ps.
+
+| Part (CPU minutes, b3c58d3) | |
+|---|---|
+| characterisation | 4.37 |
+| pilots on transistors | 0.80 and 1.47 |
+| pilots on the stand-in | 0.27 and 0.46 |
+| settle_rise, settle_fall | 11.04, 11.31 |
+| step | 8.05 |
+| whole bench | 37.83 |
+
 ## Varactor bias preset
 
 The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
