@@ -55,8 +55,6 @@ BETA_SCALE_LIMIT = 2.0
 QUIET_AFTER = 0.5e-9           # after sclk falls
 LEAST_CROSSINGS = 4
 
-VTH_STAND_IN = 0.45            # the stand-in pairs' threshold at which the presets were recorded
-
 # GENERATOR OF THE PRESETS
 PRESET_BANK, PRESET_VTUNE = 16, 0.9
 TUNE_VOLTS = (0.8, 0.9, 1.0)
@@ -357,12 +355,7 @@ def stand_in_parameters(record, target, fitted):
     total = tuned["cfix"] + tuning["bank"] * tuned["clsb"] + load
     step = fitted.c_step_f * total / float(oscillator.capacitance(fitted, tuning["bank"], middle))
     tuned["cfix"] += tuning["bank"] * (tuned["clsb"] - step)
-    # The samplers and the buffer see the tank's common mode, so the stand-in's is moved towards the
-    # transistors'. A shift of the thresholds by the whole difference moved it by half, and twice that shift
-    # stopped the oscillation, so the shift is not scaled up.
-    drop = stand_in["start"]["centre"] - record["transistors"]["start"]["centre"]
-    parameters = dict(tuned, clsb=step, aref=amplitude, gloss=gloss, ymean=ymean, ampslope=ampslope,
-                      vthn=VTH_STAND_IN - drop, vthp=VTH_STAND_IN + drop)
+    parameters = dict(tuned, clsb=step, aref=amplitude, gloss=gloss, ymean=ymean, ampslope=ampslope)
     return parameters, {"amplitude": amplitude, "key": key, "coil": coil, "load": load, "mean_gain": gain,
                         "placed": placed, "mean": base["mean"] * target["swing"] / base["swing"] + gain * ymean}
 
@@ -566,9 +559,7 @@ def lock_of(measurements, scale, shift, loading):
 def stand_in_pilots(site, runs, build, values, record, measurements, found, parameters, point, amplitude):
     """The stand-in's own pilots at the top level, from which ymean is moved once so that its rising lock point
     there falls on the transistors'. Returns the final cells, the free run's figures and the preset start."""
-    # the common mode moved by about half the thresholds' shift in a free run at tt
-    centre = 0.5 * (record["stand_in"]["start"]["centre"] + record["transistors"]["start"]["centre"])
-    start = dict(record["stand_in"]["start"], centre=centre)
+    start = dict(record["stand_in"]["start"])
     start["kick"] *= amplitude / record["transistors"]["amplitude"]
     flux = flux_preset(site, start["kick"])
     wanted = parameters.notes["lock_rising_rad"]
@@ -801,7 +792,7 @@ def main(bench):
             figure("stand_in_pull_mean_mrad", fitted_figures["mean"] * 1e3, 2)
             for name, value in characterisation["lock_deg"].items():
                 figure(f"char_lock_{name}_deg", value, 1)
-            for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid", "vthn", "vthp"):
+            for key in ("aref", "gloss", "ymean", "ampslope", "cfix", "clsb", "ytune", "vmid"):
                 print(f"stand_in_{key} = {values[key]:.6g}")
 
             def build(chosen, tag):

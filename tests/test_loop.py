@@ -615,9 +615,6 @@ def test_stand_in_slope_and_tuning():
     # slope -6e7 + -3e8 x ampslope reaches the transistors' 1.2e7
     assert values["ampslope"] == pytest.approx((1.2e7 + 6e7) / -3e8)
     assert values["clsb"] > 0
-    # the pairs' thresholds move the common mode from 1.22 V down to the transistors' 0.89 V
-    assert values["vthp"] - loop.VTH_STAND_IN == pytest.approx(0.33)
-    assert loop.VTH_STAND_IN - values["vthn"] == pytest.approx(0.33)
     volts = np.array([0.8, 0.9, 1.0])
     stand_in = model_frequencies(volts, 16, values, 3e-9, 40e-15)
     wanted = oscillator.frequency(fitted, 16, volts)
