@@ -301,6 +301,17 @@ they were met.
   118 kHz from the lock vtune because of the phase sampler's 4 to 5.5 ps skew on the loop's deck. The bench
   now counts the turns of vtune in each run's last 20 cycles (row loop_settled). Not fixed: the runs are
   still 60 cycles long, because a longer run would exceed 20 CPU minutes.
+- With the stand-in's ymean fitted to the transistors' mean pull, its lock points fell about 8 degrees after
+  the transistors' at tt, which at beta 0.083 moves the tracking loop's rest by about 180 kHz. ymean now places
+  the stand-in's lock points on the transistors', first from the recorded curves and then from the stand-in's
+  own two pulses on the top level.
+- Started four tracking steps from the model's predicted rest, both settling runs at tt stepped up in every
+  one of their 20 tracking cycles, at both lock points, and their last ten cycles swung 2.2 to 2.3 ps (row
+  lock_tt missed). Moving the stand-in's lock point onto the transistors' top-level one did not change a single
+  decision. The transistor run started at the same predicted rest held its phase. The stand-in's tank sits at
+  a common mode of 1.22 V against the transistors' 0.89 V, and moving it with the stand-in pairs' thresholds
+  shifted its tuning by 7.7 MHz and left it drifting 0.55 MHz over its pilot, so that attempt was withdrawn.
+  Not fixed.
 
 ## Crossings of the ranges
 
