@@ -129,6 +129,31 @@ first cycle after the step against the model's 2.52 ps.
 | step | 8.05 |
 | whole bench | 37.83 |
 
+## Loop bench at ss_hot
+
+`signoff sim signoff/wanstep.toml loop --corner ss_hot` ran at c4c4da5 (schematic, the same bench as b3c58d3).
+
+| Figure | Value | Run |
+|---|---|---|
+| settled_pp_ps | 4.642 | settle_rise (3.685 in settle_fall) |
+| start_error_deg | 13.68 | settle_fall (106.1 in settle_rise) |
+| rest_error_steps | 26.34 | settle_fall (18.38 in settle_rise), steps of 2.66 kHz |
+| settled_runs | 0 | |
+| step_over_beta_khz | not measured | no run stepped down |
+| miscounts | 0 | step |
+| pull_ps | 12.82 | step |
+| power_mw | 11.27 | step |
+| step_start_error_deg, step_pp_ps | 1.3, 52.07 | step |
+| cpu_minutes | 36.71 | characterisation 4.32, pilots 0.67, 1.19, 0.26 and 0.46, settling 11.55 and 11.25, step 6.95 |
+
+The pilot at code 9 read the top level 1.648 MHz below the oscillator deck with 0.253 MHz of drift over its free
+window, because the recorded presets are those of code 16. Its two pulses landed at 3.3 and 305.1 degrees and
+pulled -15.9 and +62.6 mrad, where the characterised curve gives -31.6 and +33.2, so the fit took a scale of
+1.958 (the bound is 2) and a shift of 20.8 degrees, and the model's rest came out at -340.8 kHz at the rising
+lock point. The stand-in's own pilots then put its lock point 30.35 degrees early, and the start phases missed
+their aim by about 46 degrees. As at tt, both settling runs stepped up in every tracking cycle. In the run
+step the phase drifted 1 to 3 ps a cycle before the step, so that run did not start at its rest either.
+
 ## Varactor bias preset
 
 The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
