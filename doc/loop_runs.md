@@ -154,6 +154,11 @@ lock point. The stand-in's own pilots then put its lock point 30.35 degrees earl
 their aim by about 46 degrees. As at tt, both settling runs stepped up in every tracking cycle. In the run
 step the phase drifted 1 to 3 ps a cycle before the step, so that run did not start at its rest either.
 
+`signoff sim signoff/wanstep.toml compare --corner ss_hot` at c4c4da5 gave phase_step_error_pct 79.81,
+vtune_error_pct 76.34 and decay_error_pct 66.97 (decay rate 0.368 a cycle on transistors against 0.122 in the
+model) in 13.29 CPU minutes (characterisation 4.38, pilots 0.72 and 1.24, step 6.93). Its pilot gave the same
+scale and shift as the loop bench's, so the model's pull curve at ss_hot rests on a fit at its bound.
+
 ## Varactor bias preset
 
 The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
