@@ -297,3 +297,164 @@ Review of the amplitude-to-phase amendment
      - moderate
      - The skew is taken against the pull curve's stable zero, which holds the mean advance.
      - Injector bench (injection_skew, read against the stable zero).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The blocks, benches, model, logic, tests and pending list were read again after the corners first ran, with
+.ci/run repeated on a clean clone and short scratch decks, model runs and cocotb cases on copies. The model's
+own runs from phase steps of 60 and 170 degrees, 100 kHz of detuning and references of 98 and 102 MHz all
+settled, and the cocotb cases held outside the bench (a 2 MHz reference step in TRACK, 20 kHz steps, 500
+RATIO writes) behaved as the plan says. The findings below are what had to change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, 1.71 V and -40 C the copies of the sampler's front end that drive the injector's switch take
+       131 ps to evaluate, so the switch never opens. Their input sits at a common mode made by a replica
+       at a seventeenth of the tank pair's current density.
+     - serious
+     - Stages that finish at every crossing and a common mode that follows the tank's own. Not built yet.
+     - Pending row crossing_injector (make crossings, doc/crossings.md).
+   * - C2
+     - Half of the pulse width comes from fixed delays, and at ff, 1.71 V, 125 C the pulse reaches the
+       injector as a 20 ps runt. Over the crossings the pulse runs from 55 to 149 ps.
+     - serious
+     - Matched paths from both ramp edges with en out of the stack. Not built yet.
+     - Pending row crossing_injector.
+   * - C3
+     - The buffer's duty-correction loop limit-cycles at ss, 1.71 V, -40 C, because its gain there is four
+       times that at tt.
+     - serious
+     - Crossover set from the slowest cold gain with 45 degrees of margin at every crossing. Not built yet.
+     - Pending row crossing_buffer.
+   * - C4
+     - injection_pulse reads the pulse at the pin, which passed at 113.8 ps while the switch was open for
+       132 ps.
+     - moderate
+     - The row is to judge the switch's open interval. Not changed yet.
+     - Pending row crossing_injector.
+   * - C5
+     - Beta is 0.087 to 0.093 and the smaller extreme 39 to 54 mrad against 0.1 and 75, because only the
+       nmos tail is cut.
+     - serious
+     - A way to cut the pmos drive with nothing in series with the supply. Not built yet.
+     - Pending rows injection_beta, injection_extreme, injection_lock_range and head_switch.
+   * - C6
+     - With bank override on the ss_hot fit, ACQUIRE walked to code 12 and stayed there about 13,500 cycles,
+       1.55 MHz short of lock, because the time-out took its direction from one 128-cycle count, which read
+       exactly 128.
+     - serious
+     - The time-out counts the wide PFD cycles of each sign (the width detector's late output) and moves the
+       code only when at least 700 of its 800 cycles were one-sided. The logic's lock cases run on each
+       corner's fresh fit, and the override code comes from that fit.
+     - Model bench, row model_logic (9 cases on the corner's fit, 0 failures at tt and ss_hot). Logic bench
+       cases held_high and held_low (vtune at each compliance limit, one move inward). Fault
+       timeout_window_count (the old direction, caught by the logic bench).
+   * - C7
+     - With the reset values of div_rst_n, inj_en and lock removed, the reset test still read 0 unknown
+       outputs, because it sampled once after release.
+     - moderate
+     - The reset test samples every output and register read during reset and on each of 32 cycles after
+       release.
+     - Reset test (logic_reset), fault reset_values_removed (4 unknown outputs).
+   * - C8
+     - ACQUIRE leaving after 128 short cycles, HANDOVER of 32 cycles or lock after one exact window each
+       passed all 14 logic cases.
+     - moderate
+     - The logic bench checks the sequence's own counts from its cycle trace after every lock and relock.
+     - Logic bench (logic_bench), faults acquire_short_run, handover_short and lock_one_window.
+   * - C11
+     - The model locked 19.61 us after reset at ss_hot with a 98 MHz reference, 2 % inside the limit and past
+       the plan's 17 us.
+     - moderate
+     - lock_time is the worst over 98, 100 and 102 MHz, and a time-out that keeps its code no longer restarts
+       the run of short cycles.
+     - Model bench (lock_time): 16.46 us at tt and 17.01 us at ss_hot (SEARCH 6.84, ACQUIRE 8.17, HANDOVER
+       0.65, two windows 1.33 us), model.
+   * - C12
+     - .ci/run did not check for Icarus, which the reset test and the logic bench call.
+     - moderate
+     - .ci/run checks every tool it calls, Icarus 13 among them, and the Makefile builds the Python
+       environment under build/ for every target, so the README's commands work on a fresh machine with an
+       empty HOME.
+     - .ci/run on a clean clone with an empty HOME.
+   * - C9
+     - CI took 42, 88 and 104 minutes on 8 cores at the last three landings and over 700 CPU minutes in a
+       clean clone, because signoff started every bench and corner at once while each command bench ran two
+       or three ngspice of its own. A 2-core machine would need about six hours.
+     - serious
+     - signoff gets the machine's core count, every command bench but the loop bench runs its ngspice one
+       after another, and the oscillator, injector, characterisation and acquisition runs start from presets
+       taken from each bench's own long run (make targets, committed with their generator). The injector's
+       hold runs moved to make injector-hold. The loop bench still costs more than its share.
+     - The CPU minutes that each command bench prints, summed in the README from the clean-clone run, and
+       pending row ci_time.
+   * - C10
+     - No settling run reached the tracking loop's limit cycle in 60 cycles from 100 kHz, and a cycle model
+       needs 140 to 170.
+     - serious
+     - Settling runs started four tracking steps off the rest that the fitted model predicts, with the stepper
+       held for 40 cycles and 20 of tracking. Built as make loop-rest, where both runs still stepped one way in
+       every tracking cycle and missed lock at tt, so CI keeps the runs from 100 kHz.
+     - Pending rows loop_rest, loop_settled and loop_tracking.
+
+Review of the corners amendment
+-------------------------------
+
+The amendment that answers the findings above was read against the specification, the locked limits and the
+project's own cycle model (model/settle.py on the tt fit, with beta and the tracking step scaled). No
+ngspice, cocotb or Icarus run was made for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A settling run whose stepper runs from the first cycle takes about 20 decisions of one sign during the
+       45 degree pull-in and walks 100 to 250 kHz away, so a 40-cycle run passes while the loop still swings.
+     - serious
+     - The runs start as HANDOVER does, with the pulses on and the stepper held for 40 cycles, then 20 of
+       tracking, and loop_settled asks for two turns of vtune there.
+     - make loop-rest (doc/loop_runs.md). Not in CI, pending row loop_rest.
+   * - D2
+     - The injector bench's deck puts the lock point 14 to 20 ps from the top level's, 13 to 55 tracking steps
+       of rest detuning, so the rest point cannot be known from the block benches.
+     - serious
+     - Two top-level pilots measure the samplers' step and the pull at the lock point, the model is fitted
+       again to them, and model/rest.py gives the rest. Each settling run prints its detuning against it.
+     - Compare bench and make loop-rest. The runs from the predicted rest ended 26 steps from it at tt and
+       ss_hot (pending row loop_rest).
+   * - D3
+     - About 135 CPU minutes a corner, 405 in all, before the comparison, the extracted divider, the spur and
+       the jitter benches.
+     - serious
+     - A CPU share for every bench, presets from each bench's own long run, one characterisation a command
+       bench, and the hold runs in a make target.
+     - As C9.
+   * - D4
+     - With the time-out's direction from the PFD, a reachable code at ss_hot would move after 800 cycles of
+       a nominal 1,000-cycle acquisition.
+     - serious
+     - The code moves only when at least 700 of the 800 cycles were wide on one side, and otherwise ACQUIRE
+       restarts on the same code.
+     - Model bench, row model_logic (case slow_acquire on each corner's fit). Fault timeout_not_one_sided.
+   * - D5
+     - On the phase alone twice the tracking step differs from the model by 5.5 to 9.6 % of the step and
+       twice beta by 22 to 26 %, so the 20 % limit passes a factor of 1.8 in beta.
+     - moderate
+     - The comparison also holds vtune's trajectory and the per-cycle decay rate within 20 %, as own rows.
+     - Compare bench (model_agreement, compare_vtune, compare_decay) and the tests of model/compare.py, where
+       twice beta moves the phase by 22 to 27 % and twice the step moves vtune by 48 %.
