@@ -371,21 +371,6 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
      - moderate
      - The logic bench checks the sequence's own counts from its cycle trace after every lock and relock.
      - Logic bench (logic_bench), faults acquire_short_run, handover_short and lock_one_window.
-   * - C11
-     - The model locked 19.61 us after reset at ss_hot with a 98 MHz reference, 2 % inside the limit and past
-       the plan's 17 us.
-     - moderate
-     - lock_time is the worst over 98, 100 and 102 MHz, and a time-out that keeps its code no longer restarts
-       the run of short cycles.
-     - Model bench (lock_time): 16.46 us at tt and 17.01 us at ss_hot (SEARCH 6.84, ACQUIRE 8.17, HANDOVER
-       0.65, two windows 1.33 us), model.
-   * - C12
-     - .ci/run did not check for Icarus, which the reset test and the logic bench call.
-     - moderate
-     - .ci/run checks every tool it calls, Icarus 13 among them, and the Makefile builds the Python
-       environment under build/ for every target, so the README's commands work on a fresh machine with an
-       empty HOME.
-     - .ci/run on a clean clone with an empty HOME.
    * - C9
      - CI took 42, 88 and 104 minutes on 8 cores at the last three landings and over 700 CPU minutes in a
        clean clone, because signoff started every bench and corner at once while each command bench ran two
@@ -405,6 +390,21 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        held for 40 cycles and 20 of tracking. Built as make loop-rest, where both runs still stepped one way in
        every tracking cycle and missed lock at tt, so CI keeps the runs from 100 kHz.
      - Pending rows loop_rest, loop_settled and loop_tracking.
+   * - C11
+     - The model locked 19.61 us after reset at ss_hot with a 98 MHz reference, 2 % inside the limit and past
+       the plan's 17 us.
+     - moderate
+     - lock_time is the worst over 98, 100 and 102 MHz, and a time-out that keeps its code no longer restarts
+       the run of short cycles.
+     - Model bench (lock_time): 16.46 us at tt and 17.01 us at ss_hot (SEARCH 6.84, ACQUIRE 8.17, HANDOVER
+       0.65, two windows 1.33 us), model.
+   * - C12
+     - .ci/run did not check for Icarus, which the reset test and the logic bench call.
+     - moderate
+     - .ci/run checks every tool it calls, Icarus 13 among them, and the Makefile builds the Python
+       environment under build/ for every target, so the README's commands work on a fresh machine with an
+       empty HOME.
+     - .ci/run on a clean clone with an empty HOME.
 
 Review of the corners amendment
 -------------------------------
