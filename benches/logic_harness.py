@@ -51,6 +51,9 @@ HANDOVER_CYCLES = 64
 LOCK_WINDOW = 64
 LOCK_PIPELINE = 2           # window start and flag, each a register behind the TRACK state
 SLOW_MARGIN_V = 0.05        # lock vtune inside the upper compliance limit in the slow acquisition
+HELD_MARGIN = 2e-3          # target beyond the held code's reach, about a third of a bank step
+TIMEOUT_CYCLES = 800        # ACQUIRE's time-out in the RTL
+HELD_SLACK = 4              # cycles past one time-out that a held code may still be seen, for the state's own delay
 
 
 # MEASUREMENT
@@ -544,6 +547,12 @@ async def held(bench, record, side):
     record["banks"] = visited
     if visited != [code, expected]:
         record["reasons"].append(f"ACQUIRE visited banks {visited}, expected {code} then {expected}")
+    # vtune sits at the limit from early on, so the PFD is one-sided over the whole first time-out
+    stayed = sum(1 for cycle in bench.cycles[bench.release:] if cycle.state == ACQUIRE and cycle.bank == code)
+    record["held_cycles"] = stayed
+    if stayed > TIMEOUT_CYCLES + HELD_SLACK:
+        record["reasons"].append(f"bank {code} was left after {stayed} ACQUIRE cycles, not at the first time-out"
+                                 f" of {TIMEOUT_CYCLES}")
 
 
 async def case_held_high(bench, record):
@@ -618,6 +627,24 @@ def held_code(parameters, fref_hz, side):
     return code
 
 
+def held_reference(parameters, side):
+    """Reference just beyond the reach of the fit's own code for 100 MHz, at the high or the low compliance limit.
+
+    A fixed reference leaves no code short at some corners (at ff_cold every code reaches 2.4 GHz at the high
+    limit), so the target is placed from the fit: the code then holds vtune at that limit and its neighbour
+    reaches.
+    """
+    from model import oscillator
+    from model.loop import COMPLIANCE_V
+
+    code = fitted_code(parameters, 100e6)
+    if side == "high":
+        edge = oscillator.frequency(parameters, code, parameters.vdd_v - COMPLIANCE_V) * (1 + HELD_MARGIN)
+    else:
+        edge = oscillator.frequency(parameters, code, COMPLIANCE_V) * (1 - HELD_MARGIN)
+    return float(edge) / 24
+
+
 def slow_reference(parameters):
     from model import oscillator
     from model.loop import COMPLIANCE_V
@@ -643,8 +670,8 @@ CASES = {
     "ratio_write_in_lock": (105e6, case_ratio_write),
     "bank_write_in_lock": (100e6, case_bank_write),
     "override_skips_search": (100e6, case_override),
-    "held_high": (100e6, case_held_high),
-    "held_low": (100e6, case_held_low),
+    "held_high": (lambda parameters: held_reference(parameters, "high"), case_held_high),
+    "held_low": (lambda parameters: held_reference(parameters, "low"), case_held_low),
     "slow_acquire": (slow_reference, case_slow_acquire),
 }
 

@@ -126,11 +126,13 @@ its threshold into the logic bench, but it is not wired into the top level yet.
 
 The logic in rtl/ is synthesisable SystemVerilog clocked by the reference. The sequencer steps through RESET,
 SEARCH (five trials of a binary search over the bank, each counting divider edges for 128 reference cycles in
-a Gray counter read on the falling reference edge), ACQUIRE (left after 256 short PFD cycles in a row, with an
-800-cycle time-out that moves the code one step), HANDOVER (64 cycles with the pulses on before the stepper
-starts) and TRACK. Lock is set after two exact 64-cycle windows with an unchanged slope decision, and a
-miscount or a slope change sets the sticky loss flag and returns to SEARCH. FAIL with cal_fail follows when
-ACQUIRE has to move past an extreme code.
+a Gray counter read on the falling reference edge), ACQUIRE (left after 256 short PFD cycles in a row),
+HANDOVER (64 cycles with the pulses on before the stepper starts) and TRACK. ACQUIRE has an 800-cycle
+time-out. It moves the code one step only when at least 700 of those cycles were wide on one side, as the
+width detector's wide and late outputs tell (vtune at the pump's limit), and otherwise restarts on the same
+code with its run of short cycles kept. Lock is set after two exact 64-cycle windows with an unchanged slope
+decision, and a miscount or a slope change sets the sticky loss flag and returns to SEARCH. FAIL with cal_fail
+follows when ACQUIRE has to move past an extreme code.
 
 | Register | Address | Fields |
 |---|---|---|
@@ -139,8 +141,10 @@ ACQUIRE has to move past an extreme code.
 | BANK | 0x2 | override code on write, chosen code on read (bits 4:0, reset 16) |
 | STATUS | 0x3 | lock (bit 0), loss (bit 1, sticky, write 1 to clear), cal_fail (bit 2), state (bits 6:4) |
 
-`make rtl` checks synthesis with Yosys. The reset test runs the RTL in Icarus and counts unknown outputs
-after reset. The logic bench runs it in Icarus through cocotb with the model as its analog world.
+`make rtl` checks synthesis with Yosys. The reset test runs the RTL in Icarus and counts the outputs that are
+ever unknown, sampled during reset and on each of 32 cycles after it. The logic bench runs the RTL in Icarus
+through cocotb with the model as its analog world, and checks the sequence's own counts from its cycle trace
+(the SEARCH windows, the 256th short cycle, 64 HANDOVER cycles, lock two windows after TRACK begins).
 
 ## Model
 
@@ -150,7 +154,11 @@ points), the samplers' decisions with their offset and skew, the tracking step, 
 exact R, C1, C2 filter, the width detector and the divider with its delay. vtune stays inside the pump's
 compliance. The reference's stated phase noise enters as edge jitter with a fixed seed. The model bench
 (benches/model_bench.py) measures every block at the corner in short transistor runs (benches/characterise.py),
-fits the model and runs it with the RTL from reset to the lock flag.
+fits the model and runs it with the RTL from reset to the lock flag at references of 98, 100 and 102 MHz,
+taking the worst, and runs the logic's lock cases on that fit (bank override with the fit's code, the slip,
+vtune held at each compliance limit, a slow but converging acquisition). model/rest.py gives the rest point
+of the tracking loop at each lock point and the cycles to its limit cycle, model/step.py the response to a
+reference phase step, and model/compare.py compares two such responses.
 
 Behavioural stand-ins with the same ports are in blocks/behavioural/. The loop bench's settling runs use the
 oscillator and divider stand-ins, fitted inside the bench at its corner to the transistor oscillator's tuning,
@@ -164,20 +172,26 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 
 | Bench | File | What it shows |
 |---|---|---|
-| loop | benches/loop.py, benches/oscillator.py | closed loop: settling from both lock points on the stand-in oscillator and dividers fitted at the corner, then ten cycles on transistors started in lock (count, pull, power) |
-| acquire | benches/acquire.py | ACQUIRE on transistors from both ends of the tuning range: the filter charge moves towards lock with the divider early and late |
+| loop | benches/loop.py, benches/oscillator.py | closed loop: settling from 100 kHz at both lock points on the stand-in oscillator and dividers fitted at the corner, then ten cycles on transistors started in lock (count, pull, power) |
+| compare | benches/compare_bench.py, benches/loop_lock.spice | characterisation, two top-level pilots and the model fitted to them, then twelve cycles on transistors started at the model's rest with a 30 degree reference step two cycles in, against the model on the same step |
+| acquire | benches/acquire.py, benches/acquire.spice | ACQUIRE on transistors from both ends of the tuning range: vtune steps towards lock across the first PFD cycle with the divider early and late, and the width detector's wide and late agree with the PFD error |
 | vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco, amplitude-to-phase slope, settling |
-| injector | benches/injector.py | phase pull per pulse over one cycle, beta, mean and extremes, hold runs detuned 1 MHz each way, pulse width and gate swing, sampler skew |
+| injector | benches/injector.py, benches/injector_run.spice | phase pull per pulse over one cycle, beta, mean and extremes, pulse width and gate swing, sampler skew |
 | sampler | benches/sampler.spice | offset, aperture centre, clock-to-decision delay, kickback |
 | stepper | benches/stepper.spice | width and direction of the tracking step |
-| pfd, pfdwidth | benches/pfd.spice, benches/pfdwidth.spice | PFD pulse widths, gating, width threshold |
+| pfd, pfdwidth | benches/pfd.spice, benches/pfdwidth.spice | PFD pulse widths, gating, width threshold, late on the right side |
 | chargepump | benches/chargepump.spice | currents, mismatch, step charge each way |
 | loopfilter, bias | benches/loopfilter.spice, benches/bias.spice | R, C, bypass, preset, mirrored currents |
 | buffer | benches/buffer.spice | duty cycle at the 150 fF load, with mismatch |
 | divcheck | benches/divcheck.spice | exact division at codes 12, 3 and 15 at 2.4 GHz |
-| model | benches/model_bench.py, benches/characterise.py | every block measured at the corner, the model fitted and run with the RTL: lock time and handover error |
-| logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override (run once) |
-| reset | benches/reset.py | unknown outputs of the RTL after reset in Icarus (run once) |
+| model | benches/model_bench.py, benches/characterise.py, benches/char_*.spice | every block measured at the corner, the model fitted and run with the RTL: lock time, handover error, the logic's lock cases, rest detuning |
+| logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override, vtune held at each limit, the sequence's counts (run once) |
+| reset | benches/reset.py | unknown outputs of the RTL during and after reset in Icarus (run once) |
+
+The vco, injector, acquisition, compare and characterisation runs start from presets that each bench's own
+long runs wrote (benches/*_presets.json and benches/loop_presets/, each naming the generator that
+regenerates it). A preset whose digest no longer matches the netlist is not used, and the bench makes its own
+long run instead, which costs more CPU time.
 
 Shared measurements (crossings, unwrapped phase, counts, duty, spur) are in benches/measure.py, with tests
 in tests/.
@@ -194,19 +208,26 @@ On a fresh machine, from the repository root:
 
 ```
 make loop     # the closed loop at the typical corner, prints its figures
-make test     # unit tests, then signoff run on signoff/wanstep.toml (what .ci/run calls)
+make test     # synthesis, unit tests, then signoff run on every configuration in signoff/ (what .ci/run calls)
 ```
 
-`make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. `make loop-transistors` runs the
-settling runs with every block on transistors (about an hour of CPU each, results in doc/loop_runs.md), and
-`make vco-sweep` runs every bank code at 11 vtunes (doc/vco_sweep.md). The Python packages (numpy, scipy,
-matplotlib, pytest, cocotb) are installed by .ci/run in a virtual environment under build/.
+Every target first builds a Python environment under build/venv (numpy, scipy, matplotlib, pytest and cocotb,
+at the versions in the Makefile, beside the machine's own packages), so neither command needs anything in
+HOME. The EDA tools (ngspice, Icarus Verilog 13, Yosys, signoff) are used where the machine has them, and
+.ci/run stops with a message naming any that is missing. signoff gets the machine's core count (`-j`), and
+every command bench runs its ngspice one after another, except the loop bench, which runs its two settling
+runs and its run in lock side by side.
 
-.ci/run on a clean clone of commit 88d50b1 with an empty HOME took 99 minutes (5921 s) on 8 cores,
-against the 30 minutes we aim at, so the CI time stands on the pending list. In that run the injector bench hit
-its 60-minute time-out at ss_hot, which is now 120. signoff runs every bench at once, so each bench's CPU
-minutes were inflated by the load: the loop bench took 117 to 126 a corner, the injector bench 66 to 67, the
-acquisition bench 17 to 18, the model bench 14 to 15 and the oscillator bench 12 to 13, over 700 CPU
-minutes in all. A machine with only 2 cores would need several hours, so the bench costs must
-come down further. `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges, outside CI (doc/crossings.md).
+`make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. Longer runs are make targets whose
+results are recorded, not CI benches:
+
+| Target | What it runs | Record |
+|---|---|---|
+| make loop-rest | settling runs from the model's predicted rest, stepper held 40 cycles, then the run step | doc/loop_runs.md |
+| make loop-transistors | the loop bench's settling runs with every block on transistors, about an hour of CPU each | doc/loop_runs.md |
+| make injector-hold | the injector's hold runs, detuned 1 MHz each way | doc/injector_hold.md |
+| make vco-sweep | every bank code at 11 vtunes | doc/vco_sweep.md |
+| make crossings | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
+| make loop-presets, vco-presets, injector-presets, characterise-presets | the benches' long runs that write their presets | the presets files |
+
+CI_TIME_PARAGRAPH

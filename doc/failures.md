@@ -326,6 +326,12 @@ they were met.
 - A time-out also restarted the run of short PFD cycles, which added 256 cycles at ss_hot, where a nominal
   acquisition takes about 1,000 cycles and the timer fires while the code is still converging. The short run
   now carries over a time-out that does not move the code.
+- The cases that hold vtune at a compliance limit looked for a code that falls short of 2.4 GHz at 100 MHz.
+  On the ff_cold fit every code reaches 2.4 GHz at the high limit, so the case crashed in its set-up (model
+  bench in the clean-clone run of fbb3b2e). Each held case now takes its reference from the fit, just beyond
+  the reach of the fit's own code at that limit, and asks for the move at the first time-out. The slip that
+  takes the direction from a window count then left each held code after 1,600 cycles instead of 800, and
+  that check catches it.
 - The reset test sampled once, four cycles after release, so outputs with no reset value passed. It now samples
   every output during reset and on every cycle after release.
 
