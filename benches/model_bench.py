@@ -138,21 +138,33 @@ def logic_cases(parameter_path, site):
     note(f"failed cases: {', '.join(failed) if failed else 'none'}")
     figure("logic_failures", len(failed), 0)
 
-    try:
-        worst, record = harness.worst_lock(found, harness.LOCK_TIME_CASES)
-    except ValueError as error:
-        raise ModelBenchError(str(error)) from None
-    locks = {name: found[name] for name in harness.LOCK_TIME_CASES}
+    unlocked = [name for name in harness.LOCK_TIME_CASES if "lock_time_us" not in found.get(name, {})]
+    if unlocked:
+        # A case that never locked ran out its cycle limit, so the lock time is printed as that limit, a lower
+        # bound, and the row fails on it rather than on a bench that gave no figure.
+        missing = [name for name in unlocked if name not in found]
+        if missing:
+            raise ModelBenchError(f"no record from {', '.join(missing)}")
+        bound = max(harness.LOCK_LIMIT / found[name]["fref_hz"] * 1e6 for name in unlocked)
+        note(f"no lock within {harness.LOCK_LIMIT} cycles in {', '.join(unlocked)}, so lock_time_us is that"
+             f" limit, {bound:.2f} us, a lower bound")
+        figure("lock_time_us", bound, 3)
+    else:
+        try:
+            worst, record = harness.worst_lock(found, harness.LOCK_TIME_CASES)
+        except ValueError as error:
+            raise ModelBenchError(str(error)) from None
+        figure("lock_time_us", record["lock_time_us"], 3)
+        for phase, value in record["phases_us"].items():
+            figure(f"lock_{phase}_us", value, 2)
+    locks = {name: found[name] for name in harness.LOCK_TIME_CASES if name not in unlocked}
     for name, case in locks.items():
         phases = case["phases_us"]
         note(f"{name}: search {phases['search']:.2f} us, acquire {phases['acquire']:.2f} us, handover "
              f"{phases['handover']:.2f} us, track to lock {phases['track']:.2f} us")
-    figure("lock_time_us", record["lock_time_us"], 3)
-    for phase, value in record["phases_us"].items():
-        figure(f"lock_{phase}_us", value, 2)
-    errors = [record["handover_error_hz"] for record in locks.values()]
-    if any(error is None for error in errors):
-        raise ModelBenchError("a lock case left no handover error")
+    errors = [record.get("handover_error_hz") for record in locks.values()]
+    if not errors or any(error is None for error in errors):
+        raise ModelBenchError("a locked case left no handover error, or no case locked")
     figure("handover_error_mhz", max(errors) / 1e6, 4)
 
 

@@ -37,63 +37,70 @@ with their own bias, so the tank's common mode does not tune them.
 ## Results
 
 Unless a row says model, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
-clean clone of commit 88d50b1, on the schematic: transistor netlists with junction areas and estimated wire
-loads, simulated by ngspice with the kit's models. The loop's settling figures come from its settling runs on
-the stand-in oscillator and dividers fitted at the corner, and its count, pull and power from the ten cycles on
-transistors. The injector bench hit its time-out at ss_hot in that run, so its ss_hot column is from the
-clean-clone run of 415aaa4, with the same injector, oscillator, pulse generator, sampler and bias. Model
-figures come from the model fitted at the corner by the model bench and run with the RTL. No figure comes from
-an extracted layout yet.
+clean clone of commit fbb3b2e with an empty HOME, on the schematic: transistor netlists with junction areas and
+estimated wire loads, simulated by ngspice with the kit's models. The loop's settling figures come from its
+settling runs on the stand-in oscillator and dividers fitted at the corner, its count, pull and power from the
+ten cycles on transistors, and the comparison from the compare bench's twelve cycles on transistors against
+the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL. No
+figure comes from an extracted layout yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
 | bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | met |
 | bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | met |
-| bank_overlap (MHz) | >= 1 | 84.0 | 77.1 | 79.3 | met |
-| vco_reach (steps) | >= 2.5 | 4.37 | 3.03 | 3.61 | met |
+| bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | met |
+| vco_reach (steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | met |
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.40 to 50.74 over all 60 runs | | | met |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
-| injection_skew (ps), injector bench | -5 to 5 | -12.4 | -11.1 | -15.8 | open |
-| injection_mean (mrad) | -10 to 10 | -2.4 | -9.4 | +0.6 | met |
-| injection_shift (MHz) | -0.3 to 0.3 | -0.038 | -0.145 | +0.011 | met |
-| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0869 | 0.0895 | open |
-| injection_extreme (mrad) | >= 75 | 53.6 | 38.6 | 53.6 | open |
-| injection_lock_range (MHz) | >= 1 | 0.855 | 0.593 | 0.888 | open |
-| injection_hold (ps) | <= 2 | 19.5 | 31.1 | 71.8 | open |
+| injection_skew (ps), injector bench | -5 to 5 | -12.56 | -11.47 | -15.77 | open |
+| injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | met |
+| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | open |
+| injection_extreme (mrad) | >= 75 | 53.8 | 38.1 | 53.7 | open |
+| injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | open |
+| injection hold (ps), make injector-hold | <= 2 | 53.07 | not run | not run | open |
 | sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
 | step_up, step_down (ps) | 400 to 800 | 619, 622 | 690, 692 | 508, 510 | met |
 | pump_step_ratio, tracking step | 0.8 to 1.2 | 0.977 | 1.021 | 0.862 | met |
 | pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.123 | 0.150 | 0.171 | met |
 | pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
-| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 60 | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
 | divcheck_exact (miscounts) | 0 | 0 | 0 | 0 | met |
-| acquire_direction (wrong moves) | 0 | 0 | 0 | 0 | met |
-| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.801 | 4.431 | 0.450 | met at tt and ff_cold |
-| lock_start (deg) | >= 45 | 62.5 | 59.0 | 64.5 | met |
+| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.555 | 4.179 | 0.313 | met at tt and ff_cold |
+| lock_start (deg) | >= 45 | 64.55 | 64.64 | 60.79 | met |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
-| lock_pull (ps) | >= 1 | 11.31 | -9.10 | 5.32 | met at tt and ff_cold |
+| lock_pull (ps) | >= 1 | 13.97 | -6.301 | 9.72 | met at tt and ff_cold |
 | power (mW) | <= 20 | 12.82 | | | met |
-| loop_step_beta (kHz) | <= 65 | 49.3 | 52.8 | 31.0 | met |
-| loop_tracking (%) | >= 50 | -52.4 | -218.2 | -17.6 | open |
+| loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | met |
+| loop_tracking (%) | >= 50 | -45.35 | -218.1 | -12.38 | open |
 | loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
-| lock_time (us), model | <= 20 | 14.63 | 19.22 | 16.54 | met |
-| handover_error (MHz), model | <= 0.5 | 0.0105 | 0.0082 | 0.0187 | met |
-| logic_bench (failed cases), model at tt | 0 | 0 of 14 | | | met |
+| model_agreement (%), compare bench | <= 20 | 14.21 | 79.04 | 30.07 | met at tt |
+| compare_vtune (%) | <= 20 | 27.95 | 76.34 | 11.59 | met at ff_cold |
+| compare_decay (%) | <= 20 | 31.62 | 66.42 | 63.60 | open |
+| lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
+| handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
+| model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
+| logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
 
-The loop locks at tt and ff_cold and not yet at ss_hot. The tracking step now comes from a source and a sink
-of about 2.5 uA that only the stepper steers, about 1.9 fC a step, so the step over beta meets its 65 kHz at
-every corner while the PFD keeps the 20 uA pump. The settling runs hold the phase within 0.8 ps at tt, but
-vtune has not turned in the last 20 of their 60 cycles in any run, so the tracking loop has not reached its
-limit cycle and removes too little of the starting detuning. A cycle model fitted to the tt runs needs 140 to
-170 cycles. The injection is still too weak at every corner, because only the nmos tail is cut (beta about
-0.09, extremes 39 to 54 mrad against 75). A first head switch raised beta to 0.136 at tt but made the
-oscillator's frequency follow its amplitude, so it is not in the design (doc/failures.md). The injector
-bench's skew reads 11 to 16 ps because its deck leaves out parts of the top level (doc/timing.md). The model
-locks from reset in 14.6 to 19.2 us with the RTL's own sequence. The pending list carries every open row with
-its figure, and doc/crossings.md the first runs at the crossings of the specification's ranges.
+The loop locks at tt and ff_cold and not yet at ss_hot. Its settling runs start 100 kHz from the lock vtune,
+and in none of them has vtune turned twice in the last 20 of 60 cycles, so the tracking loop has not reached
+its limit cycle. The plan's own settling runs, started four tracking steps off the rest that the fitted model
+predicts with the stepper held for 40 cycles, are built (make loop-rest), but both runs stepped one way in
+every tracking cycle and ended 26 steps from the predicted rest, so they are not yet the CI bench
+(doc/loop_runs.md). The model locks from reset in 15.9 to 17.0 us. At ss_hot the worst case, 98 MHz, spends
+6.84 us in SEARCH, 8.17 in ACQUIRE, 0.65 in HANDOVER and 1.33 in the two windows before lock, so ACQUIRE is
+0.17 us over the plan's 8 us share, which it spends on the loop's own settling and the 256 short cycles. At
+ff_cold the case with vtune held at the high limit could not be set up at 100 MHz in that run (no code falls
+short there); it now takes its reference from the fit and passed at all three corners on that run's fits
+(a run of the logic cases alone, not a signoff run). The injection is still too weak at every corner, because
+only the nmos tail is cut (beta about 0.09, extremes 38 to 54 mrad against 75). The injector bench's skew reads
+11 to 16 ps because its deck leaves out parts of the top level (doc/timing.md), while the compare bench's
+top-level pilot reads -4.35 ps at tt. The pending list carries every open row with its figure, and
+doc/crossings.md the first runs at the crossings of the specification's ranges.
 
 ## Blocks
 
