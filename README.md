@@ -237,4 +237,28 @@ results are recorded, not CI benches:
 | make crossings | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
 | make loop-presets, vco-presets, injector-presets, characterise-presets | the benches' long runs that write their presets | the presets files |
 
-CI_TIME_PARAGRAPH
+## CI time
+
+.ci/run on a clean clone of commit fbb3b2e with an empty HOME took 47.4 minutes (2842 s) on 8 cores: 29.8
+minutes for the benches at three corners and 17.1 for the planted faults, which signoff reruns one after
+another. It ended SIGNOFF FAIL on one row that was not yet on the pending list (model_logic at ff_cold, whose
+held case could not be set up there) and on the fault filter_zero_short, which stopped the model bench at
+ff_cold with no lock time instead of failing its row. Both are mended since, and the logic cases were rerun
+alone on that run's fits, but the whole run was not repeated before these figures were written. The command
+benches printed 219.1 CPU minutes for the benches and 19.2 for the faults:
+
+| Bench | tt | ss_hot | ff_cold | Share in the plan, a corner |
+|---|---|---|---|---|
+| loop | 43.55 | 42.46 | 46.09 | 30 |
+| compare | 15.07 | 14.94 | 15.20 | (with loop) |
+| injector | 5.52 | 5.53 | 5.88 | 6 |
+| vco | 3.26 | 2.95 | 3.28 | 3 |
+| model | 3.65 | 3.64 | 3.56 | 4 |
+| acquire | 1.40 | 1.31 | 1.43 | 2 |
+| logic, reset (once) | 0.34, 0.00 | | | |
+
+The plain decks print no CPU minutes. Run alone at tt they took about 4 CPU minutes together, so the whole run
+came to about 250 CPU minutes against the 200 we aim at, and 47 minutes against 30. The loop and compare
+benches are over their share: the compare bench repeats the transistor run in lock, because signoff takes a
+figure's prefix from its bench's name and the comparison must be printed by a bench called compare. A
+machine with 2 cores would need about 125 minutes, past CI's 120, so the CI time stands on the pending list.
