@@ -113,7 +113,7 @@ doc/crossings.md the first runs at the crossings of the specification's ranges.
 | sampler | blocks/sampler.spice | inp inn clk q qb vdd vss |
 | stepper | blocks/stepper.spice | phase slope ref trk_en ib up dn vdd vss |
 | pfd | blocks/pfd.spice | ref div pfd_en up dn vdd vss |
-| pfdwidth | blocks/pfdwidth.spice | up dn ref wide vdd vss |
+| pfdwidth | blocks/pfdwidth.spice | up dn ref wide late vdd vss |
 | chargepump | blocks/chargepump.spice | up_pfd dn_pfd up_trk dn_trk vtune ib vdd vss |
 | loopfilter | blocks/loopfilter.spice | vtune trk preset vpre vdd vss |
 | bias | blocks/bias.spice | iref vbn ib vpre vdd vss |
@@ -123,11 +123,12 @@ doc/crossings.md the first runs at the crossings of the specification's ranges.
 | divider | blocks/divider.spice | clk code3..code0 rst_n div vdd vss |
 
 The top level, blocks/wanstep.spice, wires them. Its ports carry the logic's outputs (inj_en, pfd_en,
-trk_en, trk, preset, bank, code) and inputs (div, phase, slope), which the loop benches drive through kit
-buffers. The loopfilter has a vdd port beyond the plan, so its bypass can be a transmission gate over the
-whole vtune range. pfdwidth tells the logic that the PFD error has fallen under its threshold, so that the
-handover to injection happens within the injection lock range. It has its own bench, and the model carries
-its threshold into the logic bench, but it is not wired into the top level yet.
+trk_en, trk, preset, bank, code) and inputs (div, phase, slope, wide, late), which the loop benches drive
+through kit buffers. The loopfilter has a vdd port beyond the plan, so its bypass can be a transmission gate
+over the whole vtune range. pfdwidth sits on the PFD's outputs and tells the logic, on each falling reference
+edge, whether the last PFD error was above its threshold (wide) and, if so, whether the up pulse was the wider
+one (late). The sequencer leaves ACQUIRE once the error has stayed under the threshold, so that the handover
+happens within the injection lock range, and its time-out takes the direction of a code move from late.
 
 ## Logic
 
