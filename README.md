@@ -245,7 +245,7 @@ minutes for the benches at three corners and 17.1 for the planted faults, which 
 another. It ended SIGNOFF FAIL on one row that was not yet on the pending list (model_logic at ff_cold, whose
 held case could not be set up there) and on the fault filter_zero_short, which stopped the model bench at
 ff_cold with no lock time instead of failing its row. Both are mended since, and the logic cases were rerun
-alone on that run's fits, but the whole run was not repeated before these figures were written. The command
+alone on that run's fits. A second run on commit 6c45309 (48.6 minutes) met model_logic at every corner and caught all nine faults, but the injector bench hit its 10-minute time-out at every corner under the loop bench's load, so that run also ended SIGNOFF FAIL. The time-outs of the short command benches were raised after it, and no whole run was made on that change. The command
 benches printed 219.1 CPU minutes for the benches and 19.2 for the faults:
 
 | Bench | tt | ss_hot | ff_cold | Share in the plan, a corner |
