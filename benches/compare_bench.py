@@ -19,6 +19,7 @@ import injector  # noqa: E402
 import measure  # noqa: E402
 import oscillator as osc  # noqa: E402
 import topdeck as top  # noqa: E402
+from loop import cycle_means, note, step_over_beta, steps, turns, wrap  # noqa: E402
 
 BENCHES = ROOT / "benches"
 PRESETS = BENCHES / "loop_presets"
@@ -64,10 +65,6 @@ PROBES = ("tank", "ref", "vtune", "idd", "sclk", "switch", "vbn", "centre")
 SETTLING_RUNS = {"settle_rise": ("rising", -1, START_DEG), "settle_fall": ("falling", 1, -START_DEG)}
 
 
-def note(text):
-    print(text, flush=True)
-
-
 def figure(name, value, digits=4):
     if value is None or not math.isfinite(value):
         raise top.BenchError(f"{name} is {value}")
@@ -78,10 +75,6 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
-def wrap(value_ps):
-    return (value_ps + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
 
 
 # RUNS
@@ -373,31 +366,6 @@ def phase_track(data, vdd):
     return edges, refs, measure.phase_error_ps(edges, refs, F_OUT)
 
 
-def cycle_means(data, column, edges):
-    """Mean of a column over each interval between successive edges."""
-    return np.array([top.mean_between(data, column, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
-
-
-def turns(means):
-    """Changes of direction of vtune between successive cycle means."""
-    moves = np.sign(np.diff(means))
-    moves = moves[moves != 0]
-    return int(np.count_nonzero(moves[1:] != moves[:-1]))
-
-
-def steps(means):
-    """Median rise and fall of vtune's cycle mean a cycle, away from the turns.
-
-    At a turn the cycle mean jumps by more than a step, as the filter's bypass carries the mean current, so only
-    cycles with the same direction on both sides count.
-    """
-    moves = np.diff(means)
-    inner = moves[1:-1][(np.sign(moves[:-2]) == np.sign(moves[1:-1])) & (np.sign(moves[2:]) == np.sign(moves[1:-1]))]
-    up, down = inner[inner > 0], -inner[inner < 0]
-    return {"step_up_v": float(np.median(up)) if up.size else float("nan"),
-            "step_down_v": float(np.median(down)) if down.size else float("nan")}
-
-
 def settling(data, vdd, aim, frequency_at, cycles=SETTLE_CYCLES):
     """Start error, peak-to-peak phase over the last cycles, the final mean detuning, the turns of vtune over the
     tracking cycles and the median step each way.
@@ -475,18 +443,6 @@ def stepped(data, vdd, aim, step_ps, cycles=STEP_CYCLES, step_edge=STEP_EDGE):
         "vtune": vtune_at(data, refs),
         "vtune_means": cycle_means(data, "vtune", refs),
     }
-
-
-def step_over_beta(results, gain, beta):
-    """Largest tracking step of the settling runs, in Hz of the oscillator's tuning, over the transistors' beta, in
-    kHz. Where neither run has a clean step in one direction the figure is undecided."""
-    largest = []
-    for key in ("step_up_v", "step_down_v"):
-        moves = [result[key] for result in results.values() if math.isfinite(result[key])]
-        if not moves:
-            raise measure.MeasureError(f"no settling run has a clean tracking {key[5:-2]} step")
-        largest.append(max(moves))
-    return max(largest) * gain / beta / 1e3
 
 
 # BENCH
