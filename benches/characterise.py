@@ -17,7 +17,7 @@ import topdeck as top  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 PRESETS = BENCHES / "characterise_presets.json"
-SLOTS = 1
+SLOTS = 3
 CODES = (0, 16, 31)
 VTUNES = (0.4, 0.9, 1.4)
 PULL_CODE, PULL_VTUNE = 16, 0.9
@@ -464,10 +464,16 @@ def settled_start(site, runs, long_run, note):
 
 
 def cells_digest(site, deck):
-    """Digest of the netlist and of the long run's deck without its include lines, which name the run's folder."""
+    """Digest of the netlist and of the long run's deck without its include lines, which name the run's folder.
+
+    Comment lines are left out as well, because the netlist's first line names the bench that wrote it, and the
+    model and compare benches must find the same presets.
+    """
     text = "".join(line for line in Path(deck).read_text().splitlines(keepends=True)
                    if not line.startswith(".include"))
-    return hashlib.sha256((Path(site["netlist"]).read_text() + text).encode()).hexdigest()[:16]
+    cells = "".join(line for line in Path(site["netlist"]).read_text().splitlines(keepends=True)
+                    if not line.lstrip().startswith("*"))
+    return hashlib.sha256((cells + text).encode()).hexdigest()[:16]
 
 
 # RUNS
@@ -513,6 +519,13 @@ def _characterise(site, runs, note):
     kept = stored["corners"].get(site["name"])
     make = os.environ.get("CHARACTERISE_PRESETS") == "1"
     long_run = None if kept and kept["cells"] == digest and not make else runs.submit(long_deck)
+    train_run = None
+    if long_run is None:
+        start, settled_hz, missed = kept["start"], kept["settled_hz"], kept["missed_hz"]
+        note(f"presets of {site['name']} from the committed file, settled at {settled_hz / 1e9:.6f} GHz")
+        # the pulse train is the longest run, so it goes first
+        train, spacing = train_deck(site, "train", start, settled_hz)
+        train_run = runs.submit(train)
     blocks = {name: runs.submit(deck) for name, deck in (
         ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
                                changes=[("repeat 10", f"repeat {SAMPLER_STEPS}", 2)])),
@@ -521,10 +534,7 @@ def _characterise(site, runs, note):
         ("pfdwidth", pfdwidth_deck(site)),
         ("divider", divider_deck(site)),
     )}
-    if long_run is None:
-        start, settled_hz, missed = kept["start"], kept["settled_hz"], kept["missed_hz"]
-        note(f"presets of {site['name']} from the committed file, settled at {settled_hz / 1e9:.6f} GHz")
-    else:
+    if long_run is not None:
         if kept and not make:
             note(f"the committed presets of {site['name']} were taken on other cells, so the long run is made")
         start, settled_hz, missed = settled_start(site, runs, long_run, note)
@@ -538,8 +548,9 @@ def _characterise(site, runs, note):
             PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
 
     # PULSE TRAIN AND FREE RUNS
-    train, spacing = train_deck(site, "train", start, settled_hz)
-    train_run = runs.submit(train)
+    if train_run is None:
+        train, spacing = train_deck(site, "train", start, settled_hz)
+        train_run = runs.submit(train)
     points = {}
     for code in CODES:
         for vtune in VTUNES:

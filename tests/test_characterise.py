@@ -219,3 +219,16 @@ def test_cells_digest_ignores_the_run_folder_and_follows_the_cells(tmp_path):
     assert ch.cells_digest(site, second) != digest
     netlist.write_text(".subckt vco a b c\n.ends\n")
     assert ch.cells_digest(site, first) != digest
+
+
+def test_cells_digest_ignores_comment_lines_of_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    deck = tmp_path / "long.spice"
+    deck.write_text('title\n.include "/run/header.spice"\nxvco a b vco\n')
+    site = {"netlist": netlist}
+    netlist.write_text("* The cells of bench model\n.subckt vco a b\n.ends\n")
+    digest = ch.cells_digest(site, deck)
+    netlist.write_text("* The cells of bench compare\n.subckt vco a b\n  * coil\n.ends\n")
+    assert ch.cells_digest(site, deck) == digest
+    netlist.write_text("* The cells of bench compare\n.subckt vco a b\nr1 a b 1k\n.ends\n")
+    assert ch.cells_digest(site, deck) != digest
