@@ -56,7 +56,14 @@ DIVIDER_RELEASE = 1e-9
 # WIDTH DETECTOR
 WIDTH_FIRST = 40e-12
 WIDTH_CYCLES = 10
+WIDTH_STEP = 10e-12
+
+# SAMPLER
+# The full searches run only with the long run. Otherwise each search starts from the final bracket that the
+# full search stored with the presets, and its two ends are checked, which gives the full search's answer.
 SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 10
+APERTURE_BRACKET = (10e-12, 200e-12)
+OFFSET_BRACKET = (-50e-3, 50e-3)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -99,30 +106,6 @@ def plain(site, name, **values):
         ".param " + " ".join(f"{key}={value:.9e}" for key, value in values.items()) + "\n")
     path = site["dir"] / f"{name}.spice"
     path.write_text((BENCHES / f"char_{name}.spice").read_text())
-    return path
-
-
-def bench_copy(site, name, bench, cut=None, changes=()):
-    """An existing plain bench deck with the project's includes replaced by the corner's, each (old, new, count)
-    of changes made, and everything from the cut banner up to .endc left out."""
-    text = (BENCHES / bench).read_text()
-    for old, new, count in changes:
-        if text.count(old) != count:
-            raise CharacteriseError(f"{bench}: {text.count(old)} of {old!r}, {count} expected")
-        text = text.replace(old, new)
-    text, count = re.subn(r"(?m)^\.include\s+\.\./blocks/\S+\n", "", text)
-    if not count:
-        raise CharacteriseError(f"{bench}: no block includes to replace")
-    text = text.replace("* INCLUDE\n", "* INCLUDE\n" + "\n".join(includes(site)) + "\n", 1)
-    if cut:
-        start, end = text.find(f"* {cut}\n"), text.find(".endc")
-        if start < 0 or end < start:
-            raise CharacteriseError(f"{bench}: no {cut} section before .endc")
-        text = text[:start] + text[end:]
-    # the runner needs a table to call a run complete
-    text = text.replace(".endc", f"let finished = 1\nwrdata {name}.dat finished\n.endc", 1)
-    path = site["dir"] / f"{name}.spice"
-    path.write_text(text)
     return path
 
 
@@ -197,31 +180,67 @@ def divider_delay(runs, vdd):
     return float((first[index] + second[index]) / 2)
 
 
-def pfdwidth_deck(site):
+def width_span(kept=None):
+    """First PFD error and number of cycles of the width deck: WIDTH_CYCLES from WIDTH_FIRST, or as many as reach
+    two steps past the higher of the two thresholds kept.
+
+    The first cycle stays at WIDTH_FIRST, because a deck started next to the threshold read wide in its first
+    cycle at 70 ps where the full deck read narrow in its fourth.
+    """
+    if kept is None:
+        return WIDTH_FIRST, WIDTH_CYCLES
+    low, high = sorted(value * 1e-12 for value in kept)
+    if not WIDTH_FIRST < low:
+        raise CharacteriseError(f"kept width thresholds of {kept} ps")
+    return WIDTH_FIRST, min(WIDTH_CYCLES, round((high - WIDTH_FIRST) / WIDTH_STEP) + 3)
+
+
+def pfdwidth_deck(site, first, cycles):
     """The width detector behind the PFD, with the divider 10 ps a cycle further late in one pair and early in
-    the other, from WIDTH_FIRST."""
-    return plain(site, "pfdwidth", first_s=WIDTH_FIRST, stop_s=2e-9 + (WIDTH_CYCLES + 0.2) * 10e-9)
+    the other, from first."""
+    return plain(site, "pfdwidth", first_s=first, stop_s=2e-9 + (cycles + 0.2) * 10e-9)
 
 
-def width_threshold(wide):
+def width_threshold(wide, first=WIDTH_FIRST):
     """First PFD error from which every later cycle reads wide, in s, from wide read before each next ref edge."""
     wide = [bool(value) for value in wide]
     if not wide or not wide[-1]:
-        raise CharacteriseError(f"wide never stays set up to {(WIDTH_FIRST + 10e-12 * (len(wide) - 1)) * 1e12:.0f} ps")
-    first = len(wide) - 1
-    while first > 0 and wide[first - 1]:
-        first -= 1
-    if first == 0:
-        raise CharacteriseError(f"wide already set at {WIDTH_FIRST * 1e12:.0f} ps")
-    return WIDTH_FIRST + 10e-12 * first
+        raise CharacteriseError(f"wide never stays set up to {(first + WIDTH_STEP * (len(wide) - 1)) * 1e12:.0f} ps")
+    index = len(wide) - 1
+    while index > 0 and wide[index - 1]:
+        index -= 1
+    if index == 0:
+        raise CharacteriseError(f"wide already set at {first * 1e12:.0f} ps")
+    return first + WIDTH_STEP * index
 
 
-def width_figure(table, vdd):
-    thresholds = []
-    for column in ("widelate", "wideearly"):
-        times = 2e-9 + (np.arange(WIDTH_CYCLES) + 1) * 10e-9 - 0.1e-9
-        thresholds.append(width_threshold(np.interp(times, table["time"], table[column]) > vdd / 2))
-    return float(np.mean(thresholds))
+def width_thresholds(table, vdd, first=WIDTH_FIRST, cycles=WIDTH_CYCLES):
+    """Thresholds of the late and the early pair, in s."""
+    times = 2e-9 + (np.arange(cycles) + 1) * 10e-9 - 0.1e-9
+    return [width_threshold(np.interp(times, table["time"], table[column]) > vdd / 2, first)
+            for column in ("widelate", "wideearly")]
+
+
+# SAMPLER
+
+def sampler_values(kept=None):
+    """The sampler deck's brackets and halvings: the full searches, or the final brackets kept (in ps and mV)."""
+    if kept is None:
+        return dict(aperture_lo=APERTURE_BRACKET[0], aperture_hi=APERTURE_BRACKET[1], aperture_halvings=SAMPLER_STEPS,
+                    flip0_lo=OFFSET_BRACKET[0], flip0_hi=OFFSET_BRACKET[1], flip1_lo=OFFSET_BRACKET[0],
+                    flip1_hi=OFFSET_BRACKET[1], offset_halvings=SAMPLER_STEPS)
+    (low, high), flips = kept["aperture_ps"], kept["flips_mv"]
+    if not low < high or len(flips) != 2 or not all(len(pair) == 2 and pair[0] < pair[1] for pair in flips):
+        raise CharacteriseError(f"kept sampler brackets {kept} are not two ordered ends each")
+    return dict(aperture_lo=low * 1e-12, aperture_hi=high * 1e-12, aperture_halvings=0,
+                flip0_lo=flips[0][0] * 1e-3, flip0_hi=flips[0][1] * 1e-3, flip1_lo=flips[1][0] * 1e-3,
+                flip1_hi=flips[1][1] * 1e-3, offset_halvings=0)
+
+
+def sampler_brackets(figures):
+    """The final brackets of the sampler's searches, as the presets keep them."""
+    return {"aperture_ps": [figures["aperture_lo_ps"], figures["aperture_hi_ps"]],
+            "flips_mv": [[figures[f"flip{k}_lo_mv"], figures[f"flip{k}_hi_mv"]] for k in (0, 1)]}
 
 
 # OSCILLATOR
@@ -519,6 +538,7 @@ def _characterise(site, runs, note):
     kept = stored["corners"].get(site["name"])
     make = os.environ.get("CHARACTERISE_PRESETS") == "1"
     long_run = None if kept and kept["cells"] == digest and not make else runs.submit(long_deck)
+    held = kept if long_run is None else {}
     train_run = None
     if long_run is None:
         start, settled_hz, missed = kept["start"], kept["settled_hz"], kept["missed_hz"]
@@ -526,26 +546,18 @@ def _characterise(site, runs, note):
         # the pulse train is the longest run, so it goes first
         train, spacing = train_deck(site, "train", start, settled_hz)
         train_run = runs.submit(train)
+    width_first, width_cycles = width_span(held.get("width_ps"))
     blocks = {name: runs.submit(deck) for name, deck in (
-        ("sampler", bench_copy(site, "sampler", "sampler.spice", cut="KICKBACK",
-                               changes=[("repeat 10", f"repeat {SAMPLER_STEPS}", 2)])),
+        ("sampler", plain(site, "sampler", **sampler_values(held.get("sampler")))),
         ("pump", pump_deck(site)),
         ("filter", filter_deck(site)),
-        ("pfdwidth", pfdwidth_deck(site)),
+        ("pfdwidth", pfdwidth_deck(site, width_first, width_cycles)),
         ("divider", divider_deck(site)),
     )}
     if long_run is not None:
         if kept and not make:
             note(f"the committed presets of {site['name']} were taken on other cells, so the long run is made")
         start, settled_hz, missed = settled_start(site, runs, long_run, note)
-        if make:
-            stored["generator"] = ("make characterise-presets: the long run and preset corrections of"
-                                   " benches/characterise.py at each corner, written by the bench and never"
-                                   " edited by hand")
-            stored["corners"][site["name"]] = {"cells": digest, "settled_hz": settled_hz, "missed_hz": missed,
-                                              "start": start}
-            stored["corners"] = dict(sorted(stored["corners"].items()))
-            PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
 
     # PULSE TRAIN AND FREE RUNS
     if train_run is None:
@@ -569,13 +581,25 @@ def _characterise(site, runs, note):
     for name, future in blocks.items():
         future.result()
         block[name] = (site["dir"] / f"{name}.log").read_text(errors="replace")
-    sampler = log_figures(block["sampler"], ["aperture_ps", "offset_mv"])
+    sampler = log_figures(block["sampler"], ["aperture_ps", "offset_mv", "aperture_lo_ps", "aperture_hi_ps",
+                                             *(f"flip{k}_{end}_mv" for k in (0, 1) for end in ("lo", "hi"))])
     pump = pump_figures(log_figures(block["pump"], ["up_ua", "dn_ua", "idle_high_fc", "idle_low_fc",
                                                     *(f"charge{k}_fc" for k in range(1, 5))]))
     admittance = log_figures(block["filter"], ["vpre_v", "y0_re", "y0_im", "y1_re", "y1_im"])
     r, c1, c2 = filter_values(complex(admittance["y0_re"], admittance["y0_im"]),
                               complex(admittance["y1_re"], admittance["y1_im"]))
-    threshold = width_figure(measure.read_table(site["dir"] / "pfdwidth.dat", ["widelate", "wideearly"]), vdd)
+    widths = width_thresholds(measure.read_table(site["dir"] / "pfdwidth.dat", ["widelate", "wideearly"]), vdd,
+                              width_first, width_cycles)
+    threshold = float(np.mean(widths))
+    if make:
+        stored["generator"] = ("make characterise-presets: the long run, preset corrections and full sampler and"
+                               " width searches of benches/characterise.py at each corner, written by the bench"
+                               " and never edited by hand")
+        stored["corners"][site["name"]] = {"cells": digest, "settled_hz": settled_hz, "missed_hz": missed,
+                                          "start": start, "sampler": sampler_brackets(sampler),
+                                          "width_ps": [value * 1e12 for value in widths]}
+        stored["corners"] = dict(sorted(stored["corners"].items()))
+        PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
     table = measure.read_table(site["dir"] / "divider.dat", ["clk0", "div0", "clk1", "div1"])
     delay = divider_delay([((table["time"], table[f"clk{k}"]), (table["time"], table[f"div{k}"])) for k in (0, 1)],
                           vdd)

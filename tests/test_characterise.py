@@ -131,6 +131,88 @@ def test_width_threshold_out_of_range_fails(wide):
         ch.width_threshold(wide)
 
 
+def width_table(late_ps, early_ps, first, cycles, vdd=1.8):
+    """wide of each pair set from the cycle whose error reaches its threshold."""
+    time = np.arange(0.0, 2e-9 + (cycles + 0.2) * 10e-9, 50e-12)
+    cycle = np.floor((time - 2e-9) / 10e-9)
+    error = first + ch.WIDTH_STEP * cycle
+    return {"time": time, "widelate": vdd * ((cycle >= 0) & (error >= late_ps * 1e-12 - 1e-15)),
+            "wideearly": vdd * ((cycle >= 0) & (error >= early_ps * 1e-12 - 1e-15))}
+
+
+def test_width_thresholds_of_both_pairs_in_order():
+    table = width_table(80, 100, ch.WIDTH_FIRST, ch.WIDTH_CYCLES)
+    assert ch.width_thresholds(table, 1.8) == pytest.approx([80e-12, 100e-12])
+    table = width_table(100, 80, ch.WIDTH_FIRST, ch.WIDTH_CYCLES)
+    assert ch.width_thresholds(table, 1.8) == pytest.approx([100e-12, 80e-12])
+
+
+def test_width_span_from_kept_thresholds_gives_the_same_answer():
+    assert ch.width_span() == (ch.WIDTH_FIRST, ch.WIDTH_CYCLES)
+    assert ch.width_span([80.0, 100.0]) == ch.width_span([100.0, 80.0])
+    first, cycles = ch.width_span([100.0, 80.0])
+    assert first == pytest.approx(ch.WIDTH_FIRST)
+    assert cycles == 9
+    assert ch.width_span([80.0, 80.0]) == (ch.WIDTH_FIRST, 7)
+    assert ch.width_span([150.0, 80.0]) == (ch.WIDTH_FIRST, ch.WIDTH_CYCLES)
+    table = width_table(80, 100, first, cycles)
+    assert ch.width_thresholds(table, 1.8, first, cycles) == pytest.approx([80e-12, 100e-12])
+
+
+def test_width_span_refuses_a_garbled_record():
+    with pytest.raises(ch.CharacteriseError):
+        ch.width_span([30.0, 80.0])
+    with pytest.raises((ValueError, TypeError)):
+        ch.width_span([80.0])
+    with pytest.raises((ValueError, TypeError)):
+        ch.width_span(["80", None])
+
+
+def test_width_threshold_moved_first_and_a_wide_first_cycle_fails():
+    assert ch.width_threshold([0, 1, 1], 70e-12) == pytest.approx(80e-12)
+    with pytest.raises(ch.CharacteriseError, match="already set at 70 ps"):
+        ch.width_threshold([1, 1, 1], 70e-12)
+
+
+# SAMPLER SEARCHES
+
+def test_sampler_values_of_the_full_searches():
+    values = ch.sampler_values()
+    assert values["aperture_lo"] == pytest.approx(10e-12)
+    assert values["aperture_hi"] == pytest.approx(200e-12)
+    assert values["flip0_lo"] == pytest.approx(-50e-3)
+    assert values["flip1_hi"] == pytest.approx(50e-3)
+    assert values["aperture_halvings"] == values["offset_halvings"] == ch.SAMPLER_STEPS
+
+
+def test_sampler_brackets_kept_and_read_back():
+    figures = {"aperture_ps": 94.25, "offset_mv": 0.0, "aperture_lo_ps": 93.88, "aperture_hi_ps": 94.62,
+               "flip0_lo_mv": -0.390625, "flip0_hi_mv": 0.0, "flip1_lo_mv": 0.0, "flip1_hi_mv": 0.390625}
+    kept = ch.sampler_brackets(figures)
+    assert kept == {"aperture_ps": [93.88, 94.62], "flips_mv": [[-0.390625, 0.0], [0.0, 0.390625]]}
+    values = ch.sampler_values(kept)
+    assert values["aperture_lo"] == pytest.approx(93.88e-12)
+    assert values["aperture_hi"] == pytest.approx(94.62e-12)
+    assert values["flip0_lo"] == pytest.approx(-0.390625e-3)
+    assert values["flip1_hi"] == pytest.approx(0.390625e-3)
+    assert values["aperture_halvings"] == values["offset_halvings"] == 0
+
+
+@pytest.mark.parametrize("kept", [
+    {"aperture_ps": [94.62, 93.88], "flips_mv": [[-0.4, 0.0], [0.0, 0.4]]},
+    {"aperture_ps": [93.88, 94.62], "flips_mv": [[0.0, -0.4], [0.0, 0.4]]},
+    {"aperture_ps": [93.88, 94.62], "flips_mv": [[-0.4, 0.0]]},
+])
+def test_sampler_values_refuse_a_garbled_bracket(kept):
+    with pytest.raises(ch.CharacteriseError):
+        ch.sampler_values(kept)
+
+
+def test_sampler_values_refuse_a_missing_bracket():
+    with pytest.raises(KeyError):
+        ch.sampler_values({"aperture_ps": [93.88, 94.62]})
+
+
 # PUMP AND SKEW
 
 def test_pump_figures_signs():
