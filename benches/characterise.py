@@ -64,6 +64,8 @@ WIDTH_STEP = 10e-12
 SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 10
 APERTURE_BRACKET = (10e-12, 200e-12)
 OFFSET_BRACKET = (-50e-3, 50e-3)
+# the searches whose results the presets keep, each under the digest of its own deck and cells
+SEARCH_DECKS = {"sampler": "char_sampler.spice", "width": "char_pfdwidth.spice"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -482,17 +484,43 @@ def settled_start(site, runs, long_run, note):
     return start, settled["frequency"], missed
 
 
-def cells_digest(site, deck):
-    """Digest of the netlist and of the long run's deck without its include lines, which name the run's folder.
+def uncommented(text):
+    return [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
-    Comment lines are left out as well, because the netlist's first line names the bench that wrote it, and the
-    model and compare benches must find the same presets.
-    """
-    text = "".join(line for line in Path(deck).read_text().splitlines(keepends=True)
-                   if not line.startswith(".include"))
-    cells = "".join(line for line in Path(site["netlist"]).read_text().splitlines(keepends=True)
-                    if not line.lstrip().startswith("*"))
-    return hashlib.sha256((cells + text).encode()).hexdigest()[:16]
+
+def reached_cells(netlist_text, deck_text):
+    """Lines of the netlist that the deck uses: those outside any subcircuit, and every definition of each
+    subcircuit named in the deck or in a subcircuit it reaches, in the netlist's order. Comment lines are left
+    out, because the netlist's first line names the bench that wrote it."""
+    outside, blocks, current = [], [], None
+    for line in uncommented(netlist_text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = (words[1], [line])
+            blocks.append(current)
+        elif current is not None:
+            current[1].append(line)
+            if words[0].lower() == ".ends":
+                current = None
+        else:
+            outside.append(line)
+    names = {name for name, _ in blocks}
+    reached, waiting = set(), [uncommented(deck_text)]
+    while waiting:
+        for line in waiting.pop():
+            for word in set(line.split()) & names - reached:
+                reached.add(word)
+                waiting.extend(lines for name, lines in blocks if name == word)
+    return outside + [line for name, lines in blocks if name in reached for line in lines]
+
+
+def cells_digest(site, deck):
+    """Digest of the deck without its include lines, which name the run's folder, and of the parts of the
+    netlist that it reaches, so that a change to a block that the deck does not use keeps the presets."""
+    title, *lines = Path(deck).read_text().splitlines()
+    text = "\n".join(line for line in uncommented("\n".join(lines)) if not line.startswith(".include"))
+    cells = reached_cells(Path(site["netlist"]).read_text(), text)
+    return hashlib.sha256("\n".join([*cells, text]).encode()).hexdigest()[:16]
 
 
 # RUNS
@@ -538,7 +566,11 @@ def _characterise(site, runs, note):
     kept = stored["corners"].get(site["name"])
     make = os.environ.get("CHARACTERISE_PRESETS") == "1"
     long_run = None if kept and kept["cells"] == digest and not make else runs.submit(long_deck)
-    held = kept if long_run is None else {}
+    searches = {name: cells_digest(site, BENCHES / deck) for name, deck in SEARCH_DECKS.items()}
+    held = {name: kept[name] for name, value in searches.items()
+            if kept and not make and name in kept and kept[name]["cells"] == value}
+    if held:
+        note(f"{' and '.join(sorted(held))} searches from the brackets kept for these cells")
     train_run = None
     if long_run is None:
         start, settled_hz, missed = kept["start"], kept["settled_hz"], kept["missed_hz"]
@@ -546,7 +578,7 @@ def _characterise(site, runs, note):
         # the pulse train is the longest run, so it goes first
         train, spacing = train_deck(site, "train", start, settled_hz)
         train_run = runs.submit(train)
-    width_first, width_cycles = width_span(held.get("width_ps"))
+    width_first, width_cycles = width_span(held["width"]["thresholds_ps"] if "width" in held else None)
     blocks = {name: runs.submit(deck) for name, deck in (
         ("sampler", plain(site, "sampler", **sampler_values(held.get("sampler")))),
         ("pump", pump_deck(site)),
@@ -596,8 +628,10 @@ def _characterise(site, runs, note):
                                " width searches of benches/characterise.py at each corner, written by the bench"
                                " and never edited by hand")
         stored["corners"][site["name"]] = {"cells": digest, "settled_hz": settled_hz, "missed_hz": missed,
-                                          "start": start, "sampler": sampler_brackets(sampler),
-                                          "width_ps": [value * 1e12 for value in widths]}
+                                          "start": start,
+                                          "sampler": dict(sampler_brackets(sampler), cells=searches["sampler"]),
+                                          "width": {"cells": searches["width"],
+                                                    "thresholds_ps": [value * 1e12 for value in widths]}}
         stored["corners"] = dict(sorted(stored["corners"].items()))
         PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
     table = measure.read_table(site["dir"] / "divider.dat", ["clk0", "div0", "clk1", "div1"])

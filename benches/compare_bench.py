@@ -26,9 +26,7 @@ PRESETS = BENCHES / "loop_presets"
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
 PERIOD_PS = PERIOD * 1e12
-# The top-level runs on transistors take steps of up to 3.99 ps, about half the CPU of 1.99 ps. The pilots run
-# at the same step as the run step, so the tuning offset they measure takes in the integration's own shift.
-TMAX_S = 3.99e-12
+TMAX_S = 1.99e-12
 TMAX_STAND_IN_S = 3.99e-12
 
 # STARTS

@@ -314,3 +314,27 @@ def test_cells_digest_ignores_comment_lines_of_the_netlist(tmp_path):
     assert ch.cells_digest(site, deck) == digest
     netlist.write_text("* The cells of bench compare\n.subckt vco a b\nr1 a b 1k\n.ends\n")
     assert ch.cells_digest(site, deck) != digest
+
+
+def test_cells_digest_follows_only_the_blocks_the_deck_reaches(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    deck = tmp_path / "long.spice"
+    deck.write_text("title\nxvco a b vco\n")
+    site = {"netlist": netlist}
+    cells = {"vco": ".subckt vco a b\nxtail a b tail\n.ends vco\n", "tail": ".subckt tail a b\nr1 a b 1k\n.ends\n",
+             "filter": ".subckt filter a b\nc1 a b 1p\n.ends\n"}
+    netlist.write_text("".join(cells.values()))
+    digest = ch.cells_digest(site, deck)
+    netlist.write_text(cells["vco"] + cells["tail"] + cells["filter"].replace("1p", "2p"))
+    assert ch.cells_digest(site, deck) == digest
+    netlist.write_text(cells["vco"] + cells["tail"].replace("1k", "2k") + cells["filter"])
+    assert ch.cells_digest(site, deck) != digest
+    netlist.write_text(".param scale=2\n" + "".join(cells.values()))
+    assert ch.cells_digest(site, deck) != digest
+
+
+def test_reached_cells_keep_every_definition_in_order():
+    netlist = ".subckt inv a y\nm1 y a 0 0 n\n.ends\n.subckt top a y\nxi a y inv\n.ends\n.subckt inv a y\nm2 y a 0 0 n\n.ends\n"
+    lines = ch.reached_cells(netlist, "xt a y top\n")
+    assert [line for line in lines if line.startswith("m")] == ["m1 y a 0 0 n", "m2 y a 0 0 n"]
+    assert ch.reached_cells(netlist, "r1 a 0 1k\n") == []

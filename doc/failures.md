@@ -316,6 +316,12 @@ they were met.
   stand-in pairs' thresholds shifted its tuning by 7.7 MHz and left it drifting 0.55 MHz over its pilot, so
   that attempt was withdrawn. Not fixed, so the loop bench in CI keeps its settling runs from 100 kHz of
   detuning, and the runs from the predicted rest stay a make target.
+- The compare bench made the characterisation's long run and both preset corrections on every run, about
+  0.8 CPU minutes at tt, although the presets were kept for the same cells. The netlist's first line names the
+  bench that wrote it, so its digest never matched the model bench's. The digest now leaves out comment lines.
+- A width deck started one step below the kept threshold (70 ps at tt) read wide in its first cycle, where the
+  full deck from 40 ps read narrow at 70 ps in its fourth cycle. The shortened deck therefore keeps its first
+  cycle at 40 ps and stops two steps past the kept thresholds, so its cycles repeat the full deck's.
 
 ## Logic
 
