@@ -322,6 +322,10 @@ they were met.
 - A width deck started one step below the kept threshold (70 ps at tt) read wide in its first cycle, where the
   full deck from 40 ps read narrow at 70 ps in its fourth cycle. The shortened deck therefore keeps its first
   cycle at 40 ps and stops two steps past the kept thresholds, so its cycles repeat the full deck's.
+- With the pilots and the run step on transistors at a largest step of 3.99 ps instead of 1.99 ps, the compare
+  bench at tt took 10.65 CPU minutes against 17.18, but the transistors' phase error decayed 0.151 a cycle
+  against 0.122, and phase_step_error_pct rose from 14.21 to 22.32 and decay_error_pct from 31.62 to 45.14.
+  The pulses last about 100 ps, which 3.99 ps steps resolve too coarsely, so those runs stay at 1.99 ps.
 
 ## Logic
 
