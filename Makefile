@@ -88,7 +88,8 @@ injector-presets: $(VENV)/ready
 # The same for the characterisation that the model and compare benches make, kept in
 # benches/characterise_presets.json with the final brackets of the full sampler and width searches. Each part
 # is kept under a digest of the blocks its deck reaches, so a bench that finds another digest runs that part
-# in full. Each corner runs the model bench, which exits 1 while its jitter row has no figure.
+# in full. Each corner runs the model bench. While its jitter row has no figure, make ends with an error
+# although the file is written.
 characterise-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
