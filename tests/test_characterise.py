@@ -303,34 +303,25 @@ def test_cells_digest_ignores_the_run_folder_and_follows_the_cells(tmp_path):
     assert ch.cells_digest(site, first) != digest
 
 
+def digest_of(tmp_path, netlist, deck='title\n.include "/run/header.spice"\nxvco a b vco\n'):
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "long.spice").write_text(deck)
+    return ch.cells_digest({"netlist": tmp_path / "cells.spice"}, tmp_path / "long.spice")
+
+
 def test_cells_digest_ignores_comment_lines_of_the_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    deck = tmp_path / "long.spice"
-    deck.write_text('title\n.include "/run/header.spice"\nxvco a b vco\n')
-    site = {"netlist": netlist}
-    netlist.write_text("* The cells of bench model\n.subckt vco a b\n.ends\n")
-    digest = ch.cells_digest(site, deck)
-    netlist.write_text("* The cells of bench compare\n.subckt vco a b\n  * coil\n.ends\n")
-    assert ch.cells_digest(site, deck) == digest
-    netlist.write_text("* The cells of bench compare\n.subckt vco a b\nr1 a b 1k\n.ends\n")
-    assert ch.cells_digest(site, deck) != digest
+    digest = digest_of(tmp_path, "* The cells of bench model\n.subckt vco a b\n.ends\n")
+    assert digest_of(tmp_path, "* The cells of bench compare\n.subckt vco a b\n  * coil\n.ends\n") == digest
+    assert digest_of(tmp_path, "* The cells of bench compare\n.subckt vco a b\nr1 a b 1k\n.ends\n") != digest
 
 
 def test_cells_digest_follows_only_the_blocks_the_deck_reaches(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    deck = tmp_path / "long.spice"
-    deck.write_text("title\nxvco a b vco\n")
-    site = {"netlist": netlist}
     cells = {"vco": ".subckt vco a b\nxtail a b tail\n.ends vco\n", "tail": ".subckt tail a b\nr1 a b 1k\n.ends\n",
              "filter": ".subckt filter a b\nc1 a b 1p\n.ends\n"}
-    netlist.write_text("".join(cells.values()))
-    digest = ch.cells_digest(site, deck)
-    netlist.write_text(cells["vco"] + cells["tail"] + cells["filter"].replace("1p", "2p"))
-    assert ch.cells_digest(site, deck) == digest
-    netlist.write_text(cells["vco"] + cells["tail"].replace("1k", "2k") + cells["filter"])
-    assert ch.cells_digest(site, deck) != digest
-    netlist.write_text(".param scale=2\n" + "".join(cells.values()))
-    assert ch.cells_digest(site, deck) != digest
+    digest = digest_of(tmp_path, "".join(cells.values()))
+    assert digest_of(tmp_path, cells["vco"] + cells["tail"] + cells["filter"].replace("1p", "2p")) == digest
+    assert digest_of(tmp_path, cells["vco"] + cells["tail"].replace("1k", "2k") + cells["filter"]) != digest
+    assert digest_of(tmp_path, ".param scale=2\n" + "".join(cells.values())) != digest
 
 
 def test_reached_cells_keep_every_definition_in_order():
