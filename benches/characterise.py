@@ -59,8 +59,9 @@ WIDTH_CYCLES = 10
 WIDTH_STEP = 10e-12
 
 # SAMPLER
-# The full searches run only with the long run. Otherwise each search starts from the final bracket that the
-# full search stored with the presets, and its two ends are checked, which gives the full search's answer.
+# A search runs in full for make characterise-presets, or where the digest kept with its bracket differs.
+# Otherwise it starts from the final bracket that the full search kept, and checking that bracket's two ends
+# gives the full search's answer.
 SAMPLER_STEPS = 8              # halvings of each search, from the sampler bench's 10
 APERTURE_BRACKET = (10e-12, 200e-12)
 OFFSET_BRACKET = (-50e-3, 50e-3)
@@ -517,7 +518,7 @@ def reached_cells(netlist_text, deck_text):
 def cells_digest(site, deck):
     """Digest of the deck without its include lines, which name the run's folder, and of the parts of the
     netlist that it reaches, so that a change to a block that the deck does not use keeps the presets."""
-    title, *lines = Path(deck).read_text().splitlines()
+    _, *lines = Path(deck).read_text().splitlines()
     text = "\n".join(line for line in uncommented("\n".join(lines)) if not line.startswith(".include"))
     cells = reached_cells(Path(site["netlist"]).read_text(), text)
     return hashlib.sha256("\n".join([*cells, text]).encode()).hexdigest()[:16]
@@ -613,8 +614,12 @@ def _characterise(site, runs, note):
     for name, future in blocks.items():
         future.result()
         block[name] = (site["dir"] / f"{name}.log").read_text(errors="replace")
-    sampler = log_figures(block["sampler"], ["aperture_ps", "offset_mv", "aperture_lo_ps", "aperture_hi_ps",
-                                             *(f"flip{k}_{end}_mv" for k in (0, 1) for end in ("lo", "hi"))])
+    try:
+        sampler = log_figures(block["sampler"], ["aperture_ps", "offset_mv", "aperture_lo_ps", "aperture_hi_ps",
+                                                 *(f"flip{k}_{end}_mv" for k in (0, 1) for end in ("lo", "hi"))])
+    except CharacteriseError as error:
+        kept_note = " from the kept brackets (renewed by make characterise-presets)" if "sampler" in held else ""
+        raise CharacteriseError(f"sampler searches{kept_note}: {error}") from None
     pump = pump_figures(log_figures(block["pump"], ["up_ua", "dn_ua", "idle_high_fc", "idle_low_fc",
                                                     *(f"charge{k}_fc" for k in range(1, 5))]))
     admittance = log_figures(block["filter"], ["vpre_v", "y0_re", "y0_im", "y1_re", "y1_im"])
