@@ -325,7 +325,8 @@ def test_cells_digest_follows_only_the_blocks_the_deck_reaches(tmp_path):
 
 
 def test_reached_cells_keep_every_definition_in_order():
-    netlist = ".subckt inv a y\nm1 y a 0 0 n\n.ends\n.subckt top a y\nxi a y inv\n.ends\n.subckt inv a y\nm2 y a 0 0 n\n.ends\n"
+    netlist = (".subckt inv a y\nm1 y a 0 0 n\n.ends\n.subckt top a y\nxi a y inv\n.ends\n"
+               ".subckt inv a y\nm2 y a 0 0 n\n.ends\n")
     lines = ch.reached_cells(netlist, "xt a y top\n")
     assert [line for line in lines if line.startswith("m")] == ["m1 y a 0 0 n", "m2 y a 0 0 n"]
     assert ch.reached_cells(netlist, "r1 a 0 1k\n") == []
