@@ -217,6 +217,31 @@ vtune_error_pct 76.34 and decay_error_pct 66.97 (decay rate 0.368 a cycle on tra
 model) in 13.29 CPU minutes (characterisation 4.38, pilots 0.72 and 1.24, step 6.93). Its pilot gave the same
 scale and shift as the loop bench's, so the model's pull curve at ss_hot rests on a fit at its bound.
 
+## Cost of the compare and model benches
+
+We ran `signoff sim signoff/wanstep.toml model --corner tt` and `... compare --corner tt` (schematic) at e4270ad
+and again at 0155d11, beside other runs at a load of 3 to 6 on 8 cores. At 0155d11 the characterisation runs
+three decks at once with the pulse train first, the sampler's searches and the width deck start from what the
+full searches kept with the presets, and the compare bench no longer makes the long run, whose presets it
+missed because the netlist's first line names the bench. Every figure either bench printed is the same in both
+runs, to the last digit printed.
+
+| Figure (tt) | e4270ad | 0155d11 |
+|---|---|---|
+| model: lock_time_us, handover_error_mhz, logic_failures | 16.428, 0.0146, 0 | 16.428, 0.0146, 0 |
+| model: char_aperture_ps, char_width_threshold_ps, beta | 94.25, 80.0, 0.0895 | 94.25, 80.0, 0.0895 |
+| compare: phase_step_error_pct, vtune_error_pct, decay_error_pct | 14.21, 27.95, 31.62 | 14.21, 27.95, 31.62 |
+| model CPU minutes (characterisation) | 3.74 (3.52) | 3.51 (3.27) |
+| model wall minutes | 3.7 | 1.6 |
+| compare CPU minutes | 17.18 | 16.65 |
+| compare characterisation, pilot, pilot_pull, step | 4.35, 1.27, 2.05, 9.47 | 3.78, 1.26, 2.32, 9.26 |
+
+The model bench's decks at 0155d11 took 82 CPU seconds for the pulse train, 8 to 9 for each of the nine free
+runs, 13 for the width deck, 12 for the divider, 10 for the pump and 6 for the sampler (24 before). The pilots
+and the run step vary by about 10 % with the load. With its transistor runs at 3.99 ps the compare bench took
+10.65 CPU minutes, but its figures moved (phase_step_error_pct 22.32, decay_error_pct 45.14), so they stay at
+1.99 ps.
+
 ## Varactor bias preset
 
 The new oscillator couples its varactors to the tank through MIMs and biases them through 5 kohm. When the
