@@ -19,7 +19,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env loop compare loop-rest loop-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -50,6 +50,15 @@ loop-presets: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_presets"\ncommand = "python3 benches/compare_bench.py presets"\ncell = [%s]\nminutes = 40\n' '$(LOOP_CELLS)' > build/loop_presets.toml
 	WANSTEP_PRESETS_JOBS=$(PRESET_JOBS) WANSTEP_PRESETS_OUT=$(CURDIR)/benches/loop_presets/$(CORNER).json signoff sim build/loop_presets.toml loop_presets --corner $(CORNER)
+
+# LOOP BENCH PRESETS
+# The loop bench's lock point, both pull curves and fitted stand-in at each corner, kept in
+# benches/loop_bench_presets.json, which is committed. The bench then runs only the short runs that check them.
+# Rerun this after a change to any block or stand-in, and commit the file. Each corner runs the whole loop bench.
+loop-bench-presets: $(VENV)/ready
+	for corner in $(PRESET_CORNERS); do \
+		WANSTEP_LOOP_PRESETS=1 signoff sim $(CONFIG) loop --corner $$corner; \
+	done
 
 # SETTLING RUNS ON TRANSISTORS
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.

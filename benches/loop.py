@@ -1,6 +1,9 @@
 """Closed-loop settling and lock of the Wanstep top level."""
 
+import hashlib
+import json
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -35,6 +38,15 @@ SETTLING_RUNS = ("settle_rise", "settle_fall")
 TUNE_TOLERANCE_HZ = 50e3       # about three tracking steps
 STRENGTH_TOLERANCE = 0.1       # stand-in's beta or swing against the transistors', as a share
 MEAN_TOLERANCE = 3e-3          # and in rad
+PRESETS = Path(__file__).resolve().parent / "loop_bench_presets.json"
+PRESET_GENERATOR = ("make loop-bench-presets: the characterisation and stand-in fit of benches/loop.py at each"
+                    " corner, written by the bench and never edited by hand")
+PULL_TOLERANCE = 2e-3          # rad, a check run's pull against the preset curve's
+CHECK_PHASES = 2               # pulse phases checked, those either side of the rising lock point
+LOCK_KEYS = ("bank", "vtune", "gain", "volts", "frequencies", "amplitude", "slope", "start")
+CURVE_KEYS = ("phases", "pulls", "f0", "delay", "ref_delay", "width", "sampler", "sampler_hz", "locks", "beta",
+              "mean", "extreme", "swing")
+STAND_IN_KEYS = ("parameters", "start", "vtune", "frequencies", "gain", "error", "amplitude", "curve")
 
 
 def note(text):
@@ -277,6 +289,142 @@ def lock_phase_ps(curve, name):
     return (phase / (2 * math.pi * curve["f0"]) - curve["delay"]) * 1e12 % PERIOD_PS
 
 
+# PRESETS
+
+def presets_digest(site):
+    """Digest of the corner's header and cells, the top level and the stand-ins, on which the presets were taken."""
+    files = [site["header"], site["netlist"], site["top"],
+             *(site["stand_ins"] / f"{name}.spice" for name in top.OSCILLATOR_AND_DIVIDERS)]
+    text = "".join(Path(path).read_text() for path in files)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def read_presets(path, corner, digest):
+    """The corner's presets where the file holds them for these cells, otherwise None. A file that cannot be read
+    or an entry with a missing part stops the bench."""
+    if not Path(path).is_file():
+        return None
+    try:
+        stored = json.loads(Path(path).read_text())
+        entry = stored["corners"].get(corner)
+    except (json.JSONDecodeError, KeyError, AttributeError, TypeError) as error:
+        raise top.BenchError(f"{path}: not a presets file ({error})") from error
+    if not isinstance(entry, dict) or entry.get("cells") != digest:
+        return None
+    for part, keys in (("lock", LOCK_KEYS), ("transistor_curve", CURVE_KEYS), ("stand_in", STAND_IN_KEYS)):
+        missing = [key for key in keys if key not in entry.get(part, {})]
+        if missing:
+            raise top.BenchError(f"{path}: {corner} {part} lacks {', '.join(missing)}")
+    missing = [key for key in CURVE_KEYS if key not in entry["stand_in"]["curve"]]
+    if missing:
+        raise top.BenchError(f"{path}: {corner} stand-in curve lacks {', '.join(missing)}")
+    return entry
+
+
+def write_presets(path, corner, digest, lock, curve, model):
+    """Writes the corner's lock point, transistor pull curve and fitted stand-in into the presets file."""
+    stored = json.loads(Path(path).read_text()) if Path(path).is_file() else {"corners": {}}
+    stored["generator"] = PRESET_GENERATOR
+    stored["corners"][corner] = {
+        "cells": digest,
+        "lock": {key: lock[key] for key in LOCK_KEYS},
+        "transistor_curve": {key: curve[key] for key in CURVE_KEYS},
+        "stand_in": {key: model[key] for key in STAND_IN_KEYS if key != "curve"}
+        | {"curve": {key: model["curve"][key] for key in CURVE_KEYS}},
+    }
+    stored["corners"] = dict(sorted(stored["corners"].items()))
+    Path(path).write_text(json.dumps(stored, indent=1, default=float) + "\n")
+
+
+def checked_phases(curve, count=CHECK_PHASES):
+    """Indices of the count pulse phases nearest the rising lock point of curve."""
+    if "rising" not in curve["locks"]:
+        raise measure.MeasureError("the preset pull curve has no rising lock point to check")
+    aim = curve["locks"]["rising"]["phase"]
+    distance = [abs((phase - aim + math.pi) % (2 * math.pi) - math.pi) for phase in curve["phases"]]
+    return sorted(int(index) for index in np.argsort(distance)[:count])
+
+
+def pull_error(curve, measured):
+    """Largest difference between the pulls measured at some phases ({index: rad}) and the curve's."""
+    if not measured:
+        raise measure.MeasureError("no pull was checked")
+    errors = [abs(pull - curve["pulls"][index]) for index, pull in measured.items()]
+    if not all(math.isfinite(error) for error in errors):
+        raise measure.MeasureError(f"a checked pull is not a number: {measured}")
+    return max(errors)
+
+
+def pull_check_decks(site, tag, cells, bank, vtune, tmax, start, curve):
+    """The idle run and the runs of the checked phases of a pull curve."""
+    keep = {f"{tag}_idle", *(f"{tag}_{index}" for index in checked_phases(curve))}
+    return [deck for deck in osc.pull_decks(site, tag, cells, bank, vtune, tmax, start) if deck.stem in keep]
+
+
+def checked_pulls(site, tag, curve, vdd):
+    """Pulls of the checked phases against the idle run, taken as pull_curve takes them, at the curve's f0."""
+    idle = osc.table(site, f"{tag}_idle")
+    idle_edge = top.ref_edges(idle, vdd)
+    if not idle_edge.size:
+        raise measure.MeasureError(f"{tag}_idle: no ref edge")
+    idle_quiet = osc.quiet_start(idle, vdd, idle_edge[0])
+    pulls = {}
+    for index in checked_phases(curve):
+        data = osc.table(site, f"{tag}_{index}")
+        edge = top.ref_edges(data, vdd)
+        if not edge.size:
+            raise measure.MeasureError(f"{tag}_{index}: no ref edge")
+        pulls[index] = osc.phase_gain(idle, data, max(idle_quiet, osc.quiet_start(data, vdd, edge[0])), curve["f0"])
+    return pulls
+
+
+def checked_presets(site, cells, stored, pilot, cpu):
+    """Lock point, transistor pull curve and stand-in from the presets, with the runs that check them beside the
+    pilot deck. Returns None where a check misses its tolerance, so that the bench characterises and fits
+    again.
+
+    The checks are one transistor free run at the lock vtune, the stand-in's three tuning runs, and the idle run
+    and the two pulse phases about the rising lock point of each pull curve.
+    """
+    lock, curve, fitted = stored["lock"], stored["transistor_curve"], stored["stand_in"]
+    vdd = site["vdd"]
+    parameters = dict(osc.VCO_DEFAULTS, **fitted["parameters"])
+    small = top.netlist(site, ["vco"], parameters, "check_cells")
+    decks = [pilot,
+             *osc.free_decks(site, "osc_check", [(cells, lock["bank"], lock["vtune"], osc.IREF)], top.TMAX,
+                             start=lock["start"]),
+             *osc.free_decks(site, "refit_check", [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]],
+                             top.TMAX_STAND_IN, start=fitted["start"]),
+             *pull_check_decks(site, "pull_check", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"], curve),
+             *pull_check_decks(site, "fit_pullcheck", small, lock["bank"], fitted["vtune"], top.TMAX_STAND_IN,
+                               fitted["start"], fitted["curve"])]
+    cpu.update(top.run(decks))
+
+    frequency = osc.free_figures(osc.table(site, "osc_check_0"), osc.SHORT_WINDOW)["frequency"]
+    frequencies = [osc.free_figures(osc.table(site, f"refit_check_{index}"), osc.SHORT_WINDOW)["frequency"]
+                   for index in range(len(lock["volts"]))]
+    misses = {
+        "transistor tuning (kHz)": (abs(frequency - F_OUT) / 1e3, TUNE_TOLERANCE_HZ / 1e3),
+        "stand-in tuning (kHz)": (max(abs(a - b) for a, b in zip(frequencies, fitted["frequencies"])) / 1e3,
+                                  TUNE_TOLERANCE_HZ / 1e3),
+        "transistor pulls (mrad)": (pull_error(curve, checked_pulls(site, "pull_check", curve, vdd)) * 1e3,
+                                    PULL_TOLERANCE * 1e3),
+        "stand-in pulls (mrad)": (pull_error(fitted["curve"], checked_pulls(site, "fit_pullcheck", fitted["curve"],
+                                                                           vdd)) * 1e3, PULL_TOLERANCE * 1e3),
+    }
+    note("presets: checks give " + ", ".join(f"{name} {value:.2f} against {limit:.0f}"
+                                             for name, (value, limit) in misses.items()))
+    if any(value > limit for value, limit in misses.values()):
+        note("presets: a check is off by more than its tolerance, so the bench characterises and fits again")
+        return None
+
+    model = dict(fitted, parameters=parameters, small=small,
+                 error=max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"])))
+    names = list(dict.fromkeys([*top.requested_stand_ins(), *top.OSCILLATOR_AND_DIVIDERS]))
+    model["cells"] = top.netlist(site, names, parameters, "stand_in_cells")
+    return lock, curve, model
+
+
 # START PHASE
 
 def tracking_vtune(vtune, frequency, sampler_hz, gain):
@@ -291,6 +439,13 @@ def pilot_deck(site, name, cells, bank, vtune, start, tmax, stop=FIRST_EDGE + 2 
                           ref_start=1.0, stop=stop, probes=("tank", "ref", "vbn", "centre"),
                           centre=start["centre"], vbn=start["vbn"], kick=start["kick"],
                           varactors=start.get("varactors"), tmax=tmax)
+
+
+def lock_pilot(site, cells, lock):
+    """Pilot of the run started in lock. Its drift window ends at the first edge, and the crossings before it
+    place that edge."""
+    return pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX,
+                      stop=FIRST_EDGE + LOCK_PILOT_TAIL)
 
 
 def pilot_figures(site, name):
@@ -493,14 +648,25 @@ def main(transistors=False):
     vdd = site["vdd"]
     cpu = {}
 
-    # TRANSISTOR OSCILLATOR ON THE SMALL DECK
-    lock = lock_point(site, cells, cpu)
-    pull_decks = osc.pull_decks(site, "pull", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"])
-    # the drift window ends at the first edge, and the crossings before it place that edge
-    pilot = pilot_deck(site, "pilot_lock", cells, lock["bank"], lock["vtune"], lock["start"], top.TMAX,
-                       stop=FIRST_EDGE + LOCK_PILOT_TAIL)
-    cpu.update(top.run([pilot, *pull_decks]))
-    curve = osc.pull_curve(site, "pull", vdd)
+    # PRESETS
+    # Presets hold only for the stand-ins of the oscillator and dividers, fitted on these cells. Making them
+    # characterises and fits as without them.
+    making = os.environ.get("WANSTEP_LOOP_PRESETS") == "1"
+    digest = presets_digest(site)
+    stored = None if transistors or requested or making else read_presets(PRESETS, site["name"], digest)
+    checked = None
+    if stored:
+        lock = stored["lock"]
+        checked = checked_presets(site, cells, stored, lock_pilot(site, cells, lock), cpu)
+    if checked:
+        lock, curve, model = checked
+        note(f"presets: lock point, pull curves and stand-in from {PRESETS.name}, checked at {site['name']}")
+    else:
+        # TRANSISTOR OSCILLATOR ON THE SMALL DECK
+        lock = lock_point(site, cells, cpu)
+        pull_decks = osc.pull_decks(site, "pull", cells, lock["bank"], lock["vtune"], top.TMAX, lock["start"])
+        cpu.update(top.run([lock_pilot(site, cells, lock), *pull_decks]))
+        curve = osc.pull_curve(site, "pull", vdd)
     report_pull("transistor", curve)
     missing_lock_points(curve, "the transistors' pull curve")
     ref_delay = curve["ref_delay"]
@@ -529,18 +695,27 @@ def main(transistors=False):
                                varactors=lock["start"].get("varactors"))
 
     # STAND-IN OSCILLATOR
+    # From the presets the run started in lock goes at once, since nothing else needs the slots.
+    lock_future = None
     if transistors:
         model = {"cells": cells, "start": lock["start"], "vtune": lock["vtune"], "gain": lock["gain"]}
         model_curve, tmax = curve, top.TMAX
     else:
-        model = stand_in(site, requested, lock, curve, cpu)
+        if checked:
+            lock_future = top.submit(lock_deck)
+        else:
+            model = stand_in(site, requested, lock, curve, cpu)
+        if making:
+            write_presets(PRESETS, site["name"], digest, lock, curve, model)
+            note(f"presets: written to {PRESETS} for {site['name']}")
         model_curve, tmax = model["curve"], top.TMAX_STAND_IN
         report_pull("stand_in", model_curve)
         missing_lock_points(model_curve, "the fitted stand-in's pull curve")
 
     # SETTLING RUNS
     # the lock run goes beside the settling runs, so the fit has every slot
-    lock_future = None if transistors else top.submit(lock_deck)
+    if not transistors and not lock_future:
+        lock_future = top.submit(lock_deck)
     results, aims = settling_runs(site, lock, model, model_curve, offset_hz, ref_delay, tmax, cpu)
     hold = None
     if lock_future:

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -556,3 +557,106 @@ def test_step_over_beta_is_undecided_without_a_step_down():
                "settle_fall": {"step_up_v": 31e-6, "step_down_v": float("nan")}}
     with pytest.raises(measure.MeasureError):
         loop.step_over_beta(results, 120e6, 0.08)
+
+
+# PRESETS
+
+def preset_curve(lock_deg=30.0, pulls=None):
+    phases = [2 * math.pi * k / 8 for k in range(8)]
+    return {"phases": phases, "pulls": pulls or [0.01 * k for k in range(8)], "f0": F_OUT, "delay": 5e-11,
+            "ref_delay": 1e-10, "width": 5e-11, "sampler": -0.01, "sampler_hz": -0.2e6,
+            "locks": {"rising": {"phase": math.radians(lock_deg), "beta": 0.08}}, "beta": 0.08, "mean": 0.001,
+            "extreme": 0.04, "swing": 0.05}
+
+
+def preset_parts():
+    lock = {"bank": 12, "vtune": 0.91, "gain": 127e6, "volts": [0.81, 0.91, 1.01],
+            "frequencies": [2.39e9, 2.4e9, 2.41e9], "amplitude": 1.08, "slope": -1.2e8,
+            "start": {"vbn": 0.75, "settled_vbn": 0.76, "centre": 0.88, "kick": 0.11,
+                      "varactors": {"var_p": 1.37, "var_q": 0.88}}}
+    model = {"parameters": {"cfix": 1.3e-12, "gloss": 2e-4}, "start": {"vbn": 0.7, "settled_vbn": 0.7,
+                                                                       "centre": 1.2, "kick": 0.1},
+             "vtune": 0.92, "frequencies": [2.39e9, 2.4e9, 2.41e9], "gain": 126e6, "error": 4e3, "amplitude": 1.1,
+             "curve": preset_curve(40.0), "cells": "not stored"}
+    return lock, preset_curve(), model
+
+
+def test_presets_read_back_as_written(tmp_path):
+    path = tmp_path / "presets.json"
+    lock, curve, model = preset_parts()
+    loop.write_presets(path, "tt", "abc", lock, curve, model)
+    loop.write_presets(path, "ss_hot", "abc", lock, curve, dict(model, vtune=0.97))
+    entry = loop.read_presets(path, "tt", "abc")
+    assert entry["lock"] == lock
+    assert entry["transistor_curve"] == curve
+    assert entry["stand_in"]["vtune"] == 0.92
+    assert loop.read_presets(path, "ss_hot", "abc")["stand_in"]["vtune"] == 0.97
+    assert "cells" not in entry["stand_in"]
+
+
+def test_presets_of_other_cells_or_a_missing_corner_are_not_used(tmp_path):
+    path = tmp_path / "presets.json"
+    loop.write_presets(path, "tt", "abc", *preset_parts())
+    assert loop.read_presets(path, "tt", "abd") is None
+    assert loop.read_presets(path, "ff_cold", "abc") is None
+    assert loop.read_presets(tmp_path / "none.json", "tt", "abc") is None
+
+
+def test_garbled_presets_stop_the_bench(tmp_path):
+    path = tmp_path / "presets.json"
+    path.write_text('{"corners": {"tt": ')
+    with pytest.raises(loop.top.BenchError):
+        loop.read_presets(path, "tt", "abc")
+    path.write_text('["tt"]')
+    with pytest.raises(loop.top.BenchError):
+        loop.read_presets(path, "tt", "abc")
+
+
+@pytest.mark.parametrize("part, key", [("lock", "vtune"), ("transistor_curve", "pulls"), ("stand_in", "start")])
+def test_presets_with_a_missing_part_stop_the_bench(tmp_path, part, key):
+    path = tmp_path / "presets.json"
+    loop.write_presets(path, "tt", "abc", *preset_parts())
+    stored = json.loads(path.read_text())
+    del stored["corners"]["tt"][part][key]
+    path.write_text(json.dumps(stored))
+    with pytest.raises(loop.top.BenchError, match=key):
+        loop.read_presets(path, "tt", "abc")
+
+
+def test_presets_with_a_missing_stand_in_curve_key_stop_the_bench(tmp_path):
+    path = tmp_path / "presets.json"
+    loop.write_presets(path, "tt", "abc", *preset_parts())
+    stored = json.loads(path.read_text())
+    del stored["corners"]["tt"]["stand_in"]["curve"]["beta"]
+    path.write_text(json.dumps(stored))
+    with pytest.raises(loop.top.BenchError, match="beta"):
+        loop.read_presets(path, "tt", "abc")
+
+
+@pytest.mark.parametrize("lock_deg, phases", [(30.0, [0, 1]), (60.0, [1, 2]), (350.0, [0, 7]), (-10.0, [0, 7]),
+                                              (100.0, [2, 3])])
+def test_checked_phases_bracket_the_rising_lock_point(lock_deg, phases):
+    assert loop.checked_phases(preset_curve(lock_deg)) == phases
+
+
+def test_checked_phases_need_a_rising_lock_point():
+    curve = preset_curve()
+    curve["locks"] = {"falling": curve["locks"]["rising"]}
+    with pytest.raises(measure.MeasureError):
+        loop.checked_phases(curve)
+
+
+def test_pull_error_is_the_largest_miss_in_either_order():
+    curve = preset_curve(pulls=[0.0, 0.02, -0.01, 0, 0, 0, 0, 0])
+    assert loop.pull_error(curve, {1: 0.021, 2: -0.013}) == pytest.approx(0.003)
+    assert loop.pull_error(curve, {2: -0.013, 1: 0.021}) == pytest.approx(0.003)
+    assert loop.pull_error(curve, {1: 0.02, 2: -0.01}) == pytest.approx(0.0)
+    # a pull of the wrong sign misses by twice its size
+    assert loop.pull_error(curve, {1: -0.02}) == pytest.approx(0.04)
+
+
+def test_pull_error_refuses_no_pull_or_a_missing_one():
+    with pytest.raises(measure.MeasureError):
+        loop.pull_error(preset_curve(), {})
+    with pytest.raises(measure.MeasureError):
+        loop.pull_error(preset_curve(), {1: float("nan")})
