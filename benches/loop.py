@@ -47,9 +47,6 @@ LOCK_KEYS = ("bank", "vtune", "gain", "volts", "frequencies", "amplitude", "slop
 CURVE_KEYS = ("phases", "pulls", "f0", "delay", "ref_delay", "width", "sampler", "sampler_hz", "locks", "beta",
               "mean", "extreme", "swing")
 STAND_IN_KEYS = ("parameters", "start", "vtune", "frequencies", "gain", "error", "amplitude", "curve")
-# The settling runs hold the PFD in reset (pfd_en low), so they take its stand-in as well, which cuts their
-# device count. The stand-in oscillator's own fit never includes it.
-SETTLE_STAND_INS = (*top.OSCILLATOR_AND_DIVIDERS, "pfd")
 
 
 def note(text):
@@ -223,7 +220,7 @@ def stand_in(site, requested, lock, target, cpu):
         curve = pulled("last_pull", model["small"], model["vtune"], model["start"])
     model["curve"] = curve
     model["parameters"] = dict(parameters)
-    names = list(dict.fromkeys([*requested, *SETTLE_STAND_INS]))
+    names = list(dict.fromkeys([*requested, *top.OSCILLATOR_AND_DIVIDERS]))
     model["cells"] = top.netlist(site, names, model["parameters"], "stand_in_cells")
     model["amplitude"] = amplitude
     return model
@@ -297,7 +294,7 @@ def lock_phase_ps(curve, name):
 def presets_digest(site):
     """Digest of the corner's header and cells, the top level and the stand-ins, on which the presets were taken."""
     files = [site["header"], site["netlist"], site["top"],
-             *(site["stand_ins"] / f"{name}.spice" for name in SETTLE_STAND_INS)]
+             *(site["stand_ins"] / f"{name}.spice" for name in top.OSCILLATOR_AND_DIVIDERS)]
     text = "".join(Path(path).read_text() for path in files)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
@@ -423,7 +420,7 @@ def checked_presets(site, cells, stored, pilot, cpu):
 
     model = dict(fitted, parameters=parameters, small=small,
                  error=max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"])))
-    names = list(dict.fromkeys([*top.requested_stand_ins(), *SETTLE_STAND_INS]))
+    names = list(dict.fromkeys([*top.requested_stand_ins(), *top.OSCILLATOR_AND_DIVIDERS]))
     model["cells"] = top.netlist(site, names, parameters, "stand_in_cells")
     return lock, curve, model
 
@@ -771,8 +768,7 @@ def main(transistors=False):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    kind = ("transistors" if transistors
-            else "the stand-in oscillator and dividers fitted at this corner and the PFD's stand-in, held in reset")
+    kind = "transistors" if transistors else "the stand-in oscillator and dividers fitted at this corner"
     also = f", with stand-ins for {', '.join(requested)}" if requested else ""
     smaller = min(results, key=lambda name: results[name]["start_deg"])
     worse = max(results, key=lambda name: results[name]["pp_ps"])

@@ -809,3 +809,73 @@ the slope decision at 1, and the stepper gave one up pulse in every later cycle,
 vtune rose about 0.2 mV a cycle. We read the settling runs' negative detuning figure as measured against a
 lock vtune found with the pulses off, while on this deck the pulses slow the oscillator. No run has proved
 that reading yet.
+
+## Presets of the loop bench
+
+The loop bench now starts from benches/loop_bench_presets.json, written by `make loop-bench-presets` (the bench
+with WANSTEP_LOOP_PRESETS=1, which characterises and fits as before and writes the result). An entry holds the
+lock point on the small deck (code, vtune, tuning at three vtunes, gain, amplitude, slope and the preset start),
+the transistors' pull curve, and the fitted stand-in with its tuning, start and pull curve. It is keyed to a
+digest of the corner's header and cells, the top level and the stand-ins of the oscillator and dividers. Where
+the digest differs or the corner is missing, the bench characterises and fits as before. A file that cannot be
+read, or an entry with a missing part, stops the bench.
+
+From the presets the bench runs only the checks, side by side with the pilot of the run started in lock:
+
+| Check | Runs | Tolerance |
+|---|---|---|
+| transistor frequency at the lock vtune | one short free run on the small deck | 50 kHz from 24 x f_ref |
+| stand-in tuning | three short free runs at the preset vtunes | 50 kHz from the preset frequencies |
+| transistor pull curve | idle run and the two pulse phases nearest the rising lock point | 2 mrad |
+| stand-in pull curve | the same on the stand-in | 2 mrad |
+
+A check off by more than its tolerance sends the bench back to the whole characterisation and fit. The run
+started in lock is submitted as soon as its pilot is read, so it runs beside the settling pilots and the
+settling runs.
+
+### Runs at tt
+
+Every run below was `signoff sim signoff/wanstep.toml loop --corner tt` on the schematic, with the bench's own
+three ngspice and up to three runs of other work on 8 cores.
+
+| Part (CPU minutes) | e4270ad, no presets | 34e7a14, presets, PFD stand-in in the settling runs |
+|---|---|---|
+| small deck | 5.74 | 0.99 (checks) |
+| top-level check | 0.80 | 0.72 |
+| stand-in fit | 5.89 | 0.75 (checks) |
+| pilots | 0.82 | 0.50 |
+| settle_rise | 12.82 | 10.78 |
+| settle_fall | 12.43 | 10.41 |
+| lock | 7.93 | 7.58 |
+| total | 46.44 | 31.73 |
+| wall minutes | 18.43 | 11.93 |
+| longest run | 12.82 | 10.78 |
+
+The checks at 34e7a14 read 40.8 kHz for the transistor frequency and 0.00 for the other three, since the
+stand-in and the pull runs repeat the decks of the fit exactly. Both runs met power (12.82 mW), lock_count (0),
+lock_pull (13.97 ps), lock_start (64.55 and 60.62 deg), loop_step_beta (49.27 kHz) and lock_tt (0.5545 and
+0.3924 ps), and missed loop_tracking and loop_settled as before. The figures of the second run are not those
+of the bench in CI, because its settling runs had the PFD's stand-in (below).
+
+### What sets the cost of a settling run
+
+We ran 5-cycle scratch copies of the tt settle_rise deck of the first run above with one block at a time
+replaced by its stand-in, and with ngspice's `rusage all`. Every copy took 16,740 to 16,930 time points over
+65 ns, one a TMAX of 3.99 ps, and about 3.1 Newton iterations a point (the copy with the buffer's stand-in took
+20,040). So no transistor block shortens the step at this TMAX, and a run's cost is the device evaluation at
+every point. At 5.99 ps the copy took 12,947 points and 42,230 iterations, and at 7.99 ps 11,691 and 40,199,
+against 52,026, because the step then falls below TMAX. The CPU seconds of these copies (41 to 83 s) moved
+with the machine's load by more than the blocks' shares, so they rank nothing.
+
+The PFD is held in reset in track mode, so we tried its stand-in in the settling runs. It moved the settled
+phase by 5.7 and 5.1 ps against the same decks with the transistor PFD, run by hand at the same time (10.6 and
+10.2 CPU minutes, about what the stand-in PFD took), so the change was dropped (see the failures of the closed
+loop). The stand-in at 5.99 ps was not tried on a full run, because it needs a new fit and a tt run to show
+that the settled phase stays within 0.5 ps.
+
+### Against the budget
+
+With the checks the characterisation and fit cost about 3 CPU minutes at tt. The two settling runs and the
+run started in lock still cost about 28 to 33 CPU minutes at this load, so the bench is about 31 to 36 CPU
+minutes a corner against 30. The settling runs were not shortened, and no run at ss_hot or ff_cold was made
+with the presets, so the committed file holds tt only, and the other corners characterise and fit as before.
