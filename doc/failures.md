@@ -317,10 +317,10 @@ they were met.
   that attempt was withdrawn. Not fixed, so the loop bench in CI keeps its settling runs from 100 kHz of
   detuning, and the runs from the predicted rest stay a make target.
 - The loop bench's settling runs were tried with the PFD's stand-in in place of the transistor PFD, which is
-  held in reset in track mode. At tt the settled phase moved by 5.7 ps (settle_rise) and 5.1 ps (settle_fall)
-  against the same decks with the transistor PFD, and the first edge already by 3.6 ps. We suspect the
-  flops' load on the ref net, which no run has shown. The 60-cycle runs cost the same CPU with either PFD (10.6 and 10.2 against 10.8 and 10.4
-  CPU minutes), so a 5-cycle saving of about 18 % was noise. The settling runs keep the transistor PFD.
+  held in reset in track mode. At tt the settled phase came 1.32 ps (settle_rise) and 1.12 ps (settle_fall)
+  earlier than in the bench's own run with the transistor PFD, against 0.5 ps allowed. The cause was not
+  shown. A hand copy with the transistor PFD appended after the stand-ins moved them by 4 ps more, so the
+  order of the cells alone moves these unsettled runs. The settling runs keep the transistor PFD.
 
 ## Logic
 

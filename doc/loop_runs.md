@@ -838,24 +838,24 @@ settling runs.
 Every run below was `signoff sim signoff/wanstep.toml loop --corner tt` on the schematic, with the bench's own
 three ngspice and up to three runs of other work on 8 cores.
 
-| Part (CPU minutes) | e4270ad, no presets | 34e7a14, presets, PFD stand-in in the settling runs |
-|---|---|---|
-| small deck | 5.74 | 0.99 (checks) |
-| top-level check | 0.80 | 0.72 |
-| stand-in fit | 5.89 | 0.75 (checks) |
-| pilots | 0.82 | 0.50 |
-| settle_rise | 12.82 | 10.78 |
-| settle_fall | 12.43 | 10.41 |
-| lock | 7.93 | 7.58 |
-| total | 46.44 | 31.73 |
-| wall minutes | 18.43 | 11.93 |
-| longest run | 12.82 | 10.78 |
+| Part (CPU minutes) | e4270ad, no presets | 34e7a14, presets, PFD stand-in in the settling runs | 8b20d90, presets |
+|---|---|---|---|
+| small deck | 5.74 | 0.99 (checks) | 1.12 |
+| top-level check | 0.80 | 0.72 | 0.81 |
+| stand-in fit | 5.89 | 0.75 (checks) | 0.85 |
+| pilots | 0.82 | 0.50 | 0.61 |
+| settle_rise | 12.82 | 10.78 | 11.68 |
+| settle_fall | 12.43 | 10.41 | 12.14 |
+| lock | 7.93 | 7.58 | 6.87 |
+| total | 46.44 | 31.73 | 34.09 |
+| wall minutes | 18.43 | 11.93 | 13.42 |
+| longest run | 12.82 | 10.78 | 12.14 |
 
-The checks at 34e7a14 read 40.8 kHz for the transistor frequency and 0.00 for the other three, since the
-stand-in and the pull runs repeat the decks of the fit exactly. Both runs met power (12.82 mW), lock_count (0),
-lock_pull (13.97 ps), lock_start (64.55 and 60.62 deg), loop_step_beta (49.27 kHz) and lock_tt (0.5545 and
-0.3924 ps), and missed loop_tracking and loop_settled as before. The figures of the second run are not those
-of the bench in CI, because its settling runs had the PFD's stand-in (below).
+The checks read 40.8 kHz for the transistor frequency and 0.00 for the other three, since the stand-in and
+the pull runs repeat the decks of the fit exactly. 8b20d90 printed every figure of e4270ad unchanged: power
+12.82 mW, lock_count 0, lock_pull 13.97 ps, lock_start 64.55 deg, loop_step_beta 49.27 kHz and lock_tt
+0.5545 ps met, loop_tracking (-45.35 %) and loop_settled (0) missed. It ran at a load of about 8 on 8 cores.
+34e7a14 met the same rows (lock_start 60.62 deg, lock_tt 0.3924 ps).
 
 ### What sets the cost of a settling run
 
@@ -867,11 +867,10 @@ every point. At 5.99 ps the copy took 12,947 points and 42,230 iterations, and a
 against 52,026, because the step then falls below TMAX. The CPU seconds of these copies (41 to 83 s) moved
 with the machine's load by more than the blocks' shares, so they rank nothing.
 
-The PFD is held in reset in track mode, so we tried its stand-in in the settling runs. It moved the settled
-phase by 5.7 and 5.1 ps against the same decks with the transistor PFD, run by hand at the same time (10.6 and
-10.2 CPU minutes, about what the stand-in PFD took), so the change was dropped (see the failures of the closed
-loop). The stand-in at 5.99 ps was not tried on a full run, because it needs a new fit and a tt run to show
-that the settled phase stays within 0.5 ps.
+The PFD is held in reset in track mode, so we tried its stand-in in the settling runs (34e7a14). The settled
+phase came 1.32 and 1.12 ps earlier than at 8b20d90, against 0.5 ps allowed, so the change was dropped (see
+the failures of the closed loop). The stand-in at 5.99 ps was not tried on a full run, because it needs a new
+fit and a tt run to show that the settled phase stays within 0.5 ps.
 
 ### Against the budget
 
