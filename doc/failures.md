@@ -326,6 +326,11 @@ they were met.
   bench at tt took 10.65 CPU minutes against 17.18, but the transistors' phase error decayed 0.151 a cycle
   against 0.122, and phase_step_error_pct rose from 14.21 to 22.32 and decay_error_pct from 31.62 to 45.14.
   The pulses last about 100 ps, which 3.99 ps steps resolve too coarsely, so those runs stay at 1.99 ps.
+- The loop bench's settling runs were tried with the PFD's stand-in in place of the transistor PFD, which is
+  held in reset in track mode. At tt the settled phase came 1.32 ps (settle_rise) and 1.12 ps (settle_fall)
+  earlier than in the bench's own run with the transistor PFD, against 0.5 ps allowed. The cause was not
+  shown. A hand copy with the transistor PFD appended after the stand-ins moved them by 4 ps more, so the
+  order of the cells alone moves these unsettled runs. The settling runs keep the transistor PFD.
 
 ## Logic
 
