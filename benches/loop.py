@@ -47,6 +47,7 @@ LOCK_KEYS = ("bank", "vtune", "gain", "volts", "frequencies", "amplitude", "slop
 CURVE_KEYS = ("phases", "pulls", "f0", "delay", "ref_delay", "width", "sampler", "sampler_hz", "locks", "beta",
               "mean", "extreme", "swing")
 STAND_IN_KEYS = ("parameters", "start", "vtune", "frequencies", "gain", "error", "amplitude", "curve")
+CHECK_KEYS = ("transistor_hz", "stand_in_hz")
 
 
 def note(text):
@@ -318,11 +319,15 @@ def read_presets(path, corner, digest):
     missing = [key for key in CURVE_KEYS if key not in entry["stand_in"]["curve"]]
     if missing:
         raise top.BenchError(f"{path}: {corner} stand-in curve lacks {', '.join(missing)}")
+    missing = [key for key in CHECK_KEYS if key not in entry.get("checks", {})]
+    if missing:
+        raise top.BenchError(f"{path}: {corner} checks lack {', '.join(missing)}")
     return entry
 
 
-def write_presets(path, corner, digest, lock, curve, model):
-    """Writes the corner's lock point, transistor pull curve and fitted stand-in into the presets file."""
+def write_presets(path, corner, digest, lock, curve, model, checks):
+    """Writes the corner's lock point, transistor pull curve, fitted stand-in and the frequencies that its check
+    runs gave into the presets file."""
     stored = json.loads(Path(path).read_text()) if Path(path).is_file() else {"corners": {}}
     stored["generator"] = PRESET_GENERATOR
     stored["corners"][corner] = {
@@ -331,6 +336,7 @@ def write_presets(path, corner, digest, lock, curve, model):
         "transistor_curve": {key: curve[key] for key in CURVE_KEYS},
         "stand_in": {key: model[key] for key in STAND_IN_KEYS if key != "curve"}
         | {"curve": {key: model["curve"][key] for key in CURVE_KEYS}},
+        "checks": {key: checks[key] for key in CHECK_KEYS},
     }
     stored["corners"] = dict(sorted(stored["corners"].items()))
     Path(path).write_text(json.dumps(stored, indent=1, default=float) + "\n")
@@ -378,19 +384,14 @@ def checked_pulls(site, tag, curve, vdd):
     return pulls
 
 
-def checked_presets(site, cells, stored, pilot, cpu):
-    """Lock point, transistor pull curve and stand-in from the presets, with the runs that check them beside the
-    pilot deck. Returns None where a check misses its tolerance, so that the bench characterises and fits
-    again.
-
-    The checks are one transistor free run at the lock vtune, the stand-in's three tuning runs, and the idle run
-    and the two pulse phases about the rising lock point of each pull curve.
-    """
-    lock, curve, fitted = stored["lock"], stored["transistor_curve"], stored["stand_in"]
+def check_runs(site, cells, lock, curve, fitted, cpu, pilot=None):
+    """The check runs of the presets, with the pilot deck beside them where one is given: one transistor free run
+    at the lock vtune, the stand-in's three tuning runs, and the idle run and the two pulse phases about the rising
+    lock point of each pull curve."""
     vdd = site["vdd"]
     parameters = dict(osc.VCO_DEFAULTS, **fitted["parameters"])
     small = top.netlist(site, ["vco"], parameters, "check_cells")
-    decks = [pilot,
+    decks = [*([pilot] if pilot else []),
              *osc.free_decks(site, "osc_check", [(cells, lock["bank"], lock["vtune"], osc.IREF)], top.TMAX,
                              start=lock["start"]),
              *osc.free_decks(site, "refit_check", [(small, lock["bank"], value, osc.IREF) for value in lock["volts"]],
@@ -399,29 +400,50 @@ def checked_presets(site, cells, stored, pilot, cpu):
              *pull_check_decks(site, "fit_pullcheck", small, lock["bank"], fitted["vtune"], top.TMAX_STAND_IN,
                                fitted["start"], fitted["curve"])]
     cpu.update(top.run(decks))
-
-    frequency = osc.free_figures(osc.table(site, "osc_check_0"), osc.SHORT_WINDOW)["frequency"]
-    frequencies = [osc.free_figures(osc.table(site, f"refit_check_{index}"), osc.SHORT_WINDOW)["frequency"]
-                   for index in range(len(lock["volts"]))]
-    misses = {
-        "transistor tuning (kHz)": (abs(frequency - F_OUT) / 1e3, TUNE_TOLERANCE_HZ / 1e3),
-        "stand-in tuning (kHz)": (max(abs(a - b) for a, b in zip(frequencies, fitted["frequencies"])) / 1e3,
-                                  TUNE_TOLERANCE_HZ / 1e3),
-        "transistor pulls (mrad)": (pull_error(curve, checked_pulls(site, "pull_check", curve, vdd)) * 1e3,
-                                    PULL_TOLERANCE * 1e3),
-        "stand-in pulls (mrad)": (pull_error(fitted["curve"], checked_pulls(site, "fit_pullcheck", fitted["curve"],
-                                                                           vdd)) * 1e3, PULL_TOLERANCE * 1e3),
+    return {
+        "parameters": parameters,
+        "small": small,
+        "transistor_hz": osc.free_figures(osc.table(site, "osc_check_0"), osc.SHORT_WINDOW)["frequency"],
+        "stand_in_hz": [osc.free_figures(osc.table(site, f"refit_check_{index}"), osc.SHORT_WINDOW)["frequency"]
+                        for index in range(len(lock["volts"]))],
+        "transistor_pulls": checked_pulls(site, "pull_check", curve, vdd),
+        "stand_in_pulls": checked_pulls(site, "fit_pullcheck", fitted["curve"], vdd),
     }
+
+
+def check_misses(stored, found):
+    """Each check's difference from the presets, with its tolerance. The frequencies are held against those
+    that the same check runs gave when the presets were written, because a short run reads a few tens of kHz
+    from the long runs that the lock vtune was solved from."""
+    reference = stored["checks"]
+    return {
+        "transistor tuning (kHz)": (abs(found["transistor_hz"] - reference["transistor_hz"]) / 1e3,
+                                    TUNE_TOLERANCE_HZ / 1e3),
+        "stand-in tuning (kHz)": (max(abs(a - b) for a, b in zip(found["stand_in_hz"], reference["stand_in_hz"],
+                                                                 strict=True)) / 1e3, TUNE_TOLERANCE_HZ / 1e3),
+        "transistor pulls (mrad)": (pull_error(stored["transistor_curve"], found["transistor_pulls"]) * 1e3,
+                                    PULL_TOLERANCE * 1e3),
+        "stand-in pulls (mrad)": (pull_error(stored["stand_in"]["curve"], found["stand_in_pulls"]) * 1e3,
+                                  PULL_TOLERANCE * 1e3),
+    }
+
+
+def checked_presets(site, cells, stored, pilot, cpu):
+    """Lock point, transistor pull curve and stand-in from the presets, checked by short runs beside the pilot
+    deck. Returns None where a check misses its tolerance, so that the bench characterises and fits again."""
+    lock, curve, fitted = stored["lock"], stored["transistor_curve"], stored["stand_in"]
+    found = check_runs(site, cells, lock, curve, fitted, cpu, pilot)
+    misses = check_misses(stored, found)
     note("presets: checks give " + ", ".join(f"{name} {value:.2f} against {limit:.0f}"
                                              for name, (value, limit) in misses.items()))
-    if any(value > limit for value, limit in misses.values()):
+    if any(not value <= limit for value, limit in misses.values()):
         note("presets: a check is off by more than its tolerance, so the bench characterises and fits again")
         return None
 
-    model = dict(fitted, parameters=parameters, small=small,
-                 error=max(abs(a - b) for a, b in zip(frequencies, lock["frequencies"])))
+    model = dict(fitted, parameters=found["parameters"], small=found["small"],
+                 error=max(abs(a - b) for a, b in zip(found["stand_in_hz"], lock["frequencies"])))
     names = list(dict.fromkeys([*top.requested_stand_ins(), *top.OSCILLATOR_AND_DIVIDERS]))
-    model["cells"] = top.netlist(site, names, parameters, "stand_in_cells")
+    model["cells"] = top.netlist(site, names, found["parameters"], "stand_in_cells")
     return lock, curve, model
 
 
@@ -706,7 +728,8 @@ def main(transistors=False):
         else:
             model = stand_in(site, requested, lock, curve, cpu)
         if making:
-            write_presets(PRESETS, site["name"], digest, lock, curve, model)
+            checks = check_runs(site, cells, lock, curve, model, cpu)
+            write_presets(PRESETS, site["name"], digest, lock, curve, model, checks)
             note(f"presets: written to {PRESETS} for {site['name']}")
         model_curve, tmax = model["curve"], top.TMAX_STAND_IN
         report_pull("stand_in", model_curve)

@@ -378,8 +378,10 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
      - serious
      - signoff gets the machine's core count, every command bench but the loop bench runs its ngspice one
        after another, and the oscillator, injector, characterisation and acquisition runs start from presets
-       taken from each bench's own long run (make targets, committed with their generator). The injector's
-       hold runs moved to make injector-hold. The loop bench still costs more than its share.
+       taken from each bench's own long run (make targets, committed with their generator). The loop bench
+       starts from its kept lock point, pull curves and stand-in, checked by short runs, and the model and
+       compare benches run three characterisation decks at once. The injector's hold runs moved to make
+       injector-hold. The loop and compare benches still cost more than their share.
      - The CPU minutes that each command bench prints, summed in the README from the clean-clone run, and
        pending row ci_time.
    * - C10

@@ -578,18 +578,20 @@ def preset_parts():
                                                                        "centre": 1.2, "kick": 0.1},
              "vtune": 0.92, "frequencies": [2.39e9, 2.4e9, 2.41e9], "gain": 126e6, "error": 4e3, "amplitude": 1.1,
              "curve": preset_curve(40.0), "cells": "not stored"}
-    return lock, preset_curve(), model
+    checks = {"transistor_hz": 2.40004e9, "stand_in_hz": [2.3905e9, 2.4003e9, 2.4101e9], "small": "not stored"}
+    return lock, preset_curve(), model, checks
 
 
 def test_presets_read_back_as_written(tmp_path):
     path = tmp_path / "presets.json"
-    lock, curve, model = preset_parts()
-    loop.write_presets(path, "tt", "abc", lock, curve, model)
-    loop.write_presets(path, "ss_hot", "abc", lock, curve, dict(model, vtune=0.97))
+    lock, curve, model, checks = preset_parts()
+    loop.write_presets(path, "tt", "abc", lock, curve, model, checks)
+    loop.write_presets(path, "ss_hot", "abc", lock, curve, dict(model, vtune=0.97), checks)
     entry = loop.read_presets(path, "tt", "abc")
     assert entry["lock"] == lock
     assert entry["transistor_curve"] == curve
     assert entry["stand_in"]["vtune"] == 0.92
+    assert entry["checks"] == {"transistor_hz": 2.40004e9, "stand_in_hz": [2.3905e9, 2.4003e9, 2.4101e9]}
     assert loop.read_presets(path, "ss_hot", "abc")["stand_in"]["vtune"] == 0.97
     assert "cells" not in entry["stand_in"]
 
@@ -612,7 +614,8 @@ def test_garbled_presets_stop_the_bench(tmp_path):
         loop.read_presets(path, "tt", "abc")
 
 
-@pytest.mark.parametrize("part, key", [("lock", "vtune"), ("transistor_curve", "pulls"), ("stand_in", "start")])
+@pytest.mark.parametrize("part, key", [("lock", "vtune"), ("transistor_curve", "pulls"), ("stand_in", "start"),
+                                       ("checks", "stand_in_hz")])
 def test_presets_with_a_missing_part_stop_the_bench(tmp_path, part, key):
     path = tmp_path / "presets.json"
     loop.write_presets(path, "tt", "abc", *preset_parts())
@@ -660,3 +663,48 @@ def test_pull_error_refuses_no_pull_or_a_missing_one():
         loop.pull_error(preset_curve(), {})
     with pytest.raises(measure.MeasureError):
         loop.pull_error(preset_curve(), {1: float("nan")})
+
+
+def stored_with_checks():
+    lock, curve, model, checks = preset_parts()
+    return {"lock": lock, "transistor_curve": curve, "stand_in": model, "checks": checks}
+
+
+def found_checks(transistor_shift=0.0, stand_in_shift=(0.0, 0.0, 0.0), pull_shift=0.0):
+    stored = stored_with_checks()
+    stand_in = [value + shift for value, shift in zip(stored["checks"]["stand_in_hz"], stand_in_shift)]
+    return {"transistor_hz": stored["checks"]["transistor_hz"] + transistor_shift, "stand_in_hz": stand_in,
+            "transistor_pulls": {index: stored["transistor_curve"]["pulls"][index] + pull_shift for index in (0, 1)},
+            "stand_in_pulls": {index: stored["stand_in"]["curve"]["pulls"][index] for index in (0, 1)}}
+
+
+def test_checks_are_held_against_the_check_runs_of_the_presets():
+    misses = loop.check_misses(stored_with_checks(), found_checks())
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value, _ in misses.values())
+    assert misses["transistor tuning (kHz)"][1] == 50
+
+
+@pytest.mark.parametrize("shift", [-30e3, 30e3, -80e3, 80e3])
+def test_check_of_the_transistor_tuning_takes_either_sign(shift):
+    value, limit = loop.check_misses(stored_with_checks(), found_checks(transistor_shift=shift))["transistor tuning (kHz)"]
+    assert value == pytest.approx(abs(shift) / 1e3)
+    assert (value > limit) == (abs(shift) > 50e3)
+
+
+@pytest.mark.parametrize("shifts, worst", [((0.0, 60e3, 10e3), 60.0), ((10e3, 0.0, -60e3), 60.0)])
+def test_check_of_the_stand_in_tuning_takes_the_worst_run(shifts, worst):
+    value, _ = loop.check_misses(stored_with_checks(), found_checks(stand_in_shift=shifts))["stand-in tuning (kHz)"]
+    assert value == pytest.approx(worst)
+
+
+def test_check_of_the_pulls_reads_mrad():
+    value, limit = loop.check_misses(stored_with_checks(), found_checks(pull_shift=4e-3))["transistor pulls (mrad)"]
+    assert value == pytest.approx(4.0)
+    assert value > limit
+
+
+def test_checks_with_a_missing_stand_in_run_fail():
+    found = found_checks()
+    found["stand_in_hz"] = found["stand_in_hz"][:2]
+    with pytest.raises(ValueError):
+        loop.check_misses(stored_with_checks(), found)

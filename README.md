@@ -180,7 +180,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 
 | Bench | File | What it shows |
 |---|---|---|
-| loop | benches/loop.py, benches/oscillator.py | closed loop: settling from 100 kHz at both lock points on the stand-in oscillator and dividers fitted at the corner, then ten cycles on transistors started in lock (count, pull, power) |
+| loop | benches/loop.py, benches/oscillator.py | closed loop: the lock point, pull curves and fitted stand-in from the corner's presets, checked by short runs, then settling from 100 kHz at both lock points on the stand-in oscillator and dividers, and ten cycles on transistors started in lock (count, pull, power) |
 | compare | benches/compare_bench.py, benches/loop_lock.spice | characterisation, two top-level pilots and the model fitted to them, then twelve cycles on transistors started at the model's rest with a 30 degree reference step two cycles in, against the model on the same step |
 | acquire | benches/acquire.py, benches/acquire.spice | ACQUIRE on transistors from both ends of the tuning range: vtune steps towards lock across the first PFD cycle with the divider early and late, and the width detector's wide and late agree with the PFD error |
 | vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco, amplitude-to-phase slope, settling |
@@ -196,10 +196,11 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override, vtune held at each limit, the sequence's counts (run once) |
 | reset | benches/reset.py | unknown outputs of the RTL during and after reset in Icarus (run once) |
 
-The vco, injector, acquisition, compare and characterisation runs start from presets that each bench's own
-long runs wrote (benches/*_presets.json and benches/loop_presets/, each naming the generator that
+The vco, injector, acquisition, loop, compare and characterisation runs start from presets that each bench's
+own long runs wrote (benches/*_presets.json and benches/loop_presets/, each naming the generator that
 regenerates it). A preset whose digest no longer matches the netlist is not used, and the bench makes its own
-long run instead, which costs more CPU time.
+long run instead, which costs more CPU time. The loop bench also goes back to its whole characterisation and
+fit when one of its check runs lands more than 50 kHz or 2 mrad from its preset.
 
 Shared measurements (crossings, unwrapped phase, counts, duty, spur) are in benches/measure.py, with tests
 in tests/.
@@ -224,7 +225,8 @@ at the versions in the Makefile, beside the machine's own packages), so neither 
 HOME. The EDA tools (ngspice, Icarus Verilog 13, Yosys, signoff) are used where the machine has them, and
 .ci/run stops with a message naming any that is missing. signoff gets the machine's core count (`-j`), and
 every command bench runs its ngspice one after another, except the loop bench, which runs its two settling
-runs and its run in lock side by side.
+runs and its run in lock side by side, and the characterisation of the model and compare benches, which runs
+three decks at once.
 
 `make bench BENCH=injector CORNER=ss_hot` runs one bench at one corner. Longer runs are make targets whose
 results are recorded, not CI benches:
@@ -236,7 +238,7 @@ results are recorded, not CI benches:
 | make injector-hold | the injector's hold runs, detuned 1 MHz each way | doc/injector_hold.md |
 | make vco-sweep | every bank code at 11 vtunes | doc/vco_sweep.md |
 | make crossings | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
-| make loop-presets, vco-presets, injector-presets, characterise-presets | the benches' long runs that write their presets | the presets files |
+| make loop-presets, loop-bench-presets, vco-presets, injector-presets, characterise-presets | the benches' long runs that write their presets | the presets files |
 
 ## CI time
 
