@@ -331,6 +331,14 @@ they were met.
   earlier than in the bench's own run with the transistor PFD, against 0.5 ps allowed. The cause was not
   shown. A hand copy with the transistor PFD appended after the stand-ins moved them by 4 ps more, so the
   order of the cells alone moves these unsettled runs. The settling runs keep the transistor PFD.
+- In a clean-clone run of commit 8fabe35, stopped after 31 minutes, the loop bench threw its presets away at ss_hot and
+  ff_cold and characterised again, about 13 CPU minutes a corner. Its checks held a short free run at the
+  lock vtune against 24 x f_ref, while that vtune was solved from the long tuning runs, and the short run read
+  79.5 kHz off at ss_hot against a 50 kHz tolerance. The stand-in's tuning runs were held against frequencies
+  measured before the fit's last correction of amplitude and gloss, 2.97 MHz away at ff_cold. The presets now
+  also keep the frequencies that the same check runs gave when they were written, and the checks are held
+  against those. Written again at the three corners, the check runs read 40.8, 79.5 and 21.1 kHz from
+  24 x f_ref, as in the failing run.
 
 ## Logic
 
