@@ -1,6 +1,10 @@
 CONFIG := signoff/wanstep.toml
 CORNER ?= tt
 CORES ?= $(shell nproc)
+# The loop bench and the characterisation of the model and compare benches run three ngspice each, so signoff
+# gets half the cores as jobs. With every core as a job, 17 to 20 ngspice ran on 8 cores and each bench took
+# about 1.5 times its CPU minutes.
+JOBS ?= $(shell n=$$(( $(CORES) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 
 # PYTHON ENVIRONMENT
 # Every target runs in a virtual environment under build/, so nothing depends on HOME or on a writable
@@ -163,7 +167,7 @@ signoff: $(VENV)/ready
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run -j $(CORES) $$config"; signoff run -j $(CORES) $$config || status=1; \
+		echo "signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: rtl unit signoff
