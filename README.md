@@ -223,8 +223,8 @@ make test     # synthesis, unit tests, then signoff run on every configuration i
 Every target first builds a Python environment under build/venv (numpy, scipy, matplotlib, pytest and cocotb,
 at the versions in the Makefile, beside the machine's own packages), so neither command needs anything in
 HOME. The EDA tools (ngspice, Icarus Verilog 13, Yosys, signoff) are used where the machine has them, and
-.ci/run stops with a message naming any that is missing. signoff gets the machine's core count (`-j`), and
-every command bench runs its ngspice one after another, except the loop bench, which runs its two settling
+.ci/run stops with a message naming any that is missing. signoff gets half the machine's cores as jobs (`-j`),
+and every command bench runs its ngspice one after another, except the loop bench, which runs its two settling
 runs and its run in lock side by side, and the characterisation of the model and compare benches, which runs
 three decks at once.
 
@@ -242,26 +242,26 @@ results are recorded, not CI benches:
 
 ## CI time
 
-.ci/run on a clean clone of commit fbb3b2e with an empty HOME took 47.4 minutes (2842 s) on 8 cores: 29.8
-minutes for the benches at three corners and 17.1 for the planted faults, which signoff reruns one after
-another. It ended SIGNOFF FAIL on one row that was not yet on the pending list (model_logic at ff_cold, whose
-held case could not be set up there) and on the fault filter_zero_short, which stopped the model bench at
-ff_cold with no lock time instead of failing its row. Both are mended since, and the logic cases were rerun
-alone on that run's fits. A second run on commit 6c45309 (48.6 minutes) met model_logic at every corner and caught all nine faults, but the injector bench hit its 10-minute time-out at every corner under the loop bench's load, so that run also ended SIGNOFF FAIL. The time-outs of the short command benches were raised after it, and no whole run was made on that change. The command
-benches printed 219.1 CPU minutes for the benches and 19.2 for the faults:
+CI is not yet inside its 30 minutes and 200 CPU minutes on 8 cores. Run with one or two other benches at tt on
+the schematic (commits 8b20d90 and 4ca02b9), a corner costs about 67 CPU minutes:
 
-| Bench | tt | ss_hot | ff_cold | Share in the plan, a corner |
-|---|---|---|---|---|
-| loop | 43.55 | 42.46 | 46.09 | 30 |
-| compare | 15.07 | 14.94 | 15.20 | (with loop) |
-| injector | 5.52 | 5.53 | 5.88 | 6 |
-| vco | 3.26 | 2.95 | 3.28 | 3 |
-| model | 3.65 | 3.64 | 3.56 | 4 |
-| acquire | 1.40 | 1.31 | 1.43 | 2 |
-| logic, reset (once) | 0.34, 0.00 | | | |
+| Bench | CPU minutes a corner | Share in the plan |
+|---|---|---|
+| loop (settling runs 11.7 and 12.1, run in lock 6.9, checks of its presets 3.4) | 34.1 | 30 |
+| compare (characterisation 3.8, pilots 3.6, run step 9.3) | 16.7 | (with loop) |
+| injector | 5.5 | 6 |
+| vco | 3.2 | 3 |
+| model | 3.5 | 4 |
+| acquire | 1.4 | 2 |
+| plain decks (divcheck 1.9, buffer with 20 samples 1.4) | 4.9 | 3 |
 
-The plain decks print no CPU minutes. Run alone at tt they took about 4 CPU minutes together, so the whole run
-came to about 250 CPU minutes against the 200 we aim at, and 47 minutes against 30. The loop and compare
-benches are over their share: the compare bench repeats the transistor run in lock, because signoff takes a
-figure's prefix from its bench's name and the comparison must be printed by a bench called compare. A
-machine with 2 cores would need about 125 minutes, past CI's 120, so the CI time stands on the pending list.
+Three corners and the faults come to about 212. The loop bench now starts from its kept lock point, pull
+curves and stand-in (benches/loop_bench_presets.json), checked by short runs, so its characterisation and fit
+fell from about 12 to 3.4 CPU minutes. The two settling runs and the two transistor runs (the loop bench's run
+in lock and the compare bench's run step) take about 40 of each corner's 67, and the compare bench repeats a
+transistor run because signoff takes a figure's prefix from its bench's name.
+
+In CI the benches ran 10 to 20 ngspice on 8 cores, and each took about 1.3 to 1.5 times those CPU minutes. In a
+clean-clone run of commit c009bc9 with signoff -j 8, the compare bench ran past its 30-minute time-out at every
+corner, so that run was stopped. signoff now gets half the cores as jobs and the compare bench 60 minutes. The
+clean-clone run of commit 485d61c is summed in signoff/pending (row ci_time).
