@@ -263,5 +263,7 @@ transistor run because signoff takes a figure's prefix from its bench's name.
 
 In CI the benches ran 10 to 20 ngspice on 8 cores, and each took about 1.3 to 1.5 times those CPU minutes. In a
 clean-clone run of commit c009bc9 with signoff -j 8, the compare bench ran past its 30-minute time-out at every
-corner, so that run was stopped. signoff now gets half the cores as jobs and the compare bench 60 minutes. The
-clean-clone run of commit 485d61c is summed in signoff/pending (row ci_time).
+corner, so that run was stopped. signoff now gets half the cores as jobs and the compare bench 60 minutes. A
+clean-clone run of commit 485d61c with an empty HOME then took 47.0 minutes (2821 s): 40.8 for the benches,
+which ended SIGNOFF OPEN, and 5.7 for the planted faults, against 17.1 before. Its command benches printed 220
+CPU minutes, about 235 with the plain decks, with the loop bench at 41.3 to 44.3 a corner.
