@@ -293,10 +293,11 @@ def lock_phase_ps(curve, name):
 # PRESETS
 
 def presets_digest(site):
-    """Digest of the corner's header and cells, the top level and the stand-ins, on which the presets were taken."""
+    """Digest of the corner's header and cells, the top level, the stand-ins and the stand-in's time step, on
+    which the presets were taken."""
     files = [site["header"], site["netlist"], site["top"],
              *(site["stand_ins"] / f"{name}.spice" for name in top.OSCILLATOR_AND_DIVIDERS)]
-    text = "".join(Path(path).read_text() for path in files)
+    text = "".join(Path(path).read_text() for path in files) + f"tmax {top.TMAX_STAND_IN}\n"
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 

@@ -24,8 +24,9 @@ SLOTS = 3
 # Keep TMAX off a divisor of the stand-ins' round delays. An XSPICE event that falls 1e-24 s after an
 # accepted time point stops ngspice with "timestep too small".
 TMAX = "1.99p"
-# The stand-in tank is fitted at the step it runs at, which takes up the integration's frequency shift.
-TMAX_STAND_IN = "3.99p"
+# The stand-in tank is fitted at the step it runs at, which takes up the integration's frequency shift. Nearly
+# every step of a settling run sits at TMAX, so 5.99 ps costs about a quarter less than 3.99 ps.
+TMAX_STAND_IN = "5.99p"
 # coupled varactor nodes of the transistor oscillator, preset as pairs
 VARACTOR_PAIRS = (("var_p", "var_n"), ("var_q", "var_m"))
 EDGE_MID = 25e-12              # half the ideal source's 50 ps edge
