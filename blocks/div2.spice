@@ -27,11 +27,4 @@ xmp8 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3
 xmn9 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp10 q o2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
 xmn11 q o2 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16
-
-* WIRE LOADS
-cw_x x vss 1f   $ wire
-cw_y y vss 1f   $ wire
-cw_qb qb vss 2f   $ wire
-cw_o1 o1 vss 1f   $ wire
-cw_o2 o2 vss 2f   $ wire
 .ends
