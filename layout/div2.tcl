@@ -285,6 +285,8 @@ pin vss 5 metal1 0 0 1.0 $vss_top
 
 # WRITE
 file mkdir build/layout
-save build/layout/div2.mag
-gds write build/layout/div2.gds
+cd build/layout
+save div2
+gds write div2
+cd ../..
 quit -noprompt
