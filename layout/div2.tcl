@@ -1,5 +1,3 @@
-# Run from the project root in batch Magic with the kit's sky130A.magicrc.
-
 snap internal
 load div2_build -silent
 
@@ -245,11 +243,11 @@ gate 8 $npad $ppad
 rect metal1 $o1 [expr {$track(y) - 0.13}] $c(8) [expr {$track(y) + 0.13}]
 
 # o2
-set prow_middle [expr {$prow_bottom + 0.75}]
-set nrow_middle [expr {$nrow_top - 0.75}]
-via [expr {$c(8) + 0.24}] $prow_middle
-via [expr {$c(8) + 0.22}] $nrow_middle
-rect metal2 [expr {$c(8) + 0.09}] [expr {$nrow_middle - 0.13}] [expr {$c(8) + 0.37}] [expr {$prow_middle + 0.13}]
+set prow_end [expr {$prow_bottom + 0.18}]
+set nrow_end [expr {$nrow_top - 0.18}]
+via [expr {$c(8) + 0.24}] $prow_end
+via [expr {$c(8) + 0.22}] $nrow_end
+rect metal2 [expr {$c(8) + 0.09}] [expr {$nrow_end - 0.13}] [expr {$c(8) + 0.37}] [expr {$prow_end + 0.13}]
 rect metal1 [expr {$gate9 - 0.145}] $npad [expr {$gate9 + 0.145}] $ppad
 via $gate9 $track(qb)
 rect metal2 [expr {$c(8) + 0.09}] [expr {$track(qb) - 0.13}] [expr {$gate9 + 0.18}] [expr {$track(qb) + 0.13}]
@@ -257,14 +255,14 @@ rect metal2 [expr {$c(8) + 0.09}] [expr {$track(qb) - 0.13}] [expr {$gate9 + 0.1
 # q
 set q_drop [expr {$left9 + 2.545}]
 foreach strip {1 3 5} {
-    via [expr {$left9 + 0.145 + 0.48 * $strip}] $prow_middle
+    via [expr {$left9 + 0.145 + 0.48 * $strip}] $prow_end
 }
 foreach x [list [expr {$left9 + 0.625}] [expr {$left9 + 1.585}]] {
-    via $x $nrow_middle
+    via $x $nrow_end
 }
-rect metal2 [expr {$left9 + 0.445}] [expr {$prow_middle - 0.13}] [expr {$q_drop + 0.13}] [expr {$prow_middle + 0.13}]
-rect metal2 [expr {$left9 + 0.445}] [expr {$nrow_middle - 0.13}] [expr {$q_drop + 0.13}] [expr {$nrow_middle + 0.13}]
-rect metal2 [expr {$q_drop - 0.13}] [expr {$nrow_middle - 0.13}] [expr {$q_drop + 0.13}] [expr {$prow_middle + 0.13}]
+rect metal2 [expr {$left9 + 0.445}] [expr {$prow_end - 0.13}] [expr {$q_drop + 0.13}] [expr {$prow_end + 0.13}]
+rect metal2 [expr {$left9 + 0.445}] [expr {$nrow_end - 0.13}] [expr {$q_drop + 0.13}] [expr {$nrow_end + 0.13}]
+rect metal2 [expr {$q_drop - 0.13}] [expr {$nrow_end - 0.13}] [expr {$q_drop + 0.13}] [expr {$prow_end + 0.13}]
 
 # FLATTEN AND LABEL
 flatten div2
@@ -284,6 +282,7 @@ pin vdd 4 metal1 0 $vdd_bottom 1.0 [expr {$vdd_bottom + 0.48}]
 pin vss 5 metal1 0 0 1.0 $vss_top
 
 # WRITE
+# Magic names a cell after the path it is saved under, so the files are written from their folder.
 file mkdir build/layout
 cd build/layout
 save div2
