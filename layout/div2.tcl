@@ -3,21 +3,23 @@ load div2_build -silent
 
 # GEOMETRY
 # Every device is placed on its diffusion edge nearest the routing channel, so that all
-# gate contacts of a row sit on one line. Columns of single-finger devices are 1.4 um apart.
+# gate contacts of a row sit on one line. Columns are 1.1 um apart, and 1.3 um where
+# lanes of two columns face each other (x and y between columns 2 and 3).
 set nrow_top 3.0
-set prow_bottom 5.77
 set npad [expr {$nrow_top + 0.275}]
-set ppad [expr {$prow_bottom - 0.32}]
-set pitch 1.4
-for {set k 1} {$k <= 8} {incr k} {
-    set c($k) [expr {1.0 + $pitch * ($k - 1)}]
+set track(x) 3.33
+set track(y) 3.79
+set track(qb) 4.25
+set track(clk) 4.71
+set ppad [expr {$track(clk) + 0.05}]
+set prow_bottom [expr {$ppad + 0.32}]
+set column 1.0
+foreach {k step} {1 0 2 1.1 3 1.3 4 1.1 5 1.1 6 1.1 7 1.1 8 1.1} {
+    set column [expr {$column + $step}]
+    set c($k) $column
 }
 set left9 [expr {$c(8) + 1.3}]
 set width [expr {$left9 + 3.17 + 0.6}]
-set track(x) 3.65
-set track(y) 4.11
-set track(qb) 4.57
-set track(clk) 5.03
 
 proc um {value} {
     return [expr {round($value * 200)}]
@@ -115,7 +117,8 @@ mcon $gate9 $npad
 
 # RAILS AND TAPS
 set vss_top 0.48
-set vdd_bottom 8.245
+set vdd_bottom [expr {$prow_bottom + 2.475}]
+set ntap [expr {$vdd_bottom + 0.155}]
 rect metal1 0 0 $width $vss_top
 rect metal1 0 $vdd_bottom $width [expr {$vdd_bottom + 0.48}]
 box values [um 0.4] [um 0.155] [um [expr {$width - 0.4}]] [um 0.325]
@@ -124,11 +127,11 @@ rect psubdiff 0.28 0.095 [expr {$width - 0.28}] 0.385
 box values [um 0.4] [um 0.155] [um [expr {$width - 0.4}]] [um 0.325]
 sky130::mcon_draw
 
-rect nwell 0.1 5.2 [expr {$width - 0.1}] 9.0
-rect nsubdiff 0.3 8.34 [expr {$width - 0.3}] 8.63
-rect nsubdiffcont 0.42 8.4 [expr {$width - 0.42}] 8.57
-rect locali 0.34 8.4 [expr {$width - 0.34}] 8.57
-box values [um 0.42] [um 8.4] [um [expr {$width - 0.42}]] [um 8.57]
+rect nwell 0.1 [expr {$ppad - 0.25}] [expr {$width - 0.1}] [expr {$ntap + 0.6}]
+rect nsubdiff 0.3 [expr {$ntap - 0.06}] [expr {$width - 0.3}] [expr {$ntap + 0.23}]
+rect nsubdiffcont 0.42 $ntap [expr {$width - 0.42}] [expr {$ntap + 0.17}]
+rect locali 0.34 $ntap [expr {$width - 0.34}] [expr {$ntap + 0.17}]
+box values [um 0.42] [um $ntap] [um [expr {$width - 0.42}]] [um [expr {$ntap + 0.17}]]
 sky130::mcon_draw
 
 proc to_vdd {x w} {
@@ -276,8 +279,8 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 pin clk 1 metal2 0.3 [expr {$track(clk) - 0.13}] 0.8 [expr {$track(clk) + 0.13}]
-pin rst_n 2 metal1 [expr {$c(1) - 0.145}] 4.2 [expr {$c(1) + 0.145}] 4.6
-pin q 3 metal2 [expr {$q_drop - 0.13}] 4.2 [expr {$q_drop + 0.13}] 4.6
+pin rst_n 2 metal1 [expr {$c(1) - 0.145}] 3.8 [expr {$c(1) + 0.145}] 4.2
+pin q 3 metal2 [expr {$q_drop - 0.13}] 3.8 [expr {$q_drop + 0.13}] 4.2
 pin vdd 4 metal1 0 $vdd_bottom 1.0 [expr {$vdd_bottom + 0.48}]
 pin vss 5 metal1 0 0 1.0 $vss_top
 
