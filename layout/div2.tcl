@@ -1,3 +1,4 @@
+units internal
 snap internal
 load div2_build -silent
 
@@ -99,7 +100,7 @@ device xmn11 nfet 1.5 3 [expr {$left9 + 0.48}] $nrow_top viagate 0
 # Short gates force the generator to alternate the gate contacts of a multi-finger device
 # between both ends. A poly bar on the channel side joins every finger, and only the
 # channel-side contacts get metal, so the source strips can run over the far ones to the rail.
-set finger8 [expr {$c(8)}]
+set finger8 $c(8)
 rect poly [expr {$finger8 - 0.075}] [expr {$prow_bottom - 0.28}] \
     [expr {$finger8 + 0.555}] [expr {$prow_bottom - 0.10}]
 mcon $finger8 $ppad
@@ -166,9 +167,9 @@ foreach strip {1 3} {
 # SERIES NODES
 # a, f, g and h join neighbouring strips on the rail side of the row, clear of the lanes.
 rect metal1 [expr {$c(2) + 0.105}] [expr {$prow_bottom + 1.24}] [expr {$c(3) - 0.105}] [expr {$prow_bottom + 1.5}]
-rect metal1 [expr {$c(1) + 0.105}] 2.0 [expr {$c(2) - 0.105}] 2.26
-rect metal1 [expr {$c(3) + 0.105}] 1.5 [expr {$c(4) - 0.105}] 1.76
-rect metal1 [expr {$c(5) + 0.105}] 1.0 [expr {$c(6) - 0.105}] 1.26
+rect metal1 [expr {$c(1) + 0.105}] [expr {$nrow_top - 1.0}] [expr {$c(2) - 0.105}] [expr {$nrow_top - 0.74}]
+rect metal1 [expr {$c(3) + 0.105}] [expr {$nrow_top - 1.5}] [expr {$c(4) - 0.105}] [expr {$nrow_top - 1.24}]
+rect metal1 [expr {$c(5) + 0.105}] [expr {$nrow_top - 2.0}] [expr {$c(6) - 0.105}] [expr {$nrow_top - 1.74}]
 
 # CHANNEL LANES
 # Metal1 runs vertically in three lanes a column (gate in the middle, a strip on either
