@@ -811,6 +811,25 @@ minutes at 1.99 ps against 9.0 to 9.2 at 3.99 ps.
 An earlier scratch copy, with the stand-in at the transistors' amplitude and a rising run that did not settle,
 gave phase tracks within 2.7 ps of each other at the two steps.
 
+## Stand-in at 5.99 ps against 1.99 and 3.99 ps
+
+Nearly every time point of a settling run sits at TMAX: a 120 ns copy of the tt settling deck at 3.99 ps took
+30431 points, 3.94 ps on average. The stand-in tank therefore moved to a 5.99 ps step, fitted at that step
+(make loop-bench-presets at each corner). We ran the loop bench at tt (schematic, commit 22cb8f7's blocks) with
+the stand-in fitted and run at each step, on a machine loaded with 9 to 14 ngspice runs.
+
+| Run | 1.99 ps | 3.99 ps | 5.99 ps | 5.99 against 1.99 ps |
+|---|---|---|---|---|
+| settle_rise, settled phase | 275.65 ps | 275.30 ps | 276.13 ps | +0.48 ps |
+| settle_fall, settled phase | 81.24 ps | 81.05 ps | 81.50 ps | +0.26 ps |
+| settle_rise, peak-to-peak | 0.585 ps | 0.554 ps | 0.531 ps | |
+| settle_fall, peak-to-peak | 0.316 ps | 0.337 ps | 0.385 ps | |
+| CPU minutes of the two runs | 32.9, 31.1 | 19.0, 18.4 | 13.3, 12.6 | |
+
+Both settled phases at 5.99 ps stay within the 0.5 ps that the plan allows, and the two runs cost about 30 %
+less than at 3.99 ps under the same load. The run in lock, the pilots and the check runs on transistors stay at
+1.99 ps.
+
 ## Clean-clone run at three corners
 
 .ci/run on a clean clone of commit eb490a5 ran the loop bench at all three corners (schematic), beside every
