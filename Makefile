@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -123,6 +123,21 @@ injector-hold: $(VENV)/ready
 	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/injector_hold.toml
 	INJECTOR_HOLD=1 signoff sim build/injector_hold.toml injector --corner $(CORNER)
 
+# LAYOUT
+# The divider's two cells, drawn by their Magic scripts into build/layout (never committed). The counter's
+# script empties build/layout before it writes its device cells, so it runs first.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/counter.tcl < /dev/null > build/counter_magic.log 2>&1 || { cat build/counter_magic.log; exit 1; }
+	$(MAGIC) layout/div2.tcl < /dev/null > build/div2_magic.log 2>&1 || { cat build/div2_magic.log; exit 1; }
+	@for cell in counter div2; do test -s build/layout/$$cell.mag || { echo "build/layout/$$cell.mag not written"; exit 1; }; done
+
+# Plots of both layouts for doc/, from the GDS that Magic writes.
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/div2.gds div2 doc/div2_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/counter.gds counter doc/counter_layout.png
+
 # LOGIC
 # Synthesis must end with no latch and no combinational loop, because slang turns an incomplete
 # always_comb into a loop rather than a latch.
@@ -163,7 +178,7 @@ unit: $(VENV)/ready
 # the target only after the others have run.
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
