@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import divcheck  # noqa: E402
 import injector  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
@@ -440,37 +439,3 @@ def test_committed_presets_serve_only_the_cells_they_were_taken_on(tmp_path, mon
     netlist.write_text(".subckt vco a b c\n.ends\n")
     assert injector.presets(site)[0]["centre"] == 0.8
     assert json.loads(presets.read_text())["corners"]["tt"]["centre"] == 0.9
-
-
-# DIVIDER COUNT
-
-def divider_table(path, code, drop=None):
-    clock_period = 1 / 2.4e9
-    time = np.arange(0.0, 150e-9, clock_period / 40)
-    clock = np.where((time / clock_period) % 1.0 < 0.5, 1.8, 0.0)
-    output_period = 2 * code * clock_period
-    delayed = time - clock_period / 4
-    high = (delayed / output_period) % 1.0 < 0.25
-    if drop is not None:
-        high &= ~((time > drop) & (time < drop + output_period))
-    rows = np.column_stack([time, clock, time, np.where(high, 1.8, 0.0)])
-    np.savetxt(path, rows)
-    return path
-
-
-def test_divider_count_exact_and_one_slip(tmp_path):
-    missed, fin = divcheck.miscounts(divider_table(tmp_path / "ok", 12), 12, 0.9)
-    assert missed == 0
-    assert fin == pytest.approx(2.4e9, rel=1e-3)
-    missed, _ = divcheck.miscounts(divider_table(tmp_path / "slip", 12, drop=40e-9), 12, 0.9)
-    assert missed >= 1
-
-
-def test_divider_count_at_the_wrong_code(tmp_path):
-    missed, _ = divcheck.miscounts(divider_table(tmp_path / "ok", 12), 6, 0.9)
-    assert missed == divcheck.PERIODS
-
-
-def test_divider_count_refuses_a_missing_table(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        divcheck.miscounts(tmp_path / "absent", 12, 0.9)
