@@ -59,15 +59,17 @@ let half = supply/2
 
 * SCHEDULE
 * Each code is released from reset, counted over three output periods, and held in reset again for 1 ns
-* while the next code is set, all in one transient a rung.
+* while the next code is set, all in one transient a rung. Above 2.7 GHz the ladder runs codes 3, 4 and
+* 15, because at ss_hot every even code failed first (all 13 codes counted exactly at 3.6 GHz, and at
+* 3.9 GHz codes 4 to 14 counted 2 x code + 2 while every odd code was exact).
 let periods = 3
 let lead = 2n
 let hold = 1n
 let shift = 0.3n
 let slope = 50p
 compose every values 3 4 5 6 7 8 9 10 11 12 13 14 15
-compose limits values 3 15
-compose ladder values 2.7e9 3.0e9 3.3e9 3.6e9 3.9e9 4.2e9 4.5e9
+compose limits values 3 4 15
+compose ladder values 2.7e9 3.0e9 3.3e9 3.6e9 3.9e9 4.2e9
 
 let fmax = 0
 let rung = 0
@@ -163,7 +165,7 @@ while rung < length(ladder)
   alter @vsource[pulse] = wave_clk
 
   * TRANSIENT
-  * TMAX is 20p. At ss_hot the ladder's counts at 3.9 and 4.2 GHz were the same at 5p.
+  * TMAX is 20p. At ss_hot codes 3 and 15 counted the same at 5p at 3.9 and 4.2 GHz.
   tran 1p $&stop 0 20p
 
   * COUNT
