@@ -191,7 +191,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | chargepump | benches/chargepump.spice | currents, mismatch, step charge each way |
 | loopfilter, bias | benches/loopfilter.spice, benches/bias.spice | R, C, bypass, preset, mirrored currents |
 | buffer | benches/buffer.spice | duty cycle at the 150 fF load, with mismatch |
-| divider | benches/divider.spice | exact count at every code from 3 to 15 at 2.7 GHz through the buffer's clk_div stage, and the highest rung of a 2.7 to 4.2 GHz input ladder up to which codes 3, 4 and 15 count exactly |
+| divider | benches/divider.spice | exact count at every code from 3 to 15 at 2.7 GHz, driven through copies of the buffer's last two clk_div stages, and the highest rung of a 2.7 to 4.2 GHz input ladder up to which codes 3, 4 and 15 count exactly |
 | model | benches/model_bench.py, benches/characterise.py, benches/char_*.spice | every block measured at the corner, the model fitted and run with the RTL: lock time, handover error, the logic's lock cases, rest detuning |
 | logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override, vtune held at each limit, the sequence's counts (run once) |
 | reset | benches/reset.py | unknown outputs of the RTL during and after reset in Icarus (run once) |
