@@ -23,7 +23,7 @@ CORNERS = {
 }
 
 # PLAN
-DECKS = ["sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias", "buffer", "divcheck"]
+DECKS = ["sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias", "buffer", "divider"]
 PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
 PLAN = {name: list(CORNERS) for name in DECKS} | {"vco": list(CORNERS), "injector": PULSE_CORNERS}
 SAMPLES = {"buffer": 2}

@@ -207,6 +207,19 @@ they were met.
   a coarser input step or a sine source barely moved the count. It now runs at a 10 ps TMAX and saves only the
   three nets it reads (2.0 to 2.3 CPU minutes a corner, edges within 1.1 ps of a 1 ps run).
 
+## Divider layout
+
+- The poly bar that joins the fingers of xmp10 in the divide-by-2 stopped 0.075 um short of the last finger's
+  outer edge, which left a narrow sliver (poly.1a in both DRC decks). The bar now ends on that edge.
+- The divide-by-2's n-tap diffusion sat 0.08 um inside the n-well edge against the 0.18 um of diff/tap.10. The
+  tap strip moved inward and the n-well grew.
+- Saved under a path, the cell was named build/layout/div2 in the GDS. The script now saves and writes the GDS
+  from inside build/layout.
+- Extracted, the divide-by-2 divides exactly only up to 3.4 GHz at ss_hot with a 60 fF load, where the bare
+  schematic reached 3.6 GHz. Removing only the core nets' wire capacitance, or only the driver's, each brought
+  3.6 GHz back in copies of the extracted netlist, so the load is spread over many nets. Closing up the tracks
+  took the cell from 143.3 to 116.5 um2 and raised the 3.4 GHz swing from 1.24 to 1.42 V.
+
 ## Closed loop
 
 - The behavioural oscillator stopped with "timestep too small" three times: a tuning capacitor in series with a
