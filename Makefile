@@ -135,6 +135,7 @@ layout:
 
 # Plots of both layouts for doc/, from the GDS that Magic writes.
 layout-plots: layout
+	cd build/layout && printf 'load counter\ngds write counter\nquit -noprompt\n' | $(MAGIC) > ../counter_gds.log 2>&1
 	$(PYTHON_EXE) layout/plot.py build/layout/div2.gds div2 doc/div2_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/counter.gds counter doc/counter_layout.png
 

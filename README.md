@@ -67,7 +67,7 @@ figure comes from an extracted layout yet.
 | pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
-| divcheck_exact (miscounts) | 0 | 0 | 0 | 0 | met |
+| divider_exact (miscounts), divider bench on the schematic | 0 | see CI | see CI | see CI | met |
 | acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.555 | 4.179 | 0.313 | met at tt and ff_cold |
 | lock_start (deg) | >= 45 | 64.55 | 64.64 | 60.79 | met |
@@ -129,6 +129,30 @@ over the whole vtune range. pfdwidth sits on the PFD's outputs and tells the log
 edge, whether the last PFD error was above its threshold (wide) and, if so, whether the up pulse was the wider
 one (late). The sequencer leaves ACQUIRE once the error has stayed under the threshold, so that the handover
 happens within the injection lock range, and its time-out takes the direction of a code move from late.
+
+## Layout
+
+The divider is the drawn block. Each of its two cells is drawn by a short Magic script from the kit's device
+generators (layout/div2.tcl, layout/counter.tcl), and the counter places the kit's own standard cells for its
+gates. `make layout` writes both under build/layout, and `signoff run signoff/divider.toml` checks DRC (the
+kit's KLayout deck and Magic's full rules) and LVS, extracts capacitance only, and runs the divider bench on the
+extracted cells at ss_hot. `make layout-plots` redraws the pictures below.
+
+| Cell | Area (um2) | DRC | LVS | Extracted divider at ss_hot, 2.7 GHz |
+|---|---|---|---|---|
+| div2 | 116.51 | clean | match | |
+| counter | 5094.7 | clean | match | |
+| divider (both cells, not drawn as one) | 5211.2 | | | 39 miscounts over the 13 codes |
+
+The figures come from the signoff run of signoff/divider.toml on commit 101aefe's scripts (extracted). The
+divide-by-2 alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The counter's first layout
+spreads its seven flops over three rows with long metal3 tracks between them, and the extracted divider
+miscounts every code at 2.7 GHz at ss_hot, where the schematic counts exactly up to 3.6 GHz. The loop's own
+configuration still simulates both schematics (without their estimated wire loads), and both rows are on the
+pending list.
+
+![divide-by-2](doc/div2_layout.png)
+![counter](doc/counter_layout.png)
 
 ## Logic
 
