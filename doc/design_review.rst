@@ -174,8 +174,8 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
      - The loop bench hit its 60-minute time-out at every corner and chose its deck from a measured CPU rate.
      - serious
      - The settling runs always run on the stand-in oscillator and dividers, fitted inside the bench at its
-       corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 3.99 ps TMAX (within
-       0.49 ps of settled phase against a 1.99 ps run), with KLU. The settling runs on transistors are
+       corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 5.99 ps TMAX (within
+       0.48 ps of settled phase against a 1.99 ps run at tt), with KLU. The settling runs on transistors are
        `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
        every bench at once), but CI took 90 minutes on 8 cores against 30 in the clean-clone run of 415aaa4,
        so the bench costs must come down further.
@@ -221,8 +221,8 @@ amended plan was worked through again by hand. Figures are from the schematic un
      - Six settling runs of 64 cycles at 0.78 CPU minutes a cycle, the comparison's phase-step runs and the
        ten-cycle runs need about 240 CPU minutes, and every run is over 20.
      - serious
-     - The stand-in tank runs at a 3.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
-       within 0.49 ps of settled phase, with KLU and a short lock-point search.
+     - The stand-in tank runs at a 5.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
+       within 0.48 ps of settled phase at tt (doc/loop_runs.md), with KLU and the lock point from presets.
      - Loop bench (each run's CPU minutes). Not met yet. A settling run costs 30 to 32 CPU minutes on a
        loaded machine and a truly settled run needs 140 to 170 cycles (doc/loop_runs.md), so the cost per
        cycle has to fall about threefold. The CI time is in the README.
