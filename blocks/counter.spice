@@ -161,50 +161,4 @@ xmp20 rn r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xmn20 rn r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp21 out rn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmn21 out rn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-
-* WIRE LOADS
-cw_clk clk vss 10f   $ wire, clock spine to seven flops
-cw_x_q0 x_q0 vss 1f   $ wire
-cw_y_q0 y_q0 vss 1f   $ wire
-cw_qb_q0 qb_q0 vss 1f   $ wire
-cw_x_q1 x_q1 vss 1f   $ wire
-cw_y_q1 y_q1 vss 1f   $ wire
-cw_qb_q1 qb_q1 vss 1f   $ wire
-cw_x_e2 x_e2 vss 1f   $ wire
-cw_y_e2 y_e2 vss 1f   $ wire
-cw_qb_e2 qb_e2 vss 1f   $ wire
-cw_x_e3 x_e3 vss 1f   $ wire
-cw_y_e3 y_e3 vss 1f   $ wire
-cw_qb_e3 qb_e3 vss 1f   $ wire
-cw_x_q2 x_q2 vss 1f   $ wire
-cw_y_q2 y_q2 vss 1f   $ wire
-cw_qb_q2 qb_q2 vss 1f   $ wire
-cw_x_q3 x_q3 vss 1f   $ wire
-cw_y_q3 y_q3 vss 1f   $ wire
-cw_qb_q3 qb_q3 vss 1f   $ wire
-cw_x_r x_r vss 1f   $ wire
-cw_y_r y_r vss 1f   $ wire
-cw_qb_r qb_r vss 1f   $ wire
-cw_q0 q0 vss 4f   $ wire
-cw_q1 q1 vss 3f   $ wire
-cw_q2 q2 vss 3f   $ wire
-cw_q3 q3 vss 2f   $ wire
-cw_q1n q1n vss 2f   $ wire
-cw_q2n q2n vss 1f   $ wire
-cw_e2 e2 vss 1f   $ wire
-cw_e3 e3 vss 1f   $ wire
-cw_r r vss 4f   $ wire
-cw_d0 d0 vss 1f   $ wire
-cw_d1 d1 vss 1f   $ wire
-cw_d2 d2 vss 1f   $ wire
-cw_d3 d3 vss 1f   $ wire
-cw_de2 de2 vss 1f   $ wire
-cw_de3 de3 vss 1f   $ wire
-cw_match_low match_low vss 1f   $ wire
-cw_match_high match_high vss 1f   $ wire
-cw_k0 k0 vss 1f   $ wire
-cw_k1 k1 vss 1f   $ wire
-cw_k2 k2 vss 1f   $ wire
-cw_k3 k3 vss 1f   $ wire
-cw_rn rn vss 4f   $ wire
 .ends

@@ -1,0 +1,460 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/counter.tcl
+# Writes build/layout/counter.mag and its device cells beside it.
+
+# FLOORPLAN
+# One row holds every device and standard cell, with all diffusion bottoms at y = 0. Gate and cell input
+# pins rise on metal2 to tracks of metal3 above the row, and sources, drains and outputs drop to tracks
+# below it. A net with pins on both sides is joined over the row by one metal4 strap. Every pin sits in
+# its own column, so no two metal2 risers meet.
+
+set pdk $::env(PDK_ROOT)/sky130A
+addpath $pdk/libs.ref/sky130_fd_sc_hd/mag
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag] {file delete $old}
+snap internal
+drc off
+load counter -silent
+
+set track_pitch 0.7
+set upper_base 3.8
+set lower_base -1.1
+set strap_pitch 0.8
+
+# PRIMITIVES
+# Magic internal units are 5 nm.
+proc u {v} {return [expr {int(round($v * 200.0))}]}
+proc um {v} {return [expr {$v / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Via1 with the extra enclosure along the riser.
+proc via1 {x y {m1w 0.26} {m1h 0.32}} {
+    centred metal1 $x $y $m1w $m1h
+    centred metal2 $x $y 0.26 0.32
+    centred via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    centred metal2 $x $y 0.28 0.37
+    centred metal3 $x $y 0.33 0.33
+    centred via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    centred metal3 $x $y 0.38 0.32
+    centred metal4 $x $y 0.33 0.33
+    centred via3 $x $y 0.32 0.32
+}
+
+# PINS
+set pins {}
+
+proc pin {net x y side} {
+    global pins
+    lappend pins [list $net [format %.3f $x] $y $side]
+}
+
+# DEVICE CELLS
+# Each size is generated once. The generator's w is the width of one finger.
+proc device_cell {type w nf} {
+    global device_cells device_names
+    set key $type/$w/$nf
+    if {[info exists device_cells($key)]} {return $device_cells($key)}
+    if {$type == "n"} {
+        set generator sky130::sky130_fd_pr__nfet_01v8
+        set diff ndiff
+    } else {
+        set generator sky130::sky130_fd_pr__pfet_01v8
+        set diff pdiff
+    }
+    set name [magic::gencell_makecell $generator w $w l 0.15 nf $nf guard 0 topc 1 botc 0 full_metal 1]
+    load $name
+    select top cell
+    set cell_box [box values]
+    select clear
+    select area $diff
+    set diff_box [select bbox]
+    select clear
+    select area ${diff}c
+    set contact_box [select bbox]
+    select clear
+    select area polycont
+    set poly_box [select bbox]
+    select clear
+    load counter
+    lappend device_names $name
+    set device_cells($key) [list $name $cell_box $diff_box $contact_box $poly_box]
+    return $device_cells($key)
+}
+
+# DEVICES
+# Places a device with its diffusion centred on x and its bottom at y = 0, and returns the diffusion's
+# half width. Strips run drain, source for one finger and source, drain, source for two.
+proc device {name type w nf x drain gate source} {
+    lassign [device_cell $type $w $nf] cell cell_box diff_box contact_box poly_box
+    lassign $cell_box cx1 cy1 cx2 cy2
+    lassign $diff_box dx1 dy1 dx2 dy2
+    lassign $contact_box kx1 ky1 kx2 ky2
+    lassign $poly_box px1 py1 px2 py2
+    set origin_x [expr {[u $x] - ($dx1 + $dx2) / 2}]
+    set origin_y [expr {-$dy1}]
+    box values [expr {$origin_x + $cx1}] [expr {$origin_y + $cy1}] [expr {$origin_x + $cx1}] [expr {$origin_y + $cy1}]
+    getcell $cell
+    identify $name
+
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [um [expr {$origin_x + $kx1 + 17 + $i * ($kx2 - $kx1 - 34) / $nf}]]
+    }
+    if {$nf == 1} {
+        set nets [list $drain $source]
+    } else {
+        set nets [list $source $drain $source]
+    }
+    foreach strip $strips net $nets {
+        via1 $strip 0.16
+        pin $net $strip 0.16 lower
+    }
+
+    # GATE CONTACT
+    set gate_y [um [expr {$origin_y + $py2 - 17}]]
+    if {$nf == 1} {
+        set gate_x [um [expr {$origin_x + ($px1 + $px2) / 2}]]
+    } else {
+        # Fingers are contacted alternately at the top and bottom, so a poly bar joins the first
+        # finger to the second finger's top contact.
+        set first [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}]
+        set gate_x [expr {([lindex $strips 1] + [lindex $strips 2]) / 2.0}]
+        set diff_top [um [expr {$origin_y + $dy2}]]
+        rect poly [expr {$first - 0.075}] [expr {$diff_top + 0.08}] [expr {$gate_x + 0.165}] [expr {$gate_y + 0.165}]
+        centred metal1 $first [um [expr {$origin_y + $py1 + 17}]] 0.34 0.25
+    }
+    centred metal1 $gate_x [expr {$gate_y + 0.035}] 0.32 0.30
+    via1 $gate_x [expr {$gate_y + 0.05}] 0.32 0.26
+    pin $gate $gate_x [expr {$gate_y + 0.05}] upper
+
+    set bottom [um [expr {$origin_y + $cy1}]]
+    set top [um [expr {$origin_y + $cy2}]]
+    return [list [um [expr {($dx2 - $dx1) / 2}]] [um [expr {$origin_x + $cx1}]] $bottom [um [expr {$origin_x + $cx2}]] $top]
+}
+
+# Substrate or well tap, tied down to its supply.
+proc tap {type x} {
+    if {$type == "n"} {
+        set diff nsd
+        set contact nsc
+        set net vdd
+    } else {
+        set diff psd
+        set contact psc
+        set net vss
+    }
+    rect $diff [expr {$x - 0.205}] 0 [expr {$x + 0.205}] 0.6
+    centred locali $x 0.3 0.17 0.41
+    centred $contact $x 0.3 0.17 0.17
+    centred metal1 $x 0.3 0.26 0.32
+    centred mcon $x 0.3 0.17 0.17
+    via1 $x 0.3
+    pin $net $x 0.3 lower
+}
+
+# ROW
+set cursor 0.0
+set previous start
+
+proc gap_before {kind} {
+    global previous
+    switch -- $previous/$kind {
+        start/p - start/n - start/cells {return 0.0}
+        p/p - n/n - p/ntap - n/ptap {return 0.3}
+        ntap/n {return 0.9}
+        ptap/p - ptap/cells {return 0.9}
+        cells/p {return 2.0}
+    }
+    error "no spacing from $previous to $kind"
+}
+
+# A group is its pfets in one n-well with a tap, then its nfets with a substrate tap.
+proc group {pfets nfets} {
+    global cursor previous
+    set well_x1 1e9
+    set well_y1 -0.18
+    set well_y2 0.78
+    foreach spec $pfets {
+        lassign $spec name w nf drain gate source
+        set half [lindex [device_cell p $w $nf] 2]
+        set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
+        set x [expr {$cursor + [gap_before p] + $half}]
+        lassign [device $name p $w $nf $x $drain $gate $source] half x1 y1 x2 y2
+        set cursor [expr {$x + $half}]
+        set previous p
+        if {$x1 < $well_x1} {set well_x1 $x1}
+        if {$y1 < $well_y1} {set well_y1 $y1}
+        if {$y2 > $well_y2} {set well_y2 $y2}
+    }
+    set x [expr {$cursor + [gap_before ntap] + 0.205}]
+    tap n $x
+    set cursor [expr {$x + 0.205}]
+    set previous ntap
+    rect nwell $well_x1 $well_y1 [expr {$cursor + 0.18}] $well_y2
+
+    foreach spec $nfets {
+        lassign $spec name w nf drain gate source
+        set half [lindex [device_cell n $w $nf] 2]
+        set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
+        set x [expr {$cursor + [gap_before n] + $half}]
+        lassign [device $name n $w $nf $x $drain $gate $source] half
+        set cursor [expr {$x + $half}]
+        set previous n
+    }
+    set x [expr {$cursor + [gap_before ptap] + 0.205}]
+    tap p $x
+    set cursor [expr {$x + 0.205}]
+    set previous ptap
+}
+
+# TSPC FLOPS
+# The input stage is a plain inverter for bit 0. The other flops clear through a second input (clear),
+# which for the reload flop is the upper half of the compare.
+proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
+    lassign $driver pw pnf nw
+    set a a_$tag
+    set x x_$tag
+    set y y_$tag
+    set qb qb_$tag
+    if {$clear == ""} {
+        set pfets [list \
+            [list xmp1_$tag 1 1 $a $input vdd] \
+            [list xmp2_$tag 1 1 $x clk $a]]
+        set nfets [list [list xmn1_$tag 0.65 1 $x $input vss]]
+    } else {
+        set c c_$tag
+        set pfets [list \
+            [list xmp1_$tag 1 1 $a clk vdd] \
+            [list xmp2_$tag 1 1 $x $input $a] \
+            [list xmp8_$tag 1 1 $x $clear $a]]
+        set nfets [list \
+            [list xmn1_$tag 0.65 1 $x $input $c] \
+            [list xmn9_$tag 0.65 1 $c $clear vss]]
+    }
+    lappend pfets \
+        [list xmp3_$tag 1 1 $y clk vdd] \
+        [list xmp4_$tag 1.5 1 $qb $y vdd] \
+        [list xmp5_$tag 0.42 1 $qb rst_n vdd] \
+        [list xmp6_$tag $pw $pnf $output $qb vdd]
+    lappend nfets \
+        [list xmn2_$tag 1 1 $y $x g_$tag] \
+        [list xmn3_$tag 1 1 g_$tag clk vss] \
+        [list xmn4_$tag 2 1 $qb clk h_$tag] \
+        [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
+        [list xmn6_$tag 2 1 k_$tag rst_n vss] \
+        [list xmn7_$tag $nw 1 $output $qb vss]
+    if {$inverted != ""} {
+        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd]
+        lappend nfets [list xmn8_$tag 0.5 1 $inverted $output vss]
+    }
+    group $pfets $nfets
+}
+
+# STANDARD CELLS
+# Pin access points on each cell's li1, in cell units, chosen so that every pin has its own column and
+# its metal1 pad clears the rails.
+array set cell_pins {
+    nor2_1  {A {1.12 1.2 upper} B {0.26 1.2 upper} Y {0.68 0.55 lower}}
+    nor3_1  {A {1.6 1.2 upper} B {0.78 1.16 upper} C {0.26 1.16 upper} Y {0.22 0.52 lower}}
+    or2_1   {A {1.14 1.2 upper} B {0.32 1.2 upper} X {1.9 0.55 lower}}
+    xor2_1  {A {1.115 1.175 upper} B {0.55 1.22 upper} X {2.59 0.8 lower}}
+    xnor2_1 {A {1.28 1.175 upper} B {0.55 1.22 upper} Y {2.975 0.6 lower}}
+}
+array set cell_widths {nor2_1 1.38 nor3_1 1.84 or2_1 2.3 xor2_1 3.22 xnor2_1 3.22 tapvpwrvgnd_1 0.46}
+
+proc cells {row} {
+    global cursor previous cell_pins cell_widths
+    set cursor [expr {$cursor + [gap_before cells]}]
+    foreach entry $row {
+        lassign $entry name type connections
+        box values [u $cursor] 0 [u $cursor] 0
+        getcell sky130_fd_sc_hd__$type
+        if {$type == "tapvpwrvgnd_1"} {
+            set x [expr {$cursor + 0.23}]
+            via1 $x 0.0
+            pin vss $x 0.0 lower
+            via1 $x 2.72
+            pin vdd $x 2.72 upper
+        } else {
+            identify $name
+            foreach {port net} $connections {
+                lassign [dict get $cell_pins($type) $port] px py side
+                set x [expr {$cursor + $px}]
+                set y $py
+                centred metal1 $x $y 0.34 0.26
+                centred mcon $x $y 0.17 0.17
+                centred metal2 $x $y 0.26 0.32
+                centred via1 $x $y 0.26 0.26
+                pin $net $x $y $side
+            }
+        }
+        set cursor [expr {$cursor + $cell_widths($type)}]
+    }
+    set previous cells
+}
+
+# PLACEMENT
+flop q0 d0 "" q0
+flop q1 d1 rn q1 q1n
+flop e2 de2 rn e2
+flop e3 de3 rn e3
+
+cells {
+    {tap1 tapvpwrvgnd_1 {}}
+    {xu1 nor2_1 {A q0 B r Y d0}}
+    {xu2 xor2_1 {A q1 B q0 X d1}}
+    {xu5 nor2_1 {A q1n B q0 Y de2}}
+    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
+    {tap2 tapvpwrvgnd_1 {}}
+    {xu3 xor2_1 {A q2 B e2 X d2}}
+    {xu4 xor2_1 {A q3 B e3 X d3}}
+    {xu10 xor2_1 {A q0 B code0 X k0}}
+    {tap3 tapvpwrvgnd_1 {}}
+    {xu11 xnor2_1 {A q1 B code1 Y k1}}
+    {xu7 xnor2_1 {A code2 B code1 Y m2}}
+    {xu8 or2_1 {A code2 B code1 X borrow}}
+    {tap4 tapvpwrvgnd_1 {}}
+    {xu9 xnor2_1 {A code3 B borrow Y m3}}
+    {xu12 xor2_1 {A q2 B m2 X k2}}
+    {xu13 xor2_1 {A q3 B m3 X k3}}
+    {tap5 tapvpwrvgnd_1 {}}
+    {xu14 nor2_1 {A k0 B k1 Y match_low}}
+    {xu15 nor2_1 {A k2 B k3 Y match_high}}
+    {tap6 tapvpwrvgnd_1 {}}
+}
+
+flop q2 d2 rn q2 q2n
+flop q3 d3 rn q3
+flop r match_low match_high r "" {1.5 2 1.5}
+
+# OUTPUT DRIVER
+group {
+    {xmp20 2 1 rn r vdd}
+    {xmp21 2 2 out rn vdd}
+} {
+    {xmn20 1 1 rn r vss}
+    {xmn21 1 2 out rn vss}
+}
+
+# STRAPS OVER THE ROW
+foreach entry $pins {
+    lassign $entry net x y side
+    lappend columns($side,$net) $x
+}
+set straps {}
+foreach key [lsort [array names columns upper,*]] {
+    set net [string range $key 6 end]
+    if {![info exists columns(lower,$net)]} continue
+    set all [concat $columns(upper,$net) $columns(lower,$net)]
+    set want [expr {round(50.0 * ([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all])) / 100.0}]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$want + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+        set free 1
+        foreach {other used} $straps {
+            if {abs($used - $x) < $strap_pitch} {set free 0; break}
+        }
+        foreach column $all {
+            if {abs($column - $x) < 0.5} {set free 0; break}
+        }
+        if {$free} break
+    }
+    lappend straps $net $x
+    lappend columns(upper,$net) $x
+    lappend columns(lower,$net) $x
+}
+
+# TRACKS
+# Left-edge packing: a net takes the lowest track whose last net ends well before it starts.
+foreach side {upper lower} {
+    set spans {}
+    foreach key [array names columns $side,*] {
+        set net [string range $key [expr {[string length $side] + 1}] end]
+        set x1 [expr {[tcl::mathfunc::min {*}$columns($key)] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$columns($key)] + 0.3}]
+        if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
+        lappend spans [list $net $x1 $x2]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set index 0
+        foreach end $ends {
+            if {$end + 0.5 <= $x1} break
+            incr index
+        }
+        if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
+        if {$side == "upper"} {
+            set y [expr {$upper_base + $index * $track_pitch}]
+        } else {
+            set y [expr {$lower_base - $index * $track_pitch}]
+        }
+        set track($side,$net) [list $y $x1 $x2]
+        rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+}
+
+# RISERS
+foreach entry $pins {
+    lassign $entry net x y side
+    set track_y [lindex $track($side,$net) 0]
+    if {$side == "upper"} {
+        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track_y
+    } else {
+        rect metal2 [expr {$x - 0.13}] $track_y [expr {$x + 0.13}] $y
+    }
+    via2 $x $track_y
+}
+
+foreach {net x} $straps {
+    set y1 [lindex $track(lower,$net) 0]
+    set y2 [lindex $track(upper,$net) 0]
+    rect metal4 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+    via3 $x $y1
+    via3 $x $y2
+}
+
+# LABELS
+# Ports in the subcircuit's order, and every other net by name on one of its tracks.
+set ports {clk code3 code2 code1 code0 rst_n out vdd vss}
+foreach key [lsort [array names track]] {
+    lassign [split $key ,] side net
+    if {[info exists labelled($net)]} continue
+    set labelled($net) 1
+    lassign $track($key) y x1 x2
+    box values [u [expr {$x1 + 0.05}]] [u $y] [u [expr {$x1 + 0.05}]] [u $y]
+    label $net c metal3
+    set index [lsearch $ports $net]
+    if {$index >= 0} {
+        port make [expr {$index + 1}]
+    }
+}
+
+# CHECK AND WRITE
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set errors [drc listall why]
+puts "counter: [llength $pins] pins, [expr {[llength $straps] / 2}] straps"
+puts "counter: drc [drc list count total] errors"
+foreach {why boxes} $errors {
+    puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
+}
+writeall force counter {*}$device_names
+quit -noprompt
