@@ -3,10 +3,12 @@
 # Writes build/layout/counter.mag and its device cells beside it.
 
 # FLOORPLAN
-# One row holds every device and standard cell, with all diffusion bottoms at y = 0. Gate and cell input
-# pins rise on metal2 to tracks of metal3 above the row, and sources, drains and outputs drop to tracks
-# below it. A net with pins on both sides is joined over the row by one metal4 strap. Every pin sits in
-# its own column, so no two metal2 risers meet.
+# Three rows: four flops on top, the standard cells in the middle, and the other three flops with the
+# output driver at the bottom, so that every look-ahead and next-state net stays short. In each row every
+# diffusion bottom sits on the row's baseline. Gate and cell input pins rise on metal2 to tracks of metal3
+# above the row, and sources, drains and outputs drop to tracks below it. A net in more than one channel
+# is joined by one vertical metal4 strap. Every pin of a row sits in its own column, so no two metal2
+# risers meet.
 
 set pdk $::env(PDK_ROOT)/sky130A
 addpath $pdk/libs.ref/sky130_fd_sc_hd/mag
@@ -21,6 +23,9 @@ set track_pitch 0.7
 set upper_base 3.8
 set lower_base -1.1
 set strap_pitch 0.8
+set row_tracks {upper 11 lower 12}
+set row_y 0.0
+set row -1
 
 # PRIMITIVES
 # Magic internal units are 5 nm.
@@ -59,8 +64,8 @@ proc via3 {x y} {
 set pins {}
 
 proc pin {net x y side} {
-    global pins
-    lappend pins [list $net [format %.3f $x] $y $side]
+    global pins row
+    lappend pins [list $net [format %.3f $x] $y $side$row]
 }
 
 # DEVICE CELLS
@@ -97,16 +102,17 @@ proc device_cell {type w nf} {
 }
 
 # DEVICES
-# Places a device with its diffusion centred on x and its bottom at y = 0, and returns the diffusion's
-# half width. Strips run drain, source for one finger and source, drain, source for two.
+# Places a device with its diffusion centred on x and its bottom on the baseline, and returns the
+# diffusion's half width and the cell's box. Strips run drain, source for one finger and source, drain, source for two.
 proc device {name type w nf x drain gate source} {
+    global row_y
     lassign [device_cell $type $w $nf] cell cell_box diff_box contact_box poly_box
     lassign $cell_box cx1 cy1 cx2 cy2
     lassign $diff_box dx1 dy1 dx2 dy2
     lassign $contact_box kx1 ky1 kx2 ky2
     lassign $poly_box px1 py1 px2 py2
     set origin_x [expr {[u $x] - ($dx1 + $dx2) / 2}]
-    set origin_y [expr {-$dy1}]
+    set origin_y [expr {[u $row_y] - $dy1}]
     box values [expr {$origin_x + $cx1}] [expr {$origin_y + $cy1}] [expr {$origin_x + $cx1}] [expr {$origin_y + $cy1}]
     getcell $cell
     identify $name
@@ -120,9 +126,10 @@ proc device {name type w nf x drain gate source} {
     } else {
         set nets [list $source $drain $source]
     }
+    set y [expr {$row_y + 0.16}]
     foreach strip $strips net $nets {
-        via1 $strip 0.16
-        pin $net $strip 0.16 lower
+        via1 $strip $y
+        pin $net $strip $y lower
     }
 
     # GATE CONTACT
@@ -149,6 +156,7 @@ proc device {name type w nf x drain gate source} {
 
 # Substrate or well tap, tied down to its supply.
 proc tap {type x} {
+    global row_y
     if {$type == "n"} {
         set diff nsd
         set contact nsc
@@ -158,18 +166,28 @@ proc tap {type x} {
         set contact psc
         set net vss
     }
-    rect $diff [expr {$x - 0.205}] 0 [expr {$x + 0.205}] 0.6
-    centred locali $x 0.3 0.17 0.41
-    centred $contact $x 0.3 0.17 0.17
-    centred metal1 $x 0.3 0.26 0.32
-    centred mcon $x 0.3 0.17 0.17
-    via1 $x 0.3
-    pin $net $x 0.3 lower
+    set y [expr {$row_y + 0.3}]
+    rect $diff [expr {$x - 0.205}] [expr {$y - 0.3}] [expr {$x + 0.205}] [expr {$y + 0.3}]
+    centred locali $x $y 0.17 0.41
+    centred $contact $x $y 0.17 0.17
+    centred metal1 $x $y 0.26 0.32
+    centred mcon $x $y 0.17 0.17
+    via1 $x $y
+    pin $net $x $y lower
 }
 
-# ROW
-set cursor 0.0
-set previous start
+# ROWS
+# A row starts at x with its baseline below the previous row's channels.
+proc new_row {x} {
+    global row row_y cursor previous row_tracks track_pitch upper_base lower_base
+    if {$row >= 0} {
+        set row_y [expr {$row_y + $lower_base - ([dict get $row_tracks lower] - 1) * $track_pitch \
+            - $track_pitch - ([dict get $row_tracks upper] - 1) * $track_pitch - $upper_base}]
+    }
+    incr row
+    set cursor $x
+    set previous start
+}
 
 proc gap_before {kind} {
     global previous
@@ -185,10 +203,10 @@ proc gap_before {kind} {
 
 # A group is its pfets in one n-well with a tap, then its nfets with a substrate tap.
 proc group {pfets nfets} {
-    global cursor previous
+    global cursor previous row_y
     set well_x1 1e9
-    set well_y1 -0.18
-    set well_y2 0.78
+    set well_y1 [expr {$row_y - 0.18}]
+    set well_y2 [expr {$row_y + 0.78}]
     foreach spec $pfets {
         lassign $spec name w nf drain gate source
         set half [lindex [device_cell p $w $nf] 2]
@@ -278,24 +296,24 @@ array set cell_pins {
 array set cell_widths {nor2_1 1.38 nor3_1 1.84 or2_1 2.3 xor2_1 3.22 xnor2_1 3.22 tapvpwrvgnd_1 0.46}
 
 proc cells {row} {
-    global cursor previous cell_pins cell_widths
+    global cursor previous cell_pins cell_widths row_y
     set cursor [expr {$cursor + [gap_before cells]}]
     foreach entry $row {
         lassign $entry name type connections
-        box values [u $cursor] 0 [u $cursor] 0
+        box values [u $cursor] [u $row_y] [u $cursor] [u $row_y]
         getcell sky130_fd_sc_hd__$type
         if {$type == "tapvpwrvgnd_1"} {
             set x [expr {$cursor + 0.23}]
-            via1 $x 0.0
-            pin vss $x 0.0 lower
-            via1 $x 2.72
-            pin vdd $x 2.72 upper
+            via1 $x $row_y
+            pin vss $x $row_y lower
+            via1 $x [expr {$row_y + 2.72}]
+            pin vdd $x [expr {$row_y + 2.72}] upper
         } else {
             identify $name
             foreach {port net} $connections {
                 lassign [dict get $cell_pins($type) $port] px py side
                 set x [expr {$cursor + $px}]
-                set y $py
+                set y [expr {$row_y + $py}]
                 centred metal1 $x $y 0.34 0.26
                 centred mcon $x $y 0.17 0.17
                 centred metal2 $x $y 0.26 0.32
@@ -309,37 +327,40 @@ proc cells {row} {
 }
 
 # PLACEMENT
-flop q0 d0 "" q0
-flop q1 d1 rn q1 q1n
-flop e2 de2 rn e2
+new_row 0.0
 flop e3 de3 rn e3
+flop q1 d1 rn q1 q1n
+flop q0 d0 "" q0
+flop e2 de2 rn e2
 
+new_row 18.0
 cells {
     {tap1 tapvpwrvgnd_1 {}}
-    {xu1 nor2_1 {A q0 B r Y d0}}
-    {xu2 xor2_1 {A q1 B q0 X d1}}
-    {xu5 nor2_1 {A q1n B q0 Y de2}}
-    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
-    {tap2 tapvpwrvgnd_1 {}}
-    {xu3 xor2_1 {A q2 B e2 X d2}}
     {xu4 xor2_1 {A q3 B e3 X d3}}
-    {xu10 xor2_1 {A q0 B code0 X k0}}
-    {tap3 tapvpwrvgnd_1 {}}
-    {xu11 xnor2_1 {A q1 B code1 Y k1}}
+    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
+    {xu13 xor2_1 {A q3 B m3 X k3}}
+    {tap2 tapvpwrvgnd_1 {}}
+    {xu9 xnor2_1 {A code3 B borrow Y m3}}
     {xu7 xnor2_1 {A code2 B code1 Y m2}}
     {xu8 or2_1 {A code2 B code1 X borrow}}
-    {tap4 tapvpwrvgnd_1 {}}
-    {xu9 xnor2_1 {A code3 B borrow Y m3}}
+    {tap3 tapvpwrvgnd_1 {}}
     {xu12 xor2_1 {A q2 B m2 X k2}}
-    {xu13 xor2_1 {A q3 B m3 X k3}}
-    {tap5 tapvpwrvgnd_1 {}}
-    {xu14 nor2_1 {A k0 B k1 Y match_low}}
     {xu15 nor2_1 {A k2 B k3 Y match_high}}
+    {xu3 xor2_1 {A q2 B e2 X d2}}
+    {tap4 tapvpwrvgnd_1 {}}
+    {xu2 xor2_1 {A q1 B q0 X d1}}
+    {xu11 xnor2_1 {A q1 B code1 Y k1}}
+    {xu14 nor2_1 {A k0 B k1 Y match_low}}
+    {tap5 tapvpwrvgnd_1 {}}
+    {xu10 xor2_1 {A q0 B code0 X k0}}
+    {xu1 nor2_1 {A q0 B r Y d0}}
+    {xu5 nor2_1 {A q1n B q0 Y de2}}
     {tap6 tapvpwrvgnd_1 {}}
 }
 
-flop q2 d2 rn q2 q2n
+new_row 0.0
 flop q3 d3 rn q3
+flop q2 d2 rn q2 q2n
 flop r match_low match_high r "" {1.5 2 1.5}
 
 # OUTPUT DRIVER
@@ -351,46 +372,103 @@ group {
     {xmn21 1 2 out rn vss}
 }
 
-# STRAPS OVER THE ROW
+# CHANNELS
+# Each row has a channel of tracks above and below, and a net's pins in one channel share one track.
 foreach entry $pins {
-    lassign $entry net x y side
-    lappend columns($side,$net) $x
+    lassign $entry net x y channel
+    lappend columns($channel,$net) $x
+    if {![info exists channels($net)] || [lsearch $channels($net) $channel] < 0} {
+        lappend channels($net) $channel
+    }
 }
+
+proc channel_extent {channel} {
+    global row_y row_tracks track_pitch upper_base lower_base rows_y
+    regexp {^([a-z]+)([0-9]+)$} $channel all side index
+    set y [lindex $rows_y $index]
+    set depth [expr {([dict get $row_tracks $side] - 1) * $track_pitch}]
+    if {$side == "upper"} {
+        return [list [expr {$y + $upper_base - 0.4}] [expr {$y + $upper_base + $depth + 0.4}]]
+    }
+    return [list [expr {$y + $lower_base - $depth - 0.4}] [expr {$y + $lower_base + 0.4}]]
+}
+
+proc track_y {channel index} {
+    global track_pitch upper_base lower_base rows_y
+    regexp {^([a-z]+)([0-9]+)$} $channel all side row
+    set y [lindex $rows_y $row]
+    if {$side == "upper"} {
+        return [expr {$y + $upper_base + $index * $track_pitch}]
+    }
+    return [expr {$y + $lower_base - $index * $track_pitch}]
+}
+
+set rows_y {}
+set y 0.0
+for {set index 0} {$index <= $row} {incr index} {
+    lappend rows_y $y
+    set y [expr {$y + $lower_base - ([dict get $row_tracks lower] - 1) * $track_pitch - $track_pitch \
+        - ([dict get $row_tracks upper] - 1) * $track_pitch - $upper_base}]
+}
+
+# STRAPS
+# A strap sits near the middle of its net, clear of the net's own risers and of every strap that
+# shares part of its height.
 set straps {}
-foreach key [lsort [array names columns upper,*]] {
-    set net [string range $key 6 end]
-    if {![info exists columns(lower,$net)]} continue
-    set all [concat $columns(upper,$net) $columns(lower,$net)]
+foreach net [lsort [array names channels]] {
+    if {[llength $channels($net)] < 2} continue
+    set all {}
+    set low 1e9
+    set high -1e9
+    foreach channel $channels($net) {
+        set all [concat $all $columns($channel,$net)]
+        lassign [channel_extent $channel] y1 y2
+        if {$y1 < $low} {set low $y1}
+        if {$y2 > $high} {set high $y2}
+    }
     set want [expr {round(50.0 * ([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all])) / 100.0}]
     for {set step 0} {1} {incr step} {
         set x [expr {$want + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.05}]
         set free 1
-        foreach {other used} $straps {
-            if {abs($used - $x) < $strap_pitch} {set free 0; break}
+        foreach strap $straps {
+            lassign $strap other used y1 y2
+            if {abs($used - $x) < $strap_pitch && $y1 < $high && $y2 > $low} {set free 0; break}
         }
         foreach column $all {
             if {abs($column - $x) < 0.5} {set free 0; break}
         }
         if {$free} break
     }
-    lappend straps $net $x
-    lappend columns(upper,$net) $x
-    lappend columns(lower,$net) $x
+    lappend straps [list $net $x $low $high]
+    foreach channel $channels($net) {
+        lappend columns($channel,$net) $x
+    }
 }
 
 # TRACKS
-# Left-edge packing: a net takes the lowest track whose last net ends well before it starts.
-foreach side {upper lower} {
+# Left-edge packing: a net takes the track nearest the row whose last net ends well before it starts.
+# The clock takes the track next to the row, and the track beyond it stays empty along its length.
+set channel_names {}
+foreach key [array names columns] {
+    set channel [lindex [split $key ,] 0]
+    if {[lsearch $channel_names $channel] < 0} {lappend channel_names $channel}
+}
+foreach channel [lsort $channel_names] {
     set spans {}
-    foreach key [array names columns $side,*] {
-        set net [string range $key [expr {[string length $side] + 1}] end]
+    foreach key [array names columns $channel,*] {
+        set net [lindex [split $key ,] 1]
         set x1 [expr {[tcl::mathfunc::min {*}$columns($key)] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$columns($key)] + 0.3}]
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
         lappend spans [list $net $x1 $x2]
     }
     set ends {}
-    foreach span [lsort -real -index 1 $spans] {
+    set order [lsort -real -index 1 $spans]
+    set clock [lsearch -index 0 $order clk]
+    if {$clock >= 0} {
+        set order [linsert [lreplace $order $clock $clock] 0 [lindex $order $clock]]
+    }
+    foreach span $order {
         lassign $span net x1 x2
         set index 0
         foreach end $ends {
@@ -398,21 +476,21 @@ foreach side {upper lower} {
             incr index
         }
         if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
-        if {$side == "upper"} {
-            set y [expr {$upper_base + $index * $track_pitch}]
-        } else {
-            set y [expr {$lower_base - $index * $track_pitch}]
-        }
-        set track($side,$net) [list $y $x1 $x2]
+        if {$net == "clk"} {lappend ends $x2}
+        set limit [dict get $row_tracks [regsub {[0-9]+$} $channel ""]]
+        if {$index >= $limit} {error "channel $channel needs more than $limit tracks"}
+        set y [track_y $channel $index]
+        set track($channel,$net) [list $y $x1 $x2]
         rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
+    puts "counter: channel $channel uses [llength $ends] tracks"
 }
 
 # RISERS
 foreach entry $pins {
-    lassign $entry net x y side
-    set track_y [lindex $track($side,$net) 0]
-    if {$side == "upper"} {
+    lassign $entry net x y channel
+    set track_y [lindex $track($channel,$net) 0]
+    if {[string match upper* $channel]} {
         rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track_y
     } else {
         rect metal2 [expr {$x - 0.13}] $track_y [expr {$x + 0.13}] $y
@@ -420,24 +498,38 @@ foreach entry $pins {
     via2 $x $track_y
 }
 
-foreach {net x} $straps {
-    set y1 [lindex $track(lower,$net) 0]
-    set y2 [lindex $track(upper,$net) 0]
-    rect metal4 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
-    via3 $x $y1
-    via3 $x $y2
+foreach strap $straps {
+    lassign $strap net x
+    set ys {}
+    foreach channel $channels($net) {
+        lappend ys [lindex $track($channel,$net) 0]
+    }
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$x - 0.165}] [lindex $ys 0] [expr {$x + 0.165}] [lindex $ys end]
+    foreach y $ys {
+        via3 $x $y
+    }
+    set strap_of($net) [list $x [lindex $ys 0] [lindex $ys end]]
 }
 
 # LABELS
-# Ports in the subcircuit's order, and every other net by name on one of its tracks.
+# Ports in the subcircuit's order, and every other net by name on one of its tracks. The clock port sits
+# on its strap halfway between the two rows of flops.
 set ports {clk code3 code2 code1 code0 rst_n out vdd vss}
 foreach key [lsort [array names track]] {
-    lassign [split $key ,] side net
+    lassign [split $key ,] channel net
     if {[info exists labelled($net)]} continue
     set labelled($net) 1
     lassign $track($key) y x1 x2
-    box values [u [expr {$x1 + 0.05}]] [u $y] [u [expr {$x1 + 0.05}]] [u $y]
-    label $net c metal3
+    set x [expr {$x1 + 0.05}]
+    set layer metal3
+    if {$net == "clk" && [info exists strap_of(clk)]} {
+        lassign $strap_of(clk) x y1 y2
+        set y [expr {round(50.0 * ($y1 + $y2)) / 100.0}]
+        set layer metal4
+    }
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net c $layer
     set index [lsearch $ports $net]
     if {$index >= 0} {
         port make [expr {$index + 1}]
@@ -451,7 +543,7 @@ drc on
 drc check
 drc catchup
 set errors [drc listall why]
-puts "counter: [llength $pins] pins, [expr {[llength $straps] / 2}] straps"
+puts "counter: [llength $pins] pins, [llength $straps] straps"
 puts "counter: drc [drc list count total] errors"
 foreach {why boxes} $errors {
     puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
