@@ -1,10 +1,6 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/counter.tcl
-# Writes build/layout/counter.mag and its device cells beside it.
-
 # FLOORPLAN
 # Three rows: four flops on top, the standard cells in the middle, and the other three flops with the
-# output driver at the bottom, so that every look-ahead and next-state net stays short. In each row every
+# output driver at the bottom, to keep the look-ahead and next-state nets short. In each row every
 # diffusion bottom sits on the row's baseline. Gate and cell input pins rise on metal2 to tracks of metal3
 # above the row, and sources, drains and outputs drop to tracks below it. A net in more than one channel
 # is joined by one vertical metal4 strap. Every pin of a row sits in its own column, so no two metal2
@@ -12,6 +8,7 @@
 
 set pdk $::env(PDK_ROOT)/sky130A
 addpath $pdk/libs.ref/sky130_fd_sc_hd/mag
+# Magic starts in the project root, and the layout and its device cells go to build/layout.
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] {file delete $old}
@@ -19,11 +16,13 @@ snap internal
 drc off
 load counter -silent
 
-set track_pitch 0.7
+# Tracks sit 1.0 um apart and straps 2.0 um apart, wider than the rules ask, to cut the coupling between
+# long nets, which sets the extracted count's speed.
+set track_pitch 1.0
 set upper_base 3.8
 set lower_base -1.1
-set strap_pitch 0.8
-set row_tracks {upper 11 lower 12}
+set strap_pitch 2.0
+set row_tracks {upper 11 lower 10}
 set row_y 0.0
 set row -1
 
@@ -336,25 +335,25 @@ flop e2 de2 rn e2
 new_row 18.0
 cells {
     {tap1 tapvpwrvgnd_1 {}}
-    {xu4 xor2_1 {A q3 B e3 X d3}}
-    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
     {xu13 xor2_1 {A q3 B m3 X k3}}
+    {xu4 xor2_1 {A q3 B e3 X d3}}
+    {xu12 xor2_1 {A q2 B m2 X k2}}
     {tap2 tapvpwrvgnd_1 {}}
+    {xu3 xor2_1 {A q2 B e2 X d2}}
+    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
+    {xu5 nor2_1 {A q1n B q0 Y de2}}
+    {xu1 nor2_1 {A q0 B r Y d0}}
+    {tap3 tapvpwrvgnd_1 {}}
+    {xu2 xor2_1 {A q1 B q0 X d1}}
+    {xu10 xor2_1 {A q0 B code0 X k0}}
+    {xu11 xnor2_1 {A q1 B code1 Y k1}}
+    {tap4 tapvpwrvgnd_1 {}}
+    {xu14 nor2_1 {A k0 B k1 Y match_low}}
+    {xu15 nor2_1 {A k2 B k3 Y match_high}}
     {xu9 xnor2_1 {A code3 B borrow Y m3}}
     {xu7 xnor2_1 {A code2 B code1 Y m2}}
-    {xu8 or2_1 {A code2 B code1 X borrow}}
-    {tap3 tapvpwrvgnd_1 {}}
-    {xu12 xor2_1 {A q2 B m2 X k2}}
-    {xu15 nor2_1 {A k2 B k3 Y match_high}}
-    {xu3 xor2_1 {A q2 B e2 X d2}}
-    {tap4 tapvpwrvgnd_1 {}}
-    {xu2 xor2_1 {A q1 B q0 X d1}}
-    {xu11 xnor2_1 {A q1 B code1 Y k1}}
-    {xu14 nor2_1 {A k0 B k1 Y match_low}}
     {tap5 tapvpwrvgnd_1 {}}
-    {xu10 xor2_1 {A q0 B code0 X k0}}
-    {xu1 nor2_1 {A q0 B r Y d0}}
-    {xu5 nor2_1 {A q1n B q0 Y de2}}
+    {xu8 or2_1 {A code2 B code1 X borrow}}
     {tap6 tapvpwrvgnd_1 {}}
 }
 
@@ -383,7 +382,7 @@ foreach entry $pins {
 }
 
 proc channel_extent {channel} {
-    global row_y row_tracks track_pitch upper_base lower_base rows_y
+    global row_tracks track_pitch upper_base lower_base rows_y
     regexp {^([a-z]+)([0-9]+)$} $channel all side index
     set y [lindex $rows_y $index]
     set depth [expr {([dict get $row_tracks $side] - 1) * $track_pitch}]
@@ -446,8 +445,16 @@ foreach net [lsort [array names channels]] {
 }
 
 # TRACKS
-# Left-edge packing: a net takes the track nearest the row whose last net ends well before it starts.
-# The clock takes the track next to the row, and the track beyond it stays empty along its length.
+# Nets are packed in order of importance, each on the track nearest the row that is free along its
+# length, so the nets that set the count's speed get the shortest risers. The clock takes the track
+# next to the row, and the track beyond it stays empty along its length.
+proc importance {net} {
+    if {$net == "clk"} {return 0}
+    if {[regexp {^(d[0-3]|de[23]|q[0-3]|q[12]n|e[23]|r|rn|match_low|match_high|k[0-3])$} $net]} {return 1}
+    if {[regexp {^(x|y|qb)_} $net]} {return 2}
+    return 3
+}
+
 set channel_names {}
 foreach key [array names columns] {
     set channel [lindex [split $key ,] 0]
@@ -460,30 +467,32 @@ foreach channel [lsort $channel_names] {
         set x1 [expr {[tcl::mathfunc::min {*}$columns($key)] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$columns($key)] + 0.3}]
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
-        lappend spans [list $net $x1 $x2]
+        lappend spans [list [importance $net] [expr {$x1 - $x2}] $net $x1 $x2]
     }
-    set ends {}
-    set order [lsort -real -index 1 $spans]
-    set clock [lsearch -index 0 $order clk]
-    if {$clock >= 0} {
-        set order [linsert [lreplace $order $clock $clock] 0 [lindex $order $clock]]
-    }
-    foreach span $order {
-        lassign $span net x1 x2
-        set index 0
-        foreach end $ends {
-            if {$end + 0.5 <= $x1} break
-            incr index
+    set limit [dict get $row_tracks [regsub {[0-9]+$} $channel ""]]
+    set used {}
+    for {set index 0} {$index < $limit} {incr index} {lappend used {}}
+    foreach span [lsort -index 0 -integer [lsort -index 1 -real $spans]] {
+        lassign $span rank length net x1 x2
+        for {set index 0} {$index < $limit} {incr index} {
+            set free 1
+            foreach {a b} [lindex $used $index] {
+                if {$x1 < $b + 0.5 && $x2 + 0.5 > $a} {set free 0; break}
+            }
+            if {$free} break
         }
-        if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
-        if {$net == "clk"} {lappend ends $x2}
-        set limit [dict get $row_tracks [regsub {[0-9]+$} $channel ""]]
         if {$index >= $limit} {error "channel $channel needs more than $limit tracks"}
+        lset used $index [concat [lindex $used $index] $x1 $x2]
+        if {$net == "clk"} {lset used [expr {$index + 1}] [concat [lindex $used [expr {$index + 1}]] $x1 $x2]}
         set y [track_y $channel $index]
         set track($channel,$net) [list $y $x1 $x2]
         rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
-    puts "counter: channel $channel uses [llength $ends] tracks"
+    set depth 0
+    for {set index 0} {$index < $limit} {incr index} {
+        if {[llength [lindex $used $index]]} {set depth [expr {$index + 1}]}
+    }
+    puts "counter: channel $channel uses $depth tracks"
 }
 
 # RISERS
