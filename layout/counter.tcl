@@ -25,6 +25,7 @@ set strap_pitch 2.0
 set row_tracks {upper 11 lower 10}
 set row_y 0.0
 set row -1
+set local_nets {}
 
 # PRIMITIVES
 # Magic internal units are 5 nm.
@@ -104,7 +105,8 @@ proc device_cell {type w nf} {
 # Places a device with its diffusion centred on x and its bottom on the baseline, and returns the
 # diffusion's half width and the cell's box. Strips run drain, source for one finger and source, drain, source for two.
 proc device {name type w nf x drain gate source} {
-    global row_y
+    global row_y local_nets local_strips local_gates centres
+    set centres($name) $x
     lassign [device_cell $type $w $nf] cell cell_box diff_box contact_box poly_box
     lassign $cell_box cx1 cy1 cx2 cy2
     lassign $diff_box dx1 dy1 dx2 dy2
@@ -127,6 +129,10 @@ proc device {name type w nf x drain gate source} {
     }
     set y [expr {$row_y + 0.16}]
     foreach strip $strips net $nets {
+        if {[lsearch $local_nets $net] >= 0} {
+            lappend local_strips($net) $strip
+            continue
+        }
         via1 $strip $y
         pin $net $strip $y lower
     }
@@ -145,8 +151,12 @@ proc device {name type w nf x drain gate source} {
         centred metal1 $first [um [expr {$origin_y + $py1 + 17}]] 0.34 0.25
     }
     centred metal1 $gate_x [expr {$gate_y + 0.035}] 0.32 0.30
-    via1 $gate_x [expr {$gate_y + 0.05}] 0.32 0.26
-    pin $gate $gate_x [expr {$gate_y + 0.05}] upper
+    if {[lsearch $local_nets $gate] >= 0} {
+        lappend local_gates($gate) [list $gate_x $gate_y]
+    } else {
+        via1 $gate_x [expr {$gate_y + 0.05}] 0.32 0.26
+        pin $gate $gate_x [expr {$gate_y + 0.05}] upper
+    }
 
     set bottom [um [expr {$origin_y + $cy1}]]
     set top [um [expr {$origin_y + $cy2}]]
@@ -225,10 +235,11 @@ proc group {pfets nfets} {
     rect nwell $well_x1 $well_y1 [expr {$cursor + 0.18}] $well_y2
 
     foreach spec $nfets {
-        lassign $spec name w nf drain gate source
+        lassign $spec name w nf drain gate source extra
+        if {$extra == ""} {set extra 0.0}
         set half [lindex [device_cell n $w $nf] 2]
         set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
-        set x [expr {$cursor + [gap_before n] + $half}]
+        set x [expr {$cursor + [gap_before n] + $extra + $half}]
         lassign [device $name n $w $nf $x $drain $gate $source] half
         set cursor [expr {$x + $half}]
         set previous n
@@ -243,43 +254,63 @@ proc group {pfets nfets} {
 # The input stage is a plain inverter for bit 0. The other flops clear through a second input (clear),
 # which for the reload flop is the upper half of the compare.
 proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
+    global local_nets local_strips local_gates centres row_y
     lassign $driver pw pnf nw
     set a a_$tag
     set x x_$tag
     set y y_$tag
     set qb qb_$tag
+    lappend local_nets $x
+    set pfets [list [list xmp6_$tag $pw $pnf $output $qb vdd]]
+    if {$inverted != ""} {
+        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd]
+    }
+    lappend pfets \
+        [list xmp5_$tag 0.42 1 $qb rst_n vdd] \
+        [list xmp4_$tag 1.5 1 $qb $y vdd] \
+        [list xmp3_$tag 1 1 $y clk vdd]
     if {$clear == ""} {
-        set pfets [list \
+        lappend pfets \
             [list xmp1_$tag 1 1 $a $input vdd] \
-            [list xmp2_$tag 1 1 $x clk $a]]
+            [list xmp2_$tag 1 1 $x clk $a]
         set nfets [list [list xmn1_$tag 0.65 1 $x $input vss]]
     } else {
         set c c_$tag
-        set pfets [list \
+        lappend pfets \
             [list xmp1_$tag 1 1 $a clk vdd] \
-            [list xmp2_$tag 1 1 $x $input $a] \
-            [list xmp8_$tag 1 1 $x $clear $a]]
-        set nfets [list \
-            [list xmn1_$tag 0.65 1 $x $input $c] \
-            [list xmn9_$tag 0.65 1 $c $clear vss]]
+            [list xmp8_$tag 1 1 $x $clear $a] \
+            [list xmp2_$tag 1 1 $x $input $a]
+        set nfets [list [list xmn1_$tag 0.65 1 $x $input $c]]
     }
-    lappend pfets \
-        [list xmp3_$tag 1 1 $y clk vdd] \
-        [list xmp4_$tag 1.5 1 $qb $y vdd] \
-        [list xmp5_$tag 0.42 1 $qb rst_n vdd] \
-        [list xmp6_$tag $pw $pnf $output $qb vdd]
+    # room for the link of x between the input stage and the second stage
+    lappend nfets [list xmn2_$tag 1 1 $y $x g_$tag 0.12]
+    if {$clear != ""} {
+        lappend nfets [list xmn9_$tag 0.65 1 $c $clear vss]
+    }
     lappend nfets \
-        [list xmn2_$tag 1 1 $y $x g_$tag] \
         [list xmn3_$tag 1 1 g_$tag clk vss] \
-        [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
+        [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
         [list xmn7_$tag $nw 1 $output $qb vss]
     if {$inverted != ""} {
-        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd]
         lappend nfets [list xmn8_$tag 0.5 1 $inverted $output vss]
     }
     group $pfets $nfets
+
+    # LOCAL INPUT NODE
+    # x is the slow node of the input stage, so it stays off the channels. Its drains meet on a metal1
+    # bar under the row, and a metal1 link beside xmn1 climbs to the gate of xmn2.
+    set lane [expr {$row_y - 0.65}]
+    set link [expr {$centres(xmn1_$tag) + 0.57}]
+    foreach strip $local_strips($x) {
+        rect metal1 [expr {$strip - 0.115}] [expr {$lane - 0.1}] [expr {$strip + 0.115}] $row_y
+    }
+    rect metal1 [expr {[lindex [lsort -real $local_strips($x)] 0] - 0.115}] [expr {$lane - 0.1}] \
+        [expr {$link + 0.07}] [expr {$lane + 0.1}]
+    lassign [lindex $local_gates($x) 0] gate_x gate_y
+    rect metal1 [expr {$link - 0.07}] [expr {$lane - 0.1}] [expr {$link + 0.07}] [expr {$gate_y + 0.285}]
+    rect metal1 [expr {$link - 0.07}] [expr {$gate_y + 0.085}] [expr {$gate_x + 0.16}] [expr {$gate_y + 0.285}]
 }
 
 # STANDARD CELLS
