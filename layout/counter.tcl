@@ -105,7 +105,7 @@ proc device_cell {type w nf} {
 # Places a device with its diffusion centred on x and its bottom on the baseline, and returns the
 # diffusion's half width and the cell's box. Strips run drain, source for one finger and source, drain, source for two.
 proc device {name type w nf x drain gate source} {
-    global row_y local_nets local_strips local_gates centres
+    global row_y local_nets local_strips local_gates centres device_strips
     set centres($name) $x
     lassign [device_cell $type $w $nf] cell cell_box diff_box contact_box poly_box
     lassign $cell_box cx1 cy1 cx2 cy2
@@ -128,6 +128,7 @@ proc device {name type w nf x drain gate source} {
         set nets [list $source $drain $source]
     }
     set y [expr {$row_y + 0.16}]
+    set device_strips($name) $strips
     foreach strip $strips net $nets {
         if {[lsearch $local_nets $net] >= 0} {
             lappend local_strips($net) $strip
@@ -217,10 +218,11 @@ proc group {pfets nfets} {
     set well_y1 [expr {$row_y - 0.18}]
     set well_y2 [expr {$row_y + 0.78}]
     foreach spec $pfets {
-        lassign $spec name w nf drain gate source
+        lassign $spec name w nf drain gate source extra
+        if {$extra == ""} {set extra 0.0}
         set half [lindex [device_cell p $w $nf] 2]
         set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
-        set x [expr {$cursor + [gap_before p] + $half}]
+        set x [expr {$cursor + [gap_before p] + $extra + $half}]
         lassign [device $name p $w $nf $x $drain $gate $source] half x1 y1 x2 y2
         set cursor [expr {$x + $half}]
         set previous p
@@ -254,19 +256,22 @@ proc group {pfets nfets} {
 # The input stage is a plain inverter for bit 0. The other flops clear through a second input (clear),
 # which for the reload flop is the upper half of the compare.
 proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
-    global local_nets local_strips local_gates centres row_y
+    global local_nets local_strips local_gates centres device_strips row_y
     lassign $driver pw pnf nw
     set a a_$tag
     set x x_$tag
     set y y_$tag
     set qb qb_$tag
-    lappend local_nets $x
+    lappend local_nets $x $qb
+    # The devices after xmp6 and before xmn7 leave room for the links of qb.
     set pfets [list [list xmp6_$tag $pw $pnf $output $qb vdd]]
     if {$inverted != ""} {
-        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd]
+        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd 0.12]
+        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd]
+    } else {
+        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12]
     }
     lappend pfets \
-        [list xmp5_$tag 0.42 1 $qb rst_n vdd] \
         [list xmp4_$tag 1.5 1 $qb $y vdd] \
         [list xmp3_$tag 1 1 $y clk vdd]
     if {$clear == ""} {
@@ -282,7 +287,6 @@ proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
             [list xmp2_$tag 1 1 $x $input $a]
         set nfets [list [list xmn1_$tag 0.65 1 $x $input $c]]
     }
-    # room for the link of x between the input stage and the second stage
     lappend nfets [list xmn2_$tag 1 1 $y $x g_$tag 0.12]
     if {$clear != ""} {
         lappend nfets [list xmn9_$tag 0.65 1 $c $clear vss]
@@ -292,25 +296,44 @@ proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
         [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
         [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
-        [list xmn7_$tag $nw 1 $output $qb vss]
+        [list xmn7_$tag $nw 1 $output $qb vss 0.12]
     if {$inverted != ""} {
         lappend nfets [list xmn8_$tag 0.5 1 $inverted $output vss]
     }
     group $pfets $nfets
 
-    # LOCAL INPUT NODE
-    # x is the slow node of the input stage, so it stays off the channels. Its drains meet on a metal1
-    # bar under the row, and a metal1 link beside xmn1 climbs to the gate of xmn2.
-    set lane [expr {$row_y - 0.65}]
-    set link [expr {$centres(xmn1_$tag) + 0.57}]
-    foreach strip $local_strips($x) {
+    # LOCAL NODES
+    # x and qb are the dynamic nodes of the flop, so they stay off the channels. Their drains meet on
+    # metal1 bars under the row, x above qb, and metal1 links beside xmn1, xmp6 and xmn7 climb to the
+    # gates they drive.
+    local_net $x [expr {$row_y - 0.65}] [list [expr {[lindex $device_strips(xmn1_$tag) end] + 0.34}]]
+    local_net $qb [expr {$row_y - 0.99}] [list [expr {[lindex $device_strips(xmp6_$tag) end] + 0.34}] \
+        [expr {[lindex $device_strips(xmn7_$tag) 0] - 0.34}]]
+}
+
+# Joins a local net's drains on a bar at lane and climbs at each link to the gate nearest it.
+proc local_net {net lane links} {
+    global local_strips local_gates row_y
+    set ends $links
+    foreach strip $local_strips($net) {
         rect metal1 [expr {$strip - 0.115}] [expr {$lane - 0.1}] [expr {$strip + 0.115}] $row_y
+        lappend ends $strip
     }
-    rect metal1 [expr {[lindex [lsort -real $local_strips($x)] 0] - 0.115}] [expr {$lane - 0.1}] \
-        [expr {$link + 0.07}] [expr {$lane + 0.1}]
-    lassign [lindex $local_gates($x) 0] gate_x gate_y
-    rect metal1 [expr {$link - 0.07}] [expr {$lane - 0.1}] [expr {$link + 0.07}] [expr {$gate_y + 0.285}]
-    rect metal1 [expr {$link - 0.07}] [expr {$gate_y + 0.085}] [expr {$gate_x + 0.16}] [expr {$gate_y + 0.285}]
+    set ends [lsort -real $ends]
+    rect metal1 [expr {[lindex $ends 0] - 0.115}] [expr {$lane - 0.1}] [expr {[lindex $ends end] + 0.115}] [expr {$lane + 0.1}]
+    foreach link $links {
+        set best ""
+        foreach gate $local_gates($net) {
+            if {$best == "" || abs([lindex $gate 0] - $link) < abs([lindex $best 0] - $link)} {set best $gate}
+        }
+        lassign $best gate_x gate_y
+        rect metal1 [expr {$link - 0.07}] [expr {$lane - 0.1}] [expr {$link + 0.07}] [expr {$gate_y + 0.285}]
+        if {$gate_x > $link} {
+            rect metal1 [expr {$link - 0.07}] [expr {$gate_y + 0.085}] [expr {$gate_x + 0.16}] [expr {$gate_y + 0.285}]
+        } else {
+            rect metal1 [expr {$gate_x - 0.16}] [expr {$gate_y + 0.085}] [expr {$link + 0.07}] [expr {$gate_y + 0.285}]
+        }
+    }
 }
 
 # STANDARD CELLS
