@@ -103,7 +103,8 @@ proc device_cell {type w nf} {
 
 # DEVICES
 # Places a device with its diffusion centred on x and its bottom on the baseline, and returns the
-# diffusion's half width and the cell's box. Strips run drain, source for one finger and source, drain, source for two.
+# diffusion's half width and the cell's box. Strips run drain, source for one finger and source, drain,
+# source for two.
 proc device {name type w nf x drain gate source} {
     global row_y local_nets local_strips local_gates centres device_strips
     set centres($name) $x
