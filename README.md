@@ -141,13 +141,15 @@ extracted cells at ss_hot. `make layout-plots` redraws the pictures below.
 | Cell | Area (um2) | DRC | LVS | Extracted divider at ss_hot, 2.7 GHz |
 |---|---|---|---|---|
 | div2 | 116.51 | clean | match | |
-| counter | 5094.7 | clean | match | |
-| divider (both cells, not drawn as one) | 5211.2 | | | 39 miscounts over the 13 codes |
+| counter | 4977.6 | clean | match | |
+| divider (both cells, not drawn as one) | 5094.1 | | | 36 miscounts, codes 4 to 15 |
 
-The figures come from the signoff run of signoff/divider.toml on commit 101aefe's scripts (extracted). The
-divide-by-2 alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The counter's first layout
-spreads its seven flops over three rows with long metal3 tracks between them, and the extracted divider
-miscounts every code at 2.7 GHz at ss_hot, where the schematic counts exactly up to 3.6 GHz. The loop's own
+The figures come from the signoff run of signoff/divider.toml on commit 40cd796 (extracted). The divide-by-2
+alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The counter spreads its seven flops over
+two rows with its gates between them and wires them on metal3 tracks, 503.5 fF of wiring in all. Extracted,
+it counts code 3 exactly at ss_hot and 2.7 GHz but misses every higher code, because its look-ahead path
+from q1 to e2 takes about 750 ps against the 740 ps cycle, where the schematic counts every code up to 3.6 GHz.
+At tt the extracted counter counts exactly. The loop's own
 configuration still simulates both schematics (without their estimated wire loads), and both rows are on the
 pending list.
 

@@ -219,6 +219,15 @@ they were met.
   schematic reached 3.6 GHz. Removing only the core nets' wire capacitance, or only the driver's, each brought
   3.6 GHz back in copies of the extracted netlist, so the load is spread over many nets. Closing up the tracks
   took the cell from 143.3 to 116.5 um2 and raised the 3.4 GHz swing from 1.24 to 1.42 V.
+- The counter's first layout, one row with metal3 tracks above and below, miscounted every code at ss_hot and
+  2.7 GHz once extracted. With every wiring capacitor removed code 3 counted, and scaled to 0.5 it still passed
+  while 0.75 failed, so wire capacitance was the cause. Removing only rn and r did not help. Three rows, with
+  the gates between two rows of flops, shortened the look-ahead and next-state nets (d3 from 17.7 to 8.4 fF).
+- The three-row counter still missed code 3. Removing only the capacitance of the flops' input node x restored
+  the count, since x charges through two series pfets. Wiring x and qb on metal1 inside each flop took x from
+  7 to 9 fF to about 2 fF, and code 3 now counts. Codes 4 to 15 still miss at ss_hot: in code 12 e2 is never
+  set, because q1, q1n, de2 to e2 takes about 750 ps against the 740 ps cycle (q1 22 fF, q1n 15, de2 11), and
+  no single group of nets, nor all wiring scaled to 0.75, brings it back. Open.
 
 ## Closed loop
 
