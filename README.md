@@ -38,11 +38,13 @@ with their own bias, so the tank's common mode does not tune them.
 
 Unless a row says model, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
 clean clone of commit fbb3b2e with an empty HOME, on the schematic: transistor netlists with junction areas and
-estimated wire loads, simulated by ngspice with the kit's models. The loop's settling figures come from its
+estimated wire loads, simulated by ngspice with the kit's models. The divider rows and the loop's lock, start,
+count, pull and power rows come from the same run on a clean clone of commit 4a9a0e7, where the stand-in runs at
+a 5.99 ps step and the divide-by-2 and counter have lost their estimated wire loads. The loop's settling figures come from its
 settling runs on the stand-in oscillator and dividers fitted at the corner, its count, pull and power from the
 ten cycles on transistors, and the comparison from the compare bench's twelve cycles on transistors against
 the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL. No
-figure comes from an extracted layout yet.
+figure in this table comes from an extracted layout (see Layout).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -67,13 +69,14 @@ figure comes from an extracted layout yet.
 | pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
-| divider_exact (miscounts), divider bench on the schematic | 0 | see CI | see CI | see CI | met |
+| divider_exact (miscounts), 13 codes at 2.7 GHz | 0 | 0 | 0 | 0 | met |
+| divider_fmax (GHz), own row | >= 3.0 | 4.2 | 4.2 | 4.2 | met |
 | acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.555 | 4.179 | 0.313 | met at tt and ff_cold |
-| lock_start (deg) | >= 45 | 64.55 | 64.64 | 60.79 | met |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.537 | 4.223 | 0.318 | met at tt and ff_cold |
+| lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | met |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
-| lock_pull (ps) | >= 1 | 13.97 | -6.301 | 9.72 | met at tt and ff_cold |
-| power (mW) | <= 20 | 12.82 | | | met |
+| lock_pull (ps) | >= 1 | 13.98 | -6.319 | 9.73 | met at tt and ff_cold |
+| power (mW) | <= 20 | 12.69 | | | met |
 | loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | met |
 | loop_tracking (%) | >= 50 | -45.35 | -218.1 | -12.38 | open |
 | loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
@@ -279,17 +282,34 @@ the schematic (commits 8b20d90 and 4ca02b9), a corner costs about 67 CPU minutes
 | vco | 3.2 | 3 |
 | model | 3.5 | 4 |
 | acquire | 1.4 | 2 |
-| plain decks (divcheck 1.9, buffer with 20 samples 1.4) | 4.9 | 3 |
+| plain decks (the divider check 1.9, buffer with 20 samples 1.4) | 4.9 | 3 |
 
-Three corners and the faults come to about 212. The loop bench now starts from its kept lock point, pull
-curves and stand-in (benches/loop_bench_presets.json), checked by short runs, so its characterisation and fit
-fell from about 12 to 3.4 CPU minutes. The two settling runs and the two transistor runs (the loop bench's run
-in lock and the compare bench's run step) take about 40 of each corner's 67, and the compare bench repeats a
-transistor run because signoff takes a figure's prefix from its bench's name.
+The two settling runs and the two transistor runs (the loop bench's run in lock and the compare bench's run
+step) take about 40 of each corner's 67, and the compare bench repeats a transistor run because signoff takes
+a figure's prefix from its bench's name. Nearly every time point of a settling run sits at TMAX, so the
+stand-in now runs at 5.99 ps instead of 3.99 ps (settled phase within 0.48 ps of a 1.99 ps run at tt), which
+cut the two runs by about 30 % on an equally loaded machine (doc/loop_runs.md). The divider bench, which
+replaced the divider check, takes 2.5 to 3.4 CPU minutes a corner against its share of 2.
 
-In CI the benches ran 10 to 20 ngspice on 8 cores, and each took about 1.3 to 1.5 times those CPU minutes. In a
-clean-clone run of commit c009bc9 with signoff -j 8, the compare bench ran past its 30-minute time-out at every
-corner, so that run was stopped. signoff now gets half the cores as jobs and the compare bench 60 minutes. A
-clean-clone run of commit 485d61c with an empty HOME then took 47.0 minutes (2821 s): 40.8 for the benches,
-which ended SIGNOFF OPEN, and 5.7 for the planted faults, against 17.1 before. Its command benches printed 220
-CPU minutes, about 235 with the plain decks, with the loop bench at 41.3 to 44.3 a corner.
+The same ngspice deck cost 40.4 CPU seconds alone, 39.4 to 45.8 with four copies at once and 47.4 to 50.4 with
+eight, so a bench's CPU minutes grow by about a fifth once every core is busy, and by a half past that. With
+signoff -j 4 the three loop benches and one compare bench start together, 12 ngspice on 8 cores.
+
+The clean-clone run of commit 4a9a0e7 with an empty HOME took 55.1 minutes (3304 s) and ended green: the
+divider's configuration about 2.5 minutes, the loop's benches 45.9 (SIGNOFF OPEN) and its nine planted faults
+6.5. Layout runs and a run of the divider's configuration shared the machine for part of it. Its
+command benches printed 251 CPU minutes:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 43.9 | 41.1 | 47.3 |
+| compare | 18.9 | 20.0 | 19.1 |
+| injector | 6.1 | 7.2 | 7.7 |
+| vco | 3.7 | 3.3 | 3.9 |
+| model | 4.6 | 5.0 | 5.0 |
+| acquire | 1.9 | 1.9 | 2.0 |
+| divider | 2.6 | 2.5 | 3.4 |
+
+The loop bench's settling runs took 13.0 to 16.5 CPU minutes each there, and its run in lock 10.8 to 11.3,
+against 6.9 with one or two other benches. The other plain decks print no CPU minutes and add about 3 a
+corner.
