@@ -212,6 +212,20 @@ proc gap_before {kind} {
     error "no spacing from $previous to $kind"
 }
 
+# One device after the cursor. Returns what device gives: its half width and its box.
+proc place {kind spec} {
+    global cursor previous
+    lassign $spec name w nf drain gate source extra
+    if {$extra == ""} {set extra 0.0}
+    set half [lindex [device_cell $kind $w $nf] 2]
+    set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
+    set x [expr {$cursor + [gap_before $kind] + $extra + $half}]
+    set placed [device $name $kind $w $nf $x $drain $gate $source]
+    set cursor [expr {$x + [lindex $placed 0]}]
+    set previous $kind
+    return $placed
+}
+
 # A group is its pfets in one n-well with a tap, then its nfets with a substrate tap.
 proc group {pfets nfets} {
     global cursor previous row_y
@@ -219,14 +233,7 @@ proc group {pfets nfets} {
     set well_y1 [expr {$row_y - 0.18}]
     set well_y2 [expr {$row_y + 0.78}]
     foreach spec $pfets {
-        lassign $spec name w nf drain gate source extra
-        if {$extra == ""} {set extra 0.0}
-        set half [lindex [device_cell p $w $nf] 2]
-        set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
-        set x [expr {$cursor + [gap_before p] + $extra + $half}]
-        lassign [device $name p $w $nf $x $drain $gate $source] half x1 y1 x2 y2
-        set cursor [expr {$x + $half}]
-        set previous p
+        lassign [place p $spec] half x1 y1 x2 y2
         if {$x1 < $well_x1} {set well_x1 $x1}
         if {$y1 < $well_y1} {set well_y1 $y1}
         if {$y2 > $well_y2} {set well_y2 $y2}
@@ -238,14 +245,7 @@ proc group {pfets nfets} {
     rect nwell $well_x1 $well_y1 [expr {$cursor + 0.18}] $well_y2
 
     foreach spec $nfets {
-        lassign $spec name w nf drain gate source extra
-        if {$extra == ""} {set extra 0.0}
-        set half [lindex [device_cell n $w $nf] 2]
-        set half [um [expr {([lindex $half 2] - [lindex $half 0]) / 2}]]
-        set x [expr {$cursor + [gap_before n] + $extra + $half}]
-        lassign [device $name n $w $nf $x $drain $gate $source] half
-        set cursor [expr {$x + $half}]
-        set previous n
+        place n $spec
     }
     set x [expr {$cursor + [gap_before ptap] + 0.205}]
     tap p $x
