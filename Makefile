@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots datasheet-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -138,6 +138,11 @@ layout-plots: layout
 	cd build/layout && printf 'load counter\ngds write counter\nquit -noprompt\n' | $(MAGIC) > ../counter_gds.log 2>&1
 	$(PYTHON_EXE) layout/plot.py build/layout/div2.gds div2 doc/div2_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/counter.gds counter doc/counter_layout.png
+
+# DATASHEET PLOTS
+# The tuning curves and the start-up transient in doc/, drawn from the model fitted at tt.
+datasheet-plots: $(VENV)/ready
+	$(PYTHON) -m model.plots doc
 
 # LOGIC
 # Synthesis must end with no latch and no combinational loop, because slang turns an incomplete
