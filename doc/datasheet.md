@@ -1,0 +1,344 @@
+# Wanstep datasheet
+
+Wanstep is a 2.4 GHz injection-locked clock multiplier with frequency tracking on SKY130. It multiplies a 98
+to 102 MHz crystal reference by 24 and drives the 150 fF clock load of a 4.8 Gb/s half-rate serializer.
+
+An LC oscillator with a 5-bit MIM bank and an accumulation varactor is injection locked to a pulse of about
+100 ps made from each rising reference edge. The pulse cuts the oscillator's tail current, which pulls its
+zero crossing towards the pulse centre, so the reference sets the output phase. The oscillator can lock at
+either its rising or its falling zero crossing.
+
+A slow tracking loop keeps the free-running frequency on 24 × fref, so the pulses only correct phase. Two
+StrongARM samplers on the tank, clocked from the pulse generator, read the phase at the lock point and the
+slope a quarter period later. Their exclusive OR sets the direction of one 20 µA pump step per reference
+cycle into the second-order loop filter. The divider is not in this path.
+
+Before injection starts, the logic finds the bank code and a charge-pump PLL through the divider acquires
+the frequency at about 0.3 MHz of bandwidth. The sequencer then hands the loop over to injection and tracking
+and sets the lock flag once the divider counts exactly.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | input | reference clock, 98 to 102 MHz, also the logic's clock |
+| rst_n | input | asynchronous reset of the logic, active low |
+| iref | input | 20 µA bias current into the IP |
+| clk_ser | output | 2.352 to 2.448 GHz clock to the serializer, 150 fF load |
+| addr[1:0] | input | register address |
+| wdata[7:0] | input | write data, taken on the rising ref edge while write is high |
+| write | input | write strobe, synchronous to ref |
+| rdata[7:0] | output | read data of the addressed register, combinational from addr |
+| vdd, vss | supply | 1.8 V and ground |
+
+The analog top level (blocks/wanstep.spice) and the logic (rtl/wanstep_logic.sv) are joined by the signals
+below. Note that the analog top level's rst_n pin is the divider's reset and must be driven from the logic's
+div_rst_n, not from the IP's rst_n.
+
+| Signal | From | To | Meaning |
+|---|---|---|---|
+| bank[4:0] | logic | vco | bank code, higher codes add capacitance |
+| code[3:0] | logic | divider | counter code, the output divided by 2 × code |
+| div_rst_n | logic | divider (top-level pin rst_n) | divider held in reset while low |
+| preset | logic | loopfilter | vtune held at the preset voltage |
+| pfd_en | logic | pfd | PFD enabled |
+| inj_en | logic | pulsegen | injection pulses on |
+| trk | logic | loopfilter | filter resistor bypassed |
+| trk_en | logic | stepper | tracking steps on |
+| div | divider | logic (div_clk), pfd | divided clock |
+| wide, late | pfdwidth | logic | last PFD error above threshold, and the up pulse was the wider one |
+| slope | slope sampler | logic | slope decision, held for the cycle |
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.8 V ± 5 % (1.71 to 1.89 V) |
+| Temperature | -40 to 125 °C |
+| Reference | 98 to 102 MHz from a crystal source, phase noise -135 dBc/Hz at 10 kHz with a -150 dBc/Hz floor |
+| Ratio | 24 (counter code 12, the reset value) |
+| Output | 2.352 to 2.448 GHz |
+| Load on clk_ser | 150 fF |
+| Bias | 20 µA into iref |
+
+The figures below are judged at three corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors
+and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low resistors and capacitors). The crossings of these ranges
+are covered under Outside the sign-off corners.
+
+## Registers
+
+The register file sits on a synchronous bus clocked by ref. Unused bits read as 0.
+
+| Register | Address | Bits | Field | Access | Reset | Description |
+|---|---|---|---|---|---|---|
+| CTRL | 0x0 | 0 | enable | RW | 0 | starts the sequence, clearing it returns to RESET from any state |
+| | | 1 | inj_en | RW | 1 | allows injection, cleared it keeps the loop in ACQUIRE as a plain PLL |
+| | | 2 | bank_override | RW | 0 | skips SEARCH and uses the BANK override code |
+| RATIO | 0x1 | 3:0 | ratio | RW | 12 | counter code, a write below 3 is stored as 3 |
+| BANK | 0x2 | 4:0 | override code (write), bank (read) | RW | 16 | a write sets the override code, a read returns the code in use |
+| STATUS | 0x3 | 0 | lock | R | 0 | lock flag |
+| | | 1 | loss | R, W1C | 0 | sticky, set on a slip, cleared by writing 1 |
+| | | 2 | cal_fail | R | 0 | set in FAIL |
+| | | 6:4 | state | R | 0 | sequencer state, coded as in the next table |
+
+RATIO and BANK writes take effect at the next pass through RESET or SEARCH, with the divider held in reset.
+A write while locked changes nothing until enable is cleared and set again.
+
+## Start-up sequence
+
+The sequencer (rtl/wanstep_sequencer.sv) runs on the rising ref edge.
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| RESET | 0 | preset on, divider held, PFD and pulses off | enable is set and the code has stood for 2 cycles, to SEARCH (to ACQUIRE with bank_override) |
+| SEARCH | 1 | preset on, PFD and pulses off | five trials are done, to ACQUIRE |
+| ACQUIRE | 2 | preset off, PFD on | the PFD error has stayed under the width threshold for 256 cycles in a row, to HANDOVER |
+| HANDOVER | 3 | PFD off, pulses on, filter bypassed, stepper off | 64 cycles have passed, to TRACK |
+| TRACK | 4 | stepper on as well | a lock window miscounts or the slope decision changes, to SEARCH (to RESET with bank_override) |
+| FAIL | 5 | all off, divider held, cal_fail set | enable is cleared, to RESET |
+
+SEARCH is a binary search over the bank, starting at code 16 with the most significant bit. Each trial counts
+divider edges over 128 reference cycles in a Gray counter that is read on the falling ref edge, after 4
+settling cycles. A trial clears its bit when the count is below 128, because a higher code is slower.
+
+In TRACK the lock detector counts divider edges in 64-cycle windows. Lock is set after two exact windows in
+a row with the slope decision unchanged since TRACK began. A miscount or a change of the slope decision is a
+cycle slip, which clears lock, sets loss and restarts the search.
+
+ACQUIRE has an 800-cycle time-out. When it expires, the code moves only if at least 700 of those cycles and
+the last one were wide on the same side, as happens with vtune held at the pump's limit. A slow oscillator
+moves to the next lower code and a fast one to the next higher code. Otherwise ACQUIRE goes on with the same
+code and keeps its run of short cycles, because a reachable code can still be converging at the time-out.
+Moving past code 0 or code 31 ends in FAIL.
+
+Clearing CTRL inj_en in HANDOVER or TRACK returns the loop to ACQUIRE, where it stays as a plain PLL whose lock
+flag comes from the same windows.
+
+## Results
+
+Each figure names the run that made it. Schematic figures come from transistor netlists with junction areas
+and estimated wire loads, simulated by ngspice with the PDK's models. Model figures come from the
+edge-by-edge model fitted at the corner to the model bench's transistor runs and run with the RTL in
+Icarus. Extracted figures come from the drawn cells with extracted capacitance.
+
+| Run | What was run |
+|---|---|
+| CI fbb3b2e | `signoff run signoff/wanstep.toml` in .ci/run on a clean clone of commit fbb3b2e with an empty HOME |
+| CI 4a9a0e7 | the same on commit 4a9a0e7, with the settling stand-in at a 5.99 ps step and div2 and counter without estimated wire loads |
+| divider 40cd796 | `signoff run signoff/divider.toml` on commit 40cd796 |
+| hold 3f57b58 | `make injector-hold CORNER=tt` on commit 3f57b58 |
+
+### Rows of the specification
+
+| Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
+|---|---|---|---|---|---|---|---|
+| bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | schematic | CI fbb3b2e | met |
+| bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | schematic | CI fbb3b2e | met |
+| bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | schematic | CI fbb3b2e | met |
+| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 0 | 0 | 0 | schematic | CI 4a9a0e7 | met |
+| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 36 | | extracted | divider 40cd796 | not met |
+| lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
+| jitter (ps rms), 10 kHz to 50 MHz | <= 1.5 | not measured yet | not measured yet | not measured yet | model | | not measured yet |
+| jitter_stretch (ps rms) | <= 1.1 | not measured yet | not measured yet | not measured yet | model | | not measured yet |
+| ref_spur (dBc), one tracking step of detuning | <= -40 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
+| ref_spur_stretch (dBc) | <= -45 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
+| spur_detuning (tracking steps) | >= 1 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | schematic | CI fbb3b2e | met |
+| power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
+| lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.537 | 4.223 | 0.318 | schematic, stand-in oscillator and dividers | CI 4a9a0e7 | not met at ss_hot |
+| lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 4a9a0e7 | met |
+| lock_pull (ps) | >= 1 | 13.98 | -6.319 | 9.73 | schematic | CI 4a9a0e7 | not met at ss_hot |
+| lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | schematic | CI 4a9a0e7 | met |
+| model_agreement (%), phase step, loop bench | <= 20 | not measured yet | not measured yet | not measured yet | schematic and model | | not measured yet |
+| model_agreement (%), phase step, compare bench | <= 20 | 14.21 | 79.04 | 30.07 | schematic and model | CI fbb3b2e | met at tt only |
+| logic_bench (failed cases of 17) | 0 | 0 | | | model | CI fbb3b2e | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI fbb3b2e | met |
+| flow_route (violations) | 0 | not measured yet | | | | | not measured yet |
+| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | not measured yet | | | | | not measured yet |
+| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | not measured yet | | | | | not measured yet |
+| flow_derate (%) | >= 5 | not measured yet | | | | | not measured yet |
+| bring-up code, lock reported through ctypes | lock reported | not measured yet | | | | | not measured yet |
+
+The lock rows come from settling runs with the oscillator and dividers as behavioural stand-ins fitted at the
+corner, and from ten reference cycles on transistors started in lock (count, pull and power). At ss_hot the
+loop has not settled within 2 ps and the run in lock pulled away from the lock point. The loop bench does not
+yet print model_agreement, because its run in lock has no reference phase step, so the compare bench's run of
+the same comparison is shown beside it.
+
+### Block figures
+
+| Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
+|---|---|---|---|---|---|---|---|
+| vco_reach (bank steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | schematic | CI fbb3b2e | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | schematic | CI fbb3b2e | not met at ff_cold |
+| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI fbb3b2e | met |
+| injection_skew (ps), injector bench | -5 to 5 | -12.56 | -11.47 | -15.77 | schematic | CI fbb3b2e | not met |
+| injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | schematic | CI fbb3b2e | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | schematic | CI fbb3b2e | met |
+| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | schematic | CI fbb3b2e | not met |
+| injection_extreme (mrad) | >= 75 | 53.8 | 38.1 | 53.7 | schematic | CI fbb3b2e | not met |
+| injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | schematic | CI fbb3b2e | not met |
+| injection hold (ps), 1 MHz detuning | <= 2 | 53.07 | not run | not run | schematic | hold 3f57b58 | not met |
+| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI fbb3b2e | met |
+| step_up, step_down (ps) | 400 to 800 | 619, 622 | 690, 692 | 508, 510 | schematic | CI fbb3b2e | met |
+| pump_step_ratio | 0.8 to 1.2 | 0.977 | 1.021 | 0.862 | schematic | CI fbb3b2e | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.123 | 0.150 | 0.171 | schematic | CI fbb3b2e | met |
+| pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | schematic | CI fbb3b2e | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI fbb3b2e | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI fbb3b2e | met |
+| divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 4.2 | 4.2 | 4.2 | schematic | CI 4a9a0e7 | met |
+| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | CI fbb3b2e | met |
+| loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | schematic | CI fbb3b2e | met |
+| loop_tracking (% of detuning removed) | >= 50 | -45.35 | -218.1 | -12.38 | schematic, stand-in oscillator and dividers | CI fbb3b2e | not met |
+| loop_settled (runs) | >= 2 | 0 | 0 | 0 | schematic, stand-in oscillator and dividers | CI fbb3b2e | not met |
+| compare_vtune (%) | <= 20 | 27.95 | 76.34 | 11.59 | schematic and model | CI fbb3b2e | met at ff_cold only |
+| compare_decay (%) | <= 20 | 31.62 | 66.42 | 63.60 | schematic and model | CI fbb3b2e | not met |
+| handover_error (MHz) | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | model | CI fbb3b2e | met |
+| model_logic (failed lock cases) | 0 | 0 | 0 | 1 | model | CI fbb3b2e | not met at ff_cold |
+
+The injection is too weak at all three corners (beta about 0.09 against 0.1), because only the nmos tail is cut
+and the pmos half of the drive runs through each pulse. The injector bench reads a skew of -11 to -16 ps
+because its deck leaves out parts of the top level, while the compare bench's top-level pilot read -4.35 ps at
+tt (schematic). At ff_cold the model bench's case with vtune held at the high limit could not be set up in
+run CI fbb3b2e, since no code falls short there at 100 MHz. It now takes its reference from the fit and
+passed at all three corners in a run of the logic cases alone, which was not a sign-off run.
+
+## Tuning
+
+![Tuning curves of the bank codes at tt](tuning_curves.png)
+
+The curves are the model's, fitted at tt to the model bench's transistor runs of the oscillator (codes 0, 16
+and 31 at vtune 0.4, 0.9 and 1.4 V, schematic, blocks of commit dcf1fd7). The fit holds a fixed tank
+capacitance, one step per code and a varactor polynomial against the 3 nH coil, and its worst error on those
+nine points is 2.03 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.915 V with a gain of 104 MHz/V, a
+bank step is 11.1 MHz there, and a tracking step moves the oscillator by 4.4 kHz. The fitted range of 2.2046 to
+2.6673 GHz over the pump's compliance (0.4 to 1.4 V) agrees with the oscillator bench's 2.2014 and 2.6619 GHz
+at tt. `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
+tests/cases/model_tt.json.
+
+## Lock time
+
+The lock time is the model's with the RTL, from reset to the lock flag, the worst over references of 98, 100
+and 102 MHz. It is 16.43 µs at tt, 17.01 µs at ss_hot and 15.88 µs at ff_cold (model, CI fbb3b2e) against
+20 µs. The slowest case is 98 MHz at ss_hot.
+
+| State | Budget (µs) | ss_hot, 98 MHz (µs) |
+|---|---|---|
+| SEARCH | 7 | 6.84 |
+| ACQUIRE | 8 | 8.17 |
+| HANDOVER | | 0.65 |
+| TRACK up to the lock flag | | 1.33 |
+| HANDOVER and lock together | 2 | 1.98 |
+| Total | 17 | 17.01 |
+
+ACQUIRE takes 0.17 µs over its budget at ss_hot, which goes on the loop's settling and the 256 short cycles.
+
+![Start-up at 100 MHz, tt](lock_transient.png)
+
+The plot shows vtune and the free-running frequency error from reset to TRACK at 100 MHz at tt. Because the
+sequencer needs Icarus, the plot script steps the model through the states itself with the RTL's cycle counts
+(SEARCH trials of 134 cycles, 256 short cycles, 64 HANDOVER cycles, lock 130 cycles into TRACK). The one-cycle
+delay of the RTL's registered outputs and the time-out's code move are left out, so its lock flag at 15.38 µs is
+an illustration and not the lock_time figure. In TRACK the free-running frequency rests about 0.15 MHz above
+24 × fref, which is the share that the fitted phase sampler skew (-6.9 ps) gives.
+
+## Jitter
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the device noise of the tank and the pulse path is to be taken from .noise at the cycle's bias
+points and weighted by the impulse sensitivity function, and the reference's stated phase noise enters the
+model as seeded edge jitter.
+
+| Source | Budget (ps rms) | Estimate (ps rms) | Tag | Run |
+|---|---|---|---|---|
+| Reference path | 0.3 | not measured yet | model | |
+| Tank and filter | 0.5 | not measured yet | model | |
+| Buffer | 0.2 | not measured yet | model | |
+| Tracking dither | 0.3 | not measured yet | model | |
+| Total, 10 kHz to 50 MHz | 0.7 | not measured yet | model | |
+
+So far we have two partial figures, both from the model without device noise. The reference's stated profile
+alone gives 0.505 ps rms over 10 kHz to 50 MHz at 100 MHz (`python3 -m model.noise`). Through the injection
+together with the tracking dither it gives 0.296 ps rms at tt (`python3 -m model.jitter
+tests/cases/model_tt.json`). Neither is the jitter row's figure.
+
+![Phase noise](phase_noise.png)
+
+## Power
+
+The locked loop draws 12.69 mW at tt over ten reference cycles on transistors started in lock, all blocks
+included (schematic, CI 4a9a0e7), against 20 mW. No split by block has been measured yet.
+
+| Block | Budget (mW) | Figure (mW) |
+|---|---|---|
+| Oscillator | 4.5 | not measured yet |
+| Buffer and driver | 5.7 | not measured yet |
+| Divider | 2.3 | not measured yet |
+| Pulse path, samplers, pump and bias | 0.8 | not measured yet |
+| Logic | 0.5 | not measured yet |
+| Total | 13.8 | 12.69 |
+
+## Area
+
+The divider is the only drawn block. Both of its cells are drawn by Magic scripts from the PDK's device
+generators, and the counter uses the PDK's standard cells for its gates.
+
+| Cell | Area (µm²) | DRC | LVS | Tag | Run |
+|---|---|---|---|---|---|
+| div2 | 116.51 | clean | match | extracted | divider 40cd796 |
+| counter | 4977.6 | clean | match | extracted | divider 40cd796 |
+| divider, both cells, not drawn as one | 5094.1 | | | extracted | divider 40cd796 |
+
+The other blocks and the coil are not drawn, so the area of the whole IP is not known. Extracted, the divider
+miscounts at ss_hot for codes 4 to 15, because the counter's look-ahead path from q1 to e2 takes
+about 750 ps against its 740 ps clock period. The loop's configuration still simulates the schematics of both
+cells.
+
+![divide-by-2 layout](div2_layout.png)
+![counter layout](counter_layout.png)
+
+## Outside the sign-off corners
+
+Each block's shortest bench was run once at the crossings of the ranges (make crossings, schematic, blocks of
+commit dcf1fd7). None of these misses is mended yet.
+
+- The injector's switch never opens at ss_cold or at ff_hot.
+- At ss_cold the oscillator reaches only 1.255 bank steps with an amplitude-to-phase slope of 1.57 MHz per
+  100 mV, the stepper's pulse is 842 to 846 ps and the loop filter's bypass is 10.4 kΩ.
+- At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz.
+- At ff_hot the pump's mismatch is 7.6 % and code 26 swings only 0.065 V.
+- The buffer's duty cycle could not be read at ss_cold, where its output no longer follows the input.
+
+Only two mismatch samples of the buffer were run at each crossing, and the injector bench was not run at the
+two crossings of passives against transistors.
+
+## Out of scope
+
+This release covers counter code 12 with a 98 to 102 MHz reference. The counter accepts codes 3 to
+15, and on the schematic it divides exactly at all of them at 2.7 GHz (CI 4a9a0e7). The other codes would
+serve the references below at the same output, and remain later work. No bench has run the loop at any of
+them, and the acquisition bandwidth, the injection per oscillator cycle, the spur and the logic's timing at the
+higher references all change with the code. The logic bench's only other code is 11, written in lock at a
+105 MHz reference (model at tt).
+
+| Code | Ratio | Reference for 2.352 to 2.448 GHz (MHz) |
+|---|---|---|
+| 3 | 6 | 392.0 to 408.0 |
+| 4 | 8 | 294.0 to 306.0 |
+| 5 | 10 | 235.2 to 244.8 |
+| 6 | 12 | 196.0 to 204.0 |
+| 7 | 14 | 168.0 to 174.86 |
+| 8 | 16 | 147.0 to 153.0 |
+| 9 | 18 | 130.67 to 136.0 |
+| 10 | 20 | 117.6 to 122.4 |
+| 11 | 22 | 106.91 to 111.27 |
+| 13 | 26 | 90.46 to 94.15 |
+| 14 | 28 | 84.0 to 87.43 |
+| 15 | 30 | 78.4 to 81.6 |
+
+Also outside this release:
+
+- running the C bring-up code on real hardware, since it is built with g++ and called through ctypes on the
+  design machine
+- a layout of any block but the divider, and of the coil, which stays a pi model outside the drawn block
+- the divider drawn as one cell with its two cells placed together
