@@ -105,8 +105,8 @@ In TRACK the lock detector counts divider edges in 64-cycle windows. Lock is set
 a row with the slope decision unchanged since TRACK began. A miscount or a change of the slope decision is a
 cycle slip, which clears lock, sets loss and restarts the search.
 
-ACQUIRE has an 800-cycle time-out. When it expires, the code moves only if at least 700 of those cycles and
-the last one were wide on the same side, as happens with vtune held at the pump's limit. A slow oscillator
+ACQUIRE has an 800-cycle time-out. When it expires, the code moves only if at least 700 of those cycles were
+wide on the same side and the last cycle was wide too, as happens with vtune held at the pump's limit. A slow oscillator
 moves to the next lower code and a fast one to the next higher code. Otherwise ACQUIRE goes on with the same
 code and keeps its run of short cycles, because a reachable code can still be converging at the time-out.
 Moving past code 0 or code 31 ends in FAIL.
