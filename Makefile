@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env sw layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -169,9 +169,18 @@ CROSSING_JOBS ?= 2
 crossings: $(VENV)/ready
 	$(PYTHON) benches/crossings.py all --jobs $(CROSSING_JOBS) $(foreach name,$(BENCHES),--bench $(name))
 
+# BRING-UP CODE
+# The C bring-up library that the ctypes wrapper in sw/bringup.py loads. It is compiled as C++.
+SW_FLAGS := -O2 -Wall -Wextra -Werror -fPIC -shared
+sw: build/sw/libwanstep_bringup.so
+
+build/sw/libwanstep_bringup.so: sw/wanstep_bringup.c sw/wanstep_bringup.h
+	@mkdir -p build/sw
+	g++ $(SW_FLAGS) -o $@ sw/wanstep_bringup.c
+
 # TESTS
 # pytest exits 5 when it collects nothing, which must fail like any other error
-unit: $(VENV)/ready
+unit: $(VENV)/ready sw
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 

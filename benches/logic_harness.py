@@ -718,6 +718,63 @@ for _name, (_reference, _case) in CASES.items():
     globals()[_name] = _cocotb_case(_name, _reference, _case)
 
 
+# BRING-UP CODE
+async def bringup_run(bench, record, expected, state):
+    """Runs the C bring-up from a bridge thread on the bench's bus and holds its outcome to the logic's outputs."""
+    from cocotb.task import bridge, resume
+
+    sys.path.insert(0, str(ROOT / "sw"))
+    import bringup
+
+    library = bringup.load(os.environ.get("WANSTEP_BRINGUP_LIBRARY"))
+    start = len(bench.cycles)
+    outcome = await bridge(bringup.bring_up)(resume(bench.read), resume(bench.write), library=library)
+    record["outcome"] = outcome._asdict()
+    last = bench.cycles[-1]
+    record["bank"] = last.bank
+
+    if outcome.result != expected:
+        record["reasons"].append(f"bring-up reported {outcome.result} after {outcome.polls} polls, expected "
+                                 f"{expected}; the logic is in {bench.state()} on bank {last.bank}")
+    if outcome.state != state or last.state != state:
+        record["reasons"].append(f"bring-up read state {STATE_NAMES[outcome.state]}, the logic is in "
+                                 f"{bench.state()}, expected {STATE_NAMES[state]}")
+    if outcome.bank != last.bank:
+        record["reasons"].append(f"bring-up read bank {outcome.bank}, the logic drives {last.bank}")
+    if not any(cycle.state == SEARCH for cycle in bench.cycles[start:]):
+        record["reasons"].append("SEARCH never ran, so the bank was not the logic's choice")
+
+    locked = lock_index(bench.cycles, start)
+    if expected == "locked":
+        if locked is None or not last.lock:
+            record["reasons"].append("the lock flag was not set when the bring-up returned")
+        else:
+            record["lock_time_us"] = (locked - bench.release) * bench.period_s * 1e6
+    else:
+        if locked is not None:
+            record["reasons"].append(f"lock set at cycle {locked} on the way to {expected}")
+        if not last.cal_fail:
+            record["reasons"].append("cal_fail was not set when the bring-up returned")
+
+
+async def case_bringup_lock(bench, record):
+    await bringup_run(bench, record, "locked", TRACK)
+
+
+async def case_bringup_fail(bench, record):
+    await bringup_run(bench, record, "cal_fail", FAIL)
+
+
+# The names end unlike every case above, because the runner picks tests by the end of their names.
+BRINGUP_CASES = {
+    "bringup_locked_100mhz": (100e6, case_bringup_lock),
+    "bringup_cal_fail_85mhz": (85e6, case_bringup_fail),
+}
+
+for _name, (_reference, _case) in BRINGUP_CASES.items():
+    globals()[_name] = _cocotb_case(_name, _reference, _case)
+
+
 # RUNNER
 def build(build_dir):
     from cocotb_tools.runner import get_runner
