@@ -723,7 +723,8 @@ async def bringup_run(bench, record, expected, state):
     """Runs the C bring-up from a bridge thread on the bench's bus and holds its outcome to the logic's outputs."""
     from cocotb.task import bridge, resume
 
-    sys.path.insert(0, str(ROOT / "sw"))
+    if str(ROOT / "sw") not in sys.path:
+        sys.path.insert(0, str(ROOT / "sw"))
     import bringup
 
     library = bringup.load(os.environ.get("WANSTEP_BRINGUP_LIBRARY"))

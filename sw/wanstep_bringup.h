@@ -46,7 +46,7 @@ extern "C" {
 #define WANSTEP_BANK_MAX    31
 
 /* Every poll takes at least one reference cycle on the bus, so 4000 polls last at least 40 us at 100 MHz,
-   twice the lock time. */
+   twice the 20 us lock time. */
 #define WANSTEP_POLL_LIMIT   4000u
 #define WANSTEP_RESET_POLLS  16u
 
