@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 import json
 import math
+import re
 import resource
+import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -184,6 +189,223 @@ def print_rest(parameters, offset_hz=300e3):
     note(f"cycles to the limit cycle from {offset_hz / 1e3:.0f} kHz either side of the rest point")
 
 
+# NOISE AND JITTER
+# The kicks and .noise runs estimate random jitter: ngspice has no periodic noise analysis and its devices are
+# silent in transient, so no run here simulates noise. About 1.3 CPU minutes a corner, two runs at once.
+NOISE_JOBS = 2
+ISF_RUN = f"free{ch.PULL_CODE}_v{ch.PULL_VTUNE:.1f}"     # the characterisation's free run whose presets start the kicks
+KICK_PHASES = 12
+KICK_CHARGE = 10e-15            # under 1 % of q_max
+KICK_CYCLES = 3                 # whole cycles between kicks, and 1/KICK_PHASES more
+KICK_FIRST = 3e-9
+KICK_CENTRE = 5.5e-12           # a kick's charge centre after its pulse starts
+NOISE_SPAN = (1e3, 10e9)
+PULSE_SPAN = (1e3, 1e9)
+START_NODES = {"tank_p0": "tank_p", "tank_n0": "tank_n", "vbn0": "vbn", "var_p0": "xvco.var_p",
+               "var_q0": "xvco.var_q", "gate0": "xvco.gate_n",
+               **{f"plate{bit}": f"xvco.a{bit}" for bit in range(4)}}
+ESTIMATE = "estimate (model), not a noise simulation"
+PARTS = {
+    "reference": "the reference's stated phase noise times 24, low-passed at the injection corner",
+    "tank": "the ISF and the .noise current into the tank at its balanced point, high-passed at the injection corner",
+    "injector": "the same for the injector's devices alone",
+    "filter": "the loop filter's .noise on vtune through the oscillator gain, high-passed, open loop",
+    "pump": "the pump's and its bias's .noise current into the filter, through the tracking loop of the"
+            " time-domain model",
+    "pulse": "the .noise of the pulse generator's ramps as timing noise of the injection, low-passed",
+    "dither": "the tracking loop's limit cycle in the time-domain model, deterministic and not random jitter",
+}
+
+
+def free_start(site):
+    """Presets of the characterisation's free run at the kicks' code and vtune, from its .ic line."""
+    path = site["dir"] / f"{ISF_RUN}.spice"
+    if not path.is_file():
+        raise ModelBenchError(f"{path.name} is missing, so the kicks have no start")
+    line = next((line for line in path.read_text().splitlines() if line.startswith(".ic ")), "")
+    values = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", line))
+    missing = [node for node in START_NODES.values() if node not in values]
+    if missing:
+        raise ModelBenchError(f"{path.name} presets no {', '.join(missing)}")
+    return {key: float(values[node]) for key, node in START_NODES.items()}
+
+
+def corner_temperature(site):
+    match = re.search(r"(?m)^\.temp\s+(\S+)", Path(site["header"]).read_text())
+    if not match:
+        raise ModelBenchError("the corner's header sets no .temp")
+    return float(match.group(1)) + 273.15
+
+
+def noise_deck(site, name, deck, parameter_file, values):
+    """The plain deck in its own folder under noise/, beside the corner's includes and its values."""
+    folder = site["dir"] / "noise" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(site["dir"] / "corner.spice", folder / "corner.spice")
+    (folder / parameter_file).write_text(
+        ".param " + " ".join(f"{key}={value:.9e}" for key, value in values.items()) + "\n")
+    path = folder / deck
+    shutil.copy(ROOT / "benches" / deck, path)
+    return path
+
+
+def kick_times(f0):
+    spacing = (KICK_CYCLES + 1 / KICK_PHASES) / f0
+    times = KICK_FIRST + KICK_CENTRE + spacing * np.arange(2 * KICK_PHASES)
+    charges = np.where(np.arange(2 * KICK_PHASES) < KICK_PHASES, KICK_CHARGE, 2 * KICK_CHARGE)
+    return spacing, times, charges, KICK_FIRST + 2 * KICK_PHASES * spacing - 1e-12
+
+
+def noise_runs(site, start, f0):
+    spacing, _, _, stop = kick_times(f0)
+    kicks = dict(kick_first=KICK_FIRST, kick_spacing=spacing, stop=stop,
+                 kick_double=KICK_FIRST + KICK_PHASES * spacing + 0.5e-12, **start)
+    span = dict(f_low=NOISE_SPAN[0], f_high=NOISE_SPAN[1])
+    decks = {
+        "isf_zero": noise_deck(site, "isf_zero", "noise_isf.spice", "isf.param", dict(kicks, kick_charge=0.0)),
+        "isf_kick": noise_deck(site, "isf_kick", "noise_isf.spice", "isf.param",
+                               dict(kicks, kick_charge=KICK_CHARGE)),
+        "tank": noise_deck(site, "tank", "noise_tank.spice", "tank.param",
+                           dict(span, tank_cm=(start["tank_p0"] + start["tank_n0"]) / 2)),
+        "filter": noise_deck(site, "filter", "noise_filter.spice", "filter.param", span),
+        "pulse": noise_deck(site, "pulse", "noise_pulse.spice", "pulse.param",
+                            dict(trip=site["vdd"] / 2, f_low=PULSE_SPAN[0], f_high=PULSE_SPAN[1])),
+    }
+    with ThreadPoolExecutor(max_workers=NOISE_JOBS) as pool:
+        futures = {name: pool.submit(top._one, deck) for name, deck in decks.items()}
+        seconds = {name: future.result() for name, future in futures.items()}
+    return decks, seconds
+
+
+def isf_figures(site, decks, f0):
+    from model import isf
+
+    zero = measure.read_table(decks["isf_zero"].with_suffix(".dat"), ["tank"])
+    kicked = measure.read_table(decks["isf_kick"].with_suffix(".dat"), ["tank"])
+    _, times, charges, stop = kick_times(f0)
+    if min(zero["time"][-1], kicked["time"][-1]) < stop - 1e-12:
+        raise ModelBenchError("a kick run ended before its last kick was read")
+    late = zero["time"] > zero["time"][-1] / 2
+    rising = measure.crossings(zero["time"][late], zero["tank"][late], 0.0, "rise")
+    free_hz = (rising.size - 1) / (rising[-1] - rising[0])
+    found = isf.kick_shifts(zero["time"], zero["tank"], kicked["tank"], times, charges, stop, free_hz)
+    rms, dc = isf.sensitivity(found["phase_rad"], found["shift_rad"], found["charge_c"])
+    amplitude = float(np.max(zero["tank"][late]) - np.min(zero["tank"][late])) / 2
+    _, inductance = top.coil(site)
+    q_max = amplitude / ((2 * math.pi * free_hz) ** 2 * inductance)
+    return {"rms": rms, "dc": dc, "linearity": isf.linearity(found["shift_rad"], found["charge_c"]),
+            "q_max": q_max, "free_hz": free_hz, "amplitude": amplitude, "kicks": len(times),
+            "largest_rad": float(np.max(np.abs(found["shift_rad"])))}
+
+
+def pulse_timing(decks, offsets, temperature, vdd):
+    """Timing density of the pulse centre. Both ramps draw on the same ib, so their errors are taken as fully
+    correlated, which bounds the centre's error by the mean of the two."""
+    from model import noise
+
+    log = (decks["pulse"].with_suffix(".log")).read_text(errors="replace")
+    values = ch.log_figures(log, ["start_ua", "end_ua", "start_ff", "end_ff"])
+    densities = []
+    for edge, table in (("start", "noise_pulse_start.dat"), ("end", "noise_pulse.dat")):
+        frequency, density = noise.read_spectrum(decks["pulse"].parent / table)
+        power = density ** 2
+        white = float(power[-1])
+        flicker = np.maximum(noise.density_at(frequency, power, offsets) - white, 0.0)
+        current, capacitance = values[f"{edge}_ua"] * 1e-6, values[f"{edge}_ff"] * 1e-15
+        if not (current > 0 and capacitance > 0):
+            raise ModelBenchError(f"{edge} ramp: {current} A into {capacitance} F")
+        densities.append(noise.ramp_timing(offsets, current, capacitance, vdd / 2, white,
+                                           flicker, F_REF, temperature))
+    return (np.sqrt(densities[0]) / 2 + np.sqrt(densities[1]) / 2) ** 2
+
+
+def jitter_estimate(site, parameters, found):
+    from model import jitter, noise
+
+    before = cpu_minutes()
+    start = free_start(site)
+    f0 = top.RATIO * F_REF
+    decks, seconds = noise_runs(site, start, f0)
+    figure("noise_cpu_minutes", sum(seconds.values()) / 60, 2)
+    note("noise runs, CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items()))
+
+    shape = isf_figures(site, decks, f0)
+    figure("isf_kicks", shape["kicks"], 0)
+    figure("isf_linearity", shape["linearity"], 3)
+    figure("isf_largest_mrad", shape["largest_rad"] * 1e3, 3)
+    figure("isf_gamma_rms", shape["rms"] * shape["q_max"], 4)
+    figure("isf_gamma_dc", shape["dc"] * shape["q_max"], 4)
+    figure("isf_qmax_pc", shape["q_max"] * 1e12, 4)
+    note(f"ISF from {shape['kicks']} kicks of {KICK_CHARGE * 1e15:.0f} and {2 * KICK_CHARGE * 1e15:.0f} fC into"
+         f" the free-running tank at code {ch.PULL_CODE} and {ch.PULL_VTUNE} V ({shape['free_hz'] / 1e9:.6f} GHz,"
+         f" {shape['amplitude']:.3f} V differential peak); isf_linearity is the shift of the larger kicks over"
+         f" twice that of the smaller at the same phases")
+    if not 0.9 <= shape["linearity"] <= 1.1:
+        raise ModelBenchError(f"the kicks are not linear: twice the charge gave {2 * shape['linearity']:.3f}"
+                              " times the shift")
+
+    offsets = noise.offsets()
+    vectors = noise.read_raw(decks["tank"].with_suffix(".raw"))
+    total, flicker = noise.group_noise(vectors)
+    frequency = vectors["frequency"]
+    zero = np.zeros_like(frequency)
+    injector = ["xinjector"]
+    sources = {}
+    for name, groups in (("tank", [group for group in total if group not in injector]), ("injector", injector)):
+        white = sum(noise.density_at(frequency, total.get(group, zero), [shape["free_hz"]])[0] for group in groups)
+        low = sum(noise.density_at(frequency, flicker.get(group, zero), offsets) for group in groups)
+        sources[name] = 2 * noise.hajimiri(offsets, shape["rms"], shape["dc"], white, low)
+        figure(f"noise_{name}_white_pa", math.sqrt(white) * 1e12, 3)
+    note("noise_tank_white_pa and noise_injector_white_pa: differential noise current into the tank near the"
+         " carrier in pA/sqrt(Hz), at the balanced point of the cycle (tank held at its common mode)")
+
+    # The pump and its bias drive vtune as currents into C1 + C2, which the tracking loop works against, so
+    # they run through the time-domain model. The filter's own noise is taken open loop, an upper bound.
+    vectors = noise.read_raw(decks["filter"].with_suffix(".raw"))
+    total, _ = noise.group_noise(vectors)
+    frequency = vectors["frequency"]
+    on_vtune = sum(total.values())
+    figure("noise_vtune_nv_1mhz", math.sqrt(noise.density_at(frequency, on_vtune, [1e6])[0]) * 1e9, 3)
+    filter_power = total.get("xfilter", np.zeros_like(frequency))
+    sources["filter"] = noise.vtune_phase(offsets, found["gain"], noise.density_at(frequency, filter_power, offsets))
+    pump_power = (on_vtune - filter_power) * (2 * math.pi * frequency * (parameters.c1_f + parameters.c2_f)) ** 2
+    figure("noise_pump_pa_10khz", math.sqrt(noise.density_at(frequency, pump_power, [1e4])[0]) * 1e12, 3)
+    note("noise_pump_pa_10khz: the pump's and its bias's noise current into vtune at 10 kHz, in pA/sqrt(Hz)")
+
+    temperature = corner_temperature(site)
+    sources["pulse"] = pulse_timing(decks, offsets, temperature, site["vdd"])
+    figure("noise_pulse_fs", noise.band_rms(offsets, sources["pulse"]) * 1e15, 3)
+    note("noise_pulse_fs: rms time error of the injection pulse centre from 10 kHz to 50 MHz")
+
+    spectra = jitter.output_spectra(offsets, F_REF, found["beta"], sources)
+    dither = jitter.dither_rms(parameters, F_REF)
+    pump_density = lambda offset: noise.density_at(frequency, pump_power,  # noqa: E731
+                                                   np.clip(offset, frequency[0], frequency[-1]))
+    with_pump = jitter.pump_rms(parameters, F_REF, pump_density)
+    pump = math.sqrt(max(with_pump ** 2 - dither ** 2, 0.0))
+    note(f"tracking loop in the time-domain model: {dither * 1e12:.4f} ps rms with the dither alone,"
+         f" {with_pump * 1e12:.4f} ps with the pump's noise as well")
+    parts = jitter.budget(offsets, F_REF, spectra, {"dither": dither, "pump": pump})
+    figure("injection_corner_mhz", noise.injection_corner(found["beta"], F_REF) / 1e6, 3)
+    for name in PARTS:
+        figure(f"jitter_{name}_ps", parts[name] * 1e12, 4)
+    figure("jitter_ps", parts["total"] * 1e12, 4)
+    for name, source in PARTS.items():
+        note(f"jitter_{name}_ps: {ESTIMATE}, from {source}")
+    note(f"jitter_ps: rms of every part from 10 kHz to 50 MHz, {ESTIMATE}; the buffer's own noise is not in it")
+    total = sum(spectra.values())
+    figure("phase_noise_1mhz_dbc", 10 * math.log10(float(np.interp(1e6, offsets, total)) / 2), 2)
+    note(f"phase_noise_1mhz_dbc: L(1 MHz) of the output from the spectral parts, without the pump and dither,"
+         f" {ESTIMATE}")
+
+    record = {"corner": site["name"], "offset_hz": offsets.tolist(), "estimate": ESTIMATE,
+              "l_dbc_hz": {name: (10 * np.log10(np.maximum(value, 1e-300) / 2)).tolist()
+                           for name, value in spectra.items()},
+              "jitter_ps": {name: value * 1e12 for name, value in parts.items()}}
+    (site["dir"] / "noise" / "phase_noise.json").write_text(json.dumps(record) + "\n")
+    note(f"jitter step: {cpu_minutes() - before:.2f} CPU minutes")
+
+
 # MAIN
 
 def main():
@@ -222,6 +444,13 @@ def main():
             print_rest(parameters)
         except (ModelBenchError, ValueError, RuntimeError) as error:
             failures.append(f"rest point: {error}")
+
+    if parameter_path is not None:
+        try:
+            jitter_estimate(site, parameters, found)
+        except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError, top.BenchError,
+                measure.MeasureError, ch.CharacteriseError) as error:
+            failures.append(f"jitter: {error}")
 
     note(f"wall minutes {(time.time() - started) / 60:.1f}")
     if failures:

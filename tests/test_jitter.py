@@ -1,0 +1,126 @@
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.signal import welch
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import isf, jitter, noise, settle  # noqa: E402
+
+F0 = 2.4e9
+Q_MAX = 1e-12
+PHASES = 12
+SPACING = (3 + 1 / PHASES) / F0
+FIRST = 1e-9
+
+
+def gamma(phase):
+    """A known ISF: Gamma_rms sqrt(0.2^2 + 1/2), Gamma_dc 0.2, largest just after the rising zero crossing."""
+    return 0.2 + np.cos(phase)
+
+
+def kicked_waveforms(charge=5e-15):
+    """A quiet sine and the same sine with phase steps of Gamma(theta) q / q_max at each kick, on a 1 ps grid."""
+    kicks = FIRST + SPACING * np.arange(2 * PHASES)
+    charges = np.where(np.arange(2 * PHASES) < PHASES, charge, 2 * charge)
+    stop = FIRST + 2 * PHASES * SPACING - 1e-12
+    time = np.arange(0.0, stop, 1e-12)
+    steps = np.zeros(kicks.size)
+    phase = np.zeros_like(time)
+    for index, when in enumerate(kicks):
+        theta = np.mod(2 * math.pi * F0 * when + steps[:index].sum(), 2 * math.pi)
+        steps[index] = gamma(theta) * charges[index] / Q_MAX
+        phase[time > when] += steps[index]
+    quiet = np.sin(2 * math.pi * F0 * time)
+    kicked = np.sin(2 * math.pi * F0 * time + phase)
+    return time, quiet, kicked, kicks, charges, stop
+
+
+# ISF FROM KICKS
+
+def test_kicks_give_the_known_isf():
+    time, quiet, kicked, kicks, charges, stop = kicked_waveforms()
+    found = isf.kick_shifts(time, quiet, kicked, kicks, charges, stop, F0)
+    rms, dc = isf.sensitivity(found["phase_rad"], found["shift_rad"], found["charge_c"])
+    assert rms * Q_MAX == pytest.approx(math.sqrt(0.04 + 0.5), rel=0.01)
+    assert dc * Q_MAX == pytest.approx(0.2, abs=0.01)
+    assert isf.linearity(found["shift_rad"], found["charge_c"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_an_advance_reads_positive_at_the_rising_crossing():
+    time, quiet, kicked, kicks, charges, stop = kicked_waveforms()
+    found = isf.kick_shifts(time, quiet, kicked, kicks, charges, stop, F0)
+    nearest = np.argmin(np.abs(np.angle(np.exp(1j * found["phase_rad"][:PHASES]))))
+    assert found["shift_rad"][nearest] == pytest.approx(1.2 * 5e-15 / Q_MAX, rel=0.05)
+    opposite = np.argmin(np.abs(np.angle(np.exp(1j * (found["phase_rad"][:PHASES] - math.pi)))))
+    assert found["shift_rad"][opposite] == pytest.approx(-0.8 * 5e-15 / Q_MAX, rel=0.05)
+
+
+def test_a_sublinear_response_is_caught():
+    time, quiet, kicked, kicks, charges, stop = kicked_waveforms()
+    found = isf.kick_shifts(time, quiet, kicked, kicks, charges, stop, F0)
+    shifts = found["shift_rad"].copy()
+    shifts[PHASES:] *= 0.75
+    assert isf.linearity(shifts, found["charge_c"]) == pytest.approx(0.75, abs=0.01)
+    with pytest.raises(isf.IsfError):
+        isf.linearity(found["shift_rad"], np.full(found["charge_c"].size, 5e-15))
+
+
+def test_kicks_without_crossings_fail():
+    time, quiet, kicked, kicks, charges, stop = kicked_waveforms()
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(time, quiet, np.zeros_like(kicked) + 0.5, kicks, charges, stop, F0)
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(time, quiet, kicked, kicks[::-1], charges, stop, F0)
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(time[:2], quiet[:2], kicked[:2], kicks, charges, stop, F0)
+
+
+# BUDGET
+
+def test_a_flat_source_and_time_errors_add_in_power():
+    offsets = noise.offsets((10e3, 50e6), 2000)
+    f0 = settle.RATIO * 100e6
+    flat = np.full_like(offsets, 1e-12)
+    parts = jitter.budget(offsets, 100e6, {"tank": flat}, {"dither": 0.0})
+    assert parts["tank"] == pytest.approx(math.sqrt(1e-12 * (50e6 - 10e3)) / (2 * math.pi * f0), rel=1e-3)
+    parts = jitter.budget(offsets, 100e6, {}, {"dither": 3e-13, "pump": 4e-13})
+    assert parts["total"] == pytest.approx(5e-13)
+
+
+def test_oscillator_noise_is_high_passed_and_edges_low_passed():
+    offsets = np.array([noise.injection_corner(0.1, 100e6)])
+    spectra = jitter.output_spectra(offsets, 100e6, 0.1, {"tank": [2.0], "pulse": [1e-30]})
+    assert spectra["tank"][0] == pytest.approx(1.0)
+    assert spectra["pulse"][0] == pytest.approx(0.5 * (2 * math.pi * 2.4e9) ** 2 * 1e-30)
+    assert spectra["reference"][0] == pytest.approx(0.5 * 24 ** 2 * 2 * noise.profile(offsets[0]))
+
+
+def test_reference_through_the_injection_agrees_with_the_time_domain_model():
+    parameters, _ = settle.parameters_from(ROOT / "tests" / "cases" / "model_tt.json", [])
+    quiet = dataclasses.replace(parameters, idle_c=0.0)
+    errors = jitter.output_error(quiet, 100e6, 2 ** 15, tracking=False, reference_noise=True)
+    beta = min(parameters.notes["beta_rising"], parameters.notes["beta_falling"])
+    offsets = noise.offsets()
+    analytic = jitter.budget(offsets, 100e6, jitter.output_spectra(offsets, 100e6, beta, {}))["reference"]
+    assert jitter.band_rms(errors, 100e6) == pytest.approx(analytic, rel=0.2)
+
+
+# PUMP NOISE SEQUENCE
+
+def test_colored_sequence_has_the_asked_density():
+    rate = 100e6
+    sequence = jitter.colored_sequence(lambda f: np.full_like(f, 1e-20), 2 ** 16, rate, seed=4)
+    frequencies, density = welch(sequence, fs=rate, nperseg=2 ** 10)
+    assert np.mean(density[1:-1]) == pytest.approx(1e-20, rel=0.1)
+    again = jitter.colored_sequence(lambda f: np.full_like(f, 1e-20), 2 ** 16, rate, seed=4)
+    assert np.array_equal(sequence, again)
+    sloped = jitter.colored_sequence(lambda f: 1e-20 * 1e6 / f, 2 ** 16, rate, seed=4)
+    frequencies, density = welch(sloped, fs=rate, nperseg=2 ** 12)
+    low = density[(frequencies > 0.5e6) & (frequencies < 1.5e6)].mean()
+    high = density[(frequencies > 5e6) & (frequencies < 15e6)].mean()
+    assert low / high == pytest.approx(10, rel=0.3)
