@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases phase-noise-plot rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -101,8 +101,7 @@ injector-presets: $(VENV)/ready
 # The same for the characterisation that the model and compare benches make, kept in
 # benches/characterise_presets.json with the final brackets of the full sampler and width searches. Each part
 # is kept under a digest of the blocks its deck reaches, so a bench that finds another digest runs that part
-# in full. Each corner runs the model bench. While its jitter row has no figure, make ends with an error
-# although the file is written.
+# in full. Each corner runs the model bench.
 characterise-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
@@ -159,6 +158,14 @@ logic: $(VENV)/ready
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
 model-cases: $(VENV)/ready
 	$(PYTHON) -m model.fit tests/cases/measurements_tt.json tests/cases/model_tt.json
+
+# PHASE NOISE PLOT
+# The model bench at tt, then its phase noise by source from the run folder to doc/phase_noise.png, which is
+# committed. Every curve is an estimate from the ISF and .noise, not a noise simulation.
+MODEL_RUN := build/signoff/wanstep.sim.model/spec/model/tt
+phase-noise-plot: $(VENV)/ready
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m model.phase_noise_plot $(MODEL_RUN)/noise/phase_noise.json doc/phase_noise.png
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at the four crossing corners, not a CI bench: on a loaded machine about

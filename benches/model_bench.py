@@ -208,7 +208,8 @@ ESTIMATE = "estimate (model), not a noise simulation"
 PARTS = {
     "reference": "the reference's stated phase noise times 24, low-passed at the injection corner",
     "tank": "the ISF and the .noise current into the tank at its balanced point, high-passed at the injection corner",
-    "injector": "the same for the injector's devices alone",
+    "injector": "the ISF and the .noise current of the injector and its bias in the tail, steered wholly into one"
+                " side of the tank at every phase (an upper bound), high-passed at the injection corner",
     "filter": "the loop filter's .noise on vtune through the oscillator gain, high-passed, open loop",
     "pump": "the pump's and its bias's .noise current into the filter, through the tracking loop of the"
             " time-domain model",
@@ -289,6 +290,10 @@ def isf_figures(site, decks, f0):
     rising = measure.crossings(zero["time"][late], zero["tank"][late], 0.0, "rise")
     free_hz = (rising.size - 1) / (rising[-1] - rising[0])
     found = isf.kick_shifts(zero["time"], zero["tank"], kicked["tank"], times, charges, stop, free_hz)
+    spread = np.sort(found["phase_rad"][:KICK_PHASES])
+    gaps = np.diff(np.append(spread, spread[0] + 2 * math.pi))
+    if gaps.max() > 1.5 * 2 * math.pi / KICK_PHASES:
+        raise ModelBenchError(f"the kicks leave a gap of {math.degrees(gaps.max()):.0f} deg in the cycle")
     rms, dc = isf.sensitivity(found["phase_rad"], found["shift_rad"], found["charge_c"])
     amplitude = float(np.max(zero["tank"][late]) - np.min(zero["tank"][late])) / 2
     _, inductance = top.coil(site)
@@ -303,28 +308,29 @@ def pulse_timing(decks, offsets, temperature, vdd):
     correlated, which bounds the centre's error by the mean of the two."""
     from model import noise
 
-    log = (decks["pulse"].with_suffix(".log")).read_text(errors="replace")
+    log = decks["pulse"].with_suffix(".log").read_text(errors="replace")
     values = ch.log_figures(log, ["start_ua", "end_ua", "start_ff", "end_ff"])
     densities = []
     for edge, table in (("start", "noise_pulse_start.dat"), ("end", "noise_pulse.dat")):
         frequency, density = noise.read_spectrum(decks["pulse"].parent / table)
         power = density ** 2
         white = float(power[-1])
-        flicker = np.maximum(noise.density_at(frequency, power, offsets) - white, 0.0)
+        slow = np.maximum(noise.density_at(frequency, power, offsets) - white, 0.0)
         current, capacitance = values[f"{edge}_ua"] * 1e-6, values[f"{edge}_ff"] * 1e-15
         if not (current > 0 and capacitance > 0):
             raise ModelBenchError(f"{edge} ramp: {current} A into {capacitance} F")
-        densities.append(noise.ramp_timing(offsets, current, capacitance, vdd / 2, white,
-                                           flicker, F_REF, temperature))
+        densities.append(noise.ramp_timing(offsets, current, capacitance, vdd / 2, white, slow,
+                                           F_REF, temperature))
     return (np.sqrt(densities[0]) / 2 + np.sqrt(densities[1]) / 2) ** 2
 
 
-def jitter_estimate(site, parameters, found):
+def jitter_estimate(site, parameters, found, measurements):
     from model import jitter, noise
 
     before = cpu_minutes()
     start = free_start(site)
-    f0 = top.RATIO * F_REF
+    vco = measurements["vco"]
+    f0 = vco["freq_hz"][vco["codes"].index(ch.PULL_CODE)][vco["vtune_v"].index(ch.PULL_VTUNE)]
     decks, seconds = noise_runs(site, start, f0)
     figure("noise_cpu_minutes", sum(seconds.values()) / 60, 2)
     note("noise runs, CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items()))
@@ -349,15 +355,27 @@ def jitter_estimate(site, parameters, found):
     total, flicker = noise.group_noise(vectors)
     frequency = vectors["frequency"]
     zero = np.zeros_like(frequency)
-    injector = ["xinjector"]
     sources = {}
-    for name, groups in (("tank", [group for group in total if group not in injector]), ("injector", injector)):
-        white = sum(noise.density_at(frequency, total.get(group, zero), [shape["free_hz"]])[0] for group in groups)
-        low = sum(noise.density_at(frequency, flicker.get(group, zero), offsets) for group in groups)
-        sources[name] = 2 * noise.hajimiri(offsets, shape["rms"], shape["dc"], white, low)
-        figure(f"noise_{name}_white_pa", math.sqrt(white) * 1e12, 3)
-    note("noise_tank_white_pa and noise_injector_white_pa: differential noise current into the tank near the"
-         " carrier in pA/sqrt(Hz), at the balanced point of the cycle (tank held at its common mode)")
+    groups = [group for group in total if group != "xinjector"]
+    white = sum(noise.density_at(frequency, total[group], [shape["free_hz"]])[0] for group in groups)
+    low = sum(noise.density_at(frequency, flicker.get(group, zero), offsets) for group in groups)
+    sources["tank"] = 2 * noise.hajimiri(offsets, shape["rms"], shape["dc"], white, low)
+    figure("noise_tank_white_pa", math.sqrt(white) * 1e12, 3)
+    note("noise_tank_white_pa: differential noise current into the tank near the carrier in pA/sqrt(Hz), at the"
+         " balanced point of the cycle (tank held at its common mode)")
+
+    # The tail's noise is common mode at the balanced point. Over the cycle the pairs steer it to one side,
+    # which gives a floating current of half of it under the same ISF and, with an odd product, no up-converted
+    # flicker. Taking it fully steered at every phase bounds it from above.
+    summed = noise.read_raw(decks["tank"].parent / "noise_tank_sum.raw")
+    tail, _ = noise.group_noise(summed)
+    if "xinjector" not in tail or "xbias" not in tail:
+        raise ModelBenchError("the tank's .noise has no contribution from the injector or its bias")
+    steered = noise.density_at(summed["frequency"], tail["xinjector"] + tail["xbias"], [shape["free_hz"]])[0] / 4
+    sources["injector"] = 2 * noise.hajimiri(offsets, shape["rms"], 0.0, steered)
+    figure("noise_tail_white_pa", math.sqrt(4 * steered) * 1e12, 3)
+    note("noise_tail_white_pa: the noise current of the injector and its bias (vbn) in the tail near the carrier,"
+         " in pA/sqrt(Hz)")
 
     # The pump and its bias drive vtune as currents into C1 + C2, which the tracking loop works against, so
     # they run through the time-domain model. The filter's own noise is taken open loop, an upper bound.
@@ -447,7 +465,7 @@ def main():
 
     if parameter_path is not None:
         try:
-            jitter_estimate(site, parameters, found)
+            jitter_estimate(site, parameters, found, measurements)
         except (ModelBenchError, ValueError, KeyError, RuntimeError, OSError, top.BenchError,
                 measure.MeasureError, ch.CharacteriseError) as error:
             failures.append(f"jitter: {error}")

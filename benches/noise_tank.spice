@@ -55,6 +55,9 @@ cser clk_ser 0 150f   $ serializer
 * half the difference of the holding currents, the floating noise current into the tank, at 1 V/A
 hsense_p sense_p 0 vhold_p 0.5
 hsense_n sense sense_p vhold_n -0.5
+* their sum, which carries the tail current's noise
+hsum_p sum_p 0 vhold_p 1
+hsum_n sum sum_p vhold_n 1
 
 * CONTROL
 * KLU breaks .noise, so the default sparse solver runs here.
@@ -68,6 +71,10 @@ echo "tail_v = $&tail_v"
 noise v(sense) vhold_p dec 10 $&f_low $&f_high 1
 setplot noise1
 write noise_tank.raw all
+noise v(sum) vhold_p dec 10 $&f_low $&f_high 1
+setplot noise3
+write noise_tank_sum.raw all
+setplot noise1
 wrdata noise_tank.dat onoise_spectrum
 .endc
 .end

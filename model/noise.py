@@ -187,17 +187,19 @@ def vtune_phase(offset_hz, gain_hz_per_v, vtune_v2_hz):
     return gain_hz_per_v ** 2 * np.asarray(vtune_v2_hz, dtype=float) / np.asarray(offset_hz, dtype=float) ** 2
 
 
-def ramp_timing(offset_hz, current_a, capacitance_f, swing_v, white_a2_hz, flicker_a2_hz, fref_hz, temperature_k):
+def ramp_timing(offset_hz, current_a, capacitance_f, swing_v, white_a2_hz, slow_a2_hz, fref_hz, temperature_k):
     """One-sided density (s^2/Hz) of a ramp edge's time, sampled once a reference cycle.
 
     The ramp of capacitance C falls swing_v in T = C swing / I. White current noise over T and the reset's kT/C
     give every edge an independent error of variance S_white T / (2 I^2) + k T_K C / I^2, spread evenly up to
-    fref/2. Flicker moves the edge by T / I times the current's error at that frequency.
+    fref/2. Noise much slower than T (flicker, and the bias's own filtered noise) moves the edge by T / I times
+    the current's error at that frequency.
     """
     duration = capacitance_f * swing_v / current_a
-    variance = white_a2_hz * duration / (2 * current_a ** 2) + BOLTZMANN * temperature_k * capacitance_f / current_a ** 2
-    flicker = np.zeros(np.shape(offset_hz)) + np.asarray(flicker_a2_hz, dtype=float)
-    return 2 * variance / fref_hz + (duration / current_a) ** 2 * flicker
+    reset = BOLTZMANN * temperature_k * capacitance_f / current_a ** 2
+    variance = white_a2_hz * duration / (2 * current_a ** 2) + reset
+    slow = np.zeros(np.shape(offset_hz)) + np.asarray(slow_a2_hz, dtype=float)
+    return 2 * variance / fref_hz + (duration / current_a) ** 2 * slow
 
 
 def band_rms(offset_hz, s_phi, band=(10e3, 50e6)):
