@@ -124,3 +124,79 @@ def test_colored_sequence_has_the_asked_density():
     low = density[(frequencies > 0.5e6) & (frequencies < 1.5e6)].mean()
     high = density[(frequencies > 5e6) & (frequencies < 15e6)].mean()
     assert low / high == pytest.approx(10, rel=0.3)
+
+
+# BENCH STEPS
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model_bench  # noqa: E402
+
+
+def test_kick_start_comes_from_the_free_run_presets(tmp_path):
+    deck = tmp_path / f"{model_bench.ISF_RUN}.spice"
+    nodes = dict(model_bench.START_NODES)
+    deck.write_text("title\n.ic v(vtune)=0.9 " + " ".join(f"v({node})={index / 10:.3f}"
+                                                         for index, node in enumerate(nodes.values())) + "\n")
+    start = model_bench.free_start({"dir": tmp_path})
+    assert [start[key] for key in nodes] == pytest.approx([index / 10 for index in range(len(nodes))])
+    deck.write_text("title\n.ic v(vtune)=0.9 v(tank_p)=1.0\n")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.free_start({"dir": tmp_path})
+    deck.unlink()
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.free_start({"dir": tmp_path})
+
+
+def test_kicks_step_once_round_the_cycle_then_double():
+    f0 = 2.3e9
+    spacing, times, charges, stop = model_bench.kick_times(f0)
+    phases = np.mod(f0 * (times[:model_bench.KICK_PHASES] - times[0]), 1.0)
+    assert np.diff(phases) == pytest.approx(np.full(model_bench.KICK_PHASES - 1, 1 / model_bench.KICK_PHASES))
+    later = f0 * (times[model_bench.KICK_PHASES:] - times[:model_bench.KICK_PHASES])
+    assert later - np.round(later) == pytest.approx(np.zeros(model_bench.KICK_PHASES), abs=1e-9)
+    assert set(charges[:model_bench.KICK_PHASES]) == {model_bench.KICK_CHARGE}
+    assert set(charges[model_bench.KICK_PHASES:]) == {2 * model_bench.KICK_CHARGE}
+    assert times[-1] < stop < times[-1] + spacing
+
+
+def test_corner_temperature_reads_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 125\n")
+    assert model_bench.corner_temperature({"header": header}) == pytest.approx(398.15)
+    header.write_text("* no temperature\n")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.corner_temperature({"header": header})
+
+
+def pulse_folder(tmp_path, start_density, end_density):
+    folder = tmp_path / "pulse"
+    folder.mkdir(parents=True)
+    frequencies = np.logspace(3, 9, 61)
+    for name, density in (("noise_pulse_start.dat", start_density), ("noise_pulse.dat", end_density)):
+        (folder / name).write_text("".join(f" {f:.6e} {density:.6e}\n" for f in frequencies))
+    (folder / "noise_pulse.log").write_text("start_ua = 100\nend_ua = 100\nstart_ff = 30\nend_ff = 30\n")
+    return {"pulse": folder / "noise_pulse.spice"}
+
+
+def test_pulse_centre_timing_from_both_ramps(tmp_path):
+    offsets = noise.offsets()
+    found = model_bench.pulse_timing(pulse_folder(tmp_path, 1e-11, 1e-11), offsets, 300.0, 1.8)
+    one = noise.ramp_timing(offsets, 100e-6, 30e-15, 0.9, 1e-22, 0.0, 100e6, 300.0)
+    assert found == pytest.approx(one, rel=1e-6)
+
+
+def test_pulse_timing_is_the_same_with_the_ramps_swapped(tmp_path):
+    offsets = noise.offsets()
+    first = model_bench.pulse_timing(pulse_folder(tmp_path / "a", 1e-11, 4e-11), offsets, 300.0, 1.8)
+    second = model_bench.pulse_timing(pulse_folder(tmp_path / "b", 4e-11, 1e-11), offsets, 300.0, 1.8)
+    assert first == pytest.approx(second, rel=1e-9)
+    quiet = model_bench.pulse_timing(pulse_folder(tmp_path / "c", 1e-11, 1e-11), offsets, 300.0, 1.8)
+    assert np.all(first > quiet)
+
+
+def test_pulse_timing_without_its_figures_fails(tmp_path):
+    decks = pulse_folder(tmp_path, 1e-11, 1e-11)
+    (decks["pulse"].parent / "noise_pulse.log").write_text("start_ua = 100\n")
+    with pytest.raises(model_bench.ch.CharacteriseError) as caught:
+        model_bench.pulse_timing(decks, noise.offsets(), 300.0, 1.8)
+    assert "end_ua" in str(caught.value)
