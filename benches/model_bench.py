@@ -214,6 +214,8 @@ PARTS = {
     "pump": "the pump's and its bias's .noise current into the filter, through the tracking loop of the"
             " time-domain model",
     "pulse": "the .noise of the pulse generator's ramps as timing noise of the injection, low-passed",
+    "sclk": "the .noise of the sclk ramp as timing noise of the samplers, through the tracking loop of the"
+            " time-domain model",
     "dither": "the tracking loop's limit cycle in the time-domain model, deterministic and not random jitter",
 }
 
@@ -303,15 +305,15 @@ def isf_figures(site, decks, f0):
             "largest_rad": float(np.max(np.abs(found["shift_rad"])))}
 
 
-def pulse_timing(decks, offsets, temperature, vdd):
-    """Timing density of the pulse centre. Both ramps draw on the same ib, so their errors are taken as fully
-    correlated, which bounds the centre's error by the mean of the two."""
+def ramp_timings(decks, offsets, temperature, vdd):
+    """Timing density of the start, end and sclk ramps' edges, from their held .noise."""
     from model import noise
 
     log = decks["pulse"].with_suffix(".log").read_text(errors="replace")
-    values = ch.log_figures(log, ["start_ua", "end_ua", "start_ff", "end_ff"])
-    densities = []
-    for edge, table in (("start", "noise_pulse_start.dat"), ("end", "noise_pulse.dat")):
+    names = ("start", "end", "sclk")
+    values = ch.log_figures(log, [f"{edge}_{unit}" for edge in names for unit in ("ua", "ff")])
+    densities = {}
+    for edge, table in zip(names, ("noise_pulse_start.dat", "noise_pulse.dat", "noise_pulse_sclk.dat")):
         frequency, density = noise.read_spectrum(decks["pulse"].parent / table)
         power = density ** 2
         white = float(power[-1])
@@ -319,9 +321,15 @@ def pulse_timing(decks, offsets, temperature, vdd):
         current, capacitance = values[f"{edge}_ua"] * 1e-6, values[f"{edge}_ff"] * 1e-15
         if not (current > 0 and capacitance > 0):
             raise ModelBenchError(f"{edge} ramp: {current} A into {capacitance} F")
-        densities.append(noise.ramp_timing(offsets, current, capacitance, vdd / 2, white, slow,
-                                           F_REF, temperature))
-    return (np.sqrt(densities[0]) / 2 + np.sqrt(densities[1]) / 2) ** 2
+        densities[edge] = noise.ramp_timing(offsets, current, capacitance, vdd / 2, white, slow, F_REF,
+                                            temperature)
+    return densities
+
+
+def pulse_timing(densities):
+    """Timing density of the pulse centre. Both ramps draw on the same ib, so their errors are taken as fully
+    correlated, which bounds the centre's error by the mean of the two."""
+    return (np.sqrt(densities["start"]) / 2 + np.sqrt(densities["end"]) / 2) ** 2
 
 
 def jitter_estimate(site, parameters, found, measurements):
@@ -391,19 +399,25 @@ def jitter_estimate(site, parameters, found, measurements):
     note("noise_pump_pa_10khz: the pump's and its bias's noise current into vtune at 10 kHz, in pA/sqrt(Hz)")
 
     temperature = corner_temperature(site)
-    sources["pulse"] = pulse_timing(decks, offsets, temperature, site["vdd"])
+    ramps = ramp_timings(decks, offsets, temperature, site["vdd"])
+    sources["pulse"] = pulse_timing(ramps)
     figure("noise_pulse_fs", noise.band_rms(offsets, sources["pulse"]) * 1e15, 3)
-    note("noise_pulse_fs: rms time error of the injection pulse centre from 10 kHz to 50 MHz")
+    figure("noise_sclk_fs", noise.band_rms(offsets, ramps["sclk"]) * 1e15, 3)
+    note("noise_pulse_fs and noise_sclk_fs: rms time error of the injection pulse centre and of sclk from 10 kHz"
+         " to 50 MHz")
 
     spectra = jitter.output_spectra(offsets, F_REF, found["beta"], sources)
     dither = jitter.dither_rms(parameters, F_REF)
     pump_density = lambda offset: noise.density_at(frequency, pump_power,  # noqa: E731
                                                    np.clip(offset, frequency[0], frequency[-1]))
     with_pump = jitter.pump_rms(parameters, F_REF, pump_density)
+    sclk_density = lambda offset: np.interp(offset, offsets, ramps["sclk"])  # noqa: E731
+    with_sclk = jitter.sampler_rms(parameters, F_REF, sclk_density)
     pump = math.sqrt(max(with_pump ** 2 - dither ** 2, 0.0))
+    sclk = math.sqrt(max(with_sclk ** 2 - dither ** 2, 0.0))
     note(f"tracking loop in the time-domain model: {dither * 1e12:.4f} ps rms with the dither alone,"
-         f" {with_pump * 1e12:.4f} ps with the pump's noise as well")
-    parts = jitter.budget(offsets, F_REF, spectra, {"dither": dither, "pump": pump})
+         f" {with_pump * 1e12:.4f} ps with the pump's noise and {with_sclk * 1e12:.4f} ps with sclk's")
+    parts = jitter.budget(offsets, F_REF, spectra, {"dither": dither, "pump": pump, "sclk": sclk})
     figure("injection_corner_mhz", noise.injection_corner(found["beta"], F_REF) / 1e6, 3)
     for name in PARTS:
         figure(f"jitter_{name}_ps", parts[name] * 1e12, 4)

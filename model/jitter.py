@@ -23,12 +23,17 @@ def band_rms(samples, fs, band=BAND):
     return math.sqrt(np.trapezoid(density[inside], frequencies[inside]))
 
 
-class NoisyPumpLoop(Loop):
-    """The loop with a charge of the pump's own noise added to the filter once a reference cycle."""
+class NoisyLoop(Loop):
+    """The loop with a charge of the pump's own noise added to the filter once a reference cycle, and a
+    timing error of the samplers' clock at each decision."""
 
-    def __init__(self, parameters, fref_hz, charges, **options):
+    def __init__(self, parameters, fref_hz, charges=(), delays=(), **options):
         super().__init__(parameters, fref_hz, **options)
         self.charges = iter(charges)
+        self.delays = iter(delays)
+
+    def _decide(self, phase, freq):
+        return super()._decide(phase + 2 * math.pi * freq * next(self.delays, 0.0), freq)
 
     def _falling(self, controls):
         super()._falling(controls)
@@ -54,16 +59,20 @@ def colored_sequence(density, count, rate_hz, seed=1):
     return np.fft.irfft(spectrum * scale, count)
 
 
-def output_error(parameters, fref_hz, cycles, tracking=True, reference_noise=True, seed=1, pump_charges=None):
+def output_error(parameters, fref_hz, cycles, tracking=True, reference_noise=True, seed=1, pump_charges=None,
+                 sampler_delays=None):
     """Time error of the oscillator against an ideal clock at 24 x fref, read at every reference edge in lock.
-    pump_charges, where given, adds one charge a cycle to the filter from the first cycle read."""
+    pump_charges (one charge a cycle into the filter) and sampler_delays (one delay of the samplers' clock a
+    cycle) start with the first cycle read."""
     target = settle.RATIO * fref_hz
     bank = settle.lock_bank(parameters, target)
-    if pump_charges is None:
+    if pump_charges is None and sampler_delays is None:
         loop = Loop(parameters, fref_hz, seed=seed, reference_noise=reference_noise)
     else:
-        charges = np.concatenate([np.zeros(SETTLE_CYCLES), pump_charges])
-        loop = NoisyPumpLoop(parameters, fref_hz, charges, seed=seed, reference_noise=reference_noise)
+        quiet = np.zeros(SETTLE_CYCLES)
+        charges = np.concatenate([quiet, pump_charges if pump_charges is not None else []])
+        delays = np.concatenate([quiet, sampler_delays if sampler_delays is not None else []])
+        loop = NoisyLoop(parameters, fref_hz, charges, delays, seed=seed, reference_noise=reference_noise)
     loop.vtune = oscillator.vtune_for(parameters, bank, target)
     loop.phase_rad = loop.pull.lock_point("rising")
     controls = Controls(bank=bank, code=settle.RATIO // 2, inj_en=True, trk=True, trk_en=tracking)
@@ -88,6 +97,17 @@ def pump_rms(parameters, fref_hz, current_density, cycles=2 ** 16, seed=2):
     """
     charges = colored_sequence(current_density, cycles, fref_hz, seed) / fref_hz
     errors = output_error(parameters, fref_hz, cycles, tracking=True, reference_noise=False, pump_charges=charges)
+    return band_rms(errors, fref_hz)
+
+
+def sampler_rms(parameters, fref_hz, timing_density, cycles=2 ** 16, seed=3):
+    """rms output time error over the band of the tracking loop with the samplers' clock timing noise, in s.
+
+    timing_density(f) is the one-sided density of the clock's time in s^2/Hz, sampled once a cycle. It moves
+    only the decisions, so it reaches the output through the tracking loop alone.
+    """
+    delays = colored_sequence(timing_density, cycles, fref_hz, seed)
+    errors = output_error(parameters, fref_hz, cycles, tracking=True, reference_noise=False, sampler_delays=delays)
     return band_rms(errors, fref_hz)
 
 

@@ -26,8 +26,8 @@ def plot(record, path):
     axes.semilogx(offsets, total, color="black", linewidth=1.6, label="sum of these")
     parts = record["jitter_ps"]
     axes.set_title(f"Output phase noise by source at {record['corner']}, estimate (model)\n"
-                   f"10 kHz to 50 MHz: {parts['total']:.3f} ps with pump {parts['pump']:.3f} ps and"
-                   f" dither {parts['dither']:.3f} ps", fontsize=9)
+                   f"10 kHz to 50 MHz: {parts['total']:.3f} ps with pump {parts['pump']:.3f}, sclk"
+                   f" {parts['sclk']:.3f} and dither {parts['dither']:.3f} ps", fontsize=9)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -90)

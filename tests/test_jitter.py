@@ -168,35 +168,54 @@ def test_corner_temperature_reads_the_header(tmp_path):
         model_bench.corner_temperature({"header": header})
 
 
-def pulse_folder(tmp_path, start_density, end_density):
+def pulse_folder(tmp_path, start_density, end_density, sclk_density=1e-11):
     folder = tmp_path / "pulse"
     folder.mkdir(parents=True)
     frequencies = np.logspace(3, 9, 61)
-    for name, density in (("noise_pulse_start.dat", start_density), ("noise_pulse.dat", end_density)):
+    for name, density in (("noise_pulse_start.dat", start_density), ("noise_pulse.dat", end_density),
+                          ("noise_pulse_sclk.dat", sclk_density)):
         (folder / name).write_text("".join(f" {f:.6e} {density:.6e}\n" for f in frequencies))
-    (folder / "noise_pulse.log").write_text("start_ua = 100\nend_ua = 100\nstart_ff = 30\nend_ff = 30\n")
+    (folder / "noise_pulse.log").write_text("start_ua = 100\nend_ua = 100\nsclk_ua = 50\nstart_ff = 30\n"
+                                            "end_ff = 30\nsclk_ff = 20\n")
     return {"pulse": folder / "noise_pulse.spice"}
+
+
+def centre(folder):
+    return model_bench.pulse_timing(model_bench.ramp_timings(folder, noise.offsets(), 300.0, 1.8))
 
 
 def test_pulse_centre_timing_from_both_ramps(tmp_path):
     offsets = noise.offsets()
-    found = model_bench.pulse_timing(pulse_folder(tmp_path, 1e-11, 1e-11), offsets, 300.0, 1.8)
+    ramps = model_bench.ramp_timings(pulse_folder(tmp_path, 1e-11, 1e-11), offsets, 300.0, 1.8)
     one = noise.ramp_timing(offsets, 100e-6, 30e-15, 0.9, 1e-22, 0.0, 100e6, 300.0)
-    assert found == pytest.approx(one, rel=1e-6)
+    assert model_bench.pulse_timing(ramps) == pytest.approx(one, rel=1e-6)
+    assert ramps["sclk"] == pytest.approx(noise.ramp_timing(offsets, 50e-6, 20e-15, 0.9, 1e-22, 0.0, 100e6, 300.0))
 
 
 def test_pulse_timing_is_the_same_with_the_ramps_swapped(tmp_path):
-    offsets = noise.offsets()
-    first = model_bench.pulse_timing(pulse_folder(tmp_path / "a", 1e-11, 4e-11), offsets, 300.0, 1.8)
-    second = model_bench.pulse_timing(pulse_folder(tmp_path / "b", 4e-11, 1e-11), offsets, 300.0, 1.8)
+    first = centre(pulse_folder(tmp_path / "a", 1e-11, 4e-11))
+    second = centre(pulse_folder(tmp_path / "b", 4e-11, 1e-11))
     assert first == pytest.approx(second, rel=1e-9)
-    quiet = model_bench.pulse_timing(pulse_folder(tmp_path / "c", 1e-11, 1e-11), offsets, 300.0, 1.8)
-    assert np.all(first > quiet)
+    assert np.all(first > centre(pulse_folder(tmp_path / "c", 1e-11, 1e-11)))
 
 
 def test_pulse_timing_without_its_figures_fails(tmp_path):
     decks = pulse_folder(tmp_path, 1e-11, 1e-11)
     (decks["pulse"].parent / "noise_pulse.log").write_text("start_ua = 100\n")
     with pytest.raises(model_bench.ch.CharacteriseError) as caught:
-        model_bench.pulse_timing(decks, noise.offsets(), 300.0, 1.8)
+        centre(decks)
     assert "end_ua" in str(caught.value)
+    decks = pulse_folder(tmp_path / "d", 1e-11, 1e-11)
+    (decks["pulse"].parent / "noise_pulse_sclk.dat").unlink()
+    with pytest.raises(noise.NoiseFileError):
+        centre(decks)
+
+
+# TRACKING LOOP WITH NOISE
+
+def test_sampler_timing_noise_reaches_the_output_only_when_present():
+    parameters, _ = settle.parameters_from(ROOT / "tests" / "cases" / "model_tt.json", [])
+    quiet = jitter.sampler_rms(parameters, 100e6, lambda f: np.zeros_like(f), cycles=2 ** 15)
+    assert quiet == pytest.approx(jitter.dither_rms(parameters, 100e6, cycles=2 ** 15), rel=1e-12)
+    loud = jitter.sampler_rms(parameters, 100e6, lambda f: np.full_like(f, 1e-30), cycles=2 ** 15)
+    assert loud > 1.05 * quiet
