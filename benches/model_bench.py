@@ -214,8 +214,8 @@ PARTS = {
     "pump": "the pump's and its bias's .noise current into the filter, through the tracking loop of the"
             " time-domain model",
     "pulse": "the .noise of the pulse generator's ramps as timing noise of the injection, low-passed",
-    "sclk": "the .noise of the sclk ramp as timing noise of the samplers, through the tracking loop of the"
-            " time-domain model",
+    "sclk": "the .noise of the sclk ramp against the pulse centre as timing noise of the samplers, through the"
+            " tracking loop of the time-domain model",
     "dither": "the tracking loop's limit cycle in the time-domain model, deterministic and not random jitter",
 }
 
@@ -306,30 +306,46 @@ def isf_figures(site, decks, f0):
 
 
 def ramp_timings(decks, offsets, temperature, vdd):
-    """Timing density of the start, end and sclk ramps' edges, from their held .noise."""
+    """Timing density of the start, end and sclk ramps' edges, each split into the part of the common ib (the
+    bias block's noise) and the ramp's own part, from their held .noise. The reset's kT/C is in the own part."""
     from model import noise
 
     log = decks["pulse"].with_suffix(".log").read_text(errors="replace")
     names = ("start", "end", "sclk")
     values = ch.log_figures(log, [f"{edge}_{unit}" for edge in names for unit in ("ua", "ff")])
     densities = {}
-    for edge, table in zip(names, ("noise_pulse_start.dat", "noise_pulse.dat", "noise_pulse_sclk.dat")):
-        frequency, density = noise.read_spectrum(decks["pulse"].parent / table)
-        power = density ** 2
-        white = float(power[-1])
-        slow = np.maximum(noise.density_at(frequency, power, offsets) - white, 0.0)
+    for edge in names:
+        vectors = noise.read_raw(decks["pulse"].parent / f"noise_pulse_{edge}.raw")
+        total, _ = noise.group_noise(vectors)
+        if "xbias" not in total:
+            raise ModelBenchError(f"the {edge} ramp's .noise has no contribution from the bias")
+        common = total["xbias"]
+        parts = {"common": (common, 0.0), "own": (sum(total.values()) - common, temperature)}
         current, capacitance = values[f"{edge}_ua"] * 1e-6, values[f"{edge}_ff"] * 1e-15
         if not (current > 0 and capacitance > 0):
             raise ModelBenchError(f"{edge} ramp: {current} A into {capacitance} F")
-        densities[edge] = noise.ramp_timing(offsets, current, capacitance, vdd / 2, white, slow, F_REF,
-                                            temperature)
+        densities[edge] = {}
+        for name, (power, kelvin) in parts.items():
+            white = float(power[-1])
+            slow = np.maximum(noise.density_at(vectors["frequency"], power, offsets) - white, 0.0)
+            densities[edge][name] = noise.ramp_timing(offsets, current, capacitance, vdd / 2, white, slow, F_REF,
+                                                      kelvin)
     return densities
 
 
 def pulse_timing(densities):
-    """Timing density of the pulse centre. Both ramps draw on the same ib, so their errors are taken as fully
-    correlated, which bounds the centre's error by the mean of the two."""
-    return (np.sqrt(densities["start"]) / 2 + np.sqrt(densities["end"]) / 2) ** 2
+    """Timing density of the pulse centre, the mean of its start and end edges. The common parts add in
+    amplitude and the own parts in power."""
+    start, end = densities["start"], densities["end"]
+    return ((np.sqrt(start["common"]) + np.sqrt(end["common"])) / 2) ** 2 + (start["own"] + end["own"]) / 4
+
+
+def sampler_timing(densities):
+    """Timing density of sclk against the pulse centre, which is what moves the samplers' decisions, since the
+    injection carries the oscillator with the pulse centre. The common ib largely cancels."""
+    start, end, sclk = densities["start"], densities["end"], densities["sclk"]
+    common = (np.sqrt(sclk["common"]) - (np.sqrt(start["common"]) + np.sqrt(end["common"])) / 2) ** 2
+    return common + sclk["own"] + (start["own"] + end["own"]) / 4
 
 
 def jitter_estimate(site, parameters, found, measurements):
@@ -402,16 +418,17 @@ def jitter_estimate(site, parameters, found, measurements):
     ramps = ramp_timings(decks, offsets, temperature, site["vdd"])
     sources["pulse"] = pulse_timing(ramps)
     figure("noise_pulse_fs", noise.band_rms(offsets, sources["pulse"]) * 1e15, 3)
-    figure("noise_sclk_fs", noise.band_rms(offsets, ramps["sclk"]) * 1e15, 3)
-    note("noise_pulse_fs and noise_sclk_fs: rms time error of the injection pulse centre and of sclk from 10 kHz"
-         " to 50 MHz")
+    sampler = sampler_timing(ramps)
+    figure("noise_sclk_fs", noise.band_rms(offsets, sampler) * 1e15, 3)
+    note("noise_pulse_fs and noise_sclk_fs: rms time error from 10 kHz to 50 MHz of the injection pulse centre,"
+         " and of sclk against it")
 
     spectra = jitter.output_spectra(offsets, F_REF, found["beta"], sources)
     dither = jitter.dither_rms(parameters, F_REF)
     pump_density = lambda offset: noise.density_at(frequency, pump_power,  # noqa: E731
                                                    np.clip(offset, frequency[0], frequency[-1]))
     with_pump = jitter.pump_rms(parameters, F_REF, pump_density)
-    sclk_density = lambda offset: np.interp(offset, offsets, ramps["sclk"])  # noqa: E731
+    sclk_density = lambda offset: np.interp(offset, offsets, sampler)  # noqa: E731
     with_sclk = jitter.sampler_rms(parameters, F_REF, sclk_density)
     pump = math.sqrt(max(with_pump ** 2 - dither ** 2, 0.0))
     sclk = math.sqrt(max(with_sclk ** 2 - dither ** 2, 0.0))
@@ -427,8 +444,8 @@ def jitter_estimate(site, parameters, found, measurements):
     note(f"jitter_ps: rms of every part from 10 kHz to 50 MHz, {ESTIMATE}; the buffer's own noise is not in it")
     total = sum(spectra.values())
     figure("phase_noise_1mhz_dbc", 10 * math.log10(float(np.interp(1e6, offsets, total)) / 2), 2)
-    note(f"phase_noise_1mhz_dbc: L(1 MHz) of the output from the spectral parts, without the pump and dither,"
-         f" {ESTIMATE}")
+    note(f"phase_noise_1mhz_dbc: L(1 MHz) of the output from the spectral parts, without the pump, sclk and"
+         f" dither, {ESTIMATE}")
 
     record = {"corner": site["name"], "offset_hz": offsets.tolist(), "estimate": ESTIMATE,
               "l_dbc_hz": {name: (10 * np.log10(np.maximum(value, 1e-300) / 2)).tolist()

@@ -46,6 +46,7 @@ hsclk sclk_out 0 vsclk 1
 .control
 set num_threads=1
 set wr_singlescale
+set filetype=ascii
 op
 let start_ua = -i(vstart)*1e6
 let end_ua = -i(vend)*1e6
@@ -56,24 +57,25 @@ echo "sclk_ua = $&sclk_ua"
 ac lin 1 $&f_cap $&f_cap
 let start_ff = imag(-i(vstart))/(2*pi*f_cap)*1e15
 echo "start_ff = $&start_ff"
-noise v(start_out) vstart dec 10 $&f_low $&f_high
+noise v(start_out) vstart dec 10 $&f_low $&f_high 1
 setplot noise1
-wrdata noise_pulse_start.dat onoise_spectrum
+write noise_pulse_start.raw all
 alter vstart acmag=0
 alter vend acmag=1
 ac lin 1 $&f_cap $&f_cap
 let end_ff = imag(-i(vend))/(2*pi*f_cap)*1e15
 echo "end_ff = $&end_ff"
-noise v(end_out) vend dec 10 $&f_low $&f_high
+noise v(end_out) vend dec 10 $&f_low $&f_high 1
 setplot noise3
+write noise_pulse_end.raw all
 wrdata noise_pulse.dat onoise_spectrum
 alter vend acmag=0
 alter vsclk acmag=1
 ac lin 1 $&f_cap $&f_cap
 let sclk_ff = imag(-i(vsclk))/(2*pi*f_cap)*1e15
 echo "sclk_ff = $&sclk_ff"
-noise v(sclk_out) vsclk dec 10 $&f_low $&f_high
+noise v(sclk_out) vsclk dec 10 $&f_low $&f_high 1
 setplot noise5
-wrdata noise_pulse_sclk.dat onoise_spectrum
+write noise_pulse_sclk.raw all
 .endc
 .end

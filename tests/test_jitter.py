@@ -168,47 +168,67 @@ def test_corner_temperature_reads_the_header(tmp_path):
         model_bench.corner_temperature({"header": header})
 
 
-def pulse_folder(tmp_path, start_density, end_density, sclk_density=1e-11):
+def ramp_raw(path, bias, own):
+    """An ascii noise raw file with a flat bias and own contribution, in V/sqrt(Hz) at 1 V/A."""
+    names = ["frequency", "onoise.m.xbias.xm4.msky", "onoise.m.xpulsegen.xss.msky", "onoise_spectrum"]
+    frequencies = np.logspace(3, 9, 7)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {frequencies.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, frequency in enumerate(frequencies):
+        lines += [f" {index}\t{frequency:.6e}", f"\t{bias:.6e}", f"\t{own:.6e}", f"\t{math.hypot(bias, own):.6e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pulse_folder(tmp_path, start=(1e-11, 1e-11), end=(1e-11, 1e-11), sclk=(1e-11, 1e-11)):
     folder = tmp_path / "pulse"
     folder.mkdir(parents=True)
-    frequencies = np.logspace(3, 9, 61)
-    for name, density in (("noise_pulse_start.dat", start_density), ("noise_pulse.dat", end_density),
-                          ("noise_pulse_sclk.dat", sclk_density)):
-        (folder / name).write_text("".join(f" {f:.6e} {density:.6e}\n" for f in frequencies))
-    (folder / "noise_pulse.log").write_text("start_ua = 100\nend_ua = 100\nsclk_ua = 50\nstart_ff = 30\n"
-                                            "end_ff = 30\nsclk_ff = 20\n")
+    for edge, (bias, own) in (("start", start), ("end", end), ("sclk", sclk)):
+        ramp_raw(folder / f"noise_pulse_{edge}.raw", bias, own)
+    (folder / "noise_pulse.log").write_text("start_ua = 100\nend_ua = 100\nsclk_ua = 100\nstart_ff = 30\n"
+                                            "end_ff = 30\nsclk_ff = 30\n")
     return {"pulse": folder / "noise_pulse.spice"}
 
 
-def centre(folder):
-    return model_bench.pulse_timing(model_bench.ramp_timings(folder, noise.offsets(), 300.0, 1.8))
+def ramps(folder):
+    return model_bench.ramp_timings(folder, noise.offsets(), 300.0, 1.8)
 
 
-def test_pulse_centre_timing_from_both_ramps(tmp_path):
+def test_common_ramp_noise_adds_in_amplitude_and_cancels_at_the_sampler(tmp_path):
     offsets = noise.offsets()
-    ramps = model_bench.ramp_timings(pulse_folder(tmp_path, 1e-11, 1e-11), offsets, 300.0, 1.8)
-    one = noise.ramp_timing(offsets, 100e-6, 30e-15, 0.9, 1e-22, 0.0, 100e6, 300.0)
-    assert model_bench.pulse_timing(ramps) == pytest.approx(one, rel=1e-6)
-    assert ramps["sclk"] == pytest.approx(noise.ramp_timing(offsets, 50e-6, 20e-15, 0.9, 1e-22, 0.0, 100e6, 300.0))
+    found = ramps(pulse_folder(tmp_path, start=(2e-11, 1e-11), end=(2e-11, 1e-11), sclk=(2e-11, 1e-11)))
+    common = noise.ramp_timing(offsets, 100e-6, 30e-15, 0.9, 4e-22, 0.0, 100e6, 0.0)
+    own = noise.ramp_timing(offsets, 100e-6, 30e-15, 0.9, 1e-22, 0.0, 100e6, 300.0)
+    assert found["start"]["common"] == pytest.approx(common) and found["sclk"]["own"] == pytest.approx(own)
+    assert model_bench.pulse_timing(found) == pytest.approx(common + own / 2, rel=1e-9)
+    assert model_bench.sampler_timing(found) == pytest.approx(1.5 * own, rel=1e-9)
 
 
 def test_pulse_timing_is_the_same_with_the_ramps_swapped(tmp_path):
-    first = centre(pulse_folder(tmp_path / "a", 1e-11, 4e-11))
-    second = centre(pulse_folder(tmp_path / "b", 4e-11, 1e-11))
-    assert first == pytest.approx(second, rel=1e-9)
-    assert np.all(first > centre(pulse_folder(tmp_path / "c", 1e-11, 1e-11)))
+    first = ramps(pulse_folder(tmp_path / "a", start=(1e-11, 1e-11), end=(4e-11, 3e-11)))
+    second = ramps(pulse_folder(tmp_path / "b", start=(4e-11, 3e-11), end=(1e-11, 1e-11)))
+    assert model_bench.pulse_timing(first) == pytest.approx(model_bench.pulse_timing(second), rel=1e-9)
+    assert model_bench.sampler_timing(first) == pytest.approx(model_bench.sampler_timing(second), rel=1e-9)
+    quiet = ramps(pulse_folder(tmp_path / "c"))
+    assert np.all(model_bench.pulse_timing(first) > model_bench.pulse_timing(quiet))
 
 
-def test_pulse_timing_without_its_figures_fails(tmp_path):
-    decks = pulse_folder(tmp_path, 1e-11, 1e-11)
+def test_ramp_timing_without_its_inputs_fails(tmp_path):
+    decks = pulse_folder(tmp_path / "a")
     (decks["pulse"].parent / "noise_pulse.log").write_text("start_ua = 100\n")
     with pytest.raises(model_bench.ch.CharacteriseError) as caught:
-        centre(decks)
+        ramps(decks)
     assert "end_ua" in str(caught.value)
-    decks = pulse_folder(tmp_path / "d", 1e-11, 1e-11)
-    (decks["pulse"].parent / "noise_pulse_sclk.dat").unlink()
+    decks = pulse_folder(tmp_path / "b")
+    (decks["pulse"].parent / "noise_pulse_sclk.raw").unlink()
     with pytest.raises(noise.NoiseFileError):
-        centre(decks)
+        ramps(decks)
+    decks = pulse_folder(tmp_path / "c")
+    path = decks["pulse"].parent / "noise_pulse_end.raw"
+    path.write_text(path.read_text().replace("xbias", "xother"))
+    with pytest.raises(model_bench.ModelBenchError):
+        ramps(decks)
 
 
 # TRACKING LOOP WITH NOISE
