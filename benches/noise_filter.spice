@@ -3,6 +3,8 @@ Noise on vtune from the loop filter in tracking and the idle charge pump
 * INCLUDE
 .include "corner.spice"         $ the corner's header and netlist
 .include "filter.param"         $ f_low, f_high
+
+* PARAMETERS
 .csparam f_low={f_low}
 .csparam f_high={f_high}
 

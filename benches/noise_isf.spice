@@ -3,8 +3,13 @@ Oscillator phase shifts from small charge kicks into the tank, free running at c
 * INCLUDE
 .include "corner.spice"         $ the corner's header and netlist
 .include "isf.param"            $ kick size and timing, start presets, stop
-.csparam stop={stop}
+
+* OPTIONS
 .option method=trap klu
+
+* PARAMETERS
+.csparam stop={stop}
+.param kick_peak={kick_charge/6p}
 
 * FORCE
 vdd vdd 0 {vdd}
@@ -25,13 +30,11 @@ xref1 ref_ideal 0 0 vdrv vdrv ref_mid sky130_fd_sc_hd__buf_2
 xref2 ref_mid 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_4
 venable enable_set 0 0
 xenable enable_set 0 0 vdrv vdrv inj_en sky130_fd_sc_hd__buf_2
-
-* KICKS
-* Pulses of 11 ps base into tank_p and out of tank_n, one every kick_spacing. The second source joins at
+* Kicks of 11 ps base into tank_p and out of tank_n, one every kick_spacing. The second source joins at
 * kick_double, so the later kicks carry twice the charge at the same phases. Every corner of one kick must
 * lie at least 0.5 ps from every other, because the varactor model stops the run at breakpoints closer than
-* that (a 1 fs top, or two sources' edges 1e-24 s apart).
-.param kick_peak={kick_charge/6p}
+* that (a 1 fs top, or two sources' edges 1e-24 s apart). A top of 0 is taken as the default width and gave
+* over 200 times the charge.
 ikick tank_n tank_p pulse(0 {kick_peak} {kick_first} 5p 5p 1p {kick_spacing})
 ikick2 tank_n tank_p pulse(0 {kick_peak} {kick_double} 5p 5p 1p {kick_spacing})
 

@@ -3,6 +3,8 @@ Noise of the pulse generator's ramp currents, halfway down the start, end and sc
 * INCLUDE
 .include "corner.spice"         $ the corner's header and netlist
 .include "pulse.param"          $ trip, f_low, f_high
+
+* PARAMETERS
 .csparam f_low={f_low}
 .csparam f_high={f_high}
 .csparam f_cap={f_high}

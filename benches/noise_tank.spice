@@ -3,6 +3,8 @@ Noise current into the tank at the balanced point of the cycle, code 16 and vtun
 * INCLUDE
 .include "corner.spice"         $ the corner's header and netlist
 .include "tank.param"           $ tank_cm, f_low, f_high
+
+* PARAMETERS
 .csparam f_low={f_low}
 .csparam f_high={f_high}
 
