@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Method
 
-We take the ISF on the free-running oscillator at code 16 and vtune 0.9 V, started from the characterisation's presets for that point. Free running is the state that Hajimiri's relation describes, and it avoids reading each shift before the next pulse pulls it back. One transient (`benches/noise_isf.spice`) gives 24 kicks into the tank, 12 phases over the cycle at 10 fC and the same 12 phases again at 20 fC, spaced 3 1/12 cycles apart. A second run of the same deck with no charge is the reference, and each kick's shift is the change of the crossing offset between the two runs across that kick. The bench fails if twice the charge does not give twice the shift within 10 % or if the kicks leave a gap in the cycle.
+We take the ISF on the free-running oscillator at code 16 and vtune 0.9 V, started from the characterisation's presets for that point. Free running is the state that Hajimiri's relation describes, and it avoids reading each shift before the next pulse pulls it back. One transient (`benches/noise_isf.spice`) gives 24 kicks into the tank, 12 phases over the cycle at 10 fC and the same 12 phases again at 20 fC, spaced 3 1/12 cycles apart. A second run of the same deck with no charge is the reference, and each kick's shift is the change of the crossing offset between the two runs across that kick. The ISF is Gamma = q_max dphi/dq, with q_max the tank's differential capacitance times its peak swing, so a cosine ISF has a Gamma_rms of 1/sqrt(2). The bench fails if twice the charge does not give twice the shift within 10 % or if the kicks leave a gap in the cycle.
 
 The noise sources come from three `.noise` decks. The default sparse solver is used because KLU breaks `.noise`.
 
@@ -12,7 +12,7 @@ The noise sources come from three `.noise` decks. The default sparse solver is u
 - Tail. The sum of the holding currents in the same deck carries the noise of the injector's tail source and of vbn. At the balanced point it is common mode, so it is taken as fully steered into one side at every phase, an upper bound.
 - Loop filter and pump (`benches/noise_filter.spice`). vtune is held at 0.9 V by a noiseless inductor with trk high. The filter's own noise goes through the oscillator gain open loop. The pump's and the bias's noise is a current into C1 + C2, so it drives the time-domain model's tracking loop as a seeded charge sequence, and only the rise over the dither alone is counted.
 - Pulse path (`benches/noise_pulse.spice`). The start, end and sclk ramps of the pulse generator are held at the buffer threshold with ref high. Their current noise, their capacitance and the reset's kT/C give each edge's timing noise. The part that comes from the bias block through ib is common to every ramp and adds in amplitude, and each ramp's own part adds in power.
-- Samplers. The injection carries the oscillator with the pulse centre, so the samplers' decisions move with sclk's timing against that centre, in which most of the common ib cancels. That timing drives the time-domain model's samplers as a seeded delay sequence, and only the rise over the dither alone is counted.
+- Samplers. The injection carries the oscillator with the pulse centre, so the samplers' decisions move with sclk's timing against that centre, in which part of the common ib cancels. That timing drives the time-domain model's samplers as a seeded delay sequence, and only the rise over the dither alone is counted.
 
 The injection pulls the phase once a reference cycle by the share beta, which is a first-order corner at beta fref / 2 pi. The oscillator's own noise (tank, tail, filter) is high-passed at that corner, and the reference's stated profile times 24 and the pulse timing are low-passed by it. The tracking dither is the time-domain model's limit cycle with no noise source, so it is deterministic and is listed apart from the random parts. The buffer's own noise is not estimated, and the pulse centre's and sclk's parts are added in power although both follow the same ramps.
 
