@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic flow unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -154,6 +154,12 @@ reset: $(VENV)/ready
 
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
+
+# The kit's stock OpenROAD flow on the logic, in build/flow, with slack read back at its slow and fast corners.
+# The run folder holds its own HOME, so nothing in the user's is read.
+FLOW_CORES ?= 2
+flow:
+	NUM_CORES=$(FLOW_CORES) python3 benches/flow.py
 
 # MODEL CASE
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
