@@ -394,3 +394,19 @@ The figures are in doc/crossings.md.
   bypass 10.4 kohm at ss_cold.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
+
+## Logic in the stock flow
+
+- The first run of the stock flow (flow/run.sh on the RTL of commit bd5792b, routed layout with extracted
+  parasitics) left -2.476 ns of setup slack at the slow corner (ss, 1.60 V, 100 C, 5 % derate). Every failing
+  endpoint is a count or base register of the two edge windows, reached from the falling-edge synchroniser's
+  output. That path has half a reference period (4.9 ns) for the Gray-to-binary chain of up to nine XORs and
+  the 10-bit window subtraction, about 6.3 ns of logic at that corner. The flow's repair_timing could not
+  shorten it.
+- To show the cause, we ran the same flow on a scratch copy of the RTL (build/, not committed) in which the
+  synchronised Gray count is registered again on the rising ref edge before the conversion. Setup slack went
+  to +0.861 ns at the slow corner and +2.994 ns at the fast one, with hold at +0.545 and +0.163 ns. The worst
+  path then runs from the wide input to trk_en. Registering the converted count instead (the half-cycle path
+  then holds only the XOR chain) gave +0.263 ns. Either change delays both ends of every window by one
+  reference cycle, so the counts do not change. On the first copy the logic bench failed no case (0.42 CPU
+  minutes) and the reset test found no unknown output. rtl/ is unchanged, and the setup row stays pending.
