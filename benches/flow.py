@@ -154,7 +154,7 @@ def main():
 
     for name, setup, hold in result["corners"]:
         print(f"{name} corner: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
-    print(f"{result['cells']} standard cells, {result['area_um2']:.1f} um2")
+    print(f"{result['cells']} standard cells with taps and without fill, {result['area_um2']:.1f} um2")
     for name in ("route_violations", "setup_slack_ns", "hold_slack_ns", "derate_pct"):
         value = result[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
