@@ -14,10 +14,10 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_ARGS = -noabc
 
 # CORNERS
-# The kit has no sky130_fd_sc_hd Liberty at 1.71 V and 125 C, so the slow corner takes 1.60 V at 100 C and the
-# fast corner 1.95 V at -40 C, both beyond the supply range of the design.
+# The kit has no sky130_fd_sc_hd Liberty at 1.71 or 1.89 V, so both corners lie beyond the supply range. The
+# cells are slower cold than hot at 1.60 V and at 1.80 V, so the slow corner is the cold one.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
