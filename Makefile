@@ -157,9 +157,8 @@ logic: $(VENV)/ready
 
 # The kit's stock OpenROAD flow on the logic, in build/flow, with slack read back at its slow and fast corners.
 # The run folder holds its own HOME, so nothing in the user's is read.
-FLOW_CORES ?= 2
 flow:
-	NUM_CORES=$(FLOW_CORES) python3 benches/flow.py
+	python3 benches/flow.py
 
 # MODEL CASE
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.

@@ -30,3 +30,7 @@ export TNS_END_PERCENT = 100
 
 # ROUTING
 export OR_SEED = 7
+
+# One thread, so that the result does not hang on the host's core count. A second thread saved wall time but
+# no CPU time.
+export NUM_CORES = 1

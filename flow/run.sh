@@ -11,7 +11,7 @@ export HOME=$work/home TMPDIR=/tmp
 mkdir -p "$HOME"
 
 stock() {
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$@"
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" "$@"
 }
 
 # STOCK FLOW

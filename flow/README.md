@@ -6,8 +6,9 @@ $FLOW_HOME with flow/config.mk, writing only into the run folder, and then times
 each corner with flow/timing.tcl. `make flow` runs it in build/flow through benches/flow.py, and the flow
 bench runs the same script in signoff's run folder.
 
-The flow repairs at both corners at once (CORNERS = slow fast) with a hold margin of 0.1 ns. The detailed
-router's seed is fixed by OR_SEED, the flow's only seed. The flow's own `make lvs` is not used.
+The flow repairs at both corners at once (CORNERS = slow fast) with setup and hold margins of 0.1 ns. It
+runs on one thread, and the detailed router's seed is fixed by OR_SEED, the flow's only seed. The flow's own
+`make lvs` is not used.
 
 ## Clocks and corners
 
@@ -21,11 +22,12 @@ synchroniser on the falling ref edge, so no path between them is timed.
 
 | Corner | Liberty (sky130_fd_sc_hd) |
 |---|---|
-| slow | ss_100C_1v60 |
+| slow | ss_n40C_1v60 |
 | fast | ff_n40C_1v95 |
 
-The kit has no sky130_fd_sc_hd Liberty at the supply's own limits (1.71 and 1.89 V), so both corners lie
-beyond them in voltage. The slow corner is 25 C below the hottest temperature.
+The kit has no sky130_fd_sc_hd Liberty at the supply's limits (1.71 and 1.89 V), so both corners lie beyond
+them in voltage. The cells are slower cold than hot, at 1.60 V and at 1.80 V alike, and the fast corner's hold
+slack is also smallest cold, so both corners are taken at -40 C.
 
 ## Ports
 
@@ -52,17 +54,16 @@ fails the bench with no figure.
 
 ## Results
 
-From `signoff sim signoff/wanstep.toml flow --corner tt` on commit b46e7ed (routed layout, extracted
+From `signoff sim signoff/wanstep.toml flow --corner tt` on commit 032e3b8 (routed layout, extracted
 parasitics):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | -2.476 ns | +2.499 ns |
-| worst hold slack | +0.532 ns | +0.158 ns |
+| worst setup slack | -4.023 ns | +2.427 ns |
+| worst hold slack | +0.535 ns | +0.160 ns |
 
-The router left no violation. The layout holds 1373 standard cells with taps (1060 without), 11253 um2 of
-cells in a 24219 um2 die. The bench took 8.1 CPU minutes and 5.7 minutes of wall time with other benches
-running.
+The router left no violation. The layout holds 1388 standard cells with taps, 11551 um2 of cells. The bench
+took 6.4 CPU minutes and 6.4 minutes of wall time with other benches running.
 
 The setup miss is the half-cycle path from the synchroniser's falling-edge output through the Gray-to-binary
 chain and the window subtraction into the edge windows. Its cause and a change to the RTL that removes it are
