@@ -15,7 +15,7 @@ stock() {
 }
 
 # STOCK FLOW
-# Start from an empty run, because the flow's make does not see a change to config.mk or the SDC
+# Start from an empty run, so that nothing of an earlier run is reused
 rm -rf "$work"/{results,logs,reports,objects} "$work"/timing_*.log "$work"/timed_*.sdc
 stock finish > "$work/flow.log" 2>&1 \
     || { tail -n 40 "$work/flow.log"; echo "flow: the stock flow failed, see $work/flow.log"; exit 1; }

@@ -1,8 +1,8 @@
-# One corner at a time, so that no generated latency or repair mixes the corners
 set results $::env(FLOW_RESULTS)
 set corner $::env(FLOW_CORNER)
 set derate $::env(FLOW_DERATE_PCT)
 
+# One corner's Liberty alone, so that no latency mixes the corners
 read_liberty $::env(FLOW_LIBERTY)
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
