@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
-RESULTS = Path("results/sky130hd/wanstep/base")
 LOGS = Path("logs/sky130hd/wanstep/base")
 
 # OpenSTA gives 1e30 where no path is timed
