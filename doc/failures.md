@@ -401,8 +401,8 @@ The figures are in doc/crossings.md.
   -4.023 ns of setup slack at the slow corner (ss, 1.60 V, -40 C, 5 % derate). Every failing endpoint is a
   count or base register of the two edge windows, reached from the falling-edge synchroniser's output. That
   path has half a reference period (4.9 ns) for the Gray-to-binary chain of up to nine XORs and the 10-bit
-  window subtraction. At 100 C the same layout missed by 2.476 ns, with 6.3 ns of logic on the path. The
-  flow's repair_timing could not shorten it.
+  window subtraction. With the slow corner at 100 C (commit b46e7ed) the flow missed by 2.476 ns, with
+  6.3 ns of logic on the path. The flow's repair_timing could not shorten it.
 - To show the cause, we ran the same flow on a scratch copy of the RTL (build/, not committed) in which the
   synchronised Gray count is registered again on the rising ref edge before the conversion. Setup slack went
   to +0.612 ns at the slow corner and +3.011 ns at the fast one, with hold at +0.569 and +0.172 ns and no
@@ -411,6 +411,6 @@ The figures are in doc/crossings.md.
   for the first copy there. Either change delays both ends of every window by one reference cycle, so the
   counts do not change. On the first copy the logic bench failed no case (0.42 CPU minutes) and the reset
   test found no unknown output. rtl/ is unchanged, and the setup row stays pending.
-- The flow first timed the slow corner at 100 C, as is usual for sky130hd. On the same routed layout
-  ss_n40C_1v60 left 1.545 ns less setup slack than ss_100C_1v60, and tt_025C_1v80 0.072 ns less than
+- The flow first timed the slow corner at 100 C, as is usual for sky130hd. On the routed layout of commit
+  b46e7ed ss_n40C_1v60 left 1.545 ns less setup slack than ss_100C_1v60, and tt_025C_1v80 0.072 ns less than
   tt_100C_1v80, so the cells are slower cold at both supplies and the slow corner is now the cold one.
