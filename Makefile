@@ -156,10 +156,10 @@ logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
 
 # The kit's stock OpenROAD flow on the logic, in build/flow, with slack read back at its slow and fast corners.
-# The run folder holds its own HOME, and $PYTHON_EXE runs the script because python3 on PATH can be a shim in
-# HOME, so nothing in the user's HOME is read.
+# The system's Python runs the script and the flow, because python3 on PATH and $PYTHON_EXE can lead into
+# HOME. With the run folder's own HOME, nothing in the user's is read.
 flow:
-	$(or $(PYTHON_EXE),/usr/bin/python3) benches/flow.py
+	/usr/bin/python3 benches/flow.py
 
 # MODEL CASE
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.

@@ -7,7 +7,7 @@ results=$work/results/sky130hd/wanstep/base
 derate_pct=5
 
 # Keep the tools away from the user's HOME, and give yosys-abc a short TMPDIR, where it hangs otherwise
-export HOME=$work/home TMPDIR=/tmp
+export HOME=$work/home TMPDIR=/tmp PYTHON_EXE=/usr/bin/python3
 mkdir -p "$HOME"
 
 stock() {
