@@ -18,7 +18,10 @@ set_timing_derate -late [expr {1.0 + $derate / 100.0}]
 write_sdc -no_timestamp $::env(FLOW_TIMED_SDC)
 
 # SLACK
-check_setup -verbose
+# An unclocked register, an input without a delay or a loop would leave paths out of the worst slack
+if {![check_setup -verbose]} {
+    error "check_setup found paths that are not timed"
+}
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "corner = $corner"

@@ -49,8 +49,9 @@ than the others.
 - The derate is read back from the SDC that the timer writes after setting it, as the smaller of the early
   and late sides.
 
-A missing report, an unparsed line, a corner that is missing or timed twice, or a slack of no timed path
-fails the bench with no figure.
+The timing script stops with an error where check_setup finds an unclocked register, an input without a
+delay or a combinational loop. That, a missing report, an unparsed line, a corner that is missing or timed
+twice, or a slack of no timed path fails the bench with no figure.
 
 ## Results
 
