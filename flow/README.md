@@ -64,7 +64,7 @@ parasitics):
 | worst hold slack | +0.535 ns | +0.160 ns |
 
 The router left no violation. The layout holds 1388 standard cells with taps, 11551 um2 of cells. The bench
-took 6.4 CPU minutes and 6.4 minutes of wall time with other benches running.
+took 6.4 to 6.7 CPU minutes and about 6.5 minutes of wall time with other benches running.
 
 The setup miss is the half-cycle path from the synchroniser's falling-edge output through the Gray-to-binary
 chain and the window subtraction into the edge windows. Its cause and a change to the RTL that removes it are
