@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env sw layout layout-plots datasheet-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases phase-noise-plot rtl reset logic unit signoff test clean
+.PHONY: env sw layout layout-plots datasheet-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases phase-noise-plot rtl reset logic flow unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -158,6 +158,12 @@ reset: $(VENV)/ready
 
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
+
+# The kit's stock OpenROAD flow on the logic, in build/flow, with slack read back at its slow and fast corners.
+# The system's Python runs the script and the flow, because python3 on PATH and $PYTHON_EXE can lead into
+# HOME. With the run folder's own HOME, nothing in the user's is read.
+flow:
+	/usr/bin/python3 benches/flow.py
 
 # MODEL CASE
 # model_tt.json is written by the fit from the measurement file beside it and is never edited by hand.
