@@ -38,6 +38,7 @@ module wanstep_logic (
     logic             slip;
     logic [WIDTH-1:0] div_gray;
     logic [WIDTH-1:0] div_gray_ref;
+    logic [WIDTH-1:0] div_gray_rise;
     logic [WIDTH-1:0] edges;
 
     // DIVIDER EDGE COUNT
@@ -55,8 +56,16 @@ module wanstep_logic (
         .q     (div_gray_ref)
     );
 
+    // The Gray-to-binary chain and the window subtraction do not settle in the half period after the falling
+    // edge, so the synchronised count is registered once more on the rising edge. Both ends of every window
+    // move by one cycle, and the counts are unchanged.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) div_gray_rise <= '0;
+        else        div_gray_rise <= div_gray_ref;
+    end
+
     for (genvar i = 0; i < WIDTH; i++) begin : g_binary
-        assign edges[i] = ^div_gray_ref[WIDTH-1:i];
+        assign edges[i] = ^div_gray_rise[WIDTH-1:i];
     end
 
     // REGISTERS

@@ -410,7 +410,9 @@ The figures are in doc/crossings.md.
   count instead (the half-cycle path then holds only the XOR chain) gave +0.263 ns at 100 C, against +0.861 ns
   for the first copy there. Either change delays both ends of every window by one reference cycle, so the
   counts do not change. On the first copy the logic bench failed no case (0.42 CPU minutes) and the reset
-  test found no unknown output. rtl/ is unchanged, and the setup row stays pending.
+  test found no unknown output. The first change is now in rtl/wanstep_logic.sv. The flow bench then gave
+  +0.612 ns of setup slack and +0.172 ns of hold slack with no route violation (signoff sim of the flow bench
+  at tt), and the logic bench failed no case with the same lock times as before (signoff sim, 0.51 CPU minutes).
 - The flow first timed the slow corner at 100 C, as is usual for sky130hd. On the routed layout of commit
   b46e7ed ss_n40C_1v60 left 1.545 ns less setup slack than ss_100C_1v60, and tt_025C_1v80 0.072 ns less than
   tt_100C_1v80, so the cells are slower cold at both supplies and the slow corner is now the cold one.
