@@ -38,15 +38,17 @@ xmn6_q1 k_q1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xmp5_q1 qb_q1 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp6_q1 q1 qb_q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn7_q1 q1 qb_q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp7_q1 q1n q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn8_q1 q1n q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOOK-AHEAD ENABLE OF BIT 2
+* The look-ahead gate is the input stage itself, set in state xx10. q1 sits next to x because it
+* arrives last, and qb_q0 is taken straight from bit 0 to save its output inverter.
 xmp1_e2 a_e2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2_e2 x_e2 de2 a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_e2 x_e2 q1 a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp9_e2 x_e2 qb_q0 a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8_e2 x_e2 rn a_e2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1_e2 x_e2 de2 c_e2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmn9_e2 c_e2 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn1_e2 x_e2 q1 c_e2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn10_e2 c_e2 qb_q0 f_e2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn9_e2 f_e2 rn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3_e2 y_e2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2_e2 y_e2 x_e2 g_e2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3_e2 g_e2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,11 +61,16 @@ xmp6_e2 e2 qb_e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xmn7_e2 e2 qb_e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOK-AHEAD ENABLE OF BIT 3
+* set in state x110
 xmp1_e3 a_e3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2_e3 x_e3 de3 a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2_e3 x_e3 q1 a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp9_e3 x_e3 q2 a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp10_e3 x_e3 qb_q0 a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8_e3 x_e3 rn a_e3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn1_e3 x_e3 de3 c_e3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmn9_e3 c_e3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn1_e3 x_e3 q1 c_e3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn10_e3 c_e3 q2 f_e3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn11_e3 f_e3 qb_q0 j_e3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn9_e3 j_e3 rn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmp3_e3 y_e3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2_e3 y_e3 x_e3 g_e3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3_e3 g_e3 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,8 +98,6 @@ xmn6_q2 k_q2 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xmp5_q2 qb_q2 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp6_q2 q2 qb_q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn7_q2 q2 qb_q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp7_q2 q2n q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn8_q2 q2n q2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MODULE-3 BIT 3
 xmp1_q3 a_q3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,24 +141,45 @@ xu2 q1 q0 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
 xu3 q2 e2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
 xu4 q3 e3 vss vss vdd vdd d3 sky130_fd_sc_hd__xor2_1
 
-* STATE LOOK-AHEAD
-* e2 is high in states xx11 and e3 in x111, one cycle after their patterns appear
-xu5 q1n q0 vss vss vdd vdd de2 sky130_fd_sc_hd__nor2_1
-xu6 q2n q1n q0 vss vss vdd vdd de3 sky130_fd_sc_hd__nor3_1
-
 * SUB-2
 xu7 code2 code1 vss vss vdd vdd m2 sky130_fd_sc_hd__xnor2_1
 xu8 code2 code1 vss vss vdd vdd borrow sky130_fd_sc_hd__or2_1
 xu9 code3 borrow vss vss vdd vdd m3 sky130_fd_sc_hd__xnor2_1
 
 * END OF COUNT
-* bit 0 of n-2 is code0 and bit 1 is the inverse of code1
-xu10 q0 code0 vss vss vdd vdd k0 sky130_fd_sc_hd__xor2_1
-xu11 q1 code1 vss vss vdd vdd k1 sky130_fd_sc_hd__xnor2_1
-xu12 q2 m2 vss vss vdd vdd k2 sky130_fd_sc_hd__xor2_1
-xu13 q3 m3 vss vss vdd vdd k3 sky130_fd_sc_hd__xor2_1
-xu14 k0 k1 vss vss vdd vdd match_low sky130_fd_sc_hd__nor2_1
-xu15 k2 k3 vss vss vdd vdd match_high sky130_fd_sc_hd__nor2_1
+* Each k is high while its bit differs from n-2. The codes are static, so k passes q or qb through a
+* transmission gate instead of a kit xor, which took two hvt stages. Bit 0 of n-2 is code0 and bit 1 is
+* the inverse of code1.
+xu10 code0 vss vss vdd vdd code0n sky130_fd_sc_hd__inv_1
+xu11 code1 vss vss vdd vdd code1n sky130_fd_sc_hd__inv_1
+xu12 m2 vss vss vdd vdd m2n sky130_fd_sc_hd__inv_1
+xu13 m3 vss vss vdd vdd m3n sky130_fd_sc_hd__inv_1
+xmn11_k0 k0 code0n q0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp11_k0 k0 code0 q0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn12_k0 k0 code0 qb_q0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp12_k0 k0 code0n qb_q0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn11_k1 k1 code1 q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp11_k1 k1 code1n q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn12_k1 k1 code1n qb_q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp12_k1 k1 code1 qb_q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn11_k2 k2 m2n q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp11_k2 k2 m2 q2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn12_k2 k2 m2 qb_q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp12_k2 k2 m2n qb_q2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn11_k3 k3 m3n q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp11_k3 k3 m3 q3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn12_k3 k3 m3 qb_q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp12_k3 k3 m3n qb_q3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPARE HALVES
+xmp13_low p_low k0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pair, twice the nfets
+xmp14_low match_low k1 p_low vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn13_low match_low k0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn14_low match_low k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp13_high p_high k2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pair, twice the nfets
+xmp14_high match_high k3 p_high vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn13_high match_high k2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn14_high match_high k3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DRIVER
 * rn also drives the clear of five flops

@@ -22,10 +22,17 @@ set track_pitch 1.0
 set upper_base 3.8
 set lower_base -1.1
 set strap_pitch 2.0
-set row_tracks {upper 11 lower 10}
+# Tracks of each row's channels, from the top row down.
+set row_tracks {{upper 9 lower 9} {upper 13 lower 18} {upper 8 lower 8}}
 set row_y 0.0
 set row -1
 set local_nets {}
+
+proc tracks {side row} {
+    global row_tracks
+    if {$row >= [llength $row_tracks]} {return 0}
+    return [dict get [lindex $row_tracks $row] $side]
+}
 
 # PRIMITIVES
 # Magic internal units are 5 nm.
@@ -192,8 +199,8 @@ proc tap {type x} {
 proc new_row {x} {
     global row row_y cursor previous row_tracks track_pitch upper_base lower_base
     if {$row >= 0} {
-        set row_y [expr {$row_y + $lower_base - ([dict get $row_tracks lower] - 1) * $track_pitch \
-            - $track_pitch - ([dict get $row_tracks upper] - 1) * $track_pitch - $upper_base}]
+        set row_y [expr {$row_y + $lower_base - ([tracks lower $row] - 1) * $track_pitch \
+            - $track_pitch - ([tracks upper [expr {$row + 1}]] - 1) * $track_pitch - $upper_base}]
     }
     incr row
     set cursor $x
@@ -254,53 +261,63 @@ proc group {pfets nfets} {
 }
 
 # TSPC FLOPS
-# The input stage is a plain inverter for bit 0. The other flops clear through a second input (clear),
-# which for the reload flop is the upper half of the compare.
-proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
+# The input stage is a plain inverter for bit 0. The other flops clear through a last series input
+# (clear), which for the reload flop is the upper half of the compare. The look-ahead flops take a list
+# of inputs, nearest x first, and stack nfets of width input_w. A flop whose qb drives other blocks
+# routes it through the channels like any other net.
+proc flop {tag inputs clear output {options {}}} {
     global local_nets local_strips local_gates centres device_strips row_y
+    set driver {2 1 1}
+    set input_w 0.65
+    set export_qb 0
+    dict with options {}
     lassign $driver pw pnf nw
     set a a_$tag
     set x x_$tag
     set y y_$tag
     set qb qb_$tag
-    lappend local_nets $x $qb
+    lappend local_nets $x
+    if {!$export_qb} {lappend local_nets $qb}
     # The devices after xmp6 and before xmn7 leave room for the links of qb.
-    set pfets [list [list xmp6_$tag $pw $pnf $output $qb vdd]]
-    if {$inverted != ""} {
-        lappend pfets [list xmp7_$tag 1 1 $inverted $output vdd 0.12]
-        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd]
-    } else {
-        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12]
-    }
-    lappend pfets \
+    set pfets [list \
+        [list xmp6_$tag $pw $pnf $output $qb vdd] \
+        [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12] \
         [list xmp4_$tag 1.5 1 $qb $y vdd] \
-        [list xmp3_$tag 1 1 $y clk vdd]
+        [list xmp3_$tag 1 1 $y clk vdd]]
+    set input [lindex $inputs 0]
     if {$clear == ""} {
         lappend pfets \
             [list xmp1_$tag 1 1 $a $input vdd] \
             [list xmp2_$tag 1 1 $x clk $a]
-        set nfets [list [list xmn1_$tag 0.65 1 $x $input vss]]
+        set nfets [list [list xmn1_$tag $input_w 1 $x $input vss]]
     } else {
-        set c c_$tag
         lappend pfets \
             [list xmp1_$tag 1 1 $a clk vdd] \
-            [list xmp8_$tag 1 1 $x $clear $a] \
-            [list xmp2_$tag 1 1 $x $input $a]
-        set nfets [list [list xmn1_$tag 0.65 1 $x $input $c]]
+            [list xmp8_$tag 1 1 $x $clear $a]
+        set names {xmp2 xmp9 xmp10}
+        foreach net $inputs name [lrange $names 0 [expr {[llength $inputs] - 1}]] {
+            lappend pfets [list ${name}_$tag 1 1 $x $net $a]
+        }
+    }
+    if {$clear != ""} {
+        # The stack is placed from its ground end, so xmn1 sits next to xmn2 and the link of x.
+        set nodes [list $x c_$tag f_$tag j_$tag]
+        set names {xmn1 xmn10 xmn11}
+        set stack {}
+        set index 0
+        foreach net $inputs name [lrange $names 0 [expr {[llength $inputs] - 1}]] {
+            set stack [linsert $stack 0 [list ${name}_$tag $input_w 1 [lindex $nodes $index] $net [lindex $nodes [expr {$index + 1}]]]]
+            incr index
+        }
+        set nfets [linsert $stack 0 [list xmn9_$tag $input_w 1 [lindex $nodes $index] $clear vss]]
     }
     lappend nfets [list xmn2_$tag 1 1 $y $x g_$tag 0.12]
-    if {$clear != ""} {
-        lappend nfets [list xmn9_$tag 0.65 1 $c $clear vss]
-    }
     lappend nfets \
         [list xmn3_$tag 1 1 g_$tag clk vss] \
         [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
         [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
         [list xmn7_$tag $nw 1 $output $qb vss 0.12]
-    if {$inverted != ""} {
-        lappend nfets [list xmn8_$tag 0.5 1 $inverted $output vss]
-    }
     group $pfets $nfets
 
     # LOCAL NODES
@@ -308,8 +325,10 @@ proc flop {tag input clear output {inverted ""} {driver {2 1 1}}} {
     # metal1 bars under the row, x above qb, and metal1 links beside xmn1, xmp6 and xmn7 climb to the
     # gates they drive.
     local_net $x [expr {$row_y - 0.65}] [list [expr {[lindex $device_strips(xmn1_$tag) end] + 0.34}]]
-    local_net $qb [expr {$row_y - 0.99}] [list [expr {[lindex $device_strips(xmp6_$tag) end] + 0.34}] \
-        [expr {[lindex $device_strips(xmn7_$tag) 0] - 0.34}]]
+    if {!$export_qb} {
+        local_net $qb [expr {$row_y - 0.99}] [list [expr {[lindex $device_strips(xmp6_$tag) end] + 0.34}] \
+            [expr {[lindex $device_strips(xmn7_$tag) 0] - 0.34}]]
+    }
 }
 
 # Joins a local net's drains on a bar at lane and climbs at each link to the gate nearest it.
@@ -341,13 +360,14 @@ proc local_net {net lane links} {
 # Pin access points on each cell's li1, in cell units, chosen so that every pin has its own column and
 # its metal1 pad clears the rails.
 array set cell_pins {
+    inv_1   {A {0.445 1.19 upper} Y {0.93 0.6 lower}}
     nor2_1  {A {1.12 1.2 upper} B {0.26 1.2 upper} Y {0.68 0.55 lower}}
     nor3_1  {A {1.6 1.2 upper} B {0.78 1.16 upper} C {0.26 1.16 upper} Y {0.22 0.52 lower}}
     or2_1   {A {1.14 1.2 upper} B {0.32 1.2 upper} X {1.9 0.55 lower}}
     xor2_1  {A {1.115 1.175 upper} B {0.55 1.22 upper} X {2.59 0.8 lower}}
     xnor2_1 {A {1.28 1.175 upper} B {0.55 1.22 upper} Y {2.975 0.6 lower}}
 }
-array set cell_widths {nor2_1 1.38 nor3_1 1.84 or2_1 2.3 xor2_1 3.22 xnor2_1 3.22 tapvpwrvgnd_1 0.46}
+array set cell_widths {inv_1 1.38 nor2_1 1.38 nor3_1 1.84 or2_1 2.3 xor2_1 3.22 xnor2_1 3.22 tapvpwrvgnd_1 0.46}
 
 proc cells {row} {
     global cursor previous cell_pins cell_widths row_y
@@ -382,40 +402,64 @@ proc cells {row} {
 
 # PLACEMENT
 new_row 0.0
-flop e3 de3 rn e3
-flop q1 d1 rn q1 q1n
-flop q0 d0 "" q0
-flop e2 de2 rn e2
+flop e3 {q1 q2 qb_q0} rn e3 {input_w 1.3}
+flop q1 d1 rn q1 {export_qb 1}
+flop q0 d0 "" q0 {export_qb 1}
+flop e2 {q1 qb_q0} rn e2 {input_w 1}
 
-new_row 18.0
+new_row 10.0
 cells {
     {tap1 tapvpwrvgnd_1 {}}
-    {xu13 xor2_1 {A q3 B m3 X k3}}
     {xu4 xor2_1 {A q3 B e3 X d3}}
-    {xu12 xor2_1 {A q2 B m2 X k2}}
-    {tap2 tapvpwrvgnd_1 {}}
     {xu3 xor2_1 {A q2 B e2 X d2}}
-    {xu6 nor3_1 {A q2n B q1n C q0 Y de3}}
-    {xu5 nor2_1 {A q1n B q0 Y de2}}
     {xu1 nor2_1 {A q0 B r Y d0}}
-    {tap3 tapvpwrvgnd_1 {}}
+    {tap2 tapvpwrvgnd_1 {}}
     {xu2 xor2_1 {A q1 B q0 X d1}}
-    {xu10 xor2_1 {A q0 B code0 X k0}}
-    {xu11 xnor2_1 {A q1 B code1 Y k1}}
-    {tap4 tapvpwrvgnd_1 {}}
-    {xu14 nor2_1 {A k0 B k1 Y match_low}}
-    {xu15 nor2_1 {A k2 B k3 Y match_high}}
+    {xu10 inv_1 {A code0 Y code0n}}
+    {xu11 inv_1 {A code1 Y code1n}}
+    {xu12 inv_1 {A m2 Y m2n}}
+    {tap3 tapvpwrvgnd_1 {}}
+    {xu13 inv_1 {A m3 Y m3n}}
     {xu9 xnor2_1 {A code3 B borrow Y m3}}
     {xu7 xnor2_1 {A code2 B code1 Y m2}}
-    {tap5 tapvpwrvgnd_1 {}}
     {xu8 or2_1 {A code2 B code1 X borrow}}
-    {tap6 tapvpwrvgnd_1 {}}
+    {tap4 tapvpwrvgnd_1 {}}
+}
+
+# COMPARE
+# k passes q or qb by the static code, and each half is a nor of two k.
+group {
+    {xmp11_k0 1 1 k0 code0 q0}
+    {xmp12_k0 1 1 k0 code0n qb_q0}
+    {xmp11_k1 1 1 k1 code1n q1}
+    {xmp12_k1 1 1 k1 code1 qb_q1}
+    {xmp13_low 2 1 p_low k0 vdd}
+    {xmp14_low 2 1 match_low k1 p_low}
+    {xmp13_high 2 1 p_high k2 vdd}
+    {xmp14_high 2 1 match_high k3 p_high}
+    {xmp11_k2 1 1 k2 m2 q2}
+    {xmp12_k2 1 1 k2 m2n qb_q2}
+    {xmp11_k3 1 1 k3 m3 q3}
+    {xmp12_k3 1 1 k3 m3n qb_q3}
+} {
+    {xmn11_k0 1 1 k0 code0n q0}
+    {xmn12_k0 1 1 k0 code0 qb_q0}
+    {xmn11_k1 1 1 k1 code1 q1}
+    {xmn12_k1 1 1 k1 code1n qb_q1}
+    {xmn13_low 1 1 match_low k0 vss}
+    {xmn14_low 1 1 match_low k1 vss}
+    {xmn13_high 1 1 match_high k2 vss}
+    {xmn14_high 1 1 match_high k3 vss}
+    {xmn11_k2 1 1 k2 m2n q2}
+    {xmn12_k2 1 1 k2 m2 qb_q2}
+    {xmn11_k3 1 1 k3 m3n q3}
+    {xmn12_k3 1 1 k3 m3 qb_q3}
 }
 
 new_row 0.0
-flop q3 d3 rn q3
-flop q2 d2 rn q2 q2n
-flop r match_low match_high r "" {1.5 2 1.5}
+flop q3 d3 rn q3 {export_qb 1}
+flop q2 d2 rn q2 {export_qb 1}
+flop r match_low match_high r {driver {1.5 2 1.5}}
 
 # OUTPUT DRIVER
 group {
@@ -440,7 +484,7 @@ proc channel_extent {channel} {
     global row_tracks track_pitch upper_base lower_base rows_y
     regexp {^([a-z]+)([0-9]+)$} $channel all side index
     set y [lindex $rows_y $index]
-    set depth [expr {([dict get $row_tracks $side] - 1) * $track_pitch}]
+    set depth [expr {([tracks $side $index] - 1) * $track_pitch}]
     if {$side == "upper"} {
         return [list [expr {$y + $upper_base - 0.4}] [expr {$y + $upper_base + $depth + 0.4}]]
     }
@@ -461,8 +505,8 @@ set rows_y {}
 set y 0.0
 for {set index 0} {$index <= $row} {incr index} {
     lappend rows_y $y
-    set y [expr {$y + $lower_base - ([dict get $row_tracks lower] - 1) * $track_pitch - $track_pitch \
-        - ([dict get $row_tracks upper] - 1) * $track_pitch - $upper_base}]
+    set y [expr {$y + $lower_base - ([tracks lower $index] - 1) * $track_pitch - $track_pitch \
+        - ([tracks upper [expr {$index + 1}]] - 1) * $track_pitch - $upper_base}]
 }
 
 # STRAPS
@@ -524,7 +568,8 @@ foreach channel [lsort $channel_names] {
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
         lappend spans [list [importance $net] [expr {$x1 - $x2}] $net $x1 $x2]
     }
-    set limit [dict get $row_tracks [regsub {[0-9]+$} $channel ""]]
+    regexp {^([a-z]+)([0-9]+)$} $channel all side index
+    set limit [tracks $side $index]
     set used {}
     for {set index 0} {$index < $limit} {incr index} {lappend used {}}
     foreach span [lsort -index 0 -integer [lsort -index 1 -real $spans]] {
