@@ -9,7 +9,8 @@ xmn2 f rst_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xmp3 x rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reset pull-up
 
 * PRECHARGE STAGE
-* stages sized for 2.7 GHz at ss_hot with the counter's clock load, which leaves room to 3.8 GHz
+* Stages are sized for 2.7 GHz at ss_hot with the counter's clock load. Extracted into 60 fF, the cell
+* divides exactly only up to 3.4 GHz there.
 xmp4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmn3 y x g vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmn4 g clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

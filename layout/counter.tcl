@@ -23,7 +23,7 @@ set upper_base 3.8
 set lower_base -1.1
 set strap_pitch 2.0
 # Tracks of each row's channels, from the top row down.
-set row_tracks {{upper 9 lower 9} {upper 13 lower 18} {upper 8 lower 8}}
+set row_tracks {{upper 8 lower 8} {upper 10 lower 6} {upper 7 lower 6}}
 set row_y 0.0
 set row -1
 set local_nets {}
@@ -292,11 +292,11 @@ proc flop {tag inputs clear output {options {}}} {
         set nfets [list [list xmn1_$tag $input_w 1 $x $input vss]]
     } else {
         lappend pfets \
-            [list xmp1_$tag 1 1 $a clk vdd] \
-            [list xmp8_$tag 1 1 $x $clear $a]
+            [list xmp1_$tag 1.5 1 $x clk $a] \
+            [list xmp8_$tag 1 1 $a $clear vdd]
         set names {xmp2 xmp9 xmp10}
         foreach net $inputs name [lrange $names 0 [expr {[llength $inputs] - 1}]] {
-            lappend pfets [list ${name}_$tag 1 1 $x $net $a]
+            lappend pfets [list ${name}_$tag 1 1 $a $net vdd]
         }
     }
     if {$clear != ""} {
@@ -401,64 +401,38 @@ proc cells {row} {
 }
 
 # PLACEMENT
+# qb_q0 feeds the look-ahead stacks directly, so bit 0 sits between e3 and e2.
 new_row 0.0
+flop q1 d1 rn q1
 flop e3 {q1 q2 qb_q0} rn e3 {input_w 1.3}
-flop q1 d1 rn q1 {export_qb 1}
-flop q0 d0 "" q0 {export_qb 1}
+flop q0 qb_q0 rn q0 {export_qb 1 input_w 1}
 flop e2 {q1 qb_q0} rn e2 {input_w 1}
 
-new_row 10.0
+new_row 14.0
 cells {
     {tap1 tapvpwrvgnd_1 {}}
+    {xu13 xor2_1 {A q3 B m3 X k3}}
     {xu4 xor2_1 {A q3 B e3 X d3}}
-    {xu3 xor2_1 {A q2 B e2 X d2}}
-    {xu1 nor2_1 {A q0 B r Y d0}}
+    {xu12 xor2_1 {A q2 B m2 X k2}}
     {tap2 tapvpwrvgnd_1 {}}
-    {xu2 xor2_1 {A q1 B q0 X d1}}
-    {xu10 inv_1 {A code0 Y code0n}}
-    {xu11 inv_1 {A code1 Y code1n}}
-    {xu12 inv_1 {A m2 Y m2n}}
+    {xu3 xor2_1 {A q2 B e2 X d2}}
     {tap3 tapvpwrvgnd_1 {}}
-    {xu13 inv_1 {A m3 Y m3n}}
+    {xu2 xor2_1 {A q1 B q0 X d1}}
+    {xu10 xor2_1 {A q0 B code0 X k0}}
+    {xu11 xnor2_1 {A q1 B code1 Y k1}}
+    {tap4 tapvpwrvgnd_1 {}}
+    {xu14 nor2_1 {A k0 B k1 Y match_low}}
+    {xu15 nor2_1 {A k2 B k3 Y match_high}}
     {xu9 xnor2_1 {A code3 B borrow Y m3}}
     {xu7 xnor2_1 {A code2 B code1 Y m2}}
+    {tap5 tapvpwrvgnd_1 {}}
     {xu8 or2_1 {A code2 B code1 X borrow}}
-    {tap4 tapvpwrvgnd_1 {}}
-}
-
-# COMPARE
-# k passes q or qb by the static code, and each half is a nor of two k.
-group {
-    {xmp11_k0 1 1 k0 code0 q0}
-    {xmp12_k0 1 1 k0 code0n qb_q0}
-    {xmp11_k1 1 1 k1 code1n q1}
-    {xmp12_k1 1 1 k1 code1 qb_q1}
-    {xmp13_low 2 1 p_low k0 vdd}
-    {xmp14_low 2 1 match_low k1 p_low}
-    {xmp13_high 2 1 p_high k2 vdd}
-    {xmp14_high 2 1 match_high k3 p_high}
-    {xmp11_k2 1 1 k2 m2 q2}
-    {xmp12_k2 1 1 k2 m2n qb_q2}
-    {xmp11_k3 1 1 k3 m3 q3}
-    {xmp12_k3 1 1 k3 m3n qb_q3}
-} {
-    {xmn11_k0 1 1 k0 code0n q0}
-    {xmn12_k0 1 1 k0 code0 qb_q0}
-    {xmn11_k1 1 1 k1 code1 q1}
-    {xmn12_k1 1 1 k1 code1n qb_q1}
-    {xmn13_low 1 1 match_low k0 vss}
-    {xmn14_low 1 1 match_low k1 vss}
-    {xmn13_high 1 1 match_high k2 vss}
-    {xmn14_high 1 1 match_high k3 vss}
-    {xmn11_k2 1 1 k2 m2n q2}
-    {xmn12_k2 1 1 k2 m2 qb_q2}
-    {xmn11_k3 1 1 k3 m3n q3}
-    {xmn12_k3 1 1 k3 m3 qb_q3}
+    {tap6 tapvpwrvgnd_1 {}}
 }
 
 new_row 0.0
-flop q3 d3 rn q3 {export_qb 1}
-flop q2 d2 rn q2 {export_qb 1}
+flop q3 d3 rn q3
+flop q2 d2 rn q2
 flop r match_low match_high r {driver {1.5 2 1.5}}
 
 # OUTPUT DRIVER
