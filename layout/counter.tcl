@@ -23,7 +23,7 @@ set upper_base 3.8
 set lower_base -1.1
 set strap_pitch 2.0
 # Tracks of each row's channels, from the top row down.
-set row_tracks {{upper 8 lower 8} {upper 10 lower 6} {upper 7 lower 6}}
+set row_tracks {{upper 8 lower 8} {upper 6 lower 7} {upper 8 lower 7}}
 set row_y 0.0
 set row -1
 set local_nets {}
@@ -270,6 +270,8 @@ proc flop {tag inputs clear output {options {}}} {
     set driver {2 1 1}
     set input_w 0.65
     set export_qb 0
+    set inverted ""
+    set inverter {1 0.5}
     dict with options {}
     lassign $driver pw pnf nw
     set a a_$tag
@@ -279,24 +281,29 @@ proc flop {tag inputs clear output {options {}}} {
     lappend local_nets $x
     if {!$export_qb} {lappend local_nets $qb}
     # The devices after xmp6 and before xmn7 leave room for the links of qb.
-    set pfets [list \
-        [list xmp6_$tag $pw $pnf $output $qb vdd] \
-        [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12] \
+    set pfets [list [list xmp6_$tag $pw $pnf $output $qb vdd]]
+    if {$inverted != ""} {
+        lappend pfets [list xmp7_$tag [lindex $inverter 0] 1 $inverted $output vdd 0.12]
+        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd]
+    } else {
+        lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12]
+    }
+    lappend pfets \
         [list xmp4_$tag 1.5 1 $qb $y vdd] \
-        [list xmp3_$tag 1 1 $y clk vdd]]
+        [list xmp3_$tag 1 1 $y clk vdd]
     set input [lindex $inputs 0]
     if {$clear == ""} {
         lappend pfets \
             [list xmp1_$tag 1 1 $a $input vdd] \
-            [list xmp2_$tag 1 1 $x clk $a]
+            [list xmp2_$tag 1.5 1 $x clk $a]
         set nfets [list [list xmn1_$tag $input_w 1 $x $input vss]]
     } else {
         lappend pfets \
             [list xmp1_$tag 1.5 1 $x clk $a] \
-            [list xmp8_$tag 1 1 $a $clear vdd]
+            [list xmp8_$tag 1.5 1 $a $clear vdd]
         set names {xmp2 xmp9 xmp10}
         foreach net $inputs name [lrange $names 0 [expr {[llength $inputs] - 1}]] {
-            lappend pfets [list ${name}_$tag 1 1 $a $net vdd]
+            lappend pfets [list ${name}_$tag 1.5 1 $a $net vdd]
         }
     }
     if {$clear != ""} {
@@ -318,6 +325,9 @@ proc flop {tag inputs clear output {options {}}} {
         [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
         [list xmn7_$tag $nw 1 $output $qb vss 0.12]
+    if {$inverted != ""} {
+        lappend nfets [list xmn8_$tag [lindex $inverter 1] 1 $inverted $output vss]
+    }
     group $pfets $nfets
 
     # LOCAL NODES
@@ -401,12 +411,12 @@ proc cells {row} {
 }
 
 # PLACEMENT
-# qb_q0 feeds the look-ahead stacks directly, so bit 0 sits between e3 and e2.
+# q0n and q1 feed both look-ahead stacks, so bit 0 sits between e3 and e2.
 new_row 0.0
-flop q1 d1 rn q1
-flop e3 {q1 q2 qb_q0} rn e3 {input_w 1.3}
-flop q0 qb_q0 rn q0 {export_qb 1 input_w 1}
-flop e2 {q1 qb_q0} rn e2 {input_w 1}
+flop q1 d1 rn q1 {driver {1.5 2 1.5}}
+flop e3 {q0n q1 q2} rn e3 {input_w 1.3}
+flop q0 q0n rn q0 {driver {1.5 2 2} inverted q0n inverter {2 1} input_w 1}
+flop e2 {q0n q1} rn e2 {input_w 1}
 
 new_row 14.0
 cells {
@@ -421,8 +431,6 @@ cells {
     {xu10 xor2_1 {A q0 B code0 X k0}}
     {xu11 xnor2_1 {A q1 B code1 Y k1}}
     {tap4 tapvpwrvgnd_1 {}}
-    {xu14 nor2_1 {A k0 B k1 Y match_low}}
-    {xu15 nor2_1 {A k2 B k3 Y match_high}}
     {xu9 xnor2_1 {A code3 B borrow Y m3}}
     {xu7 xnor2_1 {A code2 B code1 Y m2}}
     {tap5 tapvpwrvgnd_1 {}}
@@ -433,14 +441,28 @@ cells {
 new_row 0.0
 flop q3 d3 rn q3
 flop q2 d2 rn q2
+
+# COMPARE HALVES
+group {
+    {xmp13_low 2 1 p_low k0 vdd}
+    {xmp14_low 2 1 match_low k1 p_low}
+    {xmp13_high 2 1 p_high k2 vdd}
+    {xmp14_high 2 1 match_high k3 p_high}
+} {
+    {xmn13_low 1 1 match_low k0 vss}
+    {xmn14_low 1 1 match_low k1 vss}
+    {xmn13_high 1 1 match_high k2 vss}
+    {xmn14_high 1 1 match_high k3 vss}
+}
+
 flop r match_low match_high r {driver {1.5 2 1.5}}
 
 # OUTPUT DRIVER
 group {
-    {xmp20 2 1 rn r vdd}
+    {xmp20 2 2 rn r vdd}
     {xmp21 2 2 out rn vdd}
 } {
-    {xmn20 1 1 rn r vss}
+    {xmn20 2 1 rn r vss}
     {xmn21 1 2 out rn vss}
 }
 
