@@ -18,12 +18,12 @@ load counter -silent
 
 # Tracks sit 1.0 um apart and straps 2.0 um apart, wider than the rules ask, to cut the coupling between
 # long nets, which sets the extracted count's speed.
-set track_pitch 1.0
+set track_pitch 0.7
 set upper_base 3.8
 set lower_base -1.1
-set strap_pitch 2.0
+set strap_pitch 1.4
 # Tracks of each row's channels, from the top row down.
-set row_tracks {{upper 8 lower 8} {upper 6 lower 7} {upper 8 lower 7}}
+set row_tracks {{upper 8 lower 8} {upper 6 lower 6} {upper 8 lower 7}}
 set row_y 0.0
 set row -1
 set local_nets {}
@@ -272,8 +272,10 @@ proc flop {tag inputs clear output {options {}}} {
     set export_qb 0
     set inverted ""
     set inverter {1 0.5}
+    set output_stage {1.5 1}
     dict with options {}
     lassign $driver pw pnf nw
+    lassign $output_stage qb_pw y_nw
     set a a_$tag
     set x x_$tag
     set y y_$tag
@@ -289,7 +291,7 @@ proc flop {tag inputs clear output {options {}}} {
         lappend pfets [list xmp5_$tag 0.42 1 $qb rst_n vdd 0.12]
     }
     lappend pfets \
-        [list xmp4_$tag 1.5 1 $qb $y vdd] \
+        [list xmp4_$tag $qb_pw 1 $qb $y vdd] \
         [list xmp3_$tag 1 1 $y clk vdd]
     set input [lindex $inputs 0]
     if {$clear == ""} {
@@ -318,9 +320,9 @@ proc flop {tag inputs clear output {options {}}} {
         }
         set nfets [linsert $stack 0 [list xmn9_$tag $input_w 1 [lindex $nodes $index] $clear vss]]
     }
-    lappend nfets [list xmn2_$tag 1 1 $y $x g_$tag 0.12]
+    lappend nfets [list xmn2_$tag $y_nw 1 $y $x g_$tag 0.12]
     lappend nfets \
-        [list xmn3_$tag 1 1 g_$tag clk vss] \
+        [list xmn3_$tag $y_nw 1 g_$tag clk vss] \
         [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
         [list xmn4_$tag 2 1 $qb clk h_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
@@ -415,7 +417,7 @@ proc cells {row} {
 new_row 0.0
 flop q1 d1 rn q1 {driver {1.5 2 1.5}}
 flop e3 {q0n q1 q2} rn e3 {input_w 1.3}
-flop q0 q0n rn q0 {driver {1.5 2 2} inverted q0n inverter {2 1} input_w 1}
+flop q0 q0n rn q0 {driver {1.5 2 2} output_stage {2.5 1.5} inverted q0n inverter {2 1} input_w 1}
 flop e2 {q0n q1} rn e2 {input_w 1}
 
 new_row 14.0
@@ -455,7 +457,7 @@ group {
     {xmn14_high 1 1 match_high k3 vss}
 }
 
-flop r match_low match_high r {driver {1.5 2 1.5}}
+flop r {match_low match_high} rn r {driver {1.5 2 1.5} input_w 1}
 
 # OUTPUT DRIVER
 group {
