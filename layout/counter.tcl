@@ -16,14 +16,14 @@ snap internal
 drc off
 load counter -silent
 
-# Tracks sit 1.0 um apart and straps 2.0 um apart, wider than the rules ask, to cut the coupling between
-# long nets, which sets the extracted count's speed.
+# Tracks sit 0.7 um apart and straps 1.4 um apart. At 1.0 and 2.0 um the counter took 30 % more area and
+# miscounted the same codes at ss_hot.
 set track_pitch 0.7
 set upper_base 3.8
 set lower_base -1.1
 set strap_pitch 1.4
 # Tracks of each row's channels, from the top row down.
-set row_tracks {{upper 8 lower 8} {upper 6 lower 6} {upper 8 lower 7}}
+set row_tracks {{upper 8 lower 6} {upper 6 lower 6} {upper 8 lower 6}}
 set row_y 0.0
 set row -1
 set local_nets {}
@@ -280,6 +280,7 @@ proc flop {tag inputs clear output {options {}}} {
     set x x_$tag
     set y y_$tag
     set qb qb_$tag
+    set joined {}
     lappend local_nets $x
     if {!$export_qb} {lappend local_nets $qb}
     # The devices after xmp6 and before xmn7 leave room for the links of qb.
@@ -310,26 +311,30 @@ proc flop {tag inputs clear output {options {}}} {
     }
     if {$clear != ""} {
         # The stack is placed from its ground end, so xmn1 sits next to xmn2 and the link of x.
+        # Each device is turned so that its upper node faces the next one's, for a jumper.
         set nodes [list $x c_$tag f_$tag j_$tag]
         set names {xmn1 xmn10 xmn11}
         set stack {}
         set index 0
         foreach net $inputs name [lrange $names 0 [expr {[llength $inputs] - 1}]] {
-            set stack [linsert $stack 0 [list ${name}_$tag $input_w 1 [lindex $nodes $index] $net [lindex $nodes [expr {$index + 1}]]]]
+            set stack [linsert $stack 0 [list ${name}_$tag $input_w 1 [lindex $nodes [expr {$index + 1}]] $net [lindex $nodes $index]]]
             incr index
         }
-        set nfets [linsert $stack 0 [list xmn9_$tag $input_w 1 [lindex $nodes $index] $clear vss]]
+        set nfets [linsert $stack 0 [list xmn9_$tag $input_w 1 vss $clear [lindex $nodes $index]]]
+        set joined [lrange $nodes 1 $index]
     }
     lappend nfets [list xmn2_$tag $y_nw 1 $y $x g_$tag 0.12]
     lappend nfets \
         [list xmn3_$tag $y_nw 1 g_$tag clk vss] \
-        [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
         [list xmn4_$tag 2 1 $qb clk h_$tag] \
+        [list xmn5_$tag 2 1 h_$tag $y k_$tag] \
         [list xmn6_$tag 2 1 k_$tag rst_n vss] \
         [list xmn7_$tag $nw 1 $output $qb vss 0.12]
     if {$inverted != ""} {
         lappend nfets [list xmn8_$tag [lindex $inverter 1] 1 $inverted $output vss]
     }
+    lappend joined g_$tag h_$tag k_$tag
+    foreach net $joined {lappend local_nets $net}
     group $pfets $nfets
 
     # LOCAL NODES
@@ -337,6 +342,10 @@ proc flop {tag inputs clear output {options {}}} {
     # metal1 bars under the row, x above qb, and metal1 links beside xmn1, xmp6 and xmn7 climb to the
     # gates they drive.
     local_net $x [expr {$row_y - 0.65}] [list [expr {[lindex $device_strips(xmn1_$tag) end] + 0.34}]]
+    # The inner nodes of the nfet stacks join their neighbours' strips by a jumper under the row.
+    foreach net $joined {
+        local_net $net [expr {$row_y - 0.25}] {}
+    }
     if {!$export_qb} {
         local_net $qb [expr {$row_y - 0.99}] [list [expr {[lindex $device_strips(xmp6_$tag) end] + 0.34}] \
             [expr {[lindex $device_strips(xmn7_$tag) 0] - 0.34}]]
