@@ -123,7 +123,7 @@ xmp6_q3 q3 qb_q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xmn7_q3 q3 qb_q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RELOAD, AND OF THE TWO COMPARE HALVES
-* rn clears r as it clears the other flops, so r lasts exactly one cycle however late the compare
+* rn clears r as it clears the other flops, so r falls after one cycle however late the compare
 * halves fall in state n-1.
 xmp1_r x_r clk a_r vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp2_r a_r match_low vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -1,6 +1,6 @@
 # FLOORPLAN
 # Three rows: four flops on top, the standard cells in the middle, and the other three flops with the
-# output driver at the bottom, to keep the look-ahead and next-state nets short. In each row every
+# compare gates and the output driver at the bottom, to keep the look-ahead and next-state nets short. In each row every
 # diffusion bottom sits on the row's baseline. Gate and cell input pins rise on metal2 to tracks of metal3
 # above the row, and sources, drains and outputs drop to tracks below it. A net in more than one channel
 # is joined by one vertical metal4 strap. Every pin of a row sits in its own column, so no two metal2
