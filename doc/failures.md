@@ -394,3 +394,38 @@ The figures are in doc/crossings.md.
   bypass 10.4 kohm at ss_cold.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
+
+## Counter look-ahead at ss_hot
+
+Each note below comes from the divider bench or a scratch deck of code 12 with the bench's own drive and
+load, at ss_hot on the extracted cells unless it says schematic.
+
+- On the counter of commit 7a51cd6, x_e2 fell 997 ps after the counter's clock edge against a 741 ps cycle.
+  Stage by stage the path took 81 ps to qb_q1, 155 to q1, 218 to q1n, 366 to de2 through the kit nor2 and
+  177 to x_e2, where the schematic took 45, 59, 61, 129 and 66. The look-ahead gate is now the input stage of
+  e2 and e3 itself (a series stack of q0n, q1, q2 and rn), and q1n and both kit gates are gone. On the
+  schematic the path to x_e2 fell from 360 to 240 ps and to x_e3 from 418 to 239 ps.
+- Compare gates built as transmission gates from each flop's own qb took the schematic's highest input from
+  3.6 to 3.9 GHz, but once drawn every code miscounted. qb_q0 carried 45 fF of wiring and bit 0 toggled every
+  other cycle. A dynamic node routed through the channels is too slow, so qb stays on local metal1 and the
+  stacks take q0n from an inverter on q0.
+- The same happened with pass-gate xors fed from inverters on every flop (schematic to at least 4.2 GHz,
+  extracted q0n 48.6 fF of wiring, bit 0 again missing its toggle). They were withdrawn.
+- The kit nor2 that formed d0 took 375 ps to rise once drawn, so bit 0 missed its toggle in state 2. Bit 0 now
+  toggles from q0n with rn in series in its input stage, like the other flops.
+- With the kit nor2 for each compare half, match_low rose after the end of state n-2 and the count ran one
+  long. Both halves are now own nor gates with standard-vt pfets.
+- The reload flop stayed high for two cycles in code 12, because match_low fell only after the edge that
+  ends state n-1. rn now clears the reload flop as it clears the others (code 12 then counted exactly).
+- Channel tracks at 0.7 um instead of 1.0 um (straps at 1.4 instead of 2.0 um) cut the counter from 4538 to
+  3492 um2 with the same 27 miscounts at ss_hot, so the wider pitch bought no speed.
+- The inner nodes of every nfet stack (g, h, k, c and f of each flop) were routed through the channels. Joined
+  instead by a metal1 jumper between neighbouring strips, they took the misses at ss_hot from 30 to 8 and the
+  counter to 3318 um2.
+- Still open: codes 6, 10 and 14 miscount at every corner (8 at ss_hot, 7 at tt, 7 at ff_cold). In these codes
+  n-2 ends in 00, so in state 0 after a reload match_low is true and match_high stays true until q2's clear
+  has passed the kit xor. At ff_cold match_high fell 622 ps into state 0 (the xor took 267 ps from q2), x_r
+  was pulled low by the stale match and rose again only 30 ps before the next edge, and the reload flop fired
+  a second time. Own and-or-invert gates for k2 and k3 with inverters on q2 and q3 made it worse (19 misses
+  at ss_hot). A faster upper compare after a reload, or a flop that blocks the reload flop in state 0, is
+  still to be drawn.
