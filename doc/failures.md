@@ -427,5 +427,6 @@ load, at ss_hot on the extracted cells unless it says schematic.
   has passed the kit xor. At ff_cold match_high fell 622 ps into state 0 (the xor took 267 ps from q2), x_r
   was pulled low by the stale match and rose again only 30 ps before the next edge, and the reload flop fired
   a second time. Own and-or-invert gates for k2 and k3 with inverters on q2 and q3 made it worse (19 misses
-  at ss_hot). A faster upper compare after a reload, or a flop that blocks the reload flop in state 0, is
-  still to be drawn.
+  at ss_hot). A flop holding r for one more cycle, with a nor of r and its output in the reload flop's stack,
+  took tt and ff_cold to 3 misses (code 14 only), but at ss_hot every code except 14 then miscounted (36),
+  and the cause of that was not traced. It is not in the design.
