@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets acquire-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -38,7 +38,7 @@ compare: $(VENV)/ready
 # step on transistors. About 37 CPU minutes a corner, and its lock figures are not met yet, so it is not a CI
 # bench. Record the figures in doc/loop_runs.md.
 LOOP_CELLS := "coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", \
-	"loopfilter", "bias", "buffer", "div2", "counter", "divider"
+	"loopfilter", "bias", "buffer", "div2", "counter"
 loop-rest: $(VENV)/ready
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_rest"\ncommand = "python3 benches/compare_bench.py loop"\ncell = [%s]\nminutes = 60\n' '$(LOOP_CELLS)' > build/loop_rest.toml
@@ -106,6 +106,18 @@ injector-presets: $(VENV)/ready
 characterise-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
+	done
+
+# ACQUISITION PRESETS
+# The acquisition bench's long runs and passes from both ends of the tuning, written into
+# benches/acquire_presets.json under a digest of the cells, the top level and the deck. Rerun this after a change
+# to any block on the oscillator's or the divider's path, and commit the file. The configuration under build/
+# stretches the time-out for the long runs.
+acquire-presets: $(VENV)/ready
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/acquire_presets.toml
+	for corner in $(PRESET_CORNERS); do \
+		ACQUIRE_PRESETS=long signoff sim build/acquire_presets.toml acquire --corner $$corner; \
 	done
 
 # OSCILLATOR PRESETS

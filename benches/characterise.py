@@ -526,11 +526,19 @@ def cells_digest(site, deck):
 
 # RUNS
 
+def slots():
+    """ngspice runs at once: SLOTS, or as few as CHARACTERISE_JOBS gives on a shared machine."""
+    value = os.environ.get("CHARACTERISE_JOBS", str(SLOTS))
+    if not value.isdigit() or not 1 <= int(value) <= SLOTS:
+        raise CharacteriseError(f"CHARACTERISE_JOBS is {value!r}, not 1 to {SLOTS}")
+    return int(value)
+
+
 class Runs:
-    """The characterisation's ngspice runs, at most SLOTS at once, with their CPU seconds."""
+    """The characterisation's ngspice runs, at most slots() at once, with their CPU seconds."""
 
     def __init__(self):
-        self.pool = ThreadPoolExecutor(max_workers=SLOTS)
+        self.pool = ThreadPoolExecutor(max_workers=slots())
         self.cpu = {}
 
     def submit(self, deck):

@@ -16,6 +16,9 @@ import measure  # noqa: E402
 CELLS = ["coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias",
          "buffer", "div2", "counter", "divider"]
 OSCILLATOR_AND_DIVIDERS = ["vco", "div2", "counter", "divider"]
+# Levels above the listed cells. signoff gives only the leaf cells, because a listed parent would hide the
+# layout of its own cells, so each parent's subcircuit is added to the corner's cells here.
+PARENTS = {"divider": Path(__file__).resolve().parent.parent / "blocks" / "divider.spice"}
 
 F_REF = 100e6
 RATIO = 24
@@ -68,12 +71,13 @@ def corner():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     return {
         "name": os.environ.get("SIGNOFF_CORNER", "tt"),
         "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "dir": folder,
         "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "netlist": with_parents(Path(os.environ["SIGNOFF_NETLIST"]), folder),
         "top": Path("blocks/wanstep.spice").resolve(),
         "stand_ins": Path("blocks/behavioural").resolve(),
     }
@@ -98,8 +102,30 @@ def settling_on_transistors():
 
 # NETLISTS
 
+def with_parents(leaves, folder, parents=None):
+    """The leaf cells that signoff gave, followed by every parent's own subcircuit, written to the run's folder.
+
+    A netlist that already defines a parent means that the parent is listed as a cell, which hides the layout
+    of its cells, so that stops the bench.
+    """
+    parents = PARENTS if parents is None else parents
+    text = Path(leaves).read_text()
+    parts = [text.rstrip("\n") + "\n"]
+    for name, path in parents.items():
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise BenchError(f"{leaves} defines {name}, which must not be listed as a cell: a listed parent hides"
+                             f" the layout of its cells")
+        body = Path(path).read_text()
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", body):
+            raise BenchError(f"{path}: no definition of {name}")
+        parts.append(body.rstrip("\n") + "\n")
+    path = Path(folder) / "leaves_and_parents.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
 def netlist(site, stand_ins=(), vco_parameters=None, tag="cells"):
-    """The cells as signoff gave them, with the named blocks replaced by their stand-ins.
+    """The corner's cells, with the named blocks replaced by their stand-ins.
 
     ngspice keeps the first definition of a subcircuit, so every copy of a replaced block is cut out of the text
     rather than defined again. A parent's cells can bring a second copy (divider brings div2 and counter).
