@@ -26,10 +26,10 @@ env: $(VENV)/ready
 .PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets acquire-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
-loop: $(VENV)/ready
+loop: $(VENV)/ready layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-compare: $(VENV)/ready
+compare: $(VENV)/ready layout
 	signoff sim $(CONFIG) compare --corner $(CORNER)
 
 # SETTLING RUNS FROM THE PREDICTED REST
@@ -39,7 +39,7 @@ compare: $(VENV)/ready
 # bench. Record the figures in doc/loop_runs.md.
 LOOP_CELLS := "coil", "vco", "injector", "pulsegen", "sampler", "stepper", "pfd", "pfdwidth", "chargepump", \
 	"loopfilter", "bias", "buffer", "div2", "counter"
-loop-rest: $(VENV)/ready
+loop-rest: $(VENV)/ready layout
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_rest"\ncommand = "python3 benches/compare_bench.py loop"\ncell = [%s]\nminutes = 60\n' '$(LOOP_CELLS)' > build/loop_rest.toml
 	signoff sim build/loop_rest.toml loop_rest --corner $(CORNER)
@@ -50,7 +50,7 @@ loop-rest: $(VENV)/ready
 # change to the oscillator, the injector, the pulse path, the samplers or the bias. PRESET_JOBS sets how many
 # ngspice runs go at once.
 PRESET_JOBS ?= 3
-loop-presets: $(VENV)/ready
+loop-presets: $(VENV)/ready layout
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_presets"\ncommand = "python3 benches/compare_bench.py presets"\ncell = [%s]\nminutes = 40\n' '$(LOOP_CELLS)' > build/loop_presets.toml
 	WANSTEP_PRESETS_JOBS=$(PRESET_JOBS) WANSTEP_PRESETS_OUT=$(CURDIR)/benches/loop_presets/$(CORNER).json signoff sim build/loop_presets.toml loop_presets --corner $(CORNER)
@@ -59,7 +59,7 @@ loop-presets: $(VENV)/ready
 # The loop bench's lock point, both pull curves and fitted stand-in at each corner, kept in
 # benches/loop_bench_presets.json, which is committed. The bench then runs only the short runs that check them.
 # Rerun this after a change to any block or stand-in, and commit the file. Each corner runs the whole loop bench.
-loop-bench-presets: $(VENV)/ready
+loop-bench-presets: $(VENV)/ready layout
 	for corner in $(PRESET_CORNERS); do \
 		WANSTEP_LOOP_PRESETS=1 signoff sim $(CONFIG) loop --corner $$corner; \
 	done
@@ -68,13 +68,13 @@ loop-bench-presets: $(VENV)/ready
 # Both settling runs with every block as transistors, about an hour of CPU each, so not a CI bench.
 # Record the figures in doc/loop_runs.md. The configuration is written under build/ with every
 # time-out stretched, so that signoff/ holds only the sign-off configuration.
-loop-transistors: $(VENV)/ready
+loop-transistors: $(VENV)/ready layout
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 6\n' > build/loop_transistors.toml
 	WANSTEP_SETTLING=transistors signoff sim build/loop_transistors.toml loop --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
-bench: $(VENV)/ready
+bench: $(VENV)/ready layout
 	@test -n "$(BENCH)" || { echo "usage: make bench BENCH=name [CORNER=tt]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -103,7 +103,7 @@ injector-presets: $(VENV)/ready
 # is kept under a digest of the blocks its deck reaches, so a bench that finds another digest runs that part
 # in full. Each corner runs the model bench. While its jitter row has no figure, make ends with an error
 # although the file is written.
-characterise-presets: $(VENV)/ready
+characterise-presets: $(VENV)/ready layout
 	for corner in $(PRESET_CORNERS); do \
 		CHARACTERISE_PRESETS=1 signoff sim $(CONFIG) model --corner $$corner; \
 	done
@@ -113,7 +113,7 @@ characterise-presets: $(VENV)/ready
 # benches/acquire_presets.json under a digest of the cells, the top level and the deck. Rerun this after a change
 # to any block on the oscillator's or the divider's path, and commit the file. The configuration under build/
 # stretches the time-out for the long runs.
-acquire-presets: $(VENV)/ready
+acquire-presets: $(VENV)/ready layout
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/acquire_presets.toml
 	for corner in $(PRESET_CORNERS); do \
@@ -137,7 +137,8 @@ injector-hold: $(VENV)/ready
 
 # LAYOUT
 # The divider's two cells, drawn by their Magic scripts into build/layout (never committed). The counter's
-# script empties build/layout before it writes its device cells, so it runs first.
+# script empties build/layout before it writes its device cells, so it runs first. Every bench that runs the
+# divider simulates these layouts, so its target draws them first.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build
@@ -178,7 +179,7 @@ model-cases: $(VENV)/ready
 # Two benches run at once, each with one ngspice. The table goes to build/crossings/table.md and the
 # figures to doc/crossings.md. BENCHES="vco bias" runs only those, CROSSING_JOBS=1 one at a time.
 CROSSING_JOBS ?= 2
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	$(PYTHON) benches/crossings.py all --jobs $(CROSSING_JOBS) $(foreach name,$(BENCHES),--bench $(name))
 
 # TESTS

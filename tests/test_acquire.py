@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -165,3 +166,58 @@ def test_a_stale_divider_delay_is_aimed_again_from_the_run(monkeypatch):
     assert made == ["early", "early_again"]
     assert found["lead"] == pytest.approx(-acquire.LEAD, abs=EDGE)
     assert found["wide_right"] and found["late_right"]
+
+
+# PRESETS
+
+def stored_entry(digest="abc"):
+    start = {"kick": 0.1, "presets": {node: 0.9 for node in acquire.PRESET_NODES}, "divider_delay_s": 9e-9}
+    return {"cells": digest, "early": dict(start), "late": dict(start, divider_delay_s=9.8e-9)}
+
+
+def test_presets_of_these_cells_are_used(tmp_path):
+    path = tmp_path / "presets.json"
+    path.write_text(json.dumps({"note": "n", "tt": stored_entry(), "ss_hot": stored_entry("abd")}))
+    assert acquire.stored_presets(path, "tt", "abc")["late"]["divider_delay_s"] == 9.8e-9
+    assert acquire.stored_presets(path, "ss_hot", "abd")["cells"] == "abd"
+
+
+def test_presets_of_other_or_unnamed_cells_are_not_used(tmp_path):
+    path = tmp_path / "presets.json"
+    unnamed = stored_entry()
+    del unnamed["cells"]
+    path.write_text(json.dumps({"tt": stored_entry(), "ss_hot": unnamed}))
+    assert acquire.stored_presets(path, "tt", "abd") is None
+    assert acquire.stored_presets(path, "ss_hot", "abc") is None
+    assert acquire.stored_presets(path, "ff_cold", "abc") is None
+    assert acquire.stored_presets(tmp_path / "none.json", "tt", "abc") is None
+
+
+def test_garbled_or_incomplete_presets_stop_the_bench(tmp_path):
+    path = tmp_path / "presets.json"
+    path.write_text('{"tt": ')
+    with pytest.raises(acquire.AcquireError):
+        acquire.stored_presets(path, "tt", "abc")
+    path.write_text('["tt"]')
+    with pytest.raises(acquire.AcquireError):
+        acquire.stored_presets(path, "tt", "abc")
+    entry = stored_entry()
+    del entry["late"]["divider_delay_s"]
+    path.write_text(json.dumps({"tt": entry}))
+    with pytest.raises(acquire.AcquireError, match="late"):
+        acquire.stored_presets(path, "tt", "abc")
+
+
+def test_the_digest_follows_the_long_run_settings(tmp_path, monkeypatch):
+    for name in ("header", "cells", "top"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    site = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "top": tmp_path / "top.spice"}
+    digest = acquire.presets_digest(site)
+    assert acquire.presets_digest(site) == digest
+    monkeypatch.setattr(acquire, "LONG_STOP", 2 * acquire.LONG_STOP)
+    assert acquire.presets_digest(site) != digest
+
+
+def test_committed_presets_keep_the_note():
+    stored = json.loads(acquire.PRESETS.read_text())
+    assert stored["note"] == acquire.PRESET_NOTE

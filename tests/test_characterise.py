@@ -330,3 +330,21 @@ def test_reached_cells_keep_every_definition_in_order():
     lines = ch.reached_cells(netlist, "xt a y top\n")
     assert [line for line in lines if line.startswith("m")] == ["m1 y a 0 0 n", "m2 y a 0 0 n"]
     assert ch.reached_cells(netlist, "r1 a 0 1k\n") == []
+
+
+# SLOTS
+
+@pytest.mark.parametrize("value, slots", [(None, 3), ("1", 1), ("2", 2)])
+def test_slots_from_the_environment(monkeypatch, value, slots):
+    if value is None:
+        monkeypatch.delenv("CHARACTERISE_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("CHARACTERISE_JOBS", value)
+    assert ch.slots() == slots
+
+
+@pytest.mark.parametrize("value", ["0", "4", "two", ""])
+def test_slots_out_of_range_fail(monkeypatch, value):
+    monkeypatch.setenv("CHARACTERISE_JOBS", value)
+    with pytest.raises(ch.CharacteriseError):
+        ch.slots()

@@ -394,3 +394,15 @@ The figures are in doc/crossings.md.
   bypass 10.4 kohm at ss_cold.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
+
+## Divider in the loop
+
+- With the divider's parent listed as a cell beside div2 and counter, signoff simulated its schematic, which
+  hid the layout of both cells. The parent came off every cell list, and the command benches add
+  blocks/divider.spice to the corner's cells themselves. A bench whose cells already define the parent stops.
+- The acquisition presets carried the divider's release-to-count delay with no digest, so a new divider kept
+  the old delay and only the retry aimed at the measured count caught it. The presets now keep a digest of the
+  cells, the top level and the deck, and other cells send the bench to its own long runs.
+- On the extracted cells the loop's divider bench miscounted code 6 in all three output periods at 2.7 GHz
+  and tt, and the divider's own configuration gave the same 3 miscounts on the same layout (commit 4538864).
+  The cause inside the counter is not shown here, because the counter is being drawn again.
