@@ -404,5 +404,6 @@ The figures are in doc/crossings.md.
   the old delay and only the retry aimed at the measured count caught it. The presets now keep a digest of the
   cells, the top level and the deck, and other cells send the bench to its own long runs.
 - On the extracted cells the loop's divider bench miscounted code 6 in all three output periods at 2.7 GHz
-  and tt, and the divider's own configuration gave the same 3 miscounts on the same layout (commit 4538864).
-  The cause inside the counter is not shown here, because the counter is being drawn again.
+  and tt. div rose twice in every 4.44 ns, 1.48 and 2.96 ns apart, so the count is right but the output
+  carries an extra edge. The divider's own configuration gave the same 3 miscounts on the layouts of commits
+  40cd796 and 2c9003d. The cause inside the counter is not shown here, because the counter is being drawn again.
