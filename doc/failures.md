@@ -452,3 +452,16 @@ load, at ss_hot on the extracted cells unless it says schematic.
   at ss_hot). A flop holding r for one more cycle, with a nor of r and its output in the reload flop's stack,
   took tt and ff_cold to 3 misses (code 14 only), but at ss_hot every code except 14 then miscounted (36),
   and the cause of that was not traced. It is not in the design.
+
+## Divider in the loop
+
+- With the divider's parent listed as a cell beside div2 and counter, signoff simulated its schematic, which
+  hid the layout of both cells. The parent came off every cell list, and the command benches add
+  blocks/divider.spice to the corner's cells themselves. A bench whose cells already define the parent stops.
+- The acquisition presets carried the divider's release-to-count delay with no digest, so a new divider kept
+  the old delay and only the retry aimed at the measured count caught it. The presets now keep a digest of the
+  cells, the top level and the deck, and other cells send the bench to its own long runs.
+- On the extracted cells the loop's divider bench miscounted code 6 in all three output periods at 2.7 GHz
+  and tt. div rose twice in every 4.44 ns, 1.48 and 2.96 ns apart, so the count is right but the output
+  carries an extra edge. The divider's own configuration gave the same 3 miscounts on the layouts of commits
+  40cd796 and 2c9003d. The cause inside the counter is not shown here, because the counter is being drawn again.
