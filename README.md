@@ -43,8 +43,10 @@ count, pull and power rows come from the same run on a clean clone of commit 4a9
 a 5.99 ps step and the divide-by-2 and counter have lost their estimated wire loads. The loop's settling figures come from its
 settling runs on the stand-in oscillator and dividers fitted at the corner, its count, pull and power from the
 ten cycles on transistors, and the comparison from the compare bench's twelve cycles on transistors against
-the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL. No
-figure in this table comes from an extracted layout (see Layout).
+the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL.
+The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
+e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
+from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -69,8 +71,8 @@ figure in this table comes from an extracted layout (see Layout).
 | pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
-| divider_exact (miscounts), 13 codes at 2.7 GHz | 0 | 0 | 0 | 0 | met |
-| divider_fmax (GHz), own row | >= 3.0 | 4.2 | 4.2 | 4.2 | met |
+| divider_exact (miscounts), 13 codes at 2.7 GHz, extracted | 0 | 7 | 8 | 7 | open |
+| divider_fmax (GHz), own row, extracted | >= 3.0 | 0 | 0 | 0 | open |
 | acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.537 | 4.223 | 0.318 | met at tt and ff_cold |
 | lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | met |
@@ -80,14 +82,17 @@ figure in this table comes from an extracted layout (see Layout).
 | loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | met |
 | loop_tracking (%) | >= 50 | -45.35 | -218.1 | -12.38 | open |
 | loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
-| model_agreement (%), compare bench | <= 20 | 14.21 | 79.04 | 30.07 | met at tt |
+| model_agreement (%), compare bench's figure | <= 20 | 14.21 | 79.04 | 30.07 | open, the row now reads the loop bench |
 | compare_vtune (%) | <= 20 | 27.95 | 76.34 | 11.59 | met at ff_cold |
 | compare_decay (%) | <= 20 | 31.62 | 66.42 | 63.60 | open |
 | lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
 | handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
 | model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
+| jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |
 | logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
+| flow_route (violations) | 0 | 0 | | | met |
+| flow_setup, flow_hold (ns), slow and fast corner, 5 % derate | >= 0 | 0.612, 0.172 | | | met |
 
 The loop locks at tt and ff_cold and not yet at ss_hot. Its settling runs start 100 kHz from the lock vtune,
 and in none of them has vtune turned twice in the last 20 of 60 cycles, so the tracking loop has not reached
@@ -141,20 +146,21 @@ gates. `make layout` writes both under build/layout, and `signoff run signoff/di
 kit's KLayout deck and Magic's full rules) and LVS, extracts capacitance only, and runs the divider bench on the
 extracted cells at ss_hot. `make layout-plots` redraws the pictures below.
 
-| Cell | Area (um2) | DRC | LVS | Extracted divider at ss_hot, 2.7 GHz |
+| Cell | Area (um2) | DRC | LVS | Extracted divider, 2.7 GHz input |
 |---|---|---|---|---|
 | div2 | 116.51 | clean | match | |
-| counter | 4977.6 | clean | match | |
-| divider (both cells, not drawn as one) | 5094.1 | | | 36 miscounts, codes 4 to 15 |
+| counter | 3318.4 | clean | match | |
+| divider (both cells, not drawn as one) | 3434.9 | | | 7, 8 and 7 miscounts at tt, ss_hot and ff_cold, codes 6, 10 and 14 |
 
-The figures come from the signoff run of signoff/divider.toml on commit 40cd796 (extracted). The divide-by-2
-alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The counter spreads its seven flops over
-two rows with its gates between them and wires them on metal3 tracks, 503.5 fF of wiring in all. Extracted,
-it counts code 3 exactly at ss_hot and 2.7 GHz but misses every higher code, because its look-ahead path
-from q1 to e2 takes about 750 ps against the 740 ps cycle, where the schematic counts every code up to 3.6 GHz.
-At tt the extracted counter counts exactly. The loop's own
-configuration still simulates both schematics (without their estimated wire loads), and both rows are on the
-pending list.
+The figures come from the signoff run of signoff/divider.toml on commit ff77687 and the divider bench at tt and
+ff_cold on the same cells (commit e81b88e, extracted). The counter's look-ahead gates now sit in the input stages
+of the e2 and e3 flops, bit 0 toggles from its own qb, and the compare halves are own nor gates, which took the
+extracted look-ahead path to x_e2 at ss_hot from 997 to 529 ps against the 741 ps counter cycle. Code 12, the
+loop's own code, now counts at every corner. Codes 6, 10 and 14, whose n-2 ends in 00, still miscount: after a
+reload the upper compare half stays true into state 0 until the clear of q2 has passed its xor, and the reload
+flop fires again (doc/failures.md). The schematic counts every code at every corner up to 4.2 GHz. The
+divide-by-2 alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The loop's own configuration
+now simulates the extracted cells too, with the divider's parent from blocks/divider.spice.
 
 ![divide-by-2](doc/div2_layout.png)
 ![counter](doc/counter_layout.png)
@@ -202,6 +208,37 @@ oscillator and divider stand-ins, fitted inside the bench at its corner to the t
 pull curve and amplitude-to-phase slope. The loop bench can still select other stand-ins one by one while
 working (WANSTEP_BEHAVIOURAL=pulsegen,sampler).
 
+## Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an
+estimate. The model bench takes the oscillator's impulse sensitivity function from 24 small charge kicks in one
+free-running transient (Gamma_rms 0.72 to 0.73), and the noise of the tank, the tail, the loop filter, the pump
+and the pulse generator's ramps from `.noise`. Each part is shaped by the injection's corner (1.2 to 1.4 MHz),
+and the pump's and the sampler clock's noise pass through the time-domain model's tracking loop. From 10 kHz to
+50 MHz the estimate is 0.452 ps rms at tt, 0.464 at ss_hot and 0.474 at ff_cold (model, model bench on commit
+7f039d2). The pulse generator's ramps are the largest parts (pulse centre 0.20 to 0.30 ps, sclk against the
+pulse centre 0.34 to 0.36 ps), and the buffer's own noise is not estimated. doc/jitter.md gives every part, and
+`make phase-noise-plot` draws the plot below.
+
+![phase noise by source](doc/phase_noise.png)
+
+## Logic in the stock flow
+
+`make flow` takes rtl/ through the kit's stock OpenROAD flow on sky130hd by flow/run.sh, with ref_clk at
+102 MHz and div_clk at 120 MHz as asynchronous clocks, and times the routed layout with its extracted
+parasitics at a slow (ss, 1.60 V, -40 °C) and a fast (ff, 1.95 V, -40 °C) corner with a 5 % derate. The flow
+bench runs the same script in CI. The router leaves no violation, and the worst slack is +0.612 ns for setup
+and +0.172 ns for hold (flow bench on commit ef8834d, 5.43 CPU minutes). flow/README.md gives the constraints.
+
+## Bring-up code
+
+sw/ holds the C bring-up code, built with g++ into build/sw/libwanstep_bringup.so by `make sw` and called from
+Python through ctypes (sw/bringup.py). It takes the host's register read and write functions, parks the loop in
+RESET, optionally sets the ratio and a bank override, clears the sticky loss flag, enables the loop with
+injection, polls STATUS up to 4000 times (a count, not a time) and returns locked, cal_fail or timeout with the
+bank in use. tests/test_bringup.py runs it against the RTL in Icarus through cocotb with the model at tt: at
+100 MHz it reports locked on bank 17, and at 85 MHz, which no code reaches, cal_fail on bank 31.
+
 ## Benches
 
 Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold
@@ -221,9 +258,10 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | loopfilter, bias | benches/loopfilter.spice, benches/bias.spice | R, C, bypass, preset, mirrored currents |
 | buffer | benches/buffer.spice | duty cycle at the 150 fF load, with mismatch |
 | divider | benches/divider.spice | exact count at every code from 3 to 15 at 2.7 GHz, driven through copies of the buffer's last two clk_div stages, and the highest rung of a 2.7 to 4.2 GHz input ladder up to which codes 3, 4 and 15 count exactly |
-| model | benches/model_bench.py, benches/characterise.py, benches/char_*.spice | every block measured at the corner, the model fitted and run with the RTL: lock time, handover error, the logic's lock cases, rest detuning |
+| model | benches/model_bench.py, benches/characterise.py, benches/char_*.spice, benches/noise_*.spice | every block measured at the corner, the model fitted and run with the RTL: lock time, handover error, the logic's lock cases, rest detuning, and the jitter estimate from the ISF and .noise |
 | logic | benches/logic.py, benches/logic_harness.py | the RTL around the model at tt: lock at 95 to 105 MHz, FAIL at 85 and 120 MHz, slips, inj_en cleared, writes during lock, bank override, vtune held at each limit, the sequence's counts (run once) |
 | reset | benches/reset.py | unknown outputs of the RTL during and after reset in Icarus (run once) |
+| flow | benches/flow.py, flow/ | route violations and derated setup and hold slack of the logic through the stock OpenROAD flow (run once) |
 
 The vco, injector, acquisition, loop, compare and characterisation runs start from presets that each bench's
 own long runs wrote (benches/*_presets.json and benches/loop_presets/, each naming the generator that
@@ -239,6 +277,11 @@ in tests/.
 The project needs the `signoff` command, which is installed on the design machines. It judges every row of
 the specification and of our own configuration at each corner. Only `SIGNOFF PASS` on its last line means
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Datasheet
+
+doc/datasheet.md gives the IP's ports, registers, start-up sequence, operating range and results, each figure
+with its run and its tag (model, schematic or extracted).
 
 ## Running it
 
@@ -267,7 +310,9 @@ results are recorded, not CI benches:
 | make injector-hold | the injector's hold runs, detuned 1 MHz each way | doc/injector_hold.md |
 | make vco-sweep | every bank code at 11 vtunes | doc/vco_sweep.md |
 | make crossings | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
-| make loop-presets, loop-bench-presets, vco-presets, injector-presets, characterise-presets | the benches' long runs that write their presets | the presets files |
+| make loop-presets, loop-bench-presets, vco-presets, injector-presets, characterise-presets, acquire-presets | the benches' long runs that write their presets | the presets files |
+| make flow, make sw | the logic through the stock flow; the bring-up library | build/flow, build/sw |
+| make phase-noise-plot, datasheet-plots, layout-plots | the plots in doc/ | doc/*.png |
 
 ## CI time
 

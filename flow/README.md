@@ -55,17 +55,16 @@ twice, or a slack of no timed path fails the bench with no figure.
 
 ## Results
 
-From `signoff sim signoff/wanstep.toml flow --corner tt` on commit 032e3b8 (routed layout, extracted
+From `signoff sim signoff/wanstep.toml flow --corner tt` on commit ef8834d (routed layout, extracted
 parasitics):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | -4.023 ns | +2.427 ns |
-| worst hold slack | +0.535 ns | +0.160 ns |
+| worst setup slack | +0.612 ns | +3.011 ns |
+| worst hold slack | +0.569 ns | +0.172 ns |
 
-The router left no violation. The layout holds 1388 standard cells with taps, 11551 um2 of cells. The bench
-took 6.4 to 6.7 CPU minutes and about 6.5 minutes of wall time with other benches running.
-
-The setup miss is the half-cycle path from the synchroniser's falling-edge output through the Gray-to-binary
-chain and the window subtraction into the edge windows. Its cause and a change to the RTL that removes it are
-in doc/failures.md.
+The router left no violation. The layout holds 1400 standard cells with taps, 11545 um2 of cells, and the
+bench took 5.43 CPU minutes. On commit 032e3b8, before the synchronised
+count was registered again on the rising ref edge, the slow corner missed setup by 4.023 ns on the half-cycle
+path from the synchroniser's falling-edge output through the Gray-to-binary chain and the window subtraction
+(doc/failures.md).
