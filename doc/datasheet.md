@@ -127,6 +127,10 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | CI 4a9a0e7 | the same on commit 4a9a0e7, with the settling stand-in at a 5.99 ps step and div2 and counter without estimated wire loads |
 | divider 40cd796 | `signoff run signoff/divider.toml` on commit 40cd796 |
 | hold 3f57b58 | `make injector-hold CORNER=tt` on commit 3f57b58 |
+| divider e81b88e | the divider bench on the extracted cells of commit e81b88e (`signoff run signoff/divider.toml` at ss_hot, `signoff sim` at tt and ff_cold) |
+| model 7f039d2 | `signoff sim signoff/wanstep.toml model` at each corner on commit 7f039d2 |
+| flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d |
+| bring-up d6a767d | tests/test_bringup.py on commit d6a767d |
 
 ### Rows of the specification
 
@@ -135,11 +139,11 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | schematic | CI fbb3b2e | met |
 | bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | schematic | CI fbb3b2e | met |
 | bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | schematic | CI fbb3b2e | met |
-| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 0 | 0 | 0 | schematic | CI 4a9a0e7 | met |
-| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 36 | | extracted | divider 40cd796 | not met |
+| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | divider e81b88e | not met (codes 6, 10, 14) |
+| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | divider e81b88e | not met |
 | lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
-| jitter (ps rms), 10 kHz to 50 MHz | <= 1.5 | not measured yet | not measured yet | not measured yet | model | | not measured yet |
-| jitter_stretch (ps rms) | <= 1.1 | not measured yet | not measured yet | not measured yet | model | | not measured yet |
+| jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
+| jitter_stretch (ps rms), estimate | <= 1.1 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
 | ref_spur (dBc), one tracking step of detuning | <= -40 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
 | ref_spur_stretch (dBc) | <= -45 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
 | spur_detuning (tracking steps) | >= 1 | not measured yet | not measured yet | not measured yet | schematic | | not measured yet |
@@ -153,11 +157,11 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | model_agreement (%), phase step, compare bench | <= 20 | 14.21 | 79.04 | 30.07 | schematic and model | CI fbb3b2e | met at tt only |
 | logic_bench (failed cases of 17) | 0 | 0 | | | model | CI fbb3b2e | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI fbb3b2e | met |
-| flow_route (violations) | 0 | not measured yet | | | | | not measured yet |
-| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | not measured yet | | | | | not measured yet |
-| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | not measured yet | | | | | not measured yet |
-| flow_derate (%) | >= 5 | not measured yet | | | | | not measured yet |
-| bring-up code, lock reported through ctypes | lock reported | not measured yet | | | | | not measured yet |
+| flow_route (violations) | 0 | 0 | | | routed layout | flow ef8834d | met |
+| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | +0.612 | | | routed layout, extracted parasitics | flow ef8834d | met |
+| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | +0.172 | | | routed layout, extracted parasitics | flow ef8834d | met |
+| flow_derate (%) | >= 5 | 5 | | | | flow ef8834d | met |
+| bring-up code: locked at 100 MHz, cal_fail at 85 MHz | as stated | locked on bank 17, cal_fail on bank 31 | | | RTL in Icarus with the model at tt | bring-up d6a767d | met |
 
 The lock rows come from settling runs with the oscillator and dividers as behavioural stand-ins fitted at the
 corner, and from ten reference cycles on transistors started in lock (count, pull and power). At ss_hot the
@@ -245,22 +249,27 @@ an illustration and not the lock_time figure. In TRACK the free-running frequenc
 ## Jitter
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the device noise of the tank and the pulse path is to be taken from .noise at the cycle's bias
-points and weighted by the impulse sensitivity function, and the reference's stated phase noise enters the
-model as seeded edge jitter.
+transient, so the model bench takes the oscillator's impulse sensitivity function from 24 small charge kicks in
+one free-running transient, the device noise of the tank, the tail, the loop filter, the pump and the pulse
+generator's ramps from .noise, and shapes each part by the injection's corner (1.2 to 1.4 MHz). The reference
+enters with its stated profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz floor). The buffer's own noise is not
+estimated. All figures are model estimates from run model 7f039d2, in ps rms from 10 kHz to 50 MHz.
 
-| Source | Budget (ps rms) | Estimate (ps rms) | Tag | Run |
+| Source | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Reference path | 0.3 | not measured yet | model | |
-| Tank and filter | 0.5 | not measured yet | model | |
-| Buffer | 0.2 | not measured yet | model | |
-| Tracking dither | 0.3 | not measured yet | model | |
-| Total, 10 kHz to 50 MHz | 0.7 | not measured yet | model | |
+| Reference | 0.3 (reference path) | 0.113 | 0.104 | 0.110 |
+| Pulse path (pulse centre) | | 0.248 | 0.203 | 0.297 |
+| sclk through tracking | | 0.338 | 0.364 | 0.335 |
+| Tank | 0.5 (tank and filter) | 0.075 | 0.119 | 0.065 |
+| Injector tail, upper bound | | 0.064 | 0.084 | 0.061 |
+| Loop filter | | 0.019 | 0.026 | 0.010 |
+| Pump through tracking | | 0.000 | 0.000 | 0.028 |
+| Buffer | 0.2 | not estimated | not estimated | not estimated |
+| Tracking dither (deterministic) | 0.3 | 0.076 | 0.092 | 0.060 |
+| Total | 0.7 (limit 1.5) | 0.452 | 0.464 | 0.474 |
 
-So far we have two partial figures, both from the model without device noise. The reference's stated profile
-alone gives 0.505 ps rms over 10 kHz to 50 MHz at 100 MHz (`python3 -m model.noise`). Through the injection
-together with the tracking dither it gives 0.296 ps rms at tt (`python3 -m model.jitter
-tests/cases/model_tt.json`). Neither is the jitter row's figure.
+The pulse generator's ramps are the largest parts, because the bias's noise on ib moves every ramp and cancels
+only in part between sclk and the pulse centre. doc/jitter.md gives the method and every figure.
 
 ![Phase noise](phase_noise.png)
 
@@ -285,14 +294,14 @@ generators, and the counter uses the PDK's standard cells for its gates.
 
 | Cell | Area (µm²) | DRC | LVS | Tag | Run |
 |---|---|---|---|---|---|
-| div2 | 116.51 | clean | match | extracted | divider 40cd796 |
-| counter | 4977.6 | clean | match | extracted | divider 40cd796 |
-| divider, both cells, not drawn as one | 5094.1 | | | extracted | divider 40cd796 |
+| div2 | 116.51 | clean | match | extracted | divider e81b88e |
+| counter | 3318.4 | clean | match | extracted | divider e81b88e |
+| divider, both cells, not drawn as one | 3434.9 | | | extracted | divider e81b88e |
 
-The other blocks and the coil are not drawn, so the area of the whole IP is not known. Extracted, the divider
-miscounts at ss_hot for codes 4 to 15, because the counter's look-ahead path from q1 to e2 takes
-about 750 ps against its 740 ps clock period. The loop's configuration still simulates the schematics of both
-cells.
+The other blocks and the coil are not drawn, so the area of the whole IP is not known. The logic through the
+stock flow holds 1400 standard cells with taps, 11545 µm² of cells (flow ef8834d). Extracted, the divider counts
+code 12, the loop's own code, at every corner, but miscounts codes 6, 10 and 14, where a reload lets the reload
+flop fire again in state 0. The loop's configuration simulates the extracted cells.
 
 ![divide-by-2 layout](div2_layout.png)
 ![counter layout](counter_layout.png)
