@@ -452,6 +452,30 @@ load, at ss_hot on the extracted cells unless it says schematic.
   at ss_hot). A flop holding r for one more cycle, with a nor of r and its output in the reload flop's stack,
   took tt and ff_cold to 3 misses (code 14 only), but at ss_hot every code except 14 then miscounted (36),
   and the cause of that was not traced. It is not in the design.
+- We gated the upper half with the clear: own nand gates of q2 (and q3) with rn feed kit xnor2 gates in
+  place of xu12 and xu13, so the upper half already sees state 0 during state n-1. On that extracted
+  layout at tt, codes 6 and 10 counted exactly. A scratch copy of the same extracted netlist with the nand
+  gates' rn input tied to vdd miscounted codes 6 and 10 again (2 of 3 periods each, 16 miscounts against
+  12), so the stale upper half is the cause in those codes. Codes 5, 9, 13 and 14 missed in both runs.
+- That layout gave 36 miscounts at ss_hot (every code but 5) and 3 at ff_cold (code 14). With the gates'
+  clear taken from an own inverter on r, so that rn kept its load, tt fell to 3 (code 14) and ss_hot rose
+  to 39. With the gates moved to the end of the bottom row, tt gave 0, ff_cold 0 (highest input 4.2 GHz)
+  and ss_hot 39.
+- Cause at ss_hot, from a scratch deck of codes 4 and 14 with the bench's drive and load: on the committed
+  counter rn fell 331 ps into state n-1 and rose 578 ps into the 741 ps state 0. With the gates at the end
+  of the row it fell at 416 ps and rose at 622 ps, and bit 1 missed its first set after state 0. The
+  release of the clear has less than about 50 ps of margin at ss_hot, and each change above that loaded r
+  or rn or added channel tracks to the bottom row used it up.
+- A wider rn pull-up (6 um) and r pull-down (2.5 um) brought rn's rise to 544 ps, but q2's clear then
+  came 436 ps after the edge, after rn had released the flops, and q2 was set again in state 0 (30
+  miscounts at ss_hot, 6 at tt in codes 6 and 14). A 2 um pull-down on q2 and q3 left 21 at ss_hot and 6
+  at tt.
+- Code 14 at tt with the gates on their own inverter: in state 8, q2 fell 330 ps after the edge, the nand
+  output rose at 462 ps and k2 from the kit xnor2 reached only 0.69 V by the end of the cycle, while k3
+  fell at 480 ps. match_high rose at 641 ps and the reload fired in state 8. The kit cells in the upper
+  half leave almost no slack in this cycle.
+- None of these five layouts is in the design. The reload path (r, rn and the seven clears) and the
+  clear of q2 must be made faster together before the upper half can be gated.
 
 ## Divider in the loop
 
