@@ -464,8 +464,9 @@ load, at ss_hot on the extracted cells unless it says schematic.
 - Cause at ss_hot, from a scratch deck of codes 4 and 14 with the bench's drive and load: on the committed
   counter rn fell 331 ps into state n-1 and rose 578 ps into the 741 ps state 0. With the gates at the end
   of the row it fell at 416 ps and rose at 622 ps, and bit 1 missed its first set after state 0. The
-  release of the clear has less than about 50 ps of margin at ss_hot, and each change above that loaded r
-  or rn or added channel tracks to the bottom row used it up.
+  release of the clear has almost no margin at ss_hot. On the first gated layout rn rose at 586 ps and
+  code 4 already missed, and each change above that loaded r or rn or added channel tracks to the bottom
+  row used up the rest.
 - A wider rn pull-up (6 um) and r pull-down (2.5 um) brought rn's rise to 544 ps, but q2's clear then
   came 436 ps after the edge, after rn had released the flops, and q2 was set again in state 0 (30
   miscounts at ss_hot, 6 at tt in codes 6 and 14). A 2 um pull-down on q2 and q3 left 21 at ss_hot and 6
