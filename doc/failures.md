@@ -475,6 +475,8 @@ load, at ss_hot on the extracted cells unless it says schematic.
   output rose at 462 ps and k2 from the kit xnor2 reached only 0.69 V by the end of the cycle, while k3
   fell at 480 ps. match_high rose at 641 ps and the reload fired in state 8. The kit cells in the upper
   half leave almost no slack in this cycle.
+- On the committed counter this session's bench gave 8 miscounts at ss_hot and 7 at tt in codes 6, 10
+  and 14, and 7 at ff_cold in codes 5, 6 and 14.
 - None of these five layouts is in the design. The reload path (r, rn and the seven clears) and the
   clear of q2 must be made faster together before the upper half can be gated.
 
