@@ -150,14 +150,14 @@ extracted cells at ss_hot. `make layout-plots` redraws the pictures below.
 |---|---|---|---|---|
 | div2 | 116.51 | clean | match | |
 | counter | 3318.4 | clean | match | |
-| divider (both cells, not drawn as one) | 3434.9 | | | 7, 8 and 7 miscounts at tt, ss_hot and ff_cold, codes 6, 10 and 14 |
+| divider (both cells, not drawn as one) | 3434.9 | | | 7, 8 and 7 miscounts at tt, ss_hot and ff_cold, in codes 6, 10 and 14 (5, 6 and 14 at ff_cold) |
 
 The figures come from the signoff run of signoff/divider.toml on commit ff77687 and the divider bench at tt and
 ff_cold on the same cells (commit e81b88e, extracted). The counter's look-ahead gates now sit in the input stages
 of the e2 and e3 flops, bit 0 toggles from its own qb, and the compare halves are own nor gates, which took the
 extracted look-ahead path to x_e2 at ss_hot from 997 to 529 ps against the 741 ps counter cycle. Code 12, the
-loop's own code, now counts at every corner. Codes 6, 10 and 14, whose n-2 ends in 00, still miscount: after a
-reload the upper compare half stays true into state 0 until the clear of q2 has passed its xor, and the reload
+loop's own code, now counts at every corner. Codes 6, 10 and 14 still miscount (5, 6 and 14 at ff_cold). In
+codes 6 and 10, whose n-2 ends in 00, after a reload the upper compare half stays true into state 0 until the clear of q2 has passed its xor, and the reload
 flop fires again (doc/failures.md). The schematic counts every code at every corner up to 4.2 GHz. The
 divide-by-2 alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The loop's own configuration
 now simulates the extracted cells too, with the divider's parent from blocks/divider.spice.

@@ -139,7 +139,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | schematic | CI fbb3b2e | met |
 | bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | schematic | CI fbb3b2e | met |
 | bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | schematic | CI fbb3b2e | met |
-| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | divider e81b88e | not met (codes 6, 10, 14) |
+| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | divider e81b88e | not met (codes 6, 10, 14; 5, 6, 14 at ff_cold) |
 | divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | divider e81b88e | not met |
 | lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
 | jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
@@ -300,8 +300,9 @@ generators, and the counter uses the PDK's standard cells for its gates.
 
 The other blocks and the coil are not drawn, so the area of the whole IP is not known. The logic through the
 stock flow holds 1400 standard cells with taps, 11545 µm² of cells (flow ef8834d). Extracted, the divider counts
-code 12, the loop's own code, at every corner, but miscounts codes 6, 10 and 14, where a reload lets the reload
-flop fire again in state 0. The loop's configuration simulates the extracted cells.
+code 12, the loop's own code, at every corner, but miscounts codes 6, 10 and 14 (5, 6 and 14 at ff_cold), where a
+reload lets the reload flop fire again in state 0. Three sessions of attempts on the drawn counter are recorded
+in the failure log. The loop's configuration simulates the extracted cells.
 
 ![divide-by-2 layout](div2_layout.png)
 ![counter layout](counter_layout.png)
