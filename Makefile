@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
+.PHONY: env layout layout-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets injector-presets spur-presets characterise-presets injector-hold crossings model-cases rtl reset logic unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready
@@ -95,6 +95,15 @@ PRESET_CORNERS ?= tt ss_hot ff_cold
 injector-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		INJECTOR_PRESETS=1 signoff sim $(CONFIG) injector --corner $$corner; \
+	done
+
+# SPUR PRESETS
+# The spur bench starts from the slow nodes that its own long run settles to, and puts its first ref edge at the
+# steady phase that a 24-cycle locked run approaches, kept per corner in benches/spur_presets.json. Rerun this after
+# a change to the oscillator, bias, injector, pulse path, samplers, pump or filter, and commit the file.
+spur-presets: $(VENV)/ready
+	for corner in $(PRESET_CORNERS); do \
+		SPUR_PRESETS=1 signoff sim $(CONFIG) spur --corner $$corner; \
 	done
 
 # CHARACTERISATION PRESETS
