@@ -36,12 +36,12 @@ FREQUENCY_WINDOW = (3e-9, 13.5e-9)
 PERIOD_GUESS = RATIO / 2.4e9
 
 # LOCKED RUNS
-DETUNING_STEPS = 1.5
+DETUNING_STEPS = 1.5            # half a step over the row, as the pulse shift comes from the presets
 LOCK_RANGE_HZ = 1e6            # the least lock range that the injection rows allow
 REST_SHARE = 0.25
 FIRST_PULSE = 2e-9             # the first ref edge follows the first rising crossing after this
 ENABLE = 0.2e-9
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 6              # the frequency between pulses settles within about six cycles of the first
 MEASURE_PERIODS = spur_measure.LEAST_PERIODS
 SEARCH_CYCLES = 24
 SEARCH_SPACING = 6
@@ -164,7 +164,7 @@ def guessed_fire(free, delay):
 
 def pulse_shift(site, start, free, f_ref, delay):
     """Shift of the oscillator's frequency between pulses from its free-running frequency, from a short locked
-    run. The pulses lower the mean amplitude and bias, so the injection sees this shift as detuning."""
+    run. The injection sees this shift as detuning, and the tracking loop rests on it."""
     fire = guessed_fire(free, delay)
     data = locked(site, "search_shift", start, f_ref, fire, SHIFT_CYCLES)
     times, _ = spur_measure.waveform_crossings(data["time"], data["tank"])

@@ -394,3 +394,17 @@ The figures are in doc/crossings.md.
   bypass 10.4 kohm at ss_cold.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
+
+## Reference spur
+
+- The first spur runs set fref from the oscillator's free-running frequency with the pulses off, 1.25 steps fast.
+  On the 24 x fref grid the phase then fell by about 19 mrad at each pulse and rose linearly between pulses,
+  and the spur read -47.97 dBc (spur bench at tt, schematic). The crossings between pulses ran 388 kHz fast of
+  24 x fref against the 19.8 kHz that was set, so a train of pulses moves the oscillator's own frequency by about
+  370 kHz. The injector bench's pull-curve mean (-2.6 mrad, a shift of -0.042 MHz at tt) comes from single
+  pulses on a settled tank and does not show it. The tracking loop rests on the frequency between pulses, so the
+  bench now measures that shift in a short locked run and detunes from it. With fref set that way the ramp is
+  1.55 steps and the spur -57.63 dBc at tt.
+- A locked run that started with the ref edge on a rising crossing sat near the pull curve's unstable zero, and
+  its phase slid away at almost the whole detuning for 30 cycles. The search for the steady phase now starts
+  with the switch's centre on a rising crossing, next to a stable lock point.
