@@ -408,3 +408,8 @@ The figures are in doc/crossings.md.
 - A locked run that started with the ref edge on a rising crossing sat near the pull curve's unstable zero, and
   its phase slid away at almost the whole detuning for 30 cycles. The search for the steady phase now starts
   with the switch's centre on a rising crossing, next to a stable lock point.
+- With three cycles of settling the locked runs at ss_hot and ff_cold read a detuning of -2.67 and 9.79 steps
+  against the 1.5 that was set, and their phase still drifted by 24 and -54 kHz over the measured periods. In the
+  24-cycle search run at ff_cold the frequency between pulses fell from 566 kHz over its rest to 22 kHz after
+  five pulses and 1 kHz after eight, so the first cycles after the pulses start are not steady. The locked runs
+  now settle six cycles before the three that are measured.
