@@ -100,6 +100,25 @@ def drift_per_period(phase):
     return float(np.polyfit(index, means, 1)[0])
 
 
+def between_pulses_hz(times, f_ref, pulses, recovery, guard, ratio=RATIO):
+    """Frequency of the oscillator between injection pulses less ratio x f_ref, in Hz, the detuning that each
+    pulse must correct. Each interval from recovery after a pulse to guard before the next gives the slope of
+    the crossings' phase against the grid, and the intervals are averaged."""
+    times, pulses = np.asarray(times, dtype=float), np.asarray(pulses, dtype=float)
+    spacing = 1 / (2 * ratio * f_ref)
+    slopes = []
+    for first, second in zip(pulses, pulses[1:]):
+        chosen = times[(times >= first + recovery) & (times <= second - guard)]
+        if chosen.size < 4:
+            raise SpurError(f"{chosen.size} crossings between the pulses at {first:.4g} and {second:.4g} s")
+        count = np.round((chosen - chosen[0]) / spacing)
+        phase = -2 * math.pi * ratio * f_ref * (chosen - chosen[0] - count * spacing)
+        slopes.append(np.polyfit(chosen - chosen[0], phase, 1)[0])
+    if not slopes:
+        raise SpurError("the detuning needs two pulses")
+    return float(np.mean(slopes)) / (2 * math.pi)
+
+
 # SIDEBANDS
 
 def sidebands(phase):

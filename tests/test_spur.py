@@ -218,3 +218,24 @@ def test_step_outside_its_windows_fails():
 def test_window_mean_of_a_ramp():
     time = np.linspace(0, 10e-9, 1001)
     assert spur_measure.window_mean(time, 1e8 * time, 1.995e-9, 6.005e-9) == pytest.approx(0.4, rel=1e-6)
+
+
+# DETUNING BETWEEN PULSES
+
+@pytest.mark.parametrize("offset", [4e3, -4e3, 8e3])
+def test_detuning_between_pulses(offset):
+    pulses = 0.7e-9 + np.arange(PERIODS + 1) / F_REF
+
+    def sawtooth_with_offset(t):
+        since = (t - pulses[0]) % (1 / F_REF)
+        return 2 * math.pi * offset * since
+
+    times, _ = crossings_of(sawtooth_with_offset)
+    found = spur_measure.between_pulses_hz(times, F_REF, pulses, 2e-9, 0.2e-9)
+    assert found == pytest.approx(offset, rel=0.01)
+
+
+def test_detuning_needs_two_pulses():
+    times, _ = crossings_of(lambda t: 0 * t)
+    with pytest.raises(spur_measure.SpurError):
+        spur_measure.between_pulses_hz(times, F_REF, [1e-9], 2e-9, 0.2e-9)
