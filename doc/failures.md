@@ -492,3 +492,22 @@ load, at ss_hot on the extracted cells unless it says schematic.
   and tt. div rose twice in every 4.44 ns, 1.48 and 2.96 ns apart, so the count is right but the output
   carries an extra edge. The divider's own configuration gave the same 3 miscounts on the layouts of commits
   40cd796 and 2c9003d. The cause inside the counter is not shown here, because the counter is being drawn again.
+
+## Reference spur
+
+- The first spur runs set fref from the oscillator's free-running frequency with the pulses off, 1.25 steps fast.
+  On the 24 x fref grid the phase then fell by about 19 mrad at each pulse and rose linearly between pulses,
+  and the spur read -47.97 dBc (spur bench at tt, schematic). The crossings between pulses ran 388 kHz fast of
+  24 x fref against the 19.8 kHz that was set, so a train of pulses moves the oscillator's own frequency by about
+  370 kHz. The injector bench's pull-curve mean (-2.6 mrad, a shift of -0.042 MHz at tt) comes from single
+  pulses on a settled tank and does not show it. The tracking loop rests on the frequency between pulses, so the
+  bench now measures that shift in a short locked run and detunes from it. With fref set that way the ramp is
+  1.55 steps and the spur -57.63 dBc at tt.
+- A locked run that started with the ref edge on a rising crossing sat near the pull curve's unstable zero, and
+  its phase slid away at almost the whole detuning for 30 cycles. The search for the steady phase now starts
+  with the switch's centre on a rising crossing, next to a stable lock point.
+- With three cycles of settling the locked runs at ss_hot and ff_cold read a detuning of -2.67 and 9.79 steps
+  against the 1.5 that was set, and their phase still drifted by 24 and -54 kHz over the measured periods. In the
+  24-cycle search run at ff_cold the frequency between pulses fell from 566 kHz over its rest to 22 kHz after
+  five pulses and 1 kHz after eight, so the first cycles after the pulses start are not steady. The locked runs
+  now settle six cycles before the three that are measured.
