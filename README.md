@@ -46,7 +46,8 @@ ten cycles on transistors, and the comparison from the compare bench's twelve cy
 the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL.
 The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
 e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
-from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics).
+from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics). The spur
+rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -88,6 +89,9 @@ from a signoff sim of the flow bench on commit ef8834d (routed layout with its e
 | lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
 | handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
 | model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
+| ref_spur (dBc), one tracking step and more of detuning | <= -40 (stretch -45) | -57.77 | -60.43 | -53.90 | met |
+| spur_detuning (tracking steps) | >= 1 | 2.583 | 2.913 | 0.992 | open at ff_cold |
+| spur_rest (dBc), own row, 0.25 MHz of detuning | <= -50 | -51.22 | -51.46 | -50.79 | met |
 | jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |
 | logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
@@ -208,6 +212,19 @@ oscillator and divider stand-ins, fitted inside the bench at its corner to the t
 pull curve and amplitude-to-phase slope. The loop bench can still select other stand-ins one by one while
 working (WANSTEP_BEHAVIOURAL=pulsegen,sampler).
 
+## Reference spur
+
+The spur bench (benches/spur.py) runs the transistor oscillator, injector, pulse path and samplers, with the
+stepper, pump and loop filter on vtune. It measures one tracking step as the vtune step of one up and one down
+pulse of the stepper and pump times the oscillator's gain from two free runs, then locks the oscillator 1.5
+steps fast of its frequency between pulses, and in a second run 0.25 MHz fast, a quarter of the 1 MHz that
+injection_lock_range asks for. The spur is taken from the tank's zero crossings against a 24 x fref grid. The
+pulses themselves move the oscillator by +0.39, +0.86 and -0.41 MHz at tt, ss_hot and ff_cold, so the
+detuning is set against the frequency between pulses, not against the free run. The worst spur is -57.8,
+-60.4 and -53.9 dBc at tt, ss_hot and ff_cold, and -51.2, -51.5 and -50.8 dBc at 0.25 MHz (spur bench on the tree
+of commit c8f2f7d, schematic, 7.8 to 8.3 CPU minutes a corner). At ff_cold the locked run still drifted, and
+its detuning came out at 0.992 steps, so spur_detuning is open there.
+
 ## Jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an
@@ -251,6 +268,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | acquire | benches/acquire.py, benches/acquire.spice | ACQUIRE on transistors from both ends of the tuning range: vtune steps towards lock across the first PFD cycle with the divider early and late, and the width detector's wide and late agree with the PFD error |
 | vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco, amplitude-to-phase slope, settling |
 | injector | benches/injector.py, benches/injector_run.spice | phase pull per pulse over one cycle, beta, mean and extremes, pulse width and gate swing, sampler skew |
+| spur | benches/spur.py, benches/spur_run.spice, benches/spur_step.spice | the tracking step from the stepper and pump, and the reference spur of the locked oscillator detuned by 1.5 steps and by 0.25 MHz |
 | sampler | benches/sampler.spice | offset, aperture centre, clock-to-decision delay, kickback |
 | stepper | benches/stepper.spice | width and direction of the tracking step |
 | pfd, pfdwidth | benches/pfd.spice, benches/pfdwidth.spice | PFD pulse widths, gating, width threshold, late on the right side |
