@@ -268,13 +268,7 @@ def spur_run(site, name, start, free, f_ref, phase):
     return dict(found, f_ref=f_ref, detuning=detuning)
 
 
-def site_from_environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
-    return {"name": os.environ.get("SIGNOFF_CORNER", "tt"), "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-            "dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"]}
+site_from_environment = injector.site_from_environment
 
 
 def main():
