@@ -30,22 +30,24 @@ xptd1 tdc1 vss tdn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * CASCODE BIAS
 xmb1 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
 xpb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpb2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 10 uA
+xpb2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 10 uA
 xmb2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS REFERENCE
 * replica of the down path with its switches held on, so the up source copies the sink at the same drain voltages
+* The mirror devices on vbp are standard Vt. With lvt ones vbp sat only 0.31 V below vdd at ff, 1.71 V, 125 C,
+* which put xpr3 in triode and left the up source 6 % over the replica.
 xmr1 ynr ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmr2 ynr vdd xnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr3 vbp vcn xnr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpr3 vbp vcp xpr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xpr2 xpr vss ypr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpr1 ypr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xpr1 ypr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * UP SOURCE
 * Each source is steered at the foot of its cascode, so switch charge lands on an inner node and vtune sees
-* only the cascode drain. Wide lvt devices in weak inversion leave room for vtune up to 1.4 V at ss_hot.
-xpu1 ypu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* only the cascode drain. Wide devices in weak inversion and lvt cascodes leave room for vtune up to 1.4 V at ss_hot.
+xpu1 ypu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xpu2 xpu upb ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpu3 vtune vcp xpu vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xpu4 xpd updump ypu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,7 +57,7 @@ xpu5 vss vcp xpd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96
 * An eighth of the unit, steered into the main cascodes' sources, which the bleeds keep on, so the tracking step
 * needs no cascode or bleed of its own. The step is sized from the lowest beta (0.069 at ss_hot on the loop's own
 * deck), so step over beta stays under 65 kHz there with about 15 % to spare.
-xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ 2.5 uA, 1.9 fC from a 0.69 ns step at ss_hot
+xtu1 ytu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.117 as=2.117 pd=15.18 ps=15.18   $ 2.3 uA; one finger near xpr1's 8 um, so the ratio holds over corners
 xtu2 xpu tupb ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu2
 xtu3 xpd tupdump ytu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a quarter of xpu4
 

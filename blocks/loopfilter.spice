@@ -11,8 +11,10 @@ xr1 vtune zero vss sky130_fd_pr__res_high_po_0p35 l=25.2   $ 26 kohm
 
 * BYPASS
 * sized for well under 1 kohm at mid-rail, where both devices are weakest
-xm1 vtune bypass zero vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xp1 vtune bypassb zero vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* Both are lvt. With standard Vt at ss, 1.71 V, -40 C neither conducted between about 0.8 and 1.0 V and the
+* bypass read 10.4 kohm at 0.9 V. Their leakage only shunts R.
+xm1 vtune bypass zero vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xp1 vtune bypassb zero vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   $ shortest lvt pmos
 
 * PRESET
 xm2 vtune preset vpre vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74

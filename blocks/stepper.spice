@@ -15,10 +15,15 @@ cw1 refn vss 2f $ wire
 xmp ramp refn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn ramp refn sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ wide to keep the mirror saturated at ss_hot
 xms sink ibf vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.9 $ t_step near 0.6 ns
+xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.52 $ t_step 0.62 ns at tt, set with the slicer's load
 cw2 ramp vss 2f $ wire
 
-xsq1 ramp vss vss vdd vdd rampb sky130_fd_sc_hd__inv_1
+* RAMP SLICER
+* A kit inverter sliced the ramp through its hvt pmos, which at ss, 1.71 V, -40 C only flipped with the ramp
+* at 0.37 V (0.60 V at tt) and stretched the step to 842 ps. With an lvt pmos the trip stays at 0.89 to 0.92 V
+* at tt, ss_cold and ff_hot.
+xq1n rampb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ as the kit inverter's
+xq1p rampb ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lengthened to hold the trip near mid-rail
 xsq2 rampb vss vss vdd vdd late sky130_fd_sc_hd__inv_1
 cw3 late vss 2f $ wire
 
