@@ -47,7 +47,8 @@ the model. Model figures come from the model fitted at the corner by the model b
 The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
 e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
 from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics). The spur
-rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic).
+rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic). The stepper, pump and
+filter rows come from signoff sim of their own benches on commit 1a9109b (schematic).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -66,10 +67,11 @@ rows come from the spur bench at each corner on the tree of commit c8f2f7d (sche
 | injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | open |
 | injection hold (ps), make injector-hold | <= 2 | 53.07 | not run | not run | open |
 | sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
-| step_up, step_down (ps) | 400 to 800 | 619, 622 | 690, 692 | 508, 510 | met |
-| pump_step_ratio, tracking step | 0.8 to 1.2 | 0.977 | 1.021 | 0.862 | met |
-| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.123 | 0.150 | 0.171 | met |
-| pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | met |
+| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | met |
+| pump_step_ratio, tracking step | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | met |
+| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | met |
+| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | met |
 | divider_exact (miscounts), 13 codes at 2.7 GHz, extracted | 0 | 7 | 8 | 7 | open |

@@ -17,8 +17,9 @@ The first two cross the transistors with the other end of the temperature range 
 passives move with the transistors as at the sign-off corners. The last two hold the supply and temperature
 of ss_hot and ff_cold and turn the passives against the transistors.
 
-Every figure here comes from the schematic. The blocks are those of commit dcf1fd7; no later commit named
-below changes blocks/ or any bench other than benches/crossings.py.
+Every figure here comes from the schematic. The stepper, charge pump and loop filter were mended at commit
+22f33aa, and their rows come from runs of commit 1a9109b. Every other row comes from the blocks of commit
+dcf1fd7, and no later commit named below changes another block, or any bench other than benches/crossings.py.
 
 ## How the runs are made
 
@@ -43,6 +44,10 @@ build/crossings/BENCH_CORNER -j 1` for each bench and corner of its plan, two at
 - Each row's status is signoff's own, read from what signoff sim prints. The target fails when a run
   crashes or a row gets no figure. Missed rows are counted and listed in build/crossings/table.md, and do
   not fail the target. A bench and corner that did not run is marked "not run".
+- The rows that keep a mended crossing in CI (step_up_ss_cold, step_down_ss_cold, pump_mismatch_ff_hot and
+  filter_bypass_ss_cold) set their own temperature and supply. At a crossing, signoff sim runs them with that
+  corner's transistors and passives at the row's temperature and supply, which is not the crossing, so they
+  are left out of the table below.
 
 ## Results
 
@@ -55,8 +60,8 @@ This table and the run table are copied from build/crossings/table.md, which ben
 |---|---|---|---|---|---|---|
 | sampler | sampler_kickback | at most 0.2 | 0.024291 fC | 0.007107 fC | 0.029494 fC | 0.007896 fC |
 | sampler | sampler_order | at least 1 | 1 | 1 | 1 | 1 |
-| stepper | step_up | at least 400, at most 800 | **841.9 ps** | 442.79 ps | 512.64 ps | 695.36 ps |
-| stepper | step_down | at least 400, at most 800 | **845.47 ps** | 444.28 ps | 514.22 ps | 699.18 ps |
+| stepper | step_up | at least 400, at most 800 | 720.73 ps | 491.74 ps | 524.27 ps | 718.2 ps |
+| stepper | step_down | at least 400, at most 800 | 724.42 ps | 493.82 ps | 526.27 ps | 723.26 ps |
 | stepper | step_order | at least 1 | 1 | 1 | 1 | 1 |
 | pfd | pfd_gated | at most 0 | 0 | 0 | 0 | 0 |
 | pfd | pfd_late | at least 900, at most 1100 | 1000.11 ps | 1001.38 ps | 1000.49 ps | 1001.38 ps |
@@ -64,11 +69,11 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | pfdwidth | pfdwidth_threshold | at least 50, at most 110 | 110 ps | 75 ps | 110 ps | 60 ps |
 | pfdwidth | pfdwidth_wide | at least 1 | 1 | 1 | 1 | 1 |
 | pfdwidth | pfdwidth_narrow | at most 0 | 0 | 0 | 0 | 0 |
-| chargepump | pump_mismatch | at most 5 | 2.67464 % | **7.59835 %** | 4.4906 % | 1.9754 % |
-| chargepump | pump_step_ratio | at least 0.8, at most 1.2 | 1.12525 | 1.00415 | 1.12344 | 0.8977 |
+| chargepump | pump_mismatch | at most 5 | 1.12078 % | 1.95738 % | 1.77723 % | 0.863207 % |
+| chargepump | pump_step_ratio | at least 0.8, at most 1.2 | 1.1037 | 0.889082 | 1.08217 | 0.856842 |
 | chargepump | pump_inputs | at least 1 | 1 | 1 | 1 | 1 |
-| chargepump | pump_idle | at most 0.25 | 0.093225 | 0.133681 | 0.101901 | 0.110937 |
-| loopfilter | filter_bypass | at most 2000 | **10439.7 ohm** | 349.473 ohm | 791.98 ohm | 246.519 ohm |
+| chargepump | pump_idle | at most 0.25 | 0.115517 | 0.222018 | 0.151222 | 0.207204 |
+| loopfilter | filter_bypass | at most 2000 | 706.055 ohm | 240.19 ohm | 367.458 ohm | 180.893 ohm |
 | bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | 2.33487 mA | 2.3155 mA | 2.29015 mA |
 | bias | bias_preset | at least 0.8, at most 1 | 0.860738 V | 0.832308 V | 0.843924 V | 0.964279 V |
 | buffer | duty_cycle | at least 48, at most 52 | not measured | 50.2625 % (2 values from 50.019 to 50.263) | not measured | 50.5946 % (2 values from 50.426 to 50.595) |
@@ -90,13 +95,13 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | injector | injection_skew | at least -5, at most 5 | not measured | not measured | not run | not run |
 | injector | injection_lock_points | at least 1 | not measured | not measured | not run | not run |
 
-Eight rows are missed, twenty are not run, and 22 rows have no figure (ten injector rows at each of two
-crossings, and the buffer at ss_cold and ss_hot_rc_low), so `make crossings` fails.
+Four rows are missed (the oscillator's), twenty are not run, and 22 rows have no figure (ten injector rows at
+each of two crossings, and the buffer at ss_cold and ss_hot_rc_low), so `make crossings` fails.
 
 ## Findings
 
-No block was changed for these runs. Each block that stops working or misses a row at a crossing is listed
-here with its figure.
+Each block that stops working or misses a row at a crossing is listed here with its figure. The stepper, pump
+and filter were mended afterwards (see below), and the other blocks are as they were for the first runs.
 
 - **Injector and pulse generator, ss_cold and ff_hot.** The injector bench ends with "the switch never
   opened" at both crossings, so none of its eleven rows has a figure and the target fails. At ff_hot the
@@ -108,11 +113,15 @@ here with its figure.
   19.83 ns, and the next five are 0.43 to 0.45 ns apart against the tank's 0.417 ns period, so the output
   does not follow the 2.4 GHz input within the deck's window. At ss_hot_rc_low sample 2 the sixteenth falling
   edge after the first rising one is not found by 25 ns.
-- **Stepper, ss_cold.** The tracking step is 841.9 ps up and 845.5 ps down, against at most 800 ps.
-- **Charge pump, ff_hot.** The up and down currents differ by 7.60 % (20.872 uA up, 19.582 uA down),
-  against at most 5 %.
-- **Loop filter, ss_cold.** The tracking bypass is 10.44 kOhm, against at most 2 kOhm. It is 0.79 kOhm or
-  less at the other three crossings.
+- **Stepper, ss_cold (mended).** The tracking step was 841.9 ps up and 845.5 ps down, against at most
+  800 ps. It is now 720.7 and 724.4 ps.
+- **Charge pump, ff_hot (mended).** The up and down currents differed by 7.60 % (20.872 uA up, 19.582 uA
+  down), against at most 5 %. The mismatch is now 1.96 %.
+- **Loop filter, ss_cold (mended).** The tracking bypass was 10.44 kOhm, against at most 2 kOhm. It is now
+  0.71 kOhm, and 0.37 kOhm or less at the other crossings. The preset switch beside it has the same standard-Vt
+  devices and was not changed. No row bounds it. At ss_cold vtune is still 38 mV short of vpre 300 ns after
+  the preset starts (0.800 against 0.838 V), against 6 mV at tt, in a scratch run of the bench's own deck at
+  commit 1a9109b.
 - **Width detector, ss_cold and ss_hot_rc_low.** The threshold is 110 ps, exactly on the row's bound. The
   bench steps the error by 10 ps, so the true threshold lies between 100 and 110 ps and the row has no
   measured margin at these two crossings.
@@ -147,6 +156,51 @@ to within the deck's largest time step of 2 ps. These are scratch runs on the sc
 target, with the deck and netlist that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and
 headers in the form that signoff writes for each corner. The cause inside the injector is not yet shown.
 
+### Stepper, pump and filter mended
+
+Each cause was shown by a scratch run that took it out, and is kept with its fix in the failure log (Design
+failures, Stepper and PFD; Charge pump, loop filter and bias).
+
+- Stepper. The kit inverter that sliced the ramp flipped only when the ramp reached 0.37 V at ss_cold, against
+  0.60 V at tt, because of its hvt pmos. An inverter of our own with an lvt pmos now slices it, and a larger
+  MIM keeps the step at tt.
+- Charge pump. With lvt mirror devices, vbp sat 0.31 V below vdd at ff_hot, so the replica's cascode ran in
+  triode and the up source ran 6 % over the replica. The mirror devices on vbp are now standard Vt. The
+  tracking source became one 7.3 µm finger to keep the step ratio and the tt step.
+- Loop filter. At ss_cold neither bypass device conducted between about 0.8 and 1.0 V. Both are now lvt.
+
+Every row of the three benches is met at every crossing (table above) and at the sign-off corners:
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| step_up, step_down (ps) | 400 to 800 | 619.8, 623.0 | 706.2, 709.6 | 518.1, 520.8 |
+| step_order | at least 1 | 1 | 1 | 1 |
+| pump_mismatch (%) | at most 5 | 0.674 | 1.777 | 0.863 |
+| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 |
+| pump_inputs | at least 1 | 1 | 1 | 1 |
+| pump_idle | at most 0.25 | 0.133 | 0.151 | 0.207 |
+| filter_bypass (ohm) | at most 2000 | 230 | 368 | 182 |
+| step_up_ss_cold, step_down_ss_cold (ps), ss_hot at -40 °C | 400 to 800 | | 720.7, 724.4 | |
+| pump_mismatch_ff_hot (%), ff_cold at 1.71 V and 125 °C | at most 5 | | | 1.957 |
+| filter_bypass_ss_cold (ohm), ss_hot at -40 °C | at most 2000 | | 706 | |
+
+Before the mend (CI of commit fbb3b2e, schematic) the step was 690 and 692 ps at ss_hot and 508 and 510 ps at
+ff_cold, the pump's mismatch 1.73, 4.49 and 1.98 %, its step ratio 0.977, 1.021 and 0.862 and its idle share
+0.123, 0.150 and 0.171 at tt, ss_hot and ff_cold. The tracking step and the pump current set the tracking
+loop's gain, to which the model and the loop's presets are fitted, so the tt figures were held:
+
+| Figure at tt | Before (commit ab94e2d) | After (commit 1a9109b) |
+|---|---|---|
+| Step width, up and down (ps) | 619.5, 622.0 | 619.8, 623.0 |
+| Tracking step charge, up and down (fC) | 1.849, 1.893 | 1.850, 1.890 |
+| PFD pump current at vtune 0.9 V, up and down (uA) | 19.61, 19.45 | 19.35, 19.31 |
+| Bypass (ohm) | 624 | 230 |
+
+The sign-off corners were run with `signoff sim signoff/wanstep.toml BENCH --corner CORNER -j 1` at commit
+1a9109b on 2026-12-24 between 06:36 and 06:38 UTC, one ngspice at a time. The nine runs took 1.5 CPU minutes.
+The figures before the mend at tt come from the same command at commit ab94e2d. The new rows are run by
+signoff sim at every corner of the configuration, and the table gives each at the corner that the row names.
+
 ## Not run
 
 - The injector bench at ss_hot_rc_low and ff_cold_rc_high, by plan. The pulse width moves most at ss_cold
@@ -163,6 +217,11 @@ after each injector run ended. The first invocation was let go again for the fou
 ended as it started the sampler again, so `make crossings BENCHES=sampler` ran the sampler once more. No
 more than two ngspice of these ran at any time.
 
+The stepper, pump and filter were run again at commit 1a9109b, after their mend, by `python3
+benches/crossings.py all --jobs 1 --bench stepper --bench chargepump --bench loopfilter`, the script that the
+target runs, without the target's layout step. Their earlier runs at commit 451c91f gave the figures in the
+findings above.
+
 The held invocation reaped the injector runs only when it was let go, so their wall minutes include about
 20 minutes of wait. Their logs were last written at 23:30 (ff_hot) and 23:37 UTC (ss_cold), about 51 and
 58 minutes after they started.
@@ -173,10 +232,10 @@ The held invocation reaped the injector runs only when it was let go, so their w
 | sampler | ff_hot | `signoff sim build/crossings.toml sampler --corner ff_hot --out build/crossings/sampler_ff_hot -j 1` | b34723d | 2026-12-23 00:19 UTC | 1.3 | 0 |
 | sampler | ss_hot_rc_low | `signoff sim build/crossings.toml sampler --corner ss_hot_rc_low --out build/crossings/sampler_ss_hot_rc_low -j 1` | b34723d | 2026-12-23 00:20 UTC | 1.0 | 0 |
 | sampler | ff_cold_rc_high | `signoff sim build/crossings.toml sampler --corner ff_cold_rc_high --out build/crossings/sampler_ff_cold_rc_high -j 1` | b34723d | 2026-12-23 00:20 UTC | 1.5 | 0 |
-| stepper | ss_cold | `signoff sim build/crossings.toml stepper --corner ss_cold --out build/crossings/stepper_ss_cold -j 1` | 451c91f | 2026-12-22 23:41 UTC | 0.1 | 1 |
-| stepper | ff_hot | `signoff sim build/crossings.toml stepper --corner ff_hot --out build/crossings/stepper_ff_hot -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.2 | 0 |
-| stepper | ss_hot_rc_low | `signoff sim build/crossings.toml stepper --corner ss_hot_rc_low --out build/crossings/stepper_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.2 | 0 |
-| stepper | ff_cold_rc_high | `signoff sim build/crossings.toml stepper --corner ff_cold_rc_high --out build/crossings/stepper_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:42 UTC | 0.1 | 0 |
+| stepper | ss_cold | `signoff sim build/crossings.toml stepper --corner ss_cold --out build/crossings/stepper_ss_cold -j 1` | 1a9109b | 2026-12-24 06:36 UTC | 0.2 | 0 |
+| stepper | ff_hot | `signoff sim build/crossings.toml stepper --corner ff_hot --out build/crossings/stepper_ff_hot -j 1` | 1a9109b | 2026-12-24 06:36 UTC | 0.2 | 0 |
+| stepper | ss_hot_rc_low | `signoff sim build/crossings.toml stepper --corner ss_hot_rc_low --out build/crossings/stepper_ss_hot_rc_low -j 1` | 1a9109b | 2026-12-24 06:36 UTC | 0.2 | 0 |
+| stepper | ff_cold_rc_high | `signoff sim build/crossings.toml stepper --corner ff_cold_rc_high --out build/crossings/stepper_ff_cold_rc_high -j 1` | 1a9109b | 2026-12-24 06:36 UTC | 0.2 | 0 |
 | pfd | ss_cold | `signoff sim build/crossings.toml pfd --corner ss_cold --out build/crossings/pfd_ss_cold -j 1` | 451c91f | 2026-12-22 23:42 UTC | 1.2 | 0 |
 | pfd | ff_hot | `signoff sim build/crossings.toml pfd --corner ff_hot --out build/crossings/pfd_ff_hot -j 1` | 451c91f | 2026-12-22 23:43 UTC | 1.2 | 0 |
 | pfd | ss_hot_rc_low | `signoff sim build/crossings.toml pfd --corner ss_hot_rc_low --out build/crossings/pfd_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:45 UTC | 1.1 | 0 |
@@ -185,14 +244,14 @@ The held invocation reaped the injector runs only when it was let go, so their w
 | pfdwidth | ff_hot | `signoff sim build/crossings.toml pfdwidth --corner ff_hot --out build/crossings/pfdwidth_ff_hot -j 1` | 451c91f | 2026-12-22 23:48 UTC | 1.9 | 0 |
 | pfdwidth | ss_hot_rc_low | `signoff sim build/crossings.toml pfdwidth --corner ss_hot_rc_low --out build/crossings/pfdwidth_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:50 UTC | 1.9 | 0 |
 | pfdwidth | ff_cold_rc_high | `signoff sim build/crossings.toml pfdwidth --corner ff_cold_rc_high --out build/crossings/pfdwidth_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:52 UTC | 2.1 | 0 |
-| chargepump | ss_cold | `signoff sim build/crossings.toml chargepump --corner ss_cold --out build/crossings/chargepump_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
-| chargepump | ff_hot | `signoff sim build/crossings.toml chargepump --corner ff_hot --out build/crossings/chargepump_ff_hot -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 1 |
-| chargepump | ss_hot_rc_low | `signoff sim build/crossings.toml chargepump --corner ss_hot_rc_low --out build/crossings/chargepump_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
-| chargepump | ff_cold_rc_high | `signoff sim build/crossings.toml chargepump --corner ff_cold_rc_high --out build/crossings/chargepump_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.1 | 0 |
-| loopfilter | ss_cold | `signoff sim build/crossings.toml loopfilter --corner ss_cold --out build/crossings/loopfilter_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 1 |
-| loopfilter | ff_hot | `signoff sim build/crossings.toml loopfilter --corner ff_hot --out build/crossings/loopfilter_ff_hot -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
-| loopfilter | ss_hot_rc_low | `signoff sim build/crossings.toml loopfilter --corner ss_hot_rc_low --out build/crossings/loopfilter_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
-| loopfilter | ff_cold_rc_high | `signoff sim build/crossings.toml loopfilter --corner ff_cold_rc_high --out build/crossings/loopfilter_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
+| chargepump | ss_cold | `signoff sim build/crossings.toml chargepump --corner ss_cold --out build/crossings/chargepump_ss_cold -j 1` | 1a9109b | 2026-12-24 06:36 UTC | 0.2 | 0 |
+| chargepump | ff_hot | `signoff sim build/crossings.toml chargepump --corner ff_hot --out build/crossings/chargepump_ff_hot -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.2 | 0 |
+| chargepump | ss_hot_rc_low | `signoff sim build/crossings.toml chargepump --corner ss_hot_rc_low --out build/crossings/chargepump_ss_hot_rc_low -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.2 | 0 |
+| chargepump | ff_cold_rc_high | `signoff sim build/crossings.toml chargepump --corner ff_cold_rc_high --out build/crossings/chargepump_ff_cold_rc_high -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.2 | 0 |
+| loopfilter | ss_cold | `signoff sim build/crossings.toml loopfilter --corner ss_cold --out build/crossings/loopfilter_ss_cold -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.1 | 0 |
+| loopfilter | ff_hot | `signoff sim build/crossings.toml loopfilter --corner ff_hot --out build/crossings/loopfilter_ff_hot -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.1 | 0 |
+| loopfilter | ss_hot_rc_low | `signoff sim build/crossings.toml loopfilter --corner ss_hot_rc_low --out build/crossings/loopfilter_ss_hot_rc_low -j 1` | 1a9109b | 2026-12-24 06:37 UTC | 0.1 | 0 |
+| loopfilter | ff_cold_rc_high | `signoff sim build/crossings.toml loopfilter --corner ff_cold_rc_high --out build/crossings/loopfilter_ff_cold_rc_high -j 1` | 1a9109b | 2026-12-24 06:38 UTC | 0.1 | 0 |
 | bias | ss_cold | `signoff sim build/crossings.toml bias --corner ss_cold --out build/crossings/bias_ss_cold -j 1` | 451c91f | 2026-12-22 23:30 UTC | 0.0 | 0 |
 | bias | ff_hot | `signoff sim build/crossings.toml bias --corner ff_hot --out build/crossings/bias_ff_hot -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
 | bias | ss_hot_rc_low | `signoff sim build/crossings.toml bias --corner ss_hot_rc_low --out build/crossings/bias_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |

@@ -132,6 +132,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d |
 | bring-up d6a767d | tests/test_bringup.py on commit d6a767d |
 | spur c8f2f7d | `signoff sim signoff/wanstep.toml spur` at each corner on the tree of commit c8f2f7d |
+| sim 1a9109b | `signoff sim signoff/wanstep.toml` on the stepper, chargepump and loopfilter benches at each corner on commit 1a9109b |
 
 ### Rows of the specification
 
@@ -185,10 +186,11 @@ the same comparison is shown beside it.
 | injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | schematic | CI fbb3b2e | not met |
 | injection hold (ps), 1 MHz detuning | <= 2 | 53.07 | not run | not run | schematic | hold 3f57b58 | not met |
 | sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI fbb3b2e | met |
-| step_up, step_down (ps) | 400 to 800 | 619, 622 | 690, 692 | 508, 510 | schematic | CI fbb3b2e | met |
-| pump_step_ratio | 0.8 to 1.2 | 0.977 | 1.021 | 0.862 | schematic | CI fbb3b2e | met |
-| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.123 | 0.150 | 0.171 | schematic | CI fbb3b2e | met |
-| pump_mismatch (%) | <= 5 | 1.73 | 4.49 | 1.98 | schematic | CI fbb3b2e | met |
+| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | schematic | sim 1a9109b | met |
+| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | schematic | sim 1a9109b | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | schematic | sim 1a9109b | met |
+| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | schematic | sim 1a9109b | met |
+| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | schematic | sim 1a9109b | met |
 | pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI fbb3b2e | met |
 | bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI fbb3b2e | met |
 | divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 4.2 | 4.2 | 4.2 | schematic | CI 4a9a0e7 | met |
@@ -311,14 +313,19 @@ in the failure log. The loop's configuration simulates the extracted cells.
 ## Outside the sign-off corners
 
 Each block's shortest bench was run once at the crossings of the ranges (make crossings, schematic, blocks of
-commit dcf1fd7). None of these misses is mended yet.
+commit dcf1fd7). These misses are not mended yet:
 
 - The injector's switch never opens at ss_cold or at ff_hot.
 - At ss_cold the oscillator reaches only 1.255 bank steps with an amplitude-to-phase slope of 1.57 MHz per
-  100 mV, the stepper's pulse is 842 to 846 ps and the loop filter's bypass is 10.4 kΩ.
+  100 mV.
 - At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz.
-- At ff_hot the pump's mismatch is 7.6 % and code 26 swings only 0.065 V.
+- At ff_hot code 26 swings only 0.065 V.
 - The buffer's duty cycle could not be read at ss_cold, where its output no longer follows the input.
+
+The stepper's pulse (842 to 846 ps at ss_cold), the pump's mismatch (7.6 % at ff_hot) and the loop filter's
+bypass (10.4 kΩ at ss_cold) are mended. At every crossing the step is now 492 to 724 ps, the mismatch at most
+1.96 % and the bypass at most 706 Ω (make crossings benches at commit 1a9109b, schematic). The stepper's and the filter's ss_cold cases and the
+pump's ff_hot case are now rows of CI of their own.
 
 Only two mismatch samples of the buffer were run at each crossing, and the injector bench was not run at the
 two crossings of passives against transistors.

@@ -164,6 +164,12 @@ they were met.
   mirror out of saturation at ss_hot. The switch was widened.
 - Each stepper edge kicked the shared ib line by 76 mV through the mirror gate. The gate is now fed through
   51 kohm and 200 fF, and the kick is 2 mV.
+- At the ss_cold crossing (ss, 1.71 V, -40 °C) the step was 842 ps up and 845 ps down, against at most 800.
+  The kit inverter that sliced the ramp has an hvt pmos, and there it flipped only once the ramp had fallen to
+  0.37 V, against 0.60 V at tt. A scratch copy of the bench's deck (commit ab94e2d, schematic) whose slicer was
+  an ideal one at a fixed fraction of vdd gave 602 ps at ss_cold and 564 ps at tt. The slicer is now an inverter of our own with an lvt pmos, whose trip
+  stays at 0.89 to 0.92 V, and the ramp's MIM grew from 4.8 × 4.9 to 5.4 × 5.52 µm to hold 620 ps at tt. The
+  step is now 721 ps at ss_cold and 492 ps at ff_hot (signoff sim, commit 1a9109b, schematic).
 
 ## Charge pump, loop filter and bias
 
@@ -185,6 +191,23 @@ they were met.
   NMOS bleed, which held the ratio of the two at 1.108 at all three corners, and the diode of that mirror is
   10 % wide to take the rest out. The idle current is now 9 to 25 nA at 0.9 V and at most 0.29 fC a cycle over
   0.4 to 1.4 V.
+- At the ff_hot crossing (ff, 1.71 V, 125 °C) the up current was 6 % over the down one and the mismatch 7.60 %.
+  The replica copied the sink to 0.2 %, but the lvt mirror on vbp needed only 0.31 V of gate drive there, so
+  vbp (1.402 V) sat above the lowest source voltage at which the replica's cascode could stay saturated. That
+  cascode ran in triode with its source at 1.441 V, and the replica's mirror device saw 0.23 V on its drain
+  against the up source's 0.37 V. Raising vcp alone to 1.10 to 1.25 V in a scratch copy of the pump bench
+  (commit ab94e2d, schematic) left 6.9 to 10.0 %, because no cascode bias fits both devices into 0.31 V. The mirror devices on vbp are now standard Vt, so vbp
+  sits about 0.9 V below vdd. The mismatch is 1.96 % at ff_hot and 0.67 % at tt (signoff sim, commit 1a9109b,
+  schematic).
+- With the standard-Vt mirror, the tracking source in two 3 µm fingers ran cold-high and hot-low against its
+  20 µA reference, and the step ratio reached 1.194 at ss_cold. It is now one finger of 7.3 µm, close to the
+  mirror's own 8 µm fingers, which holds the ratio at 0.86 to 1.10 over the corners and crossings and the tt
+  step at 1.85 fC.
+- At the ss_cold crossing the bypass read 10.4 kohm against 2 kohm. With full-rail gates, neither device of
+  the transmission gate conducted between about 0.8 and 1.0 V of vtune. In scratch copies of the filter bench
+  (commit ab94e2d, schematic) with the pmos off the reading at 0.9 V
+  was 11.4 kohm, with the nmos off 22.7 kohm, and R alone is 27.9 kohm. Both devices are now lvt (the pmos at
+  its shortest length, 0.35 µm), which gives 706 ohm at ss_cold and 230 ohm at tt.
 
 ## Buffer
 
@@ -383,15 +406,15 @@ they were met.
 ## Crossings of the ranges
 
 The first run of each block's shortest bench at the four crossings (make crossings, blocks of commit dcf1fd7,
-schematic) found these misses. None has a proven cause yet, so none is mended, and each is on the pending list.
-The figures are in doc/crossings.md.
+schematic) found these misses. The stepper, pump and filter misses are mended (see their blocks above). The
+others have no proven cause yet and stay on the pending list. The figures are in doc/crossings.md.
 
 - The injector bench stops with "the switch never opened" at ss_cold and ff_hot. At ff_hot the pulse is about
   54 ps wide and peaks at 1.66 V, and at ss_cold it is 146 ps wide while the switch's gate stays high. The same
   pulse deck run directly in ngspice opens the switch at the three sign-off corners and not at the two crossings.
 - The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
-- The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
-  bypass 10.4 kohm at ss_cold.
+- The stepper's pulse was 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
+  bypass 10.4 kohm at ss_cold. All three are mended.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
 
