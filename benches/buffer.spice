@@ -28,9 +28,10 @@ cdiv clk_div 0 10f $ wire
 .control
 set num_threads=1
 option method=trap
-tran 1p 25n 0 2p
+tran 1p 36n 0 2p
 
-* The duty loop needs about 15 ns to settle from the operating point, so we measure 16 cycles after 18 ns.
+* The duty loop settles within 0.05 % by 28 ns from the operating point at every corner and crossing, so we
+* measure 16 cycles after 28 ns.
 let cycles = 16
 let ok = 1
 meas tran vsup avg v(vdd) from=1n to=2n
@@ -40,16 +41,16 @@ let high = 0.9 * vsup
 
 * DUTY AT CLK_SER
 let first = -1
-meas tran first when v(clk_ser)=$&half rise=1 td=18n
+meas tran first when v(clk_ser)=$&half rise=1 td=28n
 let last = -1
 let n = cycles + 1
-meas tran last when v(clk_ser)=$&half rise=$&n td=18n
+meas tran last when v(clk_ser)=$&half rise=$&n td=28n
 let on_time = 0
 let k = 1
 while k <= cycles
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when v(clk_ser)=$&half rise=$&k td=18n
+  meas tran t_rise when v(clk_ser)=$&half rise=$&k td=28n
   meas tran t_fall when v(clk_ser)=$&half fall=$&k td=$&first
   if t_rise < 0 or t_fall < t_rise
     let ok = 0
@@ -76,9 +77,9 @@ while k <= 4
   let r90 = -1
   let f90 = -1
   let f10 = -1
-  meas tran r10 when v(clk_ser)=$&low rise=$&k td=18n
+  meas tran r10 when v(clk_ser)=$&low rise=$&k td=28n
   meas tran r90 when v(clk_ser)=$&high rise=1 td=$&r10
-  meas tran f90 when v(clk_ser)=$&high fall=$&k td=18n
+  meas tran f90 when v(clk_ser)=$&high fall=$&k td=28n
   meas tran f10 when v(clk_ser)=$&low fall=1 td=$&f90
   if r10 < 0 or r90 < r10 or f90 < 0 or f10 < f90
     let ok = 0
@@ -92,15 +93,15 @@ let fall_ps = fall_sum / 4 * 1e12
 
 * DUTY AT CLK_DIV
 let first_div = -1
-meas tran first_div when v(clk_div)=$&half rise=1 td=18n
+meas tran first_div when v(clk_div)=$&half rise=1 td=28n
 let last_div = -1
-meas tran last_div when v(clk_div)=$&half rise=$&n td=18n
+meas tran last_div when v(clk_div)=$&half rise=$&n td=28n
 let on_div = 0
 let k = 1
 while k <= cycles
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when v(clk_div)=$&half rise=$&k td=18n
+  meas tran t_rise when v(clk_div)=$&half rise=$&k td=28n
   meas tran t_fall when v(clk_div)=$&half fall=$&k td=$&first_div
   if t_rise < 0 or t_fall < t_rise
     let ok = 0
@@ -113,6 +114,29 @@ if first_div < 0 or last_div <= first_div
 end
 let duty_div = 100 * on_div / (last_div - first_div)
 
+* EDGES AT CLK_DIV
+let rise_sum = 0
+let fall_sum = 0
+let k = 1
+while k <= 4
+  let r10 = -1
+  let r90 = -1
+  let f90 = -1
+  let f10 = -1
+  meas tran r10 when v(clk_div)=$&low rise=$&k td=28n
+  meas tran r90 when v(clk_div)=$&high rise=1 td=$&r10
+  meas tran f90 when v(clk_div)=$&high fall=$&k td=28n
+  meas tran f10 when v(clk_div)=$&low fall=1 td=$&f90
+  if r10 < 0 or r90 < r10 or f90 < 0 or f10 < f90
+    let ok = 0
+  end
+  let rise_sum = rise_sum + r90 - r10
+  let fall_sum = fall_sum + f10 - f90
+  let k = k + 1
+end
+let div_rise_ps = rise_sum / 4 * 1e12
+let div_fall_ps = fall_sum / 4 * 1e12
+
 * FIGURES
 * A failed measure keeps its old value, so nothing is printed unless every edge was found.
 if ok = 1
@@ -121,6 +145,8 @@ if ok = 1
   echo "power_mw = $&power"
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
+  echo "div_rise_ps = $&div_rise_ps"
+  echo "div_fall_ps = $&div_fall_ps"
 else
   echo "buffer bench: an edge was not found"
 end

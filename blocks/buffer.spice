@@ -24,9 +24,11 @@ cw4 a1 vss 1f $ wire
 cw5 b1 vss 1f $ wire
 
 * SERIALIZER CHAIN
-* fanout near 2.5 a stage, driver sized for 50 ps edges into 150 fF at tt
-xa1n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* fanout near 2.5 a stage after the first, driver sized for 50 ps edges into 150 fF at tt
+* The first stage is as wide as its load, so a2 reaches both rails at ss_cold. At half this width a2 was a
+* slow triangle there whose level followed vctl, and the duty gain was 0.93 %/mV against 0.28 now.
+xa1n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xa2n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xa2p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 xa3n a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -38,7 +40,7 @@ cw7 a3 vss 2f $ wire
 cw8 a4 vss 3f $ wire
 
 * DIVIDER CHAIN
-* first stage copies the serializer chain so that both CML outputs see the same load
+* the divider's own sizes. a1 is wider than b1, so op carries more load than on.
 xb1n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb1p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xb2n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -61,13 +63,13 @@ cw11 f1 vss 1f $ wire
 cw12 f2 vss 1f $ wire
 
 * DUTY INTEGRATOR
-* 10 uA from vbn. The PMOS load stays at l=1 to keep the mirror pole well above the 30 MHz loop crossover.
+* 10 uA from vbn. The PMOS load stays at l=1 to keep the mirror pole well above the loop crossover.
 xotail otail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoref omir vref otail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xofb vctl f2 otail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xomir omir omir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoout vctl omir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ crossover 28 MHz with 61 deg of margin at ss_cold, the highest duty gain
 cw13 vctl vss 2f $ wire
 cw14 otail vss 1f $ wire
 cw15 omir vss 1f $ wire
