@@ -26,7 +26,7 @@ CORNERS = {
 DECKS = ["sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias", "buffer", "divider"]
 PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
 PLAN = {name: list(CORNERS) for name in DECKS} | {"vco": list(CORNERS), "injector": PULSE_CORNERS}
-SAMPLES = {"buffer": 2}
+SAMPLES = {"buffer": 20}   # as many as the duty_cycle row
 
 # The injector bench runs three ngspice at once, and two with a single worker, so the crossings run it through a
 # bench of their own that takes its decks in turn.
