@@ -28,10 +28,10 @@ cdiv clk_div 0 10f $ wire
 .control
 set num_threads=1
 option method=trap
-tran 1p 36n 0 2p
+tran 1p 50n 0 2p
 
-* The duty loop settles within 0.05 % by 28 ns from the operating point at every corner and crossing, so we
-* measure 16 cycles after 28 ns.
+* We measure 16 cycles after 42 ns. The duty loop is within 0.01 % of its final duty by then at every corner
+* and crossing, but at ss_hot, where its crossover is lowest, it is still 0.15 % away at 28 ns.
 let cycles = 16
 let ok = 1
 meas tran vsup avg v(vdd) from=1n to=2n
@@ -41,16 +41,16 @@ let high = 0.9 * vsup
 
 * DUTY AT CLK_SER
 let first = -1
-meas tran first when v(clk_ser)=$&half rise=1 td=28n
+meas tran first when v(clk_ser)=$&half rise=1 td=42n
 let last = -1
 let n = cycles + 1
-meas tran last when v(clk_ser)=$&half rise=$&n td=28n
+meas tran last when v(clk_ser)=$&half rise=$&n td=42n
 let on_time = 0
 let k = 1
 while k <= cycles
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when v(clk_ser)=$&half rise=$&k td=28n
+  meas tran t_rise when v(clk_ser)=$&half rise=$&k td=42n
   meas tran t_fall when v(clk_ser)=$&half fall=$&k td=$&first
   if t_rise < 0 or t_fall < t_rise
     let ok = 0
@@ -77,9 +77,9 @@ while k <= 4
   let r90 = -1
   let f90 = -1
   let f10 = -1
-  meas tran r10 when v(clk_ser)=$&low rise=$&k td=28n
+  meas tran r10 when v(clk_ser)=$&low rise=$&k td=42n
   meas tran r90 when v(clk_ser)=$&high rise=1 td=$&r10
-  meas tran f90 when v(clk_ser)=$&high fall=$&k td=28n
+  meas tran f90 when v(clk_ser)=$&high fall=$&k td=42n
   meas tran f10 when v(clk_ser)=$&low fall=1 td=$&f90
   if r10 < 0 or r90 < r10 or f90 < 0 or f10 < f90
     let ok = 0
@@ -93,15 +93,15 @@ let fall_ps = fall_sum / 4 * 1e12
 
 * DUTY AT CLK_DIV
 let first_div = -1
-meas tran first_div when v(clk_div)=$&half rise=1 td=28n
+meas tran first_div when v(clk_div)=$&half rise=1 td=42n
 let last_div = -1
-meas tran last_div when v(clk_div)=$&half rise=$&n td=28n
+meas tran last_div when v(clk_div)=$&half rise=$&n td=42n
 let on_div = 0
 let k = 1
 while k <= cycles
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when v(clk_div)=$&half rise=$&k td=28n
+  meas tran t_rise when v(clk_div)=$&half rise=$&k td=42n
   meas tran t_fall when v(clk_div)=$&half fall=$&k td=$&first_div
   if t_rise < 0 or t_fall < t_rise
     let ok = 0
@@ -123,9 +123,9 @@ while k <= 4
   let r90 = -1
   let f90 = -1
   let f10 = -1
-  meas tran r10 when v(clk_div)=$&low rise=$&k td=28n
+  meas tran r10 when v(clk_div)=$&low rise=$&k td=42n
   meas tran r90 when v(clk_div)=$&high rise=1 td=$&r10
-  meas tran f90 when v(clk_div)=$&high fall=$&k td=28n
+  meas tran f90 when v(clk_div)=$&high fall=$&k td=42n
   meas tran f10 when v(clk_div)=$&low fall=1 td=$&f90
   if r10 < 0 or r90 < r10 or f90 < 0 or f10 < f90
     let ok = 0
