@@ -30,8 +30,8 @@ set num_threads=1
 option method=trap
 tran 1p 50n 0 2p
 
-* We measure 16 cycles after 42 ns. The duty loop is within 0.01 % of its final duty by then at every corner
-* and crossing, but at ss_hot, where its crossover is lowest, it is still 0.15 % away at 28 ns.
+* We measure 16 cycles after 42 ns. The duty loop is within 0.02 % of its final duty by then at every corner
+* and crossing, but at ss_hot, where its crossover is lowest, it is still 0.12 % away at 28 ns.
 let cycles = 16
 let ok = 1
 meas tran vsup avg v(vdd) from=1n to=2n

@@ -25,10 +25,10 @@ cw5 b1 vss 1f $ wire
 
 * SERIALIZER CHAIN
 * fanout near 2.5 a stage after the first, driver sized for 50 ps edges into 150 fF at tt
-* The first stage is as wide as its load, so a2 reaches both rails at ss_cold. At half this width a2 was a
-* slow triangle there whose level followed vctl, and the duty gain was 0.93 %/mV against 0.28 now.
+* The first stage is about as wide as its load, so a2 reaches both rails at ss_cold. At half this width a2 was
+* a slow triangle there whose level followed vctl, and the duty gain was 0.93 %/mV against 0.23 now.
 xa1n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ trip point that settles vctl where clk_div's duty is near 50 %
 xa2n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xa2p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 xa3n a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -69,7 +69,7 @@ xoref omir vref otail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=
 xofb vctl f2 otail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xomir omir omir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoout vctl omir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ crossover 28 MHz with 61 deg of margin at ss_cold, the highest duty gain
+xcint vctl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ crossover 23 MHz with 65 deg of margin at ss_cold, the slowest loop
 cw13 vctl vss 2f $ wire
 cw14 otail vss 1f $ wire
 cw15 omir vss 1f $ wire
