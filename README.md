@@ -47,7 +47,8 @@ the model. Model figures come from the model fitted at the corner by the model b
 The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
 e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
 from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics). The spur
-rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic).
+rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic), and the duty_cycle row
+from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch samples, schematic).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -56,7 +57,7 @@ rows come from the spur bench at each corner on the tree of commit c8f2f7d (sche
 | bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | met |
 | vco_reach (steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | met |
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | met |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
 | injection_skew (ps), injector bench | -5 to 5 | -12.56 | -11.47 | -15.77 | open |
 | injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | met |

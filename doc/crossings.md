@@ -18,7 +18,8 @@ passives move with the transistors as at the sign-off corners. The last two hold
 of ss_hot and ff_cold and turn the passives against the transistors.
 
 Every figure here comes from the schematic. The blocks are those of commit dcf1fd7; no later commit named
-below changes blocks/ or any bench other than benches/crossings.py.
+below changes blocks/ or any bench other than benches/crossings.py, except that the buffer's row was run again
+on the redesigned buffer and its bench of commit c1f8236.
 
 ## How the runs are made
 
@@ -37,7 +38,8 @@ build/crossings/BENCH_CORNER -j 1` for each bench and corner of its plan, two at
   decks from a pool of three, and its first deck beside the pool, so the crossings run it as bench injector_serial
   (`python3 benches/crossings.py injector`), which runs the same decks one after another. Its rows are
   copied under the prefix serial_ with the same bounds, so signoff judges them as it judges the injector's.
-- The buffer bench runs two mismatch samples (--samples 2), as its row is a mismatch row.
+- The buffer bench runs 20 mismatch samples (--samples 20), as many as its row holds at the sign-off
+  corners.
 - The injector bench runs only at ss_cold and ff_hot, where the pulse width moves most. The other benches
   run at all four corners.
 - Each row's status is signoff's own, read from what signoff sim prints. The target fails when a run
@@ -71,7 +73,7 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | loopfilter | filter_bypass | at most 2000 | **10439.7 ohm** | 349.473 ohm | 791.98 ohm | 246.519 ohm |
 | bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | 2.33487 mA | 2.3155 mA | 2.29015 mA |
 | bias | bias_preset | at least 0.8, at most 1 | 0.860738 V | 0.832308 V | 0.843924 V | 0.964279 V |
-| buffer | duty_cycle | at least 48, at most 52 | not measured | 50.2625 % (2 values from 50.019 to 50.263) | not measured | 50.5946 % (2 values from 50.426 to 50.595) |
+| buffer | duty_cycle | at least 48, at most 52 | 50.8414 % (20 values from 49.558 to 50.841) | 49.1622 % (20 values from 49.162 to 50.496) | 49.2631 % (20 values from 49.263 to 50.605) | 50.7497 % (20 values from 49.607 to 50.75) |
 | divcheck | divcheck_exact | at most 0 | 0 | 0 | 0 | 0 |
 | divcheck | divcheck_codes | at least 3 | 3 | 3 | 3 | 3 |
 | vco | vco_reach | at least 2.5 | **1.255 steps** | 4.244 steps | 3.147 steps | 3.267 steps |
@@ -90,24 +92,40 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | injector | injection_skew | at least -5, at most 5 | not measured | not measured | not run | not run |
 | injector | injection_lock_points | at least 1 | not measured | not measured | not run | not run |
 
-Eight rows are missed, twenty are not run, and 22 rows have no figure (ten injector rows at each of two
-crossings, and the buffer at ss_cold and ss_hot_rc_low), so `make crossings` fails.
+Eight rows are missed, twenty are not run, and 20 rows have no figure (ten injector rows at each of two
+crossings), so `make crossings` fails.
 
 ## Findings
 
-No block was changed for these runs. Each block that stops working or misses a row at a crossing is listed
-here with its figure.
+No block but the buffer was changed for these runs. Each block that stops working or misses a row at a
+crossing is listed here with its figure.
 
 - **Injector and pulse generator, ss_cold and ff_hot.** The injector bench ends with "the switch never
   opened" at both crossings, so none of its eleven rows has a figure and the target fails. At ff_hot the
   pulse at the injector's input stays above half supply for about 54 ps and peaks at 1.66 V. At ss_cold it
   is 146 ps wide, yet the switch gate stays between 1.69 and 1.81 V. At neither crossing does the gate fall
   below 98 % of vdd.
-- **Output buffer, ss_cold and ss_hot_rc_low.** The duty cycle is not measured at ss_cold in either sample,
-  and at ss_hot_rc_low in sample 2. At ss_cold the first rising edge of clk_ser after 18 ns comes at
-  19.83 ns, and the next five are 0.43 to 0.45 ns apart against the tank's 0.417 ns period, so the output
-  does not follow the 2.4 GHz input within the deck's window. At ss_hot_rc_low sample 2 the sixteenth falling
-  edge after the first rising one is not found by 25 ns.
+- **Output buffer, every crossing (mended).** On the buffer of commit dcf1fd7 the duty cycle was not
+  measured at ss_cold in either sample, or at ss_hot_rc_low in sample 2, because the duty loop limit-cycled
+  there (Design failures, Output buffer at the crossings). The converter's first inverter is now wider and the
+  integrating capacitor larger. On the buffer of commit c1f8236 every one of 20 mismatch samples meets the row
+  at every crossing, and the opened loop keeps at least 65 degrees of margin:
+
+  | Corner | Duty, 20 samples | Crossover, dcf1fd7 | Margin, dcf1fd7 | Crossover, c1f8236 | Margin, c1f8236 |
+  |---|---|---|---|---|---|
+  | ss_cold | 49.56 to 50.84 % | 124.5 MHz | -23.3° | 23.3 MHz | 65.3° |
+  | ff_hot | 49.16 to 50.50 % | 67.3 MHz | 40.7° | 19.0 MHz | 75.3° |
+  | ss_hot_rc_low | 49.26 to 50.61 % | 137.9 MHz | -11.2° | 25.5 MHz | 70.0° |
+  | ff_cold_rc_high | 49.61 to 50.75 % | 39.3 MHz | 53.3° | 13.1 MHz | 76.6° |
+  | tt | 49.47 to 50.71 % | 66.8 MHz | 35.9° | 16.9 MHz | 75.2° |
+  | ss_hot | 49.33 to 50.65 % | 51.5 MHz | 37.9° | 12.2 MHz | 76.5° |
+  | ff_cold | 49.53 to 50.70 % | 87.0 MHz | 34.1° | 24.9 MHz | 72.8° |
+
+  The duty figures come from the runs in the run table (crossings) and from `signoff sim
+  signoff/wanstep.toml buffer --corner CORNER -j 1` at commit c1f8236 (sign-off corners, 20 samples each).
+  The loop figures come from scratch runs of the bench's deck on the nominal netlist, opened at vctl, outside
+  any make target (blocks of commit ab94e2d, which match dcf1fd7 in the buffer, and of c1f8236). All are on
+  the schematic.
 - **Stepper, ss_cold.** The tracking step is 841.9 ps up and 845.5 ps down, against at most 800 ps.
 - **Charge pump, ff_hot.** The up and down currents differ by 7.60 % (20.872 uA up, 19.582 uA down),
   against at most 5 %.
@@ -151,7 +169,7 @@ headers in the form that signoff writes for each corner. The cause inside the in
 
 - The injector bench at ss_hot_rc_low and ff_cold_rc_high, by plan. The pulse width moves most at ss_cold
   and ff_hot, and the bench takes about an hour of wall time a corner with one ngspice.
-- Mismatch beyond two samples of the buffer, and any bench other than each block's shortest.
+- Any bench other than each block's shortest.
 
 ## Runs
 
@@ -161,7 +179,10 @@ injector runs were going. `make crossings CROSSING_JOBS=1 BENCHES="divcheck bias
 `make crossings CROSSING_JOBS=1 BENCHES="sampler stepper pfd pfdwidth buffer"` then ran the decks, one
 after each injector run ended. The first invocation was let go again for the four oscillator runs and was
 ended as it started the sampler again, so `make crossings BENCHES=sampler` ran the sampler once more. No
-more than two ngspice of these ran at any time.
+more than two ngspice of these ran at any time. The buffer's four runs were made again on its redesigned
+block by `python3 benches/crossings.py all --jobs 2 --bench buffer` at commit c1f8236, which is `make
+crossings BENCHES=buffer` without the layout step that the buffer does not use. They cost 8.2 CPU minutes
+together.
 
 The held invocation reaped the injector runs only when it was let go, so their wall minutes include about
 20 minutes of wait. Their logs were last written at 23:30 (ff_hot) and 23:37 UTC (ss_cold), about 51 and
@@ -197,10 +218,10 @@ The held invocation reaped the injector runs only when it was let go, so their w
 | bias | ff_hot | `signoff sim build/crossings.toml bias --corner ff_hot --out build/crossings/bias_ff_hot -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
 | bias | ss_hot_rc_low | `signoff sim build/crossings.toml bias --corner ss_hot_rc_low --out build/crossings/bias_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
 | bias | ff_cold_rc_high | `signoff sim build/crossings.toml bias --corner ff_cold_rc_high --out build/crossings/bias_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:31 UTC | 0.0 | 0 |
-| buffer | ss_cold | `signoff sim build/crossings.toml buffer --corner ss_cold --out build/crossings/buffer_ss_cold -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.3 | 1 |
-| buffer | ff_hot | `signoff sim build/crossings.toml buffer --corner ff_hot --out build/crossings/buffer_ff_hot -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.2 | 0 |
-| buffer | ss_hot_rc_low | `signoff sim build/crossings.toml buffer --corner ss_hot_rc_low --out build/crossings/buffer_ss_hot_rc_low -j 1 --samples 2` | 451c91f | 2026-12-22 23:54 UTC | 0.2 | 1 |
-| buffer | ff_cold_rc_high | `signoff sim build/crossings.toml buffer --corner ff_cold_rc_high --out build/crossings/buffer_ff_cold_rc_high -j 1 --samples 2` | 451c91f | 2026-12-22 23:55 UTC | 0.2 | 0 |
+| buffer | ss_cold | `signoff sim build/crossings.toml buffer --corner ss_cold --out build/crossings/buffer_ss_cold -j 1 --samples 20` | c1f8236 | 2026-12-24 07:14 UTC | 2.2 | 0 |
+| buffer | ff_hot | `signoff sim build/crossings.toml buffer --corner ff_hot --out build/crossings/buffer_ff_hot -j 1 --samples 20` | c1f8236 | 2026-12-24 07:14 UTC | 2.1 | 0 |
+| buffer | ss_hot_rc_low | `signoff sim build/crossings.toml buffer --corner ss_hot_rc_low --out build/crossings/buffer_ss_hot_rc_low -j 1 --samples 20` | c1f8236 | 2026-12-24 07:16 UTC | 2.0 | 0 |
+| buffer | ff_cold_rc_high | `signoff sim build/crossings.toml buffer --corner ff_cold_rc_high --out build/crossings/buffer_ff_cold_rc_high -j 1 --samples 20` | c1f8236 | 2026-12-24 07:16 UTC | 2.0 | 0 |
 | divcheck | ss_cold | `signoff sim build/crossings.toml divcheck --corner ss_cold --out build/crossings/divcheck_ss_cold -j 1` | 451c91f | 2026-12-22 23:31 UTC | 6.0 | 0 |
 | divcheck | ff_hot | `signoff sim build/crossings.toml divcheck --corner ff_hot --out build/crossings/divcheck_ff_hot -j 1` | 451c91f | 2026-12-22 23:37 UTC | 5.5 | 0 |
 | divcheck | ss_hot_rc_low | `signoff sim build/crossings.toml divcheck --corner ss_hot_rc_low --out build/crossings/divcheck_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 4.9 | 0 |

@@ -132,6 +132,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d |
 | bring-up d6a767d | tests/test_bringup.py on commit d6a767d |
 | spur c8f2f7d | `signoff sim signoff/wanstep.toml spur` at each corner on the tree of commit c8f2f7d |
+| buffer c1f8236 | `signoff sim signoff/wanstep.toml buffer` at each corner, 20 mismatch samples, on commit c1f8236 |
 
 ### Rows of the specification
 
@@ -148,7 +149,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | ref_spur (dBc), at least one tracking step of detuning | <= -40 | -57.77 | -60.43 | -53.90 | schematic | spur c8f2f7d | met |
 | ref_spur_stretch (dBc) | <= -45 | -57.77 | -60.43 | -53.90 | schematic | spur c8f2f7d | met |
 | spur_detuning (tracking steps) | >= 1 | 2.583 | 2.913 | 0.992 | schematic | spur c8f2f7d | not met at ff_cold |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | schematic | CI fbb3b2e | met |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | buffer c1f8236 | met |
 | power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
 | lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.537 | 4.223 | 0.318 | schematic, stand-in oscillator and dividers | CI 4a9a0e7 | not met at ss_hot |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 4a9a0e7 | met |
@@ -318,10 +319,11 @@ commit dcf1fd7). None of these misses is mended yet.
   100 mV, the stepper's pulse is 842 to 846 ps and the loop filter's bypass is 10.4 kΩ.
 - At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz.
 - At ff_hot the pump's mismatch is 7.6 % and code 26 swings only 0.065 V.
-- The buffer's duty cycle could not be read at ss_cold, where its output no longer follows the input.
 
-Only two mismatch samples of the buffer were run at each crossing, and the injector bench was not run at the
-two crossings of passives against transistors.
+The buffer missed there too, because its duty loop limit-cycled at ss_cold and at ss_hot with low resistors
+and capacitors. It was mended, and on commit c1f8236 its duty cycle stays within 49.16 to 50.84 % in 20
+mismatch samples at each of the four crossings (benches/crossings.py, schematic). The injector bench was not run at
+the two crossings of passives against transistors.
 
 ## Out of scope
 

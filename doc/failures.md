@@ -392,8 +392,37 @@ The figures are in doc/crossings.md.
 - The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
 - The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
   bypass 10.4 kohm at ss_cold.
-- The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
-  period), so the duty cycle cannot be read there.
+
+## Output buffer at the crossings
+
+The first crossing run could not read the buffer's duty cycle at ss_cold (either sample) or at ss_hot_rc_low
+(sample 2). At ss_cold clk_ser's edges came 0.43 to 0.45 ns apart against the 0.417 ns input period.
+
+- The duty loop limit-cycled. In an 80 ns scratch run of the buffer bench's deck at ss_cold (nominal, blocks of
+  commit ab94e2d, schematic) vctl swung from 0.765 to 0.819 V with a period near 10.5 ns, and clk_ser's periods
+  ran from 370 ps to 1.66 ns. The same deck with vctl held by a source at 0.775 to 0.805 V followed the input
+  in every cycle (periods 416.7 to 417.0 ps), and the duty moved from 34.6 to 67.1 %. At ss_hot_rc_low the
+  closed loop swung vctl from 0.841 to 0.878 V.
+- We measured the opened loop in two parts. A 2 to 5 mV sine on vctl at 10 to 200 MHz gave the tone at f2
+  (transient, read over whole periods), and .ac gave the integrator's response from f2 to vctl with vctl held at
+  its operating point through a 10 H inductor. Their product crossed unity at 124.5 MHz with -23.3 degrees of
+  margin at ss_cold and at 137.9 MHz with -11.2 degrees at ss_hot_rc_low. At tt it was 66.8 MHz with
+  35.9 degrees. Beyond the integrator's 90 degrees the loop lost 54 degrees at the crossover at tt and 113 at
+  ss_cold, mostly to the 1.9 and 2.5 ns by which the detector and the a1 coupling delay it.
+- The duty gain was 0.93 %/mV at ss_cold against 0.27 %/mV at tt, because the first inverter of the
+  serializer chain drove a2 as a slow triangle (0.06 to 1.37 V at ss_cold) whose level followed vctl. With
+  that inverter doubled the gain fell to 0.25 %/mV at ss_cold and 0.14 %/mV at tt, and a2 swung rail to rail.
+  Halving the second inverter instead gave 0.42 %/mV.
+- The first inverter is now 3 um nmos and 9 um pmos, and the integrating capacitor is 25 um square instead of
+  14. The capacitor was sized at ss_cold, where the loop is slowest and keeps the least margin. The opened
+  loop, measured the same way on the blocks of commit c1f8236, crosses at 23.3 MHz with 65.3 degrees of margin
+  at ss_cold, and at 12.2 to 25.5 MHz with 70.0 to 76.6 degrees at the other crossings and the sign-off
+  corners. Where the crossover is lowest (ss_hot, 12.2 MHz) the duty is still 0.12 % from its final value at
+  28 ns and within 0.02 % at 42 ns, so the buffer bench now measures after 42 ns instead of 18.
+- The divider chain keeps its sizes but is biased from the same vctl. With a 7 um pmos in the first inverter
+  vctl settled about 30 mV lower and clk_div's duty rose from 49.2 to 52.4 % at tt and from 50.9 to 55.0 % at
+  ss_hot (nominal). The 9 um pmos raises the trip point so that vctl settles where it did, and clk_div's
+  duty is 49.0 and 51.0 % again.
 
 ## Logic in the stock flow
 
