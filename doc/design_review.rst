@@ -333,8 +333,11 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
      - The buffer's duty-correction loop limit-cycles at ss, 1.71 V, -40 C, because its gain there is four
        times that at tt.
      - serious
-     - Crossover set from the slowest cold gain with 45 degrees of margin at every crossing. Not built yet.
-     - Pending row crossing_buffer.
+     - The converter's first inverter widened, which cuts the cold gain to a quarter, and the integrating
+       capacitor sized at ss, 1.71 V, -40 C. The opened loop keeps 65 to 77 degrees of margin at the four
+       crossings and the three sign-off corners (scratch runs of the buffer bench's deck, schematic).
+     - Buffer bench row duty_cycle in CI (20 mismatch samples a corner) and make crossings, where every one
+       of 20 samples meets it at each crossing (doc/crossings.md).
    * - C4
      - injection_pulse reads the pulse at the pin, which passed at 113.8 ps while the switch was open for
        132 ps.
