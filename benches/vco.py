@@ -28,6 +28,7 @@ SLOPE_IREF_UA = (16.0, 24.0)
 SLOPE_CODES = (0, 31)
 SLOPE_VTUNES = (0.4, 1.4)
 LEAST_SWING_V = 0.005              # amplitude change below which the slope cannot be read
+MOST_DECAY = 0.1                   # largest fall of the swing over a read window of a tank that sustains
 KICK_A = 2e-3                      # 200 ps across the coil at the start
 LOAD_F = 25e-15                    # buffer and both sampler inputs on each side
 READ = 3e-9
@@ -211,6 +212,13 @@ def read_window(data, start, vdd):
     if edges.size < 4:
         raise BenchError(f"fewer than four cycles after {start * 1e9:.1f} ns: the tank does not oscillate")
     whole = (t >= edges[0]) & (t <= edges[-1])
+
+    # A tank below start-up still rings at its own frequency, so a decaying swing must fail the read. One that
+    # dies away loses about half its swing over a read, while slow nodes still settling take up to 2 % off it.
+    swings = cycle_swings(t, tank, edges)
+    if swings[-1] < (1 - MOST_DECAY) * swings[0]:
+        raise BenchError(f"the swing fell from {swings[0]:.4f} to {swings[-1]:.4f} V over"
+                         f" {(edges[-1] - edges[0]) * 1e9:.1f} ns: the oscillator does not sustain itself")
     return {
         "f_ghz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e9,
         "amplitude_v": float(tank[whole].max() - tank[whole].min()) / 2,
@@ -503,18 +511,23 @@ def worst_ampm(slopes):
     return next(slope for slope in slopes if abs(slope) == magnitude)
 
 
-def settle_ns(t, tank, tolerance=0.01):
-    """Time after which every cycle's amplitude stays within tolerance of the last cycle's."""
-    edges = measure.crossings(t, tank, 0.0, "rise")
-    if edges.size < 4:
-        raise BenchError("too few cycles to judge settling")
+def cycle_swings(t, tank, edges):
+    """Half the peak-to-peak swing of each whole cycle between successive rising edges."""
     amplitudes = []
     for start, end in zip(edges[:-1], edges[1:]):
         cycle = tank[(t >= start) & (t <= end)]
         if cycle.size < 2:
             raise BenchError("a cycle holds fewer than two time points")
         amplitudes.append((cycle.max() - cycle.min()) / 2)
-    amplitudes = np.array(amplitudes)
+    return np.array(amplitudes)
+
+
+def settle_ns(t, tank, tolerance=0.01):
+    """Time after which every cycle's amplitude stays within tolerance of the last cycle's."""
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    if edges.size < 4:
+        raise BenchError("too few cycles to judge settling")
+    amplitudes = cycle_swings(t, tank, edges)
     outside = np.nonzero(np.abs(amplitudes - amplitudes[-1]) > tolerance * amplitudes[-1])[0]
     if outside.size == 0:
         return float(edges[0] * 1e9)

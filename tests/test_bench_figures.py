@@ -122,6 +122,18 @@ def test_read_window_frequency_amplitude_and_power():
         vco.read_window({**data, "tank": np.zeros_like(time)}, 5e-9, 1.8)
 
 
+def test_read_window_refuses_a_tank_that_dies_away():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    ring = np.sin(2 * math.pi * 2.4e9 * time)
+    data = {"time": time, "idd": np.full_like(time, 2.5e-3)}
+    with pytest.raises(vco.BenchError, match="does not sustain"):
+        vco.read_window({**data, "tank": 0.8 * np.exp(-time / 20e-9) * ring}, 5e-9, 1.8)
+    rising = vco.read_window({**data, "tank": 0.8 * (1 - 0.5 * np.exp(-time / 2e-9)) * ring}, 5e-9, 1.8)
+    assert rising["f_ghz"] == pytest.approx(2.4, rel=1e-5)
+    slow = vco.read_window({**data, "tank": 0.8 * np.exp(-time / 400e-9) * ring}, 5e-9, 1.8)
+    assert slow["amplitude_v"] == pytest.approx(0.8 * math.exp(-5e-9 / 400e-9), rel=2e-2)
+
+
 def drifting(slope_ghz_per_v, stop=30e-9, settled_ghz=2.4, rectified_v=0.04, tau=12e-9, step=2e-12):
     """A tank whose frequency follows var_q as it drains back to its t=0 value of 0.876 V."""
     time = np.arange(0.0, stop + step / 2, step)
