@@ -19,7 +19,9 @@ of ss_hot and ff_cold and turn the passives against the transistors.
 
 Every figure here comes from the schematic. The stepper, charge pump and loop filter were mended at commit
 22f33aa, and their rows come from runs of commit 1a9109b. Every other row comes from the blocks of commit
-dcf1fd7, and no later commit named below changes another block, or any bench other than benches/crossings.py.
+dcf1fd7, and no later commit named below changes another block, or any bench other than benches/crossings.py
+and benches/vco.py. The oscillator's rows come from runs on the tree of commit cb3753e, whose oscillator bench
+fails a read in which the tank's swing dies away, with the oscillator, coil, injector and bias of dcf1fd7.
 
 ## How the runs are made
 
@@ -79,11 +81,11 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | buffer | duty_cycle | at least 48, at most 52 | not measured | 50.2625 % (2 values from 50.019 to 50.263) | not measured | 50.5946 % (2 values from 50.426 to 50.595) |
 | divcheck | divcheck_exact | at most 0 | 0 | 0 | 0 | 0 |
 | divcheck | divcheck_codes | at least 3 | 3 | 3 | 3 | 3 |
-| vco | vco_reach | at least 2.5 | **1.255 steps** | 4.244 steps | 3.147 steps | 3.267 steps |
-| vco | vco_ampm | at most 1.5 | **1.57 MHz per 100 mV** | 0.532 MHz per 100 mV | **1.536 MHz per 100 mV** | 1.067 MHz per 100 mV |
-| vco | bank_low | at most 2.352 | 2.1264 GHz | 2.3097 GHz | **2.3549 GHz** | 2.0706 GHz |
-| vco | bank_high | at least 2.448 | 2.5804 GHz | 2.7631 GHz | 2.8175 GHz | 2.514 GHz |
-| vco | bank_overlap | at least 1 | 63.08 MHz | 80.34 MHz | 74.5 MHz | 88.04 MHz |
+| vco | vco_reach | at least 2.5 | **1.255 steps** | not measured | 3.147 steps | 3.267 steps |
+| vco | vco_ampm | at most 1.5 | **1.57 MHz per 100 mV** | not measured | **1.536 MHz per 100 mV** | 1.067 MHz per 100 mV |
+| vco | bank_low | at most 2.352 | 2.1264 GHz | not measured | **2.3549 GHz** | 2.0706 GHz |
+| vco | bank_high | at least 2.448 | 2.5804 GHz | not measured | 2.8175 GHz | 2.514 GHz |
+| vco | bank_overlap | at least 1 | 63.08 MHz | not measured | 74.5 MHz | 88.04 MHz |
 | injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | not run | not run |
 | injector | injection_lock_range | at least 1 | not measured | not measured | not run | not run |
 | injector | injection_mean | at least -10, at most 10 | not measured | not measured | not run | not run |
@@ -95,8 +97,11 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | injector | injection_skew | at least -5, at most 5 | not measured | not measured | not run | not run |
 | injector | injection_lock_points | at least 1 | not measured | not measured | not run | not run |
 
-Four rows are missed (the oscillator's), twenty are not run, and 22 rows have no figure (ten injector rows at
-each of two crossings, and the buffer at ss_cold and ss_hot_rc_low), so `make crossings` fails.
+Four rows are missed (the oscillator's at ss_cold and ss_hot_rc_low), twenty are not run, and 27 rows have no
+figure (ten injector rows at each of two crossings, the oscillator's five at ff_hot, and the buffer at ss_cold
+and ss_hot_rc_low), so `make crossings` fails. The first oscillator run at ff_hot, whose bench did not yet check
+that the tank sustains itself, met every row (reach 4.244 steps, slope 0.532 MHz per 100 mV, band 2.3097 to
+2.7631 GHz, overlap 80.34 MHz) on a tank that was ringing down.
 
 ## Findings
 
@@ -125,16 +130,28 @@ and filter were mended afterwards (see below), and the other blocks are as they 
 - **Width detector, ss_cold and ss_hot_rc_low.** The threshold is 110 ps, exactly on the row's bound. The
   bench steps the error by 10 ps, so the true threshold lies between 100 and 110 ps and the row has no
   measured margin at these two crossings.
-- **Oscillator, ss_cold.** The least reach of any bank code is 1.255 steps, against at least 2.5, and the
-  slope of frequency against amplitude is 1.57 MHz per 100 mV, against at most 1.5.
+- **Oscillator, ss_cold.** The least reach of any bank code is 1.255 steps (code 31), against at least 2.5,
+  and the slope of frequency against amplitude is 1.57 MHz per 100 mV (code 0 at 1.4 V), against at most 1.5.
+  The varactor bias falls 0.27 V below its tt value, so code 31 reaches 5.0 steps down and 1.26 up. The nmos
+  gate bias falls to 1.166 V and the tail to 0.19 to 0.31 V, which sets the slope.
 - **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3549 GHz, against at
   most 2.352 GHz, so the bank misses the bottom of the band by 2.9 MHz. The slope of frequency against
-  amplitude is 1.536 MHz per 100 mV, against at most 1.5.
-- **Oscillator, ff_hot.** Every row is met, but the amplitude at the code nearest 2.4 GHz (code 26) is
-  0.065 V, against 1.146 V at ss_cold (code 11). In the bench's tuning table (vco_tuning.csv of the run) it
-  falls from 0.47 V at code 0 to between 0.05 and 0.07 V at codes 26 to 30, all with 20 uA into the bias.
-  No row bounds the amplitude, and this bench does not show whether the oscillator still sustains itself
-  at those codes.
+  amplitude is 1.536 MHz per 100 mV (code 0 at 0.4 V), against at most 1.5. The MIM's low corner sets both.
+- **Oscillator, ff_hot.** The oscillator does not sustain itself at most codes. The first run met every row,
+  because the bench read the frequency of a tank that was ringing down from its kick, and code 26 swung only
+  0.065 V in its read. In a scratch run of 40 ns from a kick at code 26 and vtune 0.9 V the swing fell to
+  0.4 mV. The nmos gate bias rises to vdd - 0.13 V at 125 °C, and the pair sits in triode. The bench now fails
+  a read whose swing falls by more than 10 %, and at ff_hot it stops at code 16 and 0.4 V (0.141 to 0.109 V
+  over 3.7 ns). In the reads that it had made by then, the swing fell by 11 to 23 % at code 16 (20 uA into
+  the bias), at code 31 (16 uA) and at code 0 and 0.4 V (24 uA), and by about 60 % at code 31 with 24 uA.
+  Codes 0 to 4 held 0.38 to 0.56 V with 20 uA.
+
+The causes were shown by scratch runs that took each one out, and are kept with the figures in the failure log
+(Design failures, Oscillator at the crossings). Those runs are copies of the oscillator bench's deck on the
+blocks of commit 64374b8 (schematic), run from a kick for 30 or 40 ns, and every node voltage and per-side
+reach above comes from them. None is mended. A new varactor bias alone gave code 31 at ss_cold 2.86 steps of
+reach but made the slope there worse, and the gate bias has a window of about 0.1 V at ss_cold, so the
+oscillator's bias needs a redesign that has not been run.
 
 ### The injector's failure comes with the corner
 
@@ -222,6 +239,13 @@ benches/crossings.py all --jobs 1 --bench stepper --bench chargepump --bench loo
 target runs, without the target's layout step. Their earlier runs at commit 451c91f gave the figures in the
 findings above.
 
+The oscillator was run again on the tree of commit cb3753e by the commands in the table, with VCO_JOBS=1 and
+no more than two ngspice at a time. The earlier runs (make crossings at commits 451c91f and b34723d) gave the same
+figures at ss_cold, ss_hot_rc_low and ff_cold_rc_high. The ss_cold, ss_hot_rc_low and ff_cold_rc_high runs
+took 6.2, 6.3 and 5.6 CPU minutes. The ff_hot run stopped at its first failed read and printed no CPU time.
+At the sign-off corners the same bench (`signoff sim signoff/wanstep.toml vco --corner CORNER -j 1`, commit
+cb3753e) gave the figures of the README's results unchanged, in 3.0 to 3.2 CPU minutes a corner.
+
 The held invocation reaped the injector runs only when it was let go, so their wall minutes include about
 20 minutes of wait. Their logs were last written at 23:30 (ff_hot) and 23:37 UTC (ss_cold), about 51 and
 58 minutes after they started.
@@ -264,9 +288,9 @@ The held invocation reaped the injector runs only when it was let go, so their w
 | divcheck | ff_hot | `signoff sim build/crossings.toml divcheck --corner ff_hot --out build/crossings/divcheck_ff_hot -j 1` | 451c91f | 2026-12-22 23:37 UTC | 5.5 | 0 |
 | divcheck | ss_hot_rc_low | `signoff sim build/crossings.toml divcheck --corner ss_hot_rc_low --out build/crossings/divcheck_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 4.9 | 0 |
 | divcheck | ff_cold_rc_high | `signoff sim build/crossings.toml divcheck --corner ff_cold_rc_high --out build/crossings/divcheck_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:47 UTC | 4.9 | 0 |
-| vco | ss_cold | `signoff sim build/crossings.toml vco --corner ss_cold --out build/crossings/vco_ss_cold -j 1` | 451c91f | 2026-12-22 23:56 UTC | 12.9 | 1 |
-| vco | ff_hot | `signoff sim build/crossings.toml vco --corner ff_hot --out build/crossings/vco_ff_hot -j 1` | 451c91f | 2026-12-22 23:56 UTC | 12.9 | 0 |
-| vco | ss_hot_rc_low | `signoff sim build/crossings.toml vco --corner ss_hot_rc_low --out build/crossings/vco_ss_hot_rc_low -j 1` | b34723d | 2026-12-23 00:08 UTC | 10.5 | 1 |
-| vco | ff_cold_rc_high | `signoff sim build/crossings.toml vco --corner ff_cold_rc_high --out build/crossings/vco_ff_cold_rc_high -j 1` | b34723d | 2026-12-23 00:08 UTC | 10.5 | 0 |
+| vco | ss_cold | `signoff sim build/crossings.toml vco --corner ss_cold --out build/x/vco_ss_cold2 -j 1` | cb3753e | 2026-12-24 07:23 UTC | 6.5 | 1 |
+| vco | ff_hot | `signoff sim build/crossings.toml vco --corner ff_hot --out build/x/vco_ff_hot -j 1` | cb3753e | 2026-12-24 07:21 UTC | 4.8 | 1 |
+| vco | ss_hot_rc_low | `signoff sim build/crossings.toml vco --corner ss_hot_rc_low --out build/x/vco_ss_hot_rc_low2 -j 1` | cb3753e | 2026-12-24 07:27 UTC | 6.5 | 1 |
+| vco | ff_cold_rc_high | `signoff sim build/crossings.toml vco --corner ff_cold_rc_high --out build/x/vco_ff_cold_rc_high -j 1` | cb3753e | 2026-12-24 07:31 UTC | 5.8 | 0 |
 | injector | ss_cold | `signoff sim build/crossings.toml injector_serial --corner ss_cold --out build/crossings/injector_ss_cold -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |
 | injector | ff_hot | `signoff sim build/crossings.toml injector_serial --corner ff_hot --out build/crossings/injector_ff_hot -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |

@@ -318,8 +318,10 @@ commit dcf1fd7). These misses are not mended yet:
 - The injector's switch never opens at ss_cold or at ff_hot.
 - At ss_cold the oscillator reaches only 1.255 bank steps with an amplitude-to-phase slope of 1.57 MHz per
   100 mV.
-- At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz.
-- At ff_hot code 26 swings only 0.065 V.
+- At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz, and the
+  slope is 1.536 MHz per 100 mV.
+- At ff_hot the oscillator does not start at codes 16, 26 and 31, because its nmos gate bias rises towards
+  vdd at 125 °C (oscillator bench at commit cb3753e, schematic).
 - The buffer's duty cycle could not be read at ss_cold, where its output no longer follows the input.
 
 The stepper's pulse (842 to 846 ps at ss_cold), the pump's mismatch (7.6 % at ff_hot) and the loop filter's

@@ -407,16 +407,68 @@ they were met.
 
 The first run of each block's shortest bench at the four crossings (make crossings, blocks of commit dcf1fd7,
 schematic) found these misses. The stepper, pump and filter misses are mended (see their blocks above). The
-others have no proven cause yet and stay on the pending list. The figures are in doc/crossings.md.
+oscillator's causes are shown below (Oscillator at the crossings) but not mended. The others have no proven
+cause yet. Every miss that is not mended stays on the pending list, and the figures are in doc/crossings.md.
 
 - The injector bench stops with "the switch never opened" at ss_cold and ff_hot. At ff_hot the pulse is about
   54 ps wide and peaks at 1.66 V, and at ss_cold it is 146 ps wide while the switch's gate stays high. The same
   pulse deck run directly in ngspice opens the switch at the three sign-off corners and not at the two crossings.
-- The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
+- The oscillator reaches only 1.255 steps at ss_cold, and at ff_hot code 26 does not start (its first read
+  swung 0.065 V).
 - The stepper's pulse was 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
   bypass 10.4 kohm at ss_cold. All three are mended.
 - The buffer's output no longer follows its input at ss_cold (edges 0.43 to 0.45 ns apart against a 0.417 ns
   period), so the duty cycle cannot be read there.
+
+## Oscillator at the crossings
+
+Each cause below was shown by scratch runs of the oscillator bench's own deck on the blocks of commit
+64374b8 (schematic), started from a kick and read over the last 3 ns of 30 ns, with one node forced, one part
+changed or one corner file swapped. The slopes come from iref 16 and 24 uA as in the bench, but from a kick
+rather than the bench's presets, so they differ from the bench's figures (ss_cold -2.19 against -1.57, ss_hot
+-0.96 against -1.07) and are compared only with each other.
+
+- At ff_hot the oscillator does not start at most bank codes. At code 26 and vtune 0.9 V the swing was 2.6 mV
+  after 28 ns and 0.4 mV after 37 ns of a 40 ns run, code 31 at 0.4 V and code 16 at 0.9 V died the same way,
+  and code 0 at 0.9 V held about 0.39 V. The bench read the ringing's frequency and passed every row. The nmos
+  gates are biased from an lvt pmos diode on vdd that carries 33 uA in 80 um, deep in subthreshold, so bias_gate
+  rises from vdd - 0.35 V at tt to vdd - 0.13 V (1.581 V) at ff_hot. The tail then sits at 0.745 V under a
+  tank common mode of 0.920 V, and the nmos pair is in triode. With bias_gate forced to 1.36 V code 26 swung
+  0.885 V, and with 1.50, 1.45, 1.42 and 1.40 V code 31 at 0.4 V swung 0.51, 0.68, 0.75 and 0.79 V. The
+  oscillator bench now fails a read in which the swing falls by more than 10 %. With that check it gave the
+  same figures as before at tt, ss_hot and ff_cold (`signoff sim signoff/wanstep.toml vco`, commit cb3753e).
+- At ss_cold the same diode holds bias_gate at 1.166 V, and the tail swings between 0.19 and 0.31 V. This sets
+  the slope of 1.57 MHz per 100 mV. With bias_gate forced to 1.30 V the
+  worst slope went from -2.19 to +0.49 MHz per 100 mV. At 1.39 V the tank common mode fell to 0.51 V and code 31
+  stopped at iref 24 uA, so at ss_cold the gate bias has a window of about 0.1 V, which a bias taken from vdd
+  cannot hold over the corners. At ss_hot a lower gate bias made the slope worse (-0.96 at 1.440 V, -1.41 at
+  1.378 V).
+- At ss_cold the varactor bias, from a second lvt pmos diode (100 uA in 80 um), falls from 1.372 V at tt to
+  1.101 V, so the varactors barely tune above vtune 0.9 V. Code 31 then reaches 5.0 steps down and only 1.26
+  up. With bias_high and bias_low forced to 1.303 and 0.838 V (0.762 and 0.49 of vdd) the up reach
+  was 2.76 steps, and 2.86 from a divider of three high_po resistors (12 kohm, 150 uA). The same divider left the
+  slope at tt, ss_hot and ff_cold within 0.05 MHz per 100 mV of the diode's, but made it worse at ss_cold (-2.19
+  to -3.11), so it can land only with a new gate bias. With both (bias_gate 1.30 V) the slope at ss_cold was
+  -1.17.
+- At ss_hot_rc_low the lowest frequency of the bank, code 31 at 0.4 V, is 2.3548 GHz, 2.9 MHz above the band.
+  The MIM corner sets it: with the MIM at its nominal value and everything else of the corner kept, the same run
+  gave 2.2292 GHz.
+- At ss_hot_rc_low the slope of 1.536 MHz per 100 mV is at code 0 and 0.4 V, with the same positive sign as
+  at ff_cold. The MIM corner sets most of it: the scratch slope went from 1.32 to 0.98 with the MIM at its
+  nominal value. A fixed capacitor 12 % larger took the scratch slope at ff_cold only from 2.40 to 2.05, while
+  the nominal MIM gave 1.54, so the coupling MIMs matter more than the tank's share of fixed capacitance.
+
+- A gate bias taken from the tank's own common mode does not serve either. An ideal source holding bias_gate
+  0.57 V above the tank's filtered common mode kept code 31 at ff_hot going (0.58 V with 24 uA) and took the
+  slope at ss_cold to -0.64, but made it worse at tt (-1.35 to -2.26) and at ss_hot (-0.96 to -1.20). The
+  common mode falls as the tail current rises, so the gate then falls with it.
+
+The gate bias must follow process and temperature but not the tank's current, for example from a replica of
+the pairs at a fraction of their current, and the varactor bias can come from a kit resistor divider of vdd
+once that is in place. A bank map lowered by about 1 % would take the ss_hot_rc_low band edge. None of this is
+designed yet. Each moves the tt operating point that the loop's presets and the injector's pull curve were
+taken on, so it needs the oscillator bench at every corner and crossing and the injector bench at tt before it
+lands.
 
 ## Logic in the stock flow
 
