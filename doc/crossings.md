@@ -144,7 +144,8 @@ and filter were mended afterwards (see below), and the other blocks are as they 
   a read whose swing falls by more than 10 %, and at ff_hot it stops at code 16 and 0.4 V (0.141 to 0.109 V
   over 3.7 ns). In the reads that it had made by then, the swing fell by 11 to 23 % at code 16 (20 uA into
   the bias), at code 31 (16 uA) and at code 0 and 0.4 V (24 uA), and by about 60 % at code 31 with 24 uA.
-  Codes 0 to 4 held 0.38 to 0.56 V with 20 uA.
+  Codes 0 to 4 held 0.38 to 0.56 V with 20 uA. The injector bench runs its oscillator at code 16, so its rows
+  at ff_hot would read a tank that does not start even once its switch opens.
 
 The causes were shown by scratch runs that took each one out, and are kept with the figures in the failure log
 (Design failures, Oscillator at the crossings). Those runs are copies of the oscillator bench's deck on the
