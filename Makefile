@@ -23,7 +23,7 @@ $(VENV)/ready:
 
 env: $(VENV)/ready
 
-.PHONY: env sw layout layout-plots datasheet-plots loop compare loop-rest loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets acquire-presets injector-presets spur-presets characterise-presets injector-hold crossings model-cases phase-noise-plot rtl reset logic flow unit signoff test clean
+.PHONY: env sw layout layout-plots datasheet-plots loop compare loop-rest loop-skew loop-presets loop-bench-presets loop-transistors bench vco-sweep vco-presets acquire-presets injector-presets spur-presets characterise-presets injector-hold crossings model-cases phase-noise-plot rtl reset logic flow unit signoff test clean
 
 # MAIN JOB
 loop: $(VENV)/ready layout
@@ -43,6 +43,13 @@ loop-rest: $(VENV)/ready layout
 	@mkdir -p build
 	printf 'include = "$(CONFIG)"\npatience = 4\n[[bench]]\nname = "loop_rest"\ncommand = "python3 benches/compare_bench.py loop"\ncell = [%s]\nminutes = 60\n' '$(LOOP_CELLS)' > build/loop_rest.toml
 	signoff sim build/loop_rest.toml loop_rest --corner $(CORNER)
+
+# SAMPLING INSTANT
+# The loop bench's skew measurement alone, from its presets: the pilot, a pull run on the top level and up to
+# three sweeps of the phase sampler's decisions, one ngspice at a time.
+loop-skew: $(VENV)/ready layout
+	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/loop_skew_$(CORNER).toml
+	WANSTEP_LOOP_SKEW=only signoff sim build/loop_skew_$(CORNER).toml loop --corner $(CORNER)
 
 # LOOP PRESETS
 # Long free runs of the transistor and stand-in oscillators at one corner, and the stand-in's response to its

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import injector  # noqa: E402
 import measure  # noqa: E402
 import oscillator as osc  # noqa: E402
+import skew  # noqa: E402
 import topdeck as top  # noqa: E402
 
 F_OUT = top.RATIO * top.F_REF
@@ -48,6 +49,7 @@ CURVE_KEYS = ("phases", "pulls", "f0", "delay", "ref_delay", "width", "sampler",
               "mean", "extreme", "swing")
 STAND_IN_KEYS = ("parameters", "start", "vtune", "frequencies", "gain", "error", "amplitude", "curve")
 CHECK_KEYS = ("transistor_hz", "stand_in_hz")
+PILOT_PROBES = ("tank", "ref", "vbn", "centre")
 
 
 def note(text):
@@ -459,7 +461,7 @@ def tracking_vtune(vtune, frequency, sampler_hz, gain):
 def pilot_deck(site, name, cells, bank, vtune, start, tmax, stop=FIRST_EDGE + 2 * PERIOD + 1e-9):
     """The loop run's own deck with ref held low, to time its first ref edge."""
     return top.write_deck(site, name, "Wanstep start phase", cells, mode="track", bank=bank, vtune=vtune,
-                          ref_start=1.0, stop=stop, probes=("tank", "ref", "vbn", "centre"),
+                          ref_start=1.0, stop=stop, probes=PILOT_PROBES,
                           centre=start["centre"], vbn=start["vbn"], kick=start["kick"],
                           varactors=start.get("varactors"), tmax=tmax)
 
@@ -473,7 +475,7 @@ def lock_pilot(site, cells, lock):
 
 def pilot_figures(site, name):
     """Frequency and its drift before the first ref edge, and the rising crossings fitted as a + n T."""
-    data = top.table(site, name, ("tank", "ref", "vbn", "centre"))
+    data = top.table(site, name, PILOT_PROBES)
     figures = osc.free_figures(data, DRIFT_WINDOW)
     edges = top.tank_edges(data)
     late = edges > DRIFT_WINDOW[0]
@@ -641,6 +643,7 @@ PARTS = {
     "top_check": ("pilot_lock",),
     "stand_in_fit": ("fit_", "refit_", "last_"),
     "pilots": ("pilot_settle",),
+    "skew": ("skew_",),
     "settle_rise": ("settle_rise",),
     "settle_fall": ("settle_fall",),
     "lock": ("lock",),
@@ -657,11 +660,25 @@ def cpu_split(cpu):
             raise top.BenchError(f"run {run} falls in {len(owners)} parts of the CPU split")
         split[owners[0]] += seconds / 60
     split["characterisation"] = split["small_deck"] + split["top_check"]
-    split["characterisation_and_fit"] = split["characterisation"] + split["stand_in_fit"] + split["pilots"]
+    split["characterisation_and_fit"] = (split["characterisation"] + split["stand_in_fit"] + split["pilots"]
+                                         + split["skew"])
     return split
 
 
 # MAIN
+
+def skew_only(site, cells, stored, cpu, started):
+    """The pilot and the skew measurement alone, from the presets, one ngspice at a time."""
+    if not stored:
+        raise top.BenchError(f"{PRESETS.name} holds no presets for these cells at {site['name']}, which the skew"
+                             " measurement alone needs")
+    lock, curve = stored["lock"], stored["transistor_curve"]
+    cpu.update(top.run([lock_pilot(site, cells, lock)]))
+    skew.report(skew.measure_skew(site, cells, lock, curve, top.table(site, "pilot_lock", PILOT_PROBES), cpu))
+    print(f"cpu_minutes_skew = {sum(cpu.values()) / 60:.2f}")
+    print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
+    return 0
+
 
 def main(transistors=False):
     started = time.monotonic()
@@ -677,6 +694,8 @@ def main(transistors=False):
     making = os.environ.get("WANSTEP_LOOP_PRESETS") == "1"
     digest = presets_digest(site)
     stored = None if transistors or requested or making else read_presets(PRESETS, site["name"], digest)
+    if os.environ.get("WANSTEP_LOOP_SKEW") == "only":
+        return skew_only(site, cells, stored, cpu, started)
     checked = None
     if stored:
         lock = stored["lock"]
@@ -693,6 +712,10 @@ def main(transistors=False):
     report_pull("transistor", curve)
     missing_lock_points(curve, "the transistors' pull curve")
     ref_delay = curve["ref_delay"]
+
+    # SAMPLING INSTANT
+    # one run at a time, on the pilot's own preset start and vtune, so its crossings place the edges
+    measured_skew = skew.measure_skew(site, cells, lock, curve, top.table(site, "pilot_lock", PILOT_PROBES), cpu)
 
     # TOP-LEVEL CHECK AND THE RUN STARTED IN LOCK
     # Every loop run starts from the preset of oscillator.settled_start, which puts vbn and the tank's swing
@@ -771,6 +794,7 @@ def main(transistors=False):
         print(f"{name}_step_down_khz = {result['step_down_v'] * model['gain'] / 1e3:.2f}")
         print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
     print(f"lock_target_ps = {target:.2f}")
+    skew.report(measured_skew)
 
     print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
     (site["dir"] / "cpu_seconds.csv").write_text("run,cpu_seconds\n" + "".join(f"{name},{seconds:.1f}\n"

@@ -41,6 +41,7 @@ MODES = {
     "free": {"inj_en": 0, "pfd_en": 0, "trk_en": 0, "trk": 1, "preset": 0},
     "track": {"inj_en": 1, "pfd_en": 0, "trk_en": 1, "trk": 1, "preset": 0},
     "acquire": {"inj_en": 0, "pfd_en": 1, "trk_en": 0, "trk": 0, "preset": 0},
+    "inject": {"inj_en": 1, "pfd_en": 0, "trk_en": 0, "trk": 1, "preset": 0},
 }
 
 PROBES = {
@@ -49,6 +50,8 @@ PROBES = {
     "vtune": "v(xip.vtune)",
     "filter": "v(xip.xloopfilter.zero)",
     "sclk": "v(xip.sclk)",
+    "phase": "v(phase)",
+    "switch": "v(xip.xinjector.gate)",
     "centre": "(v(xip.tank_p)+v(xip.tank_n))/2",
     "div": "v(div)",
     "vbn": "v(xip.vbn)",
@@ -213,12 +216,15 @@ def code_bits(code):
 
 
 def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, probes=("tank", "ref", "vtune"),
-               kick=0.05, centre=None, levels=None, release=RELEASE, vbn=None, varactors=None, tmax=TMAX):
+               kick=0.05, centre=None, levels=None, release=RELEASE, vbn=None, varactors=None, tmax=TMAX,
+               edges=None, high=None):
     """One transient of the top level. Returns the deck's path; the run writes NAME.dat with the probes.
 
     The tank starts with kick volts across it about centre, its common mode. A wrong centre couples through
     the varactors into vtune, and the charge stays on the filter, so give the measured one where it is known.
-    vbn and varactors, where given, preset the bias (see oscillator.settled_start).
+    vbn and varactors, where given, preset the bias (see oscillator.settled_start). edges, where given, are the
+    starts of the ideal source's rising edges, each held high for high, in place of the steady reference from
+    ref_start.
     """
     centre = site["vdd"] / 2 if centre is None else centre
     preset = "" if vbn is None else f" v(xip.vbn)={vbn:.6f}"
@@ -239,7 +245,7 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
         "* the source's own 10 Mohm stands for its output resistance",
         "iiref vdrv iref 20u",
         "riref vdrv iref 10meg",
-        f"vref ref_ideal 0 pulse(0 {{vdd}} {ref_start:.6e} 50p 50p {half - 50e-12:.6e} {2 * half:.6e})",
+        ref_source(ref_start, half, edges, high),
         "xref1 ref_ideal 0 0 vdrv vdrv ref_mid sky130_fd_sc_hd__buf_2",
         "xref2 ref_mid 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_4",
     ]
@@ -287,6 +293,22 @@ def write_deck(site, name, title, cells, *, mode, bank, vtune, ref_start, stop, 
     path = site["dir"] / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def ref_source(start, half, edges=None, high=None):
+    """The ideal reference: a steady square wave from start, or single pulses at edges, each high for high."""
+    if edges is None:
+        return f"vref ref_ideal 0 pulse(0 {{vdd}} {start:.6e} 50p 50p {half - 50e-12:.6e} {2 * half:.6e})"
+    edges = [float(edge) for edge in edges]
+    if not edges or high is None or high <= 50e-12:
+        raise BenchError("single reference pulses need their edges and a high time over 50 ps")
+    if any(later - earlier <= high + 100e-12 for earlier, later in zip(edges[:-1], edges[1:])) or edges[0] <= 0:
+        raise BenchError("reference pulses overlap or start at zero")
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {{vdd}}", f"{edge + high:.6e} {{vdd}}",
+                   f"{edge + high + 50e-12:.6e} 0"]
+    return "vref ref_ideal 0 pwl(" + "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4)) + ")"
 
 
 def _saved(probe):
