@@ -673,6 +673,11 @@ def skew_only(site, cells, stored, cpu, started):
         raise top.BenchError(f"{PRESETS.name} holds no presets for these cells at {site['name']}, which the skew"
                              " measurement alone needs")
     lock, curve = stored["lock"], stored["transistor_curve"]
+    # the measurement's own check moves the phase sampler's clock by a known delay in a copy of the top level
+    moved = os.environ.get("WANSTEP_SCLK_DELAY")
+    if moved:
+        site = dict(site, top=skew.sclk_moved_top(site, float(moved)))
+        note(f"skew check: the phase sampler's clock is moved by {float(moved) * 1e12:.1f} ps in {site['top'].name}")
     cpu.update(top.run([lock_pilot(site, cells, lock)]))
     skew.report(skew.measure_skew(site, cells, lock, curve, top.table(site, "pilot_lock", PILOT_PROBES), cpu))
     print(f"cpu_minutes_skew = {sum(cpu.values()) / 60:.2f}")

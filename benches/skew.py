@@ -249,6 +249,29 @@ def sweep_plan(grid, delay, targets, locks, previous=None):
     return starts
 
 
+def sclk_moved_top(site, delay):
+    """A copy of the top level whose phase sampler takes sclk through an ideal delay, for the measurement's own
+    check with a known move. A second sampler with its inputs held at mid supply stays on sclk, so the pulse
+    generator drives its own load and the tank carries no extra sampler."""
+    text = Path(site["top"]).read_text()
+    line = "xphase tank_p tank_n sclk phase phase_b vdd vss sampler"
+    if text.count(line) != 1:
+        raise SkewError(f"{site['top']}: the phase sampler is not wired as '{line}'")
+    moved = "\n".join([
+        "xphase tank_p tank_n sclk_moved phase phase_b vdd vss sampler",
+        "xphase_load held held sclk phase_load phase_load_b vdd vss sampler",
+        "vheld held vss {vdd/2}",
+        "esend sclk_send vss sclk vss 1",
+        "rsend sclk_send sclk_line 50",
+        f"tsclk sclk_line vss sclk_far vss z0=50 td={delay:.6e}",
+        "rfar sclk_far vss 50",
+        "emoved sclk_moved vss sclk_far vss 2",
+    ])
+    path = site["dir"] / f"wanstep_sclk_{delay * 1e12:.0f}ps.spice"
+    path.write_text(text.replace(line, moved))
+    return path
+
+
 def has_switch(cells):
     """True where the injector in cells drives a switch gate that a probe can read."""
     text = Path(cells).read_text()

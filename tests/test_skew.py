@@ -223,3 +223,16 @@ def test_an_undecided_sampler_fails():
     data["phase"] = np.full_like(data["time"], VDD / 2)
     with pytest.raises(skew.SkewError):
         skew.edge_timing(data, VDD, 1)
+
+
+def test_the_moved_copy_rewires_only_the_phase_sampler(tmp_path):
+    top_level = Path(__file__).resolve().parents[1] / "blocks" / "wanstep.spice"
+    path = skew.sclk_moved_top({"top": top_level, "dir": tmp_path}, 10e-12)
+    text = path.read_text()
+    assert "xphase tank_p tank_n sclk_moved phase phase_b vdd vss sampler" in text
+    assert "td=1.000000e-11" in text
+    assert text.count(" sampler\n") == top_level.read_text().count(" sampler\n") + 1
+    broken = tmp_path / "broken.spice"
+    broken.write_text(top_level.read_text().replace("xphase tank_p", "xphase  tank_p"))
+    with pytest.raises(skew.SkewError):
+        skew.sclk_moved_top({"top": broken, "dir": tmp_path}, 10e-12)
