@@ -46,10 +46,12 @@ loop-rest: $(VENV)/ready layout
 
 # SAMPLING INSTANT
 # The loop bench's skew measurement alone, from its presets: the pilot, a pull run on the top level and up to
-# three sweeps of the phase sampler's decisions, one ngspice at a time.
+# three sweeps of the phase sampler's decisions, one ngspice at a time, about 20 CPU minutes. SCLK_DELAY=10e-12
+# runs its check, a copy of the top level whose phase sampler takes sclk that much later.
+SCLK_DELAY ?=
 loop-skew: $(VENV)/ready layout
 	printf 'include = "$(CONFIG)"\npatience = 4\n' > build/loop_skew_$(CORNER).toml
-	WANSTEP_LOOP_SKEW=only signoff sim build/loop_skew_$(CORNER).toml loop --corner $(CORNER)
+	WANSTEP_LOOP_SKEW=only WANSTEP_SCLK_DELAY=$(SCLK_DELAY) signoff sim build/loop_skew_$(CORNER).toml loop --corner $(CORNER)
 
 # LOOP PRESETS
 # Long free runs of the transistor and stand-in oscillators at one corner, and the stand-in's response to its

@@ -35,7 +35,7 @@ PULL_TAIL = 4e-9               # and after the last pull edge's quiet start
 DECIDE_AFTER = 1.2e-9          # the phase sampler's latch is read this long after sclk rises
 LEAST_CROSSINGS = 3
 WIDE = 30e-12                  # an open side of a bracket is searched this far out
-RESOLUTION = 1e-12             # widest final bracket of the sampling instant
+RESOLUTION = 0.5e-12           # widest final bracket of the sampling instant
 LEVEL = 0.2                    # a decision must sit within this share of a rail
 
 

@@ -12,6 +12,38 @@ Both clocks now end about 1.4 ns after they rise, once the SR latches hold the d
 samplers' input pairs load the tank for as long as their clocks are high. The stepper reads the latches on
 the falling ref edge, as before.
 
+## The skew on the top level
+
+injection_skew reads the loop bench's own measurement, taken on the loop's top-level deck with every block on
+transistors, from the preset start and vtune of the bench's pilot with tracking off. `make loop-skew
+CORNER=...` runs this part of the bench alone. Three to four runs go one after another.
+
+- A pull run of nine ref edges a reference period apart, pulses on. The first edge only sets the history,
+  because the first sclk of a run comes 2 to 3 ps later after the ref pin than the next ones. The other eight
+  put the switch's centre 30 and 10 degrees either side of each lock point that the small deck gives. The
+  crossings of each stretch between edges are fitted as a line of their own, and the pull of an edge is the
+  step between the lines on either side of it, read at sclk. The pulls hold the samplers' own step, which the
+  loop has at every edge. A cubic through the four pulls about a lock point gives its stable zero, as a phase
+  of sclk after the rising crossing.
+- Two or three sweeps of eleven edges 5 ns apart, pulses on, with sclk placed so that the crossing before the
+  pulse falls at chosen times after sclk. The phase sampler's latch, read 1.2 ns after sclk, says whether that
+  crossing came before the sampling instant. The pull run's decisions bracket the instant, and each sweep puts
+  five points inside the bracket at each crossing until it is under 1 ps wide.
+
+The skew at a lock point is the sampling instant after sclk plus the lock phase taken as a time (from the
+falling crossing at the falling lock point). It is the sampling instant less the crossing that the injection
+holds, so a negative skew means that the sampler samples before that crossing, the sign of the injector
+bench's skew. injection_skew takes the larger of the two skews in magnitude. The bench also prints the
+sampling instant and the lock point's crossing against the centre of the switch's open interval.
+
+The measurement's tests run the same code on a behavioural top level whose delays, pull curve and aperture are
+known, and read its skew within 1 ps at both lock points, with other means and apertures, with the runs off
+the pilot's frequency, and with a pulse train that moves the frequency between pulses. Reading the sclk pin or
+taking the switch's centre for the lock point would miss that answer by over 5 ps. A move of sclk by 12 ps
+either way reads the move within 1 ps. On transistors, a copy of the top level whose phase sampler takes sclk
+through an ideal 10 ps line (WANSTEP_SCLK_DELAY, with a second sampler left on sclk as its load) is the check
+with a known move.
+
 ## How the lock point was measured
 
 Every run below is a scratch deck at tt on the schematic, at bank code 16 and vtune 0.9 V, with tracking and
