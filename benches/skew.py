@@ -14,8 +14,8 @@ import topdeck as top  # noqa: E402
 F_OUT = top.RATIO * top.F_REF
 PERIOD = 1 / F_OUT
 NAMES = ("rising", "falling")
-# The first edge of a run comes 2 to 3 ps later after the ref pin than the next ones, so every run starts with an
-# edge that is not read, and each read edge follows another as in the loop.
+# A run's first sclk comes 0.5 to 3 ps earlier after the ref pin than the next ones, and its switch's centre about
+# 1.5 ps later after sclk, so every run starts with an edge that is not read, and each read edge follows another.
 WARM = "warm"
 
 # RUNS

@@ -511,3 +511,51 @@ load, at ss_hot on the extracted cells unless it says schematic.
   24-cycle search run at ff_cold the frequency between pulses fell from 566 kHz over its rest to 22 kHz after
   five pulses and 1 kHz after eight, so the first cycles after the pulses start are not steady. The locked runs
   now settle six cycles before the three that are measured.
+
+## Sampling instant on the top level
+
+The loop bench now measures the phase sampler's skew on its own top level (doc/timing.md). Run alone with
+`make loop-skew` (schematic; tt and ss_hot on commit ef056f9, ff_cold on commit 565c0d9, one ngspice at a time)
+it reads the skew far outside the ±5 ps of injection_skew at every corner:
+
+| Corner | Skew, rising and falling lock point | Sampling instant after the switch's centre | Lock point's crossing after the switch's centre | beta on the top level |
+|---|---|---|---|---|
+| tt | -13.27, -12.70 ps | 13.86, 14.38 ps | 27.14, 27.08 ps | 0.078, 0.077 |
+| ss_hot | -22.37, -20.84 ps | 19.13, 20.42 ps | 41.50, 41.26 ps | 0.069, 0.068 |
+| ff_cold | -13.87, -13.87 ps | 6.53, 6.58 ps | 20.39, 20.45 ps | 0.079, 0.080 |
+
+The sampling instant lies 96.7, 130.6 and 71.9 ps after sclk (rising lock point), 2.5 ps later, 5.9 ps later
+and 1.2 ps earlier than the sampler bench's aperture centre. sclk leads the switch's centre by 82.8, 111.5 and
+65.3 ps.
+
+We checked the reading that the characterisation's figures suggested, that the sampler follows the pulse centre
+within about 2 ps and sits about 7 ps before it, while the pull curve's mean moves the lock point by -8 to
++5 ps. The top level does not bear it out.
+
+- The sampler sits 6.5 to 20.4 ps after the switch's centre, not before it, and moves by 13.9 ps against that
+  centre between ff_cold and ss_hot.
+- The lock point's crossing sits 20.4 to 41.5 ps after the switch's centre and moves by 21.1 ps between the same
+  corners. The small deck's mean with the samplers' own step (+2.8 - 10.1, -6.0 - 11.1 and +7.3 - 9.8 mrad at
+  tt, ss_hot and ff_cold, loop bench presets) over the top level's beta accounts for 6.2, 16.6 and 2.1 ps of
+  it. The other 18 to 25 ps is a lag of the lock point behind the switch's centre that the mean does not give,
+  and its cause is not shown.
+- The skew is mostly a fixed offset (about -13 ps at tt and ff_cold), and its change over corners (9 ps) is
+  smaller than either part's, because the sampler follows the lock point by about two thirds.
+
+So a replica that puts the sampler on the pulse centre would not bring the skew within ±5 ps, and no design work
+rests on the reading. The lock point itself has to be the reference, for example a step of the sequencer that
+sets the instant from the phase sampler's own decisions.
+
+- The first version of the measurement swept the sampler with the pulses off. At tt it put the instant for the
+  falling crossing at least 104.4 ps after sclk, against 97.2 ps with the pulses on, so the cut moves the
+  sampling instant by at least 7 ps (a scratch run on that version, not kept). The sweeps keep the pulses on
+  and read each decision against the crossing before its pulse, as the loop does.
+- Its first pull run read the pulls against one period for the whole run. A train of pulses moves the frequency
+  between pulses, by 0.9 MHz over the eight edges at ss_hot (416.72 to 416.56 ps a period). Read that way, the
+  same pull runs put the lock points 5.1 and 4.4 ps earlier at ff_cold, and the rising pulls at ss_hot hold no
+  zero. The tracking loop takes up the frequency between pulses, as the spur bench found, so each stretch
+  between edges now has its own line and a pull is the step between the lines at sclk. The choice moves the
+  skew by about 5 ps, and no run has yet compared it with a locked run on the top level.
+- The check with a known move, a copy whose phase sampler takes sclk through an ideal 10 ps line, read +9.18 and
+  +8.99 ps at tt against the design's own run (commit 565c0d9), with both brackets 0.84 and 0.92 ps wide. The
+  falling lock point's 1.01 ps lies just outside the 1 ps, so the bracket was narrowed to 0.5 ps.

@@ -19,7 +19,7 @@ transistors, from the preset start and vtune of the bench's pilot with tracking 
 CORNER=...` runs this part of the bench alone. Three to four runs go one after another.
 
 - A pull run of nine ref edges a reference period apart, pulses on. The first edge only sets the history,
-  because the first sclk of a run comes 2 to 3 ps later after the ref pin than the next ones. The other eight
+  because a run's first sclk comes 0.5 to 3 ps earlier after the ref pin than the next ones. The other eight
   put the switch's centre 30 and 10 degrees either side of each lock point that the small deck gives. The
   crossings of each stretch between edges are fitted as a line of their own, and the pull of an edge is the
   step between the lines on either side of it, read at sclk. The pulls hold the samplers' own step, which the
@@ -28,7 +28,7 @@ CORNER=...` runs this part of the bench alone. Three to four runs go one after a
 - Two or three sweeps of eleven edges 5 ns apart, pulses on, with sclk placed so that the crossing before the
   pulse falls at chosen times after sclk. The phase sampler's latch, read 1.2 ns after sclk, says whether that
   crossing came before the sampling instant. The pull run's decisions bracket the instant, and each sweep puts
-  five points inside the bracket at each crossing until it is under 1 ps wide.
+  five points inside the bracket at each crossing until it is at most 0.5 ps wide.
 
 The skew at a lock point is the sampling instant after sclk plus the lock phase taken as a time (from the
 falling crossing at the falling lock point). It is the sampling instant less the crossing that the injection
