@@ -58,7 +58,7 @@ rows come from the spur bench at each corner on the tree of commit c8f2f7d (sche
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
-| injection_skew (ps), loop bench's top level, make loop-skew on commits ef056f9 and 565c0d9 | -5 to 5 | -13.27 | -22.37 | -13.87 | open |
+| injection_skew (ps), loop bench's top level, make loop-skew on commits b185162, ef056f9 and 565c0d9 | -5 to 5 | -13.05 | -22.37 | -13.87 | open |
 | injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | met |
 | injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | met |
 | injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | open |
@@ -110,7 +110,7 @@ ff_cold the case with vtune held at the high limit could not be set up at 100 MH
 short there); it now takes its reference from the fit and passed at all three corners on that run's fits
 (a run of the logic cases alone, not a signoff run). The injection is still too weak at every corner, because
 only the nmos tail is cut (beta about 0.09, extremes 38 to 54 mrad against 75). The phase sampler's skew now
-comes from the loop bench's own top level. Run alone, that measurement reads -13.3, -22.4 and -13.9 ps at tt,
+comes from the loop bench's own top level. Run alone, that measurement reads -13.1, -22.4 and -13.9 ps at tt,
 ss_hot and ff_cold, because the injection's lock point sits 20 to 41 ps after the centre of the switch's open
 interval and the sampler follows it only in part (Design failures, Sampling instant on the top level). The pending list carries every open row with its figure, and
 doc/crossings.md the first runs at the crossings of the specification's ranges.
@@ -379,6 +379,6 @@ The loop bench's settling runs took 13.0 to 16.5 CPU minutes each there, and its
 against 6.9 with one or two other benches. The other plain decks print no CPU minutes and add about 3 a
 corner.
 
-The loop bench's skew measurement, which came after that run, adds 19.2, 22.6 and 20.6 CPU minutes at tt,
+The loop bench's skew measurement, which came after that run, adds 22.2, 22.6 and 20.6 CPU minutes at tt,
 ss_hot and ff_cold (make loop-skew alone beside one to four other ngspice, pilot included), so CI grows by about
 60 CPU minutes until the measurement is made cheaper.

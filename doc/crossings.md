@@ -145,7 +145,45 @@ The deck opens the switch fully at the three sign-off corners and not at the two
 crossing runs of the bench give the same pulse and gate as this deck. The widths are read at half supply,
 to within the deck's largest time step of 2 ps. These are scratch runs on the schematic, outside the make
 target, with the deck and netlist that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and
-headers in the form that signoff writes for each corner. The cause inside the injector is not yet shown.
+headers in the form that signoff writes for each corner. The next section shows the cause at each crossing.
+
+### Why the switch never opens
+
+We ran the pulse generator, the injector and the bias alone in a scratch deck, with ref through the top
+level's two kit buffers, both samplers on their clocks with their inputs at 0.9 V, and the tail held at 0.75 V
+through 150 ohm. The headers are written in signoff's form for each corner, and the blocks are those of commit
+b185162 (schematic, unchanged since ab94e2d). The deck opens the switch at tt and not at either crossing, as
+the bench did.
+
+| Case | Pulse peak, width above vdd/2 | vcm | Open path's node xo, lowest | Switch gate, lowest | Switch opens |
+|---|---|---|---|---|---|
+| tt | 1.918 V, 94 ps | 1.083 V | -0.035 V | -0.001 V | yes |
+| ss_cold | 1.864 V, 134 ps | 0.795 V | 0.467 V | 1.702 V | no |
+| ss_cold, vcm held at 1.083 V | 1.864 V, 134 ps | 1.083 V | -0.100 V | -0.006 V | yes |
+| ss_cold, vcm held at 0.795 V | 1.864 V, 134 ps | 0.795 V | 0.434 V | 1.702 V | no |
+| ss_cold, ideal pulse of about 120 ps | 1.710 V, 118 ps | 0.795 V | 0.545 V | 1.702 V | no |
+| ff_hot | 1.559 V, 46 ps | 1.271 V | 1.677 V | 1.709 V | no |
+| ff_hot, ideal pulse of about 120 ps | 1.710 V, 118 ps | 1.272 V | -0.019 V | 0.015 V | yes |
+| ff, 125 °C, 1.89 V | 1.941 V, 70 ps | 1.450 V | -0.016 V | 0.256 V | yes |
+| ff, -40 °C, 1.71 V | 1.837 V, 88 ps | 0.935 V | -0.079 V | 0.008 V | yes |
+
+In the held cases an ideal source takes the place of the common-mode replica's two devices, and in the ideal
+pulse cases an ideal source drives the injector's input while the pulse generator drives a gate of its own.
+
+- At ss_cold the replica puts vcm at 0.795 V, and the open path's low-Vt input at that gate voltage cannot
+  discharge xo inside the pulse, so go never rises. With vcm held at the 1.083 V it has at tt the switch opens
+  fully, and held at its own 0.795 V it does not, so the replica's low vcm is the cause. A wider or ideal pulse
+  does not help. The close path has the same input at vcm but evaluates while the pulse is low, so it has
+  nanoseconds and fires.
+- At ff_hot the pulse generator gives a runt of 46 ps that peaks at 1.56 V, and the injector's clock stage
+  reaches only 0.675 V, so the open path is never clocked. With an ideal pulse of about 120 ps the switch opens.
+  The pulse narrows with heat at low supply (88 ps at -40 °C and 70 ps at 1.89 V on the same ff models), and why
+  the pulse generator loses its width there is not shown yet.
+
+We propose, without a run yet, that the copies take their input common mode from the tank itself (for example a
+resistive tap of tank_p and tank_n) instead of a replica at another current density, that the open path stop
+being a node that must discharge inside the pulse, and that the pulse's two edges pass matched stages that
+keep the width at ff, 125 °C and 1.71 V. No block was changed.
 
 ## Not run
 

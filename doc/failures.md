@@ -389,6 +389,11 @@ The figures are in doc/crossings.md.
 - The injector bench stops with "the switch never opened" at ss_cold and ff_hot. At ff_hot the pulse is about
   54 ps wide and peaks at 1.66 V, and at ss_cold it is 146 ps wide while the switch's gate stays high. The same
   pulse deck run directly in ngspice opens the switch at the three sign-off corners and not at the two crossings.
+  At ss_cold the cause is the common-mode replica: it puts vcm at 0.795 V against 1.083 V at tt, and the open
+  path's copy of the sampler's input cannot discharge its node inside the pulse. Held at 1.083 V by an ideal
+  source the switch opens, held at 0.795 V it does not. At ff_hot the pulse generator's 46 ps runt never clocks
+  the injector's open path, and an ideal pulse of about 120 ps opens the switch. Why the pulse narrows at ff,
+  125 °C and 1.71 V is not shown (Crossings of the specification's ranges, Why the switch never opens).
 - The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
 - The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
   bypass 10.4 kohm at ss_cold.
@@ -515,16 +520,17 @@ load, at ss_hot on the extracted cells unless it says schematic.
 ## Sampling instant on the top level
 
 The loop bench now measures the phase sampler's skew on its own top level (doc/timing.md). Run alone with
-`make loop-skew` (schematic; tt and ss_hot on commit ef056f9, ff_cold on commit 565c0d9, one ngspice at a time)
-it reads the skew far outside the ±5 ps of injection_skew at every corner:
+`make loop-skew` (schematic; ss_hot on commit ef056f9, ff_cold on commit 565c0d9, one ngspice at a time)
+it reads the skew far outside the ±5 ps of injection_skew at every corner. The tt row comes from the rerun on
+commit b185162 with the bracket narrowed to 0.5 ps, which moved the figures by at most 0.3 ps.
 
 | Corner | Skew, rising and falling lock point | Sampling instant after the switch's centre | Lock point's crossing after the switch's centre | beta on the top level |
 |---|---|---|---|---|
-| tt | -13.27, -12.70 ps | 13.86, 14.38 ps | 27.14, 27.08 ps | 0.078, 0.077 |
+| tt | -13.05, -12.86 ps | 14.09, 14.22 ps | 27.14, 27.08 ps | 0.078, 0.077 |
 | ss_hot | -22.37, -20.84 ps | 19.13, 20.42 ps | 41.50, 41.26 ps | 0.069, 0.068 |
 | ff_cold | -13.87, -13.87 ps | 6.53, 6.58 ps | 20.39, 20.45 ps | 0.079, 0.080 |
 
-The sampling instant lies 96.7, 130.6 and 71.9 ps after sclk (rising lock point), 2.5 ps later, 5.9 ps later
+The sampling instant lies 96.9, 130.6 and 71.9 ps after sclk (rising lock point), 2.8 ps later, 5.9 ps later
 and 1.2 ps earlier than the sampler bench's aperture centre. sclk leads the switch's centre by 82.8, 111.5 and
 65.3 ps.
 
@@ -532,8 +538,8 @@ We checked the reading that the characterisation's figures suggested, that the s
 within about 2 ps and sits about 7 ps before it, while the pull curve's mean moves the lock point by -8 to
 +5 ps. The top level does not bear it out.
 
-- The sampler sits 6.5 to 20.4 ps after the switch's centre, not before it, and moves by 13.9 ps against that
-  centre between ff_cold and ss_hot.
+- The sampler sits 6.5 to 20.4 ps after the switch's centre, not before it, and moves by 12.6 to 13.8 ps against
+  that centre between ff_cold and ss_hot.
 - The lock point's crossing sits 20.4 to 41.5 ps after the switch's centre and moves by 21.1 ps between the same
   corners. The small deck's mean with the samplers' own step (+2.8 - 10.1, -6.0 - 11.1 and +7.3 - 9.8 mrad at
   tt, ss_hot and ff_cold, loop bench presets) over the top level's beta accounts for 6.2, 16.6 and 2.1 ps of
@@ -552,10 +558,13 @@ sets the instant from the phase sampler's own decisions.
   and read each decision against the crossing before its pulse, as the loop does.
 - Its first pull run read the pulls against one period for the whole run. A train of pulses moves the frequency
   between pulses, by 0.9 MHz over the eight edges at ss_hot (416.72 to 416.56 ps a period). Read that way, the
-  same pull runs put the lock points 5.1 and 4.4 ps earlier at ff_cold, and the rising pulls at ss_hot hold no
-  zero. The tracking loop takes up the frequency between pulses, as the spur bench found, so each stretch
+  same pull runs put the lock points 0.5 ps earlier at tt and 5.1 and 4.4 ps earlier at ff_cold, and the rising
+  pulls at ss_hot hold no zero. The tracking loop takes up the frequency between pulses, as the spur bench found, so each stretch
   between edges now has its own line and a pull is the step between the lines at sclk. The choice moves the
-  skew by about 5 ps, and no run has yet compared it with a locked run on the top level.
-- The check with a known move, a copy whose phase sampler takes sclk through an ideal 10 ps line, read +9.18 and
-  +8.99 ps at tt against the design's own run (commit 565c0d9), with both brackets 0.84 and 0.92 ps wide. The
-  falling lock point's 1.01 ps lies just outside the 1 ps, so the bracket was narrowed to 0.5 ps.
+  skew by up to 5 ps, and no run has yet compared it with a locked run on the top level.
+- The check with a known move, a copy whose phase sampler takes sclk through an ideal 10 ps line, first read
+  +9.18 and +8.99 ps at tt against the design's own run (commits 565c0d9 and ef056f9), with brackets 0.84 and
+  0.92 ps wide. The falling lock point's 1.01 ps lay just outside the 1 ps, so the bracket was narrowed to
+  0.5 ps. On commit b185162 the same check reads +9.37 and +9.25 ps (brackets 0.14 and 0.11 ps), within 1 ps
+  of the move. The lock point moved by 0.06 ps, so the 0.7 ps left is in the sampling instant itself, which
+  then falls further into the cut.
