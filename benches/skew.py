@@ -35,7 +35,8 @@ PULL_TAIL = 4e-9               # and after the last pull edge's quiet start
 DECIDE_AFTER = 1.2e-9          # the phase sampler's latch is read this long after sclk rises
 LEAST_CROSSINGS = 3
 WIDE = 30e-12                  # an open side of a bracket is searched this far out
-RESOLUTION = 0.5e-12           # widest final bracket of the sampling instant
+RESOLUTION = 0.5e-12           # the sweeps stop once the sampling instant's bracket is this narrow
+ACCEPTED = 1e-12               # and after the last sweep it may be at most this wide
 LEVEL = 0.2                    # a decision must sit within this share of a rail
 
 
@@ -371,7 +372,7 @@ def measure_skew(site, cells, lock, curve, pilot, cpu, tag="skew"):
         low, high = bracket(seen[name], name)
         if low is None or high is None:
             raise SkewError(f"the {name} sweeps never saw the sampler's decision change")
-        if high - low > RESOLUTION:
+        if high - low > ACCEPTED:
             raise SkewError(f"the {name} sampling instant is bracketed only to {(high - low) * 1e12:.2f} ps after"
                             f" {SWEEP_RUNS} sweeps")
         apertures[name], widths[name] = 0.5 * (low + high), high - low

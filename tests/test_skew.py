@@ -236,3 +236,9 @@ def test_the_moved_copy_rewires_only_the_phase_sampler(tmp_path):
     broken.write_text(top_level.read_text().replace("xphase tank_p", "xphase  tank_p"))
     with pytest.raises(skew.SkewError):
         skew.sclk_moved_top({"top": broken, "dir": tmp_path}, 10e-12)
+
+
+def test_a_bracket_left_wide_fails(monkeypatch):
+    monkeypatch.setattr(skew, "SWEEP_RUNS", 1)
+    with pytest.raises(skew.SkewError):
+        measured(monkeypatch, Tank(aperture=90e-12, lock_rad=2 * math.pi - 0.25))

@@ -28,7 +28,8 @@ CORNER=...` runs this part of the bench alone. Three to four runs go one after a
 - Two or three sweeps of eleven edges 5 ns apart, pulses on, with sclk placed so that the crossing before the
   pulse falls at chosen times after sclk. The phase sampler's latch, read 1.2 ns after sclk, says whether that
   crossing came before the sampling instant. The pull run's decisions bracket the instant, and each sweep puts
-  five points inside the bracket at each crossing until it is at most 0.5 ps wide.
+  five points inside the bracket at each crossing until it is at most 0.5 ps wide. A bracket still wider
+  than 1 ps after the third sweep stops the bench.
 
 The skew at a lock point is the sampling instant after sclk plus the lock phase taken as a time (from the
 falling crossing at the falling lock point). It is the sampling instant less the crossing that the injection
