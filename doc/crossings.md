@@ -166,6 +166,8 @@ the bench did.
 | ff_hot, ideal pulse of about 120 ps | 1.710 V, 118 ps | 1.272 V | -0.019 V | 0.015 V | yes |
 | ff, 125 °C, 1.89 V | 1.941 V, 70 ps | 1.450 V | -0.016 V | 0.256 V | yes |
 | ff, -40 °C, 1.71 V | 1.837 V, 88 ps | 0.935 V | -0.079 V | 0.008 V | yes |
+| ff_hot, first inverter after the pulse gate doubled | 1.804 V, 98 ps | 1.272 V | -0.017 V | 0.180 V | yes |
+| tt, first inverter after the pulse gate doubled | 1.928 V, 102 ps | 1.083 V | -0.036 V | -0.002 V | yes |
 
 In the held cases an ideal source takes the place of the common-mode replica's two devices, and in the ideal
 pulse cases an ideal source drives the injector's input while the pulse generator drives a gate of its own.
@@ -177,13 +179,19 @@ pulse cases an ideal source drives the injector's input while the pulse generato
   nanoseconds and fires.
 - At ff_hot the pulse generator gives a runt of 46 ps that peaks at 1.56 V, and the injector's clock stage
   reaches only 0.675 V, so the open path is never clocked. With an ideal pulse of about 120 ps the switch opens.
-  The pulse narrows with heat at low supply (88 ps at -40 °C and 70 ps at 1.89 V on the same ff models), and why
-  the pulse generator loses its width there is not shown yet.
+  The pulse narrows with heat at low supply (88 ps at -40 °C and 70 ps at 1.89 V on the same ff models). Inside
+  the pulse generator the ramps' window (84.6 ps from ts to teb) and the gate's output pulseb (low for 103 ps)
+  are whole, and the pulse dies in the three inverters after the gate: pulse1 peaks at 1.28 V (1.68 V at tt)
+  and pulse2 falls only to 0.47 V. With the first of them (2 and 4 um) doubled, the pulse is 98 ps wide and
+  peaks at 1.80 V at ff_hot, and the switch opens, with its gate down to 0.18 V. At tt the same change widens
+  the pulse from 94 to 102 ps.
 
-We propose, without a run yet, that the copies take their input common mode from the tank itself (for example a
-resistive tap of tank_p and tank_n) instead of a replica at another current density, that the open path stop
-being a node that must discharge inside the pulse, and that the pulse's two edges pass matched stages that
-keep the width at ff, 125 °C and 1.71 V. No block was changed.
+We propose, without a run of the blocks' own benches yet, that the copies take their input common mode from the
+tank itself (for example a resistive tap of tank_p and tank_n) instead of a replica at another current density,
+that the open path stop being a node that must discharge inside the pulse, and that the pulse gate's output
+inverters be sized so that a 100 ps pulse passes them at ff, 125 °C and 1.71 V, with the middle ramp's MIM
+retrimmed for the width at tt. No block was changed, because the injector bench at tt, ss_hot and ff_cold has
+not been run on such a change.
 
 ## Not run
 

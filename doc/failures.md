@@ -392,8 +392,10 @@ The figures are in doc/crossings.md.
   At ss_cold the cause is the common-mode replica: it puts vcm at 0.795 V against 1.083 V at tt, and the open
   path's copy of the sampler's input cannot discharge its node inside the pulse. Held at 1.083 V by an ideal
   source the switch opens, held at 0.795 V it does not. At ff_hot the pulse generator's 46 ps runt never clocks
-  the injector's open path, and an ideal pulse of about 120 ps opens the switch. Why the pulse narrows at ff,
-  125 °C and 1.71 V is not shown (Crossings of the specification's ranges, Why the switch never opens).
+  the injector's open path, and an ideal pulse of about 120 ps opens the switch. The runt comes from the first
+  inverter after the pulse gate (2 and 4 um), which does not pass the 103 ps pulse at ff, 125 °C and 1.71 V:
+  doubled, it gives a 98 ps pulse and the switch opens (Crossings of the specification's ranges, Why the switch
+  never opens). No block was changed.
 - The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
 - The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
   bypass 10.4 kohm at ss_cold.
