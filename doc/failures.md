@@ -394,7 +394,7 @@ The figures are in doc/crossings.md.
   source the switch opens, held at 0.795 V it does not. At ff_hot the pulse generator's 46 ps runt never clocks
   the injector's open path, and an ideal pulse of about 120 ps opens the switch. The runt comes from the first
   inverter after the pulse gate (2 and 4 um), which does not pass the 103 ps pulse at ff, 125 °C and 1.71 V:
-  doubled, it gives a 98 ps pulse and the switch opens (Crossings of the specification's ranges, Why the switch
+  doubled, it gives a 98 ps pulse and the switch opens (Crossings of the ranges, Why the switch
   never opens). No block was changed.
 - The oscillator reaches only 1.255 steps at ss_cold, and code 26 swings only 0.065 V at ff_hot.
 - The stepper's pulse is 842 to 845 ps at ss_cold, the pump's mismatch 7.6 % at ff_hot and the loop filter's
@@ -521,7 +521,8 @@ load, at ss_hot on the extracted cells unless it says schematic.
 
 ## Sampling instant on the top level
 
-The loop bench now measures the phase sampler's skew on its own top level (doc/timing.md). Run alone with
+The loop bench now measures the phase sampler's skew on its own top level (Sampler timing, The skew on the top
+level). Run alone with
 `make loop-skew` (schematic; ss_hot on commit ef056f9, ff_cold on commit 565c0d9, one ngspice at a time)
 it reads the skew far outside the ±5 ps of injection_skew at every corner. The tt row comes from the rerun on
 commit b185162 with the bracket narrowed to 0.5 ps, which moved the figures by at most 0.3 ps.
@@ -548,7 +549,8 @@ within about 2 ps and sits about 7 ps before it, while the pull curve's mean mov
   it. The other 18 to 25 ps is a lag of the lock point behind the switch's centre that the mean does not give,
   and its cause is not shown.
 - The skew is mostly a fixed offset (about -13 ps at tt and ff_cold), and its change over corners (9 ps) is
-  smaller than either part's, because the sampler follows the lock point by about two thirds.
+  smaller than either part's, because between ff_cold and ss_hot the sampler moves by 12.6 to 13.8 ps of the
+  lock point's 21.1 ps.
 
 So a replica that puts the sampler on the pulse centre would not bring the skew within ±5 ps, and no design work
 rests on the reading. The lock point itself has to be the reference, for example a step of the sequencer that
@@ -561,12 +563,12 @@ sets the instant from the phase sampler's own decisions.
 - Its first pull run read the pulls against one period for the whole run. A train of pulses moves the frequency
   between pulses, by 0.9 MHz over the eight edges at ss_hot (416.72 to 416.56 ps a period). Read that way, the
   same pull runs put the lock points 0.5 ps earlier at tt and 5.1 and 4.4 ps earlier at ff_cold, and the rising
-  pulls at ss_hot hold no zero. The tracking loop takes up the frequency between pulses, as the spur bench found, so each stretch
-  between edges now has its own line and a pull is the step between the lines at sclk. The choice moves the
+  pulls at ss_hot hold no zero. The tracking loop takes up the frequency between pulses, as the spur bench
+  found, so each stretch between edges now has its own line and a pull is the step between the lines at sclk. The choice moves the
   skew by up to 5 ps, and no run has yet compared it with a locked run on the top level.
 - The check with a known move, a copy whose phase sampler takes sclk through an ideal 10 ps line, first read
   +9.18 and +8.99 ps at tt against the design's own run (commits 565c0d9 and ef056f9), with brackets 0.84 and
   0.92 ps wide. The falling lock point's 1.01 ps lay just outside the 1 ps, so the bracket was narrowed to
   0.5 ps. On commit b185162 the same check reads +9.37 and +9.25 ps (brackets 0.14 and 0.11 ps), within 1 ps
-  of the move. The lock point moved by 0.06 ps, so the 0.7 ps left is in the sampling instant itself, which
-  then falls further into the cut.
+  of the move. The lock point moved by 0.06 ps, so the 0.7 ps left is in the sampling instant itself, and
+  its cause is not shown.
