@@ -108,17 +108,6 @@ def nearest_crossing(origin, f0, time, name):
     return origin + (round((time - origin) * f0 - half) + half) / f0
 
 
-def crossing_after_sclk(data, sclk, guess, name):
-    """The tank's own crossing of the named kind nearest sclk + guess, less sclk."""
-    edges = top.tank_edges(data, "rise" if name == "rising" else "fall")
-    if not edges.size:
-        raise SkewError("the tank never crosses zero")
-    index = int(np.argmin(np.abs(edges - (sclk + guess))))
-    if abs(edges[index] - (sclk + guess)) > 0.5 * PERIOD:
-        raise SkewError(f"no {name} crossing near {sclk + guess:.4g} s")
-    return float(edges[index] - sclk)
-
-
 # LOCK POINT
 
 def pulls_of(data, timing):
