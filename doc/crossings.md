@@ -190,7 +190,53 @@ The deck opens the switch fully at the three sign-off corners and not at the two
 crossing runs of the bench give the same pulse and gate as this deck. The widths are read at half supply,
 to within the deck's largest time step of 2 ps. These are scratch runs on the schematic, outside the make
 target, with the deck and netlist that the ff_hot run wrote at commit 7179f7c (blocks as at dcf1fd7) and
-headers in the form that signoff writes for each corner. The cause inside the injector is not yet shown.
+headers in the form that signoff writes for each corner. The next section shows the cause at each crossing.
+
+### Why the switch never opens
+
+We ran the pulse generator, the injector and the bias alone in a scratch deck, with ref through the top
+level's two kit buffers, both samplers on their clocks with their inputs at 0.9 V, and the tail held at 0.75 V
+through 150 ohm. The headers are written in signoff's form for each corner, and the blocks are those of commit
+b185162 (schematic, unchanged since ab94e2d). The deck opens the switch at tt and not at either crossing, as
+the bench did.
+
+| Case | Pulse peak, width above vdd/2 | vcm | Open path's node xo, lowest | Switch gate, lowest | Switch opens |
+|---|---|---|---|---|---|
+| tt | 1.918 V, 94 ps | 1.083 V | -0.035 V | -0.001 V | yes |
+| ss_cold | 1.864 V, 134 ps | 0.795 V | 0.467 V | 1.702 V | no |
+| ss_cold, vcm held at 1.083 V | 1.864 V, 134 ps | 1.083 V | -0.100 V | -0.006 V | yes |
+| ss_cold, vcm held at 0.795 V | 1.864 V, 134 ps | 0.795 V | 0.434 V | 1.702 V | no |
+| ss_cold, ideal pulse of about 120 ps | 1.710 V, 118 ps | 0.795 V | 0.545 V | 1.702 V | no |
+| ff_hot | 1.559 V, 46 ps | 1.271 V | 1.677 V | 1.709 V | no |
+| ff_hot, ideal pulse of about 120 ps | 1.710 V, 118 ps | 1.272 V | -0.019 V | 0.015 V | yes |
+| ff, 125 °C, 1.89 V | 1.941 V, 70 ps | 1.450 V | -0.016 V | 0.256 V | yes |
+| ff, -40 °C, 1.71 V | 1.837 V, 88 ps | 0.935 V | -0.079 V | 0.008 V | yes |
+| ff_hot, first inverter after the pulse gate doubled | 1.804 V, 98 ps | 1.272 V | -0.017 V | 0.180 V | yes |
+| tt, first inverter after the pulse gate doubled | 1.928 V, 102 ps | 1.083 V | -0.036 V | -0.002 V | yes |
+
+In the held cases an ideal source takes the place of the common-mode replica's two devices, and in the ideal
+pulse cases an ideal source drives the injector's input while the pulse generator drives a gate of its own.
+
+- At ss_cold the replica puts vcm at 0.795 V, and the open path's low-Vt input at that gate voltage cannot
+  discharge xo inside the pulse, so go never rises. With vcm held at the 1.083 V it has at tt the switch opens
+  fully, and held at its own 0.795 V it does not, so the replica's low vcm is the cause. A wider or ideal pulse
+  does not help. The close path has the same input at vcm but evaluates while the pulse is low, so it has
+  nanoseconds and fires.
+- At ff_hot the pulse generator gives a runt of 46 ps that peaks at 1.56 V, and the injector's clock stage
+  reaches only 0.675 V, so the open path is never clocked. With an ideal pulse of about 120 ps the switch opens.
+  The pulse narrows with heat at low supply (88 ps at -40 °C and 70 ps at 1.89 V on the same ff models). Inside
+  the pulse generator the ramps' window (84.6 ps from ts to teb) and the gate's output pulseb (low for 103 ps)
+  are whole, and the pulse dies in the three inverters after the gate: pulse1 peaks at 1.28 V (1.68 V at tt)
+  and pulse2 falls only to 0.47 V. With the first of them (2 and 4 um) doubled, the pulse is 98 ps wide and
+  peaks at 1.80 V at ff_hot, and the switch opens, with its gate down to 0.18 V. At tt the same change widens
+  the pulse from 94 to 102 ps.
+
+We propose, without a run of the blocks' own benches yet, that the copies take their input common mode from the
+tank itself (for example a resistive tap of tank_p and tank_n) instead of a replica at another current density,
+that the open path stop being a node that must discharge inside the pulse, and that the pulse gate's output
+inverters be sized so that a 100 ps pulse passes them at ff, 125 °C and 1.71 V, with the middle ramp's MIM
+retrimmed for the width at tt. No block was changed, because the injector bench at tt, ss_hot and ff_cold has
+not been run on such a change.
 
 ### Stepper, pump and filter mended
 
