@@ -322,13 +322,22 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        at a seventeenth of the tank pair's current density.
      - serious
      - Stages that finish at every crossing and a common mode that follows the tank's own. Not built yet.
-     - Pending row crossing_injector (make crossings, doc/crossings.md).
+     - Pending row crossing_injector. The injector bench stops with "the switch never opened" at ss_cold (make
+       crossings on commit 7179f7c, schematic). A scratch deck of the pulse generator, injector and bias
+       (blocks of commit b185162, schematic) shows the cause. The replica puts vcm at 0.795 V against 1.083 V
+       at tt, and with vcm held at 1.083 V the switch opens, while held at 0.795 V it does not. No block is
+       changed yet (Crossings of the ranges, Why the switch never opens).
    * - C2
      - Half of the pulse width comes from fixed delays, and at ff, 1.71 V, 125 C the pulse reaches the
        injector as a 20 ps runt. Over the crossings the pulse runs from 55 to 149 ps.
      - serious
      - Matched paths from both ramp edges with en out of the stack. Not built yet.
-     - Pending row crossing_injector.
+     - Pending row crossing_injector. At ff_hot the injector bench stops with "the switch never opened" (make
+       crossings on commit 7179f7c, schematic). In the scratch deck of C1 the pulse generator gives a 46 ps
+       runt that never clocks the open path, while an ideal pulse of about 120 ps opens the switch. The runt
+       comes from the first inverter after the pulse gate, since with that inverter doubled the pulse is
+       98 ps wide and the switch opens. No block is changed yet, and the injector bench has not run at
+       ss_hot_rc_low or ff_cold_rc_high (Crossings of the ranges, Why the switch never opens).
    * - C3
      - The buffer's duty-correction loop limit-cycles at ss, 1.71 V, -40 C, because its gain there is four
        times that at tt.
@@ -463,3 +472,188 @@ ngspice, cocotb or Icarus run was made for it.
      - The comparison also holds vtune's trajectory and the per-cycle decay rate within 20 %, as own rows.
      - Compare bench (model_agreement, compare_vtune, compare_decay) and the tests of model/compare.py, where
        twice beta moves the phase by 22 to 27 % and twice the step moves vtune by 48 %.
+
+Review of the drawn divider and the cheaper CI
+----------------------------------------------
+
+The blocks, benches, layout scripts, logic, pending list and failure log of commit 7a51cd6 were read again, with
+.ci/run repeated on a clean clone with an empty HOME. The extracted divider was run in a deck of its own, the
+loop bench's settling waveforms were read at ss_hot, the model's tracking loop was run from offset starts, and
+five slips of the logic were planted in copies. Every planted slip failed the logic bench or the reset test,
+both divider cells were DRC and LVS clean, and the loop's figures reproduced the README. Figures are from the
+schematic unless a row says model or extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The extracted divider at ss, 1.71 V, 125 C gave no output edge at code 12 with a 2.7 or 2.4 GHz input and
+       counted exactly only at 2.2 GHz, so it failed at the frequencies that SEARCH and ACQUIRE need. The
+       divider bench read 36 miscounts in codes 4 to 15 at 2.7 GHz. The look-ahead path from q1 through q1n
+       and de2 to e2 took about 750 ps against the 740 ps counter cycle.
+     - serious
+     - The look-ahead gate is now the input stage of the e2 and e3 flops, so q1n and both kit gates are gone.
+       Bit 0 toggles from q0n in its own input stage, the compare halves are own nor gates, and the inner nodes
+       of the flops' nfet stacks are joined by metal1 jumpers. The extracted path to x_e2 at ss_hot fell from
+       997 to 529 ps against the 741 ps cycle, and code 12 counts at every corner. Codes 6, 10 and 14 still
+       miscount, because after a reload the upper compare half stays true into state 0 and the reload flop
+       fires again (Design failures, Counter look-ahead at ss_hot). The loop's configuration now simulates the
+       extracted cells.
+     - Divider bench on the extracted cells, with divider_drawn_exact and divider_fmax (3.0 GHz, own row) at
+       ss_hot in the divider's configuration, and divider_exact and divider_fmax at every corner in the
+       loop's. Not met on the cells of commit 89c482c (extracted): 8 miscounts at ss_hot, 7 at tt and 7 at
+       ff_cold, and the input ladder stops at its first rung, 2.7 GHz. Pending rows
+       divider:spec:divider_drawn_exact, divider:spec:divider_fmax, wanstep:spec:divider_exact and
+       wanstep:spec:divider_fmax, with the attempts recorded in Design failures.
+   * - E2
+     - In the loop bench at ss_hot (settle_fall) vtune rose by one step (28.4 uV, 3.65 kHz) in each of its 60
+       cycles and ended 218 % of its start detuning away from lock, while the phase was still pulling in from
+       117 ps. That drift gave the 4.22 ps that misses the lock row. The deck ties trk_en high from the first
+       cycle, which HANDOVER never does.
+     - serious
+     - The settling runs are to replay HANDOVER (pulses on and the stepper held for 64 cycles, then 20 cycles of
+       tracking), start near the rest that the corner's fitted model predicts, and use a stand-in that gives
+       the samplers and the buffer the transistor tank's common mode and swing. Each run is judged against the
+       model run from the same start (G1). Not built yet. The settling runs in CI still start 100 kHz from the
+       lock vtune with trk_en high from the start. The runs from the predicted rest with a 40-cycle hold (make
+       loop-rest) stepped up in every tracking cycle at both lock points and ended 26.3 to 26.7 steps from the
+       rest. The stand-in's tank sits at a common mode of 1.22 V against the transistors' 0.89 V, and moving
+       it shifted the stand-in's tuning by 7.7 MHz, so that attempt was withdrawn (Design failures, Closed
+       loop).
+     - Pending rows loop_rest (2.21 ps at tt and 4.64 ps at ss_hot, make loop-rest, schematic, three recorded
+       attempts in Loop runs, Compare bench and settling runs from the predicted rest), lock (4.223 ps at
+       ss_hot in the clean-clone run of 4a9a0e7, schematic), loop_settled and loop_tracking.
+   * - E3
+     - The loop bench's run in lock and the compare bench's phase-step run are both 10 to 12 cycles of the whole
+       top level on transistors, and the compare bench characterises and pilots again, about 19 to 20 CPU
+       minutes a corner that one run could give. They were split only because model_agreement read a figure
+       of the compare bench.
+     - moderate
+     - model_agreement now reads loop.phase_step_error_pct in the locked limits that the project copies, with
+       the limit unchanged. The loop bench's transistor run is to take the reference phase step and give the
+       count, pull, power and comparison, and the compare bench is then to go. Not built yet. The run in lock
+       has no phase step, and the compare bench still runs in CI for compare_vtune and compare_decay.
+     - Pending row model_agreement, which has no figure in CI until the loop bench prints it. The compare
+       bench's own comparison gave 14.21, 79.04 and 30.07 % at tt, ss_hot and ff_cold (clean-clone run of
+       fbb3b2e, schematic). Pending rows compare_vtune and compare_decay.
+   * - E4
+     - injection_hold, an own row, left the loop's configuration when its runs moved to make injector-hold, so
+       once met it could no longer fail CI.
+     - moderate
+     - The row is to return to CI at every corner, with the stronger injection and inside the injector bench's
+       share. Not built yet. The hold runs are still only a make target, and the stronger injection waits for a
+       way to cut the pmos drive.
+     - Pending row injection_hold: 53.07 ps at tt against 2 ps (make injector-hold on commit 3f57b58,
+       schematic), because the hold range is 0.90 to 0.92 MHz, and not run at ss_hot or ff_cold. Pending row
+       head_switch.
+   * - E5
+     - With signoff -j 4 the three loop benches ran nine ngspice at first, and the remaining benches then ran
+       three to four ngspice on 8 cores for the last 25 minutes of a 53-minute run.
+     - minor
+     - About one ngspice a core throughout, for example with the loop bench's runs one after another and more
+       signoff jobs. Not built yet. signoff still gets half the cores, and the loop bench still runs its two
+       settling runs and its run in lock side by side.
+     - Pending row ci_time: 55.1 minutes and 251 CPU minutes printed by the command benches in the clean-clone
+       run of 4a9a0e7.
+   * - E6
+     - The phase sampler's skew against the lock point read -12.6, -11.5 and -15.8 ps at tt, ss_hot and
+       ff_cold on the injector bench, and -5.1, -15.7 and -3.5 ps at the rising lock point in the model's
+       characterisation of the same CI run. The two disagreed by up to 12 ps and on the worst corner. The
+       model fitted at ss_hot rested the tracking loop 274 and 405 kHz above 24 x fref, 0.47 and 0.69 of the
+       0.587 MHz lock range, where the spur is about -48 dBc by a sawtooth estimate.
+     - serious
+     - The loop bench measures the skew once, on its own top level with every block on transistors, and
+       injection_skew reads it. A pull run gives each lock point's stable zero, and sweeps of the phase
+       sampler's decisions bracket its sampling instant to 0.5 ps, or to 1 ps after the third sweep (Sampler
+       timing, The skew on the top level). The reading that the pull curve's mean makes most of the spread was checked and not borne out.
+       The lock point's crossing lies 20.4 to 41.5 ps after the switch's centre, of which the mean gives 6.2,
+       16.6 and 2.1 ps at tt, ss_hot and ff_cold (Design failures, Sampling instant on the top level). A
+       sampling instant on the lock point is not built yet, and the injector bench and the characterisation
+       do not take the top-level figure.
+     - Pending row injection_skew: -13.05, -22.37 and -13.87 ps at tt, ss_hot and ff_cold (make loop-skew on
+       commits b185162, ef056f9 and 565c0d9, schematic), no design attempt yet. Pending row skew_benches for
+       the other two readings. spur_rest reads the spur at 0.25 MHz, a quarter of the lock range, and is met
+       at -51.22, -51.46 and -50.79 dBc (spur bench on the tree of commit c8f2f7d, schematic). The rest row
+       is G3.
+
+Review of the amendment after the divider landing
+-------------------------------------------------
+
+The plan as amended after the review above was read against the specification and the locked limits, and
+cases were worked through it. G1 was run again on the project's own model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_hot (beta 0.069, step 3.65 kHz) the phase lags vtune by about 1/beta cycles, so after the 64-cycle
+       hold the first turn of vtune comes near tracking cycle 12 and the second near cycle 20 or later. On the
+       fits of 7a51cd6, from four steps and 60 degrees at both lock points, the model showed no turn in its
+       last 20 cycles after 20 tracking cycles and ended 3.2 to 8.1 steps from rest, while the lock rows
+       passed (at most 1.13 ps, model).
+     - serious
+     - loop_settled is to count the runs whose vtune stays within four tracking steps of the model run from the
+       same start and hold over the 20 tracking cycles, and whose first steps point towards the predicted
+       rest. The final detuning is no row. The limit cycle is left to the model, whose bench prints the rest
+       detuning at each lock point and the cycles to the limit cycle from 300 kHz either side, as figures with
+       no row. The new count is not built yet, and loop_settled still counts turns of vtune in the last 20
+       cycles.
+     - Pending row loop_settled (0 at every corner in the clean-clone run of fbb3b2e, schematic), which still
+       describes the old count. Loop bench settling runs as E2.
+   * - G2
+     - A pull curve of mean m puts its stable zero m/beta from the pulse centre, 9.4 ps at ss_hot's -9.8 mrad
+       and beta 0.069. A sampler that follows the pulse centre exactly then misses 5 ps, and the loop rests
+       about m fref/2pi away (156 kHz at 10 mrad).
+     - serious
+     - The plan states it and leaves the choice between a mean under about 3 mrad at every corner at beta 0.11
+       and a sampling instant set from the phase sampler's own decisions in HANDOVER. On the top level the
+       mean gives only 2.1 to 16.6 ps of the lock point's 20.4 to 41.5 ps lag behind the switch's centre, and
+       the rest of the lag has no shown cause, so a replica on the pulse centre would not serve (E6). Neither
+       choice is built yet. injection_mean is -2.6, -9.8 and +0.7 mrad at tt, ss_hot and ff_cold (clean-clone
+       run of fbb3b2e, schematic), within its own 10 mrad but not under 3 at ss_hot.
+     - Pending row injection_skew, as E6.
+   * - G3
+     - The model bench's characterisation has no top-level pilot (its skew read -15.7 and -23.2 ps at ss_hot),
+       and benches share no results, so a rest row printed there would not use the one skew measurement. At
+       ss_hot 1 ps is 3 % of the lock range.
+     - serious
+     - The loop bench is to print the model's rest detuning at each lock point after its pilot, as an own row
+       of at most a quarter of the lock range. The spur bench reads the spur at a quarter of the 1 MHz that
+       injection_lock_range asks for, the widest rest that the rest row allows. The rest row is not built yet.
+       The model bench prints its own rest detuning at each lock point as a figure with no row.
+     - spur_rest, met at -51.22, -51.46 and -50.79 dBc at tt, ss_hot and ff_cold (spur bench on the tree of
+       commit c8f2f7d, schematic). The rest row has no row yet, in the configuration or on the pending list.
+   * - G4
+     - Moving sclk by d moves any reading by d, so a measurement that reads the sclk pin (36 to 58 ps wrong)
+       or takes the pulse centre for the lock point passes a test with a known move.
+     - moderate
+     - The skew measurement's tests run its code on a behavioural top level whose delays, pull curve and
+       aperture are known. It must read that skew within 1 ps at both lock points, with other means and
+       apertures, off the pilot's frequency and with a pulse train that moves the frequency. Reading the sclk
+       pin or taking the switch's centre for the lock point misses that answer by over 5 ps, and a move of
+       sclk by 12 ps either way must read the move within 1 ps.
+     - The skew measurement's tests, which run in CI. On transistors, the copy whose phase sampler takes sclk
+       through an ideal 10 ps line read +9.37 and +9.25 ps (make loop-skew with SCLK_DELAY=10e-12 on commit
+       b185162, schematic). The 0.7 ps left lies in the sampling instant and has no shown cause.
+   * - G5
+     - The injector's 6 CPU minutes leave out its hold runs (about 13 a corner, which E4 returns to CI), and
+       the faults rerun the model and divider benches at three corners, over the 15 allowed. The whole run
+       comes to about 256 CPU minutes against 200.
+     - moderate
+     - The plan states about 256, keeps 200 as an aim and 120 minutes on 8 cores as the bound, and a met row
+       stays in CI. The hold runs are not back in CI (E4), and the loop bench's skew measurement adds 20.6 to
+       22.6 CPU minutes a corner (make loop-skew beside other runs).
+     - The CPU minutes that each command bench prints, summed in the README. Pending row ci_time: 55.1 minutes
+       and 251 CPU minutes in the clean-clone run of 4a9a0e7, about 260 with the plain decks.
