@@ -160,7 +160,7 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
      - The injector's switch is driven through copies of the sampler's front end, one for each switch edge,
        and the sclk ramp is trimmed to the top level's lock point, where a scratch run at tt puts the
        crossing 0.5 to 1.3 ps before the aperture centre. The injector bench reads -12.4, -11.1 and -15.8 ps
-       (tt, ss_hot, ff_cold) because its deck leaves out parts of the top level (doc/timing.md), so the
+       (tt, ss_hot, ff_cold) because its deck leaves out parts of the top level (Sampler timing), so the
        row stays open until the bench's deck matches the top level.
      - Injector bench (injection_skew), sampler bench (aperture_ps, 94, 125 and 73 ps after the clock pin).
    * - R3
@@ -179,7 +179,7 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
        every bench at once), but CI took 90 minutes on 8 cores against 30 in the clean-clone run of 415aaa4,
        so the bench costs must come down further.
-     - Loop bench (cpu_minutes and each run's CPU minutes), doc/loop_runs.md, the CI time in the README.
+     - Loop bench (cpu_minutes and each run's CPU minutes), the notes in Loop runs and the CI time in the README.
    * - R5
      - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
        MHz off the settled oscillator.
@@ -222,9 +222,9 @@ amended plan was worked through again by hand. Figures are from the schematic un
        ten-cycle runs need about 240 CPU minutes, and every run is over 20.
      - serious
      - The stand-in tank runs at a 5.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
-       within 0.48 ps of settled phase at tt (doc/loop_runs.md), with KLU and the lock point from presets.
+       within 0.48 ps of settled phase at tt (Loop runs), with KLU and the lock point from presets.
      - Loop bench (each run's CPU minutes). Not met yet. A settling run costs 30 to 32 CPU minutes on a
-       loaded machine and a truly settled run needs 140 to 170 cycles (doc/loop_runs.md), so the cost per
+       loaded machine and a truly settled run needs 140 to 170 cycles (Loop runs), so the cost per
        cycle has to fall about threefold. The CI time is in the README.
    * - A2
      - A PMOS head switch wide enough for a 40 mV drop at ss_hot dumps about 0.33 pC on the PMOS common
@@ -234,7 +234,7 @@ amended plan was worked through again by hand. Figures are from the schematic un
        are budgeted at ss_hot.
      - The design has no head switch yet. A first head switch raised beta to 0.136 at tt, but the
        oscillator's amplitude-to-phase slope rose to 6.7 MHz per 100 mV and its drive put the lock point
-       58 ps from the sampler's aperture centre (doc/failures.md), so it was left out. Its drops (71 and
+       58 ps from the sampler's aperture centre (Design failures), so it was left out. Its drops (71 and
        153 mV) and common-mode step (95 mV) were printed by the injector bench but no dummies were tried.
    * - A3
      - With the pulse's half-angle written in, the plan's own numbers give beta 0.13, not 0.19, and a 15 kHz
@@ -346,7 +346,7 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        capacitor sized at ss, 1.71 V, -40 C. The opened loop keeps 65 to 77 degrees of margin at the four
        crossings and the three sign-off corners (scratch runs of the buffer bench's deck, schematic).
      - Buffer bench row duty_cycle in CI (20 mismatch samples a corner) and make crossings, where every one
-       of 20 samples meets it at each crossing (doc/crossings.md).
+       of 20 samples meets it at each crossing (Crossings of the ranges).
    * - C4
      - injection_pulse reads the pulse at the pin, which passed at 113.8 ps while the switch was open for
        132 ps.
@@ -442,7 +442,7 @@ ngspice, cocotb or Icarus run was made for it.
      - serious
      - The runs start as HANDOVER does, with the pulses on and the stepper held for 40 cycles, then 20 of
        tracking, and loop_settled asks for two turns of vtune there.
-     - make loop-rest (doc/loop_runs.md). Not in CI, pending row loop_rest.
+     - make loop-rest (Loop runs). Not in CI, pending row loop_rest.
    * - D2
      - The injector bench's deck puts the lock point 14 to 20 ps from the top level's, 13 to 55 tracking steps
        of rest detuning, so the rest point cannot be known from the block benches.
