@@ -179,7 +179,8 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
        every bench at once), but CI took 90 minutes on 8 cores against 30 in the clean-clone run of 415aaa4,
        so the bench costs must come down further.
-     - Loop bench (cpu_minutes and each run's CPU minutes), the notes in Loop runs and the CI time in the README.
+     - Loop bench (cpu_minutes and each run's CPU minutes), the notes in Loop runs and the CI time in the
+       README.
    * - R5
      - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
        MHz off the settled oscillator.
@@ -476,12 +477,12 @@ ngspice, cocotb or Icarus run was made for it.
 Review of the drawn divider and the cheaper CI
 ----------------------------------------------
 
-The blocks, benches, layout scripts, logic, pending list and failure log of commit 7a51cd6 were read again, with
-.ci/run repeated on a clean clone with an empty HOME. The extracted divider was run in a deck of its own, the
-loop bench's settling waveforms were read at ss_hot, the model's tracking loop was run from offset starts, and
-five slips of the logic were planted in copies. Every planted slip failed the logic bench or the reset test,
-both divider cells were DRC and LVS clean, and the loop's figures reproduced the README. Figures are from the
-schematic unless a row says model or extracted.
+The blocks, benches, layout scripts, logic, pending list and failure log of commit 7a51cd6 were read again,
+with .ci/run repeated on a clean clone with an empty HOME. The extracted divider was run in a deck of its own,
+the loop bench's settling waveforms were read at ss_hot, the model's tracking loop was run from offset starts,
+and five slips of the logic were planted in copies. Every planted slip failed the logic bench or the reset
+test, both divider cells were DRC and LVS clean, and the loop's figures reproduced the README. Figures are
+from the schematic unless a row says model or extracted.
 
 .. list-table::
    :header-rows: 1
@@ -493,8 +494,8 @@ schematic unless a row says model or extracted.
      - Fix
      - Covered by
    * - E1
-     - The extracted divider at ss, 1.71 V, 125 C gave no output edge at code 12 with a 2.7 or 2.4 GHz input and
-       counted exactly only at 2.2 GHz, so it failed at the frequencies that SEARCH and ACQUIRE need. The
+     - The extracted divider at ss, 1.71 V, 125 C gave no output edge at code 12 with a 2.7 or 2.4 GHz input
+       and counted exactly only at 2.2 GHz, so it failed at the frequencies that SEARCH and ACQUIRE need. The
        divider bench read 36 miscounts in codes 4 to 15 at 2.7 GHz. The look-ahead path from q1 through q1n
        and de2 to e2 took about 750 ps against the 740 ps counter cycle.
      - serious
@@ -517,23 +518,23 @@ schematic unless a row says model or extracted.
        117 ps. That drift gave the 4.22 ps that misses the lock row. The deck ties trk_en high from the first
        cycle, which HANDOVER never does.
      - serious
-     - The settling runs are to replay HANDOVER (pulses on and the stepper held for 64 cycles, then 20 cycles of
-       tracking), start near the rest that the corner's fitted model predicts, and use a stand-in that gives
-       the samplers and the buffer the transistor tank's common mode and swing. Each run is judged against the
-       model run from the same start (G1). Not built yet. The settling runs in CI still start 100 kHz from the
-       lock vtune with trk_en high from the start. The runs from the predicted rest with a 40-cycle hold (make
-       loop-rest) stepped up in every tracking cycle at both lock points and ended 26.3 to 26.7 steps from the
-       rest. The stand-in's tank sits at a common mode of 1.22 V against the transistors' 0.89 V, and moving
-       it shifted the stand-in's tuning by 7.7 MHz, so that attempt was withdrawn (Design failures, Closed
-       loop).
+     - The settling runs are to replay HANDOVER (pulses on and the stepper held for 64 cycles, then 20 cycles
+       of tracking), start near the rest that the corner's fitted model predicts, and use a stand-in that
+       gives the samplers and the buffer the transistor tank's common mode and swing. Each run is judged
+       against the model run from the same start (G1). Not built yet. The settling runs in CI still start 100
+       kHz from the lock vtune with trk_en high from the start. The runs from the predicted rest with a
+       40-cycle hold (make loop-rest) stepped up in every tracking cycle at both lock points and ended 26.3 to
+       26.7 steps from the rest. The stand-in's tank sits at a common mode of 1.22 V against the transistors'
+       0.89 V, and moving it shifted the stand-in's tuning by 7.7 MHz, so that attempt was withdrawn (Design
+       failures, Closed loop).
      - Pending rows loop_rest (2.21 ps at tt and 4.64 ps at ss_hot, make loop-rest, schematic, three recorded
        attempts in Loop runs, Compare bench and settling runs from the predicted rest), lock (4.223 ps at
        ss_hot in the clean-clone run of 4a9a0e7, schematic), loop_settled and loop_tracking.
    * - E3
-     - The loop bench's run in lock and the compare bench's phase-step run are both 10 to 12 cycles of the whole
-       top level on transistors, and the compare bench characterises and pilots again, about 19 to 20 CPU
-       minutes a corner that one run could give. They were split only because model_agreement read a figure
-       of the compare bench.
+     - The loop bench's run in lock and the compare bench's phase-step run are both 10 to 12 cycles of the
+       whole top level on transistors, and the compare bench characterises and pilots again, about 19 to 20
+       CPU minutes a corner that one run could give. They were split only because model_agreement read a
+       figure of the compare bench.
      - moderate
      - model_agreement now reads loop.phase_step_error_pct in the locked limits that the project copies, with
        the limit unchanged. The loop bench's transistor run is to take the reference phase step and give the
@@ -571,11 +572,11 @@ schematic unless a row says model or extracted.
      - The loop bench measures the skew once, on its own top level with every block on transistors, and
        injection_skew reads it. A pull run gives each lock point's stable zero, and sweeps of the phase
        sampler's decisions bracket its sampling instant to 0.5 ps, or to 1 ps after the third sweep (Sampler
-       timing, The skew on the top level). The reading that the pull curve's mean makes most of the spread was checked and not borne out.
-       The lock point's crossing lies 20.4 to 41.5 ps after the switch's centre, of which the mean gives 6.2,
-       16.6 and 2.1 ps at tt, ss_hot and ff_cold (Design failures, Sampling instant on the top level). A
-       sampling instant on the lock point is not built yet, and the injector bench and the characterisation
-       do not take the top-level figure.
+       timing, The skew on the top level). The reading that the pull curve's mean makes most of the spread was
+       checked and not borne out. The lock point's crossing lies 20.4 to 41.5 ps after the switch's centre, of
+       which the mean gives 6.2, 16.6 and 2.1 ps at tt, ss_hot and ff_cold (Design failures, Sampling instant
+       on the top level). A sampling instant on the lock point is not built yet, and the injector bench and
+       the characterisation do not take the top-level figure.
      - Pending row injection_skew: -13.05, -22.37 and -13.87 ps at tt, ss_hot and ff_cold (make loop-skew on
        commits b185162, ef056f9 and 565c0d9, schematic), no design attempt yet. Pending row skew_benches for
        the other two readings. spur_rest reads the spur at 0.25 MHz, a quarter of the lock range, and is met
