@@ -607,7 +607,7 @@ cases were worked through it. G1 was run again on the project's own model.
      - serious
      - loop_settled is to count the runs whose vtune stays within four tracking steps of the model run from the
        same start and hold over the 20 tracking cycles, and whose first steps point towards the predicted
-       rest. The final detuning is no row. The limit cycle is left to the model, whose bench prints the rest
+       rest. The final detuning has no row. The limit cycle is left to the model, whose bench prints the rest
        detuning at each lock point and the cycles to the limit cycle from 300 kHz either side, as figures with
        no row. The new count is not built yet, and loop_settled still counts turns of vtune in the last 20
        cycles.
@@ -635,7 +635,8 @@ cases were worked through it. G1 was run again on the project's own model.
        injection_lock_range asks for, the widest rest that the rest row allows. The rest row is not built yet.
        The model bench prints its own rest detuning at each lock point as a figure with no row.
      - spur_rest, met at -51.22, -51.46 and -50.79 dBc at tt, ss_hot and ff_cold (spur bench on the tree of
-       commit c8f2f7d, schematic). The rest row has no row yet, in the configuration or on the pending list.
+       commit c8f2f7d, schematic). The rest detuning has no row yet, in the configuration or on the pending
+       list.
    * - G4
      - Moving sclk by d moves any reading by d, so a measurement that reads the sclk pin (36 to 58 ps wrong)
        or takes the pulse centre for the lock point passes a test with a known move.
