@@ -98,9 +98,10 @@ injector-presets: $(VENV)/ready
 	done
 
 # SPUR PRESETS
-# The spur bench starts from the slow nodes that its own long run settles to, and puts its first ref edge at the
-# steady phase that a 24-cycle locked run approaches, kept per corner in benches/spur_presets.json. Rerun this after
-# a change to the oscillator, bias, injector, pulse path, samplers, pump or filter, and commit the file.
+# The spur bench's free runs start from the slow nodes that its own long run settles to, and its locked runs from a
+# snapshot of every node at the end of a 24-cycle locked run, with the fref that lands each run on its detuning,
+# kept per corner in benches/spur_presets.json. Rerun this after a change to the oscillator, bias, injector, pulse
+# path, samplers, pump or filter, and commit the file.
 spur-presets: $(VENV)/ready
 	for corner in $(PRESET_CORNERS); do \
 		SPUR_PRESETS=1 signoff sim $(CONFIG) spur --corner $$corner; \

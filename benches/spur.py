@@ -16,6 +16,8 @@ import spur_measure  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "spur_run.spice"
+SETTLE_DECK = BENCHES / "spur_settle.spice"
+CIRCUIT = BENCHES / "spur_circuit.spice"
 STEP_DECK = BENCHES / "spur_step.spice"
 PRESETS = BENCHES / "spur_presets.json"
 RATIO = 24
@@ -36,15 +38,13 @@ FREQUENCY_WINDOW = (3e-9, 13.5e-9)
 PERIOD_GUESS = RATIO / 2.4e9
 
 # LOCKED RUNS
-DETUNING_STEPS = 1.5            # half a step over the row, as the pulse shift comes from the presets
+DETUNING_STEPS = 1.5            # half a step over the row
 LOCK_RANGE_HZ = 1e6            # the least lock range that the injection rows allow
 REST_SHARE = 0.25
 FIRST_PULSE = 2e-9             # the first ref edge follows the first rising crossing after this
 ENABLE = 0.2e-9
-SETTLE_CYCLES = 6              # the frequency between pulses settles within about six cycles of the first
+SETTLE_CYCLES = 6              # the varactors' bias, which a snapshot does not quite restore, settles in these
 MEASURE_PERIODS = spur_measure.LEAST_PERIODS
-SEARCH_CYCLES = 24
-SEARCH_SPACING = 6
 SHIFT_CYCLES = 8
 RECOVERY = 2e-9                # the amplitude recovers from each pulse within this
 GUARD = 0.2e-9
@@ -53,6 +53,17 @@ PROBE_FIRE = 3e-9
 # LONG RUN
 LONG_STOP = 36.0007e-9
 KICK = 0.05
+
+# SETTLED START
+SETTLE_RUN_CYCLES = 24
+SNAPSHOT_LEAD = 1.0e-9          # the snapshot ends this far ahead of a ref edge, with ref low and no pulse
+SNAPSHOT_SPAN = 0.6e-9          # longer than a carrier period
+COIL_OHMS = 4.35
+DRIVEN = ("vdd", "bank4", "bank3", "bank2", "bank1", "bank0", "trk", "preset", "up_pfd", "dn_pfd", "ref_source",
+          "enable_source", "track_source", "step_phase_source", "step_slope")
+COIL_INNER = ("xcoil.a", "xcoil.b")   # left to the operating point, which sets the coil current from the tank
+TOLERANCE_STEPS = 0.05
+PASSES = 3
 
 
 class BenchError(RuntimeError):
@@ -65,6 +76,9 @@ RUN_MINUTES = {}
 
 
 def ic_line(start, shift=0.0):
+    if "state" in start:
+        terms = [f"v({node})={value:.9f}" for node, value in start["state"].items()]
+        return "".join(".ic " + " ".join(terms[index:index + 8]) + "\n" for index in range(0, len(terms), 8))
     centre, kick = start["centre"], start["kick"]
     terms = [f"v(tank_p)={centre + kick / 2:.6f}", f"v(tank_n)={centre - kick / 2:.6f}"]
     for key, nodes in NODES.items():
@@ -87,19 +101,24 @@ def ngspice(site, folder, deck, values, name):
         raise BenchError(f"{name}: ngspice exit {os.waitstatus_to_exitcode(status)}, see {folder / 'run.log'}")
 
 
+def run_values(stop, fire, period, enable_at):
+    never = stop + 1e-9
+    return {"fire_s": fire, "period_s": period, "high_s": min(5e-9, period / 2 - 50e-12),
+            "enable_s": never if enable_at is None else max(enable_at, 1e-12), "enable_high": float(enable_at == 0),
+            "track_s": never,
+            "track_stop_s": never + 1e-9, "phase_s": never, "stop_s": stop}
+
+
 def simulate(site, name, start, stop, shift=0.0, fire=1e-9, period=PERIOD_GUESS, enable_at=None):
     """One run of the oscillator deck in its own folder: a ref train of period from fire, inj_en rising at
-    enable_at (never without it), and vtune shifted by shift from its preset on both filter capacitors."""
+    enable_at (never without it, high from the start at 0), and vtune shifted by shift from its preset on both
+    filter capacitors. A start that holds a snapshot sets every node from it."""
     folder = site["dir"] / name
     # a stop on a whole picosecond left the varactor model a last step of 1e-24 s, which aborted the run
     stop = round(stop, 12) + 0.7e-12
-    never = stop + 1e-9
-    values = {"fire_s": fire, "period_s": period, "high_s": min(5e-9, period / 2 - 50e-12),
-              "enable_s": never if enable_at is None else enable_at, "track_s": never,
-              "track_stop_s": never + 1e-9, "phase_s": never, "stop_s": stop}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "start.ic").write_text(ic_line(start, shift))
-    ngspice(site, folder, DECK, values, name)
+    ngspice(site, folder, DECK, run_values(stop, fire, period, enable_at), name)
     data = measure.read_table(folder / "run.txt", COLUMNS)
     if data["time"][-1] < stop - 2e-12:
         raise BenchError(f"{name}: the run ends at {data['time'][-1]:.4g} s of {stop:.4g}")
@@ -115,7 +134,7 @@ def in_parallel(jobs):
 # PRESETS
 
 def cells_digest(site):
-    text = DECK.read_text() + Path(site["netlist"]).read_text()
+    text = "".join(deck.read_text() for deck in (DECK, SETTLE_DECK, CIRCUIT)) + Path(site["netlist"]).read_text()
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
@@ -136,17 +155,6 @@ def long_run(site):
         swings.append(injector.half_swing(data, injector.KICK_READ - 1e-9, injector.KICK_READ))
         start = dict(start, kick=injector.next_kick(kicks, swings, start["amplitude_v"]))
     return start
-
-
-def extrapolate(phases, spacing=SEARCH_SPACING):
-    """Limit of a geometric approach, by Aitken's rule on three values spacing cycles apart."""
-    if len(phases) < 2 * spacing + 1:
-        raise BenchError(f"{len(phases)} ref phases, {2 * spacing + 1} needed")
-    a, b, c = phases[-1 - 2 * spacing], phases[-1 - spacing], phases[-1]
-    second = c - 2 * b + a
-    if abs(second) < 1e-6 or (c - b) * (b - a) <= 0:
-        return float(c)
-    return float(c - (c - b) ** 2 / second)
 
 
 def switch_delay(site, start):
@@ -172,11 +180,24 @@ def pulse_shift(site, start, free, f_ref, delay):
     return RATIO * f_ref + spur_measure.between_pulses_hz(times, f_ref, pulses, RECOVERY, GUARD) - free["f_free"]
 
 
-def lock_phase(site, name, start, free, f_ref, delay):
-    """Steady phase of the ref edge after the tank's rising crossing, in cycles, from a long locked run."""
+def settle(site, name, start, free, f_ref, delay):
+    """A locked start from a long run begun with the switch's centre on a rising crossing: a snapshot of the
+    deck's nodes a little ahead of a ref edge, and the time from the snapshot to that edge. The pulses move the
+    varactors' and the pairs' bias nodes for about ten cycles, so a run from the free run's presets is still
+    settling while it is measured."""
+    folder = site["dir"] / name
     fire = guessed_fire(free, delay)
-    data = locked(site, name, start, f_ref, fire, SEARCH_CYCLES)
-    return extrapolate(ref_phases(data, fire, f_ref, free["f_free"]))
+    edge = fire + SETTLE_RUN_CYCLES / f_ref
+    stop = round(edge - SNAPSHOT_LEAD, 12) + 0.7e-12
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "start.ic").write_text(ic_line(start))
+    ngspice(site, folder, SETTLE_DECK, {**run_values(stop, fire, 1 / f_ref, ENABLE), "save_s": stop - SNAPSHOT_SPAN},
+            name)
+    instant, state = spur_measure.snapshot(folder / "snapshot.txt", COIL_OHMS, left_out=DRIVEN + COIL_INNER)
+    for node in ("tank_p", "tank_n", "vtune", "inj_en", "xvco.var_q"):
+        if node not in state:
+            raise BenchError(f"{name}: the snapshot has no node {node}")
+    return {"fire_s": edge - instant, "state": state}
 
 
 def stored_presets(site):
@@ -185,15 +206,17 @@ def stored_presets(site):
     return stored, kept if kept and kept.get("cells") == cells_digest(site) else None
 
 
-def write_presets(site, stored, start, phases, shift):
+def write_presets(site, start, starts):
+    stored, _ = stored_presets(site)
     stored["generator"] = ("make spur-presets: the long runs of benches/spur.py at each corner, written by the"
                            " bench and never edited by hand")
-    stored["corners"][site["name"]] = {"cells": cells_digest(site),
-                                       **{key: round(value, 7) for key, value in start.items()},
-                                       "phase_step": round(phases["step"], 6), "phase_rest": round(phases["rest"], 6),
-                                       "shift_hz": round(shift, 1)}
+    stored["corners"][site["name"]] = {
+        "cells": cells_digest(site), **{key: round(value, 7) for key, value in start.items()},
+        **{name: {"shift_hz": round(locked["shift_hz"], 1), "fire_s": float(f"{locked['fire_s']:.6e}"),
+                  "state": {node: round(value, 7) for node, value in locked["state"].items()}}
+           for name, locked in starts.items()}}
     stored["corners"] = dict(sorted(stored["corners"].items()))
-    PRESETS.write_text(json.dumps(stored, indent=2) + "\n")
+    PRESETS.write_text(json.dumps(stored, indent=1) + "\n")
 
 
 # MEASUREMENTS
@@ -226,20 +249,6 @@ def first_crossing(crossings):
     return float(later[0])
 
 
-def ref_phases(data, fire, f_ref, f_free):
-    """Phase of each ref source edge after the last rising tank crossing before it, in cycles."""
-    edges = rising(data)
-    phases = []
-    count = int((data["time"][-1] - fire) * f_ref) + 1
-    for index in range(count):
-        edge = fire + index / f_ref
-        before = edges[edges <= edge]
-        if before.size == 0:
-            raise BenchError("no rising crossing before a ref edge")
-        phases.append((edge - before[-1]) * f_free)
-    return np.unwrap(np.array(phases) * 2 * math.pi) / (2 * math.pi)
-
-
 def free_figures(data):
     window = (data["time"] >= FREQUENCY_WINDOW[0]) & (data["time"] <= FREQUENCY_WINDOW[1])
     return {"f_free": measure.frequency(data["time"][window], data["tank"][window]),
@@ -252,10 +261,11 @@ def locked(site, name, start, f_ref, fire, cycles):
     return simulate(site, name, start, stop, fire=fire, period=1 / f_ref, enable_at=ENABLE)
 
 
-def spur_run(site, name, start, free, f_ref, phase):
-    """A locked run begun with its first ref edge at the steady phase, and the spur over its last periods."""
-    fire = first_crossing(free["rising"]) + phase / free["f_free"]
-    data = locked(site, name, start, f_ref, fire, SETTLE_CYCLES + MEASURE_PERIODS)
+def spur_run(site, name, start, f_ref):
+    """A run from a locked start, and the spur and the detuning between pulses over its last periods."""
+    fire = start["fire_s"]
+    stop = fire + (SETTLE_CYCLES + MEASURE_PERIODS + 0.2) / f_ref
+    data = simulate(site, name, start, stop, fire=fire, period=1 / f_ref, enable_at=0)
     times, directions = spur_measure.waveform_crossings(data["time"], data["tank"])
     path = site["dir"] / name / "crossings.txt"
     spur_measure.write_crossings(path, times, directions)
@@ -281,9 +291,10 @@ def main():
 
 
 def bench(site, make=False):
-    stored, kept = stored_presets(site)
+    _, kept = stored_presets(site)
     if kept and not make:
-        start, source = kept, "committed file"
+        start = {key: value for key, value in kept.items() if isinstance(value, float)}
+        source = "committed file"
     else:
         start, source = long_run(site), "long run"
     print(f"presets from the {source} at {site['name']}")
@@ -306,37 +317,54 @@ def bench(site, make=False):
     print(f"vtune_v = {free['vtune']:.5f}")
     print(f"f_free_ghz = {free['f_free'] / 1e9:.6f}")
 
-    # steady phases
+    # The oscillator runs fast of 24 x fref by each target, counted from its frequency between the pulses, which
+    # the pulses shift from the free run's.
     targets = {"step": DETUNING_STEPS * step, "rest": REST_SHARE * LOCK_RANGE_HZ}
+
+    def f_ref_for(name):
+        return (free["f_free"] + starts[name]["shift_hz"] - targets[name]) / RATIO
+
+    # locked starts
     if kept and not make:
-        phases = {name: kept[f"phase_{name}"] for name in targets}
-        shift = kept["shift_hz"]
+        starts = {name: kept[name] for name in targets}
     else:
         delay = switch_delay(site, start)
         shift = pulse_shift(site, start, free, (free["f_free"] - targets["step"]) / RATIO, delay)
         print(f"switch_delay_ps = {delay * 1e12:.1f}")
-        phases = in_parallel({name: (lambda name=name, target=target:
-                                     lock_phase(site, f"search_{name}", start, free,
-                                                (free["f_free"] + shift - target) / RATIO, delay))
+        print(f"short_run_shift_khz = {shift / 1e3:.3f}")
+        starts = in_parallel({name: (lambda name=name, target=target:
+                                     dict(settle(site, f"settle_{name}", start, free,
+                                                 (free["f_free"] + shift - target) / RATIO, delay), shift_hz=shift))
                               for name, target in targets.items()})
-        for name, phase in phases.items():
-            print(f"phase_{name} = {phase:.5f}")
-        print(f"presets_cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
-        if make:
-            write_presets(site, stored, start, phases, shift)
 
     # locked runs
-    # The oscillator runs fast of 24 x fref by each target, counted from its frequency between the pulses.
-    found = in_parallel({name: (lambda name=name, target=target:
-                                spur_run(site, name, start, free, (free["f_free"] + shift - target) / RATIO,
-                                         phases[name]))
-                         for name, target in targets.items()})
+    # Without presets each start's shift is corrected until the run lands on its target. The correction leaves
+    # the snapshot as it is, because the frequency between pulses barely follows fref.
+    for attempt in range(1 if kept and not make else PASSES):
+        found = in_parallel({name: (lambda name=name: spur_run(site, name, starts[name], f_ref_for(name)))
+                             for name in targets})
+        errors = {name: found[name]["detuning"] - target for name, target in targets.items()}
+        if kept and not make:
+            break
+        print(f"pass{attempt}_errors_steps = " + ", ".join(f"{errors[name] / step:.3f}" for name in targets))
+        if all(abs(error) <= TOLERANCE_STEPS * step for error in errors.values()):
+            break
+        if attempt == PASSES - 1:
+            raise BenchError(f"the locked runs missed their detuning by {errors} Hz after {PASSES} passes")
+        for name in targets:
+            starts[name] = dict(starts[name], shift_hz=starts[name]["shift_hz"] + errors[name])
+    if make:
+        write_presets(site, start, starts)
+    if not (kept and not make):
+        print(f"presets_cpu_minutes = {sum(RUN_MINUTES.values()):.2f}")
+
     step_run_found, rest = found["step"], found["rest"]
     print(f"f_ref_mhz = {step_run_found['f_ref'] / 1e6:.6f}")
     between = RATIO * step_run_found["f_ref"] + step_run_found["detuning"]
     print(f"pulse_shift_khz = {(between - free['f_free']) / 1e3:.3f}")
     print(f"detuning_khz = {step_run_found['detuning'] / 1e3:.3f}")
     print(f"detuning_steps = {step_run_found['detuning'] / step:.3f}")
+    print(f"detuning_set_steps = {DETUNING_STEPS:.3f}")
     print(f"rest_f_ref_mhz = {rest['f_ref'] / 1e6:.6f}")
     print(f"rest_detuning_khz = {rest['detuning'] / 1e3:.3f}")
     for prefix, run in (("ref", step_run_found), ("rest", rest)):
@@ -344,6 +372,7 @@ def bench(site, make=False):
         print(f"{prefix}_order = {run['order']}")
         print(f"{prefix}_drift_khz = {run['drift_rad'] * run['f_ref'] / (2 * math.pi) / 1e3:.3f}")
         print(f"{prefix}_peak_mrad = {run['peak_rad'] * 1e3:.3f}")
+
 
 if __name__ == "__main__":
     try:

@@ -209,3 +209,47 @@ def gain_hz_per_v(f_low, f_high, v_low, v_high):
         raise SpurError("the gain needs two different vtunes in order")
     return (f_high - f_low) / (v_high - v_low)
 
+
+
+# SNAPSHOT
+
+def snapshot(path, coil_ohms, left_out=(), tank=("tank_p", "tank_n"), coil="l.xcoil.ls#branch", depth=2):
+    """Node voltages at the first instant of a wrdata table (wr_vecnames, wr_singlescale) where the tank's
+    differential voltage is positive and equals the coil's series resistance times its current, as the time and a
+    dict. A start from .ic holds the coil at the current that its series resistance gives, so only there does the
+    snapshot's coil current survive into the next run. Nodes deeper than depth instances, inside the kit's own
+    devices and cells, are left to the operating point: forcing the varactor model's inner nodes overflowed it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpurError(f"{path}: no snapshot table")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SpurError(f"{path}: too few rows for a snapshot")
+    names = lines[0]
+    # "all" holds the scale as a vector too, so time can head two columns
+    others = [name for name in names if name != "time"]
+    if names[0] != "time" or len(set(others)) != len(others):
+        raise SpurError(f"{path}: no header of unique vector names")
+    try:
+        values = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise SpurError(f"{path}: garbled snapshot table") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise SpurError(f"{path}: garbled snapshot table")
+    column = {name: series for name, series in zip(names, values.T) if name != "time"}
+    column["time"] = values[:, 0]
+    for name in (*tank, coil):
+        if name not in column:
+            raise SpurError(f"{path}: no vector {name}")
+    difference = column[tank[0]] - column[tank[1]]
+    mismatch = difference - coil_ohms * column[coil]
+    found = np.nonzero((mismatch[:-1] > 0) & (mismatch[1:] <= 0) & (difference[:-1] > 0))[0]
+    if found.size == 0:
+        raise SpurError(f"{path}: the tank voltage never meets the coil's resistive drop")
+    index = found[0]
+    fraction = mismatch[index] / (mismatch[index] - mismatch[index + 1])
+    state = {name: float(series[index] + fraction * (series[index + 1] - series[index]))
+             for name, series in column.items()
+             if name != "time" and "#" not in name and name.count(".") < depth and name not in left_out}
+    instant = float(column["time"][index] + fraction * (column["time"][index + 1] - column["time"][index]))
+    return instant, state

@@ -239,3 +239,68 @@ def test_detuning_needs_two_pulses():
     times, _ = crossings_of(lambda t: 0 * t)
     with pytest.raises(spur_measure.SpurError):
         spur_measure.between_pulses_hz(times, F_REF, [1e-9], 2e-9, 0.2e-9)
+
+
+# SNAPSHOT
+
+COIL_OHMS = 4.35
+SNAP_OMEGA = 2 * math.pi * 2.4e9
+SNAP_INDUCTANCE = 3e-9
+
+
+def snapshot_table(path, amplitude=1.2, header=None, steps=400):
+    """Tank voltage A cos(wt) with its coil current A sin(wt) / (w L), and a node that ramps with time."""
+    time = np.linspace(0, 1e-9, steps)
+    difference = amplitude * np.cos(SNAP_OMEGA * time)
+    current = amplitude * np.sin(SNAP_OMEGA * time) / (SNAP_OMEGA * SNAP_INDUCTANCE)
+    columns = {"time": time, "tank_p": 0.9 + difference / 2, "tank_n": 0.9 - difference / 2,
+               "l.xcoil.ls#branch": current, "xvco.var_q": 0.5 + 1e8 * time, "vdd": 1.8 + 0 * time,
+               "xvco.xv1.cg_int1": 1e20 + 0 * time, "time ": time}
+    names = header or ["time", "tank_p", "tank_n", "l.xcoil.ls#branch", "xvco.var_q", "vdd", "xvco.xv1.cg_int1"]
+    rows = [" ".join(names + ["time"])]
+    rows += [" ".join(f"{columns[name][index]:.12e}" for name in names) + f" {time[index]:.12e}"
+             for index in range(steps)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_snapshot_at_the_resistive_drop(tmp_path):
+    snapshot_table(tmp_path / "snap.txt")
+    instant, state = spur_measure.snapshot(tmp_path / "snap.txt", COIL_OHMS, left_out=("vdd",))
+    angle = math.atan(SNAP_OMEGA * SNAP_INDUCTANCE / COIL_OHMS)
+    assert instant == pytest.approx(angle / SNAP_OMEGA, abs=0.5e-12)
+    assert state["tank_p"] - state["tank_n"] == pytest.approx(1.2 * math.cos(angle), abs=2e-3)
+    assert state["xvco.var_q"] == pytest.approx(0.5 + 1e8 * instant, abs=1e-6)
+    assert set(state) == {"tank_p", "tank_n", "xvco.var_q"}
+
+
+def test_snapshot_is_before_a_falling_crossing(tmp_path):
+    snapshot_table(tmp_path / "snap.txt", amplitude=-1.2)
+    instant, state = spur_measure.snapshot(tmp_path / "snap.txt", COIL_OHMS)
+    assert state["tank_p"] > state["tank_n"]
+    assert instant > 0.25 / 2.4e9
+
+
+def test_snapshot_missing_file_fails(tmp_path):
+    with pytest.raises(spur_measure.SpurError):
+        spur_measure.snapshot(tmp_path / "none.txt", COIL_OHMS)
+
+
+def test_snapshot_without_the_coil_current_fails(tmp_path):
+    snapshot_table(tmp_path / "snap.txt", header=["time", "tank_p", "tank_n", "xvco.var_q"])
+    with pytest.raises(spur_measure.SpurError):
+        spur_measure.snapshot(tmp_path / "snap.txt", COIL_OHMS)
+
+
+def test_snapshot_garbled_fails(tmp_path):
+    snapshot_table(tmp_path / "snap.txt")
+    lines = (tmp_path / "snap.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 3)
+    (tmp_path / "snap.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(spur_measure.SpurError):
+        spur_measure.snapshot(tmp_path / "snap.txt", COIL_OHMS)
+
+
+def test_snapshot_of_a_stopped_tank_fails(tmp_path):
+    snapshot_table(tmp_path / "snap.txt", amplitude=0.0)
+    with pytest.raises(spur_measure.SpurError):
+        spur_measure.snapshot(tmp_path / "snap.txt", COIL_OHMS)
