@@ -47,7 +47,7 @@ the model. Model figures come from the model fitted at the corner by the model b
 The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
 e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
 from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics). The spur
-rows come from the spur bench at each corner on the tree of commit c8f2f7d (schematic).
+rows come from the spur bench at each corner on commit e9ccb9e (schematic).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -89,9 +89,9 @@ rows come from the spur bench at each corner on the tree of commit c8f2f7d (sche
 | lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
 | handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
 | model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
-| ref_spur (dBc), one tracking step and more of detuning | <= -40 (stretch -45) | -57.77 | -60.43 | -53.90 | met |
-| spur_detuning (tracking steps) | >= 1 | 2.583 | 2.913 | 0.992 | open at ff_cold |
-| spur_rest (dBc), own row, 0.25 MHz of detuning | <= -50 | -51.22 | -51.46 | -50.79 | met |
+| ref_spur (dBc), 1.5 tracking steps of detuning | <= -40 (stretch -45) | -56.04 | -55.66 | -53.89 | met |
+| spur_detuning (tracking steps) | >= 1 | 1.501 | 1.487 | 1.500 | met |
+| spur_rest (dBc), own row, 0.25 MHz of detuning | <= -50 | -50.95 | -50.49 | -50.86 | met |
 | jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |
 | logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
@@ -218,12 +218,28 @@ The spur bench (benches/spur.py) runs the transistor oscillator, injector, pulse
 stepper, pump and loop filter on vtune. It measures one tracking step as the vtune step of one up and one down
 pulse of the stepper and pump times the oscillator's gain from two free runs, then locks the oscillator 1.5
 steps fast of its frequency between pulses, and in a second run 0.25 MHz fast, a quarter of the 1 MHz that
-injection_lock_range asks for. The spur is taken from the tank's zero crossings against a 24 x fref grid. The
-pulses themselves move the oscillator by +0.39, +0.86 and -0.41 MHz at tt, ss_hot and ff_cold, so the
-detuning is set against the frequency between pulses, not against the free run. The worst spur is -57.8,
--60.4 and -53.9 dBc at tt, ss_hot and ff_cold, and -51.2, -51.5 and -50.8 dBc at 0.25 MHz (spur bench on the tree
-of commit c8f2f7d, schematic, 7.8 to 8.3 CPU minutes a corner). At ff_cold the locked run still drifted, and
-its detuning came out at 0.992 steps, so spur_detuning is open there.
+injection_lock_range asks for. The spur is taken from the tank's zero crossings against a 24 x fref grid over
+three reference periods, after six of settling.
+
+The pulses move the oscillator's bias nodes for about ten cycles, and the pump's idle charge moves vtune, so a
+locked run started from the free run's presets was still settling while it was measured. Each locked run now
+starts from a snapshot of the deck's nodes at the end of a 24-cycle locked run, kept in benches/spur_presets.json
+with the fref that lands the run on its detuning (`make spur-presets` corrects it until the error is within 0.05
+steps). Between pulses the oscillator runs +401, +871 and -395 kHz from its free-running frequency at tt, ss_hot
+and ff_cold, and the detuning is set against that frequency.
+
+| Corner | Step (kHz) | Detuning (steps, 1.5 set) | Worst spur (dBc) | Rest run detuning (kHz) | Worst spur at the rest (dBc) |
+|---|---|---|---|---|---|
+| tt | 4.314 | 1.501 | -56.04 | 250.00 | -50.95 |
+| ss_hot | 6.158 | 1.487 | -55.66 | 250.01 | -50.49 |
+| ff_cold | 3.194 | 1.500 | -53.89 | 249.98 | -50.86 |
+
+The figures come from the spur bench started from its committed presets at each corner on commit e9ccb9e
+(schematic), 6.04, 6.22 and 6.08 CPU minutes at tt, ss_hot and ff_cold. Without presets a corner
+makes them first, about 23 CPU minutes in all. Over the three measured intervals the detuning moves by up to 0.15 steps, as the
+pump's idle charge moves vtune. The phase still slides over the measured periods (-54, -68 and -68 kHz at tt,
+ss_hot and ff_cold), which is the injection's slow pull-in from the snapshot's phase and not a moving frequency
+(Design failures, Reference spur).
 
 ## Jitter
 
@@ -268,7 +284,7 @@ Every bench is listed in signoff/wanstep.toml and runs at tt, ss_hot (ss, 1.71 V
 | acquire | benches/acquire.py, benches/acquire.spice | ACQUIRE on transistors from both ends of the tuning range: vtune steps towards lock across the first PFD cycle with the divider early and late, and the width detector's wide and late agree with the PFD error |
 | vco | benches/vco.py | tuning of every bank code, overlap, reach, Kvco, amplitude-to-phase slope, settling |
 | injector | benches/injector.py, benches/injector_run.spice | phase pull per pulse over one cycle, beta, mean and extremes, pulse width and gate swing, sampler skew |
-| spur | benches/spur.py, benches/spur_run.spice, benches/spur_step.spice | the tracking step from the stepper and pump, and the reference spur of the locked oscillator detuned by 1.5 steps and by 0.25 MHz |
+| spur | benches/spur.py, benches/spur_run.spice, benches/spur_settle.spice, benches/spur_circuit.spice, benches/spur_step.spice | the tracking step from the stepper and pump, and the reference spur of the locked oscillator detuned by 1.5 steps and by 0.25 MHz, from settled snapshots |
 | sampler | benches/sampler.spice | offset, aperture centre, clock-to-decision delay, kickback |
 | stepper | benches/stepper.spice | width and direction of the tracking step |
 | pfd, pfdwidth | benches/pfd.spice, benches/pfdwidth.spice | PFD pulse widths, gating, width threshold, late on the right side |

@@ -131,7 +131,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | model 7f039d2 | `signoff sim signoff/wanstep.toml model` at each corner on commit 7f039d2 |
 | flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d |
 | bring-up d6a767d | tests/test_bringup.py on commit d6a767d |
-| spur c8f2f7d | `signoff sim signoff/wanstep.toml spur` at each corner on the tree of commit c8f2f7d |
+| spur e9ccb9e | `signoff sim signoff/wanstep.toml spur` at each corner on commit e9ccb9e, from the committed presets |
 
 ### Rows of the specification
 
@@ -145,9 +145,9 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
 | jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
 | jitter_stretch (ps rms), estimate | <= 1.1 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
-| ref_spur (dBc), at least one tracking step of detuning | <= -40 | -57.77 | -60.43 | -53.90 | schematic | spur c8f2f7d | met |
-| ref_spur_stretch (dBc) | <= -45 | -57.77 | -60.43 | -53.90 | schematic | spur c8f2f7d | met |
-| spur_detuning (tracking steps) | >= 1 | 2.583 | 2.913 | 0.992 | schematic | spur c8f2f7d | not met at ff_cold |
+| ref_spur (dBc), at least one tracking step of detuning | <= -40 | -56.04 | -55.66 | -53.89 | schematic | spur e9ccb9e | met |
+| ref_spur_stretch (dBc) | <= -45 | -56.04 | -55.66 | -53.89 | schematic | spur e9ccb9e | met |
+| spur_detuning (tracking steps) | >= 1 | 1.501 | 1.487 | 1.500 | schematic | spur e9ccb9e | met |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.45 to 50.74 | 49.40 to 50.68 | 49.55 to 50.71 | schematic | CI fbb3b2e | met |
 | power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
 | lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.537 | 4.223 | 0.318 | schematic, stand-in oscillator and dividers | CI 4a9a0e7 | not met at ss_hot |

@@ -511,3 +511,37 @@ load, at ss_hot on the extracted cells unless it says schematic.
   24-cycle search run at ff_cold the frequency between pulses fell from 566 kHz over its rest to 22 kHz after
   five pulses and 1 kHz after eight, so the first cycles after the pulses start are not steady. The locked runs
   now settle six cycles before the three that are measured.
+- With six cycles of settling the locked runs still read 2.583, 2.913 and 0.992 steps at tt, ss_hot and ff_cold
+  against the 1.5 that was set (tree of be6a380). In the ff_cold run at 1.5 steps (spur bench on the tree of
+  ab94e2d, schematic) the frequency between pulses stood 565, 335, 145, 59, 24, 10, 4.7, 2.7 and 2.1 kHz over
+  24 x fref in its nine intervals, each about 0.4 of the one before over its settled value, while the varactors'
+  bias nodes rose by 8.3 mV (var_q) and 3.5 mV (var_p) and the nmos gate bias by 3.5 mV at the same rate. The
+  presets held the free run's bias, which the pulses move, so every locked run was still settling while it was
+  measured, and the 8-cycle run that gave the pulse shift (-410.4 kHz) read it in the same transient. In the
+  last intervals of the two runs the shift was -413.1 kHz at 1.5 steps and -414.2 kHz at 0.25 MHz, so it
+  follows the detuning by only 1.1 kHz (0.35 steps) over 244 kHz.
+- The locked runs now start from a snapshot of the deck's nodes (the top level and our own blocks) at the end of
+  a 24-cycle locked run, taken where the tank voltage equals the coil's resistive drop, because .ic sets the coil
+  current from that drop. The nodes inside the kit's devices and cells are left to the operating point, since
+  forcing the varactor model's inner nodes overflowed it. From the snapshot the frequency between pulses starts
+  120 kHz over its settled value instead of 565 and is within 0.2 kHz after six cycles (ff_cold), because the
+  snapshot leaves the varactors' bias about 1.2 mV low.
+- Over the 24 cycles of that run vtune rose about 160 uV above the 9-cycle run's, from the pump's idle charge
+  (about 0.17 steps a cycle at ff_cold), so the run from the snapshot stood 15.7 kHz (4.9 steps) faster than the
+  short run's shift implied.
+  The first pass stood 3.55 and 3.37 steps fast at tt and ss_hot for the same reason. The presets generator
+  therefore corrects each run's fref by its measured error and runs it again, and the corrected fref is kept in
+  the presets. Moving fref by 657 Hz moved the frequency between pulses by under 0.1 kHz, so one correction
+  lands the run: the second pass read 1.499 steps at ff_cold, with 4.58, 4.74 and 5.05 kHz in the three measured
+  intervals, 1.500 at tt (a third pass for the rest run) and 1.487 at ss_hot (`make spur-presets` corner by corner
+  on the tree of commit f1042bd, schematic).
+- The phase drift that remains over the measured periods (-54, -68 and -68 kHz at tt, ss_hot and ff_cold) is the
+  injection's own pull-in, not a moving frequency. The periods' mean phase slides by 4 to 6 mrad a period, and
+  the slide shrinks to about 0.93 of itself each period at every corner. The snapshot's run had the short run's
+  fref, whose steady phase lies elsewhere, and 24 cycles from a switch centre on a rising crossing leave part of
+  the start error. By our
+  estimate the pump's idle charge alone moves the steady phase by about 0.6 mrad a period (about 10 kHz of
+  drift), so without tracking the drift cannot fall to a few kHz.
+- Scratch runs of this bench without signoff's start-up file (ngbehavior=hsa) opened the first switch 20 ps
+  later at ff_cold and ended out of lock, 1 MHz fast between pulses at 1.154 V of swing. Only runs under
+  signoff's settings are compared here.
