@@ -107,7 +107,7 @@ and in none of them has vtune turned twice in the last 20 of 60 cycles, so the t
 its limit cycle. The plan's own settling runs, started four tracking steps off the rest that the fitted model
 predicts with the stepper held for 40 cycles, are built (make loop-rest), but both runs stepped one way in
 every tracking cycle and ended 26 steps from the predicted rest, so they are not yet the CI bench
-(doc/loop_runs.md). The model locks from reset in 15.9 to 17.0 us. At ss_hot the worst case, 98 MHz, spends
+(Loop runs). The model locks from reset in 15.9 to 17.0 us. At ss_hot the worst case, 98 MHz, spends
 6.84 us in SEARCH, 8.17 in ACQUIRE, 0.65 in HANDOVER and 1.33 in the two windows before lock, so ACQUIRE is
 0.17 us over the plan's 8 us share, which it spends on the loop's own settling and the 256 short cycles. At
 ff_cold the case with vtune held at the high limit could not be set up at 100 MHz in that run (no code falls
@@ -116,8 +116,9 @@ short there); it now takes its reference from the fit and passed at all three co
 only the nmos tail is cut (beta about 0.09, extremes 38 to 54 mrad against 75). The phase sampler's skew now
 comes from the loop bench's own top level. Run alone, that measurement reads -13.1, -22.4 and -13.9 ps at tt,
 ss_hot and ff_cold, because the injection's lock point sits 20 to 41 ps after the centre of the switch's open
-interval and the sampler follows it only in part (Design failures, Sampling instant on the top level). The pending list carries every open row with its figure, and
-doc/crossings.md the first runs at the crossings of the specification's ranges.
+interval and the sampler follows it only in part (Design failures, Sampling instant on the top level). The
+pending list carries every open row with its figure, and Crossings of the ranges gives the runs at the
+crossings of the specification's ranges.
 
 ## Blocks
 
@@ -167,7 +168,7 @@ of the e2 and e3 flops, bit 0 toggles from its own qb, and the compare halves ar
 extracted look-ahead path to x_e2 at ss_hot from 997 to 529 ps against the 741 ps counter cycle. Code 12, the
 loop's own code, now counts at every corner. Codes 6, 10 and 14 still miscount (5, 6 and 14 at ff_cold). In
 codes 6 and 10, whose n-2 ends in 00, after a reload the upper compare half stays true into state 0 until the clear of q2 has passed its xor, and the reload
-flop fires again (doc/failures.md). The schematic counts every code at every corner up to 4.2 GHz. The
+flop fires again (Design failures). The schematic counts every code at every corner up to 4.2 GHz. The
 divide-by-2 alone, extracted, divides exactly up to 3.4 GHz at ss_hot into 60 fF. The loop's own configuration
 now simulates the extracted cells too, with the divider's parent from blocks/divider.spice.
 
@@ -255,7 +256,7 @@ and the pulse generator's ramps from `.noise`. Each part is shaped by the inject
 and the pump's and the sampler clock's noise pass through the time-domain model's tracking loop. From 10 kHz to
 50 MHz the estimate is 0.452 ps rms at tt, 0.464 at ss_hot and 0.474 at ff_cold (model, model bench on commit
 7f039d2). The pulse generator's ramps are the largest parts (pulse centre 0.20 to 0.30 ps, sclk against the
-pulse centre 0.34 to 0.36 ps), and the buffer's own noise is not estimated. doc/jitter.md gives every part, and
+pulse centre 0.34 to 0.36 ps), and the buffer's own noise is not estimated. Random jitter estimate gives every part, and
 `make phase-noise-plot` draws the plot below.
 
 ![phase noise by source](doc/phase_noise.png)
@@ -319,7 +320,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 ## Datasheet
 
-doc/datasheet.md gives the IP's ports, registers, start-up sequence, operating range and results, each figure
+The datasheet gives the IP's ports, registers, start-up sequence, operating range and results, each figure
 with its run and its tag (model, schematic or extracted).
 
 ## Running it
@@ -344,12 +345,12 @@ results are recorded, not CI benches:
 
 | Target | What it runs | Record |
 |---|---|---|
-| make loop-rest | settling runs from the model's predicted rest, stepper held 40 cycles, then the run step | doc/loop_runs.md |
-| make loop-transistors | the loop bench's settling runs with every block on transistors, about an hour of CPU each | doc/loop_runs.md |
+| make loop-rest | settling runs from the model's predicted rest, stepper held 40 cycles, then the run step | Loop runs |
+| make loop-transistors | the loop bench's settling runs with every block on transistors, about an hour of CPU each | Loop runs |
 | make loop-skew | the loop bench's skew measurement alone, about 20 CPU minutes; SCLK_DELAY=10e-12 runs its check with a known move | Design failures, Sampling instant on the top level |
-| make injector-hold | the injector's hold runs, detuned 1 MHz each way | doc/injector_hold.md |
+| make injector-hold | the injector's hold runs, detuned 1 MHz each way | Injector hold runs |
 | make vco-sweep | every bank code at 11 vtunes | doc/vco_sweep.md |
-| make crossings | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
+| make crossings | each block's shortest bench at the crossings of the specification's ranges | Crossings of the ranges |
 | make loop-presets, loop-bench-presets, vco-presets, injector-presets, characterise-presets, acquire-presets | the benches' long runs that write their presets | the presets files |
 | make flow, make sw | the logic through the stock flow; the bring-up library | build/flow, build/sw |
 | make phase-noise-plot, datasheet-plots, layout-plots | the plots in doc/ | doc/*.png |
@@ -373,7 +374,7 @@ The two settling runs and the two transistor runs (the loop bench's run in lock 
 step) take about 40 of each corner's 67, and the compare bench repeats a transistor run because signoff takes
 a figure's prefix from its bench's name. Nearly every time point of a settling run sits at TMAX, so the
 stand-in now runs at 5.99 ps instead of 3.99 ps (settled phase within 0.48 ps of a 1.99 ps run at tt), which
-cut the two runs by about 30 % on an equally loaded machine (doc/loop_runs.md). The divider bench, which
+cut the two runs by about 30 % on an equally loaded machine (Loop runs). The divider bench, which
 replaced the divider check, takes 2.5 to 3.4 CPU minutes a corner against its share of 2.
 
 The same ngspice deck cost 40.4 CPU seconds alone, 39.4 to 45.8 with four copies at once and 47.4 to 50.4 with

@@ -273,7 +273,7 @@ estimated. All figures are model estimates from run model 7f039d2, in ps rms fro
 | Total | 0.7 (limit 1.5) | 0.452 | 0.464 | 0.474 |
 
 The pulse generator's ramps are the largest parts, because the bias's noise on ib moves every ramp and cancels
-only in part between sclk and the pulse centre. doc/jitter.md gives the method and every figure.
+only in part between sclk and the pulse centre. Random jitter estimate gives the method and every figure.
 
 ![Phase noise](phase_noise.png)
 
