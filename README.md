@@ -241,9 +241,9 @@ and ff_cold, and the detuning is set against that frequency.
 | ff_cold | 3.194 | 1.500 | -53.89 | 249.98 | -50.86 |
 
 The figures come from the spur bench started from its committed presets at each corner on commit e9ccb9e
-(schematic), 6.04, 6.22 and 6.08 CPU minutes at tt, ss_hot and ff_cold. Without presets a corner
-makes them first, about 23 CPU minutes in all. Over the three measured intervals the detuning moves by up to 0.15 steps, as the
-pump's idle charge moves vtune. The phase still slides over the measured periods (-54, -68 and -68 kHz at tt,
+(schematic), 6.04, 6.22 and 6.08 CPU minutes at tt, ss_hot and ff_cold. Without presets a corner makes
+them first, about 23 CPU minutes in all. Over the three measured intervals the detuning moves by up to 0.15
+steps, as the pump's idle charge moves vtune. The phase still slides over the measured periods (-54, -68 and -68 kHz at tt,
 ss_hot and ff_cold), which is the injection's slow pull-in from the snapshot's phase and not a moving frequency
 (Design failures, Reference spur).
 
