@@ -24,9 +24,10 @@ Plan review
      - serious
      - A second sampler on sclk_late reads the slope, and the stepper steps by phase XOR slope. The model
        holds both lock points.
-     - Loop bench, settling runs started near each lock point (rows lock_tt, lock, lock_start). Injector
-       bench, phase pull over one oscillator cycle (both_lock_points). The model holds both lock points
-       (model tests of the step's decay and the stepper's direction at each).
+     - Loop bench, settling runs started near each lock point (rows lock_tt, lock, lock_start), where lock
+       misses at ss_hot (pending row lock). Injector bench, phase pull over one oscillator cycle
+       (both_lock_points). The model holds both lock points (model tests of the step's decay and the stepper's
+       direction at each).
    * - F2
      - A 128-cycle count resolves about 1.3 bank steps while a code reached only about 1.2 steps either side,
        so one wrong last search decision leaves a code that cannot lock and neither lock nor cal_fail is set.
@@ -34,30 +35,46 @@ Plan review
      - Every code reaches 2.5 steps either side within the pump's compliance at every corner, the search
        compares against the target offset by half a step, ACQUIRE times out and moves the code, and FAIL
        comes only past an extreme code.
-     - Oscillator bench (bank rows and reach_steps). Logic bench around the model, cases lock_95 to
-       lock_105 and lock_between_codes (a reference midway between two codes), all locked at tt.
+     - Oscillator bench (bank rows and reach_steps, least reach 4.373, 3.032 and 3.61 steps at tt, ss_hot and
+       ff_cold in the clean-clone run of fbb3b2e, schematic). At the ss_cold crossing code 31 reaches only
+       1.255 steps (pending row crossing_vco). Logic bench around the model, cases lock_95 to lock_105 and
+       lock_between_codes (a reference midway between two codes), all locked at tt.
    * - F3
      - Switching only part of the tail gives a phase pull of a few percent, a lock range under 1 MHz and a
        loop that does not settle within the bench.
      - serious
      - The whole tail current flows through the injector's switch and the pulse width is held by a delay
        line biased from iref.
-     - Injector bench (beta, lock range and pulse width at each corner). The spur bench is not built yet.
+     - Injector bench (beta, lock range and pulse width at each corner). Beta and the lock range are not met,
+       0.0868 to 0.0934 and 0.587 to 0.888 MHz in the clean-clone run of fbb3b2e (schematic), and are pending
+       rows injection_beta, injection_lock_range and head_switch. The spur bench runs in CI with rows ref_spur,
+       ref_spur_stretch, spur_detuning and spur_rest, all met at every corner: -56.04, -55.66 and -53.89 dBc at
+       1.5 tracking steps of detuning and -50.95, -50.49 and -50.86 dBc at 0.25 MHz at tt, ss_hot and ff_cold
+       (spur bench at each corner on commit e9ccb9e, before the stepper, pump and filter were mended at the
+       crossings, schematic, Design failures, Reference spur). The settling runs are pending rows loop_settled
+       and loop_tracking.
    * - F4
      - A 50-cycle run leaves several ps of phase moving, and trap integration with a 4 ps step shifts the
        tank by far more than one tracking step.
      - serious
-     - TMAX of at most 2 ps in every bench that measures the tank, a settling run of at least 60 reference
-       cycles, and a second 10-cycle transistor run started in lock (rows lock_count and lock_pull).
-     - Loop bench, with its CPU time printed in its output.
+     - TMAX of at most 2 ps in every bench that measures the transistor tank's frequency or phase, a settling
+       run of at least 60 reference cycles, and a second 10-cycle transistor run started in lock (rows
+       lock_count and lock_pull). The stand-in tank of the settling runs takes 5.99 ps, fitted at that step and
+       within 0.48 ps of settled phase against a 1.99 ps run at tt (R4, Loop runs).
+     - Loop bench, with its CPU time printed in its output. At ss_hot lock reads 4.223 ps and lock_pull -6.319
+       ps in the clean-clone run of 4a9a0e7 (schematic), pending rows lock and lock_pull.
    * - F5
      - At a 1 MHz acquisition bandwidth a 10 to 20 kHz tracking step needs a pump pulse of about 50 ps,
        close to the switches' own charge injection.
      - moderate
      - Acquisition bandwidth 0.2 to 0.5 MHz and a step pulse of 0.4 to 0.8 ns from a delay biased like the
        pulse generator's, equal up and down within 20 %.
-     - Stepper bench (step width) and charge pump bench (step charge each way). The jitter row waits for the
-       model.
+     - Stepper bench (step_up and step_down, 518 to 710 ps over the three corners) and charge pump bench
+       (pump_step_ratio 0.857 to 1.082), signoff sim at each corner on commit 1a9109b (schematic). At the four
+       crossings the step is 492 to 724 ps and the ratio 0.857 to 1.104 (runs on commit 1a9109b, schematic,
+       Crossings of the ranges), and step_up_ss_cold and step_down_ss_cold hold the ss_cold crossing in CI. The
+       jitter row is met at 0.452, 0.464 and 0.474 ps rms at tt, ss_hot and ff_cold against 1.5 (model bench on
+       commit 7f039d2, model, Random jitter estimate).
    * - F6
      - A synchroniser on the rising reference edge misreads the divider count in lock, and a slipping loop
        can still count right in most windows.
@@ -84,9 +101,13 @@ Plan review
      - The StrongARM's clock-to-decision delay moves by about 15 ps either way over corners, which gives a
        static detuning past the lock range and a spur near the limit.
      - moderate
-     - The injector's switch is driven through a replica of the sampler's clock input stage, and the skew
-       is held within 5 ps at every corner and crossing.
-     - Injector bench (skew_ps at each corner) and sampler bench (clock-to-decision delay).
+     - The injector's switch is driven through copies of the sampler's front end, one for each switch edge
+       (R2), and the skew is to be held within 5 ps at every corner and crossing. Not met yet.
+     - injection_skew, which reads the loop bench's measurement on its own top level (Sampler timing, The skew
+       on the top level): -13.05, -22.37 and -13.87 ps at tt, ss_hot and ff_cold (make loop-skew on commits
+       b185162, ef056f9 and 565c0d9, schematic), pending row injection_skew. Sampler bench (clock-to-decision
+       delay). At the ss_cold and ff_hot crossings the injector bench stops before any of its rows (pending row
+       crossing_injector).
 
 Second review
 -------------
@@ -104,33 +125,41 @@ Second review
      - Frequency tracking can be dead on transistors while every lock row passes, because a settling run
        started near the right frequency is settled by injection alone.
      - serious
-     - The two settling runs start about 20 tracking steps off frequency, one high and one low, and the
-       bench reports how much of that detuning vtune removed.
-     - Loop bench, row loop_tracking (at least half the starting detuning removed in each run). Not met
-       yet (-43.8 % at tt in the clean-clone run of 415aaa4): vtune still ramps one step a cycle after 60
-       cycles, and the first cycles step away from lock while the pulses pull the phase in.
+     - The two settling runs start 100 kHz off frequency, one either side, near the rising and the falling lock
+       point, and the bench reports how much of that detuning vtune removed. The plan's start four tracking
+       steps off the model's predicted rest is make loop-rest (C10).
+     - Loop bench, row loop_tracking (at least half the starting detuning removed in each run). Not met yet:
+       -45.35, -218.1 and -12.38 % at tt, ss_hot and ff_cold (clean-clone run of fbb3b2e, schematic), and in no
+       settling run did vtune turn twice in the last 20 of its 60 cycles. Pending rows loop_tracking,
+       loop_settled and loop_rest.
    * - S2
      - No block tells the logic that the PFD pulses are short. A threshold near 5 ns hands over while the
        output is still several MHz off, outside the injection lock range.
      - serious
      - A transistor pulse-width detector beside the PFD, with its threshold set so that the frequency error
        at handover is under 0.5 MHz at every corner, and its measured threshold in the model.
-     - pfdwidth bench (threshold 80, 110 and 60 ps at tt, ss_hot and ff_cold). Its use in ACQUIRE waits
-       for the logic.
+     - pfdwidth bench (threshold 80, 110 and 65 ps at tt, ss_hot and ff_cold in the clean-clone run of fbb3b2e,
+       schematic, and 60 to 110 ps at the crossings, on the row's bound at ss_cold and ss_hot_rc_low, make
+       crossings on commit 451c91f, schematic, Crossings of the ranges). The sequencer leaves ACQUIRE once the
+       error has stayed under the threshold and takes a time-out's direction from late. Acquisition bench row
+       acquire_width (0 wrong flags at every corner, same clean-clone run), model bench row handover_error (A4)
+       and the logic bench.
    * - S3
      - The PFD path is never run on transistors, so a swapped up and down connection at the top level would
        pass every bench and never lock on silicon.
      - serious
      - A short transistor run of the top level in ACQUIRE, once with the divider edge early and once late,
        started from the two ends of the tuning range so that the sign of the error is known at every corner.
-     - Acquisition bench, row acquire_direction (the charge on the filter moves towards lock in both runs).
-       Met at tt (-1.59 mV early, +1.33 mV late); ss_hot and ff_cold have not been run yet.
+     - Acquisition bench, row acquire_direction (vtune steps at least 1 mV towards lock across the first PFD
+       cycle in both runs). Met with 0 wrong moves at tt, ss_hot and ff_cold (clean-clone run of fbb3b2e,
+       schematic). The runs read -7.1 to -8.1 mV early and +5.3 to +5.5 mV late at the three corners
+       (acquisition bench, schematic, Design failures, Acquisition).
 
 Review of the first closed loop
 -------------------------------
 
 The first loop did not lock. The review of it found the causes below, and each fix has a run that shows it.
-Figures are from the schematic, from `signoff sim` runs of each bench at the corner named.
+Figures are from the schematic, and each names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -146,55 +175,67 @@ Figures are from the schematic, from `signoff sim` runs of each bench at the cor
        the phase by about 49 mrad whatever its phase. The pull curve was one-sided and held 0.3 MHz with the
        oscillator fast.
      - serious
-     - Pairs of 32 um (nmos) and 56 um (pmos) instead of 80 and 320, nmos gates coupled through MIMs from
-       their own bias, and varactors on coupling MIMs with their own bias. The slope is now 1.23, 1.03 and
-       2.23 MHz per 100 mV (tt, ss_hot, ff_cold) and the pull curve's mean -2.4, -8.8 and +0.4 mrad. The
-       extremes are only about 36 to 56 mrad against 75, because the pmos half of the drive still runs during
-       the pulse, so beta is 0.086 to 0.093 and the hold runs do not settle. A head switch is the next step.
+     - Pairs of 32 um (nmos) and 56 um (pmos) instead of 80 and 320, nmos gates coupled through MIMs from their
+       own bias, and varactors on coupling MIMs with their own bias. The slope is now 1.243, 1.074 and 2.091
+       MHz per 100 mV (tt, ss_hot, ff_cold) and the pull curve's mean -2.6, -9.8 and +0.7 mrad (clean-clone run
+       of fbb3b2e, schematic). The extremes are only 38.1 to 53.8 mrad against 75, because the pmos half of the
+       drive still runs during the pulse, so beta is 0.0868 to 0.0934 and the hold runs do not hold. A 120 um
+       head switch raised beta to 0.136 at tt but the slope to 6.68 MHz per 100 mV, so it was left out (Design
+       failures, Injection path).
      - Oscillator bench (vco_ampm), injector bench (injection_mean, injection_extreme, injection_shift,
-       injection_hold, injection_beta, injection_lock_range). The unmet rows are on the pending list.
+       injection_beta, injection_lock_range) and make injector-hold (Injector hold runs). Pending rows
+       vco_ampm, injection_beta, injection_extreme, injection_lock_range, injection_hold and head_switch.
    * - R2
      - The phase sampler decided 21 ps after the injection's lock point at tt, which needs about 0.5 MHz of
        static detuning and leaves a spur near -40 dBc.
      - serious
-     - The injector's switch is driven through copies of the sampler's front end, one for each switch edge,
-       and the sclk ramp is trimmed to the top level's lock point, where a scratch run at tt puts the
-       crossing 0.5 to 1.3 ps before the aperture centre. The injector bench reads -12.4, -11.1 and -15.8 ps
-       (tt, ss_hot, ff_cold) because its deck leaves out parts of the top level (Sampler timing), so the
-       row stays open until the bench's deck matches the top level.
-     - Injector bench (injection_skew), sampler bench (aperture_ps, 94, 125 and 73 ps after the clock pin).
+     - The injector's switch is driven through copies of the sampler's front end, one for each switch edge, and
+       the sclk ramp was trimmed 14 ps earlier to the top level's lock point, where a scratch run at tt on the
+       blocks of commit 790b07c put the crossing 0.5 to 1.3 ps before the aperture centre (Sampler timing,
+       Trim). The loop bench's own measurement on the top level now reads -13.05, -22.37 and -13.87 ps (tt,
+       ss_hot, ff_cold), because the lock point's crossing lies 20.4 to 41.5 ps after the switch's centre and
+       the sampler follows it only in part (E6, Design failures, Sampling instant on the top level).
+     - injection_skew, which reads the loop bench's top-level measurement (loop.skew_ps): -13.05, -22.37 and
+       -13.87 ps (make loop-skew on commits b185162, ef056f9 and 565c0d9, schematic), pending row
+       injection_skew. The injector bench's own reading is pending row skew_benches. Sampler bench
+       (aperture_ps, 94, 125 and 73 ps after the clock pin).
    * - R3
      - The pulse held its width only at tt, a runt at ss_hot and 150 ps at ff_cold.
      - serious
-     - Four ramps start on the same reference edge, each an ib mirror discharging a node through a wide
-       switch, and the pulse ends on the ramp with the MIM, so the buffer delays cancel. The pulse is 100.5,
-       107 and 86.3 ps with the switch's gate swinging at least 99.6 % of the supply.
-     - Injector bench (injection_pulse, injection_swing).
+     - Four ramps start on the same reference edge, each an ib mirror discharging a node through a wide switch,
+       and the pulse ends on the ramp with the MIM, so the buffer delays cancel. The pulse is 102.4, 109.8 and
+       87.9 ps at tt, ss_hot and ff_cold (clean-clone run of fbb3b2e, schematic). At the ss_cold and ff_hot
+       crossings the switch never opens (C1, C2).
+     - Injector bench (injection_pulse, injection_swing). The crossings are pending row crossing_injector.
    * - R4
      - The loop bench hit its 60-minute time-out at every corner and chose its deck from a measured CPU rate.
      - serious
      - The settling runs always run on the stand-in oscillator and dividers, fitted inside the bench at its
        corner to the transistors' tuning, pull curve and amplitude-to-phase slope, at a 5.99 ps TMAX (within
        0.48 ps of settled phase against a 1.99 ps run at tt), with KLU. The settling runs on transistors are
-       `make loop-transistors`. The bench now finishes inside CI (54 CPU minutes at tt on a machine running
-       every bench at once), but CI took 90 minutes on 8 cores against 30 in the clean-clone run of 415aaa4,
-       so the bench costs must come down further.
-     - Loop bench (cpu_minutes and each run's CPU minutes), the notes in Loop runs and the CI time in the
-       README.
+       `make loop-transistors`, which has not been run. The bench finishes inside CI, at 43.9, 41.1 and 47.3
+       CPU minutes at tt, ss_hot and ff_cold in the clean-clone run of 4a9a0e7 with every bench sharing 8
+       cores, but that run took 55.1 minutes against 30, so the bench costs must come down further.
+     - Loop bench (cpu_minutes and each run's CPU minutes), the notes in Loop runs, the CI time in the README
+       and pending row ci_time.
    * - R5
      - Frequencies were read and loop runs started while vbn and the amplitude were still settling, 2 to 5
        MHz off the settled oscillator.
      - moderate
-     - vbn is driven by four units at 75 uA behind 0.8 pF and settles within 10 ns. The oscillator bench
-       reads after the coupled bias has settled, and every loop run starts from a preset of vbn, the coupled
+     - vbn is driven by four units at 75 uA behind 0.8 pF and settles within 10 ns. The oscillator bench starts
+       its 10 ns reads from presets of the coupled varactor nodes, the nmos gates and the bank's off plates
+       taken from its own long and jump runs, and every loop run starts from a preset of vbn, the coupled
        varactor nodes and the tank's swing taken from a long free run.
-     - Oscillator bench (short against long read, 0.073, 0.039 and 0.018 MHz), loop bench (drift before the
-       first reference edge).
+     - Oscillator bench (settle_mhz, its short read against a long one, 0.094 MHz at tt in the signoff sim at
+       tt recorded in Design failures, Oscillator and coil, schematic), loop bench (drift before the first
+       reference edge).
    * - R6
      - Bank codes 0 to 2 reached only 2.48 steps at ss_hot.
      - moderate
-     - Bank MIMs scaled by 0.97. Reach is 4.41, 3.04 and 3.63 steps.
-     - Oscillator bench (vco_reach).
+     - Bank MIMs scaled by 0.97. Reach is 4.373, 3.032 and 3.61 steps at tt, ss_hot and ff_cold (clean-clone
+       run of fbb3b2e, schematic).
+     - Oscillator bench (vco_reach). At the ss_cold crossing code 31 reaches only 1.255 steps (pending row
+       crossing_vco).
    * - R7
      - Rows that passed at every corner stood on the pending list.
      - moderate
@@ -224,40 +265,45 @@ amended plan was worked through again by hand. Figures are from the schematic un
      - serious
      - The stand-in tank runs at a 5.99 ps TMAX, fitted at that step and checked against a 1.99 ps run
        within 0.48 ps of settled phase at tt (Loop runs), with KLU and the lock point from presets.
-     - Loop bench (each run's CPU minutes). Not met yet. A settling run costs 30 to 32 CPU minutes on a
-       loaded machine and a truly settled run needs 140 to 170 cycles (Loop runs), so the cost per
-       cycle has to fall about threefold. The CI time is in the README.
+     - Loop bench (each run's CPU minutes). Not met yet. A 60-cycle settling run took 13.0 to 16.5 CPU minutes
+       in the clean-clone run of 4a9a0e7 on a loaded machine, and a truly settled run needs 140 to 170 cycles
+       (Loop runs). The CI time is in the README and in pending row ci_time.
    * - A2
      - A PMOS head switch wide enough for a 40 mV drop at ss_hot dumps about 0.33 pC on the PMOS common
        source at each opening, which brings back the shift that the tank's common mode gave the first loop.
      - serious
      - Where a head switch is used, its charge is balanced by its drive and dummies, and both switch drops
        are budgeted at ss_hot.
-     - The design has no head switch yet. A first head switch raised beta to 0.136 at tt, but the
-       oscillator's amplitude-to-phase slope rose to 6.7 MHz per 100 mV and its drive put the lock point
-       58 ps from the sampler's aperture centre (Design failures), so it was left out. Its drops (71 and
-       153 mV) and common-mode step (95 mV) were printed by the injector bench but no dummies were tried.
+     - The design has no head switch yet (pending row head_switch). A first head switch raised beta to 0.136 at
+       tt, but the oscillator's amplitude-to-phase slope rose to 6.68 MHz per 100 mV and its drive put the lock
+       point 58 ps from the sampler's aperture centre (Design failures, Injection path), so it was left out.
+       Its drop was 71 mV at tt and 76 mV at ss_hot, and no dummies were tried.
    * - A3
      - With the pulse's half-angle written in, the plan's own numbers give beta 0.13, not 0.19, and a 15 kHz
        step is 112 to 146 kHz of step over beta against the 65 kHz budget.
      - serious
      - Beta is written with its cos(theta_s) factor and the tracking step is sized from the lowest beta.
-     - Injector bench (injection_beta, 0.0934, 0.0869 and 0.0895 at tt, ss_hot and ff_cold, not met).
-       Loop bench (loop_step_beta, 52.9 kHz at ss_hot against 65).
+     - Injector bench (injection_beta, 0.0934, 0.0868 and 0.0895 at tt, ss_hot and ff_cold in the clean-clone
+       run of fbb3b2e, schematic, not met, pending row injection_beta). Loop bench (loop_step_beta, 52.81 kHz
+       at ss_hot against 65 in the same run).
    * - A4
      - ACQUIRE left after 64 short PFD cycles, which lets a 0.8 MHz error through to HANDOVER, where the
        phase slips and SEARCH restarts.
      - serious
      - ACQUIRE leaves after 256 short cycles in a row, and the handover residual is budgeted at 0.5 MHz.
-     - Model bench with the RTL (handover_error) and the logic bench (handover error of every locking case,
-       3 to 20 kHz at tt, model).
+     - Model bench with the RTL (handover_error, 0.0146, 0.0952 and 0.0773 MHz at tt, ss_hot and ff_cold in the
+       clean-clone run of fbb3b2e, model) and the logic bench (handover error of every locking case, 3 to 20
+       kHz at tt, model).
    * - A5
      - Beta 0.3 with 5 ps of skew settles the loop 360 kHz off, and the spur bench at one step of detuning
        would never see the -49 dBc that results.
      - moderate
-     - Skew at most 3.2e-3/(beta f0) as well as 5 ps, and the spur bench also reads the spur at the
-       detuning that the measured skew implies.
-     - Injector bench (injection_skew). The spur bench is not written yet, so this is not covered.
+     - Skew at most 3.2e-3/(beta f0) as well as 5 ps. Benches share no results, so the spur bench reads the
+       spur at a quarter of the 1 MHz lock range, the widest rest that the rest row allows, in place of the
+       detuning that the measured skew implies (G3).
+     - injection_skew on the loop bench's top level, pending row injection_skew (E6). spur_rest, met at -50.95,
+       -50.49 and -50.86 dBc at tt, ss_hot and ff_cold (spur bench at each corner on commit e9ccb9e,
+       schematic). The rest row is not built (pending row rest_detuning).
 
 Review of the amplitude-to-phase amendment
 ------------------------------------------
@@ -277,14 +323,18 @@ Review of the amplitude-to-phase amendment
      - serious
      - The pull curve's smaller extreme is budgeted at 75 mrad, so beta is at least 0.11 at 100 ps, and the
        step is sized from that beta.
-     - Injector bench (injection_extreme 53.6, 38.6 and 53.6 mrad, injection_hold). Not met.
+     - Injector bench (injection_extreme 53.8, 38.1 and 53.7 mrad at tt, ss_hot and ff_cold in the clean-clone
+       run of fbb3b2e, schematic) and make injector-hold (53.07 ps at tt on commit 3f57b58, schematic). Not
+       met, pending rows injection_extreme, injection_hold and head_switch.
    * - B2
      - A current-limited tank recovers its amplitude in about 2Q/omega0, so the dip's area doubles and
        3 MHz per 100 mV gives a 0.31 MHz shift.
      - serious
      - The pull curve's mean is budgeted at 10 mrad and the oscillator's slope aimed at 1.5 MHz per 100 mV.
-     - Injector bench (injection_mean -2.4, -9.4 and +0.6 mrad, injection_shift). Oscillator bench
-       (vco_ampm 1.243 and 1.074 at tt and ss_hot, 2.091 at ff_cold, not met).
+     - Injector bench (injection_mean -2.6, -9.8 and +0.7 mrad, injection_shift -0.042, -0.151 and +0.011 MHz).
+       Oscillator bench (vco_ampm 1.243 and 1.074 at tt and ss_hot, 2.091 at ff_cold, not met). All from the
+       clean-clone run of fbb3b2e (schematic). At the ss_cold and ss_hot_rc_low crossings the slope is 1.57 and
+       1.536 MHz per 100 mV (pending rows vco_ampm and crossing_vco).
    * - B3
      - A varactor's own slope changes sign across its C-V curve, and one large enough to cancel the pairs'
        slope takes the capacitance that the bank needs.
@@ -297,7 +347,8 @@ Review of the amplitude-to-phase amendment
        the mean advance.
      - moderate
      - The skew is taken against the pull curve's stable zero, which holds the mean advance.
-     - Injector bench (injection_skew, read against the stable zero).
+     - injection_skew, read against the pull curve's stable zero on the loop bench's top level (Sampler timing,
+       The skew on the top level).
 
 Review of the logic, model and corners
 --------------------------------------
@@ -353,7 +404,8 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        132 ps.
      - moderate
      - The row is to judge the switch's open interval. Not changed yet.
-     - Pending row crossing_injector.
+     - No pending row names it. The injector bench still reads pulse_ps at the pulse pin, and the crossings
+       where the switch does not open are pending row crossing_injector.
    * - C5
      - Beta is 0.087 to 0.093 and the smaller extreme 39 to 54 mrad against 0.1 and 75, because only the
        nmos tail is cut.
@@ -368,7 +420,9 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
      - The time-out counts the wide PFD cycles of each sign (the width detector's late output) and moves the
        code only when at least 700 of its 800 cycles were one-sided. The logic's lock cases run on each
        corner's fresh fit, and the override code comes from that fit.
-     - Model bench, row model_logic (9 cases on the corner's fit, 0 failures at tt and ss_hot). Logic bench
+     - Model bench, row model_logic (9 cases on the corner's fit, 0 failures at tt and ss_hot in the
+       clean-clone run of fbb3b2e, model). At ff_cold the case with vtune held at the high limit could not be
+       set up in that run, and it passed on that run's fits in a run of the logic cases alone. Logic bench
        cases held_high and held_low (vtune at each compliance limit, one move inward). Fault
        timeout_window_count (the old direction, caught by the logic bench).
    * - C7
@@ -389,14 +443,14 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        clean clone, because signoff started every bench and corner at once while each command bench ran two
        or three ngspice of its own. A 2-core machine would need about six hours.
      - serious
-     - signoff gets the machine's core count, every command bench but the loop bench runs its ngspice one
-       after another, and the oscillator, injector, characterisation and acquisition runs start from presets
-       taken from each bench's own long run (make targets, committed with their generator). The loop bench
-       starts from its kept lock point, pull curves and stand-in, checked by short runs, and the model and
-       compare benches run three characterisation decks at once. The injector's hold runs moved to make
-       injector-hold. The loop and compare benches still cost more than their share.
+     - signoff gets half the machine's cores, every command bench but the loop bench runs its ngspice one after
+       another, and the oscillator, injector, characterisation and acquisition runs start from presets taken
+       from each bench's own long run (make targets, committed with their generator). The loop bench starts
+       from its kept lock point, pull curves and stand-in, checked by short runs, and the model and compare
+       benches run three characterisation decks at once. The injector's hold runs moved to make injector-hold.
+       The loop and compare benches still cost more than their share.
      - The CPU minutes that each command bench prints, summed in the README from the clean-clone run, and
-       pending row ci_time.
+       pending row ci_time (55.1 minutes and 251 CPU minutes in the clean-clone run of 4a9a0e7).
    * - C10
      - No settling run reached the tracking loop's limit cycle in 60 cycles from 100 kHz, and a cycle model
        needs 140 to 170.
@@ -411,8 +465,9 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
      - moderate
      - lock_time is the worst over 98, 100 and 102 MHz, and a time-out that keeps its code no longer restarts
        the run of short cycles.
-     - Model bench (lock_time): 16.46 us at tt and 17.01 us at ss_hot (SEARCH 6.84, ACQUIRE 8.17, HANDOVER
-       0.65, two windows 1.33 us), model.
+     - Model bench (lock_time): 16.43, 17.01 and 15.88 us at tt, ss_hot and ff_cold (clean-clone run of
+       fbb3b2e, model). At ss_hot the 98 MHz case spends 6.84 us in SEARCH, 8.17 in ACQUIRE, 0.65 in HANDOVER
+       and 1.33 in the two windows before lock.
    * - C12
      - .ci/run did not check for Icarus, which the reset test and the logic bench call.
      - moderate
@@ -471,8 +526,9 @@ ngspice, cocotb or Icarus run was made for it.
        twice beta by 22 to 26 %, so the 20 % limit passes a factor of 1.8 in beta.
      - moderate
      - The comparison also holds vtune's trajectory and the per-cycle decay rate within 20 %, as own rows.
-     - Compare bench (model_agreement, compare_vtune, compare_decay) and the tests of model/compare.py, where
-       twice beta moves the phase by 22 to 27 % and twice the step moves vtune by 48 %.
+     - Compare bench (compare_vtune, compare_decay and its own phase_step_error_pct, which model_agreement no
+       longer reads, E3) and the tests of model/compare.py, where twice beta moves the phase by 22 to 27 % and
+       twice the step moves vtune by 48 %. Pending rows model_agreement, compare_vtune and compare_decay.
 
 Review of the drawn divider and the cheaper CI
 ----------------------------------------------
@@ -579,9 +635,9 @@ from the schematic unless a row says model or extracted.
        the characterisation do not take the top-level figure.
      - Pending row injection_skew: -13.05, -22.37 and -13.87 ps at tt, ss_hot and ff_cold (make loop-skew on
        commits b185162, ef056f9 and 565c0d9, schematic), no design attempt yet. Pending row skew_benches for
-       the other two readings. spur_rest reads the spur at 0.25 MHz, a quarter of the lock range, and is met
-       at -51.22, -51.46 and -50.79 dBc (spur bench on the tree of commit c8f2f7d, schematic). The rest row
-       is G3.
+       the other two readings. spur_rest reads the spur at 0.25 MHz, a quarter of the lock range, and is met at
+       -50.95, -50.49 and -50.86 dBc (spur bench at each corner on commit e9ccb9e, schematic). The rest row is
+       G3, pending row rest_detuning.
 
 Review of the amendment after the divider landing
 -------------------------------------------------
@@ -634,9 +690,9 @@ cases were worked through it. G1 was run again on the project's own model.
        of at most a quarter of the lock range. The spur bench reads the spur at a quarter of the 1 MHz that
        injection_lock_range asks for, the widest rest that the rest row allows. The rest row is not built yet.
        The model bench prints its own rest detuning at each lock point as a figure with no row.
-     - spur_rest, met at -51.22, -51.46 and -50.79 dBc at tt, ss_hot and ff_cold (spur bench on the tree of
-       commit c8f2f7d, schematic). The rest detuning has no row yet, in the configuration or on the pending
-       list.
+     - spur_rest, met at -50.95, -50.49 and -50.86 dBc at tt, ss_hot and ff_cold (spur bench at each corner on
+       commit e9ccb9e, schematic). The rest detuning has no row in the configuration yet. It is pending row
+       rest_detuning, not built.
    * - G4
      - Moving sclk by d moves any reading by d, so a measurement that reads the sclk pin (36 to 58 ps wrong)
        or takes the pulse centre for the lock point passes a test with a known move.
