@@ -61,7 +61,7 @@ from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
-| injection_skew (ps), loop bench's top level, make loop-skew on commits b185162, ef056f9 and 565c0d9 | -5 to 5 | -13.05 | -22.37 | -13.87 | open |
+| injection_skew (ps), loop bench's top level, clean-clone run of 4f960f1 | -5 to 5 | -13.46 | -23.31 | -13.95 | open |
 | injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | met |
 | injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | met |
 | injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | open |
@@ -79,23 +79,23 @@ from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch
 | divider_exact (miscounts), 13 codes at 2.7 GHz, extracted | 0 | 7 | 8 | 7 | open |
 | divider_fmax (GHz), own row, extracted | >= 3.0 | 0 | 0 | 0 | open |
 | acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.537 | 4.223 | 0.318 | met at tt and ff_cold |
+| lock_tt, lock: settled_pp_ps (ps), clean-clone run of 4f960f1 | <= 2 | 0.416 | 4.376 | 0.298 | met at tt and ff_cold |
 | lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | met |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
-| lock_pull (ps) | >= 1 | 13.98 | -6.319 | 9.73 | met at tt and ff_cold |
-| power (mW) | <= 20 | 12.69 | | | met |
+| lock_pull (ps), clean-clone run of 4f960f1 | >= 1 | 11.65 | -7.96 | 11 | met at tt and ff_cold |
+| power (mW), clean-clone run of 4f960f1 | <= 20 | 13.73 | | | met |
 | loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | met |
 | loop_tracking (%) | >= 50 | -45.35 | -218.1 | -12.38 | open |
 | loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
 | model_agreement (%), compare bench's figure | <= 20 | 14.21 | 79.04 | 30.07 | open, the row now reads the loop bench |
-| compare_vtune (%) | <= 20 | 27.95 | 76.34 | 11.59 | met at ff_cold |
-| compare_decay (%) | <= 20 | 31.62 | 66.42 | 63.60 | open |
+| compare_vtune (%), clean-clone run of 4f960f1 | <= 20 | 2.25 | no figure | 4.63 | met at tt and ff_cold |
+| compare_decay (%), clean-clone run of 4f960f1 | <= 20 | 35.67 | no figure | 60.25 | open |
 | lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
 | handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
 | model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
-| ref_spur (dBc), 1.5 tracking steps of detuning | <= -40 (stretch -45) | -56.04 | -55.66 | -53.89 | met |
-| spur_detuning (tracking steps) | >= 1 | 1.501 | 1.487 | 1.500 | met |
-| spur_rest (dBc), own row, 0.25 MHz of detuning | <= -50 | -50.95 | -50.49 | -50.86 | met |
+| ref_spur (dBc), 1.5 tracking steps of detuning, clean-clone run of 4f960f1 | <= -40 (stretch -45) | -55.93 | -55.57 | -54.00 | met |
+| spur_detuning (tracking steps), clean-clone run of 4f960f1 | >= 1 | 1.535 | 1.475 | 1.506 | met |
+| spur_rest (dBc), own row, 0.25 MHz of detuning, clean-clone run of 4f960f1 | <= -50 | -50.91 | -50.48 | -50.87 | met |
 | jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |
 | logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
@@ -356,6 +356,27 @@ results are recorded, not CI benches:
 | make phase-noise-plot, datasheet-plots, layout-plots | the plots in doc/ | doc/*.png |
 
 ## CI time
+
+The latest clean-clone run, of commit 4f960f1 with an empty HOME and signoff -j 4, took 81.6 minutes (4893 s)
+on 8 cores and ended green with SIGNOFF OPEN for both configurations; its nine planted faults were caught
+(9 of 9, 594 s). The command benches printed 316 CPU minutes, against the plan's 200:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (with the top-level skew measurement) | 63.8 | 62.9 | 68.6 |
+| compare | 17.8 | 6.9 (stopped, see below) | 17.6 |
+| injector | 6.7 | 6.1 | 6.6 |
+| spur | 6.4 | 6.7 | 6.5 |
+| model | 5.8 | 6.1 | 5.6 |
+| vco | 3.4 | 3.0 | 3.5 |
+| acquire | 1.7 | 1.7 | 2.6 |
+| flow, logic, reset | 5.9 | | |
+
+The skew measurement added 16.6 CPU minutes to the loop bench at tt when that bench ran alone (43.9 in all).
+The compare bench stopped at ss_hot, because no scale within 2.0 and shift within 45 degrees of its pull curve
+gave the top level's pulls, so compare_vtune and compare_decay have no figure there in this run. The earlier
+runs below are kept for comparison.
+
 
 CI is not yet inside its 30 minutes and 200 CPU minutes on 8 cores. Run with one or two other benches at tt on
 the schematic (commits 8b20d90 and 4ca02b9), a corner costs about 67 CPU minutes:

@@ -147,9 +147,9 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
 | jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
 | jitter_stretch (ps rms), estimate | <= 1.1 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
-| ref_spur (dBc), at least one tracking step of detuning | <= -40 | -56.04 | -55.66 | -53.89 | schematic | spur e9ccb9e | met |
-| ref_spur_stretch (dBc) | <= -45 | -56.04 | -55.66 | -53.89 | schematic | spur e9ccb9e | met |
-| spur_detuning (tracking steps) | >= 1 | 1.501 | 1.487 | 1.500 | schematic | spur e9ccb9e | met |
+| ref_spur (dBc), at least one tracking step of detuning | <= -40 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
+| ref_spur_stretch (dBc) | <= -45 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
+| spur_detuning (tracking steps) | >= 1 | 1.535 | 1.475 | 1.506 | schematic | CI 4f960f1 | met |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | buffer c1f8236 | met |
 | power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
 | lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.537 | 4.223 | 0.318 | schematic, stand-in oscillator and dividers | CI 4a9a0e7 | not met at ss_hot |
@@ -179,7 +179,7 @@ the same comparison is shown beside it.
 | vco_reach (bank steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | schematic | CI fbb3b2e | met |
 | vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | schematic | CI fbb3b2e | not met at ff_cold |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI fbb3b2e | met |
-| injection_skew (ps), injector bench | -5 to 5 | -12.56 | -11.47 | -15.77 | schematic | CI fbb3b2e | not met |
+| injection_skew (ps), loop bench's top level | -5 to 5 | -13.46 | -23.31 | -13.95 | schematic | CI 4f960f1 | not met |
 | injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | schematic | CI fbb3b2e | met |
 | injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | schematic | CI fbb3b2e | met |
 | injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | schematic | CI fbb3b2e | not met |
