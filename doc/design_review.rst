@@ -47,7 +47,7 @@ Plan review
        line biased from iref.
      - Injector bench (beta, lock range and pulse width at each corner). Beta and the lock range are not met,
        0.0868 to 0.0934 and 0.587 to 0.888 MHz in the clean-clone run of fbb3b2e (schematic), and are pending
-       rows injection_beta, injection_lock_range and head_switch. The spur bench runs in CI with rows ref_spur,
+       rows injection_beta and injection_lock_range. The spur bench runs in CI with rows ref_spur,
        ref_spur_stretch, spur_detuning and spur_rest, all met at every corner: -56.04, -55.66 and -53.89 dBc at
        1.5 tracking steps of detuning and -50.95, -50.49 and -50.86 dBc at 0.25 MHz at tt, ss_hot and ff_cold
        (spur bench at each corner on commit e9ccb9e, before the stepper, pump and filter were mended at the
@@ -184,7 +184,7 @@ Figures are from the schematic, and each names the run that made it.
        failures, Injection path).
      - Oscillator bench (vco_ampm), injector bench (injection_mean, injection_extreme, injection_shift,
        injection_beta, injection_lock_range) and make injector-hold (Injector hold runs). Pending rows
-       vco_ampm, injection_beta, injection_extreme, injection_lock_range, injection_hold and head_switch.
+       vco_ampm, injection_beta, injection_extreme, injection_lock_range and injection_hold.
    * - R2
      - The phase sampler decided 21 ps after the injection's lock point at tt, which needs about 0.5 MHz of
        static detuning and leaves a spur near -40 dBc.
@@ -274,7 +274,7 @@ amended plan was worked through again by hand. Figures are from the schematic un
      - serious
      - Where a head switch is used, its charge is balanced by its drive and dummies, and both switch drops
        are budgeted at ss_hot.
-     - The design has no head switch yet (pending row head_switch). A first head switch raised beta to 0.136 at
+     - The design has no head switch yet (pending row injection_beta). A first head switch raised beta to 0.136 at
        tt, but the oscillator's amplitude-to-phase slope rose to 6.68 MHz per 100 mV and its drive put the lock
        point 58 ps from the sampler's aperture centre (Design failures, Injection path), so it was left out.
        Its drop was 71 mV at tt and 76 mV at ss_hot, and no dummies were tried.
@@ -325,7 +325,7 @@ Review of the amplitude-to-phase amendment
        step is sized from that beta.
      - Injector bench (injection_extreme 53.8, 38.1 and 53.7 mrad at tt, ss_hot and ff_cold in the clean-clone
        run of fbb3b2e, schematic) and make injector-hold (53.07 ps at tt on commit 3f57b58, schematic). Not
-       met, pending rows injection_extreme, injection_hold and head_switch.
+       met, pending rows injection_extreme, injection_beta and injection_hold.
    * - B2
      - A current-limited tank recovers its amplitude in about 2Q/omega0, so the dip's area doubles and
        3 MHz per 100 mV gives a 0.31 MHz shift.
@@ -411,7 +411,7 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        nmos tail is cut.
      - serious
      - A way to cut the pmos drive with nothing in series with the supply. Not built yet.
-     - Pending rows injection_beta, injection_extreme, injection_lock_range and head_switch.
+     - Pending rows injection_beta, injection_extreme and injection_lock_range.
    * - C6
      - With bank override on the ss_hot fit, ACQUIRE walked to code 12 and stayed there about 13,500 cycles,
        1.55 MHz short of lock, because the time-out took its direction from one 128-cycle count, which read
@@ -608,7 +608,7 @@ from the schematic unless a row says model or extracted.
        way to cut the pmos drive.
      - Pending row injection_hold: 53.07 ps at tt against 2 ps (make injector-hold on commit 3f57b58,
        schematic), because the hold range is 0.90 to 0.92 MHz, and not run at ss_hot or ff_cold. Pending row
-       head_switch.
+       injection_beta.
    * - E5
      - With signoff -j 4 the three loop benches ran nine ngspice at first, and the remaining benches then ran
        three to four ngspice on 8 cores for the last 25 minutes of a 53-minute run.
