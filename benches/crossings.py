@@ -20,12 +20,15 @@ CORNERS = {
     "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "ss_hot_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "ff_cold_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_vdd_high": {"process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
 }
+DECK_CORNERS = ["ss_cold", "ff_hot", "ss_hot_rc_low", "ff_cold_rc_high"]
 
 # PLAN
 DECKS = ["sampler", "stepper", "pfd", "pfdwidth", "chargepump", "loopfilter", "bias", "buffer", "divider"]
 PULSE_CORNERS = ["ss_cold", "ff_hot"]   # where the pulse width moves most
-PLAN = {name: list(CORNERS) for name in DECKS} | {"vco": list(CORNERS), "injector": PULSE_CORNERS}
+# The oscillator alone also runs at ff_hot_vdd_high, where its nmos gate bias sits closest to vdd.
+PLAN = {name: DECK_CORNERS for name in DECKS} | {"vco": list(CORNERS), "injector": PULSE_CORNERS}
 SAMPLES = {"buffer": 20}   # as many as the duty_cycle row
 
 # The injector bench runs three ngspice at once, and two with a single worker, so the crossings run it through a

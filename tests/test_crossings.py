@@ -43,7 +43,7 @@ def test_known_table():
 def test_every_other_corner_says_not_run():
     lines, _ = crossings.table(ROWS, PLAN, results())
     not_run = [line for line in lines if line.endswith("| not run |")]
-    assert len(not_run) == 2 * 3 + 1 * 3
+    assert len(not_run) == 2 * 4 + 1 * 4
     assert "| bias | ff_hot | bias_tail | at least 2.2, at most 2.9 | | not run |" in not_run
 
 
@@ -96,7 +96,9 @@ def test_configuration_adds_corners_and_serial_rows(monkeypatch):
     corners = {corner["name"]: corner for corner in data["corner"]}
     assert corners["ff_hot"] == {"name": "ff_hot", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"}
     assert corners["ff_cold_rc_high"]["vdd"] == 1.89 and corners["ff_cold_rc_high"]["res"] == "high"
-    assert len(corners) == 4
+    assert len(corners) == 5
+    assert corners["ff_hot_vdd_high"] == {"name": "ff_hot_vdd_high", "process": "ff", "vdd": 1.89, "temp": 125,
+                                         "res": "low", "cap": "low"}
     copied = {row["name"]: row for row in data["spec"]}
     assert copied["serial_injection_pulse"] == {"name": "serial_injection_pulse", "figure": "injector_serial.pulse_ps",
                                                 "min": 80, "max": 120, "unit": "ps"}
@@ -107,7 +109,7 @@ def test_configuration_adds_corners_and_serial_rows(monkeypatch):
 def test_matrix_puts_each_corner_in_a_column():
     lines, _ = crossings.table(ROWS, PLAN, results())
     rows = crossings.matrix(lines)
-    assert rows[0] == "| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |"
-    assert "| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | not run | not run | not run |" in rows
-    assert "| bias | bias_preset | at least 0.8, at most 1 | **1.05 V** | not run | not run | not run |" in rows
-    assert "| injector | injection_pulse | at least 80, at most 120 | not run | 96.5 ps | not run | not run |" in rows
+    assert rows[0] == "| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high | ff_hot_vdd_high |"
+    assert "| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | not run | not run | not run | not run |" in rows
+    assert "| bias | bias_preset | at least 0.8, at most 1 | **1.05 V** | not run | not run | not run | not run |" in rows
+    assert "| injector | injection_pulse | at least 80, at most 120 | not run | 96.5 ps | not run | not run | not run |" in rows
