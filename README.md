@@ -93,7 +93,7 @@ from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch
 | lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
 | handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
 | model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
-| ref_spur (dBc), 1.5 tracking steps of detuning, clean-clone run of 4f960f1 | <= -40 (stretch -45) | -55.93 | -55.57 | -54.00 | met |
+| ref_spur (dBc), 1.5 tracking steps of detuning, at the tank's zero crossings before the output buffer, clean-clone run of 4f960f1 | <= -40 (stretch -45) | -55.93 | -55.57 | -54.00 | met |
 | spur_detuning (tracking steps), clean-clone run of 4f960f1 | >= 1 | 1.535 | 1.475 | 1.506 | met |
 | spur_rest (dBc), own row, 0.25 MHz of detuning, clean-clone run of 4f960f1 | <= -50 | -50.91 | -50.48 | -50.87 | met |
 | jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |

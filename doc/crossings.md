@@ -88,16 +88,20 @@ This table and the run table are copied from build/crossings/table.md, which ben
 | vco | bank_low | at most 2.352 | 2.1264 GHz | not measured | **2.3549 GHz** | 2.0706 GHz |
 | vco | bank_high | at least 2.448 | 2.5804 GHz | not measured | 2.8175 GHz | 2.514 GHz |
 | vco | bank_overlap | at least 1 | 63.08 MHz | not measured | 74.5 MHz | 88.04 MHz |
-| injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | not run | not run |
-| injector | injection_lock_range | at least 1 | not measured | not measured | not run | not run |
-| injector | injection_mean | at least -10, at most 10 | not measured | not measured | not run | not run |
-| injector | injection_extreme | at least 75 | not measured | not measured | not run | not run |
-| injector | injection_shift | at least -0.3, at most 0.3 | not measured | not measured | not run | not run |
-| injector | injection_hold | at most 2 | not measured | not measured | not run | not run |
-| injector | injection_swing | at least 95 | not measured | not measured | not run | not run |
-| injector | injection_pulse | at least 80, at most 120 | not measured | not measured | not run | not run |
-| injector | injection_skew | at least -5, at most 5 | not measured | not measured | not run | not run |
-| injector | injection_lock_points | at least 1 | not measured | not measured | not run | not run |
+| injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_lock_range | at least 1 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_mean | at least -10, at most 10 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_extreme | at least 75 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_shift | at least -0.3, at most 0.3 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_hold | at most 2 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_swing | at least 95 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_pulse | at least 80, at most 120 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_skew | at least -5, at most 5 | not measured | not measured | fails, no pulse | not run |
+| injector | injection_lock_points | at least 1 | not measured | not measured | fails, no pulse | not run |
+
+At ss_hot_rc_low the injector bench was not run, but the injector fails there. A scratch run of the pulse path
+(see the findings) gave no pulse, so the switch never opens, and its cells read "fails, no pulse" in place of
+the script's "not run".
 
 Four rows are missed (the oscillator's at ss_cold and ss_hot_rc_low), twenty are not run, and 25 rows have no
 figure (ten injector rows at each of two crossings and the oscillator's five at ff_hot), so `make crossings`
@@ -115,6 +119,13 @@ filter and buffer were mended afterwards (see below), and the other blocks are a
   pulse at the injector's input stays above half supply for about 54 ps and peaks at 1.66 V. At ss_cold it
   is 146 ps wide, yet the switch gate stays between 1.69 and 1.81 V. At neither crossing does the gate fall
   below 98 % of vdd.
+- **Injector and pulse generator, ss_hot_rc_low.** The pulse generator gives no pulse, so the switch never
+  opens and the tail current is never cut. We drove the pulse generator at the top level's ref pin with a
+  100 MHz square with 150 ps edges through 50 ohm, with inj_en high, ib and vbn from the bias block on 20 uA,
+  both samplers on sclk and sclk_late and the injector's tail held at 0.45 V. The pulse peaked at 0.24 V,
+  the switch's gate stayed at 1.71 V and the tail drew a steady 2.25 mA. The same deck at tt and ss_hot gave a
+  full pulse and took the gate below 0.03 V (scratch deck, blocks of commit 519d0c0, schematic, outside any
+  make target). The injector bench was not run at this crossing, and no cause has been shown yet.
 - **Output buffer, every crossing (mended).** On the buffer of commit dcf1fd7 the duty cycle was not
   measured at ss_cold in either sample, or at ss_hot_rc_low in sample 2, because the duty loop limit-cycled
   there (Design failures, Output buffer at the crossings). The converter's first inverter is now wider and the
@@ -286,7 +297,8 @@ signoff sim at every corner of the configuration, and the table gives each at th
 ## Not run
 
 - The injector bench at ss_hot_rc_low and ff_cold_rc_high, by plan. The pulse width moves most at ss_cold
-  and ff_hot, and the bench takes about an hour of wall time a corner with one ngspice.
+  and ff_hot, and the bench takes about an hour of wall time a corner with one ngspice. At ss_hot_rc_low the
+  scratch run of the pulse path in the findings shows that the injector fails there.
 - Any bench other than each block's shortest.
 
 ## Runs

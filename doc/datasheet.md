@@ -147,8 +147,8 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 | lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
 | jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
 | jitter_stretch (ps rms), estimate | <= 1.1 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
-| ref_spur (dBc), at least one tracking step of detuning | <= -40 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
-| ref_spur_stretch (dBc) | <= -45 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
+| ref_spur (dBc), at least one tracking step of detuning, at the tank's zero crossings before the output buffer (the spur at clk_ser is not in it) | <= -40 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
+| ref_spur_stretch (dBc), at the tank's zero crossings before the output buffer | <= -45 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
 | spur_detuning (tracking steps) | >= 1 | 1.535 | 1.475 | 1.506 | schematic | CI 4f960f1 | met |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | buffer c1f8236 | met |
 | power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
