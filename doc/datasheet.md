@@ -316,7 +316,9 @@ in the failure log. The loop's configuration simulates the extracted cells.
 Each block's shortest bench was run once at the crossings of the ranges (make crossings, schematic, blocks of
 commit dcf1fd7). These misses are not mended yet:
 
-- The injector's switch never opens at ss_cold or at ff_hot.
+- The injector's switch never opens at ss_cold or at ff_hot. At ss_hot with low resistors and capacitors the
+  pulse generator gives no pulse, so the switch never opens there either (scratch run of the pulse path,
+  blocks of commit 519d0c0, schematic).
 - At ss_cold the oscillator reaches only 1.255 bank steps with an amplitude-to-phase slope of 1.57 MHz per
   100 mV.
 - At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz, and the
