@@ -3,8 +3,8 @@
 * CROSS-COUPLED PAIRS
 * Both pairs are sized for start-up at code 31 and ss_hot, no wider, because their channel charge sets the
 * amplitude-to-phase slope (pairs of 80 and 320 um gave -14 MHz per 100 mV). The nmos gates are coupled
-* through MIMs and biased from bias_gate, so the tail stays near 0.45 V whatever the narrow pmos does to
-* the tank common mode.
+* through MIMs and biased from bias_gate, so the tail is set by the gate bias and not by the tank's
+* common mode.
 xmn1 tank_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xmn2 tank_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xmp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
@@ -14,15 +14,25 @@ xcg2 tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrg1 gate_n bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1   $ 8 kohm, 2 % of the tank loss
 xrg2 gate_p bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=1
 
-* BIAS
-* Diode-connected lvt pmos hold the bias nodes near 1 to 3 kohm, so the charge that the coupled gates and varactors
-* rectify after start-up or a code change settles with about 10 ns. A resistor divider of 150 kohm took over
+* VARACTOR BIAS
+* Diode-connected lvt pmos hold the bias nodes near 1 to 3 kohm, so the charge that the varactors rectify
+* after start-up or a code change settles with about 10 ns. A resistor divider of 150 kohm took over
 * 150 ns behind the 2.7 pF of the varactor coupling.
-xpbg bias_gate bias_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ vdd - 0.36 V
-xrbg bias_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6   $ 33 uA
 xpbv bias_high bias_high vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ vdd - 0.43 V
 xrbv1 bias_high bias_low vss sky130_fd_pr__res_high_po_0p35 l=3.9   $ 0.5 V between the two varactor halves
 xrbv2 bias_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2   $ 100 uA
+
+* GATE BIAS
+* bias_gate sits one lvt nmos threshold, at low current density, above a replica of the pmos pair at rest,
+* so the nmos pair keeps the same drain-source voltage as its thresholds and the tank's common mode move
+* with process, supply and temperature. An lvt pmos diode from vdd rose to vdd - 0.13 V at fast and hot,
+* which put the pair in triode, and it did not follow the tank's common mode at slow and cold.
+xprep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one finger of xmp1
+xrrep rep vss vss sky130_fd_pr__res_xhigh_po_1p41 l=4.05   $ 6 kohm, near the pair's current density at rest
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrref pref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6.1   $ about 10 uA
+xpgate bias_gate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, saturated with 0.3 V
+xngate bias_gate bias_gate rep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ about a fifth of the pair's density
 
 * VARACTORS
 * Gates on coupled nodes and wells on vtune, so the capacitance falls and the frequency rises with vtune, and
@@ -105,6 +115,8 @@ cwvn var_n vss 3f   $ wire
 cwvq var_q vss 3f   $ wire
 cwvm var_m vss 3f   $ wire
 cwbg bias_gate vss 2f   $ wire
+cwrep rep vss 2f   $ wire
+cwpref pref vss 1f   $ wire
 cwbh bias_high vss 2f   $ wire
 cwbl bias_low vss 2f   $ wire
 cwa4 a4 vss 2f   $ wire
