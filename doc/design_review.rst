@@ -388,8 +388,10 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        crossings on commit 7179f7c, schematic). In the scratch deck of C1 the pulse generator gives a 46 ps
        runt that never clocks the open path, while an ideal pulse of about 120 ps opens the switch. The runt
        comes from the first inverter after the pulse gate, since with that inverter doubled the pulse is
-       98 ps wide and the switch opens. No block is changed yet, and the injector bench has not run at
-       ss_hot_rc_low or ff_cold_rc_high (Crossings of the ranges, Why the switch never opens).
+       98 ps wide and the switch opens. No block is changed yet. The injector bench has not run at
+       ss_hot_rc_low or ff_cold_rc_high, but at ss_hot_rc_low the pulse generator gives no pulse at all, so
+       the switch never opens (scratch deck of the pulse path at the ref pin, blocks of commit 519d0c0,
+       schematic, Crossings of the ranges).
    * - C3
      - The buffer's duty-correction loop limit-cycles at ss, 1.71 V, -40 C, because its gain there is four
        times that at tt.
