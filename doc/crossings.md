@@ -4,7 +4,7 @@ The sign-off corners move supply, temperature and passives together with the tra
 transistors at 1.71 V and 125 °C with resistors and capacitors high, and ff_cold is fast transistors at
 1.89 V and -40 °C with them low. The specification's ranges (1.8 V ±5 %, -40 to 125 °C) also allow
 crossings that no sign-off corner reaches. Before the corners count as closed, each block's shortest bench
-runs once at four of them, outside CI:
+runs once at four of them, outside CI, and the oscillator's at a fifth:
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -12,16 +12,18 @@ runs once at four of them, outside CI:
 | ff_hot | ff | 1.71 V | 125 °C | low |
 | ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
 | ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+| ff_hot_vdd_high | ff | 1.89 V | 125 °C | low |
 
 The first two cross the transistors with the other end of the temperature range at low supply, and the
 passives move with the transistors as at the sign-off corners. The last two hold the supply and temperature
-of ss_hot and ff_cold and turn the passives against the transistors.
+of ss_hot and ff_cold and turn the passives against the transistors. ff_hot_vdd_high is fast and hot at
+high supply, where the oscillator's nmos gate bias sat closest to vdd before its redesign.
 
 Every figure here comes from the schematic. The stepper, charge pump and loop filter were mended at commit
 22f33aa, and their rows come from runs of commit 1a9109b. The buffer was redesigned, and its row comes from
-runs of its block and bench of commit c1f8236. The oscillator's rows come from runs on the tree of commit
-cb3753e, whose oscillator bench fails a read in which the tank's swing dies away, with the oscillator, coil,
-injector and bias of dcf1fd7. Every other row comes from the blocks of commit dcf1fd7, and no later commit
+runs of its block and bench of commit c1f8236. The oscillator's gate bias was redesigned at commit 2ae8b49,
+and its rows come from runs of the blocks and benches of that commit. Its bench fails a read in which the
+tank's swing dies away. Every other row comes from the blocks of commit dcf1fd7, and no later commit
 named below changes another block, or any bench other than benches/crossings.py.
 
 ## How the runs are made
@@ -30,7 +32,7 @@ named below changes another block, or any bench other than benches/crossings.py.
 `signoff validate` and runs `signoff sim build/crossings.toml BENCH --corner CORNER --out
 build/crossings/BENCH_CORNER -j 1` for each bench and corner of its plan, two at a time.
 
-- build/crossings.toml includes signoff/wanstep.toml and adds the four corners as [[corner]] entries. It
+- build/crossings.toml includes signoff/wanstep.toml and adds the five corners as [[corner]] entries. It
   also sets patience = 3, because each bench runs with one ngspice and so takes longer than its time-out
   allows for in CI.
 - signoff sim refuses a corner that its configuration does not list (`SIGNOFF ERROR: there is no corner
@@ -43,8 +45,8 @@ build/crossings/BENCH_CORNER -j 1` for each bench and corner of its plan, two at
   copied under the prefix serial_ with the same bounds, so signoff judges them as it judges the injector's.
 - The buffer bench runs 20 mismatch samples (--samples 20), as many as its row holds at the sign-off
   corners.
-- The injector bench runs only at ss_cold and ff_hot, where the pulse width moves most. The other benches
-  run at all four corners.
+- The injector bench runs only at ss_cold and ff_hot, where the pulse width moves most. The oscillator bench
+  runs at all five corners, and the other benches at the first four.
 - Each row's status is signoff's own, read from what signoff sim prints. The target fails when a run
   crashes or a row gets no figure. Missed rows are counted and listed in build/crossings/table.md, and do
   not fail the target. A bench and corner that did not run is marked "not run".
@@ -60,54 +62,53 @@ commit of each run are in the run table further down). A figure in bold misses i
 means that the run gave no figure for the row, and "not run" that the bench did not run at that corner.
 This table and the run table are copied from build/crossings/table.md, which benches/crossings.py writes.
 
-| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
-|---|---|---|---|---|---|---|
-| sampler | sampler_kickback | at most 0.2 | 0.024291 fC | 0.007107 fC | 0.029494 fC | 0.007896 fC |
-| sampler | sampler_order | at least 1 | 1 | 1 | 1 | 1 |
-| stepper | step_up | at least 400, at most 800 | 720.73 ps | 491.74 ps | 524.27 ps | 718.2 ps |
-| stepper | step_down | at least 400, at most 800 | 724.42 ps | 493.82 ps | 526.27 ps | 723.26 ps |
-| stepper | step_order | at least 1 | 1 | 1 | 1 | 1 |
-| pfd | pfd_gated | at most 0 | 0 | 0 | 0 | 0 |
-| pfd | pfd_late | at least 900, at most 1100 | 1000.11 ps | 1001.38 ps | 1000.49 ps | 1001.38 ps |
-| pfd | pfd_early | at least 900, at most 1100 | 1001.07 ps | 1001.34 ps | 1001.22 ps | 1001.69 ps |
-| pfdwidth | pfdwidth_threshold | at least 50, at most 110 | 110 ps | 75 ps | 110 ps | 60 ps |
-| pfdwidth | pfdwidth_wide | at least 1 | 1 | 1 | 1 | 1 |
-| pfdwidth | pfdwidth_narrow | at most 0 | 0 | 0 | 0 | 0 |
-| chargepump | pump_mismatch | at most 5 | 1.12078 % | 1.95738 % | 1.77723 % | 0.863207 % |
-| chargepump | pump_step_ratio | at least 0.8, at most 1.2 | 1.1037 | 0.889082 | 1.08217 | 0.856842 |
-| chargepump | pump_inputs | at least 1 | 1 | 1 | 1 | 1 |
-| chargepump | pump_idle | at most 0.25 | 0.115517 | 0.222018 | 0.151222 | 0.207204 |
-| loopfilter | filter_bypass | at most 2000 | 706.055 ohm | 240.19 ohm | 367.458 ohm | 180.893 ohm |
-| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | 2.33487 mA | 2.3155 mA | 2.29015 mA |
-| bias | bias_preset | at least 0.8, at most 1 | 0.860738 V | 0.832308 V | 0.843924 V | 0.964279 V |
-| buffer | duty_cycle | at least 48, at most 52 | 50.8414 % (20 values from 49.558 to 50.841) | 49.1622 % (20 values from 49.162 to 50.496) | 49.2631 % (20 values from 49.263 to 50.605) | 50.7497 % (20 values from 49.607 to 50.75) |
-| divcheck | divcheck_exact | at most 0 | 0 | 0 | 0 | 0 |
-| divcheck | divcheck_codes | at least 3 | 3 | 3 | 3 | 3 |
-| vco | vco_reach | at least 2.5 | **1.255 steps** | not measured | 3.147 steps | 3.267 steps |
-| vco | vco_ampm | at most 1.5 | **1.57 MHz per 100 mV** | not measured | **1.536 MHz per 100 mV** | 1.067 MHz per 100 mV |
-| vco | bank_low | at most 2.352 | 2.1264 GHz | not measured | **2.3549 GHz** | 2.0706 GHz |
-| vco | bank_high | at least 2.448 | 2.5804 GHz | not measured | 2.8175 GHz | 2.514 GHz |
-| vco | bank_overlap | at least 1 | 63.08 MHz | not measured | 74.5 MHz | 88.04 MHz |
-| injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_lock_range | at least 1 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_mean | at least -10, at most 10 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_extreme | at least 75 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_shift | at least -0.3, at most 0.3 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_hold | at most 2 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_swing | at least 95 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_pulse | at least 80, at most 120 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_skew | at least -5, at most 5 | not measured | not measured | fails, no pulse | not run |
-| injector | injection_lock_points | at least 1 | not measured | not measured | fails, no pulse | not run |
+| Bench | Row | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high | ff_hot_vdd_high |
+|---|---|---|---|---|---|---|---|
+| sampler | sampler_kickback | at most 0.2 | 0.024291 fC | 0.007107 fC | 0.029494 fC | 0.007896 fC | not run |
+| sampler | sampler_order | at least 1 | 1 | 1 | 1 | 1 | not run |
+| stepper | step_up | at least 400, at most 800 | 720.73 ps | 491.74 ps | 524.27 ps | 718.2 ps | not run |
+| stepper | step_down | at least 400, at most 800 | 724.42 ps | 493.82 ps | 526.27 ps | 723.26 ps | not run |
+| stepper | step_order | at least 1 | 1 | 1 | 1 | 1 | not run |
+| pfd | pfd_gated | at most 0 | 0 | 0 | 0 | 0 | not run |
+| pfd | pfd_late | at least 900, at most 1100 | 1000.11 ps | 1001.38 ps | 1000.49 ps | 1001.38 ps | not run |
+| pfd | pfd_early | at least 900, at most 1100 | 1001.07 ps | 1001.34 ps | 1001.22 ps | 1001.69 ps | not run |
+| pfdwidth | pfdwidth_threshold | at least 50, at most 110 | 110 ps | 75 ps | 110 ps | 60 ps | not run |
+| pfdwidth | pfdwidth_wide | at least 1 | 1 | 1 | 1 | 1 | not run |
+| pfdwidth | pfdwidth_narrow | at most 0 | 0 | 0 | 0 | 0 | not run |
+| chargepump | pump_mismatch | at most 5 | 1.12078 % | 1.95738 % | 1.77723 % | 0.863207 % | not run |
+| chargepump | pump_step_ratio | at least 0.8, at most 1.2 | 1.1037 | 0.889082 | 1.08217 | 0.856842 | not run |
+| chargepump | pump_inputs | at least 1 | 1 | 1 | 1 | 1 | not run |
+| chargepump | pump_idle | at most 0.25 | 0.115517 | 0.222018 | 0.151222 | 0.207204 | not run |
+| loopfilter | filter_bypass | at most 2000 | 706.055 ohm | 240.19 ohm | 367.458 ohm | 180.893 ohm | not run |
+| bias | bias_tail | at least 2.2, at most 2.9 | 2.23921 mA | 2.33487 mA | 2.3155 mA | 2.29015 mA | not run |
+| bias | bias_preset | at least 0.8, at most 1 | 0.860738 V | 0.832308 V | 0.843924 V | 0.964279 V | not run |
+| buffer | duty_cycle | at least 48, at most 52 | 50.8414 % (20 values from 49.558 to 50.841) | 49.1622 % (20 values from 49.162 to 50.496) | 49.2631 % (20 values from 49.263 to 50.605) | 50.7497 % (20 values from 49.607 to 50.75) | not run |
+| divcheck | divcheck_exact | at most 0 | 0 | 0 | 0 | 0 | not run |
+| divcheck | divcheck_codes | at least 3 | 3 | 3 | 3 | 3 | not run |
+| vco | vco_reach | at least 2.5 | **1.252 steps** | 3.733 steps | 3.128 steps | 3.28 steps | 2.72 steps |
+| vco | vco_ampm | at most 1.5 | 0.82 MHz per 100 mV | 0.9 MHz per 100 mV | 0.932 MHz per 100 mV | 1.39 MHz per 100 mV | 0.676 MHz per 100 mV |
+| vco | bank_low | at most 2.352 | 2.1239 GHz | 2.3081 GHz | **2.3551 GHz** | 2.0707 GHz | 2.3064 GHz |
+| vco | bank_high | at least 2.448 | 2.5761 GHz | 2.7531 GHz | 2.8159 GHz | 2.5148 GHz | 2.7269 GHz |
+| vco | bank_overlap | at least 1 | 65.01 MHz | 77.08 MHz | 73.76 MHz | 86.63 MHz | 59.04 MHz |
+| injector | injection_beta | at least 0.1, at most 0.3 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_lock_range | at least 1 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_mean | at least -10, at most 10 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_extreme | at least 75 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_shift | at least -0.3, at most 0.3 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_hold | at most 2 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_swing | at least 95 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_pulse | at least 80, at most 120 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_skew | at least -5, at most 5 | not measured | not measured | fails, no pulse | not run | not run |
+| injector | injection_lock_points | at least 1 | not measured | not measured | fails, no pulse | not run | not run |
 
 At ss_hot_rc_low the injector bench was not run, but the injector fails there. A scratch run of the pulse path
 (see the findings) gave no pulse, so the switch never opens, and its cells read "fails, no pulse" in place of
 the script's "not run".
 
-Four rows are missed (the oscillator's at ss_cold and ss_hot_rc_low), twenty are not run, and 25 rows have no
-figure (ten injector rows at each of two crossings and the oscillator's five at ff_hot), so `make crossings`
-fails. The first oscillator run at ff_hot, whose bench did not yet check that the tank sustains itself, met
-every row (reach 4.244 steps, slope 0.532 MHz per 100 mV, band 2.3097 to 2.7631 GHz, overlap 80.34 MHz) on a
-tank that was ringing down.
+Two rows are missed (the oscillator's reach at ss_cold and its lowest frequency at ss_hot_rc_low), 41 are not
+run (every deck but the oscillator's at ff_hot_vdd_high, and the injector at ff_cold_rc_high and
+ff_hot_vdd_high), and the injector's ten rows have no figure at ss_cold and at ff_hot, so `make crossings`
+fails.
 
 ## Findings
 
@@ -159,29 +160,23 @@ filter and buffer were mended afterwards (see below), and the other blocks are a
 - **Width detector, ss_cold and ss_hot_rc_low.** The threshold is 110 ps, exactly on the row's bound. The
   bench steps the error by 10 ps, so the true threshold lies between 100 and 110 ps and the row has no
   measured margin at these two crossings.
-- **Oscillator, ss_cold.** The least reach of any bank code is 1.255 steps (code 31), against at least 2.5,
-  and the slope of frequency against amplitude is 1.57 MHz per 100 mV (code 0 at 1.4 V), against at most 1.5.
-  The varactor bias falls 0.27 V below its tt value, so code 31 reaches 5.0 steps down and 1.26 up. The nmos
-  gate bias falls to 1.166 V and the tail to 0.19 to 0.31 V, which sets the slope.
-- **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3549 GHz, against at
-  most 2.352 GHz, so the bank misses the bottom of the band by 2.9 MHz. The slope of frequency against
-  amplitude is 1.536 MHz per 100 mV (code 0 at 0.4 V), against at most 1.5. The MIM's low corner sets both.
-- **Oscillator, ff_hot.** The oscillator does not sustain itself at most codes. The first run met every row,
-  because the bench read the frequency of a tank that was ringing down from its kick, and code 26 swung only
-  0.065 V in its read. In a scratch run of 40 ns from a kick at code 26 and vtune 0.9 V the swing fell to
-  0.4 mV. The nmos gate bias rises to vdd - 0.13 V at 125 °C, and the pair sits in triode. The bench now fails
-  a read whose swing falls by more than 10 %, and at ff_hot it stops at code 16 and 0.4 V (0.141 to 0.109 V
-  over 3.7 ns). In the reads that it had made by then, the swing fell by 11 to 23 % at code 16 (20 uA into
-  the bias), at code 31 (16 uA) and at code 0 and 0.4 V (24 uA), and by about 60 % at code 31 with 24 uA.
-  Codes 0 to 4 held 0.38 to 0.56 V with 20 uA. The injector bench runs its oscillator at code 16, so its rows
-  at ff_hot would read a tank that does not start even once its switch opens.
+- **Oscillator, ss_cold.** The least reach of any bank code is 1.252 steps (code 31), against at least 2.5.
+  The varactor bias falls 0.27 V below its tt value, so code 31 reaches 5.0 steps down and 1.26 up. The slope
+  of frequency against amplitude is 0.82 MHz per 100 mV and meets its row.
+- **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3551 GHz, against at
+  most 2.352 GHz, so the bank misses the bottom of the band by 3.1 MHz. The MIM's low corner sets it. The
+  slope is 0.932 MHz per 100 mV and meets its row.
+- **Oscillator, ff_hot and ff_hot_vdd_high (mended).** The oscillator did not sustain itself at most codes,
+  because the lvt pmos diode that set the nmos gate bias rose to vdd - 0.13 V at 125 °C and put the nmos
+  pair in triode. At ff_hot_vdd_high no code from 8 to 31 held its swing after a kick, and from a supply ramp
+  codes 16 and 22 never started. The gate bias now comes from a replica of the pmos pair and an nmos
+  threshold (Design failures, Gate bias at fast and hot), and every oscillator row is met at both crossings.
 
-The causes were shown by scratch runs that took each one out, and are kept with the figures in the failure log
-(Design failures, Oscillator at the crossings). Those runs are copies of the oscillator bench's deck on the
-blocks of commit 64374b8 (schematic), run from a kick for 30 or 40 ns, and every node voltage and per-side
-reach above comes from them. None is mended. A new varactor bias alone gave code 31 at ss_cold 2.86 steps of
-reach but made the slope there worse, and the gate bias has a window of about 0.1 V at ss_cold, so the
-oscillator's bias needs a redesign that has not been run.
+The causes of the two misses were shown by scratch runs that took each one out, and are kept with the figures
+in the failure log (Design failures, Oscillator at the crossings). Those runs are copies of the oscillator
+bench's deck on the blocks of commit 64374b8 (schematic), run from a kick for 30 or 40 ns. Neither is mended.
+A new varactor bias alone gave code 31 at ss_cold 2.86 steps of reach in those runs, and a bank map lowered by
+about 1 % would take the ss_hot_rc_low band edge. Neither has been run on the new gate bias.
 
 ### The injector's failure comes with the corner
 
@@ -319,12 +314,15 @@ benches/crossings.py all --jobs 1 --bench stepper --bench chargepump --bench loo
 target runs, without the target's layout step. Their earlier runs at commit 451c91f gave the figures in the
 findings above.
 
-The oscillator was run again on the tree of commit cb3753e by the commands in the table, with VCO_JOBS=1 and
-no more than two ngspice at a time. The earlier runs (make crossings at commits 451c91f and b34723d) gave the same
-figures at ss_cold, ss_hot_rc_low and ff_cold_rc_high. The ss_cold, ss_hot_rc_low and ff_cold_rc_high runs
-took 6.2, 6.3 and 5.6 CPU minutes. The ff_hot run stopped at its first failed read and printed no CPU time.
-At the sign-off corners the same bench (`signoff sim signoff/wanstep.toml vco --corner CORNER -j 1`, commit
-cb3753e) gave the figures of the README's results unchanged, in 3.0 to 3.2 CPU minutes a corner.
+The oscillator's five runs were made on its new gate bias by `python3 benches/crossings.py all --jobs 1
+--bench vco`, the script that the target runs, on the blocks and benches of commit 2ae8b49. The stamps of the
+last four name a local commit that was rewritten before it landed, and the tree they ran on differed from
+2ae8b49 only in documents and preset files of other benches. The preset runs of other benches shared the
+machine, up to eight ngspice in all, so the wall minutes run over the CPU minutes. They took 9.45, 8.86, 8.83, 8.40 and 7.08 CPU minutes at ss_cold, ff_hot, ss_hot_rc_low,
+ff_cold_rc_high and ff_hot_vdd_high, and made their own presets, since benches/vco_presets.json holds the
+sign-off corners only. On the diode gate bias of dcf1fd7 the run at ff_hot_vdd_high (commit d4fd763) stopped
+at its first read with "the swing fell from 0.1705 to 0.1309 V over 3.5 ns: the oscillator does not sustain
+itself".
 
 The held invocation reaped the injector runs only when it was let go, so their wall minutes include about
 20 minutes of wait. Their logs were last written at 23:30 (ff_hot) and 23:37 UTC (ss_cold), about 51 and
@@ -368,9 +366,10 @@ The held invocation reaped the injector runs only when it was let go, so their w
 | divcheck | ff_hot | `signoff sim build/crossings.toml divcheck --corner ff_hot --out build/crossings/divcheck_ff_hot -j 1` | 451c91f | 2026-12-22 23:37 UTC | 5.5 | 0 |
 | divcheck | ss_hot_rc_low | `signoff sim build/crossings.toml divcheck --corner ss_hot_rc_low --out build/crossings/divcheck_ss_hot_rc_low -j 1` | 451c91f | 2026-12-22 23:42 UTC | 4.9 | 0 |
 | divcheck | ff_cold_rc_high | `signoff sim build/crossings.toml divcheck --corner ff_cold_rc_high --out build/crossings/divcheck_ff_cold_rc_high -j 1` | 451c91f | 2026-12-22 23:47 UTC | 4.9 | 0 |
-| vco | ss_cold | `signoff sim build/crossings.toml vco --corner ss_cold --out build/x/vco_ss_cold2 -j 1` | cb3753e | 2026-12-24 07:23 UTC | 6.5 | 1 |
-| vco | ff_hot | `signoff sim build/crossings.toml vco --corner ff_hot --out build/x/vco_ff_hot -j 1` | cb3753e | 2026-12-24 07:21 UTC | 4.8 | 1 |
-| vco | ss_hot_rc_low | `signoff sim build/crossings.toml vco --corner ss_hot_rc_low --out build/x/vco_ss_hot_rc_low2 -j 1` | cb3753e | 2026-12-24 07:27 UTC | 6.5 | 1 |
-| vco | ff_cold_rc_high | `signoff sim build/crossings.toml vco --corner ff_cold_rc_high --out build/x/vco_ff_cold_rc_high -j 1` | cb3753e | 2026-12-24 07:31 UTC | 5.8 | 0 |
+| vco | ss_cold | `signoff sim build/crossings.toml vco --corner ss_cold --out build/crossings/vco_ss_cold -j 1` | 2ae8b49 | 2026-12-24 23:51 UTC | 9.6 | 1 |
+| vco | ff_hot | `signoff sim build/crossings.toml vco --corner ff_hot --out build/crossings/vco_ff_hot -j 1` | 2ae8b49 | 2026-12-25 00:01 UTC | 9.0 | 0 |
+| vco | ss_hot_rc_low | `signoff sim build/crossings.toml vco --corner ss_hot_rc_low --out build/crossings/vco_ss_hot_rc_low -j 1` | 2ae8b49 | 2026-12-25 00:10 UTC | 8.9 | 1 |
+| vco | ff_cold_rc_high | `signoff sim build/crossings.toml vco --corner ff_cold_rc_high --out build/crossings/vco_ff_cold_rc_high -j 1` | 2ae8b49 | 2026-12-25 00:19 UTC | 8.5 | 0 |
+| vco | ff_hot_vdd_high | `signoff sim build/crossings.toml vco --corner ff_hot_vdd_high --out build/crossings/vco_ff_hot_vdd_high -j 1` | 2ae8b49 | 2026-12-25 00:27 UTC | 7.2 | 0 |
 | injector | ss_cold | `signoff sim build/crossings.toml injector_serial --corner ss_cold --out build/crossings/injector_ss_cold -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |
 | injector | ff_hot | `signoff sim build/crossings.toml injector_serial --corner ff_hot --out build/crossings/injector_ff_hot -j 1` | 7179f7c | 2026-12-22 22:39 UTC | 76.9 | 1 |
