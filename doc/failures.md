@@ -501,12 +501,46 @@ rather than the bench's presets, so they differ from the bench's figures (ss_col
   slope at ss_cold to -0.64, but made it worse at tt (-1.35 to -2.26) and at ss_hot (-0.96 to -1.20). The
   common mode falls as the tail current rises, so the gate then falls with it.
 
-The gate bias must follow process and temperature but not the tank's current, for example from a replica of
-the pairs at a fraction of their current, and the varactor bias can come from a kit resistor divider of vdd
-once that is in place. A bank map lowered by about 1 % would take the ss_hot_rc_low band edge. None of this is
-designed yet. Each moves the tt operating point that the loop's presets and the injector's pull curve were
-taken on, so it needs the oscillator bench at every corner and crossing and the injector bench at tt before it
-lands.
+The gate bias is now redesigned (next section). The varactor bias at ss_cold and the bank map at ss_hot_rc_low
+are not, and a kit resistor divider of vdd for the varactor bias and a bank map lowered by about 1 % have not
+been run on the new gate bias.
+
+## Gate bias at fast and hot
+
+At ff, 1.89 V and 125 °C (ff_hot_vdd_high) the oscillator did not start at all in the band. The runs below
+are scratch copies of the oscillator bench's deck on the blocks of commit 519d0c0 (schematic), or the
+oscillator bench itself on scratch copies of the block, outside any make target.
+
+- The lvt pmos diode held bias_gate at 1.754 V, the tail at 0.85 to 0.91 V and the tank's common mode at
+  1.09 V, so the nmos pair sat in triode. From a 1 ns supply ramp with no kick, codes 16 and 22 at vtune 0.9 V
+  swung less than 20 nV peak to peak after 200 ns, with the passives low and nominal. Kicked, codes 16 and 31
+  rang down to a few mV. With bias_gate held by a source at any value from 1.20 to 1.60 V, codes 0, 16 and 31
+  held 0.80 to 1.30 V of swing after 30 ns, so the diode's level was the cause.
+- The slope of frequency against amplitude (iref 16 and 24 uA, codes 0 and 31 at 0.4 and 1.4 V, 50 ns from a
+  kick) crosses zero at a bias_gate of its own at each corner: about 1.29 V at ss_cold, 1.38 V at
+  ss_hot_rc_low, 1.42 V at ss_hot and ff_hot, 1.46 V at tt, 1.47 V at ff_cold, 1.50 V at ff_cold_rc_high and
+  1.56 V at ff_hot_vdd_high. The slope moves by 3 to 8 MHz per 100 mV for each 100 mV of bias_gate, so the
+  bias must land within about 30 mV of that level at every corner. The diode gave 1.165 V at ss_cold and
+  1.581 V at ff_hot. The zero tracks the tank's resting common mode plus an nmos threshold, which is what the
+  new bias copies.
+- A divider that put bias_gate 0.38 of the way from vdd down to a pmos replica of the pair at rest held tt
+  (1.194 MHz per 100 mV) but gave 2.887 at ff_cold and 2.039 at ss_cold (oscillator bench).
+- An lvt nmos diode stacked on the replica and fed by a mirror of it met the slope at every corner tried
+  (1.066 at tt, 1.416 at ff_cold, 1.034 at ss_cold), but the mirror ran in triode with 0.36 V across it and fed
+  the diode about 1 uA. bias_gate then sat behind 35 kohm, and the amplitude settled in 64 ns at tt and 112 ns
+  at ff_cold_rc_high, against 18 ns with the diode. The same stack at eight times the current gave 1.508 at
+  ff_cold.
+- Fed from a long pmos mirror of its own (2 um by 1 um, about 9 uA), the stack gave 1.453 at tt, the bound
+  nearly reached, while ff_cold gave 1.154. With the reference current 10 % higher it gave 1.319 at tt, 1.399
+  at ff_cold and 1.390 at ff_cold_rc_high, and this is the block now (commit 2ae8b49). bias_gate sits behind
+  about 8 kohm, and the amplitude settles in 26 ns at tt and 43 ns at ff_cold_rc_high.
+
+On the new bias every oscillator row is met at the three sign-off corners and at ff_hot and ff_hot_vdd_high,
+where the slope is 0.900 and 0.676 MHz per 100 mV (make vco-presets and benches/crossings.py on commit 2ae8b49,
+schematic). The slope at ff_cold, 2.091 with the diode, is 1.398 and meets its row. At ss_cold it is 0.82 and at
+ss_hot_rc_low 0.932, against 1.57 and 1.536 with the diode. From the same supply ramp at ff_hot_vdd_high, codes
+16 and 22 start and swing 1.40 to 1.81 V peak to peak at 200 ns with bias_gate at 1.603 V (passives low) and
+1.632 V (nominal).
 
 ## Logic in the stock flow
 
