@@ -319,12 +319,12 @@ commit dcf1fd7). These misses are not mended yet:
 - The injector's switch never opens at ss_cold or at ff_hot. At ss_hot with low resistors and capacitors the
   pulse generator gives no pulse, so the switch never opens there either (scratch run of the pulse path,
   blocks of commit 519d0c0, schematic).
-- At ss_cold the oscillator reaches only 1.255 bank steps with an amplitude-to-phase slope of 1.57 MHz per
-  100 mV.
-- At ss_hot with low resistors and capacitors the lowest frequency is 2.3549 GHz against 2.352 GHz, and the
-  slope is 1.536 MHz per 100 mV.
-- At ff_hot the oscillator does not start at codes 16, 26 and 31, because its nmos gate bias rises towards
-  vdd at 125 °C (oscillator bench at commit cb3753e, schematic).
+- At ss_cold the oscillator reaches only 1.252 bank steps (oscillator bench at commit 2ae8b49, schematic).
+- At ss_hot with low resistors and capacitors the lowest frequency is 2.3551 GHz against 2.352 GHz.
+
+The oscillator's nmos gate bias follows a replica of the pmos pair and an nmos threshold. Its other rows,
+the amplitude-to-phase slope among them (0.676 to 1.39 MHz per 100 mV), are met at every crossing, ff_hot
+and fast transistors at 1.89 V and 125 °C included.
 
 The stepper's pulse (842 to 846 ps at ss_cold), the pump's mismatch (7.6 % at ff_hot) and the loop filter's
 bypass (10.4 kΩ at ss_cold) are mended. At every crossing the step is now 492 to 724 ps, the mismatch at most
