@@ -477,6 +477,11 @@ RATIO writes) behaved as the plan says. The findings below are what had to chang
        environment under build/ for every target, so the README's commands work on a fresh machine with an
        empty HOME.
      - .ci/run on a clean clone with an empty HOME.
+   * - C13
+     - At ff, 1.89 V, 125 C the diode-set nmos gate bias reaches vdd - 0.14 V and the oscillator never starts.
+     - serious
+     - Gate bias from a pmos-pair replica plus an nmos threshold.
+     - Oscillator bench at ff_hot_vdd_high in make crossings (Gate bias at fast and hot).
 
 Review of the corners amendment
 -------------------------------
