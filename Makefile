@@ -110,10 +110,13 @@ injector-presets: $(VENV)/ready
 # The spur bench's free runs start from the slow nodes that its own long run settles to, and its locked runs from a
 # snapshot of every node at the end of a 24-cycle locked run, with the fref that lands each run on its detuning,
 # kept per corner in benches/spur_presets.json. Rerun this after a change to the oscillator, bias, injector, pulse
-# path, samplers, pump or filter, and commit the file.
+# path, samplers, pump or filter, and commit the file. Making them takes 20 to 23 wall minutes a corner, over the
+# bench's time-out, so the configuration under build/ stretches it.
 spur-presets: $(VENV)/ready
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\npatience = 3\n' > build/spur_presets.toml
 	for corner in $(PRESET_CORNERS); do \
-		SPUR_PRESETS=1 signoff sim $(CONFIG) spur --corner $$corner; \
+		SPUR_PRESETS=1 signoff sim build/spur_presets.toml spur --corner $$corner; \
 	done
 
 # CHARACTERISATION PRESETS
