@@ -720,7 +720,13 @@ def main(transistors=False):
 
     # SAMPLING INSTANT
     # one run at a time, on the pilot's own preset start and vtune, so its crossings place the edges
-    measured_skew = skew.measure_skew(site, cells, lock, curve, top.table(site, "pilot_lock", PILOT_PROBES), cpu)
+    # A skew that the runs cannot give stops only the skew's figures: skew_ps is then not printed, so the row that
+    # reads it fails at this corner, and the runs in lock and the settling runs still give theirs.
+    try:
+        measured_skew = skew.measure_skew(site, cells, lock, curve, top.table(site, "pilot_lock", PILOT_PROBES), cpu)
+    except skew.SkewError as error:
+        measured_skew = None
+        note(f"skew: no sampling instant, so skew_ps is not printed: {error}")
 
     # TOP-LEVEL CHECK AND THE RUN STARTED IN LOCK
     # Every loop run starts from the preset of oscillator.settled_start, which puts vbn and the tank's swing
@@ -799,7 +805,8 @@ def main(transistors=False):
         print(f"{name}_step_down_khz = {result['step_down_v'] * model['gain'] / 1e3:.2f}")
         print(f"{name}_aimed_lock_ps = {aims[name]:.2f}")
     print(f"lock_target_ps = {target:.2f}")
-    skew.report(measured_skew)
+    if measured_skew:
+        skew.report(measured_skew)
 
     print(f"longest_run_cpu_minutes = {max(cpu.values()) / 60:.2f}")
     (site["dir"] / "cpu_seconds.csv").write_text("run,cpu_seconds\n" + "".join(f"{name},{seconds:.1f}\n"
