@@ -31,43 +31,39 @@ stays out of the phase path.
 
 The oscillator's frequency barely follows its amplitude (about 1 to 2 MHz per 100 mV), so the amplitude dip
 of each pulse does not shift its phase and the pull acts both ways. Its pairs are small (32 um nmos, 56 um
-pmos), the nmos gates are coupled through MIMs from their own bias, and the varactors sit on coupling MIMs
+pmos), the nmos gates are coupled through MIMs from a bias one lvt nmos threshold above a replica of the pmos
+pair, so the pair stays out of triode at fast transistors and 125 °C, and the varactors sit on coupling MIMs
 with their own bias, so the tank's common mode does not tune them.
 
 ## Results
 
-Unless a row says model, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
-clean clone of commit fbb3b2e with an empty HOME, on the schematic: transistor netlists with junction areas and
-estimated wire loads, simulated by ngspice with the kit's models. The divider rows and the loop's lock, start,
-count, pull and power rows come from the same run on a clean clone of commit 4a9a0e7, where the stand-in runs at
-a 5.99 ps step and the divide-by-2 and counter have lost their estimated wire loads. The loop's settling figures come from its
-settling runs on the stand-in oscillator and dividers fitted at the corner, its count, pull and power from the
-ten cycles on transistors, and the comparison from the compare bench's twelve cycles on transistors against
-the model. Model figures come from the model fitted at the corner by the model bench and run with the RTL.
-The divider rows now come from the extracted divide-by-2 and counter (divider bench on the cells of commit
-e81b88e, extracted), the jitter rows from the model bench's estimate on commit 7f039d2 (model), and the flow rows
-from a signoff sim of the flow bench on commit ef8834d (routed layout with its extracted parasitics). The spur
-rows come from the spur bench at each corner on commit e9ccb9e (schematic), whose stepper, pump and filter
-came before their mend at the crossings. The stepper, pump and
-filter rows come from signoff sim of their own benches on commit 1a9109b (schematic), and the duty_cycle row
-from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch samples, schematic).
+Unless a row says otherwise, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
+clean clone of commit 67411e3 with an empty HOME, on the schematic: transistor netlists with junction areas and
+estimated wire loads, simulated by ngspice with the kit's models. In that run the loop bench stopped at ss_hot
+in its skew measurement, so the loop rows at ss_hot come from the loop bench run at ss_hot on commit a0b5332,
+which takes the skew's failure as the skew row's alone and made the ss_hot presets (schematic). The divider rows
+come from the extracted divide-by-2 and counter, and the flow rows from the routed layout with its extracted
+parasitics, both in the same CI run. The loop's settling figures come from its settling runs on the stand-in
+oscillator and dividers fitted at the corner, its count, pull and power from the ten cycles on transistors,
+and the comparison from the compare bench's twelve cycles on transistors against the model. Model figures
+come from the model fitted at the corner by the model bench and run with the RTL.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | met |
-| bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | met |
-| bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | met |
-| vco_reach (steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | met |
-| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | open |
+| bank_low (GHz) | <= 2.352 | 2.2012 | 2.1143 | 2.3040 | met |
+| bank_high (GHz) | >= 2.448 | 2.6605 | 2.5716 | 2.7521 | met |
+| bank_overlap (MHz) | >= 1 | 83.33 | 76.39 | 79.00 | met |
+| vco_reach (steps) | >= 2.5 | 4.350 | 3.014 | 3.597 | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.319 | 0.835 | 1.398 | met |
 | duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | met |
 | injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | met |
-| injection_skew (ps), loop bench's top level, clean-clone run of 4f960f1 | -5 to 5 | -13.46 | -23.31 | -13.95 | open |
-| injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | met |
-| injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | met |
-| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | open |
-| injection_extreme (mrad) | >= 75 | 53.8 | 38.1 | 53.7 | open |
-| injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | open |
-| injection hold (ps), make injector-hold | <= 2 | 53.07 | not run | not run | open |
+| injection_skew (ps), loop bench's top level | -5 to 5 | -11.86 | no figure (the measurement stopped) | -11.50 | open |
+| injection_mean (mrad) | -10 to 10 | -2.1 | -9.1 | +0.6 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.034 | -0.140 | +0.010 | met |
+| injection_beta | 0.1 to 0.3 | 0.0927 | 0.0857 | 0.0891 | open |
+| injection_extreme (mrad) | >= 75 | 52.8 | 38.8 | 53.4 | open |
+| injection_lock_range (MHz) | >= 1 | 0.842 | 0.597 | 0.884 | open |
+| injection hold (ps), make injector-hold on commit 3f57b58, earlier gate bias | <= 2 | 53.07 | not run | not run | open |
 | sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | met |
 | step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | met |
 | pump_step_ratio, tracking step | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | met |
@@ -79,46 +75,42 @@ from the buffer bench at each corner on commit c1f8236 (signoff sim, 20 mismatch
 | divider_exact (miscounts), 13 codes at 2.7 GHz, extracted | 0 | 7 | 8 | 7 | open |
 | divider_fmax (GHz), own row, extracted | >= 3.0 | 0 | 0 | 0 | open |
 | acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| lock_tt, lock: settled_pp_ps (ps), clean-clone run of 4f960f1 | <= 2 | 0.416 | 4.376 | 0.298 | met at tt and ff_cold |
-| lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | met |
+| lock_tt, lock: settled_pp_ps (ps) | <= 2 | 0.390 | 4.434 | 1.937 | met at tt and ff_cold |
+| lock_start (deg) | >= 45 | 64.97 | 65.32 | 64.31 | met |
 | lock_count (miscounts) | 0 | 0 | 0 | 0 | met |
-| lock_pull (ps), clean-clone run of 4f960f1 | >= 1 | 11.65 | -7.96 | 11 | met at tt and ff_cold |
-| power (mW), clean-clone run of 4f960f1 | <= 20 | 13.73 | | | met |
-| loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | met |
-| loop_tracking (%) | >= 50 | -45.35 | -218.1 | -12.38 | open |
+| lock_pull (ps) | >= 1 | 12.01 | 1.204 | 14.91 | met |
+| power (mW) | <= 20 | 13.90 | | | met |
+| loop_step_beta (kHz) | <= 65 | 50.16 | 53.73 | 37.80 | met |
+| loop_tracking (%) | >= 50 | -44.38 | -221.9 | -107.2 | open |
 | loop_settled (runs) | >= 2 | 0 | 0 | 0 | open |
-| model_agreement (%), compare bench's figure | <= 20 | 14.21 | 79.04 | 30.07 | open, the row now reads the loop bench |
-| compare_vtune (%), clean-clone run of 4f960f1 | <= 20 | 2.25 | no figure | 4.63 | met at tt and ff_cold |
-| compare_decay (%), clean-clone run of 4f960f1 | <= 20 | 35.67 | no figure | 60.25 | open |
-| lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | met |
-| handover_error (MHz), model | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | met |
-| model_logic (failed cases), model | 0 | 0 | 0 | see below | met at tt and ss_hot |
-| ref_spur (dBc), 1.5 tracking steps of detuning, at the tank's zero crossings before the output buffer, clean-clone run of 4f960f1 | <= -40 (stretch -45) | -55.93 | -55.57 | -54.00 | met |
-| spur_detuning (tracking steps), clean-clone run of 4f960f1 | >= 1 | 1.535 | 1.475 | 1.506 | met |
-| spur_rest (dBc), own row, 0.25 MHz of detuning, clean-clone run of 4f960f1 | <= -50 | -50.91 | -50.48 | -50.87 | met |
-| jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.452 | 0.464 | 0.474 | met |
+| model_agreement (%), compare bench's figure | <= 20 | 9.27 | 63.32 | 20.36 | open, the row reads the loop bench, which does not print it yet |
+| compare_vtune (%) | <= 20 | 2.14 | 112.56 | 4.68 | met at tt and ff_cold |
+| compare_decay (%) | <= 20 | 21.90 | 66.55 | 45.80 | open |
+| lock_time (us), model, worst of 98 to 102 MHz | <= 20 | 16.58 | 17.00 | 17.97 | met |
+| handover_error (MHz), model | <= 0.5 | 0.0150 | 0.0895 | 0.0165 | met |
+| model_logic (failed cases), model | 0 | 0 | 0 | 0 | met |
+| ref_spur (dBc), 1.5 tracking steps of detuning, at the tank's zero crossings before the output buffer | <= -40 (stretch -45) | -56.69 | -55.84 | -55.30 | met |
+| spur_detuning (tracking steps) | >= 1 | 1.476 | 1.486 | 1.467 | met |
+| spur_rest (dBc), own row, 0.25 MHz of detuning | <= -50 | -50.95 | -50.44 | -51.15 | met |
+| jitter (ps rms, 10 kHz to 50 MHz), model estimate | <= 1.5 (stretch 1.1) | 0.450 | 0.456 | 0.468 | met |
 | logic_bench (failed cases), model at tt | 0 | 0 of 17 | | | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | met |
 | flow_route (violations) | 0 | 0 | | | met |
 | flow_setup, flow_hold (ns), slow and fast corner, 5 % derate | >= 0 | 0.612, 0.172 | | | met |
 
-The loop locks at tt and ff_cold and not yet at ss_hot. Its settling runs start 100 kHz from the lock vtune,
-and in none of them has vtune turned twice in the last 20 of 60 cycles, so the tracking loop has not reached
-its limit cycle. The plan's own settling runs, started four tracking steps off the rest that the fitted model
-predicts with the stepper held for 40 cycles, are built (make loop-rest), but both runs stepped one way in
-every tracking cycle and ended 26 steps from the predicted rest, so they are not yet the CI bench
-(Loop runs). The model locks from reset in 15.9 to 17.0 us. At ss_hot the worst case, 98 MHz, spends
-6.84 us in SEARCH, 8.17 in ACQUIRE, 0.65 in HANDOVER and 1.33 in the two windows before lock, so ACQUIRE is
-0.17 us over the plan's 8 us share, which it spends on the loop's own settling and the 256 short cycles. At
-ff_cold the case with vtune held at the high limit could not be set up at 100 MHz in that run (no code falls
-short there); it now takes its reference from the fit and passed at all three corners on that run's fits
-(a run of the logic cases alone, not a signoff run). The injection is still too weak at every corner, because
-only the nmos tail is cut (beta about 0.09, extremes 38 to 54 mrad against 75). The phase sampler's skew now
-comes from the loop bench's own top level. Run alone, that measurement reads -13.1, -22.4 and -13.9 ps at tt,
-ss_hot and ff_cold, because the injection's lock point sits 20 to 41 ps after the centre of the switch's open
-interval and the sampler follows it only in part (Design failures, Sampling instant on the top level). The
-pending list carries every open row with its figure, and Crossings of the ranges gives the runs at the
-crossings of the specification's ranges.
+The loop locks at tt and ff_cold and not yet at ss_hot, where the falling settling run ends at 4.434 ps
+peak-to-peak. Its settling runs start 100 kHz from the lock vtune, and in none of them has vtune turned twice
+in the last 20 of 60 cycles, so the tracking loop has not reached its limit cycle. The plan's own settling
+runs, started four tracking steps off the rest that the fitted model predicts with the stepper held for 40
+cycles, are built (make loop-rest), but both runs stepped one way in every tracking cycle and ended 26 steps
+from the predicted rest, so they are not yet the CI bench (Loop runs). The model locks from reset in 16.6 to
+18.0 us. The injection is still too weak at every corner, because only the nmos tail is cut (beta about 0.09,
+extremes 39 to 53 mrad against 75). The phase sampler's skew comes from the loop bench's own top level and
+reads -11.86 and -11.50 ps at tt and ff_cold. At ss_hot its third sweep saw the rising decisions out of order
+by crossing time, so it gives no figure there; the rest of the loop bench runs on. The oscillator's gate bias
+now follows the nmos threshold, so the tank starts at fast transistors and 125 °C at 1.71 and 1.89 V, which
+the oscillator bench showed at the crossings of the ranges. The pending list carries every open row with its
+figure, and Crossings of the ranges gives the runs at the crossings of the specification's ranges.
 
 ## Blocks
 

@@ -123,93 +123,88 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 
 | Run | What was run |
 |---|---|
-| CI fbb3b2e | `signoff run signoff/wanstep.toml` in .ci/run on a clean clone of commit fbb3b2e with an empty HOME |
-| CI 4a9a0e7 | the same on commit 4a9a0e7, with the settling stand-in at a 5.99 ps step and div2 and counter without estimated wire loads |
-| divider 40cd796 | `signoff run signoff/divider.toml` on commit 40cd796 |
-| hold 3f57b58 | `make injector-hold CORNER=tt` on commit 3f57b58 |
-| divider e81b88e | the divider bench on the extracted cells of commit e81b88e (`signoff run signoff/divider.toml` at ss_hot, `signoff sim` at tt and ff_cold) |
-| model 7f039d2 | `signoff sim signoff/wanstep.toml model` at each corner on commit 7f039d2 |
-| flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d |
+| CI 67411e3 | `signoff run signoff/wanstep.toml` and `signoff run signoff/divider.toml` in .ci/run on a clean clone of commit 67411e3 with an empty HOME; its loop bench stopped at ss_hot in the skew measurement |
+| loop a0b5332 | `signoff sim signoff/wanstep.toml loop --corner ss_hot` on commit a0b5332, making the loop bench's ss_hot presets; the skew measurement stopped there, and the bench ran on |
+| CI 4a9a0e7 | the CI run on commit 4a9a0e7, for the schematic divider ladder |
+| hold 3f57b58 | `make injector-hold CORNER=tt` on commit 3f57b58, on the earlier gate bias of the oscillator |
+| flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d, for the count of the logic's cells |
 | bring-up d6a767d | tests/test_bringup.py on commit d6a767d |
-| spur e9ccb9e | `signoff sim signoff/wanstep.toml spur` at each corner on commit e9ccb9e, from the committed presets |
-| sim 1a9109b | `signoff sim signoff/wanstep.toml` on the stepper, chargepump and loopfilter benches at each corner on commit 1a9109b |
-| buffer c1f8236 | `signoff sim signoff/wanstep.toml buffer` at each corner, 20 mismatch samples, on commit c1f8236 |
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| bank_low (GHz) | <= 2.352 | 2.2014 | 2.1138 | 2.3045 | schematic | CI fbb3b2e | met |
-| bank_high (GHz) | >= 2.448 | 2.6619 | 2.5726 | 2.7536 | schematic | CI fbb3b2e | met |
-| bank_overlap (MHz) | >= 1 | 84.01 | 77.14 | 79.31 | schematic | CI fbb3b2e | met |
-| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | divider e81b88e | not met (codes 6, 10, 14; 5, 6, 14 at ff_cold) |
-| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | divider e81b88e | not met |
-| lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.43 | 17.01 | 15.88 | model | CI fbb3b2e | met |
-| jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
-| jitter_stretch (ps rms), estimate | <= 1.1 | 0.452 | 0.464 | 0.474 | model | model 7f039d2 | met |
-| ref_spur (dBc), at least one tracking step of detuning, at the tank's zero crossings before the output buffer (the spur at clk_ser is not in it) | <= -40 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
-| ref_spur_stretch (dBc), at the tank's zero crossings before the output buffer | <= -45 | -55.93 | -55.57 | -54.00 | schematic | CI 4f960f1 | met |
-| spur_detuning (tracking steps) | >= 1 | 1.535 | 1.475 | 1.506 | schematic | CI 4f960f1 | met |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | buffer c1f8236 | met |
-| power (mW) | <= 20 | 12.69 | | | schematic | CI 4a9a0e7 | met |
-| lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.537 | 4.223 | 0.318 | schematic, stand-in oscillator and dividers | CI 4a9a0e7 | not met at ss_hot |
-| lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 4a9a0e7 | met |
-| lock_pull (ps) | >= 1 | 13.98 | -6.319 | 9.73 | schematic | CI 4a9a0e7 | not met at ss_hot |
-| lock_start (deg) | >= 45 | 65.25 | 64.25 | 62.13 | schematic | CI 4a9a0e7 | met |
+| bank_low (GHz) | <= 2.352 | 2.2012 | 2.1143 | 2.3040 | schematic | CI 67411e3 | met |
+| bank_high (GHz) | >= 2.448 | 2.6605 | 2.5716 | 2.7521 | schematic | CI 67411e3 | met |
+| bank_overlap (MHz) | >= 1 | 83.33 | 76.39 | 79.00 | schematic | CI 67411e3 | met |
+| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | CI 67411e3 | not met (codes 6, 10, 14; 5, 6, 14 at ff_cold) |
+| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | CI 67411e3 | not met |
+| lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.58 | 17.00 | 17.97 | model | CI 67411e3 | met |
+| jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.450 | 0.456 | 0.468 | model | CI 67411e3 | met |
+| jitter_stretch (ps rms), estimate | <= 1.1 | 0.450 | 0.456 | 0.468 | model | CI 67411e3 | met |
+| ref_spur (dBc), at least one tracking step of detuning, at the tank's zero crossings before the output buffer (the spur at clk_ser is not in it) | <= -40 | -56.69 | -55.84 | -55.30 | schematic | CI 67411e3 | met |
+| ref_spur_stretch (dBc), at the tank's zero crossings before the output buffer | <= -45 | -56.69 | -55.84 | -55.30 | schematic | CI 67411e3 | met |
+| spur_detuning (tracking steps) | >= 1 | 1.476 | 1.486 | 1.467 | schematic | CI 67411e3 | met |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | CI 67411e3 | met |
+| power (mW) | <= 20 | 13.90 | | | schematic | CI 67411e3 | met |
+| lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.390 | 4.434 | 1.937 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met at ss_hot |
+| lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
+| lock_pull (ps) | >= 1 | 12.01 | 1.204 | 14.91 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
+| lock_start (deg) | >= 45 | 64.97 | 65.32 | 64.31 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
 | model_agreement (%), phase step, loop bench | <= 20 | not measured yet | not measured yet | not measured yet | schematic and model | | not measured yet |
-| model_agreement (%), phase step, compare bench | <= 20 | 14.21 | 79.04 | 30.07 | schematic and model | CI fbb3b2e | met at tt only |
-| logic_bench (failed cases of 17) | 0 | 0 | | | model | CI fbb3b2e | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI fbb3b2e | met |
-| flow_route (violations) | 0 | 0 | | | routed layout | flow ef8834d | met |
-| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | +0.612 | | | routed layout, extracted parasitics | flow ef8834d | met |
-| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | +0.172 | | | routed layout, extracted parasitics | flow ef8834d | met |
-| flow_derate (%) | >= 5 | 5 | | | | flow ef8834d | met |
+| model_agreement (%), phase step, compare bench | <= 20 | 9.27 | 63.32 | 20.36 | schematic and model | CI 67411e3 | met at tt only |
+| logic_bench (failed cases of 17) | 0 | 0 | | | model | CI 67411e3 | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI 67411e3 | met |
+| flow_route (violations) | 0 | 0 | | | routed layout | CI 67411e3 | met |
+| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | +0.612 | | | routed layout, extracted parasitics | CI 67411e3 | met |
+| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | +0.172 | | | routed layout, extracted parasitics | CI 67411e3 | met |
+| flow_derate (%) | >= 5 | 5 | | | | CI 67411e3 | met |
 | bring-up code: locked at 100 MHz, cal_fail at 85 MHz | as stated | locked on bank 17, cal_fail on bank 31 | | | RTL in Icarus with the model at tt | bring-up d6a767d | met |
 
 The lock rows come from settling runs with the oscillator and dividers as behavioural stand-ins fitted at the
 corner, and from ten reference cycles on transistors started in lock (count, pull and power). At ss_hot the
-loop has not settled within 2 ps and the run in lock pulled away from the lock point. The loop bench does not
-yet print model_agreement, because its run in lock has no reference phase step, so the compare bench's run of
-the same comparison is shown beside it.
+falling settling run has not settled within 2 ps. The loop bench does not yet print model_agreement, because
+its run in lock has no reference phase step, so the compare bench's run of the same comparison is shown
+beside it.
 
 ### Block figures
 
 | Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_reach (bank steps) | >= 2.5 | 4.373 | 3.032 | 3.61 | schematic | CI fbb3b2e | met |
-| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.243 | 1.074 | 2.091 | schematic | CI fbb3b2e | not met at ff_cold |
-| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI fbb3b2e | met |
-| injection_skew (ps), loop bench's top level | -5 to 5 | -13.46 | -23.31 | -13.95 | schematic | CI 4f960f1 | not met |
-| injection_mean (mrad) | -10 to 10 | -2.6 | -9.8 | +0.7 | schematic | CI fbb3b2e | met |
-| injection_shift (MHz) | -0.3 to 0.3 | -0.042 | -0.151 | +0.011 | schematic | CI fbb3b2e | met |
-| injection_beta | 0.1 to 0.3 | 0.0934 | 0.0868 | 0.0895 | schematic | CI fbb3b2e | not met |
-| injection_extreme (mrad) | >= 75 | 53.8 | 38.1 | 53.7 | schematic | CI fbb3b2e | not met |
-| injection_lock_range (MHz) | >= 1 | 0.858 | 0.587 | 0.888 | schematic | CI fbb3b2e | not met |
+| vco_reach (bank steps) | >= 2.5 | 4.350 | 3.014 | 3.597 | schematic | CI 67411e3 | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.319 | 0.835 | 1.398 | schematic | CI 67411e3 | met |
+| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI 67411e3 | met |
+| injection_skew (ps), loop bench's top level | -5 to 5 | -11.86 | no figure | -11.50 | schematic | CI 67411e3; ss_hot loop a0b5332 | not met |
+| injection_mean (mrad) | -10 to 10 | -2.1 | -9.1 | +0.6 | schematic | CI 67411e3 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.034 | -0.140 | +0.010 | schematic | CI 67411e3 | met |
+| injection_beta | 0.1 to 0.3 | 0.0927 | 0.0857 | 0.0891 | schematic | CI 67411e3 | not met |
+| injection_extreme (mrad) | >= 75 | 52.8 | 38.8 | 53.4 | schematic | CI 67411e3 | not met |
+| injection_lock_range (MHz) | >= 1 | 0.842 | 0.597 | 0.884 | schematic | CI 67411e3 | not met |
 | injection hold (ps), 1 MHz detuning | <= 2 | 53.07 | not run | not run | schematic | hold 3f57b58 | not met |
-| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI fbb3b2e | met |
-| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | schematic | sim 1a9109b | met |
-| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | schematic | sim 1a9109b | met |
-| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | schematic | sim 1a9109b | met |
-| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | schematic | sim 1a9109b | met |
-| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | schematic | sim 1a9109b | met |
-| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI fbb3b2e | met |
-| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI fbb3b2e | met |
+| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI 67411e3 | met |
+| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | schematic | CI 67411e3 | met |
+| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | schematic | CI 67411e3 | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | schematic | CI 67411e3 | met |
+| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | schematic | CI 67411e3 | met |
+| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | schematic | CI 67411e3 | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI 67411e3 | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI 67411e3 | met |
+| divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 0 | 0 | 0 | extracted | CI 67411e3 | not met |
 | divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 4.2 | 4.2 | 4.2 | schematic | CI 4a9a0e7 | met |
-| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | CI fbb3b2e | met |
-| loop_step_beta (kHz) | <= 65 | 49.27 | 52.81 | 31.04 | schematic | CI fbb3b2e | met |
-| loop_tracking (% of detuning removed) | >= 50 | -45.35 | -218.1 | -12.38 | schematic, stand-in oscillator and dividers | CI fbb3b2e | not met |
-| loop_settled (runs) | >= 2 | 0 | 0 | 0 | schematic, stand-in oscillator and dividers | CI fbb3b2e | not met |
-| compare_vtune (%) | <= 20 | 27.95 | 76.34 | 11.59 | schematic and model | CI fbb3b2e | met at ff_cold only |
-| compare_decay (%) | <= 20 | 31.62 | 66.42 | 63.60 | schematic and model | CI fbb3b2e | not met |
-| handover_error (MHz) | <= 0.5 | 0.0146 | 0.0952 | 0.0773 | model | CI fbb3b2e | met |
-| model_logic (failed lock cases) | 0 | 0 | 0 | 1 | model | CI fbb3b2e | not met at ff_cold |
+| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | CI 67411e3 | met |
+| loop_step_beta (kHz) | <= 65 | 50.16 | 53.73 | 37.80 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
+| loop_tracking (% of detuning removed) | >= 50 | -44.38 | -221.9 | -107.2 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met |
+| loop_settled (runs) | >= 2 | 0 | 0 | 0 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met |
+| compare_vtune (%) | <= 20 | 2.14 | 112.56 | 4.68 | schematic and model | CI 67411e3 | not met at ss_hot |
+| compare_decay (%) | <= 20 | 21.90 | 66.55 | 45.80 | schematic and model | CI 67411e3 | not met |
+| handover_error (MHz) | <= 0.5 | 0.0150 | 0.0895 | 0.0165 | model | CI 67411e3 | met |
+| model_logic (failed lock cases) | 0 | 0 | 0 | 0 | model | CI 67411e3 | met |
 
 The injection is too weak at all three corners (beta about 0.09 against 0.1), because only the nmos tail is cut
-and the pmos half of the drive runs through each pulse. The injector bench reads a skew of -11 to -16 ps
-because its deck leaves out parts of the top level, while the compare bench's top-level pilot read -4.35 ps at
-tt (schematic). At ff_cold the model bench's case with vtune held at the high limit could not be set up in
-run CI fbb3b2e, since no code falls short there at 100 MHz. It now takes its reference from the fit and
-passed at all three corners in a run of the logic cases alone, which was not a sign-off run.
+and the pmos half of the drive runs through each pulse. The hold run was made on the oscillator's earlier gate
+bias and has not been run again. At ss_hot the skew measurement's third sweep saw the rising decisions out of
+order by crossing time (passed up to 133.00 ps, not yet from 131.46 ps after sclk), so it gives no skew there
+(CI 67411e3 and loop a0b5332).
 
 ## Tuning
 
@@ -220,26 +215,29 @@ and 31 at vtune 0.4, 0.9 and 1.4 V, schematic, blocks of commit dcf1fd7). The fi
 capacitance, one step per code and a varactor polynomial against the 3 nH coil, and its worst error on those
 nine points is 2.03 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.915 V with a gain of 104 MHz/V, a
 bank step is 11.1 MHz there, and a tracking step moves the oscillator by 4.4 kHz. The fitted range of 2.2046 to
-2.6673 GHz over the pump's compliance (0.4 to 1.4 V) agrees with the oscillator bench's 2.2014 and 2.6619 GHz
-at tt. `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
+2.6673 GHz over the pump's compliance (0.4 to 1.4 V) agreed with the oscillator bench's 2.2014 and 2.6619 GHz
+at tt on those blocks. The plot has not been drawn again on the oscillator's present gate bias, which moved
+the bench's range at tt to 2.2012 to 2.6605 GHz (CI 67411e3), and the model bench's fit at tt there gives a gain
+of 103 MHz/V at code 16 and 0.918 V (CI 67411e3, model). `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
 tests/cases/model_tt.json.
 
 ## Lock time
 
 The lock time is the model's with the RTL, from reset to the lock flag, the worst over references of 98, 100
-and 102 MHz. It is 16.43 µs at tt, 17.01 µs at ss_hot and 15.88 µs at ff_cold (model, CI fbb3b2e) against
-20 µs. The slowest case is 98 MHz at ss_hot.
+and 102 MHz. It is 16.58 µs at tt, 17.00 µs at ss_hot and 17.97 µs at ff_cold (model, CI 67411e3) against
+20 µs. The slowest case is 98 MHz at ff_cold.
 
-| State | Budget (µs) | ss_hot, 98 MHz (µs) |
+| State | Budget (µs) | ff_cold, 98 MHz (µs) |
 |---|---|---|
 | SEARCH | 7 | 6.84 |
-| ACQUIRE | 8 | 8.17 |
+| ACQUIRE | 8 | 9.13 |
 | HANDOVER | | 0.65 |
 | TRACK up to the lock flag | | 1.33 |
 | HANDOVER and lock together | 2 | 1.98 |
-| Total | 17 | 17.01 |
+| Total | 17 | 17.97 |
 
-ACQUIRE takes 0.17 µs over its budget at ss_hot, which goes on the loop's settling and the 256 short cycles.
+ACQUIRE takes 1.13 µs over its budget at ff_cold, which goes on the loop's settling and the 256 short cycles;
+the total stays 2.03 µs inside the limit.
 
 ![Start-up at 100 MHz, tt](lock_transient.png)
 
@@ -255,22 +253,22 @@ an illustration and not the lock_time figure. In TRACK the free-running frequenc
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the model bench takes the oscillator's impulse sensitivity function from 24 small charge kicks in
 one free-running transient, the device noise of the tank, the tail, the loop filter, the pump and the pulse
-generator's ramps from .noise, and shapes each part by the injection's corner (1.2 to 1.4 MHz). The reference
+generator's ramps from .noise, and shapes each part by the injection's corner (1.26 to 1.45 MHz). The reference
 enters with its stated profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz floor). The buffer's own noise is not
-estimated. All figures are model estimates from run model 7f039d2, in ps rms from 10 kHz to 50 MHz.
+estimated. All figures are model estimates from run CI 67411e3, in ps rms from 10 kHz to 50 MHz.
 
 | Source | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Reference | 0.3 (reference path) | 0.113 | 0.104 | 0.110 |
-| Pulse path (pulse centre) | | 0.248 | 0.203 | 0.297 |
-| sclk through tracking | | 0.338 | 0.364 | 0.335 |
-| Tank | 0.5 (tank and filter) | 0.075 | 0.119 | 0.065 |
-| Injector tail, upper bound | | 0.064 | 0.084 | 0.061 |
-| Loop filter | | 0.019 | 0.026 | 0.010 |
-| Pump through tracking | | 0.000 | 0.000 | 0.028 |
+| Reference | 0.3 (reference path) | 0.114 | 0.107 | 0.112 |
+| Pulse path (pulse centre) | | 0.249 | 0.206 | 0.299 |
+| sclk through tracking | | 0.337 | 0.359 | 0.325 |
+| Tank | 0.5 (tank and filter) | 0.072 | 0.107 | 0.063 |
+| Injector tail, upper bound | | 0.062 | 0.074 | 0.058 |
+| Loop filter | | 0.010 | 0.017 | 0.006 |
+| Pump through tracking | | 0.039 | 0.000 | 0.000 |
 | Buffer | 0.2 | not estimated | not estimated | not estimated |
-| Tracking dither (deterministic) | 0.3 | 0.076 | 0.092 | 0.060 |
-| Total | 0.7 (limit 1.5) | 0.452 | 0.464 | 0.474 |
+| Tracking dither (deterministic) | 0.3 | 0.060 | 0.090 | 0.065 |
+| Total | 0.7 (limit 1.5) | 0.450 | 0.456 | 0.468 |
 
 The pulse generator's ramps are the largest parts, because the bias's noise on ib moves every ramp and cancels
 only in part between sclk and the pulse centre. Random jitter estimate gives the method and every figure.
@@ -279,8 +277,8 @@ only in part between sclk and the pulse centre. Random jitter estimate gives the
 
 ## Power
 
-The locked loop draws 12.69 mW at tt over ten reference cycles on transistors started in lock, all blocks
-included (schematic, CI 4a9a0e7), against 20 mW. No split by block has been measured yet.
+The locked loop draws 13.90 mW at tt over ten reference cycles on transistors started in lock, all blocks
+included (schematic, CI 67411e3), against 20 mW. No split by block has been measured yet.
 
 | Block | Budget (mW) | Figure (mW) |
 |---|---|---|
@@ -289,7 +287,7 @@ included (schematic, CI 4a9a0e7), against 20 mW. No split by block has been meas
 | Divider | 2.3 | not measured yet |
 | Pulse path, samplers, pump and bias | 0.8 | not measured yet |
 | Logic | 0.5 | not measured yet |
-| Total | 13.8 | 12.69 |
+| Total | 13.8 | 13.90 |
 
 ## Area
 
@@ -298,9 +296,9 @@ generators, and the counter uses the PDK's standard cells for its gates.
 
 | Cell | Area (µm²) | DRC | LVS | Tag | Run |
 |---|---|---|---|---|---|
-| div2 | 116.51 | clean | match | extracted | divider e81b88e |
-| counter | 3318.4 | clean | match | extracted | divider e81b88e |
-| divider, both cells, not drawn as one | 3434.9 | | | extracted | divider e81b88e |
+| div2 | 116.51 | clean | match | extracted | CI 67411e3 |
+| counter | 3318.4 | clean | match | extracted | CI 67411e3 |
+| divider, both cells, not drawn as one | 3434.9 | | | extracted | CI 67411e3 |
 
 The other blocks and the coil are not drawn, so the area of the whole IP is not known. The logic through the
 stock flow holds 1400 standard cells with taps, 11545 µm² of cells (flow ef8834d). Extracted, the divider counts

@@ -746,3 +746,12 @@ sets the instant from the phase sampler's own decisions.
   0.5 ps. On commit b185162 the same check reads +9.37 and +9.25 ps (brackets 0.14 and 0.11 ps), within 1 ps
   of the move. The lock point moved by 0.06 ps, so the 0.7 ps left is in the sampling instant itself, and
   its cause is not shown.
+- On the replica gate bias the measurement stops at ss_hot (CI 67411e3, and the loop bench at ss_hot on commit
+  a0b5332): in the third sweep the rising decisions did not split by crossing time, passed up to 133.00 ps and
+  not yet from 131.46 ps after sclk. In that sweep alone the rising points read not yet at 131.46 and
+  131.86 ps and passed from 132.24 to 133.00 ps, the reverse of the second sweep, which had passed up to
+  131.08 ps and not yet at 133.45 ps. At every point of it the tank's own crossing under the pulse came 2.30 to
+  2.34 ps before the crossing that the line before the edge gives, so the estimate of the crossing did not
+  move between the points (a reading of that run's tables). The cause is not shown. Until then the bench
+  stopped there, and every loop row at ss_hot lost its figure with it; now only skew_ps goes unprinted, and
+  the runs in lock and the settling runs give theirs (commit a0b5332).
