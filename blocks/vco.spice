@@ -25,8 +25,7 @@ xrbv2 bias_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2   $ 100 uA
 * GATE BIAS
 * bias_gate sits one lvt nmos threshold, at low current density, above a replica of the pmos pair at rest,
 * so the nmos pair keeps the same drain-source voltage as its thresholds and the tank's common mode move
-* with process, supply and temperature. An lvt pmos diode from vdd rose to vdd - 0.13 V at fast and hot,
-* which put the pair in triode, and it did not follow the tank's common mode at slow and cold.
+* with process, supply and temperature, and the pair stays out of triode at fast transistors and 125 C.
 xprep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one finger of xmp1
 xrrep rep vss vss sky130_fd_pr__res_xhigh_po_1p41 l=4.05   $ 6 kohm, near the pair's current density at rest
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

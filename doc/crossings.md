@@ -166,11 +166,9 @@ filter and buffer were mended afterwards (see below), and the other blocks are a
 - **Oscillator, ss_hot_rc_low.** The lowest frequency that any bank code reaches is 2.3551 GHz, against at
   most 2.352 GHz, so the bank misses the bottom of the band by 3.1 MHz. The MIM's low corner sets it. The
   slope is 0.932 MHz per 100 mV and meets its row.
-- **Oscillator, ff_hot and ff_hot_vdd_high (mended).** The oscillator did not sustain itself at most codes,
-  because the lvt pmos diode that set the nmos gate bias rose to vdd - 0.13 V at 125 °C and put the nmos
-  pair in triode. At ff_hot_vdd_high no code from 8 to 31 held its swing after a kick, and from a supply ramp
-  codes 16 and 22 never started. The gate bias now comes from a replica of the pmos pair and an nmos
-  threshold (Design failures, Gate bias at fast and hot), and every oscillator row is met at both crossings.
+- **Oscillator, ff_hot and ff_hot_vdd_high.** Every oscillator row is met at both crossings. The nmos gate
+  bias sits one lvt nmos threshold above a replica of the pmos pair, which keeps the pair out of triode at
+  125 °C (Design failures, Gate bias at fast and hot).
 
 The causes of the two misses were shown by scratch runs that took each one out, and are kept with the figures
 in the failure log (Design failures, Oscillator at the crossings). Those runs are copies of the oscillator
