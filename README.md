@@ -29,11 +29,11 @@ of the sampler's own front end, so the two follow each other over corners. The s
 into one pump step per reference cycle, so tracking has the right sign at both lock points and the divider
 stays out of the phase path.
 
-The oscillator's frequency barely follows its amplitude (about 1 to 2 MHz per 100 mV), so the amplitude dip
-of each pulse does not shift its phase and the pull acts both ways. Its pairs are small (32 um nmos, 56 um
-pmos), the nmos gates are coupled through MIMs from a bias one lvt nmos threshold above a replica of the pmos
-pair, so the pair stays out of triode at fast transistors and 125 °C, and the varactors sit on coupling MIMs
-with their own bias, so the tank's common mode does not tune them.
+The oscillator's frequency barely follows its amplitude (0.84 to 1.40 MHz per 100 mV over the corners), so
+the amplitude dip of each pulse does not shift its phase and the pull acts both ways. Its pairs are small
+(32 um nmos, 56 um pmos). The nmos gates are coupled through MIMs from a bias one lvt nmos threshold above a
+replica of the pmos pair, so the pair stays out of triode at fast transistors and 125 °C. The varactors sit on
+coupling MIMs with their own bias, so the tank's common mode does not tune them.
 
 ## Results
 
