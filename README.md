@@ -38,15 +38,14 @@ coupling MIMs with their own bias, so the tank's common mode does not tune them.
 ## Results
 
 Unless a row says otherwise, every figure below comes from `signoff run signoff/wanstep.toml` in .ci/run on a
-clean clone of commit 67411e3 with an empty HOME, on the schematic: transistor netlists with junction areas and
-estimated wire loads, simulated by ngspice with the kit's models. In that run the loop bench stopped at ss_hot
-in its skew measurement, so the loop rows at ss_hot come from the loop bench run at ss_hot on commit a0b5332,
-which takes the skew's failure as the skew row's alone and made the ss_hot presets (schematic). The divider rows
-come from the extracted divide-by-2 and counter, and the flow rows from the routed layout with its extracted
-parasitics, both in the same CI run. The loop's settling figures come from its settling runs on the stand-in
-oscillator and dividers fitted at the corner, its count, pull and power from the ten cycles on transistors,
-and the comparison from the compare bench's twelve cycles on transistors against the model. Model figures
-come from the model fitted at the corner by the model bench and run with the RTL.
+clean clone of commit 107f239 with an empty HOME, on the schematic: transistor netlists with junction areas and
+estimated wire loads, simulated by ngspice with the kit's models. The divider rows come from the extracted
+divide-by-2 and counter, and the flow rows from the routed layout with its extracted parasitics, both in the
+same run. The loop's settling figures come from its settling runs on the stand-in oscillator and dividers
+fitted at the corner, its count, pull and power from the ten cycles on transistors, and the comparison from
+the compare bench's twelve cycles on transistors against the model. Model figures come from the model fitted
+at the corner by the model bench and run with the RTL. The clean-clone run of 67411e3 gave the same figures
+wherever its loop bench ran; it stopped at ss_hot in the skew measurement, which now stops only the skew.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -349,24 +348,22 @@ results are recorded, not CI benches:
 
 ## CI time
 
-The latest clean-clone run, of commit 4f960f1 with an empty HOME and signoff -j 4, took 81.6 minutes (4893 s)
+The latest clean-clone run, of commit 107f239 with an empty HOME and signoff -j 4, took 75.6 minutes (4533 s)
 on 8 cores and ended green with SIGNOFF OPEN for both configurations; its nine planted faults were caught
-(9 of 9, 594 s). The command benches printed 316 CPU minutes, against the plan's 200:
+(9 of 9, 636 s). The command benches printed 304 CPU minutes, against the plan's 200:
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop (with the top-level skew measurement) | 63.8 | 62.9 | 68.6 |
-| compare | 17.8 | 6.9 (stopped, see below) | 17.6 |
-| injector | 6.7 | 6.1 | 6.6 |
-| spur | 6.4 | 6.7 | 6.5 |
-| model | 5.8 | 6.1 | 5.6 |
-| vco | 3.4 | 3.0 | 3.5 |
-| acquire | 1.7 | 1.7 | 2.6 |
-| flow, logic, reset | 5.9 | | |
+| loop (with the top-level skew measurement) | 57.2 | 54.6 | 59.9 |
+| compare | 17.0 | 16.8 | 16.4 |
+| spur | 8.4 | 8.7 | 8.4 |
+| injector | 5.5 | 6.3 | 6.8 |
+| model | 5.7 | 5.8 | 5.2 |
+| vco | 3.6 | 3.2 | 3.6 |
+| acquire | 1.7 | 1.7 | 2.3 |
+| flow, logic, reset | 5.3 | | |
 
-The skew measurement added 16.6 CPU minutes to the loop bench at tt when that bench ran alone (43.9 in all).
-The compare bench stopped at ss_hot, because no scale within 2.0 and shift within 45 degrees of its pull curve
-gave the top level's pulls, so compare_vtune and compare_decay have no figure there in this run. The earlier
+The run of commit 4f960f1 took 81.6 minutes and 316 CPU minutes (loop 62.9 to 68.6 a corner). The earlier
 runs below are kept for comparison.
 
 

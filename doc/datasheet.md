@@ -123,8 +123,7 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 
 | Run | What was run |
 |---|---|
-| CI 67411e3 | `signoff run signoff/wanstep.toml` and `signoff run signoff/divider.toml` in .ci/run on a clean clone of commit 67411e3 with an empty HOME; its loop bench stopped at ss_hot in the skew measurement |
-| loop a0b5332 | `signoff sim signoff/wanstep.toml loop --corner ss_hot` on commit a0b5332, making the loop bench's ss_hot presets; the skew measurement stopped there, and the bench ran on |
+| CI 107f239 | `signoff run signoff/wanstep.toml` and `signoff run signoff/divider.toml` in .ci/run on a clean clone of commit 107f239 with an empty HOME |
 | CI 4a9a0e7 | the CI run on commit 4a9a0e7, for the schematic divider ladder |
 | hold 3f57b58 | `make injector-hold CORNER=tt` on commit 3f57b58, on the earlier gate bias of the oscillator |
 | flow ef8834d | `signoff sim signoff/wanstep.toml flow` on commit ef8834d, for the count of the logic's cells |
@@ -134,31 +133,31 @@ Icarus. Extracted figures come from the drawn cells with extracted capacitance.
 
 | Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| bank_low (GHz) | <= 2.352 | 2.2012 | 2.1143 | 2.3040 | schematic | CI 67411e3 | met |
-| bank_high (GHz) | >= 2.448 | 2.6605 | 2.5716 | 2.7521 | schematic | CI 67411e3 | met |
-| bank_overlap (MHz) | >= 1 | 83.33 | 76.39 | 79.00 | schematic | CI 67411e3 | met |
-| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | CI 67411e3 | not met (codes 6, 10, 14; 5, 6, 14 at ff_cold) |
-| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | CI 67411e3 | not met |
-| lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.58 | 17.00 | 17.97 | model | CI 67411e3 | met |
-| jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.450 | 0.456 | 0.468 | model | CI 67411e3 | met |
-| jitter_stretch (ps rms), estimate | <= 1.1 | 0.450 | 0.456 | 0.468 | model | CI 67411e3 | met |
-| ref_spur (dBc), at least one tracking step of detuning, at the tank's zero crossings before the output buffer (the spur at clk_ser is not in it) | <= -40 | -56.69 | -55.84 | -55.30 | schematic | CI 67411e3 | met |
-| ref_spur_stretch (dBc), at the tank's zero crossings before the output buffer | <= -45 | -56.69 | -55.84 | -55.30 | schematic | CI 67411e3 | met |
-| spur_detuning (tracking steps) | >= 1 | 1.476 | 1.486 | 1.467 | schematic | CI 67411e3 | met |
-| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | CI 67411e3 | met |
-| power (mW) | <= 20 | 13.90 | | | schematic | CI 67411e3 | met |
-| lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.390 | 4.434 | 1.937 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met at ss_hot |
-| lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
-| lock_pull (ps) | >= 1 | 12.01 | 1.204 | 14.91 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
-| lock_start (deg) | >= 45 | 64.97 | 65.32 | 64.31 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
+| bank_low (GHz) | <= 2.352 | 2.2012 | 2.1143 | 2.3040 | schematic | CI 107f239 | met |
+| bank_high (GHz) | >= 2.448 | 2.6605 | 2.5716 | 2.7521 | schematic | CI 107f239 | met |
+| bank_overlap (MHz) | >= 1 | 83.33 | 76.39 | 79.00 | schematic | CI 107f239 | met |
+| divider_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | 7 | 8 | 7 | extracted | CI 107f239 | not met (codes 6, 10, 14; 5, 6, 14 at ff_cold) |
+| divider_drawn_exact (miscounts), codes 3 to 15 at 2.7 GHz | 0 | | 8 | | extracted | CI 107f239 | not met |
+| lock_time (us), worst of 98 to 102 MHz | <= 20 | 16.58 | 17.00 | 17.97 | model | CI 107f239 | met |
+| jitter (ps rms), 10 kHz to 50 MHz, estimate | <= 1.5 | 0.450 | 0.456 | 0.468 | model | CI 107f239 | met |
+| jitter_stretch (ps rms), estimate | <= 1.1 | 0.450 | 0.456 | 0.468 | model | CI 107f239 | met |
+| ref_spur (dBc), at least one tracking step of detuning, at the tank's zero crossings before the output buffer (the spur at clk_ser is not in it) | <= -40 | -56.69 | -55.84 | -55.30 | schematic | CI 107f239 | met |
+| ref_spur_stretch (dBc), at the tank's zero crossings before the output buffer | <= -45 | -56.69 | -55.84 | -55.30 | schematic | CI 107f239 | met |
+| spur_detuning (tracking steps) | >= 1 | 1.476 | 1.486 | 1.467 | schematic | CI 107f239 | met |
+| duty_cycle (%), 20 mismatch samples | 48 to 52 | 49.47 to 50.71 | 49.33 to 50.65 | 49.53 to 50.70 | schematic | CI 107f239 | met |
+| power (mW) | <= 20 | 13.90 | | | schematic | CI 107f239 | met |
+| lock_tt, lock (ps), settled phase peak-to-peak | <= 2 | 0.390 | 4.434 | 1.937 | schematic, stand-in oscillator and dividers | CI 107f239 | not met at ss_hot |
+| lock_count (miscounts) | 0 | 0 | 0 | 0 | schematic | CI 107f239 | met |
+| lock_pull (ps) | >= 1 | 12.01 | 1.204 | 14.91 | schematic | CI 107f239 | met |
+| lock_start (deg) | >= 45 | 64.97 | 65.32 | 64.31 | schematic | CI 107f239 | met |
 | model_agreement (%), phase step, loop bench | <= 20 | not measured yet | not measured yet | not measured yet | schematic and model | | not measured yet |
-| model_agreement (%), phase step, compare bench | <= 20 | 9.27 | 63.32 | 20.36 | schematic and model | CI 67411e3 | met at tt only |
-| logic_bench (failed cases of 17) | 0 | 0 | | | model | CI 67411e3 | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI 67411e3 | met |
-| flow_route (violations) | 0 | 0 | | | routed layout | CI 67411e3 | met |
-| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | +0.612 | | | routed layout, extracted parasitics | CI 67411e3 | met |
-| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | +0.172 | | | routed layout, extracted parasitics | CI 67411e3 | met |
-| flow_derate (%) | >= 5 | 5 | | | | CI 67411e3 | met |
+| model_agreement (%), phase step, compare bench | <= 20 | 9.27 | 63.32 | 20.36 | schematic and model | CI 107f239 | met at tt only |
+| logic_bench (failed cases of 17) | 0 | 0 | | | model | CI 107f239 | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | CI 107f239 | met |
+| flow_route (violations) | 0 | 0 | | | routed layout | CI 107f239 | met |
+| flow_setup (ns), slow and fast corners, 5 % derate | >= 0 | +0.612 | | | routed layout, extracted parasitics | CI 107f239 | met |
+| flow_hold (ns), slow and fast corners, 5 % derate | >= 0 | +0.172 | | | routed layout, extracted parasitics | CI 107f239 | met |
+| flow_derate (%) | >= 5 | 5 | | | | CI 107f239 | met |
 | bring-up code: locked at 100 MHz, cal_fail at 85 MHz | as stated | locked on bank 17, cal_fail on bank 31 | | | RTL in Icarus with the model at tt | bring-up d6a767d | met |
 
 The lock rows come from settling runs with the oscillator and dividers as behavioural stand-ins fitted at the
@@ -171,40 +170,40 @@ beside it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| vco_reach (bank steps) | >= 2.5 | 4.350 | 3.014 | 3.597 | schematic | CI 67411e3 | met |
-| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.319 | 0.835 | 1.398 | schematic | CI 67411e3 | met |
-| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI 67411e3 | met |
-| injection_skew (ps), loop bench's top level | -5 to 5 | -11.86 | no figure | -11.50 | schematic | CI 67411e3; ss_hot loop a0b5332 | not met |
-| injection_mean (mrad) | -10 to 10 | -2.1 | -9.1 | +0.6 | schematic | CI 67411e3 | met |
-| injection_shift (MHz) | -0.3 to 0.3 | -0.034 | -0.140 | +0.010 | schematic | CI 67411e3 | met |
-| injection_beta | 0.1 to 0.3 | 0.0927 | 0.0857 | 0.0891 | schematic | CI 67411e3 | not met |
-| injection_extreme (mrad) | >= 75 | 52.8 | 38.8 | 53.4 | schematic | CI 67411e3 | not met |
-| injection_lock_range (MHz) | >= 1 | 0.842 | 0.597 | 0.884 | schematic | CI 67411e3 | not met |
+| vco_reach (bank steps) | >= 2.5 | 4.350 | 3.014 | 3.597 | schematic | CI 107f239 | met |
+| vco_ampm (MHz per 100 mV) | <= 1.5 | 1.319 | 0.835 | 1.398 | schematic | CI 107f239 | met |
+| injection_pulse (ps) | 80 to 120 | 102.4 | 109.8 | 87.9 | schematic | CI 107f239 | met |
+| injection_skew (ps), loop bench's top level | -5 to 5 | -11.86 | no figure | -11.50 | schematic | CI 107f239 | not met |
+| injection_mean (mrad) | -10 to 10 | -2.1 | -9.1 | +0.6 | schematic | CI 107f239 | met |
+| injection_shift (MHz) | -0.3 to 0.3 | -0.034 | -0.140 | +0.010 | schematic | CI 107f239 | met |
+| injection_beta | 0.1 to 0.3 | 0.0927 | 0.0857 | 0.0891 | schematic | CI 107f239 | not met |
+| injection_extreme (mrad) | >= 75 | 52.8 | 38.8 | 53.4 | schematic | CI 107f239 | not met |
+| injection_lock_range (MHz) | >= 1 | 0.842 | 0.597 | 0.884 | schematic | CI 107f239 | not met |
 | injection hold (ps), 1 MHz detuning | <= 2 | 53.07 | not run | not run | schematic | hold 3f57b58 | not met |
-| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI 67411e3 | met |
-| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | schematic | CI 67411e3 | met |
-| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | schematic | CI 67411e3 | met |
-| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | schematic | CI 67411e3 | met |
-| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | schematic | CI 67411e3 | met |
-| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | schematic | CI 67411e3 | met |
-| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI 67411e3 | met |
-| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI 67411e3 | met |
-| divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 0 | 0 | 0 | extracted | CI 67411e3 | not met |
+| sampler_kickback (fC) | <= 0.2 | 0.006 | 0.029 | 0.008 | schematic | CI 107f239 | met |
+| step_up, step_down (ps) | 400 to 800 | 620, 623 | 706, 710 | 518, 521 | schematic | CI 107f239 | met |
+| pump_step_ratio | 0.8 to 1.2 | 0.978 | 1.082 | 0.857 | schematic | CI 107f239 | met |
+| pump_idle (idle charge a cycle over one step) | <= 0.25 | 0.133 | 0.151 | 0.207 | schematic | CI 107f239 | met |
+| pump_mismatch (%) | <= 5 | 0.67 | 1.78 | 0.86 | schematic | CI 107f239 | met |
+| filter_bypass (ohm) | <= 2000 | 230 | 368 | 182 | schematic | CI 107f239 | met |
+| pfdwidth_threshold (ps) | 50 to 110 | 80 | 110 | 65 | schematic | CI 107f239 | met |
+| bias_tail (mA) | 2.2 to 2.9 | 2.30 | 2.32 | 2.29 | schematic | CI 107f239 | met |
+| divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 0 | 0 | 0 | extracted | CI 107f239 | not met |
 | divider_fmax (GHz), codes 3, 4 and 15 | >= 3.0 | 4.2 | 4.2 | 4.2 | schematic | CI 4a9a0e7 | met |
-| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | CI 67411e3 | met |
-| loop_step_beta (kHz) | <= 65 | 50.16 | 53.73 | 37.80 | schematic | CI 67411e3; ss_hot loop a0b5332 | met |
-| loop_tracking (% of detuning removed) | >= 50 | -44.38 | -221.9 | -107.2 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met |
-| loop_settled (runs) | >= 2 | 0 | 0 | 0 | schematic, stand-in oscillator and dividers | CI 67411e3; ss_hot loop a0b5332 | not met |
-| compare_vtune (%) | <= 20 | 2.14 | 112.56 | 4.68 | schematic and model | CI 67411e3 | not met at ss_hot |
-| compare_decay (%) | <= 20 | 21.90 | 66.55 | 45.80 | schematic and model | CI 67411e3 | not met |
-| handover_error (MHz) | <= 0.5 | 0.0150 | 0.0895 | 0.0165 | model | CI 67411e3 | met |
-| model_logic (failed lock cases) | 0 | 0 | 0 | 0 | model | CI 67411e3 | met |
+| acquire_direction, acquire_width (wrong) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | CI 107f239 | met |
+| loop_step_beta (kHz) | <= 65 | 50.16 | 53.73 | 37.80 | schematic | CI 107f239 | met |
+| loop_tracking (% of detuning removed) | >= 50 | -44.38 | -221.9 | -107.2 | schematic, stand-in oscillator and dividers | CI 107f239 | not met |
+| loop_settled (runs) | >= 2 | 0 | 0 | 0 | schematic, stand-in oscillator and dividers | CI 107f239 | not met |
+| compare_vtune (%) | <= 20 | 2.14 | 112.56 | 4.68 | schematic and model | CI 107f239 | not met at ss_hot |
+| compare_decay (%) | <= 20 | 21.90 | 66.55 | 45.80 | schematic and model | CI 107f239 | not met |
+| handover_error (MHz) | <= 0.5 | 0.0150 | 0.0895 | 0.0165 | model | CI 107f239 | met |
+| model_logic (failed lock cases) | 0 | 0 | 0 | 0 | model | CI 107f239 | met |
 
 The injection is too weak at all three corners (beta about 0.09 against 0.1), because only the nmos tail is cut
 and the pmos half of the drive runs through each pulse. The hold run was made on the oscillator's earlier gate
 bias and has not been run again. At ss_hot the skew measurement's third sweep saw the rising decisions out of
 order by crossing time (passed up to 133.00 ps, not yet from 131.46 ps after sclk), so it gives no skew there
-(CI 67411e3 and loop a0b5332).
+(CI 107f239).
 
 ## Tuning
 
@@ -217,14 +216,14 @@ nine points is 2.03 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.915 V 
 bank step is 11.1 MHz there, and a tracking step moves the oscillator by 4.4 kHz. The fitted range of 2.2046 to
 2.6673 GHz over the pump's compliance (0.4 to 1.4 V) agreed with the oscillator bench's 2.2014 and 2.6619 GHz
 at tt on those blocks. The plot has not been drawn again on the oscillator's present gate bias, which moved
-the bench's range at tt to 2.2012 to 2.6605 GHz (CI 67411e3), and the model bench's fit at tt there gives a gain
-of 103 MHz/V at code 16 and 0.918 V (CI 67411e3, model). `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
+the bench's range at tt to 2.2012 to 2.6605 GHz (CI 107f239), and the model bench's fit at tt there gives a gain
+of 103 MHz/V at code 16 and 0.918 V (CI 107f239, model). `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
 tests/cases/model_tt.json.
 
 ## Lock time
 
 The lock time is the model's with the RTL, from reset to the lock flag, the worst over references of 98, 100
-and 102 MHz. It is 16.58 µs at tt, 17.00 µs at ss_hot and 17.97 µs at ff_cold (model, CI 67411e3) against
+and 102 MHz. It is 16.58 µs at tt, 17.00 µs at ss_hot and 17.97 µs at ff_cold (model, CI 107f239) against
 20 µs. The slowest case is 98 MHz at ff_cold.
 
 | State | Budget (µs) | ff_cold, 98 MHz (µs) |
@@ -255,7 +254,7 @@ transient, so the model bench takes the oscillator's impulse sensitivity functio
 one free-running transient, the device noise of the tank, the tail, the loop filter, the pump and the pulse
 generator's ramps from .noise, and shapes each part by the injection's corner (1.26 to 1.45 MHz). The reference
 enters with its stated profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz floor). The buffer's own noise is not
-estimated. All figures are model estimates from run CI 67411e3, in ps rms from 10 kHz to 50 MHz.
+estimated. All figures are model estimates from run CI 107f239, in ps rms from 10 kHz to 50 MHz.
 
 | Source | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -278,7 +277,7 @@ only in part between sclk and the pulse centre. Random jitter estimate gives the
 ## Power
 
 The locked loop draws 13.90 mW at tt over ten reference cycles on transistors started in lock, all blocks
-included (schematic, CI 67411e3), against 20 mW. No split by block has been measured yet.
+included (schematic, CI 107f239), against 20 mW. No split by block has been measured yet.
 
 | Block | Budget (mW) | Figure (mW) |
 |---|---|---|
@@ -296,9 +295,9 @@ generators, and the counter uses the PDK's standard cells for its gates.
 
 | Cell | Area (µm²) | DRC | LVS | Tag | Run |
 |---|---|---|---|---|---|
-| div2 | 116.51 | clean | match | extracted | CI 67411e3 |
-| counter | 3318.4 | clean | match | extracted | CI 67411e3 |
-| divider, both cells, not drawn as one | 3434.9 | | | extracted | CI 67411e3 |
+| div2 | 116.51 | clean | match | extracted | CI 107f239 |
+| counter | 3318.4 | clean | match | extracted | CI 107f239 |
+| divider, both cells, not drawn as one | 3434.9 | | | extracted | CI 107f239 |
 
 The other blocks and the coil are not drawn, so the area of the whole IP is not known. The logic through the
 stock flow holds 1400 standard cells with taps, 11545 µm² of cells (flow ef8834d). Extracted, the divider counts
