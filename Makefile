@@ -175,8 +175,9 @@ layout-plots: layout
 
 # DATASHEET PLOTS
 # The tuning curves and the start-up transient in doc/, drawn from the model fitted at tt.
+# With MODEL_FIT, a model bench's run folder at tt, the plots take that run's fit and characterisation.
 datasheet-plots: $(VENV)/ready
-	$(PYTHON) -m model.plots doc
+	$(PYTHON) -m model.plots doc $(if $(MODEL_FIT),--parameters $(MODEL_FIT)/parameters.json --measurements $(MODEL_FIT)/measurements.json)
 
 # LOGIC
 # Synthesis must end with no latch and no combinational loop, because slang turns an incomplete

@@ -191,10 +191,14 @@ def lock_transient(parameters, path, fref_hz=FREF_HZ):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's tuning curves and lock transient.")
     parser.add_argument("folder", type=Path, nargs="?", default=ROOT / "doc")
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS,
+                        help="the model's fit at tt, by default the one kept in tests/cases")
+    parser.add_argument("--measurements", type=Path, default=MEASUREMENTS,
+                        help="the characterisation that the fit was made from")
     arguments = parser.parse_args(argv)
 
-    parameters = params.load(PARAMETERS)
-    measurements = json.loads(MEASUREMENTS.read_text())
+    parameters = params.load(arguments.parameters)
+    measurements = json.loads(arguments.measurements.read_text())
     tuning_curves(parameters, measurements, arguments.folder / "tuning_curves.png")
     trace = lock_transient(parameters, arguments.folder / "lock_transient.png")
 

@@ -210,15 +210,16 @@ order by crossing time (passed up to 133.00 ps, not yet from 131.46 ps after scl
 ![Tuning curves of the bank codes at tt](tuning_curves.png)
 
 The curves are the model's, fitted at tt to the model bench's transistor runs of the oscillator (codes 0, 16
-and 31 at vtune 0.4, 0.9 and 1.4 V, schematic, blocks of commit dcf1fd7). The fit holds a fixed tank
-capacitance, one step per code and a varactor polynomial against the 3 nH coil, and its worst error on those
-nine points is 2.03 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.915 V with a gain of 104 MHz/V, a
-bank step is 11.1 MHz there, and a tracking step moves the oscillator by 4.4 kHz. The fitted range of 2.2046 to
-2.6673 GHz over the pump's compliance (0.4 to 1.4 V) agreed with the oscillator bench's 2.2014 and 2.6619 GHz
-at tt on those blocks. The plot has not been drawn again on the oscillator's present gate bias, which moved
-the bench's range at tt to 2.2012 to 2.6605 GHz (CI 107f239), and the model bench's fit at tt there gives a gain
-of 103 MHz/V at code 16 and 0.918 V (CI 107f239, model). `make datasheet-plots` draws both plots of this datasheet with model/plots.py from
-tests/cases/model_tt.json.
+and 31 at vtune 0.4, 0.9 and 1.4 V, schematic, CI 107f239). The fit holds a fixed tank capacitance, one step
+per code and a varactor polynomial against the 3 nH coil, and its worst error on those nine points is
+2.01 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.918 V with a gain of 103 MHz/V, and a bank step is
+11.1 to 11.3 MHz there. In the loop bench's settling runs at tt a tracking step moved the oscillator by 3.88 kHz
+up and 3.32 to 3.33 kHz down (the median step on vtune through the stand-in's fitted gain, schematic, CI 107f239). The fitted range of 2.2045
+to 2.6664 GHz over the pump's compliance (0.4 to 1.4 V) agrees with the oscillator bench's 2.2012 and
+2.6605 GHz at tt. `make datasheet-plots MODEL_FIT=<the model bench's run folder at tt>` draws both plots of
+this datasheet with model/plots.py from that run's fit and characterisation; these were drawn from the run
+folder of CI 107f239. Without MODEL_FIT the target draws them from tests/cases/model_tt.json, a fit on the
+oscillator's earlier gate bias.
 
 ## Lock time
 
@@ -240,12 +241,11 @@ the total stays 2.03 µs inside the limit.
 
 ![Start-up at 100 MHz, tt](lock_transient.png)
 
-The plot shows vtune and the free-running frequency error from reset to TRACK at 100 MHz at tt. Because the
-sequencer needs Icarus, the plot script steps the model through the states itself with the RTL's cycle counts
-(SEARCH trials of 134 cycles, 256 short cycles, 64 HANDOVER cycles, lock 130 cycles into TRACK). The one-cycle
-delay of the RTL's registered outputs and the time-out's code move are left out, so its lock flag at 15.38 µs is
-an illustration and not the lock_time figure. In TRACK the free-running frequency rests about 0.15 MHz above
-24 × fref, which is the share that the fitted phase sampler skew (-6.9 ps) gives.
+The plot shows vtune and the free-running frequency error from reset to TRACK at 100 MHz at tt, on the fit of
+CI 107f239. Because the sequencer needs Icarus, the plot script steps the model through the states itself with
+the RTL's cycle counts (SEARCH trials of 134 cycles, 256 short cycles, 64 HANDOVER cycles, lock 130 cycles
+into TRACK). The one-cycle delay of the RTL's registered outputs and the time-out's code move are left out, so
+its lock flag at 15.70 µs is an illustration and not the lock_time figure.
 
 ## Jitter
 
