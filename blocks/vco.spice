@@ -28,7 +28,7 @@ xrbv2 bias_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2   $ 100 uA
 * with process, supply and temperature, and the pair stays out of triode at fast transistors and 125 C.
 xprep rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one finger of xmp1
 xrrep rep vss vss sky130_fd_pr__res_xhigh_po_1p41 l=4.05   $ 6 kohm, near the pair's current density at rest
-xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode of xpgate's mirror, its twin, so xngate gets xrref's current
 xrref pref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6.1   $ about 10 uA
 xpgate bias_gate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, saturated with 0.3 V
 xngate bias_gate bias_gate rep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ about a fifth of the pair's density

@@ -211,9 +211,9 @@ order by crossing time (passed up to 133.00 ps, not yet from 131.46 ps after scl
 
 The curves are the model's, fitted at tt to the model bench's transistor runs of the oscillator (codes 0, 16
 and 31 at vtune 0.4, 0.9 and 1.4 V, schematic, CI 107f239). The fit holds a fixed tank capacitance, one step
-per code and a varactor polynomial against the 3 nH coil, and its worst error on those nine points is
-2.01 MHz. From the fit, code 16 reaches 2.4 GHz at vtune 0.918 V with a gain of 103 MHz/V, and a bank step is
-11.1 to 11.3 MHz there. In the loop bench's settling runs at tt a tracking step moved the oscillator by 3.88 kHz
+per code and a varactor polynomial against the 3 nH coil. Evaluated from that run's fit with model/oscillator.py,
+its worst error on those nine points is 2.01 MHz, code 16 reaches 2.4 GHz at vtune 0.918 V with a gain of
+103 MHz/V, and a bank step is 11.1 to 11.3 MHz there. In the loop bench's settling runs at tt a tracking step moved the oscillator by 3.88 kHz
 up and 3.32 to 3.33 kHz down (the median step on vtune through the stand-in's fitted gain, schematic, CI 107f239). The fitted range of 2.2045
 to 2.6664 GHz over the pump's compliance (0.4 to 1.4 V) agrees with the oscillator bench's 2.2012 and
 2.6605 GHz at tt. `make datasheet-plots MODEL_FIT=<the model bench's run folder at tt>` draws both plots of
@@ -236,8 +236,8 @@ and 102 MHz. It is 16.58 µs at tt, 17.00 µs at ss_hot and 17.97 µs at ff_cold
 | HANDOVER and lock together | 2 | 1.98 |
 | Total | 17 | 17.97 |
 
-ACQUIRE takes 1.13 µs over its budget at ff_cold, which goes on the loop's settling and the 256 short cycles;
-the total stays 2.03 µs inside the limit.
+ACQUIRE takes 1.13 µs over its budget at ff_cold, and the total stays 2.03 µs inside the limit. How the
+ACQUIRE time splits between the loop's settling and the 256 short cycles has not been read at this corner.
 
 ![Start-up at 100 MHz, tt](lock_transient.png)
 

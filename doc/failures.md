@@ -752,6 +752,7 @@ sets the instant from the phase sampler's own decisions.
   131.86 ps and passed from 132.24 to 133.00 ps, the reverse of the second sweep, which had passed up to
   131.08 ps and not yet at 133.45 ps. At every point of it the tank's own crossing under the pulse came 2.30 to
   2.34 ps before the crossing that the line before the edge gives, so the estimate of the crossing did not
-  move between the points (a reading of that run's tables). The cause is not shown. Until then the bench
+  move between the points (a reading of the sweep's tables of the run on a0b5332 and of the clean-clone run of
+  8295606, which are the same). The cause is not shown. Until then the bench
   stopped there, and every loop row at ss_hot lost its figure with it; now only skew_ps goes unprinted, and
   the runs in lock and the settling runs give theirs (commit a0b5332).
